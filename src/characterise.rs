@@ -1,0 +1,456 @@
+use anyhow::{Context, Result, bail};
+use rayon::prelude::*;
+use std::collections::HashMap;
+use std::path::{Path, PathBuf};
+use std::sync::Arc;
+
+use crate::corner::Corner;
+use crate::kit::{self, KitHeader, Kit, Lib};
+use crate::liberty;
+use crate::logic::{Sense, TruthTable};
+use crate::measure::{self, Edge, Thresholds, Timing};
+use crate::netlist::{self, Subckt};
+use crate::refine;
+use crate::solver::{Circuit, Settings, TableSet, Waveform};
+use crate::sweep;
+use crate::table;
+
+pub const KIT_SLEWS_NS: [f64; 7] = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5];
+pub const FIRST_LOAD_PF: f64 = 0.0005;
+pub const MAX_TRANSITION_NS: f64 = 1.5;
+const SETTLE_SHARE: f64 = 0.01;
+
+pub fn thresholds(header: &KitHeader) -> Thresholds {
+    Thresholds {
+        input_rise: header.input_threshold_pct_rise,
+        input_fall: header.input_threshold_pct_fall,
+        output_rise: header.output_threshold_pct_rise,
+        output_fall: header.output_threshold_pct_fall,
+        slew_lower_rise: header.slew_lower_threshold_pct_rise,
+        slew_lower_fall: header.slew_lower_threshold_pct_fall,
+        slew_upper_rise: header.slew_upper_threshold_pct_rise,
+        slew_upper_fall: header.slew_upper_threshold_pct_fall,
+        derate: header.slew_derate_from_library,
+    }
+}
+
+/// Where a run reads and writes: the project root (decks) and the build folder.
+#[derive(Clone, Debug)]
+pub struct Paths {
+    pub root: PathBuf,
+    pub build: PathBuf,
+}
+
+impl Paths {
+    pub fn netlists(&self, lib: Lib) -> PathBuf {
+        self.build.join("netlists").join(lib.name())
+    }
+
+    pub fn tables(&self) -> PathBuf {
+        self.build.join("tables")
+    }
+
+    pub fn sweep_run(&self, process: &str) -> PathBuf {
+        self.build
+            .join("runs")
+            .join(format!("sweep_{}_{}", process, std::process::id()))
+    }
+}
+
+/// One library at one corner.
+pub struct Session {
+    pub kit: Kit,
+    pub lib: Lib,
+    pub corner: Corner,
+    pub header: KitHeader,
+    pub thresholds: Thresholds,
+    pub paths: Paths,
+}
+
+impl Session {
+    pub fn new(kit: Kit, lib: Lib, corner: Corner, paths: Paths) -> Result<Session> {
+        let header = kit::read_kit_header(&kit, lib)?;
+        let thresholds = thresholds(&header);
+        Ok(Session { kit, lib, corner, header, thresholds, paths })
+    }
+
+    /// Netlist and tables of one cell, extracted and swept on demand; `say` hears what was made.
+    pub fn prepare(&self, cell: &str, say: &mut dyn FnMut(String)) -> Result<Prepared> {
+        let full = self.lib.full_cell(cell);
+        let (subckt, made) = netlist::ensure_netlist(&self.kit, self.lib, &full, &self.paths.netlists(self.lib))?;
+        if made {
+            say(format!("extracted {} into {}", full, self.paths.netlists(self.lib).display()));
+        }
+
+        let devices = subckt.device_keys();
+        let written = self.sweep(&devices)?;
+        for path in &written {
+            say(format!("swept {}", path.display()));
+        }
+
+        let mut tables: TableSet = HashMap::new();
+        for device in &devices {
+            let path = sweep::table_path(&self.paths.tables(), &self.corner.process, self.corner.temp, device);
+            tables.insert(device.id(), Arc::new(table::load(&path)?));
+        }
+        Prepared::new(subckt, tables, self.corner.vdd, self.thresholds.clone())
+    }
+
+    pub fn sweep(&self, devices: &[netlist::DeviceKey]) -> Result<Vec<PathBuf>> {
+        let run = self.paths.sweep_run(&self.corner.process);
+        let request = sweep::SweepRequest {
+            root: &self.paths.root,
+            kit: &self.kit,
+            process: &self.corner.process,
+            jobs: vec![sweep::Job { temp: self.corner.temp, devices: devices.to_vec() }],
+            tables: &self.paths.tables(),
+            run_folder: &run,
+        };
+        let written = sweep::sweep(&request)?;
+        if run.exists() {
+            std::fs::remove_dir_all(&run).ok();
+        }
+        Ok(written)
+    }
+}
+
+/// A cell ready to simulate at one corner.
+pub struct Prepared {
+    pub cell: Subckt,
+    pub tables: TableSet,
+    pub vdd: f64,
+    pub thresholds: Thresholds,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    truths: Vec<TruthTable>,
+}
+
+/// One simulated point of an arc.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct ArcPoint {
+    pub side_state: usize,
+    pub input_edge: Edge,
+    pub output_edge: Edge,
+    pub timing: Timing,
+}
+
+impl Prepared {
+    pub fn new(cell: Subckt, tables: TableSet, vdd: f64, thresholds: Thresholds) -> Result<Prepared> {
+        let inputs = cell.inputs();
+        let outputs = cell.outputs();
+        let mut prepared = Prepared { cell, tables, vdd, thresholds, inputs, outputs, truths: Vec::new() };
+        let truths = prepared
+            .outputs
+            .clone()
+            .iter()
+            .map(|output| prepared.compute_truth(output))
+            .collect::<Result<Vec<_>>>()?;
+        prepared.truths = truths;
+        Ok(prepared)
+    }
+
+    fn level(&self, on: bool) -> f64 {
+        if on { self.vdd } else { 0.0 }
+    }
+
+    fn drive(&self, vector: usize) -> Vec<(String, Waveform)> {
+        self.inputs
+            .iter()
+            .enumerate()
+            .map(|(bit, name)| (name.clone(), Waveform::Dc(self.level(vector >> bit & 1 == 1))))
+            .collect()
+    }
+
+    /// DC node voltages with the inputs held at `vector` (bit i = input i).
+    pub fn dc(&self, vector: usize) -> Result<(Circuit, nalgebra::DVector<f64>)> {
+        let circuit = Circuit::new(&self.cell, &self.tables, self.vdd, &self.drive(vector), &[])?;
+        let guess = vec![self.vdd / 2.0; circuit.unknowns.len()];
+        let x = circuit.operating_point(0.0, &guess)?;
+        Ok((circuit, x))
+    }
+
+    fn compute_truth(&self, output: &str) -> Result<TruthTable> {
+        let mut rows = Vec::new();
+        for vector in 0..1usize << self.inputs.len() {
+            let (circuit, x) = self.dc(vector)?;
+            let value = x[circuit.unknown(output)?];
+            if value > 0.9 * self.vdd {
+                rows.push(true);
+            } else if value < 0.1 * self.vdd {
+                rows.push(false);
+            } else {
+                bail!("{}: {} settles at {:.3} V for input vector {:b}, not near a rail", self.cell.name, output, value, vector);
+            }
+        }
+        Ok(TruthTable { inputs: self.inputs.clone(), rows })
+    }
+
+    pub fn truth(&self, output: &str) -> Result<&TruthTable> {
+        let index = self
+            .outputs
+            .iter()
+            .position(|o| o == output)
+            .with_context(|| format!("{} has no output {}", self.cell.name, output))?;
+        Ok(&self.truths[index])
+    }
+
+    pub fn pin_bit(&self, pin: &str) -> Result<usize> {
+        self.inputs
+            .iter()
+            .position(|p| p == pin)
+            .with_context(|| format!("{} has no input {}", self.cell.name, pin))
+    }
+
+    /// One transient of an arc at one side state; `load` in farads, `slew` in seconds.
+    pub fn simulate(&self, pin: &str, output: &str, input_edge: Edge, side_state: usize, slew: f64, load: f64) -> Result<ArcPoint> {
+        let bit = self.pin_bit(pin)?;
+        let truth = self.truth(output)?;
+        let low = side_state & !(1 << bit);
+        let high = low | (1 << bit);
+        let (before, after) = match input_edge {
+            Edge::Rise => (truth.rows[low], truth.rows[high]),
+            Edge::Fall => (truth.rows[high], truth.rows[low]),
+        };
+        if before == after {
+            bail!("{}: side state {:b} does not sensitise {} to {}", self.cell.name, low, pin, output);
+        }
+        let output_edge = if after { Edge::Rise } else { Edge::Fall };
+
+        let ramp = self.thresholds.ramp(input_edge, slew, 0.0, self.vdd);
+        let Waveform::Ramp { duration, .. } = ramp else { unreachable!() };
+        let mut drive = self.drive(low);
+        for entry in drive.iter_mut() {
+            if entry.0 == pin {
+                entry.1 = ramp.clone();
+            }
+        }
+        let circuit = Circuit::new(&self.cell, &self.tables, self.vdd, &drive, &[(output.to_string(), load)])?;
+        let out = circuit.unknown(output)?;
+        let mut guess = vec![self.vdd / 2.0; circuit.unknowns.len()];
+        guess[out] = self.level(before);
+        let target = self.level(after);
+        let settle = SETTLE_SHARE * self.vdd;
+        let done = |time: f64, x: &nalgebra::DVector<f64>| time >= duration && (x[out] - target).abs() < settle;
+        let trace = circuit
+            .transient(&guess, &Settings::for_ramp(duration, self.vdd), &done)
+            .with_context(|| format!("{} {}->{} {} at slew {:.2} ps, load {:.3} fF", self.cell.name, pin, output, input_edge.name(), slew * 1e12, load * 1e15))?;
+        let timing = measure::timing(&self.thresholds, self.vdd, input_edge, &ramp, output_edge, &trace.time, &trace.node(out))?;
+        Ok(ArcPoint { side_state: low, input_edge, output_edge, timing })
+    }
+
+    pub fn side_states(&self, pin: &str, output: &str) -> Result<Vec<usize>> {
+        self.truth(output)?.sensitising_states(pin)
+    }
+
+    /// Every sensitising side state; the slowest delay, with that run's slew.
+    pub fn worst(&self, pin: &str, output: &str, input_edge: Edge, slew: f64, load: f64) -> Result<ArcPoint> {
+        let mut worst: Option<ArcPoint> = None;
+        for state in self.side_states(pin, output)? {
+            let point = self.simulate(pin, output, input_edge, state, slew, load)?;
+            worst = Some(slowest(worst, point));
+        }
+        worst.with_context(|| format!("{}: no side state sensitises {} to {}", self.cell.name, pin, output))
+    }
+
+    /// Input capacitance from the charge tables: the charge that the pin's source delivers over
+    /// a full swing between two DC states, over the swing; the largest over the side states.
+    pub fn pin_capacitance(&self, pin: &str) -> Result<f64> {
+        let bit = self.pin_bit(pin)?;
+        let mut largest: f64 = 0.0;
+        let mut states: Vec<usize> = Vec::new();
+        for output in &self.outputs {
+            states.extend(self.side_states(pin, output)?);
+        }
+        if states.is_empty() {
+            bail!("{}: pin {} sensitises no output", self.cell.name, pin);
+        }
+        for state in states {
+            let (low_circuit, low) = self.dc(state & !(1 << bit))?;
+            let (high_circuit, high) = self.dc(state | (1 << bit))?;
+            let charge = high_circuit.node_charge(pin, &high, 0.0)? - low_circuit.node_charge(pin, &low, 0.0)?;
+            largest = largest.max(charge / self.vdd);
+        }
+        Ok(largest)
+    }
+}
+
+/// The slower of two points; on a tie the first stays.
+pub fn slowest(current: Option<ArcPoint>, candidate: ArcPoint) -> ArcPoint {
+    match current {
+        Some(point) if point.timing.delay >= candidate.timing.delay => point,
+        _ => candidate,
+    }
+}
+
+// LIBERTY
+/// Input edge that makes each output edge, by the arc's sense.
+pub fn input_edge_for(sense: Sense, output_edge: Edge) -> Result<Edge> {
+    match sense {
+        Sense::NegativeUnate => Ok(output_edge.opposite()),
+        Sense::PositiveUnate => Ok(output_edge),
+        Sense::NonUnate => bail!("non-unate arcs are not characterised"),
+    }
+}
+
+/// Smallest load over the arcs, edges and side states at which the output slew reaches
+/// the library's 1.5 ns, with the slowest index slew at the input.
+pub fn max_capacitance(prepared: &Prepared, output: &str) -> Result<f64> {
+    let slew = KIT_SLEWS_NS[KIT_SLEWS_NS.len() - 1] * 1e-9;
+    let target = MAX_TRANSITION_NS * 1e-9;
+    let mut cases = Vec::new();
+    for pin in &prepared.inputs {
+        for state in prepared.side_states(pin, output)? {
+            for edge in [Edge::Rise, Edge::Fall] {
+                cases.push((pin.clone(), state, edge));
+            }
+        }
+    }
+    let loads: Vec<f64> = cases
+        .par_iter()
+        .map(|(pin, state, edge)| {
+            let slew_at = |load: f64| -> Result<f64> { Ok(prepared.simulate(pin, output, *edge, *state, slew, load)?.timing.slew) };
+            solve_load(&slew_at, target)
+        })
+        .collect::<Result<_>>()?;
+    Ok(loads.into_iter().fold(f64::INFINITY, f64::min))
+}
+
+/// Load at which a rising function of load reaches `target`, by secant steps from two loads.
+pub fn solve_load(slew_at: &dyn Fn(f64) -> Result<f64>, target: f64) -> Result<f64> {
+    let mut a = (50e-15, slew_at(50e-15)?);
+    let mut b = (200e-15, slew_at(200e-15)?);
+    for _ in 0..12 {
+        if (b.1 - a.1).abs() < 1e-18 {
+            bail!("output slew does not change with load");
+        }
+        let next = b.0 + (target - b.1) * (b.0 - a.0) / (b.1 - a.1);
+        if !(next > 0.0 && next < 1e-9) {
+            bail!("no load up to 1 nF gives an output slew of {:.3} ns", target * 1e9);
+        }
+        let value = slew_at(next)?;
+        a = b;
+        b = (next, value);
+        if (value - target).abs() < 1e-3 * target {
+            return Ok(next);
+        }
+    }
+    bail!("load for an output slew of {:.3} ns did not settle in 12 steps", target * 1e9)
+}
+
+/// The four tables of one arc over a slew and load grid (ns, pF), refined at the midpoints.
+pub fn arc_tables(prepared: &Prepared, pin: &str, output: &str, max_load_pf: f64) -> Result<liberty::Arc> {
+    let sense = prepared.truth(output)?.sense(pin)?;
+    let rise_input = input_edge_for(sense, Edge::Rise)?;
+    let fall_input = input_edge_for(sense, Edge::Fall)?;
+    let evaluate = move |slew_ns: f64, load_pf: f64| -> Result<Vec<f64>> {
+        let rise = prepared.worst(pin, output, rise_input, slew_ns * 1e-9, load_pf * 1e-12)?;
+        let fall = prepared.worst(pin, output, fall_input, slew_ns * 1e-9, load_pf * 1e-12)?;
+        Ok(vec![
+            rise.timing.delay * 1e9,
+            fall.timing.delay * 1e9,
+            rise.timing.slew * 1e9,
+            fall.timing.slew * 1e9,
+        ])
+    };
+    let loads = refine::geometric(FIRST_LOAD_PF, max_load_pf, 7);
+    let refined = refine::refine(KIT_SLEWS_NS.to_vec(), loads, &evaluate)?;
+    let mut values = refined.values.into_iter();
+    Ok(liberty::Arc {
+        related_pin: pin.to_string(),
+        sense,
+        index_1: refined.index_1,
+        index_2: refined.index_2,
+        cell_rise: values.next().unwrap(),
+        cell_fall: values.next().unwrap(),
+        rise_transition: values.next().unwrap(),
+        fall_transition: values.next().unwrap(),
+    })
+}
+
+pub fn cell_model(session: &Session, prepared: &Prepared) -> Result<liberty::Cell> {
+    let lef = session.kit.read(&session.kit.lef_path(session.lib))?;
+    let area = kit::lef_area(&lef, &prepared.cell.name)?;
+    let mut inputs = Vec::new();
+    for pin in &prepared.inputs {
+        let capacitance = prepared.pin_capacitance(pin)? * 1e12;
+        inputs.push(liberty::InputPin { name: pin.clone(), rise_capacitance: capacitance, fall_capacitance: capacitance });
+    }
+    let mut outputs = Vec::new();
+    for output in &prepared.outputs {
+        let max_load_pf = max_capacitance(prepared, output)? * 1e12;
+        let arcs = prepared
+            .inputs
+            .par_iter()
+            .map(|pin| arc_tables(prepared, pin, output, max_load_pf))
+            .collect::<Result<Vec<_>>>()?;
+        outputs.push(liberty::OutputPin {
+            name: output.clone(),
+            function: prepared.truth(output)?.function(),
+            max_capacitance: max_load_pf,
+            max_transition: MAX_TRANSITION_NS,
+            arcs,
+        });
+    }
+    Ok(liberty::Cell { name: prepared.cell.name.clone(), area, inputs, outputs, max_transition: MAX_TRANSITION_NS })
+}
+
+pub fn library_name(lib: Lib, corner: &Corner) -> String {
+    format!("skreff_{}__{}", lib.prefix().trim_end_matches("__"), corner.name)
+}
+
+pub fn header_units(header: &KitHeader) -> liberty::HeaderUnits {
+    liberty::HeaderUnits {
+        time_unit: header.time_unit.clone(),
+        voltage_unit: header.voltage_unit.clone(),
+        current_unit: header.current_unit.clone(),
+        leakage_power_unit: header.leakage_power_unit.clone(),
+        pulling_resistance_unit: header.pulling_resistance_unit.clone(),
+        capacitive_load_unit: header.capacitive_load_unit.clone(),
+        input_threshold_pct_rise: header.input_threshold_pct_rise,
+        input_threshold_pct_fall: header.input_threshold_pct_fall,
+        output_threshold_pct_rise: header.output_threshold_pct_rise,
+        output_threshold_pct_fall: header.output_threshold_pct_fall,
+        slew_lower_threshold_pct_rise: header.slew_lower_threshold_pct_rise,
+        slew_lower_threshold_pct_fall: header.slew_lower_threshold_pct_fall,
+        slew_upper_threshold_pct_rise: header.slew_upper_threshold_pct_rise,
+        slew_upper_threshold_pct_fall: header.slew_upper_threshold_pct_fall,
+        slew_derate_from_library: header.slew_derate_from_library,
+    }
+}
+
+pub fn conditions(corner: &Corner) -> liberty::Conditions {
+    liberty::Conditions {
+        corner_name: corner.name.clone(),
+        process: corner.process.clone(),
+        vdd: corner.vdd,
+        temp: corner.temp,
+        extrapolated: corner.is_extrapolated(),
+    }
+}
+
+/// Writes the header and one file per cell into out/LIB/CORNER/.
+pub fn write_library(session: &Session, cells: &[String], out: &Path, say: &mut dyn FnMut(String)) -> Result<Vec<PathBuf>> {
+    let folder = out.join(session.lib.name()).join(&session.corner.name);
+    std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    let note = format!(
+        "Generated by skreff {} lib --lib {} --corner {}; tables from its own solver on ngspice device tables.",
+        env!("CARGO_PKG_VERSION"),
+        session.lib.name(),
+        session.corner.name
+    );
+    let header = liberty::write_header(&library_name(session.lib, &session.corner), &header_units(&session.header), &conditions(&session.corner), &note);
+    let mut written = vec![folder.join("header.lib")];
+    table::write_atomic(&written[0], header.as_bytes())?;
+
+    for cell in cells {
+        let prepared = session.prepare(cell, say)?;
+        let started = std::time::Instant::now();
+        let model = cell_model(session, &prepared)?;
+        let text = liberty::write_cell(&model)?;
+        let path = folder.join(format!("{}.lib", prepared.cell.name));
+        table::write_atomic(&path, text.as_bytes())?;
+        say(format!("wrote {} in {:.1} s", path.display(), started.elapsed().as_secs_f64()));
+        written.push(path);
+    }
+    Ok(written)
+}

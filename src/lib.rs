@@ -1,0 +1,14 @@
+pub mod characterise;
+pub mod corner;
+pub mod kit;
+pub mod liberty;
+pub mod logic;
+pub mod measure;
+pub mod netlist;
+pub mod refine;
+pub mod rng;
+pub mod solver;
+pub mod sweep;
+pub mod table;
+pub mod units;
+pub mod verify;

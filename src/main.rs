@@ -1,0 +1,310 @@
+use anyhow::{Context, Result, bail};
+use clap::{Parser, Subcommand};
+use std::path::PathBuf;
+
+use skreff::characterise::{Paths, Session};
+use skreff::corner::Corner;
+use skreff::kit::{Kit, Lib};
+use skreff::measure::Edge;
+use skreff::{netlist, sweep, units, verify};
+
+#[derive(Parser)]
+#[command(name = "skreff", version, about = "Cell characteriser for sky130_fd_sc_hd and sky130_fd_sc_hdll")]
+struct Cli {
+    /// build folder
+    #[arg(long, global = true, default_value = "build")]
+    build: PathBuf,
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(clap::Args, Clone)]
+struct CornerArgs {
+    /// full corner name (tt_027C_1v80) or a process (tt, ss, ff) with --temp
+    #[arg(long)]
+    corner: Option<String>,
+    #[arg(long, allow_hyphen_values = true)]
+    temp: Option<f64>,
+    #[arg(long)]
+    vdd: Option<f64>,
+}
+
+impl CornerArgs {
+    fn resolve(&self) -> Result<Corner> {
+        let corner = Corner::resolve(self.corner.as_deref(), self.temp, self.vdd)?;
+        if corner.is_extrapolated() {
+            eprintln!("note: {} lies outside -40 to 125 C and is extrapolated", corner.name);
+        }
+        Ok(corner)
+    }
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Extract and normalise the kit's cell netlists into BUILD/netlists/LIB
+    Netlist {
+        #[arg(long, value_delimiter = ',', default_value = "hd")]
+        lib: Vec<String>,
+        /// cells (short or full names); default: the cells of signoff/LIB.limits.toml
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+        #[arg(long)]
+        force: bool,
+    },
+    /// Sweep the device tables of the cells' devices
+    Sweep {
+        #[arg(long, value_delimiter = ',', default_value = "hd")]
+        lib: Vec<String>,
+        #[arg(long, value_delimiter = ',', default_value = "tt")]
+        corner: Vec<String>,
+        #[arg(long, value_delimiter = ',', allow_hyphen_values = true, default_value = "27")]
+        temp: Vec<f64>,
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+    },
+    /// Simulate one arc on the solver
+    Sim {
+        cell: String,
+        /// PIN:OUTPUT
+        #[arg(long)]
+        arc: String,
+        #[arg(long)]
+        slew: String,
+        #[arg(long)]
+        load: String,
+        #[arg(long)]
+        lib: Option<String>,
+        #[command(flatten)]
+        corner: CornerArgs,
+        #[arg(long)]
+        csv: bool,
+    },
+    /// Write NLDM Liberty, one file per cell plus a header
+    Lib {
+        #[arg(long, default_value = "hd")]
+        lib: String,
+        #[command(flatten)]
+        corner: CornerArgs,
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+        #[arg(short, long, default_value = "build/lib")]
+        out: PathBuf,
+    },
+    /// The solver against ngspice transients at unseen points
+    Verify {
+        #[arg(long, default_value = "hd")]
+        lib: String,
+        #[command(flatten)]
+        corner: CornerArgs,
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+        #[arg(long, default_value_t = 3)]
+        points: usize,
+        #[arg(long, default_value_t = 1)]
+        seed: u64,
+        /// merged Liberty whose grid the points must avoid; default build/lib/LIB/CORNER.lib
+        #[arg(long)]
+        liberty: Option<PathBuf>,
+        #[arg(long, default_value = "reports")]
+        reports: PathBuf,
+    },
+}
+
+fn project_root() -> Result<PathBuf> {
+    let here = std::env::current_dir()?;
+    if here.join(sweep::TEMPLATE_PATH).exists() {
+        return Ok(here);
+    }
+    bail!("run skreff from the project's root ({} not found here)", sweep::TEMPLATE_PATH)
+}
+
+/// Cells of a library: the ones asked for, else the locked list of signoff/LIB.limits.toml.
+fn cell_list(root: &std::path::Path, lib: Lib, asked: &[String]) -> Result<Vec<String>> {
+    if !asked.is_empty() {
+        return Ok(asked.iter().map(|c| lib.full_cell(c)).collect());
+    }
+    let path = root.join("signoff").join(format!("{}.limits.toml", lib.name()));
+    let text = std::fs::read_to_string(&path).with_context(|| format!("missing {}", path.display()))?;
+    let cells: Vec<String> = text
+        .lines()
+        .map(str::trim)
+        .filter(|line| line.starts_with('"'))
+        .map(|line| line.trim_end_matches(',').trim_matches('"').to_string())
+        .collect();
+    if cells.is_empty() {
+        bail!("{} lists no cells", path.display());
+    }
+    Ok(cells)
+}
+
+fn say(line: String) {
+    eprintln!("{line}");
+}
+
+fn main() {
+    if let Err(error) = run() {
+        eprintln!("error: {error:#}");
+        std::process::exit(1);
+    }
+}
+
+fn run() -> Result<()> {
+    let cli = Cli::parse();
+    let root = project_root()?;
+    let paths = Paths { root: root.clone(), build: cli.build.clone() };
+    let kit = Kit::from_env();
+
+    match cli.command {
+        Command::Netlist { lib, cells, force } => {
+            for name in lib {
+                let lib = Lib::parse(&name)?;
+                let cells = cell_list(&root, lib, &cells)?;
+                for (cell, outcome) in netlist::extract(&kit, lib, &cells, &paths.netlists(lib), force)? {
+                    println!("{cell}: {outcome:?}");
+                }
+            }
+        }
+
+        Command::Sweep { lib, corner, temp, cells } => {
+            let mut devices = Vec::new();
+            for name in lib {
+                let lib = Lib::parse(&name)?;
+                for cell in cell_list(&root, lib, &cells)? {
+                    let (subckt, made) = netlist::ensure_netlist(&kit, lib, &cell, &paths.netlists(lib))?;
+                    if made {
+                        say(format!("extracted {cell}"));
+                    }
+                    for key in subckt.device_keys() {
+                        if !devices.contains(&key) {
+                            devices.push(key);
+                        }
+                    }
+                }
+            }
+            let results: Vec<Result<Vec<PathBuf>>> = {
+                use rayon::prelude::*;
+                corner
+                    .par_iter()
+                    .map(|process| {
+                        let run = paths.sweep_run(process);
+                        let request = sweep::SweepRequest {
+                            root: &root,
+                            kit: &kit,
+                            process,
+                            jobs: temp.iter().map(|&t| sweep::Job { temp: t, devices: devices.clone() }).collect(),
+                            tables: &paths.tables(),
+                            run_folder: &run,
+                        };
+                        let written = sweep::sweep(&request);
+                        if written.is_ok() {
+                            std::fs::remove_dir_all(&run).ok();
+                        }
+                        written
+                    })
+                    .collect()
+            };
+            for (process, result) in corner.iter().zip(results) {
+                let written = result.with_context(|| format!("sweep of process {process}"))?;
+                if written.is_empty() {
+                    println!("{process}: tables up to date");
+                }
+                for path in written {
+                    println!("{}", path.display());
+                }
+            }
+        }
+
+        Command::Sim { cell, arc, slew, load, lib, corner, csv } => {
+            let slew = units::parse_time(&slew)?;
+            let load = units::parse_capacitance(&load)?;
+            let lib = match lib {
+                Some(name) => Lib::parse(&name)?,
+                None if cell.starts_with(Lib::Hdll.prefix()) => Lib::Hdll,
+                None => Lib::Hd,
+            };
+            let (pin, output) = arc.split_once(':').context("--arc is PIN:OUTPUT, e.g. A:Y")?;
+            let session = Session::new(kit, lib, corner.resolve()?, paths)?;
+            let prepared = session.prepare(&cell, &mut say)?;
+            let states = prepared.side_states(pin, output)?;
+            if csv {
+                println!("cell,pin,output,input_edge,output_edge,side_state,slew_ps,load_ff,delay_ps,out_slew_ps");
+            }
+            for edge in [Edge::Rise, Edge::Fall] {
+                for &state in &states {
+                    let point = prepared.simulate(pin, output, edge, state, slew, load)?;
+                    let side = side_state_text(&prepared.inputs, pin, state);
+                    if csv {
+                        println!(
+                            "{},{},{},{},{},{},{:.3},{:.4},{:.4},{:.4}",
+                            prepared.cell.name,
+                            pin,
+                            output,
+                            edge.name(),
+                            point.output_edge.name(),
+                            side,
+                            slew * 1e12,
+                            load * 1e15,
+                            point.timing.delay * 1e12,
+                            point.timing.slew * 1e12
+                        );
+                    } else {
+                        println!(
+                            "{} {}->{} input {} output {} [{}]: delay {:.3} ps, slew {:.3} ps",
+                            prepared.cell.name,
+                            pin,
+                            output,
+                            edge.name(),
+                            point.output_edge.name(),
+                            side,
+                            point.timing.delay * 1e12,
+                            point.timing.slew * 1e12
+                        );
+                    }
+                }
+            }
+            if !csv {
+                let t = &prepared.thresholds;
+                println!(
+                    "thresholds: delay {}%/{}% in, {}%/{}% out; slew {}-{}% rise, {}-{}% fall; derate {}",
+                    t.input_rise, t.input_fall, t.output_rise, t.output_fall, t.slew_lower_rise, t.slew_upper_rise, t.slew_lower_fall, t.slew_upper_fall, t.derate
+                );
+            }
+        }
+
+        Command::Lib { lib, corner, cells, out } => {
+            let lib = Lib::parse(&lib)?;
+            let cells = cell_list(&root, lib, &cells)?;
+            let session = Session::new(kit, lib, corner.resolve()?, paths)?;
+            skreff::characterise::write_library(&session, &cells, &out, &mut say)?;
+        }
+
+        Command::Verify { lib, corner, cells, points, seed, liberty, reports } => {
+            let lib = Lib::parse(&lib)?;
+            let cells = cell_list(&root, lib, &cells)?;
+            let session = Session::new(kit, lib, corner.resolve()?, paths)?;
+            let liberty = liberty.unwrap_or_else(|| {
+                session
+                    .paths
+                    .build
+                    .join("lib")
+                    .join(lib.name())
+                    .join(format!("{}.lib", session.corner.name))
+            });
+            let passed = verify::run(&session, &cells, points, seed, &liberty, &reports, &mut say)?;
+            if !passed {
+                bail!("a point misses the bound of 5% or 2 ps; see the report");
+            }
+        }
+    }
+    Ok(())
+}
+
+fn side_state_text(inputs: &[String], pin: &str, state: usize) -> String {
+    let sides: Vec<String> = inputs
+        .iter()
+        .enumerate()
+        .filter(|(_, name)| name.as_str() != pin)
+        .map(|(bit, name)| format!("{}={}", name, state >> bit & 1))
+        .collect();
+    if sides.is_empty() { "-".to_string() } else { sides.join(" ") }
+}

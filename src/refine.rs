@@ -1,0 +1,226 @@
+use anyhow::{Context, Result, bail};
+use rayon::prelude::*;
+use std::collections::{HashMap, HashSet};
+
+use crate::liberty::bilinear;
+
+pub const MAX_POINTS: usize = 13;
+pub const RELATIVE_TOLERANCE: f64 = 0.01;
+pub const ABSOLUTE_TOLERANCE: f64 = 0.0005; // ns
+pub const KIT_SLEWS: [f64; 7] = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]; // ns
+pub const MIN_LOAD: f64 = 0.0005; // pF
+pub const INITIAL_LOADS: usize = 7;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Axis {
+    Slew,
+    Load,
+}
+
+/// values[table][i][j] is at index_1[i] (ns) and index_2[j] (pF).
+#[derive(Clone, Debug)]
+pub struct Refined {
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    pub values: Vec<Vec<Vec<f64>>>,
+    /// per table, over every interval midpoint of the final grid, as a share of tolerance
+    pub worst_midpoint_miss: Vec<f64>,
+    /// in order of addition
+    pub added: Vec<(Axis, f64)>,
+}
+
+pub type Evaluate<'a> = dyn Fn(f64, f64) -> Result<Vec<f64>> + Sync + 'a;
+
+pub fn geometric(first: f64, last: f64, count: usize) -> Vec<f64> {
+    match count {
+        0 => Vec::new(),
+        1 => vec![first],
+        _ => (0..count)
+            .map(|k| {
+                if k == count - 1 {
+                    last
+                } else {
+                    first * (last / first).powf(k as f64 / (count - 1) as f64)
+                }
+            })
+            .collect(),
+    }
+}
+
+pub fn initial_loads(max_capacitance: f64) -> Vec<f64> {
+    geometric(MIN_LOAD, max_capacitance, INITIAL_LOADS)
+}
+
+pub fn interval_miss(exact: f64, interpolated: f64) -> f64 {
+    (exact - interpolated).abs() / (RELATIVE_TOLERANCE * exact.abs()).max(ABSOLUTE_TOLERANCE)
+}
+
+fn check_axis(index: &[f64], what: &str) -> Result<()> {
+    if index.len() < 2 || index.len() > MAX_POINTS {
+        bail!("{what} axis has {} points, expected 2 to {}", index.len(), MAX_POINTS);
+    }
+    for (k, &value) in index.iter().enumerate() {
+        if !value.is_finite() {
+            bail!("{what} axis point {k} is {value}");
+        }
+        if k > 0 && value <= index[k - 1] {
+            bail!(
+                "{what} axis is not increasing: point {k} ({value}) follows {}",
+                index[k - 1]
+            );
+        }
+    }
+    Ok(())
+}
+
+// CACHE
+fn key(slew: f64, load: f64) -> (u64, u64) {
+    (slew.to_bits(), load.to_bits())
+}
+
+struct Cache<'a> {
+    evaluate: &'a Evaluate<'a>,
+    points: HashMap<(u64, u64), Vec<f64>>,
+    tables: Option<usize>,
+}
+
+impl Cache<'_> {
+    /// Results are checked in list order after the parallel batch, so the error reported
+    /// does not depend on thread timing.
+    fn fill(&mut self, points: &[(f64, f64)]) -> Result<()> {
+        let mut seen = HashSet::new();
+        let missing: Vec<(f64, f64)> = points
+            .iter()
+            .copied()
+            .filter(|&(slew, load)| !self.points.contains_key(&key(slew, load)) && seen.insert(key(slew, load)))
+            .collect();
+
+        let evaluate = self.evaluate;
+        let results: Vec<Result<Vec<f64>>> = missing
+            .par_iter()
+            .map(|&(slew, load)| {
+                evaluate(slew, load).with_context(|| format!("evaluation at slew {slew} ns, load {load} pF failed"))
+            })
+            .collect();
+
+        for (&(slew, load), result) in missing.iter().zip(results) {
+            let values = result?;
+            let tables = *self.tables.get_or_insert(values.len());
+            if values.is_empty() || values.len() != tables {
+                bail!(
+                    "evaluation at slew {slew} ns, load {load} pF gave {} values, expected {}",
+                    values.len(),
+                    tables.max(1)
+                );
+            }
+            if let Some(bad) = values.iter().find(|v| !v.is_finite()) {
+                bail!("evaluation at slew {slew} ns, load {load} pF gave {bad}");
+            }
+            self.points.insert(key(slew, load), values);
+        }
+        Ok(())
+    }
+
+    fn get(&self, slew: f64, load: f64) -> &[f64] {
+        &self.points[&key(slew, load)]
+    }
+}
+
+fn midpoints(index: &[f64]) -> Vec<f64> {
+    index.windows(2).map(|pair| 0.5 * (pair[0] + pair[1])).collect()
+}
+
+// REFINEMENT
+pub fn refine(mut index_1: Vec<f64>, mut index_2: Vec<f64>, evaluate: &Evaluate<'_>) -> Result<Refined> {
+    check_axis(&index_1, "slew")?;
+    check_axis(&index_2, "load")?;
+    let mut cache = Cache {
+        evaluate,
+        points: HashMap::new(),
+        tables: None,
+    };
+    let mut added = Vec::new();
+
+    loop {
+        let slew_midpoints = midpoints(&index_1);
+        let load_midpoints = midpoints(&index_2);
+
+        // grid and midpoints
+        let mut points = Vec::new();
+        for &slew in &index_1 {
+            points.extend(index_2.iter().map(|&load| (slew, load)));
+            points.extend(load_midpoints.iter().map(|&load| (slew, load)));
+        }
+        for &slew in &slew_midpoints {
+            points.extend(index_2.iter().map(|&load| (slew, load)));
+        }
+        cache.fill(&points)?;
+
+        let tables = cache.tables.unwrap_or(0);
+        let values: Vec<Vec<Vec<f64>>> = (0..tables)
+            .map(|t| {
+                index_1
+                    .iter()
+                    .map(|&slew| index_2.iter().map(|&load| cache.get(slew, load)[t]).collect())
+                    .collect()
+            })
+            .collect();
+
+        // misses per interval and per table
+        let mut worst_midpoint_miss = vec![0.0f64; tables];
+        let mut miss_at = |slew: f64, load: f64| -> f64 {
+            let exact = cache.get(slew, load);
+            let mut worst = 0.0f64;
+            for t in 0..tables {
+                let miss = interval_miss(exact[t], bilinear(&index_1, &index_2, &values[t], slew, load));
+                worst_midpoint_miss[t] = worst_midpoint_miss[t].max(miss);
+                worst = worst.max(miss);
+            }
+            worst
+        };
+        let slew_misses: Vec<f64> = slew_midpoints
+            .iter()
+            .map(|&slew| index_2.iter().map(|&load| miss_at(slew, load)).fold(0.0, f64::max))
+            .collect();
+        let load_misses: Vec<f64> = load_midpoints
+            .iter()
+            .map(|&load| index_1.iter().map(|&slew| miss_at(slew, load)).fold(0.0, f64::max))
+            .collect();
+
+        // worst interval on an axis with room
+        let mut choice: Option<(Axis, usize, f64)> = None;
+        for (axis, misses, room) in [
+            (Axis::Slew, &slew_misses, index_1.len() < MAX_POINTS),
+            (Axis::Load, &load_misses, index_2.len() < MAX_POINTS),
+        ] {
+            if !room {
+                continue;
+            }
+            for (k, &miss) in misses.iter().enumerate() {
+                if miss > 1.0 && choice.is_none_or(|(_, _, worst)| miss > worst) {
+                    choice = Some((axis, k, miss));
+                }
+            }
+        }
+
+        match choice {
+            None => {
+                return Ok(Refined {
+                    index_1,
+                    index_2,
+                    values,
+                    worst_midpoint_miss,
+                    added,
+                });
+            }
+            Some((Axis::Slew, k, _)) => {
+                index_1.insert(k + 1, slew_midpoints[k]);
+                added.push((Axis::Slew, slew_midpoints[k]));
+            }
+            Some((Axis::Load, k, _)) => {
+                index_2.insert(k + 1, load_midpoints[k]);
+                added.push((Axis::Load, load_midpoints[k]));
+            }
+        }
+    }
+}

@@ -1,0 +1,515 @@
+use anyhow::{Context, Result, bail};
+use nalgebra::{DMatrix, DVector};
+use std::collections::HashMap;
+use std::sync::Arc;
+
+use crate::netlist::{Polarity, Subckt};
+use crate::table::DeviceTable;
+
+pub type TableSet = HashMap<String, Arc<DeviceTable>>;
+
+pub const RAILS: [&str; 4] = ["VPWR", "VPB", "VGND", "VNB"];
+
+// LIMITS
+pub const MAX_NEWTON: usize = 30;
+pub const MAX_HALVINGS: usize = 8;
+pub const MAX_STEPS: usize = 200_000;
+pub const GMIN_START: f64 = 1e-3;
+pub const GMIN: f64 = 1e-12;
+pub const MAX_EXCESS: f64 = 0.2;
+const ABSOLUTE_VOLTAGE: f64 = 1e-6;
+const RELATIVE_VOLTAGE: f64 = 1e-3;
+const RESIDUAL_CURRENT: f64 = 1e-12;
+const NEWTON_STEP_LIMIT: f64 = 0.3;
+
+/// Voltage of a driven node against time.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Waveform {
+    Dc(f64),
+    Ramp { start: f64, duration: f64, from: f64, to: f64 },
+}
+
+impl Waveform {
+    pub fn at(&self, time: f64) -> f64 {
+        match *self {
+            Waveform::Dc(value) => value,
+            Waveform::Ramp { start, duration, from, to } => {
+                let share = ((time - start) / duration).clamp(0.0, 1.0);
+                from + (to - from) * share
+            }
+        }
+    }
+
+    fn corners(&self) -> Vec<f64> {
+        match *self {
+            Waveform::Dc(_) => Vec::new(),
+            Waveform::Ramp { start, duration, .. } => vec![start, start + duration],
+        }
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Node {
+    Fixed(usize),
+    Unknown(usize),
+}
+
+#[derive(Clone, Debug)]
+struct Instance {
+    table: Arc<DeviceTable>,
+    polarity: Polarity,
+    multiplier: f64,
+    terminals: [Node; 4],
+}
+
+/// Terminal currents and charges of one device with their derivatives, in D, G, S, B order.
+#[derive(Clone, Copy, Debug, Default)]
+pub struct Stamp {
+    pub current: [f64; 4],
+    pub charge: [f64; 4],
+    pub d_current: [[f64; 4]; 4],
+    pub d_charge: [[f64; 4]; 4],
+    pub excess: f64,
+}
+
+const D: usize = 0;
+const G: usize = 1;
+const S: usize = 2;
+const B: usize = 3;
+
+/// One device at terminal voltages v (D, G, S, B), from its table.
+pub fn evaluate(table: &DeviceTable, polarity: Polarity, multiplier: f64, v: [f64; 4]) -> Stamp {
+    let sign = match polarity {
+        Polarity::N => 1.0,
+        Polarity::P => -1.0,
+    };
+    let w = v.map(|x| sign * x);
+
+    // symmetric device: the lower terminal is the source
+    let (drain, source) = if w[D] >= w[S] { (D, S) } else { (S, D) };
+    let vgs = w[G] - w[source];
+    let vds = w[drain] - w[source];
+    let vsb = w[source] - w[B];
+    let sample = table.sample(vgs, vds, vsb);
+
+    let partials = |l: &crate::table::Lookup| -> [f64; 4] {
+        let mut d = [0.0; 4];
+        d[G] = l.d_vgs;
+        d[drain] = l.d_vds;
+        d[source] = -l.d_vgs - l.d_vds + l.d_vsb;
+        d[B] = -l.d_vsb;
+        d
+    };
+
+    let mut stamp = Stamp { excess: sample.excess, ..Stamp::default() };
+    let id = partials(&sample.id);
+    stamp.current[drain] = sign * multiplier * sample.id.value;
+    stamp.current[source] = -sign * multiplier * sample.id.value;
+    for k in 0..4 {
+        stamp.d_current[drain][k] = multiplier * id[k];
+        stamp.d_current[source][k] = -multiplier * id[k];
+    }
+
+    let charges = [(G, &sample.qg), (drain, &sample.qd), (source, &sample.qs)];
+    for (terminal, lookup) in charges {
+        let d = partials(lookup);
+        stamp.charge[terminal] = sign * multiplier * lookup.value;
+        stamp.charge[B] -= sign * multiplier * lookup.value;
+        for k in 0..4 {
+            stamp.d_charge[terminal][k] = multiplier * d[k];
+            stamp.d_charge[B][k] -= multiplier * d[k];
+        }
+    }
+    stamp
+}
+
+/// A cell with its rails, driven inputs and loads, ready to solve.
+#[derive(Clone, Debug)]
+pub struct Circuit {
+    pub unknowns: Vec<String>,
+    pub fixed: Vec<(String, Waveform)>,
+    load: Vec<f64>,
+    devices: Vec<Instance>,
+}
+
+/// Node charges and currents of the unknowns, with their Jacobians.
+struct System {
+    charge: DVector<f64>,
+    current: DVector<f64>,
+    d_charge: DMatrix<f64>,
+    d_current: DMatrix<f64>,
+    excess: f64,
+}
+
+impl Circuit {
+    /// `drive` gives every input port a waveform; `loads` puts a capacitance (F) on a node.
+    pub fn new(cell: &Subckt, tables: &TableSet, vdd: f64, drive: &[(String, Waveform)], loads: &[(String, f64)]) -> Result<Circuit> {
+        let mut fixed: Vec<(String, Waveform)> = Vec::new();
+        for rail in RAILS {
+            let level = if rail == "VPWR" || rail == "VPB" { vdd } else { 0.0 };
+            fixed.push((rail.to_string(), Waveform::Dc(level)));
+        }
+        for input in cell.inputs() {
+            let waveform = drive
+                .iter()
+                .find(|(name, _)| *name == input)
+                .map(|(_, w)| w.clone())
+                .with_context(|| format!("{}: input {} has no drive", cell.name, input))?;
+            fixed.push((input, waveform));
+        }
+        for (name, _) in drive {
+            if !fixed.iter().any(|(n, _)| n == name) {
+                bail!("{}: {} is not an input of the cell", cell.name, name);
+            }
+        }
+
+        let mut unknowns: Vec<String> = cell.outputs();
+        unknowns.extend(cell.internal_nodes());
+        let mut load = vec![0.0; unknowns.len()];
+        for (name, capacitance) in loads {
+            let index = unknowns
+                .iter()
+                .position(|n| n == name)
+                .with_context(|| format!("{}: no node {} to load", cell.name, name))?;
+            load[index] += capacitance;
+        }
+
+        let node = |name: &str| -> Result<Node> {
+            if let Some(i) = fixed.iter().position(|(n, _)| n == name) {
+                return Ok(Node::Fixed(i));
+            }
+            if let Some(i) = unknowns.iter().position(|n| n == name) {
+                return Ok(Node::Unknown(i));
+            }
+            bail!("{}: node {} is neither driven nor solved", cell.name, name)
+        };
+        let mut devices = Vec::new();
+        for device in &cell.devices {
+            let id = device.key.id();
+            let table = tables
+                .get(&id)
+                .with_context(|| format!("{}: no table for {}", cell.name, id))?
+                .clone();
+            devices.push(Instance {
+                table,
+                polarity: device.key.polarity(),
+                multiplier: device.m,
+                terminals: [node(&device.drain)?, node(&device.gate)?, node(&device.source)?, node(&device.bulk)?],
+            });
+        }
+        Ok(Circuit { unknowns, fixed, load, devices })
+    }
+
+    pub fn unknown(&self, name: &str) -> Result<usize> {
+        self.unknowns
+            .iter()
+            .position(|n| n == name)
+            .with_context(|| format!("no solved node {name}"))
+    }
+
+    fn breakpoints(&self) -> Vec<f64> {
+        let mut times: Vec<f64> = self.fixed.iter().flat_map(|(_, w)| w.corners()).collect();
+        times.sort_by(|a, b| a.partial_cmp(b).unwrap());
+        times.dedup();
+        times
+    }
+
+    fn voltage(&self, node: Node, x: &DVector<f64>, time: f64) -> f64 {
+        match node {
+            Node::Fixed(i) => self.fixed[i].1.at(time),
+            Node::Unknown(i) => x[i],
+        }
+    }
+
+    fn system(&self, x: &DVector<f64>, time: f64, gmin: f64) -> System {
+        self.system_anchored(x, time, gmin, None)
+    }
+
+    /// Node charges and currents with gmin from every solved node to ground, or to `anchor`.
+    fn system_anchored(&self, x: &DVector<f64>, time: f64, gmin: f64, anchor: Option<&DVector<f64>>) -> System {
+        let n = self.unknowns.len();
+        let mut system = System {
+            charge: DVector::zeros(n),
+            current: DVector::zeros(n),
+            d_charge: DMatrix::zeros(n, n),
+            d_current: DMatrix::zeros(n, n),
+            excess: 0.0,
+        };
+        for i in 0..n {
+            system.charge[i] = self.load[i] * x[i];
+            system.d_charge[(i, i)] = self.load[i];
+            system.current[i] = gmin * (x[i] - anchor.map_or(0.0, |a| a[i]));
+            system.d_current[(i, i)] = gmin;
+        }
+        for device in &self.devices {
+            let v = device.terminals.map(|t| self.voltage(t, x, time));
+            let stamp = evaluate(&device.table, device.polarity, device.multiplier, v);
+            system.excess = system.excess.max(stamp.excess);
+            for (a, terminal) in device.terminals.iter().enumerate() {
+                let Node::Unknown(row) = *terminal else { continue };
+                system.current[row] += stamp.current[a];
+                system.charge[row] += stamp.charge[a];
+                for (b, other) in device.terminals.iter().enumerate() {
+                    let Node::Unknown(column) = *other else { continue };
+                    system.d_current[(row, column)] += stamp.d_current[a][b];
+                    system.d_charge[(row, column)] += stamp.d_charge[a][b];
+                }
+            }
+        }
+        system
+    }
+
+    /// Total device charge on a node (driven or solved), as the node's source sees it.
+    pub fn node_charge(&self, name: &str, x: &DVector<f64>, time: f64) -> Result<f64> {
+        let target = if let Some(i) = self.fixed.iter().position(|(n, _)| n == name) {
+            Node::Fixed(i)
+        } else {
+            Node::Unknown(self.unknown(name)?)
+        };
+        let mut total = 0.0;
+        for device in &self.devices {
+            let v = device.terminals.map(|t| self.voltage(t, x, time));
+            let stamp = evaluate(&device.table, device.polarity, device.multiplier, v);
+            for (a, terminal) in device.terminals.iter().enumerate() {
+                if *terminal == target {
+                    total += stamp.charge[a];
+                }
+            }
+        }
+        Ok(total)
+    }
+
+    fn describe(&self, x: &DVector<f64>) -> String {
+        self.unknowns
+            .iter()
+            .zip(x.iter())
+            .map(|(n, v)| format!("{n}={v:.4} V"))
+            .collect::<Vec<_>>()
+            .join(", ")
+    }
+
+    // DC
+    /// Operating point at `time`, by Newton from the logic levels in `guess`. Stepping gmin
+    /// from 1e-3 S down holds the nodes to the guess, not to ground: a pfet stack held near
+    /// 0 V by 1 mS sits far off the table grid and Newton wanders there.
+    pub fn operating_point(&self, time: f64, guess: &[f64]) -> Result<DVector<f64>> {
+        let anchor = DVector::from_column_slice(guess);
+        let mut x = anchor.clone();
+        let mut gmin = GMIN_START;
+        while gmin > GMIN * 1.000001 {
+            x = self.newton_dc(x, time, gmin, Some(&anchor)).with_context(|| {
+                format!("DC operating point did not converge at gmin {gmin:.0e} S")
+            })?;
+            gmin /= 10.0;
+        }
+        x = self
+            .newton_dc(x, time, GMIN, None)
+            .with_context(|| format!("DC operating point did not converge at gmin {GMIN:.0e} S"))?;
+        let system = self.system(&x, time, GMIN);
+        if system.excess > MAX_EXCESS {
+            bail!("DC operating point leaves the table grid by {:.3} V ({})", system.excess, self.describe(&x));
+        }
+        Ok(x)
+    }
+
+    fn newton_dc(&self, mut x: DVector<f64>, time: f64, gmin: f64, anchor: Option<&DVector<f64>>) -> Result<DVector<f64>> {
+        for _ in 0..MAX_NEWTON {
+            let system = self.system_anchored(&x, time, gmin, anchor);
+            let delta = solve(&system.d_current, &(-&system.current))?;
+            let step = damp(&delta);
+            x += &step;
+            let after = self.system_anchored(&x, time, gmin, anchor);
+            if converged(&step, &x) && after.current.amax() < RESIDUAL_CURRENT {
+                return Ok(x);
+            }
+        }
+        bail!("no convergence in {} Newton iterations ({})", MAX_NEWTON, self.describe(&x))
+    }
+
+    // TRANSIENT
+    /// Trapezoidal integration on charge from the DC point at time zero, until `done` says so.
+    pub fn transient(&self, guess: &[f64], settings: &Settings, done: &dyn Fn(f64, &DVector<f64>) -> bool) -> Result<Trace> {
+        let mut x = self.operating_point(0.0, guess)?;
+        let mut time = 0.0;
+        let mut now = self.system(&x, time, GMIN);
+        let mut trace = Trace { time: vec![0.0], values: vec![x.iter().copied().collect()], max_excess: now.excess, extrapolated: 0 };
+        let mut history: Vec<(f64, DVector<f64>)> = vec![(0.0, now.charge.clone())];
+        let breakpoints = self.breakpoints();
+        let mut step = settings.first_step;
+
+        for _ in 0..MAX_STEPS {
+            if done(time, &x) {
+                return Ok(trace);
+            }
+
+            // step limits
+            let mut limit = settings.max_step;
+            if let Some(next) = breakpoints.iter().find(|&&b| b > time * (1.0 + 1e-12) + 1e-18) {
+                if self.input_moving(time) {
+                    limit = limit.min(settings.ramp_step);
+                }
+                limit = limit.min(next - time);
+            }
+            let mut h = step.min(limit);
+
+            let mut halvings = 0;
+            let accepted = loop {
+                match self.trapezoidal_step(&x, &now, time, h) {
+                    Ok((next, system)) => {
+                        let swing = (&next - &x).amax();
+                        let error = local_error(&history, time + h, &system.charge, &system.d_charge);
+                        let ratio = (error / settings.voltage_tolerance).max(swing / settings.max_voltage_step);
+                        if ratio <= 1.0 {
+                            break (next, system, ratio);
+                        }
+                        h *= (0.9 / ratio.cbrt()).clamp(0.1, 0.5);
+                    }
+                    Err(_) => h *= 0.5,
+                }
+                halvings += 1;
+                if halvings > MAX_HALVINGS {
+                    bail!(
+                        "step at {:.3} ps cut {} times without convergence ({})",
+                        time * 1e12,
+                        MAX_HALVINGS,
+                        self.describe(&x)
+                    );
+                }
+            };
+            let (next, system, ratio) = accepted;
+
+            time += h;
+            x = next;
+            if system.excess > MAX_EXCESS {
+                bail!("solution leaves the table grid by {:.3} V at {:.3} ps ({})", system.excess, time * 1e12, self.describe(&x));
+            }
+            if system.excess > 0.0 {
+                trace.extrapolated += 1;
+            }
+            trace.max_excess = trace.max_excess.max(system.excess);
+            history.push((time, system.charge.clone()));
+            if history.len() > 4 {
+                history.remove(0);
+            }
+            now = system;
+            trace.time.push(time);
+            trace.values.push(x.iter().copied().collect());
+            step = h * (0.9 / ratio.max(1e-3).cbrt()).clamp(0.5, 2.0);
+        }
+        bail!("transient hit {} steps at {:.3} ps ({})", MAX_STEPS, time * 1e12, self.describe(&x))
+    }
+
+    fn input_moving(&self, time: f64) -> bool {
+        self.fixed.iter().any(|(_, w)| match *w {
+            Waveform::Ramp { start, duration, .. } => time >= start - 1e-18 && time < start + duration,
+            Waveform::Dc(_) => false,
+        })
+    }
+
+    fn trapezoidal_step(&self, x: &DVector<f64>, now: &System, time: f64, h: f64) -> Result<(DVector<f64>, System)> {
+        let next_time = time + h;
+        let mut guess = x.clone();
+        for _ in 0..MAX_NEWTON {
+            let system = self.system(&guess, next_time, GMIN);
+            let residual = &system.charge - &now.charge + (&system.current + &now.current) * (h / 2.0);
+            let jacobian = &system.d_charge + &system.d_current * (h / 2.0);
+            let delta = solve(&jacobian, &(-&residual))?;
+            let step = damp(&delta);
+            guess += &step;
+            if converged(&step, &guess) {
+                let system = self.system(&guess, next_time, GMIN);
+                let residual = &system.charge - &now.charge + (&system.current + &now.current) * (h / 2.0);
+                if residual.amax() * 2.0 / h < RESIDUAL_CURRENT {
+                    return Ok((guess, system));
+                }
+            }
+        }
+        bail!("Newton did not converge")
+    }
+}
+
+fn solve(matrix: &DMatrix<f64>, rhs: &DVector<f64>) -> Result<DVector<f64>> {
+    matrix.clone().lu().solve(rhs).context("singular Jacobian")
+}
+
+fn damp(delta: &DVector<f64>) -> DVector<f64> {
+    let largest = delta.amax();
+    if largest > NEWTON_STEP_LIMIT {
+        delta * (NEWTON_STEP_LIMIT / largest)
+    } else {
+        delta.clone()
+    }
+}
+
+fn converged(step: &DVector<f64>, x: &DVector<f64>) -> bool {
+    step.iter()
+        .zip(x.iter())
+        .all(|(d, v)| d.abs() < ABSOLUTE_VOLTAGE + RELATIVE_VOLTAGE * v.abs())
+}
+
+/// Local truncation error of the trapezoidal rule, h^3/12 * Q''', from the third divided
+/// difference of node charges, in volts through each node's own capacitance.
+fn local_error(history: &[(f64, DVector<f64>)], time: f64, charge: &DVector<f64>, d_charge: &DMatrix<f64>) -> f64 {
+    if history.len() < 3 {
+        return 0.0;
+    }
+    let points: Vec<(f64, &DVector<f64>)> = history[history.len() - 3..]
+        .iter()
+        .map(|(t, q)| (*t, q))
+        .chain(std::iter::once((time, charge)))
+        .collect();
+    let h = points[3].0 - points[2].0;
+    let mut worst: f64 = 0.0;
+    for node in 0..charge.len() {
+        let mut level: Vec<f64> = points.iter().map(|(_, q)| q[node]).collect();
+        let mut width = 1;
+        while level.len() > 1 {
+            level = (0..level.len() - 1)
+                .map(|i| (level[i + 1] - level[i]) / (points[i + width].0 - points[i].0))
+                .collect();
+            width += 1;
+        }
+        let third_derivative = 6.0 * level[0];
+        let capacitance = d_charge[(node, node)].abs().max(1e-18);
+        worst = worst.max((h.powi(3) / 12.0 * third_derivative).abs() / capacitance);
+    }
+    worst
+}
+
+/// Step control of one transient.
+#[derive(Clone, Debug)]
+pub struct Settings {
+    pub first_step: f64,
+    pub max_step: f64,
+    pub ramp_step: f64,
+    pub voltage_tolerance: f64,
+    pub max_voltage_step: f64,
+}
+
+impl Settings {
+    /// Steps for a ramp of `duration` on a supply `vdd`.
+    pub fn for_ramp(duration: f64, vdd: f64) -> Settings {
+        Settings {
+            first_step: (duration / 50.0).min(1e-12),
+            max_step: 1e-9,
+            ramp_step: duration / 10.0,
+            voltage_tolerance: 2e-4 * vdd,
+            max_voltage_step: 0.02 * vdd,
+        }
+    }
+}
+
+/// Accepted time points of a transient.
+#[derive(Clone, Debug)]
+pub struct Trace {
+    pub time: Vec<f64>,
+    pub values: Vec<Vec<f64>>,
+    pub max_excess: f64,
+    pub extrapolated: usize,
+}
+
+impl Trace {
+    pub fn node(&self, index: usize) -> Vec<f64> {
+        self.values.iter().map(|v| v[index]).collect()
+    }
+}

@@ -1,0 +1,479 @@
+use anyhow::{Context, Result, bail};
+use std::fs;
+use std::path::Path;
+
+use crate::netlist::Polarity;
+
+pub const MAX_FILE_BYTES: u64 = 50_000;
+pub const FORMAT: &str = "skreff-table-1";
+
+// AXES
+// An off device can see its gate a whole supply plus an overshoot beyond its source
+// (nor3_1's pfet stack discharged to 0 V under a gate at VPWR), so Vgs reaches -2.4 V.
+pub fn id_vgs_axis() -> Vec<f64> {
+    let mut axis = vec![-2.4, -1.6, -0.8, -0.4];
+    axis.extend((0..=24).map(|k| k as f64 * 0.05));
+    axis.extend((13..=24).map(|k| k as f64 * 0.1));
+    axis
+}
+
+pub fn id_vds_axis() -> Vec<f64> {
+    let mut axis: Vec<f64> = (0..=12).map(|k| k as f64 * 0.05).collect();
+    axis.extend((7..=24).map(|k| k as f64 * 0.1));
+    axis
+}
+
+pub fn charge_vgs_axis() -> Vec<f64> {
+    let mut axis = vec![-2.4, -1.6, -0.8, -0.4];
+    axis.extend((0..=12).map(|k| k as f64 * 0.2));
+    axis
+}
+
+pub fn charge_vds_axis() -> Vec<f64> {
+    (0..=12).map(|k| k as f64 * 0.2).collect()
+}
+
+pub fn vsb_axis() -> Vec<f64> {
+    (0..=5).map(|k| -0.5 + k as f64 * 0.5).collect()
+}
+
+// MONOTONE SLOPES
+/// Shape-preserving node slopes (Fritsch and Butland) on a non-uniform axis.
+pub fn monotone_slopes(axis: &[f64], values: &[f64]) -> Vec<f64> {
+    let n = axis.len();
+    let mut slopes = vec![0.0; n];
+    if n < 2 {
+        return slopes;
+    }
+    let secant: Vec<f64> = (0..n - 1)
+        .map(|i| (values[i + 1] - values[i]) / (axis[i + 1] - axis[i]))
+        .collect();
+    slopes[0] = secant[0];
+    slopes[n - 1] = secant[n - 2];
+    for i in 1..n - 1 {
+        let (left, right) = (secant[i - 1], secant[i]);
+        if left * right <= 0.0 {
+            continue;
+        }
+        let h_left = axis[i] - axis[i - 1];
+        let h_right = axis[i + 1] - axis[i];
+        let w1 = 2.0 * h_right + h_left;
+        let w2 = h_right + 2.0 * h_left;
+        slopes[i] = (w1 + w2) / (w1 / left + w2 / right);
+    }
+    slopes
+}
+
+fn locate(axis: &[f64], x: f64) -> usize {
+    let last = axis.len() - 2;
+    if x <= axis[0] {
+        return 0;
+    }
+    if x >= axis[last + 1] {
+        return last;
+    }
+    match axis.binary_search_by(|a| a.partial_cmp(&x).unwrap()) {
+        Ok(i) => i.min(last),
+        Err(i) => i - 1,
+    }
+}
+
+/// Value with its partial derivatives in both axes.
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct Sample {
+    pub value: f64,
+    pub dx: f64,
+    pub dy: f64,
+}
+
+/// One plane of a table: f(x, y) on a grid, with monotone node slopes and a cross slope,
+/// read as a C1 bicubic Hermite surface.
+#[derive(Clone, Debug)]
+pub struct Surface {
+    pub x: Vec<f64>,
+    pub y: Vec<f64>,
+    values: Vec<f64>,
+    fx: Vec<f64>,
+    fy: Vec<f64>,
+    fxy: Vec<f64>,
+}
+
+impl Surface {
+    /// values[j * x.len() + i] is f(x[i], y[j]).
+    pub fn new(x: Vec<f64>, y: Vec<f64>, values: Vec<f64>) -> Result<Surface> {
+        let (nx, ny) = (x.len(), y.len());
+        if nx < 2 || ny < 2 || values.len() != nx * ny {
+            bail!("surface of {}x{} points holds {} values", nx, ny, values.len());
+        }
+        if values.iter().any(|v| !v.is_finite()) {
+            bail!("surface holds a value that is not finite");
+        }
+        let mut fx = vec![0.0; nx * ny];
+        let mut fy = vec![0.0; nx * ny];
+        let mut fxy = vec![0.0; nx * ny];
+
+        // slopes along x
+        for j in 0..ny {
+            let row = &values[j * nx..(j + 1) * nx];
+            fx[j * nx..(j + 1) * nx].copy_from_slice(&monotone_slopes(&x, row));
+        }
+
+        // slopes along y, and the cross slope from fx
+        for i in 0..nx {
+            let column: Vec<f64> = (0..ny).map(|j| values[j * nx + i]).collect();
+            let column_fx: Vec<f64> = (0..ny).map(|j| fx[j * nx + i]).collect();
+            let slope = monotone_slopes(&y, &column);
+            let cross = monotone_slopes(&y, &column_fx);
+            for j in 0..ny {
+                fy[j * nx + i] = slope[j];
+                fxy[j * nx + i] = cross[j];
+            }
+        }
+        Ok(Surface { x, y, values, fx, fy, fxy })
+    }
+
+    pub fn value_at(&self, i: usize, j: usize) -> f64 {
+        self.values[j * self.x.len() + i]
+    }
+
+    /// Bicubic Hermite inside the grid, linear extrapolation from the edge outside.
+    pub fn sample(&self, x: f64, y: f64) -> Sample {
+        let x_in = x.clamp(self.x[0], *self.x.last().unwrap());
+        let y_in = y.clamp(self.y[0], *self.y.last().unwrap());
+        let inside = self.hermite(x_in, y_in);
+        Sample {
+            value: inside.value + inside.dx * (x - x_in) + inside.dy * (y - y_in),
+            dx: inside.dx,
+            dy: inside.dy,
+        }
+    }
+
+    fn hermite(&self, x: f64, y: f64) -> Sample {
+        let nx = self.x.len();
+        let i = locate(&self.x, x);
+        let j = locate(&self.y, y);
+        let hx = self.x[i + 1] - self.x[i];
+        let hy = self.y[j + 1] - self.y[j];
+        let u = (x - self.x[i]) / hx;
+        let v = (y - self.y[j]) / hy;
+
+        let basis = |t: f64| -> ([f64; 4], [f64; 4]) {
+            let t2 = t * t;
+            let t3 = t2 * t;
+            (
+                [2.0 * t3 - 3.0 * t2 + 1.0, t3 - 2.0 * t2 + t, -2.0 * t3 + 3.0 * t2, t3 - t2],
+                [6.0 * t2 - 6.0 * t, 3.0 * t2 - 4.0 * t + 1.0, -6.0 * t2 + 6.0 * t, 3.0 * t2 - 2.0 * t],
+            )
+        };
+        let (bu, du) = basis(u);
+        let (bv, dv) = basis(v);
+
+        let mut sample = Sample::default();
+        for (a, column) in [(0usize, i), (1, i + 1)] {
+            for (b, row) in [(0usize, j), (1, j + 1)] {
+                let k = row * nx + column;
+                let terms = [
+                    (bu[2 * a], bv[2 * b], du[2 * a], dv[2 * b], self.values[k]),
+                    (bu[2 * a + 1] * hx, bv[2 * b], du[2 * a + 1] * hx, dv[2 * b], self.fx[k]),
+                    (bu[2 * a], bv[2 * b + 1] * hy, du[2 * a], dv[2 * b + 1] * hy, self.fy[k]),
+                    (bu[2 * a + 1] * hx, bv[2 * b + 1] * hy, du[2 * a + 1] * hx, dv[2 * b + 1] * hy, self.fxy[k]),
+                ];
+                for (wu, wv, dwu, dwv, f) in terms {
+                    sample.value += wu * wv * f;
+                    sample.dx += dwu * wv * f / hx;
+                    sample.dy += wu * dwv * f / hy;
+                }
+            }
+        }
+        sample
+    }
+}
+
+/// A quantity on Vsb planes, each plane a surface over (Vgs, Vds).
+#[derive(Clone, Debug)]
+pub struct Planes {
+    pub surfaces: Vec<Surface>,
+}
+
+/// Value and partial derivatives in source-referred voltages.
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct Lookup {
+    pub value: f64,
+    pub d_vgs: f64,
+    pub d_vds: f64,
+    pub d_vsb: f64,
+}
+
+/// One device at one process and temperature.
+#[derive(Clone, Debug)]
+pub struct DeviceTable {
+    pub device: String,
+    pub polarity: Polarity,
+    pub process: String,
+    pub temp: f64,
+    pub hash: String,
+    pub vsb: Vec<f64>,
+    pub vth: Vec<f64>,
+    pub id: Planes,
+    pub qg: Planes,
+    pub qd: Planes,
+    pub qs: Planes,
+}
+
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct DeviceSample {
+    pub id: Lookup,
+    pub qg: Lookup,
+    pub qd: Lookup,
+    pub qs: Lookup,
+    /// distance past the grid, volts
+    pub excess: f64,
+}
+
+impl DeviceTable {
+    /// Threshold at vsb, linear between planes, with its slope.
+    fn threshold(&self, k: usize, weight: f64) -> (f64, f64) {
+        let step = self.vsb[k + 1] - self.vsb[k];
+        let slope = (self.vth[k + 1] - self.vth[k]) / step;
+        (self.vth[k] + weight * (self.vth[k + 1] - self.vth[k]), slope)
+    }
+
+    fn plane_pair(&self, vsb: f64) -> (usize, f64) {
+        let k = locate(&self.vsb, vsb);
+        let weight = (vsb - self.vsb[k]) / (self.vsb[k + 1] - self.vsb[k]);
+        (k, weight)
+    }
+
+    /// Blend of the two nearest Vsb planes, each read at the same overdrive.
+    fn blend(&self, planes: &Planes, vgs: f64, vds: f64, k: usize, weight: f64, vth: f64, vth_slope: f64) -> Lookup {
+        let low = planes.surfaces[k].sample(vgs - vth + self.vth[k], vds);
+        let high = planes.surfaces[k + 1].sample(vgs - vth + self.vth[k + 1], vds);
+        let step = self.vsb[k + 1] - self.vsb[k];
+        let d_vgs = (1.0 - weight) * low.dx + weight * high.dx;
+        Lookup {
+            value: (1.0 - weight) * low.value + weight * high.value,
+            d_vgs,
+            d_vds: (1.0 - weight) * low.dy + weight * high.dy,
+            d_vsb: (high.value - low.value) / step - d_vgs * vth_slope,
+        }
+    }
+
+    /// All four quantities at a source-referred bias (vds >= 0 expected, mirrored for pfets).
+    pub fn sample(&self, vgs: f64, vds: f64, vsb: f64) -> DeviceSample {
+        let (k, weight) = self.plane_pair(vsb);
+        let (vth, vth_slope) = self.threshold(k, weight);
+        let id_surface = &self.id.surfaces[0];
+        let q_surface = &self.qg.surfaces[0];
+        let past = |value: f64, low: f64, high: f64| (low - value).max(value - high).max(0.0);
+        let excess = past(vgs, id_surface.x[0], *id_surface.x.last().unwrap())
+            .max(past(vds, id_surface.y[0], *id_surface.y.last().unwrap()))
+            .max(past(vgs, q_surface.x[0], *q_surface.x.last().unwrap()))
+            .max(past(vsb, self.vsb[0], *self.vsb.last().unwrap()));
+        DeviceSample {
+            id: self.blend(&self.id, vgs, vds, k, weight, vth, vth_slope),
+            qg: self.blend(&self.qg, vgs, vds, k, weight, vth, vth_slope),
+            qd: self.blend(&self.qd, vgs, vds, k, weight, vth, vth_slope),
+            qs: self.blend(&self.qs, vgs, vds, k, weight, vth, vth_slope),
+            excess,
+        }
+    }
+}
+
+// FILE FORMAT
+/// Header fields of a table file, in the order written.
+#[derive(Clone, Debug, PartialEq)]
+pub struct TableHeader {
+    pub device: String,
+    pub polarity: Polarity,
+    pub process: String,
+    pub temp: f64,
+    pub hash: String,
+    pub vth: Vec<f64>,
+}
+
+fn join(values: &[f64]) -> String {
+    values.iter().map(|v| format!("{}", (v * 1e6).round() / 1e6)).collect::<Vec<_>>().join(",")
+}
+
+fn split(text: &str, what: &str) -> Result<Vec<f64>> {
+    text.split(',')
+        .map(|v| v.parse::<f64>().with_context(|| format!("bad number {v:?} in {what}")))
+        .collect()
+}
+
+/// Raw table data, as swept: id[plane][vds][vgs] on the Id axes, charges on the charge axes.
+pub struct TableData {
+    pub header: TableHeader,
+    pub id: Vec<Vec<f64>>,
+    pub qg: Vec<Vec<f64>>,
+    pub qd: Vec<Vec<f64>>,
+    pub qs: Vec<Vec<f64>>,
+}
+
+pub fn encode(data: &TableData) -> Result<Vec<u8>> {
+    let header = &data.header;
+    let polarity = match header.polarity {
+        Polarity::N => "n",
+        Polarity::P => "p",
+    };
+    let line = format!(
+        "{FORMAT} device={} polarity={} process={} temp={} units=V,A,C id_vgs={} id_vds={} q_vgs={} q_vds={} vsb={} vth={} hash={} order=id,qg,qd,qs[vsb][vds][vgs] f32le\n",
+        header.device,
+        polarity,
+        header.process,
+        header.temp,
+        join(&id_vgs_axis()),
+        join(&id_vds_axis()),
+        join(&charge_vgs_axis()),
+        join(&charge_vds_axis()),
+        join(&vsb_axis()),
+        header.vth.iter().map(|v| format!("{v:.6}")).collect::<Vec<_>>().join(","),
+        header.hash,
+    );
+    let planes = vsb_axis().len();
+    let id_size = id_vgs_axis().len() * id_vds_axis().len();
+    let q_size = charge_vgs_axis().len() * charge_vds_axis().len();
+    let mut bytes = line.into_bytes();
+    for (name, block, size) in [("id", &data.id, id_size), ("qg", &data.qg, q_size), ("qd", &data.qd, q_size), ("qs", &data.qs, q_size)] {
+        if block.len() != planes || block.iter().any(|plane| plane.len() != size) {
+            bail!("{} table of {} is not {} planes of {} points", name, header.device, planes, size);
+        }
+        for value in block.iter().flatten() {
+            if !value.is_finite() {
+                bail!("{} table of {} holds a value that is not finite", name, header.device);
+            }
+            bytes.extend_from_slice(&(*value as f32).to_le_bytes());
+        }
+    }
+    if bytes.len() as u64 > MAX_FILE_BYTES {
+        bail!("table of {} is {} bytes, over the {} byte limit", header.device, bytes.len(), MAX_FILE_BYTES);
+    }
+    Ok(bytes)
+}
+
+/// Writes through a temporary name in the same folder, so that no reader sees a partial file.
+pub fn write_atomic(path: &Path, bytes: &[u8]) -> Result<()> {
+    let folder = path.parent().context("table path has no folder")?;
+    fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    let temporary = folder.join(format!(
+        ".{}.{}.tmp",
+        path.file_name().unwrap().to_string_lossy(),
+        std::process::id()
+    ));
+    fs::write(&temporary, bytes).with_context(|| format!("cannot write {}", temporary.display()))?;
+    fs::rename(&temporary, path).with_context(|| format!("cannot rename into {}", path.display()))?;
+    Ok(())
+}
+
+fn field<'a>(fields: &'a [(&str, &str)], key: &str, origin: &str) -> Result<&'a str> {
+    fields
+        .iter()
+        .find(|(k, _)| *k == key)
+        .map(|(_, v)| *v)
+        .with_context(|| format!("{origin}: header has no {key}"))
+}
+
+pub fn read_header(bytes: &[u8], origin: &str) -> Result<(TableHeader, usize)> {
+    let end = bytes
+        .iter()
+        .position(|&b| b == b'\n')
+        .with_context(|| format!("{origin}: no header line"))?;
+    let line = std::str::from_utf8(&bytes[..end]).with_context(|| format!("{origin}: header is not text"))?;
+    let mut words = line.split_whitespace();
+    if words.next() != Some(FORMAT) {
+        bail!("{origin}: not a {FORMAT} file");
+    }
+    let fields: Vec<(&str, &str)> = words.filter_map(|w| w.split_once('=')).collect();
+    for (key, axis) in [
+        ("id_vgs", id_vgs_axis()),
+        ("id_vds", id_vds_axis()),
+        ("q_vgs", charge_vgs_axis()),
+        ("q_vds", charge_vds_axis()),
+        ("vsb", vsb_axis()),
+    ] {
+        let stored = split(field(&fields, key, origin)?, key)?;
+        if stored.len() != axis.len() || stored.iter().zip(&axis).any(|(a, b)| (a - b).abs() > 1e-9) {
+            bail!("{origin}: axis {key} differs from this build's");
+        }
+    }
+    let polarity = match field(&fields, "polarity", origin)? {
+        "n" => Polarity::N,
+        "p" => Polarity::P,
+        other => bail!("{origin}: polarity {other:?}"),
+    };
+    let vth = split(field(&fields, "vth", origin)?, "vth")?;
+    if vth.len() != vsb_axis().len() {
+        bail!("{origin}: {} thresholds for {} planes", vth.len(), vsb_axis().len());
+    }
+    let header = TableHeader {
+        device: field(&fields, "device", origin)?.to_string(),
+        polarity,
+        process: field(&fields, "process", origin)?.to_string(),
+        temp: field(&fields, "temp", origin)?
+            .parse()
+            .with_context(|| format!("{origin}: bad temp"))?,
+        hash: field(&fields, "hash", origin)?.to_string(),
+        vth,
+    };
+    Ok((header, end + 1))
+}
+
+pub fn decode(bytes: &[u8], origin: &str) -> Result<DeviceTable> {
+    if bytes.len() as u64 > MAX_FILE_BYTES {
+        bail!("{origin}: {} bytes, over the {} byte limit", bytes.len(), MAX_FILE_BYTES);
+    }
+    let (header, start) = read_header(bytes, origin)?;
+    let planes = vsb_axis().len();
+    let id_size = id_vgs_axis().len() * id_vds_axis().len();
+    let q_size = charge_vgs_axis().len() * charge_vds_axis().len();
+    let expected = 4 * planes * (id_size + 3 * q_size);
+    if bytes.len() - start != expected {
+        bail!("{origin}: {} data bytes, expected {}", bytes.len() - start, expected);
+    }
+    let floats: Vec<f64> = bytes[start..]
+        .chunks_exact(4)
+        .map(|c| f32::from_le_bytes([c[0], c[1], c[2], c[3]]) as f64)
+        .collect();
+    if floats.iter().any(|v| !v.is_finite()) {
+        bail!("{origin}: a value is not finite");
+    }
+
+    let mut offset = 0;
+    let mut take = |x: Vec<f64>, y: Vec<f64>| -> Result<Planes> {
+        let size = x.len() * y.len();
+        let mut surfaces = Vec::with_capacity(planes);
+        for _ in 0..planes {
+            surfaces.push(Surface::new(x.clone(), y.clone(), floats[offset..offset + size].to_vec())?);
+            offset += size;
+        }
+        Ok(Planes { surfaces })
+    };
+    let id = take(id_vgs_axis(), id_vds_axis())?;
+    let qg = take(charge_vgs_axis(), charge_vds_axis())?;
+    let qd = take(charge_vgs_axis(), charge_vds_axis())?;
+    let qs = take(charge_vgs_axis(), charge_vds_axis())?;
+    Ok(DeviceTable {
+        device: header.device,
+        polarity: header.polarity,
+        process: header.process,
+        temp: header.temp,
+        hash: header.hash,
+        vsb: vsb_axis(),
+        vth: header.vth,
+        id,
+        qg,
+        qd,
+        qs,
+    })
+}
+
+pub fn load(path: &Path) -> Result<DeviceTable> {
+    let size = fs::metadata(path)
+        .with_context(|| format!("missing table {}", path.display()))?
+        .len();
+    if size > MAX_FILE_BYTES {
+        bail!("{}: {} bytes, over the {} byte limit", path.display(), size, MAX_FILE_BYTES);
+    }
+    let bytes = fs::read(path).with_context(|| format!("cannot read {}", path.display()))?;
+    decode(&bytes, &path.display().to_string())
+}

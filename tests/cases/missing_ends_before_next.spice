@@ -1,0 +1,5 @@
+.subckt case_inv A VGND VNB VPB VPWR Y
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.subckt case_buf A VGND VNB VPB VPWR X
+X0 VGND A X VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends

@@ -1,0 +1,115 @@
+use std::path::{Path, PathBuf};
+
+use skreff::kit::{self, Kit, Lib};
+
+fn test_file(relative: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests").join(relative)
+}
+
+fn hd_liberty() -> String {
+    let kit = Kit::from_env();
+    kit.read(&kit.header_liberty(Lib::Hd)).unwrap()
+}
+
+#[test]
+fn hd_kit_header() {
+    let header = kit::read_kit_header(&Kit::from_env(), Lib::Hd).unwrap();
+    assert_eq!(header.time_unit, "1ns");
+    assert_eq!(header.voltage_unit, "1V");
+    assert_eq!(header.current_unit, "1mA");
+    assert_eq!(header.leakage_power_unit, "1nW");
+    assert_eq!(header.pulling_resistance_unit, "1kohm");
+    assert_eq!(header.capacitive_load_unit, (1.0, "pf".to_string()));
+
+    assert_eq!((header.input_threshold_pct_rise, header.input_threshold_pct_fall), (50.0, 50.0));
+    assert_eq!((header.output_threshold_pct_rise, header.output_threshold_pct_fall), (50.0, 50.0));
+    assert_eq!((header.slew_lower_threshold_pct_rise, header.slew_lower_threshold_pct_fall), (20.0, 20.0));
+    assert_eq!((header.slew_upper_threshold_pct_rise, header.slew_upper_threshold_pct_fall), (80.0, 80.0));
+    assert_eq!(header.slew_derate_from_library, 1.0);
+}
+
+#[test]
+fn header_from_full_text_matches_head() {
+    let kit = Kit::from_env();
+    let path = kit.header_liberty(Lib::Hd);
+    let from_text = kit::parse_liberty_header(&hd_liberty(), &path.display().to_string()).unwrap();
+    assert_eq!(from_text, kit::read_kit_header(&kit, Lib::Hd).unwrap());
+}
+
+#[test]
+fn header_without_derate_fails() {
+    let text = std::fs::read_to_string(test_file("cases/liberty_header_no_derate.lib")).unwrap();
+    let error = kit::parse_liberty_header(&text, "liberty_header_no_derate.lib").unwrap_err().to_string();
+    assert!(error.contains("liberty_header_no_derate.lib: library header has no slew_derate_from_library"), "{error}");
+}
+
+#[test]
+fn garbled_header_fails() {
+    let text = std::fs::read_to_string(test_file("cases/liberty_header_garbled.lib")).unwrap();
+    let error = kit::parse_liberty_header(&text, "liberty_header_garbled.lib").unwrap_err().to_string();
+    assert!(error.contains("liberty_header_garbled.lib:5: capacitive_load_unit"), "{error}");
+
+    let error = kit::parse_liberty_header("", "empty.lib").unwrap_err().to_string();
+    assert!(error.contains("empty.lib: does not begin with a library group"), "{error}");
+}
+
+#[test]
+fn hd_inv_1_lef_area() {
+    let kit = Kit::from_env();
+    let lef = kit.read(&kit.lef_path(Lib::Hd)).unwrap();
+    let area = kit::lef_area(&lef, "sky130_fd_sc_hd__inv_1").unwrap();
+    assert!((area - 3.7536).abs() < 1e-9, "{area}");
+}
+
+#[test]
+fn hdll_inv_1_lef_area() {
+    let kit = Kit::from_env();
+    let lef = kit.read(&kit.lef_path(Lib::Hdll)).unwrap();
+    let area = kit::lef_area(&lef, "sky130_fd_sc_hdll__inv_1").unwrap();
+    assert!((area - 3.7536).abs() < 1e-9, "{area}");
+}
+
+#[test]
+fn absent_lef_macro_fails() {
+    let kit = Kit::from_env();
+    let lef = kit.read(&kit.lef_path(Lib::Hd)).unwrap();
+    let error = kit::lef_area(&lef, "sky130_fd_sc_hd__inv_0").unwrap_err().to_string();
+    assert!(error.contains("no macro sky130_fd_sc_hd__inv_0"), "{error}");
+}
+
+#[test]
+fn hd_inv_1_function() {
+    assert_eq!(kit::cell_function(&hd_liberty(), "sky130_fd_sc_hd__inv_1", "Y").unwrap(), "(!A)");
+}
+
+#[test]
+fn hd_nand2_2_function() {
+    assert_eq!(kit::cell_function(&hd_liberty(), "sky130_fd_sc_hd__nand2_2", "Y").unwrap(), "(!A) | (!B)");
+}
+
+#[test]
+fn absent_cell_function_fails() {
+    let error = kit::cell_function(&hd_liberty(), "sky130_fd_sc_hd__inv_0", "Y").unwrap_err().to_string();
+    assert!(error.contains("cell sky130_fd_sc_hd__inv_0 is not in the Liberty text"), "{error}");
+}
+
+#[test]
+fn hd_inv_1_kit_slews() {
+    let slews = kit::kit_slew_index(&hd_liberty(), "sky130_fd_sc_hd__inv_1").unwrap();
+    assert_eq!(slews, [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]);
+}
+
+#[test]
+fn unknown_library_fails() {
+    let error = Lib::parse("nokit").unwrap_err().to_string();
+    assert!(error.contains("unknown library 'nokit'"), "{error}");
+}
+
+#[test]
+fn missing_kit_file_fails() {
+    let kit = Kit { pdk_root: std::env::temp_dir().join("skreff_nokit_pdk") };
+    let path = kit.lef_path(Lib::Hd);
+    let error = kit.read(&path).unwrap_err().to_string();
+    assert!(error.contains(&path.display().to_string()), "{error}");
+    assert!(kit::read_kit_header(&kit, Lib::Hd).is_err());
+}
