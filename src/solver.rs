@@ -110,6 +110,17 @@ pub fn evaluate(table: &DeviceTable, polarity: Polarity, multiplier: f64, v: [f6
         stamp.d_current[source][k] = -multiplier * id[k];
     }
 
+    // junction currents, each a function of its own terminal's voltage to bulk
+    for terminal in [drain, source] {
+        let (current, slope) = table.junction.sample(w[terminal] - w[B]);
+        stamp.current[terminal] += sign * multiplier * current;
+        stamp.current[B] -= sign * multiplier * current;
+        stamp.d_current[terminal][terminal] += multiplier * slope;
+        stamp.d_current[terminal][B] -= multiplier * slope;
+        stamp.d_current[B][terminal] -= multiplier * slope;
+        stamp.d_current[B][B] += multiplier * slope;
+    }
+
     let charges = [(G, &sample.qg), (drain, &sample.qd), (source, &sample.qs)];
     for (terminal, lookup) in charges {
         let d = partials(lookup);

@@ -119,6 +119,7 @@ fn vectors(index: usize, device: &DeviceKey) -> Vec<String> {
         format!("{inner}[cgso]"),
         format!("{inner}[capbd]"),
         format!("{inner}[cgbo]"),
+        format!("{inner}[ibd]"),
     ]
 }
 
@@ -267,6 +268,7 @@ struct PlaneData {
     gate_source: Vec<(f64, f64)>,
     junction: Vec<(f64, f64)>,
     gate_bulk: f64,
+    junction_current: Vec<(f64, f64)>,
 }
 
 fn plane_from(columns: &BTreeMap<String, Vec<f64>>, names: &[String], vsb: f64, origin: &str) -> Result<PlaneData> {
@@ -297,6 +299,7 @@ fn plane_from(columns: &BTreeMap<String, Vec<f64>>, names: &[String], vsb: f64, 
     let mut gate_drain = Vec::new();
     let mut gate_source = Vec::new();
     let mut junction = Vec::new();
+    let mut junction_current = Vec::new();
     for d in 0..DRAIN_POINTS {
         for g in 0..GATE_POINTS {
             let row = grid[d * GATE_POINTS + g];
@@ -305,6 +308,7 @@ fn plane_from(columns: &BTreeMap<String, Vec<f64>>, names: &[String], vsb: f64, 
             gate_drain.push((vgs - vds, columns[&names[5]][row]));
             gate_source.push((vgs, columns[&names[6]][row]));
             junction.push((vds + vsb, columns[&names[7]][row]));
+            junction_current.push((vds + vsb, -columns[&names[9]][row]));
         }
     }
 
@@ -320,6 +324,7 @@ fn plane_from(columns: &BTreeMap<String, Vec<f64>>, names: &[String], vsb: f64, 
         gate_source,
         junction,
         gate_bulk: at(&names[8], 0.0, 0.0),
+        junction_current,
     })
 }
 
@@ -364,6 +369,23 @@ impl Integral {
         }
         Ok(self.charge[index as usize])
     }
+}
+
+/// Mean of the samples at each point of an axis on the sweep grid; a point without samples fails.
+fn on_axis(samples: &[(f64, f64)], axis: &[f64], what: &str) -> Result<Vec<f64>> {
+    let mut sums = vec![(0.0, 0usize); axis.len()];
+    let start = axis[0];
+    for &(voltage, value) in samples {
+        let position = ((voltage - start) / SWEEP_STEP).round();
+        if position >= 0.0 && (position as usize) < axis.len() && (axis[position as usize] - voltage).abs() < 1e-6 {
+            sums[position as usize].0 += value;
+            sums[position as usize].1 += 1;
+        }
+    }
+    if let Some(k) = sums.iter().position(|(_, count)| *count == 0) {
+        bail!("no sample of {what} at {} V", axis[k]);
+    }
+    Ok(sums.into_iter().map(|(sum, count)| sum / count as f64).collect())
 }
 
 /// Adds the overlap and junction charges, which BSIM4 keeps out of its intrinsic qg, qd and qs.
@@ -477,6 +499,7 @@ pub fn sweep(request: &SweepRequest) -> Result<Vec<PathBuf>> {
             qg: Vec::new(),
             qd: Vec::new(),
             qs: Vec::new(),
+            junction: Vec::new(),
         };
         let mut parts = Vec::new();
         for plane in 0..plane_count {
@@ -486,6 +509,8 @@ pub fn sweep(request: &SweepRequest) -> Result<Vec<PathBuf>> {
                     .with_context(|| format!("no sweep of {} plane {}", device.id(), plane))?,
             );
         }
+        let currents: Vec<(f64, f64)> = parts.iter().flat_map(|p| p.junction_current.iter().copied()).collect();
+        data.junction = on_axis(&currents, &table::junction_axis(), &format!("{} junction current", device.id()))?;
         add_extrinsic(&mut parts, &device.id())?;
         for part in parts {
             data.header.vth.push(part.vth);

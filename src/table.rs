@@ -33,6 +33,11 @@ pub fn charge_vds_axis() -> Vec<f64> {
     (0..=12).map(|k| k as f64 * 0.2).collect()
 }
 
+/// Drain or source to bulk voltage of the junction current, mirrored for pfets.
+pub fn junction_axis() -> Vec<f64> {
+    (0..=98).map(|k| -0.5 + k as f64 * 0.05).collect()
+}
+
 pub fn vsb_axis() -> Vec<f64> {
     (0..=5).map(|k| -0.5 + k as f64 * 0.5).collect()
 }
@@ -189,6 +194,46 @@ impl Surface {
     }
 }
 
+/// A function of one voltage, monotone cubic inside its axis and linear outside.
+#[derive(Clone, Debug)]
+pub struct Curve {
+    pub x: Vec<f64>,
+    values: Vec<f64>,
+    slopes: Vec<f64>,
+}
+
+impl Curve {
+    pub fn new(x: Vec<f64>, values: Vec<f64>) -> Result<Curve> {
+        if x.len() < 2 || values.len() != x.len() {
+            bail!("curve of {} points holds {} values", x.len(), values.len());
+        }
+        if values.iter().any(|v| !v.is_finite()) {
+            bail!("curve holds a value that is not finite");
+        }
+        let slopes = monotone_slopes(&x, &values);
+        Ok(Curve { x, values, slopes })
+    }
+
+    /// Value and slope.
+    pub fn sample(&self, v: f64) -> (f64, f64) {
+        let last = self.x.len() - 1;
+        if v <= self.x[0] {
+            return (self.values[0] + self.slopes[0] * (v - self.x[0]), self.slopes[0]);
+        }
+        if v >= self.x[last] {
+            return (self.values[last] + self.slopes[last] * (v - self.x[last]), self.slopes[last]);
+        }
+        let i = locate(&self.x, v);
+        let h = self.x[i + 1] - self.x[i];
+        let t = (v - self.x[i]) / h;
+        let (t2, t3) = (t * t, t * t * t);
+        let (f0, f1, m0, m1) = (self.values[i], self.values[i + 1], self.slopes[i] * h, self.slopes[i + 1] * h);
+        let value = (2.0 * t3 - 3.0 * t2 + 1.0) * f0 + (t3 - 2.0 * t2 + t) * m0 + (-2.0 * t3 + 3.0 * t2) * f1 + (t3 - t2) * m1;
+        let slope = ((6.0 * t2 - 6.0 * t) * f0 + (3.0 * t2 - 4.0 * t + 1.0) * m0 + (-6.0 * t2 + 6.0 * t) * f1 + (3.0 * t2 - 2.0 * t) * m1) / h;
+        (value, slope)
+    }
+}
+
 /// A quantity on Vsb planes, each plane a surface over (Vgs, Vds).
 #[derive(Clone, Debug)]
 pub struct Planes {
@@ -218,6 +263,8 @@ pub struct DeviceTable {
     pub qg: Planes,
     pub qd: Planes,
     pub qs: Planes,
+    /// current from a drain or source into the bulk, against that terminal's voltage to bulk
+    pub junction: Curve,
 }
 
 #[derive(Clone, Copy, Debug, Default, PartialEq)]
@@ -304,6 +351,7 @@ fn split(text: &str, what: &str) -> Result<Vec<f64>> {
 /// Raw table data, as swept: id[plane][vds][vgs] on the Id axes, charges on the charge axes.
 pub struct TableData {
     pub header: TableHeader,
+    pub junction: Vec<f64>,
     pub id: Vec<Vec<f64>>,
     pub qg: Vec<Vec<f64>>,
     pub qd: Vec<Vec<f64>>,
@@ -317,7 +365,7 @@ pub fn encode(data: &TableData) -> Result<Vec<u8>> {
         Polarity::P => "p",
     };
     let line = format!(
-        "{FORMAT} device={} polarity={} process={} temp={} units=V,A,C id_vgs={} id_vds={} q_vgs={} q_vds={} vsb={} vth={} hash={} order=id,qg,qd,qs[vsb][vds][vgs] f32le\n",
+        "{FORMAT} device={} polarity={} process={} temp={} units=V,A,C id_vgs={} id_vds={} q_vgs={} q_vds={} vsb={} vth={} hash={} j_vdb={} order=id,qg,qd,qs[vsb][vds][vgs],j[vdb] f32le\n",
         header.device,
         polarity,
         header.process,
@@ -329,6 +377,7 @@ pub fn encode(data: &TableData) -> Result<Vec<u8>> {
         join(&vsb_axis()),
         header.vth.iter().map(|v| format!("{v:.6}")).collect::<Vec<_>>().join(","),
         header.hash,
+        join(&junction_axis()),
     );
     let planes = vsb_axis().len();
     let id_size = id_vgs_axis().len() * id_vds_axis().len();
@@ -344,6 +393,12 @@ pub fn encode(data: &TableData) -> Result<Vec<u8>> {
             }
             bytes.extend_from_slice(&(*value as f32).to_le_bytes());
         }
+    }
+    if data.junction.len() != junction_axis().len() || data.junction.iter().any(|v| !v.is_finite()) {
+        bail!("junction current of {} is not {} finite points", header.device, junction_axis().len());
+    }
+    for value in &data.junction {
+        bytes.extend_from_slice(&(*value as f32).to_le_bytes());
     }
     if bytes.len() as u64 > MAX_FILE_BYTES {
         bail!("table of {} is {} bytes, over the {} byte limit", header.device, bytes.len(), MAX_FILE_BYTES);
@@ -390,6 +445,7 @@ pub fn read_header(bytes: &[u8], origin: &str) -> Result<(TableHeader, usize)> {
         ("q_vgs", charge_vgs_axis()),
         ("q_vds", charge_vds_axis()),
         ("vsb", vsb_axis()),
+        ("j_vdb", junction_axis()),
     ] {
         let stored = split(field(&fields, key, origin)?, key)?;
         if stored.len() != axis.len() || stored.iter().zip(&axis).any(|(a, b)| (a - b).abs() > 1e-9) {
@@ -426,7 +482,7 @@ pub fn decode(bytes: &[u8], origin: &str) -> Result<DeviceTable> {
     let planes = vsb_axis().len();
     let id_size = id_vgs_axis().len() * id_vds_axis().len();
     let q_size = charge_vgs_axis().len() * charge_vds_axis().len();
-    let expected = 4 * planes * (id_size + 3 * q_size);
+    let expected = 4 * (planes * (id_size + 3 * q_size) + junction_axis().len());
     if bytes.len() - start != expected {
         bail!("{origin}: {} data bytes, expected {}", bytes.len() - start, expected);
     }
@@ -452,6 +508,7 @@ pub fn decode(bytes: &[u8], origin: &str) -> Result<DeviceTable> {
     let qg = take(charge_vgs_axis(), charge_vds_axis())?;
     let qd = take(charge_vgs_axis(), charge_vds_axis())?;
     let qs = take(charge_vgs_axis(), charge_vds_axis())?;
+    let junction = Curve::new(junction_axis(), floats[floats.len() - junction_axis().len()..].to_vec())?;
     Ok(DeviceTable {
         device: header.device,
         polarity: header.polarity,
@@ -464,6 +521,7 @@ pub fn decode(bytes: &[u8], origin: &str) -> Result<DeviceTable> {
         qg,
         qd,
         qs,
+        junction,
     })
 }
 
