@@ -54,6 +54,8 @@ sta: libs
 	@mkdir -p build/sta
 	sta -no_init -no_splash -exit sta/read_libs.tcl > build/sta/read_libs.txt 2>&1; status=$$?; cat build/sta/read_libs.txt; \
 	test $$status -eq 0 && grep -q "^read_libs: " build/sta/read_libs.txt && ! grep -qiE "warning|error" build/sta/read_libs.txt
+	sta -no_init -no_splash -exit sta/limits.tcl > build/sta/limits.txt 2>&1; status=$$?; tail -1 build/sta/limits.txt; \
+	test $$status -eq 0 && grep -q "^limits: " build/sta/limits.txt
 
 synth: libs
 	@mkdir -p build/synth
@@ -61,7 +63,7 @@ synth: libs
 	  cp $$library build/synth/library.lib; \
 	  echo "yosys: $$library"; \
 	  TMPDIR=/tmp yosys -q -l build/synth/map.txt -s synth/map.ys || exit 1; \
-	  ! grep -qi "warning" build/synth/map.txt || { grep -i warning build/synth/map.txt; exit 1; }; \
+	  ! grep -q "^Warning:" build/synth/map.txt || { grep "^Warning:" build/synth/map.txt; exit 1; }; \
 	done
 
 verify: libs

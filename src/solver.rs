@@ -153,7 +153,8 @@ struct System {
 }
 
 impl Circuit {
-    /// `drive` gives every input port a waveform; `loads` puts a capacitance (F) on a node.
+    /// `drive` gives every input port a waveform, and may drive other ports too; `loads` puts
+    /// a capacitance (F) on a node.
     pub fn new(cell: &Subckt, tables: &TableSet, vdd: f64, drive: &[(String, Waveform)], loads: &[(String, f64)]) -> Result<Circuit> {
         let mut fixed: Vec<(String, Waveform)> = Vec::new();
         for rail in RAILS {
@@ -168,14 +169,19 @@ impl Circuit {
                 .with_context(|| format!("{}: input {} has no drive", cell.name, input))?;
             fixed.push((input, waveform));
         }
-        for (name, _) in drive {
-            if !fixed.iter().any(|(n, _)| n == name) {
-                bail!("{}: {} is not an input of the cell", cell.name, name);
+        for (name, waveform) in drive {
+            if fixed.iter().any(|(n, _)| n == name) {
+                continue;
             }
+            if !cell.ports.contains(name) {
+                bail!("{}: {} is not a port of the cell", cell.name, name);
+            }
+            fixed.push((name.clone(), waveform.clone()));
         }
 
         let mut unknowns: Vec<String> = cell.outputs();
         unknowns.extend(cell.internal_nodes());
+        unknowns.retain(|node| !fixed.iter().any(|(n, _)| n == node));
         let mut load = vec![0.0; unknowns.len()];
         for (name, capacitance) in loads {
             let index = unknowns

@@ -1,0 +1,493 @@
+use std::path::PathBuf;
+
+use skreff::netlist::Polarity;
+use skreff::table::{self, Curve, DeviceTable, Lookup, MAX_FILE_BYTES, Surface, TableData, TableHeader, monotone_slopes};
+
+const STEP: f64 = 1e-6;
+
+fn scratch_dir(label: &str) -> PathBuf {
+    let nanos = std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH).unwrap().as_nanos();
+    let dir = std::env::temp_dir().join(format!("skreff_{label}_{}_{nanos}", std::process::id()));
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+fn error_text<T>(result: anyhow::Result<T>) -> String {
+    match result {
+        Ok(_) => panic!("expected an error"),
+        Err(error) => format!("{error:#}"),
+    }
+}
+
+fn close(got: f64, want: f64, tolerance: f64, what: &str) {
+    assert!((got - want).abs() <= tolerance, "{what}: got {got:e}, want {want:e}, tolerance {tolerance:e}");
+}
+
+// SURFACE
+fn grid_x() -> Vec<f64> {
+    vec![0.0, 0.1, 0.3, 0.6]
+}
+
+fn grid_y() -> Vec<f64> {
+    vec![0.0, 0.2, 0.5]
+}
+
+fn surface_of(f: &dyn Fn(f64, f64) -> f64) -> Surface {
+    let (x, y) = (grid_x(), grid_y());
+    let values = y.iter().flat_map(|&b| x.iter().map(move |&a| f(a, b))).collect();
+    Surface::new(x, y, values).unwrap()
+}
+
+fn smooth(x: f64, y: f64) -> f64 {
+    1.0 + 2.0 * x + 3.0 * y + 5.0 * x * y + x * x
+}
+
+fn bilinear(x: f64, y: f64) -> f64 {
+    0.7 - 1.5 * x + 2.5 * y + 4.0 * x * y
+}
+
+/// Off the grid in both axes, the last interval of each included.
+fn off_grid() -> Vec<(f64, f64)> {
+    vec![(0.05, 0.1), (0.17, 0.33), (0.45, 0.07), (0.52, 0.41), (0.2, 0.44), (0.59, 0.49)]
+}
+
+#[test]
+fn surface_corners_all_differ() {
+    let corners = [smooth(0.0, 0.0), smooth(0.6, 0.0), smooth(0.0, 0.5), smooth(0.6, 0.5)];
+    for i in 0..4 {
+        for j in i + 1..4 {
+            assert!(corners[i] != corners[j], "{corners:?}");
+        }
+    }
+}
+
+#[test]
+fn surface_exact_at_grid_points() {
+    let surface = surface_of(&smooth);
+    for &x in &grid_x() {
+        for &y in &grid_y() {
+            assert_eq!(surface.sample(x, y).value, smooth(x, y), "at ({x}, {y})");
+        }
+    }
+}
+
+#[test]
+fn surface_reproduces_bilinear() {
+    let surface = surface_of(&bilinear);
+    for (x, y) in off_grid() {
+        let sample = surface.sample(x, y);
+        close(sample.value, bilinear(x, y), 1e-12, &format!("value at ({x}, {y})"));
+        close(sample.dx, -1.5 + 4.0 * y, 1e-12, &format!("dx at ({x}, {y})"));
+        close(sample.dy, 2.5 + 4.0 * x, 1e-12, &format!("dy at ({x}, {y})"));
+    }
+}
+
+#[test]
+fn surface_slopes_match_finite_difference() {
+    let surface = surface_of(&smooth);
+    for (x, y) in off_grid() {
+        let sample = surface.sample(x, y);
+        let dx = (surface.sample(x + STEP, y).value - surface.sample(x - STEP, y).value) / (2.0 * STEP);
+        let dy = (surface.sample(x, y + STEP).value - surface.sample(x, y - STEP).value) / (2.0 * STEP);
+        close(sample.dx, dx, 1e-6 * sample.dx.abs(), &format!("dx at ({x}, {y})"));
+        close(sample.dy, dy, 1e-6 * sample.dy.abs(), &format!("dy at ({x}, {y})"));
+    }
+}
+
+#[test]
+fn surface_extrapolates_with_edge_slope() {
+    let surface = surface_of(&smooth);
+
+    // past each edge
+    for (outside, edge) in [((0.8, 0.35), (0.6, 0.35)), ((-0.1, 0.35), (0.0, 0.35)), ((0.25, 0.7), (0.25, 0.5)), ((0.25, -0.2), (0.25, 0.0))] {
+        let at_edge = surface.sample(edge.0, edge.1);
+        let sample = surface.sample(outside.0, outside.1);
+        let want = at_edge.value + at_edge.dx * (outside.0 - edge.0) + at_edge.dy * (outside.1 - edge.1);
+        close(sample.value, want, 1e-12, &format!("value at {outside:?}"));
+        close(sample.dx, at_edge.dx, 1e-12, &format!("dx at {outside:?}"));
+        close(sample.dy, at_edge.dy, 1e-12, &format!("dy at {outside:?}"));
+    }
+
+    // past a corner
+    let corner = surface.sample(0.6, 0.5);
+    let sample = surface.sample(0.7, 0.9);
+    close(sample.value, corner.value + 0.1 * corner.dx + 0.4 * corner.dy, 1e-12, "value past the corner");
+}
+
+#[test]
+fn surface_refuses_bad_values() {
+    let error = error_text(Surface::new(grid_x(), grid_y(), vec![0.0; 11]));
+    assert!(error.contains("holds 11 values"), "{error}");
+
+    let mut values = vec![1.0; 12];
+    values[7] = f64::NAN;
+    let error = error_text(Surface::new(grid_x(), grid_y(), values));
+    assert!(error.contains("not finite"), "{error}");
+
+    let error = error_text(Surface::new(vec![0.0], grid_y(), vec![0.0; 3]));
+    assert!(error.contains("1x3"), "{error}");
+}
+
+// MONOTONE SLOPES
+#[test]
+fn monotone_data_keeps_its_sign() {
+    let axis = [0.0, 0.1, 0.15, 0.4, 1.0, 1.1];
+    let rising = [0.0, 0.01, 0.5, 0.52, 3.0, 3.0];
+    let falling: Vec<f64> = rising.iter().map(|v| -v).collect();
+    let up = monotone_slopes(&axis, &rising);
+    let down = monotone_slopes(&axis, &falling);
+    assert!(up.iter().all(|&s| s >= 0.0), "{up:?}");
+    assert!(down.iter().all(|&s| s <= 0.0), "{down:?}");
+    assert!(up[1] > 0.0 && up[2] > 0.0 && up[3] > 0.0, "{up:?}");
+
+    // flat interval ends the rise
+    assert_eq!(up[4], 0.0);
+}
+
+#[test]
+fn extremum_gets_zero_slope() {
+    let axis = [0.0, 0.2, 0.3, 0.7];
+    let peak = monotone_slopes(&axis, &[0.0, 1.0, 3.0, 2.0]);
+    assert_eq!(peak[2], 0.0, "{peak:?}");
+    assert!(peak[1] > 0.0, "{peak:?}");
+
+    let valley = monotone_slopes(&axis, &[2.0, 3.0, 1.0, 4.0]);
+    assert_eq!(valley[1], 0.0, "{valley:?}");
+    assert_eq!(valley[2], 0.0, "{valley:?}");
+}
+
+#[test]
+fn end_slopes_are_end_secants() {
+    let slopes = monotone_slopes(&[0.0, 0.5, 2.0], &[1.0, 2.0, 2.3]);
+    close(slopes[0], 2.0, 1e-12, "first");
+    close(slopes[2], 0.2, 1e-12, "last");
+}
+
+// CURVE
+fn curve_axis() -> Vec<f64> {
+    vec![-0.5, -0.2, 0.0, 0.1, 0.4, 1.0]
+}
+
+fn curve_function(v: f64) -> f64 {
+    1e-9 * (v + 0.3 * v * v * v) + 2e-10 * v.exp()
+}
+
+fn curve() -> Curve {
+    let axis = curve_axis();
+    let values = axis.iter().map(|&v| curve_function(v)).collect();
+    Curve::new(axis, values).unwrap()
+}
+
+#[test]
+fn curve_exact_at_nodes() {
+    let curve = curve();
+    for v in curve_axis() {
+        assert_eq!(curve.sample(v).0, curve_function(v), "at {v}");
+    }
+}
+
+#[test]
+fn curve_slope_matches_finite_difference() {
+    let curve = curve();
+    for v in [-0.43, -0.1, 0.03, 0.25, 0.77, 0.98] {
+        let (_, slope) = curve.sample(v);
+        let difference = (curve.sample(v + STEP).0 - curve.sample(v - STEP).0) / (2.0 * STEP);
+        close(slope, difference, 1e-6 * slope.abs(), &format!("slope at {v}"));
+    }
+}
+
+#[test]
+fn curve_linear_outside() {
+    let curve = curve();
+    for (outside, edge) in [(1.6, 1.0), (-0.9, -0.5)] {
+        let (value, slope) = curve.sample(edge);
+        let (far, far_slope) = curve.sample(outside);
+        close(far, value + slope * (outside - edge), 1e-22, &format!("value at {outside}"));
+        assert_eq!(far_slope, slope);
+    }
+}
+
+#[test]
+fn curve_refuses_bad_values() {
+    let error = error_text(Curve::new(vec![0.0, 1.0], vec![0.0]));
+    assert!(error.contains("holds 1 values"), "{error}");
+    let error = error_text(Curve::new(vec![0.0, 1.0], vec![0.0, f64::INFINITY]));
+    assert!(error.contains("not finite"), "{error}");
+}
+
+// DEVICE TABLE
+fn thresholds() -> Vec<f64> {
+    table::vsb_axis().iter().map(|&vsb| 0.42 + 0.11 * vsb + 0.03 * vsb * vsb).collect()
+}
+
+fn softplus(x: f64, width: f64) -> f64 {
+    width * (1.0 + (x / width).exp()).ln()
+}
+
+fn drain_current(vgs: f64, vds: f64, vth: f64) -> f64 {
+    let overdrive = softplus(vgs - vth, 0.08);
+    2e-4 * overdrive * overdrive * (vds / 0.3).tanh() * (1.0 + 0.05 * vds)
+}
+
+fn gate_charge(vgs: f64, vds: f64, vsb: f64, vth: f64) -> f64 {
+    1e-15 * (0.8 * vgs + 0.5 * (vgs - vth - 0.2 * vds).tanh() - 0.1 * vds + 0.05 * vsb)
+}
+
+fn drain_charge(vgs: f64, vds: f64, vsb: f64, vth: f64) -> f64 {
+    -1e-15 * (0.3 * vgs + 0.2 * softplus(vgs - vth, 0.1) * (1.0 - 0.3 * vds) - 0.4 * vds - 0.02 * vsb * vds)
+}
+
+fn source_charge(vgs: f64, vds: f64, vsb: f64, vth: f64) -> f64 {
+    -1e-15 * (0.35 * vgs + 0.3 * softplus(vgs - vth, 0.1) + 0.05 * vds + 0.1 * vsb)
+}
+
+fn junction_current(v: f64) -> f64 {
+    1e-12 * v + 3e-13 * v * v
+}
+
+fn header() -> TableHeader {
+    TableHeader {
+        device: "nfet_synthetic_w1.00_l0.15".to_string(),
+        polarity: Polarity::N,
+        process: "tt".to_string(),
+        temp: 27.0,
+        hash: "0123456789abcdef".to_string(),
+        vth: thresholds(),
+    }
+}
+
+fn plane(x: &[f64], y: &[f64], f: &dyn Fn(f64, f64) -> f64) -> Vec<f64> {
+    y.iter().flat_map(|&vds| x.iter().map(move |&vgs| f(vgs, vds))).collect()
+}
+
+fn synthetic_data() -> TableData {
+    let (id_x, id_y) = (table::id_vgs_axis(), table::id_vds_axis());
+    let (q_x, q_y) = (table::charge_vgs_axis(), table::charge_vds_axis());
+    let planes: Vec<(f64, f64)> = table::vsb_axis().into_iter().zip(thresholds()).collect();
+    let charges = |f: fn(f64, f64, f64, f64) -> f64| -> Vec<Vec<f64>> {
+        planes.iter().map(|&(vsb, vth)| plane(&q_x, &q_y, &|vgs, vds| f(vgs, vds, vsb, vth))).collect()
+    };
+    TableData {
+        header: header(),
+        junction: table::junction_axis().iter().map(|&v| junction_current(v)).collect(),
+        id: planes.iter().map(|&(_, vth)| plane(&id_x, &id_y, &|vgs, vds| drain_current(vgs, vds, vth))).collect(),
+        qg: charges(gate_charge),
+        qd: charges(drain_charge),
+        qs: charges(source_charge),
+    }
+}
+
+fn synthetic_table() -> DeviceTable {
+    let bytes = table::encode(&synthetic_data()).unwrap();
+    table::decode(&bytes, "synthetic").unwrap()
+}
+
+fn quantities(table: &DeviceTable, vgs: f64, vds: f64, vsb: f64) -> [(&'static str, Lookup); 4] {
+    let sample = table.sample(vgs, vds, vsb);
+    [("id", sample.id), ("qg", sample.qg), ("qd", sample.qd), ("qs", sample.qs)]
+}
+
+#[test]
+fn thresholds_differ_per_plane() {
+    let vth = thresholds();
+    assert!(vth.windows(2).all(|pair| pair[1] - pair[0] > 0.01), "{vth:?}");
+}
+
+#[test]
+fn blend_derivatives_match_finite_difference() {
+    let table = synthetic_table();
+
+    // between planes, the last interval of Vsb and of both grids included
+    for (vgs, vds, vsb) in [(0.83, 0.47, 0.3), (0.61, 1.33, 1.1), (2.33, 2.27, 1.8), (0.12, 0.07, -0.2)] {
+        let at = |dg: f64, dd: f64, db: f64| quantities(&table, vgs + dg, vds + dd, vsb + db);
+        let centre = at(0.0, 0.0, 0.0);
+        let plus = [at(STEP, 0.0, 0.0), at(0.0, STEP, 0.0), at(0.0, 0.0, STEP)];
+        let minus = [at(-STEP, 0.0, 0.0), at(0.0, -STEP, 0.0), at(0.0, 0.0, -STEP)];
+        for (k, (name, lookup)) in centre.iter().enumerate() {
+            let analytic = [lookup.d_vgs, lookup.d_vds, lookup.d_vsb];
+            let scale = analytic.iter().fold(0.0f64, |a, d| a.max(d.abs()));
+            for axis in 0..3 {
+                let difference = (plus[axis][k].1.value - minus[axis][k].1.value) / (2.0 * STEP);
+                close(
+                    analytic[axis],
+                    difference,
+                    1e-6 * scale,
+                    &format!("{name} d/d{} at ({vgs}, {vds}, {vsb})", ["vgs", "vds", "vsb"][axis]),
+                );
+            }
+        }
+    }
+}
+
+#[test]
+fn blend_at_a_plane_is_that_plane() {
+    let table = synthetic_table();
+    let (vgs, vds) = (0.93, 0.71);
+    for plane in [2, table.vsb.len() - 1] {
+        let vsb = table.vsb[plane];
+        let blended = quantities(&table, vgs, vds, vsb);
+        let planes = [&table.id, &table.qg, &table.qd, &table.qs];
+        for ((name, lookup), planes) in blended.iter().zip(planes) {
+            let own = planes.surfaces[plane].sample(vgs, vds);
+            let what = format!("{name} at plane {plane}");
+            close(lookup.value, own.value, 1e-9 * own.value.abs(), &what);
+            close(lookup.d_vgs, own.dx, 1e-9 * own.dx.abs(), &what);
+            close(lookup.d_vds, own.dy, 1e-9 * own.dy.abs(), &what);
+        }
+    }
+}
+
+#[test]
+fn blend_holds_current_at_constant_overdrive() {
+    let table = synthetic_table();
+    let vth = thresholds();
+    let low = table.sample(0.4 + vth[1], 1.2, table.vsb[1]).id.value;
+    let high = table.sample(0.4 + vth[2], 1.2, table.vsb[2]).id.value;
+    close(low, high, 1e-3 * low, "Id at equal overdrive");
+    close(low, drain_current(0.4 + vth[1], 1.2, vth[1]), 1e-3 * low, "Id against its function");
+}
+
+#[test]
+fn junction_current_round_trips() {
+    let table = synthetic_table();
+    for v in [-0.43, 0.31, 4.37] {
+        close(table.junction.sample(v).0, junction_current(v), 1e-3 * junction_current(v).abs(), &format!("junction at {v}"));
+    }
+}
+
+// FILE FORMAT
+fn encoded() -> Vec<u8> {
+    table::encode(&synthetic_data()).unwrap()
+}
+
+fn header_end(bytes: &[u8]) -> usize {
+    bytes.iter().position(|&b| b == b'\n').unwrap() + 1
+}
+
+fn with_header(bytes: &[u8], edit: &dyn Fn(&str) -> String) -> Vec<u8> {
+    let end = header_end(bytes);
+    let line = std::str::from_utf8(&bytes[..end]).unwrap();
+    let mut edited = edit(line).into_bytes();
+    edited.extend_from_slice(&bytes[end..]);
+    edited
+}
+
+#[test]
+fn encoded_table_under_limit() {
+    let bytes = encoded();
+    assert!((bytes.len() as u64) < MAX_FILE_BYTES, "{} bytes", bytes.len());
+    let table = table::decode(&bytes, "synthetic").unwrap();
+    assert_eq!(table.device, header().device);
+    assert_eq!(table.polarity, Polarity::N);
+    assert_eq!(table.temp, 27.0);
+    assert_eq!(table.hash, header().hash);
+    for (got, want) in table.vth.iter().zip(thresholds()) {
+        close(*got, want, 1e-6, "vth");
+    }
+}
+
+#[test]
+fn file_just_past_limit_refused() {
+    let mut bytes = encoded();
+    bytes.resize(MAX_FILE_BYTES as usize + 1, 0);
+    let error = error_text(table::decode(&bytes, "padded"));
+    assert!(error.contains("over the 50000 byte limit"), "{error}");
+
+    let dir = scratch_dir("table_limit");
+    let path = dir.join("padded.tbl");
+    std::fs::write(&path, &bytes).unwrap();
+    let error = error_text(table::load(&path));
+    assert!(error.contains("over the 50000 byte limit"), "{error}");
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+#[test]
+fn file_at_limit_fails_on_its_data_not_its_size() {
+    let mut bytes = encoded();
+    bytes.resize(MAX_FILE_BYTES as usize, 0);
+    let error = error_text(table::decode(&bytes, "padded"));
+    assert!(!error.contains("limit"), "{error}");
+    assert!(error.contains("data bytes"), "{error}");
+}
+
+#[test]
+fn load_round_trips_and_names_missing_file() {
+    let dir = scratch_dir("table_load");
+    let path = dir.join("device.tbl");
+    table::write_atomic(&path, &encoded()).unwrap();
+    let table = table::load(&path).unwrap();
+    assert_eq!(table.device, header().device);
+
+    let error = error_text(table::load(&dir.join("absent.tbl")));
+    assert!(error.contains("missing table"), "{error}");
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+#[test]
+fn wrong_format_word_fails() {
+    let bytes = with_header(&encoded(), &|line| line.replacen("skreff-table-1", "skreff-table-0", 1));
+    let error = error_text(table::decode(&bytes, "old.tbl"));
+    assert!(error.contains("old.tbl: not a skreff-table-1 file"), "{error}");
+}
+
+#[test]
+fn missing_header_field_fails() {
+    let bytes = with_header(&encoded(), &|line| line.replace(" hash=0123456789abcdef", ""));
+    let error = error_text(table::decode(&bytes, "nohash.tbl"));
+    assert!(error.contains("header has no hash"), "{error}");
+
+    let bytes = with_header(&encoded(), &|line| line.replace(" polarity=n", " polarity=x"));
+    let error = error_text(table::decode(&bytes, "polarity.tbl"));
+    assert!(error.contains("polarity \"x\""), "{error}");
+}
+
+#[test]
+fn differing_axis_fails() {
+    let bytes = with_header(&encoded(), &|line| line.replacen("id_vds=0,0.05,", "id_vds=0,0.06,", 1));
+    let error = error_text(table::decode(&bytes, "axis.tbl"));
+    assert!(error.contains("axis id_vds differs"), "{error}");
+
+    let bytes = with_header(&encoded(), &|line| line.replacen("vsb=-0.5,", "vsb=-0.5,-0.25,", 1));
+    let error = error_text(table::decode(&bytes, "planes.tbl"));
+    assert!(error.contains("axis vsb differs"), "{error}");
+}
+
+#[test]
+fn garbled_header_number_fails() {
+    let bytes = with_header(&encoded(), &|line| line.replace(" temp=27 ", " temp=27x "));
+    let error = error_text(table::decode(&bytes, "temp.tbl"));
+    assert!(error.contains("bad temp"), "{error}");
+
+    let error = error_text(table::decode(b"skreff-table-1 device=x", "noline.tbl"));
+    assert!(error.contains("no header line"), "{error}");
+}
+
+#[test]
+fn truncated_data_fails() {
+    let bytes = encoded();
+    let error = error_text(table::decode(&bytes[..bytes.len() - 4], "short.tbl"));
+    assert!(error.contains("short.tbl"), "{error}");
+    assert!(error.contains("data bytes, expected"), "{error}");
+}
+
+#[test]
+fn not_a_number_in_data_fails() {
+    let mut bytes = encoded();
+    let start = header_end(&bytes);
+    bytes[start + 400..start + 404].copy_from_slice(&f32::NAN.to_le_bytes());
+    let error = error_text(table::decode(&bytes, "nan.tbl"));
+    assert!(error.contains("not finite"), "{error}");
+
+    let mut data = synthetic_data();
+    data.qd[3][17] = f64::NAN;
+    let error = error_text(table::encode(&data));
+    assert!(error.contains("qd table") && error.contains("not finite"), "{error}");
+}
+
+#[test]
+fn wrong_plane_count_refused_by_encode() {
+    let mut data = synthetic_data();
+    data.id.pop();
+    let error = error_text(table::encode(&data));
+    assert!(error.contains("is not 6 planes"), "{error}");
+}
