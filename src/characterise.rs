@@ -274,6 +274,17 @@ impl Prepared {
     }
 }
 
+/// Side inputs of a state as "B=1 C=0", or "-" for a single-input cell.
+pub fn side_state_text(inputs: &[String], pin: &str, state: usize) -> String {
+    let sides: Vec<String> = inputs
+        .iter()
+        .enumerate()
+        .filter(|(_, name)| name.as_str() != pin)
+        .map(|(bit, name)| format!("{}={}", name, state >> bit & 1))
+        .collect();
+    if sides.is_empty() { "-".to_string() } else { sides.join(" ") }
+}
+
 /// The slower of two points; on a tie the first stays.
 pub fn slowest(current: Option<ArcPoint>, candidate: ArcPoint) -> ArcPoint {
     match current {

@@ -47,6 +47,7 @@ pub struct InputPin {
 }
 
 /// values[i][j] is at index_1[i] (ns) and index_2[j] (pF), in ns.
+#[derive(Clone, Debug)]
 pub struct Arc {
     pub related_pin: String,
     pub sense: Sense,

@@ -232,7 +232,7 @@ fn run() -> Result<()> {
             for edge in [Edge::Rise, Edge::Fall] {
                 for &state in &states {
                     let point = prepared.simulate(pin, output, edge, state, slew, load)?;
-                    let side = side_state_text(&prepared.inputs, pin, state);
+                    let side = skreff::characterise::side_state_text(&prepared.inputs, pin, state);
                     if csv {
                         println!(
                             "{},{},{},{},{},{},{:.3},{:.4},{:.4},{:.4}",
@@ -297,14 +297,4 @@ fn run() -> Result<()> {
         }
     }
     Ok(())
-}
-
-fn side_state_text(inputs: &[String], pin: &str, state: usize) -> String {
-    let sides: Vec<String> = inputs
-        .iter()
-        .enumerate()
-        .filter(|(_, name)| name.as_str() != pin)
-        .map(|(bit, name)| format!("{}={}", name, state >> bit & 1))
-        .collect();
-    if sides.is_empty() { "-".to_string() } else { sides.join(" ") }
 }

@@ -153,6 +153,7 @@ pub fn refine(mut index_1: Vec<f64>, mut index_2: Vec<f64>, evaluate: &Evaluate<
         }
         for &slew in &slew_midpoints {
             points.extend(index_2.iter().map(|&load| (slew, load)));
+            points.extend(load_midpoints.iter().map(|&load| (slew, load)));
         }
         cache.fill(&points)?;
 
@@ -178,14 +179,28 @@ pub fn refine(mut index_1: Vec<f64>, mut index_2: Vec<f64>, evaluate: &Evaluate<
             }
             worst
         };
-        let slew_misses: Vec<f64> = slew_midpoints
+        let mut slew_misses: Vec<f64> = slew_midpoints
             .iter()
             .map(|&slew| index_2.iter().map(|&load| miss_at(slew, load)).fold(0.0, f64::max))
             .collect();
-        let load_misses: Vec<f64> = load_midpoints
+        let mut load_misses: Vec<f64> = load_midpoints
             .iter()
             .map(|&load| index_1.iter().map(|&slew| miss_at(slew, load)).fold(0.0, f64::max))
             .collect();
+
+        // a cell centre counts for the axis whose edge midpoints around it miss more
+        for (i, &slew) in slew_midpoints.iter().enumerate() {
+            for (j, &load) in load_midpoints.iter().enumerate() {
+                let miss = miss_at(slew, load);
+                let along_slew = miss_at(slew, index_2[j]).max(miss_at(slew, index_2[j + 1]));
+                let along_load = miss_at(index_1[i], load).max(miss_at(index_1[i + 1], load));
+                if along_slew >= along_load {
+                    slew_misses[i] = slew_misses[i].max(miss);
+                } else {
+                    load_misses[j] = load_misses[j].max(miss);
+                }
+            }
+        }
 
         // worst interval on an axis with room
         let mut choice: Option<(Axis, usize, f64)> = None;

@@ -296,6 +296,12 @@ impl Circuit {
         Ok(total)
     }
 
+    /// Charges and DC currents of the solved nodes at one point, gmin included.
+    pub fn node_totals(&self, x: &DVector<f64>, time: f64) -> (DVector<f64>, DVector<f64>) {
+        let system = self.system(x, time, GMIN);
+        (system.charge, system.current)
+    }
+
     fn describe(&self, x: &DVector<f64>) -> String {
         self.unknowns
             .iter()

@@ -60,15 +60,15 @@ fn grid(rows: usize, columns: usize, offset: f64) -> Vec<Vec<f64>> {
 }
 
 fn arc(related_pin: &str) -> Arc {
-    let index_1 = vec![0.01, 0.0375, 0.2, 1.5];
-    let index_2 = vec![0.0005, 0.0021, 0.0137, 0.04, 0.12];
+    let index_1 = vec![0.01, 0.0375, 0.08, 0.2, 0.45, 0.9, 1.5];
+    let index_2 = vec![0.0005, 0.0021, 0.0054, 0.0137, 0.04, 0.08, 0.12];
     Arc {
         related_pin: related_pin.to_string(),
         sense: Sense::NegativeUnate,
-        cell_rise: grid(4, 5, 0.011),
-        cell_fall: grid(4, 5, -0.0031),
-        rise_transition: grid(4, 5, 0.0207),
-        fall_transition: grid(4, 5, 0.0178),
+        cell_rise: grid(7, 7, 0.011),
+        cell_fall: grid(7, 7, -0.0031),
+        rise_transition: grid(7, 7, 0.0207),
+        fall_transition: grid(7, 7, 0.0178),
         index_1,
         index_2,
     }
@@ -219,7 +219,7 @@ fn read_table_finds_output_when_named() {
         max_transition: 1.5,
         arcs: vec![Arc {
             sense: Sense::PositiveUnate,
-            cell_rise: grid(4, 5, 0.5),
+            cell_rise: grid(7, 7, 0.5),
             ..arc("A")
         }],
     });
@@ -251,6 +251,39 @@ fn reader_takes_kit_syntax() {
     assert_eq!(table.index_1.len(), 7);
     assert_eq!(table.index_2.len(), 7);
     assert!(table.values.iter().all(|row| row.len() == 7));
+}
+
+#[test]
+fn table_shapes_follow_the_header_templates() {
+    let header = write_header("skreff_test", &units(), &slow_cold(false), "skreff test run");
+    assert!(header.contains("lu_table_template (\"delay_7x13\")"));
+    assert!(header.contains("lu_table_template (\"delay_13x7\")"));
+    assert!(!header.contains("delay_6x7") && !header.contains("delay_7x14"));
+
+    let seven = arc("A");
+    let text = write_cell(&cell(vec![seven.clone()])).unwrap();
+    assert!(text.contains("cell_rise (\"delay_7x7\")"));
+
+    let mut six = seven.clone();
+    six.index_1.pop();
+    for table in [&mut six.cell_rise, &mut six.cell_fall, &mut six.rise_transition, &mut six.fall_transition] {
+        table.pop();
+    }
+    assert!(write_cell(&cell(vec![six])).unwrap_err().to_string().contains("templates"));
+
+    let mut fourteen = seven.clone();
+    fourteen.index_2 = (0..14).map(|k| 0.0005 * 1.5f64.powi(k)).collect();
+    for table in [&mut fourteen.cell_rise, &mut fourteen.cell_fall, &mut fourteen.rise_transition, &mut fourteen.fall_transition] {
+        *table = grid(7, 14, 0.01);
+    }
+    assert!(write_cell(&cell(vec![fourteen])).unwrap_err().to_string().contains("templates"));
+
+    let mut thirteen = seven;
+    thirteen.index_2 = (0..13).map(|k| 0.0005 * 1.5f64.powi(k)).collect();
+    for table in [&mut thirteen.cell_rise, &mut thirteen.cell_fall, &mut thirteen.rise_transition, &mut thirteen.fall_transition] {
+        *table = grid(7, 13, 0.01);
+    }
+    assert!(write_cell(&cell(vec![thirteen])).unwrap().contains("cell_rise (\"delay_7x13\")"));
 }
 
 #[test]

@@ -203,3 +203,27 @@ fn bad_axes_fail() {
     assert!(refine(slews(), geometric(0.0005, MAX_LOAD, MAX_POINTS + 1), &flat).is_err());
     assert!(refine(slews(), geometric(0.0005, MAX_LOAD, MAX_POINTS), &flat).is_ok());
 }
+
+/// A product of two bumps that vanish on every grid line misses only at one cell's centre,
+/// which no midpoint on a grid line sees.
+fn centre_bump(slew_interval: usize, load_interval: usize, height: f64) -> impl Fn(f64, f64) -> Result<Vec<f64>> + Sync {
+    let (slews, loads) = (slews(), loads());
+    let inside = move |x: f64, low: f64, high: f64| {
+        if x > low && x < high { (std::f64::consts::PI * (x - low) / (high - low)).sin().powi(2) } else { 0.0 }
+    };
+    move |slew: f64, load: f64| {
+        let shape = inside(slew, slews[slew_interval], slews[slew_interval + 1])
+            * inside(load, loads[load_interval], loads[load_interval + 1]);
+        Ok(vec![0.05 + 0.3 * load + height * shape])
+    }
+}
+
+#[test]
+fn a_miss_at_a_cell_centre_alone_adds_a_point() {
+    let refined = refine(slews(), loads(), &centre_bump(3, 4, 0.01)).unwrap();
+    assert_eq!(refined.added.first(), Some(&(Axis::Slew, midpoint(&slews(), 3))));
+    assert!(refined.worst_midpoint_miss[0] <= 1.0 || refined.index_1.len() == MAX_POINTS);
+
+    let flat = refine(slews(), loads(), &centre_bump(3, 4, 0.0)).unwrap();
+    assert!(flat.added.is_empty());
+}

@@ -1,0 +1,173 @@
+Design review
+=============
+
+The plan was reviewed once before design work, by three readers who hunted ordinary
+operation, limits and mode changes, and budgets. Findings 1 to 9 are theirs. Findings 10 to 15
+came up while the first cells were built and change the plan; findings 16 to 18 are the cases
+of a second reading of the plan. Each row names the test or run that covers it. A row whose
+test comes with later work says which part brings it, and that part stands on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 26 24
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Vsb axis too narrow
+     - At ff_100C_1v95 nand2_2 (A=1, B=0) holds its stack node at 1.64 V, nor3_1's pfet
+       stack nodes sit 1.56 to 1.60 V below VPB, and a 10 ps edge into 0.5 fF overshoots a rail
+       by 0.41 V; a 0 to 1.3 V axis leaves the grid at the DC start.
+     - high
+     - Vsb planes from -0.5 to 2.0 V by 0.5 V.
+     - Arcs of all six hd cells in signoff at tt_027C_1v80. The DC-start test at ff_100C_1v95
+       and ss_n40C_1v44 comes with those corners (pending: hd:liberty:ss_n40C_1v44/present,
+       hd:liberty:ff_100C_1v95/present).
+   * - 2
+     - Bilinear device lookup misses 1%
+     - Bilinear Id at 0.05 V is 5 to 10% off near threshold and at low Vds; linear blending
+       across Vsb planes is 6 to 7% off.
+     - high
+     - Monotone bicubic Hermite in Vgs and Vds, planes blended at constant overdrive; the
+       table error is a score, the solver's delay error against ngspice the gate.
+     - tests/table.rs (off grid in both axes, last interval, derivatives against finite
+       differences); tests/liberty.rs for the bilinear Liberty lookup; reports/tables.md
+       comes with the three-corner work (pending: skreff:report:tables).
+   * - 3
+     - Liberty header keeps the kit's conditions
+     - A library at ss_n40C_1v44 would state 1.8 V and 25 C and fail signoff's liberty check
+       at every corner.
+     - high
+     - Copy only units, thresholds and derate; conditions, nom values and voltage_map from the
+       corner.
+     - tests/liberty.rs (header at ss_n40C_1v44, 1.44 V, -40 C); signoff liberty at
+       tt_027C_1v80.
+   * - 4
+     - Twin comparison gives hdll a sharper edge
+     - At one index slew hdll's edge is 0.75 times hd's; the verdict flips on 10 of 26
+       arc-edges of the kits' tt tables.
+     - high
+     - Compare at one physical 20-80% edge; report real slews.
+     - Comes with compare (pending: skreff:command:compare).
+   * - 5
+     - The inv_4 fault is undone by its own build
+     - make lib re-extracted the netlist and wrote l=0.15 back.
+     - medium
+     - A present netlist copy is never overwritten without --force; the fault's build remakes
+       one cell.
+     - The inv_4_pfet_length_doubled fault in signoff/hd.toml, whose build sweeps the
+       1.00/0.30 pfet after the edit; tests/netlist.rs (no overwrite without force).
+   * - 6
+     - skreff sim fails from a clean checkout
+     - The first command needs netlists and tables that only netlist and sweep make.
+     - medium
+     - sim, lib and verify extract and sweep on demand and say so.
+     - tests/cells.rs runs skreff sim in an empty build folder.
+   * - 7
+     - CI overruns 60 minutes
+     - Faults, verify model loads, library build and effort prediction were left out of the
+       budget.
+     - high
+     - Faults in hd.toml only, one-cell builds; one ngspice process per library and corner
+       in verify; 3 points in CI.
+     - .ci/run prints each stage's wall time.
+   * - 8
+     - Index refinement cannot converge near zero
+     - A midpoint near 0 ps is never within 1% of itself; a +4.5% solver passes verify while
+       its between point fails signoff.
+     - medium
+     - Refine where the midpoint misses by 1% or 0.5 ps, worst interval first, 13 points at
+       most; solver target 3% or 1.5 ps.
+     - tests/refine.rs (a table that crosses zero, worst interval first in both orders);
+       the verify report counts misses of the 3% or 1.5 ps target.
+   * - 9
+     - A temperature loop can run at one temperature
+     - A reset restores the deck's temperature; tables at 27 and -40 C came out equal.
+     - medium
+     - No reset in the sweep deck; every analysis' temperature is read from ngspice's log.
+     - tests/sweep.rs (a log with the wrong temperature fails; tables at 27 and -40 C differ).
+   * - 10
+     - BSIM4 reports intrinsic charges only
+     - ngspice's qg, qd and qs leave out the overlap and junction charges, and give a pfet's
+       charges in its mirrored frame. inv_1 at 40 ps and 12 fF came out 11% fast on rise and
+       fall against ngspice, and at 0.5 fF the solver found a negative node capacitance and
+       failed its first step.
+     - high
+     - The sweep also saves cgdo, cgso, capbd and cgbo, integrates them on the 0.05 V sweep
+       grid into overlap and junction charges, and adds them to the terminal charges; pfet
+       charges keep their sign.
+     - make verify (all six cells at tt_027C_1v80, median error 0.16%); signoff arcs.
+   * - 11
+     - The drain current holds junction and gmin leakage
+     - i(Vd) is not zero at Vds = 0, so the orientation swap jumped by a few pA and nor3_1's
+       floating stack nodes never met the 1 pA residual. With the channel current alone,
+       o21ai_1's a_109_297# (A1=1, A2=0) settled at 0.006 V against ngspice's 0.474 V and the
+       B1 rise slew came out 3.6 ps (9.5%) slow.
+     - high
+     - Channel current from BSIM4's id; the drain and source junction currents (ibd, gmin
+       included) as a curve of the terminal-to-bulk voltage.
+     - make verify (o21ai_1 B1-Y); signoff arcs of o21ai_1 and nor3_1.
+   * - 12
+     - Vgs axis from -1.5 V too short
+     - nor3_1's pfet stack discharged to 0 V under a gate at VPWR sees Vgs = -VDD; the DC
+       start at tt_027C_1v80 left the grid by 0.29 V, and with the overshoot Vgs reaches
+       -2.36 V at ff.
+     - high
+     - Vgs axes start with -2.4, -1.6, -0.8, -0.4 V (same point count and file size).
+     - Arcs of nor3_1, a21oi_1 and o21ai_1 at tt_027C_1v80; the ff and ss DC-start test
+       comes with those corners.
+   * - 13
+     - gmin to ground strands pfet stacks
+     - At 1 mS to ground nor3_1's pfet stack sat far off the grid and Newton did not converge.
+     - medium
+     - gmin stepping holds each node to its logic-level guess; the last stage, 1e-12 S to
+       ground, is the one the transient keeps.
+     - Truth tables of all six cells (tests/cells.rs against the kit's functions).
+   * - 14
+     - ABC cannot map onto this library as planned
+     - With two cells ABC refuses the library (fewer than three cell classes); without a
+       buffer its default script crashes (status 11); and it asserts when a table's index is
+       longer than its template's.
+     - medium
+     - All six cells in the library; synth/map.ys maps with map and topo only; the header
+       declares a template for every table shape from 7 to 13 points an axis.
+     - make synth.
+   * - 15
+     - Refinement does not look at cell centres
+     - Signoff's between point for nor3_1 A-Y rise slew (757 ps, 0.78 fF) was 5.2% off before
+       findings 10 and 11 were fixed; the refinement checked midpoints on grid lines only, so
+       an error that shows only inside a cell was never refined.
+     - low
+     - Cell centres are checked too, and a centre's miss counts for the axis whose edge
+       midpoints around that cell miss more.
+     - tests/refine.rs (a bump seen only at one cell's centre adds a point); signoff's
+       between items.
+   * - 16
+     - The twin verdict can be reversed by missing parasitics
+     - Plain netlists run 4.7% fast against the kits in hd and 8.9% in hdll at tt; an arc
+       of 100 ps against 102 ps would be named the wrong way round.
+     - high
+     - compare must print each library's plain-to-kit error beside the margin and call the
+       verdict undecided where the margin is smaller than their difference.
+     - Not built yet: the rule stands in the row skreff:command:compare of signoff/pending.
+   * - 17
+     - The effort gate checks 27 C and one input per cell only
+     - g and p are reported for every input at -40, 27 and 125 C, but fit --check would
+       predict 72 of the 468 figures.
+     - high
+     - fit --check for every input pin at the three temperatures.
+     - Not built yet: the rule stands in the row skreff:command:fit of signoff/pending.
+   * - 18
+     - No load or slew limits in the Liberty
+     - Without max_capacitance and max_transition OpenSTA extrapolates past the tables and
+       reports nothing.
+     - medium
+     - max_capacitance on each output, the smallest load over arcs, edges and side states
+       at which the output slew reaches 1.5 ns with a 1.5 ns input; max_transition 1.5 ns on
+       every signal pin.
+     - sta/limits.tcl in make check (violations at 3 and 1.05 times the limit, none at 0.9);
+       tests/cells.rs checks the limit against an ngspice transient.

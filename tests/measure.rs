@@ -1,0 +1,143 @@
+use skreff::characterise::{ArcPoint, input_edge_for, slowest, solve_load};
+use skreff::logic::Sense;
+use skreff::measure::{Edge, Thresholds, Timing, crossing, timing};
+use skreff::solver::Waveform;
+
+fn hd() -> Thresholds {
+    Thresholds {
+        input_rise: 50.0,
+        input_fall: 50.0,
+        output_rise: 50.0,
+        output_fall: 50.0,
+        slew_lower_rise: 20.0,
+        slew_lower_fall: 20.0,
+        slew_upper_rise: 80.0,
+        slew_upper_fall: 80.0,
+        derate: 1.0,
+    }
+}
+
+fn point(delay_ps: f64, state: usize) -> ArcPoint {
+    ArcPoint {
+        side_state: state,
+        input_edge: Edge::Rise,
+        output_edge: Edge::Fall,
+        timing: Timing { delay: delay_ps * 1e-12, slew: 10e-12 },
+    }
+}
+
+// RAMP
+#[test]
+fn index_slew_is_the_twenty_eighty_time_times_the_derate() {
+    let ramp = hd().ramp(Edge::Rise, 40e-12, 0.0, 1.8);
+    let Waveform::Ramp { duration, from, to, .. } = ramp else { panic!("not a ramp") };
+    assert!((duration - 40e-12 / 0.6).abs() < 1e-18);
+    assert_eq!((from, to), (0.0, 1.8));
+
+    let mut derated = hd();
+    derated.derate = 0.75;
+    let Waveform::Ramp { duration, .. } = derated.ramp(Edge::Fall, 40e-12, 0.0, 1.8) else { panic!("not a ramp") };
+    assert!((duration - 50e-12).abs() < 1e-18, "hdll: index 40 ps is a 30 ps 20-80% edge and a 50 ps ramp");
+}
+
+#[test]
+fn falling_ramp_passes_its_threshold_from_the_top() {
+    let mut thresholds = hd();
+    thresholds.input_fall = 40.0;
+    let ramp = thresholds.ramp(Edge::Fall, 60e-12, 5e-12, 1.8);
+    let time = thresholds.input_time(Edge::Fall, &ramp).unwrap();
+    let level = ramp.at(time);
+    assert!((level - 0.72).abs() < 1e-9, "40% of 1.8 V is 0.72 V, got {level}");
+}
+
+#[test]
+fn input_time_of_a_dc_source_fails() {
+    assert!(hd().input_time(Edge::Rise, &Waveform::Dc(0.0)).is_err());
+}
+
+// CROSSINGS
+#[test]
+fn crossing_interpolates_between_points_and_keeps_its_direction() {
+    let time = [0.0, 1.0, 2.0, 3.0];
+    let values = [0.0, 1.0, 0.2, 1.2];
+    assert_eq!(crossing(&time, &values, 0.5, Edge::Rise, 0.0), Some(0.5));
+    assert!((crossing(&time, &values, 0.5, Edge::Fall, 0.0).unwrap() - 1.625).abs() < 1e-12);
+    assert!((crossing(&time, &values, 0.5, Edge::Rise, 1.5).unwrap() - 2.3).abs() < 1e-12);
+    assert_eq!(crossing(&time, &values, 2.0, Edge::Rise, 0.0), None);
+}
+
+/// Output that falls linearly from 1.8 V to 0 between 100 and 200 ps, input ramp 0 to 66.7 ps:
+/// by hand, the input crosses 50% at 33.33 ps and the output at 150 ps, so the delay is
+/// 116.67 ps; the output passes 80% at 120 ps and 20% at 180 ps, a 60 ps slew.
+#[test]
+fn timing_of_a_linear_edge_against_a_hand_calculation() {
+    let thresholds = hd();
+    let ramp = thresholds.ramp(Edge::Rise, 40e-12, 0.0, 1.8);
+    let time: Vec<f64> = (0..=30).map(|k| k as f64 * 10e-12).collect();
+    let output: Vec<f64> = time.iter().map(|&t| (1.8 * (200e-12 - t) / 100e-12).clamp(0.0, 1.8)).collect();
+    let result = timing(&thresholds, 1.8, Edge::Rise, &ramp, Edge::Fall, &time, &output).unwrap();
+    assert!((result.delay - (150e-12 - 40e-12 / 0.6 / 2.0)).abs() < 1e-15, "delay {}", result.delay);
+    assert!((result.slew - 60e-12).abs() < 1e-15, "slew {}", result.slew);
+
+    let mut derated = hd();
+    derated.derate = 0.75;
+    let ramp = derated.ramp(Edge::Rise, 40e-12, 0.0, 1.8);
+    let result = timing(&derated, 1.8, Edge::Rise, &ramp, Edge::Fall, &time, &output).unwrap();
+    assert!((result.slew - 80e-12).abs() < 1e-15, "a 60 ps 20-80% time is an 80 ps library slew at derate 0.75");
+}
+
+#[test]
+fn timing_with_the_wrong_output_edge_fails() {
+    let thresholds = hd();
+    let ramp = thresholds.ramp(Edge::Rise, 40e-12, 0.0, 1.8);
+    let time: Vec<f64> = (0..=30).map(|k| k as f64 * 10e-12).collect();
+    let output: Vec<f64> = time.iter().map(|&t| (1.8 * (200e-12 - t) / 100e-12).clamp(0.0, 1.8)).collect();
+    let error = timing(&thresholds, 1.8, Edge::Rise, &ramp, Edge::Rise, &time, &output).unwrap_err();
+    assert!(error.to_string().contains("never crosses"), "{error}");
+}
+
+#[test]
+fn timing_of_an_edge_that_stops_short_of_the_band_fails() {
+    let thresholds = hd();
+    let ramp = thresholds.ramp(Edge::Rise, 40e-12, 0.0, 1.8);
+    let time: Vec<f64> = (0..=30).map(|k| k as f64 * 10e-12).collect();
+    let output: Vec<f64> = time.iter().map(|&t| (1.8 * (200e-12 - t) / 100e-12).clamp(0.5, 1.8)).collect();
+    assert!(timing(&thresholds, 1.8, Edge::Rise, &ramp, Edge::Fall, &time, &output).is_err());
+}
+
+// WORST SIDE STATE
+#[test]
+fn slowest_side_state_wins_in_both_orders() {
+    let fast = point(20.0, 1);
+    let slow = point(30.0, 2);
+    assert_eq!(slowest(Some(fast), slow).side_state, 2);
+    assert_eq!(slowest(Some(slow), fast).side_state, 2);
+    assert_eq!(slowest(None, fast).side_state, 1);
+}
+
+#[test]
+fn sense_decides_the_input_edge() {
+    assert_eq!(input_edge_for(Sense::NegativeUnate, Edge::Rise).unwrap(), Edge::Fall);
+    assert_eq!(input_edge_for(Sense::PositiveUnate, Edge::Rise).unwrap(), Edge::Rise);
+    assert!(input_edge_for(Sense::NonUnate, Edge::Rise).is_err());
+}
+
+// LOAD SEARCH
+#[test]
+fn load_search_finds_the_load_of_a_target_slew() {
+    let slew = |load: f64| -> anyhow::Result<f64> { Ok(20e-12 + load * 1e4) };
+    let load = solve_load(&slew, 1.5e-9).unwrap();
+    assert!((load - 148e-15).abs() < 0.2e-15, "{load}");
+
+    let bent = |load: f64| -> anyhow::Result<f64> { Ok(20e-12 + load * 1e4 + load * load * 2e16) };
+    let load = solve_load(&bent, 1.5e-9).unwrap();
+    assert!((bent(load).unwrap() - 1.5e-9).abs() < 1.5e-12);
+}
+
+#[test]
+fn load_search_fails_on_a_flat_slew_or_an_error() {
+    let flat = |_: f64| -> anyhow::Result<f64> { Ok(20e-12) };
+    assert!(solve_load(&flat, 1.5e-9).is_err());
+    let broken = |_: f64| -> anyhow::Result<f64> { anyhow::bail!("solver limit hit") };
+    assert!(solve_load(&broken, 1.5e-9).is_err());
+}

@@ -1,0 +1,232 @@
+use std::collections::HashMap;
+use std::sync::Arc;
+
+use nalgebra::DVector;
+use skreff::measure::{self, Edge};
+use skreff::netlist::{DeviceKey, Mosfet, Polarity, Subckt};
+use skreff::solver::{Circuit, MAX_STEPS, Settings, TableSet, Trace, Waveform};
+use skreff::table::{self, DeviceTable, TableData, TableHeader};
+
+const VDD: f64 = 1.8;
+const RESISTANCE: f64 = 10e3;
+const CAPACITANCE: f64 = 10e-15;
+const TAU: f64 = RESISTANCE * CAPACITANCE;
+
+fn key() -> DeviceKey {
+    DeviceKey { model: "sky130_fd_pr__nfet_01v8".to_string(), w: 1.0, l: 1.0, nf: 1, sa: None, sb: None, sd: None }
+}
+
+/// A device table from functions of (vgs, vds, vsb) for Id and the three charges.
+fn synthetic(id: &dyn Fn(f64, f64, f64) -> f64, charges: [&dyn Fn(f64, f64, f64) -> f64; 3]) -> Arc<DeviceTable> {
+    let (id_x, id_y) = (table::id_vgs_axis(), table::id_vds_axis());
+    let (q_x, q_y) = (table::charge_vgs_axis(), table::charge_vds_axis());
+    let vsb = table::vsb_axis();
+    let planes = |x: &[f64], y: &[f64], f: &dyn Fn(f64, f64, f64) -> f64| -> Vec<Vec<f64>> {
+        vsb.iter()
+            .map(|&b| y.iter().flat_map(|&vds| x.iter().map(move |&vgs| f(vgs, vds, b))).collect())
+            .collect()
+    };
+    let data = TableData {
+        header: TableHeader {
+            device: key().id(),
+            polarity: Polarity::N,
+            process: "tt".to_string(),
+            temp: 27.0,
+            hash: "synthetic".to_string(),
+            vth: vec![0.5; vsb.len()],
+        },
+        junction: vec![0.0; table::junction_axis().len()],
+        id: planes(&id_x, &id_y, id),
+        qg: planes(&q_x, &q_y, charges[0]),
+        qd: planes(&q_x, &q_y, charges[1]),
+        qs: planes(&q_x, &q_y, charges[2]),
+    };
+    let bytes = table::encode(&data).unwrap();
+    Arc::new(table::decode(&bytes, "synthetic").unwrap())
+}
+
+fn zero(_: f64, _: f64, _: f64) -> f64 {
+    0.0
+}
+
+fn resistor() -> Arc<DeviceTable> {
+    synthetic(&|_, vds, _| vds / RESISTANCE, [&zero, &zero, &zero])
+}
+
+/// The resistor with nonlinear charges on every terminal.
+fn charged_resistor() -> Arc<DeviceTable> {
+    synthetic(
+        &|_, vds, _| vds / RESISTANCE,
+        [
+            &|vgs, vds, vsb| 2e-15 * (vgs - 0.3 * vds).tanh() + 0.5e-15 * vsb,
+            &|vgs, vds, vsb| -1e-15 * (0.5 * vgs + 0.2 * vds * vds) + 0.3e-15 * vsb * vds,
+            &|vgs, vds, vsb| -1e-15 * (0.7 * vgs).tanh() - 0.8e-15 * vsb + 0.1e-15 * vds,
+        ],
+    )
+}
+
+fn tables(table: Arc<DeviceTable>) -> TableSet {
+    HashMap::from([(key().id(), table)])
+}
+
+fn element(name: &str, drain: &str, source: &str) -> Mosfet {
+    Mosfet {
+        name: name.to_string(),
+        drain: drain.to_string(),
+        gate: "VGND".to_string(),
+        source: source.to_string(),
+        bulk: "VNB".to_string(),
+        key: key(),
+        m: 1.0,
+    }
+}
+
+fn cell(devices: Vec<Mosfet>) -> Subckt {
+    Subckt {
+        name: "rc".to_string(),
+        ports: ["IN", "OUT", "VGND", "VNB", "VPB", "VPWR"].iter().map(|p| p.to_string()).collect(),
+        devices,
+    }
+}
+
+fn ramp(duration: f64) -> Waveform {
+    Waveform::Ramp { start: 0.0, duration, from: 0.0, to: VDD }
+}
+
+fn charge_up(circuit: &Circuit, duration: f64) -> Trace {
+    let out = circuit.unknown("OUT").unwrap();
+    let done = |_: f64, x: &DVector<f64>| (x[out] - VDD).abs() < 1e-3 * VDD;
+    let guess = vec![0.0; circuit.unknowns.len()];
+    circuit.transient(&guess, &Settings::for_ramp(duration, VDD), &done).unwrap()
+}
+
+// RC
+#[test]
+fn rc_classified_as_driven_input_and_solved_output() {
+    let rc = cell(vec![element("X0", "IN", "OUT")]);
+    assert!(rc.inputs().is_empty());
+    assert_eq!(rc.outputs(), vec!["IN".to_string(), "OUT".to_string()]);
+    let circuit = Circuit::new(&rc, &tables(resistor()), VDD, &[("IN".to_string(), ramp(1e-12))], &[("OUT".to_string(), CAPACITANCE)]).unwrap();
+    assert_eq!(circuit.unknowns, vec!["OUT".to_string()]);
+}
+
+#[test]
+fn rc_delay_matches_closed_form() {
+    let duration = TAU / 1000.0;
+    let rc = cell(vec![element("X0", "IN", "OUT")]);
+    let circuit = Circuit::new(&rc, &tables(resistor()), VDD, &[("IN".to_string(), ramp(duration))], &[("OUT".to_string(), CAPACITANCE)]).unwrap();
+    let trace = charge_up(&circuit, duration);
+    let out = trace.node(circuit.unknown("OUT").unwrap());
+
+    // A ramp of duration T into RC passes half the supply at RC ln(2 (e^a - 1) / a), a = T / RC.
+    let a = duration / TAU;
+    let want = TAU * (2.0 * (a.exp() - 1.0) / a).ln() - duration / 2.0;
+    let crossing = measure::crossing(&trace.time, &out, 0.5 * VDD, Edge::Rise, 0.0).unwrap();
+    let delay = crossing - duration / 2.0;
+    assert!((delay - want).abs() < 5e-3 * want, "delay {:.4} ps, closed form {:.4} ps", delay * 1e12, want * 1e12);
+    assert!((want - TAU * 2f64.ln()).abs() < 1e-3 * want);
+    assert_eq!(trace.max_excess, 0.0);
+}
+
+#[test]
+fn rc_slew_matches_closed_form() {
+    let duration = TAU / 1000.0;
+    let rc = cell(vec![element("X0", "IN", "OUT")]);
+    let circuit = Circuit::new(&rc, &tables(resistor()), VDD, &[("IN".to_string(), ramp(duration))], &[("OUT".to_string(), CAPACITANCE)]).unwrap();
+    let trace = charge_up(&circuit, duration);
+    let out = trace.node(circuit.unknown("OUT").unwrap());
+    let low = measure::crossing(&trace.time, &out, 0.2 * VDD, Edge::Rise, 0.0).unwrap();
+    let high = measure::crossing(&trace.time, &out, 0.8 * VDD, Edge::Rise, 0.0).unwrap();
+    let want = TAU * 4f64.ln();
+    assert!(((high - low) - want).abs() < 5e-3 * want, "20-80% {:.4} ps, closed form {:.4} ps", (high - low) * 1e12, want * 1e12);
+}
+
+// CHARGE
+/// Charge left over on each solved node: trapezoidal current integral plus the change of node charge.
+fn charge_balance(circuit: &Circuit, trace: &Trace) -> Vec<f64> {
+    let totals: Vec<(DVector<f64>, DVector<f64>)> = trace
+        .time
+        .iter()
+        .zip(&trace.values)
+        .map(|(&time, values)| circuit.node_totals(&DVector::from_column_slice(values), time))
+        .collect();
+    let mut balance = &totals.last().unwrap().0 - &totals[0].0;
+    for k in 1..totals.len() {
+        let h = trace.time[k] - trace.time[k - 1];
+        balance += (&totals[k - 1].1 + &totals[k].1) * (h / 2.0);
+    }
+    balance.iter().copied().collect()
+}
+
+#[test]
+fn charge_conserved_on_rc() {
+    let duration = TAU / 1000.0;
+    let rc = cell(vec![element("X0", "IN", "OUT")]);
+    let circuit = Circuit::new(&rc, &tables(resistor()), VDD, &[("IN".to_string(), ramp(duration))], &[("OUT".to_string(), CAPACITANCE)]).unwrap();
+    let trace = charge_up(&circuit, duration);
+    let balance = charge_balance(&circuit, &trace);
+    assert!(balance.iter().all(|q| q.abs() < 1e-18), "{balance:?}");
+
+    // the load took C VDD, so the balance is not trivial
+    let (first, _) = circuit.node_totals(&DVector::from_column_slice(&trace.values[0]), 0.0);
+    let (last, _) = circuit.node_totals(&DVector::from_column_slice(trace.values.last().unwrap()), *trace.time.last().unwrap());
+    assert!((last[0] - first[0] - CAPACITANCE * VDD).abs() < 2e-3 * CAPACITANCE * VDD);
+}
+
+#[test]
+fn charge_conserved_with_nonlinear_charges() {
+    let duration = 20e-12;
+    let ladder = cell(vec![element("X0", "IN", "MID"), element("X1", "MID", "OUT")]);
+    let circuit = Circuit::new(
+        &ladder,
+        &tables(charged_resistor()),
+        VDD,
+        &[("IN".to_string(), ramp(duration))],
+        &[("OUT".to_string(), CAPACITANCE), ("MID".to_string(), 2e-15)],
+    )
+    .unwrap();
+    assert_eq!(circuit.unknowns, vec!["OUT".to_string(), "MID".to_string()]);
+    let trace = charge_up(&circuit, duration);
+    assert!(trace.time.len() > 50, "{} points", trace.time.len());
+    let balance = charge_balance(&circuit, &trace);
+    assert!(balance.iter().all(|q| q.abs() < 1e-18), "{balance:?}");
+}
+
+// LIMITS
+/// A current source that flips with the sign of Vds has no DC solution with only gmin to hold the node.
+#[test]
+fn impossible_operating_point_fails() {
+    let source = synthetic(&|_, _, _| 1e-6, [&zero, &zero, &zero]);
+    let rc = cell(vec![element("X0", "IN", "OUT")]);
+    let circuit = Circuit::new(&rc, &tables(source), VDD, &[("IN".to_string(), Waveform::Dc(0.0))], &[("OUT".to_string(), CAPACITANCE)]).unwrap();
+    let error = match circuit.operating_point(0.0, &[0.9]) {
+        Ok(x) => panic!("operating point {x:?}"),
+        Err(error) => format!("{error:#}"),
+    };
+    assert!(error.contains("did not converge"), "{error}");
+}
+
+#[test]
+fn transient_that_never_ends_fails() {
+    let rc = cell(vec![element("X0", "IN", "OUT")]);
+    let circuit = Circuit::new(&rc, &tables(resistor()), VDD, &[("IN".to_string(), ramp(1e-12))], &[("OUT".to_string(), CAPACITANCE)]).unwrap();
+    let never = |_: f64, _: &DVector<f64>| false;
+    let error = match circuit.transient(&[0.0], &Settings::for_ramp(1e-12, VDD), &never) {
+        Ok(trace) => panic!("ended after {} points", trace.time.len()),
+        Err(error) => format!("{error:#}"),
+    };
+    assert!(error.contains(&format!("hit {MAX_STEPS} steps")), "{error}");
+}
+
+#[test]
+fn undriven_and_unknown_ports_fail() {
+    let rc = cell(vec![element("X0", "IN", "OUT")]);
+    let error = Circuit::new(&rc, &tables(resistor()), VDD, &[("NOPE".to_string(), Waveform::Dc(0.0))], &[]).unwrap_err().to_string();
+    assert!(error.contains("NOPE is not a port"), "{error}");
+
+    let error = Circuit::new(&rc, &TableSet::new(), VDD, &[("IN".to_string(), Waveform::Dc(0.0))], &[]).unwrap_err().to_string();
+    assert!(error.contains("no table for nfet_01v8_w1.00_l1.00"), "{error}");
+
+    let error = Circuit::new(&rc, &tables(resistor()), VDD, &[("IN".to_string(), Waveform::Dc(0.0))], &[("IN".to_string(), 1e-15)]).unwrap_err().to_string();
+    assert!(error.contains("no node IN to load"), "{error}");
+}

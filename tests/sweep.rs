@@ -1,0 +1,193 @@
+use std::path::{Path, PathBuf};
+
+use skreff::kit::Kit;
+use skreff::netlist::DeviceKey;
+use skreff::sweep::{self, Job, SweepRequest};
+use skreff::table::{self, MAX_FILE_BYTES};
+
+fn case(name: &str) -> String {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name);
+    std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()))
+}
+
+fn scratch_dir(label: &str) -> PathBuf {
+    let nanos = std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH).unwrap().as_nanos();
+    let dir = std::env::temp_dir().join(format!("skreff_{label}_{}_{nanos}", std::process::id()));
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+fn error_text<T: std::fmt::Debug>(result: anyhow::Result<T>) -> String {
+    match result {
+        Ok(value) => panic!("expected an error, got {value:?}"),
+        Err(error) => format!("{error:#}"),
+    }
+}
+
+// TEMPERATURES
+#[test]
+fn temperatures_as_asked_pass() {
+    sweep::check_temperatures(&case("sweep_log_ok.txt"), &[27.0, 27.0, -40.0]).unwrap();
+}
+
+#[test]
+fn temperature_other_than_asked_fails() {
+    let error = error_text(sweep::check_temperatures(&case("sweep_log_wrong_temp.txt"), &[27.0, 27.0, -40.0]));
+    assert!(error.contains("analysis 3 ran at 27 C, the deck asked for -40 C"), "{error}");
+
+    let error = error_text(sweep::check_temperatures(&case("sweep_log_temp_just_off.txt"), &[27.0, 27.0, -40.0]));
+    assert!(error.contains("analysis 3 ran at -39.99999 C"), "{error}");
+}
+
+#[test]
+fn temperatures_in_swapped_order_fail() {
+    let error = error_text(sweep::check_temperatures(&case("sweep_log_ok.txt"), &[27.0, -40.0, 27.0]));
+    assert!(error.contains("analysis 2 ran at 27 C, the deck asked for -40 C"), "{error}");
+    let error = error_text(sweep::check_temperatures(&case("sweep_log_ok.txt"), &[-40.0, 27.0, 27.0]));
+    assert!(error.contains("analysis 1 ran at 27 C, the deck asked for -40 C"), "{error}");
+}
+
+#[test]
+fn analysis_count_other_than_asked_fails() {
+    let error = error_text(sweep::check_temperatures(&case("sweep_log_short.txt"), &[27.0, 27.0, -40.0]));
+    assert!(error.contains("shows 2 analyses, the deck runs 3"), "{error}");
+
+    let error = error_text(sweep::check_temperatures(&case("sweep_log_ok.txt"), &[27.0, 27.0]));
+    assert!(error.contains("shows 3 analyses, the deck runs 2"), "{error}");
+}
+
+#[test]
+fn unreadable_temperature_fails() {
+    let error = error_text(sweep::check_temperatures(&case("sweep_log_unreadable_temp.txt"), &[27.0, 27.0, -40.0]));
+    assert!(error.contains("unreadable temperature \"minus40\""), "{error}");
+}
+
+// ERRORS
+#[test]
+fn clean_logs_pass() {
+    sweep::check_errors(&case("meas_log_ok.txt")).unwrap();
+    sweep::check_errors(&case("sweep_log_ok.txt")).unwrap();
+}
+
+#[test]
+fn not_a_number_in_log_fails() {
+    for (name, word) in [("meas_log_nan.txt", "tdelay"), ("meas_log_minus_nan.txt", "tslew"), ("meas_log_inf.txt", "tslew")] {
+        let error = error_text(sweep::check_errors(&case(name)));
+        assert!(error.contains("not a number") && error.contains(word), "{name}: {error}");
+    }
+}
+
+#[test]
+fn error_line_in_log_fails() {
+    let error = error_text(sweep::check_errors(&case("meas_log_error.txt")));
+    assert!(error.contains("ngspice: Error: measure  tslew"), "{error}");
+}
+
+// WRDATA
+fn wanted() -> Vec<String> {
+    ["v(g)", "v(d)", "@m.x0.msky130_fd_pr__nfet_01v8[id]"].iter().map(|s| s.to_string()).collect()
+}
+
+#[test]
+fn wrdata_columns_read() {
+    let columns = sweep::parse_wrdata(&case("wrdata_ok.txt"), &wanted(), "wrdata_ok.txt").unwrap();
+    assert_eq!(columns["v(g)"], vec![-2.4, -2.35, -2.3]);
+    assert_eq!(columns["@m.x0.msky130_fd_pr__nfet_01v8[id]"], vec![1.2e-15, 1.3e-15, 1.4e-15]);
+}
+
+#[test]
+fn wrdata_missing_column_fails() {
+    let error = error_text(sweep::parse_wrdata(&case("wrdata_missing_column.txt"), &wanted(), "missing.txt"));
+    assert!(error.contains("missing.txt: no column v(d)"), "{error}");
+}
+
+#[test]
+fn wrdata_short_row_fails() {
+    let error = error_text(sweep::parse_wrdata(&case("wrdata_short_row.txt"), &wanted(), "short.txt"));
+    assert!(error.contains("short.txt: row 3 has 3 fields, header has 4"), "{error}");
+}
+
+#[test]
+fn wrdata_garbled_number_fails() {
+    let error = error_text(sweep::parse_wrdata(&case("wrdata_garbled_number.txt"), &wanted(), "garbled.txt"));
+    assert!(error.contains("garbled.txt: row 3: bad number \"-2.35O00000e+00\""), "{error}");
+}
+
+#[test]
+fn wrdata_not_a_number_fails() {
+    let error = error_text(sweep::parse_wrdata(&case("wrdata_nan.txt"), &wanted(), "nan.txt"));
+    assert!(error.contains("nan.txt: row 5: value -nan is not finite"), "{error}");
+}
+
+#[test]
+fn wrdata_empty_fails() {
+    let error = error_text(sweep::parse_wrdata("", &wanted(), "empty.txt"));
+    assert!(error.contains("empty.txt: empty"), "{error}");
+}
+
+// NGSPICE
+fn nfet() -> DeviceKey {
+    DeviceKey { model: "sky130_fd_pr__nfet_01v8".to_string(), w: 0.65, l: 0.15, nf: 1, sa: None, sb: None, sd: None }
+}
+
+fn sweep_both(build: &Path, kit: &Kit) -> anyhow::Result<Vec<PathBuf>> {
+    let tables = build.join("tables");
+    let run = build.join("runs").join("sweep");
+    let request = SweepRequest {
+        root: Path::new(env!("CARGO_MANIFEST_DIR")),
+        kit,
+        process: "tt",
+        jobs: vec![Job { temp: 27.0, devices: vec![nfet()] }, Job { temp: -40.0, devices: vec![nfet()] }],
+        tables: &tables,
+        run_folder: &run,
+    };
+    sweep::sweep(&request)
+}
+
+#[test]
+fn sweep_two_temperatures_then_cache() {
+    let build = scratch_dir("sweep_nfet");
+    let kit = Kit::from_env();
+    let written = sweep_both(&build, &kit).unwrap();
+
+    // both tables
+    let tables = build.join("tables");
+    let warm = sweep::table_path(&tables, "tt", 27.0, &nfet());
+    let cold = sweep::table_path(&tables, "tt", -40.0, &nfet());
+    assert!(warm.ends_with("tt_027C/nfet_01v8_w0.65_l0.15.tbl"), "{}", warm.display());
+    assert!(cold.ends_with("tt_n40C/nfet_01v8_w0.65_l0.15.tbl"), "{}", cold.display());
+    assert_eq!(written, vec![warm.clone(), cold.clone()]);
+    for path in [&warm, &cold] {
+        let size = std::fs::metadata(path).unwrap().len();
+        assert!(size < MAX_FILE_BYTES, "{}: {size} bytes", path.display());
+    }
+
+    // temperatures differ
+    let warm_table = table::load(&warm).unwrap();
+    let cold_table = table::load(&cold).unwrap();
+    assert_eq!((warm_table.temp, cold_table.temp), (27.0, -40.0));
+    let warm_on = warm_table.sample(1.8, 1.8, 0.0).id.value;
+    let cold_on = cold_table.sample(1.8, 1.8, 0.0).id.value;
+    assert!(warm_on > 1e-5 && cold_on > 1e-5, "{warm_on:e} {cold_on:e}");
+    assert!((warm_on - cold_on).abs() > 0.02 * warm_on, "Id at 1.8 V: {warm_on:e} at 27 C, {cold_on:e} at -40 C");
+    let warm_off = warm_table.sample(0.0, 1.8, 0.0).id.value;
+    let cold_off = cold_table.sample(0.0, 1.8, 0.0).id.value;
+    assert!(warm_off > 3.0 * cold_off, "leakage {warm_off:e} at 27 C, {cold_off:e} at -40 C");
+
+    // cached by hash
+    let stamp = std::fs::metadata(&warm).unwrap().modified().unwrap();
+    let again = sweep_both(&build, &kit).unwrap();
+    assert!(again.is_empty(), "{again:?}");
+    assert_eq!(std::fs::metadata(&warm).unwrap().modified().unwrap(), stamp);
+
+    std::fs::remove_dir_all(&build).unwrap();
+}
+
+#[test]
+fn sweep_without_kit_fails() {
+    let build = scratch_dir("sweep_nokit");
+    let kit = Kit { pdk_root: build.join("nokit") };
+    let error = error_text(sweep_both(&build, &kit));
+    assert!(error.contains("missing model library"), "{error}");
+    std::fs::remove_dir_all(&build).unwrap();
+}

@@ -1,0 +1,101 @@
+use skreff::rng::SplitMix;
+use skreff::verify::{draw_points, median, misses_bound, normalised_error, parse_results, worst_index};
+
+// BOUND
+#[test]
+fn point_just_past_five_percent_fails_and_just_inside_passes() {
+    assert!(misses_bound(105.1e-12, 100e-12));
+    assert!(!misses_bound(104.9e-12, 100e-12));
+    assert!(misses_bound(94.9e-12, 100e-12));
+    assert!(!misses_bound(95.1e-12, 100e-12));
+}
+
+#[test]
+fn two_picoseconds_hold_where_five_percent_is_less() {
+    assert!(!misses_bound(11.9e-12, 10e-12));
+    assert!(misses_bound(12.1e-12, 10e-12));
+    assert!((normalised_error(12e-12, 10e-12, 0.05, 2.0) - 1.0).abs() < 1e-9);
+}
+
+#[test]
+fn negative_delays_are_judged_on_their_size() {
+    assert!(!misses_bound(-31.0e-12, -30e-12));
+    assert!(misses_bound(-27.9e-12, -30e-12));
+}
+
+// WORST AND MEDIAN
+#[test]
+fn worst_pick_takes_unequal_values_in_both_orders() {
+    assert_eq!(worst_index(&[0.2, 0.9]), Some(1));
+    assert_eq!(worst_index(&[0.9, 0.2]), Some(0));
+    assert_eq!(worst_index(&[0.5, 0.5]), Some(0));
+    assert_eq!(worst_index(&[]), None);
+}
+
+#[test]
+fn a_nan_is_the_worst_and_has_no_median() {
+    assert_eq!(worst_index(&[0.2, f64::NAN, 0.9]), Some(1));
+    assert_eq!(median(&[0.1, f64::NAN]), None);
+}
+
+#[test]
+fn median_of_odd_and_even_counts() {
+    assert_eq!(median(&[3.0, 1.0, 2.0]), Some(2.0));
+    assert_eq!(median(&[4.0, 1.0, 2.0, 3.0]), Some(2.5));
+    assert_eq!(median(&[]), None);
+}
+
+// DRAWS
+#[test]
+fn draws_stay_inside_the_grid_and_off_its_points() {
+    let slews = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5];
+    let loads = [0.0005, 0.0013, 0.0036, 0.0095, 0.025, 0.068, 0.18];
+    let mut rng = SplitMix::new(1);
+    let points = draw_points(&mut rng, 50, &slews, &loads).unwrap();
+    assert_eq!(points.len(), 50);
+    for (slew, load) in &points {
+        assert!(*slew > slews[0] && *slew < slews[6]);
+        assert!(*load > loads[0] && *load < loads[6]);
+        assert!(!slews.contains(slew) && !loads.contains(load));
+    }
+
+    let mut again = SplitMix::new(1);
+    assert_eq!(points, draw_points(&mut again, 50, &slews, &loads).unwrap());
+}
+
+#[test]
+fn draws_from_an_empty_index_fail() {
+    let mut rng = SplitMix::new(1);
+    assert!(draw_points(&mut rng, 3, &[], &[0.001, 0.1]).is_err());
+}
+
+// NGSPICE LOG
+const LOG: &str = "Total analysis time (seconds) = 0.01\nRESULT 0 1.5E-10 1.2E-10 1.8E-10\nTotal analysis time (seconds) = 0.05\nRESULT 1 2E-10 1.9E-10 2.4E-10\nTotal analysis time (seconds) = 0.08\n";
+
+#[test]
+fn results_and_times_are_read_in_order() {
+    let (results, times) = parse_results(LOG, 2).unwrap();
+    assert_eq!(results[1], [2e-10, 1.9e-10, 2.4e-10]);
+    assert_eq!(times.len(), 2);
+    assert!((times[0] - 0.04).abs() < 1e-12);
+}
+
+#[test]
+fn a_missing_result_fails() {
+    let error = parse_results(LOG, 3).unwrap_err();
+    assert!(error.to_string().contains("no result for point 2"), "{error}");
+}
+
+#[test]
+fn a_failed_measure_leaves_a_short_line_and_fails() {
+    let log = "RESULT 0 1.5E-10 1.2E-10\n";
+    assert!(parse_results(log, 1).unwrap_err().to_string().contains("garbled"));
+}
+
+#[test]
+fn a_garbled_or_nan_value_fails() {
+    assert!(parse_results("RESULT 0 1.5E-10 x 1.8E-10\n", 1).is_err());
+    assert!(parse_results("RESULT 0 1.5E-10 nan 1.8E-10\n", 1).is_err());
+    assert!(parse_results("RESULT 7 1.5E-10 1.2E-10 1.8E-10\n", 1).is_err());
+    assert!(parse_results("Total analysis time (seconds) = soon\n", 0).is_err());
+}

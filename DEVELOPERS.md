@@ -1,0 +1,49 @@
+# Developers' notes
+
+## Toolchain
+
+CI runs with an empty HOME. The Rust toolchain lives in the machine image:
+
+| variable | value |
+|---|---|
+| RUSTUP_HOME | /root/.rustup |
+| PATH | /root/.cargo/bin first |
+| PDK_ROOT | /opt/pdk |
+| TMPDIR | /tmp (Yosys' ABC hangs with a long TMPDIR) |
+
+Cargo fetches the crates of Cargo.lock into $HOME/.cargo on the first build. Release builds use
+the default target; `-march=native` must not be used.
+
+## Layout
+
+| folder | holds |
+|---|---|
+| src/ | netlist, sweep, table, solver, measure, logic, liberty, refine, characterise, verify, main |
+| decks/ | SPICE deck templates: device_sweep.sp, cell_transient.sp |
+| sta/ | OpenSTA scripts: read_libs.tcl, limits.tcl with limits.v |
+| synth/ | design.v and map.ys for Yosys |
+| signoff/ | hd.toml, the locked *.limits.toml, pending |
+| tests/ | Rust tests; cases/ (our own inputs), fixtures/ (copied from the kit), faults/ (planted bugs) |
+| reports/ | short reports, each naming the run that made it |
+| doc/ | method.md, design_review.rst |
+
+## Rules that the code keeps
+
+- One run folder per ngspice process (build/runs/NAME_PID), one thread per ngspice run.
+- Tables and Liberty files are written to a temporary name and renamed into place.
+- A failed ngspice run, a NaN, a missing column or a wrong temperature leaves no table.
+- Solver limits are counts: 30 Newton iterations a step, eight step cuts, 200 000 steps.
+- Random draws use SplitMix64 with a fixed seed (1).
+
+## Make targets
+
+| target | does |
+|---|---|
+| all | skreff, netlists, tables and the library at every sample corner built so far |
+| lib | one library and corner; `CELLS` narrows what is rebuilt, the merge takes every cell |
+| test | cargo test --release |
+| sta | OpenSTA reads every library with no warning; load and slew limits |
+| synth | Yosys maps synth/design.v with every library; an unmapped cell fails |
+| verify | solver against ngspice at unseen points, 3 per arc, edge and side state |
+| check | test, sta, synth and verify: the README's test command |
+| signoff | signoff run signoff/hd.toml |

@@ -1,0 +1,49 @@
+# skreff
+
+skreff characterises the twin cell libraries sky130_fd_sc_hd and sky130_fd_sc_hdll. It sweeps
+device tables in ngspice from the kit netlists, solves the cell transients on those tables with
+its own trapezoidal solver, and writes NLDM Liberty that OpenSTA and Yosys read. ngspice fills
+the tables and is the reference that the solver is held to; no table is taken from a shipped
+library.
+
+## Running it
+
+On a fresh machine with the tools below, from the project's root:
+
+    make          # builds skreff, extracts the netlists, sweeps the tables, writes the sample library
+    make check    # tests, sample library, OpenSTA and Yosys checks, solver against ngspice
+
+`make` leaves the merged library in build/lib/hd/tt_027C_1v80.lib. Single steps:
+
+    target/release/skreff sim inv_1 --arc A:Y --slew 40p --load 12f
+    target/release/skreff lib --lib hd --corner tt_027C_1v80 --cells inv_1,nand2_2 -o build/lib
+    target/release/skreff verify --lib hd --corner tt_027C_1v80 --points 3
+
+`sim`, `lib` and `verify` extract missing netlists and sweep missing tables on demand, and say
+so on stderr. A netlist copy in build/netlists is never overwritten except by
+`skreff netlist --force`.
+
+## Sign-off
+
+The project is signed off by `signoff`, a tool installed on the machine, which the project
+needs:
+
+    signoff run signoff/hd.toml
+
+Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failing item stands on signoff/pending, the list of what is not built or not met yet, each row
+with its reason.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Rust (cargo) | skreff; crates nom, nalgebra, rayon, clap, anyhow and sha2 from crates.io through Cargo.lock |
+| ngspice 45 | device sweeps and the reference transients |
+| sky130A in $PDK_ROOT (default /opt/pdk) | models (libs.tech/combined), cell SPICE, LEF and the kit Liberty header |
+| OpenSTA (`sta`) | reads every written Liberty; checks the load and slew limits |
+| Yosys with ABC | maps synth/design.v onto every written Liberty |
+| signoff | the sign-off |
+
+DEVELOPERS.md gives the toolchain variables for CI. doc/method.md describes the method and
+doc/design_review.rst the project's design review.

@@ -1,0 +1,86 @@
+# Method
+
+skreff solves each cell's transient on device tables that ngspice fills, and writes the
+result as NLDM Liberty. ngspice runs only to sweep the devices and to check the solver.
+
+## Netlists
+
+The kit's subcircuit of each cell is read from the hd SPICE (or the hdll CDL) and written to
+build/netlists/LIB/CELL.spice as X instances of the sky130_fd_pr__ models, W and L in microns,
+`m` kept, `mult`, `topography`, `area` and `perim` dropped, `sa`, `sb` and `sd` kept. Every
+later step reads only that copy, so an edited copy survives until `skreff netlist --force`.
+
+## Device tables
+
+A device is its model, W, L, nf, sa, sb and sd. One ngspice process per process corner loads
+the models once and runs a DC sweep of Vg and Vd by 0.05 V on each Vsb plane and temperature,
+with `option temp` and no `reset`. The temperature of every analysis is read back from the
+log. The table keeps, source-referred with Vds at or above zero and mirrored for pfets:
+
+| quantity | Vgs (V) | Vds (V) | Vsb (V) |
+|---|---|---|---|
+| channel current | -2.4, -1.6, -0.8, -0.4, 0 to 1.2 by 0.05, 1.3 to 2.4 by 0.1 | 0 to 0.6 by 0.05, 0.7 to 2.4 by 0.1 | -0.5 to 2.0 by 0.5 |
+| gate, drain and source charge | -2.4, -1.6, -0.8, -0.4, 0 to 2.4 by 0.2 | 0 to 2.4 by 0.2 | same |
+| junction current | drain or source to bulk, -0.5 to 4.4 V by 0.05 | | |
+
+The channel current is BSIM4's `id`, which is zero at Vds = 0, so the swap of drain and source
+is continuous. BSIM4's `qg`, `qd` and `qs` are intrinsic charges; the overlap and junction
+capacitances (`cgdo`, `cgso`, `capbd`, `cgbo`) are integrated over their own voltage on the
+sweep grid and added to the terminal charges. The junction current (`ibd`, ngspice's gmin
+included) decides where floating stack nodes settle. A pfet's current and charges come from
+BSIM4 already in the mirrored frame. Each plane stores its threshold at Vgs = 1.0 V,
+Vds = 0.1 V. A table file is f32 after one header line, 48 KB, and the sweep refuses one over
+50,000 bytes. Tables are cached by a hash of the deck template, the device's deck lines, the
+process, the temperature and the model files.
+
+Lookup is bicubic Hermite in Vgs and Vds with monotone node slopes, so values and first
+derivatives are continuous. Between two Vsb planes both are read at the same overdrive
+(Vgs minus the threshold interpolated at Vsb) and blended linearly. Outside the grid the value
+is extrapolated linearly; a solution more than 0.2 V outside fails.
+
+## Solver
+
+The unknowns are the output and the internal nodes. Rails and inputs are driven. Each step
+solves, for every unknown node,
+
+    Q(t+h) - Q(t) + h/2 (I(t+h) + I(t)) = 0
+
+by Newton with a dense LU, where Q is the node's device and load charge and I its DC current.
+A step converges when every voltage moves less than 1 µV + 1e-3 |V| and every node's residual
+is below 1 pA. The local truncation error comes from the third divided difference of the node
+charges and is held to 2e-4 VDD; no node may move more than 2% of VDD in one step, and while
+the input moves a step is at most a tenth of the ramp and lands on its corners. Limits are
+counts: 30 Newton iterations a step, eight step cuts, 200 000 steps. The DC start holds every
+node to its logic level with gmin from 1e-3 S, stepped down by decades, and ends with 1e-12 S
+to ground, which the transient keeps.
+
+The input is a straight ramp between the rails whose time between the slew thresholds is the
+index slew times `slew_derate_from_library`. Delay runs from the input's to the output's delay
+threshold, and the slew is the output's time between the slew thresholds over the derate, both
+interpolated linearly between accepted points. A run ends when the ramp is over and the output
+is within 1% of its rail.
+
+## Liberty
+
+The function and each arc's sense come from the DC truth table. Every sensitising side state
+is simulated and the table takes the slowest delay with that run's slew. The slew index starts
+from the kit's seven slews and the load index from seven loads between 0.5 fF and the cell's
+max_capacitance, the smallest load over arcs, edges and side states at which the output slew
+reaches 1.5 ns under a 1.5 ns input. Where the solver's value at an interval's midpoint, on a grid line
+or at a cell's centre, differs from the table's bilinear reading by more than 1% or 0.5 ps, a point is added, worst interval
+first, up to 13 an axis. Pin capacitance is the charge that the pin's source delivers between
+the two DC states of a full swing, over the swing, the largest over the side states. The header
+copies units, thresholds and derate from the kit's tt_025C_1v80 Liberty and writes the
+conditions, nom values and voltage_map of the corner.
+
+## Checks
+
+| check | how | bound |
+|---|---|---|
+| solver against ngspice | `skreff verify`: unseen log-uniform points, seed 1, one ngspice process per library and corner | 5% or 2 ps (target 3% or 1.5 ps) |
+| Liberty read | OpenSTA reads every library, no warning | none |
+| limits | OpenSTA reports max_capacitance and max_transition violations past the limits | none |
+| mapping | Yosys and ABC map synth/design.v with every library | no unmapped cell |
+| sign-off | `signoff run signoff/hd.toml`: logic, liberty, arcs, reference, faults | signoff's own |
+
+reports/first_cells.md gives the first figures at tt_027C_1v80.
