@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed once before design work, by three readers who hunted ordinary
-operation, limits and mode changes, and budgets. Findings 1 to 9 are theirs. Findings 10 to 15
-came up while the first cells were built and change the plan; findings 16 to 18 are the cases
-of a second reading of the plan. Each row names the test or run that covers it. A row whose
+Before design work, three readers who had no part in the plan read it, each hunting one kind
+of failure: ordinary operation, limits and mode changes, and budgets. Findings 1 to 9 are
+theirs. Findings 10 to 15 came up while the first cells were built and change the plan;
+findings 16 to 18 are the cases of a second reading of the plan. Each row names the test or run that covers it. A row whose
 test comes with later work says which part brings it, and that part stands on signoff/pending.
 
 .. list-table::

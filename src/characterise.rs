@@ -409,26 +409,6 @@ pub fn library_name(lib: Lib, corner: &Corner) -> String {
     format!("skreff_{}__{}", lib.prefix().trim_end_matches("__"), corner.name)
 }
 
-pub fn header_units(header: &KitHeader) -> liberty::HeaderUnits {
-    liberty::HeaderUnits {
-        time_unit: header.time_unit.clone(),
-        voltage_unit: header.voltage_unit.clone(),
-        current_unit: header.current_unit.clone(),
-        leakage_power_unit: header.leakage_power_unit.clone(),
-        pulling_resistance_unit: header.pulling_resistance_unit.clone(),
-        capacitive_load_unit: header.capacitive_load_unit.clone(),
-        input_threshold_pct_rise: header.input_threshold_pct_rise,
-        input_threshold_pct_fall: header.input_threshold_pct_fall,
-        output_threshold_pct_rise: header.output_threshold_pct_rise,
-        output_threshold_pct_fall: header.output_threshold_pct_fall,
-        slew_lower_threshold_pct_rise: header.slew_lower_threshold_pct_rise,
-        slew_lower_threshold_pct_fall: header.slew_lower_threshold_pct_fall,
-        slew_upper_threshold_pct_rise: header.slew_upper_threshold_pct_rise,
-        slew_upper_threshold_pct_fall: header.slew_upper_threshold_pct_fall,
-        slew_derate_from_library: header.slew_derate_from_library,
-    }
-}
-
 pub fn conditions(corner: &Corner) -> liberty::Conditions {
     liberty::Conditions {
         corner_name: corner.name.clone(),
@@ -449,7 +429,7 @@ pub fn write_library(session: &Session, cells: &[String], out: &Path, say: &mut 
         session.lib.name(),
         session.corner.name
     );
-    let header = liberty::write_header(&library_name(session.lib, &session.corner), &header_units(&session.header), &conditions(&session.corner), &note);
+    let header = liberty::write_header(&library_name(session.lib, &session.corner), &session.header, &conditions(&session.corner), &note);
     let mut written = vec![folder.join("header.lib")];
     table::write_atomic(&written[0], header.as_bytes())?;
 

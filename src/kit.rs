@@ -259,24 +259,8 @@ fn unquote(text: &str) -> &str {
 
 // LIBRARY HEADER
 
-#[derive(Clone, Debug, PartialEq)]
-pub struct KitHeader {
-    pub time_unit: String,
-    pub voltage_unit: String,
-    pub current_unit: String,
-    pub leakage_power_unit: String,
-    pub pulling_resistance_unit: String,
-    pub capacitive_load_unit: (f64, String),
-    pub input_threshold_pct_rise: f64,
-    pub input_threshold_pct_fall: f64,
-    pub output_threshold_pct_rise: f64,
-    pub output_threshold_pct_fall: f64,
-    pub slew_lower_threshold_pct_rise: f64,
-    pub slew_lower_threshold_pct_fall: f64,
-    pub slew_upper_threshold_pct_rise: f64,
-    pub slew_upper_threshold_pct_fall: f64,
-    pub slew_derate_from_library: f64,
-}
+/// The library-level units, thresholds and derate that our Liberty copies from the kit.
+pub type KitHeader = crate::liberty::HeaderUnits;
 
 pub fn parse_liberty_header(text: &str, origin: &str) -> Result<KitHeader> {
     let mut statements = Statements::new(text, 0, origin);

@@ -21,6 +21,7 @@ pub struct Conditions {
     pub extrapolated: bool,
 }
 
+#[derive(Clone, Debug, PartialEq)]
 pub struct HeaderUnits {
     pub time_unit: String,
     pub voltage_unit: String,

@@ -252,7 +252,7 @@ fn inv_1_pin_capacitance_by_hand() {
     let computed = prepared.pin_capacitance("A").unwrap();
     assert!(
         (computed - by_hand).abs() < 0.1 * by_hand,
-        "pin_capacitance {:.4} fF, by hand {:.4} fF",
+        "pin_capacitance {:.4} fF, from the table charges in this test {:.4} fF",
         computed * 1e15,
         by_hand * 1e15
     );

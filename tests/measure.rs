@@ -66,9 +66,9 @@ fn crossing_interpolates_between_points_and_keeps_its_direction() {
     assert_eq!(crossing(&time, &values, 2.0, Edge::Rise, 0.0), None);
 }
 
-/// Output that falls linearly from 1.8 V to 0 between 100 and 200 ps, input ramp 0 to 66.7 ps:
-/// by hand, the input crosses 50% at 33.33 ps and the output at 150 ps, so the delay is
-/// 116.67 ps; the output passes 80% at 120 ps and 20% at 180 ps, a 60 ps slew.
+/// Output that falls linearly from 1.8 V to 0 between 100 and 200 ps, input ramp 0 to 66.7 ps.
+/// Worked out from the two ramps, the input crosses 50% at 33.33 ps and the output at 150 ps,
+/// so the delay is 116.67 ps; the output passes 80% at 120 ps and 20% at 180 ps, a 60 ps slew.
 #[test]
 fn timing_of_a_linear_edge_against_a_hand_calculation() {
     let thresholds = hd();
