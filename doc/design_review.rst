@@ -4,7 +4,9 @@ Design review
 Before design work, three readers who had no part in the plan read it, each hunting one kind
 of failure: ordinary operation, limits and mode changes, and budgets. Findings 1 to 9 are
 theirs. Findings 10 to 15 came up while the first cells were built and change the plan;
-findings 16 to 18 are the cases of a second reading of the plan. Each row names the test or run that covers it. A row whose
+findings 16 to 18 are the cases of a second reading of the plan. The figures of rows 10 to 15
+come from runs at tt_027C_1v80 on 2026-12-19, before each fix; each row names its command.
+Each row names the test or run that covers it. A row whose
 test comes with later work says which part brings it, and that part stands on signoff/pending.
 
 .. list-table::
@@ -93,9 +95,9 @@ test comes with later work says which part brings it, and that part stands on si
    * - 10
      - BSIM4 reports intrinsic charges only
      - ngspice's qg, qd and qs leave out the overlap and junction charges, and give a pfet's
-       charges in its mirrored frame. inv_1 at 40 ps and 12 fF came out 11% fast on rise and
-       fall against ngspice, and at 0.5 fF the solver found a negative node capacitance and
-       failed its first step.
+       charges in its mirrored frame. ``skreff sim inv_1 --arc A:Y --slew 40p --load 12f``
+       came out 11% fast on rise and fall against the same edge in ngspice, and at 0.5 fF the
+       solver found a negative node capacitance and failed its first step.
      - high
      - The sweep also saves cgdo, cgso, capbd and cgbo, integrates them on the 0.05 V sweep
        grid into overlap and junction charges, and adds them to the terminal charges; pfet
@@ -105,8 +107,8 @@ test comes with later work says which part brings it, and that part stands on si
      - The drain current holds junction and gmin leakage
      - i(Vd) is not zero at Vds = 0, so the orientation swap jumped by a few pA and nor3_1's
        floating stack nodes never met the 1 pA residual. With the channel current alone,
-       o21ai_1's a_109_297# (A1=1, A2=0) settled at 0.006 V against ngspice's 0.474 V and the
-       B1 rise slew came out 3.6 ps (9.5%) slow.
+       o21ai_1's a_109_297# (A1=1, A2=0) settled at 0.006 V against 0.474 V in an ngspice
+       ``op``, and ``skreff verify --points 3`` found the B1 rise slew 3.6 ps (9.5%) slow.
      - high
      - Channel current from BSIM4's id; the drain and source junction currents (ibd, gmin
        included) as a curve of the terminal-to-bulk voltage.
@@ -114,8 +116,8 @@ test comes with later work says which part brings it, and that part stands on si
    * - 12
      - Vgs axis from -1.5 V too short
      - nor3_1's pfet stack discharged to 0 V under a gate at VPWR sees Vgs = -VDD; the DC
-       start at tt_027C_1v80 left the grid by 0.29 V, and with the overshoot Vgs reaches
-       -2.36 V at ff.
+       start in ``skreff lib --cells nor3_1`` left the grid by 0.29 V. At ff, 1.95 V and the
+       0.41 V overshoot of finding 1 put Vgs at -2.36 V.
      - high
      - Vgs axes start with -2.4, -1.6, -0.8, -0.4 V (same point count and file size).
      - Arcs of nor3_1, a21oi_1 and o21ai_1 at tt_027C_1v80; the ff and ss DC-start test
@@ -138,7 +140,8 @@ test comes with later work says which part brings it, and that part stands on si
      - make synth.
    * - 15
      - Refinement does not look at cell centres
-     - Signoff's between point for nor3_1 A-Y rise slew (757 ps, 0.78 fF) was 5.2% off before
+     - In ``signoff run signoff/hd.toml`` the between point for nor3_1 A-Y rise slew (757 ps,
+       0.78 fF) was 5.2% off before
        findings 10 and 11 were fixed; the refinement checked midpoints on grid lines only, so
        an error that shows only inside a cell was never refined.
      - low
