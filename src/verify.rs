@@ -259,7 +259,7 @@ pub fn run(session: &Session, cells: &[String], points: usize, seed: u64, libert
     for cell in &prepared {
         for output in &cell.outputs {
             for pin in &cell.inputs {
-                let table = liberty::read_table(&liberty_text, &cell.cell.name, pin, "cell_rise")
+                let table = liberty::read_table(&liberty_text, &cell.cell.name, &format!("{output}/{pin}"), "cell_rise")
                     .with_context(|| format!("{} {}->{} in {}", cell.cell.name, pin, output, liberty_path.display()))?;
                 for state in cell.side_states(pin, output)? {
                     for edge in [Edge::Rise, Edge::Fall] {
