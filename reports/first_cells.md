@@ -57,7 +57,7 @@ the same plain netlists (decks/cell_transient.sp, `reltol=1e-4`).
 All 30 points hold the bound of 5% or 2 ps and the design target of 3% or 1.5 ps. The worst
 point is at 0.10 of the bound. The median error over delays and slews is 0.12%. The largest
 absolute errors are on the slowest points (nand2_2 A-Y fall at 277 fF: -2.9 ps, -0.39%).
-Delays come out 0.1 to 0.5% fast with no exception, which points at a small systematic cause
+Delays come out 0.04 to 0.48% fast with no exception, which points at a small systematic cause
 that was not looked into.
 
 ## Run time per point
