@@ -15,8 +15,6 @@ use crate::solver::{Circuit, Settings, TableSet, Waveform};
 use crate::sweep;
 use crate::table;
 
-pub const KIT_SLEWS_NS: [f64; 7] = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5];
-pub const FIRST_LOAD_PF: f64 = 0.0005;
 pub const MAX_TRANSITION_NS: f64 = 1.5;
 const SETTLE_SHARE: f64 = 0.01;
 
@@ -106,11 +104,7 @@ impl Session {
             tables: &self.paths.tables(),
             run_folder: &run,
         };
-        let written = sweep::sweep(&request)?;
-        if run.exists() {
-            std::fs::remove_dir_all(&run).ok();
-        }
-        Ok(written)
+        sweep::sweep(&request)
     }
 }
 
@@ -306,7 +300,7 @@ pub fn input_edge_for(sense: Sense, output_edge: Edge) -> Result<Edge> {
 /// Smallest load over the arcs, edges and side states at which the output slew reaches
 /// the library's 1.5 ns, with the slowest index slew at the input.
 pub fn max_capacitance(prepared: &Prepared, output: &str) -> Result<f64> {
-    let slew = KIT_SLEWS_NS[KIT_SLEWS_NS.len() - 1] * 1e-9;
+    let slew = refine::KIT_SLEWS[refine::KIT_SLEWS.len() - 1] * 1e-9;
     let target = MAX_TRANSITION_NS * 1e-9;
     let mut cases = Vec::new();
     for pin in &prepared.inputs {
@@ -363,8 +357,7 @@ pub fn arc_tables(prepared: &Prepared, pin: &str, output: &str, max_load_pf: f64
             fall.timing.slew * 1e9,
         ])
     };
-    let loads = refine::geometric(FIRST_LOAD_PF, max_load_pf, 7);
-    let refined = refine::refine(KIT_SLEWS_NS.to_vec(), loads, &evaluate)?;
+    let refined = refine::refine(refine::KIT_SLEWS.to_vec(), refine::initial_loads(max_load_pf), &evaluate)?;
     let mut values = refined.values.into_iter();
     Ok(liberty::Arc {
         related_pin: pin.to_string(),

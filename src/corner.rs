@@ -81,11 +81,14 @@ impl Corner {
     }
 
     pub fn format_name(process: &str, temp: f64, vdd: f64) -> String {
-        let degrees = temp.round() as i64;
-        let temp_field = if degrees < 0 { format!("n{:02}", -degrees) } else { format!("{degrees:03}") };
-
         let centivolts = (vdd * 100.0).round() as i64;
-        format!("{process}_{temp_field}C_{}v{:02}", centivolts / 100, centivolts % 100)
+        format!("{process}_{}_{}v{:02}", Corner::temp_tag(temp), centivolts / 100, centivolts % 100)
+    }
+
+    /// Temperature part of a corner name: 27 -> "027C", -40 -> "n40C".
+    pub fn temp_tag(temp: f64) -> String {
+        let degrees = temp.round() as i64;
+        if degrees < 0 { format!("n{:02}C", -degrees) } else { format!("{degrees:03}C") }
     }
 
     pub fn is_extrapolated(&self) -> bool {

@@ -409,44 +409,6 @@ pub fn cell_function(text: &str, cell: &str, pin: &str) -> Result<String> {
     bail!("cell {cell} has no pin {pin}")
 }
 
-pub fn kit_slew_index(text: &str, cell: &str) -> Result<Vec<f64>> {
-    let header = parse_liberty_header(text, "Liberty")?;
-    let nanoseconds = time_unit_in_ns(&header.time_unit)?;
-    let group = cell_group(text, cell)?;
-
-    let mut in_rise = false;
-    for parsed in Statements::new(group, 0, cell) {
-        match parsed? {
-            Statement::GroupStart { name: "cell_rise", .. } => in_rise = true,
-            Statement::GroupEnd if in_rise => bail!("first cell_rise table of cell {cell} has no index_1"),
-            Statement::Complex { name: "index_1", args } if in_rise => {
-                return unquote(args)
-                    .split(',')
-                    .map(|item| {
-                        let number = item.trim().parse::<f64>();
-                        number.map(|number| number * nanoseconds).with_context(|| {
-                            format!("cell {cell} cell_rise index_1 entry '{}' is not a number", item.trim())
-                        })
-                    })
-                    .collect();
-            }
-            _ => {}
-        }
-    }
-    bail!("cell {cell} has no cell_rise table")
-}
-
-fn time_unit_in_ns(unit: &str) -> Result<f64> {
-    let scales = [("ps", 1e-3), ("ns", 1.0), ("us", 1e3)];
-    for (suffix, scale) in scales {
-        if let Some(number) = unit.strip_suffix(suffix) {
-            let number: f64 = number.trim().parse().with_context(|| format!("time_unit '{unit}' is not understood"))?;
-            return Ok(number * scale);
-        }
-    }
-    bail!("time_unit '{unit}' is not understood")
-}
-
 // LEF
 
 pub fn lef_area(text: &str, cell: &str) -> Result<f64> {
@@ -560,14 +522,6 @@ mod tests {
         assert!(cell_function(HEADER, "demo__inv_1", "A").unwrap_err().to_string().contains("no function"));
         assert!(cell_function(HEADER, "demo__inv_1", "Z").is_err());
         assert!(cell_function(HEADER, "demo__inv", "Y").is_err());
-    }
-
-    #[test]
-    fn slew_index_in_ns() {
-        assert_eq!(kit_slew_index(HEADER, "demo__inv_1").unwrap(), vec![0.01, 0.0230505800, 1.5]);
-        let text = HEADER.replace("\"1ns\"", "\"1ps\"");
-        assert_eq!(kit_slew_index(&text, "demo__inv_1").unwrap()[2], 1.5e-3);
-        assert!(kit_slew_index(HEADER, "demo__inv_16").is_err());
     }
 
     #[test]

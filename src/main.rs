@@ -195,11 +195,7 @@ fn run() -> Result<()> {
                             tables: &paths.tables(),
                             run_folder: &run,
                         };
-                        let written = sweep::sweep(&request);
-                        if written.is_ok() {
-                            std::fs::remove_dir_all(&run).ok();
-                        }
-                        written
+                        sweep::sweep(&request)
                     })
                     .collect()
             };

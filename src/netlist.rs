@@ -1,6 +1,5 @@
 use std::collections::BTreeSet;
 use std::path::Path;
-use std::sync::atomic::{AtomicUsize, Ordering};
 
 use anyhow::{Context, Result, bail};
 use nom::branch::alt;
@@ -499,23 +498,6 @@ pub fn read_normalised(path: &Path) -> Result<Subckt> {
 
 // EXTRACTION
 
-static TEMPORARY_COUNT: AtomicUsize = AtomicUsize::new(0);
-
-// Written under a temporary name and renamed, so a reader never sees a partial netlist
-fn write_atomically(path: &Path, content: &str) -> Result<()> {
-    let file_name = path.file_name().and_then(|name| name.to_str()).unwrap_or("netlist");
-    let count = TEMPORARY_COUNT.fetch_add(1, Ordering::Relaxed);
-    let temporary = path.with_file_name(format!(".{file_name}.{}.{count}.tmp", std::process::id()));
-
-    let written = std::fs::write(&temporary, content)
-        .and_then(|()| std::fs::rename(&temporary, path))
-        .with_context(|| format!("cannot write netlist {}", path.display()));
-    if written.is_err() {
-        let _ = std::fs::remove_file(&temporary);
-    }
-    written
-}
-
 pub fn extract(
     kit: &Kit,
     lib: Lib,
@@ -542,7 +524,7 @@ pub fn extract(
             kit_text = Some(kit.read(&netlist_path)?);
         }
         let subckt = find_cell(kit_text.as_deref().unwrap_or_default(), &origin, &full)?;
-        write_atomically(&path, &to_spice(&subckt))?;
+        crate::table::write_atomic(&path, to_spice(&subckt).as_bytes())?;
         outcomes.push((full, ExtractOutcome::Written));
     }
     Ok(outcomes)

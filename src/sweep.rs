@@ -5,6 +5,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+use crate::corner::Corner;
 use crate::kit::Kit;
 use crate::netlist::{DeviceKey, Polarity};
 use crate::table::{self, TableData, TableHeader};
@@ -16,19 +17,9 @@ const GATE_POINTS: usize = 97;
 const DRAIN_POINTS: usize = 49;
 const THRESHOLD_BIAS: (f64, f64) = (1.0, 0.1);
 
-/// Folder tag of a sweep temperature: 27 -> "027C", -40 -> "n40C".
-pub fn temp_tag(temp: f64) -> String {
-    let rounded = temp.round() as i64;
-    if rounded < 0 {
-        format!("n{:02}C", -rounded)
-    } else {
-        format!("{rounded:03}C")
-    }
-}
-
 pub fn table_path(tables: &Path, process: &str, temp: f64, device: &DeviceKey) -> PathBuf {
     tables
-        .join(format!("{}_{}", process, temp_tag(temp)))
+        .join(format!("{}_{}", process, Corner::temp_tag(temp)))
         .join(format!("{}.tbl", device.id()))
 }
 
@@ -144,7 +135,7 @@ fn render(template: &str, kit: &Kit, process: &str, devices: &[DeviceKey], temps
     for &temp in temps {
         control.push_str(&format!("option temp={temp}\n"));
         for (plane, vsb) in table::vsb_axis().iter().enumerate() {
-            let file = format!("sweep_{}_{}.txt", temp_tag(temp), plane);
+            let file = format!("sweep_{}_{}.txt", Corner::temp_tag(temp), plane);
             control.push_str(&format!("alter vb dc={vsb}\n"));
             control.push_str(&format!(
                 "dc vg {SWEEP_START} {} {SWEEP_STEP} vd 0 {} {SWEEP_STEP}\n",
@@ -291,8 +282,8 @@ fn plane_from(columns: &BTreeMap<String, Vec<f64>>, names: &[String], vsb: f64, 
         let d = (vds / SWEEP_STEP).round() as usize;
         columns[column][grid[d * GATE_POINTS + g]]
     };
-    let pick = |column: &str, scale: f64, x: &[f64], y: &[f64]| -> Vec<f64> {
-        y.iter().flat_map(|&vds| x.iter().map(move |&vgs| scale * at(column, vgs, vds))).collect()
+    let pick = |column: &str, x: &[f64], y: &[f64]| -> Vec<f64> {
+        y.iter().flat_map(|&vds| x.iter().map(move |&vgs| at(column, vgs, vds))).collect()
     };
 
     // overlap and junction capacitances against their own voltage
@@ -315,10 +306,10 @@ fn plane_from(columns: &BTreeMap<String, Vec<f64>>, names: &[String], vsb: f64, 
     let (id_x, id_y) = (table::id_vgs_axis(), table::id_vds_axis());
     let (q_x, q_y) = (table::charge_vgs_axis(), table::charge_vds_axis());
     Ok(PlaneData {
-        id: pick(&names[0], 1.0, &id_x, &id_y),
-        qg: pick(&names[1], 1.0, &q_x, &q_y),
-        qd: pick(&names[2], 1.0, &q_x, &q_y),
-        qs: pick(&names[3], 1.0, &q_x, &q_y),
+        id: pick(&names[0], &id_x, &id_y),
+        qg: pick(&names[1], &q_x, &q_y),
+        qd: pick(&names[2], &q_x, &q_y),
+        qs: pick(&names[3], &q_x, &q_y),
         vth: at(&names[4], THRESHOLD_BIAS.0, THRESHOLD_BIAS.1).abs(),
         gate_drain,
         gate_source,
@@ -330,6 +321,7 @@ fn plane_from(columns: &BTreeMap<String, Vec<f64>>, names: &[String], vsb: f64, 
 
 /// Charge of a capacitance known against its own voltage on the 0.05 V sweep grid,
 /// integrated from 0 V by the trapezoid rule.
+#[derive(Debug)]
 pub struct Integral {
     start: f64,
     charge: Vec<f64>,
@@ -337,19 +329,15 @@ pub struct Integral {
 
 impl Integral {
     pub fn new(samples: &[(f64, f64)], what: &str) -> Result<Integral> {
-        let mut bins: BTreeMap<i64, (f64, usize)> = BTreeMap::new();
-        for &(voltage, capacitance) in samples {
-            let key = (voltage / SWEEP_STEP).round() as i64;
-            let entry = bins.entry(key).or_insert((0.0, 0));
-            entry.0 += capacitance;
-            entry.1 += 1;
+        let steps = samples.iter().map(|(voltage, _)| (voltage / SWEEP_STEP).round() as i64);
+        let (Some(first), Some(last)) = (steps.clone().min(), steps.max()) else {
+            bail!("no samples of {what}");
+        };
+        if first > 0 || last < 0 {
+            bail!("samples of {what} miss 0 V");
         }
-        let (&first, _) = bins.first_key_value().with_context(|| format!("no samples of {what}"))?;
-        let (&last, _) = bins.last_key_value().unwrap();
-        if first > 0 || last < 0 || (last - first + 1) as usize != bins.len() {
-            bail!("samples of {what} leave gaps or miss 0 V");
-        }
-        let capacitance: Vec<f64> = bins.values().map(|(sum, count)| sum / *count as f64).collect();
+        let axis: Vec<f64> = (first..=last).map(|k| k as f64 * SWEEP_STEP).collect();
+        let capacitance = on_axis(samples, &axis, what)?;
         let zero = (-first) as usize;
         let mut charge = vec![0.0; capacitance.len()];
         for k in zero + 1..capacitance.len() {
@@ -358,7 +346,7 @@ impl Integral {
         for k in (0..zero).rev() {
             charge[k] = charge[k + 1] - 0.5 * SWEEP_STEP * (capacitance[k] + capacitance[k + 1]);
         }
-        Ok(Integral { start: first as f64 * SWEEP_STEP, charge })
+        Ok(Integral { start: axis[0], charge })
     }
 
     pub fn at(&self, voltage: f64) -> Result<f64> {
@@ -422,7 +410,7 @@ pub struct SweepRequest<'a> {
 }
 
 /// Sweeps every requested table that is missing or stale, in one ngspice process;
-/// returns the tables written.
+/// returns the tables written. The run folder is kept only when the sweep fails.
 pub fn sweep(request: &SweepRequest) -> Result<Vec<PathBuf>> {
     let template = read_template(request.root)?;
     let models = model_hash(request.kit, request.process)?;
@@ -523,6 +511,7 @@ pub fn sweep(request: &SweepRequest) -> Result<Vec<PathBuf>> {
         table::write_atomic(path, &bytes)?;
         written.push(path.clone());
     }
+    fs::remove_dir_all(folder).ok();
     Ok(written)
 }
 

@@ -54,35 +54,6 @@ fn scale_exact(number: f64, scale: f64) -> f64 {
     number / (1.0 / scale).round()
 }
 
-pub fn format_si(value: f64, unit: &str) -> String {
-    if !value.is_finite() {
-        return format!("{value}{unit}");
-    }
-    if value == 0.0 {
-        return format!("0{unit}");
-    }
-
-    // engineering prefix
-    let magnitude = value.abs();
-    let (symbol, scale): (&str, f64) = if magnitude >= 1.0 {
-        ("", 1.0)
-    } else if magnitude >= 1e-3 {
-        ("m", 1e-3)
-    } else if magnitude >= 1e-6 {
-        ("u", 1e-6)
-    } else if magnitude >= 1e-9 {
-        ("n", 1e-9)
-    } else if magnitude >= 1e-12 {
-        ("p", 1e-12)
-    } else {
-        ("f", 1e-15)
-    };
-
-    let mantissa = format!("{:.3}", value * (1.0 / scale).round());
-    let mantissa = mantissa.trim_end_matches('0').trim_end_matches('.');
-    format!("{mantissa}{symbol}{unit}")
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -143,25 +114,5 @@ mod tests {
         assert!(parse_time("infp").is_err());
         assert!(parse_time("NaNp").is_err());
         assert!(parse_capacitance("1e400f").is_err());
-    }
-
-    #[test]
-    fn formatting() {
-        assert_eq!(format_si(4e-11, "s"), "40ps");
-        assert_eq!(format_si(1.5e-9, "s"), "1.5ns");
-        assert_eq!(format_si(12e-15, "F"), "12fF");
-        assert_eq!(format_si(0.0, "F"), "0F");
-        assert_eq!(format_si(1.8, "V"), "1.8V");
-        assert_eq!(format_si(-2e-3, "A"), "-2mA");
-    }
-
-    #[test]
-    fn formatting_round_trips() {
-        for value in [4e-11, 1.5e-9, 7.5e-12, 2.5e-6] {
-            assert_eq!(parse_time(&format_si(value, "s")).unwrap(), value);
-        }
-        for value in [12e-15, 0.5e-15, 1.2e-12] {
-            assert_eq!(parse_capacitance(&format_si(value, "F")).unwrap(), value);
-        }
     }
 }

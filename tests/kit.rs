@@ -94,9 +94,9 @@ fn absent_cell_function_fails() {
 }
 
 #[test]
-fn hd_inv_1_kit_slews() {
-    let slews = kit::kit_slew_index(&hd_liberty(), "sky130_fd_sc_hd__inv_1").unwrap();
-    assert_eq!(slews, [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]);
+fn refinement_starts_from_the_kit_slews() {
+    let table = skreff::liberty::read_table(&hd_liberty(), "sky130_fd_sc_hd__inv_1", "A", "cell_rise").unwrap();
+    assert_eq!(table.index_1, skreff::refine::KIT_SLEWS);
 }
 
 #[test]

@@ -191,3 +191,24 @@ fn sweep_without_kit_fails() {
     assert!(error.contains("missing model library"), "{error}");
     std::fs::remove_dir_all(&build).unwrap();
 }
+
+// OVERLAP AND JUNCTION CHARGE
+#[test]
+fn integral_of_a_constant_capacitance_is_c_times_v() {
+    let samples: Vec<(f64, f64)> = (-10..=20).map(|k| (k as f64 * 0.05, 2e-16)).collect();
+    let integral = skreff::sweep::Integral::new(&samples, "test capacitance").unwrap();
+    assert_eq!(integral.at(0.0).unwrap(), 0.0);
+    assert!((integral.at(1.0).unwrap() - 2e-16).abs() < 1e-28);
+    assert!((integral.at(-0.5).unwrap() + 1e-16).abs() < 1e-28);
+    assert!(integral.at(1.05).is_err());
+    assert!(integral.at(0.025).is_err());
+}
+
+#[test]
+fn integral_with_a_gap_or_without_zero_volts_fails() {
+    let gap: Vec<(f64, f64)> = (-10..=20).filter(|k| *k != 7).map(|k| (k as f64 * 0.05, 2e-16)).collect();
+    assert!(skreff::sweep::Integral::new(&gap, "test capacitance").unwrap_err().to_string().contains("no sample"));
+    let positive: Vec<(f64, f64)> = (2..=20).map(|k| (k as f64 * 0.05, 2e-16)).collect();
+    assert!(skreff::sweep::Integral::new(&positive, "test capacitance").is_err());
+    assert!(skreff::sweep::Integral::new(&[], "test capacitance").is_err());
+}

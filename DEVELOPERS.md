@@ -18,7 +18,7 @@ the default target; `-march=native` must not be used.
 
 | folder | holds |
 |---|---|
-| src/ | netlist, sweep, table, solver, measure, logic, liberty, refine, characterise, verify, main |
+| src/ | netlist, kit, corner, units, sweep, table, solver, measure, logic, liberty, refine, characterise, verify, rng, main |
 | decks/ | SPICE deck templates: device_sweep.sp, cell_transient.sp |
 | sta/ | OpenSTA scripts: read_libs.tcl, limits.tcl with limits.v |
 | synth/ | design.v and map.ys for Yosys |
