@@ -4,7 +4,7 @@ CORNER ?= tt_027C_1v80
 HD_CELLS = inv_1 inv_4 nand2_2 nor3_1 a21oi_1 o21ai_1
 LIB_CELLS = $($(shell echo $(LIB) | tr a-z A-Z)_CELLS)
 CELLS ?= $(LIB_CELLS)
-SAMPLE_CORNERS = tt_027C_1v80
+SAMPLE_CORNERS = tt_027C_1v80 ss_n40C_1v44 ff_100C_1v95
 VERIFY_POINTS ?= 3
 
 SKREFF = target/release/skreff
@@ -13,8 +13,12 @@ comma = ,
 empty =
 space = $(empty) $(empty)
 cell_list = $(subst $(space),$(comma),$(strip $(1)))
+# check builds the libraries once, then runs the steps after it without remaking them
+LIBS_FIRST ?= libs
+timed = start=$$(date +%s); $(MAKE) --no-print-directory $(1) LIBS_FIRST=; status=$$?; \
+	echo "=== make $(1): $$(( $$(date +%s) - start )) s"; test $$status -eq 0
 
-.PHONY: all skreff netlists sweep lib merge libs test sta synth verify check signoff clean
+.PHONY: all skreff netlists sweep lib merge libs test sta synth verify tables check signoff clean
 
 all: libs
 
@@ -28,7 +32,7 @@ netlists: $(SKREFF)
 	$(SKREFF) netlist --lib $(LIB) --cells $(call cell_list,$(LIB_CELLS))
 
 sweep: $(SKREFF)
-	$(SKREFF) sweep --lib $(LIB) --corner tt --temp 27 --cells $(call cell_list,$(LIB_CELLS))
+	$(SKREFF) sweep --lib $(LIB) --corner $(call cell_list,$(SAMPLE_CORNERS)) --cells $(call cell_list,$(LIB_CELLS))
 
 # LIBERTY
 lib: $(SKREFF)
@@ -43,21 +47,21 @@ merge:
 	{ cat $$files; echo "}"; } > $$out.tmp && mv $$out.tmp $$out; \
 	echo "merged $$out"
 
-libs: $(SKREFF)
+libs: sweep
 	for corner in $(SAMPLE_CORNERS); do $(MAKE) --no-print-directory lib LIB=hd CORNER=$$corner || exit 1; done
 
 # CHECKS
 test:
 	cargo test --release --locked
 
-sta: libs
+sta: $(LIBS_FIRST)
 	@mkdir -p build/sta
 	sta -no_init -no_splash -exit sta/read_libs.tcl > build/sta/read_libs.txt 2>&1; status=$$?; cat build/sta/read_libs.txt; \
 	test $$status -eq 0 && grep -q "^read_libs: " build/sta/read_libs.txt && ! grep -qiE "warning|error" build/sta/read_libs.txt
 	sta -no_init -no_splash -exit sta/limits.tcl > build/sta/limits.txt 2>&1; status=$$?; tail -1 build/sta/limits.txt; \
 	test $$status -eq 0 && grep -q "^limits: " build/sta/limits.txt
 
-synth: libs
+synth: $(LIBS_FIRST)
 	@mkdir -p build/synth
 	for library in build/lib/*/*.lib; do \
 	  cp $$library build/synth/library.lib; \
@@ -66,12 +70,23 @@ synth: libs
 	  ! grep -q "^Warning:" build/synth/map.txt || { grep "^Warning:" build/synth/map.txt; exit 1; }; \
 	done
 
-verify: libs
-	for corner in $(SAMPLE_CORNERS); do \
-	  $(SKREFF) verify --lib hd --corner $$corner --cells $(call cell_list,$(HD_CELLS)) --points $(VERIFY_POINTS) || exit 1; \
-	done
+# the table-lookup score of reports/tables.md
+tables: sweep
+	$(SKREFF) tables --lib hd --corner $(call cell_list,$(SAMPLE_CORNERS))
 
-check: test libs sta synth verify
+# corners in parallel: each ngspice deck runs on one core
+verify: $(LIBS_FIRST)
+	$(MAKE) --no-print-directory -j3 $(addprefix verify-,$(SAMPLE_CORNERS))
+
+verify-%: $(SKREFF)
+	$(SKREFF) verify --lib hd --corner $* --cells $(call cell_list,$(HD_CELLS)) --points $(VERIFY_POINTS)
+
+check:
+	@$(call timed,test)
+	@$(call timed,libs)
+	@$(call timed,sta)
+	@$(call timed,synth)
+	@$(call timed,verify)
 
 signoff: libs
 	signoff run signoff/hd.toml

@@ -4,7 +4,9 @@ Design review
 Before design work, three readers who had no part in the plan read it, each hunting one kind
 of failure: ordinary operation, limits and mode changes, and budgets. Findings 1 to 9 are
 theirs. Findings 10 to 15 came up while the first cells were built and change the plan;
-findings 16 to 18 are the cases of a second reading of the plan. The figures of rows 10 to 15
+findings 16 to 18 are the cases of a second reading of the plan. Findings 19 to 23 are the
+second review's, of the changed plan (fits at three temperatures, per-edge pin capacitance,
+the timed-path gate, the pending rule). The figures of rows 10 to 15
 come from runs at tt_027C_1v80 on 2026-12-19, before each fix; each row names its command.
 Each row names the test or run that covers it. A row whose
 test comes with later work says which part brings it, and that part stands on signoff/pending.
@@ -26,9 +28,10 @@ test comes with later work says which part brings it, and that part stands on si
        by 0.41 V; a 0 to 1.3 V axis leaves the grid at the DC start.
      - high
      - Vsb planes from -0.5 to 2.0 V by 0.5 V.
-     - Arcs of all six hd cells in signoff at tt_027C_1v80. The DC-start test at ff_100C_1v95
-       and ss_n40C_1v44 comes with those corners (pending: hd:liberty:ss_n40C_1v44/present,
-       hd:liberty:ff_100C_1v95/present).
+     - Arcs of all six hd cells in signoff at the three sample corners; tests/corners.rs (the
+       DC start of every side state of every arc of the six cells inside the grid at
+       ff_100C_1v95 and ss_n40C_1v44; every arc at 10 ps and 0.5 fF at ff_100C_1v95 within
+       0.2 V of the grid, 0.039 V at most, nor3_1 B-Y fall).
    * - 2
      - Bilinear device lookup misses 1%
      - Bilinear Id at 0.05 V is 5 to 10% off near threshold and at low Vds; linear blending
@@ -38,7 +41,10 @@ test comes with later work says which part brings it, and that part stands on si
        table error is a score, the solver's delay error against ngspice the gate.
      - tests/table.rs (off grid in both axes, last interval, derivatives against finite
        differences); tests/liberty.rs for the bilinear Liberty lookup; reports/tables.md
-       comes with the three-corner work (pending: skreff:report:tables).
+       (``make tables``, 2026-12-19) misses the 1% target: Id worst 2.3 to 8.2%, each
+       worst point near threshold and between two Vsb planes; Qd and Qs worst 0.8 to 2.5%
+       at low Vds; Qg 0.3 to 0.8%. The solver's delay gate holds at all three
+       corners.
    * - 3
      - Liberty header keeps the kit's conditions
      - A library at ss_n40C_1v44 would state 1.8 V and 25 C and fail signoff's liberty check
@@ -120,8 +126,8 @@ test comes with later work says which part brings it, and that part stands on si
        0.41 V overshoot of finding 1 put Vgs at -2.36 V.
      - high
      - Vgs axes start with -2.4, -1.6, -0.8, -0.4 V (same point count and file size).
-     - Arcs of nor3_1, a21oi_1 and o21ai_1 at tt_027C_1v80; the ff and ss DC-start test
-       comes with those corners.
+     - Arcs of nor3_1, a21oi_1 and o21ai_1 at the three sample corners; the DC-start test of
+       tests/corners.rs at ff_100C_1v95 and ss_n40C_1v44.
    * - 13
      - gmin to ground strands pfet stacks
      - At 1 mS to ground nor3_1's pfet stack sat far off the grid and Newton did not converge.
@@ -174,3 +180,41 @@ test comes with later work says which part brings it, and that part stands on si
        every signal pin.
      - sta/limits.tcl in make check (violations at 3 and 1.05 times the limit, none at 0.9);
        tests/cells.rs checks the limit against an ngspice transient.
+   * - 19
+     - An ideal step cannot be solved
+     - A step moves inv_1's output through its gate-drain overlap at once, above the 2%-of-VDD
+       step limit for any step size; a zero-length ramp gives a zero first step.
+     - high
+     - A step as a breakpoint with a charge-conserving jump, exempt from the 2% rule once;
+       ngspice gets a 1 fs edge.
+     - Not built yet: the solver takes ramps only, and ``skreff sim --slew 0p`` is refused
+       with an error (tests/cells.rs); it comes with fit (pending: skreff:command:fit).
+   * - 20
+     - The effort gate can stand on the pending list with CI green
+     - .ci/run rejects only verify, accuracy, arcs and reference rows, so a fit row with a miss
+       passes.
+     - high
+     - Once the effort gate is built no skreff:command:fit row may stand.
+     - Comes with fit (pending: skreff:command:fit).
+   * - 21
+     - A wrong tau passes every check
+     - The predicted delay tau(gh + p) does not depend on tau, so a doubled tau halves g and
+       p unseen.
+     - high
+     - tau is held to ngspice by the inv_1 chain's slope; g of inv_1 is asserted to be 1.
+     - Comes with fit (pending: skreff:command:fit).
+   * - 22
+     - Per-edge pin capacitance has no check
+     - A charge error that shows only while the cell switches passes every gate.
+     - medium
+     - verify measures, at every unseen point, the charge into the pin over its own ramp in
+       ngspice (integral of the source current) against the solver, within 3% or 0.1 fF.
+       The Liberty's rise_capacitance and fall_capacitance stay the slow-swing figure.
+     - ``make verify`` at the three sample corners (reports/accuracy_hd_CORNER.md, edge
+       capacitance columns); tests/verify.rs (sign of a falling edge, the bound).
+   * - 23
+     - The 0.7 factor depends on which loads are chosen
+     - tpd/(Reff CL) on inv_1 spreads 6 times over the index.
+     - medium
+     - The factor is the slope of tpd against Reff CL over the five loads.
+     - Comes with fit (pending: skreff:command:fit).

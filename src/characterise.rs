@@ -126,6 +126,10 @@ pub struct ArcPoint {
     pub input_edge: Edge,
     pub output_edge: Edge,
     pub timing: Timing,
+    /// charge into the pin over its own ramp, over the ramp's swing (farads)
+    pub input_capacitance: f64,
+    /// farthest lookup past the table grid, volts
+    pub max_excess: f64,
 }
 
 impl Prepared {
@@ -197,6 +201,9 @@ impl Prepared {
 
     /// One transient of an arc at one side state; `load` in farads, `slew` in seconds.
     pub fn simulate(&self, pin: &str, output: &str, input_edge: Edge, side_state: usize, slew: f64, load: f64) -> Result<ArcPoint> {
+        if !(slew > 0.0 && slew.is_finite()) || !(load >= 0.0 && load.is_finite()) {
+            bail!("{}: slew {slew:e} s and load {load:e} F must be finite, the slew above zero (an ideal step is not solved yet)", self.cell.name);
+        }
         let bit = self.pin_bit(pin)?;
         let truth = self.truth(output)?;
         let low = side_state & !(1 << bit);
@@ -229,7 +236,23 @@ impl Prepared {
             .transient(&guess, &Settings::for_ramp(duration, self.vdd), &done)
             .with_context(|| format!("{} {}->{} {} at slew {:.2} ps, load {:.3} fF", self.cell.name, pin, output, input_edge.name(), slew * 1e12, load * 1e15))?;
         let timing = measure::timing(&self.thresholds, self.vdd, input_edge, &ramp, output_edge, &trace.time, &trace.node(out))?;
-        Ok(ArcPoint { side_state: low, input_edge, output_edge, timing })
+
+        // charge over the ramp; the ramp's end is a breakpoint, so the trace holds it
+        let end = trace
+            .time
+            .iter()
+            .position(|&t| (t - duration).abs() <= 1e-9 * duration)
+            .context("the transient has no point at the end of the input ramp")?;
+        let charge_at = |index: usize| {
+            let x = nalgebra::DVector::from_column_slice(&trace.values[index]);
+            circuit.node_charge(pin, &x, trace.time[index])
+        };
+        let swing = match input_edge {
+            Edge::Rise => self.vdd,
+            Edge::Fall => -self.vdd,
+        };
+        let input_capacitance = (charge_at(end)? - charge_at(0)?) / swing;
+        Ok(ArcPoint { side_state: low, input_edge, output_edge, timing, input_capacitance, max_excess: trace.max_excess })
     }
 
     pub fn side_states(&self, pin: &str, output: &str) -> Result<Vec<usize>> {
@@ -246,25 +269,41 @@ impl Prepared {
         worst.with_context(|| format!("{}: no side state sensitises {} to {}", self.cell.name, pin, output))
     }
 
-    /// Input capacitance from the charge tables: the charge that the pin's source delivers over
-    /// a full swing between two DC states, over the swing; the largest over the side states.
-    pub fn pin_capacitance(&self, pin: &str) -> Result<f64> {
-        let bit = self.pin_bit(pin)?;
-        let mut largest: f64 = 0.0;
+    /// Side states of a pin that sensitise any output, each once, in order.
+    pub fn pin_states(&self, pin: &str) -> Result<Vec<usize>> {
         let mut states: Vec<usize> = Vec::new();
         for output in &self.outputs {
-            states.extend(self.side_states(pin, output)?);
+            for state in self.side_states(pin, output)? {
+                if !states.contains(&state) {
+                    states.push(state);
+                }
+            }
         }
         if states.is_empty() {
             bail!("{}: pin {} sensitises no output", self.cell.name, pin);
         }
-        for state in states {
-            let (low_circuit, low) = self.dc(state & !(1 << bit))?;
-            let (high_circuit, high) = self.dc(state | (1 << bit))?;
-            let charge = high_circuit.node_charge(pin, &high, 0.0)? - low_circuit.node_charge(pin, &low, 0.0)?;
-            largest = largest.max(charge / self.vdd);
+        Ok(states)
+    }
+
+    /// Capacitance of a pin from the charge tables at one side state: the change of the
+    /// charge on the pin between the two DC states of a full swing, over the swing. The charge
+    /// is a function of state, so a slow rise and a slow fall give the same figure.
+    pub fn pin_capacitance_at(&self, pin: &str, side_state: usize) -> Result<f64> {
+        let bit = self.pin_bit(pin)?;
+        let (low_circuit, low) = self.dc(side_state & !(1 << bit))?;
+        let (high_circuit, high) = self.dc(side_state | (1 << bit))?;
+        let charge = high_circuit.node_charge(pin, &high, 0.0)? - low_circuit.node_charge(pin, &low, 0.0)?;
+        Ok(charge / self.vdd)
+    }
+
+    /// Input capacitance of a pin: the largest over its side states.
+    pub fn pin_capacitance(&self, pin: &str) -> Result<f64> {
+        let mut largest: Option<f64> = None;
+        for state in self.pin_states(pin)? {
+            let value = self.pin_capacitance_at(pin, state)?;
+            largest = Some(largest.map_or(value, |l: f64| l.max(value)));
         }
-        Ok(largest)
+        largest.with_context(|| format!("{}: pin {} has no side state", self.cell.name, pin))
     }
 }
 

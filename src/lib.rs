@@ -10,5 +10,6 @@ pub mod rng;
 pub mod solver;
 pub mod sweep;
 pub mod table;
+pub mod tables;
 pub mod units;
 pub mod verify;

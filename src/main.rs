@@ -6,7 +6,7 @@ use skreff::characterise::{Paths, Session};
 use skreff::corner::Corner;
 use skreff::kit::{Kit, Lib};
 use skreff::measure::Edge;
-use skreff::{netlist, sweep, units, verify};
+use skreff::{netlist, sweep, tables, units, verify};
 
 #[derive(Parser)]
 #[command(name = "skreff", version, about = "Cell characteriser for sky130_fd_sc_hd and sky130_fd_sc_hdll")]
@@ -55,9 +55,11 @@ enum Command {
     Sweep {
         #[arg(long, value_delimiter = ',', default_value = "hd")]
         lib: Vec<String>,
+        /// full corner names (ss_n40C_1v44) or processes (tt, ss, ff) swept at every --temp
         #[arg(long, value_delimiter = ',', default_value = "tt")]
         corner: Vec<String>,
-        #[arg(long, value_delimiter = ',', allow_hyphen_values = true, default_value = "27")]
+        /// temperatures of the processes named alone; default 27
+        #[arg(long, value_delimiter = ',', allow_hyphen_values = true)]
         temp: Vec<f64>,
         #[arg(long, value_delimiter = ',')]
         cells: Vec<String>,
@@ -105,6 +107,19 @@ enum Command {
         /// merged Liberty whose grid the points must avoid; default build/lib/LIB/CORNER.lib
         #[arg(long)]
         liberty: Option<PathBuf>,
+        #[arg(long, default_value = "reports")]
+        reports: PathBuf,
+    },
+    /// Device tables against ngspice operating points at off-grid biases
+    Tables {
+        #[arg(long, default_value = "hd")]
+        lib: String,
+        #[arg(long, value_delimiter = ',', default_value = "tt_027C_1v80,ss_n40C_1v44,ff_100C_1v95")]
+        corner: Vec<String>,
+        #[arg(long, default_value_t = 200)]
+        points: usize,
+        #[arg(long, default_value_t = 1)]
+        seed: u64,
         #[arg(long, default_value = "reports")]
         reports: PathBuf,
     },
@@ -181,17 +196,29 @@ fn run() -> Result<()> {
                     }
                 }
             }
+            let temps = if temp.is_empty() { vec![27.0] } else { temp };
+            let mut processes: Vec<(String, Vec<f64>)> = Vec::new();
+            for entry in &corner {
+                let (process, wanted) = match Corner::parse(entry) {
+                    Ok(full) => (full.process.clone(), vec![full.temp]),
+                    Err(_) => (Corner::resolve(Some(entry), Some(temps[0]), None)?.process, temps.clone()),
+                };
+                match processes.iter_mut().find(|(p, _)| *p == process) {
+                    Some((_, list)) => list.extend(wanted.into_iter().filter(|t| !list.contains(t)).collect::<Vec<_>>()),
+                    None => processes.push((process, wanted)),
+                }
+            }
             let results: Vec<Result<Vec<PathBuf>>> = {
                 use rayon::prelude::*;
-                corner
+                processes
                     .par_iter()
-                    .map(|process| {
+                    .map(|(process, temps)| {
                         let run = paths.sweep_run(process);
                         let request = sweep::SweepRequest {
                             root: &root,
                             kit: &kit,
                             process,
-                            jobs: temp.iter().map(|&t| sweep::Job { temp: t, devices: devices.clone() }).collect(),
+                            jobs: temps.iter().map(|&t| sweep::Job { temp: t, devices: devices.clone() }).collect(),
                             tables: &paths.tables(),
                             run_folder: &run,
                         };
@@ -199,7 +226,7 @@ fn run() -> Result<()> {
                     })
                     .collect()
             };
-            for (process, result) in corner.iter().zip(results) {
+            for ((process, _), result) in processes.iter().zip(results) {
                 let written = result.with_context(|| format!("sweep of process {process}"))?;
                 if written.is_empty() {
                     println!("{process}: tables up to date");
@@ -290,6 +317,36 @@ fn run() -> Result<()> {
             if !passed {
                 bail!("a point misses the bound of 5% or 2 ps; see the report");
             }
+        }
+
+        Command::Tables { lib, corner, points, seed, reports } => {
+            let lib = Lib::parse(&lib)?;
+            let mut devices = Vec::new();
+            for cell in cell_list(&root, lib, &[])? {
+                let (subckt, made) = netlist::ensure_netlist(&kit, lib, &cell, &paths.netlists(lib))?;
+                if made {
+                    say(format!("extracted {cell}"));
+                }
+                for key in subckt.device_keys() {
+                    if !devices.contains(&key) {
+                        devices.push(key);
+                    }
+                }
+            }
+            let corners = corner.iter().map(|name| Corner::parse(name)).collect::<Result<Vec<_>>>()?;
+            let request = tables::Request {
+                root: &root,
+                build: &cli.build,
+                kit: &kit,
+                lib: lib.name(),
+                corners: &corners,
+                devices: &devices,
+                points,
+                seed,
+                reports: &reports,
+            };
+            let (path, met) = tables::run(&request)?;
+            say(format!("wrote {}: {}", path.display(), if met { "every figure meets 1%" } else { "a figure misses the 1% target" }));
         }
     }
     Ok(())

@@ -296,6 +296,11 @@ impl Circuit {
         Ok(total)
     }
 
+    /// Farthest distance past the table grid of any device lookup at one point, volts.
+    pub fn excess(&self, x: &DVector<f64>, time: f64) -> f64 {
+        self.system(x, time, GMIN).excess
+    }
+
     /// Charges and DC currents of the solved nodes at one point, gmin included.
     pub fn node_totals(&self, x: &DVector<f64>, time: f64) -> (DVector<f64>, DVector<f64>) {
         let system = self.system(x, time, GMIN);

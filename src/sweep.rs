@@ -94,7 +94,7 @@ struct Analysis {
     file: String,
 }
 
-fn instance_name(device: &DeviceKey) -> String {
+pub fn instance_name(device: &DeviceKey) -> String {
     format!("m{}", device.model.to_lowercase())
 }
 

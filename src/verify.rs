@@ -1,5 +1,4 @@
 use anyhow::{Context, Result, bail};
-use rayon::prelude::*;
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::fs;
@@ -18,6 +17,12 @@ pub const BOUND_SHARE: f64 = 0.05;
 pub const BOUND_PS: f64 = 2.0;
 pub const TARGET_SHARE: f64 = 0.03;
 pub const TARGET_PS: f64 = 1.5;
+pub const PIN_TEMPLATE_PATH: &str = "decks/pin_charge.sp";
+pub const PIN_SHARE: f64 = 0.03;
+pub const PIN_FF: f64 = 0.1;
+/// ramp and hold of the slow swing in the pin-charge deck
+const PIN_RAMP: f64 = 2e-9;
+const PIN_HOLD: f64 = 1e-9;
 
 /// Error of one figure against its reference, as a share of the allowance max(share*|ref|, ps).
 pub fn normalised_error(value: f64, reference: f64, share: f64, ps: f64) -> f64 {
@@ -26,6 +31,11 @@ pub fn normalised_error(value: f64, reference: f64, share: f64, ps: f64) -> f64 
 
 pub fn misses_bound(value: f64, reference: f64) -> bool {
     normalised_error(value, reference, BOUND_SHARE, BOUND_PS) > 1.0
+}
+
+/// Error of a capacitance as a share of its allowance, 3% or 0.1 fF.
+pub fn capacitance_error(value: f64, reference: f64) -> f64 {
+    (value - reference).abs() / (PIN_SHARE * reference.abs()).max(PIN_FF * 1e-15)
 }
 
 /// Index of the largest element; on a tie the first stays. None for an empty list.
@@ -89,8 +99,33 @@ pub struct Case {
     pub slew: f64,
     pub load: f64,
     pub solver: Timing,
+    pub solver_capacitance: f64,
     pub solver_seconds: f64,
     pub reference: Option<Timing>,
+    pub reference_capacitance: Option<f64>,
+}
+
+/// One pin at one side state: its capacitance from the charge tables and from ngspice's
+/// slow rise and fall.
+#[derive(Clone, Debug)]
+pub struct PinCase {
+    pub cell: String,
+    pub pin: String,
+    pub side_state: usize,
+    pub side: String,
+    pub table: f64,
+    pub rise: Option<f64>,
+    pub fall: Option<f64>,
+}
+
+impl PinCase {
+    /// Worst error of the two edges as a share of the allowance.
+    pub fn error(&self) -> Result<f64> {
+        let (Some(rise), Some(fall)) = (self.rise, self.fall) else {
+            bail!("{} {}: no ngspice capacitance", self.cell, self.pin);
+        };
+        Ok(capacitance_error(self.table, rise).max(capacitance_error(self.table, fall)))
+    }
 }
 
 // NGSPICE DECK
@@ -107,8 +142,8 @@ fn node_name(prefix: &str, index: usize, port: &str) -> String {
     format!("{prefix}_{index}_{}", port.to_lowercase())
 }
 
-/// The deck that runs every case of one library and corner in one ngspice process.
-pub fn render_deck(template: &str, session: &Session, cells: &[&Prepared], netlists: &[PathBuf], cases: &[Case]) -> Result<String> {
+/// Includes and instances of the cells, each port on its own node; loads only where asked.
+fn render_cells(cells: &[&Prepared], netlists: &[PathBuf], loads: bool) -> Result<(String, String)> {
     let mut includes = String::new();
     for path in netlists {
         writeln!(includes, ".include \"{}\"", path.display())?;
@@ -129,10 +164,32 @@ pub fn render_deck(template: &str, session: &Session, cells: &[&Prepared], netli
             writeln!(instances, "vin_{index}_{} {} 0 pwl(0 0 1 0)", input.to_lowercase(), node_name("in", index, input))?;
         }
         writeln!(instances, "xdut{index} {} {}", ports.join(" "), cell.cell.name)?;
-        for output in &cell.outputs {
-            writeln!(instances, "cl_{index}_{} {} 0 1f", output.to_lowercase(), node_name("out", index, output))?;
+        if loads {
+            for output in &cell.outputs {
+                writeln!(instances, "cl_{index}_{} {} 0 1f", output.to_lowercase(), node_name("out", index, output))?;
+            }
         }
     }
+    Ok((includes, instances))
+}
+
+fn fill_template(template: &str, session: &Session, includes: &str, instances: &str, runs: &str) -> String {
+    let corner = &session.corner;
+    template
+        .replace("{lib}", session.lib.name())
+        .replace("{corner}", &corner.name)
+        .replace("{models}", &session.kit.model_lib().display().to_string())
+        .replace("{process}", &corner.process)
+        .replace("{includes}", includes.trim_end())
+        .replace("{temp}", &format!("{}", corner.temp))
+        .replace("{vdd}", &format!("{}", corner.vdd))
+        .replace("{instances}", instances.trim_end())
+        .replace("{runs}", runs.trim_end())
+}
+
+/// The deck that runs every case of one library and corner in one ngspice process.
+pub fn render_deck(template: &str, session: &Session, cells: &[&Prepared], netlists: &[PathBuf], cases: &[Case]) -> Result<String> {
+    let (includes, instances) = render_cells(cells, netlists, true)?;
 
     let mut runs = String::new();
     for (number, case) in cases.iter().enumerate() {
@@ -167,24 +224,46 @@ pub fn render_deck(template: &str, session: &Session, cells: &[&Prepared], netli
         for (name, level) in [("tdelay", levels.0), ("tlower", levels.1), ("tupper", levels.2)] {
             writeln!(runs, "meas tran {name} when v({out})={level} {direction}=1")?;
         }
-        writeln!(runs, "echo RESULT {number} $&tdelay $&tlower $&tupper")?;
+        writeln!(runs, "meas tran qin integ i(vin_{index}_{}) from=0 to={:e}", case.pin.to_lowercase(), duration)?;
+        writeln!(runs, "echo RESULT {number} $&tdelay $&tlower $&tupper $&qin")?;
         writeln!(runs, "rusage time")?;
         for input in &cell.inputs {
             writeln!(runs, "alter @vin_{index}_{}[pwl] = [ 0 0 1 0 ]", input.to_lowercase())?;
         }
     }
 
-    let corner = &session.corner;
-    Ok(template
-        .replace("{lib}", session.lib.name())
-        .replace("{corner}", &corner.name)
-        .replace("{models}", &session.kit.model_lib().display().to_string())
-        .replace("{process}", &corner.process)
-        .replace("{includes}", includes.trim_end())
-        .replace("{temp}", &format!("{}", corner.temp))
-        .replace("{vdd}", &format!("{}", corner.vdd))
-        .replace("{instances}", instances.trim_end())
-        .replace("{runs}", runs.trim_end()))
+    Ok(fill_template(template, session, &includes, &instances, &runs))
+}
+
+/// The deck that swings every pin of every side state slowly up and down, one process.
+pub fn render_pin_deck(template: &str, session: &Session, cells: &[&Prepared], netlists: &[PathBuf], cases: &[PinCase]) -> Result<String> {
+    let (includes, instances) = render_cells(cells, netlists, false)?;
+    let top = PIN_HOLD + PIN_RAMP;
+    let end = 2.0 * top + PIN_HOLD;
+    let mut runs = String::new();
+    for (number, case) in cases.iter().enumerate() {
+        let index = cells.iter().position(|c| c.cell.name == case.cell).context("pin case of an unknown cell")?;
+        let cell = cells[index];
+        let vdd = cell.vdd;
+        let bit = cell.pin_bit(&case.pin)?;
+        for (position, input) in cell.inputs.iter().enumerate() {
+            let waveform = if position == bit {
+                format!("[ 0 0 {PIN_HOLD:e} 0 {top:e} {vdd} {:e} {vdd} {:e} 0 {end:e} 0 ]", top + PIN_HOLD, 2.0 * top)
+            } else {
+                pwl(&Waveform::Dc(if case.side_state >> position & 1 == 1 { vdd } else { 0.0 }))
+            };
+            writeln!(runs, "alter @vin_{index}_{}[pwl] = {}", input.to_lowercase(), waveform)?;
+        }
+        writeln!(runs, "tran 1e-12 {end:e} 0 5e-12")?;
+        let source = format!("vin_{index}_{}", case.pin.to_lowercase());
+        writeln!(runs, "meas tran qrise integ i({source}) from=0 to={:e}", top + PIN_HOLD)?;
+        writeln!(runs, "meas tran qfall integ i({source}) from={:e} to={end:e}", top + PIN_HOLD)?;
+        writeln!(runs, "echo PINCHARGE {number} $&qrise $&qfall")?;
+        for input in &cell.inputs {
+            writeln!(runs, "alter @vin_{index}_{}[pwl] = [ 0 0 1 0 ]", input.to_lowercase())?;
+        }
+    }
+    Ok(fill_template(template, session, &includes, &instances, &runs))
 }
 
 /// Output levels of the delay threshold and of the slew band's lower and upper ends, volts.
@@ -195,37 +274,62 @@ fn output_levels(thresholds: &Thresholds, edge: Edge, vdd: f64) -> (f64, f64, f6
     }
 }
 
-/// Reads the RESULT lines and the analysis times; a missing, short or garbled line fails.
-pub fn parse_results(log: &str, count: usize) -> Result<(Vec<[f64; 3]>, Vec<f64>)> {
-    let mut results: Vec<Option<[f64; 3]>> = vec![None; count];
-    let mut clock = Vec::new();
+/// Reads the lines `TAG number value...` of a log, each number once with `arity` finite
+/// values; a missing, short or garbled line fails.
+pub fn parse_tagged(log: &str, tag: &str, count: usize, arity: usize) -> Result<Vec<Vec<f64>>> {
+    let mut results: Vec<Option<Vec<f64>>> = vec![None; count];
     for line in log.lines() {
         let line = line.trim();
-        if let Some(rest) = line.strip_prefix("RESULT") {
-            let fields: Vec<&str> = rest.split_whitespace().collect();
-            if fields.len() != 4 {
-                bail!("garbled ngspice result line: {line:?}");
-            }
-            let number: usize = fields[0].parse().with_context(|| format!("garbled result line {line:?}"))?;
-            let mut values = [0.0f64; 3];
-            for (slot, field) in values.iter_mut().zip(&fields[1..]) {
-                *slot = field.parse().with_context(|| format!("garbled value in {line:?}"))?;
-                if !slot.is_finite() {
-                    bail!("ngspice result is not finite: {line:?}");
-                }
-            }
-            *results.get_mut(number).with_context(|| format!("result {number} out of range"))? = Some(values);
-        } else if let Some(rest) = line.strip_prefix("Total analysis time (seconds) =") {
-            clock.push(rest.trim().parse::<f64>().with_context(|| format!("garbled time line {line:?}"))?);
+        let Some(rest) = line.strip_prefix(tag) else { continue };
+        if !rest.starts_with(char::is_whitespace) {
+            continue;
         }
+        let fields: Vec<&str> = rest.split_whitespace().collect();
+        if fields.len() != arity + 1 {
+            bail!("garbled ngspice result line: {line:?}");
+        }
+        let number: usize = fields[0].parse().with_context(|| format!("garbled result line {line:?}"))?;
+        let mut values = Vec::with_capacity(arity);
+        for field in &fields[1..] {
+            let value: f64 = field.parse().with_context(|| format!("garbled value in {line:?}"))?;
+            if !value.is_finite() {
+                bail!("ngspice result is not finite: {line:?}");
+            }
+            values.push(value);
+        }
+        let slot = results.get_mut(number).with_context(|| format!("result {number} out of range"))?;
+        if slot.is_some() {
+            bail!("ngspice gave two results for point {number}");
+        }
+        *slot = Some(values);
     }
-    let results = results
+    results
         .into_iter()
         .enumerate()
         .map(|(i, r)| r.with_context(|| format!("ngspice gave no result for point {i}")))
-        .collect::<Result<Vec<_>>>()?;
+        .collect()
+}
+
+/// Reads the RESULT lines (delay, slew band ends, input charge) and the analysis times.
+pub fn parse_results(log: &str, count: usize) -> Result<(Vec<[f64; 4]>, Vec<f64>)> {
+    let results = parse_tagged(log, "RESULT", count, 4)?.into_iter().map(|v| [v[0], v[1], v[2], v[3]]).collect();
+    let mut clock = Vec::new();
+    for line in log.lines() {
+        if let Some(rest) = line.trim().strip_prefix("Total analysis time (seconds) =") {
+            clock.push(rest.trim().parse::<f64>().with_context(|| format!("garbled time line {line:?}"))?);
+        }
+    }
     let per_point = clock.windows(2).map(|w| w[1] - w[0]).collect();
     Ok((results, per_point))
+}
+
+/// Capacitances of the slow rise and fall from the PINCHARGE lines: charge into the pin over
+/// each swing, over the swing.
+pub fn parse_pin_charges(log: &str, count: usize, vdd: f64) -> Result<Vec<(f64, f64)>> {
+    Ok(parse_tagged(log, "PINCHARGE", count, 2)?
+        .into_iter()
+        .map(|v| (-v[0] / vdd, v[1] / vdd))
+        .collect())
 }
 
 fn reference_timing(thresholds: &Thresholds, case: &Case, vdd: f64, times: [f64; 3]) -> Result<Timing> {
@@ -239,14 +343,50 @@ fn reference_timing(thresholds: &Thresholds, case: &Case, vdd: f64, times: [f64;
     Ok(Timing { delay: delay - input, slew: slew / thresholds.derate })
 }
 
+/// Charge into the pin over its ramp from ngspice's integral of the source current, over the
+/// ramp's swing. The source current is positive into its plus terminal, so the charge into
+/// the pin is its negative.
+pub fn edge_capacitance(source_charge: f64, input_edge: Edge, vdd: f64) -> f64 {
+    let swing = match input_edge {
+        Edge::Rise => vdd,
+        Edge::Fall => -vdd,
+    };
+    -source_charge / swing
+}
+
+fn run_folder(session: &Session, what: &str) -> Result<PathBuf> {
+    let folder = session
+        .paths
+        .build
+        .join("runs")
+        .join(format!("{what}_{}_{}_{}", session.lib.name(), session.corner.name, std::process::id()));
+    if folder.exists() {
+        fs::remove_dir_all(&folder)?;
+    }
+    fs::create_dir_all(&folder)?;
+    Ok(folder)
+}
+
+/// One ngspice process in its own folder; every analysis must run at the corner's temperature.
+fn simulate_deck(session: &Session, folder: &Path, deck: &str, analyses: usize) -> Result<String> {
+    let log = sweep::run_ngspice(folder, deck)?;
+    sweep::check_temperatures(&log, &vec![session.corner.temp; analyses]).with_context(|| format!("in {}", folder.join("ngspice.log").display()))?;
+    Ok(log)
+}
+
 // RUN
 /// Solver against ngspice at `points` unseen points per arc, edge and side state of each
-/// cell; writes the report and returns whether every point holds the bound.
+/// cell, and the pin capacitances against a slow swing; writes the report and returns
+/// whether every figure holds its bound.
 pub fn run(session: &Session, cells: &[String], points: usize, seed: u64, liberty_path: &Path, reports: &Path, say: &mut dyn FnMut(String)) -> Result<bool> {
     let liberty_text = fs::read_to_string(liberty_path)
         .with_context(|| format!("missing Liberty {} (its grid defines the unseen points)", liberty_path.display()))?;
-    let template_path = session.paths.root.join(TEMPLATE_PATH);
-    let template = fs::read_to_string(&template_path).with_context(|| format!("missing deck template {}", template_path.display()))?;
+    let read_template = |relative: &str| -> Result<String> {
+        let path = session.paths.root.join(relative);
+        fs::read_to_string(&path).with_context(|| format!("missing deck template {}", path.display()))
+    };
+    let template = read_template(TEMPLATE_PATH)?;
+    let pin_template = read_template(PIN_TEMPLATE_PATH)?;
 
     let mut prepared = Vec::new();
     for cell in cells {
@@ -275,8 +415,10 @@ pub fn run(session: &Session, cells: &[String], points: usize, seed: u64, libert
                                 slew: slew * 1e-9,
                                 load: load * 1e-12,
                                 solver: Timing { delay: 0.0, slew: 0.0 },
+                                solver_capacitance: 0.0,
                                 solver_seconds: 0.0,
                                 reference: None,
+                                reference_capacitance: None,
                             });
                         }
                     }
@@ -284,103 +426,203 @@ pub fn run(session: &Session, cells: &[String], points: usize, seed: u64, libert
             }
         }
     }
-
-    // solver
-    let solved: Vec<Result<(crate::characterise::ArcPoint, f64)>> = cases
-        .par_iter()
-        .map(|case| {
-            let cell = prepared.iter().find(|p| p.cell.name == case.cell).unwrap();
-            let started = Instant::now();
-            let point = cell.simulate(&case.pin, &case.output, case.input_edge, case.side_state, case.slew, case.load)?;
-            Ok((point, started.elapsed().as_secs_f64()))
-        })
-        .collect();
-    for (case, result) in cases.iter_mut().zip(solved) {
-        let (point, seconds) = result?;
-        case.output_edge = point.output_edge;
-        case.solver = point.timing;
-        case.solver_seconds = seconds;
+    let mut pin_cases = Vec::new();
+    for cell in &prepared {
+        for pin in &cell.inputs {
+            for state in cell.pin_states(pin)? {
+                pin_cases.push(PinCase {
+                    cell: cell.cell.name.clone(),
+                    pin: pin.clone(),
+                    side_state: state,
+                    side: crate::characterise::side_state_text(&cell.inputs, pin, state),
+                    table: cell.pin_capacitance_at(pin, state)?,
+                    rise: None,
+                    fall: None,
+                });
+            }
+        }
     }
 
-    // ngspice
+    // ngspice, one process per deck beside the solver
     let netlists: Vec<PathBuf> = prepared
         .iter()
         .map(|p| session.paths.netlists(session.lib).join(format!("{}.spice", p.cell.name)))
         .map(|p| fs::canonicalize(&p).with_context(|| format!("missing netlist {}", p.display())))
         .collect::<Result<_>>()?;
     let references: Vec<&Prepared> = prepared.iter().collect();
-    let deck = render_deck(&template, session, &references, &netlists, &cases)?;
-    let folder = session
-        .paths
-        .build
-        .join("runs")
-        .join(format!("verify_{}_{}_{}", session.lib.name(), session.corner.name, std::process::id()));
-    if folder.exists() {
-        fs::remove_dir_all(&folder)?;
+    let pin_deck = render_pin_deck(&pin_template, session, &references, &netlists, &pin_cases)?;
+    let pin_folder = run_folder(session, "pincharge")?;
+    let transient_folder = run_folder(session, "verify")?;
+    say(format!("ngspice: {} pin swings in {}", pin_cases.len(), pin_folder.display()));
+
+    let solved = std::thread::scope(|scope| -> Result<_> {
+        let pin_run = scope.spawn(|| simulate_deck(session, &pin_folder, &pin_deck, pin_cases.len()));
+
+        // solver, one point at a time so that each point's wall time is its own
+        let started = Instant::now();
+        let solved: Vec<Result<(crate::characterise::ArcPoint, f64)>> = cases
+            .iter()
+            .map(|case| {
+                let cell = prepared.iter().find(|p| p.cell.name == case.cell).unwrap();
+                let started = Instant::now();
+                let point = cell.simulate(&case.pin, &case.output, case.input_edge, case.side_state, case.slew, case.load)?;
+                Ok((point, started.elapsed().as_secs_f64()))
+            })
+            .collect();
+        let solver_wall = started.elapsed().as_secs_f64();
+        let pin_log = pin_run.join().map_err(|_| anyhow::anyhow!("the pin-charge run panicked"))??;
+        Ok((solved, solver_wall, pin_log))
+    })?;
+    let (solved, solver_wall, pin_log) = solved;
+    for (case, result) in cases.iter_mut().zip(solved) {
+        let (point, seconds) = result?;
+        case.output_edge = point.output_edge;
+        case.solver = point.timing;
+        case.solver_capacitance = point.input_capacitance;
+        case.solver_seconds = seconds;
     }
-    fs::create_dir_all(&folder)?;
-    let started = Instant::now();
-    say(format!("ngspice: {} transients in {}", cases.len(), folder.display()));
-    let log = sweep::run_ngspice(&folder, &deck)?;
-    let ngspice_wall = started.elapsed().as_secs_f64();
-    let (results, per_point) = parse_results(&log, cases.len())?;
-    for (case, times) in cases.iter_mut().zip(results) {
-        let cell = prepared.iter().find(|p| p.cell.name == case.cell).unwrap();
-        case.reference = Some(reference_timing(&cell.thresholds, case, cell.vdd, times)?);
+    let charges = parse_pin_charges(&pin_log, pin_cases.len(), session.corner.vdd)?;
+    for (case, (rise, fall)) in pin_cases.iter_mut().zip(charges) {
+        case.rise = Some(rise);
+        case.fall = Some(fall);
     }
 
-    let report = report(session, &cases, &per_point, ngspice_wall, points, seed, liberty_path)?;
+    let deck = render_deck(&template, session, &references, &netlists, &cases)?;
+    let started = Instant::now();
+    say(format!("ngspice: {} transients in {}", cases.len(), transient_folder.display()));
+    let log = simulate_deck(session, &transient_folder, &deck, cases.len())?;
+    let ngspice_wall = started.elapsed().as_secs_f64();
+    let (results, per_point) = parse_results(&log, cases.len())?;
+    for (case, [delay, lower, upper, charge]) in cases.iter_mut().zip(results) {
+        let cell = prepared.iter().find(|p| p.cell.name == case.cell).unwrap();
+        case.reference = Some(reference_timing(&cell.thresholds, case, cell.vdd, [delay, lower, upper])?);
+        case.reference_capacitance = Some(edge_capacitance(charge, case.input_edge, cell.vdd));
+    }
+
+    let timing = Timings { solver_wall, ngspice_wall, ngspice_per_point: per_point };
+    let report = report(session, &cases, &pin_cases, &timing, points, seed, liberty_path)?;
     fs::create_dir_all(reports)?;
     let path = reports.join(format!("accuracy_{}_{}.md", session.lib.name(), session.corner.name));
-    fs::write(&path, report.text)?;
-    say(format!("wrote {}: worst {:.2} of the bound, {} misses", path.display(), report.worst, report.misses));
-    fs::remove_dir_all(&folder).ok();
-    Ok(report.misses == 0)
+    fs::write(&path, &report.text)?;
+    say(format!(
+        "wrote {}: worst {:.2} of the bound, {} misses; pin capacitance worst {:.2} of 3% or 0.1 fF, {} misses",
+        path.display(),
+        report.worst,
+        report.misses,
+        report.pin_worst,
+        report.pin_misses
+    ));
+    fs::remove_dir_all(&transient_folder).ok();
+    fs::remove_dir_all(&pin_folder).ok();
+    Ok(report.misses == 0 && report.pin_misses == 0)
+}
+
+/// Wall and analysis times of one verify run, seconds.
+pub struct Timings {
+    pub solver_wall: f64,
+    pub ngspice_wall: f64,
+    pub ngspice_per_point: Vec<f64>,
 }
 
 pub struct Report {
     pub text: String,
     pub worst: f64,
     pub misses: usize,
+    pub pin_worst: f64,
+    pub pin_misses: usize,
 }
 
 /// Errors of one case: delay and slew, in ps and as a share of the reference.
-fn errors(case: &Case) -> [(f64, f64, f64); 2] {
-    let reference = case.reference.unwrap();
-    [(case.solver.delay, reference.delay), (case.solver.slew, reference.slew)].map(|(value, reference)| {
+fn errors(case: &Case) -> Result<[(f64, f64, f64); 2]> {
+    let reference = case.reference.context("case without a reference")?;
+    Ok([(case.solver.delay, reference.delay), (case.solver.slew, reference.slew)].map(|(value, reference)| {
         ((value - reference) * 1e12, (value - reference) / reference.abs() * 100.0, normalised_error(value, reference, BOUND_SHARE, BOUND_PS))
-    })
+    }))
 }
 
-pub fn report(session: &Session, cases: &[Case], per_point: &[f64], ngspice_wall: f64, points: usize, seed: u64, liberty_path: &Path) -> Result<Report> {
+/// Error of the charge into the pin over its own edge, as a share of 3% or 0.1 fF.
+fn edge_error(case: &Case) -> Result<f64> {
+    let reference = case.reference_capacitance.context("case without a reference charge")?;
+    Ok(capacitance_error(case.solver_capacitance, reference))
+}
+
+fn largest(values: &[f64]) -> f64 {
+    worst_index(values).map_or(0.0, |i| values[i])
+}
+
+pub fn report(session: &Session, cases: &[Case], pin_cases: &[PinCase], times: &Timings, points: usize, seed: u64, liberty_path: &Path) -> Result<Report> {
     let mut text = String::new();
-    let date = crate::verify::today();
+    let date = today();
+    let prefix = session.lib.prefix();
     writeln!(text, "# Solver against ngspice: {} at {}\n", session.lib.name(), session.corner.name)?;
     writeln!(
         text,
-        "Made by `skreff verify --lib {} --corner {} --points {} --seed {}` on {}. Points are drawn log-uniform inside the slew and load range of {} and on none of its index points. The reference is ngspice on the same plain netlists ({}), one process for the corner. A point misses when its delay or slew error exceeds 5% or 2 ps, whichever is larger; the design target is 3% or 1.5 ps.\n",
+        "Made by `skreff verify --lib {} --corner {} --points {} --seed {}` on {}. Points are drawn log-uniform inside the slew and load range of {} and on none of its index points. The reference is ngspice on the same plain netlists ({} and {}), one process for each deck. A point misses when its delay or slew error exceeds 5% or 2 ps, whichever is larger; the design target is 3% or 1.5 ps. A capacitance misses when it is off by more than 3% or 0.1 fF.\n",
         session.lib.name(),
         session.corner.name,
         points,
         seed,
         date,
         liberty_path.display(),
-        TEMPLATE_PATH
+        TEMPLATE_PATH,
+        PIN_TEMPLATE_PATH
     )?;
 
+    // pin capacitance
+    writeln!(text, "## Pin capacitance\n")?;
+    writeln!(
+        text,
+        "The table figure is the change of charge on the pin between the two DC states of a full swing, from the charge tables. ngspice integrates the pin source's current over a {:.0} ns ramp and a {:.0} ns hold, up and then down, with the side inputs held. The Liberty's capacitance of a pin is its largest table figure.\n",
+        PIN_RAMP * 1e9,
+        PIN_HOLD * 1e9
+    )?;
+    writeln!(text, "| cell | pin | side | tables fF | ngspice rise fF | error % | ngspice fall fF | error % | of bound |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|")?;
+    let mut pin_shares = Vec::new();
+    for case in pin_cases {
+        let share = case.error()?;
+        pin_shares.push(share);
+        let (rise, fall) = (case.rise.unwrap(), case.fall.unwrap());
+        writeln!(
+            text,
+            "| {} | {} | {} | {:.4} | {:.4} | {:+.2} | {:.4} | {:+.2} | {:.2}{} |",
+            case.cell.trim_start_matches(prefix),
+            case.pin,
+            case.side,
+            case.table * 1e15,
+            rise * 1e15,
+            (case.table - rise) / rise * 100.0,
+            fall * 1e15,
+            (case.table - fall) / fall * 100.0,
+            share,
+            if share > 1.0 { " MISS" } else { "" }
+        )?;
+    }
+    let pin_misses = pin_shares.iter().filter(|&&s| s > 1.0).count();
+
+    // points
     let mut misses = 0;
+    let mut edge_misses = 0;
     let mut target_misses = 0;
     let mut shares = Vec::new();
-    writeln!(text, "## Points\n")?;
-    writeln!(text, "| cell | arc | in | out | side | slew ps | load fF | delay ps | ngspice ps | error ps | error % | slew ps | ngspice ps | error ps | error % | of bound |")?;
-    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")?;
+    writeln!(text, "\n## Points\n")?;
+    writeln!(
+        text,
+        "Edge capacitance is the charge into the pin over its own ramp, over the ramp's swing, with the output switching into the point's load.\n"
+    )?;
+    writeln!(text, "| cell | arc | in | out | side | slew ps | load fF | delay ps | ngspice ps | error ps | error % | slew ps | ngspice ps | error ps | error % | edge cap fF | ngspice fF | of bound |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")?;
     for case in cases {
         let reference = case.reference.context("case without a reference")?;
-        let [delay, slew] = errors(case);
+        let [delay, slew] = errors(case)?;
+        let edge = edge_error(case)?;
         let share = delay.2.max(slew.2);
-        shares.push(share);
+        shares.push(share.max(edge));
         if share > 1.0 {
             misses += 1;
+        }
+        if edge > 1.0 {
+            edge_misses += 1;
         }
         let target = [(case.solver.delay, reference.delay), (case.solver.slew, reference.slew)]
             .iter()
@@ -390,8 +632,8 @@ pub fn report(session: &Session, cases: &[Case], per_point: &[f64], ngspice_wall
         }
         writeln!(
             text,
-            "| {} | {}-{} | {} | {} | {} | {:.2} | {:.3} | {:.3} | {:.3} | {:+.3} | {:+.2} | {:.3} | {:.3} | {:+.3} | {:+.2} | {:.2}{} |",
-            case.cell.trim_start_matches(session.lib.prefix()),
+            "| {} | {}-{} | {} | {} | {} | {:.2} | {:.3} | {:.3} | {:.3} | {:+.3} | {:+.2} | {:.3} | {:.3} | {:+.3} | {:+.2} | {:.4} | {:.4} | {:.2}{} |",
+            case.cell.trim_start_matches(prefix),
             case.pin,
             case.output,
             case.input_edge.name(),
@@ -407,40 +649,56 @@ pub fn report(session: &Session, cases: &[Case], per_point: &[f64], ngspice_wall
             reference.slew * 1e12,
             slew.0,
             slew.1,
-            share,
-            if share > 1.0 { " MISS" } else { "" }
+            case.solver_capacitance * 1e15,
+            case.reference_capacitance.unwrap_or(f64::NAN) * 1e15,
+            share.max(edge),
+            if share.max(edge) > 1.0 { " MISS" } else { "" }
         )?;
     }
 
+    // per arc
     writeln!(text, "\n## Worst and median per cell and arc\n")?;
-    writeln!(text, "| cell | arc | points | worst delay error % | worst slew error % | median delay error % | median slew error % | worst of bound |")?;
-    writeln!(text, "|---|---|---|---|---|---|---|---|")?;
+    writeln!(text, "| cell | arc | points | worst delay error % | worst slew error % | median delay error % | median slew error % | worst edge cap error % | worst of bound |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|")?;
     let mut groups: BTreeMap<(String, String), Vec<&Case>> = BTreeMap::new();
     for case in cases {
         groups.entry((case.cell.clone(), format!("{}-{}", case.pin, case.output))).or_default().push(case);
     }
     for ((cell, arc), group) in &groups {
-        let delay: Vec<f64> = group.iter().map(|c| errors(c)[0].1.abs()).collect();
-        let slew: Vec<f64> = group.iter().map(|c| errors(c)[1].1.abs()).collect();
-        let share: Vec<f64> = group.iter().map(|c| errors(c)[0].2.max(errors(c)[1].2)).collect();
-        let worst = |v: &[f64]| v[worst_index(v).unwrap()];
+        let mut delay = Vec::new();
+        let mut slew = Vec::new();
+        let mut edge = Vec::new();
+        let mut share = Vec::new();
+        for case in group {
+            let [d, s] = errors(case)?;
+            let reference = case.reference_capacitance.context("case without a reference charge")?;
+            delay.push(d.1.abs());
+            slew.push(s.1.abs());
+            edge.push(((case.solver_capacitance - reference) / reference * 100.0).abs());
+            share.push(d.2.max(s.2).max(edge_error(case)?));
+        }
         writeln!(
             text,
-            "| {} | {} | {} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} |",
-            cell.trim_start_matches(session.lib.prefix()),
+            "| {} | {} | {} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} |",
+            cell.trim_start_matches(prefix),
             arc,
             group.len(),
-            worst(&delay),
-            worst(&slew),
-            median(&delay).unwrap(),
-            median(&slew).unwrap(),
-            worst(&share)
+            largest(&delay),
+            largest(&slew),
+            median(&delay).context("no delay errors")?,
+            median(&slew).context("no slew errors")?,
+            largest(&edge),
+            largest(&share)
         )?;
     }
 
+    // histogram
     writeln!(text, "\n## Histogram of errors, delay and slew together\n")?;
     writeln!(text, "```")?;
-    let all: Vec<f64> = cases.iter().flat_map(|c| errors(c).map(|e| e.1.abs())).collect();
+    let mut all = Vec::new();
+    for case in cases {
+        all.extend(errors(case)?.map(|e| e.1.abs()));
+    }
     let bins = [0.5, 1.0, 2.0, 3.0, 5.0, 10.0, f64::INFINITY];
     let mut low = 0.0;
     for high in bins {
@@ -451,22 +709,29 @@ pub fn report(session: &Session, cases: &[Case], per_point: &[f64], ngspice_wall
     }
     writeln!(text, "```\n")?;
 
-    let worst = shares.iter().cloned().fold(0.0, f64::max);
+    // summary
+    let worst = largest(&shares);
+    let pin_worst = largest(&pin_shares);
     let solver_times: Vec<f64> = cases.iter().map(|c| c.solver_seconds * 1e3).collect();
-    let ngspice_times: Vec<f64> = per_point.iter().map(|s| s * 1e3).collect();
+    let ngspice_times: Vec<f64> = times.ngspice_per_point.iter().map(|s| s * 1e3).collect();
     writeln!(text, "## Summary\n")?;
     writeln!(text, "| figure | value |")?;
     writeln!(text, "|---|---|")?;
     writeln!(text, "| points | {} |", cases.len())?;
     writeln!(text, "| points missing 5% or 2 ps | {misses} |")?;
+    writeln!(text, "| points whose edge capacitance misses 3% or 0.1 fF | {edge_misses} |")?;
     writeln!(text, "| points missing the 3% or 1.5 ps target | {target_misses} |")?;
     writeln!(text, "| worst error, share of the bound | {worst:.3} |")?;
     writeln!(text, "| median absolute error, % (delay and slew) | {:.3} |", median(&all).unwrap_or(f64::NAN))?;
+    writeln!(text, "| pin capacitances (pin and side state) | {} |", pin_cases.len())?;
+    writeln!(text, "| pin capacitances missing 3% or 0.1 fF | {pin_misses} |")?;
+    writeln!(text, "| worst pin capacitance error, share of the bound | {pin_worst:.3} |")?;
     writeln!(text, "| median solver time per point, ms | {:.2} |", median(&solver_times).unwrap_or(f64::NAN))?;
     writeln!(text, "| median ngspice analysis time per point, ms | {:.2} |", median(&ngspice_times).unwrap_or(f64::NAN))?;
-    writeln!(text, "| ngspice wall time, s (one model load included) | {ngspice_wall:.1} |")?;
-    writeln!(text, "\nSolver times are wall times of one run on one core of this machine, with rayon running other points beside it; ngspice times are its own analysis times between `rusage` calls.")?;
-    Ok(Report { text, worst, misses })
+    writeln!(text, "| solver wall time, s (all points, one thread) | {:.1} |", times.solver_wall)?;
+    writeln!(text, "| ngspice wall time, s (one model load included) | {:.1} |", times.ngspice_wall)?;
+    writeln!(text, "\nSolver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.")?;
+    Ok(Report { text, worst, misses: misses + edge_misses, pin_worst, pin_misses })
 }
 
 /// Today's date as YYYY-MM-DD, from the system clock (UTC).

@@ -71,6 +71,12 @@ fn sim_from_empty_build_prints_csv() {
 
     assert!(stderr.contains("extracted sky130_fd_sc_hd__inv_1"), "{stderr}");
     assert!(stderr.contains("swept "), "{stderr}");
+
+    // a zero slew is refused with an error, not a crash
+    let step = skreff(&build, "0p");
+    let stderr = String::from_utf8_lossy(&step.stderr);
+    assert_eq!(step.status.code(), Some(1), "{stderr}");
+    assert!(stderr.contains("slew above zero"), "{stderr}");
     std::fs::remove_dir_all(&build).unwrap();
 }
 
@@ -125,7 +131,7 @@ fn dc_truth_gives_kit_functions() {
 
 // WORST CASES
 fn point(side_state: usize, delay: f64) -> ArcPoint {
-    ArcPoint { side_state, input_edge: Edge::Rise, output_edge: Edge::Fall, timing: Timing { delay, slew: 1e-11 } }
+    ArcPoint { side_state, input_edge: Edge::Rise, output_edge: Edge::Fall, timing: Timing { delay, slew: 1e-11 }, input_capacitance: 2e-15, max_excess: 0.0 }
 }
 
 #[test]

@@ -1,5 +1,6 @@
 use skreff::rng::SplitMix;
-use skreff::verify::{draw_points, median, misses_bound, normalised_error, parse_results, worst_index};
+use skreff::measure::Edge;
+use skreff::verify::{PinCase, capacitance_error, draw_points, edge_capacitance, median, misses_bound, normalised_error, parse_pin_charges, parse_results, worst_index};
 
 // BOUND
 #[test]
@@ -70,12 +71,12 @@ fn draws_from_an_empty_index_fail() {
 }
 
 // NGSPICE LOG
-const LOG: &str = "Total analysis time (seconds) = 0.01\nRESULT 0 1.5E-10 1.2E-10 1.8E-10\nTotal analysis time (seconds) = 0.05\nRESULT 1 2E-10 1.9E-10 2.4E-10\nTotal analysis time (seconds) = 0.08\n";
+const LOG: &str = "Total analysis time (seconds) = 0.01\nRESULT 0 1.5E-10 1.2E-10 1.8E-10 -3.6E-15\nTotal analysis time (seconds) = 0.05\nRESULT 1 2E-10 1.9E-10 2.4E-10 3.5E-15\nTotal analysis time (seconds) = 0.08\n";
 
 #[test]
 fn results_and_times_are_read_in_order() {
     let (results, times) = parse_results(LOG, 2).unwrap();
-    assert_eq!(results[1], [2e-10, 1.9e-10, 2.4e-10]);
+    assert_eq!(results[1], [2e-10, 1.9e-10, 2.4e-10, 3.5e-15]);
     assert_eq!(times.len(), 2);
     assert!((times[0] - 0.04).abs() < 1e-12);
 }
@@ -88,14 +89,77 @@ fn a_missing_result_fails() {
 
 #[test]
 fn a_failed_measure_leaves_a_short_line_and_fails() {
-    let log = "RESULT 0 1.5E-10 1.2E-10\n";
+    let log = "RESULT 0 1.5E-10 1.2E-10 1.8E-10\n";
     assert!(parse_results(log, 1).unwrap_err().to_string().contains("garbled"));
 }
 
 #[test]
 fn a_garbled_or_nan_value_fails() {
-    assert!(parse_results("RESULT 0 1.5E-10 x 1.8E-10\n", 1).is_err());
-    assert!(parse_results("RESULT 0 1.5E-10 nan 1.8E-10\n", 1).is_err());
-    assert!(parse_results("RESULT 7 1.5E-10 1.2E-10 1.8E-10\n", 1).is_err());
+    assert!(parse_results("RESULT 0 1.5E-10 x 1.8E-10 1E-15\n", 1).is_err());
+    assert!(parse_results("RESULT 0 1.5E-10 nan 1.8E-10 1E-15\n", 1).is_err());
+    assert!(parse_results("RESULT 7 1.5E-10 1.2E-10 1.8E-10 1E-15\n", 1).is_err());
     assert!(parse_results("Total analysis time (seconds) = soon\n", 0).is_err());
+}
+
+#[test]
+fn a_point_reported_twice_fails() {
+    let log = "RESULT 0 1E-10 1E-10 2E-10 1E-15\nRESULT 0 1E-10 1E-10 2E-10 1E-15\n";
+    assert!(parse_results(log, 1).unwrap_err().to_string().contains("two results"));
+}
+
+// PIN CAPACITANCE
+#[test]
+fn capacitance_just_past_three_percent_fails_and_just_inside_passes() {
+    assert!(capacitance_error(4.125e-15, 4.0e-15) > 1.0);
+    assert!(capacitance_error(4.115e-15, 4.0e-15) < 1.0);
+    assert!(capacitance_error(3.875e-15, 4.0e-15) > 1.0);
+}
+
+#[test]
+fn a_tenth_of_a_femtofarad_holds_where_three_percent_is_less() {
+    assert!(capacitance_error(1.09e-15, 1.0e-15) < 1.0);
+    assert!(capacitance_error(1.11e-15, 1.0e-15) > 1.0);
+}
+
+#[test]
+fn charge_of_a_falling_edge_is_read_with_its_sign() {
+    // the source's current is positive into its plus terminal, so a rising pin draws a negative integral
+    let vdd = 1.8;
+    assert!((edge_capacitance(-3.6e-15, Edge::Rise, vdd) - 2e-15).abs() < 1e-21);
+    assert!((edge_capacitance(3.6e-15, Edge::Fall, vdd) - 2e-15).abs() < 1e-21);
+    assert!(edge_capacitance(3.6e-15, Edge::Rise, vdd) < 0.0, "a swapped edge gives a negative capacitance");
+}
+
+#[test]
+fn slow_swing_charges_become_capacitances() {
+    let log = "PINCHARGE 0 -3.6E-15 3.5E-15\nPINCHARGE 1 -7.2E-15 7.2E-15\n";
+    let charges = parse_pin_charges(log, 2, 1.8).unwrap();
+    assert!((charges[0].0 - 2e-15).abs() < 1e-21 && (charges[0].1 - 3.5e-15 / 1.8).abs() < 1e-21);
+    assert!((charges[1].1 - 4e-15).abs() < 1e-21);
+}
+
+#[test]
+fn a_missing_or_garbled_pin_charge_fails() {
+    assert!(parse_pin_charges("PINCHARGE 0 -3.6E-15 3.5E-15\n", 2, 1.8).is_err());
+    assert!(parse_pin_charges("PINCHARGE 0 -3.6E-15\n", 1, 1.8).is_err());
+    assert!(parse_pin_charges("PINCHARGE 0 -3.6E-15 soon\n", 1, 1.8).is_err());
+    assert!(parse_pin_charges("", 1, 1.8).is_err());
+}
+
+fn pin_case(table: f64, rise: Option<f64>, fall: Option<f64>) -> PinCase {
+    PinCase { cell: "sky130_fd_sc_hd__nand2_2".into(), pin: "B".into(), side_state: 1, side: "A=1".into(), table, rise, fall }
+}
+
+#[test]
+fn pin_error_is_the_worse_edge_in_both_orders() {
+    let rise_worse = pin_case(4.0e-15, Some(4.2e-15), Some(4.01e-15)).error().unwrap();
+    let fall_worse = pin_case(4.0e-15, Some(4.01e-15), Some(4.2e-15)).error().unwrap();
+    assert!(rise_worse > 1.0 && fall_worse > 1.0);
+    assert!((rise_worse - fall_worse).abs() < 1e-9);
+}
+
+#[test]
+fn a_pin_without_an_ngspice_figure_fails() {
+    assert!(pin_case(4.0e-15, None, Some(4.0e-15)).error().is_err());
+    assert!(pin_case(4.0e-15, Some(4.0e-15), None).error().is_err());
 }

@@ -10,15 +10,20 @@ library.
 
 On a fresh machine with the tools below, from the project's root:
 
-    make          # builds skreff, extracts the netlists, sweeps the tables, writes the sample library
-    make check    # tests, sample library, OpenSTA and Yosys checks, solver against ngspice
+    make          # builds skreff, extracts the netlists, sweeps the tables, writes the sample libraries
+    make check    # tests, sample libraries, OpenSTA and Yosys checks, solver against ngspice
 
-`make` leaves the merged library in build/lib/hd/tt_027C_1v80.lib. Single steps:
+`make check` is the project's test command. `make` leaves one merged library per sample corner
+(tt_027C_1v80, ss_n40C_1v44 and ff_100C_1v95) in build/lib/hd/CORNER.lib. Single steps:
 
     target/release/skreff sim inv_1 --arc A:Y --slew 40p --load 12f
     target/release/skreff lib --lib hd --corner tt_027C_1v80 --cells inv_1,nand2_2 -o build/lib
-    target/release/skreff verify --lib hd --corner tt_027C_1v80 --points 3
+    target/release/skreff verify --lib hd --corner ss_n40C_1v44 --points 3
+    target/release/skreff tables --lib hd --corner tt_027C_1v80,ss_n40C_1v44,ff_100C_1v95
 
+`verify` holds the solver to ngspice at unseen slew and load points and the pin capacitances
+to a slow ngspice swing, writes reports/accuracy_hd_CORNER.md and exits non-zero on any miss.
+`tables` scores the device-table lookup against ngspice DC points in reports/tables.md.
 `sim`, `lib` and `verify` extract missing netlists and sweep missing tables on demand, and say
 so on stderr. A netlist copy in build/netlists is never overwritten except by
 `skreff netlist --force`.

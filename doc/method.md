@@ -77,10 +77,22 @@ conditions, nom values and voltage_map of the corner.
 
 | check | how | bound |
 |---|---|---|
-| solver against ngspice | `skreff verify`: unseen log-uniform points, seed 1, one ngspice process per library and corner | 5% or 2 ps (target 3% or 1.5 ps) |
+| solver against ngspice | `skreff verify`: unseen log-uniform points, seed 1, one ngspice process per library and corner (decks/cell_transient.sp) | 5% or 2 ps (target 3% or 1.5 ps) |
+| pin capacitance | `skreff verify`: the table figure of each pin and side state against ngspice's charge over a slow rise and fall (decks/pin_charge.sp) | 3% or 0.1 fF |
+| edge capacitance | `skreff verify`: at every unseen point, the charge into the pin over its own ramp from the solver against ngspice's integral of the source current | 3% or 0.1 fF |
+| table lookup | `skreff tables`: 200 off-grid ngspice DC points per device and corner, seed 1 (reports/tables.md) | a score against 1% |
 | Liberty read | OpenSTA reads every library, no warning | none |
 | limits | OpenSTA reports max_capacitance and max_transition violations past the limits | none |
 | mapping | Yosys and ABC map synth/design.v with every library | no unmapped cell |
 | sign-off | `signoff run signoff/hd.toml`: logic, liberty, arcs, reference, faults | signoff's own |
 
-reports/first_cells.md gives the first figures at tt_027C_1v80.
+`make check` runs verify at the three sample corners, in parallel, with three points per arc,
+edge and side state. A verify run gates three figures: every point's delay and slew, every
+point's edge capacitance, and every pin's capacitance at every side state. The slow swing holds
+each level for 1 ns after a 2 ns ramp, so the integral covers the settled states. The per-edge
+figure is smaller than the slow one where the output has not moved by the end of a fast input
+ramp, so it is checked but not written to the Liberty, whose capacitance, rise_capacitance and
+fall_capacitance are all the slow-swing figure.
+
+reports/first_cells.md gives the first figures at tt_027C_1v80; reports/accuracy_hd_CORNER.md
+the verify runs at the three sample corners.
