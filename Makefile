@@ -2,6 +2,8 @@
 LIB ?= hd
 CORNER ?= tt_027C_1v80
 HD_CELLS = inv_1 inv_4 nand2_2 nor3_1 a21oi_1 o21ai_1
+HDLL_CELLS = inv_1 inv_4 nand2_2 nor3_1 a21oi_1 o21ai_1
+LIBRARIES = hd hdll
 LIB_CELLS = $($(shell echo $(LIB) | tr a-z A-Z)_CELLS)
 CELLS ?= $(LIB_CELLS)
 SAMPLE_CORNERS = tt_027C_1v80 ss_n40C_1v44 ff_100C_1v95
@@ -32,7 +34,7 @@ netlists: $(SKREFF)
 	$(SKREFF) netlist --lib $(LIB) --cells $(call cell_list,$(LIB_CELLS))
 
 sweep: $(SKREFF)
-	$(SKREFF) sweep --lib $(LIB) --corner $(call cell_list,$(SAMPLE_CORNERS)) --cells $(call cell_list,$(LIB_CELLS))
+	$(SKREFF) sweep --lib $(call cell_list,$(LIBRARIES)) --corner $(call cell_list,$(SAMPLE_CORNERS))
 
 # LIBERTY
 lib: $(SKREFF)
@@ -48,7 +50,9 @@ merge:
 	echo "merged $$out"
 
 libs: sweep
-	for corner in $(SAMPLE_CORNERS); do $(MAKE) --no-print-directory lib LIB=hd CORNER=$$corner || exit 1; done
+	for lib in $(LIBRARIES); do for corner in $(SAMPLE_CORNERS); do \
+	  $(MAKE) --no-print-directory lib LIB=$$lib CORNER=$$corner || exit 1; \
+	done; done
 
 # CHECKS
 test:
@@ -72,14 +76,19 @@ synth: $(LIBS_FIRST)
 
 # the table-lookup score of reports/tables.md
 tables: sweep
-	$(SKREFF) tables --lib hd --corner $(call cell_list,$(SAMPLE_CORNERS))
+	$(SKREFF) tables --lib $(call cell_list,$(LIBRARIES)) --corner $(call cell_list,$(SAMPLE_CORNERS))
 
-# corners in parallel: each ngspice deck runs on one core
+# libraries and corners in parallel: each ngspice deck runs on one core
+VERIFY_RUNS = $(foreach lib,$(LIBRARIES),$(addprefix verify-$(lib)-,$(SAMPLE_CORNERS)))
+
 verify: $(LIBS_FIRST)
-	$(MAKE) --no-print-directory -j3 $(addprefix verify-,$(SAMPLE_CORNERS))
+	$(MAKE) --no-print-directory -j3 $(VERIFY_RUNS)
 
-verify-%: $(SKREFF)
+verify-hd-%: $(SKREFF)
 	$(SKREFF) verify --lib hd --corner $* --cells $(call cell_list,$(HD_CELLS)) --points $(VERIFY_POINTS)
+
+verify-hdll-%: $(SKREFF)
+	$(SKREFF) verify --lib hdll --corner $* --cells $(call cell_list,$(HDLL_CELLS)) --points $(VERIFY_POINTS)
 
 check:
 	@$(call timed,test)
@@ -90,6 +99,7 @@ check:
 
 signoff: libs
 	signoff run signoff/hd.toml
+	signoff run signoff/hdll.toml
 
 clean:
 	rm -rf build

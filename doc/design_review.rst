@@ -6,7 +6,7 @@ of failure: ordinary operation, limits and mode changes, and budgets. Findings 1
 theirs. Findings 10 to 15 came up while the first cells were built and change the plan;
 findings 16 to 18 are the cases of a second reading of the plan. Findings 19 to 23 are the
 second review's, of the changed plan (fits at three temperatures, per-edge pin capacitance,
-the timed-path gate, the pending rule). The figures of rows 10 to 15
+the timed-path gate, the pending rule). Findings 24 and 25 came up when hdll was built. The figures of rows 10 to 15
 come from runs at tt_027C_1v80 on 2026-12-19, before each fix; each row names its command.
 Each row names the test or run that covers it. A row whose
 test comes with later work says which part brings it, and that part stands on signoff/pending.
@@ -27,11 +27,11 @@ test comes with later work says which part brings it, and that part stands on si
        stack nodes sit 1.56 to 1.60 V below VPB, and a 10 ps edge into 0.5 fF overshoots a rail
        by 0.41 V; a 0 to 1.3 V axis leaves the grid at the DC start.
      - high
-     - Vsb planes from -0.5 to 2.0 V by 0.5 V.
-     - Arcs of all six hd cells in signoff at the three sample corners; tests/corners.rs (the
-       DC start of every side state of every arc of the six cells inside the grid at
-       ff_100C_1v95 and ss_n40C_1v44; every arc at 10 ps and 0.5 fF at ff_100C_1v95 within
-       0.2 V of the grid, 0.039 V at most, nor3_1 B-Y fall).
+     - Vsb planes from -0.5 to 2.0 V by 0.5 V; the top plane moved to 2.3 V with finding 24.
+     - Arcs of all six cells of both libraries in signoff at the three sample corners;
+       tests/corners.rs (the DC start of every side state of every arc of the twelve cells
+       inside the grid at ff_100C_1v95 and ss_n40C_1v44; every arc at 10 ps and 0.5 fF at ff_100C_1v95 within
+       0.2 V of the grid, 0.133 V at most, hdll o21ai_1 A2-Y rise; see also finding 24).
    * - 2
      - Bilinear device lookup misses 1%
      - Bilinear Id at 0.05 V is 5 to 10% off near threshold and at low Vds; linear blending
@@ -41,9 +41,9 @@ test comes with later work says which part brings it, and that part stands on si
        table error is a score, the solver's delay error against ngspice the gate.
      - tests/table.rs (off grid in both axes, last interval, derivatives against finite
        differences); tests/liberty.rs for the bilinear Liberty lookup; reports/tables.md
-       (``make tables``, 2026-12-19) misses the 1% target: Id worst 2.3 to 8.2%, each
-       worst point near threshold and between two Vsb planes; Qd and Qs worst 0.8 to 2.5%
-       at low Vds; Qg 0.3 to 0.8%. The solver's delay gate holds at all three
+       (``make tables``, 2026-12-19) misses the 1% target: Id worst 2.3 to 9.9% over
+       the devices of both libraries, each worst point near threshold and between two Vsb
+       planes; Qd and Qs worst 0.7 to 2.5% at low Vds; Qg 0.3 to 0.8%. The solver's delay gate holds at all three
        corners.
    * - 3
      - Liberty header keeps the kit's conditions
@@ -218,3 +218,24 @@ test comes with later work says which part brings it, and that part stands on si
      - medium
      - The factor is the slope of tpd against Reff CL over the five loads.
      - Comes with fit (pending: skreff:command:fit).
+   * - 24
+     - Vsb planes stop at 2.0 V
+     - At ff_100C_1v95 a 10 ps edge into 0.5 fF pulls hdll nor3_1's lower pfet stack node to
+       -0.25 V, 2.2 V from its well: ``skreff lib --lib hdll --corner ff_100C_1v95`` failed,
+       the solution 0.201 V past the grid.
+     - high
+     - Vsb planes at -0.5, 0, 0.5, 1.0, 1.6 and 2.3 V, the same count and file size; the
+       table format word moved to skreff-table-2 so that old tables are swept again.
+     - tests/corners.rs (every arc of the six cells of both libraries at 10 ps and 0.5 fF at
+       ff_100C_1v95 within 0.2 V of the grid; DC starts inside it at ff and ss); hdll arcs in
+       signoff at ff_100C_1v95.
+   * - 25
+     - Extrapolated derivatives left out the cross slope
+     - Past one edge of a surface the value followed the edge's slope, but the derivative
+       along the other axis stayed the edge's, so Newton saw a Jacobian that did not match
+       the value. tests/table.rs's blend-derivative test failed once the top Vsb plane moved
+       and a lookup shifted past Vgs = 2.4 V.
+     - medium
+     - The edge's cross slope enters the value and both derivatives outside the grid.
+     - tests/table.rs (derivatives against central differences past each edge and past a
+       corner, continuity at the corner's edges).

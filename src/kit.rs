@@ -1,5 +1,5 @@
 use std::collections::HashMap;
-use std::io::BufRead;
+use std::io::{BufRead, BufReader, Read};
 use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
@@ -107,27 +107,30 @@ impl Kit {
     }
 
     pub fn read(&self, path: &Path) -> Result<String> {
-        self.check_readable(path)?;
-        std::fs::read_to_string(path).with_context(|| format!("cannot read kit file {}", path.display()))
+        let mut text = String::new();
+        self.open(path)?
+            .read_to_string(&mut text)
+            .with_context(|| format!("cannot read kit file {}", path.display()))?;
+        Ok(text)
     }
 
-    fn check_readable(&self, path: &Path) -> Result<()> {
+    /// A kit file as text lines, through gzip where its name ends in .gz (hdll's Liberty).
+    fn open(&self, path: &Path) -> Result<Box<dyn BufRead>> {
         if !path.is_file() {
             bail!("kit file {} is missing (PDK_ROOT is {})", path.display(), self.pdk_root.display());
         }
+        let file = std::fs::File::open(path).with_context(|| format!("cannot open kit file {}", path.display()))?;
         if path.extension().is_some_and(|extension| extension == "gz") {
-            bail!("kit file {} is gzip-compressed, gzip not supported yet", path.display());
+            Ok(Box::new(BufReader::new(flate2::read::MultiGzDecoder::new(file))))
+        } else {
+            Ok(Box::new(BufReader::new(file)))
         }
-        Ok(())
     }
 
     // The kit Liberty files run to tens of MB, so only the lines before the first cell are read
     fn read_liberty_head(&self, path: &Path) -> Result<String> {
-        self.check_readable(path)?;
-        let file = std::fs::File::open(path).with_context(|| format!("cannot open kit file {}", path.display()))?;
-
         let mut head = String::new();
-        for line in std::io::BufReader::new(file).lines() {
+        for line in self.open(path)?.lines() {
             let line = line.with_context(|| format!("cannot read kit file {}", path.display()))?;
             let starts_cell =
                 line.trim_start().strip_prefix("cell").is_some_and(|rest| rest.trim_start().starts_with('('));

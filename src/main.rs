@@ -112,8 +112,8 @@ enum Command {
     },
     /// Device tables against ngspice operating points at off-grid biases
     Tables {
-        #[arg(long, default_value = "hd")]
-        lib: String,
+        #[arg(long, value_delimiter = ',', default_value = "hd,hdll")]
+        lib: Vec<String>,
         #[arg(long, value_delimiter = ',', default_value = "tt_027C_1v80,ss_n40C_1v44,ff_100C_1v95")]
         corner: Vec<String>,
         #[arg(long, default_value_t = 200)]
@@ -320,25 +320,28 @@ fn run() -> Result<()> {
         }
 
         Command::Tables { lib, corner, points, seed, reports } => {
-            let lib = Lib::parse(&lib)?;
             let mut devices = Vec::new();
-            for cell in cell_list(&root, lib, &[])? {
-                let (subckt, made) = netlist::ensure_netlist(&kit, lib, &cell, &paths.netlists(lib))?;
-                if made {
-                    say(format!("extracted {cell}"));
-                }
-                for key in subckt.device_keys() {
-                    if !devices.contains(&key) {
-                        devices.push(key);
+            for name in &lib {
+                let lib = Lib::parse(name)?;
+                for cell in cell_list(&root, lib, &[])? {
+                    let (subckt, made) = netlist::ensure_netlist(&kit, lib, &cell, &paths.netlists(lib))?;
+                    if made {
+                        say(format!("extracted {cell}"));
+                    }
+                    for key in subckt.device_keys() {
+                        if !devices.contains(&key) {
+                            devices.push(key);
+                        }
                     }
                 }
             }
+            let lib = lib.join(",");
             let corners = corner.iter().map(|name| Corner::parse(name)).collect::<Result<Vec<_>>>()?;
             let request = tables::Request {
                 root: &root,
                 build: &cli.build,
                 kit: &kit,
-                lib: lib.name(),
+                lib: &lib,
                 corners: &corners,
                 devices: &devices,
                 points,

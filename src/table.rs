@@ -5,7 +5,7 @@ use std::path::Path;
 use crate::netlist::Polarity;
 
 pub const MAX_FILE_BYTES: u64 = 50_000;
-pub const FORMAT: &str = "skreff-table-1";
+pub const FORMAT: &str = "skreff-table-2";
 
 // AXES
 // An off device can see its gate a whole supply plus an overshoot beyond its source
@@ -35,11 +35,13 @@ pub fn charge_vds_axis() -> Vec<f64> {
 
 /// Drain or source to bulk voltage of the junction current, mirrored for pfets.
 pub fn junction_axis() -> Vec<f64> {
-    (0..=98).map(|k| -0.5 + k as f64 * 0.05).collect()
+    (0..=104).map(|k| -0.5 + k as f64 * 0.05).collect()
 }
 
+/// Vsb planes. The top plane is wide because a 10 ps edge at ff_100C_1v95 pulls hdll nor3_1's
+/// lower pfet stack node 0.25 V under ground, 2.2 V from the well.
 pub fn vsb_axis() -> Vec<f64> {
-    (0..=5).map(|k| -0.5 + k as f64 * 0.5).collect()
+    vec![-0.5, 0.0, 0.5, 1.0, 1.6, 2.3]
 }
 
 // MONOTONE SLOPES
@@ -141,19 +143,22 @@ impl Surface {
         self.values[j * self.x.len() + i]
     }
 
-    /// Bicubic Hermite inside the grid, linear extrapolation from the edge outside.
+    /// Bicubic Hermite inside the grid, linear extrapolation from the edge outside. The
+    /// cross slope carries the edge's slope along, so that the derivatives stay exact outside.
     pub fn sample(&self, x: f64, y: f64) -> Sample {
         let x_in = x.clamp(self.x[0], *self.x.last().unwrap());
         let y_in = y.clamp(self.y[0], *self.y.last().unwrap());
-        let inside = self.hermite(x_in, y_in);
+        let (inside, cross) = self.hermite(x_in, y_in);
+        let (past_x, past_y) = (x - x_in, y - y_in);
         Sample {
-            value: inside.value + inside.dx * (x - x_in) + inside.dy * (y - y_in),
-            dx: inside.dx,
-            dy: inside.dy,
+            value: inside.value + inside.dx * past_x + inside.dy * past_y + cross * past_x * past_y,
+            dx: inside.dx + cross * past_y,
+            dy: inside.dy + cross * past_x,
         }
     }
 
-    fn hermite(&self, x: f64, y: f64) -> Sample {
+    /// Value, slopes and cross slope at a point of the grid's range.
+    fn hermite(&self, x: f64, y: f64) -> (Sample, f64) {
         let nx = self.x.len();
         let i = locate(&self.x, x);
         let j = locate(&self.y, y);
@@ -174,6 +179,7 @@ impl Surface {
         let (bv, dv) = basis(v);
 
         let mut sample = Sample::default();
+        let mut cross = 0.0;
         for (a, column) in [(0usize, i), (1, i + 1)] {
             for (b, row) in [(0usize, j), (1, j + 1)] {
                 let k = row * nx + column;
@@ -187,10 +193,11 @@ impl Surface {
                     sample.value += wu * wv * f;
                     sample.dx += dwu * wv * f / hx;
                     sample.dy += wu * dwv * f / hy;
+                    cross += dwu * dwv * f / (hx * hy);
                 }
             }
         }
-        sample
+        (sample, cross)
     }
 }
 

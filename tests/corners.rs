@@ -19,10 +19,15 @@ fn scratch_dir(label: &str) -> PathBuf {
     dir
 }
 
+/// The six cells of both libraries at one corner.
 fn prepared(corner: &str, build: &PathBuf) -> Vec<Prepared> {
-    let paths = Paths { root: root(), build: build.clone() };
-    let session = Session::new(Kit::from_env(), Lib::Hd, Corner::parse(corner).unwrap(), paths).unwrap();
-    CELLS.iter().map(|cell| session.prepare(cell, &mut |_| {}).unwrap()).collect()
+    let mut cells = Vec::new();
+    for lib in [Lib::Hd, Lib::Hdll] {
+        let paths = Paths { root: root(), build: build.clone() };
+        let session = Session::new(Kit::from_env(), lib, Corner::parse(corner).unwrap(), paths).unwrap();
+        cells.extend(CELLS.iter().map(|cell| session.prepare(cell, &mut |_| {}).unwrap()));
+    }
+    cells
 }
 
 /// Largest excess past the grid over the DC states of every sensitising side state.

@@ -29,6 +29,36 @@ fn hd_kit_header() {
 }
 
 #[test]
+fn hdll_kit_header_through_gzip() {
+    let header = kit::read_kit_header(&Kit::from_env(), Lib::Hdll).unwrap();
+    assert_eq!(header.time_unit, "1ns");
+    assert_eq!(header.capacitive_load_unit, (1.0, "pf".to_string()));
+    assert_eq!((header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_fall), (20.0, 80.0));
+    assert_eq!(header.slew_derate_from_library, 0.75);
+}
+
+/// A kit folder whose hdll Liberty is the given test case.
+fn kit_with_hdll_liberty(case: &str) -> (Kit, PathBuf) {
+    let nanos = std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH).unwrap().as_nanos();
+    let root = std::env::temp_dir().join(format!("skreff_kit_gzip_{}_{nanos}", std::process::id()));
+    let kit = Kit { pdk_root: root.clone() };
+    let path = kit.header_liberty(Lib::Hdll);
+    std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+    std::fs::copy(test_file(case), &path).unwrap();
+    (kit, root)
+}
+
+#[test]
+fn garbled_or_truncated_gzip_fails() {
+    for case in ["cases/garbled_gzip.lib.gz", "cases/truncated_gzip.lib.gz"] {
+        let (kit, root) = kit_with_hdll_liberty(case);
+        let error = format!("{:#}", kit::read_kit_header(&kit, Lib::Hdll).unwrap_err());
+        assert!(error.contains("sky130_fd_sc_hdll__tt_025C_1v80.lib.gz"), "{case}: {error}");
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+}
+
+#[test]
 fn header_from_full_text_matches_head() {
     let kit = Kit::from_env();
     let path = kit.header_liberty(Lib::Hd);

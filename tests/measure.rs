@@ -52,6 +52,40 @@ fn falling_ramp_passes_its_threshold_from_the_top() {
     assert!((level - 0.72).abs() < 1e-9, "40% of 1.8 V is 0.72 V, got {level}");
 }
 
+fn hdll() -> Thresholds {
+    Thresholds { derate: 0.75, ..hd() }
+}
+
+fn ramp_time(thresholds: &Thresholds, index: f64) -> f64 {
+    let Waveform::Ramp { duration, .. } = thresholds.ramp(Edge::Rise, index, 0.0, 1.8) else { panic!("not a ramp") };
+    duration
+}
+
+#[test]
+fn one_physical_edge_is_index_40_ps_in_hd_and_53_ps_in_hdll() {
+    let hd_ramp = ramp_time(&hd(), 40e-12);
+    let hdll_ramp = ramp_time(&hdll(), 40e-12 / 0.75);
+    assert!((hd_ramp - hdll_ramp).abs() < 1e-18, "{hd_ramp:e} s against {hdll_ramp:e} s");
+    assert!((hd_ramp - 40e-12 / 0.6).abs() < 1e-18);
+
+    // a derate taken the wrong way round gives another edge
+    let swapped = Thresholds { derate: 1.0 / 0.75, ..hd() };
+    let wrong = ramp_time(&swapped, 40e-12 / 0.75);
+    assert!(wrong > 1.5 * hd_ramp, "swapped derate gives {wrong:e} s, the edge is {hd_ramp:e} s");
+}
+
+#[test]
+fn hdll_output_slew_is_its_twenty_eighty_time_over_the_derate() {
+    // output falls linearly from 1.8 V to 0 over 100 ps: 60 ps between 80% and 20%
+    let time: Vec<f64> = (0..=200).map(|k| k as f64 * 1e-12).collect();
+    let output: Vec<f64> = time.iter().map(|&t| (1.8 - 1.8 * (t - 50e-12) / 100e-12).clamp(0.0, 1.8)).collect();
+    let ramp = hdll().ramp(Edge::Rise, 40e-12, 0.0, 1.8);
+    let measured = timing(&hdll(), 1.8, Edge::Rise, &ramp, Edge::Fall, &time, &output).unwrap();
+    assert!((measured.slew - 60e-12 / 0.75).abs() < 1e-15, "{:e}", measured.slew);
+    let plain = timing(&hd(), 1.8, Edge::Rise, &hd().ramp(Edge::Rise, 40e-12, 0.0, 1.8), Edge::Fall, &time, &output).unwrap();
+    assert!((plain.slew - 60e-12).abs() < 1e-15, "{:e}", plain.slew);
+}
+
 #[test]
 fn input_time_of_a_dc_source_fails() {
     assert!(hd().input_time(Edge::Rise, &Waveform::Dc(0.0)).is_err());

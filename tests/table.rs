@@ -97,21 +97,38 @@ fn surface_slopes_match_finite_difference() {
 #[test]
 fn surface_extrapolates_with_edge_slope() {
     let surface = surface_of(&smooth);
+    let difference = |x: f64, y: f64| {
+        let dx = (surface.sample(x + STEP, y).value - surface.sample(x - STEP, y).value) / (2.0 * STEP);
+        let dy = (surface.sample(x, y + STEP).value - surface.sample(x, y - STEP).value) / (2.0 * STEP);
+        (dx, dy)
+    };
 
-    // past each edge
+    // past each edge: the edge's value and its slope across the edge
     for (outside, edge) in [((0.8, 0.35), (0.6, 0.35)), ((-0.1, 0.35), (0.0, 0.35)), ((0.25, 0.7), (0.25, 0.5)), ((0.25, -0.2), (0.25, 0.0))] {
         let at_edge = surface.sample(edge.0, edge.1);
         let sample = surface.sample(outside.0, outside.1);
         let want = at_edge.value + at_edge.dx * (outside.0 - edge.0) + at_edge.dy * (outside.1 - edge.1);
         close(sample.value, want, 1e-12, &format!("value at {outside:?}"));
-        close(sample.dx, at_edge.dx, 1e-12, &format!("dx at {outside:?}"));
-        close(sample.dy, at_edge.dy, 1e-12, &format!("dy at {outside:?}"));
+        if outside.0 != edge.0 {
+            close(sample.dx, at_edge.dx, 1e-12, &format!("dx at {outside:?}"));
+        } else {
+            close(sample.dy, at_edge.dy, 1e-12, &format!("dy at {outside:?}"));
+        }
+        let (dx, dy) = difference(outside.0, outside.1);
+        close(sample.dx, dx, 1e-6, &format!("dx against a difference at {outside:?}"));
+        close(sample.dy, dy, 1e-6, &format!("dy against a difference at {outside:?}"));
     }
 
-    // past a corner
-    let corner = surface.sample(0.6, 0.5);
+    // past a corner, continuous with both edge extensions
     let sample = surface.sample(0.7, 0.9);
-    close(sample.value, corner.value + 0.1 * corner.dx + 0.4 * corner.dy, 1e-12, "value past the corner");
+    let (dx, dy) = difference(0.7, 0.9);
+    close(sample.dx, dx, 1e-6, "dx past the corner");
+    close(sample.dy, dy, 1e-6, "dy past the corner");
+    for (x, y) in [(0.7, 0.5), (0.6, 0.9)] {
+        let on_line = surface.sample(x, y).value;
+        let beside = surface.sample(x - 1e-9, y - 1e-9).value;
+        close(on_line, beside, 1e-7, &format!("continuity at ({x}, {y})"));
+    }
 }
 
 #[test]
@@ -425,9 +442,9 @@ fn load_round_trips_and_names_missing_file() {
 
 #[test]
 fn wrong_format_word_fails() {
-    let bytes = with_header(&encoded(), &|line| line.replacen("skreff-table-1", "skreff-table-0", 1));
+    let bytes = with_header(&encoded(), &|line| line.replacen("skreff-table-2", "skreff-table-0", 1));
     let error = error_text(table::decode(&bytes, "old.tbl"));
-    assert!(error.contains("old.tbl: not a skreff-table-1 file"), "{error}");
+    assert!(error.contains("old.tbl: not a skreff-table-2 file"), "{error}");
 }
 
 #[test]

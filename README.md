@@ -13,8 +13,9 @@ On a fresh machine with the tools below, from the project's root:
     make          # builds skreff, extracts the netlists, sweeps the tables, writes the sample libraries
     make check    # tests, sample libraries, OpenSTA and Yosys checks, solver against ngspice
 
-`make check` is the project's test command. `make` leaves one merged library per sample corner
-(tt_027C_1v80, ss_n40C_1v44 and ff_100C_1v95) in build/lib/hd/CORNER.lib. Single steps:
+`make check` is the project's test command. `make` leaves one merged library per library and
+sample corner (tt_027C_1v80, ss_n40C_1v44 and ff_100C_1v95) in build/lib/hd/CORNER.lib and
+build/lib/hdll/CORNER.lib. Single steps:
 
     target/release/skreff sim inv_1 --arc A:Y --slew 40p --load 12f
     target/release/skreff lib --lib hd --corner tt_027C_1v80 --cells inv_1,nand2_2 -o build/lib
@@ -34,6 +35,7 @@ The project is signed off by `signoff`, a tool installed on the machine, which t
 needs:
 
     signoff run signoff/hd.toml
+    signoff run signoff/hdll.toml
 
 Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands on signoff/pending, the list of what is not built or not met yet, each row
@@ -43,7 +45,7 @@ with its reason.
 
 | tool | used for |
 |---|---|
-| Rust (cargo) | skreff; crates nom, nalgebra, rayon, clap, anyhow and sha2 from crates.io through Cargo.lock |
+| Rust (cargo) | skreff; crates nom, nalgebra, rayon, clap, anyhow, sha2 and flate2 (hdll's gzip Liberty) from crates.io through Cargo.lock |
 | ngspice 45 | device sweeps and the reference transients |
 | sky130A in $PDK_ROOT (default /opt/pdk) | models (libs.tech/combined), cell SPICE, LEF and the kit Liberty header |
 | OpenSTA (`sta`) | reads every written Liberty; checks the load and slew limits |

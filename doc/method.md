@@ -19,9 +19,9 @@ log. The table keeps, source-referred with Vds at or above zero and mirrored for
 
 | quantity | Vgs (V) | Vds (V) | Vsb (V) |
 |---|---|---|---|
-| channel current | -2.4, -1.6, -0.8, -0.4, 0 to 1.2 by 0.05, 1.3 to 2.4 by 0.1 | 0 to 0.6 by 0.05, 0.7 to 2.4 by 0.1 | -0.5 to 2.0 by 0.5 |
+| channel current | -2.4, -1.6, -0.8, -0.4, 0 to 1.2 by 0.05, 1.3 to 2.4 by 0.1 | 0 to 0.6 by 0.05, 0.7 to 2.4 by 0.1 | -0.5, 0, 0.5, 1.0, 1.6, 2.3 |
 | gate, drain and source charge | -2.4, -1.6, -0.8, -0.4, 0 to 2.4 by 0.2 | 0 to 2.4 by 0.2 | same |
-| junction current | drain or source to bulk, -0.5 to 4.4 V by 0.05 | | |
+| junction current | drain or source to bulk, -0.5 to 4.7 V by 0.05 | | |
 
 The channel current is BSIM4's `id`, which is zero at Vds = 0, so the swap of drain and source
 is continuous. BSIM4's `qg`, `qd` and `qs` are intrinsic charges; the overlap and junction
@@ -36,7 +36,16 @@ process, the temperature and the model files.
 Lookup is bicubic Hermite in Vgs and Vds with monotone node slopes, so values and first
 derivatives are continuous. Between two Vsb planes both are read at the same overdrive
 (Vgs minus the threshold interpolated at Vsb) and blended linearly. Outside the grid the value
-is extrapolated linearly; a solution more than 0.2 V outside fails.
+is extrapolated linearly, the cross slope included so that the derivatives match the value;
+a solution more than 0.2 V outside fails. The top Vsb plane sits at 2.3 V because a 10 ps edge
+into 0.5 fF at ff_100C_1v95 pulls hdll nor3_1's lower pfet stack node 0.25 V under ground,
+2.2 V from its well.
+
+The hdll CDL draws some devices with `m=2`. The table is swept for one device, and the
+solver scales its currents and charges by `m`. The hdll Liberty header comes
+gzip-compressed and is read through flate2. Its derate is 0.75 with 20-80% thresholds, so
+index 40 ps is a 30 ps 20-80% edge and a 50 ps full ramp, and an output's library slew is its
+20-80% time over 0.75.
 
 ## Solver
 
