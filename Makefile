@@ -20,7 +20,7 @@ LIBS_FIRST ?= libs
 timed = start=$$(date +%s); $(MAKE) --no-print-directory $(1) LIBS_FIRST=; status=$$?; \
 	echo "=== make $(1): $$(( $$(date +%s) - start )) s"; test $$status -eq 0
 
-.PHONY: all skreff netlists sweep lib merge libs test sta synth verify tables check signoff clean
+.PHONY: all skreff netlists sweep lib merge libs test sta synth verify release-verify tables check signoff clean
 
 all: libs
 
@@ -79,7 +79,7 @@ tables: sweep
 	$(SKREFF) tables --lib $(call cell_list,$(LIBRARIES)) --corner $(call cell_list,$(SAMPLE_CORNERS))
 
 # libraries and corners in parallel: each ngspice deck runs on one core
-VERIFY_RUNS = $(foreach lib,$(LIBRARIES),$(addprefix verify-$(lib)-,$(SAMPLE_CORNERS)))
+VERIFY_RUNS = $(foreach lib,$(LIBRARIES),$(addprefix verify-$(lib)-,$(SAMPLE_CORNERS)) $(addprefix verify-paths-$(lib)-,$(SAMPLE_CORNERS)))
 
 verify: $(LIBS_FIRST)
 	$(MAKE) --no-print-directory -j3 $(VERIFY_RUNS)
@@ -89,6 +89,24 @@ verify-hd-%: $(SKREFF)
 
 verify-hdll-%: $(SKREFF)
 	$(SKREFF) verify --lib hdll --corner $* --cells $(call cell_list,$(HDLL_CELLS)) --points $(VERIFY_POINTS)
+
+verify-paths-hd-%: $(SKREFF)
+	$(SKREFF) verify --paths --lib hd --corner $*
+
+verify-paths-hdll-%: $(SKREFF)
+	$(SKREFF) verify --paths --lib hdll --corner $*
+
+# ten points per arc, edge and side state, as a release runs them; its reports are committed
+RELEASE_RUNS = $(foreach lib,$(LIBRARIES),$(addprefix release-verify-$(lib)-,$(SAMPLE_CORNERS)))
+
+release-verify: $(LIBS_FIRST)
+	$(MAKE) --no-print-directory -j3 $(RELEASE_RUNS)
+
+release-verify-hd-%: $(SKREFF)
+	$(SKREFF) verify --lib hd --corner $* --cells $(call cell_list,$(HD_CELLS)) --points 10 --reports reports/release
+
+release-verify-hdll-%: $(SKREFF)
+	$(SKREFF) verify --lib hdll --corner $* --cells $(call cell_list,$(HDLL_CELLS)) --points 10 --reports reports/release
 
 check:
 	@$(call timed,test)

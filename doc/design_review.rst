@@ -205,13 +205,20 @@ test comes with later work says which part brings it, and that part stands on si
      - Comes with fit (pending: skreff:command:fit).
    * - 22
      - Per-edge pin capacitance has no check
-     - A charge error that shows only while the cell switches passes every gate.
+     - With rise_capacitance and fall_capacitance both equal to the slow-swing figure, an
+       inv_1 driving nand2_2's A came out 11.6% slow in OpenSTA against the same stage inside
+       an ngspice chain (``skreff verify --paths --lib hd --corner tt_027C_1v80``, path_a),
+       and a swap of the two edge values would pass every gate.
      - medium
-     - verify measures, at every unseen point, the charge into the pin over its own ramp in
-       ngspice (integral of the source current) against the solver, within 3% or 0.1 fF.
-       The Liberty's rise_capacitance and fall_capacitance stay the slow-swing figure.
-     - ``make verify`` at the three sample corners (reports/accuracy_hd_CORNER.md, edge
-       capacitance columns); tests/verify.rs (sign of a falling edge, the bound).
+     - verify measures the charge over the pin's own edge in ngspice at every unseen point and
+       at the edge rule's point (middle kit slew, middle initial load), within 3% or 0.1 fF.
+       The rule's values cut that stage's error to 4.8%, but they left the receiving stages'
+       errors, which come from the chain's non-ramp waveforms, uncancelled: every path came
+       out faster, and hdll path_c at ss_n40C_1v44 missed 10% (-12.0%). The Liberty keeps
+       the slow-swing figure for both edges, and the rule stands on signoff/pending.
+     - ``make verify`` (the edge rule section and the edge capacitance columns of
+       reports/accuracy_LIB_CORNER.md; the edge rule columns of reports/paths_LIB_CORNER.md);
+       tests/verify.rs.
    * - 23
      - The 0.7 factor depends on which loads are chosen
      - tpd/(Reff CL) on inv_1 spreads 6 times over the index.

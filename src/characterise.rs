@@ -413,28 +413,62 @@ pub fn arc_tables(prepared: &Prepared, pin: &str, output: &str, max_load_pf: f64
 pub fn cell_model(session: &Session, prepared: &Prepared) -> Result<liberty::Cell> {
     let lef = session.kit.read(&session.kit.lef_path(session.lib))?;
     let area = kit::lef_area(&lef, &prepared.cell.name)?;
+    let max_loads = prepared
+        .outputs
+        .iter()
+        .map(|output| Ok((output.clone(), max_capacitance(prepared, output)? * 1e12)))
+        .collect::<Result<Vec<_>>>()?;
+
+    // the edge rule of pin_edge_capacitance made every timed path fast, so both edges keep the
+    // slow-swing figure until it passes (signoff/pending, skreff:liberty:edge_capacitance)
     let mut inputs = Vec::new();
     for pin in &prepared.inputs {
         let capacitance = prepared.pin_capacitance(pin)? * 1e12;
-        inputs.push(liberty::InputPin { name: pin.clone(), rise_capacitance: capacitance, fall_capacitance: capacitance });
+        inputs.push(liberty::InputPin { name: pin.clone(), capacitance, rise_capacitance: capacitance, fall_capacitance: capacitance });
     }
     let mut outputs = Vec::new();
-    for output in &prepared.outputs {
-        let max_load_pf = max_capacitance(prepared, output)? * 1e12;
+    for (output, max_load_pf) in max_loads {
         let arcs = prepared
             .inputs
             .par_iter()
-            .map(|pin| arc_tables(prepared, pin, output, max_load_pf))
+            .map(|pin| arc_tables(prepared, pin, &output, max_load_pf))
             .collect::<Result<Vec<_>>>()?;
         outputs.push(liberty::OutputPin {
-            name: output.clone(),
-            function: prepared.truth(output)?.function(),
+            function: prepared.truth(&output)?.function(),
+            name: output,
             max_capacitance: max_load_pf,
             max_transition: MAX_TRANSITION_NS,
             arcs,
         });
     }
     Ok(liberty::Cell { name: prepared.cell.name.clone(), area, inputs, outputs, max_transition: MAX_TRANSITION_NS })
+}
+
+/// Where rise_capacitance and fall_capacitance are taken: the middle kit slew at the input and
+/// the middle of the output's initial loads (seconds, farads).
+pub fn edge_capacitance_point(max_load_pf: f64) -> (f64, f64) {
+    let slew = refine::KIT_SLEWS[refine::KIT_SLEWS.len() / 2] * 1e-9;
+    let loads = refine::initial_loads(max_load_pf);
+    (slew, loads[loads.len() / 2] * 1e-12)
+}
+
+/// A pin's rise and fall capacitance: the charge it draws over its own edge while the cell
+/// switches at the rule's point, over the swing; the largest over outputs and side states.
+pub fn pin_edge_capacitance(prepared: &Prepared, pin: &str, max_loads: &[(String, f64)]) -> Result<(f64, f64)> {
+    let mut largest = [None::<f64>; 2];
+    for (output, max_load_pf) in max_loads {
+        let (slew, load) = edge_capacitance_point(*max_load_pf);
+        for state in prepared.side_states(pin, output)? {
+            for (slot, edge) in largest.iter_mut().zip([Edge::Rise, Edge::Fall]) {
+                let value = prepared.simulate(pin, output, edge, state, slew, load)?.input_capacitance;
+                *slot = Some(slot.map_or(value, |l| l.max(value)));
+            }
+        }
+    }
+    match largest {
+        [Some(rise), Some(fall)] => Ok((rise, fall)),
+        _ => bail!("{}: pin {} sensitises no output", prepared.cell.name, pin),
+    }
 }
 
 pub fn library_name(lib: Lib, corner: &Corner) -> String {

@@ -5,6 +5,8 @@ pub mod liberty;
 pub mod logic;
 pub mod measure;
 pub mod netlist;
+pub mod paths;
+pub mod pending;
 pub mod refine;
 pub mod rng;
 pub mod solver;

@@ -43,6 +43,9 @@ pub struct HeaderUnits {
 /// capacitances in pF, capacitance written as their mean
 pub struct InputPin {
     pub name: String,
+    /// slow full swing
+    pub capacitance: f64,
+    /// charge over the pin's own edge while the cell switches
     pub rise_capacitance: f64,
     pub fall_capacitance: f64,
 }
@@ -297,6 +300,7 @@ pub fn write_cell(cell: &Cell) -> Result<String> {
     }
     for pin in &cell.inputs {
         check_name(&pin.name, &format!("{} input", cell.name))?;
+        check_value(pin.capacitance, &format!("capacitance of {}/{}", cell.name, pin.name))?;
         check_value(
             pin.rise_capacitance,
             &format!("rise_capacitance of {}/{}", cell.name, pin.name),
@@ -340,7 +344,7 @@ pub fn write_cell(cell: &Cell) -> Result<String> {
         let _ = writeln!(
             text,
             "            capacitance : {};",
-            number(0.5 * (pin.rise_capacitance + pin.fall_capacitance))
+            number(pin.capacitance)
         );
         text.push_str("            direction : \"input\";\n");
         let _ = writeln!(text, "            fall_capacitance : {};", number(pin.fall_capacitance));
@@ -422,281 +426,453 @@ pub fn bilinear(index_1: &[f64], index_2: &[f64], values: &[Vec<f64>], x: f64, y
 }
 
 // READER
-#[derive(Clone, Debug, PartialEq)]
-enum Token {
-    Word(String),
-    Quoted(String),
-    Symbol(char),
+enum Item<'a> {
+    Simple { name: &'a str, value: &'a str },
+    Complex { name: &'a str, arguments: Vec<&'a str> },
+    Open { name: &'a str, arguments: Vec<&'a str> },
+    Close,
 }
 
-fn tokens(text: &str) -> Result<Vec<(Token, usize)>> {
-    let bytes = text.as_bytes();
-    let mut list = Vec::new();
-    let mut k = 0;
-    let mut line = 1;
-    while k < bytes.len() {
-        let c = bytes[k];
-        match c {
-            b'\n' => {
-                line += 1;
-                k += 1;
-            }
-            _ if c.is_ascii_whitespace() || c == b'\\' => k += 1,
-            b'/' if bytes.get(k + 1) == Some(&b'*') => {
-                let end = text[k + 2..]
-                    .find("*/")
-                    .with_context(|| format!("line {line}: comment is not closed"))?;
-                line += text[k..k + 2 + end].matches('\n').count();
-                k += end + 4;
-            }
-            b'"' => {
-                let end = text[k + 1..]
-                    .find('"')
-                    .with_context(|| format!("line {line}: string is not closed"))?;
-                let body = &text[k + 1..k + 1 + end];
-                list.push((Token::Quoted(body.to_string()), line));
-                line += body.matches('\n').count();
-                k += end + 2;
-            }
-            b'(' | b')' | b'{' | b'}' | b':' | b';' | b',' => {
-                list.push((Token::Symbol(c as char), line));
-                k += 1;
-            }
-            _ => {
-                let start = k;
-                while k < bytes.len() && !ends_word(bytes, k) {
-                    k += 1;
-                }
-                list.push((Token::Word(text[start..k].to_string()), line));
-            }
-        }
-    }
-    Ok(list)
+struct Statement<'a> {
+    item: Item<'a>,
+    line: usize,
+    level: usize, // groups around the statement
 }
 
-fn ends_word(bytes: &[u8], k: usize) -> bool {
-    bytes[k].is_ascii_whitespace()
-        || b"(){}:;,\"\\".contains(&bytes[k])
-        || (bytes[k] == b'/' && bytes.get(k + 1) == Some(&b'*'))
-}
-
-// simple, complex or group statement
-#[derive(Clone, Debug)]
-struct Statement {
-    name: String,
-    value: Option<String>,
-    arguments: Vec<String>,
-    body: Option<Vec<Statement>>,
-}
-
-struct Reader {
-    tokens: Vec<(Token, usize)>,
+/// Pulls statements from Liberty text one at a time, strings unquoted, so that a query can stop
+/// at the first cell or pass over cells without building them.
+struct Reader<'a> {
+    text: &'a str,
+    origin: &'a str,
     position: usize,
+    counted: (usize, usize), // an offset and its line
+    open: Vec<(&'a str, usize)>,
 }
 
-impl Reader {
-    fn line(&self) -> usize {
-        self.tokens
-            .get(self.position)
-            .or(self.tokens.last())
-            .map_or(0, |(_, line)| *line)
+impl<'a> Reader<'a> {
+    fn new(text: &'a str, origin: &'a str) -> Reader<'a> {
+        Reader { text, origin, position: 0, counted: (0, 1), open: Vec::new() }
     }
 
-    fn next(&mut self) -> Option<Token> {
-        let token = self.tokens.get(self.position).map(|(token, _)| token.clone());
+    // Lines are counted on from the last offset asked for, so that a pass over a kit file of
+    // tens of MB counts each line once.
+    fn line_at(&mut self, offset: usize) -> usize {
+        let (from, line) = self.counted;
+        let newlines = |text: &str| text.bytes().filter(|byte| *byte == b'\n').count();
+        let line = if offset >= from {
+            line + newlines(&self.text[from..offset])
+        } else {
+            line - newlines(&self.text[offset..from])
+        };
+        self.counted = (offset, line);
+        line
+    }
+
+    fn fail(&mut self, message: String) -> anyhow::Error {
+        let line = self.line_at(self.position);
+        anyhow::anyhow!("{}:{line}: {message}", self.origin)
+    }
+
+    fn peek(&self) -> Option<u8> {
+        self.text.as_bytes().get(self.position).copied()
+    }
+
+    fn excerpt(&self) -> String {
+        let rest = self.text[self.position..].lines().next().unwrap_or("");
+        rest.trim_end().chars().take(40).collect()
+    }
+
+    /// Skips white space, comments and line continuations, and says whether a line ended.
+    fn skip_blank(&mut self) -> Result<bool> {
+        let bytes = self.text.as_bytes();
+        let mut line_ended = false;
+        while let Some(&byte) = bytes.get(self.position) {
+            match byte {
+                b'\n' => {
+                    line_ended = true;
+                    self.position += 1;
+                }
+                b'\\' => {
+                    self.position += 1;
+                    let rest = &self.text[self.position..];
+                    let after = rest.trim_start_matches([' ', '\t', '\r']);
+                    if after.starts_with('\n') {
+                        self.position += rest.len() - after.len() + 1;
+                    }
+                }
+                b'/' if bytes.get(self.position + 1) == Some(&b'*') => {
+                    let Some(length) = self.text[self.position + 2..].find("*/") else {
+                        return Err(self.fail("comment is not closed".to_string()));
+                    };
+                    line_ended |= self.text[self.position..self.position + length + 2].contains('\n');
+                    self.position += length + 4;
+                }
+                _ if byte.is_ascii_whitespace() => self.position += 1,
+                _ => break,
+            }
+        }
+        Ok(line_ended)
+    }
+
+    fn word(&mut self) -> &'a str {
+        let text = self.text;
+        let bytes = text.as_bytes();
+        let start = self.position;
+        while let Some(&byte) = bytes.get(self.position) {
+            let comment = byte == b'/' && bytes.get(self.position + 1) == Some(&b'*');
+            if byte.is_ascii_whitespace() || b"(){}:;,\"\\".contains(&byte) || comment {
+                break;
+            }
+            self.position += 1;
+        }
+        &text[start..self.position]
+    }
+
+    // a string ends on its own line
+    fn value(&mut self, name: &str) -> Result<&'a str> {
+        let text = self.text;
+        if self.peek() == Some(b'"') {
+            let start = self.position + 1;
+            let length = text[start..].find(['"', '\n']).unwrap_or(text.len() - start);
+            if text.as_bytes().get(start + length) != Some(&b'"') {
+                return Err(self.fail(format!("string in {name} is not closed on its line")));
+            }
+            self.position = start + length + 1;
+            return Ok(&text[start..start + length]);
+        }
+        let word = self.word();
+        if word.is_empty() {
+            let excerpt = self.excerpt();
+            return Err(self.fail(format!("{name} expects a value but finds '{excerpt}'")));
+        }
+        Ok(word)
+    }
+
+    fn arguments(&mut self, name: &str) -> Result<Vec<&'a str>> {
         self.position += 1;
-        token
-    }
-
-    fn peek_symbol(&self, symbol: char) -> bool {
-        matches!(self.tokens.get(self.position), Some((Token::Symbol(c), _)) if *c == symbol)
-    }
-
-    fn text(&mut self, what: &str) -> Result<String> {
-        let line = self.line();
-        match self.next() {
-            Some(Token::Word(word) | Token::Quoted(word)) => Ok(word),
-            Some(Token::Symbol(c)) => bail!("line {line}: expected {what} but found '{c}'"),
-            None => bail!("line {line}: expected {what} but the text ends"),
+        let mut arguments = Vec::new();
+        loop {
+            self.skip_blank()?;
+            if arguments.is_empty() && self.peek() == Some(b')') {
+                self.position += 1;
+                return Ok(arguments);
+            }
+            arguments.push(self.value(name)?);
+            self.skip_blank()?;
+            match self.peek() {
+                Some(b',') => self.position += 1,
+                Some(b')') => {
+                    self.position += 1;
+                    return Ok(arguments);
+                }
+                Some(_) => {
+                    let excerpt = self.excerpt();
+                    return Err(self.fail(format!("{name} arguments need ',' or ')' before '{excerpt}'")));
+                }
+                None => return Err(self.fail(format!("{name} arguments are not closed"))),
+            }
         }
     }
 
-    fn expect(&mut self, symbol: char) -> Result<()> {
-        let line = self.line();
-        if !self.peek_symbol(symbol) {
-            bail!("line {line}: expected '{symbol}'");
+    // An attribute ends at ';', at the end of its line or before a '}'.
+    fn end_attribute(&mut self, name: &str) -> Result<()> {
+        let line_ended = self.skip_blank()?;
+        match self.peek() {
+            Some(b';') => self.position += 1,
+            None | Some(b'}') => {}
+            Some(_) if line_ended => {}
+            Some(_) => {
+                let excerpt = self.excerpt();
+                return Err(self.fail(format!("{name} needs ';' before '{excerpt}'")));
+            }
         }
-        self.position += 1;
         Ok(())
     }
 
-    fn statements(&mut self, nested: bool) -> Result<Vec<Statement>> {
-        let mut list = Vec::new();
-        loop {
-            if nested && self.peek_symbol('}') {
-                self.position += 1;
-                return Ok(list);
+    fn next(&mut self) -> Result<Option<Statement<'a>>> {
+        self.skip_blank()?;
+        let line = self.line_at(self.position);
+        let level = self.open.len();
+        let Some(byte) = self.peek() else {
+            if let Some((name, opened)) = self.open.last() {
+                bail!("{}:{opened}: {name} group is not closed at the end of the text", self.origin);
             }
-            if self.position >= self.tokens.len() {
-                if nested {
-                    bail!("line {}: group is not closed", self.line());
-                }
-                return Ok(list);
-            }
-            list.push(self.statement()?);
-        }
-    }
-
-    fn statement(&mut self) -> Result<Statement> {
-        let name = self.text("an attribute or group name")?;
-        let mut statement = Statement {
-            name,
-            value: None,
-            arguments: Vec::new(),
-            body: None,
+            return Ok(None);
         };
 
-        if self.peek_symbol(':') {
-            self.position += 1;
-            statement.value = Some(self.text(&format!("a value for {}", statement.name))?);
-            while !self.peek_symbol(';') && !self.peek_symbol('}') && self.position < self.tokens.len() {
-                let more = self.text(&format!("a value for {}", statement.name))?;
-                if let Some(value) = statement.value.as_mut() {
-                    value.push(' ');
-                    value.push_str(&more);
-                }
+        // group end, optionally with ';'
+        if byte == b'}' {
+            if self.open.pop().is_none() {
+                bail!("{}:{line}: '}}' closes no group", self.origin);
             }
-            if self.peek_symbol(';') {
+            self.position += 1;
+            let after = self.position;
+            if self.skip_blank()? || self.peek() != Some(b';') {
+                self.position = after;
+            } else {
                 self.position += 1;
             }
-            return Ok(statement);
+            return Ok(Some(Statement { item: Item::Close, line, level: level - 1 }));
         }
 
-        self.expect('(')?;
-        while !self.peek_symbol(')') {
-            statement
-                .arguments
-                .push(self.text(&format!("an argument of {}", statement.name))?);
-            if self.peek_symbol(',') {
+        let name = self.word();
+        if name.is_empty() {
+            let excerpt = self.excerpt();
+            bail!("{}:{line}: expected an attribute or group but found '{excerpt}'", self.origin);
+        }
+        self.skip_blank()?;
+        let item = match self.peek() {
+            Some(b':') => {
                 self.position += 1;
+                self.skip_blank()?;
+                let value = self.value(name)?;
+                self.end_attribute(name)?;
+                Item::Simple { name, value }
+            }
+            Some(b'(') => {
+                let arguments = self.arguments(name)?;
+                let after = self.position;
+                self.skip_blank()?;
+                if self.peek() == Some(b'{') {
+                    self.position += 1;
+                    self.open.push((name, line));
+                    Item::Open { name, arguments }
+                } else {
+                    self.position = after;
+                    self.end_attribute(name)?;
+                    Item::Complex { name, arguments }
+                }
+            }
+            _ => {
+                let excerpt = self.excerpt();
+                return Err(self.fail(format!("{name} needs ':' or '(' before '{excerpt}'")));
+            }
+        };
+        Ok(Some(Statement { item, line, level }))
+    }
+
+    /// The rest of a group whose head was just read, up to its '}'.
+    fn group(&mut self, name: &'a str, arguments: Vec<&'a str>, line: usize) -> Result<Group<'a>> {
+        let mut group = Group { name, arguments, line, simple: Vec::new(), complex: Vec::new(), groups: Vec::new() };
+        while let Some(statement) = self.next()? {
+            let line = statement.line;
+            match statement.item {
+                Item::Simple { name, value } => group.simple.push(Attribute { name, values: vec![value], line }),
+                Item::Complex { name, arguments } => group.complex.push(Attribute { name, values: arguments, line }),
+                Item::Open { name, arguments } => {
+                    let inner = self.group(name, arguments, line)?;
+                    group.groups.push(inner);
+                }
+                Item::Close => return Ok(group),
             }
         }
-        self.position += 1;
-        if self.peek_symbol('{') {
-            self.position += 1;
-            statement.body = Some(self.statements(true)?);
-        } else if self.peek_symbol(';') {
-            self.position += 1;
-        }
-        Ok(statement)
+        bail!("{}:{line}: {name} group is not closed at the end of the text", self.origin)
     }
 }
 
-fn groups<'a>(statements: &'a [Statement], name: &'a str) -> impl Iterator<Item = (&'a Statement, &'a [Statement])> {
-    statements
-        .iter()
-        .filter(move |s| s.name == name)
-        .filter_map(|s| s.body.as_deref().map(|body| (s, body)))
+struct Attribute<'a> {
+    name: &'a str,
+    values: Vec<&'a str>,
+    line: usize,
 }
 
-fn find_cell<'a>(statements: &'a [Statement], cell: &str) -> Option<&'a [Statement]> {
-    for statement in statements {
-        let Some(body) = statement.body.as_deref() else {
-            continue;
-        };
-        if statement.name == "cell" && statement.arguments.first().map(String::as_str) == Some(cell) {
-            return Some(body);
+struct Group<'a> {
+    name: &'a str,
+    arguments: Vec<&'a str>,
+    line: usize,
+    simple: Vec<Attribute<'a>>,
+    complex: Vec<Attribute<'a>>,
+    groups: Vec<Group<'a>>,
+}
+
+impl<'a> Group<'a> {
+    fn groups<'b>(&'b self, name: &'b str) -> impl Iterator<Item = &'b Group<'a>> {
+        self.groups.iter().filter(move |group| group.name == name)
+    }
+
+    fn simple(&self, name: &str) -> Option<&Attribute<'a>> {
+        self.simple.iter().find(|attribute| attribute.name == name)
+    }
+
+    fn complex(&self, name: &str) -> Option<&Attribute<'a>> {
+        self.complex.iter().find(|attribute| attribute.name == name)
+    }
+
+    fn pin(&self, pin: &str) -> Option<&Group<'a>> {
+        self.groups("pin").find(|group| group.arguments == [pin])
+    }
+}
+
+fn parse_number(value: &str, origin: &str, line: usize, what: &str) -> Result<f64> {
+    let number = value.parse::<f64>().ok().filter(|number| number.is_finite());
+    number.with_context(|| format!("{origin}:{line}: {what} value '{value}' is not a number"))
+}
+
+fn parse_numbers(list: &str, origin: &str, line: usize, what: &str) -> Result<Vec<f64>> {
+    list.split(',').map(|item| parse_number(item.trim(), origin, line, what)).collect()
+}
+
+// LIBRARY HEADER
+
+/// The library-level units, thresholds and derate of a Liberty text, read up to its first cell.
+pub fn read_header(text: &str, origin: &str) -> Result<HeaderUnits> {
+    let mut reader = Reader::new(text, origin);
+    match reader.next()? {
+        Some(Statement { item: Item::Open { name: "library", .. }, .. }) => {}
+        _ => bail!("{origin}: does not begin with a library group"),
+    }
+
+    let mut simple = Vec::new();
+    let mut load_unit = None;
+    while let Some(statement) = reader.next()? {
+        let line = statement.line;
+        match statement.item {
+            Item::Open { name: "cell", .. } if statement.level == 1 => break,
+            Item::Close if statement.level == 0 => break,
+            Item::Simple { name, value } if statement.level == 1 => simple.push(Attribute { name, values: vec![value], line }),
+            Item::Complex { name: "capacitive_load_unit", arguments } if statement.level == 1 => {
+                let unit = match arguments.as_slice() {
+                    [scale, unit] if !unit.is_empty() => scale.parse::<f64>().ok().map(|scale| (scale, unit.to_string())),
+                    _ => None,
+                };
+                let form = arguments.join(", ");
+                load_unit = Some(unit.with_context(|| {
+                    format!("{origin}:{line}: capacitive_load_unit({form}) is not of the form (1.0, \"pf\")")
+                })?);
+            }
+            _ => {}
         }
-        if statement.name == "library"
-            && let Some(found) = find_cell(body, cell)
+    }
+
+    // required fields, the last one standing
+    let field = |name: &str| -> Result<&Attribute> {
+        let found = simple.iter().rev().find(|attribute| attribute.name == name);
+        found.with_context(|| format!("{origin}: library header has no {name}"))
+    };
+    let text_field = |name: &str| -> Result<String> { Ok(field(name)?.values[0].to_string()) };
+    let number_field = |name: &str| -> Result<f64> {
+        let attribute = field(name)?;
+        parse_number(attribute.values[0], origin, attribute.line, name)
+    };
+
+    Ok(HeaderUnits {
+        time_unit: text_field("time_unit")?,
+        voltage_unit: text_field("voltage_unit")?,
+        current_unit: text_field("current_unit")?,
+        leakage_power_unit: text_field("leakage_power_unit")?,
+        pulling_resistance_unit: text_field("pulling_resistance_unit")?,
+        capacitive_load_unit: load_unit.with_context(|| format!("{origin}: library header has no capacitive_load_unit"))?,
+        input_threshold_pct_rise: number_field("input_threshold_pct_rise")?,
+        input_threshold_pct_fall: number_field("input_threshold_pct_fall")?,
+        output_threshold_pct_rise: number_field("output_threshold_pct_rise")?,
+        output_threshold_pct_fall: number_field("output_threshold_pct_fall")?,
+        slew_lower_threshold_pct_rise: number_field("slew_lower_threshold_pct_rise")?,
+        slew_lower_threshold_pct_fall: number_field("slew_lower_threshold_pct_fall")?,
+        slew_upper_threshold_pct_rise: number_field("slew_upper_threshold_pct_rise")?,
+        slew_upper_threshold_pct_fall: number_field("slew_upper_threshold_pct_fall")?,
+        slew_derate_from_library: number_field("slew_derate_from_library")?,
+    })
+}
+
+// CELL QUERIES
+
+// Cells other than the one asked for are passed over statement by statement, and the reader
+// stops at the end of the cell found, so text after it is never read.
+fn read_cell<'a>(text: &'a str, origin: &'a str, cell: &str) -> Result<Group<'a>> {
+    let mut reader = Reader::new(text, origin);
+    while let Some(statement) = reader.next()? {
+        if let Item::Open { name: "cell", arguments } = statement.item
+            && statement.level <= 1
+            && arguments == [cell]
         {
-            return Some(found);
+            return reader.group("cell", arguments, statement.line);
         }
     }
-    None
+    bail!("{origin}: cell {cell} is not in the Liberty text")
 }
 
-fn parse_numbers(text: &str, what: &str) -> Result<Vec<f64>> {
-    text.split(',')
-        .map(|item| {
-            let item = item.trim();
-            item.parse::<f64>()
-                .with_context(|| format!("{what}: {item:?} is not a number"))
-        })
-        .collect()
+fn pin_of<'g, 'a>(group: &'g Group<'a>, origin: &str, cell: &str, pin: &str) -> Result<&'g Group<'a>> {
+    group.pin(pin).with_context(|| format!("{origin}:{}: cell {cell} has no pin {pin}", group.line))
 }
 
-fn complex<'a>(body: &'a [Statement], name: &str, what: &str) -> Result<&'a [String]> {
-    let found = body
-        .iter()
-        .find(|s| s.name == name && s.body.is_none() && s.value.is_none())
-        .with_context(|| format!("{what} has no {name}"))?;
-    Ok(&found.arguments)
+pub fn read_function(text: &str, origin: &str, cell: &str, pin: &str) -> Result<String> {
+    let group = read_cell(text, origin, cell)?;
+    let pin_group = pin_of(&group, origin, cell, pin)?;
+    let function = pin_group
+        .simple("function")
+        .with_context(|| format!("{origin}:{}: pin {pin} of cell {cell} has no function", pin_group.line))?;
+    Ok(function.values[0].to_string())
 }
 
-/// Reads one table of one arc back from Liberty text. The related pin may be written as
-/// "Y/A" to choose the output pin Y when several outputs have arcs from A.
-pub fn read_table(text: &str, cell: &str, related_pin: &str, table: &str) -> Result<LibertyTable> {
+/// An input pin's capacitance attribute, in the library's capacitive_load_unit.
+pub fn read_capacitance(text: &str, origin: &str, cell: &str, pin: &str) -> Result<f64> {
+    let group = read_cell(text, origin, cell)?;
+    let pin_group = pin_of(&group, origin, cell, pin)?;
+    let capacitance = pin_group
+        .simple("capacitance")
+        .with_context(|| format!("{origin}:{}: pin {pin} of cell {cell} has no capacitance", pin_group.line))?;
+    parse_number(capacitance.values[0], origin, capacitance.line, &format!("capacitance of {cell}/{pin}"))
+}
+
+/// One table of one arc. The related pin may be written as "Y/A" to choose the output pin Y
+/// when several outputs have arcs from A.
+pub fn read_table(text: &str, origin: &str, cell: &str, related_pin: &str, table: &str) -> Result<LibertyTable> {
     let (output, related) = match related_pin.split_once('/') {
         Some((output, related)) => (Some(output), related),
         None => (None, related_pin),
     };
-    let mut reader = Reader {
-        tokens: tokens(text)?,
-        position: 0,
-    };
-    let statements = reader.statements(false)?;
-    let body = find_cell(&statements, cell).with_context(|| format!("no cell {cell} in the Liberty text"))?;
+    let group = read_cell(text, origin, cell)?;
 
     // matching table groups
     let mut found = Vec::new();
-    for (pin, pin_body) in groups(body, "pin") {
-        if output.is_some_and(|name| pin.arguments.first().map(String::as_str) != Some(name)) {
+    for pin in group.groups("pin") {
+        if output.is_some_and(|name| pin.arguments != [name]) {
             continue;
         }
-        for (_, timing) in groups(pin_body, "timing") {
-            let relates = timing
-                .iter()
-                .any(|s| s.name == "related_pin" && s.value.as_deref() == Some(related));
-            if relates {
-                found.extend(groups(timing, table).map(|(_, body)| body));
+        for timing in pin.groups("timing") {
+            if timing.simple("related_pin").is_some_and(|attribute| attribute.values == [related]) {
+                found.extend(timing.groups(table));
             }
         }
     }
     let what = format!("{table} of {cell} from {related_pin}");
     let body = match found.as_slice() {
-        [] => bail!("no {what}"),
+        [] => bail!("{origin}:{}: no {what}", group.line),
         [body] => *body,
         _ => bail!(
-            "{} tables match {what}; name the output as OUTPUT/{related}",
+            "{origin}:{}: {} tables match {what}; name the output as OUTPUT/{related}",
+            group.line,
             found.len()
         ),
     };
 
     // indices and values
-    let index_1 = match complex(body, "index_1", &what)? {
-        [list] => parse_numbers(list, &format!("{what} index_1"))?,
-        other => bail!("{what} index_1 has {} strings, expected one", other.len()),
+    let complex = |name: &str| -> Result<&Attribute> {
+        body.complex(name).with_context(|| format!("{origin}:{}: {what} has no {name}", body.line))
     };
-    let index_2 = match complex(body, "index_2", &what)? {
-        [list] => parse_numbers(list, &format!("{what} index_2"))?,
-        other => bail!("{what} index_2 has {} strings, expected one", other.len()),
+    let index = |name: &str| -> Result<Vec<f64>> {
+        let attribute = complex(name)?;
+        match attribute.values.as_slice() {
+            [list] => parse_numbers(list, origin, attribute.line, &format!("{what} {name}")),
+            other => bail!("{origin}:{}: {what} {name} has {} strings, expected one", attribute.line, other.len()),
+        }
     };
-    let values = complex(body, "values", &what)?
+    let index_1 = index("index_1")?;
+    let index_2 = index("index_2")?;
+    let rows = complex("values")?;
+    let values = rows
+        .values
         .iter()
         .enumerate()
-        .map(|(i, row)| parse_numbers(row, &format!("{what} values row {i}")))
+        .map(|(i, row)| parse_numbers(row, origin, rows.line, &format!("{what} values row {i}")))
         .collect::<Result<Vec<_>>>()?;
     if values.len() != index_1.len() || values.iter().any(|row| row.len() != index_2.len()) {
         bail!(
-            "{what} values are not {}x{} like its indices",
+            "{origin}:{}: {what} values are not {}x{} like its indices",
+            rows.line,
             index_1.len(),
             index_2.len()
         );
     }
-    Ok(LibertyTable {
-        index_1,
-        index_2,
-        values,
-    })
+    Ok(LibertyTable { index_1, index_2, values })
 }

@@ -109,6 +109,10 @@ enum Command {
         liberty: Option<PathBuf>,
         #[arg(long, default_value = "reports")]
         reports: PathBuf,
+        /// timed paths: OpenSTA on the Liberty against ngspice on the chains of tests/cases/paths
+        #[arg(long)]
+        #[arg(long = "paths")]
+        timed_paths: bool,
     },
     /// Device tables against ngspice operating points at off-grid biases
     Tables {
@@ -122,6 +126,11 @@ enum Command {
         seed: u64,
         #[arg(long, default_value = "reports")]
         reports: PathBuf,
+    },
+    /// Print the pending list and refuse rows that may never stand on it
+    Pending {
+        #[arg(default_value = skreff::pending::DEFAULT_PATH)]
+        file: PathBuf,
     },
 }
 
@@ -301,7 +310,7 @@ fn run() -> Result<()> {
             skreff::characterise::write_library(&session, &cells, &out, &mut say)?;
         }
 
-        Command::Verify { lib, corner, cells, points, seed, liberty, reports } => {
+        Command::Verify { lib, corner, cells, points, seed, liberty, reports, timed_paths } => {
             let lib = Lib::parse(&lib)?;
             let cells = cell_list(&root, lib, &cells)?;
             let session = Session::new(kit, lib, corner.resolve()?, paths)?;
@@ -313,6 +322,12 @@ fn run() -> Result<()> {
                     .join(lib.name())
                     .join(format!("{}.lib", session.corner.name))
             });
+            if timed_paths {
+                if !skreff::paths::run(&session, &liberty, &reports, &mut say)? {
+                    bail!("a path misses 10% of ngspice; see the report");
+                }
+                return Ok(());
+            }
             let passed = verify::run(&session, &cells, points, seed, &liberty, &reports, &mut say)?;
             if !passed {
                 bail!("a point misses the bound of 5% or 2 ps; see the report");
@@ -350,6 +365,16 @@ fn run() -> Result<()> {
             };
             let (path, met) = tables::run(&request)?;
             say(format!("wrote {}: {}", path.display(), if met { "every figure meets 1%" } else { "a figure misses the 1% target" }));
+        }
+
+        Command::Pending { file } => {
+            let text = skreff::pending::load(&root.join(&file))?;
+            print!("{text}");
+            if !text.is_empty() && !text.ends_with('\n') {
+                println!();
+            }
+            let rows = skreff::pending::check(&text, &root).with_context(|| file.display().to_string())?;
+            println!("{}: {rows} rows, none refused", file.display());
         }
     }
     Ok(())

@@ -103,6 +103,31 @@ pub struct Case {
     pub solver_seconds: f64,
     pub reference: Option<Timing>,
     pub reference_capacitance: Option<f64>,
+    /// at the point where the Liberty's rise_capacitance and fall_capacitance are taken
+    pub rule: bool,
+}
+
+impl Case {
+    /// A case not yet simulated.
+    pub fn new(cell: &Prepared, pin: &str, output: &str, edge: Edge, side_state: usize, slew: f64, load: f64, rule: bool) -> Case {
+        Case {
+            cell: cell.cell.name.clone(),
+            pin: pin.to_string(),
+            output: output.to_string(),
+            input_edge: edge,
+            output_edge: edge,
+            side_state,
+            side: crate::characterise::side_state_text(&cell.inputs, pin, side_state),
+            slew,
+            load,
+            solver: Timing { delay: 0.0, slew: 0.0 },
+            solver_capacitance: 0.0,
+            solver_seconds: 0.0,
+            reference: None,
+            reference_capacitance: None,
+            rule,
+        }
+    }
 }
 
 /// One pin at one side state: its capacitance from the charge tables and from ngspice's
@@ -173,7 +198,7 @@ fn render_cells(cells: &[&Prepared], netlists: &[PathBuf], loads: bool) -> Resul
     Ok((includes, instances))
 }
 
-fn fill_template(template: &str, session: &Session, includes: &str, instances: &str, runs: &str) -> String {
+pub fn fill_template(template: &str, session: &Session, includes: &str, instances: &str, runs: &str) -> String {
     let corner = &session.corner;
     template
         .replace("{lib}", session.lib.name())
@@ -354,7 +379,8 @@ pub fn edge_capacitance(source_charge: f64, input_edge: Edge, vdd: f64) -> f64 {
     -source_charge / swing
 }
 
-fn run_folder(session: &Session, what: &str) -> Result<PathBuf> {
+/// A fresh run folder of one worker under BUILD/runs.
+pub fn run_folder(session: &Session, what: &str) -> Result<PathBuf> {
     let folder = session
         .paths
         .build
@@ -399,33 +425,33 @@ pub fn run(session: &Session, cells: &[String], points: usize, seed: u64, libert
     for cell in &prepared {
         for output in &cell.outputs {
             for pin in &cell.inputs {
-                let table = liberty::read_table(&liberty_text, &cell.cell.name, &format!("{output}/{pin}"), "cell_rise")
-                    .with_context(|| format!("{} {}->{} in {}", cell.cell.name, pin, output, liberty_path.display()))?;
+                let table = liberty::read_table(&liberty_text, &liberty_path.display().to_string(), &cell.cell.name, &format!("{output}/{pin}"), "cell_rise")
+                    .with_context(|| format!("the grid of {} {}->{}", cell.cell.name, pin, output))?;
                 for state in cell.side_states(pin, output)? {
                     for edge in [Edge::Rise, Edge::Fall] {
                         for (slew, load) in draw_points(&mut rng, points, &table.index_1, &table.index_2)? {
-                            cases.push(Case {
-                                cell: cell.cell.name.clone(),
-                                pin: pin.clone(),
-                                output: output.clone(),
-                                input_edge: edge,
-                                output_edge: edge,
-                                side_state: state,
-                                side: crate::characterise::side_state_text(&cell.inputs, pin, state),
-                                slew: slew * 1e-9,
-                                load: load * 1e-12,
-                                solver: Timing { delay: 0.0, slew: 0.0 },
-                                solver_capacitance: 0.0,
-                                solver_seconds: 0.0,
-                                reference: None,
-                                reference_capacitance: None,
-                            });
+                            cases.push(Case::new(cell, pin, output, edge, state, slew * 1e-9, load * 1e-12, false));
                         }
                     }
                 }
             }
         }
     }
+    // the rise_capacitance and fall_capacitance point of every pin, output and side state
+    for cell in &prepared {
+        for output in &cell.outputs {
+            let max_load_pf = crate::characterise::max_capacitance(cell, output)? * 1e12;
+            let (slew, load) = crate::characterise::edge_capacitance_point(max_load_pf);
+            for pin in &cell.inputs {
+                for state in cell.side_states(pin, output)? {
+                    for edge in [Edge::Rise, Edge::Fall] {
+                        cases.push(Case::new(cell, pin, output, edge, state, slew, load, true));
+                    }
+                }
+            }
+        }
+    }
+
     let mut pin_cases = Vec::new();
     for cell in &prepared {
         for pin in &cell.inputs {
@@ -550,7 +576,26 @@ fn largest(values: &[f64]) -> f64 {
     worst_index(values).map_or(0.0, |i| values[i])
 }
 
-pub fn report(session: &Session, cases: &[Case], pin_cases: &[PinCase], times: &Timings, points: usize, seed: u64, liberty_path: &Path) -> Result<Report> {
+/// The Liberty's figure and ngspice's of one pin and input edge: the largest over outputs and
+/// side states at the rule's point, with the error as a share of 3% or 0.1 fF.
+pub fn edge_rule(cases: &[&Case]) -> Result<(f64, f64, f64)> {
+    if cases.is_empty() {
+        bail!("no case at the rise_capacitance and fall_capacitance point");
+    }
+    let mut solver: Option<f64> = None;
+    let mut reference: Option<f64> = None;
+    for case in cases {
+        let measured = case.reference_capacitance.with_context(|| format!("{} {}: no ngspice charge", case.cell, case.pin))?;
+        solver = Some(solver.map_or(case.solver_capacitance, |s| s.max(case.solver_capacitance)));
+        reference = Some(reference.map_or(measured, |r| r.max(measured)));
+    }
+    let (solver, reference) = (solver.unwrap(), reference.unwrap());
+    Ok((solver, reference, capacitance_error(solver, reference)))
+}
+
+pub fn report(session: &Session, all_cases: &[Case], pin_cases: &[PinCase], times: &Timings, points: usize, seed: u64, liberty_path: &Path) -> Result<Report> {
+    let cases: Vec<Case> = all_cases.iter().filter(|c| !c.rule).cloned().collect();
+    let cases = &cases[..];
     let mut text = String::new();
     let date = today();
     let prefix = session.lib.prefix();
@@ -594,6 +639,38 @@ pub fn report(session: &Session, cases: &[Case], pin_cases: &[PinCase], times: &
             (case.table - rise) / rise * 100.0,
             fall * 1e15,
             (case.table - fall) / fall * 100.0,
+            share,
+            if share > 1.0 { " MISS" } else { "" }
+        )?;
+    }
+
+    // rise_capacitance and fall_capacitance
+    writeln!(text, "\n## Edge rule for rise_capacitance and fall_capacitance\n")?;
+    writeln!(
+        text,
+        "The rule takes the charge into the pin over its own edge while the cell switches, over the swing, at the middle kit slew and the middle of the output's initial loads, the largest over side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty does not carry these figures yet, because with them OpenSTA misses the timed-path gate (signoff/pending, skreff:liberty:edge_capacitance); its rise_capacitance and fall_capacitance are the slow-swing figure above.\n"
+    )?;
+    writeln!(text, "| cell | pin | edge | slew ps | load fF | states | solver fF | ngspice fF | error % | of bound |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|")?;
+    let mut rules: BTreeMap<(String, String, Edge), Vec<&Case>> = BTreeMap::new();
+    for case in all_cases.iter().filter(|c| c.rule) {
+        rules.entry((case.cell.clone(), case.pin.clone(), case.input_edge)).or_default().push(case);
+    }
+    for ((cell, pin, edge), group) in &rules {
+        let (liberty, reference, share) = edge_rule(group)?;
+        pin_shares.push(share);
+        writeln!(
+            text,
+            "| {} | {} | {} | {:.2} | {:.3} | {} | {:.4} | {:.4} | {:+.2} | {:.2}{} |",
+            cell.trim_start_matches(prefix),
+            pin,
+            edge.name(),
+            group[0].slew * 1e12,
+            group[0].load * 1e15,
+            group.len(),
+            liberty * 1e15,
+            reference * 1e15,
+            (liberty - reference) / reference * 100.0,
             share,
             if share > 1.0 { " MISS" } else { "" }
         )?;
@@ -723,7 +800,7 @@ pub fn report(session: &Session, cases: &[Case], pin_cases: &[PinCase], times: &
     writeln!(text, "| points missing the 3% or 1.5 ps target | {target_misses} |")?;
     writeln!(text, "| worst error, share of the bound | {worst:.3} |")?;
     writeln!(text, "| median absolute error, % (delay and slew) | {:.3} |", median(&all).unwrap_or(f64::NAN))?;
-    writeln!(text, "| pin capacitances (pin and side state) | {} |", pin_cases.len())?;
+    writeln!(text, "| pin capacitances (pin and side state, and pin and edge at the rule's point) | {} |", pin_cases.len() + rules.len())?;
     writeln!(text, "| pin capacitances missing 3% or 0.1 fF | {pin_misses} |")?;
     writeln!(text, "| worst pin capacitance error, share of the bound | {pin_worst:.3} |")?;
     writeln!(text, "| median solver time per point, ms | {:.2} |", median(&solver_times).unwrap_or(f64::NAN))?;

@@ -3,7 +3,8 @@ use std::process::{Command, Output};
 
 use skreff::characterise::{self, ArcPoint, Paths, Prepared, Session};
 use skreff::corner::Corner;
-use skreff::kit::{self, Kit, Lib};
+use skreff::kit::{Kit, Lib};
+use skreff::liberty;
 use skreff::logic::{parse_function, truth_table_of};
 use skreff::measure::{Edge, Timing};
 use skreff::netlist;
@@ -112,7 +113,8 @@ fn dc_truth_gives_kit_functions() {
     let written = session.sweep(&devices).unwrap();
     assert_eq!(written.len(), devices.len());
 
-    let kit_text = session.kit.read(&session.kit.header_liberty(Lib::Hd)).unwrap();
+    let kit_path = session.kit.header_liberty(Lib::Hd);
+    let kit_text = session.kit.read(&kit_path).unwrap();
     for cell in HD_CELLS {
         let (prepared, said) = prepare(&session, cell);
         assert!(said.iter().all(|line| !line.starts_with("swept")), "{cell}: {said:?}");
@@ -120,7 +122,8 @@ fn dc_truth_gives_kit_functions() {
         for output in &prepared.outputs {
             let truth = prepared.truth(output).unwrap();
             let ours = truth_table_of(&parse_function(&truth.function()).unwrap(), &truth.inputs).unwrap();
-            let kit_function = kit::cell_function(&kit_text, &Lib::Hd.full_cell(cell), output).unwrap();
+            let kit_function =
+                liberty::read_function(&kit_text, &kit_path.display().to_string(), &Lib::Hd.full_cell(cell), output).unwrap();
             let theirs = truth_table_of(&parse_function(&kit_function).unwrap(), &truth.inputs).unwrap();
             assert_eq!(ours.rows, theirs.rows, "{cell} {output}: ours {}, kit {kit_function}", truth.function());
             assert_eq!(truth.rows, theirs.rows, "{cell} {output}");
@@ -229,14 +232,6 @@ fn inv_1_max_capacitance_against_ngspice() {
     std::fs::remove_dir_all(&build).unwrap();
 }
 
-fn kit_pin_capacitance(text: &str, cell: &str, pin: &str) -> f64 {
-    let cell_start = text.find(&format!("cell (\"{cell}\")")).unwrap();
-    let pin_start = cell_start + text[cell_start..].find(&format!("pin (\"{pin}\")")).unwrap();
-    let value_start = pin_start + text[pin_start..].find("capacitance : ").unwrap() + "capacitance : ".len();
-    let value = text[value_start..].split(';').next().unwrap();
-    value.trim().parse::<f64>().unwrap() * 1e-12
-}
-
 #[test]
 fn inv_1_pin_capacitance_by_hand() {
     let build = scratch_dir("cells_pin_cap");
@@ -264,8 +259,10 @@ fn inv_1_pin_capacitance_by_hand() {
     );
 
     // the kit's own figure guards against a factor of two in the tables
-    let kit_text = session.kit.read(&session.kit.header_liberty(Lib::Hd)).unwrap();
-    let kit_value = kit_pin_capacitance(&kit_text, "sky130_fd_sc_hd__inv_1", "A");
+    let kit_path = session.kit.header_liberty(Lib::Hd);
+    let kit_text = session.kit.read(&kit_path).unwrap();
+    let kit_value =
+        liberty::read_capacitance(&kit_text, &kit_path.display().to_string(), "sky130_fd_sc_hd__inv_1", "A").unwrap() * 1e-12;
     let ratio = computed / kit_value;
     assert!(ratio > 0.5 && ratio < 2.0, "{:.4} fF against the kit's {:.4} fF", computed * 1e15, kit_value * 1e15);
     std::fs::remove_dir_all(&build).unwrap();

@@ -1,14 +1,17 @@
 use std::path::{Path, PathBuf};
 
 use skreff::kit::{self, Kit, Lib};
+use skreff::liberty;
 
 fn test_file(relative: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests").join(relative)
 }
 
-fn hd_liberty() -> String {
+/// A kit Liberty in full, through gzip for hdll, and its path.
+fn kit_liberty(lib: Lib) -> (String, String) {
     let kit = Kit::from_env();
-    kit.read(&kit.header_liberty(Lib::Hd)).unwrap()
+    let path = kit.header_liberty(lib);
+    (kit.read(&path).unwrap(), path.display().to_string())
 }
 
 #[test]
@@ -61,25 +64,40 @@ fn garbled_or_truncated_gzip_fails() {
 #[test]
 fn header_from_full_text_matches_head() {
     let kit = Kit::from_env();
-    let path = kit.header_liberty(Lib::Hd);
-    let from_text = kit::parse_liberty_header(&hd_liberty(), &path.display().to_string()).unwrap();
+    let (text, path) = kit_liberty(Lib::Hd);
+    let from_text = liberty::read_header(&text, &path).unwrap();
     assert_eq!(from_text, kit::read_kit_header(&kit, Lib::Hd).unwrap());
+}
+
+#[test]
+fn hd_lib_and_hdll_lib_gz_give_the_same_header() {
+    let kit = Kit::from_env();
+    let mut headers = Vec::new();
+    for lib in [Lib::Hd, Lib::Hdll] {
+        let (text, path) = kit_liberty(lib);
+        let header = liberty::read_header(&text, &path).unwrap();
+        assert_eq!(header, kit::read_kit_header(&kit, lib).unwrap(), "{path}");
+        headers.push(header);
+    }
+    assert_eq!(headers[0].slew_derate_from_library, 1.0);
+    assert_eq!(headers[1].slew_derate_from_library, 0.75);
+    assert_eq!(liberty::HeaderUnits { slew_derate_from_library: 1.0, ..headers[1].clone() }, headers[0]);
 }
 
 #[test]
 fn header_without_derate_fails() {
     let text = std::fs::read_to_string(test_file("cases/liberty_header_no_derate.lib")).unwrap();
-    let error = kit::parse_liberty_header(&text, "liberty_header_no_derate.lib").unwrap_err().to_string();
+    let error = liberty::read_header(&text, "liberty_header_no_derate.lib").unwrap_err().to_string();
     assert!(error.contains("liberty_header_no_derate.lib: library header has no slew_derate_from_library"), "{error}");
 }
 
 #[test]
 fn garbled_header_fails() {
     let text = std::fs::read_to_string(test_file("cases/liberty_header_garbled.lib")).unwrap();
-    let error = kit::parse_liberty_header(&text, "liberty_header_garbled.lib").unwrap_err().to_string();
+    let error = liberty::read_header(&text, "liberty_header_garbled.lib").unwrap_err().to_string();
     assert!(error.contains("liberty_header_garbled.lib:5: capacitive_load_unit"), "{error}");
 
-    let error = kit::parse_liberty_header("", "empty.lib").unwrap_err().to_string();
+    let error = liberty::read_header("", "empty.lib").unwrap_err().to_string();
     assert!(error.contains("empty.lib: does not begin with a library group"), "{error}");
 }
 
@@ -109,24 +127,64 @@ fn absent_lef_macro_fails() {
 
 #[test]
 fn hd_inv_1_function() {
-    assert_eq!(kit::cell_function(&hd_liberty(), "sky130_fd_sc_hd__inv_1", "Y").unwrap(), "(!A)");
+    let (text, path) = kit_liberty(Lib::Hd);
+    assert_eq!(liberty::read_function(&text, &path, "sky130_fd_sc_hd__inv_1", "Y").unwrap(), "(!A)");
 }
 
 #[test]
 fn hd_nand2_2_function() {
-    assert_eq!(kit::cell_function(&hd_liberty(), "sky130_fd_sc_hd__nand2_2", "Y").unwrap(), "(!A) | (!B)");
+    let (text, path) = kit_liberty(Lib::Hd);
+    assert_eq!(liberty::read_function(&text, &path, "sky130_fd_sc_hd__nand2_2", "Y").unwrap(), "(!A) | (!B)");
 }
 
 #[test]
 fn absent_cell_function_fails() {
-    let error = kit::cell_function(&hd_liberty(), "sky130_fd_sc_hd__inv_0", "Y").unwrap_err().to_string();
+    let (text, path) = kit_liberty(Lib::Hd);
+    let error = liberty::read_function(&text, &path, "sky130_fd_sc_hd__inv_0", "Y").unwrap_err().to_string();
     assert!(error.contains("cell sky130_fd_sc_hd__inv_0 is not in the Liberty text"), "{error}");
+    assert!(error.starts_with(&path), "{error}");
 }
 
 #[test]
 fn refinement_starts_from_the_kit_slews() {
-    let table = skreff::liberty::read_table(&hd_liberty(), "sky130_fd_sc_hd__inv_1", "A", "cell_rise").unwrap();
+    let (text, path) = kit_liberty(Lib::Hd);
+    let table = liberty::read_table(&text, &path, "sky130_fd_sc_hd__inv_1", "A", "cell_rise").unwrap();
     assert_eq!(table.index_1, skreff::refine::KIT_SLEWS);
+}
+
+#[test]
+fn hd_inv_1_table_and_capacitance() {
+    let (text, path) = kit_liberty(Lib::Hd);
+    let table = liberty::read_table(&text, &path, "sky130_fd_sc_hd__inv_1", "Y/A", "cell_fall").unwrap();
+    assert_eq!((table.index_1.len(), table.index_2.len(), table.values.len()), (7, 7, 7));
+    assert_eq!(table.index_2[6], 0.181284);
+    assert_eq!(table.values[0][0], 0.0143656);
+    assert_eq!(liberty::read_capacitance(&text, &path, "sky130_fd_sc_hd__inv_1", "A").unwrap(), 0.002302);
+}
+
+#[test]
+fn hdll_inv_1_through_gzip() {
+    let (text, path) = kit_liberty(Lib::Hdll);
+    assert_eq!(liberty::read_function(&text, &path, "sky130_fd_sc_hdll__inv_1", "Y").unwrap(), "(!A)");
+    assert_eq!(liberty::read_capacitance(&text, &path, "sky130_fd_sc_hdll__inv_1", "A").unwrap(), 0.002344);
+    let table = liberty::read_table(&text, &path, "sky130_fd_sc_hdll__inv_1", "A", "cell_rise").unwrap();
+    assert_eq!(table.index_1, skreff::refine::KIT_SLEWS);
+    assert!(table.values.iter().flatten().all(|value| *value > 0.0));
+}
+
+#[test]
+fn absent_cell_or_table_of_the_kit_fails() {
+    // the absent cell makes the reader pass over every cell of the hdll text
+    let (text, path) = kit_liberty(Lib::Hdll);
+    let error = liberty::read_table(&text, &path, "sky130_fd_sc_hdll__inv_0", "A", "cell_rise").unwrap_err().to_string();
+    assert!(error.starts_with(&format!("{path}: cell sky130_fd_sc_hdll__inv_0 is not in the Liberty text")), "{error}");
+
+    let error = liberty::read_table(&text, &path, "sky130_fd_sc_hdll__inv_1", "A", "rise_power").unwrap_err().to_string();
+    assert!(error.contains("no rise_power of sky130_fd_sc_hdll__inv_1 from A"), "{error}");
+    let error = liberty::read_table(&text, &path, "sky130_fd_sc_hdll__inv_1", "B", "cell_rise").unwrap_err().to_string();
+    assert!(error.contains("no cell_rise of sky130_fd_sc_hdll__inv_1 from B"), "{error}");
+    let error = liberty::read_function(&text, &path, "sky130_fd_sc_hdll__inv_1", "Z").unwrap_err().to_string();
+    assert!(error.contains("cell sky130_fd_sc_hdll__inv_1 has no pin Z"), "{error}");
 }
 
 #[test]

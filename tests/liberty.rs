@@ -1,10 +1,11 @@
 use skreff::liberty::{
-    Arc, Cell, Conditions, HeaderUnits, InputPin, OutputPin, bilinear, library_footer, number, read_table, write_cell,
-    write_header,
+    Arc, Cell, Conditions, HeaderUnits, InputPin, OutputPin, bilinear, library_footer, number, read_capacitance,
+    read_function, read_header, read_table, write_cell, write_header,
 };
 use skreff::logic::Sense;
 
 const KIT_LIBRARY: &str = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+const WRITTEN: &str = "skreff_test.lib";
 
 fn units() -> HeaderUnits {
     HeaderUnits {
@@ -81,11 +82,13 @@ fn cell(arcs: Vec<Arc>) -> Cell {
         inputs: vec![
             InputPin {
                 name: "A".to_string(),
+                capacitance: 0.002,
                 rise_capacitance: 0.0021,
                 fall_capacitance: 0.0019,
             },
             InputPin {
                 name: "B".to_string(),
+                capacitance: 0.0023,
                 rise_capacitance: 0.0024,
                 fall_capacitance: 0.0022,
             },
@@ -199,7 +202,7 @@ fn cell_tables_round_trip() {
         ("rise_transition", &source.rise_transition),
         ("fall_transition", &source.fall_transition),
     ] {
-        let table = read_table(&text, "sky130_fd_sc_hd__nand2_1", "B", kind).unwrap();
+        let table = read_table(&text, WRITTEN, "sky130_fd_sc_hd__nand2_1", "B", kind).unwrap();
         assert_eq!(table.index_1, source.index_1);
         assert_eq!(table.index_2, source.index_2);
         assert_eq!(table.values.len(), values.len());
@@ -224,9 +227,9 @@ fn read_table_finds_output_when_named() {
         }],
     });
     let text = library(&[&two]);
-    assert!(read_table(&text, &two.name, "A", "cell_rise").is_err());
-    let x = read_table(&text, &two.name, "X/A", "cell_rise").unwrap();
-    let y = read_table(&text, &two.name, "Y/A", "cell_rise").unwrap();
+    assert!(read_table(&text, WRITTEN, &two.name, "A", "cell_rise").is_err());
+    let x = read_table(&text, WRITTEN, &two.name, "X/A", "cell_rise").unwrap();
+    let y = read_table(&text, WRITTEN, &two.name, "Y/A", "cell_rise").unwrap();
     assert!(close(x.values[0][0], 0.5));
     assert!(close(y.values[0][0], 0.011));
 }
@@ -234,20 +237,20 @@ fn read_table_finds_output_when_named() {
 #[test]
 fn missing_tables_fail() {
     let text = library(&[&cell(vec![arc("A")])]);
-    assert!(read_table(&text, "sky130_fd_sc_hd__nand2_1", "B", "cell_rise").is_err());
-    assert!(read_table(&text, "nokit_nand2_1", "A", "cell_rise").is_err());
-    assert!(read_table(&text, "sky130_fd_sc_hd__nand2_1", "A", "rise_power").is_err());
+    assert!(read_table(&text, WRITTEN, "sky130_fd_sc_hd__nand2_1", "B", "cell_rise").is_err());
+    assert!(read_table(&text, WRITTEN, "nokit_nand2_1", "A", "cell_rise").is_err());
+    assert!(read_table(&text, WRITTEN, "sky130_fd_sc_hd__nand2_1", "A", "rise_power").is_err());
     let cut = &text[..text.len() / 2];
-    assert!(read_table(cut, "sky130_fd_sc_hd__nand2_1", "A", "cell_rise").is_err());
+    assert!(read_table(cut, WRITTEN, "sky130_fd_sc_hd__nand2_1", "A", "cell_rise").is_err());
     let garbled = text.replacen("values(\"", "values(\"0.0x1, ", 1);
     assert_ne!(garbled, text);
-    assert!(read_table(&garbled, "sky130_fd_sc_hd__nand2_1", "A", "cell_rise").is_err());
+    assert!(read_table(&garbled, WRITTEN, "sky130_fd_sc_hd__nand2_1", "A", "cell_rise").is_err());
 }
 
 #[test]
 fn reader_takes_kit_syntax() {
     let text = std::fs::read_to_string(KIT_LIBRARY).unwrap();
-    let table = read_table(&text, "sky130_fd_sc_hd__inv_1", "A", "cell_rise").unwrap();
+    let table = read_table(&text, KIT_LIBRARY, "sky130_fd_sc_hd__inv_1", "A", "cell_rise").unwrap();
     assert_eq!(table.index_1.len(), 7);
     assert_eq!(table.index_2.len(), 7);
     assert!(table.values.iter().all(|row| row.len() == 7));
@@ -355,4 +358,194 @@ fn bilinear_of_malformed_table_is_nan() {
     assert!(bilinear(&[], &y, &values, 1.0, 1.0).is_nan());
     values[1].pop();
     assert!(bilinear(&x, &y, &values, 1.0, 1.0).is_nan());
+}
+
+// READER
+const DEMO: &str = r#"library ("demo") {
+    /* units */
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    leakage_power_unit : "1nW";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit(1.0000000000, "pf");
+    operating_conditions ("tt_025C_1v80") {
+        voltage : 1.8000000000;
+        slew_derate_from_library : 9.0;
+    }
+    input_threshold_pct_fall : 50.000000000;
+    input_threshold_pct_rise : 50.000000000;
+    output_threshold_pct_fall : 50.000000000;
+    output_threshold_pct_rise : 50.000000000;
+    slew_derate_from_library : 0.7500000000;
+    slew_lower_threshold_pct_fall : 20.000000000;
+    slew_lower_threshold_pct_rise : 20.000000000;
+    slew_upper_threshold_pct_fall :  80.00000000;
+    slew_upper_threshold_pct_rise :  80.00000000;
+
+    cell ("demo__inv_1") {
+        area : 3.7536;
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "(!A)";
+            timing () {
+                related_pin : "A";
+                cell_rise ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230505800, 1.5000000000");
+                    values("1, 2, 3");
+                }
+            }
+        }
+    }
+    cell ("demo__inv_16") {
+        pin ("Y") {
+            function : "(!B)";
+        }
+    }
+}
+"#;
+
+fn line_of(text: &str, pattern: &str) -> usize {
+    text[..text.find(pattern).unwrap()].matches('\n').count() + 1
+}
+
+#[test]
+fn header_of_library_level_only() {
+    let header = read_header(DEMO, "demo.lib").unwrap();
+    assert_eq!(header.slew_derate_from_library, 0.75);
+    assert_eq!(header.capacitive_load_unit, (1.0, "pf".to_string()));
+    assert_eq!(header.time_unit, "1ns");
+    assert_eq!(header.slew_upper_threshold_pct_rise, 80.0);
+}
+
+#[test]
+fn header_missing_field_fails() {
+    let text = DEMO.replace("leakage_power_unit", "leakage_unit");
+    let error = read_header(&text, "demo.lib").unwrap_err().to_string();
+    assert!(error.contains("leakage_power_unit"), "{error}");
+}
+
+#[test]
+fn header_garbled_number_fails() {
+    let text = DEMO.replace("input_threshold_pct_rise : 50.000000000", "input_threshold_pct_rise : fifty");
+    let error = read_header(&text, "demo.lib").unwrap_err().to_string();
+    assert!(error.contains("demo.lib:14"), "{error}");
+}
+
+#[test]
+fn header_garbled_load_unit_fails() {
+    let text = DEMO.replace("capacitive_load_unit(1.0000000000, \"pf\")", "capacitive_load_unit(pf)");
+    let error = read_header(&text, "demo.lib").unwrap_err().to_string();
+    assert!(error.contains("demo.lib:8"), "{error}");
+}
+
+#[test]
+fn header_of_written_library() {
+    let text = library(&[&cell(vec![arc("A")])]);
+    assert_eq!(read_header(&text, WRITTEN).unwrap(), units());
+}
+
+#[test]
+fn function_of_exact_cell() {
+    assert_eq!(read_function(DEMO, "demo.lib", "demo__inv_1", "Y").unwrap(), "(!A)");
+    assert_eq!(read_function(DEMO, "demo.lib", "demo__inv_16", "Y").unwrap(), "(!B)");
+    let error = read_function(DEMO, "demo.lib", "demo__inv_1", "A").unwrap_err().to_string();
+    assert!(error.contains("demo.lib:25: pin A of cell demo__inv_1 has no function"), "{error}");
+    let error = read_function(DEMO, "demo.lib", "demo__inv_1", "Z").unwrap_err().to_string();
+    assert!(error.contains("demo.lib:23: cell demo__inv_1 has no pin Z"), "{error}");
+    let error = read_function(DEMO, "demo.lib", "demo__inv", "Y").unwrap_err().to_string();
+    assert!(error.contains("demo.lib: cell demo__inv is not in the Liberty text"), "{error}");
+}
+
+#[test]
+fn pin_capacitance_of_written_library() {
+    let text = library(&[&cell(vec![arc("A")])]);
+    assert!(close(read_capacitance(&text, WRITTEN, "sky130_fd_sc_hd__nand2_1", "A").unwrap(), 0.002));
+    assert!(close(read_capacitance(&text, WRITTEN, "sky130_fd_sc_hd__nand2_1", "B").unwrap(), 0.0023));
+    let error = read_capacitance(&text, WRITTEN, "sky130_fd_sc_hd__nand2_1", "Y").unwrap_err().to_string();
+    assert!(error.contains("pin Y of cell sky130_fd_sc_hd__nand2_1 has no capacitance"), "{error}");
+}
+
+#[test]
+fn attribute_ends_at_its_line() {
+    let text = DEMO.replace("time_unit : \"1ns\";", "time_unit : \"1ns\"").replace("index_1(\"0.01", "index_1 (\"0.01");
+    assert_eq!(read_header(&text, "demo.lib").unwrap().time_unit, "1ns");
+    assert_eq!(read_function(&text, "demo.lib", "demo__inv_1", "Y").unwrap(), "(!A)");
+}
+
+#[test]
+fn attribute_without_semicolon_fails_with_file_and_line() {
+    let text = DEMO.replace("time_unit : \"1ns\";", "time_unit : \"1ns\" voltage : 1.8;");
+    let error = read_header(&text, "demo.lib").unwrap_err().to_string();
+    assert!(error.starts_with("demo.lib:3: time_unit needs ';'"), "{error}");
+
+    let text = DEMO.replace("direction : \"input\";", "direction : input clock : false;");
+    let error = read_function(&text, "demo.lib", "demo__inv_1", "Y").unwrap_err().to_string();
+    assert!(error.starts_with("demo.lib:26: direction needs ';'"), "{error}");
+
+    let written = library(&[&cell(vec![arc("A")])]);
+    let text = written.replacen("\");\n                    index_2", "\") index_2", 1);
+    assert_ne!(text, written);
+    let line = line_of(&text, "\") index_2");
+    let error = read_table(&text, WRITTEN, "sky130_fd_sc_hd__nand2_1", "A", "cell_rise").unwrap_err().to_string();
+    assert!(error.starts_with(&format!("{WRITTEN}:{line}: index_1 needs ';'")), "{error}");
+}
+
+#[test]
+fn unclosed_group_fails_with_file_and_line() {
+    // the reader stops in the cell_rise group
+    let cut = &DEMO[..DEMO.find("values(\"1, 2, 3\");").unwrap()];
+    let error = read_function(cut, "demo.lib", "demo__inv_1", "Y").unwrap_err().to_string();
+    assert!(error.starts_with("demo.lib:33: cell_rise group is not closed"), "{error}");
+
+    // without the brace of pin A, every later brace closes one group too early
+    let text = DEMO.replacen("            direction : \"input\";\n        }\n", "            direction : \"input\";\n", 1);
+    assert_ne!(text, DEMO);
+    let error = read_function(&text, "demo.lib", "demo__inv_16", "Y").unwrap_err().to_string();
+    assert!(error.starts_with("demo.lib:1: library group is not closed"), "{error}");
+    let text = DEMO.replacen("        slew_derate_from_library : 9.0;\n    }\n", "        slew_derate_from_library : 9.0;\n", 1);
+    assert_ne!(text, DEMO);
+    let error = read_header(&text, "demo.lib").unwrap_err().to_string();
+    assert!(error.starts_with("demo.lib:1: library group is not closed"), "{error}");
+
+    let written = library(&[&cell(vec![arc("A")])]);
+    let cut = &written[..written.find("values(").unwrap()];
+    let line = line_of(cut, "cell_rise (");
+    let error = read_table(cut, WRITTEN, "sky130_fd_sc_hd__nand2_1", "A", "cell_rise").unwrap_err().to_string();
+    assert!(error.starts_with(&format!("{WRITTEN}:{line}: cell_rise group is not closed")), "{error}");
+}
+
+#[test]
+fn stray_text_fails_with_file_and_line() {
+    // reads stop at the first cell or at the cell asked for
+    let text = format!("{DEMO}}}\n");
+    assert!(read_header(&text, "demo.lib").is_ok());
+    assert!(read_function(&text, "demo.lib", "demo__inv_16", "Y").is_ok());
+    let error = read_function(&text, "demo.lib", "demo__inv_2", "Y").unwrap_err().to_string();
+    assert!(error.starts_with("demo.lib:46: '}' closes no group"), "{error}");
+    let error = read_function(&DEMO.replace("\"(!A)\"", "\"(!A)"), "demo.lib", "demo__inv_1", "Y").unwrap_err().to_string();
+    assert!(error.starts_with("demo.lib:30: string in function is not closed"), "{error}");
+    let error = read_function(&DEMO.replace("area : 3.7536;", "area = 3.7536;"), "demo.lib", "demo__inv_1", "Y").unwrap_err().to_string();
+    assert!(error.starts_with("demo.lib:24: area needs ':' or '('"), "{error}");
+    let error = read_function(&DEMO.replace("/* units */", "/* units"), "demo.lib", "demo__inv_1", "Y").unwrap_err().to_string();
+    assert!(error.starts_with("demo.lib:2: comment is not closed"), "{error}");
+}
+
+#[test]
+fn missing_cell_or_table_fails_clearly() {
+    let text = library(&[&cell(vec![arc("A")])]);
+    let error = read_table(&text, WRITTEN, "nokit_nand2_1", "A", "cell_rise").unwrap_err().to_string();
+    assert_eq!(error, format!("{WRITTEN}: cell nokit_nand2_1 is not in the Liberty text"));
+    let line = line_of(&text, "cell (\"sky130_fd_sc_hd__nand2_1\")");
+    let error = read_table(&text, WRITTEN, "sky130_fd_sc_hd__nand2_1", "A", "rise_power").unwrap_err().to_string();
+    assert_eq!(error, format!("{WRITTEN}:{line}: no rise_power of sky130_fd_sc_hd__nand2_1 from A"));
+    let error = read_table(&text, WRITTEN, "sky130_fd_sc_hd__nand2_1", "B", "cell_rise").unwrap_err().to_string();
+    assert_eq!(error, format!("{WRITTEN}:{line}: no cell_rise of sky130_fd_sc_hd__nand2_1 from B"));
+    let error = read_table(&text, WRITTEN, "sky130_fd_sc_hd__nand2_1", "X/A", "cell_rise").unwrap_err().to_string();
+    assert_eq!(error, format!("{WRITTEN}:{line}: no cell_rise of sky130_fd_sc_hd__nand2_1 from X/A"));
+    let error = read_function(&text, WRITTEN, "nokit_nand2_1", "Y").unwrap_err().to_string();
+    assert!(error.contains("cell nokit_nand2_1 is not in the Liberty text"), "{error}");
 }

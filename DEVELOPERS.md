@@ -18,12 +18,12 @@ the default target; `-march=native` must not be used.
 
 | folder | holds |
 |---|---|
-| src/ | netlist, kit, corner, units, sweep, table, solver, measure, logic, liberty, refine, characterise, verify, rng, main |
-| decks/ | SPICE deck templates: device_sweep.sp, cell_transient.sp |
-| sta/ | OpenSTA scripts: read_libs.tcl, limits.tcl with limits.v |
+| src/ | netlist, kit, corner, units, sweep, table, tables, solver, measure, logic, liberty, refine, characterise, verify, paths, pending, rng, main |
+| decks/ | SPICE deck templates: device_sweep.sp, device_op.sp, cell_transient.sp, pin_charge.sp, path_transient.sp |
+| sta/ | OpenSTA scripts: read_libs.tcl, limits.tcl with limits.v, paths.tcl |
 | synth/ | design.v and map.ys for Yosys |
-| signoff/ | hd.toml, the locked *.limits.toml, pending |
-| tests/ | Rust tests; cases/ (our own inputs), fixtures/ (copied from the kit), faults/ (planted bugs) |
+| signoff/ | hd.toml, hdll.toml, the locked *.limits.toml, pending |
+| tests/ | Rust tests; cases/ (our own inputs, paths/ the timed chains, pending/ the pending-rule cases), fixtures/ (copied from the kit), faults/ (planted bugs) |
 | reports/ | short reports, each naming the run that made it |
 | doc/ | method.md, design_review.rst |
 
@@ -39,11 +39,14 @@ the default target; `-march=native` must not be used.
 
 | target | does |
 |---|---|
-| all | skreff, netlists, tables and the library at every sample corner built so far |
+| all | skreff, netlists, tables and both libraries at the three sample corners |
+| sweep | device tables of both libraries, one ngspice process per process corner |
 | lib | one library and corner; `CELLS` narrows what is rebuilt, the merge takes every cell |
 | test | cargo test --release |
 | sta | OpenSTA reads every library with no warning; load and slew limits |
 | synth | Yosys maps synth/design.v with every library; an unmapped cell fails |
-| verify | solver against ngspice at unseen points, 3 per arc, edge and side state |
-| check | test, sta, synth and verify: the README's test command |
-| signoff | signoff run signoff/hd.toml |
+| verify | solver against ngspice at unseen points, 3 per arc, edge and side state, and the timed paths, for both libraries and three corners |
+| release-verify | verify at 10 points into reports/release |
+| tables | the table-lookup score, reports/tables.md |
+| check | test, libs, sta, synth and verify, each timed: the README's test command |
+| signoff | signoff run signoff/hd.toml and signoff/hdll.toml |

@@ -20,10 +20,15 @@ build/lib/hdll/CORNER.lib. Single steps:
     target/release/skreff sim inv_1 --arc A:Y --slew 40p --load 12f
     target/release/skreff lib --lib hd --corner tt_027C_1v80 --cells inv_1,nand2_2 -o build/lib
     target/release/skreff verify --lib hd --corner ss_n40C_1v44 --points 3
-    target/release/skreff tables --lib hd --corner tt_027C_1v80,ss_n40C_1v44,ff_100C_1v95
+    target/release/skreff verify --paths --lib hdll --corner ff_100C_1v95
+    target/release/skreff tables --lib hd,hdll --corner tt_027C_1v80,ss_n40C_1v44,ff_100C_1v95
+    target/release/skreff pending signoff/pending
 
 `verify` holds the solver to ngspice at unseen slew and load points and the pin capacitances
-to a slow ngspice swing, writes reports/accuracy_hd_CORNER.md and exits non-zero on any miss.
+to ngspice's charge measurements, writes reports/accuracy_LIB_CORNER.md and exits non-zero on
+any miss. `verify --paths` holds OpenSTA on the written Liberty to ngspice on the chains of
+tests/cases/paths within 10% (reports/paths_LIB_CORNER.md). `make release-verify` runs verify
+at ten points per arc, edge and side state into reports/release.
 `tables` scores the device-table lookup against ngspice DC points in reports/tables.md.
 `sim`, `lib` and `verify` extract missing netlists and sweep missing tables on demand, and say
 so on stderr. A netlist copy in build/netlists is never overwritten except by
@@ -39,13 +44,13 @@ needs:
 
 Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands on signoff/pending, the list of what is not built or not met yet, each row
-with its reason.
+with its reason. `skreff pending` refuses the list when a built accuracy check stands on it.
 
 ## Tools
 
 | tool | used for |
 |---|---|
-| Rust (cargo) | skreff; crates nom, nalgebra, rayon, clap, anyhow, sha2 and flate2 (hdll's gzip Liberty) from crates.io through Cargo.lock |
+| Rust (cargo) | skreff; crates nom, nalgebra, rayon, clap, anyhow, sha2 and flate2 (hdll's gzip Liberty) from the Rust crate registry, pinned by Cargo.lock |
 | ngspice 45 | device sweeps and the reference transients |
 | sky130A in $PDK_ROOT (default /opt/pdk) | models (libs.tech/combined), cell SPICE, LEF and the kit Liberty header |
 | OpenSTA (`sta`) | reads every written Liberty; checks the load and slew limits |

@@ -77,8 +77,18 @@ from the kit's seven slews and the load index from seven loads between 0.5 fF an
 max_capacitance, the smallest load over arcs, edges and side states at which the output slew
 reaches 1.5 ns under a 1.5 ns input. Where the solver's value at an interval's midpoint, on a grid line
 or at a cell's centre, differs from the table's bilinear reading by more than 1% or 0.5 ps, a point is added, worst interval
-first, up to 13 an axis. Pin capacitance is the charge that the pin's source delivers between
-the two DC states of a full swing, over the swing, the largest over the side states. The header
+first, up to 13 an axis. A pin's capacitance is the charge that its source delivers between
+the two DC states of a full swing, over the swing, the largest over the side states. The
+rise_capacitance and fall_capacitance it writes are the same figure for now.
+
+The edge rule for rise_capacitance and fall_capacitance takes the charge that the pin draws
+over its own rising or falling edge while the cell switches, over the swing, with the middle
+kit slew (122.5 ps) at the input and the middle of the output's seven initial loads, the
+largest over the side states. A fast edge ends before the output has moved much, so these
+figures are 5 to 25% under the slow one. verify checks them against ngspice, and the timed
+paths are run with them beside the written Liberty, but they are not written: with them every
+path comes out 1.5 to 5.6% fast on average and hdll's path_c at ss_n40C_1v44 misses 10%
+(signoff/pending). The header
 copies units, thresholds and derate from the kit's tt_025C_1v80 Liberty and writes the
 conditions, nom values and voltage_map of the corner.
 
@@ -89,19 +99,25 @@ conditions, nom values and voltage_map of the corner.
 | solver against ngspice | `skreff verify`: unseen log-uniform points, seed 1, one ngspice process per library and corner (decks/cell_transient.sp) | 5% or 2 ps (target 3% or 1.5 ps) |
 | pin capacitance | `skreff verify`: the table figure of each pin and side state against ngspice's charge over a slow rise and fall (decks/pin_charge.sp) | 3% or 0.1 fF |
 | edge capacitance | `skreff verify`: at every unseen point, the charge into the pin over its own ramp from the solver against ngspice's integral of the source current | 3% or 0.1 fF |
+| timed paths | `skreff verify --paths`: OpenSTA (sta/paths.tcl) on the written Liberty against ngspice (decks/path_transient.sp) on the chains of tests/cases/paths, a rising and a falling input edge of 100 ps 20-80% | 10% a path (target 3%); stage errors reported |
+| pending list | `skreff pending`: no built accuracy check (verify, paths, accuracy, arcs, reference) and no wildcard of a built configuration | none |
 | table lookup | `skreff tables`: 200 off-grid ngspice DC points per device and corner, seed 1 (reports/tables.md) | a score against 1% |
 | Liberty read | OpenSTA reads every library, no warning | none |
 | limits | OpenSTA reports max_capacitance and max_transition violations past the limits | none |
 | mapping | Yosys and ABC map synth/design.v with every library | no unmapped cell |
-| sign-off | `signoff run signoff/hd.toml`: logic, liberty, arcs, reference, faults | signoff's own |
+| sign-off | `signoff run signoff/hd.toml` and `signoff/hdll.toml`: logic, liberty, arcs, reference, faults | signoff's own |
 
-`make check` runs verify at the three sample corners, in parallel, with three points per arc,
-edge and side state. A verify run gates three figures: every point's delay and slew, every
+`make check` runs verify and the timed paths for both libraries at the three sample corners,
+three runs at a time, with three points per arc, edge and side state. A verify run gates three figures: every point's delay and slew, every
 point's edge capacitance, and every pin's capacitance at every side state. The slow swing holds
-each level for 1 ns after a 2 ns ramp, so the integral covers the settled states. The per-edge
-figure is smaller than the slow one where the output has not moved by the end of a fast input
-ramp, so it is checked but not written to the Liberty, whose capacitance, rise_capacitance and
-fall_capacitance are all the slow-swing figure.
+each level for 1 ns after a 2 ns ramp, so the integral covers the settled states. The edge
+rule's figures are checked the same way at their own slew and load.
 
-reports/first_cells.md gives the first figures at tt_027C_1v80; reports/accuracy_hd_CORNER.md
-the verify runs at the three sample corners.
+A chain's side inputs are tied to the sensitising state that the Liberty's tables take at
+their middle point (the slowest), and every stage must be a single-output unate cell. The
+chain's input is an ideal ramp in both tools: ngspice gets the ramp, OpenSTA its index slew
+(the 20-80% time over the library's derate).
+
+reports/first_cells.md gives the first figures at tt_027C_1v80, reports/sample_corners.md the
+three sample corners of both libraries, reports/accuracy_LIB_CORNER.md and
+reports/paths_LIB_CORNER.md the runs of `make check`, and reports/release the ten-point run.

@@ -26,6 +26,39 @@ The table figure is the change of charge on the pin between the two DC states of
 | o21ai_1 | B1 | A1=0 A2=1 | 1.8678 | 1.8678 | +0.00 | 1.8678 | +0.00 | 0.00 |
 | o21ai_1 | B1 | A1=1 A2=1 | 1.8678 | 1.8678 | +0.00 | 1.8678 | +0.00 | 0.00 |
 
+## Edge rule for rise_capacitance and fall_capacitance
+
+The rule takes the charge into the pin over its own edge while the cell switches, over the swing, at the middle kit slew and the middle of the output's initial loads, the largest over side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty does not carry these figures yet, because with them OpenSTA misses the timed-path gate (signoff/pending, skreff:liberty:edge_capacitance); its rise_capacitance and fall_capacitance are the slow-swing figure above.
+
+| cell | pin | edge | slew ps | load fF | states | solver fF | ngspice fF | error % | of bound |
+|---|---|---|---|---|---|---|---|---|---|
+| a21oi_1 | A1 | rise | 122.47 | 6.698 | 1 | 1.9842 | 1.9818 | +0.12 | 0.02 |
+| a21oi_1 | A1 | fall | 122.47 | 6.698 | 1 | 1.9674 | 1.9659 | +0.08 | 0.02 |
+| a21oi_1 | A2 | rise | 122.47 | 6.698 | 1 | 2.0935 | 2.0933 | +0.01 | 0.00 |
+| a21oi_1 | A2 | fall | 122.47 | 6.698 | 1 | 1.9583 | 1.9569 | +0.07 | 0.01 |
+| a21oi_1 | B1 | rise | 122.47 | 6.698 | 3 | 2.1981 | 2.1974 | +0.03 | 0.01 |
+| a21oi_1 | B1 | fall | 122.47 | 6.698 | 3 | 1.8415 | 1.8409 | +0.03 | 0.01 |
+| inv_1 | A | rise | 122.47 | 8.915 | 1 | 2.1701 | 2.1695 | +0.03 | 0.01 |
+| inv_1 | A | fall | 122.47 | 8.915 | 1 | 1.9448 | 1.9437 | +0.06 | 0.01 |
+| inv_4 | A | rise | 122.47 | 17.833 | 1 | 8.8430 | 8.8408 | +0.02 | 0.01 |
+| inv_4 | A | fall | 122.47 | 17.833 | 1 | 8.2156 | 8.2040 | +0.14 | 0.05 |
+| nand2_2 | A | rise | 122.47 | 12.558 | 1 | 4.1570 | 4.1520 | +0.12 | 0.04 |
+| nand2_2 | A | fall | 122.47 | 12.558 | 1 | 3.9569 | 3.9540 | +0.07 | 0.02 |
+| nand2_2 | B | rise | 122.47 | 12.558 | 1 | 4.2798 | 4.2787 | +0.02 | 0.01 |
+| nand2_2 | B | fall | 122.47 | 12.558 | 1 | 3.9069 | 3.9045 | +0.06 | 0.02 |
+| nor3_1 | A | rise | 122.47 | 5.564 | 1 | 2.1503 | 2.1496 | +0.03 | 0.01 |
+| nor3_1 | A | fall | 122.47 | 5.564 | 1 | 1.9792 | 1.9780 | +0.06 | 0.01 |
+| nor3_1 | B | rise | 122.47 | 5.564 | 1 | 2.1681 | 2.1675 | +0.03 | 0.01 |
+| nor3_1 | B | fall | 122.47 | 5.564 | 1 | 1.8094 | 1.8091 | +0.01 | 0.00 |
+| nor3_1 | C | rise | 122.47 | 5.564 | 1 | 2.2046 | 2.2037 | +0.04 | 0.01 |
+| nor3_1 | C | fall | 122.47 | 5.564 | 1 | 1.6612 | 1.6606 | +0.03 | 0.01 |
+| o21ai_1 | A1 | rise | 122.47 | 6.689 | 1 | 2.0930 | 2.0926 | +0.02 | 0.00 |
+| o21ai_1 | A1 | fall | 122.47 | 6.689 | 1 | 1.9608 | 1.9593 | +0.08 | 0.02 |
+| o21ai_1 | A2 | rise | 122.47 | 6.689 | 1 | 2.1278 | 2.1272 | +0.03 | 0.01 |
+| o21ai_1 | A2 | fall | 122.47 | 6.689 | 1 | 1.7294 | 1.7288 | +0.03 | 0.01 |
+| o21ai_1 | B1 | rise | 122.47 | 6.689 | 3 | 1.8035 | 1.8019 | +0.09 | 0.02 |
+| o21ai_1 | B1 | fall | 122.47 | 6.689 | 3 | 1.6436 | 1.6426 | +0.06 | 0.01 |
+
 ## Points
 
 Edge capacitance is the charge into the pin over its own ramp, over the ramp's swing, with the output switching into the point's load.
@@ -175,12 +208,12 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | points missing the 3% or 1.5 ps target | 0 |
 | worst error, share of the bound | 0.259 |
 | median absolute error, % (delay and slew) | 0.150 |
-| pin capacitances (pin and side state) | 17 |
+| pin capacitances (pin and side state, and pin and edge at the rule's point) | 43 |
 | pin capacitances missing 3% or 0.1 fF | 0 |
 | worst pin capacitance error, share of the bound | 0.311 |
-| median solver time per point, ms | 7.42 |
-| median ngspice analysis time per point, ms | 241.10 |
-| solver wall time, s (all points, one thread) | 0.8 |
-| ngspice wall time, s (one model load included) | 72.6 |
+| median solver time per point, ms | 6.66 |
+| median ngspice analysis time per point, ms | 214.54 |
+| solver wall time, s (all points, one thread) | 1.0 |
+| ngspice wall time, s (one model load included) | 59.5 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

@@ -26,6 +26,39 @@ The table figure is the change of charge on the pin between the two DC states of
 | o21ai_1 | B1 | A1=0 A2=1 | 1.5360 | 1.5361 | -0.01 | 1.5361 | -0.01 | 0.00 |
 | o21ai_1 | B1 | A1=1 A2=1 | 1.5360 | 1.5362 | -0.01 | 1.5361 | -0.01 | 0.00 |
 
+## Edge rule for rise_capacitance and fall_capacitance
+
+The rule takes the charge into the pin over its own edge while the cell switches, over the swing, at the middle kit slew and the middle of the output's initial loads, the largest over side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty does not carry these figures yet, because with them OpenSTA misses the timed-path gate (signoff/pending, skreff:liberty:edge_capacitance); its rise_capacitance and fall_capacitance are the slow-swing figure above.
+
+| cell | pin | edge | slew ps | load fF | states | solver fF | ngspice fF | error % | of bound |
+|---|---|---|---|---|---|---|---|---|---|
+| a21oi_1 | A1 | rise | 122.47 | 3.247 | 1 | 1.5209 | 1.5204 | +0.03 | 0.00 |
+| a21oi_1 | A1 | fall | 122.47 | 3.247 | 1 | 1.5220 | 1.5175 | +0.29 | 0.04 |
+| a21oi_1 | A2 | rise | 122.47 | 3.247 | 1 | 1.6301 | 1.6310 | -0.06 | 0.01 |
+| a21oi_1 | A2 | fall | 122.47 | 3.247 | 1 | 1.5240 | 1.5203 | +0.24 | 0.04 |
+| a21oi_1 | B1 | rise | 122.47 | 3.247 | 3 | 1.7126 | 1.7102 | +0.14 | 0.02 |
+| a21oi_1 | B1 | fall | 122.47 | 3.247 | 3 | 1.4591 | 1.4594 | -0.02 | 0.00 |
+| inv_1 | A | rise | 122.47 | 4.953 | 1 | 1.6614 | 1.6607 | +0.04 | 0.01 |
+| inv_1 | A | fall | 122.47 | 4.953 | 1 | 1.5130 | 1.5120 | +0.06 | 0.01 |
+| inv_4 | A | rise | 122.47 | 9.903 | 1 | 7.0944 | 7.0911 | +0.05 | 0.02 |
+| inv_4 | A | fall | 122.47 | 9.903 | 1 | 6.0857 | 6.0819 | +0.06 | 0.02 |
+| nand2_2 | A | rise | 122.47 | 6.947 | 1 | 3.1101 | 3.1087 | +0.04 | 0.01 |
+| nand2_2 | A | fall | 122.47 | 6.947 | 1 | 3.0287 | 3.0269 | +0.06 | 0.02 |
+| nand2_2 | B | rise | 122.47 | 6.947 | 1 | 3.3047 | 3.3057 | -0.03 | 0.01 |
+| nand2_2 | B | fall | 122.47 | 6.947 | 1 | 3.0236 | 3.0217 | +0.06 | 0.02 |
+| nor3_1 | A | rise | 122.47 | 2.571 | 1 | 1.6507 | 1.6485 | +0.13 | 0.02 |
+| nor3_1 | A | fall | 122.47 | 2.571 | 1 | 1.5296 | 1.5245 | +0.34 | 0.05 |
+| nor3_1 | B | rise | 122.47 | 2.571 | 1 | 1.6637 | 1.6609 | +0.17 | 0.03 |
+| nor3_1 | B | fall | 122.47 | 2.571 | 1 | 1.4474 | 1.4448 | +0.18 | 0.03 |
+| nor3_1 | C | rise | 122.47 | 2.571 | 1 | 1.7348 | 1.7320 | +0.16 | 0.03 |
+| nor3_1 | C | fall | 122.47 | 2.571 | 1 | 1.4124 | 1.4134 | -0.07 | 0.01 |
+| o21ai_1 | A1 | rise | 122.47 | 3.245 | 1 | 1.6295 | 1.6302 | -0.04 | 0.01 |
+| o21ai_1 | A1 | fall | 122.47 | 3.245 | 1 | 1.5311 | 1.5265 | +0.30 | 0.05 |
+| o21ai_1 | A2 | rise | 122.47 | 3.245 | 1 | 1.6511 | 1.6509 | +0.01 | 0.00 |
+| o21ai_1 | A2 | fall | 122.47 | 3.245 | 1 | 1.4292 | 1.4291 | +0.00 | 0.00 |
+| o21ai_1 | B1 | rise | 122.47 | 3.245 | 3 | 1.3674 | 1.3664 | +0.08 | 0.01 |
+| o21ai_1 | B1 | fall | 122.47 | 3.245 | 3 | 1.2841 | 1.2835 | +0.05 | 0.01 |
+
 ## Points
 
 Edge capacitance is the charge into the pin over its own ramp, over the ramp's swing, with the output switching into the point's load.
@@ -175,12 +208,12 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | points missing the 3% or 1.5 ps target | 0 |
 | worst error, share of the bound | 0.311 |
 | median absolute error, % (delay and slew) | 0.198 |
-| pin capacitances (pin and side state) | 17 |
+| pin capacitances (pin and side state, and pin and edge at the rule's point) | 43 |
 | pin capacitances missing 3% or 0.1 fF | 0 |
 | worst pin capacitance error, share of the bound | 0.438 |
-| median solver time per point, ms | 7.31 |
-| median ngspice analysis time per point, ms | 226.45 |
-| solver wall time, s (all points, one thread) | 0.8 |
-| ngspice wall time, s (one model load included) | 68.8 |
+| median solver time per point, ms | 8.03 |
+| median ngspice analysis time per point, ms | 236.25 |
+| solver wall time, s (all points, one thread) | 1.1 |
+| ngspice wall time, s (one model load included) | 69.1 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

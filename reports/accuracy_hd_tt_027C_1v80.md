@@ -26,6 +26,39 @@ The table figure is the change of charge on the pin between the two DC states of
 | o21ai_1 | B1 | A1=0 A2=1 | 1.7436 | 1.7435 | +0.00 | 1.7436 | +0.00 | 0.00 |
 | o21ai_1 | B1 | A1=1 A2=1 | 1.7436 | 1.7436 | -0.00 | 1.7436 | +0.00 | 0.00 |
 
+## Edge rule for rise_capacitance and fall_capacitance
+
+The rule takes the charge into the pin over its own edge while the cell switches, over the swing, at the middle kit slew and the middle of the output's initial loads, the largest over side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty does not carry these figures yet, because with them OpenSTA misses the timed-path gate (signoff/pending, skreff:liberty:edge_capacitance); its rise_capacitance and fall_capacitance are the slow-swing figure above.
+
+| cell | pin | edge | slew ps | load fF | states | solver fF | ngspice fF | error % | of bound |
+|---|---|---|---|---|---|---|---|---|---|
+| a21oi_1 | A1 | rise | 122.47 | 5.904 | 1 | 1.7892 | 1.7878 | +0.08 | 0.01 |
+| a21oi_1 | A1 | fall | 122.47 | 5.904 | 1 | 1.7945 | 1.7935 | +0.05 | 0.01 |
+| a21oi_1 | A2 | rise | 122.47 | 5.904 | 1 | 1.9099 | 1.9105 | -0.03 | 0.01 |
+| a21oi_1 | A2 | fall | 122.47 | 5.904 | 1 | 1.7904 | 1.7893 | +0.06 | 0.01 |
+| a21oi_1 | B1 | rise | 122.47 | 5.904 | 3 | 2.0271 | 2.0263 | +0.04 | 0.01 |
+| a21oi_1 | B1 | fall | 122.47 | 5.904 | 3 | 1.6773 | 1.6768 | +0.03 | 0.01 |
+| inv_1 | A | rise | 122.47 | 8.409 | 1 | 1.9675 | 1.9665 | +0.05 | 0.01 |
+| inv_1 | A | fall | 122.47 | 8.409 | 1 | 1.7757 | 1.7746 | +0.07 | 0.01 |
+| inv_4 | A | rise | 122.47 | 16.816 | 1 | 8.2118 | 8.2094 | +0.03 | 0.01 |
+| inv_4 | A | fall | 122.47 | 16.816 | 1 | 7.3438 | 7.3381 | +0.08 | 0.03 |
+| nand2_2 | A | rise | 122.47 | 11.851 | 1 | 3.7070 | 3.7004 | +0.18 | 0.06 |
+| nand2_2 | A | fall | 122.47 | 11.851 | 1 | 3.5960 | 3.5934 | +0.07 | 0.02 |
+| nand2_2 | B | rise | 122.47 | 11.851 | 1 | 3.8934 | 3.8931 | +0.01 | 0.00 |
+| nand2_2 | B | fall | 122.47 | 11.851 | 1 | 3.5615 | 3.5590 | +0.07 | 0.02 |
+| nor3_1 | A | rise | 122.47 | 4.799 | 1 | 1.9701 | 1.9692 | +0.05 | 0.01 |
+| nor3_1 | A | fall | 122.47 | 4.799 | 1 | 1.8079 | 1.8063 | +0.09 | 0.02 |
+| nor3_1 | B | rise | 122.47 | 4.799 | 1 | 1.9901 | 1.9892 | +0.05 | 0.01 |
+| nor3_1 | B | fall | 122.47 | 4.799 | 1 | 1.6727 | 1.6710 | +0.10 | 0.02 |
+| nor3_1 | C | rise | 122.47 | 4.799 | 1 | 2.0415 | 2.0402 | +0.06 | 0.01 |
+| nor3_1 | C | fall | 122.47 | 4.799 | 1 | 1.5496 | 1.5500 | -0.02 | 0.00 |
+| o21ai_1 | A1 | rise | 122.47 | 5.905 | 1 | 1.9098 | 1.9099 | -0.00 | 0.00 |
+| o21ai_1 | A1 | fall | 122.47 | 5.905 | 1 | 1.7929 | 1.7920 | +0.05 | 0.01 |
+| o21ai_1 | A2 | rise | 122.47 | 5.905 | 1 | 1.9420 | 1.9417 | +0.02 | 0.00 |
+| o21ai_1 | A2 | fall | 122.47 | 5.905 | 1 | 1.5935 | 1.5933 | +0.01 | 0.00 |
+| o21ai_1 | B1 | rise | 122.47 | 5.905 | 3 | 1.6414 | 1.6391 | +0.14 | 0.02 |
+| o21ai_1 | B1 | fall | 122.47 | 5.905 | 3 | 1.5045 | 1.5036 | +0.07 | 0.01 |
+
 ## Points
 
 Edge capacitance is the charge into the pin over its own ramp, over the ramp's swing, with the output switching into the point's load.
@@ -175,12 +208,12 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | points missing the 3% or 1.5 ps target | 0 |
 | worst error, share of the bound | 0.200 |
 | median absolute error, % (delay and slew) | 0.142 |
-| pin capacitances (pin and side state) | 17 |
+| pin capacitances (pin and side state, and pin and edge at the rule's point) | 43 |
 | pin capacitances missing 3% or 0.1 fF | 0 |
 | worst pin capacitance error, share of the bound | 0.378 |
-| median solver time per point, ms | 8.46 |
-| median ngspice analysis time per point, ms | 222.90 |
-| solver wall time, s (all points, one thread) | 1.0 |
-| ngspice wall time, s (one model load included) | 69.7 |
+| median solver time per point, ms | 9.85 |
+| median ngspice analysis time per point, ms | 232.75 |
+| solver wall time, s (all points, one thread) | 1.4 |
+| ngspice wall time, s (one model load included) | 59.8 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

@@ -26,6 +26,39 @@ The table figure is the change of charge on the pin between the two DC states of
 | o21ai_1 | B1 | A1=0 A2=1 | 2.0054 | 2.0054 | -0.00 | 2.0054 | +0.00 | 0.00 |
 | o21ai_1 | B1 | A1=1 A2=1 | 2.0054 | 2.0054 | -0.00 | 2.0054 | +0.00 | 0.00 |
 
+## Edge rule for rise_capacitance and fall_capacitance
+
+The rule takes the charge into the pin over its own edge while the cell switches, over the swing, at the middle kit slew and the middle of the output's initial loads, the largest over side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty does not carry these figures yet, because with them OpenSTA misses the timed-path gate (signoff/pending, skreff:liberty:edge_capacitance); its rise_capacitance and fall_capacitance are the slow-swing figure above.
+
+| cell | pin | edge | slew ps | load fF | states | solver fF | ngspice fF | error % | of bound |
+|---|---|---|---|---|---|---|---|---|---|
+| a21oi_1 | A1 | rise | 122.47 | 5.751 | 1 | 2.1232 | 2.1221 | +0.05 | 0.01 |
+| a21oi_1 | A1 | fall | 122.47 | 5.751 | 1 | 2.1268 | 2.1240 | +0.13 | 0.03 |
+| a21oi_1 | A2 | rise | 122.47 | 5.751 | 1 | 2.2781 | 2.2781 | +0.00 | 0.00 |
+| a21oi_1 | A2 | fall | 122.47 | 5.751 | 1 | 2.1207 | 2.1179 | +0.13 | 0.03 |
+| a21oi_1 | B1 | rise | 122.47 | 5.751 | 3 | 2.3800 | 2.3791 | +0.04 | 0.01 |
+| a21oi_1 | B1 | fall | 122.47 | 5.751 | 3 | 1.9411 | 1.9393 | +0.09 | 0.02 |
+| inv_1 | A | rise | 122.47 | 8.314 | 1 | 2.3119 | 2.3104 | +0.06 | 0.01 |
+| inv_1 | A | fall | 122.47 | 8.314 | 1 | 2.0774 | 2.0754 | +0.10 | 0.02 |
+| inv_4 | A | rise | 122.47 | 16.629 | 1 | 9.6773 | 9.6745 | +0.03 | 0.01 |
+| inv_4 | A | fall | 122.47 | 16.629 | 1 | 8.6797 | 8.6625 | +0.20 | 0.07 |
+| nand2_2 | A | rise | 122.47 | 11.710 | 1 | 4.3645 | 4.3595 | +0.12 | 0.04 |
+| nand2_2 | A | fall | 122.47 | 11.710 | 1 | 4.2156 | 4.2108 | +0.12 | 0.04 |
+| nand2_2 | B | rise | 122.47 | 11.710 | 1 | 4.6171 | 4.6157 | +0.03 | 0.01 |
+| nand2_2 | B | fall | 122.47 | 11.710 | 1 | 4.1692 | 4.1649 | +0.10 | 0.03 |
+| nor3_1 | A | rise | 122.47 | 4.646 | 1 | 2.3083 | 2.3073 | +0.04 | 0.01 |
+| nor3_1 | A | fall | 122.47 | 4.646 | 1 | 2.1455 | 2.1434 | +0.10 | 0.02 |
+| nor3_1 | B | rise | 122.47 | 4.646 | 1 | 2.3399 | 2.3385 | +0.06 | 0.01 |
+| nor3_1 | B | fall | 122.47 | 4.646 | 1 | 1.9456 | 1.9439 | +0.09 | 0.02 |
+| nor3_1 | C | rise | 122.47 | 4.646 | 1 | 2.3993 | 2.3977 | +0.07 | 0.02 |
+| nor3_1 | C | fall | 122.47 | 4.646 | 1 | 1.7706 | 1.7699 | +0.04 | 0.01 |
+| o21ai_1 | A1 | rise | 122.47 | 5.745 | 1 | 2.2770 | 2.2771 | -0.00 | 0.00 |
+| o21ai_1 | A1 | fall | 122.47 | 5.745 | 1 | 2.1237 | 2.1213 | +0.11 | 0.02 |
+| o21ai_1 | A2 | rise | 122.47 | 5.745 | 1 | 2.3032 | 2.3025 | +0.03 | 0.01 |
+| o21ai_1 | A2 | fall | 122.47 | 5.745 | 1 | 1.8296 | 1.8285 | +0.06 | 0.01 |
+| o21ai_1 | B1 | rise | 122.47 | 5.745 | 3 | 1.8723 | 1.8699 | +0.13 | 0.02 |
+| o21ai_1 | B1 | fall | 122.47 | 5.745 | 3 | 1.7212 | 1.7195 | +0.10 | 0.02 |
+
 ## Points
 
 Edge capacitance is the charge into the pin over its own ramp, over the ramp's swing, with the output switching into the point's load.
@@ -175,12 +208,12 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | points missing the 3% or 1.5 ps target | 0 |
 | worst error, share of the bound | 0.265 |
 | median absolute error, % (delay and slew) | 0.179 |
-| pin capacitances (pin and side state) | 17 |
+| pin capacitances (pin and side state, and pin and edge at the rule's point) | 43 |
 | pin capacitances missing 3% or 0.1 fF | 0 |
 | worst pin capacitance error, share of the bound | 0.327 |
-| median solver time per point, ms | 6.92 |
-| median ngspice analysis time per point, ms | 204.99 |
-| solver wall time, s (all points, one thread) | 0.7 |
-| ngspice wall time, s (one model load included) | 51.2 |
+| median solver time per point, ms | 6.34 |
+| median ngspice analysis time per point, ms | 150.45 |
+| solver wall time, s (all points, one thread) | 0.9 |
+| ngspice wall time, s (one model load included) | 50.4 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

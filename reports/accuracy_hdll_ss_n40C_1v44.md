@@ -26,6 +26,39 @@ The table figure is the change of charge on the pin between the two DC states of
 | o21ai_1 | B1 | A1=0 A2=1 | 1.6353 | 1.6353 | -0.00 | 1.6353 | -0.00 | 0.00 |
 | o21ai_1 | B1 | A1=1 A2=1 | 1.6353 | 1.6353 | -0.00 | 1.6353 | -0.00 | 0.00 |
 
+## Edge rule for rise_capacitance and fall_capacitance
+
+The rule takes the charge into the pin over its own edge while the cell switches, over the swing, at the middle kit slew and the middle of the output's initial loads, the largest over side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty does not carry these figures yet, because with them OpenSTA misses the timed-path gate (signoff/pending, skreff:liberty:edge_capacitance); its rise_capacitance and fall_capacitance are the slow-swing figure above.
+
+| cell | pin | edge | slew ps | load fF | states | solver fF | ngspice fF | error % | of bound |
+|---|---|---|---|---|---|---|---|---|---|
+| a21oi_1 | A1 | rise | 122.47 | 3.129 | 1 | 1.6486 | 1.6486 | +0.00 | 0.00 |
+| a21oi_1 | A1 | fall | 122.47 | 3.129 | 1 | 1.6466 | 1.6411 | +0.33 | 0.05 |
+| a21oi_1 | A2 | rise | 122.47 | 3.129 | 1 | 1.7800 | 1.7809 | -0.05 | 0.01 |
+| a21oi_1 | A2 | fall | 122.47 | 3.129 | 1 | 1.6492 | 1.6446 | +0.28 | 0.05 |
+| a21oi_1 | B1 | rise | 122.47 | 3.129 | 3 | 1.7997 | 1.7984 | +0.08 | 0.01 |
+| a21oi_1 | B1 | fall | 122.47 | 3.129 | 3 | 1.5654 | 1.5651 | +0.02 | 0.00 |
+| inv_1 | A | rise | 122.47 | 4.747 | 1 | 1.7715 | 1.7707 | +0.05 | 0.01 |
+| inv_1 | A | fall | 122.47 | 4.747 | 1 | 1.6352 | 1.6337 | +0.09 | 0.02 |
+| inv_4 | A | rise | 122.47 | 9.495 | 1 | 7.3590 | 7.3555 | +0.05 | 0.02 |
+| inv_4 | A | fall | 122.47 | 9.495 | 1 | 6.5709 | 6.5639 | +0.11 | 0.04 |
+| nand2_2 | A | rise | 122.47 | 6.655 | 1 | 3.3459 | 3.3450 | +0.03 | 0.01 |
+| nand2_2 | A | fall | 122.47 | 6.655 | 1 | 3.2714 | 3.2681 | +0.10 | 0.03 |
+| nand2_2 | B | rise | 122.47 | 6.655 | 1 | 3.5841 | 3.5848 | -0.02 | 0.01 |
+| nand2_2 | B | fall | 122.47 | 6.655 | 1 | 3.2675 | 3.2645 | +0.09 | 0.03 |
+| nor3_1 | A | rise | 122.47 | 2.473 | 1 | 1.7540 | 1.7532 | +0.05 | 0.01 |
+| nor3_1 | A | fall | 122.47 | 2.473 | 1 | 1.6549 | 1.6488 | +0.37 | 0.06 |
+| nor3_1 | B | rise | 122.47 | 2.473 | 1 | 1.7629 | 1.7610 | +0.11 | 0.02 |
+| nor3_1 | B | fall | 122.47 | 2.473 | 1 | 1.5453 | 1.5419 | +0.22 | 0.03 |
+| nor3_1 | C | rise | 122.47 | 2.473 | 1 | 1.8121 | 1.8083 | +0.21 | 0.04 |
+| nor3_1 | C | fall | 122.47 | 2.473 | 1 | 1.5070 | 1.5066 | +0.03 | 0.00 |
+| o21ai_1 | A1 | rise | 122.47 | 3.128 | 1 | 1.7786 | 1.7793 | -0.04 | 0.01 |
+| o21ai_1 | A1 | fall | 122.47 | 3.128 | 1 | 1.6563 | 1.6509 | +0.33 | 0.05 |
+| o21ai_1 | A2 | rise | 122.47 | 3.128 | 1 | 1.7890 | 1.7886 | +0.03 | 0.00 |
+| o21ai_1 | A2 | fall | 122.47 | 3.128 | 1 | 1.5277 | 1.5267 | +0.07 | 0.01 |
+| o21ai_1 | B1 | rise | 122.47 | 3.128 | 3 | 1.4171 | 1.4161 | +0.07 | 0.01 |
+| o21ai_1 | B1 | fall | 122.47 | 3.128 | 3 | 1.3583 | 1.3564 | +0.14 | 0.02 |
+
 ## Points
 
 Edge capacitance is the charge into the pin over its own ramp, over the ramp's swing, with the output switching into the point's load.
@@ -175,12 +208,12 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | points missing the 3% or 1.5 ps target | 0 |
 | worst error, share of the bound | 0.263 |
 | median absolute error, % (delay and slew) | 0.268 |
-| pin capacitances (pin and side state) | 17 |
+| pin capacitances (pin and side state, and pin and edge at the rule's point) | 43 |
 | pin capacitances missing 3% or 0.1 fF | 0 |
 | worst pin capacitance error, share of the bound | 0.403 |
-| median solver time per point, ms | 6.67 |
-| median ngspice analysis time per point, ms | 176.55 |
-| solver wall time, s (all points, one thread) | 0.7 |
-| ngspice wall time, s (one model load included) | 54.3 |
+| median solver time per point, ms | 6.73 |
+| median ngspice analysis time per point, ms | 163.97 |
+| solver wall time, s (all points, one thread) | 0.9 |
+| ngspice wall time, s (one model load included) | 52.2 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

@@ -26,6 +26,39 @@ The table figure is the change of charge on the pin between the two DC states of
 | o21ai_1 | B1 | A1=0 A2=1 | 1.8677 | 1.8677 | +0.00 | 1.8677 | +0.00 | 0.00 |
 | o21ai_1 | B1 | A1=1 A2=1 | 1.8677 | 1.8678 | -0.00 | 1.8677 | +0.00 | 0.00 |
 
+## Edge rule for rise_capacitance and fall_capacitance
+
+The rule takes the charge into the pin over its own edge while the cell switches, over the swing, at the middle kit slew and the middle of the output's initial loads, the largest over side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty does not carry these figures yet, because with them OpenSTA misses the timed-path gate (signoff/pending, skreff:liberty:edge_capacitance); its rise_capacitance and fall_capacitance are the slow-swing figure above.
+
+| cell | pin | edge | slew ps | load fF | states | solver fF | ngspice fF | error % | of bound |
+|---|---|---|---|---|---|---|---|---|---|
+| a21oi_1 | A1 | rise | 122.47 | 5.188 | 1 | 1.9439 | 1.9432 | +0.04 | 0.01 |
+| a21oi_1 | A1 | fall | 122.47 | 5.188 | 1 | 1.9565 | 1.9547 | +0.09 | 0.02 |
+| a21oi_1 | A2 | rise | 122.47 | 5.188 | 1 | 2.0937 | 2.0944 | -0.03 | 0.01 |
+| a21oi_1 | A2 | fall | 122.47 | 5.188 | 1 | 1.9544 | 1.9527 | +0.09 | 0.02 |
+| a21oi_1 | B1 | rise | 122.47 | 5.188 | 3 | 2.1609 | 2.1597 | +0.06 | 0.01 |
+| a21oi_1 | B1 | fall | 122.47 | 5.188 | 3 | 1.7973 | 1.7964 | +0.05 | 0.01 |
+| inv_1 | A | rise | 122.47 | 7.562 | 1 | 2.1000 | 2.0989 | +0.05 | 0.01 |
+| inv_1 | A | fall | 122.47 | 7.562 | 1 | 1.9118 | 1.9100 | +0.10 | 0.02 |
+| inv_4 | A | rise | 122.47 | 15.124 | 1 | 8.9205 | 8.9169 | +0.04 | 0.01 |
+| inv_4 | A | fall | 122.47 | 15.124 | 1 | 7.8589 | 7.8499 | +0.11 | 0.04 |
+| nand2_2 | A | rise | 122.47 | 10.650 | 1 | 3.9691 | 3.9671 | +0.05 | 0.02 |
+| nand2_2 | A | fall | 122.47 | 10.650 | 1 | 3.8604 | 3.8563 | +0.11 | 0.04 |
+| nand2_2 | B | rise | 122.47 | 10.650 | 1 | 4.2301 | 4.2291 | +0.02 | 0.01 |
+| nand2_2 | B | fall | 122.47 | 10.650 | 1 | 3.8282 | 3.8247 | +0.09 | 0.03 |
+| nor3_1 | A | rise | 122.47 | 4.175 | 1 | 2.0884 | 2.0865 | +0.09 | 0.02 |
+| nor3_1 | A | fall | 122.47 | 4.175 | 1 | 1.9674 | 1.9635 | +0.20 | 0.04 |
+| nor3_1 | B | rise | 122.47 | 4.175 | 1 | 2.1148 | 2.1128 | +0.10 | 0.02 |
+| nor3_1 | B | fall | 122.47 | 4.175 | 1 | 1.8076 | 1.8052 | +0.14 | 0.02 |
+| nor3_1 | C | rise | 122.47 | 4.175 | 1 | 2.1906 | 2.1881 | +0.11 | 0.02 |
+| nor3_1 | C | fall | 122.47 | 4.175 | 1 | 1.6670 | 1.6672 | -0.01 | 0.00 |
+| o21ai_1 | A1 | rise | 122.47 | 5.184 | 1 | 2.0930 | 2.0932 | -0.01 | 0.00 |
+| o21ai_1 | A1 | fall | 122.47 | 5.184 | 1 | 1.9576 | 1.9559 | +0.09 | 0.02 |
+| o21ai_1 | A2 | rise | 122.47 | 5.184 | 1 | 2.1119 | 2.1113 | +0.03 | 0.01 |
+| o21ai_1 | A2 | fall | 122.47 | 5.184 | 1 | 1.7121 | 1.7114 | +0.04 | 0.01 |
+| o21ai_1 | B1 | rise | 122.47 | 5.184 | 3 | 1.6837 | 1.6814 | +0.14 | 0.02 |
+| o21ai_1 | B1 | fall | 122.47 | 5.184 | 3 | 1.5830 | 1.5816 | +0.09 | 0.01 |
+
 ## Points
 
 Edge capacitance is the charge into the pin over its own ramp, over the ramp's swing, with the output switching into the point's load.
@@ -175,12 +208,12 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | points missing the 3% or 1.5 ps target | 0 |
 | worst error, share of the bound | 0.344 |
 | median absolute error, % (delay and slew) | 0.158 |
-| pin capacitances (pin and side state) | 17 |
+| pin capacitances (pin and side state, and pin and edge at the rule's point) | 43 |
 | pin capacitances missing 3% or 0.1 fF | 0 |
 | worst pin capacitance error, share of the bound | 0.359 |
-| median solver time per point, ms | 6.03 |
-| median ngspice analysis time per point, ms | 183.60 |
-| solver wall time, s (all points, one thread) | 0.6 |
-| ngspice wall time, s (one model load included) | 52.1 |
+| median solver time per point, ms | 7.98 |
+| median ngspice analysis time per point, ms | 162.88 |
+| solver wall time, s (all points, one thread) | 1.2 |
+| ngspice wall time, s (one model load included) | 51.5 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

@@ -10,10 +10,10 @@ come from these runs on 2026-12-19, on this machine:
   three corners.
 - `make verify`: `skreff verify --points 3` for each library and corner, all six cells, seed
   1; the committed reports/accuracy_LIB_CORNER.md.
-- `skreff verify --lib hd --corner CORNER --points 10 --reports /tmp/release10` at each
-  corner, all six hd cells, seed 1, the point count of a release. This run was made before
-  the top Vsb plane moved from 2.0 to 2.3 V (design review, finding 24), and its reports
-  were not kept.
+- `make release-verify`: ten points per arc, edge and side state, both libraries, seed 1;
+  the committed reports/release/accuracy_LIB_CORNER.md.
+- `make verify` also runs `skreff verify --paths` for each library and corner; the committed
+  reports/paths_LIB_CORNER.md.
 - `make tables`, the committed reports/tables.md.
 
 ## Signoff's arcs items
@@ -57,6 +57,9 @@ at ss. hdll at ss is within 2.3 points of the bound, with nor3_1 furthest at 28.
 | hd, 10 points | tt_027C_1v80 | 340 | 0.20 | 0.15% | 0.38 |
 | hd, 10 points | ss_n40C_1v44 | 340 | 0.37 | 0.24% | 0.44 |
 | hd, 10 points | ff_100C_1v95 | 340 | 0.21 | 0.13% | 0.31 |
+| hdll, 10 points | tt_027C_1v80 | 340 | 0.38 | 0.18% | 0.36 |
+| hdll, 10 points | ss_n40C_1v44 | 340 | 0.38 | 0.29% | 0.40 |
+| hdll, 10 points | ff_100C_1v95 | 340 | 0.30 | 0.17% | 0.33 |
 
 No point missed the bound or the 3% or 1.5 ps target, and no edge capacitance missed 3% or
 0.1 fF. The worst hd pin capacitance is nand2_2 B with A=1 at each corner: ngspice's slow
@@ -67,6 +70,28 @@ was not looked into further.
 In the 3-point runs the solver took a median 6.0 to 8.5 ms a point, one point after another
 on one thread, and ngspice 177 to 241 ms of analysis time a point, about 30 times as long.
 Six runs shared an 8-core machine, three at a time.
+
+## Timed paths
+
+OpenSTA on the written Liberty against ngspice on four chains of 4 to 7 stages (a rising and
+a falling input edge each), every library and corner. The bound is 10% a path, the target 3%.
+
+| library | corner | worst path error | paths past 3% | worst stage error | worst path with the edge rule |
+|---|---|---|---|---|---|
+| hd | tt_027C_1v80 | -2.35% | 0 of 8 | 12.8% | -5.73% |
+| hd | ss_n40C_1v44 | -3.93% | 1 of 8 | 24.2% | -9.27% |
+| hd | ff_100C_1v95 | +2.20% | 0 of 8 | 20.1% | -3.43% |
+| hdll | tt_027C_1v80 | -2.84% | 0 of 8 | 13.1% | -7.50% |
+| hdll | ss_n40C_1v44 | -5.61% | 2 of 8 | 26.4% | -11.97% |
+| hdll | ff_100C_1v95 | +1.94% | 0 of 8 | 18.1% | -5.46% |
+
+Stage errors are far larger than path errors and of both signs. A stage's table is made with
+a straight ramp at its input, and inside a chain the input is the previous stage's curved
+waveform, so a stage can be 10 to 26% off while the path stays within 6%. The worst stage
+is hdll inv_4 driven by a21oi_1's falling output at ss_n40C_1v44 (path_c, -26%). The edge
+rule's rise_capacitance and fall_capacitance bring an inv_1 driving nand2_2 from 11.6% to
+4.8% slow at tt, but make every path faster on average (1.5 to 5.6%) and hdll path_c at ss
+misses with them, so they are not written (signoff/pending).
 
 ## hdll against a dedicated deck
 
