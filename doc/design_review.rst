@@ -6,7 +6,7 @@ of failure: ordinary operation, limits and mode changes, and budgets. Findings 1
 theirs. Findings 10 to 15 came up while the first cells were built and change the plan;
 findings 16 to 18 are the cases of a second reading of the plan. Findings 19 to 23 are the
 second review's, of the changed plan (fits at three temperatures, per-edge pin capacitance,
-the timed-path gate, the pending rule). Findings 24 and 25 came up when hdll was built. The figures of rows 10 to 15
+the timed-path gate, the pending rule). Findings 24 and 25 came up when hdll was built, finding 26 with the timed paths. The figures of rows 10 to 15
 come from runs at tt_027C_1v80 on 2026-12-19, before each fix; each row names its command.
 Each row names the test or run that covers it. A row whose
 test comes with later work says which part brings it, and that part stands on signoff/pending.
@@ -195,7 +195,9 @@ test comes with later work says which part brings it, and that part stands on si
        passes.
      - high
      - Once the effort gate is built no skreff:command:fit row may stand.
-     - Comes with fit (pending: skreff:command:fit).
+     - The rule now lives in ``skreff pending`` (src/pending.rs), which .ci/run calls, with a
+       case file per refused key in tests/cases/pending; the fit key joins it with fit
+       (pending: skreff:command:fit).
    * - 21
      - A wrong tau passes every check
      - The predicted delay tau(gh + p) does not depend on tau, so a doubled tau halves g and
@@ -246,3 +248,13 @@ test comes with later work says which part brings it, and that part stands on si
      - The edge's cross slope enters the value and both derivatives outside the grid.
      - tests/table.rs (derivatives against central differences past each edge and past a
        corner, continuity at the corner's edges).
+   * - 26
+     - A stage inside a chain is not the stage of its table
+     - Each table is made with a straight ramp at the input, but inside a chain the input is
+       the previous stage's curved waveform. ``skreff verify --paths`` finds single stages 10
+       to 26% off ngspice (hdll inv_4 after a21oi_1's falling output at ss_n40C_1v44, -26%),
+       of both signs, while every path stays within 6%.
+     - low
+     - None in NLDM, which has no input waveform shape; the path gate is what the team uses,
+       and the stage errors are reported beside it.
+     - The stage tables of reports/paths_LIB_CORNER.md.
