@@ -161,6 +161,26 @@ fn cell_list(root: &std::path::Path, lib: Lib, asked: &[String]) -> Result<Vec<S
     Ok(cells)
 }
 
+/// Every distinct device of the cells of the libraries, extracting missing netlists.
+fn devices_of(root: &std::path::Path, kit: &Kit, paths: &Paths, libs: &[String], cells: &[String]) -> Result<Vec<netlist::DeviceKey>> {
+    let mut devices = Vec::new();
+    for name in libs {
+        let lib = Lib::parse(name)?;
+        for cell in cell_list(root, lib, cells)? {
+            let (subckt, made) = netlist::ensure_netlist(kit, lib, &cell, &paths.netlists(lib))?;
+            if made {
+                say(format!("extracted {cell}"));
+            }
+            for key in subckt.device_keys() {
+                if !devices.contains(&key) {
+                    devices.push(key);
+                }
+            }
+        }
+    }
+    Ok(devices)
+}
+
 fn say(line: String) {
     eprintln!("{line}");
 }
@@ -190,21 +210,7 @@ fn run() -> Result<()> {
         }
 
         Command::Sweep { lib, corner, temp, cells } => {
-            let mut devices = Vec::new();
-            for name in lib {
-                let lib = Lib::parse(&name)?;
-                for cell in cell_list(&root, lib, &cells)? {
-                    let (subckt, made) = netlist::ensure_netlist(&kit, lib, &cell, &paths.netlists(lib))?;
-                    if made {
-                        say(format!("extracted {cell}"));
-                    }
-                    for key in subckt.device_keys() {
-                        if !devices.contains(&key) {
-                            devices.push(key);
-                        }
-                    }
-                }
-            }
+            let devices = devices_of(&root, &kit, &paths, &lib, &cells)?;
             let temps = if temp.is_empty() { vec![27.0] } else { temp };
             let mut processes: Vec<(String, Vec<f64>)> = Vec::new();
             for entry in &corner {
@@ -335,21 +341,7 @@ fn run() -> Result<()> {
         }
 
         Command::Tables { lib, corner, points, seed, reports } => {
-            let mut devices = Vec::new();
-            for name in &lib {
-                let lib = Lib::parse(name)?;
-                for cell in cell_list(&root, lib, &[])? {
-                    let (subckt, made) = netlist::ensure_netlist(&kit, lib, &cell, &paths.netlists(lib))?;
-                    if made {
-                        say(format!("extracted {cell}"));
-                    }
-                    for key in subckt.device_keys() {
-                        if !devices.contains(&key) {
-                            devices.push(key);
-                        }
-                    }
-                }
-            }
+            let devices = devices_of(&root, &kit, &paths, &lib, &[])?;
             let lib = lib.join(",");
             let corners = corner.iter().map(|name| Corner::parse(name)).collect::<Result<Vec<_>>>()?;
             let request = tables::Request {

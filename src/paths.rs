@@ -10,7 +10,6 @@ use crate::characterise::{Prepared, Session};
 use crate::logic::Sense;
 use crate::measure::{Edge, Thresholds};
 use crate::solver::{RAILS, Waveform};
-use crate::sweep;
 use crate::verify::{self, median, worst_index};
 
 pub const CHAIN_FOLDER: &str = "tests/cases/paths";
@@ -704,18 +703,13 @@ pub fn run(session: &Session, liberty_path: &Path, reports: &Path, say: &mut dyn
     }
 
     // ngspice
-    let netlists: Vec<PathBuf> = prepared
-        .iter()
-        .map(|(_, p)| session.paths.netlists(session.lib).join(format!("{}.spice", p.cell.name)))
-        .map(|p| fs::canonicalize(&p).with_context(|| format!("missing netlist {}", p.display())))
-        .collect::<Result<_>>()?;
+    let netlists = verify::netlist_paths(session, &cells.values().copied().collect::<Vec<_>>())?;
     let deck = render_deck(&template, session, &with_stages, &cells, &netlists, &runs)?;
     let spice_folder = folder.join("ngspice");
     fs::create_dir_all(&spice_folder)?;
     say(format!("ngspice: {} chain transients in {}", runs.len(), spice_folder.display()));
     let started = Instant::now();
-    let log = sweep::run_ngspice(&spice_folder, &deck)?;
-    sweep::check_temperatures(&log, &vec![session.corner.temp; runs.len()])?;
+    let log = verify::simulate_deck(session, &spice_folder, &deck, runs.len())?;
     let ngspice_wall = started.elapsed().as_secs_f64();
     let arities: Vec<usize> = cases.iter().map(|c| c.stages.len() + 1).collect();
     for (case, numbers) in cases.iter_mut().zip(parse_path_results(&log, &arities)?) {

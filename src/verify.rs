@@ -393,8 +393,17 @@ pub fn run_folder(session: &Session, what: &str) -> Result<PathBuf> {
     Ok(folder)
 }
 
+/// Absolute paths of the cells' plain netlists, as the decks include them.
+pub fn netlist_paths(session: &Session, cells: &[&Prepared]) -> Result<Vec<PathBuf>> {
+    cells
+        .iter()
+        .map(|p| session.paths.netlists(session.lib).join(format!("{}.spice", p.cell.name)))
+        .map(|p| fs::canonicalize(&p).with_context(|| format!("missing netlist {}", p.display())))
+        .collect()
+}
+
 /// One ngspice process in its own folder; every analysis must run at the corner's temperature.
-fn simulate_deck(session: &Session, folder: &Path, deck: &str, analyses: usize) -> Result<String> {
+pub fn simulate_deck(session: &Session, folder: &Path, deck: &str, analyses: usize) -> Result<String> {
     let log = sweep::run_ngspice(folder, deck)?;
     sweep::check_temperatures(&log, &vec![session.corner.temp; analyses]).with_context(|| format!("in {}", folder.join("ngspice.log").display()))?;
     Ok(log)
@@ -470,12 +479,8 @@ pub fn run(session: &Session, cells: &[String], points: usize, seed: u64, libert
     }
 
     // ngspice, one process per deck beside the solver
-    let netlists: Vec<PathBuf> = prepared
-        .iter()
-        .map(|p| session.paths.netlists(session.lib).join(format!("{}.spice", p.cell.name)))
-        .map(|p| fs::canonicalize(&p).with_context(|| format!("missing netlist {}", p.display())))
-        .collect::<Result<_>>()?;
     let references: Vec<&Prepared> = prepared.iter().collect();
+    let netlists = netlist_paths(session, &references)?;
     let pin_deck = render_pin_deck(&pin_template, session, &references, &netlists, &pin_cases)?;
     let pin_folder = run_folder(session, "pincharge")?;
     let transient_folder = run_folder(session, "verify")?;

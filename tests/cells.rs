@@ -1,4 +1,6 @@
-use std::path::{Path, PathBuf};
+mod common;
+
+use std::path::Path;
 use std::process::{Command, Output};
 
 use skreff::characterise::{self, ArcPoint, Paths, Prepared, Session};
@@ -9,20 +11,10 @@ use skreff::logic::{parse_function, truth_table_of};
 use skreff::measure::{Edge, Timing};
 use skreff::netlist;
 use skreff::sweep;
+use common::{measured, root, scratch_dir};
 
 const CORNER: &str = "tt_027C_1v80";
 const HD_CELLS: [&str; 6] = ["inv_1", "inv_4", "nand2_2", "nor3_1", "a21oi_1", "o21ai_1"];
-
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-fn scratch_dir(label: &str) -> PathBuf {
-    let nanos = std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH).unwrap().as_nanos();
-    let dir = std::env::temp_dir().join(format!("skreff_{label}_{}_{nanos}", std::process::id()));
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
-}
 
 fn session(build: &Path) -> Session {
     let paths = Paths { root: root(), build: build.to_path_buf() };
@@ -170,15 +162,6 @@ fn load_search_on_known_slews() {
 }
 
 // INV_1 AGAINST HAND AND NGSPICE
-fn measured(log: &str, name: &str) -> f64 {
-    let line = log
-        .lines()
-        .find(|line| line.trim_start().starts_with(name))
-        .unwrap_or_else(|| panic!("no {name} in the ngspice log:\n{log}"));
-    let value = line.split('=').nth(1).unwrap().split_whitespace().next().unwrap();
-    value.parse().unwrap_or_else(|_| panic!("bad {name}: {line}"))
-}
-
 #[test]
 fn inv_1_max_capacitance_against_ngspice() {
     let build = scratch_dir("cells_max_cap");

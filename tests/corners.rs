@@ -1,3 +1,5 @@
+mod common;
+
 use std::path::PathBuf;
 
 use skreff::characterise::{Paths, Prepared, Session};
@@ -5,19 +7,9 @@ use skreff::corner::Corner;
 use skreff::kit::{Kit, Lib};
 use skreff::measure::Edge;
 use skreff::solver::MAX_EXCESS;
+use common::{root, scratch_dir};
 
 const CELLS: [&str; 6] = ["inv_1", "nand2_2", "inv_4", "nor3_1", "a21oi_1", "o21ai_1"];
-
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-fn scratch_dir(label: &str) -> PathBuf {
-    let nanos = std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH).unwrap().as_nanos();
-    let dir = std::env::temp_dir().join(format!("skreff_{label}_{}_{nanos}", std::process::id()));
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
-}
 
 /// The six cells of both libraries at one corner.
 fn prepared(corner: &str, build: &PathBuf) -> Vec<Prepared> {

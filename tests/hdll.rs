@@ -1,4 +1,6 @@
-use std::path::{Path, PathBuf};
+mod common;
+
+use std::path::Path;
 
 use skreff::characterise::{Paths, Prepared, Session};
 use skreff::corner::Corner;
@@ -6,19 +8,9 @@ use skreff::kit::{Kit, Lib};
 use skreff::measure::Edge;
 use skreff::netlist::{self, Subckt};
 use skreff::sweep;
+use common::{measured, root, scratch_dir};
 
 const CORNER: &str = "tt_027C_1v80";
-
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-fn scratch_dir(label: &str) -> PathBuf {
-    let nanos = std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH).unwrap().as_nanos();
-    let dir = std::env::temp_dir().join(format!("skreff_{label}_{}_{nanos}", std::process::id()));
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
-}
 
 fn session(build: &Path) -> Session {
     let paths = Paths { root: root(), build: build.to_path_buf() };
@@ -44,15 +36,6 @@ fn written_out(cell: &Subckt) -> Subckt {
     }
     let mut cells = netlist::parse_library(&text, "written out").unwrap();
     cells.remove(0)
-}
-
-fn measured(log: &str, name: &str) -> f64 {
-    let line = log
-        .lines()
-        .find(|line| line.trim_start().starts_with(name))
-        .unwrap_or_else(|| panic!("no {name} in the ngspice log:\n{log}"));
-    let value = line.split('=').nth(1).unwrap().split_whitespace().next().unwrap();
-    value.parse().unwrap_or_else(|_| panic!("bad {name}: {line}"))
 }
 
 // MULTIPLIER

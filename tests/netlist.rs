@@ -1,7 +1,10 @@
+mod common;
+
 use std::path::{Path, PathBuf};
 
 use skreff::kit::{Kit, Lib};
 use skreff::netlist::{self, DeviceKey, ExtractOutcome, Polarity, Subckt};
+use common::{scratch_dir};
 
 fn test_file(relative: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests").join(relative)
@@ -25,13 +28,6 @@ fn case_error(relative: &str) -> String {
         Ok(cells) => panic!("{relative} parsed into {} cells, expected an error", cells.len()),
         Err(error) => format!("{error:#}"),
     }
-}
-
-fn scratch_dir(label: &str) -> PathBuf {
-    let nanos = std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH).unwrap().as_nanos();
-    let dir = std::env::temp_dir().join(format!("skreff_{label}_{}_{nanos}", std::process::id()));
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
 }
 
 fn key(model: &str, w: f64, l: f64) -> DeviceKey {

@@ -1,5 +1,7 @@
+mod common;
+
 use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 use skreff::characterise::Prepared;
 use skreff::liberty::{Arc, Cell, Conditions, HeaderUnits, InputPin, OutputPin, library_footer, write_cell, write_header};
@@ -10,16 +12,10 @@ use skreff::paths::{
 };
 use skreff::solver::Waveform;
 use skreff::verify::worst_index;
+use common::{scratch_dir};
 
 fn case(relative: &str) -> String {
     std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests").join(relative)).unwrap()
-}
-
-fn scratch_dir(label: &str) -> PathBuf {
-    let nanos = std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH).unwrap().as_nanos();
-    let dir = std::env::temp_dir().join(format!("skreff_{label}_{}_{nanos}", std::process::id()));
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
 }
 
 fn stage(instance: &str, cell: &str, pin: &str, input: &str, output: &str) -> Stage {

@@ -1,20 +1,16 @@
+mod common;
+
 use std::path::{Path, PathBuf};
 
 use skreff::kit::Kit;
 use skreff::netlist::DeviceKey;
 use skreff::sweep::{self, Job, SweepRequest};
 use skreff::table::{self, MAX_FILE_BYTES};
+use common::{scratch_dir};
 
 fn case(name: &str) -> String {
     let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name);
     std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()))
-}
-
-fn scratch_dir(label: &str) -> PathBuf {
-    let nanos = std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH).unwrap().as_nanos();
-    let dir = std::env::temp_dir().join(format!("skreff_{label}_{}_{nanos}", std::process::id()));
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
 }
 
 fn error_text<T: std::fmt::Debug>(result: anyhow::Result<T>) -> String {

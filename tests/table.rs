@@ -1,16 +1,10 @@
-use std::path::PathBuf;
+mod common;
 
 use skreff::netlist::Polarity;
 use skreff::table::{self, Curve, DeviceTable, Lookup, MAX_FILE_BYTES, Surface, TableData, TableHeader, monotone_slopes};
+use common::{scratch_dir};
 
 const STEP: f64 = 1e-6;
-
-fn scratch_dir(label: &str) -> PathBuf {
-    let nanos = std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH).unwrap().as_nanos();
-    let dir = std::env::temp_dir().join(format!("skreff_{label}_{}_{nanos}", std::process::id()));
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
-}
 
 fn error_text<T>(result: anyhow::Result<T>) -> String {
     match result {

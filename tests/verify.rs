@@ -1,6 +1,7 @@
 use skreff::rng::SplitMix;
 use skreff::measure::Edge;
-use skreff::verify::{PinCase, capacitance_error, draw_points, edge_capacitance, median, misses_bound, normalised_error, parse_pin_charges, parse_results, worst_index};
+use skreff::measure::Timing;
+use skreff::verify::{Case, PinCase, capacitance_error, edge_rule, draw_points, edge_capacitance, median, misses_bound, normalised_error, parse_pin_charges, parse_results, worst_index};
 
 // BOUND
 #[test]
@@ -162,4 +163,43 @@ fn pin_error_is_the_worse_edge_in_both_orders() {
 fn a_pin_without_an_ngspice_figure_fails() {
     assert!(pin_case(4.0e-15, None, Some(4.0e-15)).error().is_err());
     assert!(pin_case(4.0e-15, Some(4.0e-15), None).error().is_err());
+}
+
+// EDGE RULE
+fn rule_case(side_state: usize, solver: f64, reference: Option<f64>) -> Case {
+    Case {
+        cell: "sky130_fd_sc_hd__a21oi_1".into(),
+        pin: "B1".into(),
+        output: "Y".into(),
+        input_edge: Edge::Rise,
+        output_edge: Edge::Fall,
+        side_state,
+        side: String::new(),
+        slew: 122.474e-12,
+        load: 5.9e-15,
+        solver: Timing { delay: 5e-11, slew: 4e-11 },
+        solver_capacitance: solver,
+        solver_seconds: 0.0,
+        reference: None,
+        reference_capacitance: reference,
+        rule: true,
+    }
+}
+
+#[test]
+fn edge_rule_takes_the_greatest_state_in_both_orders() {
+    let small = rule_case(0, 1.8e-15, Some(1.75e-15));
+    let large = rule_case(1, 2.0e-15, Some(2.2e-15));
+    for cases in [[&small, &large], [&large, &small]] {
+        let (solver, reference, share) = edge_rule(&cases).unwrap();
+        assert_eq!((solver, reference), (2.0e-15, 2.2e-15));
+        assert!(share > 1.0, "2.0 against 2.2 fF is past 0.1 fF: {share}");
+    }
+}
+
+#[test]
+fn edge_rule_without_cases_or_ngspice_figure_fails() {
+    assert!(edge_rule(&[]).is_err());
+    let missing = rule_case(0, 1.8e-15, None);
+    assert!(edge_rule(&[&missing]).unwrap_err().to_string().contains("no ngspice charge"));
 }

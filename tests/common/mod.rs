@@ -1,0 +1,26 @@
+// Each test binary uses its own share of these.
+#![allow(dead_code)]
+
+use std::path::PathBuf;
+
+pub fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+/// A fresh folder under the system's temporary folder, unique to this process and moment.
+pub fn scratch_dir(label: &str) -> PathBuf {
+    let nanos = std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH).unwrap().as_nanos();
+    let dir = std::env::temp_dir().join(format!("skreff_{label}_{}_{nanos}", std::process::id()));
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+/// The value of an ngspice `meas` line NAME = VALUE.
+pub fn measured(log: &str, name: &str) -> f64 {
+    let line = log
+        .lines()
+        .find(|line| line.trim_start().starts_with(name))
+        .unwrap_or_else(|| panic!("no {name} in the ngspice log:\n{log}"));
+    let value = line.split('=').nth(1).unwrap().split_whitespace().next().unwrap();
+    value.parse().unwrap_or_else(|_| panic!("bad {name}: {line}"))
+}

@@ -86,9 +86,10 @@ over its own rising or falling edge while the cell switches, over the swing, wit
 kit slew (122.5 ps) at the input and the middle of the output's seven initial loads, the
 largest over the side states. A fast edge ends before the output has moved much, so these
 figures are 5 to 25% under the slow one. verify checks them against ngspice, and the timed
-paths are run with them beside the written Liberty, but they are not written: with them every
-path comes out 1.5 to 5.6% fast on average and hdll's path_c at ss_n40C_1v44 misses 10%
-(signoff/pending). The header
+paths are run with them beside the written Liberty, but they are not written: with them the
+paths of each library and corner come out 1.5 to 5.6% fast on average and hdll's path_c at
+ss_n40C_1v44 misses 10% (`make verify`, both libraries at the three sample corners,
+2026-12-19; signoff/pending). The header
 copies units, thresholds and derate from the kit's tt_025C_1v80 Liberty and writes the
 conditions, nom values and voltage_map of the corner.
 
