@@ -20,7 +20,7 @@ LIBS_FIRST ?= libs
 timed = start=$$(date +%s); $(MAKE) --no-print-directory $(1) LIBS_FIRST=; status=$$?; \
 	echo "=== make $(1): $$(( $$(date +%s) - start )) s"; test $$status -eq 0
 
-.PHONY: all skreff netlists sweep lib merge libs test sta synth verify release-verify tables check signoff clean
+.PHONY: all skreff netlists sweep lib merge libs test sta synth verify release-verify tables fit check signoff clean
 
 all: libs
 
@@ -73,6 +73,10 @@ synth: $(LIBS_FIRST)
 	  TMPDIR=/tmp yosys -q -l build/synth/map.txt -s synth/map.ys || exit 1; \
 	  ! grep -q "^Warning:" build/synth/map.txt || { grep "^Warning:" build/synth/map.txt; exit 1; }; \
 	done
+
+# the chapter's delay models at the three tt temperatures
+fit: $(SKREFF)
+	$(SKREFF) fit $(call cell_list,$(LIBRARIES))
 
 # the table-lookup score of reports/tables.md
 tables: sweep

@@ -6,7 +6,8 @@ of failure: ordinary operation, limits and mode changes, and budgets. Findings 1
 theirs. Findings 10 to 15 came up while the first cells were built and change the plan;
 findings 16 to 18 are the cases of a second reading of the plan. Findings 19 to 23 are the
 second review's, of the changed plan (fits at three temperatures, per-edge pin capacitance,
-the timed-path gate, the pending rule). Findings 24 and 25 came up when hdll was built, finding 26 with the timed paths. The figures of rows 10 to 15
+the timed-path gate, the pending rule). Findings 24 and 25 came up when hdll was built, finding 26 with the timed paths,
+and findings 27 to 31 with ``skreff fit``. The figures of rows 10 to 15
 come from runs at tt_027C_1v80 on 2026-12-19, before each fix; each row names its command.
 Each row names the test or run that covers it. A row whose
 test comes with later work says which part brings it, and that part stands on signoff/pending.
@@ -187,8 +188,11 @@ test comes with later work says which part brings it, and that part stands on si
      - high
      - A step as a breakpoint with a charge-conserving jump, exempt from the 2% rule once;
        ngspice gets a 1 fs edge.
-     - Not built yet: the solver takes ramps only, and ``skreff sim --slew 0p`` is refused
-       with an error (tests/cells.rs); it comes with fit (pending: skreff:command:fit).
+     - tests/solver.rs (a step into an RC against its closed form; a step through a coupling
+       capacitance that jumps by the charge share and then settles; a 0.9 V jump taken at
+       once while later steps keep the 2% limit); tests/step.rs (inv_1 at 5 fF against
+       ngspice, the 0.5 fF case a listed miss, finding 27); fit's step cross-checks in
+       reports/fit_LIB.md.
    * - 20
      - The effort gate can stand on the pending list with CI green
      - .ci/run rejects only verify, accuracy, arcs and reference rows, so a fit row with a miss
@@ -225,8 +229,11 @@ test comes with later work says which part brings it, and that part stands on si
      - The 0.7 factor depends on which loads are chosen
      - tpd/(Reff CL) on inv_1 spreads 6 times over the index.
      - medium
-     - The factor is the slope of tpd against Reff CL over the five loads.
-     - Comes with fit (pending: skreff:command:fit).
+     - The factor is the slope of tpd against Reff CL over the five loads, 1 to 8 times
+       inv_1's input capacitance; tpd/(Reff(CL + CD)) is given beside it as its range.
+     - The 0.7 factor section of reports/fit_LIB.md, with inv_1's step and matched-ramp
+       delays at four times its input capacitance against ngspice in its cross-checks;
+       tests/fit.rs (the slope recovered from delays made with it).
    * - 24
      - Vsb planes stop at 2.0 V
      - At ff_100C_1v95 a 10 ps edge into 0.5 fF pulls hdll nor3_1's lower pfet stack node to
@@ -258,3 +265,53 @@ test comes with later work says which part brings it, and that part stands on si
      - None in NLDM, which has no input waveform shape; the path gate is what the team uses,
        and the stage errors are reported beside it.
      - The stage tables of reports/paths_LIB_CORNER.md.
+   * - 27
+     - A step into a small load leaves the table grid
+     - The step's overlap and channel charge push inv_1's output about 1 V past its rail at
+       0.5 fF, past the Vds and Vsb axes: ``skreff sim inv_1 --arc A:Y --slew 0p --load 0.5f``
+       stops 0.505 V past the grid at 10 fs; 1.5 fF is the smallest load that solves.
+     - low
+     - None: the run stops with an error naming cell, arc and time, never a number. Wider
+       axes do not fit the 50 KB table limit. The fit's loads start at inv_1's own input
+       capacitance (2.06 fF at tt_027C_1v80), inside the grid.
+     - tests/step.rs (the 0.5 fF comparison with ngspice stays in as a listed miss; the error
+       is asserted).
+   * - 28
+     - The output's terminal charge is not what a driver sees
+     - CD taken as the charge on the output's own device terminals came out 12 to 54% under
+       ngspice for stacked cells (nor3_1 with A=1: 1.48 against 3.22 fF), because the charge
+       of internal nodes that follow the output through conducting devices is drawn through
+       the output too. A slow ramp on the output in ngspice measured the stack's current
+       instead, hundreds of femtofarads.
+     - medium
+     - CD is the low-frequency capacitance at the output with the inputs held, from the
+       solver's Jacobians at 20 Gauss-Legendre biases (internal nodes eliminated), and
+       ngspice measures the same figure by AC analysis at 1 MHz at the same biases.
+     - Fit's CD cross-checks (two input states of every cell, each corner) in
+       reports/fit_LIB.md; tests/fit.rs runs them for inv_1.
+   * - 29
+     - Sessions of one process share a sweep folder
+     - ``skreff fit hd`` solves its three temperatures at once; each swept the sizing pair's
+       pfets into build/runs/sweep_tt_PID, and one read another's output: "ngspice wrote no
+       build/runs/sweep_tt_23718/sweep_125C_0.txt".
+     - medium
+     - A session sweeps in a folder named after its corner (sweep_tt_125C_1v80_PID).
+     - ``skreff fit hd,hdll`` at the three tt temperatures.
+   * - 30
+     - A NaN reached the table lookup
+     - ``skreff sim inv_1 --arc A:Y --slew 0p --load 5f`` panicked (exit 101): the zero-length
+       ramp gave a NaN, and the lookup unwrapped a failed comparison.
+     - high
+     - The lookup refuses a bias that is not finite; a voltage, charge or current that is not
+       finite stops the solver at once with the time, and the caller adds cell and arc.
+     - tests/table.rs (a NaN and an infinity handed to the lookup); tests/solver.rs (a NaN
+       drive in the transient and in the DC start).
+   * - 31
+     - The linear delay model does not fit the index
+     - Over the kit's seven slews and seven loads the least-squares plane of eqs 4.19 and 4.20
+       misses the solver by up to 226 ps (hd inv_1 rise at tt_027C_1v80), most points past
+       5% or 2 ps: the delay is not linear in the input slew at small loads.
+     - low
+     - None: the model is reported with its residuals and never used for timing, which the
+       NLDM tables carry.
+     - The linear model section of reports/fit_LIB.md.

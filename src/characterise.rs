@@ -48,10 +48,10 @@ impl Paths {
         self.build.join("tables")
     }
 
-    pub fn sweep_run(&self, process: &str) -> PathBuf {
+    pub fn sweep_run(&self, label: &str) -> PathBuf {
         self.build
             .join("runs")
-            .join(format!("sweep_{}_{}", process, std::process::id()))
+            .join(format!("sweep_{}_{}", label, std::process::id()))
     }
 }
 
@@ -94,8 +94,10 @@ impl Session {
         Prepared::new(subckt, tables, self.corner.vdd, self.thresholds.clone())
     }
 
+    /// Sweeps missing tables at the session's corner, in a run folder of that corner, so that
+    /// sessions at other temperatures of the same process can sweep beside it.
     pub fn sweep(&self, devices: &[netlist::DeviceKey]) -> Result<Vec<PathBuf>> {
-        let run = self.paths.sweep_run(&self.corner.process);
+        let run = self.paths.sweep_run(&self.corner.name);
         let request = sweep::SweepRequest {
             root: &self.paths.root,
             kit: &self.kit,
@@ -201,8 +203,8 @@ impl Prepared {
 
     /// One transient of an arc at one side state; `load` in farads, `slew` in seconds.
     pub fn simulate(&self, pin: &str, output: &str, input_edge: Edge, side_state: usize, slew: f64, load: f64) -> Result<ArcPoint> {
-        if !(slew > 0.0 && slew.is_finite()) || !(load >= 0.0 && load.is_finite()) {
-            bail!("{}: slew {slew:e} s and load {load:e} F must be finite, the slew above zero (an ideal step is not solved yet)", self.cell.name);
+        if !(slew >= 0.0 && slew.is_finite()) || !(load >= 0.0 && load.is_finite()) {
+            bail!("{}: slew {slew:e} s and load {load:e} F must be finite and not negative", self.cell.name);
         }
         let bit = self.pin_bit(pin)?;
         let truth = self.truth(output)?;
@@ -237,11 +239,12 @@ impl Prepared {
             .with_context(|| format!("{} {}->{} {} at slew {:.2} ps, load {:.3} fF", self.cell.name, pin, output, input_edge.name(), slew * 1e12, load * 1e15))?;
         let timing = measure::timing(&self.thresholds, self.vdd, input_edge, &ramp, output_edge, &trace.time, &trace.node(out))?;
 
-        // charge over the ramp; the ramp's end is a breakpoint, so the trace holds it
+        // charge over the ramp; the ramp's end is a breakpoint, so the trace holds it (twice for
+        // a step, before and after the jump)
         let end = trace
             .time
             .iter()
-            .position(|&t| (t - duration).abs() <= 1e-9 * duration)
+            .rposition(|&t| (t - duration).abs() <= 1e-9 * duration)
             .context("the transient has no point at the end of the input ramp")?;
         let charge_at = |index: usize| {
             let x = nalgebra::DVector::from_column_slice(&trace.values[index]);

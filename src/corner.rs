@@ -95,6 +95,19 @@ impl Corner {
         !QUALIFIED_TEMPS.contains(&self.temp)
     }
 
+    /// Note for an extrapolated temperature
+    pub fn extrapolation_note(&self) -> Option<String> {
+        if !self.is_extrapolated() {
+            return None;
+        }
+        Some(format!(
+            "note: {} lies outside {} to {} C and is extrapolated",
+            self.name,
+            QUALIFIED_TEMPS.start(),
+            QUALIFIED_TEMPS.end()
+        ))
+    }
+
     pub fn resolve(corner: Option<&str>, temp: Option<f64>, vdd: Option<f64>) -> Result<Corner> {
         match corner {
             None => Corner::from_parts("tt", temp.unwrap_or(DEFAULT_TEMP), vdd),
@@ -220,6 +233,17 @@ mod tests {
         assert!(!at(125.0));
         assert!(at(126.0));
         assert!(!at(27.0));
+    }
+
+    #[test]
+    fn extrapolation_notes() {
+        // Temperatures are whole degrees, so 126 and -41 lie just past the limits.
+        let note = |temp: f64| Corner::from_parts("tt", temp, None).unwrap().extrapolation_note();
+        assert_eq!(note(126.0).as_deref(), Some("note: tt_126C_1v80 lies outside -40 to 125 C and is extrapolated"));
+        assert_eq!(note(-41.0).as_deref(), Some("note: tt_n41C_1v80 lies outside -40 to 125 C and is extrapolated"));
+        assert_eq!(note(125.0), None);
+        assert_eq!(note(-40.0), None);
+        assert_eq!(note(27.0), None);
     }
 
     #[test]

@@ -1,5 +1,6 @@
 pub mod characterise;
 pub mod corner;
+pub mod fit;
 pub mod kit;
 pub mod liberty;
 pub mod logic;

@@ -32,8 +32,8 @@ struct CornerArgs {
 impl CornerArgs {
     fn resolve(&self) -> Result<Corner> {
         let corner = Corner::resolve(self.corner.as_deref(), self.temp, self.vdd)?;
-        if corner.is_extrapolated() {
-            eprintln!("note: {} lies outside -40 to 125 C and is extrapolated", corner.name);
+        if let Some(note) = corner.extrapolation_note() {
+            eprintln!("{note}");
         }
         Ok(corner)
     }
@@ -70,7 +70,7 @@ enum Command {
         /// PIN:OUTPUT
         #[arg(long)]
         arc: String,
-        #[arg(long)]
+        #[arg(long, allow_hyphen_values = true)]
         slew: String,
         #[arg(long)]
         load: String,
@@ -124,6 +124,19 @@ enum Command {
         points: usize,
         #[arg(long, default_value_t = 1)]
         seed: u64,
+        #[arg(long, default_value = "reports")]
+        reports: PathBuf,
+    },
+    /// The chapter's delay models per cell and arc: Reff, the 0.7 factor, gamma and x, p, the linear model
+    Fit {
+        /// libraries; with both, each report sets them side by side
+        #[arg(value_delimiter = ',', default_value = "hd")]
+        lib: Vec<String>,
+        /// full corner names; default the three tt temperatures
+        #[arg(long, value_delimiter = ',')]
+        corner: Vec<String>,
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
         #[arg(long, default_value = "reports")]
         reports: PathBuf,
     },
@@ -210,19 +223,26 @@ fn run() -> Result<()> {
         }
 
         Command::Sweep { lib, corner, temp, cells } => {
-            let devices = devices_of(&root, &kit, &paths, &lib, &cells)?;
             let temps = if temp.is_empty() { vec![27.0] } else { temp };
             let mut processes: Vec<(String, Vec<f64>)> = Vec::new();
             for entry in &corner {
-                let (process, wanted) = match Corner::parse(entry) {
-                    Ok(full) => (full.process.clone(), vec![full.temp]),
-                    Err(_) => (Corner::resolve(Some(entry), Some(temps[0]), None)?.process, temps.clone()),
+                let wanted = match Corner::parse(entry) {
+                    Ok(full) => vec![full],
+                    Err(_) => temps.iter().map(|&t| Corner::resolve(Some(entry), Some(t), None)).collect::<Result<Vec<_>>>()?,
                 };
-                match processes.iter_mut().find(|(p, _)| *p == process) {
-                    Some((_, list)) => list.extend(wanted.into_iter().filter(|t| !list.contains(t)).collect::<Vec<_>>()),
-                    None => processes.push((process, wanted)),
+                for swept in wanted {
+                    match processes.iter_mut().find(|(p, _)| *p == swept.process) {
+                        Some((_, list)) if list.contains(&swept.temp) => continue,
+                        Some((_, list)) => list.push(swept.temp),
+                        None => processes.push((swept.process.clone(), vec![swept.temp])),
+                    }
+                    if let Some(note) = swept.extrapolation_note() {
+                        eprintln!("{note}");
+                    }
                 }
             }
+
+            let devices = devices_of(&root, &kit, &paths, &lib, &cells)?;
             let results: Vec<Result<Vec<PathBuf>>> = {
                 use rayon::prelude::*;
                 processes
@@ -341,9 +361,13 @@ fn run() -> Result<()> {
         }
 
         Command::Tables { lib, corner, points, seed, reports } => {
+            let corners = corner.iter().map(|name| Corner::parse(name)).collect::<Result<Vec<_>>>()?;
+            for note in corners.iter().filter_map(Corner::extrapolation_note) {
+                eprintln!("{note}");
+            }
+
             let devices = devices_of(&root, &kit, &paths, &lib, &[])?;
             let lib = lib.join(",");
-            let corners = corner.iter().map(|name| Corner::parse(name)).collect::<Result<Vec<_>>>()?;
             let request = tables::Request {
                 root: &root,
                 build: &cli.build,
@@ -357,6 +381,40 @@ fn run() -> Result<()> {
             };
             let (path, met) = tables::run(&request)?;
             say(format!("wrote {}: {}", path.display(), if met { "every figure meets 1%" } else { "a figure misses the 1% target" }));
+        }
+
+        Command::Fit { lib, corner, cells, reports } => {
+            let names: Vec<String> = if corner.is_empty() { skreff::fit::CORNERS.iter().map(|c| c.to_string()).collect() } else { corner };
+            let corners = names.iter().map(|name| Corner::parse(name)).collect::<Result<Vec<_>>>()?;
+            for corner in &corners {
+                if let Some(note) = corner.extrapolation_note() {
+                    eprintln!("{note}");
+                }
+            }
+            let libs = lib.iter().map(|name| Lib::parse(name)).collect::<Result<Vec<_>>>()?;
+            let started = std::time::Instant::now();
+            let mut fits = Vec::new();
+            for &lib in &libs {
+                let cells = cell_list(&root, lib, &cells)?;
+                fits.push(skreff::fit::fit_library(&root, &cli.build, &kit, lib, &corners, &cells, &say)?);
+            }
+            let seconds = started.elapsed().as_secs_f64();
+            let command = format!("skreff fit {} --corner {}", libs.iter().map(|l| l.name()).collect::<Vec<_>>().join(","), names.join(","));
+            std::fs::create_dir_all(&reports)?;
+            let mut missed = Vec::new();
+            for (index, fit) in fits.iter().enumerate() {
+                let other = fits.iter().enumerate().find(|(i, _)| *i != index).map(|(_, f)| f);
+                let text = skreff::fit::report(fit, other, &command, &verify::today(), seconds)?;
+                let path = reports.join(format!("fit_{}.md", fit.lib));
+                skreff::table::write_atomic(&path, text.as_bytes())?;
+                say(format!("wrote {}", path.display()));
+                for corner in &fit.corners {
+                    missed.extend(corner.checks.iter().filter(|c| !c.passed).map(|c| format!("{} {}: {}", fit.lib, corner.corner.name, c.what)));
+                }
+            }
+            if !missed.is_empty() {
+                bail!("{} cross-checks missed their bounds:\n  {}", missed.len(), missed.join("\n  "));
+            }
         }
 
         Command::Pending { file } => {

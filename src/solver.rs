@@ -20,9 +20,12 @@ pub const MAX_EXCESS: f64 = 0.2;
 const ABSOLUTE_VOLTAGE: f64 = 1e-6;
 const RELATIVE_VOLTAGE: f64 = 1e-3;
 const RESIDUAL_CURRENT: f64 = 1e-12;
+const RESIDUAL_CHARGE: f64 = 1e-22;
 const NEWTON_STEP_LIMIT: f64 = 0.3;
+const STEP_FIRST: f64 = 10e-15;
 
-/// Voltage of a driven node against time.
+/// Voltage of a driven node against time. A ramp of zero duration is an ideal step, which
+/// takes its final level at `start`.
 #[derive(Clone, Debug, PartialEq)]
 pub enum Waveform {
     Dc(f64),
@@ -34,9 +37,20 @@ impl Waveform {
         match *self {
             Waveform::Dc(value) => value,
             Waveform::Ramp { start, duration, from, to } => {
+                if duration <= 0.0 {
+                    return if time >= start { to } else { from };
+                }
                 let share = ((time - start) / duration).clamp(0.0, 1.0);
                 from + (to - from) * share
             }
+        }
+    }
+
+    /// Level just before `time`: differs from `at` only at the instant of a step.
+    pub fn before(&self, time: f64) -> f64 {
+        match *self {
+            Waveform::Ramp { start, duration, from, .. } if duration <= 0.0 && time == start => from,
+            _ => self.at(time),
         }
     }
 
@@ -46,7 +60,33 @@ impl Waveform {
             Waveform::Ramp { start, duration, .. } => vec![start, start + duration],
         }
     }
+
+    fn step_time(&self) -> Option<f64> {
+        match *self {
+            Waveform::Ramp { start, duration, from, to } if duration <= 0.0 && from != to => Some(start),
+            _ => None,
+        }
+    }
 }
+
+/// Which side of a driven step a system is evaluated on.
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Side {
+    Before,
+    After,
+}
+
+/// A node voltage or current that is not finite; the transient stops on it at once.
+#[derive(Debug)]
+pub struct NonFinite(pub String);
+
+impl std::fmt::Display for NonFinite {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        f.write_str(&self.0)
+    }
+}
+
+impl std::error::Error for NonFinite {}
 
 #[derive(Clone, Copy, Debug, PartialEq)]
 enum Node {
@@ -78,7 +118,7 @@ const S: usize = 2;
 const B: usize = 3;
 
 /// One device at terminal voltages v (D, G, S, B), from its table.
-pub fn evaluate(table: &DeviceTable, polarity: Polarity, multiplier: f64, v: [f64; 4]) -> Stamp {
+pub fn evaluate(table: &DeviceTable, polarity: Polarity, multiplier: f64, v: [f64; 4]) -> Result<Stamp> {
     let sign = match polarity {
         Polarity::N => 1.0,
         Polarity::P => -1.0,
@@ -90,7 +130,7 @@ pub fn evaluate(table: &DeviceTable, polarity: Polarity, multiplier: f64, v: [f6
     let vgs = w[G] - w[source];
     let vds = w[drain] - w[source];
     let vsb = w[source] - w[B];
-    let sample = table.sample(vgs, vds, vsb);
+    let sample = table.sample(vgs, vds, vsb)?;
 
     let partials = |l: &crate::table::Lookup| -> [f64; 4] {
         let mut d = [0.0; 4];
@@ -131,7 +171,7 @@ pub fn evaluate(table: &DeviceTable, polarity: Polarity, multiplier: f64, v: [f6
             stamp.d_charge[B][k] -= multiplier * d[k];
         }
     }
-    stamp
+    Ok(stamp)
 }
 
 /// A cell with its rails, driven inputs and loads, ready to solve.
@@ -231,19 +271,24 @@ impl Circuit {
         times
     }
 
-    fn voltage(&self, node: Node, x: &DVector<f64>, time: f64) -> f64 {
-        match node {
-            Node::Fixed(i) => self.fixed[i].1.at(time),
-            Node::Unknown(i) => x[i],
+    fn voltage(&self, node: Node, x: &DVector<f64>, time: f64, side: Side) -> f64 {
+        match (node, side) {
+            (Node::Fixed(i), Side::After) => self.fixed[i].1.at(time),
+            (Node::Fixed(i), Side::Before) => self.fixed[i].1.before(time),
+            (Node::Unknown(i), _) => x[i],
         }
     }
 
-    fn system(&self, x: &DVector<f64>, time: f64, gmin: f64) -> System {
-        self.system_anchored(x, time, gmin, None)
+    fn system(&self, x: &DVector<f64>, time: f64, gmin: f64) -> Result<System> {
+        self.system_anchored(x, time, Side::After, gmin, None)
     }
 
     /// Node charges and currents with gmin from every solved node to ground, or to `anchor`.
-    fn system_anchored(&self, x: &DVector<f64>, time: f64, gmin: f64, anchor: Option<&DVector<f64>>) -> System {
+    /// A voltage, charge or current that is not finite is a `NonFinite` error.
+    fn system_anchored(&self, x: &DVector<f64>, time: f64, side: Side, gmin: f64, anchor: Option<&DVector<f64>>) -> Result<System> {
+        if let Some(i) = x.iter().position(|v| !v.is_finite()) {
+            return Err(NonFinite(format!("node {} is at {} V", self.unknowns[i], x[i])).into());
+        }
         let n = self.unknowns.len();
         let mut system = System {
             charge: DVector::zeros(n),
@@ -259,8 +304,8 @@ impl Circuit {
             system.d_current[(i, i)] = gmin;
         }
         for device in &self.devices {
-            let v = device.terminals.map(|t| self.voltage(t, x, time));
-            let stamp = evaluate(&device.table, device.polarity, device.multiplier, v);
+            let v = device.terminals.map(|t| self.voltage(t, x, time, side));
+            let stamp = evaluate(&device.table, device.polarity, device.multiplier, v).map_err(|e| NonFinite(format!("{e:#}")))?;
             system.excess = system.excess.max(stamp.excess);
             for (a, terminal) in device.terminals.iter().enumerate() {
                 let Node::Unknown(row) = *terminal else { continue };
@@ -273,7 +318,11 @@ impl Circuit {
                 }
             }
         }
-        system
+        let finite = |m: &[f64]| m.iter().all(|v| v.is_finite());
+        if !(finite(system.charge.as_slice()) && finite(system.current.as_slice()) && finite(system.d_charge.as_slice()) && finite(system.d_current.as_slice())) {
+            return Err(NonFinite(format!("a node charge or current is not finite ({})", self.describe(x))).into());
+        }
+        Ok(system)
     }
 
     /// Total device charge on a node (driven or solved), as the node's source sees it.
@@ -285,8 +334,8 @@ impl Circuit {
         };
         let mut total = 0.0;
         for device in &self.devices {
-            let v = device.terminals.map(|t| self.voltage(t, x, time));
-            let stamp = evaluate(&device.table, device.polarity, device.multiplier, v);
+            let v = device.terminals.map(|t| self.voltage(t, x, time, Side::After));
+            let stamp = evaluate(&device.table, device.polarity, device.multiplier, v)?;
             for (a, terminal) in device.terminals.iter().enumerate() {
                 if *terminal == target {
                     total += stamp.charge[a];
@@ -297,14 +346,27 @@ impl Circuit {
     }
 
     /// Farthest distance past the table grid of any device lookup at one point, volts.
-    pub fn excess(&self, x: &DVector<f64>, time: f64) -> f64 {
-        self.system(x, time, GMIN).excess
+    pub fn excess(&self, x: &DVector<f64>, time: f64) -> Result<f64> {
+        Ok(self.system(x, time, GMIN)?.excess)
     }
 
     /// Charges and DC currents of the solved nodes at one point, gmin included.
-    pub fn node_totals(&self, x: &DVector<f64>, time: f64) -> (DVector<f64>, DVector<f64>) {
-        let system = self.system(x, time, GMIN);
-        (system.charge, system.current)
+    pub fn node_totals(&self, x: &DVector<f64>, time: f64) -> Result<(DVector<f64>, DVector<f64>)> {
+        let system = self.system(x, time, GMIN)?;
+        Ok((system.charge, system.current))
+    }
+
+    /// Jacobians of the solved nodes' charges and currents at one point, gmin included:
+    /// (d charge / d voltage, d current / d voltage).
+    pub fn jacobians(&self, x: &DVector<f64>, time: f64) -> Result<(DMatrix<f64>, DMatrix<f64>)> {
+        let system = self.system(x, time, GMIN)?;
+        Ok((system.d_charge, system.d_current))
+    }
+
+    /// The same with the drive just before a step at `time`.
+    pub fn node_totals_before(&self, x: &DVector<f64>, time: f64) -> Result<(DVector<f64>, DVector<f64>)> {
+        let system = self.system_anchored(x, time, Side::Before, GMIN, None)?;
+        Ok((system.charge, system.current))
     }
 
     fn describe(&self, x: &DVector<f64>) -> String {
@@ -317,10 +379,17 @@ impl Circuit {
     }
 
     // DC
-    /// Operating point at `time`, by Newton from the logic levels in `guess`. Stepping gmin
-    /// from 1e-3 S down holds the nodes to the guess, not to ground: a pfet stack held near
-    /// 0 V by 1 mS sits far off the table grid and Newton wanders there.
+    /// Operating point at `time`, by Newton from the logic levels in `guess`, with the drive
+    /// just before any step at that time. Stepping gmin from 1e-3 S down holds the nodes to
+    /// the guess, not to ground: a pfet stack held near 0 V by 1 mS sits far off the table
+    /// grid and Newton wanders there.
     pub fn operating_point(&self, time: f64, guess: &[f64]) -> Result<DVector<f64>> {
+        self.find_operating_point(time, guess).map_err(|error| {
+            if error.is::<NonFinite>() { at_time(error, time) } else { error }
+        })
+    }
+
+    fn find_operating_point(&self, time: f64, guess: &[f64]) -> Result<DVector<f64>> {
         let anchor = DVector::from_column_slice(guess);
         let mut x = anchor.clone();
         let mut gmin = GMIN_START;
@@ -333,7 +402,7 @@ impl Circuit {
         x = self
             .newton_dc(x, time, GMIN, None)
             .with_context(|| format!("DC operating point did not converge at gmin {GMIN:.0e} S"))?;
-        let system = self.system(&x, time, GMIN);
+        let system = self.system_anchored(&x, time, Side::Before, GMIN, None)?;
         if system.excess > MAX_EXCESS {
             bail!("DC operating point leaves the table grid by {:.3} V ({})", system.excess, self.describe(&x));
         }
@@ -342,11 +411,11 @@ impl Circuit {
 
     fn newton_dc(&self, mut x: DVector<f64>, time: f64, gmin: f64, anchor: Option<&DVector<f64>>) -> Result<DVector<f64>> {
         for _ in 0..MAX_NEWTON {
-            let system = self.system_anchored(&x, time, gmin, anchor);
+            let system = self.system_anchored(&x, time, Side::Before, gmin, anchor)?;
             let delta = solve(&system.d_current, &(-&system.current))?;
             let step = damp(&delta);
             x += &step;
-            let after = self.system_anchored(&x, time, gmin, anchor);
+            let after = self.system_anchored(&x, time, Side::Before, gmin, anchor)?;
             if converged(&step, &x) && after.current.amax() < RESIDUAL_CURRENT {
                 return Ok(x);
             }
@@ -356,16 +425,40 @@ impl Circuit {
 
     // TRANSIENT
     /// Trapezoidal integration on charge from the DC point at time zero, until `done` says so.
+    /// A driven step is a breakpoint: the node charges are held across it, the truncation
+    /// history starts again after it and the jump itself is exempt from the voltage-step limit.
     pub fn transient(&self, guess: &[f64], settings: &Settings, done: &dyn Fn(f64, &DVector<f64>) -> bool) -> Result<Trace> {
         let mut x = self.operating_point(0.0, guess)?;
         let mut time = 0.0;
-        let mut now = self.system(&x, time, GMIN);
+        let mut now = self.system_anchored(&x, time, Side::Before, GMIN, None)?;
         let mut trace = Trace { time: vec![0.0], values: vec![x.iter().copied().collect()], max_excess: now.excess, extrapolated: 0 };
         let mut history: Vec<(f64, DVector<f64>)> = vec![(0.0, now.charge.clone())];
         let breakpoints = self.breakpoints();
+        let mut steps: Vec<f64> = self.fixed.iter().filter_map(|(_, w)| w.step_time()).collect();
+        steps.sort_by(f64::total_cmp);
+        steps.dedup();
+        let mut next_jump = 0;
         let mut step = settings.first_step;
+        if !(step > 0.0 && step.is_finite()) {
+            bail!("first time step {step:e} s must be finite and above zero");
+        }
 
         for _ in 0..MAX_STEPS {
+            // driven step
+            if next_jump < steps.len() && steps[next_jump] <= time {
+                if steps[next_jump] < time {
+                    bail!("step input at {:.3} ps was passed without a breakpoint", steps[next_jump] * 1e12);
+                }
+                next_jump += 1;
+                x = self.jump(&x, &now, time).map_err(|e| at_time(e, time))?;
+                now = self.system(&x, time, GMIN).map_err(|e| at_time(e, time))?;
+                trace.time.push(time);
+                trace.values.push(x.iter().copied().collect());
+                trace.max_excess = trace.max_excess.max(now.excess);
+                history = vec![(time, now.charge.clone())];
+                step = settings.first_step;
+            }
+
             if done(time, &x) {
                 return Ok(trace);
             }
@@ -392,6 +485,7 @@ impl Circuit {
                         }
                         h *= (0.9 / ratio.cbrt()).clamp(0.1, 0.5);
                     }
+                    Err(error) if error.is::<NonFinite>() => return Err(at_time(error, time + h)),
                     Err(_) => h *= 0.5,
                 }
                 halvings += 1;
@@ -407,6 +501,11 @@ impl Circuit {
             let (next, system, ratio) = accepted;
 
             time += h;
+            if let Some(&jump) = steps.get(next_jump) {
+                if (time - jump).abs() <= 1e-9 * h {
+                    time = jump;
+                }
+            }
             x = next;
             if system.excess > MAX_EXCESS {
                 bail!("solution leaves the table grid by {:.3} V at {:.3} ps ({})", system.excess, time * 1e12, self.describe(&x));
@@ -427,6 +526,26 @@ impl Circuit {
         bail!("transient hit {} steps at {:.3} ps ({})", MAX_STEPS, time * 1e12, self.describe(&x))
     }
 
+    /// Node voltages just after the driven steps at `time`: Newton on Q(x, after) = Q(before),
+    /// with no current flowing during the jump.
+    fn jump(&self, x: &DVector<f64>, before: &System, time: f64) -> Result<DVector<f64>> {
+        let mut guess = x.clone();
+        for _ in 0..MAX_NEWTON {
+            let system = self.system(&guess, time, GMIN)?;
+            let residual = &system.charge - &before.charge;
+            let delta = solve(&system.d_charge, &(-&residual))?;
+            let step = damp(&delta);
+            guess += &step;
+            if converged(&step, &guess) {
+                let system = self.system(&guess, time, GMIN)?;
+                if (&system.charge - &before.charge).amax() < RESIDUAL_CHARGE {
+                    return Ok(guess);
+                }
+            }
+        }
+        bail!("charge-conserving jump did not converge in {} Newton iterations ({})", MAX_NEWTON, self.describe(&guess))
+    }
+
     fn input_moving(&self, time: f64) -> bool {
         self.fixed.iter().any(|(_, w)| match *w {
             Waveform::Ramp { start, duration, .. } => time >= start - 1e-18 && time < start + duration,
@@ -438,14 +557,14 @@ impl Circuit {
         let next_time = time + h;
         let mut guess = x.clone();
         for _ in 0..MAX_NEWTON {
-            let system = self.system(&guess, next_time, GMIN);
+            let system = self.system(&guess, next_time, GMIN)?;
             let residual = &system.charge - &now.charge + (&system.current + &now.current) * (h / 2.0);
             let jacobian = &system.d_charge + &system.d_current * (h / 2.0);
             let delta = solve(&jacobian, &(-&residual))?;
             let step = damp(&delta);
             guess += &step;
             if converged(&step, &guess) {
-                let system = self.system(&guess, next_time, GMIN);
+                let system = self.system(&guess, next_time, GMIN)?;
                 let residual = &system.charge - &now.charge + (&system.current + &now.current) * (h / 2.0);
                 if residual.amax() * 2.0 / h < RESIDUAL_CURRENT {
                     return Ok((guess, system));
@@ -454,6 +573,10 @@ impl Circuit {
         }
         bail!("Newton did not converge")
     }
+}
+
+fn at_time(error: anyhow::Error, time: f64) -> anyhow::Error {
+    error.context(format!("at {:.3} ps", time * 1e12))
 }
 
 fn solve(matrix: &DMatrix<f64>, rhs: &DVector<f64>) -> Result<DVector<f64>> {
@@ -515,10 +638,12 @@ pub struct Settings {
 }
 
 impl Settings {
-    /// Steps for a ramp of `duration` on a supply `vdd`.
+    /// Steps for a ramp of `duration` on a supply `vdd`; a zero duration is a step, after
+    /// which the solver starts again at 10 fs.
     pub fn for_ramp(duration: f64, vdd: f64) -> Settings {
+        let first_step = if duration > 0.0 { (duration / 50.0).min(1e-12) } else { STEP_FIRST };
         Settings {
-            first_step: (duration / 50.0).min(1e-12),
+            first_step,
             max_step: 1e-9,
             ramp_step: duration / 10.0,
             voltage_tolerance: 2e-4 * vdd,

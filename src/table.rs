@@ -73,15 +73,16 @@ pub fn monotone_slopes(axis: &[f64], values: &[f64]) -> Vec<f64> {
 
 fn locate(axis: &[f64], x: f64) -> usize {
     let last = axis.len() - 2;
-    if x <= axis[0] {
+    // a NaN takes the first interval and comes back as NaN, never a panic
+    if !(x > axis[0]) {
         return 0;
     }
     if x >= axis[last + 1] {
         return last;
     }
-    match axis.binary_search_by(|a| a.partial_cmp(&x).unwrap()) {
+    match axis.binary_search_by(|a| a.total_cmp(&x)) {
         Ok(i) => i.min(last),
-        Err(i) => i - 1,
+        Err(i) => i.saturating_sub(1).min(last),
     }
 }
 
@@ -313,7 +314,11 @@ impl DeviceTable {
     }
 
     /// All four quantities at a source-referred bias (vds >= 0 expected, mirrored for pfets).
-    pub fn sample(&self, vgs: f64, vds: f64, vsb: f64) -> DeviceSample {
+    /// A bias that is not finite is an error.
+    pub fn sample(&self, vgs: f64, vds: f64, vsb: f64) -> Result<DeviceSample> {
+        if !(vgs.is_finite() && vds.is_finite() && vsb.is_finite()) {
+            bail!("{}: lookup at Vgs {vgs} V, Vds {vds} V, Vsb {vsb} V is not finite", self.device);
+        }
         let (k, weight) = self.plane_pair(vsb);
         let (vth, vth_slope) = self.threshold(k, weight);
         let id_surface = &self.id.surfaces[0];
@@ -323,13 +328,13 @@ impl DeviceTable {
             .max(past(vds, id_surface.y[0], *id_surface.y.last().unwrap()))
             .max(past(vgs, q_surface.x[0], *q_surface.x.last().unwrap()))
             .max(past(vsb, self.vsb[0], *self.vsb.last().unwrap()));
-        DeviceSample {
+        Ok(DeviceSample {
             id: self.blend(&self.id, vgs, vds, k, weight, vth, vth_slope),
             qg: self.blend(&self.qg, vgs, vds, k, weight, vth, vth_slope),
             qd: self.blend(&self.qd, vgs, vds, k, weight, vth, vth_slope),
             qs: self.blend(&self.qs, vgs, vds, k, weight, vth, vth_slope),
             excess,
-        }
+        })
     }
 }
 

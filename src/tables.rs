@@ -358,7 +358,7 @@ pub fn check_corner(request: &CornerRequest) -> Result<CornerCheck> {
         for (number, point) in points.iter().enumerate() {
             let nodes: Vec<&[f64]> = (0..GAUSS_NODES.len()).map(|n| slice(run_index(number, Some(n)))).collect();
             let reference = reference_values(point, slice(run_index(number, None)), &nodes);
-            let sample = device_table.sample(point.vgs, point.vds, point.vsb);
+            let sample = device_table.sample(point.vgs, point.vds, point.vsb)?;
             let table = [sample.id.value, sample.qg.value, sample.qd.value, sample.qs.value];
             if table.iter().chain(&reference).any(|v| !v.is_finite()) {
                 bail!("{} at point {number}: a value is not finite", device.id());

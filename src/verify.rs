@@ -154,11 +154,14 @@ impl PinCase {
 }
 
 // NGSPICE DECK
+/// Rise time of an ideal step in ngspice: PULSE and PWL with a zero rise take the print step.
+pub const STEP_RISE: f64 = 1e-15;
+
 fn pwl(waveform: &Waveform) -> String {
     match *waveform {
         Waveform::Dc(level) => format!("[ 0 {level} 1 {level} ]"),
         Waveform::Ramp { start, duration, from, to } => {
-            format!("[ 0 {from} {:e} {from} {:e} {to} ]", start.max(0.0), start + duration)
+            format!("[ 0 {from} {:e} {from} {:e} {to} ]", start.max(0.0), start + duration.max(STEP_RISE))
         }
     }
 }
@@ -249,7 +252,7 @@ pub fn render_deck(template: &str, session: &Session, cells: &[&Prepared], netli
         for (name, level) in [("tdelay", levels.0), ("tlower", levels.1), ("tupper", levels.2)] {
             writeln!(runs, "meas tran {name} when v({out})={level} {direction}=1")?;
         }
-        writeln!(runs, "meas tran qin integ i(vin_{index}_{}) from=0 to={:e}", case.pin.to_lowercase(), duration)?;
+        writeln!(runs, "meas tran qin integ i(vin_{index}_{}) from=0 to={:e}", case.pin.to_lowercase(), duration.max(STEP_RISE))?;
         writeln!(runs, "echo RESULT {number} $&tdelay $&tlower $&tupper $&qin")?;
         writeln!(runs, "rusage time")?;
         for input in &cell.inputs {
@@ -377,6 +380,20 @@ pub fn edge_capacitance(source_charge: f64, input_edge: Edge, vdd: f64) -> f64 {
         Edge::Fall => -vdd,
     };
     -source_charge / swing
+}
+
+/// ngspice's delay, slew and pin charge of every case, one process in `folder`; each case's
+/// solver figures must be in place, because they size its window. Returns each analysis's time.
+pub fn reference_transients(session: &Session, template: &str, cells: &[&Prepared], netlists: &[PathBuf], folder: &Path, cases: &mut [Case]) -> Result<Vec<f64>> {
+    let deck = render_deck(template, session, cells, netlists, cases)?;
+    let log = simulate_deck(session, folder, &deck, cases.len())?;
+    let (results, per_point) = parse_results(&log, cases.len())?;
+    for (case, [delay, lower, upper, charge]) in cases.iter_mut().zip(results) {
+        let cell = cells.iter().find(|p| p.cell.name == case.cell).context("case of an unknown cell")?;
+        case.reference = Some(reference_timing(&cell.thresholds, case, cell.vdd, [delay, lower, upper])?);
+        case.reference_capacitance = Some(edge_capacitance(charge, case.input_edge, cell.vdd));
+    }
+    Ok(per_point)
 }
 
 /// A fresh run folder of one worker under BUILD/runs.
@@ -518,17 +535,10 @@ pub fn run(session: &Session, cells: &[String], points: usize, seed: u64, libert
         case.fall = Some(fall);
     }
 
-    let deck = render_deck(&template, session, &references, &netlists, &cases)?;
     let started = Instant::now();
     say(format!("ngspice: {} transients in {}", cases.len(), transient_folder.display()));
-    let log = simulate_deck(session, &transient_folder, &deck, cases.len())?;
+    let per_point = reference_transients(session, &template, &references, &netlists, &transient_folder, &mut cases)?;
     let ngspice_wall = started.elapsed().as_secs_f64();
-    let (results, per_point) = parse_results(&log, cases.len())?;
-    for (case, [delay, lower, upper, charge]) in cases.iter_mut().zip(results) {
-        let cell = prepared.iter().find(|p| p.cell.name == case.cell).unwrap();
-        case.reference = Some(reference_timing(&cell.thresholds, case, cell.vdd, [delay, lower, upper])?);
-        case.reference_capacitance = Some(edge_capacitance(charge, case.input_edge, cell.vdd));
-    }
 
     let timing = Timings { solver_wall, ngspice_wall, ngspice_per_point: per_point };
     let report = report(session, &cases, &pin_cases, &timing, points, seed, liberty_path)?;

@@ -65,11 +65,17 @@ fn sim_from_empty_build_prints_csv() {
     assert!(stderr.contains("extracted sky130_fd_sc_hd__inv_1"), "{stderr}");
     assert!(stderr.contains("swept "), "{stderr}");
 
-    // a zero slew is refused with an error, not a crash
+    // a zero slew is an ideal step; a negative one is refused with an error, not a crash
     let step = skreff(&build, "0p");
-    let stderr = String::from_utf8_lossy(&step.stderr);
-    assert_eq!(step.status.code(), Some(1), "{stderr}");
-    assert!(stderr.contains("slew above zero"), "{stderr}");
+    let stdout = String::from_utf8_lossy(&step.stdout);
+    assert!(step.status.success(), "{}", String::from_utf8_lossy(&step.stderr));
+    let step_delays: Vec<f64> = stdout.lines().skip(1).map(|row| row.split(',').nth(8).unwrap().parse().unwrap()).collect();
+    assert_eq!(step_delays.len(), 2, "{stdout}");
+    assert!(step_delays.iter().all(|&d| d > 0.0), "{stdout}");
+    let negative = skreff(&build, "-1p");
+    let stderr = String::from_utf8_lossy(&negative.stderr);
+    assert_eq!(negative.status.code(), Some(1), "{stderr}");
+    assert!(stderr.contains("negative"), "{stderr}");
     std::fs::remove_dir_all(&build).unwrap();
 }
 
@@ -225,12 +231,12 @@ fn inv_1_pin_capacitance_by_hand() {
     let pfet = &prepared.tables["pfet_01v8_hvt_w1.00_l0.15"];
 
     // nfet, source at VGND
-    let n_low = nfet.sample(0.0, vdd, 0.0).qg.value;
-    let n_high = nfet.sample(vdd, 0.0, 0.0).qg.value;
+    let n_low = nfet.sample(0.0, vdd, 0.0).unwrap().qg.value;
+    let n_high = nfet.sample(vdd, 0.0, 0.0).unwrap().qg.value;
 
     // pfet mirrored with its source at VPWR, so A sees minus the table's gate charge
-    let p_low = -pfet.sample(vdd, 0.0, 0.0).qg.value;
-    let p_high = -pfet.sample(0.0, vdd, 0.0).qg.value;
+    let p_low = -pfet.sample(vdd, 0.0, 0.0).unwrap().qg.value;
+    let p_high = -pfet.sample(0.0, vdd, 0.0).unwrap().qg.value;
 
     let by_hand = ((n_high - n_low) + (p_high - p_low)) / vdd;
     let computed = prepared.pin_capacitance("A").unwrap();

@@ -31,7 +31,7 @@ fn dc_excess(cell: &Prepared) -> Vec<(String, f64)> {
             for state in cell.side_states(pin, output).unwrap() {
                 for vector in [state & !(1 << bit), state | (1 << bit)] {
                     let (circuit, x) = cell.dc(vector).unwrap();
-                    found.push((format!("{} {pin}->{output} inputs {vector:b}", cell.cell.name), circuit.excess(&x, 0.0)));
+                    found.push((format!("{} {pin}->{output} inputs {vector:b}", cell.cell.name), circuit.excess(&x, 0.0).unwrap()));
                 }
             }
         }

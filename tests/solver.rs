@@ -148,7 +148,7 @@ fn charge_balance(circuit: &Circuit, trace: &Trace) -> Vec<f64> {
         .time
         .iter()
         .zip(&trace.values)
-        .map(|(&time, values)| circuit.node_totals(&DVector::from_column_slice(values), time))
+        .map(|(&time, values)| circuit.node_totals(&DVector::from_column_slice(values), time).unwrap())
         .collect();
     let mut balance = &totals.last().unwrap().0 - &totals[0].0;
     for k in 1..totals.len() {
@@ -168,8 +168,8 @@ fn charge_conserved_on_rc() {
     assert!(balance.iter().all(|q| q.abs() < 1e-18), "{balance:?}");
 
     // the load took C VDD, so the balance is not trivial
-    let (first, _) = circuit.node_totals(&DVector::from_column_slice(&trace.values[0]), 0.0);
-    let (last, _) = circuit.node_totals(&DVector::from_column_slice(trace.values.last().unwrap()), *trace.time.last().unwrap());
+    let (first, _) = circuit.node_totals(&DVector::from_column_slice(&trace.values[0]), 0.0).unwrap();
+    let (last, _) = circuit.node_totals(&DVector::from_column_slice(trace.values.last().unwrap()), *trace.time.last().unwrap()).unwrap();
     assert!((last[0] - first[0] - CAPACITANCE * VDD).abs() < 2e-3 * CAPACITANCE * VDD);
 }
 
@@ -229,4 +229,88 @@ fn undriven_and_unknown_ports_fail() {
 
     let error = Circuit::new(&rc, &tables(resistor()), VDD, &[("IN".to_string(), Waveform::Dc(0.0))], &[("IN".to_string(), 1e-15)]).unwrap_err().to_string();
     assert!(error.contains("no node IN to load"), "{error}");
+}
+
+// STEP INPUT
+fn step() -> Waveform {
+    ramp(0.0)
+}
+
+#[test]
+fn step_into_rc_matches_closed_form() {
+    let rc = cell(vec![element("X0", "IN", "OUT")]);
+    let circuit = Circuit::new(&rc, &tables(resistor()), VDD, &[("IN".to_string(), step())], &[("OUT".to_string(), CAPACITANCE)]).unwrap();
+    let trace = charge_up(&circuit, 0.0);
+    let out = trace.node(circuit.unknown("OUT").unwrap());
+
+    // no coupling, so the jump leaves the output where it was
+    assert_eq!(&trace.time[..2], &[0.0, 0.0]);
+    assert!(out[1].abs() < 1e-9, "{}", out[1]);
+    let half = measure::crossing(&trace.time, &out, 0.5 * VDD, Edge::Rise, 0.0).unwrap();
+    let want = TAU * 2f64.ln();
+    assert!((half - want).abs() < 2e-3 * want, "delay {:.4} ps, closed form {:.4} ps", half * 1e12, want * 1e12);
+    let low = measure::crossing(&trace.time, &out, 0.2 * VDD, Edge::Rise, 0.0).unwrap();
+    let high = measure::crossing(&trace.time, &out, 0.8 * VDD, Edge::Rise, 0.0).unwrap();
+    let want = TAU * 4f64.ln();
+    assert!(((high - low) - want).abs() < 5e-3 * want, "20-80% {:.4} ps, closed form {:.4} ps", (high - low) * 1e12, want * 1e12);
+}
+
+/// A resistor R with a linear capacitance Cc across it, from IN to OUT.
+fn coupled_resistor() -> Arc<DeviceTable> {
+    synthetic(&|_, vds, _| vds / RESISTANCE, [&zero, &|_, vds, _| COUPLING * vds, &|_, vds, _| -COUPLING * vds])
+}
+
+const COUPLING: f64 = 2e-15;
+
+#[test]
+fn step_through_coupling_shares_charge_then_settles() {
+    let rc = cell(vec![element("X0", "IN", "OUT")]);
+    let circuit = Circuit::new(&rc, &tables(coupled_resistor()), VDD, &[("IN".to_string(), step())], &[("OUT".to_string(), CAPACITANCE)]).unwrap();
+    let trace = charge_up(&circuit, 0.0);
+    let out = trace.node(circuit.unknown("OUT").unwrap());
+
+    // the jump divides the step between Cc and CL, then OUT settles with R (Cc + CL)
+    let total = COUPLING + CAPACITANCE;
+    let jump = VDD * COUPLING / total;
+    assert!((out[1] - jump).abs() < 1e-6, "jump to {:.6} V, charge share {:.6} V", out[1], jump);
+    let tau = RESISTANCE * total;
+    let want = tau * ((VDD - jump) / (0.5 * VDD)).ln();
+    let half = measure::crossing(&trace.time, &out, 0.5 * VDD, Edge::Rise, 0.0).unwrap();
+    assert!((half - want).abs() < 2e-3 * want, "delay {:.4} ps, closed form {:.4} ps", half * 1e12, want * 1e12);
+
+    // charge held across the jump, and balanced after it
+    let before = circuit.node_totals_before(&DVector::from_column_slice(&trace.values[0]), 0.0).unwrap().0;
+    let after = circuit.node_totals(&DVector::from_column_slice(&trace.values[1]), 0.0).unwrap().0;
+    assert!((after[0] - before[0]).abs() < 1e-21, "{} C against {} C", after[0], before[0]);
+    let settled = Trace { time: trace.time[1..].to_vec(), values: trace.values[1..].to_vec(), ..trace.clone() };
+    let balance = charge_balance(&circuit, &settled);
+    assert!(balance.iter().all(|q| q.abs() < 1e-18), "{balance:?}");
+}
+
+#[test]
+fn jump_larger_than_the_step_limit_is_taken() {
+    // the share is 0.9 V, far above 2% of VDD, yet the jump is not a time step
+    let rc = cell(vec![element("X0", "IN", "OUT")]);
+    let circuit = Circuit::new(&rc, &tables(coupled_resistor()), VDD, &[("IN".to_string(), step())], &[("OUT".to_string(), COUPLING)]).unwrap();
+    let trace = charge_up(&circuit, 0.0);
+    let out = trace.node(circuit.unknown("OUT").unwrap());
+    assert!((out[1] - 0.5 * VDD).abs() < 1e-6, "{}", out[1]);
+    let steps = out.windows(2).skip(1).map(|w| (w[1] - w[0]).abs()).fold(0.0, f64::max);
+    assert!(steps <= 0.02 * VDD * (1.0 + 1e-9), "largest step after the jump {steps} V");
+}
+
+#[test]
+fn non_finite_drive_stops_with_the_time() {
+    let rc = cell(vec![element("X0", "IN", "OUT")]);
+    let broken = Waveform::Ramp { start: 0.0, duration: 1e-12, from: 0.0, to: f64::NAN };
+    let circuit = Circuit::new(&rc, &tables(resistor()), VDD, &[("IN".to_string(), broken)], &[("OUT".to_string(), CAPACITANCE)]).unwrap();
+    let error = match circuit.transient(&[0.0], &Settings::for_ramp(1e-12, VDD), &|_, _| false) {
+        Ok(trace) => panic!("ended after {} points", trace.time.len()),
+        Err(error) => format!("{error:#}"),
+    };
+    assert!(error.contains("not finite") && error.contains(" ps"), "{error}");
+
+    let circuit = Circuit::new(&rc, &tables(resistor()), VDD, &[("IN".to_string(), Waveform::Dc(f64::NAN))], &[("OUT".to_string(), CAPACITANCE)]).unwrap();
+    let error = format!("{:#}", circuit.operating_point(0.0, &[0.0]).unwrap_err());
+    assert!(error.contains("not finite") && error.contains("at 0.000 ps"), "{error}");
 }

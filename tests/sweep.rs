@@ -162,12 +162,12 @@ fn sweep_two_temperatures_then_cache() {
     let warm_table = table::load(&warm).unwrap();
     let cold_table = table::load(&cold).unwrap();
     assert_eq!((warm_table.temp, cold_table.temp), (27.0, -40.0));
-    let warm_on = warm_table.sample(1.8, 1.8, 0.0).id.value;
-    let cold_on = cold_table.sample(1.8, 1.8, 0.0).id.value;
+    let warm_on = warm_table.sample(1.8, 1.8, 0.0).unwrap().id.value;
+    let cold_on = cold_table.sample(1.8, 1.8, 0.0).unwrap().id.value;
     assert!(warm_on > 1e-5 && cold_on > 1e-5, "{warm_on:e} {cold_on:e}");
     assert!((warm_on - cold_on).abs() > 0.02 * warm_on, "Id at 1.8 V: {warm_on:e} at 27 C, {cold_on:e} at -40 C");
-    let warm_off = warm_table.sample(0.0, 1.8, 0.0).id.value;
-    let cold_off = cold_table.sample(0.0, 1.8, 0.0).id.value;
+    let warm_off = warm_table.sample(0.0, 1.8, 0.0).unwrap().id.value;
+    let cold_off = cold_table.sample(0.0, 1.8, 0.0).unwrap().id.value;
     assert!(warm_off > 3.0 * cold_off, "leakage {warm_off:e} at 27 C, {cold_off:e} at -40 C");
 
     // cached by hash

@@ -294,7 +294,7 @@ fn synthetic_table() -> DeviceTable {
 }
 
 fn quantities(table: &DeviceTable, vgs: f64, vds: f64, vsb: f64) -> [(&'static str, Lookup); 4] {
-    let sample = table.sample(vgs, vds, vsb);
+    let sample = table.sample(vgs, vds, vsb).unwrap();
     [("id", sample.id), ("qg", sample.qg), ("qd", sample.qd), ("qs", sample.qs)]
 }
 
@@ -352,8 +352,8 @@ fn blend_at_a_plane_is_that_plane() {
 fn blend_holds_current_at_constant_overdrive() {
     let table = synthetic_table();
     let vth = thresholds();
-    let low = table.sample(0.4 + vth[1], 1.2, table.vsb[1]).id.value;
-    let high = table.sample(0.4 + vth[2], 1.2, table.vsb[2]).id.value;
+    let low = table.sample(0.4 + vth[1], 1.2, table.vsb[1]).unwrap().id.value;
+    let high = table.sample(0.4 + vth[2], 1.2, table.vsb[2]).unwrap().id.value;
     close(low, high, 1e-3 * low, "Id at equal overdrive");
     close(low, drain_current(0.4 + vth[1], 1.2, vth[1]), 1e-3 * low, "Id against its function");
 }
@@ -501,4 +501,20 @@ fn wrong_plane_count_refused_by_encode() {
     data.id.pop();
     let error = error_text(table::encode(&data));
     assert!(error.contains("is not 6 planes"), "{error}");
+}
+
+// NOT A NUMBER
+#[test]
+fn nan_handed_to_the_lookup_fails_without_a_panic() {
+    let table = synthetic_table();
+    for (vgs, vds, vsb) in [(f64::NAN, 1.0, 0.0), (1.0, f64::NAN, 0.0), (1.0, 1.0, f64::NAN), (f64::INFINITY, 1.0, 0.0)] {
+        let error = format!("{:#}", table.sample(vgs, vds, vsb).unwrap_err());
+        assert!(error.contains("not finite"), "{error}");
+    }
+
+    // the surfaces and curves under it hand a NaN back
+    let surface = surface_of(&smooth);
+    assert!(surface.sample(f64::NAN, 0.3).value.is_nan());
+    assert!(surface.sample(0.3, f64::NAN).value.is_nan());
+    assert!(curve().sample(f64::NAN).0.is_nan());
 }

@@ -22,6 +22,7 @@ build/lib/hdll/CORNER.lib. Single steps:
     target/release/skreff verify --lib hd --corner ss_n40C_1v44 --points 3
     target/release/skreff verify --paths --lib hdll --corner ff_100C_1v95
     target/release/skreff tables --lib hd,hdll --corner tt_027C_1v80,ss_n40C_1v44,ff_100C_1v95
+    target/release/skreff fit hd,hdll
     target/release/skreff pending signoff/pending
 
 `verify` holds the solver to ngspice at unseen slew and load points and the pin capacitances
@@ -30,7 +31,12 @@ any miss. `verify --paths` holds OpenSTA on the written Liberty to ngspice on th
 tests/cases/paths within 10% (reports/paths_LIB_CORNER.md). `make release-verify` runs verify
 at ten points per arc, edge and side state into reports/release.
 `tables` scores the device-table lookup against ngspice DC points in reports/tables.md.
-`sim`, `lib` and `verify` extract missing netlists and sweep missing tables on demand, and say
+`fit` gives the chapter's delay models (Reff, the 0.7 factor, gamma and the sizing of the
+pfet, p = CD/CG and the linear delay model) per cell and arc at -40, 27 and 125 C in
+reports/fit_LIB.md, and exits non-zero when one of its ngspice cross-checks misses. A zero
+`--slew` is an ideal step. Every command that takes a temperature says so when it lies
+outside -40 to 125 C and is extrapolated.
+`sim`, `lib`, `verify` and `fit` extract missing netlists and sweep missing tables on demand, and say
 so on stderr. A netlist copy in build/netlists is never overwritten except by
 `skreff netlist --force`.
 

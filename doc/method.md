@@ -69,6 +69,14 @@ threshold, and the slew is the output's time between the slew thresholds over th
 interpolated linearly between accepted points. A run ends when the ramp is over and the output
 is within 1% of its rail.
 
+A zero slew is an ideal step. The solver holds every node charge across it: Newton solves
+Q(x, after) = Q(before) for the voltages just after the step, with no current in between, so
+the output moves at once by the charge that the switching devices' overlap and channel push
+onto it. The truncation history starts again after the jump, the next step is 10 fs, and the
+jump is exempt from the 2% limit, which every later step keeps. ngspice references of a step
+use a 1 fs edge, because PWL and PULSE with a zero rise take the print step. A bias, charge or
+current that is not finite stops the run at once with its time; the caller adds cell and arc.
+
 ## Liberty
 
 The function and each arc's sense come from the DC truth table. Every sensitising side state
@@ -92,6 +100,37 @@ ss_n40C_1v44 misses 10% (`make verify`, both libraries at the three sample corne
 2026-12-19; signoff/pending). The header
 copies units, thresholds and derate from the kit's tt_025C_1v80 Liberty and writes the
 conditions, nom values and voltage_map of the corner.
+
+## Fits
+
+`skreff fit hd,hdll` works at tt_n40C_1v80, tt_027C_1v80 and tt_125C_1v80 (`--corner` takes
+others) and writes build/fit/LIB/CORNER.csv and reports/fit_LIB.md. Every figure comes from the
+device tables and the solver. Equations are those of "Inverter speed and propagation delay".
+
+| figure | how |
+|---|---|
+| Reff (section 4.1, eqs 4.2 to 4.4) | VDD over IDSAT, the table's current at \|Vgs\| = \|Vds\| = VDD and Vsb = 0, per device and per µm of width; an arc's Reff is its stack's network resistance with the inputs after the edge, the largest over its sensitising side states |
+| 0.7 factor (section 4.1.2) | the slope k of tpd = t0 + k·Reff·CL for inv_1 over loads of 1, 2, 4, 6 and 8 times its input capacitance, once for a step and once for a ramp whose 20-80% time equals the output's (found by fixed-point steps to 0.1%); tpd/(Reff(CL + CD)) beside it |
+| gamma and x (section 4.3, eqs 4.12 and 4.13) | gamma is Reff·W of inv_1's pfet over its nfet's; x is the mean pfet width over the mean nfet width, m counted as width |
+| sizing pair | four inverters of tests/cases/sizing with inv_1's nfet and the pfet swept from x = 1 to x = gamma by 0.25 (widths on a 0.01 µm grid), driven by a 122.5 ps edge; the pair delay is the delay through the middle two, averaged over both input edges |
+| p = CD/CG (section 4.2) | CD is the capacitance that a driver of the output sees at low frequency with the inputs held: at each of 20 Gauss-Legendre biases of the output the internal nodes sit at their DC values, and C = C_yy + C_yX dX - G_yX G_XX^-1 (C_Xy + C_XX dX) with dX = -G_XX^-1 G_Xy from the solver's Jacobians, so that charge that internal nodes draw through conducting devices counts; the mean over the pin's two levels, the largest over the sensitising side states; CG is the Liberty's pin capacitance |
+| linear model (section 4.4, eqs 4.19 and 4.20) | least squares (QR on scaled columns) of the solver's delays, slowest side state, over the kit's seven slews and seven loads up to the arc's max_capacitance: intrinsic (ns), resistance (ns/pF), slope; worst and median residual, and the count past 5% or 2 ps |
+
+The 0.7 factor and the sizing gain are reported beside the chapter's figures (about 40% and
+about 3%), never as pass marks. The linear model misses most of the index by more than 5% or
+2 ps, because the delay is not linear in the input slew at small loads; it is reported and
+never used for timing.
+
+Each corner's run checks one point of every kind of figure against a second source and exits
+non-zero on a miss:
+
+| figure | second source | bound |
+|---|---|---|
+| IDSAT of every device | ngspice operating point (decks/device_op.sp) | 1% |
+| inv_1 delay at four times its input capacitance, step and matched ramp, both edges | ngspice transient (decks/cell_transient.sp, 1 fs edge for the step) | 3% or 1.5 ps |
+| ramp-to-step delay ratio, both edges | the same ngspice runs | 6% |
+| CD of every cell, the first pin's two levels | ngspice AC analysis at 1 MHz at the same 20 biases (decks/pin_charge.sp) | 3% or 0.1 fF |
+| linear model at one point off its grid in both axes | the solver at that point | the largest residual of the four grid points around it, plus 5% or 2 ps |
 
 ## Checks
 
