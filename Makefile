@@ -20,7 +20,7 @@ LIBS_FIRST ?= libs
 timed = start=$$(date +%s); $(MAKE) --no-print-directory $(1) LIBS_FIRST=; status=$$?; \
 	echo "=== make $(1): $$(( $$(date +%s) - start )) s"; test $$status -eq 0
 
-.PHONY: all skreff netlists sweep lib merge libs test sta synth verify release-verify tables fit check signoff clean
+.PHONY: all skreff netlists sweep lib merge libs test sta synth verify release-verify tables fit fit-check check signoff clean
 
 all: libs
 
@@ -78,6 +78,13 @@ synth: $(LIBS_FIRST)
 fit: $(SKREFF)
 	$(SKREFF) fit $(call cell_list,$(LIBRARIES))
 
+# the effort gate: each library's g and p predict ngspice at h = 2, 6 and 9, both libraries at once
+fit-check: $(SKREFF)
+	$(MAKE) --no-print-directory -j2 $(addprefix fit-check-,$(LIBRARIES))
+
+fit-check-%: $(SKREFF)
+	$(SKREFF) fit $* --check
+
 # the table-lookup score of reports/tables.md
 tables: sweep
 	$(SKREFF) tables --lib $(call cell_list,$(LIBRARIES)) --corner $(call cell_list,$(SAMPLE_CORNERS))
@@ -118,6 +125,7 @@ check:
 	@$(call timed,sta)
 	@$(call timed,synth)
 	@$(call timed,verify)
+	@$(call timed,fit-check)
 
 signoff: libs
 	signoff run signoff/hd.toml

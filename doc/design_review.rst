@@ -7,7 +7,7 @@ theirs. Findings 10 to 15 came up while the first cells were built and change th
 findings 16 to 18 are the cases of a second reading of the plan. Findings 19 to 23 are the
 second review's, of the changed plan (fits at three temperatures, per-edge pin capacitance,
 the timed-path gate, the pending rule). Findings 24 and 25 came up when hdll was built, finding 26 with the timed paths,
-and findings 27 to 31 with ``skreff fit``. The figures of rows 10 to 15
+findings 27 to 31 with ``skreff fit`` and findings 32 to 34 with its effort gate. The figures of rows 10 to 15
 come from runs at tt_027C_1v80 on 2026-12-19, before each fix; each row names its command.
 Each row names the test or run that covers it. A row whose
 test comes with later work says which part brings it, and that part stands on signoff/pending.
@@ -198,17 +198,20 @@ test comes with later work says which part brings it, and that part stands on si
      - .ci/run rejects only verify, accuracy, arcs and reference rows, so a fit row with a miss
        passes.
      - high
-     - Once the effort gate is built no skreff:command:fit row may stand.
-     - The rule now lives in ``skreff pending`` (src/pending.rs), which .ci/run calls, with a
-       case file per refused key in tests/cases/pending; the fit key joins it with fit
-       (pending: skreff:command:fit).
+     - Once the effort gate is built no skreff:command:fit row may stand; ``fit --check``
+       exits non-zero on a miss that is not listed.
+     - ``skreff pending`` (src/pending.rs), which .ci/run calls, refuses skreff:command:fit
+       (tests/cases/pending/skreff_command_fit.txt); tests/effort.rs (an unlisted miss, a
+       stale row and a tau miss fail the gate).
    * - 21
      - A wrong tau passes every check
      - The predicted delay tau(gh + p) does not depend on tau, so a doubled tau halves g and
        p unseen.
      - high
-     - tau is held to ngspice by the inv_1 chain's slope; g of inv_1 is asserted to be 1.
-     - Comes with fit (pending: skreff:command:fit).
+     - tau is held to ngspice by the inv_1 chain's slope (d9 - d2)/7 within 5%; g of inv_1 is
+       1 by definition, because tau is the mean of its two slopes.
+     - ``fit --check`` (the slope and FO4 columns of reports/effort_LIB.md); tests/effort.rs
+       (inv_1's mean g is 1, a doubled tau halves g, a slope just past 5% fails).
    * - 22
      - Per-edge pin capacitance has no check
      - With rise_capacitance and fall_capacitance both equal to the slow-swing figure, an
@@ -315,3 +318,35 @@ test comes with later work says which part brings it, and that part stands on si
      - None: the model is reported with its residuals and never used for timing, which the
        NLDM tables carry.
      - The linear model section of reports/fit_LIB.md.
+   * - 32
+     - A straight line per edge misses at h = 9
+     - In a chain of its own kind one edge's delay bends up with h and the other's down, so each
+       edge's line from h = 1, 3, 4 and 5 misses at h = 9: hd nor3_1 C rise by -6.3% at
+       tt_n40C_1v80 while the mean of both edges is off by -5.0%, and inv_1 by -4.7% and -0.7%
+       per edge against -3.2% for the mean at tt_027C_1v80 (``skreff fit hd --check``).
+     - medium
+     - The gate holds the chapter's average delay (eq 4.9) from the mean g and p; the per-edge
+       predictions are reported beside it as a score. A pin whose mean misses stands on
+       signoff/pending by name.
+     - ``make fit-check`` (reports/effort_LIB.md); tests/effort.rs (the pairing of edges into
+       means, the bound just past and inside).
+   * - 33
+     - The chain's start sets the stage's input edge
+     - With the stage under test driven straight from a stage whose input is the 100 ps source
+       ramp, that driver's edge is too slow at h = 1 and too fast at h = 9: inv_1's predictions
+       at h = 9 missed by -6.4% (rise) and +4.5% (fall). A driver held at fanout 4 bent the
+       other way (+13.4% fall).
+     - medium
+     - Two lead stages at the same fanout before the stage under test, so that its input edge
+       is that of its own kind at that fanout.
+     - tests/effort.rs (the chain's stages and loads); ``make fit-check``.
+   * - 34
+     - Full copies as lead-stage loads make ngspice slow
+     - With h - 1 copies of the cell on every lead stage, one transient of every chain of hd at
+       tt_027C_1v80 took 581 s of ngspice (687 s as one circuit a cell, sourced in turn), about
+       35 minutes for six library-temperature runs on two cores.
+     - high
+     - A lead stage drives the next stage and h - 1 pin capacitances, lumped; the stage under
+       test still drives h copies. The same run takes 219 s, and the solver's chains are the same
+       circuits.
+     - .ci/run's fit-check stage time.

@@ -1478,7 +1478,32 @@ pub fn fit_library(root: &Path, build: &Path, kit: &crate::kit::Kit, lib: crate:
         bail!("fit needs inv_1 among the cells: the 0.7 factor, gamma and the sizing pair come from it");
     }
 
-    // tables of every temperature in one sweep, so that no two sweeps share a run folder
+    sweep_corners(&paths, kit, lib, corners, cells, say)?;
+    let fits = each_corner(&paths, kit, lib, corners, "fit", &|session| fit_corner(session, cells, say))?;
+    for fit in &fits {
+        let path = csv_path(build, lib.name(), &fit.corner.name);
+        fs::create_dir_all(path.parent().unwrap())?;
+        table::write_atomic(&path, csv(fit)?.as_bytes())?;
+        say(format!("wrote {}", path.display()));
+    }
+    Ok(LibraryFit { lib: lib.name().to_string(), corners: fits })
+}
+
+/// One piece of work per corner of a library, the corners in parallel.
+pub fn each_corner<T: Send>(paths: &characterise::Paths, kit: &crate::kit::Kit, lib: crate::kit::Lib, corners: &[Corner], what: &str, work: &(dyn Fn(&Session) -> Result<T> + Sync)) -> Result<Vec<T>> {
+    corners
+        .par_iter()
+        .map(|corner| {
+            let session = Session::new(kit.clone(), lib, corner.clone(), paths.clone())?;
+            work(&session).with_context(|| format!("{what} of {} at {}", lib.name(), corner.name))
+        })
+        .collect()
+}
+
+/// Tables of the cells' devices at every corner, one sweep per process with all its
+/// temperatures, so that no two sweeps share a run folder.
+pub fn sweep_corners(paths: &characterise::Paths, kit: &crate::kit::Kit, lib: crate::kit::Lib, corners: &[Corner], cells: &[String], say: &(dyn Fn(String) + Sync)) -> Result<()> {
+    let root = paths.root.as_path();
     let mut devices: Vec<DeviceKey> = Vec::new();
     for cell in cells {
         let (subckt, _) = netlist::ensure_netlist(kit, lib, cell, &paths.netlists(lib))?;
@@ -1505,19 +1530,5 @@ pub fn fit_library(root: &Path, build: &Path, kit: &crate::kit::Kit, lib: crate:
             say(format!("swept {}", path.display()));
         }
     }
-
-    let fits = corners
-        .par_iter()
-        .map(|corner| {
-            let session = Session::new(kit.clone(), lib, corner.clone(), paths.clone())?;
-            fit_corner(&session, cells, say).with_context(|| format!("fit of {} at {}", lib.name(), corner.name))
-        })
-        .collect::<Result<Vec<_>>>()?;
-    for fit in &fits {
-        let path = csv_path(build, lib.name(), &fit.corner.name);
-        fs::create_dir_all(path.parent().unwrap())?;
-        table::write_atomic(&path, csv(fit)?.as_bytes())?;
-        say(format!("wrote {}", path.display()));
-    }
-    Ok(LibraryFit { lib: lib.name().to_string(), corners: fits })
+    Ok(())
 }

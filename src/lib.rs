@@ -1,5 +1,6 @@
 pub mod characterise;
 pub mod corner;
+pub mod effort;
 pub mod fit;
 pub mod kit;
 pub mod liberty;

@@ -139,6 +139,12 @@ enum Command {
         cells: Vec<String>,
         #[arg(long, default_value = "reports")]
         reports: PathBuf,
+        /// logical effort and parasitic delay against tau, with the prediction gate at h = 2, 6 and 9
+        #[arg(long)]
+        check: bool,
+        /// pins held back from the effort figures stand here as skreff:effort:LIB/CELL/PIN
+        #[arg(long, default_value = skreff::pending::DEFAULT_PATH)]
+        pending: PathBuf,
     },
     /// Print the pending list and refuse rows that may never stand on it
     Pending {
@@ -383,7 +389,7 @@ fn run() -> Result<()> {
             say(format!("wrote {}: {}", path.display(), if met { "every figure meets 1%" } else { "a figure misses the 1% target" }));
         }
 
-        Command::Fit { lib, corner, cells, reports } => {
+        Command::Fit { lib, corner, cells, reports, check, pending } => {
             let names: Vec<String> = if corner.is_empty() { skreff::fit::CORNERS.iter().map(|c| c.to_string()).collect() } else { corner };
             let corners = names.iter().map(|name| Corner::parse(name)).collect::<Result<Vec<_>>>()?;
             for corner in &corners {
@@ -393,6 +399,27 @@ fn run() -> Result<()> {
             }
             let libs = lib.iter().map(|name| Lib::parse(name)).collect::<Result<Vec<_>>>()?;
             let started = std::time::Instant::now();
+            if check {
+                let pending_text = skreff::pending::load(&root.join(&pending))?;
+                let command = format!("skreff fit {} --check --corner {}", libs.iter().map(|l| l.name()).collect::<Vec<_>>().join(","), names.join(","));
+                std::fs::create_dir_all(&reports)?;
+                let mut failures = Vec::new();
+                for &lib in &libs {
+                    let complete = cells.is_empty();
+                    let cells = cell_list(&root, lib, &cells)?;
+                    let library = skreff::effort::run(&root, &cli.build, &kit, lib, &corners, &cells, complete, &pending_text, &say)?;
+                    let text = skreff::effort::report(&library, &command, &verify::today(), started.elapsed().as_secs_f64())?;
+                    let path = reports.join(format!("effort_{}.md", lib.name()));
+                    skreff::table::write_atomic(&path, text.as_bytes())?;
+                    say(format!("wrote {}", path.display()));
+                    failures.extend(library.failures());
+                }
+                println!("fit --check: {:.0} s", started.elapsed().as_secs_f64());
+                if !failures.is_empty() {
+                    bail!("the effort gate fails:\n  {}", failures.join("\n  "));
+                }
+                return Ok(());
+            }
             let mut fits = Vec::new();
             for &lib in &libs {
                 let cells = cell_list(&root, lib, &cells)?;

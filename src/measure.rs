@@ -57,6 +57,17 @@ impl Thresholds {
         Waveform::Ramp { start, duration, from, to }
     }
 
+    /// Voltage of the delay threshold of an input or an output edge.
+    pub fn delay_level(&self, edge: Edge, output: bool, vdd: f64) -> f64 {
+        let percent = match (edge, output) {
+            (Edge::Rise, false) => self.input_rise,
+            (Edge::Fall, false) => self.input_fall,
+            (Edge::Rise, true) => self.output_rise,
+            (Edge::Fall, true) => self.output_fall,
+        };
+        percent / 100.0 * vdd
+    }
+
     /// Time at which a ramp passes the input delay threshold.
     pub fn input_time(&self, edge: Edge, ramp: &Waveform) -> Result<f64> {
         let Waveform::Ramp { start, duration, .. } = *ramp else {

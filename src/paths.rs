@@ -420,15 +420,7 @@ fn render_deck(template: &str, session: &Session, chains: &[(Chain, Vec<Stage>)]
         writeln!(text, "tran 0.5p {:e} 0 2p", start + duration + window)?;
 
         let edges = stage_edges(stages, edge)?;
-        let level = |edge: Edge, output: bool| -> f64 {
-            let percent = match (edge, output) {
-                (Edge::Rise, false) => thresholds.input_rise,
-                (Edge::Fall, false) => thresholds.input_fall,
-                (Edge::Rise, true) => thresholds.output_rise,
-                (Edge::Fall, true) => thresholds.output_fall,
-            };
-            percent / 100.0 * vdd
-        };
+        let level = |edge: Edge, output: bool| thresholds.delay_level(edge, output, vdd);
         let mut names = Vec::new();
         let mut before = edge;
         for (k, stage) in stages.iter().enumerate() {

@@ -5,7 +5,7 @@ use std::path::Path;
 pub const DEFAULT_PATH: &str = "signoff/pending";
 
 // The prefix is matched on the raw key, so skreff:command:verifyx is refused along with skreff:command:verify
-const BUILT_PREFIXES: [&str; 3] = ["skreff:command:verify", "skreff:paths", "skreff:accuracy"];
+const BUILT_PREFIXES: [&str; 4] = ["skreff:command:verify", "skreff:command:fit", "skreff:paths", "skreff:accuracy"];
 const BUILT_CHECKS: [&str; 2] = ["arcs", "reference"];
 const INCLUDE_DEPTH: usize = 8;
 

@@ -1,12 +1,10 @@
 mod common;
 
-use std::path::Path;
-use std::process::{Command, Output};
 
 use skreff::fit::{self, Factor, FactorPoint, SizingPoint};
 use skreff::measure::Edge;
 use skreff::netlist::{self, Mosfet, Subckt};
-use common::{root, scratch_dir};
+use common::{root, scratch_dir, skreff_in};
 
 fn close(got: f64, want: f64, relative: f64, what: &str) {
     assert!((got - want).abs() <= relative * want.abs(), "{what}: {got:e} against {want:e}");
@@ -265,16 +263,13 @@ fn pair_netlist_needs_its_width() {
 }
 
 // COMMAND
-fn skreff(build: &Path, args: &[&str]) -> Output {
-    Command::new(env!("CARGO_BIN_EXE_skreff")).arg("--build").arg(build).args(args).current_dir(root()).output().unwrap()
-}
 
 /// inv_1 alone at one corner, every cross-check against ngspice included.
 #[test]
 fn fit_of_inv_1_meets_its_cross_checks() {
     let build = scratch_dir("fit_inv_1");
     let reports = build.join("reports");
-    let output = skreff(&build, &["fit", "hd", "--corner", "tt_027C_1v80", "--cells", "inv_1", "--reports", reports.to_str().unwrap()]);
+    let output = skreff_in(&build, &["fit", "hd", "--corner", "tt_027C_1v80", "--cells", "inv_1", "--reports", reports.to_str().unwrap()]);
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(output.status.success(), "{stderr}");
 
@@ -297,12 +292,12 @@ fn fit_of_inv_1_meets_its_cross_checks() {
 #[test]
 fn fit_without_inv_1_fails_clearly() {
     let build = scratch_dir("fit_no_inv");
-    let output = skreff(&build, &["fit", "hd", "--corner", "tt_027C_1v80", "--cells", "nand2_2", "--reports", build.to_str().unwrap()]);
+    let output = skreff_in(&build, &["fit", "hd", "--corner", "tt_027C_1v80", "--cells", "nand2_2", "--reports", build.to_str().unwrap()]);
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert_eq!(output.status.code(), Some(1), "{stderr}");
     assert!(stderr.contains("fit needs inv_1"), "{stderr}");
 
-    let output = skreff(&build, &["fit", "nokit"]);
+    let output = skreff_in(&build, &["fit", "nokit"]);
     assert_eq!(output.status.code(), Some(1));
     std::fs::remove_dir_all(&build).ok();
 }

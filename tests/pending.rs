@@ -57,6 +57,11 @@ fn skreff_command_verify_paths_is_refused() {
 }
 
 #[test]
+fn skreff_command_fit_is_refused() {
+    refuses_one("skreff_command_fit.txt", "skreff:command:fit", "built accuracy item");
+}
+
+#[test]
 fn skreff_paths_is_refused() {
     refuses_one("skreff_paths.txt", "skreff:paths:hd/tt_027C_1v80/inv_chain", "built accuracy item");
 }
@@ -94,7 +99,7 @@ fn garbled_rows_are_refused() {
 #[test]
 fn not_built_items_pass() {
     let root = scratch_root("not_built", &[]);
-    assert_eq!(pending::check(&case("not_built.txt"), &root).unwrap(), 7);
+    assert_eq!(pending::check(&case("not_built.txt"), &root).unwrap(), 8);
 }
 
 // EDGES OF THE RULE
@@ -111,7 +116,7 @@ fn key_past_a_built_prefix_is_refused() {
     let root = scratch_root("prefix", &[]);
     let offences = refused("skreff:command:verifyx   not built yet: a twin of verify\n", &root);
     assert_eq!(offences[0].key, "skreff:command:verifyx");
-    assert!(pending::check("skreff:command:fit       not built yet: the models per cell and arc\n", &root).is_ok());
+    assert!(pending::check("skreff:command:taper     not built yet: optimum tapering\n", &root).is_ok());
 }
 
 #[test]
@@ -134,7 +139,7 @@ fn every_offending_row_is_named() {
     let text = format!("{}{}{}", case("arcs.txt"), case("not_built.txt"), case("skreff_accuracy.txt"));
     let error = format!("{:#}", pending::check(&text, &root).unwrap_err());
     assert!(error.starts_with("2 offending rows"), "{error}");
-    assert!(error.contains("line 1: hd:arcs:") && error.contains("line 11: skreff:accuracy "), "{error}");
+    assert!(error.contains("line 1: hd:arcs:") && error.contains("line 12: skreff:accuracy "), "{error}");
 }
 
 // COMMAND

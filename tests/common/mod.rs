@@ -1,7 +1,8 @@
 // Each test binary uses its own share of these.
 #![allow(dead_code)]
 
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
 
 pub fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -23,4 +24,9 @@ pub fn measured(log: &str, name: &str) -> f64 {
         .unwrap_or_else(|| panic!("no {name} in the ngspice log:\n{log}"));
     let value = line.split('=').nth(1).unwrap().split_whitespace().next().unwrap();
     value.parse().unwrap_or_else(|_| panic!("bad {name}: {line}"))
+}
+
+/// The built skreff run from the project's root with its own build folder.
+pub fn skreff_in(build: &Path, args: &[&str]) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_skreff")).arg("--build").arg(build).args(args).current_dir(root()).output().unwrap()
 }

@@ -18,8 +18,8 @@ the default target; `-march=native` must not be used.
 
 | folder | holds |
 |---|---|
-| src/ | netlist, kit, corner, units, sweep, table, tables, solver, measure, logic, liberty, refine, characterise, verify, paths, fit, pending, rng, main |
-| decks/ | SPICE deck templates: device_sweep.sp, device_op.sp, cell_transient.sp, pin_charge.sp, path_transient.sp |
+| src/ | netlist, kit, corner, units, sweep, table, tables, solver, measure, logic, liberty, refine, characterise, verify, paths, fit, effort, pending, rng, main |
+| decks/ | SPICE deck templates: device_sweep.sp, device_op.sp, cell_transient.sp, pin_charge.sp, path_transient.sp, effort_chain.sp |
 | sta/ | OpenSTA scripts: read_libs.tcl, limits.tcl with limits.v, paths.tcl |
 | synth/ | design.v and map.ys for Yosys |
 | signoff/ | hd.toml, hdll.toml, the locked *.limits.toml, pending |
@@ -49,7 +49,8 @@ the default target; `-march=native` must not be used.
 | release-verify | verify at 10 points into reports/release |
 | tables | the table-lookup score, reports/tables.md |
 | fit | the chapter's delay models for both libraries at the three tt temperatures, reports/fit_hd.md and reports/fit_hdll.md |
-| check | test, libs, sta, synth and verify, each timed: the README's test command |
+| fit-check | the effort gate for both libraries at once, reports/effort_hd.md and reports/effort_hdll.md |
+| check | test, libs, sta, synth, verify and fit-check, each timed: the README's test command |
 | signoff | signoff run signoff/hd.toml and signoff/hdll.toml |
 
 ## Listed misses

@@ -23,6 +23,7 @@ build/lib/hdll/CORNER.lib. Single steps:
     target/release/skreff verify --paths --lib hdll --corner ff_100C_1v95
     target/release/skreff tables --lib hd,hdll --corner tt_027C_1v80,ss_n40C_1v44,ff_100C_1v95
     target/release/skreff fit hd,hdll
+    target/release/skreff fit hd,hdll --check
     target/release/skreff pending signoff/pending
 
 `verify` holds the solver to ngspice at unseen slew and load points and the pin capacitances
@@ -33,7 +34,10 @@ at ten points per arc, edge and side state into reports/release.
 `tables` scores the device-table lookup against ngspice DC points in reports/tables.md.
 `fit` gives the chapter's delay models (Reff, the 0.7 factor, gamma and the sizing of the
 pfet, p = CD/CG and the linear delay model) per cell and arc at -40, 27 and 125 C in
-reports/fit_LIB.md, and exits non-zero when one of its ngspice cross-checks misses. A zero
+reports/fit_LIB.md, and exits non-zero when one of its ngspice cross-checks misses.
+`fit --check` fits logical effort g and parasitic delay p against the FO4 inverter's tau and
+holds their predictions at fanouts 2, 6 and 9 to ngspice (reports/effort_LIB.md); `make check`
+runs it for both libraries. A zero
 `--slew` is an ideal step. Every command that takes a temperature says so when it lies
 outside -40 to 125 C and is extrapolated.
 `sim`, `lib`, `verify` and `fit` extract missing netlists and sweep missing tables on demand, and say
@@ -50,7 +54,8 @@ needs:
 
 Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands on signoff/pending, the list of what is not built or not met yet, each row
-with its reason. `skreff pending` refuses the list when a built accuracy check stands on it.
+with its reason. `skreff pending` refuses the list when a built accuracy check stands on it, the effort gate
+included.
 
 ## Tools
 

@@ -132,6 +132,35 @@ non-zero on a miss:
 | CD of every cell, the first pin's two levels | ngspice AC analysis at 1 MHz at the same 20 biases (decks/pin_charge.sp) | 3% or 0.1 fF |
 | linear model at one point off its grid in both axes | the solver at that point | the largest residual of the four grid points around it, plus 5% or 2 ps |
 
+## Logical effort
+
+`skreff fit hd,hdll --check` fits tau, g and p at the three tt temperatures and proves them
+against ngspice; it writes reports/effort_LIB.md and build/fit/LIB/effort_CORNER.csv. Each chain
+holds two lead stages, the stage under test and its load, every stage the same cell with its side
+inputs tied to the state that is slowest at the middle kit slew and four times the pin's
+capacitance. The stage under test drives h copies of the cell on the same pin; each lead stage
+drives the next stage and h - 1 pin capacitances, lumped, so that the stage under test sees the
+edge of a stage of its own kind at the same fanout. The chain's input is a 100 ps ramp.
+
+| figure | how |
+|---|---|
+| delay | the stage under test, from its input's to its output's delay threshold, per output edge, on our solver |
+| g and p (section 4.4.3, eqs 4.14 and 4.15) | least squares of d = a + b·h over h = 1, 3, 4 and 5 per output edge; g = b/tau, p = a/tau, and their means over the two edges |
+| tau | the mean of inv_1's two slopes, so that inv_1's mean g is 1; p of inv_1 is its mean intercept over tau |
+| FO4 delay | inv_1's chain at h = 4, the mean of both edges |
+
+The gate holds the chapter's average delay (eq 4.9): for every input pin of the six cells and
+every temperature, tau·(g·h + p) from the mean g and p must hold the mean of ngspice's rising
+and falling delays on the same chains at h = 2, 6 and 9 within 5% or 2 ps. Because that
+prediction does not depend on tau, tau is held to ngspice on its own: inv_1's chain slope
+(d9 - d2)/7 from the solver against ngspice within 5%, with the FO4 delay within 5% or 2 ps.
+ngspice runs every chain of a library and temperature in one transient of one process
+(decks/effort_chain.sp). The per-edge lines' predictions are reported beside the gate as a score:
+in these chains one edge's delay bends up with h and the other's down, so a straight line per
+edge misses at h = 9 by more than its mean does. A pin that misses stands on signoff/pending as
+skreff:effort:LIB/CELL/PIN with its error, and its g and p are left out of the report and the
+CSV file. The run fails on a miss that is not listed and on a listed pin that holds.
+
 ## Checks
 
 | check | how | bound |
@@ -140,7 +169,8 @@ non-zero on a miss:
 | pin capacitance | `skreff verify`: the table figure of each pin and side state against ngspice's charge over a slow rise and fall (decks/pin_charge.sp) | 3% or 0.1 fF |
 | edge capacitance | `skreff verify`: at every unseen point, the charge into the pin over its own ramp from the solver against ngspice's integral of the source current | 3% or 0.1 fF |
 | timed paths | `skreff verify --paths`: OpenSTA (sta/paths.tcl) on the written Liberty against ngspice (decks/path_transient.sp) on the chains of tests/cases/paths, a rising and a falling input edge of 100 ps 20-80% | 10% a path (target 3%); stage errors reported |
-| pending list | `skreff pending`: no built accuracy check (verify, paths, accuracy, arcs, reference) and no wildcard of a built configuration | none |
+| effort prediction | `skreff fit hd --check` and `hdll`: mean g and p predict ngspice at h = 2, 6 and 9 for every input pin at -40, 27 and 125 C; inv_1's chain slope and FO4 delay against ngspice | 5% or 2 ps; slope 5% |
+| pending list | `skreff pending`: no built accuracy check (verify, fit, paths, accuracy, arcs, reference) and no wildcard of a built configuration | none |
 | table lookup | `skreff tables`: 200 off-grid ngspice DC points per device and corner, seed 1 (reports/tables.md) | a score against 1% |
 | Liberty read | OpenSTA reads every library, no warning | none |
 | limits | OpenSTA reports max_capacitance and max_transition violations past the limits | none |
