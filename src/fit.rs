@@ -160,13 +160,12 @@ pub struct DeviceDrive {
     pub key: DeviceKey,
     pub idsat: f64,
     pub reff: f64,
-    pub reference_idsat: Option<f64>,
 }
 
 impl DeviceDrive {
     pub fn new(key: &DeviceKey, table: &DeviceTable, vdd: f64) -> Result<DeviceDrive> {
         let idsat = idsat(table, vdd)?;
-        Ok(DeviceDrive { key: key.clone(), idsat, reff: effective_resistance(vdd, idsat)?, reference_idsat: None })
+        Ok(DeviceDrive { key: key.clone(), idsat, reff: effective_resistance(vdd, idsat)? })
     }
 
     /// Ω·µm
@@ -988,7 +987,7 @@ pub fn fit_corner(session: &Session, cells: &[String], say: &(dyn Fn(String) + S
     let fits = prepared.iter().map(|cell| fit_cell(cell, &drives).with_context(|| cell.cell.name.clone())).collect::<Result<Vec<_>>>()?;
 
     // ngspice
-    let checks = cross_checks(session, &prepared, inverter, &keys, &mut drives, cg, &fits)?;
+    let checks = cross_checks(session, &prepared, inverter, &keys, &drives, cg, &fits)?;
     let mut devices: Vec<DeviceDrive> = keys.iter().map(|k| drives[&k.id()].clone()).collect();
     devices.sort_by(|a, b| a.key.id().cmp(&b.key.id()));
     Ok(CornerFit { corner: corner.clone(), devices, gamma, cells: fits, factors, sizing, checks })
@@ -999,7 +998,7 @@ fn cross_checks(
     prepared: &[Prepared],
     inverter: &Prepared,
     keys: &[DeviceKey],
-    drives: &mut HashMap<String, DeviceDrive>,
+    drives: &HashMap<String, DeviceDrive>,
     cg: f64,
     fits: &[CellFit],
 ) -> Result<Vec<CrossCheck>> {
@@ -1010,8 +1009,7 @@ fn cross_checks(
     // IDSAT
     let currents = ngspice_idsat(session, keys)?;
     for (key, current) in keys.iter().zip(currents) {
-        let drive = drives.get_mut(&key.id()).unwrap();
-        drive.reference_idsat = Some(current);
+        let drive = &drives[&key.id()];
         checks.push(CrossCheck::new(format!("IDSAT of {}", key.id()), drive.idsat * 1e6, current * 1e6, "µA", IDSAT_SHARE, 0.0));
     }
 
@@ -1284,8 +1282,9 @@ pub fn report(fit: &LibraryFit, other: Option<&LibraryFit>, command: &str, date:
     writeln!(
         text,
         "x is the mean pfet width over the mean nfet width (m counted as width). p = CD/CG per input (section 4.2, eq 4.7): \
-         CD is the output's own capacitance from the charge tables with the inputs held, averaged over the pin's two levels and \
-         taken at the sensitising side state where it is largest; CG is the Liberty's pin capacitance.\n"
+         CD is the capacitance that a driver of the output sees at low frequency with the inputs held, from the charge and \
+         current tables (internal nodes that follow the output through conducting devices included), averaged over the pin's \
+         two levels and taken at the sensitising side state where it is largest; CG is the Liberty's pin capacitance.\n"
     )?;
     writeln!(text, "{run}")?;
     writeln!(text, "| cell | pin | x | {} |", corners.iter().map(|c| format!("CD / CG / p at {c}")).collect::<Vec<_>>().join(" | "))?;

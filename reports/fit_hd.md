@@ -1,6 +1,6 @@
 # The chapter's delay models for sky130_fd_sc_hd
 
-Every figure below comes from our device tables and our solver; ngspice gives the cross-checks at the end. Run: `skreff fit hd,hdll --corner tt_n40C_1v80,tt_027C_1v80,tt_125C_1v80`, 2026-12-20, 54 s wall, corners tt_n40C_1v80, tt_027C_1v80, tt_125C_1v80. Equations are those of "Inverter speed and propagation delay".
+Every figure below comes from our device tables and our solver; ngspice gives the cross-checks at the end. Run: `skreff fit hd,hdll --corner tt_n40C_1v80,tt_027C_1v80,tt_125C_1v80`, 2026-12-20, 97 s wall, corners tt_n40C_1v80, tt_027C_1v80, tt_125C_1v80. Equations are those of "Inverter speed and propagation delay".
 
 ## Device drive
 
@@ -87,7 +87,7 @@ Run: `skreff fit hd,hdll --corner tt_n40C_1v80,tt_027C_1v80,tt_125C_1v80`, 2026-
 
 ## Cells
 
-x is the mean pfet width over the mean nfet width (m counted as width). p = CD/CG per input (section 4.2, eq 4.7): CD is the output's own capacitance from the charge tables with the inputs held, averaged over the pin's two levels and taken at the sensitising side state where it is largest; CG is the Liberty's pin capacitance.
+x is the mean pfet width over the mean nfet width (m counted as width). p = CD/CG per input (section 4.2, eq 4.7): CD is the capacitance that a driver of the output sees at low frequency with the inputs held, from the charge and current tables (internal nodes that follow the output through conducting devices included), averaged over the pin's two levels and taken at the sensitising side state where it is largest; CG is the Liberty's pin capacitance.
 
 Run: `skreff fit hd,hdll --corner tt_n40C_1v80,tt_027C_1v80,tt_125C_1v80`, 2026-12-20.
 
