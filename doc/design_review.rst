@@ -7,7 +7,7 @@ theirs. Findings 10 to 15 came up while the first cells were built and change th
 findings 16 to 18 are the cases of a second reading of the plan. Findings 19 to 23 are the
 second review's, of the changed plan (fits at three temperatures, per-edge pin capacitance,
 the timed-path gate, the pending rule). Findings 24 and 25 came up when hdll was built, finding 26 with the timed paths,
-findings 27 to 31 with ``skreff fit`` and findings 32 to 34 with its effort gate. The figures of rows 10 to 15
+findings 27 to 31 with ``skreff fit``, findings 32 to 34 with its effort gate and finding 35 with the last read of the change. The figures of rows 10 to 15
 come from runs at tt_027C_1v80 on 2026-12-19, before each fix; each row names its command.
 Each row names the test or run that covers it. A row whose
 test comes with later work says which part brings it, and that part stands on signoff/pending.
@@ -282,7 +282,8 @@ test comes with later work says which part brings it, and that part stands on si
    * - 28
      - The output's terminal charge is not what a driver sees
      - CD taken as the charge on the output's own device terminals came out 12 to 54% under
-       ngspice for stacked cells (nor3_1 with A=1: 1.48 against 3.22 fF), because the charge
+       ngspice for stacked cells (nor3_1 with A=1: 1.48 against 3.22 fF; ``skreff fit hd
+       --corner tt_027C_1v80``, 2026-12-20), because the charge
        of internal nodes that follow the output through conducting devices is drawn through
        the output too. A slow ramp on the output in ngspice measured the stack's current
        instead, hundreds of femtofarads.
@@ -312,8 +313,9 @@ test comes with later work says which part brings it, and that part stands on si
    * - 31
      - The linear delay model does not fit the index
      - Over the kit's seven slews and seven loads the least-squares plane of eqs 4.19 and 4.20
-       misses the solver by up to 226 ps (hd inv_1 rise at tt_027C_1v80), most points past
-       5% or 2 ps: the delay is not linear in the input slew at small loads.
+       misses the solver by up to 226 ps (hd inv_1 rise at tt_027C_1v80; ``skreff fit
+       hd,hdll``, 2026-12-20), most points past 5% or 2 ps: the delay is not linear in the
+       input slew at small loads.
      - low
      - None: the model is reported with its residuals and never used for timing, which the
        NLDM tables carry.
@@ -335,7 +337,8 @@ test comes with later work says which part brings it, and that part stands on si
      - With the stage under test driven straight from a stage whose input is the 100 ps source
        ramp, that driver's edge is too slow at h = 1 and too fast at h = 9: inv_1's predictions
        at h = 9 missed by -6.4% (rise) and +4.5% (fall). A driver held at fanout 4 bent the
-       other way (+13.4% fall).
+       other way (+13.4% fall). Both from ``skreff fit hd --check --corner tt_027C_1v80 --cells
+       inv_1,nand2_2``, 2026-12-20.
      - medium
      - Two lead stages at the same fanout before the stage under test, so that its input edge
        is that of its own kind at that fanout.
@@ -343,10 +346,20 @@ test comes with later work says which part brings it, and that part stands on si
    * - 34
      - Full copies as lead-stage loads make ngspice slow
      - With h - 1 copies of the cell on every lead stage, one transient of every chain of hd at
-       tt_027C_1v80 took 581 s of ngspice (687 s as one circuit a cell, sourced in turn), about
-       35 minutes for six library-temperature runs on two cores.
+       tt_027C_1v80 took 581 s of ngspice (687 s as one circuit a cell, sourced in turn; both
+       ``skreff fit hd --check --corner tt_027C_1v80``, 2026-12-20), about 35 minutes for six
+       library-temperature runs on two cores.
      - high
      - A lead stage drives the next stage and h - 1 pin capacitances, lumped; the stage under
        test still drives h copies. The same run takes 219 s, and the solver's chains are the same
        circuits.
      - .ci/run's fit-check stage time.
+   * - 35
+     - A step after time zero was taken early
+     - The step that lands on a later driven step solved its end with the input already at its
+       new level, so the jump started from the wrong charge. Every step of the fits falls at
+       time zero, where the DC start holds the old level, so no figure changed; a test of a step
+       5 ps in failed against the charge share before the fix.
+     - low
+     - The trapezoidal step solves the left limit of its end; the jump follows.
+     - tests/solver.rs (a step 5 ps in jumps by the charge share).

@@ -55,6 +55,24 @@ impl Paths {
     }
 }
 
+/// Every distinct device of some cells of a library, extracting missing netlists; `say` hears
+/// which were extracted.
+pub fn cell_devices(kit: &Kit, lib: Lib, cells: &[String], paths: &Paths, say: &mut dyn FnMut(String)) -> Result<Vec<netlist::DeviceKey>> {
+    let mut devices = Vec::new();
+    for cell in cells {
+        let (subckt, made) = netlist::ensure_netlist(kit, lib, cell, &paths.netlists(lib))?;
+        if made {
+            say(format!("extracted {cell}"));
+        }
+        for key in subckt.device_keys() {
+            if !devices.contains(&key) {
+                devices.push(key);
+            }
+        }
+    }
+    Ok(devices)
+}
+
 /// One library at one corner.
 pub struct Session {
     pub kit: Kit,

@@ -925,18 +925,15 @@ pub fn fit_corner(session: &Session, cells: &[String], say: &(dyn Fn(String) + S
 
     // device drive
     let mut keys: Vec<DeviceKey> = Vec::new();
-    for cell in &prepared {
-        for key in cell.cell.device_keys() {
-            if !keys.contains(&key) {
-                keys.push(key);
-            }
-        }
-    }
     let mut drives: HashMap<String, DeviceDrive> = HashMap::new();
     for cell in &prepared {
         for key in cell.cell.device_keys() {
-            let table = cell.tables.get(&key.id()).context("missing table")?;
+            if keys.contains(&key) {
+                continue;
+            }
+            let table = cell.tables.get(&key.id()).with_context(|| format!("no table for {}", key.id()))?;
             drives.insert(key.id(), DeviceDrive::new(&key, table, corner.vdd)?);
+            keys.push(key);
         }
     }
     let device_of = |polarity: Polarity| -> Result<&Mosfet> {
@@ -1503,15 +1500,7 @@ pub fn each_corner<T: Send>(paths: &characterise::Paths, kit: &crate::kit::Kit, 
 /// temperatures, so that no two sweeps share a run folder.
 pub fn sweep_corners(paths: &characterise::Paths, kit: &crate::kit::Kit, lib: crate::kit::Lib, corners: &[Corner], cells: &[String], say: &(dyn Fn(String) + Sync)) -> Result<()> {
     let root = paths.root.as_path();
-    let mut devices: Vec<DeviceKey> = Vec::new();
-    for cell in cells {
-        let (subckt, _) = netlist::ensure_netlist(kit, lib, cell, &paths.netlists(lib))?;
-        for key in subckt.device_keys() {
-            if !devices.contains(&key) {
-                devices.push(key);
-            }
-        }
-    }
+    let devices = characterise::cell_devices(kit, lib, cells, paths, &mut |line| say(line))?;
     let mut by_process: BTreeMap<String, Vec<f64>> = BTreeMap::new();
     for corner in corners {
         by_process.entry(corner.process.clone()).or_default().push(corner.temp);

@@ -185,15 +185,9 @@ fn devices_of(root: &std::path::Path, kit: &Kit, paths: &Paths, libs: &[String],
     let mut devices = Vec::new();
     for name in libs {
         let lib = Lib::parse(name)?;
-        for cell in cell_list(root, lib, cells)? {
-            let (subckt, made) = netlist::ensure_netlist(kit, lib, &cell, &paths.netlists(lib))?;
-            if made {
-                say(format!("extracted {cell}"));
-            }
-            for key in subckt.device_keys() {
-                if !devices.contains(&key) {
-                    devices.push(key);
-                }
+        for key in skreff::characterise::cell_devices(kit, lib, &cell_list(root, lib, cells)?, paths, &mut say)? {
+            if !devices.contains(&key) {
+                devices.push(key);
             }
         }
     }

@@ -49,7 +49,7 @@ impl Waveform {
     /// Level just before `time`: differs from `at` only at the instant of a step.
     pub fn before(&self, time: f64) -> f64 {
         match *self {
-            Waveform::Ramp { start, duration, from, .. } if duration <= 0.0 && time == start => from,
+            Waveform::Ramp { start, duration, from, .. } if duration <= 0.0 && time <= start => from,
             _ => self.at(time),
         }
     }
@@ -553,18 +553,20 @@ impl Circuit {
         })
     }
 
+    /// One step up to the left limit of `time + h`: a step of the drive that falls there is
+    /// the jump's, taken after the step is accepted.
     fn trapezoidal_step(&self, x: &DVector<f64>, now: &System, time: f64, h: f64) -> Result<(DVector<f64>, System)> {
         let next_time = time + h;
         let mut guess = x.clone();
         for _ in 0..MAX_NEWTON {
-            let system = self.system(&guess, next_time, GMIN)?;
+            let system = self.system_anchored(&guess, next_time, Side::Before, GMIN, None)?;
             let residual = &system.charge - &now.charge + (&system.current + &now.current) * (h / 2.0);
             let jacobian = &system.d_charge + &system.d_current * (h / 2.0);
             let delta = solve(&jacobian, &(-&residual))?;
             let step = damp(&delta);
             guess += &step;
             if converged(&step, &guess) {
-                let system = self.system(&guess, next_time, GMIN)?;
+                let system = self.system_anchored(&guess, next_time, Side::Before, GMIN, None)?;
                 let residual = &system.charge - &now.charge + (&system.current + &now.current) * (h / 2.0);
                 if residual.amax() * 2.0 / h < RESIDUAL_CURRENT {
                     return Ok((guess, system));

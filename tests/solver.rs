@@ -288,6 +288,21 @@ fn step_through_coupling_shares_charge_then_settles() {
 }
 
 #[test]
+fn late_step_jumps_by_the_same_share() {
+    // a step 5 ps in, after the solver has taken steps of its own
+    let late = Waveform::Ramp { start: 5e-12, duration: 0.0, from: 0.0, to: VDD };
+    let rc = cell(vec![element("X0", "IN", "OUT")]);
+    let circuit = Circuit::new(&rc, &tables(coupled_resistor()), VDD, &[("IN".to_string(), late)], &[("OUT".to_string(), CAPACITANCE)]).unwrap();
+    let trace = charge_up(&circuit, 0.0);
+    let out = trace.node(circuit.unknown("OUT").unwrap());
+    let at = trace.time.iter().position(|&t| t == 5e-12).expect("no point at the step");
+    assert_eq!(trace.time[at + 1], 5e-12, "the jump is a second point at the same time");
+    assert!(out[at].abs() < 1e-9, "{} V before the step", out[at]);
+    let jump = VDD * COUPLING / (COUPLING + CAPACITANCE);
+    assert!((out[at + 1] - jump).abs() < 1e-6, "jump to {:.6} V, charge share {:.6} V", out[at + 1], jump);
+}
+
+#[test]
 fn jump_larger_than_the_step_limit_is_taken() {
     // the share is 0.9 V, far above 2% of VDD, yet the jump is not a time step
     let rc = cell(vec![element("X0", "IN", "OUT")]);

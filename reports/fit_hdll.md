@@ -1,6 +1,6 @@
 # The chapter's delay models for sky130_fd_sc_hdll
 
-Every figure below comes from our device tables and our solver; ngspice gives the cross-checks at the end. Run: `skreff fit hd,hdll --corner tt_n40C_1v80,tt_027C_1v80,tt_125C_1v80`, 2026-12-20, 97 s wall, corners tt_n40C_1v80, tt_027C_1v80, tt_125C_1v80. Equations are those of "Inverter speed and propagation delay".
+Every figure below comes from our device tables and our solver; ngspice gives the cross-checks at the end. Run: `skreff fit hd,hdll --corner tt_n40C_1v80,tt_027C_1v80,tt_125C_1v80`, 2026-12-20, 52 s wall, corners tt_n40C_1v80, tt_027C_1v80, tt_125C_1v80. Equations are those of "Inverter speed and propagation delay".
 
 ## Device drive
 
