@@ -334,6 +334,20 @@ fn run() -> Result<()> {
             let cells = cell_list(&root, lib, &cells)?;
             let session = Session::new(kit, lib, corner.resolve()?, paths)?;
             skreff::characterise::write_library(&session, &cells, &out, &mut say)?;
+            let points = skreff::refine::total_solved();
+            let work = skreff::solver::total_work();
+            say(format!(
+                "solved {} table points (grid {}, edge midpoints {}, centres {}) in {} transients: {} steps, {} rejected, {} Newton iterations, {} device evaluations",
+                points.grid + points.midpoints + points.centres,
+                points.grid,
+                points.midpoints,
+                points.centres,
+                work.runs,
+                work.steps,
+                work.rejected,
+                work.newton,
+                work.evaluations
+            ));
         }
 
         Command::Verify { lib, corner, cells, points, seed, liberty, reports, timed_paths } => {

@@ -1,6 +1,7 @@
 use anyhow::{Context, Result, bail};
 use rayon::prelude::*;
 use std::collections::{HashMap, HashSet};
+use std::sync::atomic::{AtomicU64, Ordering};
 
 use crate::liberty::bilinear;
 
@@ -27,6 +28,36 @@ pub struct Refined {
     pub worst_midpoint_miss: Vec<f64>,
     /// in order of addition
     pub added: Vec<(Axis, f64)>,
+    pub solved: Solved,
+}
+
+/// Points that a refinement solved, classed by the final grid.
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
+pub struct Solved {
+    pub grid: u64,
+    pub midpoints: u64, // on a grid line of one axis, halfway along the other
+    pub centres: u64,
+}
+
+static TOTAL: [AtomicU64; 3] = [const { AtomicU64::new(0) }; 3];
+
+/// Points solved by every refinement that this process has finished.
+pub fn total_solved() -> Solved {
+    let read = |k: usize| TOTAL[k].load(Ordering::Relaxed);
+    Solved { grid: read(0), midpoints: read(1), centres: read(2) }
+}
+
+fn classify(index_1: &[f64], index_2: &[f64], points: &HashMap<(u64, u64), Vec<f64>>) -> Solved {
+    let on = |axis: &[f64], value: f64| axis.iter().any(|a| a.to_bits() == value.to_bits());
+    let mut solved = Solved::default();
+    for &(slew, load) in points.keys() {
+        match (on(index_1, f64::from_bits(slew)), on(index_2, f64::from_bits(load))) {
+            (true, true) => solved.grid += 1,
+            (false, false) => solved.centres += 1,
+            _ => solved.midpoints += 1,
+        }
+    }
+    solved
 }
 
 pub type Evaluate<'a> = dyn Fn(f64, f64) -> Result<Vec<f64>> + Sync + 'a;
@@ -220,12 +251,17 @@ pub fn refine(mut index_1: Vec<f64>, mut index_2: Vec<f64>, evaluate: &Evaluate<
 
         match choice {
             None => {
+                let solved = classify(&index_1, &index_2, &cache.points);
+                for (k, value) in [solved.grid, solved.midpoints, solved.centres].into_iter().enumerate() {
+                    TOTAL[k].fetch_add(value, Ordering::Relaxed);
+                }
                 return Ok(Refined {
                     index_1,
                     index_2,
                     values,
                     worst_midpoint_miss,
                     added,
+                    solved,
                 });
             }
             Some((Axis::Slew, k, _)) => {

@@ -2,6 +2,7 @@ use anyhow::{Context, Result, bail};
 use nalgebra::{DMatrix, DVector};
 use std::collections::HashMap;
 use std::sync::Arc;
+use std::sync::atomic::{AtomicU64, Ordering};
 
 use crate::netlist::{Polarity, Subckt};
 use crate::table::DeviceTable;
@@ -174,6 +175,61 @@ pub fn evaluate(table: &DeviceTable, polarity: Polarity, multiplier: f64, v: [f6
     Ok(stamp)
 }
 
+// WORK COUNTS
+/// Work of one or more transients, their DC starts included.
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
+pub struct Work {
+    pub runs: u64,
+    pub steps: u64,
+    pub rejected: u64,
+    pub newton: u64,
+    pub evaluations: u64, // device evaluations
+}
+
+impl Work {
+    pub fn add(&mut self, other: &Work) {
+        self.runs += other.runs;
+        self.steps += other.steps;
+        self.rejected += other.rejected;
+        self.newton += other.newton;
+        self.evaluations += other.evaluations;
+    }
+}
+
+static TOTAL: [AtomicU64; 5] = [const { AtomicU64::new(0) }; 5];
+
+/// Work of every transient that this process has finished.
+pub fn total_work() -> Work {
+    let read = |k: usize| TOTAL[k].load(Ordering::Relaxed);
+    Work { runs: read(0), steps: read(1), rejected: read(2), newton: read(3), evaluations: read(4) }
+}
+
+fn record(work: &Work) {
+    for (k, value) in [work.runs, work.steps, work.rejected, work.newton, work.evaluations].into_iter().enumerate() {
+        TOTAL[k].fetch_add(value, Ordering::Relaxed);
+    }
+}
+
+/// A count that a shared reference can raise.
+#[derive(Debug, Default)]
+struct Counter(AtomicU64);
+
+impl Counter {
+    fn add(&self, value: usize) {
+        self.0.fetch_add(value as u64, Ordering::Relaxed);
+    }
+
+    fn get(&self) -> u64 {
+        self.0.load(Ordering::Relaxed)
+    }
+}
+
+impl Clone for Counter {
+    fn clone(&self) -> Counter {
+        Counter(AtomicU64::new(self.get()))
+    }
+}
+
 /// A cell with its rails, driven inputs and loads, ready to solve.
 #[derive(Clone, Debug)]
 pub struct Circuit {
@@ -181,6 +237,8 @@ pub struct Circuit {
     pub fixed: Vec<(String, Waveform)>,
     load: Vec<f64>,
     devices: Vec<Instance>,
+    newton: Counter,
+    evaluations: Counter,
 }
 
 /// Node charges and currents of the unknowns, with their Jacobians.
@@ -254,7 +312,7 @@ impl Circuit {
                 terminals: [node(&device.drain)?, node(&device.gate)?, node(&device.source)?, node(&device.bulk)?],
             });
         }
-        Ok(Circuit { unknowns, fixed, load, devices })
+        Ok(Circuit { unknowns, fixed, load, devices, newton: Counter::default(), evaluations: Counter::default() })
     }
 
     pub fn unknown(&self, name: &str) -> Result<usize> {
@@ -303,6 +361,7 @@ impl Circuit {
             system.current[i] = gmin * (x[i] - anchor.map_or(0.0, |a| a[i]));
             system.d_current[(i, i)] = gmin;
         }
+        self.evaluations.add(self.devices.len());
         for device in &self.devices {
             let v = device.terminals.map(|t| self.voltage(t, x, time, side));
             let stamp = evaluate(&device.table, device.polarity, device.multiplier, v).map_err(|e| NonFinite(format!("{e:#}")))?;
@@ -333,6 +392,7 @@ impl Circuit {
             Node::Unknown(self.unknown(name)?)
         };
         let mut total = 0.0;
+        self.evaluations.add(self.devices.len());
         for device in &self.devices {
             let v = device.terminals.map(|t| self.voltage(t, x, time, Side::After));
             let stamp = evaluate(&device.table, device.polarity, device.multiplier, v)?;
@@ -411,6 +471,7 @@ impl Circuit {
 
     fn newton_dc(&self, mut x: DVector<f64>, time: f64, gmin: f64, anchor: Option<&DVector<f64>>) -> Result<DVector<f64>> {
         for _ in 0..MAX_NEWTON {
+            self.newton.add(1);
             let system = self.system_anchored(&x, time, Side::Before, gmin, anchor)?;
             let delta = solve(&system.d_current, &(-&system.current))?;
             let step = damp(&delta);
@@ -428,10 +489,20 @@ impl Circuit {
     /// A driven step is a breakpoint: the node charges are held across it, the truncation
     /// history starts again after it and the jump itself is exempt from the voltage-step limit.
     pub fn transient(&self, guess: &[f64], settings: &Settings, done: &dyn Fn(f64, &DVector<f64>) -> bool) -> Result<Trace> {
+        let (newton, evaluations) = (self.newton.get(), self.evaluations.get());
+        let mut trace = self.integrate(guess, settings, done)?;
+        trace.work.runs = 1;
+        trace.work.newton = self.newton.get() - newton;
+        trace.work.evaluations = self.evaluations.get() - evaluations;
+        record(&trace.work);
+        Ok(trace)
+    }
+
+    fn integrate(&self, guess: &[f64], settings: &Settings, done: &dyn Fn(f64, &DVector<f64>) -> bool) -> Result<Trace> {
         let mut x = self.operating_point(0.0, guess)?;
         let mut time = 0.0;
         let mut now = self.system_anchored(&x, time, Side::Before, GMIN, None)?;
-        let mut trace = Trace { time: vec![0.0], values: vec![x.iter().copied().collect()], max_excess: now.excess, extrapolated: 0 };
+        let mut trace = Trace { time: vec![0.0], values: vec![x.iter().copied().collect()], max_excess: now.excess, extrapolated: 0, work: Work::default() };
         let mut history: Vec<(f64, DVector<f64>)> = vec![(0.0, now.charge.clone())];
         let breakpoints = self.breakpoints();
         let mut steps: Vec<f64> = self.fixed.iter().filter_map(|(_, w)| w.step_time()).collect();
@@ -488,6 +559,7 @@ impl Circuit {
                     Err(error) if error.is::<NonFinite>() => return Err(at_time(error, time + h)),
                     Err(_) => h *= 0.5,
                 }
+                trace.work.rejected += 1;
                 halvings += 1;
                 if halvings > MAX_HALVINGS {
                     bail!(
@@ -519,6 +591,7 @@ impl Circuit {
                 history.remove(0);
             }
             now = system;
+            trace.work.steps += 1;
             trace.time.push(time);
             trace.values.push(x.iter().copied().collect());
             step = h * (0.9 / ratio.max(1e-3).cbrt()).clamp(0.5, 2.0);
@@ -531,6 +604,7 @@ impl Circuit {
     fn jump(&self, x: &DVector<f64>, before: &System, time: f64) -> Result<DVector<f64>> {
         let mut guess = x.clone();
         for _ in 0..MAX_NEWTON {
+            self.newton.add(1);
             let system = self.system(&guess, time, GMIN)?;
             let residual = &system.charge - &before.charge;
             let delta = solve(&system.d_charge, &(-&residual))?;
@@ -559,6 +633,7 @@ impl Circuit {
         let next_time = time + h;
         let mut guess = x.clone();
         for _ in 0..MAX_NEWTON {
+            self.newton.add(1);
             let system = self.system_anchored(&guess, next_time, Side::Before, GMIN, None)?;
             let residual = &system.charge - &now.charge + (&system.current + &now.current) * (h / 2.0);
             let jacobian = &system.d_charge + &system.d_current * (h / 2.0);
@@ -661,6 +736,7 @@ pub struct Trace {
     pub values: Vec<Vec<f64>>,
     pub max_excess: f64,
     pub extrapolated: usize,
+    pub work: Work,
 }
 
 impl Trace {
