@@ -150,6 +150,7 @@ pub struct ArcPoint {
     pub input_capacitance: f64,
     /// farthest lookup past the table grid, volts
     pub max_excess: f64,
+    pub work: crate::solver::Work,
 }
 
 impl Prepared {
@@ -273,7 +274,7 @@ impl Prepared {
             Edge::Fall => -self.vdd,
         };
         let input_capacitance = (charge_at(end)? - charge_at(0)?) / swing;
-        Ok(ArcPoint { side_state: low, input_edge, output_edge, timing, input_capacitance, max_excess: trace.max_excess })
+        Ok(ArcPoint { side_state: low, input_edge, output_edge, timing, input_capacitance, max_excess: trace.max_excess, work: trace.work })
     }
 
     pub fn side_states(&self, pin: &str, output: &str) -> Result<Vec<usize>> {

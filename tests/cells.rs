@@ -132,7 +132,7 @@ fn dc_truth_gives_kit_functions() {
 
 // WORST CASES
 fn point(side_state: usize, delay: f64) -> ArcPoint {
-    ArcPoint { side_state, input_edge: Edge::Rise, output_edge: Edge::Fall, timing: Timing { delay, slew: 1e-11 }, input_capacitance: 2e-15, max_excess: 0.0 }
+    ArcPoint { side_state, input_edge: Edge::Rise, output_edge: Edge::Fall, timing: Timing { delay, slew: 1e-11 }, input_capacitance: 2e-15, max_excess: 0.0, work: Default::default() }
 }
 
 #[test]

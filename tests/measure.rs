@@ -25,6 +25,7 @@ fn point(delay_ps: f64, state: usize) -> ArcPoint {
         timing: Timing { delay: delay_ps * 1e-12, slew: 10e-12 },
         input_capacitance: 2e-15,
         max_excess: 0.0,
+        work: Default::default(),
     }
 }
 
