@@ -2,7 +2,9 @@ use anyhow::{Context, Result, bail};
 use rayon::prelude::*;
 use std::collections::HashMap;
 use std::path::{Path, PathBuf};
-use std::sync::Arc;
+use std::sync::{Arc, Mutex};
+
+use nalgebra::DVector;
 
 use crate::corner::Corner;
 use crate::kit::{self, KitHeader, Kit, Lib};
@@ -137,6 +139,7 @@ pub struct Prepared {
     pub inputs: Vec<String>,
     pub outputs: Vec<String>,
     truths: Vec<TruthTable>,
+    starts: Mutex<HashMap<(String, usize), DVector<f64>>>, // DC start per output and input vector
 }
 
 /// One simulated point of an arc.
@@ -157,7 +160,7 @@ impl Prepared {
     pub fn new(cell: Subckt, tables: TableSet, vdd: f64, thresholds: Thresholds) -> Result<Prepared> {
         let inputs = cell.inputs();
         let outputs = cell.outputs();
-        let mut prepared = Prepared { cell, tables, vdd, thresholds, inputs, outputs, truths: Vec::new() };
+        let mut prepared = Prepared { cell, tables, vdd, thresholds, inputs, outputs, truths: Vec::new(), starts: Mutex::new(HashMap::new()) };
         let truths = prepared
             .outputs
             .clone()
@@ -253,8 +256,13 @@ impl Prepared {
         let target = self.level(after);
         let settle = SETTLE_SHARE * self.vdd;
         let done = |time: f64, x: &nalgebra::DVector<f64>| time >= duration && (x[out] - target).abs() < settle;
-        let trace = circuit
-            .transient(&guess, &Settings::for_ramp(duration, self.vdd), &done)
+        let start_vector = match input_edge {
+            Edge::Rise => low,
+            Edge::Fall => high,
+        };
+        let trace = self
+            .start_state(&circuit, output, start_vector, &guess)
+            .and_then(|start| circuit.transient_from(&start, &Settings::for_ramp(duration, self.vdd), &done))
             .with_context(|| format!("{} {}->{} {} at slew {:.2} ps, load {:.3} fF", self.cell.name, pin, output, input_edge.name(), slew * 1e12, load * 1e15))?;
         let timing = measure::timing(&self.thresholds, self.vdd, input_edge, &ramp, output_edge, &trace.time, &trace.node(out))?;
 
@@ -275,6 +283,20 @@ impl Prepared {
         };
         let input_capacitance = (charge_at(end)? - charge_at(0)?) / swing;
         Ok(ArcPoint { side_state: low, input_edge, output_edge, timing, input_capacitance, max_excess: trace.max_excess, work: trace.work })
+    }
+
+    /// DC state at time zero with the inputs at `vector`, found once per output and vector,
+    /// because every point of an arc and side state starts from it; the load does not enter it.
+    fn start_state(&self, circuit: &Circuit, output: &str, vector: usize, guess: &[f64]) -> Result<DVector<f64>> {
+        // held while solving, so that each start is solved once whatever the threads do
+        let mut starts = self.starts.lock().unwrap_or_else(|e| e.into_inner());
+        let key = (output.to_string(), vector);
+        if let Some(start) = starts.get(&key) {
+            return Ok(start.clone());
+        }
+        let start = circuit.operating_point(0.0, guess)?;
+        starts.insert(key, start.clone());
+        Ok(start)
     }
 
     pub fn side_states(&self, pin: &str, output: &str) -> Result<Vec<usize>> {

@@ -250,6 +250,19 @@ struct System {
     excess: f64,
 }
 
+impl System {
+    fn zeros(n: usize) -> System {
+        System { charge: DVector::zeros(n), current: DVector::zeros(n), d_charge: DMatrix::zeros(n, n), d_current: DMatrix::zeros(n, n), excess: 0.0 }
+    }
+}
+
+/// Buffers of one transient's Newton iterations.
+struct Scratch {
+    jacobian: DMatrix<f64>,
+    delta: DVector<f64>,
+    trial: System,
+}
+
 impl Circuit {
     /// `drive` gives every input port a waveform, and may drive other ports too; `loads` puts
     /// a capacitance (F) on a node.
@@ -344,17 +357,22 @@ impl Circuit {
     /// Node charges and currents with gmin from every solved node to ground, or to `anchor`.
     /// A voltage, charge or current that is not finite is a `NonFinite` error.
     fn system_anchored(&self, x: &DVector<f64>, time: f64, side: Side, gmin: f64, anchor: Option<&DVector<f64>>) -> Result<System> {
+        let mut system = System::zeros(self.unknowns.len());
+        self.fill(x, time, side, gmin, anchor, &mut system)?;
+        Ok(system)
+    }
+
+    /// The same into a system of the right size, so that a Newton step allocates nothing.
+    fn fill(&self, x: &DVector<f64>, time: f64, side: Side, gmin: f64, anchor: Option<&DVector<f64>>, system: &mut System) -> Result<()> {
         if let Some(i) = x.iter().position(|v| !v.is_finite()) {
             return Err(NonFinite(format!("node {} is at {} V", self.unknowns[i], x[i])).into());
         }
         let n = self.unknowns.len();
-        let mut system = System {
-            charge: DVector::zeros(n),
-            current: DVector::zeros(n),
-            d_charge: DMatrix::zeros(n, n),
-            d_current: DMatrix::zeros(n, n),
-            excess: 0.0,
-        };
+        system.charge.fill(0.0);
+        system.current.fill(0.0);
+        system.d_charge.fill(0.0);
+        system.d_current.fill(0.0);
+        system.excess = 0.0;
         for i in 0..n {
             system.charge[i] = self.load[i] * x[i];
             system.d_charge[(i, i)] = self.load[i];
@@ -381,7 +399,7 @@ impl Circuit {
         if !(finite(system.charge.as_slice()) && finite(system.current.as_slice()) && finite(system.d_charge.as_slice()) && finite(system.d_current.as_slice())) {
             return Err(NonFinite(format!("a node charge or current is not finite ({})", self.describe(x))).into());
         }
-        Ok(system)
+        Ok(())
     }
 
     /// Total device charge on a node (driven or solved), as the node's source sees it.
@@ -444,6 +462,13 @@ impl Circuit {
     /// the guess, not to ground: a pfet stack held near 0 V by 1 mS sits far off the table
     /// grid and Newton wanders there.
     pub fn operating_point(&self, time: f64, guess: &[f64]) -> Result<DVector<f64>> {
+        let (newton, evaluations) = (self.newton.get(), self.evaluations.get());
+        let point = self.dc(time, guess);
+        record(&Work { newton: self.newton.get() - newton, evaluations: self.evaluations.get() - evaluations, ..Work::default() });
+        point
+    }
+
+    fn dc(&self, time: f64, guess: &[f64]) -> Result<DVector<f64>> {
         self.find_operating_point(time, guess).map_err(|error| {
             if error.is::<NonFinite>() { at_time(error, time) } else { error }
         })
@@ -489,8 +514,25 @@ impl Circuit {
     /// A driven step is a breakpoint: the node charges are held across it, the truncation
     /// history starts again after it and the jump itself is exempt from the voltage-step limit.
     pub fn transient(&self, guess: &[f64], settings: &Settings, done: &dyn Fn(f64, &DVector<f64>) -> bool) -> Result<Trace> {
+        self.counted(|| {
+            let start = self.dc(0.0, guess)?;
+            self.integrate(start, settings, done)
+        })
+    }
+
+    /// The same from a DC state at time zero that was found before, for example for another
+    /// point of the same arc and side state: the load does not enter the DC point. A start
+    /// whose residual currents are not below 1 pA on this circuit is refused.
+    pub fn transient_from(&self, start: &DVector<f64>, settings: &Settings, done: &dyn Fn(f64, &DVector<f64>) -> bool) -> Result<Trace> {
+        if start.len() != self.unknowns.len() {
+            bail!("start state holds {} nodes, the circuit solves {}", start.len(), self.unknowns.len());
+        }
+        self.counted(|| self.integrate(start.clone(), settings, done))
+    }
+
+    fn counted(&self, run: impl FnOnce() -> Result<Trace>) -> Result<Trace> {
         let (newton, evaluations) = (self.newton.get(), self.evaluations.get());
-        let mut trace = self.integrate(guess, settings, done)?;
+        let mut trace = run()?;
         trace.work.runs = 1;
         trace.work.newton = self.newton.get() - newton;
         trace.work.evaluations = self.evaluations.get() - evaluations;
@@ -498,10 +540,15 @@ impl Circuit {
         Ok(trace)
     }
 
-    fn integrate(&self, guess: &[f64], settings: &Settings, done: &dyn Fn(f64, &DVector<f64>) -> bool) -> Result<Trace> {
-        let mut x = self.operating_point(0.0, guess)?;
+    fn integrate(&self, start: DVector<f64>, settings: &Settings, done: &dyn Fn(f64, &DVector<f64>) -> bool) -> Result<Trace> {
+        let mut x = start;
         let mut time = 0.0;
         let mut now = self.system_anchored(&x, time, Side::Before, GMIN, None)?;
+        if now.current.amax() >= RESIDUAL_CURRENT {
+            bail!("the start state is not a DC point of the circuit ({})", self.describe(&x));
+        }
+        let n = self.unknowns.len();
+        let mut scratch = Scratch { jacobian: DMatrix::zeros(n, n), delta: DVector::zeros(n), trial: System::zeros(n) };
         let mut trace = Trace { time: vec![0.0], values: vec![x.iter().copied().collect()], max_excess: now.excess, extrapolated: 0, work: Work::default() };
         let mut history: Vec<(f64, DVector<f64>)> = vec![(0.0, now.charge.clone())];
         let breakpoints = self.breakpoints();
@@ -546,13 +593,13 @@ impl Circuit {
 
             let mut halvings = 0;
             let accepted = loop {
-                match self.trapezoidal_step(&x, &now, time, h) {
-                    Ok((next, system)) => {
-                        let swing = (&next - &x).amax();
-                        let error = local_error(&history, time + h, &system.charge, &system.d_charge);
+                match self.trapezoidal_step(&x, &now, time, h, &mut scratch) {
+                    Ok(next) => {
+                        let swing = next.iter().zip(x.iter()).fold(0.0f64, |worst, (a, b)| worst.max((a - b).abs()));
+                        let error = local_error(&history, time + h, &scratch.trial.charge, &scratch.trial.d_charge);
                         let ratio = (error / settings.voltage_tolerance).max(swing / settings.max_voltage_step);
                         if ratio <= 1.0 {
-                            break (next, system, ratio);
+                            break (next, ratio);
                         }
                         h *= (0.9 / ratio.cbrt()).clamp(0.1, 0.5);
                     }
@@ -570,7 +617,7 @@ impl Circuit {
                     );
                 }
             };
-            let (next, system, ratio) = accepted;
+            let (next, ratio) = accepted;
 
             time += h;
             if let Some(&jump) = steps.get(next_jump) {
@@ -579,18 +626,22 @@ impl Circuit {
                 }
             }
             x = next;
-            if system.excess > MAX_EXCESS {
-                bail!("solution leaves the table grid by {:.3} V at {:.3} ps ({})", system.excess, time * 1e12, self.describe(&x));
+            std::mem::swap(&mut now, &mut scratch.trial);
+            if now.excess > MAX_EXCESS {
+                bail!("solution leaves the table grid by {:.3} V at {:.3} ps ({})", now.excess, time * 1e12, self.describe(&x));
             }
-            if system.excess > 0.0 {
+            if now.excess > 0.0 {
                 trace.extrapolated += 1;
             }
-            trace.max_excess = trace.max_excess.max(system.excess);
-            history.push((time, system.charge.clone()));
-            if history.len() > 4 {
-                history.remove(0);
+            trace.max_excess = trace.max_excess.max(now.excess);
+            if history.len() == 4 {
+                let mut oldest = history.remove(0);
+                oldest.0 = time;
+                oldest.1.copy_from(&now.charge);
+                history.push(oldest);
+            } else {
+                history.push((time, now.charge.clone()));
             }
-            now = system;
             trace.work.steps += 1;
             trace.time.push(time);
             trace.values.push(x.iter().copied().collect());
@@ -628,23 +679,33 @@ impl Circuit {
     }
 
     /// One step up to the left limit of `time + h`: a step of the drive that falls there is
-    /// the jump's, taken after the step is accepted.
-    fn trapezoidal_step(&self, x: &DVector<f64>, now: &System, time: f64, h: f64) -> Result<(DVector<f64>, System)> {
+    /// the jump's, taken after the step is accepted. The system at the new point is left in
+    /// `scratch.trial`.
+    fn trapezoidal_step(&self, x: &DVector<f64>, now: &System, time: f64, h: f64, scratch: &mut Scratch) -> Result<DVector<f64>> {
         let next_time = time + h;
+        let half = h / 2.0;
         let mut guess = x.clone();
         for _ in 0..MAX_NEWTON {
             self.newton.add(1);
-            let system = self.system_anchored(&guess, next_time, Side::Before, GMIN, None)?;
-            let residual = &system.charge - &now.charge + (&system.current + &now.current) * (h / 2.0);
-            let jacobian = &system.d_charge + &system.d_current * (h / 2.0);
-            let delta = solve(&jacobian, &(-&residual))?;
-            let step = damp(&delta);
-            guess += &step;
-            if converged(&step, &guess) {
-                let system = self.system_anchored(&guess, next_time, Side::Before, GMIN, None)?;
-                let residual = &system.charge - &now.charge + (&system.current + &now.current) * (h / 2.0);
-                if residual.amax() * 2.0 / h < RESIDUAL_CURRENT {
-                    return Ok((guess, system));
+            self.fill(&guess, next_time, Side::Before, GMIN, None, &mut scratch.trial)?;
+            let trial = &scratch.trial;
+            for i in 0..guess.len() {
+                scratch.delta[i] = -((trial.charge[i] - now.charge[i]) + (trial.current[i] + now.current[i]) * half);
+            }
+            for (entry, (charge, current)) in scratch.jacobian.iter_mut().zip(trial.d_charge.iter().zip(trial.d_current.iter())) {
+                *entry = charge + current * half;
+            }
+            solve_in_place(&mut scratch.jacobian, &mut scratch.delta)?;
+            damp_in_place(&mut scratch.delta);
+            guess += &scratch.delta;
+            if converged(&scratch.delta, &guess) {
+                self.fill(&guess, next_time, Side::Before, GMIN, None, &mut scratch.trial)?;
+                let trial = &scratch.trial;
+                let residual = (0..guess.len()).fold(0.0f64, |worst, i| {
+                    worst.max(((trial.charge[i] - now.charge[i]) + (trial.current[i] + now.current[i]) * half).abs())
+                });
+                if residual * 2.0 / h < RESIDUAL_CURRENT {
+                    return Ok(guess);
                 }
             }
         }
@@ -657,15 +718,62 @@ fn at_time(error: anyhow::Error, time: f64) -> anyhow::Error {
 }
 
 fn solve(matrix: &DMatrix<f64>, rhs: &DVector<f64>) -> Result<DVector<f64>> {
-    matrix.clone().lu().solve(rhs).context("singular Jacobian")
+    let mut factors = matrix.clone();
+    let mut solution = rhs.clone();
+    solve_in_place(&mut factors, &mut solution)?;
+    Ok(solution)
+}
+
+/// Solves A z = b by LU with partial pivoting, overwriting A with its factors and b with z.
+pub fn solve_in_place(matrix: &mut DMatrix<f64>, rhs: &mut DVector<f64>) -> Result<()> {
+    let n = rhs.len();
+    if matrix.nrows() != n || matrix.ncols() != n {
+        bail!("a {}x{} matrix cannot solve {} unknowns", matrix.nrows(), matrix.ncols(), n);
+    }
+    for k in 0..n {
+        let mut pivot = k;
+        for row in k + 1..n {
+            if matrix[(row, k)].abs() > matrix[(pivot, k)].abs() {
+                pivot = row;
+            }
+        }
+        if matrix[(pivot, k)] == 0.0 {
+            bail!("singular Jacobian");
+        }
+        if pivot != k {
+            matrix.swap_rows(k, pivot);
+            rhs.swap_rows(k, pivot);
+        }
+        let diagonal = matrix[(k, k)];
+        for row in k + 1..n {
+            let factor = matrix[(row, k)] / diagonal;
+            matrix[(row, k)] = factor;
+            for column in k + 1..n {
+                matrix[(row, column)] -= factor * matrix[(k, column)];
+            }
+            rhs[row] -= factor * rhs[k];
+        }
+    }
+    for k in (0..n).rev() {
+        let mut sum = rhs[k];
+        for column in k + 1..n {
+            sum -= matrix[(k, column)] * rhs[column];
+        }
+        rhs[k] = sum / matrix[(k, k)];
+    }
+    Ok(())
 }
 
 fn damp(delta: &DVector<f64>) -> DVector<f64> {
+    let mut step = delta.clone();
+    damp_in_place(&mut step);
+    step
+}
+
+fn damp_in_place(delta: &mut DVector<f64>) {
     let largest = delta.amax();
     if largest > NEWTON_STEP_LIMIT {
-        delta * (NEWTON_STEP_LIMIT / largest)
-    } else {
-        delta.clone()
+        *delta *= NEWTON_STEP_LIMIT / largest;
     }
 }
 
@@ -681,21 +789,16 @@ fn local_error(history: &[(f64, DVector<f64>)], time: f64, charge: &DVector<f64>
     if history.len() < 3 {
         return 0.0;
     }
-    let points: Vec<(f64, &DVector<f64>)> = history[history.len() - 3..]
-        .iter()
-        .map(|(t, q)| (*t, q))
-        .chain(std::iter::once((time, charge)))
-        .collect();
-    let h = points[3].0 - points[2].0;
+    let last = &history[history.len() - 3..];
+    let times = [last[0].0, last[1].0, last[2].0, time];
+    let h = times[3] - times[2];
     let mut worst: f64 = 0.0;
     for node in 0..charge.len() {
-        let mut level: Vec<f64> = points.iter().map(|(_, q)| q[node]).collect();
-        let mut width = 1;
-        while level.len() > 1 {
-            level = (0..level.len() - 1)
-                .map(|i| (level[i + 1] - level[i]) / (points[i + width].0 - points[i].0))
-                .collect();
-            width += 1;
+        let mut level = [last[0].1[node], last[1].1[node], last[2].1[node], charge[node]];
+        for width in 1..4 {
+            for i in 0..4 - width {
+                level[i] = (level[i + 1] - level[i]) / (times[i + width] - times[i]);
+            }
         }
         let third_derivative = 6.0 * level[0];
         let capacitance = d_charge[(node, node)].abs().max(1e-18);

@@ -86,6 +86,55 @@ fn locate(axis: &[f64], x: f64) -> usize {
     }
 }
 
+/// Interval finder of an increasing axis. Each bucket, no wider than the axis's narrowest
+/// interval, keeps the interval where it starts, so a lookup is one multiplication and a
+/// step or two along the axis.
+#[derive(Clone, Debug)]
+struct Buckets {
+    first: f64,
+    inverse_width: f64,
+    start: Vec<u32>,
+    inverse_interval: Vec<f64>, // 1 / (axis[i + 1] - axis[i])
+}
+
+const MAX_BUCKETS: usize = 4096;
+
+impl Buckets {
+    fn new(axis: &[f64]) -> Result<Buckets> {
+        if axis.len() < 2 || axis.iter().any(|a| !a.is_finite()) || axis.windows(2).any(|w| w[1] <= w[0]) {
+            bail!("axis of {} points is not finite and increasing", axis.len());
+        }
+        let span = axis[axis.len() - 1] - axis[0];
+        let narrowest = axis.windows(2).map(|w| w[1] - w[0]).fold(f64::INFINITY, f64::min);
+        let count = ((span / narrowest).ceil() as usize + 1).min(MAX_BUCKETS);
+        let width = span / (count - 1).max(1) as f64;
+        let start = (0..count).map(|b| locate(axis, axis[0] + b as f64 * width) as u32).collect();
+        let inverse_interval = axis.windows(2).map(|w| 1.0 / (w[1] - w[0])).collect();
+        Ok(Buckets { first: axis[0], inverse_width: 1.0 / width, start, inverse_interval })
+    }
+
+    /// The same interval as `locate`.
+    #[inline]
+    fn find(&self, axis: &[f64], x: f64) -> usize {
+        let last = axis.len() - 2;
+        if !(x > axis[0]) {
+            return 0;
+        }
+        if x >= axis[last + 1] {
+            return last;
+        }
+        let bucket = (((x - self.first) * self.inverse_width) as usize).min(self.start.len() - 1);
+        let mut i = self.start[bucket] as usize;
+        while i < last && x >= axis[i + 1] {
+            i += 1;
+        }
+        while i > 0 && x < axis[i] {
+            i -= 1;
+        }
+        i
+    }
+}
+
 /// Value with its partial derivatives in both axes.
 #[derive(Clone, Copy, Debug, Default, PartialEq)]
 pub struct Sample {
@@ -94,8 +143,28 @@ pub struct Sample {
     pub dy: f64,
 }
 
+/// Where a point falls on a surface's grid: the cell, the position inside it, and the
+/// distance past the grid that is extrapolated linearly.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Position {
+    cell: usize,
+    u: f64,
+    v: f64,
+    inverse_hx: f64,
+    inverse_hy: f64,
+    past_x: f64,
+    past_y: f64,
+    x_in: f64,
+    y_in: f64,
+    last_line: bool, // on the grid's last line of either axis
+}
+
+// Hermite basis as polynomials in t: value at 0, slope at 0, value at 1, slope at 1
+const HERMITE: [[f64; 4]; 4] = [[1.0, 0.0, -3.0, 2.0], [0.0, 1.0, -2.0, 1.0], [0.0, 0.0, 3.0, -2.0], [0.0, 0.0, -1.0, 1.0]];
+
 /// One plane of a table: f(x, y) on a grid, with monotone node slopes and a cross slope,
-/// read as a C1 bicubic Hermite surface.
+/// read as a C1 bicubic Hermite surface. Each grid cell keeps its bicubic's 16 power
+/// coefficients in the cell's own (u, v), so that a lookup is one polynomial.
 #[derive(Clone, Debug)]
 pub struct Surface {
     pub x: Vec<f64>,
@@ -104,6 +173,9 @@ pub struct Surface {
     fx: Vec<f64>,
     fy: Vec<f64>,
     fxy: Vec<f64>,
+    coefficients: Vec<[f64; 16]>, // cell i + j * (nx - 1), a[p * 4 + q] of u^p v^q
+    x_buckets: Buckets,
+    y_buckets: Buckets,
 }
 
 impl Surface {
@@ -137,20 +209,137 @@ impl Surface {
                 fxy[j * nx + i] = cross[j];
             }
         }
-        Ok(Surface { x, y, values, fx, fy, fxy })
+        let (x_buckets, y_buckets) = (Buckets::new(&x)?, Buckets::new(&y)?);
+        let mut surface = Surface { x, y, values, fx, fy, fxy, coefficients: Vec::new(), x_buckets, y_buckets };
+        surface.coefficients = (0..ny - 1)
+            .flat_map(|j| (0..nx - 1).map(move |i| (i, j)))
+            .map(|(i, j)| surface.cell_coefficients(i, j))
+            .collect();
+        Ok(surface)
+    }
+
+    /// Power coefficients of one grid cell: A = M' G M, where G holds the corner values and
+    /// the slopes scaled to the cell and M the Hermite basis.
+    fn cell_coefficients(&self, i: usize, j: usize) -> [f64; 16] {
+        let nx = self.x.len();
+        let hx = self.x[i + 1] - self.x[i];
+        let hy = self.y[j + 1] - self.y[j];
+        let mut geometry = [[0.0; 4]; 4];
+        for (a, column) in [(0usize, i), (1, i + 1)] {
+            for (b, row) in [(0usize, j), (1, j + 1)] {
+                let k = row * nx + column;
+                geometry[2 * a][2 * b] = self.values[k];
+                geometry[2 * a + 1][2 * b] = self.fx[k] * hx;
+                geometry[2 * a][2 * b + 1] = self.fy[k] * hy;
+                geometry[2 * a + 1][2 * b + 1] = self.fxy[k] * hx * hy;
+            }
+        }
+        let mut a = [0.0; 16];
+        for p in 0..4 {
+            for q in 0..4 {
+                let mut sum = 0.0;
+                for m in 0..4 {
+                    for n in 0..4 {
+                        sum += HERMITE[m][p] * geometry[m][n] * HERMITE[n][q];
+                    }
+                }
+                a[p * 4 + q] = sum;
+            }
+        }
+        a
     }
 
     pub fn value_at(&self, i: usize, j: usize) -> f64 {
         self.values[j * self.x.len() + i]
     }
 
+    /// Grid cell and position of a point, clamped to the grid, with the distance past it.
+    #[inline]
+    pub fn position(&self, x: f64, y: f64) -> Position {
+        let x_in = x.clamp(self.x[0], self.x[self.x.len() - 1]);
+        let y_in = y.clamp(self.y[0], self.y[self.y.len() - 1]);
+        let i = self.x_buckets.find(&self.x, x_in);
+        let j = self.y_buckets.find(&self.y, y_in);
+        let inverse_hx = self.x_buckets.inverse_interval[i];
+        let inverse_hy = self.y_buckets.inverse_interval[j];
+        Position {
+            cell: j * (self.x.len() - 1) + i,
+            u: (x_in - self.x[i]) * inverse_hx,
+            v: (y_in - self.y[j]) * inverse_hy,
+            inverse_hx,
+            inverse_hy,
+            past_x: x - x_in,
+            past_y: y - y_in,
+            x_in,
+            y_in,
+            last_line: x_in == self.x[self.x.len() - 1] || y_in == self.y[self.y.len() - 1],
+        }
+    }
+
     /// Bicubic Hermite inside the grid, linear extrapolation from the edge outside. The
     /// cross slope carries the edge's slope along, so that the derivatives stay exact outside.
     pub fn sample(&self, x: f64, y: f64) -> Sample {
+        self.sample_at(&self.position(x, y))
+    }
+
+    /// The same at a position found on a surface with the same axes.
+    #[inline]
+    pub fn sample_at(&self, at: &Position) -> Sample {
+        // the power form sums its coefficients at u = 1 or v = 1 and rounds there, so the
+        // last lines take the node form, which holds the table's values exactly
+        if at.last_line {
+            return self.extrapolate(self.hermite(at.x_in, at.y_in), at.past_x, at.past_y);
+        }
+        let a = &self.coefficients[at.cell];
+        let (u, v) = (at.u, at.v);
+
+        // rows in v, then Horner in u
+        let mut row = [0.0; 4];
+        let mut row_dv = [0.0; 4];
+        for p in 0..4 {
+            let c = &a[p * 4..p * 4 + 4];
+            row[p] = c[0] + v * (c[1] + v * (c[2] + v * c[3]));
+            row_dv[p] = c[1] + v * (2.0 * c[2] + v * 3.0 * c[3]);
+        }
+        let value = row[0] + u * (row[1] + u * (row[2] + u * row[3]));
+        let du = row[1] + u * (2.0 * row[2] + u * 3.0 * row[3]);
+        let dv = row_dv[0] + u * (row_dv[1] + u * (row_dv[2] + u * row_dv[3]));
+        let duv = row_dv[1] + u * (2.0 * row_dv[2] + u * 3.0 * row_dv[3]);
+
+        let (dx, dy, cross) = (du * at.inverse_hx, dv * at.inverse_hy, duv * at.inverse_hx * at.inverse_hy);
+        Sample {
+            value: value + dx * at.past_x + dy * at.past_y + cross * at.past_x * at.past_y,
+            dx: dx + cross * at.past_y,
+            dy: dy + cross * at.past_x,
+        }
+    }
+
+    /// Value alone at a position found on a surface with the same axes; the same number as
+    /// `sample_at(at).value`.
+    #[inline]
+    pub fn value_at_position(&self, at: &Position) -> f64 {
+        if at.past_x != 0.0 || at.past_y != 0.0 || at.last_line {
+            return self.sample_at(at).value;
+        }
+        let a = &self.coefficients[at.cell];
+        let (u, v) = (at.u, at.v);
+        let mut row = [0.0; 4];
+        for p in 0..4 {
+            let c = &a[p * 4..p * 4 + 4];
+            row[p] = c[0] + v * (c[1] + v * (c[2] + v * c[3]));
+        }
+        row[0] + u * (row[1] + u * (row[2] + u * row[3]))
+    }
+
+    /// The same surface evaluated point by point from the node values and slopes, without
+    /// the stored coefficients; the reference that the coefficient form is tested against.
+    pub fn sample_plain(&self, x: f64, y: f64) -> Sample {
         let x_in = x.clamp(self.x[0], *self.x.last().unwrap());
         let y_in = y.clamp(self.y[0], *self.y.last().unwrap());
-        let (inside, cross) = self.hermite(x_in, y_in);
-        let (past_x, past_y) = (x - x_in, y - y_in);
+        self.extrapolate(self.hermite(x_in, y_in), x - x_in, y - y_in)
+    }
+
+    fn extrapolate(&self, (inside, cross): (Sample, f64), past_x: f64, past_y: f64) -> Sample {
         Sample {
             value: inside.value + inside.dx * past_x + inside.dy * past_y + cross * past_x * past_y,
             dx: inside.dx + cross * past_y,
@@ -202,12 +391,15 @@ impl Surface {
     }
 }
 
-/// A function of one voltage, monotone cubic inside its axis and linear outside.
+/// A function of one voltage, monotone cubic inside its axis and linear outside. Each
+/// interval keeps its cubic's power coefficients in the interval's own t.
 #[derive(Clone, Debug)]
 pub struct Curve {
     pub x: Vec<f64>,
     values: Vec<f64>,
     slopes: Vec<f64>,
+    coefficients: Vec<[f64; 4]>,
+    buckets: Buckets,
 }
 
 impl Curve {
@@ -218,8 +410,20 @@ impl Curve {
         if values.iter().any(|v| !v.is_finite()) {
             bail!("curve holds a value that is not finite");
         }
+        let buckets = Buckets::new(&x)?;
         let slopes = monotone_slopes(&x, &values);
-        Ok(Curve { x, values, slopes })
+        let coefficients = (0..x.len() - 1)
+            .map(|i| {
+                let h = x[i + 1] - x[i];
+                let ends = [values[i], slopes[i] * h, values[i + 1], slopes[i + 1] * h];
+                let mut c = [0.0; 4];
+                for (p, slot) in c.iter_mut().enumerate() {
+                    *slot = (0..4).map(|m| HERMITE[m][p] * ends[m]).sum();
+                }
+                c
+            })
+            .collect();
+        Ok(Curve { x, values, slopes, coefficients, buckets })
     }
 
     /// Value and slope.
@@ -231,13 +435,12 @@ impl Curve {
         if v >= self.x[last] {
             return (self.values[last] + self.slopes[last] * (v - self.x[last]), self.slopes[last]);
         }
-        let i = locate(&self.x, v);
+        let i = self.buckets.find(&self.x, v);
         let h = self.x[i + 1] - self.x[i];
         let t = (v - self.x[i]) / h;
-        let (t2, t3) = (t * t, t * t * t);
-        let (f0, f1, m0, m1) = (self.values[i], self.values[i + 1], self.slopes[i] * h, self.slopes[i + 1] * h);
-        let value = (2.0 * t3 - 3.0 * t2 + 1.0) * f0 + (t3 - 2.0 * t2 + t) * m0 + (-2.0 * t3 + 3.0 * t2) * f1 + (t3 - t2) * m1;
-        let slope = ((6.0 * t2 - 6.0 * t) * f0 + (3.0 * t2 - 4.0 * t + 1.0) * m0 + (-6.0 * t2 + 6.0 * t) * f1 + (3.0 * t2 - 2.0 * t) * m1) / h;
+        let c = &self.coefficients[i];
+        let value = c[0] + t * (c[1] + t * (c[2] + t * c[3]));
+        let slope = (c[1] + t * (2.0 * c[2] + t * 3.0 * c[3])) / h;
         (value, slope)
     }
 }
@@ -299,18 +502,28 @@ impl DeviceTable {
         (k, weight)
     }
 
-    /// Blend of the two nearest Vsb planes, each read at the same overdrive.
-    fn blend(&self, planes: &Planes, vgs: f64, vds: f64, k: usize, weight: f64, vth: f64, vth_slope: f64) -> Lookup {
-        let low = planes.surfaces[k].sample(vgs - vth + self.vth[k], vds);
-        let high = planes.surfaces[k + 1].sample(vgs - vth + self.vth[k + 1], vds);
+    /// Blend of the two nearest Vsb planes, each read at the same overdrive. The quantities
+    /// must share their axes, because the grid position is found once for all of them.
+    fn blend<const N: usize>(&self, quantities: [&Planes; N], vgs: f64, vds: f64, k: usize, weight: f64, vth: f64, vth_slope: f64) -> [Lookup; N] {
+        let low_at = quantities[0].surfaces[k].position(vgs - vth + self.vth[k], vds);
+        let high_at = quantities[0].surfaces[k + 1].position(vgs - vth + self.vth[k + 1], vds);
         let step = self.vsb[k + 1] - self.vsb[k];
-        let d_vgs = (1.0 - weight) * low.dx + weight * high.dx;
-        Lookup {
-            value: (1.0 - weight) * low.value + weight * high.value,
-            d_vgs,
-            d_vds: (1.0 - weight) * low.dy + weight * high.dy,
-            d_vsb: (high.value - low.value) / step - d_vgs * vth_slope,
-        }
+        quantities.map(|planes| {
+            let low = planes.surfaces[k].sample_at(&low_at);
+            // on the lower plane the upper one gives only the Vsb slope, so its value suffices
+            let high = if weight == 0.0 {
+                Sample { value: planes.surfaces[k + 1].value_at_position(&high_at), dx: 0.0, dy: 0.0 }
+            } else {
+                planes.surfaces[k + 1].sample_at(&high_at)
+            };
+            let d_vgs = (1.0 - weight) * low.dx + weight * high.dx;
+            Lookup {
+                value: (1.0 - weight) * low.value + weight * high.value,
+                d_vgs,
+                d_vds: (1.0 - weight) * low.dy + weight * high.dy,
+                d_vsb: (high.value - low.value) / step - d_vgs * vth_slope,
+            }
+        })
     }
 
     /// All four quantities at a source-referred bias (vds >= 0 expected, mirrored for pfets).
@@ -328,13 +541,9 @@ impl DeviceTable {
             .max(past(vds, id_surface.y[0], *id_surface.y.last().unwrap()))
             .max(past(vgs, q_surface.x[0], *q_surface.x.last().unwrap()))
             .max(past(vsb, self.vsb[0], *self.vsb.last().unwrap()));
-        Ok(DeviceSample {
-            id: self.blend(&self.id, vgs, vds, k, weight, vth, vth_slope),
-            qg: self.blend(&self.qg, vgs, vds, k, weight, vth, vth_slope),
-            qd: self.blend(&self.qd, vgs, vds, k, weight, vth, vth_slope),
-            qs: self.blend(&self.qs, vgs, vds, k, weight, vth, vth_slope),
-            excess,
-        })
+        let [id] = self.blend([&self.id], vgs, vds, k, weight, vth, vth_slope);
+        let [qg, qd, qs] = self.blend([&self.qg, &self.qd, &self.qs], vgs, vds, k, weight, vth, vth_slope);
+        Ok(DeviceSample { id, qg, qd, qs, excess })
     }
 }
 
