@@ -119,6 +119,7 @@ const S: usize = 2;
 const B: usize = 3;
 
 /// One device at terminal voltages v (D, G, S, B), from its table.
+#[inline]
 pub fn evaluate(table: &DeviceTable, polarity: Polarity, multiplier: f64, v: [f64; 4]) -> Result<Stamp> {
     let sign = match polarity {
         Polarity::N => 1.0,
@@ -556,6 +557,7 @@ impl Circuit {
         steps.sort_by(f64::total_cmp);
         steps.dedup();
         let mut next_jump = 0;
+        let mut previous: Option<(DVector<f64>, f64)> = None;
         let mut step = settings.first_step;
         if !(step > 0.0 && step.is_finite()) {
             bail!("first time step {step:e} s must be finite and above zero");
@@ -574,6 +576,7 @@ impl Circuit {
                 trace.values.push(x.iter().copied().collect());
                 trace.max_excess = trace.max_excess.max(now.excess);
                 history = vec![(time, now.charge.clone())];
+                previous = None;
                 step = settings.first_step;
             }
 
@@ -593,7 +596,7 @@ impl Circuit {
 
             let mut halvings = 0;
             let accepted = loop {
-                match self.trapezoidal_step(&x, &now, time, h, &mut scratch) {
+                match self.trapezoidal_step(&now, time, h, &mut scratch, predict(&x, previous.as_ref(), h)) {
                     Ok(next) => {
                         let swing = next.iter().zip(x.iter()).fold(0.0f64, |worst, (a, b)| worst.max((a - b).abs()));
                         let error = local_error(&history, time + h, &scratch.trial.charge, &scratch.trial.d_charge);
@@ -625,7 +628,7 @@ impl Circuit {
                     time = jump;
                 }
             }
-            x = next;
+            previous = Some((std::mem::replace(&mut x, next), h));
             std::mem::swap(&mut now, &mut scratch.trial);
             if now.excess > MAX_EXCESS {
                 bail!("solution leaves the table grid by {:.3} V at {:.3} ps ({})", now.excess, time * 1e12, self.describe(&x));
@@ -648,6 +651,18 @@ impl Circuit {
             step = h * (0.9 / ratio.max(1e-3).cbrt()).clamp(0.5, 2.0);
         }
         bail!("transient hit {} steps at {:.3} ps ({})", MAX_STEPS, time * 1e12, self.describe(&x))
+    }
+
+    /// One trapezoidal step of `h` from the DC point `x` at time zero, with Newton started at
+    /// `start`: the node voltages at `h`.
+    pub fn first_step(&self, x: &DVector<f64>, h: f64, start: &DVector<f64>) -> Result<DVector<f64>> {
+        let n = self.unknowns.len();
+        if x.len() != n || start.len() != n {
+            bail!("a step of {} nodes from {} and {} values", n, x.len(), start.len());
+        }
+        let now = self.system_anchored(x, 0.0, Side::Before, GMIN, None)?;
+        let mut scratch = Scratch { jacobian: DMatrix::zeros(n, n), delta: DVector::zeros(n), trial: System::zeros(n) };
+        self.trapezoidal_step(&now, 0.0, h, &mut scratch, start.clone())
     }
 
     /// Node voltages just after the driven steps at `time`: Newton on Q(x, after) = Q(before),
@@ -681,10 +696,9 @@ impl Circuit {
     /// One step up to the left limit of `time + h`: a step of the drive that falls there is
     /// the jump's, taken after the step is accepted. The system at the new point is left in
     /// `scratch.trial`.
-    fn trapezoidal_step(&self, x: &DVector<f64>, now: &System, time: f64, h: f64, scratch: &mut Scratch) -> Result<DVector<f64>> {
+    fn trapezoidal_step(&self, now: &System, time: f64, h: f64, scratch: &mut Scratch, mut guess: DVector<f64>) -> Result<DVector<f64>> {
         let next_time = time + h;
         let half = h / 2.0;
-        let mut guess = x.clone();
         for _ in 0..MAX_NEWTON {
             self.newton.add(1);
             self.fill(&guess, next_time, Side::Before, GMIN, None, &mut scratch.trial)?;
@@ -711,6 +725,19 @@ impl Circuit {
         }
         bail!("Newton did not converge")
     }
+}
+
+/// Newton's start for a step of `h`: on the line through the last two accepted points, or
+/// the last point after a start or a jump.
+fn predict(x: &DVector<f64>, previous: Option<&(DVector<f64>, f64)>, h: f64) -> DVector<f64> {
+    let mut guess = x.clone();
+    if let Some((before, previous_h)) = previous {
+        let share = h / previous_h;
+        for (value, (current, earlier)) in guess.iter_mut().zip(x.iter().zip(before.iter())) {
+            *value = current + (current - earlier) * share;
+        }
+    }
+    guess
 }
 
 fn at_time(error: anyhow::Error, time: f64) -> anyhow::Error {

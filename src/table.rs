@@ -128,7 +128,8 @@ impl Buckets {
         while i < last && x >= axis[i + 1] {
             i += 1;
         }
-        while i > 0 && x < axis[i] {
+        // a bucket index rounded up can start one interval late
+        while x < axis[i] {
             i -= 1;
         }
         i
@@ -508,7 +509,8 @@ impl DeviceTable {
         let low_at = quantities[0].surfaces[k].position(vgs - vth + self.vth[k], vds);
         let high_at = quantities[0].surfaces[k + 1].position(vgs - vth + self.vth[k + 1], vds);
         let step = self.vsb[k + 1] - self.vsb[k];
-        quantities.map(|planes| {
+        let mut lookups = [Lookup::default(); N];
+        for (lookup, planes) in lookups.iter_mut().zip(quantities) {
             let low = planes.surfaces[k].sample_at(&low_at);
             // on the lower plane the upper one gives only the Vsb slope, so its value suffices
             let high = if weight == 0.0 {
@@ -517,17 +519,19 @@ impl DeviceTable {
                 planes.surfaces[k + 1].sample_at(&high_at)
             };
             let d_vgs = (1.0 - weight) * low.dx + weight * high.dx;
-            Lookup {
+            *lookup = Lookup {
                 value: (1.0 - weight) * low.value + weight * high.value,
                 d_vgs,
                 d_vds: (1.0 - weight) * low.dy + weight * high.dy,
                 d_vsb: (high.value - low.value) / step - d_vgs * vth_slope,
-            }
-        })
+            };
+        }
+        lookups
     }
 
     /// All four quantities at a source-referred bias (vds >= 0 expected, mirrored for pfets).
     /// A bias that is not finite is an error.
+    #[inline]
     pub fn sample(&self, vgs: f64, vds: f64, vsb: f64) -> Result<DeviceSample> {
         if !(vgs.is_finite() && vds.is_finite() && vsb.is_finite()) {
             bail!("{}: lookup at Vgs {vgs} V, Vds {vds} V, Vsb {vsb} V is not finite", self.device);

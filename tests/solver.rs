@@ -1,10 +1,10 @@
 use std::collections::HashMap;
 use std::sync::Arc;
 
-use nalgebra::DVector;
+use nalgebra::{DMatrix, DVector};
 use skreff::measure::{self, Edge};
 use skreff::netlist::{DeviceKey, Mosfet, Polarity, Subckt};
-use skreff::solver::{Circuit, MAX_STEPS, Settings, TableSet, Trace, Waveform};
+use skreff::solver::{Circuit, MAX_STEPS, Settings, TableSet, Trace, Waveform, solve_in_place};
 use skreff::table::{self, DeviceTable, TableData, TableHeader};
 
 const VDD: f64 = 1.8;
@@ -192,6 +192,93 @@ fn charge_conserved_with_nonlinear_charges() {
     assert!(balance.iter().all(|q| q.abs() < 1e-18), "{balance:?}");
 }
 
+// NEWTON
+fn ladder() -> Circuit {
+    let ladder = cell(vec![element("X0", "IN", "MID"), element("X1", "MID", "OUT")]);
+    Circuit::new(&ladder, &tables(charged_resistor()), VDD, &[("IN".to_string(), ramp(20e-12))], &[("OUT".to_string(), CAPACITANCE), ("MID".to_string(), 2e-15)]).unwrap()
+}
+
+/// The solver's own convergence rule between two answers of one step.
+fn within_newton_tolerance(got: &DVector<f64>, want: &DVector<f64>) -> bool {
+    got.iter().zip(want.iter()).all(|(a, b)| (a - b).abs() <= 1e-6 + 1e-3 * b.abs())
+}
+
+#[test]
+fn newton_from_a_prediction_lands_where_the_last_point_does() {
+    let circuit = ladder();
+    let x = circuit.operating_point(0.0, &[0.0, 0.0]).unwrap();
+    let h = 10e-12;
+    let plain = circuit.first_step(&x, h, &x).unwrap();
+    assert!((&plain - &x).amax() > 1e-4, "the step moved the nodes by {:e} V only", (&plain - &x).amax());
+
+    // a start short of the answer and one past it
+    for offset in [0.05, -0.2] {
+        let start = plain.map(|v| v + offset);
+        let predicted = circuit.first_step(&x, h, &start).unwrap();
+        assert!(within_newton_tolerance(&predicted, &plain), "from {offset} V off: {predicted:?} against {plain:?}");
+    }
+}
+
+#[test]
+fn first_step_refuses_a_start_of_another_size() {
+    let circuit = ladder();
+    let x = circuit.operating_point(0.0, &[0.0, 0.0]).unwrap();
+    let error = circuit.first_step(&x, 1e-12, &DVector::from_vec(vec![0.0])).unwrap_err();
+    assert!(format!("{error:#}").contains("2 nodes"), "{error:#}");
+}
+
+#[test]
+fn transient_from_a_dc_start_repeats_the_transient() {
+    let circuit = ladder();
+    let out = circuit.unknown("OUT").unwrap();
+    let done = |_: f64, x: &DVector<f64>| (x[out] - VDD).abs() < 1e-3 * VDD;
+    let settings = Settings::for_ramp(20e-12, VDD);
+    let whole = circuit.transient(&[0.0, 0.0], &settings, &done).unwrap();
+    let start = circuit.operating_point(0.0, &[0.0, 0.0]).unwrap();
+    let again = circuit.transient_from(&start, &settings, &done).unwrap();
+    assert_eq!(whole.time, again.time);
+    assert_eq!(whole.values, again.values);
+    assert_eq!(whole.work.steps, again.work.steps);
+    assert!(again.work.newton < whole.work.newton, "the DC start's iterations belong to the first run only");
+}
+
+#[test]
+fn transient_from_refuses_a_start_that_is_not_dc() {
+    let circuit = ladder();
+    let done = |time: f64, _: &DVector<f64>| time > 1e-9;
+    let settings = Settings::for_ramp(20e-12, VDD);
+    let error = circuit.transient_from(&DVector::from_vec(vec![0.5, 0.0]), &settings, &done).unwrap_err();
+    assert!(format!("{error:#}").contains("not a DC point"), "{error:#}");
+    let error = circuit.transient_from(&DVector::from_vec(vec![0.0]), &settings, &done).unwrap_err();
+    assert!(format!("{error:#}").contains("holds 1 nodes"), "{error:#}");
+}
+
+// LU
+#[test]
+fn lu_in_place_matches_nalgebra() {
+    // a small first pivot, so that rows must be swapped
+    let matrix = DMatrix::from_row_slice(4, 4, &[1e-3, 2.0, -1.0, 0.5, 3.0, -0.2, 0.7, 1.1, -2.0, 0.4, 5.0, 0.3, 0.9, 1.7, -0.6, 4.0]);
+    let rhs = DVector::from_vec(vec![1.0, -2.0, 0.5, 3.0]);
+    let want = matrix.clone().lu().solve(&rhs).unwrap();
+    let (mut factors, mut got) = (matrix.clone(), rhs.clone());
+    solve_in_place(&mut factors, &mut got).unwrap();
+    for (a, b) in got.iter().zip(want.iter()) {
+        assert!((a - b).abs() <= 1e-12 * b.abs().max(1.0), "{got:?} against {want:?}");
+    }
+    assert!((&matrix * &got - &rhs).amax() < 1e-12);
+}
+
+#[test]
+fn lu_refuses_a_singular_or_mismatched_system() {
+    let singular = DMatrix::from_row_slice(3, 3, &[1.0, 0.0, 2.0, 3.0, 0.0, 4.0, 5.0, 0.0, 6.0]);
+    let mut rhs = DVector::from_vec(vec![1.0, 2.0, 3.0]);
+    let error = solve_in_place(&mut singular.clone(), &mut rhs).unwrap_err();
+    assert!(format!("{error:#}").contains("singular"), "{error:#}");
+    let mut short = DVector::from_vec(vec![1.0, 2.0]);
+    let error = solve_in_place(&mut DMatrix::identity(3, 3), &mut short).unwrap_err();
+    assert!(format!("{error:#}").contains("3x3"), "{error:#}");
+}
+
 // LIMITS
 /// A current source that flips with the sign of Vds has no DC solution with only gmin to hold the node.
 #[test]
@@ -329,3 +416,4 @@ fn non_finite_drive_stops_with_the_time() {
     let error = format!("{:#}", circuit.operating_point(0.0, &[0.0]).unwrap_err());
     assert!(error.contains("not finite") && error.contains("at 0.000 ps"), "{error}");
 }
+

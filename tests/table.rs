@@ -139,6 +139,91 @@ fn surface_refuses_bad_values() {
     assert!(error.contains("1x3"), "{error}");
 }
 
+// COEFFICIENT FORM
+/// Points off the grid in both axes, the last interval of each and the corners outside
+/// included, and points a hair either side of every node.
+fn probe_points(x: &[f64], y: &[f64]) -> Vec<(f64, f64)> {
+    let mut points = Vec::new();
+    for (i, pair) in x.windows(2).enumerate() {
+        for (j, column) in y.windows(2).enumerate() {
+            let share = [0.13, 0.41, 0.87][(i + j) % 3];
+            points.push((pair[0] + share * (pair[1] - pair[0]), column[0] + (1.0 - share) * (column[1] - column[0])));
+        }
+    }
+    for &a in x {
+        for &b in y {
+            for (dx, dy) in [(1e-9, 1e-9), (-1e-9, 2e-9), (3e-9, -1e-9)] {
+                points.push((a + dx, b + dy));
+            }
+        }
+    }
+    let (x_last, y_last) = (x[x.len() - 1], y[y.len() - 1]);
+    points.extend([(x_last + 0.07, y_last + 0.05), (x[0] - 0.1, y[0] - 0.2), (x_last + 0.3, 0.5 * (y[0] + y_last)), (x_last, y_last)]);
+    points
+}
+
+fn same_sample(got: table::Sample, want: table::Sample, what: &str) {
+    let scale = want.value.abs().max(want.dx.abs()).max(want.dy.abs()).max(1e-30);
+    close(got.value, want.value, 1e-12 * scale, &format!("value {what}"));
+    close(got.dx, want.dx, 1e-12 * scale, &format!("dx {what}"));
+    close(got.dy, want.dy, 1e-12 * scale, &format!("dy {what}"));
+}
+
+#[test]
+fn coefficient_form_matches_node_form() {
+    let surface = surface_of(&smooth);
+    for (x, y) in probe_points(&grid_x(), &grid_y()) {
+        same_sample(surface.sample(x, y), surface.sample_plain(x, y), &format!("at ({x}, {y})"));
+    }
+}
+
+#[test]
+fn coefficient_form_matches_on_an_uneven_axis() {
+    // nodes off the bucket grid, with the narrowest interval last
+    let x = vec![0.0, 0.07, 0.3, 0.61, 0.62];
+    let y = vec![-0.4, 0.0, 0.05, 0.5];
+    let values = y.iter().flat_map(|&b: &f64| x.iter().map(move |&a: &f64| (3.0 * a - b).sin() + a * a * b)).collect();
+    let surface = Surface::new(x.clone(), y.clone(), values).unwrap();
+    for (px, py) in probe_points(&x, &y) {
+        same_sample(surface.sample(px, py), surface.sample_plain(px, py), &format!("at ({px}, {py})"));
+    }
+}
+
+#[test]
+fn coefficient_form_matches_every_plane_of_a_table() {
+    let table = synthetic_table();
+    for (name, planes) in [("id", &table.id), ("qg", &table.qg), ("qd", &table.qd), ("qs", &table.qs)] {
+        for (plane, surface) in planes.surfaces.iter().enumerate() {
+            for (x, y) in probe_points(&surface.x, &surface.y).into_iter().step_by(7) {
+                same_sample(surface.sample(x, y), surface.sample_plain(x, y), &format!("{name} plane {plane} at ({x}, {y})"));
+            }
+        }
+    }
+}
+
+#[test]
+fn position_serves_surfaces_on_the_same_axes() {
+    let first = surface_of(&smooth);
+    let second = surface_of(&bilinear);
+    for (x, y) in off_grid() {
+        let at = first.position(x, y);
+        same_sample(second.sample_at(&at), second.sample_plain(x, y), &format!("at ({x}, {y})"));
+        assert_eq!(second.value_at_position(&at), second.sample_at(&at).value, "value alone at ({x}, {y})");
+    }
+}
+
+#[test]
+fn surface_refuses_an_axis_out_of_order() {
+    let error = error_text(Surface::new(vec![0.0, 0.3, 0.1, 0.6], grid_y(), vec![0.0; 12]));
+    assert!(error.contains("not finite and increasing"), "{error}");
+    let error = error_text(Surface::new(grid_x(), vec![0.0, 0.2, 0.2], vec![0.0; 12]));
+    assert!(error.contains("not finite and increasing"), "{error}");
+    let error = error_text(Surface::new(vec![0.0, 0.1, f64::NAN, 0.6], grid_y(), vec![0.0; 12]));
+    assert!(error.contains("not finite and increasing"), "{error}");
+    let error = error_text(Curve::new(vec![0.0, 1.0, 0.5], vec![0.0; 3]));
+    assert!(error.contains("not finite and increasing"), "{error}");
+}
+
 // MONOTONE SLOPES
 #[test]
 fn monotone_data_keeps_its_sign() {
@@ -215,6 +300,36 @@ fn curve_linear_outside() {
         let (far, far_slope) = curve.sample(outside);
         close(far, value + slope * (outside - edge), 1e-22, &format!("value at {outside}"));
         assert_eq!(far_slope, slope);
+    }
+}
+
+/// The cubic Hermite of the curve's nodes and monotone slopes, point by point.
+fn curve_plain(v: f64) -> (f64, f64) {
+    let axis = curve_axis();
+    let values: Vec<f64> = axis.iter().map(|&a| curve_function(a)).collect();
+    let slopes = monotone_slopes(&axis, &values);
+    let i = axis.windows(2).position(|pair| v < pair[1]).unwrap_or(axis.len() - 2);
+    let h = axis[i + 1] - axis[i];
+    let t = (v - axis[i]) / h;
+    let (t2, t3) = (t * t, t * t * t);
+    let value = (2.0 * t3 - 3.0 * t2 + 1.0) * values[i] + (t3 - 2.0 * t2 + t) * slopes[i] * h + (-2.0 * t3 + 3.0 * t2) * values[i + 1] + (t3 - t2) * slopes[i + 1] * h;
+    let slope = ((6.0 * t2 - 6.0 * t) * values[i] + (3.0 * t2 - 4.0 * t + 1.0) * slopes[i] * h + (-6.0 * t2 + 6.0 * t) * values[i + 1] + (3.0 * t2 - 2.0 * t) * slopes[i + 1] * h) / h;
+    (value, slope)
+}
+
+#[test]
+fn curve_coefficients_match_node_form() {
+    let curve = curve();
+    // inside every interval, the last one included, and a hair either side of each inner node
+    let mut points = vec![-0.43, -0.1, 0.03, 0.25, 0.77, 0.98];
+    for &node in &curve_axis()[1..curve_axis().len() - 1] {
+        points.extend([node - 1e-9, node + 1e-9]);
+    }
+    for v in points {
+        let (value, slope) = curve.sample(v);
+        let (want, want_slope) = curve_plain(v);
+        close(value, want, 1e-12 * want.abs(), &format!("value at {v}"));
+        close(slope, want_slope, 1e-12 * want_slope.abs(), &format!("slope at {v}"));
     }
 }
 
