@@ -119,8 +119,15 @@ const S: usize = 2;
 const B: usize = 3;
 
 /// One device at terminal voltages v (D, G, S, B), from its table.
-#[inline]
 pub fn evaluate(table: &DeviceTable, polarity: Polarity, multiplier: f64, v: [f64; 4]) -> Result<Stamp> {
+    let mut stamp = Stamp::default();
+    evaluate_into(table, polarity, multiplier, v, &mut stamp)?;
+    Ok(stamp)
+}
+
+/// The same into a stamp that the caller keeps, so that nothing is copied out.
+#[inline]
+fn evaluate_into(table: &DeviceTable, polarity: Polarity, multiplier: f64, v: [f64; 4], stamp: &mut Stamp) -> Result<()> {
     let sign = match polarity {
         Polarity::N => 1.0,
         Polarity::P => -1.0,
@@ -143,7 +150,7 @@ pub fn evaluate(table: &DeviceTable, polarity: Polarity, multiplier: f64, v: [f6
         d
     };
 
-    let mut stamp = Stamp { excess: sample.excess, ..Stamp::default() };
+    *stamp = Stamp { excess: sample.excess, ..Stamp::default() };
     let id = partials(&sample.id);
     stamp.current[drain] = sign * multiplier * sample.id.value;
     stamp.current[source] = -sign * multiplier * sample.id.value;
@@ -173,7 +180,7 @@ pub fn evaluate(table: &DeviceTable, polarity: Polarity, multiplier: f64, v: [f6
             stamp.d_charge[B][k] -= multiplier * d[k];
         }
     }
-    Ok(stamp)
+    Ok(())
 }
 
 // WORK COUNTS
@@ -381,9 +388,10 @@ impl Circuit {
             system.d_current[(i, i)] = gmin;
         }
         self.evaluations.add(self.devices.len());
+        let mut stamp = Stamp::default();
         for device in &self.devices {
             let v = device.terminals.map(|t| self.voltage(t, x, time, side));
-            let stamp = evaluate(&device.table, device.polarity, device.multiplier, v).map_err(|e| NonFinite(format!("{e:#}")))?;
+            evaluate_into(&device.table, device.polarity, device.multiplier, v, &mut stamp).map_err(|e| NonFinite(format!("{e:#}")))?;
             system.excess = system.excess.max(stamp.excess);
             for (a, terminal) in device.terminals.iter().enumerate() {
                 let Node::Unknown(row) = *terminal else { continue };
@@ -557,7 +565,7 @@ impl Circuit {
         steps.sort_by(f64::total_cmp);
         steps.dedup();
         let mut next_jump = 0;
-        let mut previous: Option<(DVector<f64>, f64)> = None;
+        let mut previous: Vec<(f64, DVector<f64>)> = Vec::new(); // accepted points before x, oldest first
         let mut step = settings.first_step;
         if !(step > 0.0 && step.is_finite()) {
             bail!("first time step {step:e} s must be finite and above zero");
@@ -576,7 +584,7 @@ impl Circuit {
                 trace.values.push(x.iter().copied().collect());
                 trace.max_excess = trace.max_excess.max(now.excess);
                 history = vec![(time, now.charge.clone())];
-                previous = None;
+                previous.clear();
                 step = settings.first_step;
             }
 
@@ -596,7 +604,7 @@ impl Circuit {
 
             let mut halvings = 0;
             let accepted = loop {
-                match self.trapezoidal_step(&now, time, h, &mut scratch, predict(&x, previous.as_ref(), h)) {
+                match self.trapezoidal_step(&now, time, h, &mut scratch, predict(&x, time, &previous, h)) {
                     Ok(next) => {
                         let swing = next.iter().zip(x.iter()).fold(0.0f64, |worst, (a, b)| worst.max((a - b).abs()));
                         let error = local_error(&history, time + h, &scratch.trial.charge, &scratch.trial.d_charge);
@@ -622,13 +630,16 @@ impl Circuit {
             };
             let (next, ratio) = accepted;
 
+            if previous.len() == 2 {
+                previous.remove(0);
+            }
+            previous.push((time, std::mem::replace(&mut x, next)));
             time += h;
             if let Some(&jump) = steps.get(next_jump) {
                 if (time - jump).abs() <= 1e-9 * h {
                     time = jump;
                 }
             }
-            previous = Some((std::mem::replace(&mut x, next), h));
             std::mem::swap(&mut now, &mut scratch.trial);
             if now.excess > MAX_EXCESS {
                 bail!("solution leaves the table grid by {:.3} V at {:.3} ps ({})", now.excess, time * 1e12, self.describe(&x));
@@ -699,12 +710,15 @@ impl Circuit {
     fn trapezoidal_step(&self, now: &System, time: f64, h: f64, scratch: &mut Scratch, mut guess: DVector<f64>) -> Result<DVector<f64>> {
         let next_time = time + h;
         let half = h / 2.0;
-        for _ in 0..MAX_NEWTON {
+        let residual = |trial: &System, i: usize| (trial.charge[i] - now.charge[i]) + (trial.current[i] + now.current[i]) * half;
+
+        // the system at each new guess serves both the convergence check and the next iteration
+        self.fill(&guess, next_time, Side::Before, GMIN, None, &mut scratch.trial)?;
+        for iteration in 0..MAX_NEWTON {
             self.newton.add(1);
-            self.fill(&guess, next_time, Side::Before, GMIN, None, &mut scratch.trial)?;
             let trial = &scratch.trial;
             for i in 0..guess.len() {
-                scratch.delta[i] = -((trial.charge[i] - now.charge[i]) + (trial.current[i] + now.current[i]) * half);
+                scratch.delta[i] = -residual(trial, i);
             }
             for (entry, (charge, current)) in scratch.jacobian.iter_mut().zip(trial.d_charge.iter().zip(trial.d_current.iter())) {
                 *entry = charge + current * half;
@@ -712,13 +726,14 @@ impl Circuit {
             solve_in_place(&mut scratch.jacobian, &mut scratch.delta)?;
             damp_in_place(&mut scratch.delta);
             guess += &scratch.delta;
-            if converged(&scratch.delta, &guess) {
-                self.fill(&guess, next_time, Side::Before, GMIN, None, &mut scratch.trial)?;
-                let trial = &scratch.trial;
-                let residual = (0..guess.len()).fold(0.0f64, |worst, i| {
-                    worst.max(((trial.charge[i] - now.charge[i]) + (trial.current[i] + now.current[i]) * half).abs())
-                });
-                if residual * 2.0 / h < RESIDUAL_CURRENT {
+            let close = converged(&scratch.delta, &guess);
+            if !close && iteration + 1 == MAX_NEWTON {
+                break;
+            }
+            self.fill(&guess, next_time, Side::Before, GMIN, None, &mut scratch.trial)?;
+            if close {
+                let worst = (0..guess.len()).fold(0.0f64, |worst, i| worst.max(residual(&scratch.trial, i).abs()));
+                if worst * 2.0 / h < RESIDUAL_CURRENT {
                     return Ok(guess);
                 }
             }
@@ -727,15 +742,28 @@ impl Circuit {
     }
 }
 
-/// Newton's start for a step of `h`: on the line through the last two accepted points, or
-/// the last point after a start or a jump.
-fn predict(x: &DVector<f64>, previous: Option<&(DVector<f64>, f64)>, h: f64) -> DVector<f64> {
+/// Newton's start for a step of `h`: on the parabola through the last three accepted
+/// points, or the line through two, or the last point after a start or a jump.
+fn predict(x: &DVector<f64>, time: f64, previous: &[(f64, DVector<f64>)], h: f64) -> DVector<f64> {
+    let target = time + h;
     let mut guess = x.clone();
-    if let Some((before, previous_h)) = previous {
-        let share = h / previous_h;
-        for (value, (current, earlier)) in guess.iter_mut().zip(x.iter().zip(before.iter())) {
-            *value = current + (current - earlier) * share;
+    match previous {
+        [(t1, x1)] => {
+            let share = (target - time) / (time - t1);
+            for (value, (current, earlier)) in guess.iter_mut().zip(x.iter().zip(x1.iter())) {
+                *value = current + (current - earlier) * share;
+            }
         }
+        [.., (t2, x2), (t1, x1)] => {
+            // Lagrange weights at the target
+            let w0 = (target - t1) * (target - t2) / ((time - t1) * (time - t2));
+            let w1 = (target - time) * (target - t2) / ((t1 - time) * (t1 - t2));
+            let w2 = (target - time) * (target - t1) / ((t2 - time) * (t2 - t1));
+            for (k, value) in guess.iter_mut().enumerate() {
+                *value = w0 * x[k] + w1 * x1[k] + w2 * x2[k];
+            }
+        }
+        [] => {}
     }
     guess
 }

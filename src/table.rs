@@ -136,6 +136,15 @@ impl Buckets {
     }
 }
 
+#[inline]
+fn place(axis: &[f64], buckets: &Buckets, value: f64) -> Place {
+    let last = axis[axis.len() - 1];
+    let inside = value.clamp(axis[0], last);
+    let index = buckets.find(axis, inside);
+    let inverse_width = buckets.inverse_interval[index];
+    Place { index, share: (inside - axis[index]) * inverse_width, inverse_width, past: value - inside, inside, last: inside == last }
+}
+
 /// Value with its partial derivatives in both axes.
 #[derive(Clone, Copy, Debug, Default, PartialEq)]
 pub struct Sample {
@@ -144,20 +153,23 @@ pub struct Sample {
     pub dy: f64,
 }
 
-/// Where a point falls on a surface's grid: the cell, the position inside it, and the
-/// distance past the grid that is extrapolated linearly.
+/// Where a value falls on one axis of a surface: the interval, the share of it, and the
+/// distance past the axis that is extrapolated linearly.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Place {
+    index: usize,
+    share: f64,
+    inverse_width: f64,
+    past: f64,
+    inside: f64, // the value clamped to the axis
+    last: bool,  // on the axis's last node
+}
+
+/// Where a point falls on a surface's grid.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Position {
-    cell: usize,
-    u: f64,
-    v: f64,
-    inverse_hx: f64,
-    inverse_hy: f64,
-    past_x: f64,
-    past_y: f64,
-    x_in: f64,
-    y_in: f64,
-    last_line: bool, // on the grid's last line of either axis
+    pub x: Place,
+    pub y: Place,
 }
 
 // Hermite basis as polynomials in t: value at 0, slope at 0, value at 1, slope at 1
@@ -257,24 +269,17 @@ impl Surface {
     /// Grid cell and position of a point, clamped to the grid, with the distance past it.
     #[inline]
     pub fn position(&self, x: f64, y: f64) -> Position {
-        let x_in = x.clamp(self.x[0], self.x[self.x.len() - 1]);
-        let y_in = y.clamp(self.y[0], self.y[self.y.len() - 1]);
-        let i = self.x_buckets.find(&self.x, x_in);
-        let j = self.y_buckets.find(&self.y, y_in);
-        let inverse_hx = self.x_buckets.inverse_interval[i];
-        let inverse_hy = self.y_buckets.inverse_interval[j];
-        Position {
-            cell: j * (self.x.len() - 1) + i,
-            u: (x_in - self.x[i]) * inverse_hx,
-            v: (y_in - self.y[j]) * inverse_hy,
-            inverse_hx,
-            inverse_hy,
-            past_x: x - x_in,
-            past_y: y - y_in,
-            x_in,
-            y_in,
-            last_line: x_in == self.x[self.x.len() - 1] || y_in == self.y[self.y.len() - 1],
-        }
+        Position { x: self.place_x(x), y: self.place_y(y) }
+    }
+
+    #[inline]
+    pub fn place_x(&self, x: f64) -> Place {
+        place(&self.x, &self.x_buckets, x)
+    }
+
+    #[inline]
+    pub fn place_y(&self, y: f64) -> Place {
+        place(&self.y, &self.y_buckets, y)
     }
 
     /// Bicubic Hermite inside the grid, linear extrapolation from the edge outside. The
@@ -288,11 +293,12 @@ impl Surface {
     pub fn sample_at(&self, at: &Position) -> Sample {
         // the power form sums its coefficients at u = 1 or v = 1 and rounds there, so the
         // last lines take the node form, which holds the table's values exactly
-        if at.last_line {
-            return self.extrapolate(self.hermite(at.x_in, at.y_in), at.past_x, at.past_y);
+        let (x, y) = (&at.x, &at.y);
+        if x.last || y.last {
+            return self.extrapolate(self.hermite(x.inside, y.inside), x.past, y.past);
         }
-        let a = &self.coefficients[at.cell];
-        let (u, v) = (at.u, at.v);
+        let a = &self.coefficients[y.index * (self.x.len() - 1) + x.index];
+        let (u, v) = (x.share, y.share);
 
         // rows in v, then Horner in u
         let mut row = [0.0; 4];
@@ -307,11 +313,11 @@ impl Surface {
         let dv = row_dv[0] + u * (row_dv[1] + u * (row_dv[2] + u * row_dv[3]));
         let duv = row_dv[1] + u * (2.0 * row_dv[2] + u * 3.0 * row_dv[3]);
 
-        let (dx, dy, cross) = (du * at.inverse_hx, dv * at.inverse_hy, duv * at.inverse_hx * at.inverse_hy);
+        let (dx, dy, cross) = (du * x.inverse_width, dv * y.inverse_width, duv * x.inverse_width * y.inverse_width);
         Sample {
-            value: value + dx * at.past_x + dy * at.past_y + cross * at.past_x * at.past_y,
-            dx: dx + cross * at.past_y,
-            dy: dy + cross * at.past_x,
+            value: value + dx * x.past + dy * y.past + cross * x.past * y.past,
+            dx: dx + cross * y.past,
+            dy: dy + cross * x.past,
         }
     }
 
@@ -319,11 +325,12 @@ impl Surface {
     /// `sample_at(at).value`.
     #[inline]
     pub fn value_at_position(&self, at: &Position) -> f64 {
-        if at.past_x != 0.0 || at.past_y != 0.0 || at.last_line {
+        let (x, y) = (&at.x, &at.y);
+        if x.past != 0.0 || y.past != 0.0 || x.last || y.last {
             return self.sample_at(at).value;
         }
-        let a = &self.coefficients[at.cell];
-        let (u, v) = (at.u, at.v);
+        let a = &self.coefficients[y.index * (self.x.len() - 1) + x.index];
+        let (u, v) = (x.share, y.share);
         let mut row = [0.0; 4];
         for p in 0..4 {
             let c = &a[p * 4..p * 4 + 4];
@@ -437,11 +444,11 @@ impl Curve {
             return (self.values[last] + self.slopes[last] * (v - self.x[last]), self.slopes[last]);
         }
         let i = self.buckets.find(&self.x, v);
-        let h = self.x[i + 1] - self.x[i];
-        let t = (v - self.x[i]) / h;
+        let inverse_h = self.buckets.inverse_interval[i];
+        let t = (v - self.x[i]) * inverse_h;
         let c = &self.coefficients[i];
         let value = c[0] + t * (c[1] + t * (c[2] + t * c[3]));
-        let slope = (c[1] + t * (2.0 * c[2] + t * 3.0 * c[3])) / h;
+        let slope = (c[1] + t * (2.0 * c[2] + t * 3.0 * c[3])) * inverse_h;
         (value, slope)
     }
 }
@@ -477,6 +484,7 @@ pub struct DeviceTable {
     pub qs: Planes,
     /// current from a drain or source into the bulk, against that terminal's voltage to bulk
     pub junction: Curve,
+    vsb_buckets: Buckets,
 }
 
 #[derive(Clone, Copy, Debug, Default, PartialEq)]
@@ -498,7 +506,7 @@ impl DeviceTable {
     }
 
     fn plane_pair(&self, vsb: f64) -> (usize, f64) {
-        let k = locate(&self.vsb, vsb);
+        let k = self.vsb_buckets.find(&self.vsb, vsb);
         let weight = (vsb - self.vsb[k]) / (self.vsb[k + 1] - self.vsb[k]);
         (k, weight)
     }
@@ -506,8 +514,10 @@ impl DeviceTable {
     /// Blend of the two nearest Vsb planes, each read at the same overdrive. The quantities
     /// must share their axes, because the grid position is found once for all of them.
     fn blend<const N: usize>(&self, quantities: [&Planes; N], vgs: f64, vds: f64, k: usize, weight: f64, vth: f64, vth_slope: f64) -> [Lookup; N] {
-        let low_at = quantities[0].surfaces[k].position(vgs - vth + self.vth[k], vds);
-        let high_at = quantities[0].surfaces[k + 1].position(vgs - vth + self.vth[k + 1], vds);
+        let surface = &quantities[0].surfaces[k];
+        let y = surface.place_y(vds);
+        let low_at = Position { x: surface.place_x(vgs - vth + self.vth[k]), y };
+        let high_at = Position { x: surface.place_x(vgs - vth + self.vth[k + 1]), y };
         let step = self.vsb[k + 1] - self.vsb[k];
         let mut lookups = [Lookup::default(); N];
         for (lookup, planes) in lookups.iter_mut().zip(quantities) {
@@ -536,6 +546,11 @@ impl DeviceTable {
         if !(vgs.is_finite() && vds.is_finite() && vsb.is_finite()) {
             bail!("{}: lookup at Vgs {vgs} V, Vds {vds} V, Vsb {vsb} V is not finite", self.device);
         }
+        Ok(self.lookup(vgs, vds, vsb))
+    }
+
+    #[inline(always)]
+    fn lookup(&self, vgs: f64, vds: f64, vsb: f64) -> DeviceSample {
         let (k, weight) = self.plane_pair(vsb);
         let (vth, vth_slope) = self.threshold(k, weight);
         let id_surface = &self.id.surfaces[0];
@@ -547,7 +562,7 @@ impl DeviceTable {
             .max(past(vsb, self.vsb[0], *self.vsb.last().unwrap()));
         let [id] = self.blend([&self.id], vgs, vds, k, weight, vth, vth_slope);
         let [qg, qd, qs] = self.blend([&self.qg, &self.qd, &self.qs], vgs, vds, k, weight, vth, vth_slope);
-        Ok(DeviceSample { id, qg, qd, qs, excess })
+        DeviceSample { id, qg, qd, qs, excess }
     }
 }
 
@@ -749,6 +764,7 @@ pub fn decode(bytes: &[u8], origin: &str) -> Result<DeviceTable> {
         temp: header.temp,
         hash: header.hash,
         vsb: vsb_axis(),
+        vsb_buckets: Buckets::new(&vsb_axis())?,
         vth: header.vth,
         id,
         qg,
