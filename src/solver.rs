@@ -103,7 +103,9 @@ struct Instance {
     terminals: [Node; 4],
 }
 
-/// Terminal currents and charges of one device with their derivatives, in D, G, S, B order.
+/// Terminal currents and charges of one device with their derivatives, with the device
+/// turned so that its drain is the higher terminal: entries in drain, gate, source, bulk
+/// order, and `position[t]` the entry of netlist terminal t (D, G, S, B).
 #[derive(Clone, Copy, Debug, Default)]
 pub struct Stamp {
     pub current: [f64; 4],
@@ -111,6 +113,7 @@ pub struct Stamp {
     pub d_current: [[f64; 4]; 4],
     pub d_charge: [[f64; 4]; 4],
     pub excess: f64,
+    pub position: [usize; 4],
 }
 
 const D: usize = 0;
@@ -141,27 +144,24 @@ fn evaluate_into(table: &DeviceTable, polarity: Polarity, multiplier: f64, v: [f
     let vsb = w[source] - w[B];
     let sample = table.sample(vgs, vds, vsb)?;
 
-    let partials = |l: &crate::table::Lookup| -> [f64; 4] {
-        let mut d = [0.0; 4];
-        d[G] = l.d_vgs;
-        d[drain] = l.d_vds;
-        d[source] = -l.d_vgs - l.d_vds + l.d_vsb;
-        d[B] = -l.d_vsb;
-        d
-    };
+    // entries in the turned order: drain, gate, source, bulk
+    let partials = |l: &crate::table::Lookup| -> [f64; 4] { [l.d_vds, l.d_vgs, -l.d_vgs - l.d_vds + l.d_vsb, -l.d_vsb] };
+    let mut position = [D, G, S, B];
+    position[drain] = D;
+    position[source] = S;
+    *stamp = Stamp { excess: sample.excess, position, ..Stamp::default() };
 
-    *stamp = Stamp { excess: sample.excess, ..Stamp::default() };
     let id = partials(&sample.id);
-    stamp.current[drain] = sign * multiplier * sample.id.value;
-    stamp.current[source] = -sign * multiplier * sample.id.value;
+    stamp.current[D] = sign * multiplier * sample.id.value;
+    stamp.current[S] = -sign * multiplier * sample.id.value;
     for k in 0..4 {
-        stamp.d_current[drain][k] = multiplier * id[k];
-        stamp.d_current[source][k] = -multiplier * id[k];
+        stamp.d_current[D][k] = multiplier * id[k];
+        stamp.d_current[S][k] = -multiplier * id[k];
     }
 
     // junction currents, each a function of its own terminal's voltage to bulk
-    for terminal in [drain, source] {
-        let (current, slope) = table.junction.sample(w[terminal] - w[B]);
+    for (terminal, voltage) in [(D, w[drain]), (S, w[source])] {
+        let (current, slope) = table.junction.sample(voltage - w[B]);
         stamp.current[terminal] += sign * multiplier * current;
         stamp.current[B] -= sign * multiplier * current;
         stamp.d_current[terminal][terminal] += multiplier * slope;
@@ -170,7 +170,7 @@ fn evaluate_into(table: &DeviceTable, polarity: Polarity, multiplier: f64, v: [f
         stamp.d_current[B][B] += multiplier * slope;
     }
 
-    let charges = [(G, &sample.qg), (drain, &sample.qd), (source, &sample.qs)];
+    let charges = [(G, &sample.qg), (D, &sample.qd), (S, &sample.qs)];
     for (terminal, lookup) in charges {
         let d = partials(lookup);
         stamp.charge[terminal] = sign * multiplier * lookup.value;
@@ -395,12 +395,14 @@ impl Circuit {
             system.excess = system.excess.max(stamp.excess);
             for (a, terminal) in device.terminals.iter().enumerate() {
                 let Node::Unknown(row) = *terminal else { continue };
-                system.current[row] += stamp.current[a];
-                system.charge[row] += stamp.charge[a];
+                let p = stamp.position[a];
+                system.current[row] += stamp.current[p];
+                system.charge[row] += stamp.charge[p];
                 for (b, other) in device.terminals.iter().enumerate() {
                     let Node::Unknown(column) = *other else { continue };
-                    system.d_current[(row, column)] += stamp.d_current[a][b];
-                    system.d_charge[(row, column)] += stamp.d_charge[a][b];
+                    let q = stamp.position[b];
+                    system.d_current[(row, column)] += stamp.d_current[p][q];
+                    system.d_charge[(row, column)] += stamp.d_charge[p][q];
                 }
             }
         }
@@ -425,7 +427,7 @@ impl Circuit {
             let stamp = evaluate(&device.table, device.polarity, device.multiplier, v)?;
             for (a, terminal) in device.terminals.iter().enumerate() {
                 if *terminal == target {
-                    total += stamp.charge[a];
+                    total += stamp.charge[stamp.position[a]];
                 }
             }
         }

@@ -87,13 +87,13 @@ fn locate(axis: &[f64], x: f64) -> usize {
 }
 
 /// Interval finder of an increasing axis. Each bucket, no wider than the axis's narrowest
-/// interval, keeps the interval where it starts, so a lookup is one multiplication and a
-/// step or two along the axis.
+/// interval, keeps the interval where it starts and the next node, so a lookup is one
+/// multiplication and one comparison, and a second one where rounding put it in a neighbour.
 #[derive(Clone, Debug)]
 struct Buckets {
     first: f64,
     inverse_width: f64,
-    start: Vec<u32>,
+    start: Vec<(usize, f64)>,
     inverse_interval: Vec<f64>, // 1 / (axis[i + 1] - axis[i])
 }
 
@@ -108,7 +108,12 @@ impl Buckets {
         let narrowest = axis.windows(2).map(|w| w[1] - w[0]).fold(f64::INFINITY, f64::min);
         let count = ((span / narrowest).ceil() as usize + 1).min(MAX_BUCKETS);
         let width = span / (count - 1).max(1) as f64;
-        let start = (0..count).map(|b| locate(axis, axis[0] + b as f64 * width) as u32).collect();
+        let start = (0..count)
+            .map(|b| {
+                let i = locate(axis, axis[0] + b as f64 * width);
+                (i, axis[i + 1])
+            })
+            .collect();
         let inverse_interval = axis.windows(2).map(|w| 1.0 / (w[1] - w[0])).collect();
         Ok(Buckets { first: axis[0], inverse_width: 1.0 / width, start, inverse_interval })
     }
@@ -124,13 +129,12 @@ impl Buckets {
             return last;
         }
         let bucket = (((x - self.first) * self.inverse_width) as usize).min(self.start.len() - 1);
-        let mut i = self.start[bucket] as usize;
-        while i < last && x >= axis[i + 1] {
-            i += 1;
-        }
-        // a bucket index rounded up can start one interval late
-        while x < axis[i] {
+        let (start, next) = self.start[bucket];
+        let mut i = start + (x >= next) as usize;
+        if x < axis[i] {
             i -= 1;
+        } else if x >= axis[i + 1] {
+            i += 1;
         }
         i
     }
