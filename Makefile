@@ -20,7 +20,7 @@ LIBS_FIRST ?= libs
 timed = start=$$(date +%s); $(MAKE) --no-print-directory $(1) LIBS_FIRST=; status=$$?; \
 	echo "=== make $(1): $$(( $$(date +%s) - start )) s"; test $$status -eq 0
 
-.PHONY: all skreff netlists sweep lib merge libs test sta synth verify release-verify tables fit fit-check check signoff clean
+.PHONY: all skreff netlists sweep lib merge libs test sta synth verify release-verify tables fit fit-check bench check signoff clean
 
 all: libs
 
@@ -118,6 +118,17 @@ release-verify-hd-%: $(SKREFF)
 
 release-verify-hdll-%: $(SKREFF)
 	$(SKREFF) verify --lib hdll --corner $* --cells $(call cell_list,$(HDLL_CELLS)) --points 10 --reports reports/release
+
+# BENCHMARK
+# solver against ngspice on the same points, three ways one after another; never part of check
+BENCH_POINTS ?= 104
+BENCH_BEFORE = reports/benchmark_before.csv
+BENCH_LIBERTY = build/lib/hd/tt_027C_1v80.lib
+BENCH_CPU ?=
+
+bench: $(SKREFF)
+	test -f $(BENCH_LIBERTY) || $(MAKE) --no-print-directory lib LIB=hd CORNER=tt_027C_1v80
+	$(if $(BENCH_CPU),taskset -c $(BENCH_CPU)) $(SKREFF) bench --points $(BENCH_POINTS) $(if $(wildcard $(BENCH_BEFORE)),--before $(BENCH_BEFORE))
 
 check:
 	@$(call timed,test)

@@ -1,3 +1,4 @@
+pub mod bench;
 pub mod characterise;
 pub mod corner;
 pub mod effort;

@@ -146,6 +146,20 @@ enum Command {
         #[arg(long, default_value = skreff::pending::DEFAULT_PATH)]
         pending: PathBuf,
     },
+    /// Time the solver against ngspice on the same points of the six hd cells at tt_027C_1v80
+    Bench {
+        /// points, spread evenly over every arc and input edge
+        #[arg(long, default_value_t = skreff::bench::DEFAULT_POINTS)]
+        points: usize,
+        /// merged Liberty whose index bounds the points; default build/lib/hd/tt_027C_1v80.lib
+        #[arg(long)]
+        liberty: Option<PathBuf>,
+        #[arg(long, default_value = "reports")]
+        reports: PathBuf,
+        /// an earlier reports/benchmark.csv to set beside this run's figures
+        #[arg(long)]
+        before: Option<PathBuf>,
+    },
     /// Print the pending list and refuse rows that may never stand on it
     Pending {
         #[arg(default_value = skreff::pending::DEFAULT_PATH)]
@@ -449,6 +463,35 @@ fn run() -> Result<()> {
             }
             if !missed.is_empty() {
                 bail!("{} cross-checks missed their bounds:\n  {}", missed.len(), missed.join("\n  "));
+            }
+        }
+
+        Command::Bench { points, liberty, reports, before } => {
+            // one thread, so that the solver's times are those of one core
+            rayon::ThreadPoolBuilder::new().num_threads(1).build_global().context("one-thread pool")?;
+            let lib = Lib::Hd;
+            let corner = Corner::parse("tt_027C_1v80")?;
+            let cells = cell_list(&root, lib, &[])?;
+            let session = Session::new(kit, lib, corner, paths)?;
+            let mut command = format!("skreff bench --points {points}");
+            if let Some(path) = &liberty {
+                command.push_str(&format!(" --liberty {}", path.display()));
+            }
+            let liberty = liberty.unwrap_or_else(|| skreff::bench::liberty_path(&session));
+            if let Some(path) = &before {
+                command.push_str(&format!(" --before {}", path.display()));
+            }
+            let request = skreff::bench::Request {
+                session: &session,
+                cells: &cells,
+                points,
+                liberty: &liberty,
+                reports: &reports,
+                before: before.as_deref(),
+                command,
+            };
+            if !skreff::bench::run(&request, &mut say)? {
+                bail!("the solver or ngspice per process misses 5% or 2 ps against the ngspice loop, so the ratios mean nothing; see the report");
             }
         }
 

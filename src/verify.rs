@@ -360,7 +360,8 @@ pub fn parse_pin_charges(log: &str, count: usize, vdd: f64) -> Result<Vec<(f64, 
         .collect())
 }
 
-fn reference_timing(thresholds: &Thresholds, case: &Case, vdd: f64, times: [f64; 3]) -> Result<Timing> {
+/// ngspice's delay and slew of a case from the times of its delay threshold and slew band ends.
+pub fn reference_timing(thresholds: &Thresholds, case: &Case, vdd: f64, times: [f64; 3]) -> Result<Timing> {
     let ramp = thresholds.ramp(case.input_edge, case.slew, 0.0, vdd);
     let input = thresholds.input_time(case.input_edge, &ramp)?;
     let [delay, lower, upper] = times;

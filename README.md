@@ -25,12 +25,16 @@ build/lib/hdll/CORNER.lib. Single steps:
     target/release/skreff fit hd,hdll
     target/release/skreff fit hd,hdll --check
     target/release/skreff pending signoff/pending
+    target/release/skreff bench --points 104 --before reports/benchmark_before.csv
 
 `verify` holds the solver to ngspice at unseen slew and load points and the pin capacitances
 to ngspice's charge measurements, writes reports/accuracy_LIB_CORNER.md and exits non-zero on
 any miss. `verify --paths` holds OpenSTA on the written Liberty to ngspice on the chains of
 tests/cases/paths within 10% (reports/paths_LIB_CORNER.md). `make release-verify` runs verify
 at ten points per arc, edge and side state into reports/release.
+`bench` times the solver against ngspice on the same points of the six hd cells, with ngspice
+in one process and in one process per point, and writes reports/benchmark.md and
+reports/benchmark.csv. `make bench` runs it, and `make check` does not.
 `tables` scores the device-table lookup against ngspice DC points in reports/tables.md.
 `fit` gives the chapter's delay models (Reff, the 0.7 factor, gamma and the sizing of the
 pfet, p = CD/CG and the linear delay model) per cell and arc at -40, 27 and 125 C in
