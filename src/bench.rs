@@ -128,7 +128,7 @@ impl Way {
 
 pub const WAYS: [&str; 3] = ["solver", "ngspice_loop", "ngspice_process"];
 const WAY_FIELDS: [&str; 4] = ["points", "total_s", "setup_s", "per_point_ms"];
-const FIELDS: [&str; 12] = [
+const FIELDS: [&str; 13] = [
     "command",
     "date",
     "commit",
@@ -136,6 +136,7 @@ const FIELDS: [&str; 12] = [
     "run_cores",
     "bench_s",
     "worst_share",
+    "one_cell_analysis_ms",
     "run_steps",
     "run_rejected",
     "run_newton",
@@ -154,6 +155,7 @@ pub struct Summary {
     pub bench_seconds: f64,
     pub ways: [Way; 3], // in the order of WAYS
     pub worst_share: f64,
+    pub one_cell_analysis_ms: f64, // ngspice's mean analysis time per point, per process
     pub run: Work,
     pub run_ms: f64,
 }
@@ -163,6 +165,11 @@ impl Summary {
     pub fn ratios(&self) -> (f64, f64) {
         let solver = self.ways[0].per_point();
         (self.ways[1].per_point() / solver, self.ways[2].per_point() / solver)
+    }
+
+    /// ngspice's own analysis time per point on a one-cell circuit over the solver's time.
+    pub fn analysis_ratio(&self) -> f64 {
+        self.one_cell_analysis_ms / self.ways[0].per_point()
     }
 
     pub fn to_csv(&self) -> String {
@@ -186,6 +193,7 @@ impl Summary {
             line(&format!("{name}_per_point_ms"), format!("{:.6}", way.per_point()));
         }
         line("worst_share", format!("{:.4}", self.worst_share));
+        line("one_cell_analysis_ms", format!("{:.6}", self.one_cell_analysis_ms));
         line("run_steps", self.run.steps.to_string());
         line("run_rejected", self.run.rejected.to_string());
         line("run_newton", self.run.newton.to_string());
@@ -273,6 +281,7 @@ impl Summary {
             bench_seconds: number("bench_s")?,
             ways: ways.try_into().unwrap(),
             worst_share: number("worst_share")?,
+            one_cell_analysis_ms: number("one_cell_analysis_ms")?,
             run,
             run_ms: number("run_ms")?,
         })
@@ -300,10 +309,20 @@ fn cores() -> Result<(usize, usize, usize)> {
     Ok((nproc(&["--all"])?, available, nproc(&[])?))
 }
 
-fn cpu_model() -> Option<String> {
-    let text = fs::read_to_string("/proc/cpuinfo").ok()?;
-    let line = text.lines().find(|line| line.starts_with("model name"))?;
+/// A line's value from a /proc file, after its `key:` label.
+fn proc_field(path: &str, key: &str) -> Option<String> {
+    let text = fs::read_to_string(path).ok()?;
+    let line = text.lines().find(|line| line.starts_with(key))?;
     Some(line.split_once(':')?.1.trim().to_string())
+}
+
+/// One-minute load average of the machine.
+fn load_average() -> Option<f64> {
+    fs::read_to_string("/proc/loadavg").ok()?.split_whitespace().next()?.parse().ok()
+}
+
+fn cpu_model() -> Option<String> {
+    proc_field("/proc/cpuinfo", "model name")
 }
 
 /// The commit of the project's tree, marked dirty when it has changes; "unknown" outside git.
@@ -340,6 +359,7 @@ struct Point {
 /// holds 5% or 2 ps against ngspice and the two ngspice ways agree within the same bound.
 pub fn run(request: &Request, say: &mut dyn FnMut(String)) -> Result<bool> {
     let started = Instant::now();
+    let load_at_start = load_average();
     let session = request.session;
     let before = request.before.map(Summary::read).transpose()?;
     let (machine_cores, run_cores, nproc) = cores()?;
@@ -447,6 +467,10 @@ pub fn run(request: &Request, say: &mut dyn FnMut(String)) -> Result<bool> {
         }
     }
     let process_total: f64 = points.iter().map(|p| p.process_seconds).sum();
+    if process_analyses.len() != cases.len() {
+        bail!("ngspice per process printed {} analysis times for {} points", process_analyses.len(), cases.len());
+    }
+    let one_cell_analysis_ms = process_analyses.iter().sum::<f64>() / cases.len() as f64 * 1e3;
     let ngspice_process = Way { points: cases.len(), total: process_total, setup: 0.0 };
 
     // ACCURACY
@@ -480,6 +504,7 @@ pub fn run(request: &Request, say: &mut dyn FnMut(String)) -> Result<bool> {
         bench_seconds: started.elapsed().as_secs_f64(),
         ways: [solver, ngspice_loop, ngspice_process],
         worst_share: worst,
+        one_cell_analysis_ms,
         run: run_work,
         run_ms,
     };
@@ -492,14 +517,14 @@ pub fn run(request: &Request, say: &mut dyn FnMut(String)) -> Result<bool> {
         arcs: arcs.len(),
         liberty: request.liberty,
         cpu: cpu_model(),
+        allowed: proc_field("/proc/self/status", "Cpus_allowed_list:"),
+        load: (load_at_start, load_average()),
         nproc,
         set_work,
         worst_delay,
         worst_slew,
         process_delay,
         process_slew,
-        loop_analysis_ms: verify::median(&loop_analyses.iter().map(|s| s * 1e3).collect::<Vec<_>>()).unwrap_or(f64::NAN),
-        process_analysis_ms: verify::median(&process_analyses.iter().map(|s| s * 1e3).collect::<Vec<_>>()).unwrap_or(f64::NAN),
         run_side: &run_side,
         corner: &session.corner.name,
     };
@@ -534,14 +559,14 @@ struct Figures<'a> {
     arcs: usize,
     liberty: &'a Path,
     cpu: Option<String>,
+    allowed: Option<String>,
+    load: (Option<f64>, Option<f64>),
     nproc: usize,
     set_work: Work,
     worst_delay: (usize, f64),
     worst_slew: (usize, f64),
     process_delay: (usize, f64),
     process_slew: (usize, f64),
-    loop_analysis_ms: f64,
-    process_analysis_ms: f64,
     run_side: &'a str,
     corner: &'a str,
 }
@@ -592,7 +617,7 @@ fn report(figures: &Figures) -> Result<String> {
     writeln!(text, "- ngspice per process runs one batch process on one deck for each point, as a characteriser with one deck per point does. Each deck is the same template with one cell and one transient, in its own run folder.\n")?;
     writeln!(
         text,
-        "Made by `{}` at commit {} on {}. The bench took {:.1} min. The machine has {} cores (`nproc --all`){}, and the run was given {} (available_parallelism; `nproc` says {}).\n",
+        "Made by `{}` at commit {} on {}. The bench took {:.1} min. The machine has {} cores (`nproc --all`){}, and the run was given {} (available_parallelism, and `nproc` says {}){}. The bench does not stop other work on the machine, so its times carry that noise{}.\n",
         summary.command,
         summary.commit,
         summary.date,
@@ -600,7 +625,12 @@ fn report(figures: &Figures) -> Result<String> {
         summary.machine_cores,
         figures.cpu.as_deref().map(|c| format!(" of {c}")).unwrap_or_default(),
         summary.run_cores,
-        figures.nproc
+        figures.nproc,
+        figures.allowed.as_deref().map(|list| format!(", CPU {list}")).unwrap_or_default(),
+        match figures.load {
+            (Some(start), Some(end)) => format!(" (the one-minute load average was {start:.1} at the start and {end:.1} at the end)"),
+            _ => String::new(),
+        }
     )?;
 
     // time per point
@@ -622,8 +652,8 @@ fn report(figures: &Figures) -> Result<String> {
     }
     writeln!(
         text,
-        "\nThe solver's setup is the table load and the truth tables of the six cells. The ngspice loop's setup is its wall time outside the analyses, which is the model load and the `alter`, `meas` and `echo` commands of every point. ngspice per process has no setup shared by its points, so each point carries its own process start and model load. The median ngspice analysis time of one point is {:.2} ms in the loop, where the circuit holds all six cells, and {:.2} ms per process, where it holds one.\n",
-        figures.loop_analysis_ms, figures.process_analysis_ms
+        "\nThe solver's setup is the table load and the truth tables of the six cells. The ngspice loop's setup is its wall time outside the analyses, which is the model load and the `alter`, `meas` and `echo` commands of every point. ngspice per process has no setup shared by its points, so each point carries its own process start and model load. The loop's time per point is its analysis time alone, and the five idle cells of its circuit, which ngspice evaluates at every step, make up most of it. On the one-cell circuits of the per-process decks, ngspice's analysis takes {:.2} ms per point on average.\n",
+        summary.one_cell_analysis_ms
     )?;
     let (loop_ratio, process_ratio) = summary.ratios();
     let mut header = "| ratio of time per point | value |".to_string();
@@ -637,6 +667,7 @@ fn report(figures: &Figures) -> Result<String> {
     for (name, value, old) in [
         ("ngspice loop / solver", loop_ratio, before_ratios.map(|r| r.0)),
         ("ngspice per process / solver", process_ratio, before_ratios.map(|r| r.1)),
+        ("ngspice analysis of one cell / solver", summary.analysis_ratio(), before.map(Summary::analysis_ratio)),
     ] {
         write!(text, "| {name} | {value:.1} |")?;
         if let Some(old) = old {
@@ -644,7 +675,7 @@ fn report(figures: &Figures) -> Result<String> {
         }
         writeln!(text)?;
     }
-    writeln!(text, "\nBoth ratios take the time per point without setup, because the solver's figure leaves out its table load too.\n")?;
+    writeln!(text, "\nThe ratios take the time per point without setup, because the solver's figure leaves out its table load too. The last one keeps only ngspice's analysis of the one cell, which is the nearest match to the solver's own work.\n")?;
 
     // accuracy
     writeln!(text, "## Accuracy\n")?;

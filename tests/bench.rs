@@ -155,6 +155,7 @@ fn summary() -> Summary {
             Way { points: 100, total: 900.0, setup: 0.0 },
         ],
         worst_share: 0.4,
+        one_cell_analysis_ms: 40.0,
         run: Work { runs: 1, steps: 86, rejected: 6, newton: 242, evaluations: 3016 },
         run_ms: 8.4,
     }
@@ -165,6 +166,7 @@ fn ratios_are_ngspice_time_over_solver_time() {
     let (loop_ratio, process_ratio) = summary().ratios();
     assert!((loop_ratio - 15.0).abs() < 1e-9, "30 ms over 2 ms: {loop_ratio}");
     assert!((process_ratio - 4500.0).abs() < 1e-6, "9 s over 2 ms: {process_ratio}");
+    assert!((summary().analysis_ratio() - 20.0).abs() < 1e-9, "40 ms over 2 ms");
 }
 
 #[test]

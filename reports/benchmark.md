@@ -1,0 +1,56 @@
+# Solver speed against ngspice
+
+We time our solver against ngspice 45 on the same 104 points of the six hd cells at tt_027C_1v80. The points are drawn with seed 1, log-uniform inside the slew and load index of each arc's cell_rise table in build/lib/hd/tt_027C_1v80.lib and off its grid, 4 on every arc and input edge over the 26 arc edges, with the side states taken in turn. Every way runs on one core and the ways run one after the other.
+
+- The solver runs in one process on one thread. Each cell's tables are loaded once and the points are solved in turn.
+- The ngspice loop is one batch process on one deck (decks/cell_transient.sp with the six cells), so the models are loaded once. Every point is one transient, set up by `alter` in the `.control` block. Sourcing a one-cell deck per cell into the same process would leave the idle cells out of each circuit, but every source loads the models again, which costs more on this set than the idle cells do.
+- ngspice per process runs one batch process on one deck for each point, as a characteriser with one deck per point does. Each deck is the same template with one cell and one transient, in its own run folder.
+
+Made by `skreff bench --points 104` at commit 7f185d7d02b6 on 2026-12-20. The bench took 14.3 min. The machine has 8 cores (`nproc --all`) of Intel(R) Xeon(R) Processor @ 2.00GHz, and the run was given 1 (available_parallelism; `nproc` says 1).
+
+## Time per point
+
+| way | points | total s | setup s | per point ms | per point with setup ms |
+|---|---|---|---|---|---|
+| solver, tables loaded once | 104 | 1.00 | 0.22 | 7.509 | 9.588 |
+| ngspice loop, models loaded once | 104 | 59.38 | 9.56 | 479.117 | 571.007 |
+| ngspice, one process per point | 104 | 798.47 | 0.00 | 7677.563 | 7677.563 |
+
+The solver's setup is the table load and the truth tables of the six cells. The ngspice loop's setup is its wall time outside the analyses, which is the model load and the `alter`, `meas` and `echo` commands of every point. ngspice per process has no setup shared by its points, so each point carries its own process start and model load. The median ngspice analysis time of one point is 219.80 ms in the loop, where the circuit holds all six cells, and 37.56 ms per process, where it holds one.
+
+| ratio of time per point | value |
+|---|---|
+| ngspice loop / solver | 63.8 |
+| ngspice per process / solver | 1022.5 |
+
+Both ratios take the time per point without setup, because the solver's figure leaves out its table load too.
+
+## Accuracy
+
+A ratio means something only where the solver holds ngspice within 5% or 2 ps, whichever is larger. The shares below are of that bound, and ngspice here is the loop.
+
+| figure | share of the bound | point | value ps | ngspice ps |
+|---|---|---|---|---|
+| worst solver delay | 0.157 | a21oi_1 A1->Y rise in, A2=1 B1=0, 1415.88 ps, 3.702 fF | 143.743 | 144.881 |
+| worst solver slew | 0.115 | a21oi_1 A2->Y fall in, A1=1 B1=0, 275.69 ps, 0.598 fF | 67.583 | 67.195 |
+| worst per-process delay | 0.000 | inv_1 A->Y rise in, -, 170.96 ps, 33.671 fF | 179.474 | 179.474 |
+| worst per-process slew | 0.000 | inv_1 A->Y rise in, -, 170.96 ps, 33.671 fF | 149.663 | 149.663 |
+
+The solver holds the bound at every point of the set (worst 0.16 of it).
+ngspice per process agrees with the loop within 0.000 of the bound on every point.
+
+## One solver run
+
+The run is nand2_2 A to Y with a falling input and B=1, at 280 ps into 12 fF, near the middle of its index. Its time is the median of 11 repeats, and every repeat does the same work.
+
+| figure | value |
+|---|---|
+| time steps | 86 |
+| rejected steps | 6 |
+| Newton iterations | 242 |
+| device evaluations | 3016 |
+| time ms | 7.069 |
+
+Over the whole set the solver took 104 transients, 11392 time steps (528 rejected), 32423 Newton iterations and 325372 device evaluations.
+
+The figures are kept in benchmark.csv beside this report. `skreff bench --before FILE` sets an earlier summary beside them, and `make bench` passes reports/benchmark_before.csv when it exists.
