@@ -755,6 +755,9 @@ fn report(figures: &Figures) -> Result<String> {
             before.date,
             before.worst_share
         )?;
+        if before.ways[0].points != points {
+            writeln!(text, "Note that the before run had {} points and this one {points}, so the two sets differ.", before.ways[0].points)?;
+        }
     }
     writeln!(text, "\nThe figures are kept in {SUMMARY_NAME} beside this report. `skreff bench --before FILE` sets an earlier summary beside them, and `make bench` passes reports/benchmark_before.csv when it exists.")?;
     Ok(text)

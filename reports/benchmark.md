@@ -6,24 +6,25 @@ We time our solver against ngspice 45 on the same 104 points of the six hd cells
 - The ngspice loop is one batch process on one deck (decks/cell_transient.sp with the six cells), so the models are loaded once. Every point is one transient, set up by `alter` in the `.control` block. Sourcing a one-cell deck per cell into the same process would leave the idle cells out of each circuit, but every source loads the models again, which costs more on this set than the idle cells do.
 - ngspice per process runs one batch process on one deck for each point, as a characteriser with one deck per point does. Each deck is the same template with one cell and one transient, in its own run folder.
 
-Made by `skreff bench --points 104` at commit 7f185d7d02b6 on 2026-12-20. The bench took 14.3 min. The machine has 8 cores (`nproc --all`) of Intel(R) Xeon(R) Processor @ 2.00GHz, and the run was given 1 (available_parallelism; `nproc` says 1).
+Made by `skreff bench --points 104` at commit 89386b80e601 on 2026-12-20. The bench took 16.0 min. The machine has 8 cores (`nproc --all`) of Intel(R) Xeon(R) Processor @ 2.00GHz, and the run was given 1 (available_parallelism, and `nproc` says 1), CPU 7. The bench does not stop other work on the machine, so its times carry that noise (the one-minute load average was 2.2 at the start and 3.2 at the end).
 
 ## Time per point
 
 | way | points | total s | setup s | per point ms | per point with setup ms |
 |---|---|---|---|---|---|
-| solver, tables loaded once | 104 | 1.00 | 0.22 | 7.509 | 9.588 |
-| ngspice loop, models loaded once | 104 | 59.38 | 9.56 | 479.117 | 571.007 |
-| ngspice, one process per point | 104 | 798.47 | 0.00 | 7677.563 | 7677.563 |
+| solver, tables loaded once | 104 | 1.33 | 0.27 | 10.199 | 12.798 |
+| ngspice loop, models loaded once | 104 | 59.76 | 14.03 | 439.694 | 574.604 |
+| ngspice, one process per point | 104 | 897.49 | 0.00 | 8629.746 | 8629.746 |
 
-The solver's setup is the table load and the truth tables of the six cells. The ngspice loop's setup is its wall time outside the analyses, which is the model load and the `alter`, `meas` and `echo` commands of every point. ngspice per process has no setup shared by its points, so each point carries its own process start and model load. The median ngspice analysis time of one point is 219.80 ms in the loop, where the circuit holds all six cells, and 37.56 ms per process, where it holds one.
+The solver's setup is the table load and the truth tables of the six cells. The ngspice loop's setup is its wall time outside the analyses, which is the model load and the `alter`, `meas` and `echo` commands of every point. ngspice per process has no setup shared by its points, so each point carries its own process start and model load. The loop's time per point is its analysis time alone, and the five idle cells of its circuit, which ngspice evaluates at every step, make up most of it. On the one-cell circuits of the per-process decks, ngspice's analysis takes 81.91 ms per point on average.
 
 | ratio of time per point | value |
 |---|---|
-| ngspice loop / solver | 63.8 |
-| ngspice per process / solver | 1022.5 |
+| ngspice loop / solver | 43.1 |
+| ngspice per process / solver | 846.2 |
+| ngspice analysis of one cell / solver | 8.0 |
 
-Both ratios take the time per point without setup, because the solver's figure leaves out its table load too.
+The ratios take the time per point without setup, because the solver's figure leaves out its table load too. The last one keeps only ngspice's analysis of the one cell, which is the nearest match to the solver's own work.
 
 ## Accuracy
 
@@ -49,7 +50,7 @@ The run is nand2_2 A to Y with a falling input and B=1, at 280 ps into 12 fF, ne
 | rejected steps | 6 |
 | Newton iterations | 242 |
 | device evaluations | 3016 |
-| time ms | 7.069 |
+| time ms | 9.592 |
 
 Over the whole set the solver took 104 transients, 11392 time steps (528 rejected), 32423 Newton iterations and 325372 device evaluations.
 
