@@ -20,7 +20,7 @@ LIBS_FIRST ?= libs
 timed = start=$$(date +%s); $(MAKE) --no-print-directory $(1) LIBS_FIRST=; status=$$?; \
 	echo "=== make $(1): $$(( $$(date +%s) - start )) s"; test $$status -eq 0
 
-.PHONY: all skreff netlists sweep lib merge libs test sta synth verify release-verify tables fit fit-check bench check signoff clean
+.PHONY: all skreff netlists sweep lib merge libs test sta synth verify release-verify tables fit fit-check bench profile check signoff clean
 
 all: libs
 
@@ -129,6 +129,19 @@ BENCH_CPU ?=
 bench: $(SKREFF)
 	test -f $(BENCH_LIBERTY) || $(MAKE) --no-print-directory lib LIB=hd CORNER=tt_027C_1v80
 	$(if $(BENCH_CPU),taskset -c $(BENCH_CPU)) $(SKREFF) bench --points $(BENCH_POINTS) $(if $(wildcard $(BENCH_BEFORE)),--before $(BENCH_BEFORE))
+
+# PROFILE
+# instruction counts of one cell's library build on one thread, by valgrind's callgrind
+PROFILE_LIB ?= hd
+PROFILE_CORNER ?= tt_125C_1v80
+PROFILE_CELL ?= nand2_2
+
+profile: $(SKREFF)
+	command -v valgrind > /dev/null || { apt-get update -q && apt-get install -y -q --no-install-recommends valgrind; }
+	@mkdir -p build/profile
+	RAYON_NUM_THREADS=1 valgrind --tool=callgrind --callgrind-out-file=build/profile/callgrind.out \
+	  $(SKREFF) lib --lib $(PROFILE_LIB) --corner $(PROFILE_CORNER) --cells $(PROFILE_CELL) -o build/profile/lib
+	callgrind_annotate --inclusive=no build/profile/callgrind.out | sed -n '/file:function/,+25p'
 
 check:
 	@$(call timed,test)

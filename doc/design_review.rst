@@ -7,7 +7,7 @@ theirs. Findings 10 to 15 came up while the first cells were built and change th
 findings 16 to 18 are the cases of a second reading of the plan. Findings 19 to 23 are the
 second review's, of the changed plan (fits at three temperatures, per-edge pin capacitance,
 the timed-path gate, the pending rule). Findings 24 and 25 came up when hdll was built, finding 26 with the timed paths,
-findings 27 to 31 with ``skreff fit``, findings 32 to 34 with its effort gate and finding 35 with the last read of the change. The figures of rows 10 to 15
+findings 27 to 31 with ``skreff fit``, findings 32 to 34 with its effort gate, finding 35 with the last read of the change and findings 36 to 40 with the solver speed work. The figures of rows 10 to 15
 come from runs at tt_027C_1v80 on 2026-12-19, before each fix; each row names its command.
 Each row names the test or run that covers it. A row whose
 test comes with later work says which part brings it, and that part stands on signoff/pending.
@@ -363,3 +363,57 @@ test comes with later work says which part brings it, and that part stands on si
      - low
      - The trapezoidal step solves the left limit of its end; the jump follows.
      - tests/solver.rs (a step 5 ps in jumps by the charge share).
+   * - 36
+     - The coefficient form rounds the table's own values
+     - With the 16 power coefficients of a cell summed at u = 1 or v = 1, a surface read at a
+       node of its last line gave 2.499999999999999 where the table holds 2.5
+       (tests/table.rs, surface exact at grid points, failed once the form was in place). A
+       bucket index rounded at a bucket's edge can also name the neighbouring interval.
+     - low
+     - The last line of either axis is read in the node form, which holds the table exactly;
+       the bucket's interval is checked against the axis and moved by one where rounding put
+       it in the neighbour.
+     - tests/table.rs (the coefficient form against the node form off the grid, in the last
+       intervals, outside and a hair either side of every node, on the kit's axes and on an
+       uneven axis whose nodes miss the bucket grid; the surface exact at every node).
+   * - 37
+     - A DC start could be reused on another circuit
+     - The start of an arc and side state is kept per output and input vector; a key that
+       named the wrong vector would integrate from a state that is not DC for the circuit and
+       give a delay with no error.
+     - medium
+     - A transient from a given start refuses it when any residual current of the circuit at
+       time zero is 1 pA or more, the DC convergence bound.
+     - tests/solver.rs (a start off the DC point is refused; a transient from the DC point
+       repeats the one that solves its own start, point for point).
+   * - 38
+     - Threads solving one DC start made the work counts vary
+     - Two runs of ``skreff lib --lib hd --corner tt_125C_1v80`` reported 5 733 441 and
+       5 733 356 Newton iterations with the same Liberty, because several threads solved the
+       same start before one was kept (2026-12-20).
+     - low
+     - The start is solved while its table is locked, so each is solved once.
+     - Two runs of the same command gave the same counts (5 733 310 each, 2026-12-20).
+   * - 39
+     - A predicted Newton start moves the answer within Newton's tolerance
+     - Starting each step on the line (later the parabola) through the last points changed
+       the written Liberty of hd at tt_125C_1v80 by up to 0.016% (nor3_1, 0.42537 against
+       0.42544 ns) against the writing before, where the fill, lookup and LU changes had left
+       it the same to the last digit.
+     - low
+     - Accepted: the step still meets the same convergence rule. A cell written before the
+       speed work is kept as the reference.
+     - tests/speed.rs (a21oi_1 at tt_027C_1v80 within 0.1% of its writing before the speed
+       work at every number); tests/solver.rs (a step from a predicted start lands within the
+       convergence rule of the step from the last point).
+   * - 40
+     - The benchmark's ngspice loop carries idle cells
+     - The loop's deck holds all six cells, so about 80% of its analysis time goes to the
+       five that do not switch, which makes the solver look faster than it is. Sourcing one
+       deck per cell into the same process loads the models again each time, which costs
+       more.
+     - medium
+     - reports/benchmark.md gives ngspice's analysis time on the one-cell decks of the
+       per-process runs beside the two asked-for ratios, and says which is the nearest match
+       to the solver's own work.
+     - reports/benchmark.md (``make bench``).

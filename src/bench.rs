@@ -712,7 +712,7 @@ fn report(figures: &Figures) -> Result<String> {
     writeln!(text, "## One solver run\n")?;
     writeln!(
         text,
-        "The run is {RUN_CELL} {RUN_PIN} to {RUN_OUTPUT} with a falling input and {}, at {:.0} ps into {:.0} fF, near the middle of its index. Its time is the median of {RUN_REPEATS} repeats, and every repeat does the same work.\n",
+        "The run is {RUN_CELL} {RUN_PIN} to {RUN_OUTPUT} with a falling input and {}, at {:.0} ps into {:.0} fF, near the middle of its index. Its time is the median of {RUN_REPEATS} repeats, and every repeat does the same work. Each repeat starts from the DC point that its cell solves once for that arc and side state, so the counts leave the DC start out; a summary made before the cell kept its DC starts counts it in.\n",
         figures.run_side,
         RUN_SLEW * 1e12,
         RUN_LOAD * 1e15

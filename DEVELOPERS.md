@@ -18,12 +18,12 @@ the default target; `-march=native` must not be used.
 
 | folder | holds |
 |---|---|
-| src/ | netlist, kit, corner, units, sweep, table, tables, solver, measure, logic, liberty, refine, characterise, verify, paths, fit, effort, pending, rng, main |
+| src/ | netlist, kit, corner, units, sweep, table, tables, solver, measure, logic, liberty, refine, characterise, verify, paths, fit, effort, pending, bench, rng, main |
 | decks/ | SPICE deck templates: device_sweep.sp, device_op.sp, cell_transient.sp, pin_charge.sp, path_transient.sp, effort_chain.sp |
 | sta/ | OpenSTA scripts: read_libs.tcl, limits.tcl with limits.v, paths.tcl |
 | synth/ | design.v and map.ys for Yosys |
 | signoff/ | hd.toml, hdll.toml, the locked *.limits.toml, pending |
-| tests/ | Rust tests; cases/ (our own inputs, paths/ the timed chains, sizing/ the inverter pairs of the sizing study, pending/ the pending-rule cases), fixtures/ (copied from the kit), faults/ (planted bugs) |
+| tests/ | Rust tests; cases/ (our own inputs, paths/ the timed chains, sizing/ the inverter pairs of the sizing study, pending/ the pending-rule cases, speed/ a cell written before the solver speed work), fixtures/ (copied from the kit), faults/ (planted bugs) |
 | reports/ | short reports, each naming the run that made it |
 | doc/ | method.md, design_review.rst |
 
@@ -50,6 +50,8 @@ the default target; `-march=native` must not be used.
 | tables | the table-lookup score, reports/tables.md |
 | fit | the chapter's delay models for both libraries at the three tt temperatures, reports/fit_hd.md and reports/fit_hdll.md |
 | fit-check | the effort gate for both libraries at once, reports/effort_hd.md and reports/effort_hdll.md |
+| bench | the solver against ngspice on 104 points of the six hd cells, reports/benchmark.md; `BENCH_CPU` pins it to a core; never part of check |
+| profile | callgrind's instruction counts of one cell's library build on one thread (`PROFILE_LIB`, `PROFILE_CORNER`, `PROFILE_CELL`); installs valgrind when it is missing |
 | check | test, libs, sta, synth, verify and fit-check, each timed: the README's test command |
 | signoff | signoff run signoff/hd.toml and signoff/hdll.toml |
 

@@ -34,7 +34,10 @@ tests/cases/paths within 10% (reports/paths_LIB_CORNER.md). `make release-verify
 at ten points per arc, edge and side state into reports/release.
 `bench` times the solver against ngspice on the same points of the six hd cells, with ngspice
 in one process and in one process per point, and writes reports/benchmark.md and
-reports/benchmark.csv. `make bench` runs it, and `make check` does not.
+reports/benchmark.csv. `make bench` runs it, and `make check` does not. `make profile` counts
+the instructions of one cell's library build under valgrind's callgrind and prints the costliest
+functions. `lib` ends with the work of its build: table points by kind, transients, steps,
+Newton iterations and device evaluations.
 `tables` scores the device-table lookup against ngspice DC points in reports/tables.md.
 `fit` gives the chapter's delay models (Reff, the 0.7 factor, gamma and the sizing of the
 pfet, p = CD/CG and the linear delay model) per cell and arc at -40, 27 and 125 C in

@@ -41,6 +41,15 @@ a solution more than 0.2 V outside fails. The top Vsb plane sits at 2.3 V becaus
 into 0.5 fF at ff_100C_1v95 pulls hdll nor3_1's lower pfet stack node 0.25 V under ground,
 2.2 V from its well.
 
+A library build spends most of its time in these lookups, so each grid cell keeps the 16
+power coefficients of its bicubic in the cell's own coordinates, worked out when the table is
+loaded. Every axis keeps buckets no wider than its narrowest interval, each holding the interval
+where it starts, so that finding a point's interval takes one multiplication and a comparison.
+The three charges share their grid and both Vsb planes share the Vds axis, so a device lookup
+finds six places and evaluates eight polynomials. On the last node line of either axis the
+power form would round the table's own value, so the node form is read there. A device whose
+source sits on a Vsb plane needs only the value of the plane above, for the Vsb slope.
+
 The hdll CDL draws some devices with `m=2`. The table is swept for one device, and the
 solver scales its currents and charges by `m`. The hdll Liberty header comes
 gzip-compressed and is read through flate2. Its derate is 0.75 with 20-80% thresholds, so
@@ -62,6 +71,17 @@ the input moves a step is at most a tenth of the ramp and lands on its corners. 
 counts: 30 Newton iterations a step, eight step cuts, 200 000 steps. The DC start holds every
 node to its logic level with gmin from 1e-3 S, stepped down by decades, and ends with 1e-12 S
 to ground, which the transient keeps.
+
+Newton starts each step on the parabola through the last three accepted points (the line
+through two after the first step, the last point after a start or a jump). In `skreff lib
+--lib hd --corner tt_125C_1v80` that took the Newton iterations from 5 733 310 to 4 186 989
+(2026-12-20). The system evaluated at each new guess serves both the convergence
+check and the next iteration, and the LU works in place on buffers that the transient keeps.
+The DC start does not depend on the slew or the load, so a cell solves it once for each output
+and input vector and every point of that arc and side state starts from it. A transient given
+a start refuses it when a residual current of its circuit at time zero is 1 pA or more.
+`skreff lib` prints the work of its build: the table points by kind, and the transients with
+their steps, Newton iterations and device evaluations.
 
 The input is a straight ramp between the rails whose time between the slew thresholds is the
 index slew times `slew_derate_from_library`. Delay runs from the input's to the output's delay
