@@ -211,3 +211,61 @@ chain's input is an ideal ramp in both tools: ngspice gets the ramp, OpenSTA its
 reports/first_cells.md gives the first figures at tt_027C_1v80, reports/sample_corners.md the
 three sample corners of both libraries, reports/accuracy_LIB_CORNER.md and
 reports/paths_LIB_CORNER.md the runs of `make check`, and reports/release the ten-point run.
+
+## Budgets
+
+CI must end within 60 minutes on two cores, and the automotive corners will add 16
+library-corners to it, so the library build was made cheaper before they come in. The build's
+work is counted by `skreff lib`, which prints it at the end, and its cost is profiled by
+`make profile`.
+
+A library-corner solves 625 table points an arc once refinement has filled both axes (169 on
+the grid, 312 edge midpoints and 144 centres), both edges at every sensitising side state of
+every point, and a few long runs for max_capacitance. In hd at tt_125C_1v80 that is 8125 points
+and 21 403 transients, of which 153 are max_capacitance searches. The grid, the tables and the
+tolerances are the same before and after the speed work.
+
+| figure | hd tt_125C_1v80 before | after | hdll ss_n40C_1v44 before | after |
+|---|---|---|---|---|
+| CPU s, two runs each | 172.5, 178.2 | 44.3, 46.6 | 116.6, 115.2 | 30.1, 28.9 |
+| transients | 21 403 | 21 403 | 16 066 | 16 066 |
+| accepted steps | 2 248 592 | 2 248 593 | 1 734 724 | 1 734 722 |
+| rejected steps | 111 660 | 111 658 | 86 175 | 86 175 |
+| Newton iterations | 6 362 998 | 4 186 989 | 4 746 489 | 3 076 550 |
+| device evaluations | 62 946 990 | 40 416 942 | 39 553 752 | 25 481 596 |
+
+The CPU times are `/usr/bin/time` user seconds of `skreff lib --lib LIB --corner CORNER` on six
+of the machine's eight cores, before (commit b11dcb2) and after (commit 5d01a8d) run in turn,
+2026-12-20; the machine had other work on its other two cores. The counts are from the same
+command, the ones before from commits 0431926 (hd) and 8f58268 (hdll), which added the counts
+to the old solver. The library-corner is 3.9 times cheaper in hd and in hdll. The written Liberty moved by 0.016% at
+most in hd and 0.022% in hdll.
+
+The profile is callgrind's count of instructions of `skreff lib --lib hd --corner tt_125C_1v80
+--cells nand2_2` on one thread, which went from 82.5 to 19.3 thousand million (`make profile`
+and the same command on commit b11dcb2, 2026-12-20):
+
+| before | share | after | share |
+|---|---|---|---|
+| Surface::sample | 72.4% | Surface::sample_at | 26.0% |
+| Curve::sample | 5.0% | place (interval search) | 15.1% |
+| DeviceTable::blend | 4.0% | evaluate_into | 13.9% |
+| evaluate | 3.5% | DeviceTable::blend | 12.6% |
+| DeviceTable::sample | 3.1% | Circuit::fill | 9.1% |
+| Circuit::system_anchored | 3.0% | Curve::sample | 5.7% |
+| allocation and copies | 5.3% | Surface::value_at_position | 5.2% |
+| | | allocation and copies | 2.2% |
+
+The lookup still takes about two thirds of the instructions, now spread over the search, the
+polynomials and the blend.
+
+| other | budget | before | after |
+|---|---|---|---|
+| one solver run (nand2_2 A-Y, falling input, B=1, 280 ps, 12 fF) | under 10 ms | 9.59 ms, 86 steps, 242 Newton iterations, 3016 device evaluations | 2.23 ms, 86 steps, 174 Newton iterations, 2136 device evaluations |
+| solver against a preloaded ngspice loop, same points | at least 100 times faster | 43 | 219 |
+| one library-corner, six cells | under 53 CPU-seconds | 172.5 to 178.2 | 44.3 to 46.6 |
+
+The run and the ratio come from reports/benchmark.md (`make bench`), where the ratio against
+ngspice's own analysis of one cell, 42 after the speed work, is given beside it. The one run's
+counts after the speed work leave out its DC start, which its cell now solves once for every
+point of the arc and side state.
