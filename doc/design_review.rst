@@ -409,7 +409,9 @@ test comes with later work says which part brings it, and that part stands on si
    * - 40
      - The benchmark's ngspice loop carries idle cells
      - The loop's deck holds all six cells, so about 80% of its analysis time goes to the
-       five that do not switch, which makes the solver look faster than it is. Sourcing one
+       five that do not switch (378 ms a point in the loop against 75 ms on the one-cell decks
+       of the per-process runs, ``make bench``, 2026-12-20), which makes the solver look faster
+       than it is. Sourcing one
        deck per cell into the same process loads the models again each time, which costs
        more.
      - medium

@@ -326,6 +326,7 @@ fn cpu_model() -> Option<String> {
 }
 
 /// The commit of the project's tree, marked dirty when it has changes; "unknown" outside git.
+/// It is read when the bench starts, so that edits made while it runs do not mark it.
 fn commit(root: &Path) -> String {
     Command::new("git")
         .args(["describe", "--always", "--dirty", "--abbrev=12"])
@@ -360,6 +361,7 @@ struct Point {
 pub fn run(request: &Request, say: &mut dyn FnMut(String)) -> Result<bool> {
     let started = Instant::now();
     let load_at_start = load_average();
+    let tree = commit(&request.session.paths.root);
     let session = request.session;
     let before = request.before.map(Summary::read).transpose()?;
     let (machine_cores, run_cores, nproc) = cores()?;
@@ -498,7 +500,7 @@ pub fn run(request: &Request, say: &mut dyn FnMut(String)) -> Result<bool> {
     let summary = Summary {
         command: request.command.clone(),
         date: verify::today(),
-        commit: commit(&session.paths.root),
+        commit: tree,
         machine_cores,
         run_cores,
         bench_seconds: started.elapsed().as_secs_f64(),

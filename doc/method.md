@@ -261,11 +261,13 @@ polynomials and the blend.
 
 | other | budget | before | after |
 |---|---|---|---|
-| one solver run (nand2_2 A-Y, falling input, B=1, 280 ps, 12 fF) | under 10 ms | 9.59 ms, 86 steps, 242 Newton iterations, 3016 device evaluations | 2.23 ms, 86 steps, 174 Newton iterations, 2136 device evaluations |
-| solver against a preloaded ngspice loop, same points | at least 100 times faster | 43 | 219 |
+| one solver run (nand2_2 A-Y, falling input, B=1, 280 ps, 12 fF) | under 10 ms | 9.59 ms, 86 steps, 242 Newton iterations, 3016 device evaluations | 2.66 ms, 86 steps, 174 Newton iterations, 2136 device evaluations |
+| solver against a preloaded ngspice loop, same points | at least 100 times faster | 43 | 136 |
 | one library-corner, six cells | under 53 CPU-seconds | 172.5 to 178.2 | 44.3 to 46.6 |
 
-The run and the ratio come from reports/benchmark.md (`make bench`), where the ratio against
-ngspice's own analysis of one cell, 42 after the speed work, is given beside it. The one run's
+The run and the ratio come from reports/benchmark.md (`make bench`, 2026-12-20, on one core
+while both CI runs below shared the machine), where the ratio against ngspice's own analysis of
+one cell, 27 after the speed work and 8 before, is given beside it. A run of the same bench at
+commit c75619c an hour earlier, on a less loaded machine, gave 219 and 42. The one run's
 counts after the speed work leave out its DC start, which its cell now solves once for every
 point of the arc and side state.
