@@ -259,6 +259,35 @@ and the same command on commit b11dcb2, 2026-12-20):
 The lookup still takes about two thirds of the instructions, now spread over the search, the
 polynomials and the blend.
 
+.ci/run on two cores, before (commit b11dcb2, cores 0 and 1) and after (commit fe557f4,
+cores 2 and 3), was run from clean clones with an empty HOME at the same time, 2026-12-20, so
+that both saw the same load; the bench ran on a fifth core. Both ended with SIGNOFF PASS for hd
+and hdll. Seconds a stage:
+
+| stage | before | after |
+|---|---|---|
+| make test (build and Rust tests) | 367 | 403 |
+| make libs | 413 | 125 |
+| make sta | 1 | 1 |
+| make synth | 2 | 1 |
+| make verify | 286 | 262 |
+| make fit-check | 623 | 592 |
+| signoff hd | 171 | 137 |
+| signoff hdll | 21 | 18 |
+| whole run | 1884 | 1539 |
+
+The tests grew by tests/bench.rs and tests/speed.rs, about 45 s, and verify and fit-check are
+mostly ngspice. An earlier run of commit b11dcb2 alone on two cores took 2024 s. At 45
+CPU-seconds a library-corner, the 16 automotive library-corners add about 12 CPU-minutes where
+they would have added 47.
+
+Every accuracy figure stayed where it was. The worst share of the bound in
+reports/accuracy_LIB_CORNER.md is 0.200 to 0.344 for delay and slew and 0.311 to 0.438 for pin
+capacitance over the six library-corners in both runs, the same to the third decimal, and
+signoff's arcs are at 0.475 of 5% or 2 ps at worst in hd (nand2_2 A-Y fall between grid points
+at ff_100C_1v95) and 0.488 in hdll (inv_4 A-Y fall there) in both, taking the share as the
+distance from the table to ngspice over the larger of 5% and 2 ps.
+
 | other | budget | before | after |
 |---|---|---|---|
 | one solver run (nand2_2 A-Y, falling input, B=1, 280 ps, 12 fF) | under 10 ms | 9.59 ms, 86 steps, 242 Newton iterations, 3016 device evaluations | 2.66 ms, 86 steps, 174 Newton iterations, 2136 device evaluations |
