@@ -184,7 +184,7 @@ fn evaluate_into(table: &DeviceTable, polarity: Polarity, multiplier: f64, v: [f
 }
 
 // WORK COUNTS
-/// Work of one or more transients, their DC starts included.
+/// Work of one or more transients and of the DC points that they solved.
 #[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
 pub struct Work {
     pub runs: u64,
@@ -206,7 +206,7 @@ impl Work {
 
 static TOTAL: [AtomicU64; 5] = [const { AtomicU64::new(0) }; 5];
 
-/// Work of every transient that this process has finished.
+/// Work of every transient and DC point that this process has finished.
 pub fn total_work() -> Work {
     let read = |k: usize| TOTAL[k].load(Ordering::Relaxed);
     Work { runs: read(0), steps: read(1), rejected: read(2), newton: read(3), evaluations: read(4) }
