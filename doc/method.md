@@ -296,7 +296,8 @@ distance from the table to ngspice over the larger of 5% and 2 ps.
 
 The run and the ratio come from reports/benchmark.md (`make bench`, 2026-12-20, on one core
 while both CI runs below shared the machine), where the ratio against ngspice's own analysis of
-one cell, 27 after the speed work and 8 before, is given beside it. A run of the same bench at
-commit c75619c an hour earlier, on a less loaded machine, gave 219 and 42. The one run's
+one cell, 27 after the speed work and 8 before, is given beside it. A run of the same bench an
+hour earlier on a less loaded machine, at commit c75619c with the docs and the Makefile edited
+but not committed, gave 219 and 42. The one run's
 counts after the speed work leave out its DC start, which its cell now solves once for every
 point of the arc and side state.
