@@ -1,6 +1,6 @@
 # Solver against ngspice: hd at ff_100C_1v95
 
-Made by `skreff verify --lib hd --corner ff_100C_1v95 --points 3 --seed 1` on 2026-12-19. Points are drawn log-uniform inside the slew and load range of build/lib/hd/ff_100C_1v95.lib and on none of its index points. The reference is ngspice on the same plain netlists (decks/cell_transient.sp and decks/pin_charge.sp), one process for each deck. A point misses when its delay or slew error exceeds 5% or 2 ps, whichever is larger; the design target is 3% or 1.5 ps. A capacitance misses when it is off by more than 3% or 0.1 fF.
+Made by `skreff verify --lib hd --corner ff_100C_1v95 --points 3 --seed 1` on 2026-12-20. Points are drawn log-uniform inside the slew and load range of build/lib/hd/ff_100C_1v95.lib and on none of its index points. The reference is ngspice on the same plain netlists (decks/cell_transient.sp and decks/pin_charge.sp), one process for each deck. A point misses when its delay or slew error exceeds 5% or 2 ps, whichever is larger; the design target is 3% or 1.5 ps. A capacitance misses when it is off by more than 3% or 0.1 fF.
 
 ## Pin capacitance
 
@@ -66,7 +66,7 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | cell | arc | in | out | side | slew ps | load fF | delay ps | ngspice ps | error ps | error % | slew ps | ngspice ps | error ps | error % | edge cap fF | ngspice fF | of bound |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | inv_1 | A-Y | rise | fall | - | 170.96 | 36.741 | 160.284 | 160.454 | -0.169 | -0.11 | 148.607 | 148.518 | +0.089 | +0.06 | 1.9883 | 1.9879 | 0.02 |
-| inv_1 | A-Y | rise | fall | - | 1297.15 | 6.470 | 33.460 | 33.511 | -0.050 | -0.15 | 213.562 | 213.471 | +0.091 | +0.04 | 2.2136 | 2.2135 | 0.03 |
+| inv_1 | A-Y | rise | fall | - | 1297.15 | 6.470 | 33.460 | 33.511 | -0.050 | -0.15 | 213.562 | 213.471 | +0.091 | +0.04 | 2.2136 | 2.2134 | 0.03 |
 | inv_1 | A-Y | rise | fall | - | 92.63 | 40.548 | 146.161 | 146.360 | -0.198 | -0.14 | 153.675 | 153.605 | +0.070 | +0.05 | 1.9359 | 1.9352 | 0.03 |
 | inv_1 | A-Y | fall | rise | - | 811.32 | 10.182 | 253.953 | 254.107 | -0.154 | -0.06 | 222.290 | 222.205 | +0.085 | +0.04 | 2.2119 | 2.2116 | 0.01 |
 | inv_1 | A-Y | fall | rise | - | 41.81 | 48.507 | 337.433 | 337.651 | -0.218 | -0.06 | 443.709 | 443.595 | +0.114 | +0.03 | 1.8443 | 1.8422 | 0.02 |
@@ -77,15 +77,15 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | inv_4 | A-Y | fall | rise | - | 304.41 | 278.205 | 555.758 | 556.343 | -0.585 | -0.11 | 633.870 | 633.667 | +0.203 | +0.03 | 7.5149 | 7.5128 | 0.02 |
 | inv_4 | A-Y | fall | rise | - | 13.92 | 0.895 | 13.495 | 13.609 | -0.115 | -0.84 | 8.105 | 7.959 | +0.146 | +1.83 | 7.6280 | 7.5936 | 0.15 |
 | inv_4 | A-Y | fall | rise | - | 119.97 | 1.205 | 29.581 | 29.632 | -0.051 | -0.17 | 23.715 | 23.691 | +0.024 | +0.10 | 8.8079 | 8.8023 | 0.03 |
-| nand2_2 | A-Y | rise | fall | B=1 | 42.11 | 0.681 | 17.483 | 17.576 | -0.093 | -0.53 | 13.581 | 13.605 | -0.023 | -0.17 | 4.3297 | 4.3263 | 0.05 |
+| nand2_2 | A-Y | rise | fall | B=1 | 42.11 | 0.681 | 17.483 | 17.576 | -0.093 | -0.53 | 13.581 | 13.605 | -0.023 | -0.17 | 4.3297 | 4.3264 | 0.05 |
 | nand2_2 | A-Y | rise | fall | B=1 | 132.38 | 49.826 | 161.657 | 162.281 | -0.624 | -0.38 | 166.429 | 166.694 | -0.265 | -0.16 | 3.6979 | 3.6969 | 0.08 |
 | nand2_2 | A-Y | rise | fall | B=1 | 12.45 | 310.856 | 727.331 | 729.121 | -1.791 | -0.25 | 992.228 | 994.455 | -2.227 | -0.22 | 3.5365 | 3.5346 | 0.05 |
 | nand2_2 | A-Y | fall | rise | B=1 | 199.98 | 21.947 | 146.168 | 146.391 | -0.223 | -0.15 | 127.102 | 126.984 | +0.118 | +0.09 | 3.9614 | 3.9592 | 0.03 |
 | nand2_2 | A-Y | fall | rise | B=1 | 73.16 | 8.474 | 61.715 | 61.880 | -0.165 | -0.27 | 51.581 | 51.487 | +0.094 | +0.18 | 3.8999 | 3.8960 | 0.05 |
 | nand2_2 | A-Y | fall | rise | B=1 | 35.58 | 15.214 | 72.205 | 72.395 | -0.190 | -0.26 | 76.457 | 76.353 | +0.103 | +0.14 | 3.7269 | 3.7205 | 0.06 |
 | nand2_2 | B-Y | rise | fall | A=1 | 152.43 | 62.223 | 190.583 | 190.904 | -0.321 | -0.17 | 204.973 | 205.391 | -0.418 | -0.20 | 4.0970 | 4.0974 | 0.04 |
-| nand2_2 | B-Y | rise | fall | A=1 | 602.72 | 37.231 | 192.092 | 192.299 | -0.208 | -0.11 | 199.733 | 199.746 | -0.013 | -0.01 | 4.3707 | 4.3704 | 0.02 |
-| nand2_2 | B-Y | rise | fall | A=1 | 750.61 | 48.062 | 241.687 | 241.934 | -0.247 | -0.10 | 252.493 | 252.511 | -0.018 | -0.01 | 4.3704 | 4.3703 | 0.02 |
+| nand2_2 | B-Y | rise | fall | A=1 | 602.72 | 37.231 | 192.092 | 192.299 | -0.208 | -0.11 | 199.733 | 199.746 | -0.013 | -0.01 | 4.3707 | 4.3701 | 0.02 |
+| nand2_2 | B-Y | rise | fall | A=1 | 750.61 | 48.062 | 241.687 | 241.934 | -0.247 | -0.10 | 252.493 | 252.511 | -0.018 | -0.01 | 4.3704 | 4.3702 | 0.02 |
 | nand2_2 | B-Y | fall | rise | A=1 | 32.68 | 34.384 | 140.203 | 140.455 | -0.252 | -0.18 | 170.143 | 169.982 | +0.160 | +0.09 | 3.6953 | 3.6897 | 0.05 |
 | nand2_2 | B-Y | fall | rise | A=1 | 777.72 | 111.946 | 636.175 | 636.657 | -0.482 | -0.08 | 580.414 | 580.078 | +0.336 | +0.06 | 3.9095 | 3.9090 | 0.02 |
 | nand2_2 | B-Y | fall | rise | A=1 | 50.82 | 1.395 | 37.462 | 37.601 | -0.139 | -0.37 | 26.163 | 26.023 | +0.139 | +0.54 | 3.9310 | 3.9240 | 0.07 |
@@ -96,11 +96,11 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | nor3_1 | A-Y | fall | rise | B=0 C=0 | 209.41 | 1.058 | 105.002 | 104.993 | +0.009 | +0.01 | 84.174 | 83.910 | +0.264 | +0.32 | 2.1376 | 2.1369 | 0.06 |
 | nor3_1 | A-Y | fall | rise | B=0 C=0 | 1217.36 | 33.998 | 841.137 | 841.255 | -0.119 | -0.01 | 862.373 | 861.840 | +0.533 | +0.06 | 2.0770 | 2.0768 | 0.01 |
 | nor3_1 | B-Y | rise | fall | A=0 C=0 | 139.84 | 0.695 | 28.976 | 29.041 | -0.065 | -0.22 | 31.504 | 31.544 | -0.040 | -0.13 | 2.1820 | 2.1815 | 0.03 |
-| nor3_1 | B-Y | rise | fall | A=0 C=0 | 433.70 | 6.556 | 75.683 | 75.791 | -0.108 | -0.14 | 108.741 | 108.589 | +0.152 | +0.14 | 2.1866 | 2.1864 | 0.03 |
+| nor3_1 | B-Y | rise | fall | A=0 C=0 | 433.70 | 6.556 | 75.683 | 75.791 | -0.108 | -0.14 | 108.741 | 108.589 | +0.152 | +0.14 | 2.1866 | 2.1865 | 0.03 |
 | nor3_1 | B-Y | rise | fall | A=0 C=0 | 369.55 | 1.927 | 35.329 | 35.428 | -0.099 | -0.28 | 70.831 | 70.751 | +0.080 | +0.11 | 2.1862 | 2.1860 | 0.05 |
 | nor3_1 | B-Y | fall | rise | A=0 C=0 | 12.06 | 0.556 | 57.731 | 57.702 | +0.029 | +0.05 | 52.888 | 52.526 | +0.363 | +0.69 | 1.6453 | 1.6385 | 0.14 |
 | nor3_1 | B-Y | fall | rise | A=0 C=0 | 172.59 | 0.892 | 90.623 | 90.606 | +0.017 | +0.02 | 83.798 | 83.521 | +0.277 | +0.33 | 2.0270 | 2.0268 | 0.07 |
-| nor3_1 | B-Y | fall | rise | A=0 C=0 | 22.49 | 26.427 | 479.973 | 479.897 | +0.077 | +0.02 | 637.970 | 637.327 | +0.643 | +0.10 | 1.6972 | 1.6941 | 0.03 |
+| nor3_1 | B-Y | fall | rise | A=0 C=0 | 22.49 | 26.427 | 479.973 | 479.897 | +0.076 | +0.02 | 637.970 | 637.327 | +0.643 | +0.10 | 1.6972 | 1.6941 | 0.03 |
 | nor3_1 | C-Y | rise | fall | A=0 B=0 | 1308.15 | 13.972 | 102.140 | 102.214 | -0.074 | -0.07 | 276.612 | 276.340 | +0.272 | +0.10 | 2.2135 | 2.2135 | 0.02 |
 | nor3_1 | C-Y | rise | fall | A=0 B=0 | 170.16 | 4.829 | 48.647 | 48.731 | -0.083 | -0.17 | 51.859 | 51.834 | +0.025 | +0.05 | 2.2118 | 2.2113 | 0.03 |
 | nor3_1 | C-Y | rise | fall | A=0 B=0 | 227.96 | 31.557 | 164.983 | 165.171 | -0.188 | -0.11 | 145.587 | 145.451 | +0.136 | +0.09 | 2.0392 | 2.0384 | 0.02 |
@@ -108,7 +108,7 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | nor3_1 | C-Y | fall | rise | A=0 B=0 | 259.15 | 1.449 | 111.296 | 111.365 | -0.070 | -0.06 | 97.748 | 97.600 | +0.148 | +0.15 | 2.1003 | 2.0997 | 0.03 |
 | nor3_1 | C-Y | fall | rise | A=0 B=0 | 83.16 | 35.944 | 623.433 | 623.310 | +0.123 | +0.02 | 853.213 | 852.495 | +0.718 | +0.08 | 1.5893 | 1.5892 | 0.02 |
 | a21oi_1 | A1-Y | rise | fall | A2=1 B1=0 | 309.58 | 66.005 | 409.567 | 411.131 | -1.564 | -0.38 | 436.672 | 437.514 | -0.842 | -0.19 | 1.8418 | 1.8415 | 0.08 |
-| a21oi_1 | A1-Y | rise | fall | A2=1 B1=0 | 429.85 | 0.965 | 48.034 | 48.666 | -0.631 | -1.30 | 79.357 | 79.363 | -0.006 | -0.01 | 2.1842 | 2.1840 | 0.26 |
+| a21oi_1 | A1-Y | rise | fall | A2=1 B1=0 | 429.85 | 0.965 | 48.034 | 48.666 | -0.631 | -1.30 | 79.357 | 79.363 | -0.006 | -0.01 | 2.1842 | 2.1841 | 0.26 |
 | a21oi_1 | A1-Y | rise | fall | A2=1 B1=0 | 24.27 | 23.045 | 130.893 | 131.314 | -0.422 | -0.32 | 160.736 | 161.043 | -0.307 | -0.19 | 1.7752 | 1.7751 | 0.06 |
 | a21oi_1 | A1-Y | fall | rise | A2=1 B1=0 | 499.18 | 3.748 | 162.499 | 162.582 | -0.083 | -0.05 | 138.704 | 138.588 | +0.116 | +0.08 | 2.1950 | 2.1945 | 0.02 |
 | a21oi_1 | A1-Y | fall | rise | A2=1 B1=0 | 16.24 | 70.265 | 821.866 | 822.082 | -0.216 | -0.03 | 1121.573 | 1121.170 | +0.403 | +0.04 | 1.8547 | 1.8488 | 0.06 |
@@ -143,7 +143,7 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | o21ai_1 | A1-Y | fall | rise | A2=0 B1=1 | 34.20 | 7.045 | 132.280 | 132.481 | -0.201 | -0.15 | 142.648 | 142.363 | +0.286 | +0.20 | 1.8898 | 1.8859 | 0.04 |
 | o21ai_1 | A1-Y | fall | rise | A2=0 B1=1 | 29.64 | 33.104 | 421.828 | 422.011 | -0.183 | -0.04 | 552.239 | 551.798 | +0.441 | +0.08 | 1.8848 | 1.8805 | 0.04 |
 | o21ai_1 | A1-Y | fall | rise | A2=0 B1=1 | 31.83 | 2.235 | 77.063 | 77.238 | -0.175 | -0.23 | 66.838 | 66.570 | +0.268 | +0.40 | 1.8866 | 1.8821 | 0.08 |
-| o21ai_1 | A2-Y | rise | fall | A1=0 B1=1 | 837.83 | 2.323 | 16.884 | 16.851 | +0.032 | +0.19 | 121.682 | 121.423 | +0.259 | +0.21 | 2.1854 | 2.1852 | 0.04 |
+| o21ai_1 | A2-Y | rise | fall | A1=0 B1=1 | 837.83 | 2.323 | 16.884 | 16.851 | +0.032 | +0.19 | 121.682 | 121.423 | +0.259 | +0.21 | 2.1854 | 2.1853 | 0.04 |
 | o21ai_1 | A2-Y | rise | fall | A1=0 B1=1 | 22.30 | 63.949 | 314.145 | 314.950 | -0.806 | -0.26 | 411.618 | 412.503 | -0.885 | -0.21 | 2.0072 | 2.0047 | 0.05 |
 | o21ai_1 | A2-Y | rise | fall | A1=0 B1=1 | 10.14 | 1.150 | 21.323 | 21.438 | -0.115 | -0.54 | 13.201 | 13.168 | +0.033 | +0.25 | 1.9258 | 1.9150 | 0.11 |
 | o21ai_1 | A2-Y | fall | rise | A1=0 B1=1 | 372.97 | 27.814 | 452.497 | 453.085 | -0.588 | -0.13 | 475.907 | 475.369 | +0.538 | +0.11 | 1.7288 | 1.7287 | 0.03 |
@@ -211,9 +211,9 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | pin capacitances (pin and side state, and pin and edge at the rule's point) | 43 |
 | pin capacitances missing 3% or 0.1 fF | 0 |
 | worst pin capacitance error, share of the bound | 0.311 |
-| median solver time per point, ms | 6.66 |
-| median ngspice analysis time per point, ms | 214.54 |
-| solver wall time, s (all points, one thread) | 1.0 |
-| ngspice wall time, s (one model load included) | 59.5 |
+| median solver time per point, ms | 2.01 |
+| median ngspice analysis time per point, ms | 215.10 |
+| solver wall time, s (all points, one thread) | 0.3 |
+| ngspice wall time, s (one model load included) | 57.8 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

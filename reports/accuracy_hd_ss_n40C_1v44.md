@@ -1,6 +1,6 @@
 # Solver against ngspice: hd at ss_n40C_1v44
 
-Made by `skreff verify --lib hd --corner ss_n40C_1v44 --points 3 --seed 1` on 2026-12-19. Points are drawn log-uniform inside the slew and load range of build/lib/hd/ss_n40C_1v44.lib and on none of its index points. The reference is ngspice on the same plain netlists (decks/cell_transient.sp and decks/pin_charge.sp), one process for each deck. A point misses when its delay or slew error exceeds 5% or 2 ps, whichever is larger; the design target is 3% or 1.5 ps. A capacitance misses when it is off by more than 3% or 0.1 fF.
+Made by `skreff verify --lib hd --corner ss_n40C_1v44 --points 3 --seed 1` on 2026-12-20. Points are drawn log-uniform inside the slew and load range of build/lib/hd/ss_n40C_1v44.lib and on none of its index points. The reference is ngspice on the same plain netlists (decks/cell_transient.sp and decks/pin_charge.sp), one process for each deck. A point misses when its delay or slew error exceeds 5% or 2 ps, whichever is larger; the design target is 3% or 1.5 ps. A capacitance misses when it is off by more than 3% or 0.1 fF.
 
 ## Pin capacitance
 
@@ -66,13 +66,13 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | cell | arc | in | out | side | slew ps | load fF | delay ps | ngspice ps | error ps | error % | slew ps | ngspice ps | error ps | error % | edge cap fF | ngspice fF | of bound |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | inv_1 | A-Y | rise | fall | - | 170.96 | 15.292 | 170.584 | 170.760 | -0.176 | -0.10 | 104.647 | 104.571 | +0.076 | +0.07 | 1.5938 | 1.5933 | 0.02 |
-| inv_1 | A-Y | rise | fall | - | 1297.15 | 3.838 | 403.139 | 403.151 | -0.011 | -0.00 | 188.680 | 188.730 | -0.050 | -0.03 | 1.8037 | 1.8035 | 0.01 |
+| inv_1 | A-Y | rise | fall | - | 1297.15 | 3.838 | 403.139 | 403.151 | -0.011 | -0.00 | 188.680 | 188.730 | -0.050 | -0.03 | 1.8037 | 1.8037 | 0.01 |
 | inv_1 | A-Y | rise | fall | - | 92.63 | 16.541 | 136.235 | 136.459 | -0.224 | -0.16 | 109.710 | 109.662 | +0.048 | +0.04 | 1.5548 | 1.5543 | 0.03 |
 | inv_1 | A-Y | fall | rise | - | 811.32 | 5.506 | 678.153 | 678.312 | -0.159 | -0.02 | 209.908 | 209.720 | +0.188 | +0.09 | 1.6185 | 1.6183 | 0.02 |
 | inv_1 | A-Y | fall | rise | - | 41.81 | 19.077 | 483.942 | 484.093 | -0.151 | -0.03 | 593.400 | 592.912 | +0.488 | +0.08 | 1.5029 | 1.4998 | 0.03 |
 | inv_1 | A-Y | fall | rise | - | 75.76 | 8.033 | 257.064 | 257.277 | -0.213 | -0.08 | 259.682 | 259.372 | +0.310 | +0.12 | 1.5040 | 1.5021 | 0.02 |
 | inv_4 | A-Y | rise | fall | - | 97.72 | 11.852 | 70.809 | 70.903 | -0.094 | -0.13 | 30.007 | 29.960 | +0.047 | +0.16 | 6.7635 | 6.7578 | 0.03 |
-| inv_4 | A-Y | rise | fall | - | 88.86 | 1.356 | 44.777 | 44.805 | -0.028 | -0.06 | 14.378 | 14.369 | +0.009 | +0.07 | 7.2014 | 7.1993 | 0.01 |
+| inv_4 | A-Y | rise | fall | - | 88.86 | 1.356 | 44.777 | 44.805 | -0.028 | -0.06 | 14.378 | 14.369 | +0.009 | +0.07 | 7.2014 | 7.1995 | 0.01 |
 | inv_4 | A-Y | rise | fall | - | 253.69 | 65.115 | 218.320 | 218.472 | -0.152 | -0.07 | 118.895 | 118.826 | +0.069 | +0.06 | 6.4967 | 6.4955 | 0.01 |
 | inv_4 | A-Y | fall | rise | - | 304.41 | 98.305 | 774.610 | 774.849 | -0.239 | -0.03 | 759.630 | 759.007 | +0.623 | +0.08 | 6.0550 | 6.0534 | 0.02 |
 | inv_4 | A-Y | fall | rise | - | 13.92 | 0.813 | 38.733 | 38.820 | -0.087 | -0.22 | 23.037 | 22.889 | +0.148 | +0.65 | 5.6822 | 5.6567 | 0.15 |
@@ -94,21 +94,21 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | nor3_1 | A-Y | rise | fall | B=0 C=0 | 51.13 | 10.868 | 94.829 | 95.066 | -0.237 | -0.25 | 81.594 | 81.625 | -0.031 | -0.04 | 1.5373 | 1.5329 | 0.05 |
 | nor3_1 | A-Y | fall | rise | B=0 C=0 | 71.89 | 0.666 | 325.697 | 325.764 | -0.067 | -0.02 | 193.455 | 193.396 | +0.059 | +0.03 | 1.5082 | 1.5016 | 0.07 |
 | nor3_1 | A-Y | fall | rise | B=0 C=0 | 209.41 | 0.832 | 426.013 | 426.063 | -0.050 | -0.01 | 210.689 | 210.879 | -0.190 | -0.09 | 1.5485 | 1.5436 | 0.05 |
-| nor3_1 | A-Y | fall | rise | B=0 C=0 | 1217.36 | 8.797 | 1690.249 | 1694.955 | -4.706 | -0.28 | 1039.569 | 1047.090 | -7.521 | -0.72 | 1.5987 | 1.5957 | 0.14 |
+| nor3_1 | A-Y | fall | rise | B=0 C=0 | 1217.36 | 8.797 | 1690.249 | 1694.955 | -4.706 | -0.28 | 1039.568 | 1047.090 | -7.522 | -0.72 | 1.5987 | 1.5957 | 0.14 |
 | nor3_1 | B-Y | rise | fall | A=0 C=0 | 139.84 | 0.625 | 79.299 | 79.389 | -0.090 | -0.11 | 25.467 | 25.441 | +0.026 | +0.10 | 1.7436 | 1.7425 | 0.02 |
 | nor3_1 | B-Y | rise | fall | A=0 C=0 | 433.70 | 2.874 | 201.800 | 201.920 | -0.120 | -0.06 | 77.619 | 77.043 | +0.576 | +0.75 | 1.7499 | 1.7496 | 0.15 |
 | nor3_1 | B-Y | rise | fall | A=0 C=0 | 369.55 | 1.251 | 159.724 | 159.831 | -0.107 | -0.07 | 55.235 | 54.775 | +0.460 | +0.84 | 1.7495 | 1.7492 | 0.17 |
 | nor3_1 | B-Y | fall | rise | A=0 C=0 | 12.06 | 0.537 | 265.238 | 265.348 | -0.111 | -0.04 | 179.962 | 179.772 | +0.190 | +0.11 | 1.3873 | 1.3799 | 0.07 |
 | nor3_1 | B-Y | fall | rise | A=0 C=0 | 172.59 | 0.741 | 364.237 | 364.295 | -0.058 | -0.02 | 201.188 | 201.246 | -0.058 | -0.03 | 1.4549 | 1.4506 | 0.04 |
 | nor3_1 | B-Y | fall | rise | A=0 C=0 | 22.49 | 7.413 | 846.340 | 851.591 | -5.251 | -0.62 | 895.563 | 901.756 | -6.193 | -0.69 | 1.4124 | 1.4095 | 0.14 |
-| nor3_1 | C-Y | rise | fall | A=0 B=0 | 1308.15 | 4.807 | 445.533 | 445.494 | +0.039 | +0.01 | 206.194 | 206.240 | -0.046 | -0.02 | 1.8038 | 1.8037 | 0.00 |
+| nor3_1 | C-Y | rise | fall | A=0 B=0 | 1308.15 | 4.807 | 445.533 | 445.494 | +0.039 | +0.01 | 206.194 | 206.240 | -0.046 | -0.02 | 1.8038 | 1.8038 | 0.00 |
 | nor3_1 | C-Y | rise | fall | A=0 B=0 | 170.16 | 2.335 | 99.895 | 100.013 | -0.117 | -0.12 | 41.079 | 41.004 | +0.075 | +0.18 | 1.7963 | 1.7948 | 0.04 |
 | nor3_1 | C-Y | rise | fall | A=0 B=0 | 227.96 | 8.363 | 167.037 | 167.215 | -0.179 | -0.11 | 78.687 | 78.570 | +0.117 | +0.15 | 1.6802 | 1.6792 | 0.03 |
 | nor3_1 | C-Y | fall | rise | A=0 B=0 | 566.74 | 0.715 | 514.630 | 514.343 | +0.287 | +0.06 | 198.884 | 198.982 | -0.098 | -0.05 | 1.4901 | 1.4921 | 0.02 |
 | nor3_1 | C-Y | fall | rise | A=0 B=0 | 259.15 | 1.030 | 361.057 | 361.020 | +0.036 | +0.01 | 230.626 | 230.915 | -0.289 | -0.13 | 1.4291 | 1.4314 | 0.03 |
 | nor3_1 | C-Y | fall | rise | A=0 B=0 | 83.16 | 9.136 | 946.596 | 952.201 | -5.605 | -0.59 | 1074.782 | 1082.527 | -7.745 | -0.72 | 1.4160 | 1.4166 | 0.14 |
 | a21oi_1 | A1-Y | rise | fall | A2=1 B1=0 | 309.58 | 16.900 | 322.574 | 324.099 | -1.525 | -0.47 | 210.546 | 211.341 | -0.795 | -0.38 | 1.5069 | 1.5071 | 0.09 |
-| a21oi_1 | A1-Y | rise | fall | A2=1 B1=0 | 429.85 | 0.803 | 184.806 | 185.301 | -0.495 | -0.27 | 62.426 | 62.037 | +0.389 | +0.63 | 1.7466 | 1.7465 | 0.13 |
+| a21oi_1 | A1-Y | rise | fall | A2=1 B1=0 | 429.85 | 0.803 | 184.806 | 185.301 | -0.495 | -0.27 | 62.426 | 62.037 | +0.389 | +0.63 | 1.7466 | 1.7466 | 0.13 |
 | a21oi_1 | A1-Y | rise | fall | A2=1 B1=0 | 24.27 | 7.914 | 104.909 | 105.699 | -0.790 | -0.75 | 105.039 | 105.560 | -0.521 | -0.49 | 1.4499 | 1.4429 | 0.15 |
 | a21oi_1 | A1-Y | fall | rise | A2=1 B1=0 | 499.18 | 2.136 | 537.846 | 538.636 | -0.791 | -0.15 | 201.512 | 202.516 | -1.004 | -0.50 | 1.5802 | 1.5798 | 0.10 |
 | a21oi_1 | A1-Y | fall | rise | A2=1 B1=0 | 16.24 | 17.680 | 1054.596 | 1062.735 | -8.139 | -0.77 | 1236.786 | 1244.750 | -7.964 | -0.64 | 1.4922 | 1.4858 | 0.15 |
@@ -119,7 +119,7 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | a21oi_1 | A2-Y | fall | rise | A1=1 B1=0 | 279.97 | 3.052 | 504.130 | 506.042 | -1.912 | -0.38 | 294.992 | 295.905 | -0.913 | -0.31 | 1.5544 | 1.5525 | 0.08 |
 | a21oi_1 | A2-Y | fall | rise | A1=1 B1=0 | 101.21 | 20.336 | 1293.523 | 1303.020 | -9.497 | -0.73 | 1448.826 | 1457.709 | -8.883 | -0.61 | 1.5211 | 1.5191 | 0.15 |
 | a21oi_1 | A2-Y | fall | rise | A1=1 B1=0 | 247.35 | 0.558 | 350.277 | 351.006 | -0.729 | -0.21 | 126.839 | 126.507 | +0.332 | +0.26 | 1.5485 | 1.5449 | 0.05 |
-| a21oi_1 | B1-Y | rise | fall | A1=0 A2=0 | 699.68 | 15.045 | 406.288 | 406.543 | -0.255 | -0.06 | 193.397 | 193.202 | +0.195 | +0.10 | 1.7962 | 1.7958 | 0.02 |
+| a21oi_1 | B1-Y | rise | fall | A1=0 A2=0 | 699.68 | 15.045 | 406.288 | 406.543 | -0.255 | -0.06 | 193.397 | 193.202 | +0.195 | +0.10 | 1.7962 | 1.7957 | 0.02 |
 | a21oi_1 | B1-Y | rise | fall | A1=0 A2=0 | 69.23 | 0.874 | 46.079 | 46.156 | -0.077 | -0.17 | 16.778 | 16.733 | +0.044 | +0.26 | 1.7552 | 1.7533 | 0.03 |
 | a21oi_1 | B1-Y | rise | fall | A1=0 A2=0 | 242.47 | 4.676 | 144.763 | 144.878 | -0.115 | -0.08 | 64.012 | 63.937 | +0.075 | +0.12 | 1.7919 | 1.7911 | 0.02 |
 | a21oi_1 | B1-Y | fall | rise | A1=0 A2=0 | 25.26 | 0.727 | 97.519 | 97.712 | -0.194 | -0.20 | 76.819 | 76.983 | -0.164 | -0.21 | 1.4243 | 1.4175 | 0.07 |
@@ -211,9 +211,9 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | pin capacitances (pin and side state, and pin and edge at the rule's point) | 43 |
 | pin capacitances missing 3% or 0.1 fF | 0 |
 | worst pin capacitance error, share of the bound | 0.438 |
-| median solver time per point, ms | 8.03 |
-| median ngspice analysis time per point, ms | 236.25 |
-| solver wall time, s (all points, one thread) | 1.1 |
-| ngspice wall time, s (one model load included) | 69.1 |
+| median solver time per point, ms | 1.97 |
+| median ngspice analysis time per point, ms | 200.25 |
+| solver wall time, s (all points, one thread) | 0.3 |
+| ngspice wall time, s (one model load included) | 56.0 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

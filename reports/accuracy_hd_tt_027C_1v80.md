@@ -1,6 +1,6 @@
 # Solver against ngspice: hd at tt_027C_1v80
 
-Made by `skreff verify --lib hd --corner tt_027C_1v80 --points 3 --seed 1` on 2026-12-19. Points are drawn log-uniform inside the slew and load range of build/lib/hd/tt_027C_1v80.lib and on none of its index points. The reference is ngspice on the same plain netlists (decks/cell_transient.sp and decks/pin_charge.sp), one process for each deck. A point misses when its delay or slew error exceeds 5% or 2 ps, whichever is larger; the design target is 3% or 1.5 ps. A capacitance misses when it is off by more than 3% or 0.1 fF.
+Made by `skreff verify --lib hd --corner tt_027C_1v80 --points 3 --seed 1` on 2026-12-20. Points are drawn log-uniform inside the slew and load range of build/lib/hd/tt_027C_1v80.lib and on none of its index points. The reference is ngspice on the same plain netlists (decks/cell_transient.sp and decks/pin_charge.sp), one process for each deck. A point misses when its delay or slew error exceeds 5% or 2 ps, whichever is larger; the design target is 3% or 1.5 ps. A capacitance misses when it is off by more than 3% or 0.1 fF.
 
 ## Pin capacitance
 
@@ -84,7 +84,7 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | nand2_2 | A-Y | fall | rise | B=1 | 73.16 | 8.054 | 75.011 | 75.200 | -0.188 | -0.25 | 52.413 | 52.322 | +0.091 | +0.17 | 3.5506 | 3.5467 | 0.05 |
 | nand2_2 | A-Y | fall | rise | B=1 | 35.58 | 14.308 | 82.042 | 82.282 | -0.240 | -0.29 | 83.695 | 83.598 | +0.096 | +0.12 | 3.4279 | 3.4217 | 0.06 |
 | nand2_2 | B-Y | rise | fall | A=1 | 152.43 | 57.054 | 213.968 | 214.501 | -0.533 | -0.25 | 211.471 | 212.142 | -0.671 | -0.32 | 3.7807 | 3.7814 | 0.06 |
-| nand2_2 | B-Y | rise | fall | A=1 | 602.72 | 34.455 | 253.637 | 253.777 | -0.140 | -0.06 | 196.520 | 196.631 | -0.111 | -0.06 | 4.0371 | 4.0374 | 0.01 |
+| nand2_2 | B-Y | rise | fall | A=1 | 602.72 | 34.455 | 253.637 | 253.777 | -0.140 | -0.06 | 196.520 | 196.631 | -0.111 | -0.06 | 4.0371 | 4.0370 | 0.01 |
 | nand2_2 | B-Y | rise | fall | A=1 | 750.61 | 44.274 | 316.873 | 317.045 | -0.172 | -0.05 | 248.319 | 248.471 | -0.152 | -0.06 | 4.0367 | 4.0374 | 0.01 |
 | nand2_2 | B-Y | fall | rise | A=1 | 32.68 | 31.866 | 153.192 | 153.552 | -0.360 | -0.23 | 182.659 | 182.495 | +0.164 | +0.09 | 3.4119 | 3.4065 | 0.05 |
 | nand2_2 | B-Y | fall | rise | A=1 | 777.72 | 101.569 | 756.834 | 757.477 | -0.643 | -0.08 | 571.884 | 571.540 | +0.344 | +0.06 | 3.5769 | 3.5763 | 0.02 |
@@ -108,7 +108,7 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | nor3_1 | C-Y | fall | rise | A=0 B=0 | 259.15 | 1.357 | 160.257 | 160.570 | -0.313 | -0.19 | 114.925 | 114.801 | +0.124 | +0.11 | 1.8080 | 1.8069 | 0.04 |
 | nor3_1 | C-Y | fall | rise | A=0 B=0 | 83.16 | 27.651 | 707.612 | 708.248 | -0.636 | -0.09 | 907.756 | 908.518 | -0.762 | -0.08 | 1.5130 | 1.5135 | 0.02 |
 | a21oi_1 | A1-Y | rise | fall | A2=1 B1=0 | 309.58 | 52.062 | 407.919 | 409.764 | -1.845 | -0.45 | 388.271 | 389.437 | -1.166 | -0.30 | 1.7076 | 1.7073 | 0.09 |
-| a21oi_1 | A1-Y | rise | fall | A2=1 B1=0 | 429.85 | 0.935 | 78.782 | 79.271 | -0.489 | -0.62 | 70.613 | 70.675 | -0.062 | -0.09 | 2.0185 | 2.0184 | 0.12 |
+| a21oi_1 | A1-Y | rise | fall | A2=1 B1=0 | 429.85 | 0.935 | 78.782 | 79.271 | -0.489 | -0.62 | 70.613 | 70.675 | -0.062 | -0.09 | 2.0185 | 2.0185 | 0.12 |
 | a21oi_1 | A1-Y | rise | fall | A2=1 B1=0 | 24.27 | 19.131 | 130.626 | 131.200 | -0.574 | -0.44 | 150.689 | 151.118 | -0.429 | -0.28 | 1.6504 | 1.6494 | 0.09 |
 | a21oi_1 | A1-Y | fall | rise | A2=1 B1=0 | 499.18 | 3.398 | 258.235 | 258.238 | -0.003 | -0.00 | 137.834 | 137.793 | +0.041 | +0.03 | 2.0158 | 2.0146 | 0.01 |
 | a21oi_1 | A1-Y | fall | rise | A2=1 B1=0 | 16.24 | 55.254 | 883.257 | 884.475 | -1.218 | -0.14 | 1166.729 | 1167.514 | -0.785 | -0.07 | 1.7146 | 1.7081 | 0.06 |
@@ -137,7 +137,7 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | a21oi_1 | B1-Y | fall | rise | A1=0 A2=1 | 15.27 | 3.418 | 81.916 | 82.072 | -0.156 | -0.19 | 93.631 | 93.575 | +0.056 | +0.06 | 1.5590 | 1.5547 | 0.04 |
 | a21oi_1 | B1-Y | fall | rise | A1=0 A2=1 | 262.74 | 19.161 | 421.406 | 422.071 | -0.665 | -0.16 | 419.647 | 419.888 | -0.241 | -0.06 | 1.5938 | 1.5938 | 0.03 |
 | a21oi_1 | B1-Y | fall | rise | A1=0 A2=1 | 189.08 | 7.512 | 213.939 | 214.295 | -0.355 | -0.17 | 180.518 | 180.538 | -0.020 | -0.01 | 1.6252 | 1.6251 | 0.03 |
-| o21ai_1 | A1-Y | rise | fall | A2=0 B1=1 | 939.38 | 1.718 | 105.010 | 105.182 | -0.172 | -0.16 | 113.619 | 113.140 | +0.479 | +0.42 | 1.9872 | 1.9874 | 0.08 |
+| o21ai_1 | A1-Y | rise | fall | A2=0 B1=1 | 939.38 | 1.718 | 105.010 | 105.182 | -0.172 | -0.16 | 113.619 | 113.140 | +0.479 | +0.42 | 1.9872 | 1.9875 | 0.08 |
 | o21ai_1 | A1-Y | rise | fall | A2=0 B1=1 | 619.02 | 7.360 | 180.137 | 180.358 | -0.220 | -0.12 | 135.894 | 135.694 | +0.200 | +0.15 | 1.9858 | 1.9861 | 0.03 |
 | o21ai_1 | A1-Y | rise | fall | A2=0 B1=1 | 644.29 | 1.735 | 103.436 | 103.550 | -0.114 | -0.11 | 88.531 | 88.187 | +0.344 | +0.39 | 1.9862 | 1.9865 | 0.08 |
 | o21ai_1 | A1-Y | fall | rise | A2=0 B1=1 | 34.20 | 6.204 | 164.784 | 165.245 | -0.461 | -0.28 | 166.474 | 166.363 | +0.111 | +0.07 | 1.7479 | 1.7415 | 0.06 |
@@ -211,9 +211,9 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | pin capacitances (pin and side state, and pin and edge at the rule's point) | 43 |
 | pin capacitances missing 3% or 0.1 fF | 0 |
 | worst pin capacitance error, share of the bound | 0.378 |
-| median solver time per point, ms | 9.85 |
-| median ngspice analysis time per point, ms | 232.75 |
-| solver wall time, s (all points, one thread) | 1.4 |
-| ngspice wall time, s (one model load included) | 59.8 |
+| median solver time per point, ms | 1.91 |
+| median ngspice analysis time per point, ms | 203.80 |
+| solver wall time, s (all points, one thread) | 0.3 |
+| ngspice wall time, s (one model load included) | 57.5 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

@@ -1,6 +1,6 @@
 # Solver against ngspice: hdll at ff_100C_1v95
 
-Made by `skreff verify --lib hdll --corner ff_100C_1v95 --points 3 --seed 1` on 2026-12-19. Points are drawn log-uniform inside the slew and load range of build/lib/hdll/ff_100C_1v95.lib and on none of its index points. The reference is ngspice on the same plain netlists (decks/cell_transient.sp and decks/pin_charge.sp), one process for each deck. A point misses when its delay or slew error exceeds 5% or 2 ps, whichever is larger; the design target is 3% or 1.5 ps. A capacitance misses when it is off by more than 3% or 0.1 fF.
+Made by `skreff verify --lib hdll --corner ff_100C_1v95 --points 3 --seed 1` on 2026-12-20. Points are drawn log-uniform inside the slew and load range of build/lib/hdll/ff_100C_1v95.lib and on none of its index points. The reference is ngspice on the same plain netlists (decks/cell_transient.sp and decks/pin_charge.sp), one process for each deck. A point misses when its delay or slew error exceeds 5% or 2 ps, whichever is larger; the design target is 3% or 1.5 ps. A capacitance misses when it is off by more than 3% or 0.1 fF.
 
 ## Pin capacitance
 
@@ -76,7 +76,7 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | inv_4 | A-Y | rise | fall | - | 253.69 | 151.606 | 178.580 | 178.739 | -0.159 | -0.09 | 214.700 | 214.616 | +0.084 | +0.04 | 8.8249 | 8.8233 | 0.02 |
 | inv_4 | A-Y | fall | rise | - | 304.41 | 245.843 | 423.645 | 424.127 | -0.482 | -0.11 | 653.126 | 652.833 | +0.293 | +0.04 | 8.0705 | 8.0672 | 0.02 |
 | inv_4 | A-Y | fall | rise | - | 13.92 | 0.885 | 11.761 | 11.926 | -0.165 | -1.38 | 9.691 | 9.458 | +0.232 | +2.46 | 8.0173 | 7.9541 | 0.26 |
-| inv_4 | A-Y | fall | rise | - | 119.97 | 1.185 | 28.609 | 28.713 | -0.105 | -0.36 | 26.157 | 26.112 | +0.045 | +0.17 | 9.6201 | 9.6095 | 0.05 |
+| inv_4 | A-Y | fall | rise | - | 119.97 | 1.185 | 28.609 | 28.713 | -0.105 | -0.36 | 26.157 | 26.112 | +0.045 | +0.17 | 9.6201 | 9.6096 | 0.05 |
 | nand2_2 | A-Y | rise | fall | B=1 | 42.11 | 0.676 | 18.650 | 18.715 | -0.065 | -0.35 | 16.202 | 16.216 | -0.014 | -0.09 | 4.5832 | 4.5769 | 0.05 |
 | nand2_2 | A-Y | rise | fall | B=1 | 132.38 | 45.095 | 149.982 | 150.514 | -0.532 | -0.35 | 209.453 | 209.881 | -0.429 | -0.20 | 4.0954 | 4.0945 | 0.07 |
 | nand2_2 | A-Y | rise | fall | B=1 | 12.45 | 270.397 | 671.092 | 672.870 | -1.778 | -0.26 | 1211.978 | 1214.904 | -2.926 | -0.24 | 3.9762 | 3.9733 | 0.05 |
@@ -112,10 +112,10 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | a21oi_1 | A1-Y | rise | fall | A2=1 B1=0 | 24.27 | 18.400 | 116.118 | 116.485 | -0.367 | -0.32 | 185.482 | 185.839 | -0.357 | -0.19 | 1.9897 | 1.9864 | 0.06 |
 | a21oi_1 | A1-Y | fall | rise | A2=1 B1=0 | 499.18 | 3.329 | 143.783 | 143.908 | -0.125 | -0.09 | 155.866 | 155.595 | +0.271 | +0.17 | 2.3974 | 2.3962 | 0.03 |
 | a21oi_1 | A1-Y | fall | rise | A2=1 B1=0 | 16.24 | 52.542 | 619.621 | 620.000 | -0.379 | -0.06 | 1147.462 | 1146.768 | +0.694 | +0.06 | 1.9966 | 1.9859 | 0.11 |
-| a21oi_1 | A1-Y | fall | rise | A2=1 B1=0 | 199.06 | 0.791 | 71.895 | 71.974 | -0.078 | -0.11 | 67.155 | 66.827 | +0.329 | +0.49 | 2.3467 | 2.3450 | 0.10 |
+| a21oi_1 | A1-Y | fall | rise | A2=1 B1=0 | 199.06 | 0.791 | 71.895 | 71.974 | -0.078 | -0.11 | 67.155 | 66.827 | +0.329 | +0.49 | 2.3467 | 2.3451 | 0.10 |
 | a21oi_1 | A2-Y | rise | fall | A1=1 B1=0 | 728.86 | 30.838 | 295.879 | 296.159 | -0.280 | -0.09 | 359.709 | 359.912 | -0.203 | -0.06 | 2.3371 | 2.3370 | 0.02 |
 | a21oi_1 | A2-Y | rise | fall | A1=1 B1=0 | 10.01 | 2.259 | 35.794 | 35.915 | -0.121 | -0.34 | 41.451 | 41.574 | -0.123 | -0.30 | 2.1552 | 2.1433 | 0.12 |
-| a21oi_1 | A2-Y | rise | fall | A1=1 B1=0 | 399.84 | 8.876 | 125.090 | 125.211 | -0.122 | -0.10 | 143.138 | 143.057 | +0.081 | +0.06 | 2.3657 | 2.3655 | 0.02 |
+| a21oi_1 | A2-Y | rise | fall | A1=1 B1=0 | 399.84 | 8.876 | 125.090 | 125.211 | -0.122 | -0.10 | 143.138 | 143.057 | +0.081 | +0.06 | 2.3657 | 2.3656 | 0.02 |
 | a21oi_1 | A2-Y | fall | rise | A1=1 B1=0 | 279.97 | 5.304 | 159.732 | 159.958 | -0.226 | -0.14 | 173.096 | 172.696 | +0.400 | +0.23 | 2.2093 | 2.2084 | 0.05 |
 | a21oi_1 | A2-Y | fall | rise | A1=1 B1=0 | 101.21 | 63.077 | 765.592 | 765.916 | -0.324 | -0.04 | 1388.104 | 1387.152 | +0.952 | +0.07 | 2.0916 | 2.0892 | 0.02 |
 | a21oi_1 | A2-Y | fall | rise | A1=1 B1=0 | 247.35 | 0.577 | 91.715 | 91.885 | -0.169 | -0.18 | 80.081 | 79.609 | +0.472 | +0.59 | 2.3116 | 2.3098 | 0.12 |
@@ -143,7 +143,7 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | o21ai_1 | A1-Y | fall | rise | A2=0 B1=1 | 34.20 | 6.033 | 120.345 | 120.635 | -0.290 | -0.24 | 174.334 | 173.882 | +0.452 | +0.26 | 2.0499 | 2.0410 | 0.09 |
 | o21ai_1 | A1-Y | fall | rise | A2=0 B1=1 | 29.64 | 25.887 | 338.996 | 339.325 | -0.329 | -0.10 | 597.457 | 596.963 | +0.495 | +0.08 | 2.0419 | 2.0331 | 0.09 |
 | o21ai_1 | A1-Y | fall | rise | A2=0 B1=1 | 31.83 | 2.047 | 74.791 | 75.031 | -0.240 | -0.32 | 89.141 | 88.705 | +0.436 | +0.49 | 2.0401 | 2.0297 | 0.10 |
-| o21ai_1 | A2-Y | rise | fall | A1=0 B1=1 | 837.83 | 2.123 | 42.455 | 42.432 | +0.023 | +0.05 | 122.078 | 121.796 | +0.282 | +0.23 | 2.4016 | 2.4015 | 0.05 |
+| o21ai_1 | A2-Y | rise | fall | A1=0 B1=1 | 837.83 | 2.123 | 42.455 | 42.432 | +0.023 | +0.05 | 122.078 | 121.796 | +0.282 | +0.23 | 2.4016 | 2.4013 | 0.05 |
 | o21ai_1 | A2-Y | rise | fall | A1=0 B1=1 | 22.30 | 48.114 | 254.921 | 255.651 | -0.730 | -0.29 | 436.399 | 437.461 | -1.063 | -0.24 | 2.2136 | 2.2087 | 0.06 |
 | o21ai_1 | A2-Y | rise | fall | A1=0 B1=1 | 10.14 | 1.095 | 22.351 | 22.485 | -0.134 | -0.60 | 17.911 | 17.869 | +0.042 | +0.23 | 2.0426 | 2.0300 | 0.13 |
 | o21ai_1 | A2-Y | fall | rise | A1=0 B1=1 | 372.97 | 21.974 | 373.057 | 373.793 | -0.736 | -0.20 | 516.172 | 515.660 | +0.512 | +0.10 | 1.8380 | 1.8373 | 0.04 |
@@ -161,7 +161,7 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | o21ai_1 | B1-Y | fall | rise | A1=0 A2=1 | 639.99 | 44.152 | 534.715 | 535.389 | -0.674 | -0.13 | 681.690 | 681.299 | +0.392 | +0.06 | 1.7086 | 1.7081 | 0.03 |
 | o21ai_1 | B1-Y | fall | rise | A1=0 A2=1 | 43.20 | 0.696 | 28.198 | 28.371 | -0.173 | -0.61 | 24.767 | 24.567 | +0.200 | +0.82 | 1.7399 | 1.7348 | 0.10 |
 | o21ai_1 | B1-Y | fall | rise | A1=0 A2=1 | 46.24 | 17.613 | 159.304 | 159.591 | -0.287 | -0.18 | 274.183 | 273.959 | +0.224 | +0.08 | 1.6427 | 1.6399 | 0.04 |
-| o21ai_1 | B1-Y | rise | fall | A1=1 A2=1 | 784.37 | 3.581 | 51.866 | 52.243 | -0.377 | -0.72 | 146.062 | 146.321 | -0.259 | -0.18 | 2.0042 | 2.0041 | 0.14 |
+| o21ai_1 | B1-Y | rise | fall | A1=1 A2=1 | 784.37 | 3.581 | 51.866 | 52.243 | -0.377 | -0.72 | 146.062 | 146.321 | -0.259 | -0.18 | 2.0042 | 2.0042 | 0.14 |
 | o21ai_1 | B1-Y | rise | fall | A1=1 A2=1 | 21.57 | 60.321 | 242.042 | 242.985 | -0.943 | -0.39 | 423.409 | 424.725 | -1.317 | -0.31 | 1.6354 | 1.6348 | 0.08 |
 | o21ai_1 | B1-Y | rise | fall | A1=1 A2=1 | 16.20 | 2.189 | 19.185 | 19.315 | -0.130 | -0.67 | 20.758 | 20.771 | -0.013 | -0.06 | 1.6556 | 1.6529 | 0.07 |
 | o21ai_1 | B1-Y | fall | rise | A1=1 A2=1 | 65.31 | 4.023 | 60.426 | 60.639 | -0.213 | -0.35 | 72.263 | 72.067 | +0.196 | +0.27 | 1.6900 | 1.6873 | 0.07 |
@@ -211,9 +211,9 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | pin capacitances (pin and side state, and pin and edge at the rule's point) | 43 |
 | pin capacitances missing 3% or 0.1 fF | 0 |
 | worst pin capacitance error, share of the bound | 0.327 |
-| median solver time per point, ms | 6.34 |
-| median ngspice analysis time per point, ms | 150.45 |
-| solver wall time, s (all points, one thread) | 0.9 |
-| ngspice wall time, s (one model load included) | 50.4 |
+| median solver time per point, ms | 1.85 |
+| median ngspice analysis time per point, ms | 120.20 |
+| solver wall time, s (all points, one thread) | 0.3 |
+| ngspice wall time, s (one model load included) | 45.3 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

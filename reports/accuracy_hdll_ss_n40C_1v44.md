@@ -1,6 +1,6 @@
 # Solver against ngspice: hdll at ss_n40C_1v44
 
-Made by `skreff verify --lib hdll --corner ss_n40C_1v44 --points 3 --seed 1` on 2026-12-19. Points are drawn log-uniform inside the slew and load range of build/lib/hdll/ss_n40C_1v44.lib and on none of its index points. The reference is ngspice on the same plain netlists (decks/cell_transient.sp and decks/pin_charge.sp), one process for each deck. A point misses when its delay or slew error exceeds 5% or 2 ps, whichever is larger; the design target is 3% or 1.5 ps. A capacitance misses when it is off by more than 3% or 0.1 fF.
+Made by `skreff verify --lib hdll --corner ss_n40C_1v44 --points 3 --seed 1` on 2026-12-20. Points are drawn log-uniform inside the slew and load range of build/lib/hdll/ss_n40C_1v44.lib and on none of its index points. The reference is ngspice on the same plain netlists (decks/cell_transient.sp and decks/pin_charge.sp), one process for each deck. A point misses when its delay or slew error exceeds 5% or 2 ps, whichever is larger; the design target is 3% or 1.5 ps. A capacitance misses when it is off by more than 3% or 0.1 fF.
 
 ## Pin capacitance
 
@@ -48,7 +48,7 @@ The rule takes the charge into the pin over its own edge while the cell switches
 | nand2_2 | B | fall | 122.47 | 6.655 | 1 | 3.2675 | 3.2645 | +0.09 | 0.03 |
 | nor3_1 | A | rise | 122.47 | 2.473 | 1 | 1.7540 | 1.7532 | +0.05 | 0.01 |
 | nor3_1 | A | fall | 122.47 | 2.473 | 1 | 1.6549 | 1.6488 | +0.37 | 0.06 |
-| nor3_1 | B | rise | 122.47 | 2.473 | 1 | 1.7629 | 1.7610 | +0.11 | 0.02 |
+| nor3_1 | B | rise | 122.47 | 2.473 | 1 | 1.7628 | 1.7610 | +0.10 | 0.02 |
 | nor3_1 | B | fall | 122.47 | 2.473 | 1 | 1.5453 | 1.5419 | +0.22 | 0.03 |
 | nor3_1 | C | rise | 122.47 | 2.473 | 1 | 1.8121 | 1.8083 | +0.21 | 0.04 |
 | nor3_1 | C | fall | 122.47 | 2.473 | 1 | 1.5070 | 1.5066 | +0.03 | 0.00 |
@@ -85,7 +85,7 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | nand2_2 | A-Y | fall | rise | B=1 | 35.58 | 7.764 | 121.154 | 121.404 | -0.249 | -0.21 | 155.531 | 155.187 | +0.344 | +0.22 | 3.2294 | 3.2118 | 0.18 |
 | nand2_2 | B-Y | rise | fall | A=1 | 152.43 | 24.060 | 198.650 | 199.604 | -0.954 | -0.48 | 217.709 | 219.137 | -1.428 | -0.65 | 3.5678 | 3.5694 | 0.13 |
 | nand2_2 | B-Y | rise | fall | A=1 | 602.72 | 15.929 | 316.109 | 316.484 | -0.375 | -0.12 | 178.637 | 179.480 | -0.843 | -0.47 | 3.7019 | 3.7021 | 0.09 |
-| nand2_2 | B-Y | rise | fall | A=1 | 750.61 | 19.554 | 385.234 | 385.656 | -0.422 | -0.11 | 219.527 | 220.568 | -1.041 | -0.47 | 3.7155 | 3.7153 | 0.09 |
+| nand2_2 | B-Y | rise | fall | A=1 | 750.61 | 19.554 | 385.234 | 385.656 | -0.422 | -0.11 | 219.527 | 220.568 | -1.041 | -0.47 | 3.7155 | 3.7152 | 0.09 |
 | nand2_2 | B-Y | fall | rise | A=1 | 32.68 | 14.943 | 202.847 | 203.085 | -0.239 | -0.12 | 287.759 | 286.940 | +0.819 | +0.29 | 3.2464 | 3.2317 | 0.15 |
 | nand2_2 | B-Y | fall | rise | A=1 | 777.72 | 38.558 | 769.544 | 770.053 | -0.508 | -0.07 | 676.254 | 675.440 | +0.814 | +0.12 | 3.3225 | 3.3217 | 0.02 |
 | nand2_2 | B-Y | fall | rise | A=1 | 50.82 | 1.140 | 80.008 | 80.055 | -0.047 | -0.06 | 59.821 | 59.043 | +0.777 | +1.32 | 3.2352 | 3.2189 | 0.26 |
@@ -131,7 +131,7 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | a21oi_1 | B1-Y | fall | rise | A1=1 A2=0 | 16.00 | 2.130 | 211.185 | 212.936 | -1.751 | -0.82 | 249.601 | 250.199 | -0.597 | -0.24 | 1.5081 | 1.4993 | 0.16 |
 | a21oi_1 | B1-Y | fall | rise | A1=1 A2=0 | 33.10 | 1.632 | 193.676 | 195.145 | -1.469 | -0.75 | 213.654 | 213.949 | -0.295 | -0.14 | 1.5183 | 1.5120 | 0.15 |
 | a21oi_1 | B1-Y | fall | rise | A1=1 A2=0 | 33.64 | 3.370 | 269.396 | 271.614 | -2.218 | -0.82 | 338.846 | 340.217 | -1.372 | -0.40 | 1.5231 | 1.5177 | 0.16 |
-| a21oi_1 | B1-Y | rise | fall | A1=0 A2=1 | 189.16 | 0.666 | 76.109 | 76.155 | -0.046 | -0.06 | 33.016 | 32.993 | +0.022 | +0.07 | 1.9615 | 1.9607 | 0.01 |
+| a21oi_1 | B1-Y | rise | fall | A1=0 A2=1 | 189.16 | 0.666 | 76.109 | 76.155 | -0.046 | -0.06 | 33.016 | 32.993 | +0.022 | +0.07 | 1.9615 | 1.9606 | 0.01 |
 | a21oi_1 | B1-Y | rise | fall | A1=0 A2=1 | 100.18 | 0.594 | 49.998 | 50.071 | -0.073 | -0.15 | 21.080 | 21.032 | +0.048 | +0.23 | 1.9294 | 1.9269 | 0.03 |
 | a21oi_1 | B1-Y | rise | fall | A1=0 A2=1 | 275.69 | 0.571 | 95.852 | 95.864 | -0.012 | -0.01 | 41.960 | 41.973 | -0.014 | -0.03 | 1.9622 | 1.9616 | 0.01 |
 | a21oi_1 | B1-Y | fall | rise | A1=0 A2=1 | 15.27 | 2.085 | 166.477 | 167.788 | -1.310 | -0.78 | 215.140 | 216.335 | -1.194 | -0.55 | 1.4978 | 1.4887 | 0.16 |
@@ -143,7 +143,7 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | o21ai_1 | A1-Y | fall | rise | A2=0 B1=1 | 34.20 | 3.245 | 292.175 | 294.231 | -2.057 | -0.70 | 330.334 | 331.572 | -1.238 | -0.37 | 1.6161 | 1.6079 | 0.14 |
 | o21ai_1 | A1-Y | fall | rise | A2=0 B1=1 | 29.64 | 9.690 | 563.660 | 568.156 | -4.496 | -0.79 | 792.566 | 797.497 | -4.932 | -0.62 | 1.6149 | 1.6075 | 0.16 |
 | o21ai_1 | A1-Y | fall | rise | A2=0 B1=1 | 31.83 | 1.441 | 213.427 | 214.710 | -1.283 | -0.60 | 200.068 | 200.181 | -0.114 | -0.06 | 1.6128 | 1.6034 | 0.12 |
-| o21ai_1 | A2-Y | rise | fall | A1=0 B1=1 | 837.83 | 1.481 | 281.781 | 281.836 | -0.056 | -0.02 | 97.958 | 97.747 | +0.212 | +0.22 | 1.9041 | 1.9045 | 0.04 |
+| o21ai_1 | A2-Y | rise | fall | A1=0 B1=1 | 837.83 | 1.481 | 281.781 | 281.836 | -0.056 | -0.02 | 97.958 | 97.747 | +0.212 | +0.22 | 1.9041 | 1.9044 | 0.04 |
 | o21ai_1 | A2-Y | rise | fall | A1=0 B1=1 | 22.30 | 15.434 | 184.939 | 186.316 | -1.377 | -0.74 | 273.833 | 275.577 | -1.745 | -0.63 | 1.7196 | 1.7095 | 0.15 |
 | o21ai_1 | A2-Y | rise | fall | A1=0 B1=1 | 10.14 | 0.901 | 36.963 | 37.277 | -0.315 | -0.84 | 29.096 | 29.217 | -0.120 | -0.41 | 1.6603 | 1.6435 | 0.17 |
 | o21ai_1 | A2-Y | fall | rise | A1=0 B1=1 | 372.97 | 8.568 | 634.256 | 638.212 | -3.957 | -0.62 | 712.248 | 716.557 | -4.309 | -0.60 | 1.5370 | 1.5381 | 0.12 |
@@ -211,9 +211,9 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | pin capacitances (pin and side state, and pin and edge at the rule's point) | 43 |
 | pin capacitances missing 3% or 0.1 fF | 0 |
 | worst pin capacitance error, share of the bound | 0.403 |
-| median solver time per point, ms | 6.73 |
-| median ngspice analysis time per point, ms | 163.97 |
-| solver wall time, s (all points, one thread) | 0.9 |
-| ngspice wall time, s (one model load included) | 52.2 |
+| median solver time per point, ms | 1.78 |
+| median ngspice analysis time per point, ms | 122.34 |
+| solver wall time, s (all points, one thread) | 0.2 |
+| ngspice wall time, s (one model load included) | 50.0 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

@@ -1,6 +1,6 @@
 # Solver against ngspice: hdll at tt_027C_1v80
 
-Made by `skreff verify --lib hdll --corner tt_027C_1v80 --points 3 --seed 1` on 2026-12-19. Points are drawn log-uniform inside the slew and load range of build/lib/hdll/tt_027C_1v80.lib and on none of its index points. The reference is ngspice on the same plain netlists (decks/cell_transient.sp and decks/pin_charge.sp), one process for each deck. A point misses when its delay or slew error exceeds 5% or 2 ps, whichever is larger; the design target is 3% or 1.5 ps. A capacitance misses when it is off by more than 3% or 0.1 fF.
+Made by `skreff verify --lib hdll --corner tt_027C_1v80 --points 3 --seed 1` on 2026-12-20. Points are drawn log-uniform inside the slew and load range of build/lib/hdll/tt_027C_1v80.lib and on none of its index points. The reference is ngspice on the same plain netlists (decks/cell_transient.sp and decks/pin_charge.sp), one process for each deck. A point misses when its delay or slew error exceeds 5% or 2 ps, whichever is larger; the design target is 3% or 1.5 ps. A capacitance misses when it is off by more than 3% or 0.1 fF.
 
 ## Pin capacitance
 
@@ -89,7 +89,7 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | nand2_2 | B-Y | fall | rise | A=1 | 32.68 | 27.698 | 126.701 | 127.091 | -0.390 | -0.31 | 199.249 | 199.042 | +0.206 | +0.10 | 3.7018 | 3.6925 | 0.08 |
 | nand2_2 | B-Y | fall | rise | A=1 | 777.72 | 84.897 | 589.003 | 589.693 | -0.690 | -0.12 | 589.096 | 588.748 | +0.348 | +0.06 | 3.8647 | 3.8638 | 0.02 |
 | nand2_2 | B-Y | fall | rise | A=1 | 50.82 | 1.324 | 40.706 | 40.871 | -0.166 | -0.41 | 28.293 | 28.084 | +0.210 | +0.75 | 3.7995 | 3.7911 | 0.10 |
-| nor3_1 | A-Y | rise | fall | B=0 C=0 | 881.64 | 24.067 | 315.657 | 316.003 | -0.346 | -0.11 | 305.527 | 305.083 | +0.444 | +0.15 | 2.2129 | 2.2125 | 0.03 |
+| nor3_1 | A-Y | rise | fall | B=0 C=0 | 881.64 | 24.067 | 315.657 | 316.003 | -0.346 | -0.11 | 305.527 | 305.083 | +0.444 | +0.15 | 2.2129 | 2.2124 | 0.03 |
 | nor3_1 | A-Y | rise | fall | B=0 C=0 | 45.38 | 0.874 | 28.626 | 28.689 | -0.063 | -0.22 | 21.696 | 21.787 | -0.091 | -0.42 | 2.0288 | 2.0275 | 0.05 |
 | nor3_1 | A-Y | rise | fall | B=0 C=0 | 51.13 | 27.044 | 125.940 | 126.127 | -0.187 | -0.15 | 180.994 | 180.980 | +0.014 | +0.01 | 1.9594 | 1.9565 | 0.03 |
 | nor3_1 | A-Y | fall | rise | B=0 C=0 | 71.89 | 0.726 | 115.288 | 115.401 | -0.113 | -0.10 | 97.370 | 96.941 | +0.429 | +0.44 | 1.9290 | 1.9222 | 0.09 |
@@ -115,7 +115,7 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | a21oi_1 | A1-Y | fall | rise | A2=1 B1=0 | 199.06 | 0.776 | 105.947 | 106.074 | -0.127 | -0.12 | 63.467 | 63.303 | +0.164 | +0.26 | 2.0912 | 2.0895 | 0.05 |
 | a21oi_1 | A2-Y | rise | fall | A1=1 B1=0 | 728.86 | 25.916 | 343.572 | 343.957 | -0.384 | -0.11 | 333.424 | 333.913 | -0.489 | -0.15 | 2.1358 | 2.1363 | 0.03 |
 | a21oi_1 | A2-Y | rise | fall | A1=1 B1=0 | 10.01 | 2.119 | 39.505 | 39.725 | -0.219 | -0.55 | 42.404 | 42.589 | -0.185 | -0.43 | 1.9971 | 1.9837 | 0.13 |
-| a21oi_1 | A2-Y | rise | fall | A1=1 B1=0 | 399.84 | 7.862 | 157.749 | 157.881 | -0.132 | -0.08 | 133.942 | 133.929 | +0.013 | +0.01 | 2.1684 | 2.1686 | 0.02 |
+| a21oi_1 | A2-Y | rise | fall | A1=1 B1=0 | 399.84 | 7.862 | 157.749 | 157.881 | -0.132 | -0.08 | 133.942 | 133.929 | +0.013 | +0.01 | 2.1684 | 2.1683 | 0.02 |
 | a21oi_1 | A2-Y | fall | rise | A1=1 B1=0 | 279.97 | 4.801 | 208.795 | 209.249 | -0.454 | -0.22 | 182.525 | 182.376 | +0.149 | +0.08 | 2.0091 | 2.0084 | 0.04 |
 | a21oi_1 | A2-Y | fall | rise | A1=1 B1=0 | 101.21 | 51.433 | 843.311 | 845.315 | -2.004 | -0.24 | 1420.183 | 1421.871 | -1.688 | -0.12 | 1.9425 | 1.9404 | 0.05 |
 | a21oi_1 | A2-Y | fall | rise | A1=1 B1=0 | 247.35 | 0.574 | 133.579 | 133.826 | -0.247 | -0.18 | 76.318 | 75.973 | +0.344 | +0.45 | 2.0595 | 2.0576 | 0.09 |
@@ -131,8 +131,8 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | a21oi_1 | B1-Y | fall | rise | A1=1 A2=0 | 16.00 | 3.175 | 94.507 | 95.015 | -0.507 | -0.53 | 133.644 | 133.416 | +0.228 | +0.17 | 1.6840 | 1.6772 | 0.11 |
 | a21oi_1 | B1-Y | fall | rise | A1=1 A2=0 | 33.10 | 2.261 | 84.227 | 84.641 | -0.414 | -0.49 | 109.062 | 108.815 | +0.247 | +0.23 | 1.6911 | 1.6887 | 0.10 |
 | a21oi_1 | B1-Y | fall | rise | A1=1 A2=0 | 33.64 | 5.702 | 136.505 | 137.120 | -0.615 | -0.45 | 201.282 | 201.172 | +0.110 | +0.05 | 1.6910 | 1.6887 | 0.09 |
-| a21oi_1 | B1-Y | rise | fall | A1=0 A2=1 | 189.16 | 0.721 | 34.959 | 34.940 | +0.019 | +0.05 | 33.594 | 33.628 | -0.034 | -0.10 | 2.2561 | 2.2556 | 0.02 |
-| a21oi_1 | B1-Y | rise | fall | A1=0 A2=1 | 100.18 | 0.622 | 27.680 | 27.697 | -0.017 | -0.06 | 21.233 | 21.232 | +0.001 | +0.00 | 2.2544 | 2.2535 | 0.01 |
+| a21oi_1 | B1-Y | rise | fall | A1=0 A2=1 | 189.16 | 0.721 | 34.959 | 34.940 | +0.019 | +0.05 | 33.594 | 33.628 | -0.034 | -0.10 | 2.2561 | 2.2557 | 0.02 |
+| a21oi_1 | B1-Y | rise | fall | A1=0 A2=1 | 100.18 | 0.622 | 27.680 | 27.697 | -0.017 | -0.06 | 21.233 | 21.232 | +0.001 | +0.00 | 2.2544 | 2.2533 | 0.01 |
 | a21oi_1 | B1-Y | rise | fall | A1=0 A2=1 | 275.69 | 0.592 | 36.392 | 36.364 | +0.028 | +0.08 | 41.731 | 41.808 | -0.077 | -0.18 | 2.2567 | 2.2563 | 0.04 |
 | a21oi_1 | B1-Y | fall | rise | A1=0 A2=1 | 15.27 | 3.091 | 75.248 | 75.530 | -0.281 | -0.37 | 114.248 | 114.159 | +0.088 | +0.08 | 1.6786 | 1.6712 | 0.07 |
 | a21oi_1 | B1-Y | fall | rise | A1=0 A2=1 | 262.74 | 15.827 | 337.400 | 338.222 | -0.822 | -0.24 | 453.617 | 454.180 | -0.563 | -0.12 | 1.7184 | 1.7182 | 0.05 |
@@ -211,9 +211,9 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | pin capacitances (pin and side state, and pin and edge at the rule's point) | 43 |
 | pin capacitances missing 3% or 0.1 fF | 0 |
 | worst pin capacitance error, share of the bound | 0.359 |
-| median solver time per point, ms | 7.98 |
-| median ngspice analysis time per point, ms | 162.88 |
-| solver wall time, s (all points, one thread) | 1.2 |
-| ngspice wall time, s (one model load included) | 51.5 |
+| median solver time per point, ms | 1.86 |
+| median ngspice analysis time per point, ms | 156.40 |
+| solver wall time, s (all points, one thread) | 0.3 |
+| ngspice wall time, s (one model load included) | 50.7 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

@@ -1,6 +1,6 @@
 # Logical effort of sky130_fd_sc_hd
 
-Each cell's input pin drives h copies of its own input load (the same cell, side inputs tied to the state that is slowest at the middle kit slew and four times the pin's capacitance), after two lead stages of its own kind, each driving the next stage and h - 1 pin capacitances, so that its input edge is that of its kind at the same fanout. Our solver gives the delays at h = 1, 3, 4 and 5, and the line d = tau·(g·h + p) of "Inverter speed and propagation delay" (section 4.4.3, eqs 4.14 and 4.15) is fitted to them by least squares per output edge. tau is the mean slope of inv_1's two lines, so that inv_1's mean g is 1. The fitted lines predict the delays at h = 2, 6 and 9, and ngspice runs the same chains on the plain netlists, every chain of a library and temperature in one transient. A prediction must hold ngspice within 5% or 2 ps. Run: `skreff fit hd --check --corner tt_n40C_1v80,tt_027C_1v80,tt_125C_1v80`, 2026-12-20, 278 s wall.
+Each cell's input pin drives h copies of its own input load (the same cell, side inputs tied to the state that is slowest at the middle kit slew and four times the pin's capacitance), after two lead stages of its own kind, each driving the next stage and h - 1 pin capacitances, so that its input edge is that of its kind at the same fanout. Our solver gives the delays at h = 1, 3, 4 and 5, and the line d = tau·(g·h + p) of "Inverter speed and propagation delay" (section 4.4.3, eqs 4.14 and 4.15) is fitted to them by least squares per output edge. tau is the mean slope of inv_1's two lines, so that inv_1's mean g is 1. The fitted lines predict the delays at h = 2, 6 and 9, and ngspice runs the same chains on the plain netlists, every chain of a library and temperature in one transient. A prediction must hold ngspice within 5% or 2 ps. Run: `skreff fit hd --check --corner tt_n40C_1v80,tt_027C_1v80,tt_125C_1v80`, 2026-12-20, 182 s wall.
 
 ## tau and the FO4 delay
 
@@ -8,9 +8,9 @@ Run: `skreff fit hd --check --corner tt_n40C_1v80,tt_027C_1v80,tt_125C_1v80`, 20
 
 | corner | tau (ps) | p of inv_1 | FO4, solver (ps) | FO4, ngspice (ps) | (d9 - d2)/7, solver (ps) | same, ngspice (ps) | slope error | 0.7·Reff·(CD + CG) of inv_1 (ps), for context | solver (s) | ngspice (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_n40C_1v80 | 17.768 | 0.468 | 79.298 | 79.527 | 18.655 | 18.581 | +0.40% | 18.736 | 20.9 | 255.9 |
-| tt_027C_1v80 | 17.556 | 0.482 | 78.498 | 78.861 | 18.396 | 18.352 | +0.24% | 18.492 | 20.7 | 252.1 |
-| tt_125C_1v80 | 17.470 | 0.506 | 78.559 | 78.880 | 17.993 | 17.996 | -0.02% | 18.718 | 20.8 | 227.7 |
+| tt_n40C_1v80 | 17.768 | 0.468 | 79.298 | 79.527 | 18.655 | 18.581 | +0.40% | 18.736 | 6.8 | 161.5 |
+| tt_027C_1v80 | 17.556 | 0.482 | 78.498 | 78.861 | 18.396 | 18.352 | +0.24% | 18.492 | 6.7 | 155.2 |
+| tt_125C_1v80 | 17.470 | 0.506 | 78.559 | 78.880 | 17.993 | 17.996 | -0.02% | 18.718 | 6.7 | 141.7 |
 
 ## g and p
 
@@ -121,7 +121,7 @@ Run: `skreff fit hd --check --corner tt_n40C_1v80,tt_027C_1v80,tt_125C_1v80`, 20
 | tt_027C_1v80 | o21ai_1 | A1 | 6 | 222.473 | 223.603 | -0.51% | yes | -0.94% | +0.32% |
 | tt_027C_1v80 | o21ai_1 | A1 | 9 | 310.366 | 313.582 | -1.03% | yes | -1.86% | +0.59% |
 | tt_027C_1v80 | o21ai_1 | A2 | 2 | 94.111 | 94.021 | +0.10% | yes | +0.10% | +0.08% |
-| tt_027C_1v80 | o21ai_1 | A2 | 6 | 212.344 | 216.556 | -1.94% | yes | -2.92% | +0.00% |
+| tt_027C_1v80 | o21ai_1 | A2 | 6 | 212.344 | 216.556 | -1.95% | yes | -2.92% | +0.00% |
 | tt_027C_1v80 | o21ai_1 | A2 | 9 | 301.018 | 311.288 | -3.30% | yes | -4.83% | -0.16% |
 | tt_027C_1v80 | o21ai_1 | B1 | 2 | 67.476 | 67.781 | -0.45% | yes | -0.68% | -0.19% |
 | tt_027C_1v80 | o21ai_1 | B1 | 6 | 153.110 | 153.911 | -0.52% | yes | -0.77% | -0.19% |

@@ -1,6 +1,6 @@
 # Timed paths against ngspice: hd at ss_n40C_1v44
 
-Made by `skreff verify --paths --lib hd --corner ss_n40C_1v44` on 2026-12-19. OpenSTA (sta/paths.tcl) reads build/lib/hd/ss_n40C_1v44.lib and the chains of tests/cases/paths; ngspice (decks/path_transient.sp) runs the same chains on the plain netlists, one process for the corner. The input edge has a 20-80% time of 100 ps in both. A path misses when its arrival is more than 10% off ngspice; the design target is 3%. Stage errors are reported, not gated. The written Liberty's rise_capacitance and fall_capacitance are the pins' slow-swing capacitance; the last columns are OpenSTA with the edge rule's values instead (the charge over the pin's own edge at the middle kit slew and middle initial load), which are not written because they fail this gate (signoff/pending).
+Made by `skreff verify --paths --lib hd --corner ss_n40C_1v44` on 2026-12-20. OpenSTA (sta/paths.tcl) reads build/lib/hd/ss_n40C_1v44.lib and the chains of tests/cases/paths; ngspice (decks/path_transient.sp) runs the same chains on the plain netlists, one process for the corner. The input edge has a 20-80% time of 100 ps in both. A path misses when its arrival is more than 10% off ngspice; the design target is 3%. Stage errors are reported, not gated. The written Liberty's rise_capacitance and fall_capacitance are the pins' slow-swing capacitance; the last columns are OpenSTA with the edge rule's values instead (the charge over the pin's own edge at the middle kit slew and middle initial load), which are not written because they fail this gate (signoff/pending).
 
 ## Paths
 
@@ -77,5 +77,5 @@ Made by `skreff verify --paths --lib hd --corner ss_n40C_1v44` on 2026-12-19. Op
 | worst stage error with the edge rule, % | 30.88 |
 | median stage error with the edge rule, % | 4.56 |
 | worst path error with the edge rule, % | 9.27 |
-| OpenSTA wall time, s (both runs) | 0.2 |
-| ngspice wall time, s (one model load included) | 35.5 |
+| OpenSTA wall time, s (both runs) | 0.1 |
+| ngspice wall time, s (one model load included) | 34.4 |

@@ -1,6 +1,6 @@
 # Timed paths against ngspice: hdll at tt_027C_1v80
 
-Made by `skreff verify --paths --lib hdll --corner tt_027C_1v80` on 2026-12-19. OpenSTA (sta/paths.tcl) reads build/lib/hdll/tt_027C_1v80.lib and the chains of tests/cases/paths; ngspice (decks/path_transient.sp) runs the same chains on the plain netlists, one process for the corner. The input edge has a 20-80% time of 100 ps in both. A path misses when its arrival is more than 10% off ngspice; the design target is 3%. Stage errors are reported, not gated. The written Liberty's rise_capacitance and fall_capacitance are the pins' slow-swing capacitance; the last columns are OpenSTA with the edge rule's values instead (the charge over the pin's own edge at the middle kit slew and middle initial load), which are not written because they fail this gate (signoff/pending).
+Made by `skreff verify --paths --lib hdll --corner tt_027C_1v80` on 2026-12-20. OpenSTA (sta/paths.tcl) reads build/lib/hdll/tt_027C_1v80.lib and the chains of tests/cases/paths; ngspice (decks/path_transient.sp) runs the same chains on the plain netlists, one process for the corner. The input edge has a 20-80% time of 100 ps in both. A path misses when its arrival is more than 10% off ngspice; the design target is 3%. Stage errors are reported, not gated. The written Liberty's rise_capacitance and fall_capacitance are the pins' slow-swing capacitance; the last columns are OpenSTA with the edge rule's values instead (the charge over the pin's own edge at the middle kit slew and middle initial load), which are not written because they fail this gate (signoff/pending).
 
 ## Paths
 
@@ -78,4 +78,4 @@ Made by `skreff verify --paths --lib hdll --corner tt_027C_1v80` on 2026-12-19. 
 | median stage error with the edge rule, % | 3.43 |
 | worst path error with the edge rule, % | 7.50 |
 | OpenSTA wall time, s (both runs) | 0.2 |
-| ngspice wall time, s (one model load included) | 21.1 |
+| ngspice wall time, s (one model load included) | 15.0 |
