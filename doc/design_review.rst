@@ -412,8 +412,9 @@ test comes with later work says which part brings it, and that part stands on si
        five that do not switch (378 ms a point in the loop against 75 ms on the one-cell decks
        of the per-process runs, ``make bench``, 2026-12-20), which makes the solver look faster
        than it is. Sourcing one
-       deck per cell into the same process loads the models again each time, which costs
-       more.
+       deck per cell into the same process loads the models again each time: in a trial run
+       outside the bench, on 2026-12-20, the second and third decks took 26 s and 60 s to load,
+       more than the idle cells cost over the whole set.
      - medium
      - reports/benchmark.md gives ngspice's analysis time on the one-cell decks of the
        per-process runs beside the two asked-for ratios, and says which is the nearest match

@@ -152,6 +152,19 @@ fn rough_function_stops_at_limit_and_says_so() {
 }
 
 #[test]
+fn solved_points_are_classed_by_the_final_grid() {
+    // nothing added: the 7 x 7 grid, its edge midpoints and its centres
+    let flat = |slew: f64, load: f64| -> Result<Vec<f64>> { Ok(vec![0.01 + 2.0 * load + 0.3 * slew]) };
+    let refined = refine(slews(), loads(), &flat).unwrap();
+    assert_eq!((refined.solved.grid, refined.solved.midpoints, refined.solved.centres), (49, 84, 36));
+
+    // both axes full: 13 x 13
+    let rough = |slew: f64, load: f64| -> Result<Vec<f64>> { Ok(vec![0.1 + 0.05 * (400.0 * slew).sin() * (900.0 * load).cos()]) };
+    let refined = refine(slews(), loads(), &rough).unwrap();
+    assert_eq!((refined.solved.grid, refined.solved.midpoints, refined.solved.centres), (169, 312, 144));
+}
+
+#[test]
 fn points_are_evaluated_once() {
     let seen = Mutex::new(Vec::new());
     let inner = shaped(slew_bumps(0.02, 0.01));

@@ -243,6 +243,21 @@ fn transient_from_a_dc_start_repeats_the_transient() {
 }
 
 #[test]
+fn work_counts_follow_the_transient() {
+    let circuit = ladder();
+    let out = circuit.unknown("OUT").unwrap();
+    let done = |_: f64, x: &DVector<f64>| (x[out] - VDD).abs() < 1e-3 * VDD;
+    let trace = circuit.transient(&[0.0, 0.0], &Settings::for_ramp(20e-12, VDD), &done).unwrap();
+    let work = trace.work;
+    assert_eq!(work.runs, 1);
+    assert_eq!(work.steps as usize, trace.time.len() - 1);
+    assert!(work.newton >= work.steps, "{work:?}");
+    // two devices at every system the Newton iterations and their checks evaluate
+    assert_eq!(work.evaluations % 2, 0, "{work:?}");
+    assert!(work.evaluations >= 2 * (work.newton + work.steps), "{work:?}");
+}
+
+#[test]
 fn transient_from_refuses_a_start_that_is_not_dc() {
     let circuit = ladder();
     let done = |time: f64, _: &DVector<f64>| time > 1e-9;
