@@ -747,19 +747,27 @@ pub fn decode(bytes: &[u8], origin: &str) -> Result<DeviceTable> {
     }
 
     let mut offset = 0;
-    let mut take = |x: Vec<f64>, y: Vec<f64>| -> Result<Planes> {
-        let size = x.len() * y.len();
-        let mut surfaces = Vec::with_capacity(planes);
+    let mut take = |size: usize| -> Vec<Vec<f64>> {
+        let mut planes_of = Vec::with_capacity(planes);
         for _ in 0..planes {
-            surfaces.push(Surface::new(x.clone(), y.clone(), floats[offset..offset + size].to_vec())?);
+            planes_of.push(floats[offset..offset + size].to_vec());
             offset += size;
         }
+        planes_of
+    };
+    let id = take(id_size);
+    let qg = take(q_size);
+    let mut qd = take(q_size);
+    let mut qs = take(q_size);
+    symmetric_at_zero_vds(&mut qd, &mut qs);
+    let surfaces = |values: Vec<Vec<f64>>, x: Vec<f64>, y: Vec<f64>| -> Result<Planes> {
+        let surfaces = values.into_iter().map(|v| Surface::new(x.clone(), y.clone(), v)).collect::<Result<Vec<_>>>()?;
         Ok(Planes { surfaces })
     };
-    let id = take(id_vgs_axis(), id_vds_axis())?;
-    let qg = take(charge_vgs_axis(), charge_vds_axis())?;
-    let qd = take(charge_vgs_axis(), charge_vds_axis())?;
-    let qs = take(charge_vgs_axis(), charge_vds_axis())?;
+    let id = surfaces(id, id_vgs_axis(), id_vds_axis())?;
+    let qg = surfaces(qg, charge_vgs_axis(), charge_vds_axis())?;
+    let qd = surfaces(qd, charge_vgs_axis(), charge_vds_axis())?;
+    let qs = surfaces(qs, charge_vgs_axis(), charge_vds_axis())?;
     let junction = Curve::new(junction_axis(), floats[floats.len() - junction_axis().len()..].to_vec())?;
     Ok(DeviceTable {
         device: header.device,
@@ -776,6 +784,21 @@ pub fn decode(bytes: &[u8], origin: &str) -> Result<DeviceTable> {
         qs,
         junction,
     })
+}
+
+/// The solver turns a device so that its drain is the higher terminal, so at Vds = 0 a
+/// terminal's charge passes from the qd surface to the qs surface. The pfet sweeps give qd and
+/// qs up to 4.9e-20 C apart there, and that jump left Newton cycling across the swap with no
+/// root between (hd o21ai_1 at ss_n40C_1v60), so both take their mean on that line.
+pub fn symmetric_at_zero_vds(qd: &mut [Vec<f64>], qs: &mut [Vec<f64>]) {
+    let columns = charge_vgs_axis().len();
+    for (drain, source) in qd.iter_mut().zip(qs.iter_mut()) {
+        for i in 0..columns {
+            let mean = 0.5 * (drain[i] + source[i]);
+            drain[i] = mean;
+            source[i] = mean;
+        }
+    }
 }
 
 pub fn load(path: &Path) -> Result<DeviceTable> {

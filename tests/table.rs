@@ -473,6 +473,51 @@ fn blend_holds_current_at_constant_overdrive() {
     close(low, drain_current(0.4 + vth[1], 1.2, vth[1]), 1e-3 * low, "Id against its function");
 }
 
+// DRAIN AND SOURCE SWAP
+#[test]
+fn drain_and_source_charges_meet_at_zero_vds() {
+    // the synthetic drain and source charges differ at Vds = 0
+    let table = synthetic_table();
+    let vth = thresholds();
+    assert!((drain_charge(0.9, 0.0, 0.5, vth[2]) - source_charge(0.9, 0.0, 0.5, vth[2])).abs() > 1e-17);
+    for (vgs, vsb) in [(-2.4, -0.5), (-0.53, 0.53), (0.9, 0.5), (1.37, 1.2), (2.4, 2.3)] {
+        let sample = table.sample(vgs, 0.0, vsb).unwrap();
+        close(sample.qd.value, sample.qs.value, 1e-30, &format!("qd and qs at Vgs {vgs}, Vsb {vsb}"));
+    }
+
+    // one grid line into the table the two keep their own values
+    let sample = table.sample(0.9, 0.2, 0.5).unwrap();
+    assert!((sample.qd.value - sample.qs.value).abs() > 1e-17);
+}
+
+#[test]
+fn mean_on_the_zero_vds_line_only() {
+    let columns = table::charge_vgs_axis().len();
+    let mut drain = vec![vec![1.0; 2 * columns], vec![4.0; 2 * columns]];
+    let mut source = vec![vec![3.0; 2 * columns], vec![-2.0; 2 * columns]];
+    table::symmetric_at_zero_vds(&mut drain, &mut source);
+    assert_eq!((drain[0][0], source[0][0], drain[1][columns - 1], source[1][columns - 1]), (2.0, 2.0, 1.0, 1.0));
+    assert_eq!((drain[0][columns], source[0][columns], drain[1][columns], source[1][columns]), (1.0, 3.0, 4.0, -2.0));
+}
+
+#[test]
+fn terminal_charge_is_continuous_where_drain_and_source_swap() {
+    // the solver turns the device as the two terminals cross, so each terminal's charge must
+    // not jump there; without the mean on the Vds = 0 line this table jumps by 8.6e-18 C
+    let table = synthetic_table();
+    for polarity in [Polarity::N, Polarity::P] {
+        let sign = if polarity == Polarity::N { 1.0 } else { -1.0 };
+        for (gate, level, bulk) in [(1.6, 1.0708, 1.6), (0.2, 0.65, 0.0), (1.8, 0.4, 0.0)] {
+            let at = |offset: f64| skreff::solver::evaluate(&table, polarity, 1.0, [sign * (level + offset), sign * gate, sign * level, sign * bulk]).unwrap();
+            let (below, above) = (at(-1e-9), at(1e-9));
+            for terminal in [0, 2] {
+                let jump = above.charge[above.position[terminal]] - below.charge[below.position[terminal]];
+                assert!(jump.abs() < 1e-23, "{polarity:?} terminal {terminal} at {level} V jumps by {jump:e} C");
+            }
+        }
+    }
+}
+
 #[test]
 fn junction_current_round_trips() {
     let table = synthetic_table();
