@@ -119,6 +119,8 @@ impl Corner {
                 };
                 Corner::from_parts(process, temp, vdd)
             }
+            // a bare word is meant as a process, so an unknown one is named as such
+            Some(word) if !word.contains('_') => Corner::from_parts(word, temp.unwrap_or(DEFAULT_TEMP), vdd),
             Some(name) => {
                 if temp.is_some() || vdd.is_some() {
                     bail!(
@@ -262,5 +264,15 @@ mod tests {
         let error = Corner::resolve(Some("ss"), None, None).unwrap_err().to_string();
         assert!(error.contains("--temp"), "{error}");
         assert!(Corner::resolve(Some("nokit"), None, None).is_err());
+    }
+
+    #[test]
+    fn unknown_process_is_named() {
+        for (temp, vdd) in [(Some(27.0), None), (None, None), (Some(27.0), Some(1.8))] {
+            let error = Corner::resolve(Some("xx"), temp, vdd).unwrap_err().to_string();
+            assert!(error.contains("unknown process 'xx'") && error.contains("tt ss ff sf fs"), "{error}");
+        }
+        let error = format!("{:#}", Corner::resolve(Some("xx_027C_1v80"), None, None).unwrap_err());
+        assert!(error.contains("unknown process 'xx'"), "{error}");
     }
 }
