@@ -806,12 +806,17 @@ pub fn read_function(text: &str, origin: &str, cell: &str, pin: &str) -> Result<
 
 /// An input pin's capacitance attribute, in the library's capacitive_load_unit.
 pub fn read_capacitance(text: &str, origin: &str, cell: &str, pin: &str) -> Result<f64> {
+    read_pin_number(text, origin, cell, pin, "capacitance")
+}
+
+/// A simple numeric attribute of a pin (rise_capacitance, max_transition), as written.
+pub fn read_pin_number(text: &str, origin: &str, cell: &str, pin: &str, attribute: &str) -> Result<f64> {
     let group = read_cell(text, origin, cell)?;
     let pin_group = pin_of(&group, origin, cell, pin)?;
-    let capacitance = pin_group
-        .simple("capacitance")
-        .with_context(|| format!("{origin}:{}: pin {pin} of cell {cell} has no capacitance", pin_group.line))?;
-    parse_number(capacitance.values[0], origin, capacitance.line, &format!("capacitance of {cell}/{pin}"))
+    let found = pin_group
+        .simple(attribute)
+        .with_context(|| format!("{origin}:{}: pin {pin} of cell {cell} has no {attribute}", pin_group.line))?;
+    parse_number(found.values[0], origin, found.line, &format!("{attribute} of {cell}/{pin}"))
 }
 
 /// One table of one arc. The related pin may be written as "Y/A" to choose the output pin Y

@@ -20,6 +20,8 @@ pub const TARGET_PS: f64 = 1.5;
 pub const PIN_TEMPLATE_PATH: &str = "decks/pin_charge.sp";
 pub const PIN_SHARE: f64 = 0.03;
 pub const PIN_FF: f64 = 0.1;
+/// relative difference of two written Liberty numbers that still counts as equal (ten digits)
+pub const WRITTEN_SAME: f64 = 1e-9;
 /// ramp and hold of the slow swing in the pin-charge deck
 const PIN_RAMP: f64 = 2e-9;
 const PIN_HOLD: f64 = 1e-9;
@@ -151,6 +153,102 @@ impl PinCase {
         };
         Ok(capacitance_error(self.table, rise).max(capacitance_error(self.table, fall)))
     }
+}
+
+// WRITTEN CAPACITANCE
+/// One input pin's capacitance, rise_capacitance and fall_capacitance as the Liberty writes
+/// them, in farads.
+#[derive(Clone, Debug)]
+pub struct WrittenPin {
+    pub cell: String,
+    pub pin: String,
+    pub capacitance: f64,
+    pub rise: f64,
+    pub fall: f64,
+}
+
+/// A written pin against ngspice's slow swing.
+#[derive(Clone, Debug, PartialEq)]
+pub struct WrittenCheck {
+    /// largest over the pin's side states
+    pub reference_rise: f64,
+    pub reference_fall: f64,
+    /// worse edge, share of 3% or 0.1 fF
+    pub share: f64,
+    /// rise_capacitance and fall_capacitance equal capacitance
+    pub equal: bool,
+}
+
+impl WrittenCheck {
+    pub fn misses(&self) -> bool {
+        !self.equal || self.share > 1.0
+    }
+
+    /// ngspice's figure of the edge that sets the share.
+    pub fn reference(&self, capacitance: f64) -> f64 {
+        if capacitance_error(capacitance, self.reference_rise) >= capacitance_error(capacitance, self.reference_fall) {
+            self.reference_rise
+        } else {
+            self.reference_fall
+        }
+    }
+}
+
+pub fn same_written(a: f64, b: f64) -> bool {
+    (a - b).abs() <= WRITTEN_SAME * a.abs().max(b.abs())
+}
+
+/// Farads in one capacitive_load_unit of a Liberty header.
+pub fn load_unit_farads(header: &liberty::HeaderUnits) -> Result<f64> {
+    let (scale, unit) = &header.capacitive_load_unit;
+    let farads = match unit.to_ascii_lowercase().as_str() {
+        "ff" => 1e-15,
+        "pf" => 1e-12,
+        _ => bail!("capacitive_load_unit {unit:?} is neither ff nor pf"),
+    };
+    if !(scale.is_finite() && *scale > 0.0) {
+        bail!("capacitive_load_unit scale {scale} is not a positive number");
+    }
+    Ok(scale * farads)
+}
+
+/// The three capacitances of one input pin from a Liberty text, `farads` to its load unit.
+pub fn read_written_pin(text: &str, origin: &str, farads: f64, cell: &str, pin: &str) -> Result<WrittenPin> {
+    let read = |attribute: &str| liberty::read_pin_number(text, origin, cell, pin, attribute).map(|value| value * farads);
+    Ok(WrittenPin {
+        cell: cell.to_string(),
+        pin: pin.to_string(),
+        capacitance: read("capacitance")?,
+        rise: read("rise_capacitance")?,
+        fall: read("fall_capacitance")?,
+    })
+}
+
+/// The written capacitance of a pin against ngspice's largest slow rise over its side states
+/// and, separately, its largest slow fall. The writer has only the slow-swing rule, so
+/// rise_capacitance and fall_capacitance must also equal capacitance as written.
+pub fn written_check(written: &WrittenPin, cases: &[&PinCase]) -> Result<WrittenCheck> {
+    let name = format!("{} {}", written.cell, written.pin);
+    if cases.is_empty() {
+        bail!("{name}: no side state to hold the written capacitance to");
+    }
+    let mut rises = Vec::new();
+    let mut falls = Vec::new();
+    for case in cases {
+        if case.cell != written.cell || case.pin != written.pin {
+            bail!("{name}: given the pin case of {} {}", case.cell, case.pin);
+        }
+        let (Some(rise), Some(fall)) = (case.rise, case.fall) else {
+            bail!("{name}: no ngspice capacitance at {}", case.side);
+        };
+        rises.push(rise);
+        falls.push(fall);
+    }
+
+    let (reference_rise, reference_fall) = (largest(&rises), largest(&falls));
+    let share = capacitance_error(written.capacitance, reference_rise).max(capacitance_error(written.capacitance, reference_fall));
+    let equal = same_written(written.rise, written.capacitance) && same_written(written.fall, written.capacitance);
+    Ok(WrittenCheck { reference_rise, reference_fall, share, equal })
 }
 
 // NGSPICE DECK
@@ -429,8 +527,8 @@ pub fn simulate_deck(session: &Session, folder: &Path, deck: &str, analyses: usi
 
 // RUN
 /// Solver against ngspice at `points` unseen points per arc, edge and side state of each
-/// cell, and the pin capacitances against a slow swing; writes the report and returns
-/// whether every figure holds its bound.
+/// cell, and the pin capacitances (table and written) against a slow swing; writes the report
+/// and returns whether every figure holds its bound.
 pub fn run(session: &Session, cells: &[String], points: usize, seed: u64, liberty_path: &Path, reports: &Path, say: &mut dyn FnMut(String)) -> Result<bool> {
     let liberty_text = fs::read_to_string(liberty_path)
         .with_context(|| format!("missing Liberty {} (its grid defines the unseen points)", liberty_path.display()))?;
@@ -444,6 +542,16 @@ pub fn run(session: &Session, cells: &[String], points: usize, seed: u64, libert
     let mut prepared = Vec::new();
     for cell in cells {
         prepared.push(session.prepare(cell, say)?);
+    }
+
+    // written pin capacitances
+    let origin = liberty_path.display().to_string();
+    let farads = load_unit_farads(&liberty::read_header(&liberty_text, &origin)?)?;
+    let mut written = Vec::new();
+    for cell in &prepared {
+        for pin in &cell.inputs {
+            written.push(read_written_pin(&liberty_text, &origin, farads, &cell.cell.name, pin)?);
+        }
     }
 
     // draws
@@ -542,17 +650,19 @@ pub fn run(session: &Session, cells: &[String], points: usize, seed: u64, libert
     let ngspice_wall = started.elapsed().as_secs_f64();
 
     let timing = Timings { solver_wall, ngspice_wall, ngspice_per_point: per_point };
-    let report = report(session, &cases, &pin_cases, &timing, points, seed, liberty_path)?;
+    let report = report(session, &cases, &pin_cases, &written, &timing, points, seed, liberty_path)?;
     fs::create_dir_all(reports)?;
     let path = reports.join(format!("accuracy_{}_{}.md", session.lib.name(), session.corner.name));
     fs::write(&path, &report.text)?;
     say(format!(
-        "wrote {}: worst {:.2} of the bound, {} misses; pin capacitance worst {:.2} of 3% or 0.1 fF, {} misses",
+        "wrote {}: worst {:.2} of the bound, {} misses; pin capacitance worst {:.2} of 3% or 0.1 fF, {} misses; written capacitance worst {:.2}, {} misses",
         path.display(),
         report.worst,
         report.misses,
         report.pin_worst,
-        report.pin_misses
+        report.pin_misses,
+        report.written_worst,
+        report.written_misses
     ));
     fs::remove_dir_all(&transient_folder).ok();
     fs::remove_dir_all(&pin_folder).ok();
@@ -571,7 +681,10 @@ pub struct Report {
     pub worst: f64,
     pub misses: usize,
     pub pin_worst: f64,
+    /// written capacitance misses included
     pub pin_misses: usize,
+    pub written_worst: f64,
+    pub written_misses: usize,
 }
 
 /// Errors of one case: delay and slew, in ps and as a share of the reference.
@@ -609,7 +722,7 @@ pub fn edge_rule(cases: &[&Case]) -> Result<(f64, f64, f64)> {
     Ok((solver, reference, capacitance_error(solver, reference)))
 }
 
-pub fn report(session: &Session, all_cases: &[Case], pin_cases: &[PinCase], times: &Timings, points: usize, seed: u64, liberty_path: &Path) -> Result<Report> {
+pub fn report(session: &Session, all_cases: &[Case], pin_cases: &[PinCase], written: &[WrittenPin], times: &Timings, points: usize, seed: u64, liberty_path: &Path) -> Result<Report> {
     let cases: Vec<Case> = all_cases.iter().filter(|c| !c.rule).cloned().collect();
     let cases = &cases[..];
     let mut text = String::new();
@@ -658,6 +771,65 @@ pub fn report(session: &Session, all_cases: &[Case], pin_cases: &[PinCase], time
             share,
             if share > 1.0 { " MISS" } else { "" }
         )?;
+    }
+
+    // written capacitance
+    writeln!(text, "\n## Written capacitance\n")?;
+    writeln!(
+        text,
+        "These are the capacitance, rise_capacitance and fall_capacitance of each input pin as {} writes them, read in its capacitive_load_unit. The writer has only the slow-swing rule, so rise_capacitance and fall_capacitance must equal capacitance to a relative {:.0e}. The written capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall. The error is that of the worse edge.\n",
+        liberty_path.display(),
+        WRITTEN_SAME
+    )?;
+    writeln!(text, "| cell | pin | capacitance fF | rise fF | fall fF | ngspice rise fF | ngspice fall fF | error % | of bound |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|")?;
+    let mut written_shares = Vec::new();
+    let mut unequal = Vec::new();
+    let mut written_misses = 0;
+    for pin in written {
+        let cases: Vec<&PinCase> = pin_cases.iter().filter(|c| c.cell == pin.cell && c.pin == pin.pin).collect();
+        let check = written_check(pin, &cases)?;
+        written_shares.push(check.share);
+        if check.misses() {
+            written_misses += 1;
+        }
+        if !check.equal {
+            unequal.push(pin);
+        }
+        let reference = check.reference(pin.capacitance);
+        let mark = match (check.share > 1.0, check.equal) {
+            (_, false) => " MISS, rise or fall differs",
+            (true, true) => " MISS",
+            (false, true) => "",
+        };
+        writeln!(
+            text,
+            "| {} | {} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} | {:+.2} | {:.2}{} |",
+            pin.cell.trim_start_matches(prefix),
+            pin.pin,
+            pin.capacitance * 1e15,
+            pin.rise * 1e15,
+            pin.fall * 1e15,
+            check.reference_rise * 1e15,
+            check.reference_fall * 1e15,
+            (pin.capacitance - reference) / reference * 100.0,
+            check.share,
+            mark
+        )?;
+    }
+    if !unequal.is_empty() {
+        writeln!(text, "\nPins whose rise_capacitance or fall_capacitance differs from capacitance, in fF:\n")?;
+        for pin in &unequal {
+            writeln!(
+                text,
+                "- {} {}: capacitance {}, rise_capacitance {}, fall_capacitance {}",
+                pin.cell.trim_start_matches(prefix),
+                pin.pin,
+                liberty::number(pin.capacitance * 1e15),
+                liberty::number(pin.rise * 1e15),
+                liberty::number(pin.fall * 1e15)
+            )?;
+        }
     }
 
     // rise_capacitance and fall_capacitance
@@ -805,6 +977,7 @@ pub fn report(session: &Session, all_cases: &[Case], pin_cases: &[PinCase], time
     // summary
     let worst = largest(&shares);
     let pin_worst = largest(&pin_shares);
+    let written_worst = largest(&written_shares);
     let solver_times: Vec<f64> = cases.iter().map(|c| c.solver_seconds * 1e3).collect();
     let ngspice_times: Vec<f64> = times.ngspice_per_point.iter().map(|s| s * 1e3).collect();
     writeln!(text, "## Summary\n")?;
@@ -819,12 +992,24 @@ pub fn report(session: &Session, all_cases: &[Case], pin_cases: &[PinCase], time
     writeln!(text, "| pin capacitances (pin and side state, and pin and edge at the rule's point) | {} |", pin_cases.len() + rules.len())?;
     writeln!(text, "| pin capacitances missing 3% or 0.1 fF | {pin_misses} |")?;
     writeln!(text, "| worst pin capacitance error, share of the bound | {pin_worst:.3} |")?;
+    writeln!(text, "| written pins | {} |", written.len())?;
+    writeln!(text, "| written pins whose rise_capacitance or fall_capacitance differs from capacitance | {} |", unequal.len())?;
+    writeln!(text, "| written capacitances missing 3% or 0.1 fF of the slow swing | {} |", written_shares.iter().filter(|&&s| s > 1.0).count())?;
+    writeln!(text, "| worst written capacitance error, share of the bound | {written_worst:.3} |")?;
     writeln!(text, "| median solver time per point, ms | {:.2} |", median(&solver_times).unwrap_or(f64::NAN))?;
     writeln!(text, "| median ngspice analysis time per point, ms | {:.2} |", median(&ngspice_times).unwrap_or(f64::NAN))?;
     writeln!(text, "| solver wall time, s (all points, one thread) | {:.1} |", times.solver_wall)?;
     writeln!(text, "| ngspice wall time, s (one model load included) | {:.1} |", times.ngspice_wall)?;
     writeln!(text, "\nSolver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.")?;
-    Ok(Report { text, worst, misses: misses + edge_misses, pin_worst, pin_misses })
+    Ok(Report {
+        text,
+        worst,
+        misses: misses + edge_misses,
+        pin_worst,
+        pin_misses: pin_misses + written_misses,
+        written_worst,
+        written_misses,
+    })
 }
 
 /// Today's date as YYYY-MM-DD, from the system clock (UTC).

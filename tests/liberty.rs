@@ -1,6 +1,6 @@
 use skreff::liberty::{
     Arc, Cell, Conditions, HeaderUnits, InputPin, OutputPin, bilinear, library_footer, number, read_capacitance,
-    read_function, read_header, read_table, write_cell, write_header,
+    read_function, read_header, read_pin_number, read_table, write_cell, write_header,
 };
 use skreff::logic::Sense;
 
@@ -467,6 +467,27 @@ fn pin_capacitance_of_written_library() {
     assert!(close(read_capacitance(&text, WRITTEN, "sky130_fd_sc_hd__nand2_1", "B").unwrap(), 0.0023));
     let error = read_capacitance(&text, WRITTEN, "sky130_fd_sc_hd__nand2_1", "Y").unwrap_err().to_string();
     assert!(error.contains("pin Y of cell sky130_fd_sc_hd__nand2_1 has no capacitance"), "{error}");
+}
+
+#[test]
+fn pin_numbers_of_written_library() {
+    let text = library(&[&cell(vec![arc("A")])]);
+    let read = |pin: &str, attribute: &str| read_pin_number(&text, WRITTEN, "sky130_fd_sc_hd__nand2_1", pin, attribute);
+    assert!(close(read("A", "rise_capacitance").unwrap(), 0.0021));
+    assert!(close(read("A", "fall_capacitance").unwrap(), 0.0019));
+    assert!(close(read("B", "rise_capacitance").unwrap(), 0.0024));
+    assert!(close(read("Y", "max_capacitance").unwrap(), 0.12));
+    assert_eq!(read("A", "capacitance").unwrap(), read_capacitance(&text, WRITTEN, "sky130_fd_sc_hd__nand2_1", "A").unwrap());
+
+    let error = read("Y", "rise_capacitance").unwrap_err().to_string();
+    assert!(error.contains("pin Y of cell sky130_fd_sc_hd__nand2_1 has no rise_capacitance"), "{error}");
+    let error = read("Y", "function").unwrap_err().to_string();
+    assert!(error.contains("function of sky130_fd_sc_hd__nand2_1/Y value '(!A) | (!B)' is not a number"), "{error}");
+
+    let garbled = text.replacen("fall_capacitance : 0.001900000000", "fall_capacitance : 0.0019o0000000", 1);
+    let line = line_of(&garbled, "0.0019o0000000");
+    let error = read_pin_number(&garbled, WRITTEN, "sky130_fd_sc_hd__nand2_1", "A", "fall_capacitance").unwrap_err().to_string();
+    assert_eq!(error, format!("{WRITTEN}:{line}: fall_capacitance of sky130_fd_sc_hd__nand2_1/A value '0.0019o0000000' is not a number"));
 }
 
 #[test]

@@ -1,7 +1,12 @@
 use skreff::rng::SplitMix;
 use skreff::measure::Edge;
 use skreff::measure::Timing;
-use skreff::verify::{Case, PinCase, capacitance_error, edge_rule, draw_points, edge_capacitance, median, misses_bound, normalised_error, parse_pin_charges, parse_results, worst_index};
+use skreff::liberty::read_header;
+use skreff::verify::{
+    Case, PinCase, WrittenPin, capacitance_error, draw_points, edge_capacitance, edge_rule, load_unit_farads, median, misses_bound, normalised_error,
+    parse_pin_charges, parse_results, read_written_pin, same_written, worst_index, written_check,
+};
+use std::path::Path;
 
 // BOUND
 #[test]
@@ -202,4 +207,144 @@ fn edge_rule_without_cases_or_ngspice_figure_fails() {
     assert!(edge_rule(&[]).is_err());
     let missing = rule_case(0, 1.8e-15, None);
     assert!(edge_rule(&[&missing]).unwrap_err().to_string().contains("no ngspice charge"));
+}
+
+// WRITTEN CAPACITANCE
+fn written(capacitance: f64, rise: f64, fall: f64) -> WrittenPin {
+    WrittenPin { cell: "sky130_fd_sc_hd__nand2_2".into(), pin: "B".into(), capacitance: capacitance * 1e-15, rise: rise * 1e-15, fall: fall * 1e-15 }
+}
+
+fn slow_swing(side_state: usize, rise: f64, fall: f64) -> PinCase {
+    PinCase { side_state, ..pin_case(0.0, Some(rise * 1e-15), Some(fall * 1e-15)) }
+}
+
+#[test]
+fn written_rise_unlike_fall_fails() {
+    let swing = slow_swing(1, 4.0471, 4.0013);
+    let check = written_check(&written(4.0467, 4.1467, 4.0467), &[&swing]).unwrap();
+    assert!(!check.equal && check.misses());
+    let check = written_check(&written(4.0467, 4.0467, 3.9467), &[&swing]).unwrap();
+    assert!(!check.equal && check.misses());
+    assert!(check.share < 1.0, "the written capacitance itself holds: {}", check.share);
+}
+
+#[test]
+fn written_rise_and_fall_alike_but_unlike_capacitance_fails() {
+    let swing = slow_swing(1, 4.0471, 4.0013);
+    let check = written_check(&written(4.0467, 4.1, 4.1), &[&swing]).unwrap();
+    assert!(!check.equal && check.misses());
+}
+
+#[test]
+fn written_three_alike_pass() {
+    let swing = slow_swing(1, 4.0471, 4.0013);
+    let check = written_check(&written(4.0467, 4.0467, 4.0467), &[&swing]).unwrap();
+    assert!(check.equal && !check.misses(), "{check:?}");
+}
+
+#[test]
+fn written_numbers_are_alike_to_their_tenth_digit() {
+    assert!(same_written(0.002058200000, 0.002058200001));
+    assert!(!same_written(0.002058200000, 0.002058200010));
+    assert!(same_written(0.0, 0.0));
+    assert!(!same_written(0.0, 1e-18));
+}
+
+#[test]
+fn written_capacitance_just_past_three_percent_fails_and_just_inside_passes() {
+    let swing = slow_swing(1, 4.0, 4.0);
+    let past = written_check(&written(4.125, 4.125, 4.125), &[&swing]).unwrap();
+    assert!(past.share > 1.0 && past.misses());
+    let inside = written_check(&written(4.115, 4.115, 4.115), &[&swing]).unwrap();
+    assert!(inside.share < 1.0 && !inside.misses());
+    let below = written_check(&written(3.875, 3.875, 3.875), &[&swing]).unwrap();
+    assert!(below.misses());
+}
+
+#[test]
+fn written_capacitance_is_held_to_the_fall_on_its_own() {
+    let swing = slow_swing(1, 4.12, 3.99);
+    let check = written_check(&written(4.12, 4.12, 4.12), &[&swing]).unwrap();
+    assert!(check.share > 1.0 && check.misses(), "{check:?}");
+    assert_eq!(check.reference(4.12 * 1e-15), 3.99 * 1e-15);
+}
+
+#[test]
+fn written_capacitance_of_a_small_pin_holds_a_tenth_of_a_femtofarad() {
+    let swing = slow_swing(1, 1.0, 1.0);
+    assert!(written_check(&written(1.11, 1.11, 1.11), &[&swing]).unwrap().misses());
+    assert!(!written_check(&written(1.09, 1.09, 1.09), &[&swing]).unwrap().misses());
+}
+
+#[test]
+fn written_capacitance_takes_the_largest_state_in_both_orders() {
+    let first = slow_swing(1, 2.0, 2.3);
+    let second = slow_swing(2, 2.2, 2.1);
+    for cases in [[&first, &second], [&second, &first]] {
+        let check = written_check(&written(2.25, 2.25, 2.25), &cases).unwrap();
+        assert_eq!((check.reference_rise, check.reference_fall), (2.2 * 1e-15, 2.3 * 1e-15));
+        assert!((check.share - 0.5).abs() < 1e-6, "{}", check.share);
+    }
+}
+
+#[test]
+fn written_capacitance_without_ngspice_figures_fails() {
+    assert!(written_check(&written(4.0, 4.0, 4.0), &[]).is_err());
+    let missing = pin_case(4.0e-15, Some(4.0e-15), None);
+    assert!(written_check(&written(4.0, 4.0, 4.0), &[&missing]).unwrap_err().to_string().contains("no ngspice capacitance"));
+    let other = PinCase { pin: "A".into(), ..slow_swing(2, 4.0, 4.0) };
+    assert!(written_check(&written(4.0, 4.0, 4.0), &[&other]).is_err());
+}
+
+const CASE: &str = "tests/cases/verify/written_capacitance.lib";
+
+fn case_text() -> String {
+    std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join(CASE)).unwrap()
+}
+
+fn line_of(text: &str, pattern: &str) -> usize {
+    text[..text.find(pattern).unwrap()].matches('\n').count() + 1
+}
+
+#[test]
+fn written_pin_is_read_in_the_load_unit() {
+    let text = case_text();
+    let farads = load_unit_farads(&read_header(&text, CASE).unwrap()).unwrap();
+    assert_eq!(farads, 1e-12);
+    let pin = read_written_pin(&text, CASE, farads, "case_nand3", "A").unwrap();
+    assert!((pin.capacitance - 2.0582e-15).abs() < 1e-24);
+    assert_eq!((pin.rise, pin.fall), (pin.capacitance, pin.capacitance));
+
+    let femto = text.replace("capacitive_load_unit(1.000000000, \"pf\")", "capacitive_load_unit(1.000000000, \"ff\")");
+    assert_eq!(load_unit_farads(&read_header(&femto, CASE).unwrap()).unwrap(), 1e-15);
+    let nano = text.replace("\"pf\"", "\"nf\"");
+    let error = load_unit_farads(&read_header(&nano, CASE).unwrap()).unwrap_err().to_string();
+    assert!(error.contains("neither ff nor pf"), "{error}");
+}
+
+#[test]
+fn written_pin_without_rise_capacitance_fails() {
+    let text = case_text();
+    let error = read_written_pin(&text, CASE, 1e-12, "case_nand3", "B").unwrap_err().to_string();
+    let line = line_of(&text, "pin (\"B\")");
+    assert_eq!(error, format!("{CASE}:{line}: pin B of cell case_nand3 has no rise_capacitance"));
+}
+
+#[test]
+fn written_pin_with_a_garbled_number_fails() {
+    let text = case_text();
+    let error = read_written_pin(&text, CASE, 1e-12, "case_nand3", "C").unwrap_err().to_string();
+    let line = line_of(&text, "0.0017436OO000");
+    assert_eq!(error, format!("{CASE}:{line}: fall_capacitance of case_nand3/C value '0.0017436OO000' is not a number"));
+}
+
+#[test]
+fn written_pin_of_a_missing_pin_or_cell_fails() {
+    let text = case_text();
+    let error = read_written_pin(&text, CASE, 1e-12, "case_nand3", "D").unwrap_err().to_string();
+    assert!(error.contains("cell case_nand3 has no pin D"), "{error}");
+    let error = read_written_pin(&text, CASE, 1e-12, "nokit_nand3", "A").unwrap_err().to_string();
+    assert!(error.contains("cell nokit_nand3 is not in the Liberty text"), "{error}");
+    let error = read_written_pin(&text, CASE, 1e-12, "case_nand3", "Y").unwrap_err().to_string();
+    assert!(error.contains("pin Y of cell case_nand3 has no capacitance"), "{error}");
 }
