@@ -4,6 +4,7 @@ pub mod corner;
 pub mod effort;
 pub mod fit;
 pub mod kit;
+pub mod kit_error;
 pub mod liberty;
 pub mod logic;
 pub mod measure;

@@ -160,6 +160,16 @@ enum Command {
         #[arg(long)]
         before: Option<PathBuf>,
     },
+    /// Histograms of our tables' error against the kit's, from signoff's reference comparison
+    KitError {
+        #[arg(long, value_delimiter = ',', default_value = "hd,hdll")]
+        lib: Vec<String>,
+        /// signoff's out folders, one per configuration
+        #[arg(long, default_value = "build/signoff")]
+        signoff: PathBuf,
+        #[arg(long, default_value = "reports")]
+        reports: PathBuf,
+    },
     /// Print the pending list and refuse rows that may never stand on it
     Pending {
         #[arg(default_value = skreff::pending::DEFAULT_PATH)]
@@ -384,7 +394,7 @@ fn run() -> Result<()> {
             }
             let passed = verify::run(&session, &cells, points, seed, &liberty, &reports, &mut say)?;
             if !passed {
-                bail!("a point misses the bound of 5% or 2 ps; see the report");
+                bail!("a point misses 5% or 2 ps, or a pin capacitance misses 3% or 0.1 fF or its written rule; see the report");
             }
         }
 
@@ -492,6 +502,13 @@ fn run() -> Result<()> {
             };
             if !skreff::bench::run(&request, &mut say)? {
                 bail!("the solver or ngspice per process misses 5% or 2 ps against the ngspice loop, so the ratios mean nothing; see the report");
+            }
+        }
+
+        Command::KitError { lib, signoff, reports } => {
+            for name in &lib {
+                let lib = Lib::parse(name)?;
+                skreff::kit_error::run(&root, &signoff, lib, &reports, &mut say)?;
             }
         }
 

@@ -1,0 +1,13 @@
+include = "signoff/hd.limits.toml"
+
+[[corner]]
+name = "tt_027C_1v80"
+lib = ["build/lib/hd/tt_027C_1v80.lib"]
+
+[[corner]]
+name = "ss_n40C_1v44"
+lib = ["build/lib/hd/ss_n40C_1v44.lib"]
+
+[[fault]]
+name = "inv_4_pfet_length_doubled"
+build = "make lib LIB=hd CORNER=tt_027C_1v80 CELLS=inv_4"
