@@ -7,6 +7,11 @@ LIBRARIES = hd hdll
 LIB_CELLS = $($(shell echo $(LIB) | tr a-z A-Z)_CELLS)
 CELLS ?= $(LIB_CELLS)
 SAMPLE_CORNERS = tt_027C_1v80 ss_n40C_1v44 ff_100C_1v95
+AUTOMOTIVE_CORNERS = tt_n40C_1v80 tt_027C_1v80 tt_125C_1v80 ss_n40C_1v60 ss_027C_1v60 ss_125C_1v60 ff_n40C_1v95 ff_027C_1v95 ff_125C_1v95
+# automotive corners that no kit ships tables for, held to ngspice at every landing
+AUTOMOTIVE_VERIFY_CORNERS = ss_125C_1v60 ff_n40C_1v95
+ALL_CORNERS = $(SAMPLE_CORNERS) $(filter-out $(SAMPLE_CORNERS),$(AUTOMOTIVE_CORNERS))
+CONFIGURATIONS = hd hdll hd_automotive hdll_automotive
 VERIFY_POINTS ?= 3
 
 SKREFF = target/release/skreff
@@ -16,11 +21,11 @@ empty =
 space = $(empty) $(empty)
 cell_list = $(subst $(space),$(comma),$(strip $(1)))
 # check builds the libraries once, then runs the steps after it without remaking them
-LIBS_FIRST ?= libs
+LIBS_FIRST ?= libraries
 timed = start=$$(date +%s); $(MAKE) --no-print-directory $(1) LIBS_FIRST=; status=$$?; \
 	echo "=== make $(1): $$(( $$(date +%s) - start )) s"; test $$status -eq 0
 
-.PHONY: all skreff netlists sweep lib merge libs test sta synth verify release-verify tables fit fit-check bench profile check signoff clean
+.PHONY: all skreff netlists sweep lib merge libs automotive libraries test sta synth verify release-verify tables fit fit-check kit-error bench profile check signoff clean
 
 all: libs
 
@@ -33,8 +38,10 @@ $(SKREFF): $(SOURCES)
 netlists: $(SKREFF)
 	$(SKREFF) netlist --lib $(LIB) --cells $(call cell_list,$(LIB_CELLS))
 
+# the sample corners by name and the nine automotive corners as processes and temperatures,
+# one ngspice process per process corner
 sweep: $(SKREFF)
-	$(SKREFF) sweep --lib $(call cell_list,$(LIBRARIES)) --corner $(call cell_list,$(SAMPLE_CORNERS))
+	$(SKREFF) sweep --lib $(call cell_list,$(LIBRARIES)) --corner $(call cell_list,$(SAMPLE_CORNERS) tt ss ff) --temp -40,27,125
 
 # LIBERTY
 lib: $(SKREFF)
@@ -49,10 +56,20 @@ merge:
 	{ cat $$files; echo "}"; } > $$out.tmp && mv $$out.tmp $$out; \
 	echo "merged $$out"
 
-libs: sweep
-	for lib in $(LIBRARIES); do for corner in $(SAMPLE_CORNERS); do \
+# each library at a list of corners
+build_libraries = for lib in $(LIBRARIES); do for corner in $(1); do \
 	  $(MAKE) --no-print-directory lib LIB=$$lib CORNER=$$corner || exit 1; \
 	done; done
+
+libs: sweep
+	$(call build_libraries,$(SAMPLE_CORNERS))
+
+automotive: sweep
+	$(call build_libraries,$(AUTOMOTIVE_CORNERS))
+
+# both sets, tt_027C_1v80 once: the 22 library-corners that check and the sign-off judge
+libraries: sweep
+	$(call build_libraries,$(ALL_CORNERS))
 
 # CHECKS
 test:
@@ -62,8 +79,11 @@ sta: $(LIBS_FIRST)
 	@mkdir -p build/sta
 	sta -no_init -no_splash -exit sta/read_libs.tcl > build/sta/read_libs.txt 2>&1; status=$$?; cat build/sta/read_libs.txt; \
 	test $$status -eq 0 && grep -q "^read_libs: " build/sta/read_libs.txt && ! grep -qiE "warning|error" build/sta/read_libs.txt
-	sta -no_init -no_splash -exit sta/limits.tcl > build/sta/limits.txt 2>&1; status=$$?; tail -1 build/sta/limits.txt; \
-	test $$status -eq 0 && grep -q "^limits: " build/sta/limits.txt
+	@rm -f build/sta/limits.txt; set -e; for library in build/lib/*/*.lib; do \
+	  LIMITS_LIBRARY=$$library sta -no_init -no_splash -exit sta/limits.tcl > build/sta/limits_run.txt 2>&1 || { cat build/sta/limits_run.txt; exit 1; }; \
+	  cat build/sta/limits_run.txt >> build/sta/limits.txt; \
+	  grep "^limits: " build/sta/limits_run.txt || { cat build/sta/limits_run.txt; exit 1; }; \
+	done
 
 synth: $(LIBS_FIRST)
 	@mkdir -p build/synth
@@ -90,7 +110,7 @@ tables: sweep
 	$(SKREFF) tables --lib $(call cell_list,$(LIBRARIES)) --corner $(call cell_list,$(SAMPLE_CORNERS))
 
 # libraries and corners in parallel: each ngspice deck runs on one core
-VERIFY_RUNS = $(foreach lib,$(LIBRARIES),$(addprefix verify-$(lib)-,$(SAMPLE_CORNERS)) $(addprefix verify-paths-$(lib)-,$(SAMPLE_CORNERS)))
+VERIFY_RUNS = $(foreach lib,$(LIBRARIES),$(addprefix verify-$(lib)-,$(SAMPLE_CORNERS) $(AUTOMOTIVE_VERIFY_CORNERS)) $(addprefix verify-paths-$(lib)-,$(SAMPLE_CORNERS)))
 
 verify: $(LIBS_FIRST)
 	$(MAKE) --no-print-directory -j3 $(VERIFY_RUNS)
@@ -108,7 +128,7 @@ verify-paths-hdll-%: $(SKREFF)
 	$(SKREFF) verify --paths --lib hdll --corner $*
 
 # ten points per arc, edge and side state, as a release runs them; its reports are committed
-RELEASE_RUNS = $(foreach lib,$(LIBRARIES),$(addprefix release-verify-$(lib)-,$(SAMPLE_CORNERS)))
+RELEASE_RUNS = $(foreach lib,$(LIBRARIES),$(addprefix release-verify-$(lib)-,$(ALL_CORNERS)))
 
 release-verify: $(LIBS_FIRST)
 	$(MAKE) --no-print-directory -j3 $(RELEASE_RUNS)
@@ -143,17 +163,20 @@ profile: $(SKREFF)
 	  $(SKREFF) lib --lib $(PROFILE_LIB) --corner $(PROFILE_CORNER) --cells $(PROFILE_CELL) -o build/profile/lib
 	callgrind_annotate --inclusive=no build/profile/callgrind.out | sed -n '/file:function/,+25p'
 
+# signoff's reference comparison as histograms; reads build/signoff, so it runs after the sign-off
+kit-error: $(SKREFF)
+	$(SKREFF) kit-error --lib $(call cell_list,$(LIBRARIES))
+
 check:
 	@$(call timed,test)
-	@$(call timed,libs)
+	@$(call timed,libraries)
 	@$(call timed,sta)
 	@$(call timed,synth)
 	@$(call timed,verify)
 	@$(call timed,fit-check)
 
-signoff: libs
-	signoff run signoff/hd.toml
-	signoff run signoff/hdll.toml
+signoff: libraries
+	for name in $(CONFIGURATIONS); do signoff run signoff/$$name.toml || exit 1; done
 
 clean:
 	rm -rf build

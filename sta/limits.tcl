@@ -1,21 +1,36 @@
 # A load three times inv_1's max_capacitance must show as a max_capacitance violation at its
 # output and a max_transition violation at the next input, 5% past it a max_capacitance
-# violation, and nine tenths of it neither.
-set library [lindex $argv 0]
-if {$library eq ""} {
-  set library build/lib/hd/tt_027C_1v80.lib
+# violation, and nine tenths of it neither. make runs it once for every written library, named
+# in LIMITS_LIBRARY (build/lib/LIB/CORNER.lib).
+if {![info exists ::env(LIMITS_LIBRARY)] || ![file exists $::env(LIMITS_LIBRARY)]} {
+  puts "Error: LIMITS_LIBRARY names no Liberty file"
+  exit 1
 }
+set library $::env(LIMITS_LIBRARY)
+set family [file tail [file dirname $library]]
+set cell "sky130_fd_sc_${family}__inv_1"
+
+# limits.v written for this library's inv_1
+set file [open sta/limits.v]
+set netlist [string map [list sky130_fd_sc_hd__inv_1 $cell] [read $file]]
+close $file
+file mkdir build/sta
+set verilog build/sta/limits_${family}.v
+set file [open $verilog w]
+puts -nonewline $file $netlist
+close $file
+
 read_liberty $library
-read_verilog sta/limits.v
+read_verilog $verilog
 link_design limits
 
 # max_capacitance of inv_1's Y, as written in the Liberty
 set file [open $library]
 set text [read $file]
 close $file
-set cell [string first {cell ("sky130_fd_sc_hd__inv_1")} $text]
-if {$cell < 0 || ![regexp -start $cell {max_capacitance : ([0-9.eE+-]+);} $text -> limit]} {
-  puts "Error: inv_1 has no max_capacitance in $library"
+set start [string first "cell (\"$cell\")" $text]
+if {$start < 0 || ![regexp -start $start {max_capacitance : ([0-9.eE+-]+);} $text -> limit]} {
+  puts "Error: $cell has no max_capacitance in $library"
   exit 1
 }
 set_input_transition 0.1 [get_ports in]
@@ -52,5 +67,5 @@ if {$capacitance || $slew} {
 if {$failed} {
   exit 1
 }
-puts "limits: max_capacitance [format %.4f $limit] pF; violations at 3x and 1.05x, none at 0.9x"
+puts "limits: $library $cell max_capacitance [format %.4f $limit] pF; violations at 3x and 1.05x, none at 0.9x"
 exit 0

@@ -18,12 +18,12 @@ the default target; `-march=native` must not be used.
 
 | folder | holds |
 |---|---|
-| src/ | netlist, kit, corner, units, sweep, table, tables, solver, measure, logic, liberty, refine, characterise, verify, paths, fit, effort, pending, bench, rng, main |
+| src/ | netlist, kit, corner, units, sweep, table, tables, solver, measure, logic, liberty, refine, characterise, verify, paths, fit, effort, pending, kit_error, bench, rng, main |
 | decks/ | SPICE deck templates: device_sweep.sp, device_op.sp, cell_transient.sp, pin_charge.sp, path_transient.sp, effort_chain.sp |
 | sta/ | OpenSTA scripts: read_libs.tcl, limits.tcl with limits.v, paths.tcl |
 | synth/ | design.v and map.ys for Yosys |
-| signoff/ | hd.toml, hdll.toml, the locked *.limits.toml, pending |
-| tests/ | Rust tests; cases/ (our own inputs, paths/ the timed chains, sizing/ the inverter pairs of the sizing study, pending/ the pending-rule cases, speed/ a cell written before the solver speed work), fixtures/ (copied from the kit), faults/ (planted bugs) |
+| signoff/ | hd.toml, hdll.toml, hd_automotive.toml, hdll_automotive.toml, the locked *.limits.toml, pending |
+| tests/ | Rust tests; cases/ (our own inputs, paths/ the timed chains, sizing/ the inverter pairs of the sizing study, pending/ the pending-rule cases, speed/ a cell written before the solver speed work, kit_error/ reference CSV files and a small signoff out folder for the histograms, verify/ a written Liberty for the written-capacitance check), fixtures/ (copied from the kit), faults/ (planted bugs) |
 | reports/ | short reports, each naming the run that made it |
 | doc/ | method.md, design_review.rst |
 
@@ -40,20 +40,23 @@ the default target; `-march=native` must not be used.
 | target | does |
 |---|---|
 | all | skreff, netlists, tables and both libraries at the three sample corners |
-| sweep | device tables of both libraries, one ngspice process per process corner |
+| automotive | both libraries at the nine automotive corners |
+| libraries | both sets, 22 library-corners with tt_027C_1v80 built once; check builds these |
+| sweep | device tables of both libraries at the sample and automotive corners, one ngspice process per process corner |
 | lib | one library and corner; `CELLS` narrows what is rebuilt, the merge takes every cell |
 | test | cargo test --release |
 | sta | OpenSTA reads every library with no warning; load and slew limits |
 | synth | Yosys maps synth/design.v with every library; an unmapped cell fails |
-| verify | solver against ngspice at unseen points, 3 per arc, edge and side state, and the timed paths, for both libraries and three corners |
-| release-verify | verify at 10 points into reports/release |
+| verify | solver against ngspice at unseen points, 3 per arc, edge and side state, for both libraries at the three sample corners, ss_125C_1v60 and ff_n40C_1v95; the timed paths at the sample corners |
+| release-verify | verify at 10 points at every sample and automotive corner into reports/release |
 | tables | the table-lookup score, reports/tables.md |
 | fit | the chapter's delay models for both libraries at the three tt temperatures, reports/fit_hd.md and reports/fit_hdll.md |
 | fit-check | the effort gate for both libraries at once, reports/effort_hd.md and reports/effort_hdll.md |
 | bench | the solver against ngspice on 104 points of the six hd cells, reports/benchmark.md; `BENCH_CPU` pins it to a core; never part of check |
 | profile | callgrind's instruction counts of one cell's library build on one thread (`PROFILE_LIB`, `PROFILE_CORNER`, `PROFILE_CELL`); installs valgrind when it is missing |
-| check | test, libs, sta, synth, verify and fit-check, each timed: the README's test command |
-| signoff | signoff run signoff/hd.toml and signoff/hdll.toml |
+| check | test, libraries, sta, synth, verify and fit-check, each timed: the README's test command |
+| signoff | signoff run on hd, hdll, hd_automotive and hdll_automotive |
+| kit-error | the kit-error histograms from signoff's reference CSV files, after the sign-off |
 
 ## Listed misses
 

@@ -15,8 +15,32 @@ On a fresh machine with the tools below, from the project's root:
 
 `make check` is the project's test command. `make` leaves one merged library per library and
 sample corner (tt_027C_1v80, ss_n40C_1v44 and ff_100C_1v95) in build/lib/hd/CORNER.lib and
-build/lib/hdll/CORNER.lib. Single steps:
+build/lib/hdll/CORNER.lib.
 
+## Corners
+
+Besides the three sample corners, both libraries are built at the nine automotive corners that
+the team signs off at:
+
+| process | supply | temperatures |
+|---|---|---|
+| tt | 1.80 V | -40, 27 and 125 C |
+| ss | 1.60 V | -40, 27 and 125 C |
+| ff | 1.95 V | -40, 27 and 125 C |
+
+    make automotive    # sweeps the tables and writes the 18 libraries build/lib/LIB/CORNER.lib
+    make libraries     # both sets, 22 library-corners, tt_027C_1v80 once; make check builds these
+
+The kits ship Liberty for only some of these corners: hd for ss_n40C_1v60, ff_n40C_1v95 and
+tt_027C_1v80 (within signoff's 2 C of tt_025C_1v80), hdll for tt_027C_1v80 alone. signoff
+compares our tables with the kit's where it ships them; every other automotive corner is held by
+the solver's ngspice checks alone, and no other corner's tables stand in for it. `make check`
+runs verify at ss_125C_1v60 and ff_n40C_1v95 for both libraries beside the sample corners, and
+`make release-verify` runs all corners at ten points.
+
+Single steps:
+
+    target/release/skreff sweep --lib hd,hdll --corner tt,ss,ff --temp -40,27,125
     target/release/skreff sim inv_1 --arc A:Y --slew 40p --load 12f
     target/release/skreff lib --lib hd --corner tt_027C_1v80 --cells inv_1,nand2_2 -o build/lib
     target/release/skreff verify --lib hd --corner ss_n40C_1v44 --points 3
@@ -25,9 +49,12 @@ build/lib/hdll/CORNER.lib. Single steps:
     target/release/skreff fit hd,hdll
     target/release/skreff fit hd,hdll --check
     target/release/skreff pending signoff/pending
+    target/release/skreff kit-error --lib hd,hdll
     target/release/skreff bench --points 104 --before reports/benchmark_before.csv
 
-`verify` holds the solver to ngspice at unseen slew and load points and the pin capacitances
+`sweep` runs one ngspice process per process corner, which loads the models once and sweeps
+every device at every temperature asked for; a second call finds every table up to date and says
+so. `verify` holds the solver to ngspice at unseen slew and load points and the pin capacitances
 to ngspice's charge measurements, writes reports/accuracy_LIB_CORNER.md and exits non-zero on
 any miss. `verify --paths` holds OpenSTA on the written Liberty to ngspice on the chains of
 tests/cases/paths within 10% (reports/paths_LIB_CORNER.md). `make release-verify` runs verify
@@ -38,6 +65,10 @@ reports/benchmark.csv. `make bench` runs it, and `make check` does not. `make pr
 the instructions of one cell's library build under valgrind's callgrind and prints the costliest
 functions. `lib` ends with the work of its build: table points by kind, transients, steps,
 Newton iterations and device evaluations.
+`kit-error` reads signoff's reference comparison (build/signoff/NAME/models/reference.CORNER.csv)
+of each library's configurations and writes the error histograms of our delays and slews against
+the kit's tables, reports/kit_error_hd.md and reports/kit_error_hdll.md with an SVG beside each;
+it runs after the sign-off (`make kit-error`).
 `tables` scores the device-table lookup against ngspice DC points in reports/tables.md.
 `fit` gives the chapter's delay models (Reff, the 0.7 factor, gamma and the sizing of the
 pfet, p = CD/CG and the linear delay model) per cell and arc at -40, 27 and 125 C in
@@ -58,6 +89,8 @@ needs:
 
     signoff run signoff/hd.toml
     signoff run signoff/hdll.toml
+    signoff run signoff/hd_automotive.toml
+    signoff run signoff/hdll_automotive.toml
 
 Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands on signoff/pending, the list of what is not built or not met yet, each row
@@ -68,7 +101,7 @@ included.
 
 | tool | used for |
 |---|---|
-| Rust (cargo) | skreff; crates nom, nalgebra, rayon, clap, anyhow, sha2 and flate2 (hdll's gzip Liberty) from the Rust crate registry, pinned by Cargo.lock |
+| Rust (cargo) | skreff; crates nom, nalgebra, rayon, clap, anyhow, sha2, flate2 (hdll's gzip Liberty), serde_json (signoff's report.json) and plotters with its SVG backend only (the histograms) from the Rust crate registry, pinned by Cargo.lock |
 | ngspice 45 | device sweeps and the reference transients |
 | sky130A in $PDK_ROOT (default /opt/pdk) | models (libs.tech/combined), cell SPICE, LEF and the kit Liberty header |
 | OpenSTA (`sta`) | reads every written Liberty; checks the load and slew limits |
