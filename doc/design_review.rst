@@ -7,7 +7,7 @@ theirs. Findings 10 to 15 came up while the first cells were built and change th
 findings 16 to 18 are the cases of a second reading of the plan. Findings 19 to 23 are the
 second review's, of the changed plan (fits at three temperatures, per-edge pin capacitance,
 the timed-path gate, the pending rule). Findings 24 and 25 came up when hdll was built, finding 26 with the timed paths,
-findings 27 to 31 with ``skreff fit``, findings 32 to 34 with its effort gate, finding 35 with the last read of the change and findings 36 to 40 with the solver speed work. The figures of rows 10 to 15
+findings 27 to 31 with ``skreff fit``, findings 32 to 34 with its effort gate, finding 35 with the last read of the change, findings 36 to 40 with the solver speed work and finding 41 with the automotive corners. Finding 42 is finding 15 of the review of the changed parts (2026-12-20), entered with the work that fixes it. The figures of rows 10 to 15
 come from runs at tt_027C_1v80 on 2026-12-19, before each fix; each row names its command.
 Each row names the test or run that covers it. A row whose
 test comes with later work says which part brings it, and that part stands on signoff/pending.
@@ -420,3 +420,43 @@ test comes with later work says which part brings it, and that part stands on si
        per-process runs beside the two asked-for ratios, and says which is the nearest match
        to the solver's own work.
      - reports/benchmark.md (``make bench``).
+   * - 41
+     - A terminal's charge jumped where its device turns round
+     - ``skreff lib --lib hd --corner ss_n40C_1v60`` stopped at o21ai_1 B1-Y, falling input,
+       466.53 ps and 2.610 fF: "step at 777.543 ps cut 8 times without convergence". With
+       A1 = A2 = 1 the node a_109_297# sits between two off pfets at Y's voltage (1.0708 V), so
+       the pfet between them sits at Vds = 0, where the solver turns it and a terminal's charge
+       passes from the qd surface to the qs surface. The pfet tables hold the two up to 4.9e-20 C
+       apart on that line, and Newton flipped between two points 40 µV apart with residuals of
+       plus and minus 6 µA at a 7.4 fs step. A shorter step only raises the residual, which is the
+       charge jump over the step, so every cut failed.
+     - high
+     - The lookup holds the mean of qd and qs on the Vds = 0 line of every plane, so a
+       terminal's charge is continuous where the device turns. No limit, tolerance or step rule
+       changed, and the table files keep the swept values.
+     - tests/table.rs (qd and qs meet at Vds = 0 on a table whose two surfaces differ there, a
+       terminal's charge across the swap within 1e-23 C for both polarities, the mean taken on
+       that line alone); tests/automotive.rs (the point that stopped, every side state and both
+       edges, against ngspice within 5% or 2 ps); signoff's arcs of both libraries at the nine
+       automotive corners.
+   * - 42
+     - verify did not check the capacitance that the Liberty writes
+     - verify held the charge tables' capacitance per side state and the own-edge charge to
+       ngspice, but never read the capacitance, rise_capacitance and fall_capacitance of the
+       written Liberty. A writer that put another figure in rise_capacitance or
+       fall_capacitance (a bug, or the own-edge rule of skreff:liberty:edge_capacitance switched
+       on before it passes) would have passed every gate. A delay-matched rule would also differ
+       from the own-edge charge by more than 0.1 fF on a 2 fF pin, so holding it to that charge
+       could never pass.
+     - medium
+     - verify reads the three attributes of every input pin from the merged Liberty, in its
+       capacitive_load_unit; a missing or unreadable one is an error. While the writer has only
+       the slow-swing rule, rise_capacitance and fall_capacitance must equal capacitance to a
+       relative 1e-9, and the written capacitance must hold ngspice's largest slow rise and,
+       apart, its largest slow fall over the pin's side states within 3% or 0.1 fF. Either miss
+       fails verify. The own-edge charge keeps its own section and bound.
+     - tests/verify.rs (a written rise unlike fall fails, rise and fall alike but unlike
+       capacitance fails, all three alike pass, a capacitance just past 3% and a small pin just
+       past 0.1 fF fail while just inside passes, the largest side state picked in both orders, a
+       pin without rise_capacitance and a garbled number fail); tests/liberty.rs; the Written
+       capacitance section of reports/accuracy_LIB_CORNER.md (``make verify``).

@@ -10,6 +10,21 @@ build/netlists/LIB/CELL.spice as X instances of the sky130_fd_pr__ models, W and
 `m` kept, `mult`, `topography`, `area` and `perim` dropped, `sa`, `sb` and `sd` kept. Every
 later step reads only that copy, so an edited copy survives until `skreff netlist --force`.
 
+## Corners
+
+A corner is a process section of the models with a supply and a temperature, named as the kits
+name theirs. Both libraries are built at the three sample corners and at the nine automotive
+corners (tt at 1.80 V, ss at 1.60 V and ff at 1.95 V, each at -40, 27 and 125 C). tt_027C_1v80
+belongs to both sets and is built once, so `make libraries` writes 22 library-corners. Tables are
+swept at the exact temperature of each corner, so tt and ss are swept at -40, 27 and 125 C and ff
+also at 100 C, one ngspice process per process corner.
+
+The kits ship Liberty at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, and hd also at
+ss_n40C_1v60 and ff_n40C_1v95, so signoff compares our tables with the kit's only there. Every
+other corner is held by signoff's own arcs items and by verify against ngspice (in CI at
+ss_125C_1v60 and ff_n40C_1v95, at release at every corner); no other corner's tables stand in
+for it.
+
 ## Device tables
 
 A device is its model, W, L, nf, sa, sb and sd. One ngspice process per process corner loads
@@ -40,6 +55,16 @@ is extrapolated linearly, the cross slope included so that the derivatives match
 a solution more than 0.2 V outside fails. The top Vsb plane sits at 2.3 V because a 10 ps edge
 into 0.5 fF at ff_100C_1v95 pulls hdll nor3_1's lower pfet stack node 0.25 V under ground,
 2.2 V from its well.
+
+The solver turns every device so that its drain is the higher terminal, so a terminal's charge
+passes from the qd surface to the qs surface as the two terminals cross. BSIM4's intrinsic
+charges meet there, but the pfet tables of both libraries hold qd and qs up to 4.9e-20 C apart on
+the Vds = 0 line, where the nfet tables hold them equal (every table of the sample and automotive
+corners, swept by `make sweep` on 2026-12-20). When an
+internal node sits at the output's voltage behind an off pfet, Newton then crosses a jump with no
+root between, and at ss_n40C_1v60 hd o21ai_1 stopped on it (design review, finding 41). The
+lookup therefore holds the mean of qd and qs on that line of every plane, which the files keep as
+swept.
 
 A library build spends most of its time in these lookups, so each grid cell keeps the 16
 power coefficients of its bicubic in the cell's own coordinates, worked out when the table is
@@ -188,18 +213,22 @@ CSV file. The run fails on a miss that is not listed and on a listed pin that ho
 | solver against ngspice | `skreff verify`: unseen log-uniform points, seed 1, one ngspice process per library and corner (decks/cell_transient.sp) | 5% or 2 ps (target 3% or 1.5 ps) |
 | pin capacitance | `skreff verify`: the table figure of each pin and side state against ngspice's charge over a slow rise and fall (decks/pin_charge.sp) | 3% or 0.1 fF |
 | edge capacitance | `skreff verify`: at every unseen point, the charge into the pin over its own ramp from the solver against ngspice's integral of the source current | 3% or 0.1 fF |
+| written capacitance | `skreff verify`: capacitance, rise_capacitance and fall_capacitance of every input pin as the merged Liberty writes them; rise and fall must equal capacitance while the slow-swing rule stands, and capacitance must hold ngspice's largest slow rise and largest slow fall over the side states | equal to 1e-9; 3% or 0.1 fF |
 | timed paths | `skreff verify --paths`: OpenSTA (sta/paths.tcl) on the written Liberty against ngspice (decks/path_transient.sp) on the chains of tests/cases/paths, a rising and a falling input edge of 100 ps 20-80% | 10% a path (target 3%); stage errors reported |
 | effort prediction | `skreff fit hd --check` and `hdll`: mean g and p predict ngspice at h = 2, 6 and 9 for every input pin at -40, 27 and 125 C; inv_1's chain slope and FO4 delay against ngspice | 5% or 2 ps; slope 5% |
 | pending list | `skreff pending`: no built accuracy check (verify, fit, paths, accuracy, arcs, reference) and no wildcard of a built configuration | none |
 | table lookup | `skreff tables`: 200 off-grid ngspice DC points per device and corner, seed 1 (reports/tables.md) | a score against 1% |
 | Liberty read | OpenSTA reads every library, no warning | none |
-| limits | OpenSTA reports max_capacitance and max_transition violations past the limits | none |
+| limits | OpenSTA (sta/limits.tcl, once per written library) reports max_capacitance and max_transition violations past inv_1's limits | none |
 | mapping | Yosys and ABC map synth/design.v with every library | no unmapped cell |
-| sign-off | `signoff run signoff/hd.toml` and `signoff/hdll.toml`: logic, liberty, arcs, reference, faults | signoff's own |
+| sign-off | `signoff run` on signoff/hd.toml, hdll.toml, hd_automotive.toml and hdll_automotive.toml: logic, liberty, arcs, reference; faults in hd.toml | signoff's own |
+| kit-error histograms | `skreff kit-error` on signoff's models/reference.CORNER.csv of every corner where the kit ships tables (reports/kit_error_LIB.md) | the median of the absolute error must equal signoff's figure within 0.01 points |
 
-`make check` runs verify and the timed paths for both libraries at the three sample corners,
-three runs at a time, with three points per arc, edge and side state. A verify run gates three figures: every point's delay and slew, every
-point's edge capacitance, and every pin's capacitance at every side state. The slow swing holds
+`make check` runs verify for both libraries at the three sample corners and at the automotive
+corners ss_125C_1v60 and ff_n40C_1v95, which no kit ships tables for, and the timed paths at the
+sample corners, three runs at a time, with three points per arc, edge and side state. A verify
+run gates four figures: every point's delay and slew, every point's edge capacitance, every
+pin's capacitance at every side state, and every pin's written capacitance. The slow swing holds
 each level for 1 ns after a 2 ns ramp, so the integral covers the settled states. The edge
 rule's figures are checked the same way at their own slew and load.
 
