@@ -193,22 +193,10 @@ pub fn summarise<'a>(rows: impl IntoIterator<Item = &'a Row>) -> Result<Summary>
 /// Corner names of a signoff configuration, from its [[corner]] tables only.
 pub fn corner_names(toml: &Path) -> Result<Vec<String>> {
     let text = fs::read_to_string(toml).with_context(|| format!("cannot read {}", toml.display()))?;
-    let mut table = String::new();
     let mut names = Vec::new();
-    for line in text.lines().map(str::trim) {
-        if line.starts_with('#') || line.is_empty() {
-            continue;
-        }
-        if let Some(header) = line.strip_prefix('[') {
-            let end = header.find(']').unwrap_or(header.len());
-            table = header[..end].trim_start_matches('[').trim().to_string();
-            continue;
-        }
-        let Some((key, value)) = line.split_once('=') else {
-            continue;
-        };
-        if table == "corner" && key.trim().trim_matches('"') == "name" {
-            let name = value.trim().trim_matches('"').to_string();
+    for (table, key, value) in crate::pending::entries(&text) {
+        if table == "corner" && key == "name" {
+            let name = value.trim_matches('"').to_string();
             if !names.contains(&name) {
                 names.push(name);
             }

@@ -137,20 +137,7 @@ fn writes_library(toml: &Path, root: &Path, depth: usize) -> Result<bool> {
     }
     let text = std::fs::read_to_string(toml).with_context(|| format!("cannot read {}", toml.display()))?;
 
-    let mut table = String::new();
-    for line in text.lines().map(str::trim) {
-        if line.starts_with('#') || line.is_empty() {
-            continue;
-        }
-        if let Some(header) = line.strip_prefix('[') {
-            let end = header.find(']').unwrap_or(header.len());
-            table = header[..end].trim_start_matches('[').trim().to_string();
-            continue;
-        }
-        let Some((key, value)) = line.split_once('=') else {
-            continue;
-        };
-        let key = key.trim().trim_matches('"');
+    for (table, key, value) in entries(&text) {
         if table == "corner" && key == "lib" {
             return Ok(true);
         }
@@ -164,4 +151,25 @@ fn writes_library(toml: &Path, root: &Path, depth: usize) -> Result<bool> {
         }
     }
     Ok(false)
+}
+
+/// Each `key = value` line of a signoff configuration with the table it sits in ("" before the
+/// first header, "corner" inside [[corner]]); comments and blank lines are skipped.
+pub fn entries(text: &str) -> Vec<(String, String, String)> {
+    let mut table = String::new();
+    let mut found = Vec::new();
+    for line in text.lines().map(str::trim) {
+        if line.starts_with('#') || line.is_empty() {
+            continue;
+        }
+        if let Some(header) = line.strip_prefix('[') {
+            let end = header.find(']').unwrap_or(header.len());
+            table = header[..end].trim_start_matches('[').trim().to_string();
+            continue;
+        }
+        if let Some((key, value)) = line.split_once('=') {
+            found.push((table.clone(), key.trim().trim_matches('"').to_string(), value.trim().to_string()));
+        }
+    }
+    found
 }
