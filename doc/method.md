@@ -243,8 +243,8 @@ reports/paths_LIB_CORNER.md the runs of `make check`, and reports/release the te
 
 ## Budgets
 
-CI must end within 60 minutes on two cores, and the automotive corners will add 16
-library-corners to it, so the library build was made cheaper before they come in. The build's
+CI must end within 60 minutes on two cores, and the automotive corners added 16
+library-corners to it, so the library build was made cheaper before they came in. The build's
 work is counted by `skreff lib`, which prints it at the end, and its cost is profiled by
 `make profile`.
 
@@ -293,17 +293,28 @@ cores 2 and 3), was run from clean clones with an empty HOME at the same time, 2
 that both saw the same load; the bench ran on a fifth core. Both ended with SIGNOFF PASS for hd
 and hdll. Seconds a stage:
 
-| stage | before | after |
-|---|---|---|
-| make test (build and Rust tests) | 367 | 403 |
-| make libs | 413 | 125 |
-| make sta | 1 | 1 |
-| make synth | 2 | 1 |
-| make verify | 286 | 262 |
-| make fit-check | 623 | 592 |
-| signoff hd | 171 | 137 |
-| signoff hdll | 21 | 18 |
-| whole run | 1884 | 1539 |
+| stage | before | after | automotive corners |
+|---|---|---|---|
+| make test (build and Rust tests) | 367 | 403 | 270 |
+| make libs (libraries: 22 library-corners) | 413 | 125 | 204 |
+| make sta | 1 | 1 | 1 |
+| make synth | 2 | 1 | 4 |
+| make verify | 286 | 262 | 252 |
+| make fit-check | 623 | 592 | 330 |
+| signoff hd | 171 | 137 | 108 |
+| signoff hdll | 21 | 18 | 11 |
+| signoff hd_automotive | | | 22 |
+| signoff hdll_automotive | | | 20 |
+| kit-error | | | 0 |
+| whole run | 1884 | 1539 | 1222 |
+
+The third column is one clean-clone run of commit 426d441 with an empty HOME under
+`taskset -c 0,1`, alone on the machine, 2026-12-20, which ended with SIGNOFF PASS for all four
+configurations (reports/automotive.md). It builds the sample and the nine automotive corners
+(tt_027C_1v80 once) and verifies at five corners a library where the others verified at three.
+Run alone, it was faster than the two runs that shared the machine, so its stages are compared
+with theirs only roughly: the libraries went from 125 s for six library-corners to 204 s for 22,
+and the four sign-off runs take 161 s.
 
 The tests grew by tests/bench.rs and tests/speed.rs, about 45 s, and verify and fit-check are
 mostly ngspice. An earlier run of commit b11dcb2 alone on two cores took 2024 s. At 45

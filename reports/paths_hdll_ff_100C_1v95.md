@@ -77,5 +77,5 @@ Made by `skreff verify --paths --lib hdll --corner ff_100C_1v95` on 2026-12-20. 
 | worst stage error with the edge rule, % | 13.24 |
 | median stage error with the edge rule, % | 3.25 |
 | worst path error with the edge rule, % | 5.46 |
-| OpenSTA wall time, s (both runs) | 0.1 |
-| ngspice wall time, s (one model load included) | 16.7 |
+| OpenSTA wall time, s (both runs) | 0.2 |
+| ngspice wall time, s (one model load included) | 11.7 |

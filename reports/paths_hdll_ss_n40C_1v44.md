@@ -41,7 +41,7 @@ Made by `skreff verify --paths --lib hdll --corner ss_n40C_1v44` on 2026-12-20. 
 | path_c | rise | u2 | inv_1 | A-Y | 83.75 | 89.22 | -6.13 | 75.77 | -15.07 |
 | path_c | rise | u3 | o21ai_1 | B1-Y | 71.56 | 73.25 | -2.31 | 64.66 | -11.73 |
 | path_c | rise | u4 | a21oi_1 | B1-Y | 468.14 | 448.76 | +4.32 | 444.75 | -0.89 |
-| path_c | rise | u5 | inv_4 | A-Y | 177.07 | 172.61 | +2.58 | 165.53 | -4.10 |
+| path_c | rise | u5 | inv_4 | A-Y | 177.07 | 172.61 | +2.58 | 165.54 | -4.10 |
 | path_c | rise | u6 | nand2_2 | A-Y | 163.69 | 179.16 | -8.63 | 160.70 | -10.30 |
 | path_c | fall | u1 | inv_1 | A-Y | 196.12 | 180.75 | +8.50 | 185.28 | +2.51 |
 | path_c | fall | u2 | inv_1 | A-Y | 90.55 | 100.00 | -9.45 | 81.99 | -18.01 |
@@ -78,4 +78,4 @@ Made by `skreff verify --paths --lib hdll --corner ss_n40C_1v44` on 2026-12-20. 
 | median stage error with the edge rule, % | 5.22 |
 | worst path error with the edge rule, % | 11.97 |
 | OpenSTA wall time, s (both runs) | 0.2 |
-| ngspice wall time, s (one model load included) | 22.2 |
+| ngspice wall time, s (one model load included) | 16.5 |
