@@ -11,7 +11,7 @@ library.
 On a fresh machine with the tools below, from the project's root:
 
     make          # builds skreff, extracts the netlists, sweeps the tables, writes the sample libraries
-    make check    # tests, sample libraries, OpenSTA and Yosys checks, solver against ngspice
+    make check    # tests, all 22 libraries, OpenSTA and Yosys checks, solver against ngspice
 
 `make check` is the project's test command. `make` leaves one merged library per library and
 sample corner (tt_027C_1v80, ss_n40C_1v44 and ff_100C_1v95) in build/lib/hd/CORNER.lib and
@@ -54,8 +54,8 @@ Single steps:
 
 `sweep` runs one ngspice process per process corner, which loads the models once and sweeps
 every device at every temperature asked for; a second call finds every table up to date and says
-so. `verify` holds the solver to ngspice at unseen slew and load points and the pin capacitances
-to ngspice's charge measurements, writes reports/accuracy_LIB_CORNER.md and exits non-zero on
+so. `verify` holds the solver to ngspice at unseen slew and load points, and the pin capacitances,
+those that the Liberty writes among them, to ngspice's charge measurements, writes reports/accuracy_LIB_CORNER.md and exits non-zero on
 any miss. `verify --paths` holds OpenSTA on the written Liberty to ngspice on the chains of
 tests/cases/paths within 10% (reports/paths_LIB_CORNER.md). `make release-verify` runs verify
 at ten points per arc, edge and side state into reports/release.
