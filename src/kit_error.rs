@@ -561,8 +561,8 @@ pub fn run(root: &Path, signoff: &Path, lib: Lib, reports: &Path, say: &mut dyn 
     fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
     let markdown = folder.join(format!("kit_error_{}.md", lib.name()));
     let drawing = folder.join(format!("kit_error_{}.svg", lib.name()));
-    fs::write(&markdown, text).with_context(|| format!("cannot write {}", markdown.display()))?;
-    fs::write(&drawing, svg).with_context(|| format!("cannot write {}", drawing.display()))?;
+    crate::table::write_atomic(&markdown, text.as_bytes())?;
+    crate::table::write_atomic(&drawing, svg.as_bytes())?;
 
     let compared = corners.iter().filter(|corner| matches!(corner.reading, Reading::Compared(_))).count();
     say(format!(
