@@ -25,7 +25,7 @@ LIBS_FIRST ?= libraries
 timed = start=$$(date +%s); $(MAKE) --no-print-directory $(1) LIBS_FIRST=; status=$$?; \
 	echo "=== make $(1): $$(( $$(date +%s) - start )) s"; test $$status -eq 0
 
-.PHONY: all skreff netlists sweep lib merge libs automotive libraries test sta synth verify release-verify tables fit fit-check kit-error bench profile check signoff clean
+.PHONY: all skreff netlists sweep lib merge libs automotive libraries test sta synth verify release-verify tables fit fit-check compare-check kit-error compare bench profile check signoff clean
 
 all: libs
 
@@ -105,6 +105,10 @@ fit-check: $(SKREFF)
 fit-check-%: $(SKREFF)
 	$(SKREFF) fit $* --check
 
+# the twin margin's second source: ngspice on both twins of one arc at a cold and a hot corner
+compare-check: $(SKREFF)
+	$(SKREFF) compare --check
+
 # the table-lookup score of reports/tables.md
 tables: sweep
 	$(SKREFF) tables --lib $(call cell_list,$(LIBRARIES)) --corner $(call cell_list,$(SAMPLE_CORNERS))
@@ -167,6 +171,10 @@ profile: $(SKREFF)
 kit-error: $(SKREFF)
 	$(SKREFF) kit-error --lib $(call cell_list,$(LIBRARIES))
 
+# hd against hdll at the nine automotive corners; reads build/signoff and the effort CSVs of fit-check
+compare: $(SKREFF)
+	$(SKREFF) compare
+
 check:
 	@$(call timed,test)
 	@$(call timed,libraries)
@@ -174,6 +182,7 @@ check:
 	@$(call timed,synth)
 	@$(call timed,verify)
 	@$(call timed,fit-check)
+	@$(call timed,compare-check)
 
 signoff: libraries
 	for name in $(CONFIGURATIONS); do signoff run signoff/$$name.toml || exit 1; done

@@ -6,7 +6,7 @@ use anyhow::{Context, Result, bail};
 const DEFAULT_PDK_ROOT: &str = "/opt/pdk";
 const HEADER_CORNER: &str = "tt_025C_1v80";
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Lib {
     Hd,
     Hdll,

@@ -1,5 +1,6 @@
 pub mod bench;
 pub mod characterise;
+pub mod compare;
 pub mod corner;
 pub mod effort;
 pub mod fit;

@@ -170,6 +170,28 @@ enum Command {
         #[arg(long, default_value = "reports")]
         reports: PathBuf,
     },
+    /// hd against hdll: the faster twin per arc and corner at one physical input edge and load
+    Compare {
+        /// full corner names; default the nine automotive corners
+        #[arg(long, value_delimiter = ',')]
+        corner: Vec<String>,
+        /// input edge, real time from 20% to 80% of the swing
+        #[arg(long, default_value = "100ps")]
+        slew: String,
+        #[arg(long, default_value = "10fF")]
+        load: String,
+        /// short cell names, the same in both libraries; default the cells of signoff/hd.limits.toml
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+        /// signoff's out folders, one per configuration
+        #[arg(long, default_value = "build/signoff")]
+        signoff: PathBuf,
+        #[arg(long, default_value = "reports")]
+        reports: PathBuf,
+        /// the second source: both twins of one arc in ngspice at a cold and a hot corner
+        #[arg(long)]
+        check: bool,
+    },
     /// Print the pending list and refuse rows that may never stand on it
     Pending {
         #[arg(default_value = skreff::pending::DEFAULT_PATH)]
@@ -510,6 +532,44 @@ fn run() -> Result<()> {
                 let lib = Lib::parse(name)?;
                 skreff::kit_error::run(&root, &signoff, lib, &reports, &mut say)?;
             }
+        }
+
+        Command::Compare { corner, slew, load, cells, signoff, reports, check } => {
+            let physical_slew = units::parse_time(&slew)?;
+            let load_text = load;
+            let load = units::parse_capacitance(&load_text)?;
+            let started = std::time::Instant::now();
+            if check {
+                if !corner.is_empty() || !cells.is_empty() {
+                    bail!("--check runs its own arc and corners; drop --corner and --cells");
+                }
+                let checks = skreff::compare::check::run(&paths, &kit, physical_slew, load, &say)?;
+                let command = format!("skreff compare --check --slew {slew} --load {load_text}");
+                let text = skreff::compare::check::report(&checks, physical_slew, load, &command, &verify::today())?;
+                std::fs::create_dir_all(&reports)?;
+                let path = reports.join("compare_check.md");
+                skreff::table::write_atomic(&path, text.as_bytes())?;
+                say(format!("wrote {} in {:.0} s", path.display(), started.elapsed().as_secs_f64()));
+                let missed: Vec<String> = checks
+                    .iter()
+                    .filter(|c| !c.passed())
+                    .map(|c| format!("{}: solver margin {:+.2}% against ngspice {:+.2}%", c.corner, c.solver_margin, c.ngspice_margin))
+                    .collect();
+                if !missed.is_empty() {
+                    bail!("the twin margin misses ngspice (same sign, within {} point):\n  {}", skreff::compare::check::BOUND_POINTS, missed.join("\n  "));
+                }
+                return Ok(());
+            }
+            let names: Vec<String> = if corner.is_empty() { skreff::compare::AUTOMOTIVE_CORNERS.iter().map(|c| c.to_string()).collect() } else { corner };
+            let corners = names.iter().map(|name| Corner::parse(name)).collect::<Result<Vec<_>>>()?;
+            let cells: Vec<String> = cell_list(&root, Lib::Hd, &cells)?.iter().map(|c| skreff::compare::short_name(c).to_string()).collect();
+            let mut command = format!("skreff compare --slew {slew} --load {load_text}");
+            if names.len() != skreff::compare::AUTOMOTIVE_CORNERS.len() {
+                command.push_str(&format!(" --corner {}", names.join(",")));
+            }
+            let request = skreff::compare::Request { paths: &paths, kit: &kit, corners: &corners, cells: &cells, physical_slew, load };
+            let outputs = skreff::compare::Outputs { root: &root, signoff: &signoff, reports: &reports, command: &command };
+            skreff::compare::run(&request, &outputs, &say)?;
         }
 
         Command::Pending { file } => {

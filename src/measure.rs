@@ -39,7 +39,7 @@ pub struct Thresholds {
 }
 
 impl Thresholds {
-    fn slew_band(&self, edge: Edge) -> (f64, f64) {
+    pub fn slew_band(&self, edge: Edge) -> (f64, f64) {
         match edge {
             Edge::Rise => (self.slew_lower_rise, self.slew_upper_rise),
             Edge::Fall => (self.slew_lower_fall, self.slew_upper_fall),

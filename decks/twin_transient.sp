@@ -1,0 +1,20 @@
+* skreff twin comparison, {cell} at {corner}
+.lib "{models}" {process}
+{includes}
+.temp {temp}
+.option reltol=1e-4
+
+vpwr VPWR 0 {vdd}
+vpb VPB 0 {vdd}
+vgnd VGND 0 0
+vnb VNB 0 0
+
+* TWINS
+{instances}
+
+.control
+rusage time
+{runs}
+quit
+.endc
+.end
