@@ -2,12 +2,22 @@ use anyhow::{Context, Result, bail};
 use std::fmt;
 use std::path::Path;
 
+use crate::corner::Corner;
+
 pub const DEFAULT_PATH: &str = "signoff/pending";
 
-// The prefix is matched on the raw key, so skreff:command:verifyx is refused along with skreff:command:verify
-const BUILT_PREFIXES: [&str; 4] = ["skreff:command:verify", "skreff:command:fit", "skreff:paths", "skreff:accuracy"];
-const BUILT_CHECKS: [&str; 2] = ["arcs", "reference"];
-const INCLUDE_DEPTH: usize = 8;
+/// Subcommands of the binary, as clap names them
+pub const BUILT_COMMANDS: [&str; 11] =
+    ["netlist", "sweep", "sim", "lib", "verify", "tables", "fit", "bench", "kit-error", "compare", "pending"];
+
+/// Liberty groups of the specification that the writer does not write yet
+pub const UNBUILT_LIBERTY_GROUPS: [&str; 2] = ["leakage_power", "internal_power"];
+
+const ACCURACY_CHECKS: [&str; 2] = ["arcs", "reference"];
+/// signoff's other checks of a models configuration (signoff help checks)
+const SIGNOFF_CHECKS: [&str; 7] = ["lock", "logic", "liberty", "spec", "rebuilt", "goals", "faults"];
+const EFFORT_LIBRARIES: [&str; 2] = ["hd", "hdll"];
+const TOOL_PREFIX: &str = "tool:";
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct Offence {
@@ -53,7 +63,7 @@ pub fn offences(text: &str, root: &Path) -> Vec<Offence> {
             let key = if row.starts_with(char::is_whitespace) { "" } else { key };
             let why = match garbled(row, key) {
                 Some(why) => Some(why),
-                None => refused(key, root),
+                None => refused(key, row[key.len()..].trim(), root),
             };
             why.map(|why| Offence { line, key: key.to_string(), why })
         })
@@ -98,59 +108,150 @@ fn garbled(row: &str, key: &str) -> Option<String> {
     None
 }
 
-// BUILT ITEMS
-fn refused(key: &str, root: &Path) -> Option<String> {
-    if let Some(prefix) = BUILT_PREFIXES.iter().find(|prefix| key.starts_with(*prefix)) {
-        return Some(format!("is a built accuracy item ({prefix}) and may never stand on the list"));
-    }
-
-    let (name, rest) = key.split_once(':')?;
+// ALLOWED FORMS
+fn refused(key: &str, reason: &str, root: &Path) -> Option<String> {
+    let Some((name, rest)) = key.split_once(':') else {
+        return Some(not_allowed());
+    };
     if name == "skreff" {
-        return None;
-    }
-    let check = rest.split(':').next().unwrap_or(rest);
-    if BUILT_CHECKS.contains(&check) {
-        return Some(format!("is an item of the built {check} check and may never stand on the list"));
+        return match rest.split_once(':') {
+            Some(("command", command)) => refused_command(command),
+            Some(("effort", item)) => refused_effort(item),
+            Some(("liberty", group)) => refused_liberty(group),
+            _ => Some(not_allowed()),
+        };
     }
 
+    let (check, item) = match rest.split_once(':') {
+        Some((check, item)) => (check, Some(item)),
+        None => (rest, None),
+    };
     if check == "*" {
-        let toml = root.join("signoff").join(format!("{name}.toml"));
-        return match writes_library(&toml, root, 0) {
+        return match configured(root, name) {
             Ok(false) => None,
             Ok(true) => Some(format!(
-                "covers a configuration that writes a library (a [[corner]] of signoff/{name}.toml has lib), so its open items must be listed one by one"
+                "is a wildcard of {name}, and signoff/{name}.toml exists, so its open items must be listed one by one"
             )),
-            Err(error) => Some(format!("cannot be judged, {error:#}")),
+            Err(why) => Some(why),
         };
+    }
+    if ACCURACY_CHECKS.contains(&check) {
+        return Some(format!("is an item of the accuracy check {check}, which may never stand on the list, tool: or not"));
+    }
+
+    // A present row keeps its form whatever the reason, so a garbled one cannot pass as a tool row
+    if let Some(item) = item.filter(|item| check == "liberty" && item.ends_with("/present")) {
+        return refused_present(name, item, root);
+    }
+
+    if !SIGNOFF_CHECKS.contains(&check) {
+        return Some(format!("names {check}, which is no check of signoff's models configurations ({})", SIGNOFF_CHECKS.join(" ")));
+    }
+    let tool_reason = reason.strip_prefix(TOOL_PREFIX).is_some_and(|seen| !seen.trim().is_empty());
+    if !tool_reason {
+        return Some(format!(
+            "is an item of signoff's {check} check with no tool: reason, so it may not stand ({})",
+            allowed_forms()
+        ));
+    }
+    match configured(root, name) {
+        Ok(true) => None,
+        Ok(false) => Some(format!("is a tool: row of {name}, but signoff/{name}.toml does not exist")),
+        Err(why) => Some(why),
+    }
+}
+
+fn refused_command(command: &str) -> Option<String> {
+    let word = command.split(':').next().unwrap_or(command);
+    if BUILT_COMMANDS.contains(&word) {
+        return Some(format!("is a skreff:command:X row and {word} is built, so it may not stand"));
+    }
+    let command_name = command.starts_with(|c: char| c.is_ascii_lowercase())
+        && command.chars().all(|c| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '-');
+    if !command_name {
+        return Some(format!("is not of the form skreff:command:X with X a command name (kit-error), {}", allowed_forms()));
     }
     None
 }
 
-// CONFIGURATION FILES
-/// Whether a [[corner]] of the configuration, or of a file it includes, has a lib entry.
-fn writes_library(toml: &Path, root: &Path, depth: usize) -> Result<bool> {
-    if depth == 0 && !toml.exists() {
-        return Ok(false);
+fn refused_effort(item: &str) -> Option<String> {
+    let parts: Vec<&str> = item.split('/').collect();
+    let [lib, cell, pin] = parts[..] else {
+        return Some(format!("is not of the form skreff:effort:LIB/CELL/PIN, {}", allowed_forms()));
+    };
+    if !EFFORT_LIBRARIES.contains(&lib) {
+        return Some(format!("is a skreff:effort:LIB/CELL/PIN row whose LIB {lib} is neither hd nor hdll"));
     }
-    if depth > INCLUDE_DEPTH {
-        bail!("includes nest deeper than {INCLUDE_DEPTH} files at {}", toml.display());
-    }
-    let text = std::fs::read_to_string(toml).with_context(|| format!("cannot read {}", toml.display()))?;
 
-    for (table, key, value) in entries(&text) {
-        if table == "corner" && key == "lib" {
-            return Ok(true);
-        }
-        if table.is_empty() && key == "include" {
-            // Quoted paths sit at the odd places of a split on the quote mark
-            for included in value.split('"').skip(1).step_by(2) {
-                if writes_library(&root.join(included), root, depth + 1)? {
-                    return Ok(true);
-                }
-            }
-        }
+    // Short names only, because the effort gate matches the rows on them
+    let short_cell = cell.chars().all(|c| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '_');
+    if !short_cell || cell.starts_with("sky130_") {
+        return Some(format!("is a skreff:effort:LIB/CELL/PIN row whose CELL {cell} is not a short cell name (nor3_1)"));
     }
-    Ok(false)
+    let input_pin = pin.starts_with(|c: char| c.is_ascii_uppercase())
+        && pin.chars().all(|c| c.is_ascii_uppercase() || c.is_ascii_digit() || c == '_');
+    if !input_pin {
+        return Some(format!("is a skreff:effort:LIB/CELL/PIN row whose PIN {pin} is not an input pin name (A, B1)"));
+    }
+    None
+}
+
+fn refused_liberty(group: &str) -> Option<String> {
+    if group == "edge_capacitance" || UNBUILT_LIBERTY_GROUPS.contains(&group) {
+        return None;
+    }
+    Some(format!(
+        "is a skreff:liberty row, and {group} is not on the list of unbuilt groups ({}) nor edge_capacitance",
+        UNBUILT_LIBERTY_GROUPS.join(", ")
+    ))
+}
+
+fn refused_present(name: &str, item: &str, root: &Path) -> Option<String> {
+    let parts: Vec<&str> = item.split('/').collect();
+    let [cell, corner, _] = parts[..] else {
+        return Some(format!("is not of the form NAME:liberty:CELL/CORNER/present, {}", allowed_forms()));
+    };
+    match configured(root, name) {
+        Ok(true) => {}
+        Ok(false) => return Some(format!("is a present row of {name}, but signoff/{name}.toml does not exist")),
+        Err(why) => return Some(why),
+    }
+
+    let short = cell.strip_prefix("sky130_fd_sc_").unwrap_or("");
+    if short.is_empty() || !short.chars().all(|c| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '_') {
+        return Some(format!("is a present row whose cell {cell} is not a sky130_fd_sc_ cell"));
+    }
+    if let Err(error) = Corner::parse(corner) {
+        return Some(format!("is a present row whose corner {corner} is garbled ({error})"));
+    }
+    None
+}
+
+fn not_allowed() -> String {
+    format!("is not a form that may stand on the list ({})", allowed_forms())
+}
+
+fn allowed_forms() -> String {
+    format!(
+        "allowed: skreff:command:X while X is not built, NAME:* while signoff/NAME.toml does not exist, \
+         NAME:liberty:CELL/CORNER/present, skreff:effort:LIB/CELL/PIN, skreff:liberty:edge_capacitance, \
+         skreff:liberty:GROUP for {}, and a tool: row of a configuration's check other than {}",
+        UNBUILT_LIBERTY_GROUPS.join(" or "),
+        ACCURACY_CHECKS.join(" and ")
+    )
+}
+
+// CONFIGURATION FILES
+/// Whether signoff/NAME.toml is there; a file that is there but cannot be read is an error.
+fn configured(root: &Path, name: &str) -> Result<bool, String> {
+    let path = root.join("signoff").join(format!("{name}.toml"));
+    let cannot_read = |error: std::io::Error| format!("cannot be judged, cannot read signoff/{name}.toml ({error})");
+    match std::fs::symlink_metadata(&path) {
+        Err(error) if error.kind() == std::io::ErrorKind::NotFound => return Ok(false),
+        Err(error) => return Err(cannot_read(error)),
+        Ok(_) => {}
+    }
+    std::fs::read_to_string(&path).map(|_| true).map_err(cannot_read)
 }
 
 /// Each `key = value` line of a signoff configuration with the table it sits in ("" before the
