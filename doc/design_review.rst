@@ -7,7 +7,7 @@ theirs. Findings 10 to 15 came up while the first cells were built and change th
 findings 16 to 18 are the cases of a second reading of the plan. Findings 19 to 23 are the
 second review's, of the changed plan (fits at three temperatures, per-edge pin capacitance,
 the timed-path gate, the pending rule). Findings 24 and 25 came up when hdll was built, finding 26 with the timed paths,
-findings 27 to 31 with ``skreff fit``, findings 32 to 34 with its effort gate, finding 35 with the last read of the change, findings 36 to 40 with the solver speed work and finding 41 with the automotive corners. Finding 42 is finding 15 of the review of the changed parts (2026-12-20), entered with the work that fixes it. The figures of rows 10 to 15
+findings 27 to 31 with ``skreff fit``, findings 32 to 34 with its effort gate, finding 35 with the last read of the change, findings 36 to 40 with the solver speed work and finding 41 with the automotive corners. Finding 42 is finding 15 of the review of the changed parts (2026-12-20), entered with the work that fixes it, and findings 43 and 44 are its findings 16 and 17, entered with ``skreff compare``. The figures of rows 10 to 15
 come from runs at tt_027C_1v80 on 2026-12-19, before each fix; each row names its command.
 Each row names the test or run that covers it. A row whose
 test comes with later work says which part brings it, and that part stands on signoff/pending.
@@ -163,7 +163,12 @@ test comes with later work says which part brings it, and that part stands on si
      - high
      - compare must print each library's plain-to-kit error beside the margin and call the
        verdict undecided where the margin is smaller than their difference.
-     - Not built yet: the rule stands in the row skreff:command:compare of signoff/pending.
+     - ``skreff compare``: each library's median signed delay error against its kit stands
+       beside every margin in reports/compare.md and reports/compare.csv, and the line is the
+       largest measured difference where a kit ships no tables; tests/compare.rs (a margin just
+       inside and just past the line, both libraries in both orders, the largest difference
+       picked in both orders, a corner without a library, a missing or garbled reference CSV
+       and a row of the other library fail).
    * - 17
      - The effort gate checks 27 C and one input per cell only
      - g and p are reported for every input at -40, 27 and 125 C, but fit --check would
@@ -460,3 +465,32 @@ test comes with later work says which part brings it, and that part stands on si
        past 0.1 fF fail while just inside passes, the largest side state picked in both orders, a
        pin without rise_capacitance and a garbled number fail); tests/liberty.rs; the Written
        capacitance section of reports/accuracy_LIB_CORNER.md (``make verify``).
+   * - 43
+     - A new gate could stand on the pending list with CI green
+     - The taper gate and the twin margin's second source were not in make check, and ``skreff
+       pending`` refused only verify, fit, paths and accuracy rows and the arcs and reference
+       items. A taper chain that missed ngspice by 7% could have stood as
+       skreff:command:taper, or under any new key, and CI would have passed.
+     - high
+     - The second source runs in make check (``make compare-check``) and fails CI on a miss.
+       ``skreff pending`` takes an allow-list: a skreff:command:X row while X is not among the
+       binary's commands, NAME:* while signoff/NAME.toml does not exist, signoff's own
+       NAME:liberty:CELL/CORNER/present, the named model misses skreff:effort:LIB/CELL/PIN and
+       skreff:liberty:edge_capacitance, skreff:liberty:GROUP for a Liberty group the writer
+       does not write yet (leakage_power, internal_power), and a tool: row of an existing
+       configuration's other signoff checks. Every other key fails, arcs and reference items
+       even with a tool: reason. The taper gate comes with ``skreff taper``; its row is refused
+       once the command is built.
+     - tests/pending.rs with one case per allowed and refused form in tests/cases/pending, a
+       taper row with a measured miss among the refused; the binary's command list against the
+       allow-list's; the Liberty writer's output against the list of groups not yet written.
+   * - 44
+     - Two libraries could share one reference CSV
+     - Checked, and not a fault: signoff writes build/signoff/NAME/models/reference.CORNER.csv
+       under each configuration's own name (hd, hdll, hd_automotive, hdll_automotive), so no run
+       overwrites another library's.
+     - none
+     - The kit-error and compare steps still read a library's CSVs only from its own two
+       configurations and refuse a row whose cell is not of that library as garbled.
+     - tests/kit_error.rs (an hdll row in an hd CSV); tests/compare.rs (an hd row in an hdll CSV
+       fails the comparison).

@@ -18,12 +18,12 @@ the default target; `-march=native` must not be used.
 
 | folder | holds |
 |---|---|
-| src/ | netlist, kit, corner, units, sweep, table, tables, solver, measure, logic, liberty, refine, characterise, verify, paths, fit, effort, pending, kit_error, bench, rng, main |
-| decks/ | SPICE deck templates: device_sweep.sp, device_op.sp, cell_transient.sp, pin_charge.sp, path_transient.sp, effort_chain.sp |
+| src/ | netlist, kit, corner, units, sweep, table, tables, solver, measure, logic, liberty, refine, characterise, verify, paths, fit, effort, pending, kit_error, compare/ (the twin comparison, its second source, report and chapter figures), bench, rng, main |
+| decks/ | SPICE deck templates: device_sweep.sp, device_op.sp, cell_transient.sp, pin_charge.sp, path_transient.sp, effort_chain.sp, twin_transient.sp |
 | sta/ | OpenSTA scripts: read_libs.tcl, limits.tcl with limits.v, paths.tcl |
 | synth/ | design.v and map.ys for Yosys |
 | signoff/ | hd.toml, hdll.toml, hd_automotive.toml, hdll_automotive.toml, the locked *.limits.toml, pending |
-| tests/ | Rust tests; cases/ (our own inputs, paths/ the timed chains, sizing/ the inverter pairs of the sizing study, pending/ the pending-rule cases, speed/ a cell written before the solver speed work, kit_error/ reference CSV files and a small signoff out folder for the histograms, verify/ a written Liberty for the written-capacitance check), fixtures/ (copied from the kit), faults/ (planted bugs) |
+| tests/ | Rust tests; cases/ (our own inputs, paths/ the timed chains, sizing/ the inverter pairs of the sizing study, pending/ the pending-rule cases, speed/ a cell written before the solver speed work, kit_error/ reference CSV files and a small signoff out folder for the histograms, verify/ a written Liberty for the written-capacitance check, compare/ a signoff out folder of four configurations with its generator make_root.py), fixtures/ (copied from the kit), faults/ (planted bugs) |
 | reports/ | short reports, each naming the run that made it |
 | doc/ | method.md, design_review.rst |
 
@@ -54,9 +54,11 @@ the default target; `-march=native` must not be used.
 | fit-check | the effort gate for both libraries at once, reports/effort_hd.md and reports/effort_hdll.md |
 | bench | the solver against ngspice on 104 points of the six hd cells, reports/benchmark.md; `BENCH_CPU` pins it to a core; never part of check |
 | profile | callgrind's instruction counts of one cell's library build on one thread (`PROFILE_LIB`, `PROFILE_CORNER`, `PROFILE_CELL`); installs valgrind when it is missing |
-| check | test, libraries, sta, synth, verify and fit-check, each timed: the README's test command |
+| compare-check | the twin margin's second source: ngspice on both twins of inv_1 A-Y at tt_n40C_1v80 and tt_125C_1v80, reports/compare_check.md |
+| check | test, libraries, sta, synth, verify, fit-check and compare-check, each timed: the README's test command |
 | signoff | signoff run on hd, hdll, hd_automotive and hdll_automotive |
 | kit-error | the kit-error histograms from signoff's reference CSV files, after the sign-off |
+| compare | hd against hdll at the nine automotive corners, reports/compare.md, compare.csv and compare.svg, after the sign-off and fit-check |
 
 ## Listed misses
 

@@ -50,6 +50,8 @@ Single steps:
     target/release/skreff fit hd,hdll --check
     target/release/skreff pending signoff/pending
     target/release/skreff kit-error --lib hd,hdll
+    target/release/skreff compare
+    target/release/skreff compare --check
     target/release/skreff bench --points 104 --before reports/benchmark_before.csv
 
 `sweep` runs one ngspice process per process corner, which loads the models once and sweeps
@@ -69,6 +71,17 @@ Newton iterations and device evaluations.
 of each library's configurations and writes the error histograms of our delays and slews against
 the kit's tables, reports/kit_error_hd.md and reports/kit_error_hdll.md with an SVG beside each;
 it runs after the sign-off (`make kit-error`).
+`compare` answers which twin is faster: it solves every arc of the six cells of hd and hdll at
+one physical input edge (`--slew`, the real 20-80% time, default 100 ps, which is an index slew
+of 100 ps in hd and 133.3 ps in hdll) and load (`--load`, default 10 fF) at the nine automotive
+corners (`--corner` narrows them), and names the faster twin per arc and corner, or undecided
+where the margin (hdll - hd)/hd is smaller than the difference of the two libraries' median
+delay errors against their kits. It writes reports/compare.md (verdicts per corner, the largest
+margins each way, the worst and best corner of each arc, and the chapter's figures of both
+libraries side by side), reports/compare.csv with every row and reports/compare.svg. It reads
+signoff's reference CSVs and the effort CSVs of `fit --check`, so it runs after the sign-off
+(`make compare`). `compare --check` holds the solver's margin to ngspice on both plain netlists
+of one arc at a cold and a hot corner (reports/compare_check.md); `make check` runs it.
 `tables` scores the device-table lookup against ngspice DC points in reports/tables.md.
 `fit` gives the chapter's delay models (Reff, the 0.7 factor, gamma and the sizing of the
 pfet, p = CD/CG and the linear delay model) per cell and arc at -40, 27 and 125 C in
@@ -94,14 +107,17 @@ needs:
 
 Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands on signoff/pending, the list of what is not built or not met yet, each row
-with its reason. `skreff pending` refuses the list when a built accuracy check stands on it, the effort gate
-included.
+with its reason. `skreff pending` accepts only the forms that may stand there: a command or a
+Liberty group that is not built yet, the wildcard of a configuration that does not exist yet,
+signoff's own missing-cell rows, the named model misses (an effort pin, the edge capacitance
+rule) and a row whose reason starts with `tool:` where signoff itself is wrong. Any other row,
+and every accuracy check, fails CI.
 
 ## Tools
 
 | tool | used for |
 |---|---|
-| Rust (cargo) | skreff; crates nom, nalgebra, rayon, clap, anyhow, sha2, flate2 (hdll's gzip Liberty), serde_json (signoff's report.json) and plotters with its SVG backend only (the histograms) from the Rust crate registry, pinned by Cargo.lock |
+| Rust (cargo) | skreff; crates nom, nalgebra, rayon, clap, anyhow, sha2, flate2 (hdll's gzip Liberty), serde_json (signoff's report.json) and plotters with its SVG backend only (the histograms and the twin margins) from the Rust crate registry, pinned by Cargo.lock |
 | ngspice 45 | device sweeps and the reference transients |
 | sky130A in $PDK_ROOT (default /opt/pdk) | models (libs.tech/combined), cell SPICE, LEF and the kit Liberty header |
 | OpenSTA (`sta`) | reads every written Liberty; checks the load and slew limits |

@@ -206,6 +206,52 @@ edge misses at h = 9 by more than its mean does. A pin that misses stands on sig
 skreff:effort:LIB/CELL/PIN with its error, and its g and p are left out of the report and the
 CSV file. The run fails on a miss that is not listed and on a listed pin that holds.
 
+## Twin comparison
+
+`skreff compare` solves every arc of the six cells of both libraries at one physical point, an
+input edge of 100 ps from 20% to 80% of the swing and a load of 10 fF, at the nine automotive
+corners. Each output edge is taken at its slowest sensitising side state, as the Liberty takes
+it. The input edge is the same ramp in both libraries, so its index slew differs: the time
+between the library's slew thresholds over its slew_derate_from_library, 100 ps in hd (derate
+1.0) and 133.3 ps in hdll (derate 0.75). Output slews are reported as real 20-80% times, the
+measured slew times the derate, which the command refuses for a library whose slew thresholds
+are not 20% and 80%.
+
+The margin is (hdll - hd)/hd, positive where hd is faster. The plain netlists lack the layout
+parasitics that the kits' tables hold, and lack them by different amounts in the two libraries
+(design review 16), so a margin is only a verdict when it is larger than that difference. For
+each library and corner we take the median signed delay error of our library against the kit
+over the cell_rise and cell_fall rows of signoff's reference comparison
+(build/signoff/NAME/models/reference.CORNER.csv, read through the kit-error step, which holds
+its median to signoff's figure). The verdict is hd or hdll when the margin's magnitude is at
+least the difference of the two libraries' errors at that corner, and undecided below it or on
+a tie. Where either kit ships no tables at the corner, the line is the largest difference over
+the corners where both kits do, and the report names that corner. A corner that neither
+library's configurations list, a missing or garbled reference CSV and a row of the other
+library's cells are errors, never a verdict.
+
+| output | contents |
+|---|---|
+| reports/compare.md | per corner the two errors, the line and where it comes from, and how many arcs each twin wins or leaves undecided; the five largest margins each way; the worst and best corner of every arc in each library; the chapter's figures of both libraries side by side |
+| reports/compare.csv | every arc and corner: corner, cell, pin, output_edge, hd_ps, hdll_ps, margin_percent, hd_kit_error_percent, hdll_kit_error_percent (empty where the kit ships no tables), verdict |
+| reports/compare.svg | every margin per corner, coloured by verdict, over the undecided band |
+| reports/compare_check.md | the second source (`skreff compare --check`) |
+
+The chapter's figures in the report are those of `skreff fit` at tt at -40, 27 and 125 C:
+Reff·W of inv_1's nfet and pfet and gamma from the device tables, by the functions that fit
+uses, and tau, the FO4 delay, p of inv_1 and the mean g and p of every pin from
+build/fit/LIB/effort_CORNER.csv, which `skreff fit LIB --check` writes in `make check`. A pin
+that the effort gate holds back is shown as held back. Cell areas come from each kit's LEF.
+
+The second source runs in `make check`: ngspice solves both twins of inv_1 A-Y with a rising
+output on their plain netlists (decks/twin_transient.sp), every sensitising side state of both
+on one straight ramp whose 20-80% time is the physical edge, each into its own 10 fF, and takes
+each twin's slowest state. The ramp is written from the physical time alone, without the index
+slew, so a wrong derate or a library driven at its index slew shows up as a different margin.
+At tt_n40C_1v80 and tt_125C_1v80 the solver's margin must have ngspice's sign and lie within one
+percentage point of it. The two corners were picked because the arc's margin changes sign
+between them (hdll faster when cold, hd when hot), so a swap of the libraries fails at both.
+
 ## Checks
 
 | check | how | bound |
@@ -216,7 +262,8 @@ CSV file. The run fails on a miss that is not listed and on a listed pin that ho
 | written capacitance | `skreff verify`: capacitance, rise_capacitance and fall_capacitance of every input pin as the merged Liberty writes them; rise and fall must equal capacitance while the slow-swing rule stands, and capacitance must hold ngspice's largest slow rise and largest slow fall over the side states | equal to 1e-9; 3% or 0.1 fF |
 | timed paths | `skreff verify --paths`: OpenSTA (sta/paths.tcl) on the written Liberty against ngspice (decks/path_transient.sp) on the chains of tests/cases/paths, a rising and a falling input edge of 100 ps 20-80% | 10% a path (target 3%); stage errors reported |
 | effort prediction | `skreff fit hd --check` and `hdll`: mean g and p predict ngspice at h = 2, 6 and 9 for every input pin at -40, 27 and 125 C; inv_1's chain slope and FO4 delay against ngspice | 5% or 2 ps; slope 5% |
-| pending list | `skreff pending`: no built accuracy check (verify, fit, paths, accuracy, arcs, reference) and no wildcard of a built configuration | none |
+| twin margin | `skreff compare --check`: ngspice on both plain netlists of inv_1 A-Y rise at tt_n40C_1v80 and tt_125C_1v80, 100 ps 20-80% and 10 fF (reports/compare_check.md) | same sign, within one percentage point |
+| pending list | `skreff pending`: an allow-list. A `skreff:command:X` row while X is not a command of the binary, `NAME:*` while signoff/NAME.toml does not exist, signoff's `NAME:liberty:CELL/CORNER/present`, `skreff:effort:LIB/CELL/PIN`, `skreff:liberty:edge_capacitance`, `skreff:liberty:GROUP` for a group the writer does not write yet (leakage_power, internal_power), and a row of another signoff check of an existing configuration whose reason starts with `tool:`. arcs and reference items are refused even then | none |
 | table lookup | `skreff tables`: 200 off-grid ngspice DC points per device and corner, seed 1 (reports/tables.md) | a score against 1% |
 | Liberty read | OpenSTA reads every library, no warning | none |
 | limits | OpenSTA (sta/limits.tcl, once per written library) reports max_capacitance and max_transition violations past inv_1's limits | none |
