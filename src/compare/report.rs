@@ -82,7 +82,7 @@ pub fn render(rows: &[Row], extremes: &[Extremes], setting: &Setting) -> Result<
          no tables at a corner, the line is the largest difference measured at a corner where both kits ship tables, \
          and the table says where it was measured.\n"
     )?;
-    writeln!(text, "Run: `{}`, {}, {:.0} s wall. Every row is in reports/compare.csv; reports/compare.svg draws the margins.\n", setting.command, setting.date, setting.seconds)?;
+    writeln!(text, "Run: `{}`, {}, {:.1} s wall. Every row is in reports/compare.csv; reports/compare.svg draws the margins.\n", setting.command, setting.date, setting.seconds)?;
 
     // VERDICTS
     writeln!(text, "## Verdicts per corner\n")?;
