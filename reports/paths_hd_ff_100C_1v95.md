@@ -78,4 +78,4 @@ Made by `skreff verify --paths --lib hd --corner ff_100C_1v95` on 2026-12-20. Op
 | median stage error with the edge rule, % | 3.40 |
 | worst path error with the edge rule, % | 3.43 |
 | OpenSTA wall time, s (both runs) | 0.2 |
-| ngspice wall time, s (one model load included) | 19.3 |
+| ngspice wall time, s (one model load included) | 15.3 |

@@ -78,4 +78,4 @@ Made by `skreff verify --paths --lib hdll --corner tt_027C_1v80` on 2026-12-20. 
 | median stage error with the edge rule, % | 3.43 |
 | worst path error with the edge rule, % | 7.50 |
 | OpenSTA wall time, s (both runs) | 0.1 |
-| ngspice wall time, s (one model load included) | 9.3 |
+| ngspice wall time, s (one model load included) | 8.4 |
