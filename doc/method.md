@@ -368,11 +368,6 @@ mostly ngspice. An earlier run of commit b11dcb2 alone on two cores took 2024 s.
 CPU-seconds a library-corner, the 16 automotive library-corners add about 12 CPU-minutes where
 they would have added 47.
 
-A clean-clone run of commit a9ab803 (`skreff compare` and its second source) with an empty
-HOME under `taskset -c 0,1`, alone on the machine, 2026-12-20, took 1079 s and ended with SIGNOFF
-PASS for all four configurations: make test 247 s, libraries 182 s, verify 221 s, fit-check 277 s,
-compare-check 4 s, the four sign-off runs 144 s, kit-error and compare under a second each.
-
 Every accuracy figure stayed where it was. The worst share of the bound in
 reports/accuracy_LIB_CORNER.md is 0.200 to 0.344 for delay and slew and 0.311 to 0.438 for pin
 capacitance over the six library-corners in both runs, the same to the third decimal, and
@@ -393,3 +388,8 @@ hour earlier on a less loaded machine, at commit c75619c with the docs and the M
 but not committed, gave 219 and 42. The one run's
 counts after the speed work leave out its DC start, which its cell now solves once for every
 point of the arc and side state.
+
+A clean-clone run of commit a9ab803 (`skreff compare` and its second source) with an empty
+HOME under `taskset -c 0,1`, alone on the machine, 2026-12-20, took 1079 s and ended with SIGNOFF
+PASS for all four configurations: make test 247 s, libraries 182 s, verify 221 s, fit-check 277 s,
+compare-check 4 s, the four sign-off runs 144 s, kit-error and compare under a second each.
