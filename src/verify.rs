@@ -300,11 +300,15 @@ fn render_cells(cells: &[&Prepared], netlists: &[PathBuf], loads: bool) -> Resul
 }
 
 pub fn fill_template(template: &str, session: &Session, includes: &str, instances: &str, runs: &str) -> String {
-    let corner = &session.corner;
+    let template = template.replace("{lib}", session.lib.name());
+    fill_corner(&template, &session.corner, &session.kit.model_lib(), includes, instances, runs)
+}
+
+/// A deck template's corner, models and body, whatever library or cell its title names.
+pub fn fill_corner(template: &str, corner: &crate::corner::Corner, models: &Path, includes: &str, instances: &str, runs: &str) -> String {
     template
-        .replace("{lib}", session.lib.name())
         .replace("{corner}", &corner.name)
-        .replace("{models}", &session.kit.model_lib().display().to_string())
+        .replace("{models}", &models.display().to_string())
         .replace("{process}", &corner.process)
         .replace("{includes}", includes.trim_end())
         .replace("{temp}", &format!("{}", corner.temp))

@@ -117,16 +117,7 @@ pub fn render_deck(template: &str, models: &Path, corner: &Corner, twins: &[(Lib
     let runs = format!("tran 0.1p {stop:e} 0 0.5p\n{runs}rusage time");
 
     let cell = twins.first().map(|(_, prepared, _)| super::short_name(&prepared.cell.name)).unwrap_or("");
-    let deck = template
-        .replace("{cell}", cell)
-        .replace("{corner}", &corner.name)
-        .replace("{models}", &models.display().to_string())
-        .replace("{process}", &corner.process)
-        .replace("{includes}", includes.trim_end())
-        .replace("{temp}", &format!("{}", corner.temp))
-        .replace("{vdd}", &format!("{}", corner.vdd))
-        .replace("{instances}", instances.trim_end())
-        .replace("{runs}", runs.trim_end());
+    let deck = crate::verify::fill_corner(&template.replace("{cell}", cell), corner, models, &includes, &instances, &runs);
     Ok((deck, measured))
 }
 
