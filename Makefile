@@ -15,7 +15,7 @@ CONFIGURATIONS = hd hdll hd_automotive hdll_automotive
 VERIFY_POINTS ?= 3
 
 SKREFF = target/release/skreff
-SOURCES = $(wildcard src/*.rs) Cargo.toml Cargo.lock
+SOURCES = $(shell find src -name '*.rs') Cargo.toml Cargo.lock
 comma = ,
 empty =
 space = $(empty) $(empty)

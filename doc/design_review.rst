@@ -205,7 +205,7 @@ test comes with later work says which part brings it, and that part stands on si
      - high
      - Once the effort gate is built no skreff:command:fit row may stand; ``fit --check``
        exits non-zero on a miss that is not listed.
-     - ``skreff pending`` (src/pending.rs), which .ci/run calls, refuses skreff:command:fit
+     - ``skreff pending`` (src/checks/pending.rs), which .ci/run calls, refuses skreff:command:fit
        (tests/cases/pending/skreff_command_fit.txt); tests/effort.rs (an unlisted miss, a
        stale row and a tau miss fail the gate).
    * - 21

@@ -1,7 +1,7 @@
 use anyhow::{Context, Result, bail};
 use std::fmt::Write;
 
-use crate::logic::{Sense, parse_function};
+use crate::cell::logic::{Sense, parse_function};
 
 pub const MIN_MODEL_TEMPERATURE: f64 = -40.0;
 pub const MAX_MODEL_TEMPERATURE: f64 = 125.0;

@@ -2,11 +2,14 @@ use anyhow::{Context, Result, bail};
 use clap::{Parser, Subcommand};
 use std::path::PathBuf;
 
-use skreff::characterise::{Paths, Session};
-use skreff::corner::Corner;
-use skreff::kit::{Kit, Lib};
-use skreff::measure::Edge;
-use skreff::{netlist, sweep, tables, units, verify};
+use skreff::cell::corner::Corner;
+use skreff::cell::kit::{Kit, Lib};
+use skreff::cell::netlist;
+use skreff::checks::{lookup, verify};
+use skreff::solver::characterise::{Paths, Session};
+use skreff::solver::measure::Edge;
+use skreff::tables::sweep;
+use skreff::units;
 
 #[derive(Parser)]
 #[command(name = "skreff", version, about = "Cell characteriser for sky130_fd_sc_hd and sky130_fd_sc_hdll")]
@@ -143,13 +146,13 @@ enum Command {
         #[arg(long)]
         check: bool,
         /// pins held back from the effort figures stand here as skreff:effort:LIB/CELL/PIN
-        #[arg(long, default_value = skreff::pending::DEFAULT_PATH)]
+        #[arg(long, default_value = skreff::checks::pending::DEFAULT_PATH)]
         pending: PathBuf,
     },
     /// Time the solver against ngspice on the same points of the six hd cells at tt_027C_1v80
     Bench {
         /// points, spread evenly over every arc and input edge
-        #[arg(long, default_value_t = skreff::bench::DEFAULT_POINTS)]
+        #[arg(long, default_value_t = skreff::checks::bench::DEFAULT_POINTS)]
         points: usize,
         /// merged Liberty whose index bounds the points; default build/lib/hd/tt_027C_1v80.lib
         #[arg(long)]
@@ -194,7 +197,7 @@ enum Command {
     },
     /// Print the pending list and refuse rows that may never stand on it
     Pending {
-        #[arg(default_value = skreff::pending::DEFAULT_PATH)]
+        #[arg(default_value = skreff::checks::pending::DEFAULT_PATH)]
         file: PathBuf,
     },
 }
@@ -231,7 +234,7 @@ fn devices_of(root: &std::path::Path, kit: &Kit, paths: &Paths, libs: &[String],
     let mut devices = Vec::new();
     for name in libs {
         let lib = Lib::parse(name)?;
-        for key in skreff::characterise::cell_devices(kit, lib, &cell_list(root, lib, cells)?, paths, &mut say)? {
+        for key in skreff::solver::characterise::cell_devices(kit, lib, &cell_list(root, lib, cells)?, paths, &mut say)? {
             if !devices.contains(&key) {
                 devices.push(key);
             }
@@ -336,7 +339,7 @@ fn run() -> Result<()> {
             for edge in [Edge::Rise, Edge::Fall] {
                 for &state in &states {
                     let point = prepared.simulate(pin, output, edge, state, slew, load)?;
-                    let side = skreff::characterise::side_state_text(&prepared.inputs, pin, state);
+                    let side = skreff::solver::characterise::side_state_text(&prepared.inputs, pin, state);
                     if csv {
                         println!(
                             "{},{},{},{},{},{},{:.3},{:.4},{:.4},{:.4}",
@@ -379,8 +382,8 @@ fn run() -> Result<()> {
             let lib = Lib::parse(&lib)?;
             let cells = cell_list(&root, lib, &cells)?;
             let session = Session::new(kit, lib, corner.resolve()?, paths)?;
-            skreff::characterise::write_library(&session, &cells, &out, &mut say)?;
-            let points = skreff::refine::total_solved();
+            skreff::solver::characterise::write_library(&session, &cells, &out, &mut say)?;
+            let points = skreff::solver::refine::total_solved();
             let work = skreff::solver::total_work();
             say(format!(
                 "solved {} table points (grid {}, edge midpoints {}, centres {}) in {} transients: {} steps, {} rejected, {} Newton iterations, {} device evaluations",
@@ -409,7 +412,7 @@ fn run() -> Result<()> {
                     .join(format!("{}.lib", session.corner.name))
             });
             if timed_paths {
-                if !skreff::paths::run(&session, &liberty, &reports, &mut say)? {
+                if !skreff::checks::paths::run(&session, &liberty, &reports, &mut say)? {
                     bail!("a path misses 10% of ngspice; see the report");
                 }
                 return Ok(());
@@ -428,7 +431,7 @@ fn run() -> Result<()> {
 
             let devices = devices_of(&root, &kit, &paths, &lib, &[])?;
             let lib = lib.join(",");
-            let request = tables::Request {
+            let request = lookup::Request {
                 root: &root,
                 build: &cli.build,
                 kit: &kit,
@@ -439,12 +442,12 @@ fn run() -> Result<()> {
                 seed,
                 reports: &reports,
             };
-            let (path, met) = tables::run(&request)?;
+            let (path, met) = lookup::run(&request)?;
             say(format!("wrote {}: {}", path.display(), if met { "every figure meets 1%" } else { "a figure misses the 1% target" }));
         }
 
         Command::Fit { lib, corner, cells, reports, check, pending } => {
-            let names: Vec<String> = if corner.is_empty() { skreff::fit::CORNERS.iter().map(|c| c.to_string()).collect() } else { corner };
+            let names: Vec<String> = if corner.is_empty() { skreff::chapter::fit::CORNERS.iter().map(|c| c.to_string()).collect() } else { corner };
             let corners = names.iter().map(|name| Corner::parse(name)).collect::<Result<Vec<_>>>()?;
             for corner in &corners {
                 if let Some(note) = corner.extrapolation_note() {
@@ -454,17 +457,17 @@ fn run() -> Result<()> {
             let libs = lib.iter().map(|name| Lib::parse(name)).collect::<Result<Vec<_>>>()?;
             let started = std::time::Instant::now();
             if check {
-                let pending_text = skreff::pending::load(&root.join(&pending))?;
+                let pending_text = skreff::checks::pending::load(&root.join(&pending))?;
                 let command = format!("skreff fit {} --check --corner {}", libs.iter().map(|l| l.name()).collect::<Vec<_>>().join(","), names.join(","));
                 std::fs::create_dir_all(&reports)?;
                 let mut failures = Vec::new();
                 for &lib in &libs {
                     let complete = cells.is_empty();
                     let cells = cell_list(&root, lib, &cells)?;
-                    let library = skreff::effort::run(&root, &cli.build, &kit, lib, &corners, &cells, complete, &pending_text, &say)?;
-                    let text = skreff::effort::report(&library, &command, &verify::today(), started.elapsed().as_secs_f64())?;
+                    let library = skreff::chapter::effort::run(&root, &cli.build, &kit, lib, &corners, &cells, complete, &pending_text, &say)?;
+                    let text = skreff::chapter::effort::report(&library, &command, &verify::today(), started.elapsed().as_secs_f64())?;
                     let path = reports.join(format!("effort_{}.md", lib.name()));
-                    skreff::table::write_atomic(&path, text.as_bytes())?;
+                    skreff::files::write_atomic(&path, text.as_bytes())?;
                     say(format!("wrote {}", path.display()));
                     failures.extend(library.failures());
                 }
@@ -477,7 +480,7 @@ fn run() -> Result<()> {
             let mut fits = Vec::new();
             for &lib in &libs {
                 let cells = cell_list(&root, lib, &cells)?;
-                fits.push(skreff::fit::fit_library(&root, &cli.build, &kit, lib, &corners, &cells, &say)?);
+                fits.push(skreff::chapter::fit::fit_library(&root, &cli.build, &kit, lib, &corners, &cells, &say)?);
             }
             let seconds = started.elapsed().as_secs_f64();
             let command = format!("skreff fit {} --corner {}", libs.iter().map(|l| l.name()).collect::<Vec<_>>().join(","), names.join(","));
@@ -485,9 +488,9 @@ fn run() -> Result<()> {
             let mut missed = Vec::new();
             for (index, fit) in fits.iter().enumerate() {
                 let other = fits.iter().enumerate().find(|(i, _)| *i != index).map(|(_, f)| f);
-                let text = skreff::fit::report(fit, other, &command, &verify::today(), seconds)?;
+                let text = skreff::chapter::fit::report(fit, other, &command, &verify::today(), seconds)?;
                 let path = reports.join(format!("fit_{}.md", fit.lib));
-                skreff::table::write_atomic(&path, text.as_bytes())?;
+                skreff::files::write_atomic(&path, text.as_bytes())?;
                 say(format!("wrote {}", path.display()));
                 for corner in &fit.corners {
                     missed.extend(corner.checks.iter().filter(|c| !c.passed).map(|c| format!("{} {}: {}", fit.lib, corner.corner.name, c.what)));
@@ -509,11 +512,11 @@ fn run() -> Result<()> {
             if let Some(path) = &liberty {
                 command.push_str(&format!(" --liberty {}", path.display()));
             }
-            let liberty = liberty.unwrap_or_else(|| skreff::bench::liberty_path(&session));
+            let liberty = liberty.unwrap_or_else(|| skreff::checks::bench::liberty_path(&session));
             if let Some(path) = &before {
                 command.push_str(&format!(" --before {}", path.display()));
             }
-            let request = skreff::bench::Request {
+            let request = skreff::checks::bench::Request {
                 session: &session,
                 cells: &cells,
                 points,
@@ -522,7 +525,7 @@ fn run() -> Result<()> {
                 before: before.as_deref(),
                 command,
             };
-            if !skreff::bench::run(&request, &mut say)? {
+            if !skreff::checks::bench::run(&request, &mut say)? {
                 bail!("the solver or ngspice per process misses 5% or 2 ps against the ngspice loop, so the ratios mean nothing; see the report");
             }
         }
@@ -530,7 +533,7 @@ fn run() -> Result<()> {
         Command::KitError { lib, signoff, reports } => {
             for name in &lib {
                 let lib = Lib::parse(name)?;
-                skreff::kit_error::run(&root, &signoff, lib, &reports, &mut say)?;
+                skreff::checks::kit_error::run(&root, &signoff, lib, &reports, &mut say)?;
             }
         }
 
@@ -543,12 +546,12 @@ fn run() -> Result<()> {
                 if !corner.is_empty() || !cells.is_empty() {
                     bail!("--check runs its own arc and corners; drop --corner and --cells");
                 }
-                let checks = skreff::compare::check::run(&paths, &kit, physical_slew, load, &say)?;
+                let checks = skreff::chapter::compare::check::run(&paths, &kit, physical_slew, load, &say)?;
                 let command = format!("skreff compare --check --slew {slew} --load {load_text}");
-                let text = skreff::compare::check::report(&checks, physical_slew, load, &command, &verify::today())?;
+                let text = skreff::chapter::compare::check::report(&checks, physical_slew, load, &command, &verify::today())?;
                 std::fs::create_dir_all(&reports)?;
                 let path = reports.join("compare_check.md");
-                skreff::table::write_atomic(&path, text.as_bytes())?;
+                skreff::files::write_atomic(&path, text.as_bytes())?;
                 say(format!("wrote {} in {:.0} s", path.display(), started.elapsed().as_secs_f64()));
                 let missed: Vec<String> = checks
                     .iter()
@@ -556,29 +559,29 @@ fn run() -> Result<()> {
                     .map(|c| format!("{}: solver margin {:+.2}% against ngspice {:+.2}%", c.corner, c.solver_margin, c.ngspice_margin))
                     .collect();
                 if !missed.is_empty() {
-                    bail!("the twin margin misses ngspice (same sign, within {} point):\n  {}", skreff::compare::check::BOUND_POINTS, missed.join("\n  "));
+                    bail!("the twin margin misses ngspice (same sign, within {} point):\n  {}", skreff::chapter::compare::check::BOUND_POINTS, missed.join("\n  "));
                 }
                 return Ok(());
             }
-            let names: Vec<String> = if corner.is_empty() { skreff::compare::AUTOMOTIVE_CORNERS.iter().map(|c| c.to_string()).collect() } else { corner };
+            let names: Vec<String> = if corner.is_empty() { skreff::chapter::compare::AUTOMOTIVE_CORNERS.iter().map(|c| c.to_string()).collect() } else { corner };
             let corners = names.iter().map(|name| Corner::parse(name)).collect::<Result<Vec<_>>>()?;
-            let cells: Vec<String> = cell_list(&root, Lib::Hd, &cells)?.iter().map(|c| skreff::compare::short_name(c).to_string()).collect();
+            let cells: Vec<String> = cell_list(&root, Lib::Hd, &cells)?.iter().map(|c| skreff::chapter::compare::short_name(c).to_string()).collect();
             let mut command = format!("skreff compare --slew {slew} --load {load_text}");
-            if names.len() != skreff::compare::AUTOMOTIVE_CORNERS.len() {
+            if names.len() != skreff::chapter::compare::AUTOMOTIVE_CORNERS.len() {
                 command.push_str(&format!(" --corner {}", names.join(",")));
             }
-            let request = skreff::compare::Request { paths: &paths, kit: &kit, corners: &corners, cells: &cells, physical_slew, load };
-            let outputs = skreff::compare::Outputs { root: &root, signoff: &signoff, reports: &reports, command: &command };
-            skreff::compare::run(&request, &outputs, &say)?;
+            let request = skreff::chapter::compare::Request { paths: &paths, kit: &kit, corners: &corners, cells: &cells, physical_slew, load };
+            let outputs = skreff::chapter::compare::Outputs { root: &root, signoff: &signoff, reports: &reports, command: &command };
+            skreff::chapter::compare::run(&request, &outputs, &say)?;
         }
 
         Command::Pending { file } => {
-            let text = skreff::pending::load(&root.join(&file))?;
+            let text = skreff::checks::pending::load(&root.join(&file))?;
             print!("{text}");
             if !text.is_empty() && !text.ends_with('\n') {
                 println!();
             }
-            let rows = skreff::pending::check(&text, &root).with_context(|| file.display().to_string())?;
+            let rows = skreff::checks::pending::check(&text, &root).with_context(|| file.display().to_string())?;
             println!("{}: {rows} rows, none refused", file.display());
         }
     }

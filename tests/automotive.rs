@@ -1,10 +1,10 @@
 mod common;
 
-use skreff::characterise::{Paths, Session};
-use skreff::corner::Corner;
-use skreff::kit::{Kit, Lib};
-use skreff::measure::Edge;
-use skreff::verify::{self, Case};
+use skreff::cell::corner::Corner;
+use skreff::cell::kit::{Kit, Lib};
+use skreff::checks::verify::{self, Case};
+use skreff::solver::characterise::{Paths, Session};
+use skreff::solver::measure::Edge;
 use common::{root, scratch_dir};
 
 // The table point at which `skreff lib --lib hd --corner ss_n40C_1v60` stopped: a_109_297# of

@@ -4,13 +4,13 @@ use std::collections::BTreeSet;
 use std::path::PathBuf;
 use std::sync::OnceLock;
 
-use skreff::bench::{self, Summary, Way, arc_edges, draw, point_deck, worst_share};
-use skreff::characterise::{Paths, Prepared, Session};
-use skreff::corner::Corner;
-use skreff::kit::{Kit, Lib};
-use skreff::measure::Edge;
+use skreff::cell::corner::Corner;
+use skreff::cell::kit::{Kit, Lib};
+use skreff::checks::bench::{self, Summary, Way, arc_edges, draw, point_deck, worst_share};
+use skreff::checks::verify::{Case, TEMPLATE_PATH};
 use skreff::solver::Work;
-use skreff::verify::{Case, TEMPLATE_PATH};
+use skreff::solver::characterise::{Paths, Prepared, Session};
+use skreff::solver::measure::Edge;
 use common::{root, scratch_dir, skreff_in};
 
 const CELLS: [&str; 6] = ["inv_1", "inv_4", "nand2_2", "nor3_1", "a21oi_1", "o21ai_1"];

@@ -3,14 +3,14 @@ mod common;
 use std::path::Path;
 use std::process::{Command, Output};
 
-use skreff::characterise::{self, ArcPoint, Paths, Prepared, Session};
-use skreff::corner::Corner;
-use skreff::kit::{Kit, Lib};
+use skreff::cell::corner::Corner;
+use skreff::cell::kit::{Kit, Lib};
+use skreff::cell::logic::{parse_function, truth_table_of};
+use skreff::cell::netlist;
 use skreff::liberty;
-use skreff::logic::{parse_function, truth_table_of};
-use skreff::measure::{Edge, Timing};
-use skreff::netlist;
-use skreff::sweep;
+use skreff::solver::characterise::{self, ArcPoint, Paths, Prepared, Session};
+use skreff::solver::measure::{Edge, Timing};
+use skreff::tables::sweep;
 use common::{measured, root, scratch_dir};
 
 const CORNER: &str = "tt_027C_1v80";

@@ -3,12 +3,12 @@ mod common;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use skreff::characterise::{self, Paths, Session};
-use skreff::compare::{self, Arc, Basis, KitErrors, Line, Row, Solved, Verdict, check};
-use skreff::corner::Corner;
-use skreff::kit::{self, Kit, Lib};
-use skreff::measure::{Edge, Thresholds};
+use skreff::cell::corner::Corner;
+use skreff::cell::kit::{self, Kit, Lib};
+use skreff::chapter::compare::{self, Arc, Basis, KitErrors, Line, Row, Solved, Verdict, check};
 use skreff::solver::Waveform;
+use skreff::solver::characterise::{self, Paths, Session};
+use skreff::solver::measure::{Edge, Thresholds};
 use common::{root, scratch_dir};
 
 fn thresholds(lib: Lib) -> Thresholds {

@@ -2,13 +2,13 @@ mod common;
 
 use std::sync::OnceLock;
 
-use skreff::characterise::{Paths, Session};
-use skreff::compare::figures::{self, CornerFigures, LibraryFigures, PinFigures};
-use skreff::corner::Corner;
-use skreff::effort;
-use skreff::fit;
-use skreff::kit::{Kit, Lib};
-use skreff::netlist::Polarity;
+use skreff::cell::corner::Corner;
+use skreff::cell::kit::{Kit, Lib};
+use skreff::cell::netlist::Polarity;
+use skreff::chapter::compare::figures::{self, CornerFigures, LibraryFigures, PinFigures};
+use skreff::chapter::effort;
+use skreff::chapter::fit;
+use skreff::solver::characterise::{Paths, Session};
 use common::{root, scratch_dir};
 
 const CASES: &str = "tests/cases/compare/figures";
@@ -299,7 +299,7 @@ fn project(lib: Lib) -> &'static LibraryFigures {
 
 #[test]
 fn gather_reads_both_libraries_of_the_project() {
-    let pending = std::fs::read_to_string(root().join(skreff::pending::DEFAULT_PATH)).unwrap();
+    let pending = std::fs::read_to_string(root().join(skreff::checks::pending::DEFAULT_PATH)).unwrap();
     for lib in [Lib::Hd, Lib::Hdll] {
         let figures = project(lib);
         let held_back = effort::listed_pins(&pending, lib.name()).unwrap();

@@ -2,11 +2,11 @@ mod common;
 
 use std::path::PathBuf;
 
-use skreff::characterise::{Paths, Prepared, Session};
-use skreff::corner::Corner;
-use skreff::kit::{Kit, Lib};
-use skreff::measure::Edge;
+use skreff::cell::corner::Corner;
+use skreff::cell::kit::{Kit, Lib};
 use skreff::solver::MAX_EXCESS;
+use skreff::solver::characterise::{Paths, Prepared, Session};
+use skreff::solver::measure::Edge;
 use common::{root, scratch_dir};
 
 const CELLS: [&str; 6] = ["inv_1", "nand2_2", "inv_4", "nor3_1", "a21oi_1", "o21ai_1"];

@@ -1,12 +1,12 @@
 mod common;
 
 
-use skreff::corner::Corner;
-use skreff::effort::{self, Chain, CornerEffort, EdgeEffort, LibraryEffort, MeanPrediction, PinEffort, Prediction, Verdict};
-use skreff::kit::Lib;
-use skreff::logic::Sense;
-use skreff::measure::Edge;
-use skreff::netlist::{self, Subckt};
+use skreff::cell::corner::Corner;
+use skreff::cell::kit::Lib;
+use skreff::cell::logic::Sense;
+use skreff::cell::netlist::{self, Subckt};
+use skreff::chapter::effort::{self, Chain, CornerEffort, EdgeEffort, LibraryEffort, MeanPrediction, PinEffort, Prediction, Verdict};
+use skreff::solver::measure::Edge;
 use common::{scratch_dir, skreff_in};
 
 fn close(got: f64, want: f64, relative: f64, what: &str) {
@@ -177,10 +177,10 @@ fn chain_slope_over_seven_fanouts() {
 #[test]
 fn ngspice_result_missing_or_failed_fails() {
     let log = "EFFORT 0 4.1e-11\nEFFORT 2 5.0e-11\n";
-    let error = format!("{:#}", skreff::verify::parse_tagged(log, "EFFORT", 3, 1).unwrap_err());
+    let error = format!("{:#}", skreff::checks::verify::parse_tagged(log, "EFFORT", 3, 1).unwrap_err());
     assert!(error.contains("no result for point 1"), "{error}");
     let failed = "EFFORT 0 4.1e-11\nEFFORT 1 $&d1\n";
-    assert!(skreff::verify::parse_tagged(failed, "EFFORT", 2, 1).is_err());
+    assert!(skreff::checks::verify::parse_tagged(failed, "EFFORT", 2, 1).is_err());
 }
 
 // PENDING

@@ -1,9 +1,9 @@
 mod common;
 
 
-use skreff::fit::{self, Factor, FactorPoint, SizingPoint};
-use skreff::measure::Edge;
-use skreff::netlist::{self, Mosfet, Subckt};
+use skreff::cell::netlist::{self, Mosfet, Subckt};
+use skreff::chapter::fit::{self, Factor, FactorPoint, SizingPoint};
+use skreff::solver::measure::Edge;
 use common::{root, scratch_dir, skreff_in};
 
 fn close(got: f64, want: f64, relative: f64, what: &str) {

@@ -2,12 +2,12 @@ mod common;
 
 use std::path::Path;
 
-use skreff::characterise::{Paths, Prepared, Session};
-use skreff::corner::Corner;
-use skreff::kit::{Kit, Lib};
-use skreff::measure::Edge;
-use skreff::netlist::{self, Subckt};
-use skreff::sweep;
+use skreff::cell::corner::Corner;
+use skreff::cell::kit::{Kit, Lib};
+use skreff::cell::netlist::{self, Subckt};
+use skreff::solver::characterise::{Paths, Prepared, Session};
+use skreff::solver::measure::Edge;
+use skreff::tables::sweep;
 use common::{measured, root, scratch_dir};
 
 const CORNER: &str = "tt_027C_1v80";

@@ -1,6 +1,6 @@
 use std::path::{Path, PathBuf};
 
-use skreff::kit::{self, Kit, Lib};
+use skreff::cell::kit::{self, Kit, Lib};
 use skreff::liberty;
 
 fn test_file(relative: &str) -> PathBuf {
@@ -149,7 +149,7 @@ fn absent_cell_function_fails() {
 fn refinement_starts_from_the_kit_slews() {
     let (text, path) = kit_liberty(Lib::Hd);
     let table = liberty::read_table(&text, &path, "sky130_fd_sc_hd__inv_1", "A", "cell_rise").unwrap();
-    assert_eq!(table.index_1, skreff::refine::KIT_SLEWS);
+    assert_eq!(table.index_1, skreff::solver::refine::KIT_SLEWS);
 }
 
 #[test]
@@ -168,7 +168,7 @@ fn hdll_inv_1_through_gzip() {
     assert_eq!(liberty::read_function(&text, &path, "sky130_fd_sc_hdll__inv_1", "Y").unwrap(), "(!A)");
     assert_eq!(liberty::read_capacitance(&text, &path, "sky130_fd_sc_hdll__inv_1", "A").unwrap(), 0.002344);
     let table = liberty::read_table(&text, &path, "sky130_fd_sc_hdll__inv_1", "A", "cell_rise").unwrap();
-    assert_eq!(table.index_1, skreff::refine::KIT_SLEWS);
+    assert_eq!(table.index_1, skreff::solver::refine::KIT_SLEWS);
     assert!(table.values.iter().flatten().all(|value| *value > 0.0));
 }
 

@@ -3,8 +3,8 @@ mod common;
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use skreff::kit::Lib;
-use skreff::kit_error::{self, Reading, Row, Table, bin, percentile, read_rows, summarise};
+use skreff::cell::kit::Lib;
+use skreff::checks::kit_error::{self, Reading, Row, Table, bin, percentile, read_rows, summarise};
 
 use common::scratch_dir;
 
@@ -162,7 +162,7 @@ fn fixture_project_writes_report_and_plot() {
     let text = fs::read_to_string(root.join("reports/kit_error_hd.md")).unwrap();
     assert!(text.starts_with("# Kit error of sky130_fd_sc_hd\n"));
     assert!(text.contains("`skreff kit-error --lib hd`"));
-    assert!(text.contains(&skreff::verify::today()));
+    assert!(text.contains(&skreff::checks::verify::today()));
     assert!(text.contains("| tt_027C_1v80 | hd | 6 | 7.5000 | 7.5004 |"), "{text}");
     assert!(text.contains("| ff_n40C_1v95 | hd_automotive | 2 | 12.5000 | 12.5003 |"), "{text}");
     assert!(text.contains("| tt_125C_1v80 | hd_automotive | the kit ships none of its cells at tt, 1.8 V, 125 C |"), "{text}");

@@ -1,8 +1,8 @@
+use skreff::cell::logic::Sense;
 use skreff::liberty::{
     Arc, Cell, Conditions, HeaderUnits, InputPin, OutputPin, bilinear, library_footer, number, read_capacitance,
     read_function, read_header, read_pin_number, read_table, write_cell, write_header,
 };
-use skreff::logic::Sense;
 
 const KIT_LIBRARY: &str = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
 const WRITTEN: &str = "skreff_test.lib";

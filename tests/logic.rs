@@ -1,4 +1,4 @@
-use skreff::logic::{Sense, TruthTable, parse_function, truth_table_of};
+use skreff::cell::logic::{Sense, TruthTable, parse_function, truth_table_of};
 
 fn names(list: &[&str]) -> Vec<String> {
     list.iter().map(|name| name.to_string()).collect()

@@ -1,7 +1,7 @@
-use skreff::characterise::{ArcPoint, input_edge_for, slowest, solve_load};
-use skreff::logic::Sense;
-use skreff::measure::{Edge, Thresholds, Timing, crossing, timing};
+use skreff::cell::logic::Sense;
 use skreff::solver::Waveform;
+use skreff::solver::characterise::{ArcPoint, input_edge_for, slowest, solve_load};
+use skreff::solver::measure::{Edge, Thresholds, Timing, crossing, timing};
 
 fn hd() -> Thresholds {
     Thresholds {

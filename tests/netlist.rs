@@ -2,8 +2,8 @@ mod common;
 
 use std::path::{Path, PathBuf};
 
-use skreff::kit::{Kit, Lib};
-use skreff::netlist::{self, DeviceKey, ExtractOutcome, Polarity, Subckt};
+use skreff::cell::kit::{Kit, Lib};
+use skreff::cell::netlist::{self, DeviceKey, ExtractOutcome, Polarity, Subckt};
 use common::{scratch_dir};
 
 fn test_file(relative: &str) -> PathBuf {

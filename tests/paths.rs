@@ -3,15 +3,15 @@ mod common;
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use skreff::characterise::Prepared;
-use skreff::liberty::{Arc, Cell, Conditions, HeaderUnits, InputPin, OutputPin, library_footer, write_cell, write_header};
-use skreff::logic::Sense;
-use skreff::measure::{Edge, Thresholds};
-use skreff::paths::{
+use skreff::cell::logic::Sense;
+use skreff::checks::paths::{
     self, Chain, Net, Stage, edge_capacitance_liberty, input_transition, parse_chain, parse_path_results, parse_sta_path, path_error, sta_blocks,
 };
+use skreff::checks::verify::worst_index;
+use skreff::liberty::{Arc, Cell, Conditions, HeaderUnits, InputPin, OutputPin, library_footer, write_cell, write_header};
 use skreff::solver::Waveform;
-use skreff::verify::worst_index;
+use skreff::solver::characterise::Prepared;
+use skreff::solver::measure::{Edge, Thresholds};
 use common::{scratch_dir};
 
 fn case(relative: &str) -> String {

@@ -1,9 +1,9 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+use skreff::cell::logic::Sense;
+use skreff::checks::pending::{self, BUILT_COMMANDS, Offence, UNBUILT_LIBERTY_GROUPS};
 use skreff::liberty::{Arc, Cell, InputPin, OutputPin, write_cell};
-use skreff::logic::Sense;
-use skreff::pending::{self, BUILT_COMMANDS, Offence, UNBUILT_LIBERTY_GROUPS};
 
 const CONFIGURATION: &str = r#"include = "signoff/hd.limits.toml"
 

@@ -2,7 +2,7 @@ use anyhow::{Result, bail};
 use std::collections::HashSet;
 use std::sync::Mutex;
 
-use skreff::refine::{Axis, KIT_SLEWS, MAX_POINTS, geometric, initial_loads, interval_miss, refine};
+use skreff::solver::refine::{Axis, KIT_SLEWS, MAX_POINTS, geometric, initial_loads, interval_miss, refine};
 
 const MAX_LOAD: f64 = 0.12;
 

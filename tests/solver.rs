@@ -2,10 +2,10 @@ use std::collections::HashMap;
 use std::sync::Arc;
 
 use nalgebra::{DMatrix, DVector};
-use skreff::measure::{self, Edge};
-use skreff::netlist::{DeviceKey, Mosfet, Polarity, Subckt};
+use skreff::cell::netlist::{DeviceKey, Mosfet, Polarity, Subckt};
+use skreff::solver::measure::{self, Edge};
 use skreff::solver::{Circuit, MAX_STEPS, Settings, TableSet, Trace, Waveform, solve_in_place};
-use skreff::table::{self, DeviceTable, TableData, TableHeader};
+use skreff::tables::table::{self, DeviceTable, TableData, TableHeader};
 
 const VDD: f64 = 1.8;
 const RESISTANCE: f64 = 10e3;

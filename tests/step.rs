@@ -2,11 +2,11 @@ mod common;
 
 use std::path::Path;
 
-use skreff::characterise::{Paths, Prepared, Session};
-use skreff::corner::Corner;
-use skreff::kit::{Kit, Lib};
-use skreff::measure::Edge;
-use skreff::verify::{self, Case};
+use skreff::cell::corner::Corner;
+use skreff::cell::kit::{Kit, Lib};
+use skreff::checks::verify::{self, Case};
+use skreff::solver::characterise::{Paths, Prepared, Session};
+use skreff::solver::measure::Edge;
 use common::{root, scratch_dir};
 
 fn session(build: &Path) -> Session {

@@ -2,10 +2,10 @@ mod common;
 
 use std::path::{Path, PathBuf};
 
-use skreff::kit::Kit;
-use skreff::netlist::DeviceKey;
-use skreff::sweep::{self, Job, SweepRequest};
-use skreff::table::{self, MAX_FILE_BYTES};
+use skreff::cell::kit::Kit;
+use skreff::cell::netlist::DeviceKey;
+use skreff::tables::sweep::{self, Job, SweepRequest};
+use skreff::tables::table::{self, MAX_FILE_BYTES};
 use common::{scratch_dir};
 
 fn case(name: &str) -> String {
@@ -192,7 +192,7 @@ fn sweep_without_kit_fails() {
 #[test]
 fn integral_of_a_constant_capacitance_is_c_times_v() {
     let samples: Vec<(f64, f64)> = (-10..=20).map(|k| (k as f64 * 0.05, 2e-16)).collect();
-    let integral = skreff::sweep::Integral::new(&samples, "test capacitance").unwrap();
+    let integral = skreff::tables::sweep::Integral::new(&samples, "test capacitance").unwrap();
     assert_eq!(integral.at(0.0).unwrap(), 0.0);
     assert!((integral.at(1.0).unwrap() - 2e-16).abs() < 1e-28);
     assert!((integral.at(-0.5).unwrap() + 1e-16).abs() < 1e-28);
@@ -203,8 +203,8 @@ fn integral_of_a_constant_capacitance_is_c_times_v() {
 #[test]
 fn integral_with_a_gap_or_without_zero_volts_fails() {
     let gap: Vec<(f64, f64)> = (-10..=20).filter(|k| *k != 7).map(|k| (k as f64 * 0.05, 2e-16)).collect();
-    assert!(skreff::sweep::Integral::new(&gap, "test capacitance").unwrap_err().to_string().contains("no sample"));
+    assert!(skreff::tables::sweep::Integral::new(&gap, "test capacitance").unwrap_err().to_string().contains("no sample"));
     let positive: Vec<(f64, f64)> = (2..=20).map(|k| (k as f64 * 0.05, 2e-16)).collect();
-    assert!(skreff::sweep::Integral::new(&positive, "test capacitance").is_err());
-    assert!(skreff::sweep::Integral::new(&[], "test capacitance").is_err());
+    assert!(skreff::tables::sweep::Integral::new(&positive, "test capacitance").is_err());
+    assert!(skreff::tables::sweep::Integral::new(&[], "test capacitance").is_err());
 }

@@ -1,7 +1,7 @@
 mod common;
 
-use skreff::netlist::Polarity;
-use skreff::table::{self, Curve, DeviceTable, Lookup, MAX_FILE_BYTES, Surface, TableData, TableHeader, monotone_slopes};
+use skreff::cell::netlist::Polarity;
+use skreff::tables::table::{self, Curve, DeviceTable, Lookup, MAX_FILE_BYTES, Surface, TableData, TableHeader, monotone_slopes};
 use common::{scratch_dir};
 
 const STEP: f64 = 1e-6;
@@ -585,7 +585,7 @@ fn file_at_limit_fails_on_its_data_not_its_size() {
 fn load_round_trips_and_names_missing_file() {
     let dir = scratch_dir("table_load");
     let path = dir.join("device.tbl");
-    table::write_atomic(&path, &encoded()).unwrap();
+    skreff::files::write_atomic(&path, &encoded()).unwrap();
     let table = table::load(&path).unwrap();
     assert_eq!(table.device, header().device);
 

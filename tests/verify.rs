@@ -1,8 +1,8 @@
 use skreff::rng::SplitMix;
-use skreff::measure::Edge;
-use skreff::measure::Timing;
+use skreff::solver::measure::Edge;
+use skreff::solver::measure::Timing;
 use skreff::liberty::read_header;
-use skreff::verify::{
+use skreff::checks::verify::{
     Case, PinCase, WrittenPin, capacitance_error, draw_points, edge_capacitance, edge_rule, load_unit_farads, median, misses_bound, normalised_error,
     parse_pin_charges, parse_results, read_written_pin, same_written, worst_index, written_check,
 };

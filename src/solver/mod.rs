@@ -1,11 +1,15 @@
+pub mod characterise;
+pub mod measure;
+pub mod refine;
+
 use anyhow::{Context, Result, bail};
 use nalgebra::{DMatrix, DVector};
 use std::collections::HashMap;
 use std::sync::Arc;
 use std::sync::atomic::{AtomicU64, Ordering};
 
-use crate::netlist::{Polarity, Subckt};
-use crate::table::DeviceTable;
+use crate::cell::netlist::{Polarity, Subckt};
+use crate::tables::table::DeviceTable;
 
 pub type TableSet = HashMap<String, Arc<DeviceTable>>;
 
@@ -145,7 +149,7 @@ fn evaluate_into(table: &DeviceTable, polarity: Polarity, multiplier: f64, v: [f
     let sample = table.sample(vgs, vds, vsb)?;
 
     // entries in the turned order: drain, gate, source, bulk
-    let partials = |l: &crate::table::Lookup| -> [f64; 4] { [l.d_vds, l.d_vgs, -l.d_vgs - l.d_vds + l.d_vsb, -l.d_vsb] };
+    let partials = |l: &crate::tables::table::Lookup| -> [f64; 4] { [l.d_vds, l.d_vgs, -l.d_vgs - l.d_vds + l.d_vsb, -l.d_vsb] };
     let mut position = [D, G, S, B];
     position[drain] = D;
     position[source] = S;

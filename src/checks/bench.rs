@@ -6,12 +6,12 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::time::Instant;
 
-use crate::characterise::{Prepared, Session, side_state_text};
+use crate::checks::verify::{self, BOUND_PS, BOUND_SHARE, Case};
 use crate::liberty;
-use crate::measure::Edge;
 use crate::rng::SplitMix;
 use crate::solver::Work;
-use crate::verify::{self, BOUND_PS, BOUND_SHARE, Case};
+use crate::solver::characterise::{Prepared, Session, side_state_text};
+use crate::solver::measure::Edge;
 
 pub const SEED: u64 = 1;
 pub const DEFAULT_POINTS: usize = 104;
@@ -352,7 +352,7 @@ pub struct Request<'a> {
 
 /// One point's figures from each way.
 struct Point {
-    process: Option<crate::measure::Timing>,
+    process: Option<crate::solver::measure::Timing>,
     process_seconds: f64,
 }
 
@@ -533,9 +533,9 @@ pub fn run(request: &Request, say: &mut dyn FnMut(String)) -> Result<bool> {
     let text = report(&figures)?;
     fs::create_dir_all(request.reports)?;
     let summary_path = request.reports.join(SUMMARY_NAME);
-    crate::table::write_atomic(&summary_path, summary.to_csv().as_bytes())?;
+    crate::files::write_atomic(&summary_path, summary.to_csv().as_bytes())?;
     let report_path = request.reports.join(REPORT_NAME);
-    crate::table::write_atomic(&report_path, text.as_bytes())?;
+    crate::files::write_atomic(&report_path, text.as_bytes())?;
     let (loop_ratio, process_ratio) = summary.ratios();
     say(format!(
         "wrote {} and {}: solver {:.2} ms, ngspice loop {:.2} ms ({:.1}x), ngspice per process {:.0} ms ({:.0}x) per point; worst {:.2} of 5% or 2 ps",

@@ -2,7 +2,7 @@ use anyhow::{Context, Result, bail};
 use std::fmt;
 use std::path::Path;
 
-use crate::corner::Corner;
+use crate::cell::corner::Corner;
 
 pub const DEFAULT_PATH: &str = "signoff/pending";
 

@@ -5,10 +5,10 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use crate::corner::Corner;
-use crate::kit::Kit;
-use crate::netlist::{DeviceKey, Polarity};
-use crate::table::{self, TableData, TableHeader};
+use crate::cell::corner::Corner;
+use crate::cell::kit::Kit;
+use crate::cell::netlist::{DeviceKey, Polarity};
+use crate::tables::table::{self, TableData, TableHeader};
 
 pub const TEMPLATE_PATH: &str = "decks/device_sweep.sp";
 const SWEEP_START: f64 = -2.4;
@@ -508,7 +508,7 @@ pub fn sweep(request: &SweepRequest) -> Result<Vec<PathBuf>> {
             data.qs.push(part.qs);
         }
         let bytes = table::encode(&data)?;
-        table::write_atomic(path, &bytes)?;
+        crate::files::write_atomic(path, &bytes)?;
         written.push(path.clone());
     }
     fs::remove_dir_all(folder).ok();

@@ -7,16 +7,16 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::sync::Arc;
 
-use crate::characterise::{self, Prepared, Session};
-use crate::corner::Corner;
-use crate::measure::{self, Edge};
-use crate::netlist::{self, DeviceKey, Mosfet, Polarity, Subckt};
-use crate::refine;
+use crate::cell::corner::Corner;
+use crate::cell::netlist::{self, DeviceKey, Mosfet, Polarity, Subckt};
+use crate::checks::lookup;
+use crate::checks::verify::{self, Case};
+use crate::solver::characterise::{self, Prepared, Session};
+use crate::solver::measure::{self, Edge};
+use crate::solver::refine;
 use crate::solver::{Circuit, Settings, TableSet, Waveform};
-use crate::sweep;
-use crate::table::{self, DeviceTable};
-use crate::tables;
-use crate::verify::{self, Case};
+use crate::tables::sweep;
+use crate::tables::table::{self, DeviceTable};
 
 pub const CORNERS: [&str; 3] = ["tt_n40C_1v80", "tt_027C_1v80", "tt_125C_1v80"];
 pub const FACTOR_FANOUTS: [f64; 5] = [1.0, 2.0, 4.0, 6.0, 8.0];
@@ -391,7 +391,7 @@ pub fn output_capacitance_at(prepared: &Prepared, output: &str, vector: usize) -
     let width = vdd / INTERVALS as f64;
     let mut total = 0.0;
     for interval in 0..INTERVALS {
-        for (node, weight) in tables::GAUSS_NODES.iter().zip(tables::GAUSS_WEIGHTS) {
+        for (node, weight) in lookup::GAUSS_NODES.iter().zip(lookup::GAUSS_WEIGHTS) {
             let bias = width * (interval as f64 + node);
 
             // internal nodes at DC with the output forced
@@ -735,14 +735,14 @@ impl CrossCheck {
 
 /// IDSAT of each device from an ngspice operating point at |Vgs| = |Vds| = VDD.
 pub fn ngspice_idsat(session: &Session, devices: &[DeviceKey]) -> Result<Vec<f64>> {
-    let template_path = session.paths.root.join(tables::TEMPLATE_PATH);
+    let template_path = session.paths.root.join(lookup::TEMPLATE_PATH);
     let template = fs::read_to_string(&template_path).with_context(|| format!("missing {}", template_path.display()))?;
-    let runs = [tables::Bias { vgs: session.corner.vdd, vds: session.corner.vdd, vsb: 0.0 }];
-    let deck = tables::render(&template, &session.kit, &session.corner, devices, &runs)?;
+    let runs = [lookup::Bias { vgs: session.corner.vdd, vds: session.corner.vdd, vsb: 0.0 }];
+    let deck = lookup::render(&template, &session.kit, &session.corner, devices, &runs)?;
     let folder = verify::run_folder(session, "fit_idsat")?;
     let log = sweep::run_ngspice(&folder, &deck)?;
     sweep::check_temperatures(&log, &[session.corner.temp])?;
-    let printed = tables::parse_output(&log, 1, &tables::printed_names(devices))?;
+    let printed = lookup::parse_output(&log, 1, &lookup::printed_names(devices))?;
     let per_device = (printed[0].len() - 3) / devices.len();
     let currents = (0..devices.len()).map(|i| printed[0][3 + i * per_device].abs()).collect();
     fs::remove_dir_all(&folder).ok();
@@ -787,7 +787,7 @@ pub fn ngspice_output_capacitance(session: &Session, cells: &[&Prepared], cases:
     let width = vdd / INTERVALS as f64;
     let mut biases = Vec::new();
     for interval in 0..INTERVALS {
-        for (node, weight) in tables::GAUSS_NODES.iter().zip(tables::GAUSS_WEIGHTS) {
+        for (node, weight) in lookup::GAUSS_NODES.iter().zip(lookup::GAUSS_WEIGHTS) {
             biases.push((width * (interval as f64 + node), weight * width));
         }
     }
@@ -1468,7 +1468,7 @@ pub fn parse_csv_gamma(text: &str) -> Option<f64> {
 }
 
 /// Fits every corner of a library, writes the CSV files; returns the fits.
-pub fn fit_library(root: &Path, build: &Path, kit: &crate::kit::Kit, lib: crate::kit::Lib, corners: &[Corner], cells: &[String], say: &(dyn Fn(String) + Sync)) -> Result<LibraryFit> {
+pub fn fit_library(root: &Path, build: &Path, kit: &crate::cell::kit::Kit, lib: crate::cell::kit::Lib, corners: &[Corner], cells: &[String], say: &(dyn Fn(String) + Sync)) -> Result<LibraryFit> {
     let paths = characterise::Paths { root: root.to_path_buf(), build: build.to_path_buf() };
     if !cells.contains(&lib.full_cell("inv_1")) {
         bail!("fit needs inv_1 among the cells: the 0.7 factor, gamma and the sizing pair come from it");
@@ -1479,14 +1479,14 @@ pub fn fit_library(root: &Path, build: &Path, kit: &crate::kit::Kit, lib: crate:
     for fit in &fits {
         let path = csv_path(build, lib.name(), &fit.corner.name);
         fs::create_dir_all(path.parent().unwrap())?;
-        table::write_atomic(&path, csv(fit)?.as_bytes())?;
+        crate::files::write_atomic(&path, csv(fit)?.as_bytes())?;
         say(format!("wrote {}", path.display()));
     }
     Ok(LibraryFit { lib: lib.name().to_string(), corners: fits })
 }
 
 /// One piece of work per corner of a library, the corners in parallel.
-pub fn each_corner<T: Send>(paths: &characterise::Paths, kit: &crate::kit::Kit, lib: crate::kit::Lib, corners: &[Corner], what: &str, work: &(dyn Fn(&Session) -> Result<T> + Sync)) -> Result<Vec<T>> {
+pub fn each_corner<T: Send>(paths: &characterise::Paths, kit: &crate::cell::kit::Kit, lib: crate::cell::kit::Lib, corners: &[Corner], what: &str, work: &(dyn Fn(&Session) -> Result<T> + Sync)) -> Result<Vec<T>> {
     corners
         .par_iter()
         .map(|corner| {
@@ -1498,7 +1498,7 @@ pub fn each_corner<T: Send>(paths: &characterise::Paths, kit: &crate::kit::Kit, 
 
 /// Tables of the cells' devices at every corner, one sweep per process with all its
 /// temperatures, so that no two sweeps share a run folder.
-pub fn sweep_corners(paths: &characterise::Paths, kit: &crate::kit::Kit, lib: crate::kit::Lib, corners: &[Corner], cells: &[String], say: &(dyn Fn(String) + Sync)) -> Result<()> {
+pub fn sweep_corners(paths: &characterise::Paths, kit: &crate::cell::kit::Kit, lib: crate::cell::kit::Lib, corners: &[Corner], cells: &[String], say: &(dyn Fn(String) + Sync)) -> Result<()> {
     let root = paths.root.as_path();
     let devices = characterise::cell_devices(kit, lib, cells, paths, &mut |line| say(line))?;
     let mut by_process: BTreeMap<String, Vec<f64>> = BTreeMap::new();

@@ -6,11 +6,11 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::time::Instant;
 
-use crate::characterise::{Prepared, Session};
-use crate::logic::Sense;
-use crate::measure::{Edge, Thresholds};
+use crate::cell::logic::Sense;
+use crate::checks::verify::{self, median, worst_index};
+use crate::solver::characterise::{Prepared, Session};
+use crate::solver::measure::{Edge, Thresholds};
 use crate::solver::{RAILS, Waveform};
-use crate::verify::{self, median, worst_index};
 
 pub const CHAIN_FOLDER: &str = "tests/cases/paths";
 pub const SCRIPT_PATH: &str = "sta/paths.tcl";
@@ -657,10 +657,10 @@ pub fn run(session: &Session, liberty_path: &Path, reports: &Path, say: &mut dyn
         let max_loads = cell
             .outputs
             .iter()
-            .map(|output| Ok((output.clone(), crate::characterise::max_capacitance(cell, output)? * 1e12)))
+            .map(|output| Ok((output.clone(), crate::solver::characterise::max_capacitance(cell, output)? * 1e12)))
             .collect::<Result<Vec<_>>>()?;
         for pin in &cell.inputs {
-            let (rise, fall) = crate::characterise::pin_edge_capacitance(cell, pin, &max_loads)?;
+            let (rise, fall) = crate::solver::characterise::pin_edge_capacitance(cell, pin, &max_loads)?;
             rule.insert((cell.cell.name.clone(), pin.clone()), (rise * 1e12, fall * 1e12));
         }
     }

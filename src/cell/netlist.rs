@@ -10,7 +10,7 @@ use nom::multi::separated_list1;
 use nom::sequence::preceded;
 use nom::{IResult, Parser};
 
-use crate::kit::{Kit, Lib};
+use crate::cell::kit::{Kit, Lib};
 
 const RAILS: [&str; 4] = ["VPWR", "VGND", "VPB", "VNB"];
 const MODEL_PREFIX: &str = "sky130_fd_pr__";
@@ -524,7 +524,7 @@ pub fn extract(
             kit_text = Some(kit.read(&netlist_path)?);
         }
         let subckt = find_cell(kit_text.as_deref().unwrap_or_default(), &origin, &full)?;
-        crate::table::write_atomic(&path, to_spice(&subckt).as_bytes())?;
+        crate::files::write_atomic(&path, to_spice(&subckt).as_bytes())?;
         outcomes.push((full, ExtractOutcome::Written));
     }
     Ok(outcomes)

@@ -3,13 +3,13 @@ use std::collections::HashMap;
 use std::fmt::Write as _;
 use std::path::Path;
 
-use crate::characterise::{Paths, Session};
-use crate::corner::Corner;
-use crate::effort;
-use crate::fit::{self, DeviceDrive};
-use crate::kit::{self, Kit, Lib};
-use crate::netlist::{self, Polarity};
-use crate::pending;
+use crate::cell::corner::Corner;
+use crate::cell::kit::{self, Kit, Lib};
+use crate::cell::netlist::{self, Polarity};
+use crate::chapter::effort;
+use crate::chapter::fit::{self, DeviceDrive};
+use crate::checks::pending;
+use crate::solver::characterise::{Paths, Session};
 
 pub const INVERTER: &str = "inv_1";
 pub const HELD_BACK: &str = "held back";

@@ -7,8 +7,8 @@ use std::path::{Path, PathBuf};
 use plotters::prelude::*;
 use serde_json::Value;
 
-use crate::kit::Lib;
-use crate::verify::{median, today};
+use crate::cell::kit::Lib;
+use crate::checks::verify::{median, today};
 
 pub const BIN_PERCENT: f64 = 5.0;
 /// The report's histogram rows and the plot stop at plus and minus this many percent
@@ -194,7 +194,7 @@ pub fn summarise<'a>(rows: impl IntoIterator<Item = &'a Row>) -> Result<Summary>
 pub fn corner_names(toml: &Path) -> Result<Vec<String>> {
     let text = fs::read_to_string(toml).with_context(|| format!("cannot read {}", toml.display()))?;
     let mut names = Vec::new();
-    for (table, key, value) in crate::pending::entries(&text) {
+    for (table, key, value) in crate::checks::pending::entries(&text) {
         if table == "corner" && key == "name" {
             let name = value.trim_matches('"').to_string();
             if !names.contains(&name) {
@@ -561,8 +561,8 @@ pub fn run(root: &Path, signoff: &Path, lib: Lib, reports: &Path, say: &mut dyn 
     fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
     let markdown = folder.join(format!("kit_error_{}.md", lib.name()));
     let drawing = folder.join(format!("kit_error_{}.svg", lib.name()));
-    crate::table::write_atomic(&markdown, text.as_bytes())?;
-    crate::table::write_atomic(&drawing, svg.as_bytes())?;
+    crate::files::write_atomic(&markdown, text.as_bytes())?;
+    crate::files::write_atomic(&drawing, svg.as_bytes())?;
 
     let compared = corners.iter().filter(|corner| matches!(corner.reading, Reading::Compared(_))).count();
     say(format!(

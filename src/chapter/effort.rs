@@ -7,16 +7,16 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
-use crate::characterise::{self, Paths, Prepared, Session};
-use crate::corner::Corner;
-use crate::fit::{self, DeviceDrive};
-use crate::kit::{Kit, Lib};
-use crate::logic::Sense;
-use crate::measure::{self, Edge};
-use crate::netlist::{Mosfet, Subckt};
+use crate::cell::corner::Corner;
+use crate::cell::kit::{Kit, Lib};
+use crate::cell::logic::Sense;
+use crate::cell::netlist::{Mosfet, Subckt};
+use crate::chapter::fit::{self, DeviceDrive};
+use crate::checks::verify;
+use crate::files;
+use crate::solver::characterise::{self, Paths, Prepared, Session};
+use crate::solver::measure::{self, Edge};
 use crate::solver::{Circuit, RAILS, Settings, Waveform};
-use crate::table;
-use crate::verify;
 
 pub const FIT_FANOUTS: [usize; 4] = [1, 3, 4, 5];
 pub const CHECK_FANOUTS: [usize; 3] = [2, 6, 9];
@@ -434,7 +434,7 @@ fn chain_state(prepared: &Prepared, pin: &str, output: &str, output_edge: Edge) 
     let sense = prepared.truth(output)?.sense(pin)?;
     let input_edge = characterise::input_edge_for(sense, output_edge)?;
     let load = FO4 as f64 * prepared.pin_capacitance(pin)?;
-    Ok(prepared.worst(pin, output, input_edge, crate::refine::KIT_SLEWS[3] * 1e-9, load)?.side_state)
+    Ok(prepared.worst(pin, output, input_edge, crate::solver::refine::KIT_SLEWS[3] * 1e-9, load)?.side_state)
 }
 
 fn short(cell: &str) -> String {
@@ -714,7 +714,7 @@ pub fn run(root: &Path, build: &Path, kit: &Kit, lib: Lib, corners: &[Corner], c
     for corner in &library.corners {
         let path = csv_path(build, lib.name(), &corner.corner.name);
         fs::create_dir_all(path.parent().unwrap())?;
-        table::write_atomic(&path, csv(&library, corner)?.as_bytes())?;
+        files::write_atomic(&path, csv(&library, corner)?.as_bytes())?;
         say(format!("wrote {}", path.display()));
     }
     Ok(library)

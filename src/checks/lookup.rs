@@ -5,13 +5,13 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
-use crate::corner::Corner;
-use crate::kit::Kit;
-use crate::netlist::{DeviceKey, Polarity};
+use crate::cell::corner::Corner;
+use crate::cell::kit::Kit;
+use crate::cell::netlist::{DeviceKey, Polarity};
+use crate::checks::verify;
 use crate::rng::SplitMix;
-use crate::sweep;
-use crate::table::{self, DeviceTable};
-use crate::verify;
+use crate::tables::sweep;
+use crate::tables::table::{self, DeviceTable};
 
 pub const TEMPLATE_PATH: &str = "decks/device_op.sp";
 pub const TARGET_PERCENT: f64 = 1.0;
@@ -444,7 +444,7 @@ pub fn run(request: &Request) -> Result<(PathBuf, bool)> {
     let text = report(&checks, &command, request.seed, &verify::today(), started.elapsed().as_secs_f64())?;
     fs::create_dir_all(request.reports)?;
     let path = request.reports.join("tables.md");
-    table::write_atomic(&path, text.as_bytes())?;
+    crate::files::write_atomic(&path, text.as_bytes())?;
     let met = checks.iter().flat_map(|c| &c.devices).all(|d| d.scores.iter().all(Score::meets_target));
     Ok((path, met))
 }

@@ -8,11 +8,11 @@ use std::collections::BTreeMap;
 use std::fmt;
 use std::path::Path;
 
-use crate::characterise::{self, Paths, Prepared, Session};
-use crate::corner::Corner;
-use crate::kit::{Kit, Lib};
-use crate::kit_error::{self, Reading};
-use crate::measure::{Edge, Thresholds};
+use crate::cell::corner::Corner;
+use crate::cell::kit::{Kit, Lib};
+use crate::checks::kit_error::{self, Reading};
+use crate::solver::characterise::{self, Paths, Prepared, Session};
+use crate::solver::measure::{Edge, Thresholds};
 
 pub const AUTOMOTIVE_CORNERS: [&str; 9] = [
     "tt_n40C_1v80",
@@ -80,7 +80,7 @@ pub struct Solved {
 }
 
 pub fn short_name(cell: &str) -> &str {
-    crate::fit::short_name(cell)
+    crate::chapter::fit::short_name(cell)
 }
 
 /// Every arc of a cell, each output edge at its slowest sensitising side state, as the
@@ -331,7 +331,7 @@ pub struct Request<'a> {
 pub fn solve(request: &Request, say: &(dyn Fn(String) + Sync)) -> Result<BTreeMap<(String, Lib), Vec<(Arc, Solved)>>> {
     for lib in LIBS {
         let cells: Vec<String> = request.cells.iter().map(|c| lib.full_cell(c)).collect();
-        crate::fit::sweep_corners(request.paths, request.kit, lib, request.corners, &cells, say)?;
+        crate::chapter::fit::sweep_corners(request.paths, request.kit, lib, request.corners, &cells, say)?;
     }
     let jobs: Vec<(&Corner, Lib)> = request.corners.iter().flat_map(|corner| LIBS.map(|lib| (corner, lib))).collect();
     let solved: Vec<Vec<(Arc, Solved)>> = jobs
@@ -387,12 +387,12 @@ pub fn run(request: &Request, outputs: &Outputs, say: &(dyn Fn(String) + Sync)) 
 
     let mut index_slews = [0.0; 2];
     for (slot, lib) in index_slews.iter_mut().zip(LIBS) {
-        let header = crate::kit::read_kit_header(request.kit, lib)?;
+        let header = crate::cell::kit::read_kit_header(request.kit, lib)?;
         *slot = index_slew(&characterise::thresholds(&header), Edge::Rise, request.physical_slew)?;
     }
     let setting = report::Setting {
         command: outputs.command,
-        date: &crate::verify::today(),
+        date: &crate::checks::verify::today(),
         seconds: started.elapsed().as_secs_f64(),
         physical_slew: request.physical_slew,
         load: request.load,
@@ -407,7 +407,7 @@ pub fn run(request: &Request, outputs: &Outputs, say: &(dyn Fn(String) + Sync)) 
     ];
     for (name, text) in written {
         let path = outputs.reports.join(name);
-        crate::table::write_atomic(&path, text.as_bytes())?;
+        crate::files::write_atomic(&path, text.as_bytes())?;
         say(format!("wrote {}", path.display()));
     }
     Ok(rows)

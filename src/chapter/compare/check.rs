@@ -5,11 +5,11 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use super::{Arc, LIBS, Solved};
-use crate::characterise::{self, Paths, Prepared, Session};
-use crate::corner::Corner;
-use crate::kit::{Kit, Lib};
-use crate::measure::Edge;
-use crate::sweep;
+use crate::cell::corner::Corner;
+use crate::cell::kit::{Kit, Lib};
+use crate::solver::characterise::{self, Paths, Prepared, Session};
+use crate::solver::measure::Edge;
+use crate::tables::sweep;
 
 pub const TEMPLATE_PATH: &str = "decks/twin_transient.sp";
 pub const CELL: &str = "inv_1";
@@ -117,13 +117,13 @@ pub fn render_deck(template: &str, models: &Path, corner: &Corner, twins: &[(Lib
     let runs = format!("tran 0.1p {stop:e} 0 0.5p\n{runs}rusage time");
 
     let cell = twins.first().map(|(_, prepared, _)| super::short_name(&prepared.cell.name)).unwrap_or("");
-    let deck = crate::verify::fill_corner(&template.replace("{cell}", cell), corner, models, &includes, &instances, &runs);
+    let deck = crate::checks::verify::fill_corner(&template.replace("{cell}", cell), corner, models, &includes, &instances, &runs);
     Ok((deck, measured))
 }
 
 /// Delay and real 20-80% slew of each measured instance from its TWIN line.
 pub fn parse_log(log: &str, count: usize, output_edge: Edge) -> Result<Vec<(f64, f64)>> {
-    crate::verify::parse_tagged(log, "TWIN", count, 4)?
+    crate::checks::verify::parse_tagged(log, "TWIN", count, 4)?
         .into_iter()
         .map(|values| {
             let [input, output, low, high] = values[..] else { unreachable!() };
@@ -234,7 +234,7 @@ pub fn run(paths: &Paths, kit: &Kit, physical: f64, load: f64, say: &(dyn Fn(Str
     let corners = CORNERS.iter().map(|name| Corner::parse(name)).collect::<Result<Vec<_>>>()?;
     let arc = arc();
     for lib in LIBS {
-        crate::fit::sweep_corners(paths, kit, lib, &corners, &[lib.full_cell(CELL)], say)?;
+        crate::chapter::fit::sweep_corners(paths, kit, lib, &corners, &[lib.full_cell(CELL)], say)?;
     }
     corners.par_iter().map(|corner| corner_check(paths, kit, corner, &arc, physical, load, say)).collect()
 }

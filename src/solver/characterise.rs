@@ -6,16 +6,16 @@ use std::sync::{Arc, Mutex};
 
 use nalgebra::DVector;
 
-use crate::corner::Corner;
-use crate::kit::{self, KitHeader, Kit, Lib};
+use crate::cell::corner::Corner;
+use crate::cell::kit::{self, KitHeader, Kit, Lib};
+use crate::cell::logic::{Sense, TruthTable};
+use crate::cell::netlist::{self, Subckt};
 use crate::liberty;
-use crate::logic::{Sense, TruthTable};
-use crate::measure::{self, Edge, Thresholds, Timing};
-use crate::netlist::{self, Subckt};
-use crate::refine;
+use crate::solver::measure::{self, Edge, Thresholds, Timing};
+use crate::solver::refine;
 use crate::solver::{Circuit, Settings, TableSet, Waveform};
-use crate::sweep;
-use crate::table;
+use crate::tables::sweep;
+use crate::tables::table;
 
 pub const MAX_TRANSITION_NS: f64 = 1.5;
 const SETTLE_SHARE: f64 = 0.01;
@@ -541,7 +541,7 @@ pub fn write_library(session: &Session, cells: &[String], out: &Path, say: &mut 
     );
     let header = liberty::write_header(&library_name(session.lib, &session.corner), &session.header, &conditions(&session.corner), &note);
     let mut written = vec![folder.join("header.lib")];
-    table::write_atomic(&written[0], header.as_bytes())?;
+    crate::files::write_atomic(&written[0], header.as_bytes())?;
 
     for cell in cells {
         let prepared = session.prepare(cell, say)?;
@@ -549,7 +549,7 @@ pub fn write_library(session: &Session, cells: &[String], out: &Path, say: &mut 
         let model = cell_model(session, &prepared)?;
         let text = liberty::write_cell(&model)?;
         let path = folder.join(format!("{}.lib", prepared.cell.name));
-        table::write_atomic(&path, text.as_bytes())?;
+        crate::files::write_atomic(&path, text.as_bytes())?;
         say(format!("wrote {} in {:.1} s", path.display(), started.elapsed().as_secs_f64()));
         written.push(path);
     }

@@ -5,12 +5,12 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
-use crate::characterise::{Prepared, Session};
 use crate::liberty;
-use crate::measure::{Edge, Thresholds, Timing};
 use crate::rng::SplitMix;
 use crate::solver::Waveform;
-use crate::sweep;
+use crate::solver::characterise::{Prepared, Session};
+use crate::solver::measure::{Edge, Thresholds, Timing};
+use crate::tables::sweep;
 
 pub const TEMPLATE_PATH: &str = "decks/cell_transient.sp";
 pub const BOUND_SHARE: f64 = 0.05;
@@ -119,7 +119,7 @@ impl Case {
             input_edge: edge,
             output_edge: edge,
             side_state,
-            side: crate::characterise::side_state_text(&cell.inputs, pin, side_state),
+            side: crate::solver::characterise::side_state_text(&cell.inputs, pin, side_state),
             slew,
             load,
             solver: Timing { delay: 0.0, slew: 0.0 },
@@ -305,7 +305,7 @@ pub fn fill_template(template: &str, session: &Session, includes: &str, instance
 }
 
 /// A deck template's corner, models and body, whatever library or cell its title names.
-pub fn fill_corner(template: &str, corner: &crate::corner::Corner, models: &Path, includes: &str, instances: &str, runs: &str) -> String {
+pub fn fill_corner(template: &str, corner: &crate::cell::corner::Corner, models: &Path, includes: &str, instances: &str, runs: &str) -> String {
     template
         .replace("{corner}", &corner.name)
         .replace("{models}", &models.display().to_string())
@@ -579,8 +579,8 @@ pub fn run(session: &Session, cells: &[String], points: usize, seed: u64, libert
     // the rise_capacitance and fall_capacitance point of every pin, output and side state
     for cell in &prepared {
         for output in &cell.outputs {
-            let max_load_pf = crate::characterise::max_capacitance(cell, output)? * 1e12;
-            let (slew, load) = crate::characterise::edge_capacitance_point(max_load_pf);
+            let max_load_pf = crate::solver::characterise::max_capacitance(cell, output)? * 1e12;
+            let (slew, load) = crate::solver::characterise::edge_capacitance_point(max_load_pf);
             for pin in &cell.inputs {
                 for state in cell.side_states(pin, output)? {
                     for edge in [Edge::Rise, Edge::Fall] {
@@ -599,7 +599,7 @@ pub fn run(session: &Session, cells: &[String], points: usize, seed: u64, libert
                     cell: cell.cell.name.clone(),
                     pin: pin.clone(),
                     side_state: state,
-                    side: crate::characterise::side_state_text(&cell.inputs, pin, state),
+                    side: crate::solver::characterise::side_state_text(&cell.inputs, pin, state),
                     table: cell.pin_capacitance_at(pin, state)?,
                     rise: None,
                     fall: None,
@@ -621,7 +621,7 @@ pub fn run(session: &Session, cells: &[String], points: usize, seed: u64, libert
 
         // solver, one point at a time so that each point's wall time is its own
         let started = Instant::now();
-        let solved: Vec<Result<(crate::characterise::ArcPoint, f64)>> = cases
+        let solved: Vec<Result<(crate::solver::characterise::ArcPoint, f64)>> = cases
             .iter()
             .map(|case| {
                 let cell = prepared.iter().find(|p| p.cell.name == case.cell).unwrap();

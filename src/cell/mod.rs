@@ -1,0 +1,4 @@
+pub mod corner;
+pub mod kit;
+pub mod logic;
+pub mod netlist;

@@ -1,0 +1,3 @@
+pub mod compare;
+pub mod effort;
+pub mod fit;

@@ -1,0 +1,6 @@
+pub mod bench;
+pub mod kit_error;
+pub mod lookup;
+pub mod paths;
+pub mod pending;
+pub mod verify;

@@ -18,7 +18,12 @@ the default target; `-march=native` must not be used.
 
 | folder | holds |
 |---|---|
-| src/ | netlist, kit, corner, units, sweep, table, tables, solver, measure, logic, liberty, refine, characterise, verify, paths, fit, effort, pending, kit_error, compare/ (the twin comparison, its second source, report and chapter figures), bench, rng, main |
+| src/ | main, liberty (the Liberty stage), and units, rng and files (write_atomic), which every stage uses |
+| src/cell/ | netlist, kit, logic, corner |
+| src/tables/ | sweep, table |
+| src/solver/ | the solver (mod.rs), measure, characterise, refine |
+| src/chapter/ | fit, effort, compare/ (the twin comparison, its second source, report and chapter figures) |
+| src/checks/ | verify, paths, pending, kit_error, lookup (the table-lookup score of `skreff tables`), bench |
 | decks/ | SPICE deck templates: device_sweep.sp, device_op.sp, cell_transient.sp, pin_charge.sp, path_transient.sp, effort_chain.sp, twin_transient.sp |
 | sta/ | OpenSTA scripts: read_libs.tcl, limits.tcl with limits.v, paths.tcl |
 | synth/ | design.v and map.ys for Yosys |
