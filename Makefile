@@ -25,7 +25,7 @@ LIBS_FIRST ?= libraries
 timed = start=$$(date +%s); $(MAKE) --no-print-directory $(1) LIBS_FIRST=; status=$$?; \
 	echo "=== make $(1): $$(( $$(date +%s) - start )) s"; test $$status -eq 0
 
-.PHONY: all skreff netlists sweep lib merge libs automotive libraries test sta synth verify release-verify tables fit fit-check compare-check kit-error compare bench profile check signoff clean
+.PHONY: all skreff netlists sweep lib merge libs automotive libraries test sta synth verify release-verify tables fit fit-check taper-check compare-check kit-error compare bench profile check signoff clean
 
 all: libs
 
@@ -105,6 +105,10 @@ fit-check: $(SKREFF)
 fit-check-%: $(SKREFF)
 	$(SKREFF) fit $* --check
 
+# optimum tapering against chains of inv_1, the gate at tt_027C_1v80; reads the effort CSVs of fit-check
+taper-check: $(SKREFF)
+	$(SKREFF) taper --load 600 --check
+
 # the twin margin's second source: ngspice on both twins of one arc at a cold and a hot corner
 compare-check: $(SKREFF)
 	$(SKREFF) compare --check
@@ -182,6 +186,7 @@ check:
 	@$(call timed,synth)
 	@$(call timed,verify)
 	@$(call timed,fit-check)
+	@$(call timed,taper-check)
 	@$(call timed,compare-check)
 
 signoff: libraries

@@ -7,7 +7,7 @@ theirs. Findings 10 to 15 came up while the first cells were built and change th
 findings 16 to 18 are the cases of a second reading of the plan. Findings 19 to 23 are the
 second review's, of the changed plan (fits at three temperatures, per-edge pin capacitance,
 the timed-path gate, the pending rule). Findings 24 and 25 came up when hdll was built, finding 26 with the timed paths,
-findings 27 to 31 with ``skreff fit``, findings 32 to 34 with its effort gate, finding 35 with the last read of the change, findings 36 to 40 with the solver speed work and finding 41 with the automotive corners. Finding 42 is finding 15 of the review of the changed parts (2026-12-20), entered with the work that fixes it, and findings 43 and 44 are its findings 16 and 17, entered with ``skreff compare``. The figures of rows 10 to 15
+findings 27 to 31 with ``skreff fit``, findings 32 to 34 with its effort gate, finding 35 with the last read of the change, findings 36 to 40 with the solver speed work and finding 41 with the automotive corners. Finding 42 is finding 15 of the review of the changed parts (2026-12-20), entered with the work that fixes it, findings 43 and 44 are its findings 16 and 17, entered with ``skreff compare``, and findings 45 and 46 are its findings 18 and 19, entered with ``skreff taper``. Finding 47 came with the source layout in stage folders. The figures of rows 10 to 15
 come from runs at tt_027C_1v80 on 2026-12-19, before each fix; each row names its command.
 Each row names the test or run that covers it. A row whose
 test comes with later work says which part brings it, and that part stands on signoff/pending.
@@ -479,11 +479,12 @@ test comes with later work says which part brings it, and that part stands on si
        skreff:liberty:edge_capacitance, skreff:liberty:GROUP for a Liberty group the writer
        does not write yet (leakage_power, internal_power), and a tool: row of an existing
        configuration's other signoff checks. Every other key fails, arcs and reference items
-       even with a tool: reason. The taper gate comes with ``skreff taper``; its row is refused
-       once the command is built.
+       even with a tool: reason. The taper gate came with ``skreff taper`` and runs in make check
+       (``make taper-check``); a skreff:command:taper row is refused since.
      - tests/pending.rs with one case per allowed and refused form in tests/cases/pending, a
-       taper row with a measured miss among the refused; the binary's command list against the
-       allow-list's; the Liberty writer's output against the list of groups not yet written.
+       taper row with a measured miss and a skreff:command:taper row among the refused; the
+       binary's command list against the allow-list's; the Liberty writer's output against the
+       list of groups not yet written.
    * - 44
      - Two libraries could share one reference CSV
      - Checked, and not a fault: signoff writes build/signoff/NAME/models/reference.CORNER.csv
@@ -494,3 +495,49 @@ test comes with later work says which part brings it, and that part stands on si
        configurations and refuse a row whose cell is not of that library as garbled.
      - tests/kit_error.rs (an hdll row in an hd CSV); tests/compare.rs (an hd row in an hdll CSV
        fails the comparison).
+   * - 45
+     - ``--load 600`` could be read three ways
+     - Taken as 600 fF, the chapter's x becomes 292 for hd's inv_1 at tt_027C_1v80 (2.058 fF)
+       and ln x / ln f falls from 5.55 to 4.93 stages; taken as a bare SPICE value it is 600 F. A chain
+       sized round(f^k) from k = 1 has no reference inverter, so its last stage sees a fanout of
+       1 instead of f.
+     - medium
+     - ``--load`` is the chapter's x, the load over inv_1's input capacitance as our Liberty at
+       that corner writes it (its capacitance attribute in the header's capacitive_load_unit).
+       Stage k of an N-stage chain is round(f^k) for k = 0 to N - 1 with f = x^(1/N), so stage 0
+       is inv_1 itself (1, 4, 13, 46, 167 at N = 5). The report prints the capacitance used and
+       the load in fF for every setting; a load of 1 or less is said to need no buffer and runs
+       no chain.
+     - tests/taper.rs (the sizes at N = 5 and N = 1, the capacitance read in the library's
+       unit, a load of 1 and of 0.5, the report's N = 5 row); the first table of reports/taper.md
+       (``make taper-check``).
+   * - 46
+     - A wider W is another transistor
+     - sky130's nfet_01v8 at L = 0.15 µm is binned by width, so a stage scaled by W falls into
+       another model bin and is not the scaled inv_1 that the solver runs. ngspice also ignores
+       ``m`` on an X instance of the kit's cell subcircuit.
+     - medium
+     - Every stage keeps inv_1's devices and W and multiplies their ``m`` by its size, in the
+       solver and in the flat chain that ngspice runs (each device card carries its own
+       ``m``). In ngspice, m = 4 on the devices and four copies of inv_1 in parallel give the same
+       delay into 80 fF (89.057 ps both, tt_027C_1v80), and the load-dependent delay of m = 4 is
+       3.963 times smaller than that of m = 1 (3.970 on the solver), from ``cargo test --release
+       --test taper stage_of_m -- --nocapture`` at tt_027C_1v80 on 2026-12-20.
+     - tests/taper.rs (a stage of m = 4 against m = 1, the slope of delay over 20 and 80 fF,
+       within 10% of four in ngspice and on the solver, and m = 4 against four parallel copies
+       within 1%; the flat chain keeps every device's key and scales only m).
+   * - 47
+     - Two stages used each other
+     - netlist.rs took write_atomic from table.rs while table.rs took Polarity from netlist.rs,
+       so the cell and tables stages could not be read or changed apart, and 24 modules in one
+       folder hid the order of the stages.
+     - low
+     - src/ holds one folder per stage (cell, tables, solver, chapter, checks; liberty is one
+       module, main sits on top), and write_atomic lives in files.rs beside units and rng, which
+       every stage uses. These uses of a later stage by an earlier one remain: kit, characterise
+       and refine use the Liberty reader and writer, because the kit's header is Liberty; fit,
+       effort, compare and taper run their ngspice decks through verify's helpers; compare reads
+       kit_error's readings and the pending list. Moving those is a change of its own.
+     - Commit 8cc5360 changes no result: ``cargo test --release --locked`` passes the same 461
+       tests with one ignored, and ``skreff lib`` for hd and hdll at tt_027C_1v80 and hd at
+       ss_n40C_1v44 wrote the same 21 files byte for byte before and after (2026-12-20).

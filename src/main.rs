@@ -195,6 +195,23 @@ enum Command {
         #[arg(long)]
         check: bool,
     },
+    /// Optimum tapering (eqs 4.28 to 4.30) against chains of inv_1 on the solver and in ngspice
+    Taper {
+        /// the chapter's x: the load in units of inv_1's input capacitance from our Liberty
+        #[arg(long, default_value_t = skreff::chapter::taper::DEFAULT_LOAD)]
+        load: f64,
+        /// libraries; with no --lib and no --corner, hd at the three tt temperatures and hdll at tt_027C_1v80
+        #[arg(long, value_delimiter = ',')]
+        lib: Vec<String>,
+        /// full corner names; default tt_027C_1v80 when --lib is given
+        #[arg(long, value_delimiter = ',')]
+        corner: Vec<String>,
+        #[arg(long, default_value = "reports")]
+        reports: PathBuf,
+        /// the gate: the solver's chain delays against ngspice within 5% or 2 ps at tt_027C_1v80
+        #[arg(long)]
+        check: bool,
+    },
     /// Print the pending list and refuse rows that may never stand on it
     Pending {
         #[arg(default_value = skreff::checks::pending::DEFAULT_PATH)]
@@ -573,6 +590,51 @@ fn run() -> Result<()> {
             let request = skreff::chapter::compare::Request { paths: &paths, kit: &kit, corners: &corners, cells: &cells, physical_slew, load };
             let outputs = skreff::chapter::compare::Outputs { root: &root, signoff: &signoff, reports: &reports, command: &command };
             skreff::chapter::compare::run(&request, &outputs, &say)?;
+        }
+
+        Command::Taper { load, lib, corner, reports, check } => {
+            if !load.is_finite() || load <= 0.0 {
+                bail!("--load {load} is not a positive number of inv_1 input capacitances");
+            }
+            if load <= 1.0 {
+                let plain = format!("x = {load}: the load is no larger than inv_1's own input capacitance, so no buffer is needed and no chain runs");
+                if check {
+                    bail!("{plain}; the taper gate cannot run on it");
+                }
+                println!("{plain}");
+                return Ok(());
+            }
+            let libs = lib.iter().map(|name| Lib::parse(name)).collect::<Result<Vec<_>>>()?;
+            let corners = corner.iter().map(|name| Corner::parse(name)).collect::<Result<Vec<_>>>()?;
+            let settings = skreff::chapter::taper::settings(&libs, &corners)?;
+            if check && !settings.iter().any(|s| s.gated()) {
+                bail!("the taper gate stands at {}, where no setting runs", skreff::chapter::taper::GATE_CORNER);
+            }
+            let mut command = format!("skreff taper --load {load}");
+            if !lib.is_empty() {
+                command.push_str(&format!(" --lib {}", lib.join(",")));
+            }
+            if !corner.is_empty() {
+                command.push_str(&format!(" --corner {}", corner.join(",")));
+            }
+            if check {
+                command.push_str(" --check");
+            }
+            let started = std::time::Instant::now();
+            let runs = skreff::chapter::taper::run(&paths, &kit, &settings, load, &say)?;
+            let seconds = started.elapsed().as_secs_f64();
+            std::fs::create_dir_all(&reports)?;
+            let text = skreff::chapter::taper::report::render(&runs, &command, &verify::today(), seconds)?;
+            let path = reports.join("taper.md");
+            skreff::files::write_atomic(&path, text.as_bytes())?;
+            say(format!("wrote {}", path.display()));
+            let path = reports.join("taper.svg");
+            skreff::files::write_atomic(&path, skreff::chapter::taper::report::plot(&runs, &command)?.as_bytes())?;
+            say(format!("wrote {} in {seconds:.1} s", path.display()));
+            let failures = skreff::chapter::taper::failures(&runs);
+            if check && !failures.is_empty() {
+                bail!("the taper gate misses ngspice:\n  {}", failures.join("\n  "));
+            }
         }
 
         Command::Pending { file } => {

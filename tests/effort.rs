@@ -256,7 +256,7 @@ fn check_of_inv_1_holds_ngspice() {
     let build = scratch_dir("effort_inv_1");
     let reports = build.join("reports");
     let pending = build.join("pending");
-    std::fs::write(&pending, "skreff:command:taper   not built yet\n").unwrap();
+    std::fs::write(&pending, "skreff:liberty:leakage_power   not built yet\n").unwrap();
     let output = skreff_in(&build, &["fit", "hd", "--check", "--corner", "tt_027C_1v80", "--cells", "inv_1", "--reports", reports.to_str().unwrap(), "--pending", pending.to_str().unwrap()]);
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(output.status.success(), "{stderr}");

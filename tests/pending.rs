@@ -147,6 +147,11 @@ fn skreff_command_compare_is_refused() {
 }
 
 #[test]
+fn skreff_command_taper_is_refused() {
+    refuses_one("skreff_command_taper.txt", "skreff:command:taper", "taper is built");
+}
+
+#[test]
 fn wildcard_of_built_configuration_is_refused() {
     refuses_one("wildcard_of_built_config.txt", "hd:*", "signoff/hd.toml exists");
 }

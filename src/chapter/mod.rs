@@ -1,3 +1,4 @@
 pub mod compare;
 pub mod effort;
 pub mod fit;
+pub mod taper;

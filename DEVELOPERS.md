@@ -22,9 +22,9 @@ the default target; `-march=native` must not be used.
 | src/cell/ | netlist, kit, logic, corner |
 | src/tables/ | sweep, table |
 | src/solver/ | the solver (mod.rs), measure, characterise, refine |
-| src/chapter/ | fit, effort, compare/ (the twin comparison, its second source, report and chapter figures) |
+| src/chapter/ | fit, effort, compare/ (the twin comparison, its second source, report and chapter figures), taper/ (the chapter's optimum in optimum.rs, the chains, report and plot) |
 | src/checks/ | verify, paths, pending, kit_error, lookup (the table-lookup score of `skreff tables`), bench |
-| decks/ | SPICE deck templates: device_sweep.sp, device_op.sp, cell_transient.sp, pin_charge.sp, path_transient.sp, effort_chain.sp, twin_transient.sp |
+| decks/ | SPICE deck templates: device_sweep.sp, device_op.sp, cell_transient.sp, pin_charge.sp, path_transient.sp, effort_chain.sp, twin_transient.sp, taper_chain.sp |
 | sta/ | OpenSTA scripts: read_libs.tcl, limits.tcl with limits.v, paths.tcl |
 | synth/ | design.v and map.ys for Yosys |
 | signoff/ | hd.toml, hdll.toml, hd_automotive.toml, hdll_automotive.toml, the locked *.limits.toml, pending |
@@ -60,7 +60,8 @@ the default target; `-march=native` must not be used.
 | bench | the solver against ngspice on 104 points of the six hd cells, reports/benchmark.md; `BENCH_CPU` pins it to a core; never part of check |
 | profile | callgrind's instruction counts of one cell's library build on one thread (`PROFILE_LIB`, `PROFILE_CORNER`, `PROFILE_CELL`); installs valgrind when it is missing |
 | compare-check | the twin margin's second source: ngspice on both twins of inv_1 A-Y at tt_n40C_1v80 and tt_125C_1v80, reports/compare_check.md |
-| check | test, libraries, sta, synth, verify, fit-check and compare-check, each timed: the README's test command |
+| taper-check | optimum tapering on inv_1 chains of one to seven stages into 600 times inv_1's capacitance, hd at the three tt temperatures and hdll at tt_027C_1v80, the solver held to ngspice at tt_027C_1v80, reports/taper.md and taper.svg |
+| check | test, libraries, sta, synth, verify, fit-check, taper-check and compare-check, each timed: the README's test command |
 | signoff | signoff run on hd, hdll, hd_automotive and hdll_automotive |
 | kit-error | the kit-error histograms from signoff's reference CSV files, after the sign-off |
 | compare | hd against hdll at the nine automotive corners, reports/compare.md, compare.csv and compare.svg, after the sign-off and fit-check |

@@ -52,6 +52,7 @@ Single steps:
     target/release/skreff kit-error --lib hd,hdll
     target/release/skreff compare
     target/release/skreff compare --check
+    target/release/skreff taper --load 600
     target/release/skreff bench --points 104 --before reports/benchmark_before.csv
 
 `sweep` runs one ngspice process per process corner, which loads the models once and sweeps
@@ -82,6 +83,13 @@ libraries side by side), reports/compare.csv with every row and reports/compare.
 signoff's reference CSVs and the effort CSVs of `fit --check`, so it runs after the sign-off
 (`make compare`). `compare --check` holds the solver's margin to ngspice on both plain netlists
 of one arc at a cold and a hot corner (reports/compare_check.md); `make check` runs it.
+`taper` checks the chapter's optimum tapering (eqs 4.28 to 4.30) on chains of inv_1 of one to
+seven stages into `--load` times inv_1's input capacitance from our Liberty (default 600). It
+predicts f, N and the delay from p and tau of the effort fit and measures the chains on the
+solver and in ngspice. With no `--lib` or `--corner` it runs hd at tt at -40, 27 and 125 C and
+hdll at tt_027C_1v80, and writes reports/taper.md and reports/taper.svg. With `--check` it exits
+non-zero when the solver misses ngspice by more than 5% or 2 ps on a chain at tt_027C_1v80;
+`make check` runs it after `fit --check`, whose effort CSVs it reads.
 `tables` scores the device-table lookup against ngspice DC points in reports/tables.md.
 `fit` gives the chapter's delay models (Reff, the 0.7 factor, gamma and the sizing of the
 pfet, p = CD/CG and the linear delay model) per cell and arc at -40, 27 and 125 C in

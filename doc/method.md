@@ -206,6 +206,34 @@ edge misses at h = 9 by more than its mean does. A pin that misses stands on sig
 skreff:effort:LIB/CELL/PIN with its error, and its g and p are left out of the report and the
 CSV file. The run fails on a miss that is not listed and on a listed pin that holds.
 
+## Taper
+
+`skreff taper --load 600` takes the chapter's buffer problem to our cells. A load of x times
+inv_1's input capacitance, the capacitance attribute of our Liberty at the corner, is driven by
+chains of inv_1 of N = 1 to 7 stages. Stage k is sized round(f^k) for k = 0 to N - 1 with
+f = x^(1/N), so the first stage is inv_1 itself. A stage keeps inv_1's devices and W and takes
+its size as the devices' m, because a wider W falls into another model bin of sky130's binned
+devices and ngspice ignores m on an X instance of the cell (design review 45 and 46). The chain's
+input is a 50 ps ramp from 20% to 80% of the swing, and the delay runs from the input's to the
+output's delay threshold, for a rising and a falling input.
+
+The prediction is the chapter's (section 4.4, eqs 4.28 to 4.30). The optimum factor solves
+ln f = 1 + p/f, by bisection between e and a factor past the root until the interval is 1e-9
+wide, with p and tau of inv_1 from build/fit/LIB/effort_CORNER.csv at the same corner. The stage
+count is N = ln x / ln f, rounded to the nearest whole number, and the delay is N·(p + f)·tau
+with f = x^(1/N). Examples 4.1 to 4.4 are unit tests of the same functions (tests/taper.rs).
+
+Every chain runs on the solver and in ngspice on the same flat netlist (decks/taper_chain.sp),
+all chains of one library and corner in one transient of one process. The gate holds the
+solver's delay of each chain and input edge to ngspice's within 5% or 2 ps at tt_027C_1v80, in
+`make check` (`make taper-check`), which runs hd at -40, 27 and 125 C and hdll at 27 C. The
+other corners' errors and the chapter's predictions are reported and not gated: the measured
+optimum N and its f, whether it lies within one stage of the predicted N, ngspice's delay at
+the predicted N over its least, and the increase from the chain nearest f = 4 to the one nearest
+f = 8 beside the chapter's remark that doubling f from 4 to 8 costs about 20%. The command
+writes reports/taper.md and reports/taper.svg, the delay against N of the prediction, the
+solver and ngspice for every setting.
+
 ## Twin comparison
 
 `skreff compare` solves every arc of the six cells of both libraries at one physical point, an
@@ -262,6 +290,7 @@ between them (hdll faster when cold, hd when hot), so a swap of the libraries fa
 | written capacitance | `skreff verify`: capacitance, rise_capacitance and fall_capacitance of every input pin as the merged Liberty writes them; rise and fall must equal capacitance while the slow-swing rule stands, and capacitance must hold ngspice's largest slow rise and largest slow fall over the side states | equal to 1e-9; 3% or 0.1 fF |
 | timed paths | `skreff verify --paths`: OpenSTA (sta/paths.tcl) on the written Liberty against ngspice (decks/path_transient.sp) on the chains of tests/cases/paths, a rising and a falling input edge of 100 ps 20-80% | 10% a path (target 3%); stage errors reported |
 | effort prediction | `skreff fit hd --check` and `hdll`: mean g and p predict ngspice at h = 2, 6 and 9 for every input pin at -40, 27 and 125 C; inv_1's chain slope and FO4 delay against ngspice | 5% or 2 ps; slope 5% |
+| taper chains | `skreff taper --load 600 --check`: inv_1 chains of N = 1 to 7 stages into 600 times inv_1's capacitance, both input edges, solver against ngspice on the same flat netlist (reports/taper.md) | 5% or 2 ps at tt_027C_1v80 |
 | twin margin | `skreff compare --check`: ngspice on both plain netlists of inv_1 A-Y rise at tt_n40C_1v80 and tt_125C_1v80, 100 ps 20-80% and 10 fF (reports/compare_check.md) | same sign, within one percentage point |
 | pending list | `skreff pending`: an allow-list. A `skreff:command:X` row while X is not a command of the binary, `NAME:*` while signoff/NAME.toml does not exist, signoff's `NAME:liberty:CELL/CORNER/present`, `skreff:effort:LIB/CELL/PIN`, `skreff:liberty:edge_capacitance`, `skreff:liberty:GROUP` for a group the writer does not write yet (leakage_power, internal_power), and a row of another signoff check of an existing configuration whose reason starts with `tool:`. arcs and reference items are refused even then | none |
 | table lookup | `skreff tables`: 200 off-grid ngspice DC points per device and corner, seed 1 (reports/tables.md) | a score against 1% |
