@@ -422,3 +422,10 @@ A clean-clone run of commit a9ab803 (`skreff compare` and its second source) wit
 HOME under `taskset -c 0,1`, alone on the machine, 2026-12-20, took 1079 s and ended with SIGNOFF
 PASS for all four configurations: make test 247 s, libraries 182 s, verify 221 s, fit-check 277 s,
 compare-check 4 s, the four sign-off runs 144 s, kit-error and compare under a second each.
+
+A clean-clone run of commit bf2db05 (`skreff taper` and the source layout in stage folders) with
+an empty HOME under `taskset -c 0,1`, alone on the machine, 2026-12-20, took 1290 s and ended
+with SIGNOFF PASS for all four configurations: make test 276 s, libraries 177 s, verify 282 s,
+fit-check 356 s, taper-check 12 s, compare-check 6 s, the four sign-off runs 176 s, kit-error and
+compare a second. fit-check took 79 s longer than in the run of a9ab803, almost all of it in
+ngspice's chains (hd at tt_n40C_1v80: 261 s of ngspice against 195 s).

@@ -235,9 +235,9 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | written pins whose rise_capacitance or fall_capacitance differs from capacitance | 0 |
 | written capacitances missing 3% or 0.1 fF of the slow swing | 0 |
 | worst written capacitance error, share of the bound | 0.359 |
-| median solver time per point, ms | 0.73 |
-| median ngspice analysis time per point, ms | 147.75 |
-| solver wall time, s (all points, one thread) | 0.2 |
-| ngspice wall time, s (one model load included) | 46.3 |
+| median solver time per point, ms | 0.63 |
+| median ngspice analysis time per point, ms | 79.05 |
+| solver wall time, s (all points, one thread) | 0.1 |
+| ngspice wall time, s (one model load included) | 26.9 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

@@ -4,7 +4,7 @@ Every arc of the six cells of sky130_fd_sc_hd and its twin in sky130_fd_sc_hdll 
 
 The plain netlists lack the layout parasitics that the kits' tables hold, and they miss them by different amounts in the two libraries. Beside each margin therefore stands each library's median signed delay error against its kit at that corner, from signoff's reference comparison (build/signoff/NAME/models/reference.CORNER.csv). A verdict is undecided when the margin is smaller than the difference of the two errors. Where a kit ships no tables at a corner, the line is the largest difference measured at a corner where both kits ship tables, and the table says where it was measured.
 
-Run: `skreff compare --slew 100ps --load 10fF`, 2026-12-20, 0.7 s wall. Every row is in reports/compare.csv; reports/compare.svg draws the margins.
+Run: `skreff compare --slew 100ps --load 10fF`, 2026-12-20, 0.8 s wall. Every row is in reports/compare.csv; reports/compare.svg draws the margins.
 
 ## Verdicts per corner
 

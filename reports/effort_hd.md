@@ -1,6 +1,6 @@
 # Logical effort of sky130_fd_sc_hd
 
-Each cell's input pin drives h copies of its own input load (the same cell, side inputs tied to the state that is slowest at the middle kit slew and four times the pin's capacitance), after two lead stages of its own kind, each driving the next stage and h - 1 pin capacitances, so that its input edge is that of its kind at the same fanout. Our solver gives the delays at h = 1, 3, 4 and 5, and the line d = tau·(g·h + p) of "Inverter speed and propagation delay" (section 4.4.3, eqs 4.14 and 4.15) is fitted to them by least squares per output edge. tau is the mean slope of inv_1's two lines, so that inv_1's mean g is 1. The fitted lines predict the delays at h = 2, 6 and 9, and ngspice runs the same chains on the plain netlists, every chain of a library and temperature in one transient. A prediction must hold ngspice within 5% or 2 ps. Run: `skreff fit hd --check --corner tt_n40C_1v80,tt_027C_1v80,tt_125C_1v80`, 2026-12-20, 277 s wall.
+Each cell's input pin drives h copies of its own input load (the same cell, side inputs tied to the state that is slowest at the middle kit slew and four times the pin's capacitance), after two lead stages of its own kind, each driving the next stage and h - 1 pin capacitances, so that its input edge is that of its kind at the same fanout. Our solver gives the delays at h = 1, 3, 4 and 5, and the line d = tau·(g·h + p) of "Inverter speed and propagation delay" (section 4.4.3, eqs 4.14 and 4.15) is fitted to them by least squares per output edge. tau is the mean slope of inv_1's two lines, so that inv_1's mean g is 1. The fitted lines predict the delays at h = 2, 6 and 9, and ngspice runs the same chains on the plain netlists, every chain of a library and temperature in one transient. A prediction must hold ngspice within 5% or 2 ps. Run: `skreff fit hd --check --corner tt_n40C_1v80,tt_027C_1v80,tt_125C_1v80`, 2026-12-20, 357 s wall.
 
 ## tau and the FO4 delay
 
@@ -8,9 +8,9 @@ Run: `skreff fit hd --check --corner tt_n40C_1v80,tt_027C_1v80,tt_125C_1v80`, 20
 
 | corner | tau (ps) | p of inv_1 | FO4, solver (ps) | FO4, ngspice (ps) | (d9 - d2)/7, solver (ps) | same, ngspice (ps) | slope error | 0.7·Reff·(CD + CG) of inv_1 (ps), for context | solver (s) | ngspice (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_n40C_1v80 | 17.768 | 0.468 | 79.297 | 79.527 | 18.655 | 18.581 | +0.40% | 18.736 | 7.5 | 194.8 |
-| tt_027C_1v80 | 17.556 | 0.482 | 78.498 | 78.861 | 18.396 | 18.352 | +0.24% | 18.492 | 7.2 | 215.9 |
-| tt_125C_1v80 | 17.470 | 0.506 | 78.559 | 78.880 | 17.993 | 17.996 | -0.02% | 18.718 | 3.4 | 71.0 |
+| tt_n40C_1v80 | 17.768 | 0.468 | 79.297 | 79.527 | 18.655 | 18.581 | +0.40% | 18.736 | 24.4 | 260.7 |
+| tt_027C_1v80 | 17.556 | 0.482 | 78.498 | 78.861 | 18.396 | 18.352 | +0.24% | 18.492 | 24.2 | 258.6 |
+| tt_125C_1v80 | 17.470 | 0.506 | 78.559 | 78.880 | 17.993 | 17.996 | -0.02% | 18.718 | 2.8 | 70.1 |
 
 ## g and p
 

@@ -1,6 +1,6 @@
 # Logical effort of sky130_fd_sc_hdll
 
-Each cell's input pin drives h copies of its own input load (the same cell, side inputs tied to the state that is slowest at the middle kit slew and four times the pin's capacitance), after two lead stages of its own kind, each driving the next stage and h - 1 pin capacitances, so that its input edge is that of its kind at the same fanout. Our solver gives the delays at h = 1, 3, 4 and 5, and the line d = tau·(g·h + p) of "Inverter speed and propagation delay" (section 4.4.3, eqs 4.14 and 4.15) is fitted to them by least squares per output edge. tau is the mean slope of inv_1's two lines, so that inv_1's mean g is 1. The fitted lines predict the delays at h = 2, 6 and 9, and ngspice runs the same chains on the plain netlists, every chain of a library and temperature in one transient. A prediction must hold ngspice within 5% or 2 ps. Run: `skreff fit hdll --check --corner tt_n40C_1v80,tt_027C_1v80,tt_125C_1v80`, 2026-12-20, 269 s wall.
+Each cell's input pin drives h copies of its own input load (the same cell, side inputs tied to the state that is slowest at the middle kit slew and four times the pin's capacitance), after two lead stages of its own kind, each driving the next stage and h - 1 pin capacitances, so that its input edge is that of its kind at the same fanout. Our solver gives the delays at h = 1, 3, 4 and 5, and the line d = tau·(g·h + p) of "Inverter speed and propagation delay" (section 4.4.3, eqs 4.14 and 4.15) is fitted to them by least squares per output edge. tau is the mean slope of inv_1's two lines, so that inv_1's mean g is 1. The fitted lines predict the delays at h = 2, 6 and 9, and ngspice runs the same chains on the plain netlists, every chain of a library and temperature in one transient. A prediction must hold ngspice within 5% or 2 ps. Run: `skreff fit hdll --check --corner tt_n40C_1v80,tt_027C_1v80,tt_125C_1v80`, 2026-12-20, 280 s wall.
 
 ## tau and the FO4 delay
 
@@ -8,9 +8,9 @@ Run: `skreff fit hdll --check --corner tt_n40C_1v80,tt_027C_1v80,tt_125C_1v80`, 
 
 | corner | tau (ps) | p of inv_1 | FO4, solver (ps) | FO4, ngspice (ps) | (d9 - d2)/7, solver (ps) | same, ngspice (ps) | slope error | 0.7·Reff·(CD + CG) of inv_1 (ps), for context | solver (s) | ngspice (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_n40C_1v80 | 17.656 | 0.483 | 78.977 | 79.538 | 18.151 | 18.137 | +0.08% | 18.496 | 6.6 | 158.0 |
-| tt_027C_1v80 | 18.987 | 0.479 | 84.987 | 85.237 | 19.478 | 19.460 | +0.10% | 19.714 | 6.7 | 172.0 |
-| tt_125C_1v80 | 20.167 | 0.488 | 90.369 | 90.624 | 20.643 | 20.636 | +0.03% | 21.043 | 7.0 | 96.6 |
+| tt_n40C_1v80 | 17.656 | 0.483 | 78.977 | 79.538 | 18.151 | 18.137 | +0.08% | 18.496 | 22.7 | 205.5 |
+| tt_027C_1v80 | 18.987 | 0.479 | 84.987 | 85.237 | 19.478 | 19.460 | +0.10% | 19.714 | 7.0 | 203.1 |
+| tt_125C_1v80 | 20.167 | 0.488 | 90.369 | 90.624 | 20.643 | 20.636 | +0.03% | 21.043 | 7.1 | 62.0 |
 
 ## g and p
 

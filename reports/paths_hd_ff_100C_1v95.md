@@ -77,5 +77,5 @@ Made by `skreff verify --paths --lib hd --corner ff_100C_1v95` on 2026-12-20. Op
 | worst stage error with the edge rule, % | 9.99 |
 | median stage error with the edge rule, % | 3.40 |
 | worst path error with the edge rule, % | 3.43 |
-| OpenSTA wall time, s (both runs) | 0.2 |
-| ngspice wall time, s (one model load included) | 15.3 |
+| OpenSTA wall time, s (both runs) | 0.1 |
+| ngspice wall time, s (one model load included) | 19.0 |

@@ -77,5 +77,5 @@ Made by `skreff verify --paths --lib hd --corner ss_n40C_1v44` on 2026-12-20. Op
 | worst stage error with the edge rule, % | 30.88 |
 | median stage error with the edge rule, % | 4.56 |
 | worst path error with the edge rule, % | 9.27 |
-| OpenSTA wall time, s (both runs) | 0.2 |
-| ngspice wall time, s (one model load included) | 16.4 |
+| OpenSTA wall time, s (both runs) | 0.1 |
+| ngspice wall time, s (one model load included) | 16.3 |

@@ -78,4 +78,4 @@ Made by `skreff verify --paths --lib hd --corner tt_027C_1v80` on 2026-12-20. Op
 | median stage error with the edge rule, % | 3.71 |
 | worst path error with the edge rule, % | 5.73 |
 | OpenSTA wall time, s (both runs) | 0.2 |
-| ngspice wall time, s (one model load included) | 23.5 |
+| ngspice wall time, s (one model load included) | 16.1 |

@@ -78,4 +78,4 @@ Made by `skreff verify --paths --lib hdll --corner ff_100C_1v95` on 2026-12-20. 
 | median stage error with the edge rule, % | 3.25 |
 | worst path error with the edge rule, % | 5.46 |
 | OpenSTA wall time, s (both runs) | 0.2 |
-| ngspice wall time, s (one model load included) | 10.8 |
+| ngspice wall time, s (one model load included) | 28.3 |

@@ -77,5 +77,5 @@ Made by `skreff verify --paths --lib hdll --corner ss_n40C_1v44` on 2026-12-20. 
 | worst stage error with the edge rule, % | 33.74 |
 | median stage error with the edge rule, % | 5.22 |
 | worst path error with the edge rule, % | 11.97 |
-| OpenSTA wall time, s (both runs) | 0.1 |
-| ngspice wall time, s (one model load included) | 11.3 |
+| OpenSTA wall time, s (both runs) | 0.3 |
+| ngspice wall time, s (one model load included) | 30.9 |

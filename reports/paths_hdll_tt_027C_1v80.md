@@ -77,5 +77,5 @@ Made by `skreff verify --paths --lib hdll --corner tt_027C_1v80` on 2026-12-20. 
 | worst stage error with the edge rule, % | 19.88 |
 | median stage error with the edge rule, % | 3.43 |
 | worst path error with the edge rule, % | 7.50 |
-| OpenSTA wall time, s (both runs) | 0.1 |
-| ngspice wall time, s (one model load included) | 8.4 |
+| OpenSTA wall time, s (both runs) | 0.3 |
+| ngspice wall time, s (one model load included) | 18.5 |
