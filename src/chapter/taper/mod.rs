@@ -8,7 +8,7 @@ use std::time::Instant;
 
 use crate::cell::corner::Corner;
 use crate::cell::kit::{Kit, Lib};
-use crate::cell::netlist::{Mosfet, Subckt, to_spice};
+use crate::cell::netlist::{self, Mosfet, Subckt, to_spice};
 use crate::chapter::compare::figures;
 use crate::chapter::{effort, fit};
 use crate::checks::verify;
@@ -333,18 +333,22 @@ impl SettingRun {
     pub fn misses(&self) -> Vec<&ChainRun> {
         self.chains.iter().filter(|c| c.share() > 1.0).collect()
     }
+}
 
-    pub fn worst(&self) -> Option<&ChainRun> {
-        self.chains.iter().max_by(|a, b| a.share().total_cmp(&b.share()))
-    }
+/// The solver's largest error against ngspice over chains and input edges, as (setting, chain,
+/// edge) indices; none when no chain ran.
+pub fn largest_error(runs: &[SettingRun]) -> Option<(usize, usize, usize)> {
+    let error = |&(run, chain, edge): &(usize, usize, usize)| runs[run].chains[chain].error_percent(edge).abs();
+    runs.iter()
+        .enumerate()
+        .flat_map(|(run, setting)| (0..setting.chains.len()).flat_map(move |chain| (0..2).map(move |edge| (run, chain, edge))))
+        .max_by(|a, b| error(a).total_cmp(&error(b)))
 }
 
 // RUN
-fn run_setting(paths: &Paths, kit: &Kit, setting: &Setting, load: f64, say: &(dyn Fn(String) + Sync)) -> Result<SettingRun> {
+fn run_setting(paths: &Paths, kit: &Kit, setting: &Setting, figures: Figures, load: f64, say: &(dyn Fn(String) + Sync)) -> Result<SettingRun> {
     let session = Session::new(kit.clone(), setting.lib, setting.corner.clone(), paths.clone())?;
     let prepared = session.prepare(INVERTER, &mut |line| say(line))?;
-    let pin = prepared.inputs.first().context("inv_1 has no input")?.clone();
-    let figures = figures(&paths.build, setting, &pin)?;
     let prediction = predict(load, figures.p, figures.tau)?;
     let farads = load * figures.capacitance;
 
@@ -393,6 +397,18 @@ pub fn run(paths: &Paths, kit: &Kit, settings: &[Setting], load: f64, say: &(dyn
     if !(load.is_finite() && load > 1.0) {
         bail!("a load of x = {load} inverter inputs is no larger than the reference inverter's own input, so no buffer is needed and no chain runs");
     }
+
+    // every figure is read before anything is swept or simulated
+    let mut all = Vec::new();
+    for setting in settings {
+        let (inverter, made) = netlist::ensure_netlist(kit, setting.lib, &setting.lib.full_cell(INVERTER), &paths.netlists(setting.lib))?;
+        if made {
+            say(format!("extracted {} into {}", inverter.name, paths.netlists(setting.lib).display()));
+        }
+        let pin = inverter.inputs().first().context("inv_1 has no input")?.clone();
+        all.push(figures(&paths.build, setting, &pin).with_context(|| format!("taper at {}", setting.label()))?);
+    }
+
     for lib in [Lib::Hd, Lib::Hdll] {
         let corners: Vec<Corner> = settings.iter().filter(|s| s.lib == lib).map(|s| s.corner.clone()).collect();
         if !corners.is_empty() {
@@ -401,7 +417,8 @@ pub fn run(paths: &Paths, kit: &Kit, settings: &[Setting], load: f64, say: &(dyn
     }
     settings
         .par_iter()
-        .map(|setting| run_setting(paths, kit, setting, load, say).with_context(|| format!("taper at {}", setting.label())))
+        .zip(all)
+        .map(|(setting, figures)| run_setting(paths, kit, setting, figures, load, say).with_context(|| format!("taper at {}", setting.label())))
         .collect()
 }
 

@@ -2,7 +2,7 @@ use anyhow::{Context, Result, anyhow};
 use plotters::prelude::*;
 use std::fmt::Write as _;
 
-use super::{CHAPTER_DOUBLING, ChainRun, GATE_CORNER, SettingRun, fastest, nearest_factor, optimum};
+use super::{CHAPTER_DOUBLING, ChainRun, GATE_CORNER, SettingRun, fastest, largest_error, nearest_factor, optimum};
 
 fn ps(seconds: f64) -> String {
     format!("{:.1}", seconds * 1e12)
@@ -121,18 +121,15 @@ pub fn render(runs: &[SettingRun], command: &str, date: &str, seconds: f64) -> R
     // chains
     writeln!(text, "\n## Chains\n")?;
     writeln!(text, "Delays in ps; rise and fall name the chain's input edge. The share is the larger of the two edges' errors over 5% or 2 ps.\n")?;
-    let worst = runs
-        .iter()
-        .flat_map(|run| run.chains.iter().flat_map(move |chain| (0..2).map(move |edge| (run, chain, edge))))
-        .max_by(|a, b| a.1.error_percent(a.2).abs().total_cmp(&b.1.error_percent(b.2).abs()))
-        .context("no chain ran")?;
+    let (run, chain, edge) = largest_error(runs).context("no chain ran")?;
+    let worst = &runs[run].chains[chain];
     writeln!(
         text,
         "The solver's largest error against ngspice over every chain and edge is {:+.2}% ({} N = {}, {} input).\n",
-        worst.1.error_percent(worst.2),
-        worst.0.setting.label(),
-        worst.1.stages,
-        ["rising", "falling"][worst.2]
+        worst.error_percent(edge),
+        runs[run].setting.label(),
+        worst.stages,
+        ["rising", "falling"][edge]
     )?;
     for run in runs {
         let role = if run.setting.gated() { "gated" } else { "reported, not gated" };
