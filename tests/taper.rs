@@ -293,7 +293,7 @@ fn stage_of_m_four_drives_a_load_four_times_faster() {
     let cases = [("taper_n1", 1, small), ("taper_n1", 1, large), ("taper_m4", 1, small), ("taper_m4", 1, large), ("taper_n1", 4, large)];
     let mut runs = String::from("tran 1p 2n 0 10p\n");
     for (number, (name, copies, load)) in cases.iter().enumerate() {
-        instances.push_str(&format!("v{number} in{number} 0 pwl(0 0 10p 0 {:e} {vdd})\n", 10e-12 + taper::RAMP / 0.6));
+        instances.push_str(&format!("v{number} in{number} 0 pwl(0 0 10p 0 {:e} {vdd})\n", 10e-12 + taper::RAMP / skreff::chapter::compare::PHYSICAL_BAND));
         for copy in 0..*copies {
             instances.push_str(&format!("x{number}_{copy} in{number} out{number} {} {name}\n", RAILS.join(" ")));
         }

@@ -29,7 +29,7 @@ pub const DEFAULT_SLEW: f64 = 100e-12; // 20-80% of the swing
 pub const DEFAULT_LOAD: f64 = 10e-15;
 pub const LIBS: [Lib; 2] = [Lib::Hd, Lib::Hdll];
 /// Share of the swing between the report's 20% and 80% points
-const PHYSICAL_BAND: f64 = 0.6;
+pub const PHYSICAL_BAND: f64 = 0.6;
 
 // EDGES
 /// Index slew of a library whose input ramp takes `physical` seconds from 20% to 80% of the

@@ -9,7 +9,7 @@ use std::time::Instant;
 use crate::cell::corner::Corner;
 use crate::cell::kit::{Kit, Lib};
 use crate::cell::netlist::{self, Mosfet, Subckt, to_spice};
-use crate::chapter::compare::figures;
+use crate::chapter::compare::{PHYSICAL_BAND, figures};
 use crate::chapter::{effort, fit};
 use crate::checks::verify;
 use crate::liberty;
@@ -27,7 +27,6 @@ pub const GATE_CORNER: &str = "tt_027C_1v80";
 pub const TEMPLATE_PATH: &str = "decks/taper_chain.sp";
 pub const INVERTER: &str = "inv_1";
 pub const CHAPTER_DOUBLING: (f64, f64, f64) = (4.0, 8.0, 0.20); // f from 4 to 8 costs about 20%
-const RAMP_SHARE: f64 = 0.6;
 const START: f64 = 10e-12;
 const SETTLE_SHARE: f64 = 0.01;
 const INPUT: &str = "IN";
@@ -116,8 +115,7 @@ pub struct Prediction {
     pub factor: f64,
     pub count: f64,
     pub stages: usize,
-    pub delay: f64,         // s, at the whole stage count
-    pub optimum_delay: f64, // s, at the real stage count and the optimum factor
+    pub delay: f64, // s, at the whole stage count
 }
 
 pub fn predict(x: f64, p: f64, tau: f64) -> Result<Prediction> {
@@ -125,7 +123,7 @@ pub fn predict(x: f64, p: f64, tau: f64) -> Result<Prediction> {
     let count = optimum::stage_count(x, factor)?;
     let stages = optimum::whole_stages(count)?;
     let delay = optimum::delay(stages as f64, p, optimum::factor(x, stages)?) * tau;
-    Ok(Prediction { factor, count, stages, delay, optimum_delay: optimum::delay(count, p, factor) * tau })
+    Ok(Prediction { factor, count, stages, delay })
 }
 
 // CHAINS
@@ -197,7 +195,7 @@ fn ramp(edge: Edge, start: f64, vdd: f64) -> Waveform {
         Edge::Rise => (0.0, vdd),
         Edge::Fall => (vdd, 0.0),
     };
-    Waveform::Ramp { start, duration: RAMP / RAMP_SHARE, from, to }
+    Waveform::Ramp { start, duration: RAMP / PHYSICAL_BAND, from, to }
 }
 
 /// Delay of a chain on the solver, from its input's to its output's delay threshold.
@@ -367,7 +365,7 @@ fn run_setting(paths: &Paths, kit: &Kit, setting: &Setting, figures: Figures, lo
     let template_path = paths.root.join(TEMPLATE_PATH);
     let template = fs::read_to_string(&template_path).with_context(|| format!("missing deck template {}", template_path.display()))?;
     let slowest = solved.iter().flatten().fold(0.0_f64, |a, &b| a.max(b));
-    let stop = START + RAMP / RAMP_SHARE + 2.0 * slowest + 200e-12;
+    let stop = START + RAMP / PHYSICAL_BAND + 2.0 * slowest + 200e-12;
     let deck = render_deck(&template, &session, &prepared, &chains, farads, stop)?;
     let folder = verify::run_folder(&session, "taper")?;
     let log = verify::simulate_deck(&session, &folder, &deck, 1)?;

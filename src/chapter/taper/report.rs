@@ -135,13 +135,16 @@ pub fn render(runs: &[SettingRun], command: &str, date: &str, seconds: f64) -> R
         let role = if run.setting.gated() { "gated" } else { "reported, not gated" };
         writeln!(
             text,
-            "### {} {} ({role})\n\nx = {}, load {:.1} fF, p = {:.3}, tau = {:.3} ps. Solver {:.3} s, ngspice {:.1} s (one process, every chain in one transient).\n",
+            "### {} {} ({role})\n\nx = {}, load {:.1} fF, p = {:.3} and tau = {:.3} ps from {}, inv_1's capacitance {:.3} fF from {}. Solver {:.3} s, ngspice {:.1} s (one process, every chain in one transient).\n",
             run.setting.lib.name(),
             run.setting.corner.name,
             run.load,
             run.load_farads() * 1e15,
             run.figures.p,
             run.figures.tau * 1e12,
+            run.figures.effort_file.display(),
+            run.figures.capacitance * 1e15,
+            run.figures.liberty_file.display(),
             run.solver_seconds,
             run.ngspice_seconds
         )?;

@@ -2,7 +2,7 @@
 
 A load of x = 600 times inv_1's input capacitance is driven by chains of inv_1 of N = 1 to 7 stages, stage k sized round(f^k) for k = 0 to N - 1 with f = x^(1/N), from a 50 ps input edge (20% to 80% of the swing). A stage is scaled with the devices' m, in the solver and in ngspice on the plain netlist. The delay runs from the chain's input to its output at the library's delay thresholds, for a rising and a falling input, and the mean of the two is reported. "Inverter speed and propagation delay" (section 4.4, eqs 4.28 to 4.30) predicts the optimum factor f from ln f = 1 + p/f, the stage count N = ln x / ln f and the delay N·(p + f)·tau, with p and tau of inv_1 from the effort fit at the same corner (build/fit/LIB/effort_CORNER.csv) and inv_1's capacitance from our Liberty at that corner. The solver must hold ngspice within 5% or 2 ps on both edges of every chain at tt_027C_1v80, a gate of `make check`; at the other corners its error is reported, not gated. The chapter's predictions are measured, not gated.
 
-Run: `skreff taper --load 600 --check`, 2026-12-20, 11.7 s wall.
+Run: `skreff taper --load 600 --check`, 2026-12-20, 8.3 s wall.
 
 ## Predicted and measured optimum
 
@@ -32,7 +32,7 @@ The solver's largest error against ngspice over every chain and edge is -0.25% (
 
 ### hd tt_n40C_1v80 (reported, not gated)
 
-x = 600, load 1200.7 fF, p = 0.468, tau = 17.768 ps. Solver 0.039 s, ngspice 5.8 s (one process, every chain in one transient).
+x = 600, load 1200.7 fF, p = 0.468 and tau = 17.768 ps from build/fit/hd/effort_tt_n40C_1v80.csv, inv_1's capacitance 2.001 fF from build/lib/hd/tt_n40C_1v80.lib. Solver 0.051 s, ngspice 6.8 s (one process, every chain in one transient).
 
 | N | f | sizes | predicted | solver rise / fall | ngspice rise / fall | solver mean | ngspice mean | error rise / fall | share | met |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ x = 600, load 1200.7 fF, p = 0.468, tau = 17.768 ps. Solver 0.039 s, ngspice 5.8
 
 ### hd tt_027C_1v80 (gated)
 
-x = 600, load 1234.9 fF, p = 0.482, tau = 17.556 ps. Solver 0.039 s, ngspice 5.8 s (one process, every chain in one transient).
+x = 600, load 1234.9 fF, p = 0.482 and tau = 17.556 ps from build/fit/hd/effort_tt_027C_1v80.csv, inv_1's capacitance 2.058 fF from build/lib/hd/tt_027C_1v80.lib. Solver 0.051 s, ngspice 8.2 s (one process, every chain in one transient).
 
 | N | f | sizes | predicted | solver rise / fall | ngspice rise / fall | solver mean | ngspice mean | error rise / fall | share | met |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -60,7 +60,7 @@ x = 600, load 1234.9 fF, p = 0.482, tau = 17.556 ps. Solver 0.039 s, ngspice 5.8
 
 ### hd tt_125C_1v80 (reported, not gated)
 
-x = 600, load 1286.1 fF, p = 0.506, tau = 17.470 ps. Solver 0.043 s, ngspice 5.7 s (one process, every chain in one transient).
+x = 600, load 1286.1 fF, p = 0.506 and tau = 17.470 ps from build/fit/hd/effort_tt_125C_1v80.csv, inv_1's capacitance 2.144 fF from build/lib/hd/tt_125C_1v80.lib. Solver 0.051 s, ngspice 6.7 s (one process, every chain in one transient).
 
 | N | f | sizes | predicted | solver rise / fall | ngspice rise / fall | solver mean | ngspice mean | error rise / fall | share | met |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -74,7 +74,7 @@ x = 600, load 1286.1 fF, p = 0.506, tau = 17.470 ps. Solver 0.043 s, ngspice 5.7
 
 ### hdll tt_027C_1v80 (gated)
 
-x = 600, load 1354.8 fF, p = 0.479, tau = 18.987 ps. Solver 0.051 s, ngspice 5.8 s (one process, every chain in one transient).
+x = 600, load 1354.8 fF, p = 0.479 and tau = 18.987 ps from build/fit/hdll/effort_tt_027C_1v80.csv, inv_1's capacitance 2.258 fF from build/lib/hdll/tt_027C_1v80.lib. Solver 0.051 s, ngspice 6.9 s (one process, every chain in one transient).
 
 | N | f | sizes | predicted | solver rise / fall | ngspice rise / fall | solver mean | ngspice mean | error rise / fall | share | met |
 |---|---|---|---|---|---|---|---|---|---|---|
