@@ -175,7 +175,7 @@ profile: $(SKREFF)
 kit-error: $(SKREFF)
 	$(SKREFF) kit-error --lib $(call cell_list,$(LIBRARIES))
 
-# hd against hdll at the nine automotive corners; reads build/signoff and the effort CSVs of fit-check
+# hd against hdll at the nine automotive corners, banded by the kits' margins; reads the effort CSVs of fit-check
 compare: $(SKREFF)
 	$(SKREFF) compare
 

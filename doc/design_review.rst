@@ -7,7 +7,7 @@ theirs. Findings 10 to 15 came up while the first cells were built and change th
 findings 16 to 18 are the cases of a second reading of the plan. Findings 19 to 23 are the
 second review's, of the changed plan (fits at three temperatures, per-edge pin capacitance,
 the timed-path gate, the pending rule). Findings 24 and 25 came up when hdll was built, finding 26 with the timed paths,
-findings 27 to 31 with ``skreff fit``, findings 32 to 34 with its effort gate, finding 35 with the last read of the change, findings 36 to 40 with the solver speed work and finding 41 with the automotive corners. Finding 42 is finding 15 of the review of the changed parts (2026-12-20), entered with the work that fixes it, findings 43 and 44 are its findings 16 and 17, entered with ``skreff compare``, and findings 45 and 46 are its findings 18 and 19, entered with ``skreff taper``. Finding 47 came with the source layout in stage folders. The figures of rows 10 to 15
+findings 27 to 31 with ``skreff fit``, findings 32 to 34 with its effort gate, finding 35 with the last read of the change, findings 36 to 40 with the solver speed work and finding 41 with the automotive corners. Finding 42 is finding 15 of the review of the changed parts (2026-12-20), entered with the work that fixes it, findings 43 and 44 are its findings 16 and 17, entered with ``skreff compare``, and findings 45 and 46 are its findings 18 and 19, entered with ``skreff taper``. Finding 47 came with the source layout in stage folders. Finding 48 is finding 27 of the review of the extracted flavour, the slope-aware fit and the per-edge capacitance (2026-12-20), entered with the band repair of ``skreff compare``. The figures of rows 10 to 15
 come from runs at tt_027C_1v80 on 2026-12-19, before each fix; each row names its command.
 Each row names the test or run that covers it. A row whose
 test comes with later work says which part brings it, and that part stands on signoff/pending.
@@ -61,7 +61,9 @@ test comes with later work says which part brings it, and that part stands on si
        arc-edges of the kits' tt tables.
      - high
      - Compare at one physical 20-80% edge; report real slews.
-     - Comes with compare (pending: skreff:command:compare).
+     - tests/compare.rs (one 100 ps edge is an index slew of 100 ps in hd and 133.3 ps in
+       hdll; the ramp gives the physical edge back; the second source refuses a derate put on
+       the wrong library and the index slew taken as the physical edge).
    * - 5
      - The inv_4 fault is undone by its own build
      - make lib re-extracted the netlist and wrote l=0.15 back.
@@ -161,14 +163,11 @@ test comes with later work says which part brings it, and that part stands on si
      - Plain netlists run 4.7% fast against the kits in hd and 8.9% in hdll at tt; an arc
        of 100 ps against 102 ps would be named the wrong way round.
      - high
-     - compare must print each library's plain-to-kit error beside the margin and call the
-       verdict undecided where the margin is smaller than their difference.
-     - ``skreff compare``: each library's median signed delay error against its kit stands
-       beside every margin in reports/compare.md and reports/compare.csv, and the line is the
-       largest measured difference where a kit ships no tables; tests/compare.rs (a margin just
-       inside and just past the line, both libraries in both orders, the largest difference
-       picked in both orders, a corner without a library, a missing or garbled reference CSV
-       and a row of the other library fail).
+     - compare must call the verdict undecided where the margin is within what the missing
+       parasitics can move it. The first fix, the difference of the two libraries' median
+       errors, did not hold (finding 48), and the band of each arc and edge against the kits'
+       own margins replaced it.
+     - See finding 48.
    * - 17
      - The effort gate checks 27 C and one input per cell only
      - g and p are reported for every input at -40, 27 and 125 C, but fit --check would
@@ -491,10 +490,10 @@ test comes with later work says which part brings it, and that part stands on si
        under each configuration's own name (hd, hdll, hd_automotive, hdll_automotive), so no run
        overwrites another library's.
      - none
-     - The kit-error and compare steps still read a library's CSVs only from its own two
-       configurations and refuse a row whose cell is not of that library as garbled.
-     - tests/kit_error.rs (an hdll row in an hd CSV); tests/compare.rs (an hd row in an hdll CSV
-       fails the comparison).
+     - The kit-error step still reads a library's CSVs only from its own two configurations
+       and refuses a row whose cell is not of that library as garbled. compare no longer reads
+       them (finding 48).
+     - tests/kit_error.rs (an hdll row in an hd CSV).
    * - 45
      - ``--load 600`` could be read three ways
      - Taken as 600 fF, the chapter's x becomes 292 for hd's inv_1 at tt_027C_1v80 (2.058 fF)
@@ -537,7 +536,31 @@ test comes with later work says which part brings it, and that part stands on si
        every stage uses. These uses of a later stage by an earlier one remain: kit, characterise
        and refine use the Liberty reader and writer, because the kit's header is Liberty; fit,
        effort, compare and taper run their ngspice decks through verify's helpers; compare reads
-       kit_error's readings and the pending list. Moving those is a change of its own.
+       the pending list, and since finding 48 the kits' tables through the Liberty reader. Moving those is a change of its own.
      - Commit 8cc5360 changes no result: ``cargo test --release --locked`` passes the same 461
        tests with one ignored, and ``skreff lib`` for hd and hdll at tt_027C_1v80 and hd at
        ss_n40C_1v44 wrote the same 21 files byte for byte before and after (2026-12-20).
+   * - 48
+     - The twin band took the two edges as cancelling
+     - On the plain netlists at tt, hdll's rising outputs are 15.9% fast against its kit and
+       hd's 1.4%, while on the falling outputs hd is 11.6% fast and hdll 0.5% slow. A band of
+       4.05 points from the two libraries' median errors over both edges left 6 of the 13
+       decided verdicts at tt_027C_1v80 with the sign opposite to the kits' own margins at the
+       same physical point, and all 13 rising edges undecided, which the kits give to hd by
+       7.7 to 18.2 points.
+     - high
+     - ``skreff compare`` also solves ss_n40C_1v44 and ff_100C_1v95 and reads both kits'
+       cell_rise and cell_fall tables at the three corners that both ship (tt_025C_1v80 for
+       tt_027C_1v80), at the same physical edge and load: bilinear on each kit's own index,
+       axes taken from the table's template, the slowest ``when`` group where a kit has
+       several. The band of an arc and edge is the distance in points between our margin and
+       the kits' at the shared corner of its process, and a verdict needs a margin larger than
+       its band. The median-error line and its largest-difference fallback are gone.
+     - tests/compare.rs (over a grid of margins a decided verdict at a shared corner has the
+       kits' sign; margins in both orders, at the band and just past it; an arc a kit lacks, a
+       table whose template is missing, garbled tables and a point off the kit's index fail;
+       the slowest of several ``when`` groups in both orders; a template with the load axis
+       first; inv_1 A-Y fall of both kits worked from the four surrounding entries). From
+       ``skreff compare`` on 2026-12-20, reports/compare.md: our margins have the kits' sign for
+       9, 6 and 20 of the 26 arc-edges at tt_027C_1v80, ss_n40C_1v44 and ff_100C_1v95, and
+       every decided verdict there has the kits' sign.

@@ -819,6 +819,20 @@ pub fn read_pin_number(text: &str, origin: &str, cell: &str, pin: &str, attribut
     parse_number(found.values[0], origin, found.line, &format!("{attribute} of {cell}/{pin}"))
 }
 
+/// The rows of a values attribute, shaped like the table's indices.
+fn table_values(rows: &Attribute, origin: &str, what: &str, count_1: usize, count_2: usize) -> Result<Vec<Vec<f64>>> {
+    let values = rows
+        .values
+        .iter()
+        .enumerate()
+        .map(|(i, row)| parse_numbers(row, origin, rows.line, &format!("{what} values row {i}")))
+        .collect::<Result<Vec<_>>>()?;
+    if values.len() != count_1 || values.iter().any(|row| row.len() != count_2) {
+        bail!("{origin}:{}: {what} values are not {count_1}x{count_2} like its indices", rows.line);
+    }
+    Ok(values)
+}
+
 /// One table of one arc. The related pin may be written as "Y/A" to choose the output pin Y
 /// when several outputs have arcs from A.
 pub fn read_table(text: &str, origin: &str, cell: &str, related_pin: &str, table: &str) -> Result<LibertyTable> {
@@ -864,20 +878,135 @@ pub fn read_table(text: &str, origin: &str, cell: &str, related_pin: &str, table
     };
     let index_1 = index("index_1")?;
     let index_2 = index("index_2")?;
-    let rows = complex("values")?;
-    let values = rows
-        .values
-        .iter()
-        .enumerate()
-        .map(|(i, row)| parse_numbers(row, origin, rows.line, &format!("{what} values row {i}")))
-        .collect::<Result<Vec<_>>>()?;
-    if values.len() != index_1.len() || values.iter().any(|row| row.len() != index_2.len()) {
-        bail!(
-            "{origin}:{}: {what} values are not {}x{} like its indices",
-            rows.line,
-            index_1.len(),
-            index_2.len()
-        );
-    }
+    let values = table_values(complex("values")?, origin, &what, index_1.len(), index_2.len())?;
     Ok(LibertyTable { index_1, index_2, values })
+}
+
+// TEMPLATES AND ARC TABLES
+#[derive(Clone, Debug, PartialEq)]
+pub struct Template {
+    pub variables: Vec<String>,
+    pub indices: Vec<Vec<f64>>,
+}
+
+/// Every lu_table_template of a library, read up to its first cell.
+pub fn read_templates(text: &str, origin: &str) -> Result<std::collections::BTreeMap<String, Template>> {
+    let mut reader = Reader::new(text, origin);
+    match reader.next()? {
+        Some(Statement { item: Item::Open { name: "library", .. }, .. }) => {}
+        _ => bail!("{origin}: does not begin with a library group"),
+    }
+    let mut templates = std::collections::BTreeMap::new();
+    while let Some(statement) = reader.next()? {
+        match statement.item {
+            Item::Open { name: "cell", .. } if statement.level == 1 => break,
+            Item::Close if statement.level == 0 => break,
+            Item::Open { name: "lu_table_template", arguments } if statement.level == 1 => {
+                let group = reader.group("lu_table_template", arguments, statement.line)?;
+                let [name] = group.arguments.as_slice() else {
+                    bail!("{origin}:{}: lu_table_template needs one name", group.line);
+                };
+                let mut variables = Vec::new();
+                let mut indices = Vec::new();
+                for axis in 1..=3 {
+                    let Some(variable) = group.simple(&format!("variable_{axis}")) else { break };
+                    variables.push(variable.values[0].to_string());
+                    let index = match group.complex(&format!("index_{axis}")) {
+                        Some(attribute) => match attribute.values.as_slice() {
+                            [list] => parse_numbers(list, origin, attribute.line, &format!("template {name} index_{axis}"))?,
+                            _ => bail!("{origin}:{}: template {name} index_{axis} needs one string", attribute.line),
+                        },
+                        None => Vec::new(),
+                    };
+                    indices.push(index);
+                }
+                if templates.insert(name.to_string(), Template { variables, indices }).is_some() {
+                    bail!("{origin}:{}: lu_table_template {name} is defined twice", group.line);
+                }
+            }
+            _ => {}
+        }
+    }
+    Ok(templates)
+}
+
+/// One table of one timing group, rows by input slew and columns by output load, in the
+/// library's units, whatever order its template gives the two variables.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ArcTable {
+    pub when: Option<String>,
+    pub timing_sense: String,
+    pub table: LibertyTable,
+}
+
+const SLEW_VARIABLE: &str = "input_net_transition";
+const LOAD_VARIABLE: &str = "total_output_net_capacitance";
+
+/// Every `table` group (cell_rise, cell_fall, ...) of the timing groups of pin `output` whose
+/// related_pin is `related`, one for each `when`. Each table's axes are read from its
+/// template, and its own index_1 and index_2 replace the template's where it has them.
+pub fn read_arc_tables(
+    text: &str,
+    origin: &str,
+    templates: &std::collections::BTreeMap<String, Template>,
+    cell: &str,
+    output: &str,
+    related: &str,
+    table: &str,
+) -> Result<Vec<ArcTable>> {
+    let group = read_cell(text, origin, cell)?;
+    let pin = pin_of(&group, origin, cell, output)?;
+    let what = format!("{table} of {cell} {related}->{output}");
+    let mut found = Vec::new();
+    for timing in pin.groups("timing") {
+        if !timing.simple("related_pin").is_some_and(|attribute| attribute.values == [related]) {
+            continue;
+        }
+        let sense = timing
+            .simple("timing_sense")
+            .with_context(|| format!("{origin}:{}: timing group of {what} has no timing_sense", timing.line))?;
+        for body in timing.groups(table) {
+            let [template_name] = body.arguments.as_slice() else {
+                bail!("{origin}:{}: {what} names no template", body.line);
+            };
+            let template = templates
+                .get(*template_name)
+                .with_context(|| format!("{origin}:{}: {what} uses template {template_name}, which the library does not define", body.line))?;
+            let variables: Vec<&str> = template.variables.iter().map(String::as_str).collect();
+            let transposed = match variables.as_slice() {
+                [SLEW_VARIABLE, LOAD_VARIABLE] => false,
+                [LOAD_VARIABLE, SLEW_VARIABLE] => true,
+                other => bail!("{origin}:{}: template {template_name} of {what} has variables {other:?}, not slew and load", body.line),
+            };
+            let index = |axis: usize| -> Result<Vec<f64>> {
+                let name = format!("index_{}", axis + 1);
+                let list = match body.complex(&name) {
+                    Some(attribute) => match attribute.values.as_slice() {
+                        [list] => parse_numbers(list, origin, attribute.line, &format!("{what} {name}"))?,
+                        _ => bail!("{origin}:{}: {what} {name} needs one string", attribute.line),
+                    },
+                    None => template.indices[axis].clone(),
+                };
+                if list.is_empty() || list.windows(2).any(|pair| pair[1] <= pair[0]) {
+                    bail!("{origin}:{}: {what} {name} is empty or not increasing", body.line);
+                }
+                Ok(list)
+            };
+            let (first, second) = (index(0)?, index(1)?);
+            let rows = body.complex("values").with_context(|| format!("{origin}:{}: {what} has no values", body.line))?;
+            let values = table_values(rows, origin, &what, first.len(), second.len())?;
+            let table = if transposed {
+                let values = (0..second.len()).map(|j| values.iter().map(|row| row[j]).collect()).collect();
+                LibertyTable { index_1: second, index_2: first, values }
+            } else {
+                LibertyTable { index_1: first, index_2: second, values }
+            };
+            let when = timing.simple("when").map(|attribute| attribute.values[0].to_string());
+            found.push(ArcTable { when, timing_sense: sense.values[0].to_string(), table });
+        }
+    }
+    if found.is_empty() {
+        bail!("{origin}:{}: no {what}", group.line);
+    }
+    Ok(found)
 }

@@ -173,7 +173,8 @@ enum Command {
         #[arg(long, default_value = "reports")]
         reports: PathBuf,
     },
-    /// hd against hdll: the faster twin per arc and corner at one physical input edge and load
+    /// hd against hdll: the faster twin per arc and corner at one physical input edge and load,
+    /// each verdict judged against the band that the kits' own margins set
     Compare {
         /// full corner names; default the nine automotive corners
         #[arg(long, value_delimiter = ',')]
@@ -186,9 +187,6 @@ enum Command {
         /// short cell names, the same in both libraries; default the cells of signoff/hd.limits.toml
         #[arg(long, value_delimiter = ',')]
         cells: Vec<String>,
-        /// signoff's out folders, one per configuration
-        #[arg(long, default_value = "build/signoff")]
-        signoff: PathBuf,
         #[arg(long, default_value = "reports")]
         reports: PathBuf,
         /// the second source: both twins of one arc in ngspice at a cold and a hot corner
@@ -554,7 +552,7 @@ fn run() -> Result<()> {
             }
         }
 
-        Command::Compare { corner, slew, load, cells, signoff, reports, check } => {
+        Command::Compare { corner, slew, load, cells, reports, check } => {
             let physical_slew = units::parse_time(&slew)?;
             let load_text = load;
             let load = units::parse_capacitance(&load_text)?;
@@ -588,7 +586,7 @@ fn run() -> Result<()> {
                 command.push_str(&format!(" --corner {}", names.join(",")));
             }
             let request = skreff::chapter::compare::Request { paths: &paths, kit: &kit, corners: &corners, cells: &cells, physical_slew, load };
-            let outputs = skreff::chapter::compare::Outputs { root: &root, signoff: &signoff, reports: &reports, command: &command };
+            let outputs = skreff::chapter::compare::Outputs { reports: &reports, command: &command };
             skreff::chapter::compare::run(&request, &outputs, &say)?;
         }
 

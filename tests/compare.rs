@@ -1,11 +1,11 @@
 mod common;
 
 use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
 
 use skreff::cell::corner::Corner;
 use skreff::cell::kit::{self, Kit, Lib};
-use skreff::chapter::compare::{self, Arc, Basis, KitErrors, Line, Row, Solved, Verdict, check};
+use skreff::chapter::compare::kits::{self, KitDelay, KitLibrary, KitMargin};
+use skreff::chapter::compare::{self, Arc, Band, Row, Solved, Verdict, check};
 use skreff::solver::Waveform;
 use skreff::solver::characterise::{self, Paths, Session};
 use skreff::solver::measure::{Edge, Thresholds};
@@ -13,32 +13,6 @@ use common::{root, scratch_dir};
 
 fn thresholds(lib: Lib) -> Thresholds {
     characterise::thresholds(&kit::read_kit_header(&Kit::from_env(), lib).unwrap())
-}
-
-fn fixture() -> PathBuf {
-    root().join("tests/cases/compare/root")
-}
-
-fn copy_tree(from: &Path, to: &Path) {
-    std::fs::create_dir_all(to).unwrap();
-    for entry in std::fs::read_dir(from).unwrap() {
-        let entry = entry.unwrap();
-        let target = to.join(entry.file_name());
-        if entry.file_type().unwrap().is_dir() {
-            copy_tree(&entry.path(), &target);
-        } else {
-            std::fs::copy(entry.path(), target).unwrap();
-        }
-    }
-}
-
-fn fixture_errors(root: &Path) -> anyhow::Result<KitErrors> {
-    Ok(KitErrors { hd: compare::kit_errors(root, Path::new("out"), Lib::Hd)?, hdll: compare::kit_errors(root, Path::new("out"), Lib::Hdll)? })
-}
-
-fn errors(hd: &[(&str, Option<f64>)], hdll: &[(&str, Option<f64>)]) -> KitErrors {
-    let map = |entries: &[(&str, Option<f64>)]| entries.iter().map(|(corner, error)| (corner.to_string(), *error)).collect::<BTreeMap<_, _>>();
-    KitErrors { hd: map(hd), hdll: map(hdll) }
 }
 
 fn solved(delay_ps: f64) -> Solved {
@@ -106,15 +80,15 @@ fn output_slew_is_turned_into_real_time_by_the_derate() {
 
 // VERDICT
 #[test]
-fn margin_just_inside_and_just_past_the_line() {
-    // 4.05 points from the line
-    let inside = compare::verdict(100.0e-12, 104.04e-12, 4.05).unwrap();
-    assert_eq!(inside.1, Verdict::Undecided, "{inside:?}");
-    let past = compare::verdict(100.0e-12, 104.06e-12, 4.05).unwrap();
+fn margin_at_the_band_and_just_past_it() {
+    // margin 4 points against a band of 4: not larger, so undecided
+    let at = compare::verdict(100.0e-12, 104.0e-12, 4.0).unwrap();
+    assert_eq!(at.1, Verdict::Undecided, "{at:?}");
+    let past = compare::verdict(100.0e-12, 104.001e-12, 4.0).unwrap();
     assert_eq!(past.1, Verdict::Hd, "{past:?}");
-    let past = compare::verdict(100.0e-12, 95.94e-12, 4.05).unwrap();
+    let past = compare::verdict(100.0e-12, 95.999e-12, 4.0).unwrap();
     assert_eq!(past.1, Verdict::Hdll, "{past:?}");
-    let inside = compare::verdict(100.0e-12, 95.96e-12, 4.05).unwrap();
+    let inside = compare::verdict(100.0e-12, 96.01e-12, 4.0).unwrap();
     assert_eq!(inside.1, Verdict::Undecided, "{inside:?}");
 }
 
@@ -129,18 +103,18 @@ fn verdict_follows_the_libraries_in_both_orders() {
 }
 
 #[test]
-fn a_tie_is_undecided_even_at_a_zero_line() {
+fn a_tie_is_undecided_even_at_a_zero_band() {
     assert_eq!(compare::verdict(100e-12, 100e-12, 0.0).unwrap().1, Verdict::Undecided);
     assert_eq!(compare::verdict(100e-12, 101e-12, 0.0).unwrap().1, Verdict::Hd);
 }
 
 #[test]
-fn garbled_delays_or_line_give_no_verdict() {
+fn garbled_delays_or_band_give_no_verdict() {
     for (hd, hdll) in [(0.0, 1e-12), (1e-12, -1e-12), (f64::NAN, 1e-12), (1e-12, f64::INFINITY)] {
         assert!(compare::verdict(hd, hdll, 1.0).is_err(), "{hd} {hdll}");
     }
-    for line in [-0.1, f64::NAN, f64::INFINITY] {
-        assert!(compare::verdict(100e-12, 110e-12, line).is_err(), "{line}");
+    for band in [-0.1, f64::NAN, f64::INFINITY] {
+        assert!(compare::verdict(100e-12, 110e-12, band).is_err(), "{band}");
     }
 }
 
@@ -156,16 +130,14 @@ fn worst_and_best_corner_in_both_orders() {
 
 #[test]
 fn arc_extremes_name_the_slowest_corner_as_worst() {
-    let line = Line { points: 1.0, basis: Basis::Corner };
     let row = |corner: &str, hd: f64, hdll: f64| Row {
         corner: corner.to_string(),
         arc: arc("inv_1", Edge::Rise),
         hd: solved(hd),
         hdll: solved(hdll),
         margin: 0.0,
-        hd_error: None,
-        hdll_error: None,
-        line: line.clone(),
+        kit: None,
+        band: Band { points: 1.0, from: "tt_027C_1v80".to_string() },
         verdict: Verdict::Undecided,
     };
     let rows = [row("tt_n40C_1v80", 150.0, 90.0), row("ss_125C_1v60", 210.0, 80.0), row("ff_n40C_1v95", 60.0, 130.0)];
@@ -175,148 +147,297 @@ fn arc_extremes_name_the_slowest_corner_as_worst() {
     assert_eq!((found[0].hdll.0.0.as_str(), found[0].hdll.1.0.as_str()), ("ff_n40C_1v95", "ss_125C_1v60"));
 }
 
-// UNDECIDED LINE
-#[test]
-fn line_at_a_corner_where_both_kits_ship_tables() {
-    let errors = errors(&[("tt_027C_1v80", Some(-3.75))], &[("tt_027C_1v80", Some(-7.81))]);
-    let line = errors.line("tt_027C_1v80").unwrap();
-    assert!((line.points - 4.06).abs() < 1e-9, "{line:?}");
-    assert_eq!(line.basis, Basis::Corner);
+// BANDS
+fn kit_delay(ps: f64) -> KitDelay {
+    KitDelay { delay: ps * 1e-12, index_slew: 100e-12, when: None }
+}
+
+/// The kits' margin of an arc whose kit delays are 100 ps in hd and 100 + `margin` ps in hdll.
+fn kit_margin(margin: f64) -> KitMargin {
+    KitMargin { hd: kit_delay(100.0), hdll: kit_delay(100.0 + margin), margin }
 }
 
 #[test]
-fn line_elsewhere_is_the_largest_difference_in_both_orders() {
-    for (first, second, want) in [(2.0, 9.0, "ss_n40C_1v44"), (9.0, 2.0, "ff_100C_1v95")] {
-        let errors = errors(
-            &[("ff_100C_1v95", Some(0.0)), ("ss_n40C_1v44", Some(0.0)), ("tt_125C_1v80", None)],
-            &[("ff_100C_1v95", Some(first)), ("ss_n40C_1v44", Some(-second)), ("tt_125C_1v80", None)],
-        );
-        let line = errors.line("tt_125C_1v80").unwrap();
-        assert!((line.points - 9.0).abs() < 1e-9, "{line:?}");
-        assert_eq!(line.basis, Basis::Largest { at: want.to_string() });
+fn band_is_the_distance_to_the_kits_in_both_orders() {
+    let rise = arc("inv_1", Edge::Rise);
+    let fall = arc("inv_1", Edge::Fall);
+    let kits = vec![(rise.clone(), kit_margin(4.0)), (fall.clone(), kit_margin(10.0))];
+    let bands = compare::bands("tt_027C_1v80", &[(rise.clone(), 10.0), (fall.clone(), 4.0)], &kits).unwrap();
+    assert!((bands[&rise].points - 6.0).abs() < 1e-12 && (bands[&fall].points - 6.0).abs() < 1e-12, "{bands:?}");
+    assert_eq!(bands[&rise].from, "tt_027C_1v80");
+    let bands = compare::bands("tt_027C_1v80", &[(rise.clone(), -3.0)], &kits).unwrap();
+    assert!((bands[&rise].points - 7.0).abs() < 1e-12);
+}
+
+#[test]
+fn an_arc_without_the_kits_margin_has_no_band() {
+    let kits = vec![(arc("inv_1", Edge::Rise), kit_margin(4.0))];
+    assert!(compare::bands("tt_027C_1v80", &[(arc("inv_1", Edge::Fall), 1.0)], &kits).is_err());
+    assert!(compare::bands("tt_027C_1v80", &[(arc("inv_1", Edge::Rise), f64::NAN)], &kits).is_err());
+}
+
+/// At a shared corner the band is |ours - kits'|, so a decided verdict has the kits' sign.
+#[test]
+fn a_decided_verdict_at_a_shared_corner_has_the_kits_sign() {
+    let cases = [
+        // ours, kits, verdict
+        (10.0, 4.0, Verdict::Hd),
+        (4.0, 10.0, Verdict::Undecided),
+        (-10.0, -4.0, Verdict::Hdll),
+        (-4.0, -10.0, Verdict::Undecided),
+        (3.0, -1.0, Verdict::Undecided),
+        (-1.0, 3.0, Verdict::Undecided),
+        (2.0, 0.0, Verdict::Undecided),
+        // exactly at the band: ours 4, kits 8, band 4
+        (4.0, 8.0, Verdict::Undecided),
+        // just past it
+        (4.0, 7.99, Verdict::Hd),
+    ];
+    for (ours, kits, want) in cases {
+        let arc = arc("nand2_2", Edge::Rise);
+        let kit = vec![(arc.clone(), kit_margin(kits))];
+        let bands = compare::bands("tt_027C_1v80", &[(arc.clone(), ours)], &kit).unwrap();
+        let hd = vec![(arc.clone(), solved(100.0))];
+        let hdll = vec![(arc.clone(), solved(100.0 + ours))];
+        let rows = compare::corner_rows("tt_027C_1v80", &hd, &hdll, &bands, Some(&kit)).unwrap();
+        assert_eq!(rows[0].verdict, want, "ours {ours}, kits {kits}: {:?}", rows[0]);
     }
-}
-
-#[test]
-fn line_where_one_kit_ships_tables_is_the_largest_too() {
-    let errors = errors(&[("tt_027C_1v80", Some(-2.0)), ("ss_n40C_1v60", Some(-16.0))], &[("tt_027C_1v80", Some(-5.0)), ("ss_n40C_1v60", None)]);
-    let line = errors.line("ss_n40C_1v60").unwrap();
-    assert!((line.points - 3.0).abs() < 1e-9);
-    assert_eq!(line.basis, Basis::Largest { at: "tt_027C_1v80".to_string() });
-}
-
-#[test]
-fn corner_without_a_library_fails() {
-    let errors = errors(&[("tt_027C_1v80", Some(-2.0))], &[("tt_027C_1v80", Some(-5.0)), ("ss_125C_1v60", None)]);
-    let error = errors.line("ss_125C_1v60").unwrap_err().to_string();
-    assert!(error.contains("no sky130_fd_sc_hd library at corner ss_125C_1v60"), "{error}");
-}
-
-#[test]
-fn no_corner_where_both_kits_ship_tables_fails() {
-    let errors = errors(&[("tt_125C_1v80", None), ("tt_027C_1v80", Some(1.0))], &[("tt_125C_1v80", None), ("tt_027C_1v80", None)]);
-    assert!(errors.line("tt_125C_1v80").is_err());
-}
-
-// KIT ERRORS
-#[test]
-fn kit_errors_from_signoff_output() {
-    let errors = fixture_errors(&fixture()).unwrap();
-    let want_hd = [("ff_n40C_1v95", Some(12.0)), ("ss_n40C_1v44", Some(-20.0)), ("tt_027C_1v80", Some(-2.0)), ("tt_125C_1v80", None)];
-    let want_hdll = [("ff_n40C_1v95", None), ("ss_n40C_1v44", Some(-10.0)), ("tt_027C_1v80", Some(-5.0)), ("tt_125C_1v80", None)];
-    for (map, want) in [(&errors.hd, &want_hd), (&errors.hdll, &want_hdll)] {
-        assert_eq!(map.len(), want.len(), "{map:?}");
-        for (corner, error) in want {
-            let found = map[*corner];
-            assert_eq!(found.is_some(), error.is_some(), "{corner}: {found:?}");
-            if let (Some(found), Some(error)) = (found, error) {
-                assert!((found - error).abs() < 1e-9, "{corner}: {found} against {error}");
-            }
+    for ours in [-12.0, -6.5, -3.0, -0.5, 0.5, 3.0, 6.5, 12.0] {
+        for kits in [-12.0, -6.5, -3.0, -0.5, 0.0, 0.5, 3.0, 6.5, 12.0] {
+            let margin = compare::margin_percent(100e-12, (100.0 + ours) * 1e-12).unwrap();
+            let (_, verdict) = compare::verdict(100e-12, (100.0 + ours) * 1e-12, (margin - kits).abs()).unwrap();
+            let sign = match verdict {
+                Verdict::Hd => 1.0,
+                Verdict::Hdll => -1.0,
+                Verdict::Undecided => continue,
+            };
+            assert!(sign * kits > 0.0, "ours {ours}, kits {kits}: {verdict:?}");
         }
     }
-    assert!((errors.line("tt_027C_1v80").unwrap().points - 3.0).abs() < 1e-9);
-    assert_eq!(errors.line("ff_n40C_1v95").unwrap(), Line { points: 10.0, basis: Basis::Largest { at: "ss_n40C_1v44".to_string() } });
 }
 
 #[test]
-fn missing_reference_csv_fails() {
-    let copy = scratch_dir("compare_missing_csv");
-    copy_tree(&fixture(), &copy);
-    std::fs::remove_file(copy.join("out/hdll/models/reference.ss_n40C_1v44.csv")).unwrap();
-    let error = format!("{:#}", fixture_errors(&copy).unwrap_err());
-    assert!(error.contains("missing") && error.contains("reference.ss_n40C_1v44.csv"), "{error}");
-    std::fs::remove_dir_all(&copy).ok();
+fn shared_corner_of_each_process() {
+    assert_eq!(kits::shared_corner("tt").unwrap(), "tt_027C_1v80");
+    assert_eq!(kits::shared_corner("ss").unwrap(), "ss_n40C_1v44");
+    assert_eq!(kits::shared_corner("ff").unwrap(), "ff_100C_1v95");
+    assert!(kits::shared_corner("nokit").is_err());
+    assert_eq!(kits::kit_corner("tt_027C_1v80"), Some("tt_025C_1v80"));
+    assert_eq!(kits::kit_corner("tt_125C_1v80"), None);
+    let corners = compare::with_shared(&[Corner::parse("ss_125C_1v60").unwrap(), Corner::parse("tt_027C_1v80").unwrap()]).unwrap();
+    let names: Vec<&str> = corners.iter().map(|c| c.name.as_str()).collect();
+    assert_eq!(names, ["ss_125C_1v60", "tt_027C_1v80", "ss_n40C_1v44"]);
+}
+
+// KIT TABLES
+fn kit_case(name: &str) -> String {
+    std::fs::read_to_string(root().join("tests/cases/compare/kit").join(name)).unwrap()
+}
+
+fn kit_library(text: &str) -> anyhow::Result<KitLibrary> {
+    KitLibrary::from_text(text.to_string(), "cases.lib")
+}
+
+fn pin_arc(cell: &str, pin: &str, edge: Edge) -> Arc {
+    Arc { cell: cell.to_string(), pin: pin.to_string(), output: "Y".to_string(), output_edge: edge }
+}
+
+fn by_hand(x0: f64, x1: f64, y0: f64, y1: f64, entries: [[f64; 2]; 2], x: f64, y: f64) -> f64 {
+    let u = (x - x0) / (x1 - x0);
+    let v = (y - y0) / (y1 - y0);
+    (1.0 - u) * (1.0 - v) * entries[0][0] + (1.0 - u) * v * entries[0][1] + u * (1.0 - v) * entries[1][0] + u * v * entries[1][1]
 }
 
 #[test]
-fn garbled_reference_csv_fails() {
-    let copy = scratch_dir("compare_garbled_csv");
-    copy_tree(&fixture(), &copy);
-    let path = copy.join("out/hdll/models/reference.tt_027C_1v80.csv");
-    let text = std::fs::read_to_string(&path).unwrap();
-    std::fs::write(&path, text.replace("94,100", "94,x")).unwrap();
-    let error = format!("{:#}", fixture_errors(&copy).unwrap_err());
-    assert!(error.contains("kit_ps 'x' is not a finite number"), "{error}");
-    std::fs::remove_dir_all(&copy).ok();
+fn kit_table_read_on_its_own_index_and_derate() {
+    let library = kit_library(&kit_case("good.lib")).unwrap();
+    // derate 0.75: a 45 ps 20-80% edge is an index slew of 60 ps
+    let found = library.delay("inv_1", &pin_arc("inv_1", "A", Edge::Fall), 45e-12, 10e-15).unwrap();
+    assert!((found.index_slew - 60e-12).abs() < 1e-18, "{found:?}");
+    let want = by_hand(0.05, 0.2, 0.001, 0.02, [[0.010, 0.050], [0.030, 0.090]], 0.06, 0.01) * 1e-9;
+    assert!((found.delay - want).abs() < 1e-18, "{found:?} against {want:e}");
 }
 
 #[test]
-fn row_of_the_other_library_is_garbled() {
-    let copy = scratch_dir("compare_other_library");
-    copy_tree(&fixture(), &copy);
-    let path = copy.join("out/hdll/models/reference.tt_027C_1v80.csv");
-    let text = std::fs::read_to_string(&path).unwrap();
-    std::fs::write(&path, text.replacen("sky130_fd_sc_hdll__inv_1", "sky130_fd_sc_hd__inv_1", 1)).unwrap();
-    let error = format!("{:#}", fixture_errors(&copy).unwrap_err());
-    assert!(error.contains("is not of sky130_fd_sc_hdll"), "{error}");
-    std::fs::remove_dir_all(&copy).ok();
+fn template_with_the_load_first_is_read_the_right_way_round() {
+    let library = kit_library(&kit_case("good.lib")).unwrap();
+    let found = library.delay("inv_1", &pin_arc("inv_1", "A", Edge::Rise), 45e-12, 10e-15).unwrap();
+    // rows by load 0.001 and 0.02 pF, columns by slew 0.05 and 0.2 ns, from the template's own index
+    let want = by_hand(0.05, 0.2, 0.001, 0.02, [[0.020, 0.100], [0.040, 0.160]], 0.06, 0.01) * 1e-9;
+    assert!((found.delay - want).abs() < 1e-18, "{found:?} against {want:e}");
+    let swapped = by_hand(0.05, 0.2, 0.001, 0.02, [[0.020, 0.040], [0.100, 0.160]], 0.06, 0.01) * 1e-9;
+    assert!((found.delay - swapped).abs() > 1e-12);
 }
 
 #[test]
-fn missing_report_fails() {
-    let copy = scratch_dir("compare_missing_report");
-    copy_tree(&fixture(), &copy);
-    std::fs::remove_file(copy.join("out/hd_automotive/report.json")).unwrap();
-    assert!(fixture_errors(&copy).is_err());
-    std::fs::remove_dir_all(&copy).ok();
+fn several_when_groups_give_the_slowest_in_both_orders() {
+    let text = kit_case("good.lib");
+    let b1 = pin_arc("a21oi_1", "B1", Edge::Fall);
+    let found = kit_library(&text).unwrap().delay("a21oi_1", &b1, 45e-12, 10e-15).unwrap();
+    assert_eq!(found.when.as_deref(), Some("(!A1&A2)"), "{found:?}");
+    let last_slowest = text.replace("values(\"0.011, 0.055\", \\\n                        \"0.031, 0.092\")", "values(\"0.013, 0.065\", \\\n                        \"0.033, 0.099\")");
+    assert_ne!(last_slowest, text);
+    let found = kit_library(&last_slowest).unwrap().delay("a21oi_1", &b1, 45e-12, 10e-15).unwrap();
+    assert_eq!(found.when.as_deref(), Some("(A1&!A2)"), "{found:?}");
+}
+
+#[test]
+fn an_arc_that_the_kit_lacks_fails() {
+    let library = kit_library(&kit_case("good.lib")).unwrap();
+    let error = library.delay("a21oi_1", &pin_arc("a21oi_1", "A1", Edge::Fall), 45e-12, 10e-15).unwrap_err().to_string();
+    assert!(error.contains("no cell_fall of a21oi_1 A1->Y"), "{error}");
+    assert!(library.delay("a21oi_1", &pin_arc("a21oi_1", "B1", Edge::Rise), 45e-12, 10e-15).is_err());
+    assert!(library.delay("nand2_2", &pin_arc("nand2_2", "A", Edge::Rise), 45e-12, 10e-15).is_err());
+}
+
+#[test]
+fn a_table_whose_template_is_missing_fails() {
+    let text = kit_case("good.lib").replace("cell_fall (\"slew_load\") {\n                    index_1(\"0.05, 0.2\");\n                    index_2(\"0.001, 0.02\");\n                    values(\"0.010, 0.050\"", "cell_fall (\"nope\") {\n                    index_1(\"0.05, 0.2\");\n                    index_2(\"0.001, 0.02\");\n                    values(\"0.010, 0.050\"");
+    let library = kit_library(&text).unwrap();
+    let error = library.delay("inv_1", &pin_arc("inv_1", "A", Edge::Fall), 45e-12, 10e-15).unwrap_err().to_string();
+    assert!(error.contains("template nope, which the library does not define"), "{error}");
+}
+
+#[test]
+fn garbled_kit_tables_fail() {
+    let good = kit_case("good.lib");
+    let fall = pin_arc("inv_1", "A", Edge::Fall);
+    let garbled = [
+        good.replacen("\"0.010, 0.050\"", "\"0.0x0, 0.050\"", 1),
+        good.replacen("\"0.010, 0.050\"", "\"0.010\"", 1),
+        good.replacen("index_1(\"0.05, 0.2\");", "index_1(\"0.2, 0.05\");", 1),
+        good.replacen("variable_2 : \"total_output_net_capacitance\";", "variable_2 : \"related_pin_transition\";", 1),
+        good.replacen("time_unit : \"1ns\";", "time_unit : \"1parsec\";", 1),
+    ];
+    for text in &garbled {
+        assert_ne!(text, &good);
+        let result = kit_library(text).and_then(|library| library.delay("inv_1", &fall, 45e-12, 10e-15));
+        assert!(result.is_err(), "{result:?}");
+    }
+    let cut = &good[..good.len() / 2];
+    assert!(kit_library(cut).and_then(|library| library.delay("inv_1", &fall, 45e-12, 10e-15)).is_err());
+}
+
+#[test]
+fn a_point_outside_the_kit_index_fails() {
+    let library = kit_library(&kit_case("good.lib")).unwrap();
+    let fall = pin_arc("inv_1", "A", Edge::Fall);
+    assert!(library.delay("inv_1", &fall, 200e-12, 10e-15).is_err());
+    assert!(library.delay("inv_1", &fall, 45e-12, 30e-15).is_err());
+    assert!(library.delay("inv_1", &fall, 45e-12, 20e-15).is_ok());
+}
+
+#[test]
+fn time_units() {
+    assert_eq!(kits::time_unit_seconds("1ns").unwrap(), 1e-9);
+    assert_eq!(kits::time_unit_seconds("1ps").unwrap(), 1e-12);
+    assert!(kits::time_unit_seconds("ns").is_err());
+    assert!(kits::time_unit_seconds("1s").is_err());
+    assert!(kits::time_unit_seconds("-1ns").is_err());
+}
+
+/// The second source of the kits' margin: inv_1 A->Y fall at 100 ps and 10 fF, worked from the
+/// four surrounding entries of each kit's tt_025C_1v80 table and their weights.
+#[test]
+fn kits_delay_of_inv_1_by_hand() {
+    let kit = Kit::from_env();
+    let fall = arc("inv_1", Edge::Fall);
+
+    // hd: index slew 0.1 ns, between 0.0531329 and 0.122474; 0.01 pF between 0.0095206 and 0.0254232
+    let hd = KitLibrary::load(&kit, Lib::Hd, "tt_025C_1v80").unwrap();
+    let found = hd.delay("sky130_fd_sc_hd__inv_1", &fall, 100e-12, 10e-15).unwrap();
+    let entries = [[0.0615784, 0.1142486], [0.0872580, 0.1417882]];
+    let want = by_hand(0.0531329, 0.1224740, 0.0095206, 0.0254232, entries, 0.1, 0.01) * 1e-9;
+    assert!((found.delay - want).abs() < 1e-16, "hd {:e} against {want:e}", found.delay);
+    assert!((want - 80.56e-12).abs() < 0.01e-12, "{want:e}");
+
+    // hdll: index slew 0.1333 ns (derate 0.75), between 0.122474 and 0.282311; 0.01 pF between 0.0079267 and 0.0199129
+    let hdll = KitLibrary::load(&kit, Lib::Hdll, "tt_025C_1v80").unwrap();
+    let found = hdll.delay("sky130_fd_sc_hdll__inv_1", &fall, 100e-12, 10e-15).unwrap();
+    assert!((found.index_slew - 133.333_333e-12).abs() < 1e-18);
+    let entries = [[0.0711924, 0.1107013], [0.1021939, 0.1566969]];
+    let want = by_hand(0.1224740, 0.2823110, 0.0079267, 0.0199129, entries, 0.4 / 3.0, 0.01) * 1e-9;
+    assert!((found.delay - want).abs() < 1e-16, "hdll {:e} against {want:e}", found.delay);
 }
 
 // ROWS AND REPORTS
 fn two_corner_rows() -> Vec<Row> {
-    let errors = errors(&[("tt_027C_1v80", Some(-2.0)), ("tt_125C_1v80", None)], &[("tt_027C_1v80", Some(-5.0)), ("tt_125C_1v80", None)]);
-    let hd = vec![(arc("inv_1", Edge::Rise), solved(100.0)), (arc("inv_1", Edge::Fall), solved(50.0))];
-    let hdll = vec![(arc("inv_1", Edge::Rise), solved(110.0)), (arc("inv_1", Edge::Fall), solved(49.0))];
-    let mut rows = compare::corner_rows("tt_027C_1v80", &hd, &hdll, &errors).unwrap();
-    rows.extend(compare::corner_rows("tt_125C_1v80", &hdll, &hd, &errors).unwrap());
+    let rise = arc("inv_1", Edge::Rise);
+    let fall = arc("inv_1", Edge::Fall);
+    let kit = vec![(rise.clone(), kit_margin(12.0)), (fall.clone(), kit_margin(0.5))];
+    let hd = vec![(rise.clone(), solved(100.0)), (fall.clone(), solved(50.0))];
+    let hdll = vec![(rise.clone(), solved(110.0)), (fall.clone(), solved(49.0))];
+    let ours = compare::margins("tt_027C_1v80", &hd, &hdll).unwrap();
+    let bands = compare::bands("tt_027C_1v80", &ours, &kit).unwrap();
+    let mut rows = compare::corner_rows("tt_027C_1v80", &hd, &hdll, &bands, Some(&kit)).unwrap();
+    rows.extend(compare::corner_rows("tt_125C_1v80", &hdll, &hd, &bands, None).unwrap());
     rows
 }
 
 #[test]
-fn rows_carry_margin_errors_and_verdict() {
+fn rows_carry_margin_band_and_verdict() {
     let rows = two_corner_rows();
     let verdicts: Vec<Verdict> = rows.iter().map(|row| row.verdict).collect();
+    // bands 2 (rise) and 2.5 (fall); at 125 C the libraries trade places
     assert_eq!(verdicts, [Verdict::Hd, Verdict::Undecided, Verdict::Hdll, Verdict::Undecided]);
-    assert_eq!(rows[0].hd_error, Some(-2.0));
-    assert_eq!(rows[2].line.basis, Basis::Largest { at: "tt_027C_1v80".to_string() });
+    assert!((rows[0].band.points - 2.0).abs() < 1e-9 && (rows[1].band.points - 2.5).abs() < 1e-9);
+    assert_eq!(rows[2].band.from, "tt_027C_1v80");
+    assert!(rows[0].kit.is_some() && rows[2].kit.is_none());
 }
 
 #[test]
 fn arcs_that_do_not_pair_fail() {
-    let errors = errors(&[("tt_027C_1v80", Some(-2.0))], &[("tt_027C_1v80", Some(-5.0))]);
+    let kit = vec![(arc("inv_1", Edge::Rise), kit_margin(1.0))];
+    let bands = compare::bands("tt_027C_1v80", &[(arc("inv_1", Edge::Rise), 1.0)], &kit).unwrap();
     let hd = vec![(arc("inv_1", Edge::Rise), solved(100.0))];
     let hdll = vec![(arc("inv_1", Edge::Fall), solved(100.0))];
-    assert!(compare::corner_rows("tt_027C_1v80", &hd, &hdll, &errors).is_err());
-    assert!(compare::corner_rows("tt_027C_1v80", &hd, &[], &errors).is_err());
+    assert!(compare::corner_rows("tt_027C_1v80", &hd, &hdll, &bands, None).is_err());
+    assert!(compare::corner_rows("tt_027C_1v80", &hd, &[], &bands, None).is_err());
+    assert!(compare::margins("tt_027C_1v80", &hd, &hdll).is_err());
+    let no_band = vec![(arc("nor3_1", Edge::Rise), solved(100.0))];
+    assert!(compare::corner_rows("tt_027C_1v80", &no_band, &no_band, &bands, None).is_err());
+    assert!(compare::corner_rows("tt_027C_1v80", &hd, &hd, &bands, Some(&[])).is_err());
+}
+
+#[test]
+fn rows_of_a_corner_whose_shared_corner_was_not_solved_fail() {
+    let mut solved_arcs = BTreeMap::new();
+    let arcs = vec![(arc("inv_1", Edge::Rise), solved(100.0))];
+    solved_arcs.insert(("tt_125C_1v80".to_string(), Lib::Hd), arcs.clone());
+    solved_arcs.insert(("tt_125C_1v80".to_string(), Lib::Hdll), arcs.clone());
+    let kits = BTreeMap::from([("tt_027C_1v80".to_string(), vec![(arc("inv_1", Edge::Rise), kit_margin(1.0))])]);
+    assert!(compare::rows(&[Corner::parse("tt_125C_1v80").unwrap()], &solved_arcs, &kits).is_err());
+    solved_arcs.insert(("tt_027C_1v80".to_string(), Lib::Hd), arcs.clone());
+    solved_arcs.insert(("tt_027C_1v80".to_string(), Lib::Hdll), arcs.clone());
+    let rows = compare::rows(&[Corner::parse("tt_125C_1v80").unwrap(), Corner::parse("tt_027C_1v80").unwrap()], &solved_arcs, &kits).unwrap();
+    assert_eq!(rows.len(), 2);
+    assert!((rows[0].band.points - 1.0).abs() < 1e-9);
+    assert!(compare::rows(&[Corner::parse("tt_027C_1v80").unwrap()], &solved_arcs, &BTreeMap::new()).is_err());
 }
 
 #[test]
 fn csv_holds_every_row_with_the_named_columns() {
     let text = compare::report::csv(&two_corner_rows()).unwrap();
     let lines: Vec<&str> = text.lines().collect();
-    assert_eq!(lines[0], "corner,cell,pin,output_edge,hd_ps,hdll_ps,margin_percent,hd_kit_error_percent,hdll_kit_error_percent,verdict");
+    assert_eq!(lines[0], "corner,cell,pin,output_edge,hd_ps,hdll_ps,margin_percent,kit_hd_ps,kit_hdll_ps,kit_margin_percent,band_points,band_from,verdict");
     assert_eq!(lines.len(), 5);
-    assert_eq!(lines[1], "tt_027C_1v80,inv_1,A,rise,100.000,110.000,10.000,-2.000,-5.000,hd");
-    assert_eq!(lines[3], "tt_125C_1v80,inv_1,A,rise,110.000,100.000,-9.091,,,hdll");
+    assert_eq!(lines[1], "tt_027C_1v80,inv_1,A,rise,100.000,110.000,10.000,100.000,112.000,12.000,2.000,tt_027C_1v80,hd");
+    assert_eq!(lines[3], "tt_125C_1v80,inv_1,A,rise,110.000,100.000,-9.091,,,,2.000,tt_027C_1v80,hdll");
+}
+
+#[test]
+fn agreement_counts_signs_and_takes_the_largest_in_both_orders() {
+    let rows = two_corner_rows();
+    let found = compare::report::agreement(&rows, "tt_027C_1v80").unwrap();
+    assert_eq!((found.arcs, found.same_sign), (2, 1));
+    assert!((found.median_points - 2.25).abs() < 1e-9 && (found.largest_points - 2.5).abs() < 1e-9, "{found:?}");
+    assert_eq!(found.largest_at, "inv_1 A->Y fall");
+    let mut reversed = rows.clone();
+    reversed.swap(0, 1);
+    let found = compare::report::agreement(&reversed, "tt_027C_1v80").unwrap();
+    assert_eq!(found.largest_at, "inv_1 A->Y fall");
+    assert!(compare::report::agreement(&rows, "tt_125C_1v80").is_err());
+    assert!(compare::report::agreement(&rows, "ss_n40C_1v44").is_err());
 }
 
 #[test]
@@ -333,8 +454,12 @@ fn report_counts_each_twin_and_draws_one_plot() {
         figures: "## The chapter's figures\n",
     };
     let text = compare::report::render(&rows, &extremes, &setting).unwrap();
-    assert!(text.contains("| tt_027C_1v80 | -2.00 | -5.00 | 3.00 | this corner | 1 | 0 | 1 |"), "{text}");
-    assert!(text.contains("| tt_125C_1v80 | no kit tables | no kit tables | 3.00 | largest, at tt_027C_1v80 | 0 | 1 | 1 |"), "{text}");
+    assert!(text.contains("| tt_027C_1v80 | this corner | 1 | 0 | 1 |"), "{text}");
+    assert!(text.contains("| tt_125C_1v80 | tt_027C_1v80 | 0 | 1 | 1 |"), "{text}");
+    assert!(text.contains("| tt_027C_1v80 | tt_025C_1v80 | 2 | 1 | 2.25 | 2.50 | inv_1 A->Y fall |"), "{text}");
+    assert!(text.contains("| inv_1 A->Y fall | 50.00 | 49.00 | -2.00 | 100.00 | 100.50 | +0.50 | 2.50 | no | undecided |"), "{text}");
+    assert!(text.contains("| inv_1 A->Y rise | 100.00 | 110.00 | +10.00 | 100.00 | 112.00 | +12.00 | 2.00 | yes | hd |"), "{text}");
+    assert!(text.contains("The plain netlists decide 1 of the 2 arc-edges at tt_027C_1v80"), "{text}");
     assert!(text.contains("| inv_1 A->Y rise | tt_125C_1v80, 110.0 ps | tt_027C_1v80, 100.0 ps | tt_027C_1v80, 110.0 ps | tt_125C_1v80, 100.0 ps |"), "{text}");
     let svg = compare::report::plot(&rows, "skreff compare").unwrap();
     assert!(svg.contains("<desc>Generated by skreff compare</desc>") && svg.contains("tt_125C_1v80"));

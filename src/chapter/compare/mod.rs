@@ -1,5 +1,6 @@
 pub mod check;
 pub mod figures;
+pub mod kits;
 pub mod report;
 
 use anyhow::{Context, Result, bail};
@@ -10,9 +11,9 @@ use std::path::Path;
 
 use crate::cell::corner::Corner;
 use crate::cell::kit::{Kit, Lib};
-use crate::checks::kit_error::{self, Reading};
 use crate::solver::characterise::{self, Paths, Prepared, Session};
 use crate::solver::measure::{Edge, Thresholds};
+use kits::KitMargin;
 
 pub const AUTOMOTIVE_CORNERS: [&str; 9] = [
     "tt_n40C_1v80",
@@ -116,86 +117,6 @@ pub fn solve_at_index(prepared: &Prepared, arc: &Arc, index: f64, load: f64) -> 
     })
 }
 
-// KIT ERRORS
-/// Median signed delay error of our library against the kit, percent, over the cell_rise
-/// and cell_fall rows of signoff's reference CSV.
-pub fn median_delay_error(rows: &[kit_error::Row]) -> Result<f64> {
-    let errors: Vec<f64> = rows.iter().filter(|row| row.table.is_delay()).map(kit_error::Row::error).collect();
-    kit_error::percentile(&errors, 50.0).context("the reference comparison holds no delay rows")
-}
-
-/// Every corner of the library's configurations with its median signed delay error, or
-/// none where the kit ships no tables there.
-pub fn kit_errors(root: &Path, signoff: &Path, lib: Lib) -> Result<BTreeMap<String, Option<f64>>> {
-    let mut errors = BTreeMap::new();
-    for corner in kit_error::gather(root, signoff, lib)? {
-        let error = match &corner.reading {
-            Reading::Compared(comparison) => Some(median_delay_error(&comparison.rows).with_context(|| comparison.csv.display().to_string())?),
-            Reading::NotCompared(_) => None,
-        };
-        errors.insert(corner.name, error);
-    }
-    Ok(errors)
-}
-
-#[derive(Clone, Debug, PartialEq)]
-pub enum Basis {
-    /// both kits ship tables at the corner
-    Corner,
-    /// the largest difference of the corners where both kits ship tables
-    Largest { at: String },
-}
-
-/// The margin below which a verdict is undecided, in percentage points.
-#[derive(Clone, Debug, PartialEq)]
-pub struct Line {
-    pub points: f64,
-    pub basis: Basis,
-}
-
-/// Errors of both libraries at every corner of their configurations.
-#[derive(Clone, Debug, Default)]
-pub struct KitErrors {
-    pub hd: BTreeMap<String, Option<f64>>,
-    pub hdll: BTreeMap<String, Option<f64>>,
-}
-
-impl KitErrors {
-    pub fn of(&self, lib: Lib, corner: &str) -> Result<Option<f64>> {
-        let map = match lib {
-            Lib::Hd => &self.hd,
-            Lib::Hdll => &self.hdll,
-        };
-        match map.get(corner) {
-            Some(error) => Ok(*error),
-            None => bail!(
-                "no {} library at corner {corner}: neither signoff/{}.toml nor signoff/{}_automotive.toml lists it",
-                lib.library(),
-                lib.name(),
-                lib.name()
-            ),
-        }
-    }
-
-    /// The undecided line at a corner: the two errors' difference where both kits ship
-    /// tables, else the largest difference over the corners where both do.
-    pub fn line(&self, corner: &str) -> Result<Line> {
-        if let (Some(hd), Some(hdll)) = (self.of(Lib::Hd, corner)?, self.of(Lib::Hdll, corner)?) {
-            return Ok(Line { points: (hd - hdll).abs(), basis: Basis::Corner });
-        }
-        let mut largest: Option<(f64, &String)> = None;
-        for (name, hd) in &self.hd {
-            let (Some(hd), Some(Some(hdll))) = (hd, self.hdll.get(name)) else { continue };
-            let difference = (hd - hdll).abs();
-            if largest.is_none_or(|(points, _)| difference > points) {
-                largest = Some((difference, name));
-            }
-        }
-        let (points, at) = largest.context("no corner where both kits ship tables, so the undecided line has no value")?;
-        Ok(Line { points, basis: Basis::Largest { at: at.clone() } })
-    }
-}
-
 // VERDICT
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Verdict {
@@ -222,13 +143,13 @@ pub fn margin_percent(hd: f64, hdll: f64) -> Result<f64> {
     Ok((hdll - hd) * 100.0 / hd)
 }
 
-/// The faster twin, or undecided when the margin is smaller than the line.
-pub fn verdict(hd: f64, hdll: f64, line: f64) -> Result<(f64, Verdict)> {
+/// The faster twin where the margin is larger than the band, else undecided.
+pub fn verdict(hd: f64, hdll: f64, band: f64) -> Result<(f64, Verdict)> {
     let margin = margin_percent(hd, hdll)?;
-    if !(line >= 0.0 && line.is_finite()) {
-        bail!("undecided line {line} must be a finite number of points, not negative");
+    if !(band >= 0.0 && band.is_finite()) {
+        bail!("band {band} must be a finite number of points, not negative");
     }
-    let verdict = if margin.abs() < line || margin == 0.0 {
+    let verdict = if margin.abs() <= band {
         Verdict::Undecided
     } else if margin > 0.0 {
         Verdict::Hd
@@ -256,6 +177,29 @@ pub fn extremes(values: &[f64]) -> Result<(usize, usize)> {
     Ok((worst, best))
 }
 
+// BANDS
+/// The band of one arc and edge: how far our margin lies from the kits' at the shared corner
+/// of the process, in points.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Band {
+    pub points: f64,
+    pub from: String,
+}
+
+/// |ours - kits'| for every arc at one shared corner. Each arc of ours needs the kits' margin.
+pub fn bands(shared: &str, ours: &[(Arc, f64)], kits: &[(Arc, KitMargin)]) -> Result<BTreeMap<Arc, Band>> {
+    let mut found = BTreeMap::new();
+    for (arc, margin) in ours {
+        let (_, kit) = kits.iter().find(|(kit_arc, _)| kit_arc == arc).with_context(|| format!("{shared}: the kits give no margin for {arc}"))?;
+        let points = (margin - kit.margin).abs();
+        if !points.is_finite() {
+            bail!("{shared}: {arc} has no finite band (ours {margin}, kits {})", kit.margin);
+        }
+        found.insert(arc.clone(), Band { points, from: shared.to_string() });
+    }
+    Ok(found)
+}
+
 // ROWS
 #[derive(Clone, Debug)]
 pub struct Row {
@@ -264,17 +208,14 @@ pub struct Row {
     pub hd: Solved,
     pub hdll: Solved,
     pub margin: f64,
-    pub hd_error: Option<f64>,
-    pub hdll_error: Option<f64>,
-    pub line: Line,
+    /// the kits' margin, at a corner that both kits ship
+    pub kit: Option<KitMargin>,
+    pub band: Band,
     pub verdict: Verdict,
 }
 
-/// Both twins' arcs at one corner, side by side.
-pub fn corner_rows(corner: &str, hd: &[(Arc, Solved)], hdll: &[(Arc, Solved)], errors: &KitErrors) -> Result<Vec<Row>> {
-    let line = errors.line(corner)?;
-    let hd_error = errors.of(Lib::Hd, corner)?;
-    let hdll_error = errors.of(Lib::Hdll, corner)?;
+/// Both twins' arcs at one corner, side by side, each judged against its own band.
+pub fn corner_rows(corner: &str, hd: &[(Arc, Solved)], hdll: &[(Arc, Solved)], bands: &BTreeMap<Arc, Band>, kits: Option<&[(Arc, KitMargin)]>) -> Result<Vec<Row>> {
     if hd.len() != hdll.len() {
         bail!("{corner}: hd has {} arcs and hdll {}", hd.len(), hdll.len());
     }
@@ -283,8 +224,18 @@ pub fn corner_rows(corner: &str, hd: &[(Arc, Solved)], hdll: &[(Arc, Solved)], e
         if arc != twin {
             bail!("{corner}: arc {arc} of hd meets {twin} of hdll");
         }
-        let (margin, verdict) = verdict(hd.delay, hdll.delay, line.points)?;
-        rows.push(Row { corner: corner.to_string(), arc: arc.clone(), hd: hd.clone(), hdll: hdll.clone(), margin, hd_error, hdll_error, line: line.clone(), verdict });
+        let band = bands.get(arc).with_context(|| format!("{corner}: {arc} has no band"))?;
+        let kit = match kits {
+            Some(kits) => Some(
+                kits.iter()
+                    .find(|(kit_arc, _)| kit_arc == arc)
+                    .map(|(_, margin)| margin.clone())
+                    .with_context(|| format!("{corner}: the kits give no margin for {arc}"))?,
+            ),
+            None => None,
+        };
+        let (margin, verdict) = verdict(hd.delay, hdll.delay, band.points)?;
+        rows.push(Row { corner: corner.to_string(), arc: arc.clone(), hd: hd.clone(), hdll: hdll.clone(), margin, kit, band: band.clone(), verdict });
     }
     Ok(rows)
 }
@@ -327,6 +278,18 @@ pub struct Request<'a> {
     pub load: f64,
 }
 
+/// The corners asked for, followed by the shared corners that give their processes a band.
+pub fn with_shared(corners: &[Corner]) -> Result<Vec<Corner>> {
+    let mut all: Vec<Corner> = corners.to_vec();
+    for corner in corners {
+        let shared = kits::shared_corner(&corner.process)?;
+        if !all.iter().any(|c| c.name == shared) {
+            all.push(Corner::parse(shared)?);
+        }
+    }
+    Ok(all)
+}
+
 /// Every arc of both twins at every corner.
 pub fn solve(request: &Request, say: &(dyn Fn(String) + Sync)) -> Result<BTreeMap<(String, Lib), Vec<(Arc, Solved)>>> {
     for lib in LIBS {
@@ -350,18 +313,45 @@ pub fn solve(request: &Request, say: &(dyn Fn(String) + Sync)) -> Result<BTreeMa
     Ok(jobs.into_iter().map(|(corner, lib)| (corner.name.clone(), lib)).zip(solved).collect())
 }
 
-pub fn rows(corners: &[Corner], solved: &BTreeMap<(String, Lib), Vec<(Arc, Solved)>>, errors: &KitErrors) -> Result<Vec<Row>> {
+/// Our margin of every arc at one corner.
+pub fn margins(corner: &str, hd: &[(Arc, Solved)], hdll: &[(Arc, Solved)]) -> Result<Vec<(Arc, f64)>> {
+    if hd.len() != hdll.len() {
+        bail!("{corner}: hd has {} arcs and hdll {}", hd.len(), hdll.len());
+    }
+    hd.iter()
+        .zip(hdll)
+        .map(|((arc, hd), (twin, hdll))| {
+            if arc != twin {
+                bail!("{corner}: arc {arc} of hd meets {twin} of hdll");
+            }
+            Ok((arc.clone(), margin_percent(hd.delay, hdll.delay)?))
+        })
+        .collect()
+}
+
+/// Rows of every corner, each arc judged against the band of its process's shared corner,
+/// which `corners` must hold.
+pub fn rows(corners: &[Corner], solved: &BTreeMap<(String, Lib), Vec<(Arc, Solved)>>, kit_margins: &BTreeMap<String, Vec<(Arc, KitMargin)>>) -> Result<Vec<Row>> {
+    let of = |corner: &str, lib: Lib| solved.get(&(corner.to_string(), lib)).with_context(|| format!("no {} arcs at {corner}", lib.name()));
+    let mut bands_at = BTreeMap::new();
+    for corner in corners {
+        let shared = kits::shared_corner(&corner.process)?;
+        if !bands_at.contains_key(shared) {
+            let kits = kit_margins.get(shared).with_context(|| format!("no kits' margins at {shared}"))?;
+            let ours = margins(shared, of(shared, Lib::Hd)?, of(shared, Lib::Hdll)?)?;
+            bands_at.insert(shared, bands(shared, &ours, kits)?);
+        }
+    }
     let mut rows = Vec::new();
     for corner in corners {
-        let of = |lib: Lib| solved.get(&(corner.name.clone(), lib)).with_context(|| format!("no {} arcs at {}", lib.name(), corner.name));
-        rows.extend(corner_rows(&corner.name, of(Lib::Hd)?, of(Lib::Hdll)?, errors)?);
+        let bands = &bands_at[kits::shared_corner(&corner.process)?];
+        let kits = kit_margins.get(&corner.name).map(Vec::as_slice);
+        rows.extend(corner_rows(&corner.name, of(&corner.name, Lib::Hd)?, of(&corner.name, Lib::Hdll)?, bands, kits)?);
     }
     Ok(rows)
 }
 
 pub struct Outputs<'a> {
-    pub root: &'a Path,
-    pub signoff: &'a Path,
     pub reports: &'a Path,
     pub command: &'a str,
 }
@@ -369,13 +359,16 @@ pub struct Outputs<'a> {
 /// Solves, judges and writes reports/compare.md, compare.csv and compare.svg.
 pub fn run(request: &Request, outputs: &Outputs, say: &(dyn Fn(String) + Sync)) -> Result<Vec<Row>> {
     let started = std::time::Instant::now();
-    let errors = KitErrors { hd: kit_errors(outputs.root, outputs.signoff, Lib::Hd)?, hdll: kit_errors(outputs.root, outputs.signoff, Lib::Hdll)? };
-    for corner in request.corners {
-        errors.line(&corner.name)?;
-    }
+    let corners = with_shared(request.corners)?;
+    let solved = solve(&Request { corners: &corners, ..*request }, say)?;
 
-    let solved = solve(request, say)?;
-    let rows = rows(request.corners, &solved, &errors)?;
+    let shared: Vec<&str> = kits::SHARED_CORNERS.iter().map(|(ours, _)| *ours).filter(|ours| corners.iter().any(|c| c.name == *ours)).collect();
+    let first = shared.first().context("no corner that both kits ship")?;
+    let arcs: Vec<Arc> = solved.get(&(first.to_string(), Lib::Hd)).context("no hd arcs at a shared corner")?.iter().map(|(arc, _)| arc.clone()).collect();
+    let kit_margins = kits::read_margins(request.kit, &shared, &arcs, request.physical_slew, request.load)?;
+    say(format!("read the kits' margins of {} arcs at {}", arcs.len(), shared.join(", ")));
+
+    let rows = rows(&corners, &solved, &kit_margins)?;
     let extremes = arc_extremes(&rows)?;
 
     let mut gathered = Vec::new();

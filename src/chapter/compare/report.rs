@@ -2,21 +2,24 @@ use anyhow::{Context, Result, anyhow};
 use plotters::prelude::*;
 use std::fmt::Write as _;
 
-use super::{Basis, Extremes, Row, Verdict};
+use super::kits::{SHARED_CORNERS, kit_corner};
+use super::{Extremes, Row, Verdict};
+use crate::solver::measure::Edge;
 
-pub const CSV_HEADER: &str = "corner,cell,pin,output_edge,hd_ps,hdll_ps,margin_percent,hd_kit_error_percent,hdll_kit_error_percent,verdict";
+pub const CSV_HEADER: &str =
+    "corner,cell,pin,output_edge,hd_ps,hdll_ps,margin_percent,kit_hd_ps,kit_hdll_ps,kit_margin_percent,band_points,band_from,verdict";
 const LARGEST: usize = 5;
-
-fn optional(value: Option<f64>, decimals: usize) -> String {
-    value.map_or(String::new(), |v| format!("{v:.decimals$}"))
-}
 
 pub fn csv(rows: &[Row]) -> Result<String> {
     let mut text = format!("{CSV_HEADER}\n");
     for row in rows {
+        let kit = match &row.kit {
+            Some(kit) => format!("{:.3},{:.3},{:.3}", kit.hd.delay * 1e12, kit.hdll.delay * 1e12, kit.margin),
+            None => ",,".to_string(),
+        };
         writeln!(
             text,
-            "{},{},{},{},{:.3},{:.3},{:.3},{},{},{}",
+            "{},{},{},{},{:.3},{:.3},{:.3},{kit},{:.3},{},{}",
             row.corner,
             row.arc.cell,
             row.arc.pin,
@@ -24,8 +27,8 @@ pub fn csv(rows: &[Row]) -> Result<String> {
             row.hd.delay * 1e12,
             row.hdll.delay * 1e12,
             row.margin,
-            optional(row.hd_error, 3),
-            optional(row.hdll_error, 3),
+            row.band.points,
+            row.band.from,
             row.verdict.name()
         )?;
     }
@@ -43,10 +46,6 @@ fn corners(rows: &[Row]) -> Vec<&str> {
     names
 }
 
-fn error_cell(value: Option<f64>) -> String {
-    value.map_or("no kit tables".to_string(), |v| format!("{v:+.2}"))
-}
-
 pub struct Setting<'a> {
     pub command: &'a str,
     pub date: &'a str,
@@ -58,13 +57,55 @@ pub struct Setting<'a> {
     pub figures: &'a str,
 }
 
+/// How our margins stand against the kits' at one shared corner.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Agreement {
+    pub corner: String,
+    pub arcs: usize,
+    pub same_sign: usize,
+    pub median_points: f64,
+    pub largest_points: f64,
+    pub largest_at: String,
+}
+
+/// Sign agreements and the median and largest |ours - kits'| of the rows of one corner that
+/// carry the kits' margin.
+pub fn agreement(rows: &[Row], corner: &str) -> Result<Agreement> {
+    let of_corner: Vec<&Row> = rows.iter().filter(|row| row.corner == corner).collect();
+    let mut apart = Vec::new();
+    let mut same_sign = 0;
+    for row in &of_corner {
+        let kit = row.kit.as_ref().with_context(|| format!("{corner}: {} has no kits' margin", row.arc))?;
+        if row.margin * kit.margin > 0.0 {
+            same_sign += 1;
+        }
+        apart.push(((row.margin - kit.margin).abs(), row.arc.to_string()));
+    }
+    if apart.is_empty() {
+        anyhow::bail!("no rows at {corner}");
+    }
+    let points: Vec<f64> = apart.iter().map(|(p, _)| *p).collect();
+    let median = crate::checks::kit_error::percentile(&points, 50.0).context("no median")?;
+    let (largest, at) = apart.iter().fold((f64::NEG_INFINITY, String::new()), |held, (p, arc)| if *p > held.0 { (*p, arc.clone()) } else { held });
+    Ok(Agreement { corner: corner.to_string(), arcs: of_corner.len(), same_sign, median_points: median, largest_points: largest, largest_at: at })
+}
+
+/// Smallest and largest band of one output edge at one corner.
+fn band_range(rows: &[Row], corner: &str, edge: Edge) -> Option<(f64, f64)> {
+    let bands: Vec<f64> = rows.iter().filter(|row| row.corner == corner && row.arc.output_edge == edge).map(|row| row.band.points).collect();
+    if bands.is_empty() {
+        return None;
+    }
+    Some((bands.iter().copied().fold(f64::INFINITY, f64::min), bands.iter().copied().fold(f64::NEG_INFINITY, f64::max)))
+}
+
 pub fn render(rows: &[Row], extremes: &[Extremes], setting: &Setting) -> Result<String> {
     let mut text = String::new();
     writeln!(text, "# hd against hdll\n")?;
     writeln!(
         text,
         "Every arc of the six cells of sky130_fd_sc_hd and its twin in sky130_fd_sc_hdll was solved by our solver \
-         on our device tables, at one physical input edge of {:.0} ps from 20% to 80% of the swing and a load of {:.1} fF, \
+         on our device tables from the plain netlists, at one physical input edge of {:.0} ps from 20% to 80% of the swing and a load of {:.1} fF, \
          each output edge at its slowest sensitising side state, as the Liberty takes it. The same edge is an index \
          slew of {:.1} ps in hd and {:.1} ps in hdll, because a library's index slew is its measured slew over its slew_derate_from_library. Output slews are real \
          20-80% times. The margin is (hdll - hd) / hd, so a positive margin means hd is faster.\n",
@@ -73,39 +114,29 @@ pub fn render(rows: &[Row], extremes: &[Extremes], setting: &Setting) -> Result<
         setting.index_slews[0] * 1e12,
         setting.index_slews[1] * 1e12
     )?;
+    let shared: Vec<String> = SHARED_CORNERS.iter().map(|(ours, kit)| if ours == kit { ours.to_string() } else { format!("{kit} for our {ours}") }).collect();
     writeln!(
         text,
-        "The plain netlists lack the layout parasitics that the kits' tables hold, and they miss them by different \
-         amounts in the two libraries. Beside each margin therefore stands each library's median signed delay error \
-         against its kit at that corner, from signoff's reference comparison (build/signoff/NAME/models/reference.CORNER.csv). \
-         A verdict is undecided when the margin is smaller than the difference of the two errors. Where a kit ships \
-         no tables at a corner, the line is the largest difference measured at a corner where both kits ship tables, \
-         and the table says where it was measured.\n"
+        "A margin is a verdict only where it is larger than the error of our margin, and the kits' own tables measure that error. \
+         At the corners that both kits ship ({}), each kit's delay of every arc and output edge is read from its cell_rise or cell_fall \
+         table at the same physical point: bilinear on the kit's own index, at the index slew that the kit's own thresholds and derate give, \
+         taking the slowest `when` group where a kit has several. The band of an arc and edge is |ours - kits'| in points at the shared corner \
+         of its process (tt, ss or ff), and the verdict is hd or hdll only where the margin is larger than the band. At a shared corner a \
+         decided verdict therefore has the kits' sign.\n",
+        shared.join(", ")
     )?;
-    writeln!(text, "Run: `{}`, {}, {:.1} s wall. Every row is in reports/compare.csv; reports/compare.svg draws the margins.\n", setting.command, setting.date, setting.seconds)?;
+    writeln!(text, "Run: `{}`, {}, {:.1} s wall. Every row is in reports/compare.csv; reports/compare.svg draws the margins and bands.\n", setting.command, setting.date, setting.seconds)?;
 
     // VERDICTS
     writeln!(text, "## Verdicts per corner\n")?;
-    writeln!(text, "| corner | hd kit error (%) | hdll kit error (%) | undecided below (points) | line from | hd faster | hdll faster | undecided |")?;
-    writeln!(text, "|---|---:|---:|---:|---|---:|---:|---:|")?;
+    writeln!(text, "| corner | bands from | hd faster | hdll faster | undecided |")?;
+    writeln!(text, "|---|---|---:|---:|---:|")?;
     for corner in corners(rows) {
         let of_corner: Vec<&Row> = rows.iter().filter(|row| row.corner == corner).collect();
         let first = of_corner.first().context("a corner without rows")?;
         let count = |verdict: Verdict| of_corner.iter().filter(|row| row.verdict == verdict).count();
-        let basis = match &first.line.basis {
-            Basis::Corner => "this corner".to_string(),
-            Basis::Largest { at } => format!("largest, at {at}"),
-        };
-        writeln!(
-            text,
-            "| {corner} | {} | {} | {:.2} | {basis} | {} | {} | {} |",
-            error_cell(first.hd_error),
-            error_cell(first.hdll_error),
-            first.line.points,
-            count(Verdict::Hd),
-            count(Verdict::Hdll),
-            count(Verdict::Undecided)
-        )?;
+        let from = if first.band.from == corner { "this corner".to_string() } else { first.band.from.clone() };
+        writeln!(text, "| {corner} | {from} | {} | {} | {} |", count(Verdict::Hd), count(Verdict::Hdll), count(Verdict::Undecided))?;
     }
     let count = |verdict: Verdict| rows.iter().filter(|row| row.verdict == verdict).count();
     writeln!(
@@ -117,6 +148,65 @@ pub fn render(rows: &[Row], extremes: &[Extremes], setting: &Setting) -> Result<
         count(Verdict::Undecided)
     )?;
 
+    // AGAINST THE KITS
+    writeln!(text, "## Against the kits at the shared corners\n")?;
+    writeln!(text, "| corner | kits' corner | arc-edges | same sign as the kits | median \\|ours - kits'\\| (points) | largest (points) | at |")?;
+    writeln!(text, "|---|---|---:|---:|---:|---:|---|")?;
+    let shared_here: Vec<&str> = corners(rows).into_iter().filter(|corner| kit_corner(corner).is_some()).collect();
+    for corner in &shared_here {
+        let found = agreement(rows, corner)?;
+        writeln!(
+            text,
+            "| {corner} | {} | {} | {} | {:.2} | {:.2} | {} |",
+            kit_corner(corner).unwrap_or("-"),
+            found.arcs,
+            found.same_sign,
+            found.median_points,
+            found.largest_points,
+            found.largest_at
+        )?;
+    }
+    writeln!(text)?;
+    if let Some(tt) = shared_here.iter().find(|corner| corner.starts_with("tt_")) {
+        let of_tt: Vec<&Row> = rows.iter().filter(|row| row.corner == *tt).collect();
+        let decided = of_tt.iter().filter(|row| row.verdict != Verdict::Undecided).count();
+        let range = |edge: Edge| band_range(rows, tt, edge).map_or("none".to_string(), |(low, high)| format!("{low:.1} to {high:.1}"));
+        writeln!(
+            text,
+            "The plain netlists decide {decided} of the {} arc-edges at {tt}. Their bands run from {} points on the rising outputs \
+             and from {} points on the falling ones. The plain netlists lack the layout's wiring and junction capacitance, which the \
+             kits' tables hold, and hdll's CDL keeps stress parameters (sa, sb, sd) that its kit's tables do not show. The two libraries \
+             therefore miss their kits by different amounts and with opposite signs on the two edges, and those errors do not cancel in \
+             the margin. The extracted netlists are the flavour that can decide these arcs.\n",
+            of_tt.len(),
+            range(Edge::Rise),
+            range(Edge::Fall)
+        )?;
+    }
+    for corner in &shared_here {
+        writeln!(text, "### {corner}\n")?;
+        writeln!(text, "| arc | hd (ps) | hdll (ps) | ours (%) | hd kit (ps) | hdll kit (ps) | kits (%) | band (points) | same sign | verdict |")?;
+        writeln!(text, "|---|---:|---:|---:|---:|---:|---:|---:|---|---|")?;
+        for row in rows.iter().filter(|row| row.corner == *corner) {
+            let kit = row.kit.as_ref().with_context(|| format!("{corner}: {} has no kits' margin", row.arc))?;
+            writeln!(
+                text,
+                "| {} | {:.2} | {:.2} | {:+.2} | {:.2} | {:.2} | {:+.2} | {:.2} | {} | {} |",
+                row.arc,
+                row.hd.delay * 1e12,
+                row.hdll.delay * 1e12,
+                row.margin,
+                kit.hd.delay * 1e12,
+                kit.hdll.delay * 1e12,
+                kit.margin,
+                row.band.points,
+                if row.margin * kit.margin > 0.0 { "yes" } else { "no" },
+                row.verdict.name()
+            )?;
+        }
+        writeln!(text)?;
+    }
+
     // LARGEST MARGINS
     writeln!(text, "## Largest margins\n")?;
     let mut sorted: Vec<&Row> = rows.iter().collect();
@@ -125,13 +215,23 @@ pub fn render(rows: &[Row], extremes: &[Extremes], setting: &Setting) -> Result<
     let hdll_faster: Vec<&&Row> = sorted.iter().rev().filter(|row| row.margin < 0.0).take(LARGEST).collect();
     for (title, picked) in [("hd faster", hd_faster), ("hdll faster", hdll_faster)] {
         writeln!(text, "{title}:\n")?;
-        writeln!(text, "| corner | arc | hd (ps) | hdll (ps) | margin (%) | verdict |")?;
-        writeln!(text, "|---|---|---:|---:|---:|---|")?;
+        writeln!(text, "| corner | arc | hd (ps) | hdll (ps) | margin (%) | band (points) | verdict |")?;
+        writeln!(text, "|---|---|---:|---:|---:|---:|---|")?;
         if picked.is_empty() {
-            writeln!(text, "| none | | | | | |")?;
+            writeln!(text, "| none | | | | | | |")?;
         }
         for row in picked {
-            writeln!(text, "| {} | {} | {:.2} | {:.2} | {:+.2} | {} |", row.corner, row.arc, row.hd.delay * 1e12, row.hdll.delay * 1e12, row.margin, row.verdict.name())?;
+            writeln!(
+                text,
+                "| {} | {} | {:.2} | {:.2} | {:+.2} | {:.2} | {} |",
+                row.corner,
+                row.arc,
+                row.hd.delay * 1e12,
+                row.hdll.delay * 1e12,
+                row.margin,
+                row.band.points,
+                row.verdict.name()
+            )?;
         }
         writeln!(text)?;
     }
@@ -148,11 +248,12 @@ pub fn render(rows: &[Row], extremes: &[Extremes], setting: &Setting) -> Result<
     writeln!(text)?;
 
     text.push_str(setting.figures.trim_end());
-    writeln!(text, "\n\n## Second source\n")?;
+    writeln!(text, "\n\n## Second sources\n")?;
     writeln!(
         text,
         "The solver's margin is held to ngspice on the plain netlists of both twins at one arc and two corners, in \
-         `make check` (reports/compare_check.md)."
+         `make check` (reports/compare_check.md). The kits' delays are read by the same bilinear lookup that a test \
+         works by hand from the four surrounding entries of one arc in each kit."
     )?;
     Ok(text)
 }
@@ -160,13 +261,13 @@ pub fn render(rows: &[Row], extremes: &[Extremes], setting: &Setting) -> Result<
 // PLOT
 pub fn plot(rows: &[Row], command: &str) -> Result<String> {
     let names = corners(rows);
-    let top = rows.iter().map(|row| row.margin.abs().max(row.line.points)).fold(5.0, f64::max) * 1.1;
+    let top = rows.iter().map(|row| row.margin.abs().max(row.band.points)).fold(5.0, f64::max) * 1.1;
     let mut svg = String::new();
     {
-        let area = SVGBackend::with_string(&mut svg, (900, 520)).into_drawing_area();
+        let area = SVGBackend::with_string(&mut svg, (1000, 540)).into_drawing_area();
         area.fill(&WHITE).map_err(|e| anyhow!("plot: {e}"))?;
         let mut chart = ChartBuilder::on(&area)
-            .caption("margin (hdll - hd) / hd per arc: blue hd faster, red hdll faster, grey undecided; grey band: the undecided line", ("sans-serif", 16))
+            .caption("margin (hdll - hd) / hd per arc: blue hd faster, red hdll faster, grey undecided; grey bar: the arc's band", ("sans-serif", 16))
             .margin(12)
             .x_label_area_size(60)
             .y_label_area_size(60)
@@ -185,32 +286,28 @@ pub fn plot(rows: &[Row], command: &str) -> Result<String> {
             .axis_desc_style(("sans-serif", 14))
             .draw()
             .map_err(|e| anyhow!("plot: {e}"))?;
-
-        // undecided band per corner
-        chart
-            .draw_series(names.iter().enumerate().filter_map(|(index, name)| {
-                let line = rows.iter().find(|row| row.corner == *name)?.line.points;
-                let x = index as f64;
-                Some(Rectangle::new([(x - 0.4, -line), (x + 0.4, line)], BLACK.mix(0.12).filled()))
-            }))
-            .map_err(|e| anyhow!("plot: {e}"))?;
         chart
             .draw_series(std::iter::once(PathElement::new(vec![(-0.5, 0.0), (names.len() as f64 - 0.5, 0.0)], BLACK.mix(0.5))))
             .map_err(|e| anyhow!("plot: {e}"))?;
 
-        // one mark per arc, spread across the corner's slot in arc order
-        let per_corner = rows.iter().filter(|row| Some(&row.corner.as_str()) == names.first()).count().max(1);
+        // one band and one mark per arc, spread across the corner's slot in arc order
         for (index, name) in names.iter().enumerate() {
             let of_corner: Vec<&Row> = rows.iter().filter(|row| row.corner == *name).collect();
+            let count = of_corner.len().max(1);
+            let x = |position: usize| index as f64 - 0.35 + 0.7 * position as f64 / count as f64;
             chart
                 .draw_series(of_corner.iter().enumerate().map(|(position, row)| {
-                    let x = index as f64 - 0.35 + 0.7 * position as f64 / per_corner as f64;
+                    Rectangle::new([(x(position) - 0.008, -row.band.points), (x(position) + 0.008, row.band.points)], BLACK.mix(0.15).filled())
+                }))
+                .map_err(|e| anyhow!("plot: {e}"))?;
+            chart
+                .draw_series(of_corner.iter().enumerate().map(|(position, row)| {
                     let colour = match row.verdict {
                         Verdict::Hd => BLUE.to_rgba(),
                         Verdict::Hdll => RED.to_rgba(),
                         Verdict::Undecided => BLACK.mix(0.45),
                     };
-                    Circle::new((x, row.margin), 3, colour.filled())
+                    Circle::new((x(position), row.margin), 3, colour.filled())
                 }))
                 .map_err(|e| anyhow!("plot: {e}"))?;
         }

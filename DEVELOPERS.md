@@ -28,7 +28,7 @@ the default target; `-march=native` must not be used.
 | sta/ | OpenSTA scripts: read_libs.tcl, limits.tcl with limits.v, paths.tcl |
 | synth/ | design.v and map.ys for Yosys |
 | signoff/ | hd.toml, hdll.toml, hd_automotive.toml, hdll_automotive.toml, the locked *.limits.toml, pending |
-| tests/ | Rust tests; cases/ (our own inputs, paths/ the timed chains, sizing/ the inverter pairs of the sizing study, pending/ the pending-rule cases, speed/ a cell written before the solver speed work, kit_error/ reference CSV files and a small signoff out folder for the histograms, verify/ a written Liberty for the written-capacitance check, compare/ a signoff out folder of four configurations with its generator make_root.py, and in compare/effort the effort CSVs that `skreff fit hd --check` and `skreff fit hdll --check` wrote on 2026-12-20, which the chapter-figure tests read), fixtures/ (copied from the kit), faults/ (planted bugs) |
+| tests/ | Rust tests; cases/ (our own inputs, paths/ the timed chains, sizing/ the inverter pairs of the sizing study, pending/ the pending-rule cases, speed/ a cell written before the solver speed work, kit_error/ reference CSV files and a small signoff out folder for the histograms, verify/ a written Liberty for the written-capacitance check, compare/kit a small Liberty library for the kits' table reader, and in compare/effort the effort CSVs that `skreff fit hd --check` and `skreff fit hdll --check` wrote on 2026-12-20, which the chapter-figure tests read), fixtures/ (copied from the kit), faults/ (planted bugs) |
 | reports/ | short reports, each naming the run that made it |
 | doc/ | method.md, design_review.rst |
 
@@ -64,7 +64,7 @@ the default target; `-march=native` must not be used.
 | check | test, libraries, sta, synth, verify, fit-check, taper-check and compare-check, each timed: the README's test command |
 | signoff | signoff run on hd, hdll, hd_automotive and hdll_automotive |
 | kit-error | the kit-error histograms from signoff's reference CSV files, after the sign-off |
-| compare | hd against hdll at the nine automotive corners, reports/compare.md, compare.csv and compare.svg, after the sign-off and fit-check |
+| compare | hd against hdll at the nine automotive corners and the corners that both kits ship, reports/compare.md, compare.csv and compare.svg, after fit-check |
 
 ## Listed misses
 

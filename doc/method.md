@@ -238,31 +238,42 @@ solver and ngspice for every setting.
 
 `skreff compare` solves every arc of the six cells of both libraries at one physical point, an
 input edge of 100 ps from 20% to 80% of the swing and a load of 10 fF, at the nine automotive
-corners. Each output edge is taken at its slowest sensitising side state, as the Liberty takes
+corners and at ss_n40C_1v44 and ff_100C_1v95, which give the ss and ff bands. Each output edge is taken at its slowest sensitising side state, as the Liberty takes
 it. The input edge is the same ramp in both libraries, so its index slew differs: the time
 between the library's slew thresholds over its slew_derate_from_library, 100 ps in hd (derate
 1.0) and 133.3 ps in hdll (derate 0.75). Output slews are reported as real 20-80% times, the
 measured slew times the derate, which the command refuses for a library whose slew thresholds
 are not 20% and 80%.
 
-The margin is (hdll - hd)/hd, positive where hd is faster. The plain netlists lack the layout
-parasitics that the kits' tables hold, and lack them by different amounts in the two libraries
-(design review 16), so a margin is only a verdict when it is larger than that difference. For
-each library and corner we take the median signed delay error of our library against the kit
-over the cell_rise and cell_fall rows of signoff's reference comparison
-(build/signoff/NAME/models/reference.CORNER.csv, read through the kit-error step, which holds
-its median to signoff's figure). The verdict is hd or hdll when the margin's magnitude is at
-least the difference of the two libraries' errors at that corner, and undecided below it or on
-a tie. Where either kit ships no tables at the corner, the line is the largest difference over
-the corners where both kits do, and the report names that corner. A corner that neither
-library's configurations list, a missing or garbled reference CSV and a row of the other
-library's cells are errors, never a verdict.
+The margin is (hdll - hd)/hd, positive where hd is faster. A margin is a verdict only where it
+is larger than the error of our margin, and the kits' own tables measure that error at the
+three corners that both kits ship: tt_025C_1v80, taken for our tt_027C_1v80, ss_n40C_1v44 and
+ff_100C_1v95. compare solves those corners too, and reads each kit's cell_rise or cell_fall of
+every arc at the same physical point. The lookup is bilinear on the kit's own index, whose
+axes come from the table's lu_table_template (the table's own index_1 and index_2 replace the
+template's), at the index slew that the kit's own thresholds and derate give. Where a kit has
+several `when` groups for an arc (hdll's a21oi_1 B1, for one), the slowest at the point is
+taken, as our Liberty takes the slowest side state. A point outside a kit's index, an arc that
+a kit lacks, a table whose template is not defined and a garbled table are errors.
+
+The band of an arc and output edge is |ours - kits'| in percentage points at the shared corner
+of its process, and it serves every corner of that process. The verdict is hd or hdll where the
+margin is larger than the band, and undecided where it is not. At a shared corner a decided
+verdict therefore has the kits' sign. The first band was the difference of the two libraries'
+median signed errors against their kits over both edges together (design review 48). The two
+libraries miss their kits with opposite signs on the two edges, so those errors do not cancel
+in the margin, and that band let verdicts stand that the kits contradict.
+
+The plain netlists decide little at tt. They lack the layout's wiring and junction
+capacitance, and hdll's CDL keeps stress parameters (sa, sb, sd) that its kit's tables do not
+show, so the rising outputs of the two libraries disagree with the kits' margins by many
+points. The extracted netlists are the flavour that is to decide them.
 
 | output | contents |
 |---|---|
-| reports/compare.md | per corner the two errors, the line and where it comes from, and how many arcs each twin wins or leaves undecided; the five largest margins each way; the worst and best corner of every arc in each library; the chapter's figures of both libraries side by side |
-| reports/compare.csv | every arc and corner: corner, cell, pin, output_edge, hd_ps, hdll_ps, margin_percent, hd_kit_error_percent, hdll_kit_error_percent (empty where the kit ships no tables), verdict |
-| reports/compare.svg | every margin per corner, coloured by verdict, over the undecided band |
+| reports/compare.md | per corner the shared corner that gives its bands and how many arcs each twin wins or leaves undecided; per shared corner the sign agreements with the kits and the median and largest \|ours - kits'\|, and every arc's delays, margins, band and verdict beside the kits'; the five largest margins each way; the worst and best corner of every arc in each library; the chapter's figures of both libraries side by side |
+| reports/compare.csv | every arc and corner: corner, cell, pin, output_edge, hd_ps, hdll_ps, margin_percent, kit_hd_ps, kit_hdll_ps, kit_margin_percent (empty away from the shared corners), band_points, band_from, verdict |
+| reports/compare.svg | every margin per corner, coloured by verdict, each over its own band |
 | reports/compare_check.md | the second source (`skreff compare --check`) |
 
 The chapter's figures in the report are those of `skreff fit` at tt at -40, 27 and 125 C:
@@ -292,6 +303,7 @@ between them (hdll faster when cold, hd when hot), so a swap of the libraries fa
 | effort prediction | `skreff fit hd --check` and `hdll`: mean g and p predict ngspice at h = 2, 6 and 9 for every input pin at -40, 27 and 125 C; inv_1's chain slope and FO4 delay against ngspice | 5% or 2 ps; slope 5% |
 | taper chains | `skreff taper --load 600 --check`: inv_1 chains of N = 1 to 7 stages into 600 times inv_1's capacitance, both input edges, solver against ngspice on the same flat netlist (reports/taper.md) | 5% or 2 ps at tt_027C_1v80 |
 | twin margin | `skreff compare --check`: ngspice on both plain netlists of inv_1 A-Y rise at tt_n40C_1v80 and tt_125C_1v80, 100 ps 20-80% and 10 fF (reports/compare_check.md) | same sign, within one percentage point |
+| kits' margin | tests/compare.rs: inv_1 A-Y fall of both kits' tt_025C_1v80 tables at 100 ps 20-80% and 10 fF, worked from the four surrounding entries and their weights against the lookup that compare uses | 1e-16 s |
 | pending list | `skreff pending`: an allow-list. A `skreff:command:X` row while X is not a command of the binary, `NAME:*` while signoff/NAME.toml does not exist, signoff's `NAME:liberty:CELL/CORNER/present`, `skreff:effort:LIB/CELL/PIN`, `skreff:liberty:edge_capacitance`, `skreff:liberty:GROUP` for a group the writer does not write yet (leakage_power, internal_power), and a row of another signoff check of an existing configuration whose reason starts with `tool:`. arcs and reference items are refused even then | none |
 | table lookup | `skreff tables`: 200 off-grid ngspice DC points per device and corner, seed 1 (reports/tables.md) | a score against 1% |
 | Liberty read | OpenSTA reads every library, no warning | none |
