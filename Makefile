@@ -1,6 +1,7 @@
-# Library, corner and cells of one run; CELLS narrows what is rebuilt, the merge takes LIB_CELLS.
+# Library, corner, netlist flavour and cells of one run; CELLS narrows what is rebuilt, the merge takes LIB_CELLS.
 LIB ?= hd
 CORNER ?= tt_027C_1v80
+NETLIST ?= plain
 HD_CELLS = inv_1 inv_4 nand2_2 nor3_1 a21oi_1 o21ai_1
 HDLL_CELLS = inv_1 inv_4 nand2_2 nor3_1 a21oi_1 o21ai_1
 LIBRARIES = hd hdll
@@ -11,12 +12,17 @@ AUTOMOTIVE_CORNERS = tt_n40C_1v80 tt_027C_1v80 tt_125C_1v80 ss_n40C_1v60 ss_027C
 # automotive corners that no kit ships tables for, held to ngspice at every landing
 AUTOMOTIVE_VERIFY_CORNERS = ss_125C_1v60 ff_n40C_1v95
 ALL_CORNERS = $(SAMPLE_CORNERS) $(filter-out $(SAMPLE_CORNERS),$(AUTOMOTIVE_CORNERS))
-CONFIGURATIONS = hd hdll hd_automotive hdll_automotive
+# the extracted flavour is written at the tt corners only, where the kits' tables can judge it
+EXTRACTED_CORNERS = tt_n40C_1v80 tt_027C_1v80 tt_125C_1v80
+EXTRACTED_VERIFY_CORNERS = tt_027C_1v80
+CONFIGURATIONS = hd hdll hd_automotive hdll_automotive hd_extracted hdll_extracted
 VERIFY_POINTS ?= 3
 
 SKREFF = target/release/skreff
 SOURCES = $(shell find src -name '*.rs') Cargo.toml Cargo.lock
 comma = ,
+# build folder of a library in its flavour: hd, hd_extracted
+LIB_NAME = $(LIB)$(if $(filter extracted,$(NETLIST)),_extracted)
 empty =
 space = $(empty) $(empty)
 cell_list = $(subst $(space),$(comma),$(strip $(1)))
@@ -25,7 +31,7 @@ LIBS_FIRST ?= libraries
 timed = start=$$(date +%s); $(MAKE) --no-print-directory $(1) LIBS_FIRST=; status=$$?; \
 	echo "=== make $(1): $$(( $$(date +%s) - start )) s"; test $$status -eq 0
 
-.PHONY: all skreff netlists sweep lib merge libs automotive libraries test sta synth verify release-verify tables fit fit-check taper-check compare-check kit-error compare bench profile check signoff clean
+.PHONY: all skreff netlists extracted sweep lib merge libs automotive libraries test sta synth verify release-verify tables fit fit-check taper-check compare-check kit-error compare bench profile check signoff clean
 
 all: libs
 
@@ -36,29 +42,37 @@ $(SKREFF): $(SOURCES)
 	touch $@
 
 netlists: $(SKREFF)
-	$(SKREFF) netlist --lib $(LIB) --cells $(call cell_list,$(LIB_CELLS))
+	$(SKREFF) netlist --lib $(LIB) --netlist $(NETLIST) --cells $(call cell_list,$(LIB_CELLS))
+
+# the kits' layouts extracted with their capacitance by signoff, about 2 s a library
+extracted:
+	for lib in $(LIBRARIES); do \
+	  cells=$$(for cell in $(HD_CELLS); do printf 'sky130_fd_sc_%s__%s ' $$lib $$cell; done); \
+	  signoff extract signoff/$${lib}_extracted.toml $$cells --to build/extracted/$$lib || exit 1; \
+	done
 
 # the sample corners by name and the nine automotive corners as processes and temperatures,
-# one ngspice process per process corner
-sweep: $(SKREFF)
+# one ngspice process per process corner; the extracted flavour's own devices at tt
+sweep: $(SKREFF) extracted
 	$(SKREFF) sweep --lib $(call cell_list,$(LIBRARIES)) --corner $(call cell_list,$(SAMPLE_CORNERS) tt ss ff) --temp -40,27,125
+	$(SKREFF) sweep --netlist extracted --lib $(call cell_list,$(LIBRARIES)) --corner tt --temp -40,27,125
 
 # LIBERTY
 lib: $(SKREFF)
-	$(SKREFF) lib --lib $(LIB) --corner $(CORNER) --cells $(call cell_list,$(CELLS)) -o build/lib
-	$(MAKE) --no-print-directory merge LIB=$(LIB) CORNER=$(CORNER)
+	$(SKREFF) lib --lib $(LIB) --netlist $(NETLIST) --corner $(CORNER) --cells $(call cell_list,$(CELLS)) -o build/lib
+	$(MAKE) --no-print-directory merge LIB=$(LIB) NETLIST=$(NETLIST) CORNER=$(CORNER)
 
 merge:
-	@set -e; folder=build/lib/$(LIB)/$(CORNER); out=build/lib/$(LIB)/$(CORNER).lib; \
+	@set -e; folder=build/lib/$(LIB_NAME)/$(CORNER); out=build/lib/$(LIB_NAME)/$(CORNER).lib; \
 	files="$$folder/header.lib"; \
 	for cell in $(LIB_CELLS); do files="$$files $$folder/sky130_fd_sc_$(LIB)__$$cell.lib"; done; \
 	for file in $$files; do test -f $$file || { echo "merge: missing $$file" >&2; exit 1; }; done; \
 	{ cat $$files; echo "}"; } > $$out.tmp && mv $$out.tmp $$out; \
 	echo "merged $$out"
 
-# each library at a list of corners
+# each library at a list of corners, in a flavour (plain unless given)
 build_libraries = for lib in $(LIBRARIES); do for corner in $(1); do \
-	  $(MAKE) --no-print-directory lib LIB=$$lib CORNER=$$corner || exit 1; \
+	  $(MAKE) --no-print-directory lib LIB=$$lib CORNER=$$corner NETLIST=$(or $(2),plain) || exit 1; \
 	done; done
 
 libs: sweep
@@ -67,9 +81,11 @@ libs: sweep
 automotive: sweep
 	$(call build_libraries,$(AUTOMOTIVE_CORNERS))
 
-# both sets, tt_027C_1v80 once: the 22 library-corners that check and the sign-off judge
+# both sets, tt_027C_1v80 once, and the extracted flavour at tt: the 28 library-corners that
+# check and the sign-off judge
 libraries: sweep
 	$(call build_libraries,$(ALL_CORNERS))
+	$(call build_libraries,$(EXTRACTED_CORNERS),extracted)
 
 # CHECKS
 test:
@@ -118,7 +134,7 @@ tables: sweep
 	$(SKREFF) tables --lib $(call cell_list,$(LIBRARIES)) --corner $(call cell_list,$(SAMPLE_CORNERS))
 
 # libraries and corners in parallel: each ngspice deck runs on one core
-VERIFY_RUNS = $(foreach lib,$(LIBRARIES),$(addprefix verify-$(lib)-,$(SAMPLE_CORNERS) $(AUTOMOTIVE_VERIFY_CORNERS)) $(addprefix verify-paths-$(lib)-,$(SAMPLE_CORNERS)))
+VERIFY_RUNS = $(foreach lib,$(LIBRARIES),$(addprefix verify-$(lib)-,$(SAMPLE_CORNERS) $(AUTOMOTIVE_VERIFY_CORNERS)) $(addprefix verify-paths-$(lib)-,$(SAMPLE_CORNERS)) $(addprefix verify-extracted-$(lib)-,$(EXTRACTED_VERIFY_CORNERS)))
 
 verify: $(LIBS_FIRST)
 	$(MAKE) --no-print-directory -j3 $(VERIFY_RUNS)
@@ -128,6 +144,12 @@ verify-hd-%: $(SKREFF)
 
 verify-hdll-%: $(SKREFF)
 	$(SKREFF) verify --lib hdll --corner $* --cells $(call cell_list,$(HDLL_CELLS)) --points $(VERIFY_POINTS)
+
+verify-extracted-hd-%: $(SKREFF)
+	$(SKREFF) verify --lib hd --netlist extracted --corner $* --cells $(call cell_list,$(HD_CELLS)) --points $(VERIFY_POINTS)
+
+verify-extracted-hdll-%: $(SKREFF)
+	$(SKREFF) verify --lib hdll --netlist extracted --corner $* --cells $(call cell_list,$(HDLL_CELLS)) --points $(VERIFY_POINTS)
 
 verify-paths-hd-%: $(SKREFF)
 	$(SKREFF) verify --paths --lib hd --corner $*

@@ -4,7 +4,7 @@ use std::path::PathBuf;
 
 use skreff::cell::corner::Corner;
 use skreff::cell::kit::{Kit, Lib};
-use skreff::cell::netlist;
+use skreff::cell::netlist::{self, Flavour};
 use skreff::checks::{lookup, verify};
 use skreff::solver::characterise::{Paths, Session};
 use skreff::solver::measure::Edge;
@@ -17,6 +17,10 @@ struct Cli {
     /// build folder
     #[arg(long, global = true, default_value = "build")]
     build: PathBuf,
+    /// netlist flavour: plain (the kit's schematic netlists) or extracted (its layout with
+    /// capacitance, from signoff extract)
+    #[arg(long, global = true, default_value = "plain")]
+    netlist: String,
     #[command(subcommand)]
     command: Command,
 }
@@ -44,7 +48,7 @@ impl CornerArgs {
 
 #[derive(Subcommand)]
 enum Command {
-    /// Extract and normalise the kit's cell netlists into BUILD/netlists/LIB
+    /// Extract and normalise the kit's cell netlists into BUILD/netlists/LIB (LIB_extracted)
     Netlist {
         #[arg(long, value_delimiter = ',', default_value = "hd")]
         lib: Vec<String>,
@@ -272,15 +276,27 @@ fn main() {
 fn run() -> Result<()> {
     let cli = Cli::parse();
     let root = project_root()?;
-    let paths = Paths { root: root.clone(), build: cli.build.clone() };
+    let flavour = Flavour::parse(&cli.netlist)?;
+    let paths = Paths::new(root.clone(), cli.build.clone()).with_flavour(flavour);
     let kit = Kit::from_env();
+    let plain_only = match &cli.command {
+        Command::Fit { .. } => Some("fit"),
+        Command::Taper { .. } => Some("taper"),
+        Command::Bench { .. } => Some("bench"),
+        Command::Compare { .. } => Some("compare"),
+        Command::Pending { .. } => Some("pending"),
+        _ => None,
+    };
+    if let (Some(command), Flavour::Extracted) = (plain_only, flavour) {
+        bail!("{command} runs on the plain netlists and takes no --netlist extracted");
+    }
 
     match cli.command {
         Command::Netlist { lib, cells, force } => {
             for name in lib {
                 let lib = Lib::parse(&name)?;
                 let cells = cell_list(&root, lib, &cells)?;
-                for (cell, outcome) in netlist::extract(&kit, lib, &cells, &paths.netlists(lib), force)? {
+                for (cell, outcome) in paths.extract(&kit, lib, &cells, force)? {
                     println!("{cell}: {outcome:?}");
                 }
             }
@@ -418,14 +434,7 @@ fn run() -> Result<()> {
             let lib = Lib::parse(&lib)?;
             let cells = cell_list(&root, lib, &cells)?;
             let session = Session::new(kit, lib, corner.resolve()?, paths)?;
-            let liberty = liberty.unwrap_or_else(|| {
-                session
-                    .paths
-                    .build
-                    .join("lib")
-                    .join(lib.name())
-                    .join(format!("{}.lib", session.corner.name))
-            });
+            let liberty = liberty.unwrap_or_else(|| session.paths.build.join("lib").join(session.name()).join(format!("{}.lib", session.corner.name)));
             if timed_paths {
                 if !skreff::checks::paths::run(&session, &liberty, &reports, &mut say)? {
                     bail!("a path misses 10% of ngspice; see the report");

@@ -16,7 +16,7 @@ const LOAD: f64 = 0.0026098472247358465e-12;
 #[test]
 fn o21ai_1_b1_at_ss_n40c_1v60_against_ngspice() {
     let build = scratch_dir("o21ai_ss_n40C");
-    let paths = Paths { root: root(), build: build.clone() };
+    let paths = Paths::new(root(), build.clone());
     let session = Session::new(Kit::from_env(), Lib::Hd, Corner::parse("ss_n40C_1v60").unwrap(), paths).unwrap();
     let cell = session.prepare("o21ai_1", &mut |_| {}).unwrap();
 

@@ -26,7 +26,7 @@ struct Fixture {
 fn fixture() -> &'static Fixture {
     static FIXTURE: OnceLock<Fixture> = OnceLock::new();
     FIXTURE.get_or_init(|| {
-        let paths = Paths { root: root(), build: scratch_dir("bench") };
+        let paths = Paths::new(root(), scratch_dir("bench"));
         let session = Session::new(Kit::from_env(), Lib::Hd, Corner::parse("tt_027C_1v80").unwrap(), paths).unwrap();
         let cells = CELLS.iter().map(|cell| session.prepare(cell, &mut |_| {}).unwrap()).collect();
         Fixture { session, cells }

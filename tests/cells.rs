@@ -17,7 +17,7 @@ const CORNER: &str = "tt_027C_1v80";
 const HD_CELLS: [&str; 6] = ["inv_1", "inv_4", "nand2_2", "nor3_1", "a21oi_1", "o21ai_1"];
 
 fn session(build: &Path) -> Session {
-    let paths = Paths { root: root(), build: build.to_path_buf() };
+    let paths = Paths::new(root(), build.to_path_buf());
     Session::new(Kit::from_env(), Lib::Hd, Corner::parse(CORNER).unwrap(), paths).unwrap()
 }
 
@@ -260,7 +260,7 @@ fn inv_1_pin_capacitance_by_hand() {
 #[test]
 fn prepare_without_kit_fails() {
     let build = scratch_dir("cells_nokit");
-    let paths = Paths { root: root(), build: build.clone() };
+    let paths = Paths::new(root(), build.clone());
     let kit = Kit { pdk_root: build.join("nokit") };
     let error = match Session::new(kit, Lib::Hd, Corner::parse(CORNER).unwrap(), paths) {
         Ok(_) => panic!("session without a kit"),

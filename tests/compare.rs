@@ -514,7 +514,7 @@ fn slowest_side_state_of_each_twin_in_both_orders() {
 #[test]
 fn second_source_refuses_swapped_libraries_misplaced_derate_and_index_slew() {
     let build = scratch_dir("compare_second_source");
-    let paths = Paths { root: root(), build: build.clone() };
+    let paths = Paths::new(root(), build.clone());
     let kit = Kit::from_env();
     let corner = Corner::parse(check::CORNERS[0]).unwrap();
     let arc = check::arc();

@@ -142,7 +142,7 @@ fn missing_effort_file_asks_for_fit_check() {
 #[test]
 fn gather_without_effort_csvs_asks_for_fit_check() {
     let build = scratch_dir("figures_gather");
-    let paths = Paths { root: root(), build: build.clone() };
+    let paths = Paths::new(root(), build.clone());
     let cells = vec!["inv_1".to_string()];
     let error = format!("{:#}", figures::gather(&paths, &Kit::from_env(), Lib::Hd, &cells, &|_| {}).unwrap_err());
     let path = effort::csv_path(&build, "hd", fit::CORNERS[0]);
@@ -284,7 +284,7 @@ fn project_paths() -> Paths {
         }
         build
     });
-    Paths { root: root(), build: build.clone() }
+    Paths::new(root(), build.clone())
 }
 
 /// The project's figures of one library, gathered once for every test.

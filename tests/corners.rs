@@ -15,7 +15,7 @@ const CELLS: [&str; 6] = ["inv_1", "nand2_2", "inv_4", "nor3_1", "a21oi_1", "o21
 fn prepared(corner: &str, build: &PathBuf) -> Vec<Prepared> {
     let mut cells = Vec::new();
     for lib in [Lib::Hd, Lib::Hdll] {
-        let paths = Paths { root: root(), build: build.clone() };
+        let paths = Paths::new(root(), build.clone());
         let session = Session::new(Kit::from_env(), lib, Corner::parse(corner).unwrap(), paths).unwrap();
         cells.extend(CELLS.iter().map(|cell| session.prepare(cell, &mut |_| {}).unwrap()));
     }

@@ -156,6 +156,7 @@ fn nand() -> Subckt {
             device("X2", "Y", "A", "VPWR", p, 1.0, 1.0),
             device("X3", "VPWR", "B", "Y", p, 1.0, 1.0),
         ],
+        capacitors: Vec::new(),
     }
 }
 

@@ -13,7 +13,7 @@ use common::{measured, root, scratch_dir};
 const CORNER: &str = "tt_027C_1v80";
 
 fn session(build: &Path) -> Session {
-    let paths = Paths { root: root(), build: build.to_path_buf() };
+    let paths = Paths::new(root(), build.to_path_buf());
     Session::new(Kit::from_env(), Lib::Hdll, Corner::parse(CORNER).unwrap(), paths).unwrap()
 }
 

@@ -244,7 +244,7 @@ fn unknown_model_fails() {
 #[test]
 fn non_mosfet_fails() {
     let error = case_error("cases/not_mosfet.cdl");
-    assert!(error.contains("not_mosfet.cdl:2: element rI12 is not a MOSFET"), "{error}");
+    assert!(error.contains("not_mosfet.cdl:2: element rI12 is neither a MOSFET nor a capacitor"), "{error}");
 }
 
 #[test]
@@ -258,7 +258,7 @@ fn zero_sizes_fail() {
 #[test]
 fn unsupported_parameter_fails() {
     let error = case_error("cases/unsupported_parameter.spice");
-    assert!(error.contains("unsupported_parameter.spice:2: element X0 has unsupported parameter ad"), "{error}");
+    assert!(error.contains("unsupported_parameter.spice:2: element X0 has unsupported parameter nrd"), "{error}");
 }
 
 #[test]
@@ -364,4 +364,90 @@ fn read_normalised_rejects_wrong_content() {
     assert!(error.contains("expected sky130_fd_sc_hd__inv_1"), "{error}");
 
     std::fs::remove_dir_all(&dir).unwrap();
+}
+
+// EXTRACTED NETLISTS
+
+#[test]
+fn extracted_geometry_and_capacitors_are_read() {
+    let cell = parse_case("cases/extracted/nand2.spice").unwrap().remove(0);
+    let first = cell.devices[0].geometry.unwrap();
+    assert_eq!((first.ad, first.r#as, first.pd, first.ps), (0.26, 0.135, 2.52, 1.27));
+    assert_eq!(cell.capacitors.len(), 5);
+    assert_eq!((cell.capacitors[3].a.as_str(), cell.capacitors[3].b.as_str(), cell.capacitors[3].value), ("Y", "n1", 9.575e-17));
+    assert_eq!(cell.internal_nodes(), ["n1"]);
+    assert_eq!(cell.inputs(), ["A", "B"]);
+}
+
+#[test]
+fn extracted_round_trip_keeps_geometry_and_capacitors() {
+    let cell = parse_case("cases/extracted/nand2.spice").unwrap().remove(0);
+    let text = netlist::to_spice(&cell);
+    assert!(text.contains("X0 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.26 as=0.135 pd=2.52 ps=1.27\n"), "{text}");
+    assert!(text.contains("Cw3 Y n1 9.575e-17\n"), "{text}");
+    assert_eq!(netlist::parse_library(&text, "round trip").unwrap()[0], cell);
+}
+
+#[test]
+fn sidewall_is_the_perimeter_beyond_the_width() {
+    assert_eq!(netlist::Geometry::sidewall(0.65, 0.65), 0.0);
+    assert!((netlist::Geometry::sidewall(0.66, 0.65) - 0.01).abs() < 1e-12);
+    assert_eq!(netlist::Geometry::sidewall(0.5, 0.65), 0.0);
+    assert!((netlist::Geometry::sidewall(1.82, 0.65) - 1.17).abs() < 1e-12);
+}
+
+#[test]
+fn extracted_elements_other_than_x_and_c_fail() {
+    let error = case_error("cases/extracted/resistor.spice");
+    assert!(error.contains("resistor.spice:11: element R0 is neither a MOSFET nor a capacitor"), "{error}");
+    let error = case_error("cases/extracted/inductor.spice");
+    assert!(error.contains("inductor.spice:11: element L0 is neither a MOSFET nor a capacitor"), "{error}");
+}
+
+#[test]
+fn capacitor_to_an_unknown_net_fails() {
+    let error = case_error("cases/extracted/unknown_net.spice");
+    assert!(error.contains("unknown_net.spice:11: capacitor Cw4 ends on n9, which is neither a port nor a device net of case_nand2"), "{error}");
+}
+
+#[test]
+fn garbled_capacitors_fail() {
+    let error = case_error("cases/extracted/garbled_value.spice");
+    assert!(error.contains("garbled_value.spice:11: capacitor Cw4"), "{error}");
+    let error = case_error("cases/extracted/negative_value.spice");
+    assert!(error.contains("must be positive"), "{error}");
+    let error = case_error("cases/extracted/missing_value.spice");
+    assert!(error.contains("needs two nets and a value"), "{error}");
+}
+
+#[test]
+fn partial_junction_geometry_fails() {
+    let error = case_error("cases/extracted/partial_geometry.spice");
+    assert!(error.contains("partial_geometry.spice:5: element X2 gives only part of ad, as, pd and ps"), "{error}");
+}
+
+/// The layout netlists that signoff extract writes, read into the extracted flavour's folder.
+#[test]
+fn layout_netlists_of_both_libraries_are_read() {
+    let build = scratch_dir("layout");
+    let paths = skreff::solver::characterise::Paths::new(common::root(), build.clone()).with_flavour(netlist::Flavour::Extracted);
+    let kit = Kit::from_env();
+    for (lib, devices, stress) in [(Lib::Hd, 8, None), (Lib::Hdll, 8, None)] {
+        let (cell, made) = paths.ensure_netlist(&kit, lib, "nand2_2").unwrap();
+        assert!(made);
+        assert_eq!(cell.devices.len(), devices, "{}", lib.name());
+        assert!(cell.devices.iter().all(|d| d.geometry.is_some() && d.key.sa == stress), "{}", lib.name());
+        assert!(cell.capacitors.len() > 10, "{}", lib.name());
+        assert!(build.join("netlists").join(format!("{}_extracted", lib.name())).join(format!("{}.spice", lib.full_cell("nand2_2"))).is_file());
+    }
+    std::fs::remove_dir_all(&build).unwrap();
+}
+
+#[test]
+fn flavour_names() {
+    assert_eq!(netlist::Flavour::parse("plain").unwrap(), netlist::Flavour::Plain);
+    assert_eq!(netlist::Flavour::parse("extracted").unwrap(), netlist::Flavour::Extracted);
+    assert!(netlist::Flavour::parse("layout").is_err());
+    assert_eq!(netlist::Flavour::Extracted.library_name(Lib::Hdll), "hdll_extracted");
+    assert_eq!(netlist::Flavour::Plain.library_name(Lib::Hd), "hd");
 }

@@ -2,7 +2,7 @@ use std::collections::HashMap;
 use std::sync::Arc;
 
 use nalgebra::{DMatrix, DVector};
-use skreff::cell::netlist::{DeviceKey, Mosfet, Polarity, Subckt};
+use skreff::cell::netlist::{Capacitor, DeviceKey, Mosfet, Polarity, Subckt};
 use skreff::solver::measure::{self, Edge};
 use skreff::solver::{Circuit, MAX_STEPS, Settings, TableSet, Trace, Waveform, solve_in_place};
 use skreff::tables::table::{self, DeviceTable, TableData, TableHeader};
@@ -78,6 +78,7 @@ fn element(name: &str, drain: &str, source: &str) -> Mosfet {
         bulk: "VNB".to_string(),
         key: key(),
         m: 1.0,
+        geometry: None,
     }
 }
 
@@ -86,7 +87,12 @@ fn cell(devices: Vec<Mosfet>) -> Subckt {
         name: "rc".to_string(),
         ports: ["IN", "OUT", "VGND", "VNB", "VPB", "VPWR"].iter().map(|p| p.to_string()).collect(),
         devices,
+        capacitors: Vec::new(),
     }
+}
+
+fn wire(name: &str, a: &str, b: &str, value: f64) -> Capacitor {
+    Capacitor { name: name.to_string(), a: a.to_string(), b: b.to_string(), value }
 }
 
 fn ramp(duration: f64) -> Waveform {
@@ -432,3 +438,58 @@ fn non_finite_drive_stops_with_the_time() {
     assert!(error.contains("not finite") && error.contains("at 0.000 ps"), "{error}");
 }
 
+
+// WIRING CAPACITORS
+fn rc_delay(rc: &Subckt, load: f64) -> f64 {
+    let duration = TAU / 1000.0;
+    let circuit = Circuit::new(rc, &tables(resistor()), VDD, &[("IN".to_string(), ramp(duration))], &[("OUT".to_string(), load)]).unwrap();
+    let trace = charge_up(&circuit, duration);
+    let out = trace.node(circuit.unknown("OUT").unwrap());
+    measure::crossing(&trace.time, &out, 0.5 * VDD, Edge::Rise, 0.0).unwrap() - duration / 2.0
+}
+
+#[test]
+fn a_grounded_wiring_capacitor_is_a_load() {
+    let mut rc = cell(vec![element("X0", "IN", "OUT")]);
+    let loaded = rc_delay(&rc, CAPACITANCE);
+    rc.capacitors = vec![wire("Cw0", "OUT", "VGND", CAPACITANCE)];
+    let wired = rc_delay(&rc, 0.0);
+    assert!((wired - loaded).abs() < 1e-6 * loaded, "wired {wired:e} s, loaded {loaded:e} s");
+    // to the supply instead of ground: the same charge for a node that the rail does not move
+    rc.capacitors = vec![wire("Cw0", "VPWR", "OUT", CAPACITANCE)];
+    let to_supply = rc_delay(&rc, 0.0);
+    assert!((to_supply - loaded).abs() < 1e-6 * loaded, "to VPWR {to_supply:e} s, loaded {loaded:e} s");
+}
+
+#[test]
+fn two_capacitors_between_the_same_nets_add() {
+    let mut rc = cell(vec![element("X0", "IN", "OUT")]);
+    rc.capacitors = vec![wire("Cw0", "OUT", "VGND", 0.3 * CAPACITANCE), wire("Cw1", "VGND", "OUT", 0.7 * CAPACITANCE)];
+    let two = rc_delay(&rc, 0.0);
+    rc.capacitors = vec![wire("Cw0", "OUT", "VGND", CAPACITANCE)];
+    let one = rc_delay(&rc, 0.0);
+    assert!((two - one).abs() < 1e-6 * one, "two {two:e} s, one {one:e} s");
+    rc.capacitors = vec![wire("Cw0", "OUT", "VGND", 0.3 * CAPACITANCE)];
+    let part = rc_delay(&rc, 0.0);
+    assert!(part < 0.5 * one, "a single part {part:e} s against both {one:e} s");
+}
+
+/// A step on IN couples through Cm into OUT, which holds Cg to ground behind a resistor: the
+/// output jumps by VDD Cm / (Cm + Cg) at once, then relaxes back to IN's level.
+#[test]
+fn a_capacitor_to_a_driven_input_feeds_its_edge_through() {
+    let (coupling, grounded) = (2e-15, 6e-15);
+    let mut rc = cell(vec![element("X0", "IN", "OUT")]);
+    rc.capacitors = vec![wire("Cm", "IN", "OUT", coupling), wire("Cg", "OUT", "VGND", grounded)];
+    let step = Waveform::Ramp { start: 0.0, duration: 0.0, from: 0.0, to: VDD };
+    let circuit = Circuit::new(&rc, &tables(resistor()), VDD, &[("IN".to_string(), step)], &[]).unwrap();
+    let trace = charge_up(&circuit, 0.0);
+    let out = trace.node(circuit.unknown("OUT").unwrap());
+    let jump = out.iter().zip(&trace.time).find(|(_, t)| **t > 0.0).map(|(v, _)| *v).unwrap();
+    let want = VDD * coupling / (coupling + grounded);
+    assert!((jump - want).abs() < 0.02 * want, "jump {jump} V against {want} V");
+    // the input's source sees the coupling charge: Cm (VIN - VOUT)
+    let x = DVector::from_column_slice(&[jump]);
+    let charge = circuit.node_charge("IN", &x, 1e-15).unwrap();
+    assert!((charge - coupling * (VDD - jump)).abs() < 1e-3 * coupling * VDD, "{charge:e} C");
+}

@@ -10,7 +10,7 @@ use skreff::solver::measure::Edge;
 use common::{root, scratch_dir};
 
 fn session(build: &Path) -> Session {
-    let paths = Paths { root: root(), build: build.to_path_buf() };
+    let paths = Paths::new(root(), build.to_path_buf());
     Session::new(Kit::from_env(), Lib::Hd, Corner::parse("tt_027C_1v80").unwrap(), paths).unwrap()
 }
 

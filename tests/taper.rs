@@ -235,7 +235,7 @@ fn capacitance_in_the_library_unit() {
 
 // CHAINS
 fn inverter(build: &Path, corner: &str) -> (Session, Prepared) {
-    let paths = Paths { root: root(), build: build.to_path_buf() };
+    let paths = Paths::new(root(), build.to_path_buf());
     let session = Session::new(Kit::from_env(), Lib::Hd, Corner::parse(corner).unwrap(), paths).unwrap();
     let prepared = session.prepare("inv_1", &mut |_| {}).unwrap();
     (session, prepared)

@@ -1,5 +1,5 @@
 use std::collections::BTreeSet;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
 use nom::branch::alt;
@@ -28,6 +28,65 @@ const MODELS: [&str; 7] = [
 pub enum Polarity {
     N,
     P,
+}
+
+/// Which netlist of a cell is characterised: the kit's schematic netlist, or the kit's layout
+/// extracted with its capacitance by `signoff extract`.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Flavour {
+    Plain,
+    Extracted,
+}
+
+impl Flavour {
+    pub fn parse(text: &str) -> Result<Flavour> {
+        match text {
+            "plain" => Ok(Flavour::Plain),
+            "extracted" => Ok(Flavour::Extracted),
+            _ => bail!("unknown netlist flavour '{text}', expected plain or extracted"),
+        }
+    }
+
+    pub fn name(&self) -> &'static str {
+        match self {
+            Flavour::Plain => "plain",
+            Flavour::Extracted => "extracted",
+        }
+    }
+
+    /// Name of a library in this flavour, for build folders, reports and signoff
+    /// configurations: hd, hd_extracted.
+    pub fn library_name(&self, lib: Lib) -> String {
+        match self {
+            Flavour::Plain => lib.name().to_string(),
+            Flavour::Extracted => format!("{}_extracted", lib.name()),
+        }
+    }
+}
+
+/// Drain and source junction geometry of one instance, um^2 and um.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Geometry {
+    pub ad: f64,
+    pub r#as: f64,
+    pub pd: f64,
+    pub ps: f64,
+}
+
+impl Geometry {
+    /// Perimeter beyond the gate edge, which BSIM4 (PERMOD = 1) takes as sidewall.
+    pub fn sidewall(perimeter: f64, width: f64) -> f64 {
+        (perimeter - width).max(0.0)
+    }
+}
+
+/// A linear capacitor between two nets (wiring from the layout).
+#[derive(Clone, Debug, PartialEq)]
+pub struct Capacitor {
+    pub name: String,
+    pub a: String,
+    pub b: String,
+    pub value: f64, // farads
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -95,6 +154,7 @@ pub struct Mosfet {
     pub bulk: String,
     pub key: DeviceKey,
     pub m: f64,
+    pub geometry: Option<Geometry>,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -102,6 +162,7 @@ pub struct Subckt {
     pub name: String,
     pub ports: Vec<String>,
     pub devices: Vec<Mosfet>,
+    pub capacitors: Vec<Capacitor>,
 }
 
 impl Subckt {
@@ -262,6 +323,7 @@ enum Card {
     Subckt { name: String, ports: Vec<String> },
     Ends(Option<String>),
     Device(Mosfet),
+    Capacitor(Capacitor),
 }
 
 fn parse_card(line: &Line, origin: &str) -> Result<Card> {
@@ -297,8 +359,23 @@ fn parse_card(line: &Line, origin: &str) -> Result<Card> {
 
     match first.chars().next().map(|letter| letter.to_ascii_lowercase()) {
         Some('x' | 'm') => parse_mosfet(first, &parsed[1..], &at).map(Card::Device),
-        _ => bail!("{at}: element {first} is not a MOSFET, only X and M elements are read"),
+        Some('c') => parse_capacitor(first, &parsed[1..], &at).map(Card::Capacitor),
+        _ => bail!("{at}: element {first} is neither a MOSFET nor a capacitor, only X, M and C elements are read"),
     }
+}
+
+fn parse_capacitor(name: &str, rest: &[Word], at: &str) -> Result<Capacitor> {
+    let [Word::Plain(a), Word::Plain(b), Word::Plain(value)] = rest else {
+        bail!("{at}: capacitor {name} needs two nets and a value, nothing else");
+    };
+    let value = spice_number(value).map_err(|problem| anyhow::anyhow!("{at}: capacitor {name}: {problem}"))?;
+    if !(value > 0.0) {
+        bail!("{at}: capacitor {name} has {value} F, it must be positive");
+    }
+    if a == b {
+        bail!("{at}: capacitor {name} has both ends on {a}");
+    }
+    Ok(Capacitor { name: name.to_string(), a: a.to_string(), b: b.to_string(), value })
 }
 
 fn parse_mosfet(name: &str, rest: &[Word], at: &str) -> Result<Mosfet> {
@@ -337,7 +414,7 @@ fn parse_mosfet(name: &str, rest: &[Word], at: &str) -> Result<Mosfet> {
         }
         match key.as_str() {
             "topography" => continue,
-            "w" | "l" | "m" | "nf" | "sa" | "sb" | "sd" | "mult" | "area" | "perim" => {}
+            "w" | "l" | "m" | "nf" | "sa" | "sb" | "sd" | "mult" | "area" | "perim" | "ad" | "as" | "pd" | "ps" => {}
             _ => bail!("{at}: element {name} has unsupported parameter {key}"),
         }
         let number =
@@ -373,6 +450,19 @@ fn parse_mosfet(name: &str, rest: &[Word], at: &str) -> Result<Mosfet> {
         }
     };
 
+    // junction geometry, all four or none
+    let junction: Vec<Option<f64>> = ["ad", "as", "pd", "ps"].iter().map(|key| value(key)).collect();
+    let geometry = match junction.as_slice() {
+        [None, None, None, None] => None,
+        [Some(ad), Some(r#as), Some(pd), Some(ps)] => {
+            if [ad, r#as, pd, ps].iter().any(|number| **number < 0.0) {
+                bail!("{at}: element {name} has a negative junction area or perimeter");
+            }
+            Some(Geometry { ad: *ad, r#as: *r#as, pd: *pd, ps: *ps })
+        }
+        _ => bail!("{at}: element {name} gives only part of ad, as, pd and ps"),
+    };
+
     // instance name
     let instance = match name.strip_prefix(['M', 'm']) {
         Some(stem) => format!("X{stem}"),
@@ -395,14 +485,16 @@ fn parse_mosfet(name: &str, rest: &[Word], at: &str) -> Result<Mosfet> {
             sd: stress("sd")?,
         },
         m,
+        geometry,
     })
 }
 
 // SUBCIRCUITS
 
 fn read_block(lines: &[Line], open: usize, name: String, ports: Vec<String>, origin: &str) -> Result<(Subckt, usize)> {
-    let mut subckt = Subckt { name, ports, devices: Vec::new() };
+    let mut subckt = Subckt { name, ports, devices: Vec::new(), capacitors: Vec::new() };
     let opened_at = lines[open].number;
+    let mut capacitor_lines = Vec::new();
 
     for (index, line) in lines.iter().enumerate().skip(open + 1) {
         match parse_card(line, origin)? {
@@ -412,10 +504,29 @@ fn read_block(lines: &[Line], open: usize, name: String, ports: Vec<String>, ori
                 }
                 subckt.devices.push(device);
             }
+            Card::Capacitor(capacitor) => {
+                if subckt.capacitors.iter().any(|seen| seen.name == capacitor.name) {
+                    bail!("{origin}:{}: element {} appears twice in {}", line.number, capacitor.name, subckt.name);
+                }
+                capacitor_lines.push(line.number);
+                subckt.capacitors.push(capacitor);
+            }
             Card::Ends(Some(closing)) if closing != subckt.name => {
                 bail!("{origin}:{}: .ends {closing} closes {} opened at line {opened_at}", line.number, subckt.name);
             }
-            Card::Ends(_) => return Ok((subckt, index + 1)),
+            Card::Ends(_) => {
+                // a capacitor must end on a port or a net that a device touches
+                for (capacitor, number) in subckt.capacitors.iter().zip(&capacitor_lines) {
+                    for net in [&capacitor.a, &capacitor.b] {
+                        let known = subckt.ports.contains(net)
+                            || subckt.devices.iter().any(|d| [&d.drain, &d.gate, &d.source, &d.bulk].contains(&net));
+                        if !known {
+                            bail!("{origin}:{number}: capacitor {} ends on {net}, which is neither a port nor a device net of {}", capacitor.name, subckt.name);
+                        }
+                    }
+                }
+                return Ok((subckt, index + 1));
+            }
             Card::Subckt { name, .. } => {
                 bail!(
                     "{origin}:{}: .subckt {name} starts before the .ends of {} opened at line {opened_at} (missing .ends)",
@@ -442,6 +553,7 @@ pub fn parse_library(text: &str, origin: &str) -> Result<Vec<Subckt>> {
             }
             Card::Ends(_) => bail!("{origin}:{}: .ends with no open .subckt", line.number),
             Card::Device(device) => bail!("{origin}:{}: element {} is outside any .subckt", line.number, device.name),
+            Card::Capacitor(capacitor) => bail!("{origin}:{}: element {} is outside any .subckt", line.number, capacitor.name),
         }
     }
     Ok(cells)
@@ -478,10 +590,16 @@ pub fn to_spice(cell: &Subckt) -> String {
             device.key.model,
             device.key.instance_params()
         ));
+        if let Some(geometry) = &device.geometry {
+            text.push_str(&format!(" ad={} as={} pd={} ps={}", geometry.ad, geometry.r#as, geometry.pd, geometry.ps));
+        }
         if device.m != 1.0 {
             text.push_str(&format!(" m={}", device.m));
         }
         text.push('\n');
+    }
+    for capacitor in &cell.capacitors {
+        text.push_str(&format!("{} {} {} {:e}\n", capacitor.name, capacitor.a, capacitor.b, capacitor.value));
     }
     text.push_str(".ends\n");
     text
@@ -497,53 +615,151 @@ pub fn read_normalised(path: &Path) -> Result<Subckt> {
 }
 
 // EXTRACTION
+/// Where the netlists of a flavour come from.
+#[derive(Clone, Copy)]
+pub enum Source<'a> {
+    /// the kit's SPICE (hd) or CDL (hdll)
+    Kit(&'a Kit),
+    /// the flat netlists that `signoff extract` writes from the kit's layout
+    Layout(&'a Layout),
+}
 
-pub fn extract(
-    kit: &Kit,
-    lib: Lib,
-    cells: &[String],
-    out_dir: &Path,
-    force: bool,
-) -> Result<Vec<(String, ExtractOutcome)>> {
+/// signoff's layout extraction of one library: its configuration and output folder.
+#[derive(Clone, Debug)]
+pub struct Layout {
+    pub root: PathBuf,
+    pub config: PathBuf,
+    pub folder: PathBuf,
+}
+
+impl Layout {
+    pub fn new(root: &Path, build: &Path, lib: Lib) -> Layout {
+        Layout {
+            root: root.to_path_buf(),
+            config: PathBuf::from("signoff").join(format!("{}.toml", Flavour::Extracted.library_name(lib))),
+            folder: build.join("extracted").join(lib.name()),
+        }
+    }
+
+    fn netlist(&self, full: &str) -> PathBuf {
+        self.folder.join(format!("{full}.spice"))
+    }
+
+    /// Runs `signoff extract` for the cells whose layout netlist is missing; says whether it ran.
+    fn extract_missing(&self, cells: &[String]) -> Result<bool> {
+        let missing: Vec<&String> = cells.iter().filter(|full| !self.netlist(full).is_file()).collect();
+        if missing.is_empty() {
+            return Ok(false);
+        }
+        std::fs::create_dir_all(&self.folder).with_context(|| format!("cannot create {}", self.folder.display()))?;
+        let folder = std::path::absolute(&self.folder).with_context(|| format!("cannot resolve {}", self.folder.display()))?;
+        let output = std::process::Command::new("signoff")
+            .arg("extract")
+            .arg(&self.config)
+            .args(&missing)
+            .arg("--to")
+            .arg(&folder)
+            .current_dir(&self.root)
+            .output()
+            .context("cannot start signoff extract (is signoff on PATH?)")?;
+        if !output.status.success() {
+            bail!(
+                "signoff extract {} failed ({}): {}{}",
+                self.config.display(),
+                output.status,
+                String::from_utf8_lossy(&output.stdout).trim(),
+                String::from_utf8_lossy(&output.stderr).trim()
+            );
+        }
+        if let Some(full) = missing.iter().find(|full| !self.netlist(full).is_file()) {
+            bail!("signoff extract wrote no {}", self.netlist(full).display());
+        }
+        Ok(true)
+    }
+}
+
+/// A layout netlist must give every device its junction geometry.
+fn check_layout_cell(cell: &Subckt, origin: &str) -> Result<()> {
+    if let Some(device) = cell.devices.iter().find(|device| device.geometry.is_none()) {
+        bail!("{origin}: device {} of {} has no ad, as, pd and ps, which a layout extraction gives every device", device.name, cell.name);
+    }
+    Ok(())
+}
+
+pub fn extract(kit: &Kit, lib: Lib, cells: &[String], out_dir: &Path, force: bool) -> Result<Vec<(String, ExtractOutcome)>> {
+    extract_from(Source::Kit(kit), lib, cells, out_dir, force)
+}
+
+/// Normalised copies of cells from a source into `out_dir`; a present copy is kept unless
+/// `force`.
+pub fn extract_from(source: Source, lib: Lib, cells: &[String], out_dir: &Path, force: bool) -> Result<Vec<(String, ExtractOutcome)>> {
     std::fs::create_dir_all(out_dir).with_context(|| format!("cannot create netlist folder {}", out_dir.display()))?;
 
-    let netlist_path = kit.netlist_path(lib);
-    let origin = netlist_path.display().to_string();
-    let mut kit_text: Option<String> = None;
+    let mut wanted = Vec::new();
     let mut outcomes = Vec::new();
-
     for cell in cells {
         let full = lib.full_cell(cell);
         let path = out_dir.join(format!("{full}.spice"));
         if path.exists() && !force {
             outcomes.push((full, ExtractOutcome::Kept));
-            continue;
+        } else {
+            wanted.push((full, path));
         }
+    }
+    if wanted.is_empty() {
+        return Ok(outcomes);
+    }
 
-        if kit_text.is_none() {
-            kit_text = Some(kit.read(&netlist_path)?);
+    match source {
+        Source::Kit(kit) => {
+            let netlist_path = kit.netlist_path(lib);
+            let origin = netlist_path.display().to_string();
+            let text = kit.read(&netlist_path)?;
+            for (full, path) in wanted {
+                let subckt = find_cell(&text, &origin, &full)?;
+                crate::files::write_atomic(&path, to_spice(&subckt).as_bytes())?;
+                outcomes.push((full, ExtractOutcome::Written));
+            }
         }
-        let subckt = find_cell(kit_text.as_deref().unwrap_or_default(), &origin, &full)?;
-        crate::files::write_atomic(&path, to_spice(&subckt).as_bytes())?;
-        outcomes.push((full, ExtractOutcome::Written));
+        Source::Layout(layout) => {
+            let names: Vec<String> = wanted.iter().map(|(full, _)| full.clone()).collect();
+            layout.extract_missing(&names)?;
+            for (full, path) in wanted {
+                let from = layout.netlist(&full);
+                let origin = from.display().to_string();
+                let text = std::fs::read_to_string(&from).with_context(|| format!("cannot read {origin}"))?;
+                let subckt = find_cell(&text, &origin, &full)?;
+                check_layout_cell(&subckt, &origin)?;
+                crate::files::write_atomic(&path, to_spice(&subckt).as_bytes())?;
+                outcomes.push((full, ExtractOutcome::Written));
+            }
+        }
     }
     Ok(outcomes)
 }
 
 pub fn ensure_netlist(kit: &Kit, lib: Lib, cell: &str, out_dir: &Path) -> Result<(Subckt, bool)> {
+    ensure_from(Source::Kit(kit), lib, cell, out_dir)
+}
+
+/// A cell's normalised netlist, extracted from the source first where it is missing.
+pub fn ensure_from(source: Source, lib: Lib, cell: &str, out_dir: &Path) -> Result<(Subckt, bool)> {
     let full = lib.full_cell(cell);
     let path = out_dir.join(format!("{full}.spice"));
 
     let made = if path.exists() {
         false
     } else {
-        let outcomes = extract(kit, lib, std::slice::from_ref(&full), out_dir, false)?;
+        let outcomes = extract_from(source, lib, std::slice::from_ref(&full), out_dir, false)?;
         outcomes.iter().any(|(_, outcome)| *outcome == ExtractOutcome::Written)
     };
 
     let subckt = read_normalised(&path)?;
     if subckt.name != full {
         bail!("{}: holds subckt {}, expected {full}", path.display(), subckt.name);
+    }
+    if let Source::Layout(_) = source {
+        check_layout_cell(&subckt, &path.display().to_string())?;
     }
     Ok((subckt, made))
 }

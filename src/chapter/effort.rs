@@ -10,7 +10,7 @@ use std::time::Instant;
 use crate::cell::corner::Corner;
 use crate::cell::kit::{Kit, Lib};
 use crate::cell::logic::Sense;
-use crate::cell::netlist::{Mosfet, Subckt};
+use crate::cell::netlist::{Capacitor, Mosfet, Subckt};
 use crate::chapter::fit::{self, DeviceDrive};
 use crate::checks::verify;
 use crate::files;
@@ -132,6 +132,7 @@ fn port_nets(cell: &Subckt, chain: &Chain, pin_net: &str, output_net: &str) -> R
 pub fn flat_chain(cell: &Subckt, chain: &Chain) -> Result<Subckt> {
     let internal = cell.internal_nodes();
     let mut devices = Vec::new();
+    let mut capacitors = Vec::new();
     for (name, pin_net, output_net) in instances(chain) {
         let nets: HashMap<String, String> = port_nets(cell, chain, &pin_net, &output_net)?.into_iter().collect();
         let map = |node: &str| -> Result<String> {
@@ -152,12 +153,16 @@ pub fn flat_chain(cell: &Subckt, chain: &Chain) -> Result<Subckt> {
                 bulk: map(&device.bulk)?,
                 key: device.key.clone(),
                 m: device.m,
+                geometry: device.geometry,
             });
+        }
+        for capacitor in &cell.capacitors {
+            capacitors.push(Capacitor { name: format!("C{name}_{}", capacitor.name), a: map(&capacitor.a)?, b: map(&capacitor.b)?, value: capacitor.value });
         }
     }
     let mut ports = vec![INPUT.to_string()];
     ports.extend(RAILS.iter().map(|r| r.to_string()));
-    Ok(Subckt { name: format!("chain_{}_{}_h{}", cell.name, chain.pin, chain.fanout), ports, devices })
+    Ok(Subckt { name: format!("chain_{}_{}_h{}", cell.name, chain.pin, chain.fanout), ports, devices, capacitors })
 }
 
 /// The chain's instances for ngspice, every net prefixed so that many chains share one deck.
@@ -707,7 +712,7 @@ pub fn run(root: &Path, build: &Path, kit: &Kit, lib: Lib, corners: &[Corner], c
         bail!("the effort fit needs inv_1 among the cells: tau comes from its chains");
     }
     let listed = listed_pins(pending, lib.name())?;
-    let paths = Paths { root: root.to_path_buf(), build: build.to_path_buf() };
+    let paths = Paths::new(root.to_path_buf(), build.to_path_buf());
     fit::sweep_corners(&paths, kit, lib, corners, cells, say)?;
     let fits = fit::each_corner(&paths, kit, lib, corners, "effort", &|session| corner_effort(session, cells, say))?;
     let library = LibraryEffort { lib, corners: fits, listed, complete };

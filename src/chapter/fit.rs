@@ -1469,7 +1469,7 @@ pub fn parse_csv_gamma(text: &str) -> Option<f64> {
 
 /// Fits every corner of a library, writes the CSV files; returns the fits.
 pub fn fit_library(root: &Path, build: &Path, kit: &crate::cell::kit::Kit, lib: crate::cell::kit::Lib, corners: &[Corner], cells: &[String], say: &(dyn Fn(String) + Sync)) -> Result<LibraryFit> {
-    let paths = characterise::Paths { root: root.to_path_buf(), build: build.to_path_buf() };
+    let paths = characterise::Paths::new(root.to_path_buf(), build.to_path_buf());
     if !cells.contains(&lib.full_cell("inv_1")) {
         bail!("fit needs inv_1 among the cells: the 0.7 factor, gamma and the sizing pair come from it");
     }

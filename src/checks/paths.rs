@@ -519,18 +519,20 @@ pub struct Outcome {
 pub fn report(session: &Session, cases: &[PathCase], times: (f64, f64)) -> Result<Outcome> {
     let prefix = session.lib.prefix();
     let mut text = String::new();
-    writeln!(text, "# Timed paths against ngspice: {} at {}\n", session.lib.name(), session.corner.name)?;
+    writeln!(text, "# Timed paths against ngspice: {} at {}\n", session.name(), session.corner.name)?;
     writeln!(
         text,
-        "Made by `skreff verify --paths --lib {} --corner {}` on {}. OpenSTA ({}) reads build/lib/{}/{}.lib and the chains of {}; ngspice ({}) runs the same chains on the plain netlists, one process for the corner. The input edge has a 20-80% time of {:.0} ps in both. A path misses when its arrival is more than 10% off ngspice; the design target is 3%. Stage errors are reported, not gated. The written Liberty's rise_capacitance and fall_capacitance are the pins' slow-swing capacitance; the last columns are OpenSTA with the edge rule's values instead (the charge over the pin's own edge at the middle kit slew and middle initial load), which are not written because they fail this gate (signoff/pending).\n",
+        "Made by `skreff verify --paths --lib {}{} --corner {}` on {}. OpenSTA ({}) reads build/lib/{}/{}.lib and the chains of {}; ngspice ({}) runs the same chains on the {} netlists, one process for the corner. The input edge has a 20-80% time of {:.0} ps in both. A path misses when its arrival is more than 10% off ngspice; the design target is 3%. Stage errors are reported, not gated. The written Liberty's rise_capacitance and fall_capacitance are the pins' slow-swing capacitance; the last columns are OpenSTA with the edge rule's values instead (the charge over the pin's own edge at the middle kit slew and middle initial load), which are not written because they fail this gate (signoff/pending).\n",
         session.lib.name(),
+        verify::flavour_option(session),
         session.corner.name,
         verify::today(),
         SCRIPT_PATH,
-        session.lib.name(),
+        session.name(),
         session.corner.name,
         CHAIN_FOLDER,
         TEMPLATE_PATH,
+        session.flavour().name(),
         INPUT_EDGE_2080 * 1e12
     )?;
 
@@ -711,7 +713,7 @@ pub fn run(session: &Session, liberty_path: &Path, reports: &Path, say: &mut dyn
 
     let outcome = report(session, &cases, (sta_wall, ngspice_wall))?;
     fs::create_dir_all(reports)?;
-    let path = reports.join(format!("paths_{}_{}.md", session.lib.name(), session.corner.name));
+    let path = reports.join(format!("paths_{}_{}.md", session.name(), session.corner.name));
     fs::write(&path, &outcome.text)?;
     say(format!("wrote {}: worst path {:.2}% against 10%, {} misses", path.display(), outcome.worst * BOUND_SHARE * 100.0, outcome.misses));
     fs::remove_dir_all(&folder).ok();

@@ -300,7 +300,7 @@ fn render_cells(cells: &[&Prepared], netlists: &[PathBuf], loads: bool) -> Resul
 }
 
 pub fn fill_template(template: &str, session: &Session, includes: &str, instances: &str, runs: &str) -> String {
-    let template = template.replace("{lib}", session.lib.name());
+    let template = template.replace("{lib}", &session.name());
     fill_corner(&template, &session.corner, &session.kit.model_lib(), includes, instances, runs)
 }
 
@@ -499,13 +499,21 @@ pub fn reference_transients(session: &Session, template: &str, cells: &[&Prepare
     Ok(per_point)
 }
 
+/// The command-line option that names a session's flavour, empty for the plain netlists.
+pub fn flavour_option(session: &Session) -> &'static str {
+    match session.flavour() {
+        crate::cell::netlist::Flavour::Plain => "",
+        crate::cell::netlist::Flavour::Extracted => " --netlist extracted",
+    }
+}
+
 /// A fresh run folder of one worker under BUILD/runs.
 pub fn run_folder(session: &Session, what: &str) -> Result<PathBuf> {
     let folder = session
         .paths
         .build
         .join("runs")
-        .join(format!("{what}_{}_{}_{}", session.lib.name(), session.corner.name, std::process::id()));
+        .join(format!("{what}_{}_{}_{}", session.name(), session.corner.name, std::process::id()));
     if folder.exists() {
         fs::remove_dir_all(&folder)?;
     }
@@ -513,11 +521,11 @@ pub fn run_folder(session: &Session, what: &str) -> Result<PathBuf> {
     Ok(folder)
 }
 
-/// Absolute paths of the cells' plain netlists, as the decks include them.
+/// Absolute paths of the cells' netlists in the session's flavour, as the decks include them.
 pub fn netlist_paths(session: &Session, cells: &[&Prepared]) -> Result<Vec<PathBuf>> {
     cells
         .iter()
-        .map(|p| session.paths.netlists(session.lib).join(format!("{}.spice", p.cell.name)))
+        .map(|p| session.netlists().join(format!("{}.spice", p.cell.name)))
         .map(|p| fs::canonicalize(&p).with_context(|| format!("missing netlist {}", p.display())))
         .collect()
 }
@@ -656,7 +664,7 @@ pub fn run(session: &Session, cells: &[String], points: usize, seed: u64, libert
     let timing = Timings { solver_wall, ngspice_wall, ngspice_per_point: per_point };
     let report = report(session, &cases, &pin_cases, &written, &timing, points, seed, liberty_path)?;
     fs::create_dir_all(reports)?;
-    let path = reports.join(format!("accuracy_{}_{}.md", session.lib.name(), session.corner.name));
+    let path = reports.join(format!("accuracy_{}_{}.md", session.name(), session.corner.name));
     fs::write(&path, &report.text)?;
     say(format!(
         "wrote {}: worst {:.2} of the bound, {} misses; pin capacitance worst {:.2} of 3% or 0.1 fF, {} misses; written capacitance worst {:.2}, {} misses",
@@ -732,16 +740,18 @@ pub fn report(session: &Session, all_cases: &[Case], pin_cases: &[PinCase], writ
     let mut text = String::new();
     let date = today();
     let prefix = session.lib.prefix();
-    writeln!(text, "# Solver against ngspice: {} at {}\n", session.lib.name(), session.corner.name)?;
+    writeln!(text, "# Solver against ngspice: {} at {}\n", session.name(), session.corner.name)?;
     writeln!(
         text,
-        "Made by `skreff verify --lib {} --corner {} --points {} --seed {}` on {}. Points are drawn log-uniform inside the slew and load range of {} and on none of its index points. The reference is ngspice on the same plain netlists ({} and {}), one process for each deck. A point misses when its delay or slew error exceeds 5% or 2 ps, whichever is larger; the design target is 3% or 1.5 ps. A capacitance misses when it is off by more than 3% or 0.1 fF.\n",
+        "Made by `skreff verify --lib {}{} --corner {} --points {} --seed {}` on {}. Points are drawn log-uniform inside the slew and load range of {} and on none of its index points. The reference is ngspice on the same {} netlists ({} and {}), one process for each deck. A point misses when its delay or slew error exceeds 5% or 2 ps, whichever is larger; the design target is 3% or 1.5 ps. A capacitance misses when it is off by more than 3% or 0.1 fF.\n",
         session.lib.name(),
+        flavour_option(session),
         session.corner.name,
         points,
         seed,
         date,
         liberty_path.display(),
+        session.flavour().name(),
         TEMPLATE_PATH,
         PIN_TEMPLATE_PATH
     )?;

@@ -9,7 +9,7 @@ use nalgebra::DVector;
 use crate::cell::corner::Corner;
 use crate::cell::kit::{self, KitHeader, Kit, Lib};
 use crate::cell::logic::{Sense, TruthTable};
-use crate::cell::netlist::{self, Subckt};
+use crate::cell::netlist::{self, Flavour, Subckt};
 use crate::liberty;
 use crate::solver::measure::{self, Edge, Thresholds, Timing};
 use crate::solver::refine;
@@ -34,16 +34,55 @@ pub fn thresholds(header: &KitHeader) -> Thresholds {
     }
 }
 
-/// Where a run reads and writes: the project root (decks) and the build folder.
+/// Where a run reads and writes: the project root (decks), the build folder, and the
+/// netlist flavour, which names the folders of netlists, libraries and reports.
 #[derive(Clone, Debug)]
 pub struct Paths {
     pub root: PathBuf,
     pub build: PathBuf,
+    pub flavour: Flavour,
 }
 
 impl Paths {
+    /// Paths of the plain netlists.
+    pub fn new(root: PathBuf, build: PathBuf) -> Paths {
+        Paths { root, build, flavour: Flavour::Plain }
+    }
+
+    pub fn with_flavour(self, flavour: Flavour) -> Paths {
+        Paths { flavour, ..self }
+    }
+
+    /// A library's name in this flavour: hd, hd_extracted.
+    pub fn library_name(&self, lib: Lib) -> String {
+        self.flavour.library_name(lib)
+    }
+
     pub fn netlists(&self, lib: Lib) -> PathBuf {
-        self.build.join("netlists").join(lib.name())
+        self.build.join("netlists").join(self.library_name(lib))
+    }
+
+    pub fn layout(&self, lib: Lib) -> netlist::Layout {
+        netlist::Layout::new(&self.root, &self.build, lib)
+    }
+
+    /// A cell's normalised netlist in this flavour, made on demand; says whether it was made.
+    pub fn ensure_netlist(&self, kit: &Kit, lib: Lib, cell: &str) -> Result<(netlist::Subckt, bool)> {
+        let layout = self.layout(lib);
+        netlist::ensure_from(self.source(kit, &layout), lib, cell, &self.netlists(lib))
+    }
+
+    /// Normalised copies of cells in this flavour, kept where present unless `force`.
+    pub fn extract(&self, kit: &Kit, lib: Lib, cells: &[String], force: bool) -> Result<Vec<(String, netlist::ExtractOutcome)>> {
+        let layout = self.layout(lib);
+        netlist::extract_from(self.source(kit, &layout), lib, cells, &self.netlists(lib), force)
+    }
+
+    fn source<'a>(&self, kit: &'a Kit, layout: &'a netlist::Layout) -> netlist::Source<'a> {
+        match self.flavour {
+            Flavour::Plain => netlist::Source::Kit(kit),
+            Flavour::Extracted => netlist::Source::Layout(layout),
+        }
     }
 
     pub fn tables(&self) -> PathBuf {
@@ -62,7 +101,7 @@ impl Paths {
 pub fn cell_devices(kit: &Kit, lib: Lib, cells: &[String], paths: &Paths, say: &mut dyn FnMut(String)) -> Result<Vec<netlist::DeviceKey>> {
     let mut devices = Vec::new();
     for cell in cells {
-        let (subckt, made) = netlist::ensure_netlist(kit, lib, cell, &paths.netlists(lib))?;
+        let (subckt, made) = paths.ensure_netlist(kit, lib, cell)?;
         if made {
             say(format!("extracted {cell}"));
         }
@@ -92,12 +131,26 @@ impl Session {
         Ok(Session { kit, lib, corner, header, thresholds, paths })
     }
 
+    pub fn flavour(&self) -> Flavour {
+        self.paths.flavour
+    }
+
+    /// The library's name in its flavour (hd, hd_extracted), which names its build folders
+    /// and reports.
+    pub fn name(&self) -> String {
+        self.paths.library_name(self.lib)
+    }
+
+    pub fn netlists(&self) -> PathBuf {
+        self.paths.netlists(self.lib)
+    }
+
     /// Netlist and tables of one cell, extracted and swept on demand; `say` hears what was made.
     pub fn prepare(&self, cell: &str, say: &mut dyn FnMut(String)) -> Result<Prepared> {
         let full = self.lib.full_cell(cell);
-        let (subckt, made) = netlist::ensure_netlist(&self.kit, self.lib, &full, &self.paths.netlists(self.lib))?;
+        let (subckt, made) = self.paths.ensure_netlist(&self.kit, self.lib, &full)?;
         if made {
-            say(format!("extracted {} into {}", full, self.paths.netlists(self.lib).display()));
+            say(format!("extracted {} into {}", full, self.netlists().display()));
         }
 
         let devices = subckt.device_keys();
@@ -515,8 +568,12 @@ pub fn pin_edge_capacitance(prepared: &Prepared, pin: &str, max_loads: &[(String
     }
 }
 
-pub fn library_name(lib: Lib, corner: &Corner) -> String {
-    format!("skreff_{}__{}", lib.prefix().trim_end_matches("__"), corner.name)
+pub fn library_name(lib: Lib, flavour: Flavour, corner: &Corner) -> String {
+    let flavoured = match flavour {
+        Flavour::Plain => lib.library().to_string(),
+        Flavour::Extracted => format!("{}_extracted", lib.library()),
+    };
+    format!("skreff_{flavoured}__{}", corner.name)
 }
 
 pub fn conditions(corner: &Corner) -> liberty::Conditions {
@@ -531,15 +588,19 @@ pub fn conditions(corner: &Corner) -> liberty::Conditions {
 
 /// Writes the header and one file per cell into out/LIB/CORNER/.
 pub fn write_library(session: &Session, cells: &[String], out: &Path, say: &mut dyn FnMut(String)) -> Result<Vec<PathBuf>> {
-    let folder = out.join(session.lib.name()).join(&session.corner.name);
+    let folder = out.join(session.name()).join(&session.corner.name);
     std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    let flavour = match session.flavour() {
+        Flavour::Plain => String::new(),
+        Flavour::Extracted => " --netlist extracted".to_string(),
+    };
     let note = format!(
-        "Generated by skreff {} lib --lib {} --corner {}; tables from its own solver on ngspice device tables.",
+        "Generated by skreff {} lib --lib {}{flavour} --corner {}; tables from its own solver on ngspice device tables.",
         env!("CARGO_PKG_VERSION"),
         session.lib.name(),
         session.corner.name
     );
-    let header = liberty::write_header(&library_name(session.lib, &session.corner), &session.header, &conditions(&session.corner), &note);
+    let header = liberty::write_header(&library_name(session.lib, session.flavour(), &session.corner), &session.header, &conditions(&session.corner), &note);
     let mut written = vec![folder.join("header.lib")];
     crate::files::write_atomic(&written[0], header.as_bytes())?;
 

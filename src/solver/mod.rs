@@ -107,6 +107,14 @@ struct Instance {
     terminals: [Node; 4],
 }
 
+/// A wiring capacitor. One whose ends are both driven still counts in a driven node's charge.
+#[derive(Clone, Copy, Debug)]
+struct Linear {
+    a: Node,
+    b: Node,
+    value: f64,
+}
+
 /// Terminal currents and charges of one device with their derivatives, with the device
 /// turned so that its drain is the higher terminal: entries in drain, gate, source, bulk
 /// order, and `position[t]` the entry of netlist terminal t (D, G, S, B).
@@ -249,6 +257,7 @@ pub struct Circuit {
     pub fixed: Vec<(String, Waveform)>,
     load: Vec<f64>,
     devices: Vec<Instance>,
+    capacitors: Vec<Linear>,
     newton: Counter,
     evaluations: Counter,
 }
@@ -337,7 +346,12 @@ impl Circuit {
                 terminals: [node(&device.drain)?, node(&device.gate)?, node(&device.source)?, node(&device.bulk)?],
             });
         }
-        Ok(Circuit { unknowns, fixed, load, devices, newton: Counter::default(), evaluations: Counter::default() })
+        let capacitors = cell
+            .capacitors
+            .iter()
+            .map(|capacitor| Ok(Linear { a: node(&capacitor.a)?, b: node(&capacitor.b)?, value: capacitor.value }))
+            .collect::<Result<Vec<_>>>()?;
+        Ok(Circuit { unknowns, fixed, load, devices, capacitors, newton: Counter::default(), evaluations: Counter::default() })
     }
 
     pub fn unknown(&self, name: &str) -> Result<usize> {
@@ -410,6 +424,17 @@ impl Circuit {
                 }
             }
         }
+        for capacitor in &self.capacitors {
+            let across = self.voltage(capacitor.a, x, time, side) - self.voltage(capacitor.b, x, time, side);
+            for (end, other, sign) in [(capacitor.a, capacitor.b, 1.0), (capacitor.b, capacitor.a, -1.0)] {
+                let Node::Unknown(row) = end else { continue };
+                system.charge[row] += sign * capacitor.value * across;
+                system.d_charge[(row, row)] += capacitor.value;
+                if let Node::Unknown(column) = other {
+                    system.d_charge[(row, column)] -= capacitor.value;
+                }
+            }
+        }
         let finite = |m: &[f64]| m.iter().all(|v| v.is_finite());
         if !(finite(system.charge.as_slice()) && finite(system.current.as_slice()) && finite(system.d_charge.as_slice()) && finite(system.d_current.as_slice())) {
             return Err(NonFinite(format!("a node charge or current is not finite ({})", self.describe(x))).into());
@@ -417,7 +442,7 @@ impl Circuit {
         Ok(())
     }
 
-    /// Total device charge on a node (driven or solved), as the node's source sees it.
+    /// Total device and wiring charge on a node (driven or solved), as the node's source sees it.
     pub fn node_charge(&self, name: &str, x: &DVector<f64>, time: f64) -> Result<f64> {
         let target = if let Some(i) = self.fixed.iter().position(|(n, _)| n == name) {
             Node::Fixed(i)
@@ -433,6 +458,15 @@ impl Circuit {
                 if *terminal == target {
                     total += stamp.charge[stamp.position[a]];
                 }
+            }
+        }
+        for capacitor in &self.capacitors {
+            let across = self.voltage(capacitor.a, x, time, Side::After) - self.voltage(capacitor.b, x, time, Side::After);
+            if capacitor.a == target {
+                total += capacitor.value * across;
+            }
+            if capacitor.b == target {
+                total -= capacitor.value * across;
             }
         }
         Ok(total)

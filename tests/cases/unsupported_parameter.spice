@@ -1,3 +1,3 @@
 .subckt case_inv A VGND VNB VPB VPWR Y
-X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u ad=0.2
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u nrd=0.2
 .ends

@@ -5,7 +5,7 @@ use std::path::Path;
 
 use crate::cell::corner::Corner;
 use crate::cell::kit::{self, Kit, Lib};
-use crate::cell::netlist::{self, Polarity};
+use crate::cell::netlist::Polarity;
 use crate::chapter::effort;
 use crate::chapter::fit::{self, DeviceDrive};
 use crate::checks::pending;
@@ -222,7 +222,7 @@ pub fn gather(paths: &Paths, kit: &Kit, lib: Lib, cells: &[String], say: &(dyn F
     // pins and the held-back list
     let mut expected = Vec::new();
     for cell in &cells {
-        let (subckt, made) = netlist::ensure_netlist(kit, lib, cell, &paths.netlists(lib))?;
+        let (subckt, made) = paths.ensure_netlist(kit, lib, cell)?;
         if made {
             say(format!("extracted {cell}"));
         }

@@ -8,7 +8,7 @@ use std::time::Instant;
 
 use crate::cell::corner::Corner;
 use crate::cell::kit::{Kit, Lib};
-use crate::cell::netlist::{self, Mosfet, Subckt, to_spice};
+use crate::cell::netlist::{Capacitor, Mosfet, Subckt, to_spice};
 use crate::chapter::compare::{PHYSICAL_BAND, figures};
 use crate::chapter::{effort, fit};
 use crate::checks::verify;
@@ -159,6 +159,7 @@ pub fn flat_chain(cell: &Subckt, sizes: &[usize]) -> Result<Subckt> {
     let internal = cell.internal_nodes();
     let stages = sizes.len();
     let mut devices = Vec::new();
+    let mut capacitors = Vec::new();
     for (k, &size) in sizes.iter().enumerate() {
         let map = |node: &str| -> Result<String> {
             if node == input {
@@ -182,12 +183,16 @@ pub fn flat_chain(cell: &Subckt, sizes: &[usize]) -> Result<Subckt> {
                 bulk: map(&device.bulk)?,
                 key: device.key.clone(),
                 m: device.m * size as f64,
+                geometry: device.geometry,
             });
+        }
+        for capacitor in &cell.capacitors {
+            capacitors.push(Capacitor { name: format!("C{k}_{}", capacitor.name), a: map(&capacitor.a)?, b: map(&capacitor.b)?, value: capacitor.value * size as f64 });
         }
     }
     let mut ports = vec![INPUT.to_string(), OUTPUT.to_string()];
     ports.extend(RAILS.iter().map(|r| r.to_string()));
-    Ok(Subckt { name: format!("taper_n{stages}"), ports, devices })
+    Ok(Subckt { name: format!("taper_n{stages}"), ports, devices, capacitors })
 }
 
 fn ramp(edge: Edge, start: f64, vdd: f64) -> Waveform {
@@ -399,7 +404,7 @@ pub fn run(paths: &Paths, kit: &Kit, settings: &[Setting], load: f64, say: &(dyn
     // every figure is read before anything is swept or simulated
     let mut all = Vec::new();
     for setting in settings {
-        let (inverter, made) = netlist::ensure_netlist(kit, setting.lib, &setting.lib.full_cell(INVERTER), &paths.netlists(setting.lib))?;
+        let (inverter, made) = paths.ensure_netlist(kit, setting.lib, &setting.lib.full_cell(INVERTER))?;
         if made {
             say(format!("extracted {} into {}", inverter.name, paths.netlists(setting.lib).display()));
         }
