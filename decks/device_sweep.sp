@@ -1,6 +1,9 @@
 * skreff device sweep, process {process}
 * nfets see (g, d, b) as drawn, pfets the mirror image (Vgs and Vds negated, the bulk raised by Vsb).
 .lib "{models}" {process}
+* ngspice puts gmin across every junction, 1e-12 S by default, which passes 1.8 pA at 1.8 V and
+* would swamp the junction currents.
+.option gmin=1e-18
 
 vg g 0 0
 vd d 0 0

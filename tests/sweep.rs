@@ -170,6 +170,11 @@ fn sweep_two_temperatures_then_cache() {
     let cold_off = cold_table.sample(0.0, 1.8, 0.0).unwrap().id.value;
     assert!(warm_off > 3.0 * cold_off, "leakage {warm_off:e} at 27 C, {cold_off:e} at -40 C");
 
+    // gmin 1e-12 S alone would pass 1.8 pA at 1.8 V of reverse bias. What stays is the
+    // 1e-14 A that BSIM4 gives a junction without geometry.
+    let cold_junction = cold_table.junction.sample(1.8).0;
+    assert!(cold_junction < 0.1 * 1.8e-12, "junction current at 1.8 V, -40 C: {cold_junction:e} A");
+
     // cached by hash
     let stamp = std::fs::metadata(&warm).unwrap().modified().unwrap();
     let again = sweep_both(&build, &kit).unwrap();
