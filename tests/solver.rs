@@ -36,6 +36,7 @@ fn synthetic(id: &dyn Fn(f64, f64, f64) -> f64, charges: [&dyn Fn(f64, f64, f64)
             vth: vec![0.5; vsb.len()],
         },
         junction: vec![0.0; table::junction_axis().len()],
+        geometry: table::GeometryData::zero(),
         id: planes(&id_x, &id_y, id),
         qg: planes(&q_x, &q_y, charges[0]),
         qd: planes(&q_x, &q_y, charges[1]),

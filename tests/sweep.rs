@@ -4,7 +4,7 @@ use std::path::{Path, PathBuf};
 
 use skreff::cell::kit::Kit;
 use skreff::cell::netlist::DeviceKey;
-use skreff::tables::sweep::{self, Job, SweepRequest};
+use skreff::tables::sweep::{self, Job, JunctionRun, SweepRequest};
 use skreff::tables::table::{self, MAX_FILE_BYTES};
 use common::{scratch_dir};
 
@@ -121,6 +121,111 @@ fn wrdata_empty_fails() {
     assert!(error.contains("empty.txt: empty"), "{error}");
 }
 
+// GEOMETRY RUNS
+#[test]
+fn geometry_run_read() {
+    let runs = sweep::read_geometry_run(&case("junction_ok.txt"), &[nfet()], "junction_ok.txt").unwrap();
+    assert_eq!(runs.len(), 1);
+    let run = &runs[0];
+    assert_eq!(run.voltage.len(), 65);
+    assert_eq!((run.voltage[0], run.voltage[12], run.voltage[64]), (-0.6, 0.0, 2.6));
+    assert_eq!(run.capacitance[0], 1.77013699e-15);
+    // the current runs from the drain into the bulk, the opposite of BSIM4's ibd
+    assert_eq!(run.current[0], -1.53763632e-07);
+    assert!(run.current[40] > 0.0);
+}
+
+#[test]
+fn geometry_run_missing_capacitance_fails() {
+    let error = error_text(sweep::read_geometry_run(&case("junction_missing_capbd.txt"), &[nfet()], "missing.txt"));
+    assert!(error.contains("missing.txt: no column @m.x0.msky130_fd_pr__nfet_01v8[capbd]"), "{error}");
+}
+
+#[test]
+fn geometry_run_garbled_current_fails() {
+    let error = error_text(sweep::read_geometry_run(&case("junction_garbled_ibd.txt"), &[nfet()], "garbled.txt"));
+    assert!(error.contains("garbled.txt: row 31: bad number \"-2.30000000e~15\""), "{error}");
+}
+
+#[test]
+fn geometry_run_of_another_device_fails() {
+    let mut other = nfet();
+    other.model = "sky130_fd_pr__pfet_01v8_hvt".to_string();
+    let error = error_text(sweep::read_geometry_run(&case("junction_ok.txt"), &[nfet(), other], "two.txt"));
+    assert!(error.contains("two.txt: no column @m.x1.msky130_fd_pr__pfet_01v8_hvt[capbd]"), "{error}");
+}
+
+#[test]
+fn geometry_run_a_row_short_fails() {
+    let error = error_text(sweep::read_geometry_run(&case("junction_short.txt"), &[nfet()], "short.txt"));
+    assert!(error.contains("short.txt: 64 rows, the geometry run has 65"), "{error}");
+}
+
+#[test]
+fn geometry_run_off_the_grid_fails() {
+    let error = error_text(sweep::read_geometry_run(&case("junction_off_grid.txt"), &[nfet()], "off.txt"));
+    assert!(error.contains("off.txt: sweep value 0.400006 is off the 0.05 V grid"), "{error}");
+
+    // 4 uV off the grid is rounding and passes
+    let text = case("junction_off_grid.txt").replace("4.00006000e-01", "4.00004000e-01");
+    sweep::read_geometry_run(&text, &[nfet()], "rounded.txt").unwrap();
+}
+
+#[test]
+fn geometry_run_out_of_order_fails() {
+    let mut lines: Vec<String> = case("junction_ok.txt").lines().map(str::to_string).collect();
+    lines.swap(10, 11);
+    let error = error_text(sweep::read_geometry_run(&lines.join("\n"), &[nfet()], "order.txt"));
+    assert!(error.contains("order.txt: row 11 is at -0.1 V, out of the sweep's order"), "{error}");
+}
+
+/// Runs of made-up junctions whose gate edge, area and sidewall are constant capacitances and
+/// currents, the area run with no sidewall.
+fn made_up_runs(gate_edge: f64, area: f64, sidewall: f64) -> [JunctionRun; 3] {
+    let voltage: Vec<f64> = (0..65).map(|k| (k as f64 - 12.0) * 0.05).collect();
+    let run = |total: f64| JunctionRun { voltage: voltage.clone(), capacitance: vec![total; 65], current: vec![1e-3 * total; 65] };
+    [run(gate_edge + area), run(gate_edge + sidewall), run(gate_edge + area + sidewall)]
+}
+
+#[test]
+fn geometry_curves_are_differences_against_the_run_with_both() {
+    let [area, sidewall, both] = made_up_runs(9e-17, 9.5e-16, 3.7e-17);
+    let data = sweep::geometry_curves(&area, &sidewall, &both, "made-up").unwrap();
+    for (k, &v) in table::geometry_axis().iter().enumerate() {
+        let what = format!("at {v} V");
+        assert!((data.area_charge[k] - 9.5e-16 * v).abs() < 1e-27, "area charge {what}: {:e}", data.area_charge[k]);
+        assert!((data.sidewall_charge[k] - 3.7e-17 * v).abs() < 1e-28, "sidewall charge {what}: {:e}", data.sidewall_charge[k]);
+        assert!((data.area_current[k] - 9.5e-19).abs() < 1e-30, "area current {what}");
+        assert!((data.sidewall_current[k] - 3.7e-20).abs() < 1e-31, "sidewall current {what}");
+    }
+}
+
+#[test]
+fn geometry_runs_at_different_voltages_fail() {
+    let [area, mut sidewall, both] = made_up_runs(9e-17, 9.5e-16, 3.7e-17);
+    sidewall.voltage[30] += 0.05;
+    let error = error_text(sweep::geometry_curves(&area, &sidewall, &both, "made-up"));
+    assert!(error.contains("made-up: geometry runs at different junction voltages"), "{error}");
+
+    let [area, sidewall, mut both] = made_up_runs(9e-17, 9.5e-16, 3.7e-17);
+    both.voltage.pop();
+    both.capacitance.pop();
+    both.current.pop();
+    assert!(error_text(sweep::geometry_curves(&area, &sidewall, &both, "made-up")).contains("different junction voltages"));
+}
+
+#[test]
+fn geometry_runs_without_zero_volts_fail() {
+    let [mut area, mut sidewall, mut both] = made_up_runs(9e-17, 9.5e-16, 3.7e-17);
+    for run in [&mut area, &mut sidewall, &mut both] {
+        for v in run.voltage.iter_mut() {
+            *v += 1.0;
+        }
+    }
+    let error = error_text(sweep::geometry_curves(&area, &sidewall, &both, "made-up"));
+    assert!(error.contains("made-up area capacitance") && error.contains("miss 0 V"), "{error}");
+}
+
 // NGSPICE
 fn nfet() -> DeviceKey {
     DeviceKey { model: "sky130_fd_pr__nfet_01v8".to_string(), w: 0.65, l: 0.15, nf: 1, sa: None, sb: None, sd: None }
@@ -174,6 +279,10 @@ fn sweep_two_temperatures_then_cache() {
     // 1e-14 A that BSIM4 gives a junction without geometry.
     let cold_junction = cold_table.junction.sample(1.8).0;
     assert!(cold_junction < 0.1 * 1.8e-12, "junction current at 1.8 V, -40 C: {cold_junction:e} A");
+    let cold_area = cold_table.geometry.area_current.sample(1.8).0;
+    assert!(cold_area > 0.0 && cold_area < 1e-3 * cold_junction, "area current at 1.8 V, -40 C: {cold_area:e} A/um^2");
+    let warm_area = warm_table.geometry.area_current.sample(1.8).0;
+    assert!(warm_area > 1e3 * cold_area, "area current at 1.8 V: {warm_area:e} A/um^2 at 27 C, {cold_area:e} at -40 C");
 
     // cached by hash
     let stamp = std::fs::metadata(&warm).unwrap().modified().unwrap();

@@ -1,7 +1,7 @@
 mod common;
 
 use skreff::cell::netlist::Polarity;
-use skreff::tables::table::{self, Curve, DeviceTable, Lookup, MAX_FILE_BYTES, Surface, TableData, TableHeader, monotone_slopes};
+use skreff::tables::table::{self, Curve, DeviceTable, GeometryData, JunctionTerms, Lookup, MAX_FILE_BYTES, Surface, TableData, TableHeader, monotone_slopes};
 use common::{scratch_dir};
 
 const STEP: f64 = 1e-6;
@@ -371,6 +371,22 @@ fn junction_current(v: f64) -> f64 {
     1e-12 * v + 3e-13 * v * v
 }
 
+fn area_charge(v: f64) -> f64 {
+    1.2e-15 * v - 1.5e-16 * v * v
+}
+
+fn area_current(v: f64) -> f64 {
+    2e-15 * (1.0 - (-v / 0.3).exp())
+}
+
+fn sidewall_charge(v: f64) -> f64 {
+    3.7e-17 * v - 2e-19 * v * v
+}
+
+fn sidewall_current(v: f64) -> f64 {
+    4e-16 * (1.0 - (-v / 0.35).exp())
+}
+
 fn header() -> TableHeader {
     TableHeader {
         device: "nfet_synthetic_w1.00_l0.15".to_string(),
@@ -396,6 +412,12 @@ fn synthetic_data() -> TableData {
     TableData {
         header: header(),
         junction: table::junction_axis().iter().map(|&v| junction_current(v)).collect(),
+        geometry: GeometryData {
+            area_charge: table::geometry_axis().iter().map(|&v| area_charge(v)).collect(),
+            area_current: table::geometry_axis().iter().map(|&v| area_current(v)).collect(),
+            sidewall_charge: table::geometry_axis().iter().map(|&v| sidewall_charge(v)).collect(),
+            sidewall_current: table::geometry_axis().iter().map(|&v| sidewall_current(v)).collect(),
+        },
         id: planes.iter().map(|&(_, vth)| plane(&id_x, &id_y, &|vgs, vds| drain_current(vgs, vds, vth))).collect(),
         qg: charges(gate_charge),
         qd: charges(drain_charge),
@@ -526,6 +548,145 @@ fn junction_current_round_trips() {
     }
 }
 
+// JUNCTION GEOMETRY
+fn geometry_functions() -> [(&'static str, fn(f64) -> f64); 4] {
+    [("area charge", area_charge), ("area current", area_current), ("sidewall charge", sidewall_charge), ("sidewall current", sidewall_current)]
+}
+
+#[test]
+fn geometry_axis_reaches_both_biases() {
+    let axis = table::geometry_axis();
+    assert_eq!((axis.len(), axis[0], axis[axis.len() - 1]), (33, -0.6, 2.6));
+    assert!(axis.windows(2).all(|pair| (pair[1] - pair[0] - 0.1).abs() < 1e-12), "{axis:?}");
+    assert!(axis.contains(&0.0));
+}
+
+#[test]
+fn geometry_curves_round_trip_bytes_and_nodes() {
+    let data = synthetic_data();
+    let bytes = encoded();
+    let table = table::decode(&bytes, "synthetic").unwrap();
+    let curves = [&table.geometry.area_charge, &table.geometry.area_current, &table.geometry.sidewall_charge, &table.geometry.sidewall_current];
+    let written = [&data.geometry.area_charge, &data.geometry.area_current, &data.geometry.sidewall_charge, &data.geometry.sidewall_current];
+
+    // the last bytes of the file, in the order of the header's order field
+    let points = table::geometry_axis().len();
+    let tail = &bytes[bytes.len() - 16 * points..];
+    for (k, values) in written.iter().enumerate() {
+        for (i, value) in values.iter().enumerate() {
+            let at = 4 * (k * points + i);
+            assert_eq!(tail[at..at + 4], (*value as f32).to_le_bytes(), "curve {k} point {i}");
+        }
+    }
+
+    // every node as written, in f32
+    for ((curve, values), (name, _)) in curves.iter().zip(written).zip(geometry_functions()) {
+        assert_eq!(curve.x, table::geometry_axis());
+        for (&v, value) in table::geometry_axis().iter().zip(values.iter()) {
+            assert_eq!(curve.sample(v).0, *value as f32 as f64, "{name} at {v} V");
+        }
+    }
+
+    // between nodes, the end intervals with their secant slopes included, and past the end
+    for (curve, (name, f)) in curves.iter().zip(geometry_functions()) {
+        for v in [-0.55, -0.07, 0.33, 0.9, 1.87, 2.58] {
+            close(curve.sample(v).0, f(v), 1e-2 * f(v).abs(), &format!("{name} at {v} V"));
+        }
+        let (edge, slope) = curve.sample(2.6);
+        close(curve.sample(2.9).0, edge + 0.3 * slope, 1e-9 * edge.abs(), &format!("{name} past 2.6 V"));
+    }
+}
+
+#[test]
+fn geometry_terms_add_area_and_sidewall() {
+    let geometry = synthetic_table().geometry;
+    let terms = |area: f64, sidewall: f64, v: f64| geometry.terms(area, sidewall, v);
+    for v in [-0.45, 0.0, 0.9, 1.95, 2.3] {
+        let (area, sidewall) = (0.169, 1.17);
+        let both = terms(area, sidewall, v);
+        let apart = [terms(area, 0.0, v), terms(0.0, sidewall, v)];
+        let scale = both.charge.abs().max(1e-18);
+        close(both.charge, apart[0].charge + apart[1].charge, 1e-12 * scale, &format!("charge at {v} V"));
+        close(both.d_charge, apart[0].d_charge + apart[1].d_charge, 1e-12 * both.d_charge.abs(), &format!("capacitance at {v} V"));
+        close(both.current, apart[0].current + apart[1].current, 1e-12 * both.current.abs().max(1e-30), &format!("current at {v} V"));
+        close(both.d_current, apart[0].d_current + apart[1].d_current, 1e-12 * both.d_current.abs().max(1e-30), &format!("conductance at {v} V"));
+
+        // each term is its curve times its geometry
+        let (charge, capacitance) = geometry.area_charge.sample(v);
+        close(apart[0].charge, area * charge, 1e-12 * scale, &format!("area charge at {v} V"));
+        close(apart[0].d_charge, area * capacitance, 1e-12 * both.d_charge.abs(), &format!("area capacitance at {v} V"));
+        let (current, conductance) = geometry.sidewall_current.sample(v);
+        close(apart[1].current, sidewall * current, 1e-12 * both.current.abs().max(1e-30), &format!("sidewall current at {v} V"));
+        close(apart[1].d_current, sidewall * conductance, 1e-12 * both.d_current.abs().max(1e-30), &format!("sidewall conductance at {v} V"));
+    }
+
+    // no geometry, no terms
+    assert_eq!(terms(0.0, 0.0, 0.9), JunctionTerms::default());
+}
+
+#[test]
+fn perimeter_at_w_gives_no_sidewall_and_just_above_a_little() {
+    let geometry = synthetic_table().geometry;
+    let width = 0.65;
+    let sidewall = |perimeter: f64| f64::max(perimeter - width, 0.0);
+    let at_width = geometry.terms(0.169, sidewall(width), 0.9);
+    assert_eq!(at_width, geometry.terms(0.169, 0.0, 0.9));
+
+    let above = geometry.terms(0.169, sidewall(width + 1e-3), 0.9);
+    let extra = above.charge - at_width.charge;
+    close(extra, 1e-3 * sidewall_charge(0.9), 1e-3 * 1e-3 * sidewall_charge(0.9), "charge of 1 nm of sidewall");
+    assert!(extra > 0.0 && above.d_charge > at_width.d_charge && above.current > at_width.current, "{above:?} {at_width:?}");
+}
+
+#[test]
+fn geometry_curve_missing_or_not_finite_refused_by_encode() {
+    let mut data = synthetic_data();
+    data.geometry.sidewall_current.pop();
+    let error = error_text(table::encode(&data));
+    assert!(error.contains("junction sidewall current of nfet_synthetic_w1.00_l0.15 is not 33 finite points"), "{error}");
+
+    let mut data = synthetic_data();
+    data.geometry.area_charge[12] = f64::NAN;
+    let error = error_text(table::encode(&data));
+    assert!(error.contains("junction area charge") && error.contains("not 33 finite points"), "{error}");
+
+    let mut data = synthetic_data();
+    data.geometry.area_current.push(0.0);
+    assert!(error_text(table::encode(&data)).contains("junction area current"));
+}
+
+#[test]
+fn geometry_axis_missing_or_different_refused() {
+    let axis = format!(" g_vdb={}", table::geometry_axis().iter().map(|v| format!("{v}")).collect::<Vec<_>>().join(","));
+    let bytes = encoded();
+    let line = std::str::from_utf8(&bytes[..header_end(&bytes)]).unwrap().to_string();
+    assert!(line.contains(&format!("{axis} ")), "{line}");
+
+    let without = with_header(&bytes, &|line| line.replacen(&axis, "", 1));
+    let error = error_text(table::decode(&without, "old.tbl"));
+    assert!(error.contains("old.tbl: header has no g_vdb"), "{error}");
+
+    let shifted = with_header(&bytes, &|line| line.replacen(" g_vdb=-0.6,-0.5,", " g_vdb=-0.6,-0.45,", 1));
+    let error = error_text(table::decode(&shifted, "shifted.tbl"));
+    assert!(error.contains("axis g_vdb differs"), "{error}");
+
+    let longer = with_header(&bytes, &|line| line.replacen(",2.5,2.6 ", ",2.5,2.6,2.7 ", 1));
+    let error = error_text(table::decode(&longer, "longer.tbl"));
+    assert!(error.contains("axis g_vdb differs"), "{error}");
+
+    let garbled = with_header(&bytes, &|line| line.replacen(",2.5,2.6 ", ",2.5,2.6x ", 1));
+    let error = error_text(table::decode(&garbled, "garbled.tbl"));
+    assert!(error.contains("bad number \"2.6x\" in g_vdb"), "{error}");
+}
+
+#[test]
+fn file_without_geometry_data_refused() {
+    let bytes = encoded();
+    let points = table::geometry_axis().len();
+    let error = error_text(table::decode(&bytes[..bytes.len() - 16 * points], "short.tbl"));
+    assert!(error.contains("short.tbl") && error.contains("data bytes, expected"), "{error}");
+}
+
 // FILE FORMAT
 fn encoded() -> Vec<u8> {
     table::encode(&synthetic_data()).unwrap()
@@ -596,9 +757,9 @@ fn load_round_trips_and_names_missing_file() {
 
 #[test]
 fn wrong_format_word_fails() {
-    let bytes = with_header(&encoded(), &|line| line.replacen("skreff-table-2", "skreff-table-0", 1));
+    let bytes = with_header(&encoded(), &|line| line.replacen("skreff-table-3", "skreff-table-2", 1));
     let error = error_text(table::decode(&bytes, "old.tbl"));
-    assert!(error.contains("old.tbl: not a skreff-table-2 file"), "{error}");
+    assert!(error.contains("old.tbl: not a skreff-table-3 file"), "{error}");
 }
 
 #[test]

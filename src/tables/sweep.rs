@@ -8,7 +8,7 @@ use std::process::Command;
 use crate::cell::corner::Corner;
 use crate::cell::kit::Kit;
 use crate::cell::netlist::{DeviceKey, Polarity};
-use crate::tables::table::{self, TableData, TableHeader};
+use crate::tables::table::{self, GeometryData, TableData, TableHeader};
 
 pub const TEMPLATE_PATH: &str = "decks/device_sweep.sp";
 const SWEEP_START: f64 = -2.4;
@@ -16,6 +16,9 @@ const SWEEP_STEP: f64 = 0.05;
 const GATE_POINTS: usize = 97;
 const DRAIN_POINTS: usize = 49;
 const THRESHOLD_BIAS: (f64, f64) = (1.0, 0.1);
+const GEOMETRY_START: f64 = -0.6;
+const GEOMETRY_POINTS: usize = 65;
+const GEOMETRY_GATE: f64 = -0.6;
 
 pub fn table_path(tables: &Path, process: &str, temp: f64, device: &DeviceKey) -> PathBuf {
     tables
@@ -94,6 +97,43 @@ struct Analysis {
     file: String,
 }
 
+/// Drawn drain geometry of a geometry run. Each curve is the difference of two runs that both
+/// have area and sidewall. BSIM4 gives a junction with neither a default saturation current of
+/// 1e-14 A and, under forward bias, a sidewall of minus W, which a difference against it would keep.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Geometry {
+    Area,
+    Sidewall,
+    Both,
+}
+
+impl Geometry {
+    pub const ALL: [Geometry; 3] = [Geometry::Area, Geometry::Sidewall, Geometry::Both];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Geometry::Area => "area",
+            Geometry::Sidewall => "sidewall",
+            Geometry::Both => "both",
+        }
+    }
+
+    /// ad in um^2 and pd in um of a device W um wide.
+    pub fn drawn(self, width: f64) -> (f64, f64) {
+        match self {
+            Geometry::Area => (1.0, width),
+            Geometry::Sidewall => (0.0, width + 1.0),
+            Geometry::Both => (1.0, width + 1.0),
+        }
+    }
+}
+
+struct GeometryAnalysis {
+    temp: f64,
+    geometry: Geometry,
+    file: String,
+}
+
 pub fn instance_name(device: &DeviceKey) -> String {
     format!("m{}", device.model.to_lowercase())
 }
@@ -114,7 +154,12 @@ fn vectors(index: usize, device: &DeviceKey) -> Vec<String> {
     ]
 }
 
-fn render(template: &str, kit: &Kit, process: &str, devices: &[DeviceKey], temps: &[f64]) -> (String, Vec<Analysis>) {
+fn junction_vectors(index: usize, device: &DeviceKey) -> [String; 2] {
+    let inner = format!("@m.x{}.{}", index, instance_name(device));
+    [format!("{inner}[capbd]"), format!("{inner}[ibd]")]
+}
+
+fn render(template: &str, kit: &Kit, process: &str, devices: &[DeviceKey], temps: &[f64]) -> (String, Vec<Analysis>, Vec<GeometryAnalysis>) {
     let mut instances = String::new();
     let mut saved = Vec::new();
     for (index, device) in devices.iter().enumerate() {
@@ -147,13 +192,37 @@ fn render(template: &str, kit: &Kit, process: &str, devices: &[DeviceKey], temps
         }
     }
 
+    // geometry runs
+    // They alter the devices' own instances after every plane is swept, because an instance
+    // more per run would be evaluated at every point of the planes and more than double the sweep.
+    let junction_saved: Vec<String> = devices.iter().enumerate().flat_map(|(index, device)| junction_vectors(index, device)).collect();
+    let mut geometry_analyses = Vec::new();
+    control.push_str(&format!("alter vb dc=0\nalter vg dc={GEOMETRY_GATE}\n"));
+    for &temp in temps {
+        control.push_str(&format!("option temp={temp}\n"));
+        for geometry in Geometry::ALL {
+            for (index, device) in devices.iter().enumerate() {
+                let (area, perimeter) = geometry.drawn(device.w);
+                let inner = format!("@m.x{}.{}", index, instance_name(device));
+                control.push_str(&format!("alter {inner}[ad]={area}\nalter {inner}[pd]={perimeter:.6}\n"));
+            }
+            let file = format!("junction_{}_{}.txt", Corner::temp_tag(temp), geometry.name());
+            control.push_str(&format!(
+                "dc vd {GEOMETRY_START} {} {SWEEP_STEP}\n",
+                GEOMETRY_START + SWEEP_STEP * (GEOMETRY_POINTS - 1) as f64
+            ));
+            control.push_str(&format!("wrdata {file} v(d) {}\n", junction_saved.join(" ")));
+            geometry_analyses.push(GeometryAnalysis { temp, geometry, file });
+        }
+    }
+
     let deck = template
         .replace("{process}", process)
         .replace("{models}", &kit.model_lib().display().to_string())
         .replace("{devices}", instances.trim_end())
         .replace("{vectors}", &saved.join(" "))
         .replace("{analyses}", control.trim_end());
-    (deck, analyses)
+    (deck, analyses, geometry_analyses)
 }
 
 // LOG CHECKS
@@ -399,6 +468,74 @@ fn add_extrinsic(planes: &mut [PlaneData], device: &str) -> Result<()> {
     Ok(())
 }
 
+// JUNCTION GEOMETRY
+/// Drain junction capacitance and current of one device on one geometry run, against the
+/// junction voltage from -0.6 V by 0.05 V. The current runs from the drain into the bulk.
+#[derive(Clone, Debug, PartialEq)]
+pub struct JunctionRun {
+    pub voltage: Vec<f64>,
+    pub capacitance: Vec<f64>,
+    pub current: Vec<f64>,
+}
+
+/// Every device's run from one geometry wrdata file, in the devices' order.
+pub fn read_geometry_run(text: &str, devices: &[DeviceKey], origin: &str) -> Result<Vec<JunctionRun>> {
+    let mut names = vec!["v(d)".to_string()];
+    for (index, device) in devices.iter().enumerate() {
+        names.extend(junction_vectors(index, device));
+    }
+    let columns = parse_wrdata(text, &names, origin)?;
+    let voltage = &columns["v(d)"];
+    if voltage.len() != GEOMETRY_POINTS {
+        bail!("{origin}: {} rows, the geometry run has {}", voltage.len(), GEOMETRY_POINTS);
+    }
+    for (row, &value) in voltage.iter().enumerate() {
+        if grid_index(value, GEOMETRY_START, GEOMETRY_POINTS, origin)? != row {
+            bail!("{origin}: row {} is at {value} V, out of the sweep's order", row + 2);
+        }
+    }
+    Ok(devices
+        .iter()
+        .enumerate()
+        .map(|(index, device)| {
+            let [capacitance, current] = junction_vectors(index, device);
+            JunctionRun {
+                voltage: voltage.clone(),
+                capacitance: columns[&capacitance].clone(),
+                current: columns[&current].iter().map(|ibd| -ibd).collect(),
+            }
+        })
+        .collect())
+}
+
+/// The four geometry curves of one device from its three runs. The area terms are both less
+/// sidewall and the sidewall terms both less area, and each charge integrates its capacitance
+/// from 0 V.
+pub fn geometry_curves(area: &JunctionRun, sidewall: &JunctionRun, both: &JunctionRun, device: &str) -> Result<GeometryData> {
+    if area.voltage != both.voltage || sidewall.voltage != both.voltage {
+        bail!("{device}: geometry runs at different junction voltages");
+    }
+    let difference = |minuend: &[f64], subtrahend: &[f64]| -> Vec<(f64, f64)> {
+        both.voltage.iter().zip(minuend.iter().zip(subtrahend)).map(|(&v, (a, b))| (v, a - b)).collect()
+    };
+    let grid: Vec<f64> = (0..GEOMETRY_POINTS).map(|k| GEOMETRY_START + k as f64 * SWEEP_STEP).collect();
+    let axis = table::geometry_axis();
+    let charge = |samples: Vec<(f64, f64)>, what: &str| -> Result<Vec<f64>> {
+        let integral = Integral::new(&samples, &format!("{device} {what}"))?;
+        axis.iter().map(|&v| integral.at(v)).collect()
+    };
+    let current = |samples: Vec<(f64, f64)>, what: &str| -> Result<Vec<f64>> {
+        let values = on_axis(&samples, &grid, &format!("{device} {what}"))?;
+        axis.iter().map(|&v| grid_index(v, GEOMETRY_START, GEOMETRY_POINTS, device).map(|k| values[k])).collect()
+    };
+    Ok(GeometryData {
+        area_charge: charge(difference(&both.capacitance, &sidewall.capacitance), "area capacitance")?,
+        area_current: current(difference(&both.current, &sidewall.current), "area current")?,
+        sidewall_charge: charge(difference(&both.capacitance, &area.capacitance), "sidewall capacitance")?,
+        sidewall_current: current(difference(&both.current, &area.current), "sidewall current")?,
+    })
+}
+
 // RUN
 pub struct SweepRequest<'a> {
     pub root: &'a Path,
@@ -440,7 +577,7 @@ pub fn sweep(request: &SweepRequest) -> Result<Vec<PathBuf>> {
             temps.push(*temp);
         }
     }
-    let (deck, analyses) = render(&template, request.kit, request.process, &devices, &temps);
+    let (deck, analyses, geometry_analyses) = render(&template, request.kit, request.process, &devices, &temps);
 
     // ngspice
     let folder = request.run_folder;
@@ -449,7 +586,7 @@ pub fn sweep(request: &SweepRequest) -> Result<Vec<PathBuf>> {
     }
     fs::create_dir_all(folder)?;
     let log = run_ngspice(folder, &deck)?;
-    let expected: Vec<f64> = analyses.iter().map(|a| a.temp).collect();
+    let expected: Vec<f64> = analyses.iter().map(|a| a.temp).chain(geometry_analyses.iter().map(|a| a.temp)).collect();
     check_temperatures(&log, &expected)?;
 
     // tables
@@ -472,6 +609,17 @@ pub fn sweep(request: &SweepRequest) -> Result<Vec<PathBuf>> {
         }
     }
 
+    let mut runs: BTreeMap<(String, Geometry), JunctionRun> = BTreeMap::new();
+    for analysis in &geometry_analyses {
+        let path = folder.join(&analysis.file);
+        let text = fs::read_to_string(&path)
+            .with_context(|| format!("ngspice wrote no {}", path.display()))?;
+        let device_runs = read_geometry_run(&text, &devices, &path.display().to_string())?;
+        for (device, run) in devices.iter().zip(device_runs) {
+            runs.insert((format!("{}@{}", device.id(), analysis.temp), analysis.geometry), run);
+        }
+    }
+
     let mut written = Vec::new();
     for (temp, device, path, hash) in &wanted {
         let mut data = TableData {
@@ -488,6 +636,7 @@ pub fn sweep(request: &SweepRequest) -> Result<Vec<PathBuf>> {
             qd: Vec::new(),
             qs: Vec::new(),
             junction: Vec::new(),
+            geometry: GeometryData::zero(),
         };
         let mut parts = Vec::new();
         for plane in 0..plane_count {
@@ -499,6 +648,11 @@ pub fn sweep(request: &SweepRequest) -> Result<Vec<PathBuf>> {
         }
         let currents: Vec<(f64, f64)> = parts.iter().flat_map(|p| p.junction_current.iter().copied()).collect();
         data.junction = on_axis(&currents, &table::junction_axis(), &format!("{} junction current", device.id()))?;
+        let run = |geometry: Geometry| {
+            runs.get(&(format!("{}@{}", device.id(), temp), geometry))
+                .with_context(|| format!("no {} geometry run of {}", geometry.name(), device.id()))
+        };
+        data.geometry = geometry_curves(run(Geometry::Area)?, run(Geometry::Sidewall)?, run(Geometry::Both)?, &device.id())?;
         add_extrinsic(&mut parts, &device.id())?;
         for part in parts {
             data.header.vth.push(part.vth);

@@ -5,7 +5,7 @@ use std::path::Path;
 use crate::cell::netlist::Polarity;
 
 pub const MAX_FILE_BYTES: u64 = 50_000;
-pub const FORMAT: &str = "skreff-table-2";
+pub const FORMAT: &str = "skreff-table-3";
 
 // AXES
 // An off device can see its gate a whole supply plus an overshoot beyond its source
@@ -36,6 +36,12 @@ pub fn charge_vds_axis() -> Vec<f64> {
 /// Drain or source to bulk voltage of the junction current, mirrored for pfets.
 pub fn junction_axis() -> Vec<f64> {
     (0..=104).map(|k| -0.5 + k as f64 * 0.05).collect()
+}
+
+/// Drain or source to bulk voltage of the junction geometry curves, mirrored for pfets. It
+/// reaches 1.95 V of reverse bias with 0.65 V of overshoot, and 0.6 V of forward bias.
+pub fn geometry_axis() -> Vec<f64> {
+    (-6..=26).map(|k| k as f64 / 10.0).collect()
 }
 
 /// Vsb planes. The top plane is wide because a 10 ps edge at ff_100C_1v95 pulls hdll nor3_1's
@@ -488,7 +494,49 @@ pub struct DeviceTable {
     pub qs: Planes,
     /// current from a drain or source into the bulk, against that terminal's voltage to bulk
     pub junction: Curve,
+    pub geometry: JunctionGeometry,
     vsb_buckets: Buckets,
+}
+
+/// Junction charge and current per unit of drawn geometry, against a drain or source voltage
+/// to bulk on the geometry axis, mirrored for pfets. Area is in um^2 and sidewall in um of
+/// perimeter beyond W.
+#[derive(Clone, Debug)]
+pub struct JunctionGeometry {
+    pub area_charge: Curve,
+    pub area_current: Curve,
+    pub sidewall_charge: Curve,
+    pub sidewall_current: Curve,
+}
+
+/// Junction charge and current of one drain or source with their slopes in its voltage to bulk.
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct JunctionTerms {
+    pub charge: f64,
+    pub d_charge: f64,
+    pub current: f64,
+    pub d_current: f64,
+}
+
+impl JunctionGeometry {
+    /// The terms of a drain or source with `area` um^2 and `sidewall` um of perimeter beyond W,
+    /// the caller having clamped the sidewall at zero. The charge adds to the qd or qs charge,
+    /// which holds the gate-edge junction. The current is the terminal's whole junction current
+    /// and stands in place of the `junction` curve's. That curve holds the saturation current of
+    /// 1e-14 A that BSIM4 gives a junction with neither area nor sidewall, and the kits set no
+    /// gate-edge saturation current.
+    pub fn terms(&self, area: f64, sidewall: f64, voltage: f64) -> JunctionTerms {
+        let (area_charge, area_capacitance) = self.area_charge.sample(voltage);
+        let (area_current, area_conductance) = self.area_current.sample(voltage);
+        let (sidewall_charge, sidewall_capacitance) = self.sidewall_charge.sample(voltage);
+        let (sidewall_current, sidewall_conductance) = self.sidewall_current.sample(voltage);
+        JunctionTerms {
+            charge: area * area_charge + sidewall * sidewall_charge,
+            d_charge: area * area_capacitance + sidewall * sidewall_capacitance,
+            current: area * area_current + sidewall * sidewall_current,
+            d_current: area * area_conductance + sidewall * sidewall_conductance,
+        }
+    }
 }
 
 #[derive(Clone, Copy, Debug, Default, PartialEq)]
@@ -596,10 +644,37 @@ fn split(text: &str, what: &str) -> Result<Vec<f64>> {
 pub struct TableData {
     pub header: TableHeader,
     pub junction: Vec<f64>,
+    pub geometry: GeometryData,
     pub id: Vec<Vec<f64>>,
     pub qg: Vec<Vec<f64>>,
     pub qd: Vec<Vec<f64>>,
     pub qs: Vec<Vec<f64>>,
+}
+
+/// Raw junction geometry curves on the geometry axis, in the order written.
+#[derive(Clone, Debug, PartialEq)]
+pub struct GeometryData {
+    pub area_charge: Vec<f64>,
+    pub area_current: Vec<f64>,
+    pub sidewall_charge: Vec<f64>,
+    pub sidewall_current: Vec<f64>,
+}
+
+impl GeometryData {
+    /// A junction without area or sidewall terms.
+    pub fn zero() -> GeometryData {
+        let zero = vec![0.0; geometry_axis().len()];
+        GeometryData { area_charge: zero.clone(), area_current: zero.clone(), sidewall_charge: zero.clone(), sidewall_current: zero }
+    }
+
+    fn curves(&self) -> [(&'static str, &Vec<f64>); 4] {
+        [
+            ("area charge", &self.area_charge),
+            ("area current", &self.area_current),
+            ("sidewall charge", &self.sidewall_charge),
+            ("sidewall current", &self.sidewall_current),
+        ]
+    }
 }
 
 pub fn encode(data: &TableData) -> Result<Vec<u8>> {
@@ -609,7 +684,7 @@ pub fn encode(data: &TableData) -> Result<Vec<u8>> {
         Polarity::P => "p",
     };
     let line = format!(
-        "{FORMAT} device={} polarity={} process={} temp={} units=V,A,C id_vgs={} id_vds={} q_vgs={} q_vds={} vsb={} vth={} hash={} j_vdb={} order=id,qg,qd,qs[vsb][vds][vgs],j[vdb] f32le\n",
+        "{FORMAT} device={} polarity={} process={} temp={} units=V,A,C id_vgs={} id_vds={} q_vgs={} q_vds={} vsb={} vth={} hash={} j_vdb={} g_vdb={} order=id,qg,qd,qs[vsb][vds][vgs],j[vdb],qa,ia,qp,ip[g_vdb] f32le\n",
         header.device,
         polarity,
         header.process,
@@ -622,6 +697,7 @@ pub fn encode(data: &TableData) -> Result<Vec<u8>> {
         header.vth.iter().map(|v| format!("{v:.6}")).collect::<Vec<_>>().join(","),
         header.hash,
         join(&junction_axis()),
+        join(&geometry_axis()),
     );
     let planes = vsb_axis().len();
     let id_size = id_vgs_axis().len() * id_vds_axis().len();
@@ -643,6 +719,14 @@ pub fn encode(data: &TableData) -> Result<Vec<u8>> {
     }
     for value in &data.junction {
         bytes.extend_from_slice(&(*value as f32).to_le_bytes());
+    }
+    for (name, curve) in data.geometry.curves() {
+        if curve.len() != geometry_axis().len() || curve.iter().any(|v| !v.is_finite()) {
+            bail!("junction {name} of {} is not {} finite points", header.device, geometry_axis().len());
+        }
+        for value in curve {
+            bytes.extend_from_slice(&(*value as f32).to_le_bytes());
+        }
     }
     if bytes.len() as u64 > MAX_FILE_BYTES {
         bail!("table of {} is {} bytes, over the {} byte limit", header.device, bytes.len(), MAX_FILE_BYTES);
@@ -676,6 +760,7 @@ pub fn read_header(bytes: &[u8], origin: &str) -> Result<(TableHeader, usize)> {
         ("q_vds", charge_vds_axis()),
         ("vsb", vsb_axis()),
         ("j_vdb", junction_axis()),
+        ("g_vdb", geometry_axis()),
     ] {
         let stored = split(field(&fields, key, origin)?, key)?;
         if stored.len() != axis.len() || stored.iter().zip(&axis).any(|(a, b)| (a - b).abs() > 1e-9) {
@@ -712,7 +797,7 @@ pub fn decode(bytes: &[u8], origin: &str) -> Result<DeviceTable> {
     let planes = vsb_axis().len();
     let id_size = id_vgs_axis().len() * id_vds_axis().len();
     let q_size = charge_vgs_axis().len() * charge_vds_axis().len();
-    let expected = 4 * (planes * (id_size + 3 * q_size) + junction_axis().len());
+    let expected = 4 * (planes * (id_size + 3 * q_size) + junction_axis().len() + 4 * geometry_axis().len());
     if bytes.len() - start != expected {
         bail!("{origin}: {} data bytes, expected {}", bytes.len() - start, expected);
     }
@@ -746,7 +831,14 @@ pub fn decode(bytes: &[u8], origin: &str) -> Result<DeviceTable> {
     let qg = surfaces(qg, charge_vgs_axis(), charge_vds_axis())?;
     let qd = surfaces(qd, charge_vgs_axis(), charge_vds_axis())?;
     let qs = surfaces(qs, charge_vgs_axis(), charge_vds_axis())?;
-    let junction = Curve::new(junction_axis(), floats[floats.len() - junction_axis().len()..].to_vec())?;
+    let junction = Curve::new(junction_axis(), floats[offset..offset + junction_axis().len()].to_vec())?;
+    offset += junction_axis().len();
+    let mut curve = || -> Result<Curve> {
+        let values = floats[offset..offset + geometry_axis().len()].to_vec();
+        offset += geometry_axis().len();
+        Curve::new(geometry_axis(), values)
+    };
+    let geometry = JunctionGeometry { area_charge: curve()?, area_current: curve()?, sidewall_charge: curve()?, sidewall_current: curve()? };
     Ok(DeviceTable {
         device: header.device,
         polarity: header.polarity,
@@ -761,6 +853,7 @@ pub fn decode(bytes: &[u8], origin: &str) -> Result<DeviceTable> {
         qd,
         qs,
         junction,
+        geometry,
     })
 }
 
