@@ -37,16 +37,57 @@ log. The table keeps, source-referred with Vds at or above zero and mirrored for
 | channel current | -2.4, -1.6, -0.8, -0.4, 0 to 1.2 by 0.05, 1.3 to 2.4 by 0.1 | 0 to 0.6 by 0.05, 0.7 to 2.4 by 0.1 | -0.5, 0, 0.5, 1.0, 1.6, 2.3 |
 | gate, drain and source charge | -2.4, -1.6, -0.8, -0.4, 0 to 2.4 by 0.2 | 0 to 2.4 by 0.2 | same |
 | junction current | drain or source to bulk, -0.5 to 4.7 V by 0.05 | | |
+| junction area and sidewall charge and current | drain or source to bulk, -0.6 to 2.6 V by 0.1 | | |
 
 The channel current is BSIM4's `id`, which is zero at Vds = 0, so the swap of drain and source
 is continuous. BSIM4's `qg`, `qd` and `qs` are intrinsic charges; the overlap and junction
 capacitances (`cgdo`, `cgso`, `capbd`, `cgbo`) are integrated over their own voltage on the
-sweep grid and added to the terminal charges. The junction current (`ibd`, ngspice's gmin
-included) decides where floating stack nodes settle. A pfet's current and charges come from
+sweep grid and added to the terminal charges. The junction current (`ibd`) decides where
+floating stack nodes settle. A pfet's current and charges come from
 BSIM4 already in the mirrored frame. Each plane stores its threshold at Vgs = 1.0 V,
-Vds = 0.1 V. A table file is f32 after one header line, 48 KB, and the sweep refuses one over
+Vds = 0.1 V. A table file is f32 after one header line, 48.7 KB, and the sweep refuses one over
 50,000 bytes. Tables are cached by a hash of the deck template, the device's deck lines, the
 process, the temperature and the model files.
+
+The deck runs at gmin 1e-18 S. ngspice puts gmin across every junction, and its default of
+1e-12 S passes 1.8 pA at 1.8 V, which would swamp the leakage of a junction. With it the junction
+current at 1.8 V of reverse bias fell from 1.80 pA to 0.0100 pA at -40, 27 and 125 C. What
+remains is the saturation current of 1e-14 A that BSIM4 gives a junction with neither area nor
+perimeter, and which it does not scale with temperature.
+
+Layout-extracted instances carry junction geometry, ad and as in um^2 and pd and ps in um, since
+the kit's models set scale 1e-6. BSIM4 with PERMOD = 1 makes a junction linear in it, with an
+area term, a sidewall term on the perimeter beyond W and a gate-edge term on W. The qd and qs
+surfaces hold the gate-edge charge of the device swept without geometry, and four curves hold
+the rest per unit of geometry against the terminal's voltage to bulk. They are the area charge
+and current per um^2 and the sidewall charge and current per um beyond W. After every plane is
+swept, the deck alters each device's own instance to ad = 1 with pd = W, to ad = 0 with
+pd = W + 1 and to ad = 1 with pd = W + 1, and at each temperature runs a DC sweep of Vd from
+-0.6 V to 2.6 V by 0.05 V with the bulk at 0 V and the gate at -0.6 V, below both terminals. The
+area terms are the third run less the second, the sidewall terms the third less the first, and
+each charge integrates its capacitance from 0 V. Three instances more per device in the circuit
+instead, on the swept nodes or on nodes of their own, took the ngspice run of the tt sweep at
+three temperatures from 19 s to 44 s and 47 s. The altered runs cost less than the run-to-run
+spread of 17 to 22 s.
+
+The differences leave out the device without geometry because BSIM4 treats it apart. Besides
+the 1e-14 A default, under forward bias it counts the perimeter short of W as a negative
+sidewall, 2.4e-17 F on the 0.65 um nfet and 9.3e-17 F on the 1.0 um pfet at 0 V, where it
+drops that term under reverse bias. The
+junction curve and the qd and qs surfaces keep both as swept. An instance with geometry
+therefore takes its whole junction current from the geometry curves, in place of the junction
+curve's, and the kits set no gate-edge saturation current. We checked the curves on the nfet
+0.65/0.15 at tt 27 C against BSIM4's capacitance in ngspice operating points, the charges
+worked by hand with the trapezoid rule, which reads the convex area capacitance 1.5% high.
+
+| check, nfet 0.65/0.15 at tt 27 C | tables | ngspice |
+|---|---|---|
+| 0.1 um^2 of area at Vdb = 0.9 V | 0.947e-16 F | 0.947e-16 F |
+| pd = 1.0 um, 0.35 um beyond W, at 0.9 V | 0.128e-16 F | 0.128e-16 F |
+| ad = 0.2 and pd = 2.0 at 0.9 V, with 0.911e-16 F without geometry | 3.300e-16 F | 3.299e-16 F |
+| 0.3 um^2 of area from 0.4 to 1.2 V | 2.353e-16 C | 2.389e-16 C |
+| 2 um of sidewall from 0.4 to 1.2 V | 5.869e-17 C | 5.869e-17 C |
+| current of 0.3 um^2 of area at 1.2 V | 5.703e-16 A | 5.715e-16 A, gmin included |
 
 Lookup is bicubic Hermite in Vgs and Vds with monotone node slopes, so values and first
 derivatives are continuous. Between two Vsb planes both are read at the same overdrive
