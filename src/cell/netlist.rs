@@ -624,12 +624,16 @@ pub enum Source<'a> {
     Layout(&'a Layout),
 }
 
+static LAYOUT_RUNS: std::sync::atomic::AtomicU64 = std::sync::atomic::AtomicU64::new(0);
+
 /// signoff's layout extraction of one library: its configuration and output folder.
 #[derive(Clone, Debug)]
 pub struct Layout {
     pub root: PathBuf,
     pub config: PathBuf,
     pub folder: PathBuf,
+    /// signoff's own work folder, one per run, so that runs side by side keep apart
+    pub work: PathBuf,
 }
 
 impl Layout {
@@ -638,6 +642,7 @@ impl Layout {
             root: root.to_path_buf(),
             config: PathBuf::from("signoff").join(format!("{}.toml", Flavour::Extracted.library_name(lib))),
             folder: build.join("extracted").join(lib.name()),
+            work: build.join("runs").join(format!("extract_{}_{}_{}", lib.name(), std::process::id(), LAYOUT_RUNS.fetch_add(1, std::sync::atomic::Ordering::Relaxed))),
         }
     }
 
@@ -652,16 +657,20 @@ impl Layout {
             return Ok(false);
         }
         std::fs::create_dir_all(&self.folder).with_context(|| format!("cannot create {}", self.folder.display()))?;
-        let folder = std::path::absolute(&self.folder).with_context(|| format!("cannot resolve {}", self.folder.display()))?;
+        let absolute = |path: &Path| std::path::absolute(path).with_context(|| format!("cannot resolve {}", path.display()));
+        let (folder, work) = (absolute(&self.folder)?, absolute(&self.work)?);
         let output = std::process::Command::new("signoff")
             .arg("extract")
             .arg(&self.config)
             .args(&missing)
             .arg("--to")
             .arg(&folder)
+            .arg("--out")
+            .arg(&work)
             .current_dir(&self.root)
             .output()
             .context("cannot start signoff extract (is signoff on PATH?)")?;
+        std::fs::remove_dir_all(&work).ok();
         if !output.status.success() {
             bail!(
                 "signoff extract {} failed ({}): {}{}",

@@ -8,7 +8,7 @@ use std::collections::HashMap;
 use std::sync::Arc;
 use std::sync::atomic::{AtomicU64, Ordering};
 
-use crate::cell::netlist::{Polarity, Subckt};
+use crate::cell::netlist::{Geometry, Polarity, Subckt};
 use crate::tables::table::DeviceTable;
 
 pub type TableSet = HashMap<String, Arc<DeviceTable>>;
@@ -105,6 +105,26 @@ struct Instance {
     polarity: Polarity,
     multiplier: f64,
     terminals: [Node; 4],
+    junctions: Option<Junctions>,
+}
+
+/// Junction area (um^2) and sidewall beyond W (um) of the drain and the source as the netlist
+/// writes them. Each stays with its own terminal whichever way the device is turned.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Junctions {
+    pub drain: (f64, f64),
+    pub source: (f64, f64),
+}
+
+impl Junctions {
+    pub fn of(device: &crate::cell::netlist::Mosfet) -> Option<Junctions> {
+        let geometry = device.geometry?;
+        let width = device.key.w;
+        Some(Junctions {
+            drain: (geometry.ad, Geometry::sidewall(geometry.pd, width)),
+            source: (geometry.r#as, Geometry::sidewall(geometry.ps, width)),
+        })
+    }
 }
 
 /// A wiring capacitor. One whose ends are both driven still counts in a driven node's charge.
@@ -136,13 +156,21 @@ const B: usize = 3;
 /// One device at terminal voltages v (D, G, S, B), from its table.
 pub fn evaluate(table: &DeviceTable, polarity: Polarity, multiplier: f64, v: [f64; 4]) -> Result<Stamp> {
     let mut stamp = Stamp::default();
-    evaluate_into(table, polarity, multiplier, v, &mut stamp)?;
+    evaluate_into(table, polarity, multiplier, None, v, &mut stamp)?;
+    Ok(stamp)
+}
+
+/// The same for an instance with drawn junctions, whose area and sidewall terms take the
+/// place of the table's no-geometry junction current and add to its junction charge.
+pub fn evaluate_with_junctions(table: &DeviceTable, polarity: Polarity, multiplier: f64, junctions: &Junctions, v: [f64; 4]) -> Result<Stamp> {
+    let mut stamp = Stamp::default();
+    evaluate_into(table, polarity, multiplier, Some(junctions), v, &mut stamp)?;
     Ok(stamp)
 }
 
 /// The same into a stamp that the caller keeps, so that nothing is copied out.
 #[inline]
-fn evaluate_into(table: &DeviceTable, polarity: Polarity, multiplier: f64, v: [f64; 4], stamp: &mut Stamp) -> Result<()> {
+fn evaluate_into(table: &DeviceTable, polarity: Polarity, multiplier: f64, junctions: Option<&Junctions>, v: [f64; 4], stamp: &mut Stamp) -> Result<()> {
     let sign = match polarity {
         Polarity::N => 1.0,
         Polarity::P => -1.0,
@@ -157,7 +185,6 @@ fn evaluate_into(table: &DeviceTable, polarity: Polarity, multiplier: f64, v: [f
     let sample = table.sample(vgs, vds, vsb)?;
 
     // entries in the turned order: drain, gate, source, bulk
-    let partials = |l: &crate::tables::table::Lookup| -> [f64; 4] { [l.d_vds, l.d_vgs, -l.d_vgs - l.d_vds + l.d_vsb, -l.d_vsb] };
     let mut position = [D, G, S, B];
     position[drain] = D;
     position[source] = S;
@@ -172,23 +199,57 @@ fn evaluate_into(table: &DeviceTable, polarity: Polarity, multiplier: f64, v: [f
     }
 
     // junction currents, each a function of its own terminal's voltage to bulk
-    for (terminal, voltage) in [(D, w[drain]), (S, w[source])] {
-        let (current, slope) = table.junction.sample(voltage - w[B]);
-        stamp.current[terminal] += sign * multiplier * current;
-        stamp.current[B] -= sign * multiplier * current;
-        stamp.d_current[terminal][terminal] += multiplier * slope;
-        stamp.d_current[terminal][B] -= multiplier * slope;
-        stamp.d_current[B][terminal] -= multiplier * slope;
-        stamp.d_current[B][B] += multiplier * slope;
+    let Some(junctions) = junctions else {
+        for (terminal, voltage) in [(D, w[drain]), (S, w[source])] {
+            let (current, slope) = table.junction.sample(voltage - w[B]);
+            stamp_junction(stamp, terminal, sign, multiplier, (current, slope), (0.0, 0.0));
+        }
+        return stamp_charges(stamp, &sample, sign, multiplier);
+    };
+
+    // drawn junctions, on the terminals as the netlist writes them
+    for (written, (area, sidewall)) in [(D, junctions.drain), (S, junctions.source)] {
+        let terms = table.geometry.terms(area, sidewall, w[written] - w[B]);
+        stamp_junction(stamp, position[written], sign, multiplier, (terms.current, terms.d_current), (terms.charge, terms.d_charge));
     }
+    stamp_charges(stamp, &sample, sign, multiplier)
+}
+
+/// Partial derivatives of a lookup in the turned order: drain, gate, source, bulk.
+#[inline]
+fn partials(l: &crate::tables::table::Lookup) -> [f64; 4] {
+    [l.d_vds, l.d_vgs, -l.d_vgs - l.d_vds + l.d_vsb, -l.d_vsb]
+}
+
+/// A two-terminal junction from entry `terminal` to the bulk: current and charge with their
+/// slopes in the terminal's mirrored voltage to bulk.
+#[inline]
+fn stamp_junction(stamp: &mut Stamp, terminal: usize, sign: f64, multiplier: f64, (current, conductance): (f64, f64), (charge, capacitance): (f64, f64)) {
+    stamp.current[terminal] += sign * multiplier * current;
+    stamp.current[B] -= sign * multiplier * current;
+    stamp.d_current[terminal][terminal] += multiplier * conductance;
+    stamp.d_current[terminal][B] -= multiplier * conductance;
+    stamp.d_current[B][terminal] -= multiplier * conductance;
+    stamp.d_current[B][B] += multiplier * conductance;
+    stamp.charge[terminal] += sign * multiplier * charge;
+    stamp.charge[B] -= sign * multiplier * charge;
+    stamp.d_charge[terminal][terminal] += multiplier * capacitance;
+    stamp.d_charge[terminal][B] -= multiplier * capacitance;
+    stamp.d_charge[B][terminal] -= multiplier * capacitance;
+    stamp.d_charge[B][B] += multiplier * capacitance;
+}
+
+/// The intrinsic and extrinsic charges of the table, which the junction terms add to.
+#[inline]
+fn stamp_charges(stamp: &mut Stamp, sample: &crate::tables::table::DeviceSample, sign: f64, multiplier: f64) -> Result<()> {
 
     let charges = [(G, &sample.qg), (D, &sample.qd), (S, &sample.qs)];
     for (terminal, lookup) in charges {
         let d = partials(lookup);
-        stamp.charge[terminal] = sign * multiplier * lookup.value;
+        stamp.charge[terminal] += sign * multiplier * lookup.value;
         stamp.charge[B] -= sign * multiplier * lookup.value;
         for k in 0..4 {
-            stamp.d_charge[terminal][k] = multiplier * d[k];
+            stamp.d_charge[terminal][k] += multiplier * d[k];
             stamp.d_charge[B][k] -= multiplier * d[k];
         }
     }
@@ -344,6 +405,7 @@ impl Circuit {
                 polarity: device.key.polarity(),
                 multiplier: device.m,
                 terminals: [node(&device.drain)?, node(&device.gate)?, node(&device.source)?, node(&device.bulk)?],
+                junctions: Junctions::of(device),
             });
         }
         let capacitors = cell
@@ -409,7 +471,7 @@ impl Circuit {
         let mut stamp = Stamp::default();
         for device in &self.devices {
             let v = device.terminals.map(|t| self.voltage(t, x, time, side));
-            evaluate_into(&device.table, device.polarity, device.multiplier, v, &mut stamp).map_err(|e| NonFinite(format!("{e:#}")))?;
+            evaluate_into(&device.table, device.polarity, device.multiplier, device.junctions.as_ref(), v, &mut stamp).map_err(|e| NonFinite(format!("{e:#}")))?;
             system.excess = system.excess.max(stamp.excess);
             for (a, terminal) in device.terminals.iter().enumerate() {
                 let Node::Unknown(row) = *terminal else { continue };
@@ -453,7 +515,8 @@ impl Circuit {
         self.evaluations.add(self.devices.len());
         for device in &self.devices {
             let v = device.terminals.map(|t| self.voltage(t, x, time, Side::After));
-            let stamp = evaluate(&device.table, device.polarity, device.multiplier, v)?;
+            let mut stamp = Stamp::default();
+            evaluate_into(&device.table, device.polarity, device.multiplier, device.junctions.as_ref(), v, &mut stamp)?;
             for (a, terminal) in device.terminals.iter().enumerate() {
                 if *terminal == target {
                     total += stamp.charge[stamp.position[a]];
