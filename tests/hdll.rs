@@ -125,3 +125,17 @@ fn hdll_inv_1_against_its_own_ngspice_deck() {
     assert!((point.timing.slew - slew).abs() < 0.02 * slew, "slew {:.3} ps, ngspice 20-80% / 0.75 {:.3} ps", point.timing.slew * 1e12, slew * 1e12);
     std::fs::remove_dir_all(&build).unwrap();
 }
+
+/// A step that ended 1.5 attoseconds short of the input ramp's end left the next steps so
+/// short that the charge residual fell below f64's rounding, and Newton stopped at the 1 pA
+/// bound (ss_n40C_1v60, B rising at index slew 16.5253 ps into 44.5506 fF).
+#[test]
+fn no_sliver_step_before_the_end_of_the_ramp() {
+    let build = scratch_dir("sliver");
+    let paths = Paths::new(root(), build.clone());
+    let session = Session::new(Kit::from_env(), Lib::Hdll, Corner::parse("ss_n40C_1v60").unwrap(), paths).unwrap();
+    let nand = prepare(&session, "nand2_2");
+    let point = nand.simulate("B", "Y", Edge::Rise, 0b01, 16.5253e-12, 44.550595458953145e-15).unwrap();
+    assert!(point.timing.delay > 150e-12 && point.timing.delay < 250e-12, "{point:?}");
+    std::fs::remove_dir_all(&build).ok();
+}

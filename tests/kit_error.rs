@@ -149,12 +149,21 @@ fn corner_names_skip_the_include_and_faults() {
 fn fixture_project_writes_report_and_plot() {
     let root = project("good");
     let said = run(&root).unwrap();
-    assert!(said.iter().any(|line| line.contains("3 of 4 corners compared")), "{said:?}");
+    assert!(said.iter().any(|line| line.contains("4 of 6 corners compared")), "{said:?}");
 
-    // tt_027C_1v80 is read from hd: hd_automotive ships its figure but not its CSV
+    // tt_027C_1v80 is read from hd: hd_automotive ships its figure but not its CSV; the
+    // extracted flavour's corners stand apart
     let corners = kit_error::gather(&root, Path::new("out"), Lib::Hd).unwrap();
-    let places: Vec<(&str, &str)> = corners.iter().map(|c| (c.name.as_str(), c.configuration.as_str())).collect();
-    assert_eq!(places, [("tt_027C_1v80", "hd"), ("ss_n40C_1v44", "hd"), ("tt_125C_1v80", "hd_automotive"), ("ff_n40C_1v95", "hd_automotive")]);
+    let places: Vec<(String, &str)> = corners.iter().map(|c| (c.label(), c.configuration.as_str())).collect();
+    let want = [
+        ("tt_027C_1v80", "hd"),
+        ("ss_n40C_1v44", "hd"),
+        ("tt_125C_1v80", "hd_automotive"),
+        ("ff_n40C_1v95", "hd_automotive"),
+        ("tt_027C_1v80 extracted", "hd_extracted"),
+        ("tt_125C_1v80 extracted", "hd_extracted"),
+    ];
+    assert_eq!(places, want.map(|(label, configuration)| (label.to_string(), configuration)));
     let Reading::Compared(tt) = &corners[0].reading else { panic!("tt_027C_1v80 not compared") };
     assert!(close(tt.summary.median, 7.5));
     assert!(matches!(&corners[2].reading, Reading::NotCompared(reason) if reason == "the kit ships none of its cells at tt, 1.8 V, 125 C"));
@@ -166,7 +175,9 @@ fn fixture_project_writes_report_and_plot() {
     assert!(text.contains("| tt_027C_1v80 | hd | 6 | 7.5000 | 7.5004 |"), "{text}");
     assert!(text.contains("| ff_n40C_1v95 | hd_automotive | 2 | 12.5000 | 12.5003 |"), "{text}");
     assert!(text.contains("| tt_125C_1v80 | hd_automotive | the kit ships none of its cells at tt, 1.8 V, 125 C |"), "{text}");
-    assert!(text.contains("| all compared |  | 11 |"), "{text}");
+    assert!(text.contains("| tt_027C_1v80 extracted | hd_extracted | 3 | 3.0000 | 3.0002 |"), "{text}");
+    assert!(text.contains("| all plain |  | 11 |"), "{text}");
+    assert!(text.contains("| error (%) | tt_027C_1v80 | ss_n40C_1v44 | ff_n40C_1v95 | tt_027C_1v80 extracted | all plain |"), "{text}");
 
     // same input, same bytes
     let svg = fs::read(root.join("reports/kit_error_hd.svg")).unwrap();

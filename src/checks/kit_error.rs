@@ -8,6 +8,7 @@ use plotters::prelude::*;
 use serde_json::Value;
 
 use crate::cell::kit::Lib;
+use crate::cell::netlist::Flavour;
 use crate::checks::verify::{median, today};
 
 pub const BIN_PERCENT: f64 = 5.0;
@@ -225,7 +226,10 @@ pub fn read_reference(path: &Path) -> Result<Reference> {
     let mut reference = Reference::default();
     if let Some(figures) = check.get("figures").and_then(Value::as_object) {
         for (key, figure) in figures {
-            let Some(corner) = key.strip_prefix("kit_median_error_").and_then(|rest| rest.strip_suffix("_plain_pct")) else {
+            let Some(corner) = key
+                .strip_prefix("kit_median_error_")
+                .and_then(|rest| rest.strip_suffix("_plain_pct").or_else(|| rest.strip_suffix("_extracted_pct")))
+            else {
                 continue;
             };
             let value = figure
@@ -246,8 +250,14 @@ pub fn read_reference(path: &Path) -> Result<Reference> {
     Ok(reference)
 }
 
-pub fn configurations(lib: Lib) -> [String; 2] {
-    [lib.name().to_string(), format!("{}_automotive", lib.name())]
+/// The library's signoff configurations: the sample and automotive corners on the plain
+/// netlists, then the tt corners on the extracted netlists.
+pub fn configurations(lib: Lib) -> [String; 3] {
+    [lib.name().to_string(), format!("{}_automotive", lib.name()), Flavour::Extracted.library_name(lib)]
+}
+
+fn flavour_of(configuration: &str) -> Flavour {
+    if configuration.ends_with("_extracted") { Flavour::Extracted } else { Flavour::Plain }
 }
 
 #[derive(Clone, Debug)]
@@ -268,13 +278,26 @@ pub struct Comparison {
 pub struct Corner {
     pub name: String,
     pub configuration: String,
+    pub flavour: Flavour,
     pub reading: Reading,
 }
 
-/// Every corner of the library's configurations; a corner held by two is read from the first.
+impl Corner {
+    /// The corner's name, with the flavour where it is not the plain one.
+    pub fn label(&self) -> String {
+        match self.flavour {
+            Flavour::Plain => self.name.clone(),
+            Flavour::Extracted => format!("{} extracted", self.name),
+        }
+    }
+}
+
+/// Every corner of the library's configurations; a corner held by two of one flavour is read
+/// from the first.
 pub fn gather(root: &Path, signoff: &Path, lib: Lib) -> Result<Vec<Corner>> {
     let mut corners: Vec<Corner> = Vec::new();
     for configuration in configurations(lib) {
+        let flavour = flavour_of(&configuration);
         let toml = root.join("signoff").join(format!("{configuration}.toml"));
         let names = corner_names(&toml)?;
         let folder = root.join(signoff).join(&configuration);
@@ -282,7 +305,7 @@ pub fn gather(root: &Path, signoff: &Path, lib: Lib) -> Result<Vec<Corner>> {
         let reference = read_reference(&report)?;
 
         for name in names {
-            if corners.iter().any(|corner| corner.name == name) {
+            if corners.iter().any(|corner| corner.name == name && corner.flavour == flavour) {
                 continue;
             }
             let reading = match (reference.figures.get(&name), reference.notes.get(&name)) {
@@ -309,7 +332,7 @@ pub fn gather(root: &Path, signoff: &Path, lib: Lib) -> Result<Vec<Corner>> {
                     Reading::Compared(Comparison { csv, figure, rows, summary })
                 }
             };
-            corners.push(Corner { name, configuration: configuration.clone(), reading });
+            corners.push(Corner { name, configuration: configuration.clone(), flavour, reading });
         }
     }
     Ok(corners)
@@ -382,8 +405,8 @@ pub fn render(lib: Lib, signoff: &Path, corners: &[Corner], date: &str) -> Resul
     if compared.is_empty() {
         bail!("signoff compared no corner of {}, so there is no kit error to report", lib.library());
     }
-    let pooled = summarise(compared.iter().flat_map(|(_, comparison)| comparison.rows.iter()))?;
-    let [first, second] = configurations(lib);
+    let pooled = summarise(compared.iter().filter(|(corner, _)| corner.flavour == Flavour::Plain).flat_map(|(_, comparison)| comparison.rows.iter()))?;
+    let [first, second, third] = configurations(lib);
     let folders: Vec<String> = configurations(lib).iter().map(|name| signoff.join(name).display().to_string()).collect();
 
     let mut text = String::new();
@@ -394,7 +417,9 @@ pub fn render(lib: Lib, signoff: &Path, corners: &[Corner], date: &str) -> Resul
          signoff's reference check pairs the two at every corner the kit has tables for and keeps the pairs in models/reference.CORNER.csv of its out folder. \
          Every row is one entry of a cell_rise, cell_fall, rise_transition or fall_transition table, with our value and the kit's in ps. \
          The error of an entry is (own - kit) / |kit| x 100 %, and it is negative where our entry is below the kit's. \
-         The corners are those of signoff/{first}.toml and signoff/{second}.toml, and a corner held by both is read from the first.\n",
+         The corners are those of signoff/{first}.toml and signoff/{second}.toml on the plain netlists, where a corner held by both is read from the first, \
+         and those of signoff/{third}.toml on the layout extracted with its capacitance, which are marked extracted. \
+         The pooled figures and the plot are of the plain netlists.\n",
         lib.library()
     )?;
     writeln!(
@@ -402,7 +427,7 @@ pub fn render(lib: Lib, signoff: &Path, corners: &[Corner], date: &str) -> Resul
         "This file and kit_error_{}.svg were generated by `skreff kit-error --lib {}` on {date} from {}. Edits are lost at the next run.\n",
         lib.name(),
         lib.name(),
-        folders.join(" and ")
+        folders.join(", ")
     )?;
 
     // corners
@@ -433,9 +458,9 @@ pub fn render(lib: Lib, signoff: &Path, corners: &[Corner], date: &str) -> Resul
         Ok(())
     };
     for (corner, comparison) in &compared {
-        corner_line(&mut text, &corner.name, &corner.configuration, &comparison.summary, format!("{:.4}", comparison.figure))?;
+        corner_line(&mut text, &corner.label(), &corner.configuration, &comparison.summary, format!("{:.4}", comparison.figure))?;
     }
-    corner_line(&mut text, "all compared", "", &pooled, "none".to_string())?;
+    corner_line(&mut text, "all plain", "", &pooled, "none".to_string())?;
 
     // not compared
     writeln!(text, "\n## Corners not compared\n")?;
@@ -447,7 +472,7 @@ pub fn render(lib: Lib, signoff: &Path, corners: &[Corner], date: &str) -> Resul
         })
         .collect();
     if skipped.is_empty() {
-        writeln!(text, "Every corner of {first} and {second} was compared.")?;
+        writeln!(text, "Every corner of {first}, {second} and {third} was compared.")?;
     } else {
         writeln!(
             text,
@@ -457,7 +482,7 @@ pub fn render(lib: Lib, signoff: &Path, corners: &[Corner], date: &str) -> Resul
         writeln!(text, "| corner | configuration | signoff's reason |")?;
         writeln!(text, "|---|---|---|")?;
         for (corner, reason) in skipped {
-            writeln!(text, "| {} | {} | {reason} |", corner.name, corner.configuration)?;
+            writeln!(text, "| {} | {} | {reason} |", corner.label(), corner.configuration)?;
         }
     }
 
@@ -468,27 +493,34 @@ pub fn render(lib: Lib, signoff: &Path, corners: &[Corner], date: &str) -> Resul
         "The tables count entries in {BIN_PERCENT} % bins of signed error. A bin [a, b) holds errors from a up to but not including b, \
          so an error exactly on an edge is counted in the bin above it. \
          Errors beyond -{SHOWN_PERCENT} % or {SHOWN_PERCENT} % are counted in the end rows, and the furthest entries below show where they come from. \
-         The plot is of the whole library.\n"
+         The plot is of the whole library on the plain netlists.\n"
     )?;
     writeln!(text, "![Signed error of {} against the kit](kit_error_{}.svg)\n", lib.library(), lib.name())?;
     for (title, pick) in [("Delays", (|s: &Summary| &s.delays) as fn(&Summary) -> &Spread), ("Slews", |s: &Summary| &s.slews)] {
         writeln!(text, "### {title}\n")?;
-        let mut columns: Vec<(&str, &Spread)> = compared.iter().map(|(corner, comparison)| (corner.name.as_str(), pick(&comparison.summary))).collect();
-        columns.push(("all", pick(&pooled)));
+        let labels: Vec<String> = compared.iter().map(|(corner, _)| corner.label()).collect();
+        let mut columns: Vec<(&str, &Spread)> = compared.iter().zip(&labels).map(|((_, comparison), label)| (label.as_str(), pick(&comparison.summary))).collect();
+        columns.push(("all plain", pick(&pooled)));
         histogram_table(&mut text, &columns)?;
         writeln!(text)?;
     }
 
     // furthest entries
     writeln!(text, "## Furthest entries\n")?;
-    writeln!(text, "The {FURTHEST} entries of largest |error| of the whole library come first, then those of every corner.\n")?;
+    writeln!(text, "The {FURTHEST} entries of largest |error| of the whole library on the plain netlists come first, then those of every corner.\n")?;
     let header = "| corner | cell | arc | table | index | own (ps) | kit (ps) | error (%) |\n|---|---|---|---|---|---:|---:|---:|";
     writeln!(text, "{header}")?;
-    let mut all: Vec<(&str, &Row)> = compared.iter().flat_map(|(corner, comparison)| comparison.rows.iter().map(|row| (corner.name.as_str(), row))).collect();
+    let labels: Vec<String> = compared.iter().map(|(corner, _)| corner.label()).collect();
+    let mut all: Vec<(&str, &Row)> = compared
+        .iter()
+        .zip(&labels)
+        .filter(|((corner, _), _)| corner.flavour == Flavour::Plain)
+        .flat_map(|((_, comparison), label)| comparison.rows.iter().map(move |row| (label.as_str(), row)))
+        .collect();
     furthest_rows(&mut text, &mut all)?;
     writeln!(text, "\n{header}")?;
-    for (corner, comparison) in &compared {
-        let mut rows: Vec<(&str, &Row)> = comparison.rows.iter().map(|row| (corner.name.as_str(), row)).collect();
+    for ((_, comparison), label) in compared.iter().zip(&labels) {
+        let mut rows: Vec<(&str, &Row)> = comparison.rows.iter().map(|row| (label.as_str(), row)).collect();
         furthest_rows(&mut text, &mut rows)?;
     }
     Ok(text)
@@ -497,7 +529,7 @@ pub fn render(lib: Lib, signoff: &Path, corners: &[Corner], date: &str) -> Resul
 // PLOT
 /// The whole library's histogram, delays above slews, as SVG text with no timestamp.
 pub fn plot(lib: Lib, corners: &[Corner]) -> Result<String> {
-    let rows = corners.iter().flat_map(|corner| match &corner.reading {
+    let rows = corners.iter().filter(|corner| corner.flavour == Flavour::Plain).flat_map(|corner| match &corner.reading {
         Reading::Compared(comparison) => comparison.rows.as_slice(),
         Reading::NotCompared(_) => &[],
     });

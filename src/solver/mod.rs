@@ -22,6 +22,11 @@ pub const MAX_STEPS: usize = 200_000;
 pub const GMIN_START: f64 = 1e-3;
 pub const GMIN: f64 = 1e-12;
 pub const MAX_EXCESS: f64 = 0.2;
+/// ngspice's default gmin, which BSIM4 puts across every drain and source junction. The
+/// tables are swept at gmin 1e-18 and hold the junctions alone, while ngspice and signoff
+/// simulate the cells at the default, where it sets the level of a floating stack node (hd
+/// o21ai_1's pfet stack with A1 high and A2 low) and with it the end of the output's edge.
+pub const JUNCTION_GMIN: f64 = 1e-12;
 const ABSOLUTE_VOLTAGE: f64 = 1e-6;
 const RELATIVE_VOLTAGE: f64 = 1e-3;
 const RESIDUAL_CURRENT: f64 = 1e-12;
@@ -198,19 +203,21 @@ fn evaluate_into(table: &DeviceTable, polarity: Polarity, multiplier: f64, junct
         stamp.d_current[S][k] = -multiplier * id[k];
     }
 
-    // junction currents, each a function of its own terminal's voltage to bulk
+    // junction currents, each a function of its own terminal's voltage to bulk, with gmin
     let Some(junctions) = junctions else {
-        for (terminal, voltage) in [(D, w[drain]), (S, w[source])] {
-            let (current, slope) = table.junction.sample(voltage - w[B]);
-            stamp_junction(stamp, terminal, sign, multiplier, (current, slope), (0.0, 0.0));
+        for (terminal, voltage) in [(D, w[drain] - w[B]), (S, w[source] - w[B])] {
+            let (current, slope) = table.junction.sample(voltage);
+            stamp_junction(stamp, terminal, sign, multiplier, (current + JUNCTION_GMIN * voltage, slope + JUNCTION_GMIN), (0.0, 0.0));
         }
         return stamp_charges(stamp, &sample, sign, multiplier);
     };
 
     // drawn junctions, on the terminals as the netlist writes them
     for (written, (area, sidewall)) in [(D, junctions.drain), (S, junctions.source)] {
-        let terms = table.geometry.terms(area, sidewall, w[written] - w[B]);
-        stamp_junction(stamp, position[written], sign, multiplier, (terms.current, terms.d_current), (terms.charge, terms.d_charge));
+        let voltage = w[written] - w[B];
+        let terms = table.geometry.terms(area, sidewall, voltage);
+        let current = (terms.current + JUNCTION_GMIN * voltage, terms.d_current + JUNCTION_GMIN);
+        stamp_junction(stamp, position[written], sign, multiplier, current, (terms.charge, terms.d_charge));
     }
     stamp_charges(stamp, &sample, sign, multiplier)
 }
@@ -697,13 +704,25 @@ impl Circuit {
 
             // step limits
             let mut limit = settings.max_step;
+            let mut gap = None;
             if let Some(next) = breakpoints.iter().find(|&&b| b > time * (1.0 + 1e-12) + 1e-18) {
                 if self.input_moving(time) {
                     limit = limit.min(settings.ramp_step);
                 }
                 limit = limit.min(next - time);
+                gap = Some(next - time);
             }
             let mut h = step.min(limit);
+            // A step that would leave a sliver before the breakpoint takes half the gap, because
+            // a step of attoseconds puts the charge residual below f64's rounding and Newton
+            // can then never meet the 1 pA bound (hdll nand2_2 B at ss_n40C_1v60).
+            if let Some(gap) = gap
+                && h < gap
+                && gap < 2.0 * h
+            {
+                h = 0.5 * gap;
+            }
+            let to_breakpoint = h < step && gap.is_some_and(|gap| h == gap || h == 0.5 * gap);
 
             let mut halvings = 0;
             let accepted = loop {
@@ -762,7 +781,10 @@ impl Circuit {
             trace.work.steps += 1;
             trace.time.push(time);
             trace.values.push(x.iter().copied().collect());
-            step = h * (0.9 / ratio.max(1e-3).cbrt()).clamp(0.5, 2.0);
+            // a step cut short only by a breakpoint says nothing about the next one
+            if !(to_breakpoint && halvings == 0) {
+                step = h * (0.9 / ratio.max(1e-3).cbrt()).clamp(0.5, 2.0);
+            }
         }
         bail!("transient hit {} steps at {:.3} ps ({})", MAX_STEPS, time * 1e12, self.describe(&x))
     }

@@ -11,7 +11,7 @@ library.
 On a fresh machine with the tools below, from the project's root:
 
     make          # builds skreff, extracts the netlists, sweeps the tables, writes the sample libraries
-    make check    # tests, all 22 libraries, OpenSTA and Yosys checks, solver against ngspice
+    make check    # tests, all 28 libraries, OpenSTA and Yosys checks, solver against ngspice
 
 `make check` is the project's test command. `make` leaves one merged library per library and
 sample corner (tt_027C_1v80, ss_n40C_1v44 and ff_100C_1v95) in build/lib/hd/CORNER.lib and
@@ -29,7 +29,7 @@ the team signs off at:
 | ff | 1.95 V | -40, 27 and 125 C |
 
     make automotive    # sweeps the tables and writes the 18 libraries build/lib/LIB/CORNER.lib
-    make libraries     # both sets, 22 library-corners, tt_027C_1v80 once; make check builds these
+    make libraries     # both sets, 22 library-corners, tt_027C_1v80 once, and the 6 extracted ones; make check builds these
 
 The kits ship Liberty for only some of these corners: hd for ss_n40C_1v60, ff_n40C_1v95 and
 tt_027C_1v80 (within signoff's 2 C of tt_025C_1v80), hdll for tt_027C_1v80 alone. signoff
@@ -37,6 +37,16 @@ compares our tables with the kit's where it ships them; every other automotive c
 the solver's ngspice checks alone, and no other corner's tables stand in for it. `make check`
 runs verify at ss_125C_1v60 and ff_n40C_1v95 for both libraries beside the sample corners, and
 `make release-verify` runs all corners at ten points.
+
+The three tt corners of both libraries are also built on the kits' layouts extracted with their
+capacitance, the netlists that signoff simulates, into build/lib/hd_extracted/CORNER.lib and
+build/lib/hdll_extracted/CORNER.lib. `make extracted` runs `signoff extract` for them, and every
+skreff command takes `--netlist plain|extracted` (plain by default). The kits' ss and ff tables
+cannot judge that flavour, so ss and ff stay plain. `make check` runs verify on the extracted
+netlists at tt_027C_1v80.
+
+    make lib LIB=hdll NETLIST=extracted CORNER=tt_125C_1v80
+    target/release/skreff verify --lib hd --netlist extracted --corner tt_027C_1v80 --points 3
 
 Single steps:
 
@@ -69,7 +79,7 @@ the instructions of one cell's library build under valgrind's callgrind and prin
 functions. `lib` ends with the work of its build: table points by kind, transients, steps,
 Newton iterations and device evaluations.
 `kit-error` reads signoff's reference comparison (build/signoff/NAME/models/reference.CORNER.csv)
-of each library's configurations and writes the error histograms of our delays and slews against
+of each library's configurations, the extracted one among them, and writes the error histograms of our delays and slews against
 the kit's tables, reports/kit_error_hd.md and reports/kit_error_hdll.md with an SVG beside each;
 it runs after the sign-off (`make kit-error`).
 `compare` answers which twin is faster: it solves every arc of the six cells of hd and hdll at
@@ -114,6 +124,8 @@ needs:
     signoff run signoff/hdll.toml
     signoff run signoff/hd_automotive.toml
     signoff run signoff/hdll_automotive.toml
+    signoff run signoff/hd_extracted.toml
+    signoff run signoff/hdll_extracted.toml
 
 Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands on signoff/pending, the list of what is not built or not met yet, each row

@@ -10,6 +10,48 @@ build/netlists/LIB/CELL.spice as X instances of the sky130_fd_pr__ models, W and
 `m` kept, `mult`, `topography`, `area` and `perim` dropped, `sa`, `sb` and `sd` kept. Every
 later step reads only that copy, so an edited copy survives until `skreff netlist --force`.
 
+## Extracted netlists
+
+The plain netlists lack the layout's wiring and junction capacitance, and hdll's CDL carries
+stress parameters (sa, sb, sd) that its kit's tables do not show. The tt libraries are therefore
+built a second time on the kit's layout extracted with capacitance only, which is the netlist
+that signoff simulates under `parasitics = "c"`. `make extracted` runs
+`signoff extract signoff/LIB_extracted.toml CELL... --to build/extracted/LIB` for both libraries,
+and `skreff netlist --lib LIB --netlist extracted` normalises those files into
+build/netlists/LIB_extracted. A missing layout netlist is extracted on demand, each call in a
+work folder of its own under build/runs, because signoff refuses two runs in one folder. Every
+command takes `--netlist plain|extracted`, plain by default, and the flavour names the build
+folders, the reports and the Liberty's library name (skreff_sky130_fd_sc_hd_extracted__CORNER).
+fit, taper, bench and compare run on the plain netlists and refuse the option.
+
+| item | plain | extracted |
+|---|---|---|
+| junction geometry | none, so the models take ad, as, pd and ps as 0 | ad, as, pd and ps on every device |
+| wiring | none | capacitors between nets, rails and wells included (hd nand2_2: 27, 3.4 aF to 0.52 fF) |
+| hdll stress parameters | sa, sb and sd on every device | none, so its devices are three more tables a corner |
+| devices | the kit's, with `m` | one instance per finger, each with its own geometry (hd nand2_2: 8 instead of 4) |
+
+The reader takes ad, as, pd and ps together or not at all, and `C` lines between two nets that
+are ports or device nets, with a positive value. A resistor, an inductor or any other element
+fails, as does a layout netlist with a device that has no geometry, because nothing may be
+dropped that the solver cannot solve.
+
+The solver gives every drawn drain and source a junction element to its bulk, with charge
+AD·qa + max(PD - W, 0)·qp and current AD·ja + max(PD - W, 0)·jp from the table's geometry
+curves, times `m`. The element stays on the terminal that the netlist names, whichever way the
+device is turned. Its current replaces the no-geometry junction curve's, and its charge adds to
+the gate-edge junction charge that qd and qs already hold (Device tables). Wiring capacitors
+are linear charges C·(Va - Vb) in the rows of their unknown ends, so one between two solved
+nodes enters both rows, one to a rail or well is grounded in effect, and one to a driven input
+feeds C·dVin/dt into the node. The load stays CL on the output. A pin's capacitance over the
+slow swing takes in its wiring and its Miller charge to Y.
+
+The extracted libraries are written at the three tt corners only (tt_n40C_1v80, tt_027C_1v80
+and tt_125C_1v80), because the kits' ss and ff tables were made with other device corners than
+the PDK's ngspice ss and ff, and no netlist of ours can meet them there. ss and ff stay plain.
+signoff holds the kit median of the extracted flavour to 10% at tt_027C_1v80, where the kits
+ship tables; verify holds the solver to ngspice on the extracted netlists at tt_027C_1v80.
+
 ## Corners
 
 A corner is a process section of the models with a supply and a temperature, named as the kits
@@ -129,7 +171,12 @@ solves, for every unknown node,
 
     Q(t+h) - Q(t) + h/2 (I(t+h) + I(t)) = 0
 
-by Newton with a dense LU, where Q is the node's device and load charge and I its DC current.
+by Newton with a dense LU, where Q is the node's device, wiring and load charge and I its DC
+current. Every drain and source junction carries ngspice's default gmin of 1e-12 S to its bulk
+besides the table's junction current, as BSIM4 does in ngspice. The tables are swept at gmin
+1e-18, but signoff and verify simulate the cells at the default, and that conductance sets the
+level of a floating stack node: without it hd o21ai_1's B1 rise with A1 high and A2 low ended
+3.5 ps slow on the plain netlist and 4.8 ps on the extracted one (design review 52).
 A step converges when every voltage moves less than 1 µV + 1e-3 |V| and every node's residual
 is below 1 pA. The local truncation error comes from the third divided difference of the node
 charges and is held to 2e-4 VDD; no node may move more than 2% of VDD in one step, and while
