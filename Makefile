@@ -15,6 +15,8 @@ ALL_CORNERS = $(SAMPLE_CORNERS) $(filter-out $(SAMPLE_CORNERS),$(AUTOMOTIVE_CORN
 # the extracted flavour is written at the tt corners only, where the kits' tables can judge it
 EXTRACTED_CORNERS = tt_n40C_1v80 tt_027C_1v80 tt_125C_1v80
 EXTRACTED_VERIFY_CORNERS = tt_027C_1v80
+# corners where only compare solves the extracted netlists; verify draws its points on the plain library's grid
+EXTRACTED_GRID_CORNERS = ss_125C_1v60 ff_n40C_1v95
 CONFIGURATIONS = hd hdll hd_automotive hdll_automotive hd_extracted hdll_extracted
 VERIFY_POINTS ?= 3
 
@@ -52,10 +54,10 @@ extracted:
 	done
 
 # the sample corners by name and the nine automotive corners as processes and temperatures,
-# one ngspice process per process corner; the extracted flavour's own devices at tt
+# one ngspice process per process corner, for both flavours (compare solves the extracted one everywhere)
 sweep: $(SKREFF) extracted
 	$(SKREFF) sweep --lib $(call cell_list,$(LIBRARIES)) --corner $(call cell_list,$(SAMPLE_CORNERS) tt ss ff) --temp -40,27,125
-	$(SKREFF) sweep --netlist extracted --lib $(call cell_list,$(LIBRARIES)) --corner tt --temp -40,27,125
+	$(SKREFF) sweep --netlist extracted --lib $(call cell_list,$(LIBRARIES)) --corner $(call cell_list,$(SAMPLE_CORNERS) tt ss ff) --temp -40,27,125
 
 # LIBERTY
 lib: $(SKREFF)
@@ -134,7 +136,7 @@ tables: sweep
 	$(SKREFF) tables --lib $(call cell_list,$(LIBRARIES)) --corner $(call cell_list,$(SAMPLE_CORNERS))
 
 # libraries and corners in parallel: each ngspice deck runs on one core
-VERIFY_RUNS = $(foreach lib,$(LIBRARIES),$(addprefix verify-$(lib)-,$(SAMPLE_CORNERS) $(AUTOMOTIVE_VERIFY_CORNERS)) $(addprefix verify-paths-$(lib)-,$(SAMPLE_CORNERS)) $(addprefix verify-extracted-$(lib)-,$(EXTRACTED_VERIFY_CORNERS)))
+VERIFY_RUNS = $(foreach lib,$(LIBRARIES),$(addprefix verify-$(lib)-,$(SAMPLE_CORNERS) $(AUTOMOTIVE_VERIFY_CORNERS)) $(addprefix verify-paths-$(lib)-,$(SAMPLE_CORNERS)) $(addprefix verify-extracted-$(lib)-,$(EXTRACTED_VERIFY_CORNERS)) $(addprefix verify-grid-$(lib)-,$(EXTRACTED_GRID_CORNERS)))
 
 verify: $(LIBS_FIRST)
 	$(MAKE) --no-print-directory -j3 $(VERIFY_RUNS)
@@ -150,6 +152,12 @@ verify-extracted-hd-%: $(SKREFF)
 
 verify-extracted-hdll-%: $(SKREFF)
 	$(SKREFF) verify --lib hdll --netlist extracted --corner $* --cells $(call cell_list,$(HDLL_CELLS)) --points $(VERIFY_POINTS)
+
+verify-grid-hd-%: $(SKREFF)
+	$(SKREFF) verify --lib hd --netlist extracted --corner $* --cells $(call cell_list,$(HD_CELLS)) --points $(VERIFY_POINTS) --liberty build/lib/hd/$*.lib --grid-only
+
+verify-grid-hdll-%: $(SKREFF)
+	$(SKREFF) verify --lib hdll --netlist extracted --corner $* --cells $(call cell_list,$(HDLL_CELLS)) --points $(VERIFY_POINTS) --liberty build/lib/hdll/$*.lib --grid-only
 
 verify-paths-hd-%: $(SKREFF)
 	$(SKREFF) verify --paths --lib hd --corner $*

@@ -7,7 +7,7 @@ theirs. Findings 10 to 15 came up while the first cells were built and change th
 findings 16 to 18 are the cases of a second reading of the plan. Findings 19 to 23 are the
 second review's, of the changed plan (fits at three temperatures, per-edge pin capacitance,
 the timed-path gate, the pending rule). Findings 24 and 25 came up when hdll was built, finding 26 with the timed paths,
-findings 27 to 31 with ``skreff fit``, findings 32 to 34 with its effort gate, finding 35 with the last read of the change, findings 36 to 40 with the solver speed work and finding 41 with the automotive corners. Finding 42 is finding 15 of the review of the changed parts (2026-12-20), entered with the work that fixes it, findings 43 and 44 are its findings 16 and 17, entered with ``skreff compare``, and findings 45 and 46 are its findings 18 and 19, entered with ``skreff taper``. Finding 47 came with the source layout in stage folders. Finding 48 is finding 27 of the review of the extracted flavour, the slope-aware fit and the per-edge capacitance (2026-12-20), entered with the band repair of ``skreff compare``. The figures of rows 10 to 15
+findings 27 to 31 with ``skreff fit``, findings 32 to 34 with its effort gate, finding 35 with the last read of the change, findings 36 to 40 with the solver speed work and finding 41 with the automotive corners. Finding 42 is finding 15 of the review of the changed parts (2026-12-20), entered with the work that fixes it, findings 43 and 44 are its findings 16 and 17, entered with ``skreff compare``, and findings 45 and 46 are its findings 18 and 19, entered with ``skreff taper``. Finding 47 came with the source layout in stage folders. Finding 48 is finding 27 of the review of the extracted flavour, the slope-aware fit and the per-edge capacitance (2026-12-20), entered with the band repair of ``skreff compare``, and findings 49 to 51 are its findings 28 to 30, entered with the extracted netlists. Findings 52 to 54 came up while the extracted flavour was built. The figures of rows 10 to 15
 come from runs at tt_027C_1v80 on 2026-12-19, before each fix; each row names its command.
 Each row names the test or run that covers it. A row whose
 test comes with later work says which part brings it, and that part stands on signoff/pending.
@@ -564,3 +564,74 @@ test comes with later work says which part brings it, and that part stands on si
        ``skreff compare`` on 2026-12-20, reports/compare.md: our margins have the kits' sign for
        9, 6 and 20 of the 26 arc-edges at tt_027C_1v80, ss_n40C_1v44 and ff_100C_1v95, and
        every decided verdict there has the kits' sign.
+   * - 49
+     - The extracted hdll netlist differs from the CDL by more than parasitics
+     - The layout extraction carries no sa, sb or sd, which move the pfet_01v8_hvt 1.00/0.18
+       current by +17% and the nfet's by -6%. hdll inv_1's rise at tt -40 C, 100 ps and
+       10 fF is 128.70 ps on the CDL, 145.65 ps without the stress parameters and 153.41 ps
+       extracted, so the twin margin moves from -9.71% to +2.31% mostly through stress, and a
+       second source on the plain netlists would miss the extracted verdict.
+     - high
+     - The table key keeps sa, sb and sd, so the extracted hdll devices are tables of their
+       own. doc/method.md names the stress parameters beside the parasitics as what the
+       flavours differ by, and reports/compare.md names both as causes of every verdict that
+       the flavours give differently. The twin comparison's second source runs on the
+       extracted netlists, which decide, and still on the plain ones.
+     - tests/netlist.rs (both libraries' layout netlists are read with geometry on every
+       device and no stress parameters); ``skreff compare --check`` in make check
+       (reports/compare_check.md, both flavours); tests/compare.rs (differing verdicts listed
+       in both orders, a corner missing from the extracted run fails).
+   * - 50
+     - The extracted flavour's CI budget did not add up
+     - 22 extracted library-corners with their sign-off and verify at six library-corners
+       came to 55 to 58 minutes on 2 cores.
+     - high
+     - The kits' ss and ff tables cannot judge the flavour (the plain ff netlist is already
+       slower than the kit), so extracted libraries are written at the three tt corners only,
+       signoff runs hd_extracted and hdll_extracted, and verify runs on the extracted
+       netlists at tt_027C_1v80.
+     - The stage times of the clean-clone CI run in doc/method.md, Budgets.
+   * - 51
+     - Wiring capacitors to the supply could be booked as grounded
+     - With the same capacitors grounded, hd nand2_2 A at tt 27 C, 100 ps and 1 fF draws
+       1.17 fJ more or less from VPWR on each edge than ngspice's ``integ i(vpwr)``, outside
+       5% or 0.5 fJ, while every delay and the pair stay the same.
+     - medium
+     - The solver keeps each wiring capacitor with the two nets that the netlist names, so a
+       capacitor to VPWR or VPB is one to that rail and its current can be booked there. No
+       supply integral exists yet; it comes with the switching energy, which stands on
+       signoff/pending as skreff:liberty:internal_power.
+     - tests/solver.rs (a capacitor to VPWR or to ground loads a node alike, two capacitors
+       between the same nets add, one to a driven input feeds its step through); the energy
+       check comes with internal_power.
+   * - 52
+     - Gmin-free tables moved a floating stack node
+     - With the tables swept at gmin 1e-18, the solver lost the 1e-12 S that ngspice puts
+       across every junction, which signoff and verify keep at their default. hd o21ai_1's B1
+       rise with A1 high and A2 low, whose pfet stack node floats, ended 3.5 ps slow on the
+       plain netlist and 4.8 ps on the extracted one at tt_027C_1v80, 9% of a 52 ps slew at
+       0.6 fF, and signoff failed the same arc's slews in both extracted configurations.
+     - high
+     - The solver adds ngspice's default gmin across every drain and source junction, in
+       its own branch beside the table's junction current.
+     - ``skreff verify --lib hd --corner tt_027C_1v80 --cells o21ai_1`` and the same with
+       ``--netlist extracted`` (2026-12-20): that side state within 0.4 ps on both netlists;
+       signoff's arcs on hd_extracted and hdll_extracted in CI.
+   * - 53
+     - A step could stop a sliver short of a breakpoint
+     - After the gmin change hdll nand2_2's B rise at ss_n40C_1v60 (index slew 16.53 ps,
+       44.55 fF) took a step that ended 1.5 attoseconds before the ramp's end. The next steps
+       grew only twice a step from there, and at attoseconds the charge residual of the 1 pA
+       bound lies below f64's rounding, so Newton cycled and the library build stopped.
+     - high
+     - A step that would leave less than itself before a breakpoint takes half the gap, and a
+       step that a breakpoint cut short does not shrink the next step's proposal.
+     - tests/hdll.rs (that point now solves).
+   * - 54
+     - signoff extract refuses two runs in one folder
+     - Two tests that extracted the same cell side by side failed with signoff's "another run
+       is using build/signoff/hd_extracted.extract...".
+     - low
+     - Every on-demand extraction gets its own work folder under build/runs (``--out``), and
+       removes it when done.
+     - tests/extracted.rs and tests/netlist.rs, which extract in parallel.

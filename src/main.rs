@@ -120,6 +120,9 @@ enum Command {
         #[arg(long)]
         #[arg(long = "paths")]
         timed_paths: bool,
+        /// the --liberty is of another flavour and gives only the grid that the points avoid
+        #[arg(long)]
+        grid_only: bool,
     },
     /// Device tables against ngspice operating points at off-grid biases
     Tables {
@@ -430,7 +433,7 @@ fn run() -> Result<()> {
             ));
         }
 
-        Command::Verify { lib, corner, cells, points, seed, liberty, reports, timed_paths } => {
+        Command::Verify { lib, corner, cells, points, seed, liberty, reports, timed_paths, grid_only } => {
             let lib = Lib::parse(&lib)?;
             let cells = cell_list(&root, lib, &cells)?;
             let session = Session::new(kit, lib, corner.resolve()?, paths)?;
@@ -441,7 +444,7 @@ fn run() -> Result<()> {
                 }
                 return Ok(());
             }
-            let passed = verify::run(&session, &cells, points, seed, &liberty, &reports, &mut say)?;
+            let passed = verify::run(&session, &cells, points, seed, &liberty, grid_only, &reports, &mut say)?;
             if !passed {
                 bail!("a point misses 5% or 2 ps, or a pin capacitance misses 3% or 0.1 fF or its written rule; see the report");
             }
@@ -580,7 +583,7 @@ fn run() -> Result<()> {
                 let missed: Vec<String> = checks
                     .iter()
                     .filter(|c| !c.passed())
-                    .map(|c| format!("{}: solver margin {:+.2}% against ngspice {:+.2}%", c.corner, c.solver_margin, c.ngspice_margin))
+                    .map(|c| format!("{} {}: solver margin {:+.2}% against ngspice {:+.2}%", c.flavour.name(), c.corner, c.solver_margin, c.ngspice_margin))
                     .collect();
                 if !missed.is_empty() {
                     bail!("the twin margin misses ngspice (same sign, within {} point):\n  {}", skreff::chapter::compare::check::BOUND_POINTS, missed.join("\n  "));

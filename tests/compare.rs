@@ -5,7 +5,7 @@ use std::collections::BTreeMap;
 use skreff::cell::corner::Corner;
 use skreff::cell::kit::{self, Kit, Lib};
 use skreff::chapter::compare::kits::{self, KitDelay, KitLibrary, KitMargin};
-use skreff::chapter::compare::{self, Arc, Band, Row, Solved, Verdict, check};
+use skreff::chapter::compare::{self, Arc, Band, Flavours, Row, Solved, Verdict, check};
 use skreff::solver::Waveform;
 use skreff::solver::characterise::{self, Paths, Session};
 use skreff::solver::measure::{Edge, Thresholds};
@@ -361,17 +361,85 @@ fn kits_delay_of_inv_1_by_hand() {
 }
 
 // ROWS AND REPORTS
-fn two_corner_rows() -> Vec<Row> {
+/// Rows at tt_027C_1v80 and tt_125C_1v80 of an inverter whose rise is `rise_hdll` ps in hdll
+/// against 100 ps in hd; at 125 C the twins trade places.
+fn rows_with(rise_hdll: f64) -> Vec<Row> {
     let rise = arc("inv_1", Edge::Rise);
     let fall = arc("inv_1", Edge::Fall);
     let kit = vec![(rise.clone(), kit_margin(12.0)), (fall.clone(), kit_margin(0.5))];
     let hd = vec![(rise.clone(), solved(100.0)), (fall.clone(), solved(50.0))];
-    let hdll = vec![(rise.clone(), solved(110.0)), (fall.clone(), solved(49.0))];
+    let hdll = vec![(rise.clone(), solved(rise_hdll)), (fall.clone(), solved(49.0))];
     let ours = compare::margins("tt_027C_1v80", &hd, &hdll).unwrap();
     let bands = compare::bands("tt_027C_1v80", &ours, &kit).unwrap();
     let mut rows = compare::corner_rows("tt_027C_1v80", &hd, &hdll, &bands, Some(&kit)).unwrap();
     rows.extend(compare::corner_rows("tt_125C_1v80", &hdll, &hd, &bands, None).unwrap());
     rows
+}
+
+fn two_corner_rows() -> Vec<Row> {
+    rows_with(110.0)
+}
+
+/// The rows above as the extracted flavour, and a plain flavour whose rise margin of 1% sits
+/// 11 points from the kits', so that it decides neither rise.
+fn two_flavours() -> Flavours {
+    Flavours::new(two_corner_rows(), rows_with(101.0)).unwrap()
+}
+
+#[test]
+fn verdicts_that_the_flavours_give_differently_are_listed_in_both_orders() {
+    let flavours = two_flavours();
+    let differing: Vec<(String, String, Verdict, Verdict)> =
+        flavours.differing().iter().map(|(row, other)| (row.corner.clone(), row.arc.to_string(), row.verdict, other.verdict)).collect();
+    assert_eq!(
+        differing,
+        [
+            ("tt_027C_1v80".to_string(), "inv_1 A->Y rise".to_string(), Verdict::Hd, Verdict::Undecided),
+            ("tt_125C_1v80".to_string(), "inv_1 A->Y rise".to_string(), Verdict::Hdll, Verdict::Undecided),
+        ]
+    );
+    let swapped = Flavours::new(rows_with(101.0), two_corner_rows()).unwrap();
+    let differing: Vec<(Verdict, Verdict)> = swapped.differing().iter().map(|(row, other)| (row.verdict, other.verdict)).collect();
+    assert_eq!(differing, [(Verdict::Undecided, Verdict::Hd), (Verdict::Undecided, Verdict::Hdll)]);
+    let same = Flavours::new(two_corner_rows(), two_corner_rows()).unwrap();
+    assert!(same.differing().is_empty());
+}
+
+#[test]
+fn flavours_whose_rows_do_not_pair_fail() {
+    let mut short = two_corner_rows();
+    short.pop();
+    assert!(Flavours::new(two_corner_rows(), short).is_err());
+    let mut turned = two_corner_rows();
+    turned.swap(0, 1);
+    assert!(Flavours::new(two_corner_rows(), turned).is_err());
+}
+
+/// The extracted rows come from the extracted run alone: a corner that it did not solve
+/// fails, although the plain run has it.
+#[test]
+fn a_corner_whose_extracted_run_is_missing_fails() {
+    let arcs = vec![(arc("inv_1", Edge::Rise), solved(100.0))];
+    let kits = BTreeMap::from([("tt_027C_1v80".to_string(), vec![(arc("inv_1", Edge::Rise), kit_margin(1.0))])]);
+    let mut plain = BTreeMap::new();
+    for corner in ["tt_027C_1v80", "tt_125C_1v80"] {
+        for lib in [Lib::Hd, Lib::Hdll] {
+            plain.insert((corner.to_string(), lib), arcs.clone());
+        }
+    }
+    let mut extracted = plain.clone();
+    extracted.remove(&("tt_125C_1v80".to_string(), Lib::Hdll));
+    let corners = [Corner::parse("tt_125C_1v80").unwrap(), Corner::parse("tt_027C_1v80").unwrap()];
+    assert!(compare::rows(&corners, &plain, &kits).is_ok());
+    let error = compare::rows(&corners, &extracted, &kits).unwrap_err().to_string();
+    assert!(error.contains("no hdll arcs at tt_125C_1v80"), "{error}");
+}
+
+#[test]
+fn team_summary_counts_each_process_and_temperature() {
+    let rows = two_corner_rows();
+    let summary = compare::report::team_summary(&rows);
+    assert_eq!(summary, [("tt", "27 C", [1, 0, 1]), ("tt", "125 C", [0, 1, 1])]);
 }
 
 #[test]
@@ -417,12 +485,13 @@ fn rows_of_a_corner_whose_shared_corner_was_not_solved_fail() {
 
 #[test]
 fn csv_holds_every_row_with_the_named_columns() {
-    let text = compare::report::csv(&two_corner_rows()).unwrap();
+    let text = compare::report::csv(&two_flavours()).unwrap();
     let lines: Vec<&str> = text.lines().collect();
-    assert_eq!(lines[0], "corner,cell,pin,output_edge,hd_ps,hdll_ps,margin_percent,kit_hd_ps,kit_hdll_ps,kit_margin_percent,band_points,band_from,verdict");
-    assert_eq!(lines.len(), 5);
-    assert_eq!(lines[1], "tt_027C_1v80,inv_1,A,rise,100.000,110.000,10.000,100.000,112.000,12.000,2.000,tt_027C_1v80,hd");
-    assert_eq!(lines[3], "tt_125C_1v80,inv_1,A,rise,110.000,100.000,-9.091,,,,2.000,tt_027C_1v80,hdll");
+    assert_eq!(lines[0], "flavour,corner,cell,pin,output_edge,hd_ps,hdll_ps,margin_percent,kit_hd_ps,kit_hdll_ps,kit_margin_percent,band_points,band_from,verdict");
+    assert_eq!(lines.len(), 9);
+    assert_eq!(lines[1], "extracted,tt_027C_1v80,inv_1,A,rise,100.000,110.000,10.000,100.000,112.000,12.000,2.000,tt_027C_1v80,hd");
+    assert_eq!(lines[3], "extracted,tt_125C_1v80,inv_1,A,rise,110.000,100.000,-9.091,,,,2.000,tt_027C_1v80,hdll");
+    assert_eq!(lines[5], "plain,tt_027C_1v80,inv_1,A,rise,100.000,101.000,1.000,100.000,112.000,12.000,11.000,tt_027C_1v80,undecided");
 }
 
 #[test]
@@ -442,8 +511,8 @@ fn agreement_counts_signs_and_takes_the_largest_in_both_orders() {
 
 #[test]
 fn report_counts_each_twin_and_draws_one_plot() {
-    let rows = two_corner_rows();
-    let extremes = compare::arc_extremes(&rows).unwrap();
+    let flavours = two_flavours();
+    let extremes = compare::arc_extremes(&flavours.extracted).unwrap();
     let setting = compare::report::Setting {
         command: "skreff compare",
         date: "2026-12-20",
@@ -453,15 +522,18 @@ fn report_counts_each_twin_and_draws_one_plot() {
         index_slews: [100e-12, 133.3e-12],
         figures: "## The chapter's figures\n",
     };
-    let text = compare::report::render(&rows, &extremes, &setting).unwrap();
-    assert!(text.contains("| tt_027C_1v80 | this corner | 1 | 0 | 1 |"), "{text}");
-    assert!(text.contains("| tt_125C_1v80 | tt_027C_1v80 | 0 | 1 | 1 |"), "{text}");
-    assert!(text.contains("| tt_027C_1v80 | tt_025C_1v80 | 2 | 1 | 2.25 | 2.50 | inv_1 A->Y fall |"), "{text}");
-    assert!(text.contains("| inv_1 A->Y fall | 50.00 | 49.00 | -2.00 | 100.00 | 100.50 | +0.50 | 2.50 | no | undecided |"), "{text}");
-    assert!(text.contains("| inv_1 A->Y rise | 100.00 | 110.00 | +10.00 | 100.00 | 112.00 | +12.00 | 2.00 | yes | hd |"), "{text}");
-    assert!(text.contains("The plain netlists decide 1 of the 2 arc-edges at tt_027C_1v80"), "{text}");
+    let text = compare::report::render(&flavours, &extremes, &setting).unwrap();
+    assert!(text.contains("| tt_027C_1v80 | this corner | 1 | 0 | 1 | 0 | 0 | 2 |"), "{text}");
+    assert!(text.contains("| tt_125C_1v80 | tt_027C_1v80 | 0 | 1 | 1 | 0 | 0 | 2 |"), "{text}");
+    assert!(text.contains("| tt | not run | 1 / 0 / 1 | 0 / 1 / 1 |"), "{text}");
+    assert!(text.contains("| tt_027C_1v80 | tt_025C_1v80 | extracted | 2 | 1 | 2.25 | 2.50 | inv_1 A->Y fall |"), "{text}");
+    assert!(text.contains("| tt_027C_1v80 | tt_025C_1v80 | plain | 2 | 1 | 6.75 | 11.00 | inv_1 A->Y rise |"), "{text}");
+    assert!(text.contains("| inv_1 A->Y rise | +12.00 | +10.00 | 2.00 | hd | +1.00 | 11.00 | undecided |"), "{text}");
+    assert!(text.contains("At tt_027C_1v80 the extracted netlists decide 1 of the 2 arc-edges"), "{text}");
+    assert!(text.contains("2 of the 4 arc-corners change."), "{text}");
+    assert!(text.contains("| tt_125C_1v80 | inv_1 A->Y rise | -9.09 | 2.00 | hdll | -0.99 | 11.00 | undecided |"), "{text}");
     assert!(text.contains("| inv_1 A->Y rise | tt_125C_1v80, 110.0 ps | tt_027C_1v80, 100.0 ps | tt_027C_1v80, 110.0 ps | tt_125C_1v80, 100.0 ps |"), "{text}");
-    let svg = compare::report::plot(&rows, "skreff compare").unwrap();
+    let svg = compare::report::plot(&flavours, "skreff compare").unwrap();
     assert!(svg.contains("<desc>Generated by skreff compare</desc>") && svg.contains("tt_125C_1v80"));
 }
 

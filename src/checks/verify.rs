@@ -541,7 +541,9 @@ pub fn simulate_deck(session: &Session, folder: &Path, deck: &str, analyses: usi
 /// Solver against ngspice at `points` unseen points per arc, edge and side state of each
 /// cell, and the pin capacitances (table and written) against a slow swing; writes the report
 /// and returns whether every figure holds its bound.
-pub fn run(session: &Session, cells: &[String], points: usize, seed: u64, liberty_path: &Path, reports: &Path, say: &mut dyn FnMut(String)) -> Result<bool> {
+/// With `grid_only` the Liberty, of another flavour, gives only the grid that the points
+/// avoid, and its written capacitances are not held.
+pub fn run(session: &Session, cells: &[String], points: usize, seed: u64, liberty_path: &Path, grid_only: bool, reports: &Path, say: &mut dyn FnMut(String)) -> Result<bool> {
     let liberty_text = fs::read_to_string(liberty_path)
         .with_context(|| format!("missing Liberty {} (its grid defines the unseen points)", liberty_path.display()))?;
     let read_template = |relative: &str| -> Result<String> {
@@ -560,7 +562,7 @@ pub fn run(session: &Session, cells: &[String], points: usize, seed: u64, libert
     let origin = liberty_path.display().to_string();
     let farads = load_unit_farads(&liberty::read_header(&liberty_text, &origin)?)?;
     let mut written = Vec::new();
-    for cell in &prepared {
+    for cell in prepared.iter().filter(|_| !grid_only) {
         for pin in &cell.inputs {
             written.push(read_written_pin(&liberty_text, &origin, farads, &cell.cell.name, pin)?);
         }
@@ -662,7 +664,7 @@ pub fn run(session: &Session, cells: &[String], points: usize, seed: u64, libert
     let ngspice_wall = started.elapsed().as_secs_f64();
 
     let timing = Timings { solver_wall, ngspice_wall, ngspice_per_point: per_point };
-    let report = report(session, &cases, &pin_cases, &written, &timing, points, seed, liberty_path)?;
+    let report = report(session, &cases, &pin_cases, &written, grid_only, &timing, points, seed, liberty_path)?;
     fs::create_dir_all(reports)?;
     let path = reports.join(format!("accuracy_{}_{}.md", session.name(), session.corner.name));
     fs::write(&path, &report.text)?;
@@ -734,7 +736,7 @@ pub fn edge_rule(cases: &[&Case]) -> Result<(f64, f64, f64)> {
     Ok((solver, reference, capacitance_error(solver, reference)))
 }
 
-pub fn report(session: &Session, all_cases: &[Case], pin_cases: &[PinCase], written: &[WrittenPin], times: &Timings, points: usize, seed: u64, liberty_path: &Path) -> Result<Report> {
+pub fn report(session: &Session, all_cases: &[Case], pin_cases: &[PinCase], written: &[WrittenPin], grid_only: bool, times: &Timings, points: usize, seed: u64, liberty_path: &Path) -> Result<Report> {
     let cases: Vec<Case> = all_cases.iter().filter(|c| !c.rule).cloned().collect();
     let cases = &cases[..];
     let mut text = String::new();
@@ -789,6 +791,15 @@ pub fn report(session: &Session, all_cases: &[Case], pin_cases: &[PinCase], writ
 
     // written capacitance
     writeln!(text, "\n## Written capacitance\n")?;
+    if grid_only {
+        writeln!(
+            text,
+            "No {} library is written at {}, so {} gives only the grid of slews and loads that the points avoid, and no written capacitance is held here.\n",
+            session.flavour().name(),
+            session.corner.name,
+            liberty_path.display()
+        )?;
+    }
     writeln!(
         text,
         "These are the capacitance, rise_capacitance and fall_capacitance of each input pin as {} writes them, read in its capacitive_load_unit. The writer has only the slow-swing rule, so rise_capacitance and fall_capacitance must equal capacitance to a relative {:.0e}. The written capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall. The error is that of the worse edge.\n",

@@ -231,19 +231,17 @@ fn partials(l: &crate::tables::table::Lookup) -> [f64; 4] {
 /// A two-terminal junction from entry `terminal` to the bulk: current and charge with their
 /// slopes in the terminal's mirrored voltage to bulk.
 #[inline]
-fn stamp_junction(stamp: &mut Stamp, terminal: usize, sign: f64, multiplier: f64, (current, conductance): (f64, f64), (charge, capacitance): (f64, f64)) {
-    stamp.current[terminal] += sign * multiplier * current;
-    stamp.current[B] -= sign * multiplier * current;
-    stamp.d_current[terminal][terminal] += multiplier * conductance;
-    stamp.d_current[terminal][B] -= multiplier * conductance;
-    stamp.d_current[B][terminal] -= multiplier * conductance;
-    stamp.d_current[B][B] += multiplier * conductance;
-    stamp.charge[terminal] += sign * multiplier * charge;
-    stamp.charge[B] -= sign * multiplier * charge;
-    stamp.d_charge[terminal][terminal] += multiplier * capacitance;
-    stamp.d_charge[terminal][B] -= multiplier * capacitance;
-    stamp.d_charge[B][terminal] -= multiplier * capacitance;
-    stamp.d_charge[B][B] += multiplier * capacitance;
+fn stamp_junction(stamp: &mut Stamp, terminal: usize, sign: f64, multiplier: f64, current: (f64, f64), charge: (f64, f64)) {
+    let branch = |values: &mut [f64; 4], slopes: &mut [[f64; 4]; 4], (value, slope): (f64, f64)| {
+        values[terminal] += sign * multiplier * value;
+        values[B] -= sign * multiplier * value;
+        slopes[terminal][terminal] += multiplier * slope;
+        slopes[terminal][B] -= multiplier * slope;
+        slopes[B][terminal] -= multiplier * slope;
+        slopes[B][B] += multiplier * slope;
+    };
+    branch(&mut stamp.current, &mut stamp.d_current, current);
+    branch(&mut stamp.charge, &mut stamp.d_charge, charge);
 }
 
 /// The intrinsic and extrinsic charges of the table, which the junction terms add to.

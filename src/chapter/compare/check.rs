@@ -7,6 +7,7 @@ use std::path::{Path, PathBuf};
 use super::{Arc, LIBS, Solved};
 use crate::cell::corner::Corner;
 use crate::cell::kit::{Kit, Lib};
+use crate::cell::netlist::Flavour;
 use crate::solver::characterise::{self, Paths, Prepared, Session};
 use crate::solver::measure::Edge;
 use crate::tables::sweep;
@@ -157,6 +158,7 @@ pub fn slowest(measured: &[(Lib, usize)], figures: &[(f64, f64)], sides: &dyn Fn
 // RUN
 #[derive(Clone, Debug)]
 pub struct CornerCheck {
+    pub flavour: Flavour,
     pub corner: String,
     pub solver: [Solved; 2],
     pub ngspice: [Reference; 2],
@@ -171,7 +173,8 @@ impl CornerCheck {
     }
 }
 
-/// ngspice's figures for both twins of one arc at one corner, on the plain netlists.
+/// ngspice's figures for both twins of one arc at one corner, on the netlists of the paths'
+/// flavour.
 pub fn reference_twins(paths: &Paths, kit: &Kit, corner: &Corner, prepared: &[Prepared; 2], arc: &Arc, physical: f64, load: f64, window: f64) -> Result<[Reference; 2]> {
     let template_path = paths.root.join(TEMPLATE_PATH);
     let template = fs::read_to_string(&template_path).with_context(|| format!("missing {}", template_path.display()))?;
@@ -183,7 +186,7 @@ pub fn reference_twins(paths: &Paths, kit: &Kit, corner: &Corner, prepared: &[Pr
     }
     let (deck, measured) = render_deck(&template, &kit.model_lib(), corner, &twins, arc, physical, load, window)?;
 
-    let folder = paths.build.join("runs").join(format!("compare_check_{}_{}_{}", arc.cell, corner.name, std::process::id()));
+    let folder = paths.build.join("runs").join(format!("compare_check_{}_{}_{}_{}", paths.flavour.name(), arc.cell, corner.name, std::process::id()));
     if folder.exists() {
         fs::remove_dir_all(&folder)?;
     }
@@ -220,6 +223,7 @@ pub fn corner_check(paths: &Paths, kit: &Kit, corner: &Corner, arc: &Arc, physic
     let window = 4.0 * solver.iter().map(|s| s.delay.abs() + s.slew).fold(0.0, f64::max) + 50e-12;
     let ngspice = reference_twins(paths, kit, corner, &prepared, arc, physical, load, window)?;
     Ok(CornerCheck {
+        flavour: paths.flavour,
         corner: corner.name.clone(),
         solver_margin: super::margin_percent(solver[0].delay, solver[1].delay)?,
         ngspice_margin: super::margin_percent(ngspice[0].delay, ngspice[1].delay)?,
@@ -229,14 +233,19 @@ pub fn corner_check(paths: &Paths, kit: &Kit, corner: &Corner, arc: &Arc, physic
     })
 }
 
-/// The second source at both corners, one ngspice process each, side by side.
+/// The second source at both corners on the netlists of both flavours, the extracted first,
+/// one ngspice process each, side by side.
 pub fn run(paths: &Paths, kit: &Kit, physical: f64, load: f64, say: &(dyn Fn(String) + Sync)) -> Result<Vec<CornerCheck>> {
     let corners = CORNERS.iter().map(|name| Corner::parse(name)).collect::<Result<Vec<_>>>()?;
     let arc = arc();
-    for lib in LIBS {
-        crate::chapter::fit::sweep_corners(paths, kit, lib, &corners, &[lib.full_cell(CELL)], say)?;
+    let flavours = [Flavour::Extracted, Flavour::Plain].map(|flavour| paths.clone().with_flavour(flavour));
+    for flavoured in &flavours {
+        for lib in LIBS {
+            crate::chapter::fit::sweep_corners(flavoured, kit, lib, &corners, &[lib.full_cell(CELL)], say)?;
+        }
     }
-    corners.par_iter().map(|corner| corner_check(paths, kit, corner, &arc, physical, load, say)).collect()
+    let jobs: Vec<(&Paths, &Corner)> = flavours.iter().flat_map(|flavoured| corners.iter().map(move |corner| (flavoured, corner))).collect();
+    jobs.par_iter().map(|(flavoured, corner)| corner_check(flavoured, kit, corner, &arc, physical, load, say)).collect()
 }
 
 pub fn report(checks: &[CornerCheck], physical: f64, load: f64, command: &str, date: &str) -> Result<String> {
@@ -245,20 +254,22 @@ pub fn report(checks: &[CornerCheck], physical: f64, load: f64, command: &str, d
     writeln!(text, "# Twin margin against ngspice\n")?;
     writeln!(
         text,
-        "Both twins of {arc} were solved by the solver and by ngspice on the plain netlists, at one physical \
+        "Both twins of {arc} were solved by the solver and by ngspice on the extracted netlists, which decide the verdicts, \
+         and on the plain ones, at one physical \
          input edge of {:.0} ps from 20% to 80% and a load of {:.1} fF, each at its slowest sensitising side state. \
          The margin is (hdll - hd) / hd. The solver's margin must have the sign of ngspice's and lie within \
-         {BOUND_POINTS} percentage point of it.\n",
+         {BOUND_POINTS} percentage point of it, on both flavours.\n",
         physical * 1e12,
         load * 1e15
     )?;
     writeln!(text, "Run: `{command}`, {date}.\n")?;
-    writeln!(text, "| corner | hd solver (ps) | hdll solver (ps) | solver margin (%) | hd ngspice (ps) | hdll ngspice (ps) | ngspice margin (%) | difference (points) | held |")?;
-    writeln!(text, "|---|---:|---:|---:|---:|---:|---:|---:|---|")?;
+    writeln!(text, "| flavour | corner | hd solver (ps) | hdll solver (ps) | solver margin (%) | hd ngspice (ps) | hdll ngspice (ps) | ngspice margin (%) | difference (points) | held |")?;
+    writeln!(text, "|---|---|---:|---:|---:|---:|---:|---:|---:|---|")?;
     for check in checks {
         writeln!(
             text,
-            "| {} | {:.2} | {:.2} | {:+.2} | {:.2} | {:.2} | {:+.2} | {:.2} | {} |",
+            "| {} | {} | {:.2} | {:.2} | {:+.2} | {:.2} | {:.2} | {:+.2} | {:.2} | {} |",
+            check.flavour.name(),
             check.corner,
             check.solver[0].delay * 1e12,
             check.solver[1].delay * 1e12,
@@ -270,13 +281,14 @@ pub fn report(checks: &[CornerCheck], physical: f64, load: f64, command: &str, d
             if check.passed() { "yes" } else { "no" }
         )?;
     }
-    writeln!(text, "\n| corner | twin | side state (solver) | side state (ngspice) | index slew (ps) | solver 20-80% out (ps) | ngspice 20-80% out (ps) |")?;
-    writeln!(text, "|---|---|---|---|---:|---:|---:|")?;
+    writeln!(text, "\n| flavour | corner | twin | side state (solver) | side state (ngspice) | index slew (ps) | solver 20-80% out (ps) | ngspice 20-80% out (ps) |")?;
+    writeln!(text, "|---|---|---|---|---|---:|---:|---:|")?;
     for check in checks {
         for (index, lib) in LIBS.iter().enumerate() {
             writeln!(
                 text,
-                "| {} | {} | {} | {} | {:.1} | {:.2} | {:.2} |",
+                "| {} | {} | {} | {} | {} | {:.1} | {:.2} | {:.2} |",
+                check.flavour.name(),
                 check.corner,
                 lib.name(),
                 check.solver[index].side,

@@ -11,6 +11,7 @@ use std::path::Path;
 
 use crate::cell::corner::Corner;
 use crate::cell::kit::{Kit, Lib};
+use crate::cell::netlist::Flavour;
 use crate::solver::characterise::{self, Paths, Prepared, Session};
 use crate::solver::measure::{Edge, Thresholds};
 use kits::KitMargin;
@@ -240,6 +241,35 @@ pub fn corner_rows(corner: &str, hd: &[(Arc, Solved)], hdll: &[(Arc, Solved)], b
     Ok(rows)
 }
 
+// FLAVOURS
+/// Both flavours' rows of one comparison, in the same corner and arc order.
+#[derive(Clone, Debug)]
+pub struct Flavours {
+    /// the layout-extracted netlists, which decide
+    pub extracted: Vec<Row>,
+    pub plain: Vec<Row>,
+}
+
+impl Flavours {
+    /// Pairs the two flavours' rows; rows of another corner or arc at one place fail.
+    pub fn new(extracted: Vec<Row>, plain: Vec<Row>) -> Result<Flavours> {
+        if extracted.len() != plain.len() {
+            bail!("the extracted flavour has {} rows and the plain one {}", extracted.len(), plain.len());
+        }
+        for (deciding, other) in extracted.iter().zip(&plain) {
+            if deciding.corner != other.corner || deciding.arc != other.arc {
+                bail!("extracted {} {} meets plain {} {}", deciding.corner, deciding.arc, other.corner, other.arc);
+            }
+        }
+        Ok(Flavours { extracted, plain })
+    }
+
+    /// Arcs whose verdict the two flavours give differently, extracted first.
+    pub fn differing(&self) -> Vec<(&Row, &Row)> {
+        self.extracted.iter().zip(&self.plain).filter(|(deciding, other)| deciding.verdict != other.verdict).collect()
+    }
+}
+
 /// The worst (slowest) and best corner of each library for one arc.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Extremes {
@@ -356,25 +386,31 @@ pub struct Outputs<'a> {
     pub command: &'a str,
 }
 
-/// Solves, judges and writes reports/compare.md, compare.csv and compare.svg.
-pub fn run(request: &Request, outputs: &Outputs, say: &(dyn Fn(String) + Sync)) -> Result<Vec<Row>> {
+/// Solves both flavours, judges and writes reports/compare.md, compare.csv and compare.svg.
+/// `request.paths` names the build folder; its flavour is set here for each run.
+pub fn run(request: &Request, outputs: &Outputs, say: &(dyn Fn(String) + Sync)) -> Result<Flavours> {
     let started = std::time::Instant::now();
     let corners = with_shared(request.corners)?;
-    let solved = solve(&Request { corners: &corners, ..*request }, say)?;
+    let plain_paths = request.paths.clone().with_flavour(Flavour::Plain);
+    let extracted_paths = request.paths.clone().with_flavour(Flavour::Extracted);
+    let solved_plain = solve(&Request { corners: &corners, paths: &plain_paths, ..*request }, say)?;
+    let solved_extracted = solve(&Request { corners: &corners, paths: &extracted_paths, ..*request }, say)?;
 
     let shared: Vec<&str> = kits::SHARED_CORNERS.iter().map(|(ours, _)| *ours).filter(|ours| corners.iter().any(|c| c.name == *ours)).collect();
     let first = shared.first().context("no corner that both kits ship")?;
-    let arcs: Vec<Arc> = solved.get(&(first.to_string(), Lib::Hd)).context("no hd arcs at a shared corner")?.iter().map(|(arc, _)| arc.clone()).collect();
+    let arcs: Vec<Arc> = solved_plain.get(&(first.to_string(), Lib::Hd)).context("no hd arcs at a shared corner")?.iter().map(|(arc, _)| arc.clone()).collect();
     let kit_margins = kits::read_margins(request.kit, &shared, &arcs, request.physical_slew, request.load)?;
     say(format!("read the kits' margins of {} arcs at {}", arcs.len(), shared.join(", ")));
 
-    let rows = rows(&corners, &solved, &kit_margins)?;
-    let extremes = arc_extremes(&rows)?;
+    let extracted = rows(&corners, &solved_extracted, &kit_margins).context("extracted netlists")?;
+    let plain = rows(&corners, &solved_plain, &kit_margins).context("plain netlists")?;
+    let flavours = Flavours::new(extracted, plain)?;
+    let extremes = arc_extremes(&flavours.extracted)?;
 
     let mut gathered = Vec::new();
     for lib in LIBS {
         let cells: Vec<String> = request.cells.iter().map(|c| lib.full_cell(c)).collect();
-        gathered.push(figures::gather(request.paths, request.kit, lib, &cells, say)?);
+        gathered.push(figures::gather(&plain_paths, request.kit, lib, &cells, say)?);
     }
     let figures = figures::render(&gathered[0], &gathered[1])?;
 
@@ -394,14 +430,14 @@ pub fn run(request: &Request, outputs: &Outputs, say: &(dyn Fn(String) + Sync)) 
     };
     std::fs::create_dir_all(outputs.reports).with_context(|| format!("cannot create {}", outputs.reports.display()))?;
     let written = [
-        ("compare.md", report::render(&rows, &extremes, &setting)?),
-        ("compare.csv", report::csv(&rows)?),
-        ("compare.svg", report::plot(&rows, outputs.command)?),
+        ("compare.md", report::render(&flavours, &extremes, &setting)?),
+        ("compare.csv", report::csv(&flavours)?),
+        ("compare.svg", report::plot(&flavours, outputs.command)?),
     ];
     for (name, text) in written {
         let path = outputs.reports.join(name);
         crate::files::write_atomic(&path, text.as_bytes())?;
         say(format!("wrote {}", path.display()));
     }
-    Ok(rows)
+    Ok(flavours)
 }

@@ -60,12 +60,12 @@ the default target; `-march=native` must not be used.
 | fit-check | the effort gate for both libraries at once, reports/effort_hd.md and reports/effort_hdll.md |
 | bench | the solver against ngspice on 104 points of the six hd cells, reports/benchmark.md; `BENCH_CPU` pins it to a core; never part of check |
 | profile | callgrind's instruction counts of one cell's library build on one thread (`PROFILE_LIB`, `PROFILE_CORNER`, `PROFILE_CELL`); installs valgrind when it is missing |
-| compare-check | the twin margin's second source: ngspice on both twins of inv_1 A-Y at tt_n40C_1v80 and tt_125C_1v80, reports/compare_check.md |
+| compare-check | the twin margin's second source: ngspice on both twins of inv_1 A-Y, extracted and plain, at tt_n40C_1v80 and tt_125C_1v80, reports/compare_check.md |
 | taper-check | optimum tapering on inv_1 chains of one to seven stages into 600 times inv_1's capacitance, hd at the three tt temperatures and hdll at tt_027C_1v80, the solver held to ngspice at tt_027C_1v80, reports/taper.md and taper.svg |
 | check | test, libraries, sta, synth, verify, fit-check, taper-check and compare-check, each timed: the README's test command |
 | signoff | signoff run on hd, hdll, hd_automotive, hdll_automotive, hd_extracted and hdll_extracted |
 | kit-error | the kit-error histograms from signoff's reference CSV files, after the sign-off |
-| compare | hd against hdll at the nine automotive corners and the corners that both kits ship, reports/compare.md, compare.csv and compare.svg, after fit-check |
+| compare | hd against hdll on both flavours at the nine automotive corners and the corners that both kits ship, reports/compare.md, compare.csv and compare.svg, after fit-check |
 
 ## Listed misses
 

@@ -85,15 +85,16 @@ it runs after the sign-off (`make kit-error`).
 `compare` answers which twin is faster: it solves every arc of the six cells of hd and hdll at
 one physical input edge (`--slew`, the real 20-80% time, default 100 ps, which is an index slew
 of 100 ps in hd and 133.3 ps in hdll) and load (`--load`, default 10 fF) at the nine automotive
-corners (`--corner` narrows them) and at the corners that both kits ship. There it reads the
+corners (`--corner` narrows them) and at the corners that both kits ship, on the extracted
+netlists and on the plain ones. At the shared corners it reads the
 kits' own delays of each arc at the same physical point, and the band of an arc and edge is how
 far our margin (hdll - hd)/hd lies from the kits' margin at the shared corner of its process.
 It names the faster twin per arc and corner where the margin is larger than that band, and
-undecided elsewhere. It writes reports/compare.md (verdicts per corner, our margins beside the
+undecided elsewhere; the extracted netlists decide, and the plain verdicts stand beside them. It writes reports/compare.md (verdicts per corner, our margins beside the
 kits' at the shared corners, the largest margins each way, the worst and best corner of each
 arc, and the chapter's figures of both libraries side by side), reports/compare.csv with every
 row and reports/compare.svg. It reads the effort CSVs of `fit --check`, so it runs after
-fit-check (`make compare`). `compare --check` holds the solver's margin to ngspice on both plain netlists
+fit-check (`make compare`). `compare --check` holds the solver's margin to ngspice on both twins' netlists, extracted and plain,
 of one arc at a cold and a hot corner (reports/compare_check.md); `make check` runs it.
 `taper` checks the chapter's optimum tapering (eqs 4.28 to 4.30) on chains of inv_1 of one to
 seven stages into `--load` times inv_1's input capacitance from our Liberty (default 600). It

@@ -326,7 +326,10 @@ solver and ngspice for every setting.
 
 `skreff compare` solves every arc of the six cells of both libraries at one physical point, an
 input edge of 100 ps from 20% to 80% of the swing and a load of 10 fF, at the nine automotive
-corners and at ss_n40C_1v44 and ff_100C_1v95, which give the ss and ff bands. Each output edge is taken at its slowest sensitising side state, as the Liberty takes
+corners and at ss_n40C_1v44 and ff_100C_1v95, which give the ss and ff bands. It does so on the
+extracted netlists, which decide, and on the plain ones, whose verdicts stand beside them. The
+extracted runs at ss and ff serve the comparison only, and no ss or ff extracted library is
+written. Each output edge is taken at its slowest sensitising side state, as the Liberty takes
 it. The input edge is the same ramp in both libraries, so its index slew differs: the time
 between the library's slew thresholds over its slew_derate_from_library, 100 ps in hd (derate
 1.0) and 133.3 ps in hdll (derate 0.75). Output slews are reported as real 20-80% times, the
@@ -355,7 +358,11 @@ in the margin, and that band let verdicts stand that the kits contradict.
 The plain netlists decide little at tt. They lack the layout's wiring and junction
 capacitance, and hdll's CDL keeps stress parameters (sa, sb, sd) that its kit's tables do not
 show, so the rising outputs of the two libraries disagree with the kits' margins by many
-points. The extracted netlists are the flavour that is to decide them.
+points. Each flavour therefore has its own bands, from its own margins against the kits at the
+shared corner of the process, and the extracted flavour's verdict is the one that the report
+leads with. Every arc and corner whose verdict the two flavours give differently is listed with
+both margins, and both the parasitics and hdll's stress parameters are named as its causes. A
+corner that the extracted run did not solve fails; it never falls back to the plain figures.
 
 | output | contents |
 |---|---|
@@ -371,13 +378,21 @@ build/fit/LIB/effort_CORNER.csv, which `skreff fit LIB --check` writes in `make 
 that the effort gate holds back is shown as held back. Cell areas come from each kit's LEF.
 
 The second source runs in `make check`: ngspice solves both twins of inv_1 A-Y with a rising
-output on their plain netlists (decks/twin_transient.sp), every sensitising side state of both
+output on their extracted netlists and again on their plain ones (decks/twin_transient.sp), every sensitising side state of both
 on one straight ramp whose 20-80% time is the physical edge, each into its own 10 fF, and takes
 each twin's slowest state. The ramp is written from the physical time alone, without the index
 slew, so a wrong derate or a library driven at its index slew shows up as a different margin.
 At tt_n40C_1v80 and tt_125C_1v80 the solver's margin must have ngspice's sign and lie within one
 percentage point of it. The two corners were picked because the arc's margin changes sign
 between them (hdll faster when cold, hd when hot), so a swap of the libraries fails at both.
+The extracted second source holds the deciding flavour; a plain one cannot, because the hdll
+stress parameters alone move that margin by several points (design review 49).
+
+verify holds the solver to ngspice on the extracted netlists at ss_125C_1v60 and ff_n40C_1v95 as
+well, three points an arc, edge and side state, because compare solves that flavour there and no
+extracted library exists there for signoff to simulate. With no extracted Liberty at those
+corners, verify draws its points on the plain library's grid (`--grid-only`) and holds no
+written capacitance there.
 
 ## Checks
 
@@ -390,7 +405,7 @@ between them (hdll faster when cold, hd when hot), so a swap of the libraries fa
 | timed paths | `skreff verify --paths`: OpenSTA (sta/paths.tcl) on the written Liberty against ngspice (decks/path_transient.sp) on the chains of tests/cases/paths, a rising and a falling input edge of 100 ps 20-80% | 10% a path (target 3%); stage errors reported |
 | effort prediction | `skreff fit hd --check` and `hdll`: mean g and p predict ngspice at h = 2, 6 and 9 for every input pin at -40, 27 and 125 C; inv_1's chain slope and FO4 delay against ngspice | 5% or 2 ps; slope 5% |
 | taper chains | `skreff taper --load 600 --check`: inv_1 chains of N = 1 to 7 stages into 600 times inv_1's capacitance, both input edges, solver against ngspice on the same flat netlist (reports/taper.md) | 5% or 2 ps at tt_027C_1v80 |
-| twin margin | `skreff compare --check`: ngspice on both plain netlists of inv_1 A-Y rise at tt_n40C_1v80 and tt_125C_1v80, 100 ps 20-80% and 10 fF (reports/compare_check.md) | same sign, within one percentage point |
+| twin margin | `skreff compare --check`: ngspice on both twins' extracted netlists, and on their plain ones, of inv_1 A-Y rise at tt_n40C_1v80 and tt_125C_1v80, 100 ps 20-80% and 10 fF (reports/compare_check.md) | same sign, within one percentage point |
 | kits' margin | tests/compare.rs: inv_1 A-Y fall of both kits' tt_025C_1v80 tables at 100 ps 20-80% and 10 fF, worked from the four surrounding entries and their weights against the lookup that compare uses | 1e-16 s |
 | pending list | `skreff pending`: an allow-list. A `skreff:command:X` row while X is not a command of the binary, `NAME:*` while signoff/NAME.toml does not exist, signoff's `NAME:liberty:CELL/CORNER/present`, `skreff:effort:LIB/CELL/PIN`, `skreff:liberty:edge_capacitance`, `skreff:liberty:GROUP` for a group the writer does not write yet (leakage_power, internal_power), and a row of another signoff check of an existing configuration whose reason starts with `tool:`. arcs and reference items are refused even then | none |
 | table lookup | `skreff tables`: 200 off-grid ngspice DC points per device and corner, seed 1 (reports/tables.md) | a score against 1% |
