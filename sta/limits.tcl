@@ -8,7 +8,9 @@ if {![info exists ::env(LIMITS_LIBRARY)] || ![file exists $::env(LIMITS_LIBRARY)
 }
 set library $::env(LIMITS_LIBRARY)
 set family [file tail [file dirname $library]]
-set cell "sky130_fd_sc_${family}__inv_1"
+# the extracted flavour's folder carries its flavour after the kit's library name
+regsub {_extracted$} $family {} kit_family
+set cell "sky130_fd_sc_${kit_family}__inv_1"
 
 # limits.v written for this library's inv_1
 set file [open sta/limits.v]
