@@ -590,7 +590,8 @@ test comes with later work says which part brings it, and that part stands on si
        slower than the kit), so extracted libraries are written at the three tt corners only,
        signoff runs hd_extracted and hdll_extracted, and verify runs on the extracted
        netlists at tt_027C_1v80.
-     - The stage times of the clean-clone CI run in doc/method.md, Budgets.
+     - The stage times of the clean-clone CI run of commit 550641a in doc/method.md,
+       Budgets: 3141 s on two cores in all, 111 s for the two extracted sign-off runs.
    * - 51
      - Wiring capacitors to the supply could be booked as grounded
      - With the same capacitors grounded, hd nand2_2 A at tt 27 C, 100 ps and 1 fF draws

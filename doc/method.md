@@ -544,3 +544,21 @@ with SIGNOFF PASS for all four configurations: make test 276 s, libraries 177 s,
 fit-check 356 s, taper-check 12 s, compare-check 6 s, the four sign-off runs 176 s, kit-error and
 compare a second. fit-check took 79 s longer than in the run of a9ab803, almost all of it in
 ngspice's chains (hd at tt_n40C_1v80: 261 s of ngspice against 195 s).
+
+A clean-clone run of commit 550641a (the band of each arc against the kits, the extracted
+flavour and the twin comparison on it) with an empty HOME under `taskset -c 0,1`, 2026-12-20,
+took 3141 s and ended with SIGNOFF PASS for all six configurations, the planted faults of hd and
+hd_extracted among them. Another fit-check ran on four other cores of the machine throughout,
+so the stages are slower than alone. Seconds a stage:
+
+| stage | seconds |
+|---|---|
+| make test (build and Rust tests) | 629 |
+| make libraries (28 library-corners, both flavours' sweeps) | 682 |
+| make sta and make synth | 8 |
+| make verify (16 runs and the timed paths) | 654 |
+| make fit-check | 639 |
+| make taper-check and make compare-check | 54 |
+| signoff hd, hdll, hd_automotive, hdll_automotive | 353 |
+| signoff hd_extracted and hdll_extracted | 111 |
+| kit-error and compare | 11 |

@@ -2,16 +2,16 @@
 
 A load of x = 600 times inv_1's input capacitance is driven by chains of inv_1 of N = 1 to 7 stages, stage k sized round(f^k) for k = 0 to N - 1 with f = x^(1/N), from a 50 ps input edge (20% to 80% of the swing). A stage is scaled with the devices' m, in the solver and in ngspice on the plain netlist. The delay runs from the chain's input to its output at the library's delay thresholds, for a rising and a falling input, and the mean of the two is reported. "Inverter speed and propagation delay" (section 4.4, eqs 4.28 to 4.30) predicts the optimum factor f from ln f = 1 + p/f, the stage count N = ln x / ln f and the delay N·(p + f)·tau, with p and tau of inv_1 from the effort fit at the same corner (build/fit/LIB/effort_CORNER.csv) and inv_1's capacitance from our Liberty at that corner. The solver must hold ngspice within 5% or 2 ps on both edges of every chain at tt_027C_1v80, a gate of `make check`; at the other corners its error is reported, not gated. The chapter's predictions are measured, not gated.
 
-Run: `skreff taper --load 600 --check`, 2026-12-20, 8.3 s wall.
+Run: `skreff taper --load 600 --check`, 2026-12-21, 31.4 s wall.
 
 ## Predicted and measured optimum
 
 | library | corner | inv_1 capacitance (fF) | load (fF) | tau (ps) | p | f, eq 4.30 | ln x / ln f | predicted N | predicted delay (ps) | measured N, ngspice | f there | least delay, ngspice (ps) | within one stage | ngspice at the predicted N over its least | measured N, solver |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | hd | tt_n40C_1v80 | 2.001 | 1200.7 | 17.768 | 0.468 | 3.153 | 5.57 | 6 | 359.5 | 5 | 3.59 | 353.3 | yes | +1.3% | 5 |
-| hd | tt_027C_1v80 | 2.058 | 1234.9 | 17.556 | 0.482 | 3.165 | 5.55 | 6 | 356.6 | 5 | 3.59 | 348.2 | yes | +1.4% | 5 |
-| hd | tt_125C_1v80 | 2.144 | 1286.1 | 17.470 | 0.506 | 3.186 | 5.52 | 6 | 357.5 | 5 | 3.59 | 347.1 | yes | +1.4% | 5 |
-| hdll | tt_027C_1v80 | 2.258 | 1354.8 | 18.987 | 0.479 | 3.163 | 5.56 | 6 | 385.4 | 5 | 3.59 | 378.2 | yes | +1.4% | 5 |
+| hd | tt_027C_1v80 | 2.058 | 1234.9 | 17.556 | 0.482 | 3.165 | 5.55 | 6 | 356.7 | 5 | 3.59 | 348.2 | yes | +1.4% | 5 |
+| hd | tt_125C_1v80 | 2.144 | 1286.1 | 17.469 | 0.506 | 3.186 | 5.52 | 6 | 357.5 | 5 | 3.59 | 347.1 | yes | +1.4% | 5 |
+| hdll | tt_027C_1v80 | 2.258 | 1354.8 | 18.990 | 0.478 | 3.162 | 5.56 | 6 | 385.4 | 5 | 3.59 | 378.2 | yes | +1.4% | 5 |
 
 ## Doubling the factor
 
@@ -32,39 +32,39 @@ The solver's largest error against ngspice over every chain and edge is -0.25% (
 
 ### hd tt_n40C_1v80 (reported, not gated)
 
-x = 600, load 1200.7 fF, p = 0.468 and tau = 17.768 ps from build/fit/hd/effort_tt_n40C_1v80.csv, inv_1's capacitance 2.001 fF from build/lib/hd/tt_n40C_1v80.lib. Solver 0.051 s, ngspice 6.8 s (one process, every chain in one transient).
+x = 600, load 1200.7 fF, p = 0.468 and tau = 17.768 ps from build/fit/hd/effort_tt_n40C_1v80.csv, inv_1's capacitance 2.001 fF from build/lib/hd/tt_n40C_1v80.lib. Solver 0.114 s, ngspice 15.9 s (one process, every chain in one transient).
 
 | N | f | sizes | predicted | solver rise / fall | ngspice rise / fall | solver mean | ngspice mean | error rise / fall | share | met |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 600.00 | 1 | 10668.9 | 3513.1 / 9773.7 | 3513.1 / 9773.6 | 6643.4 | 6643.3 | +0.00% / +0.00% | 0.00 | yes |
+| 1 | 600.00 | 1 | 10668.9 | 3513.2 / 9773.7 | 3513.1 / 9773.6 | 6643.5 | 6643.3 | +0.00% / +0.00% | 0.00 | yes |
 | 2 | 24.49 | 1, 24 | 887.1 | 662.9 / 760.6 | 662.8 / 760.8 | 711.8 | 711.8 | +0.02% / -0.02% | 0.00 | yes |
 | 3 | 8.43 | 1, 8, 71 | 474.5 | 377.4 / 476.1 | 377.5 / 476.1 | 426.8 | 426.8 | -0.01% / +0.00% | 0.00 | yes |
 | 4 | 4.95 | 1, 5, 24, 121 | 385.0 | 350.0 / 380.4 | 350.3 / 380.5 | 365.2 | 365.4 | -0.08% / -0.03% | 0.02 | yes |
 | 5 | 3.59 | 1, 4, 13, 46, 167 | 360.9 | 321.8 / 384.0 | 322.4 / 384.3 | 352.9 | 353.3 | -0.17% / -0.08% | 0.03 | yes |
 | 6 | 2.90 | 1, 3, 8, 24, 71, 207 | 359.5 | 345.9 / 369.2 | 346.6 / 369.6 | 357.6 | 358.1 | -0.18% / -0.12% | 0.04 | yes |
-| 7 | 2.49 | 1, 2, 6, 16, 39, 96, 241 | 368.3 | 358.0 / 386.7 | 358.4 / 387.3 | 372.3 | 372.9 | -0.14% / -0.16% | 0.03 | yes |
+| 7 | 2.49 | 1, 2, 6, 16, 39, 96, 241 | 368.4 | 358.0 / 386.7 | 358.4 / 387.3 | 372.3 | 372.9 | -0.14% / -0.16% | 0.03 | yes |
 
 ### hd tt_027C_1v80 (gated)
 
-x = 600, load 1234.9 fF, p = 0.482 and tau = 17.556 ps from build/fit/hd/effort_tt_027C_1v80.csv, inv_1's capacitance 2.058 fF from build/lib/hd/tt_027C_1v80.lib. Solver 0.051 s, ngspice 8.2 s (one process, every chain in one transient).
+x = 600, load 1234.9 fF, p = 0.482 and tau = 17.556 ps from build/fit/hd/effort_tt_027C_1v80.csv, inv_1's capacitance 2.058 fF from build/lib/hd/tt_027C_1v80.lib. Solver 0.120 s, ngspice 15.1 s (one process, every chain in one transient).
 
 | N | f | sizes | predicted | solver rise / fall | ngspice rise / fall | solver mean | ngspice mean | error rise / fall | share | met |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 600.00 | 1 | 10542.0 | 4001.9 / 9098.7 | 4001.9 / 9098.4 | 6550.3 | 6550.1 | +0.00% / +0.00% | 0.00 | yes |
-| 2 | 24.49 | 1, 24 | 877.0 | 658.2 / 748.4 | 658.2 / 748.7 | 703.3 | 703.5 | -0.00% / -0.04% | 0.01 | yes |
+| 1 | 600.00 | 1 | 10542.1 | 4001.9 / 9098.5 | 4001.9 / 9098.4 | 6550.2 | 6550.1 | +0.00% / +0.00% | 0.00 | yes |
+| 2 | 24.49 | 1, 24 | 877.0 | 658.2 / 748.3 | 658.2 / 748.7 | 703.3 | 703.5 | -0.00% / -0.05% | 0.01 | yes |
 | 3 | 8.43 | 1, 8, 71 | 469.6 | 381.3 / 460.6 | 381.4 / 460.7 | 420.9 | 421.1 | -0.03% / -0.03% | 0.01 | yes |
 | 4 | 4.95 | 1, 5, 24, 121 | 381.4 | 346.7 / 373.2 | 347.0 / 373.5 | 360.0 | 360.2 | -0.09% / -0.07% | 0.02 | yes |
 | 5 | 3.59 | 1, 4, 13, 46, 167 | 357.8 | 322.8 / 372.7 | 323.4 / 373.1 | 347.7 | 348.2 | -0.18% / -0.12% | 0.04 | yes |
-| 6 | 2.90 | 1, 3, 8, 24, 71, 207 | 356.6 | 342.4 / 362.3 | 343.2 / 362.8 | 352.3 | 353.0 | -0.23% / -0.15% | 0.05 | yes |
+| 6 | 2.90 | 1, 3, 8, 24, 71, 207 | 356.7 | 342.4 / 362.3 | 343.2 / 362.8 | 352.3 | 353.0 | -0.23% / -0.15% | 0.05 | yes |
 | 7 | 2.49 | 1, 2, 6, 16, 39, 96, 241 | 365.7 | 355.7 / 378.1 | 356.1 / 378.9 | 366.9 | 367.5 | -0.14% / -0.21% | 0.04 | yes |
 
 ### hd tt_125C_1v80 (reported, not gated)
 
-x = 600, load 1286.1 fF, p = 0.506 and tau = 17.470 ps from build/fit/hd/effort_tt_125C_1v80.csv, inv_1's capacitance 2.144 fF from build/lib/hd/tt_125C_1v80.lib. Solver 0.051 s, ngspice 6.7 s (one process, every chain in one transient).
+x = 600, load 1286.1 fF, p = 0.506 and tau = 17.469 ps from build/fit/hd/effort_tt_125C_1v80.csv, inv_1's capacitance 2.144 fF from build/lib/hd/tt_125C_1v80.lib. Solver 0.117 s, ngspice 12.4 s (one process, every chain in one transient).
 
 | N | f | sizes | predicted | solver rise / fall | ngspice rise / fall | solver mean | ngspice mean | error rise / fall | share | met |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 600.00 | 1 | 10490.6 | 4762.6 / 8501.6 | 4762.5 / 8501.3 | 6632.1 | 6631.9 | +0.00% / +0.00% | 0.00 | yes |
+| 1 | 600.00 | 1 | 10490.5 | 4762.5 / 8501.3 | 4762.5 / 8501.3 | 6631.9 | 6631.9 | -0.00% / +0.00% | 0.00 | yes |
 | 2 | 24.49 | 1, 24 | 873.5 | 666.6 / 746.2 | 666.8 / 746.6 | 706.4 | 706.7 | -0.03% / -0.05% | 0.01 | yes |
 | 3 | 8.43 | 1, 8, 71 | 468.6 | 392.5 / 448.6 | 392.6 / 448.9 | 420.5 | 420.8 | -0.05% / -0.06% | 0.01 | yes |
 | 4 | 4.95 | 1, 5, 24, 121 | 381.2 | 348.2 / 369.7 | 348.5 / 370.1 | 358.9 | 359.3 | -0.10% / -0.09% | 0.02 | yes |
@@ -74,14 +74,14 @@ x = 600, load 1286.1 fF, p = 0.506 and tau = 17.470 ps from build/fit/hd/effort_
 
 ### hdll tt_027C_1v80 (gated)
 
-x = 600, load 1354.8 fF, p = 0.479 and tau = 18.987 ps from build/fit/hdll/effort_tt_027C_1v80.csv, inv_1's capacitance 2.258 fF from build/lib/hdll/tt_027C_1v80.lib. Solver 0.051 s, ngspice 6.9 s (one process, every chain in one transient).
+x = 600, load 1354.8 fF, p = 0.478 and tau = 18.990 ps from build/fit/hdll/effort_tt_027C_1v80.csv, inv_1's capacitance 2.258 fF from build/lib/hdll/tt_027C_1v80.lib. Solver 0.083 s, ngspice 14.1 s (one process, every chain in one transient).
 
 | N | f | sizes | predicted | solver rise / fall | ngspice rise / fall | solver mean | ngspice mean | error rise / fall | share | met |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 600.00 | 1 | 11401.1 | 4666.4 / 9306.7 | 4666.3 / 9306.5 | 6986.6 | 6986.4 | +0.00% / +0.00% | 0.00 | yes |
-| 2 | 24.49 | 1, 24 | 948.3 | 709.8 / 814.2 | 709.9 / 814.6 | 762.0 | 762.2 | -0.01% / -0.05% | 0.01 | yes |
-| 3 | 8.43 | 1, 8, 71 | 507.7 | 421.2 / 492.7 | 421.3 / 492.9 | 456.9 | 457.1 | -0.04% / -0.05% | 0.01 | yes |
-| 4 | 4.95 | 1, 5, 24, 121 | 412.2 | 376.1 / 405.6 | 376.4 / 405.9 | 390.9 | 391.2 | -0.09% / -0.08% | 0.02 | yes |
+| 1 | 600.00 | 1 | 11403.1 | 4666.3 / 9306.5 | 4666.3 / 9306.5 | 6986.4 | 6986.4 | +0.00% / -0.00% | 0.00 | yes |
+| 2 | 24.49 | 1, 24 | 948.5 | 709.8 / 814.2 | 709.9 / 814.6 | 762.0 | 762.2 | -0.01% / -0.05% | 0.01 | yes |
+| 3 | 8.43 | 1, 8, 71 | 507.8 | 421.2 / 492.7 | 421.3 / 492.9 | 456.9 | 457.1 | -0.04% / -0.05% | 0.01 | yes |
+| 4 | 4.95 | 1, 5, 24, 121 | 412.3 | 376.1 / 405.6 | 376.4 / 405.9 | 390.9 | 391.2 | -0.09% / -0.08% | 0.02 | yes |
 | 5 | 3.59 | 1, 4, 13, 46, 167 | 386.7 | 354.7 / 400.6 | 355.2 / 401.2 | 377.6 | 378.2 | -0.14% / -0.13% | 0.03 | yes |
 | 6 | 2.90 | 1, 3, 8, 24, 71, 207 | 385.4 | 371.8 / 393.4 | 372.6 / 394.0 | 382.6 | 383.3 | -0.21% / -0.15% | 0.04 | yes |
 | 7 | 2.49 | 1, 2, 6, 16, 39, 96, 241 | 395.1 | 388.5 / 408.3 | 389.2 / 409.1 | 398.4 | 399.2 | -0.19% / -0.19% | 0.04 | yes |
