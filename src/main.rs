@@ -149,7 +149,8 @@ enum Command {
         cells: Vec<String>,
         #[arg(long, default_value = "reports")]
         reports: PathBuf,
-        /// logical effort and parasitic delay against tau, with the prediction gate at h = 2, 6 and 9
+        /// slope-aware logical effort, parasitic delay and edge slope against tau, with the prediction
+        /// gate at h = 2, 6 and 9 and at h = 4 behind lead fanouts 2 and 6
         #[arg(long)]
         check: bool,
         /// pins held back from the effort figures stand here as skreff:effort:LIB/CELL/PIN

@@ -333,7 +333,7 @@ fn gather_reads_both_libraries_of_the_project() {
         assert!(figures.corners.iter().all(|c| c.gamma > 1.0), "{} {:?}", lib.name(), figures.corners);
     }
 
-    // the pins of nor3_1 in hd, one of them on the pending list as it stands today
+    // the pins of nor3_1 in hd
     let hd = project(Lib::Hd);
     let nor: Vec<&PinFigures> = hd.corners[0].pins.iter().filter(|p| p.cell == "nor3_1").collect();
     assert_eq!(nor.iter().map(|p| p.pin.as_str()).collect::<Vec<_>>(), ["A", "B", "C"]);
