@@ -116,7 +116,7 @@ synth: $(LIBS_FIRST)
 fit: $(SKREFF)
 	$(SKREFF) fit $(call cell_list,$(LIBRARIES))
 
-# the effort gate: each library's g and p predict ngspice at h = 2, 6 and 9, both libraries at once
+# the effort gate: each library's g, p and s predict ngspice at h = 2, 6 and 9 and behind lead fanouts 2 and 6, both libraries at once
 fit-check: $(SKREFF)
 	$(MAKE) --no-print-directory -j2 $(addprefix fit-check-,$(LIBRARIES))
 

@@ -7,7 +7,7 @@ theirs. Findings 10 to 15 came up while the first cells were built and change th
 findings 16 to 18 are the cases of a second reading of the plan. Findings 19 to 23 are the
 second review's, of the changed plan (fits at three temperatures, per-edge pin capacitance,
 the timed-path gate, the pending rule). Findings 24 and 25 came up when hdll was built, finding 26 with the timed paths,
-findings 27 to 31 with ``skreff fit``, findings 32 to 34 with its effort gate, finding 35 with the last read of the change, findings 36 to 40 with the solver speed work and finding 41 with the automotive corners. Finding 42 is finding 15 of the review of the changed parts (2026-12-20), entered with the work that fixes it, findings 43 and 44 are its findings 16 and 17, entered with ``skreff compare``, and findings 45 and 46 are its findings 18 and 19, entered with ``skreff taper``. Finding 47 came with the source layout in stage folders. Finding 48 is finding 27 of the review of the extracted flavour, the slope-aware fit and the per-edge capacitance (2026-12-20), entered with the band repair of ``skreff compare``, and findings 49 to 51 are its findings 28 to 30, entered with the extracted netlists. Findings 52 to 54 came up while the extracted flavour was built. The figures of rows 10 to 15
+findings 27 to 31 with ``skreff fit``, findings 32 to 34 with its effort gate, finding 35 with the last read of the change, findings 36 to 40 with the solver speed work and finding 41 with the automotive corners. Finding 42 is finding 15 of the review of the changed parts (2026-12-20), entered with the work that fixes it, findings 43 and 44 are its findings 16 and 17, entered with ``skreff compare``, and findings 45 and 46 are its findings 18 and 19, entered with ``skreff taper``. Finding 47 came with the source layout in stage folders. Finding 48 is finding 27 of the review of the extracted flavour, the slope-aware fit and the per-edge capacitance (2026-12-20), entered with the band repair of ``skreff compare``, and findings 49 to 51 are its findings 28 to 30, entered with the extracted netlists. Findings 52 to 54 came up while the extracted flavour was built. Finding 55 is finding 26 of the review of the extracted flavour, the slope-aware fit and the per-edge capacitance, entered with the slope-aware fit. The figures of rows 10 to 15
 come from runs at tt_027C_1v80 on 2026-12-19, before each fix; each row names its command.
 Each row names the test or run that covers it. A row whose
 test comes with later work says which part brings it, and that part stands on signoff/pending.
@@ -635,3 +635,19 @@ test comes with later work says which part brings it, and that part stands on si
      - Every on-demand extraction gets its own work folder under build/runs (``--out``), and
        removes it when done.
      - tests/extracted.rs and tests/netlist.rs, which extract in parallel.
+   * - 55
+     - The input edge folded into g and p
+     - With the edge at the predicted h taken from a line fitted over the same h = 1, 3, 4, 5,
+       the slope term is linear in h and least squares returns the old line for any s; a convex
+       curve with nor3_1 C's errors (+0.9, -2.0, -6.6% at h = 2, 6, 9) keeps them to six digits
+       for s = 0 to 1.
+     - high
+     - Fit at h = 1, 4, 7 and 10, and take the measured 20-80% input edge as a variable,
+       d = tau·(g·h + p) + s·(t_in - t_ref), fitted over the own-kind chains and over chains at
+       h = 4 whose lead stages drive k = 1 and 10; check at h = 2, 6 and 9 and at k = 2 and 6 with
+       the edge that the solver's chain measures. ngspice runs the chains of each cell and output
+       edge on their own, with steps of an eighth of the fastest edge.
+     - ``skreff fit hd --check`` and ``skreff fit hdll --check`` (``make fit-check``, 2026-12-20):
+       every pin of both libraries within 5% or 2 ps at -40, 27 and 125 C, at worst hd inv_1 and
+       inv_4 A at h = 2, tt_027C_1v80 (-5.00%); hd nor3_1 C at 0.84 of the bound and off
+       signoff/pending; inv_1's s against ngspice's two ramps within 2.3%; tests/effort.rs.

@@ -28,7 +28,7 @@ the default target; `-march=native` must not be used.
 | sta/ | OpenSTA scripts: read_libs.tcl, limits.tcl with limits.v, paths.tcl |
 | synth/ | design.v and map.ys for Yosys |
 | signoff/ | hd.toml, hdll.toml, hd_automotive.toml, hdll_automotive.toml, hd_extracted.toml, hdll_extracted.toml, the locked *.limits.toml, pending |
-| tests/ | Rust tests; cases/ (our own inputs, paths/ the timed chains, sizing/ the inverter pairs of the sizing study, pending/ the pending-rule cases, speed/ a cell written before the solver speed work, kit_error/ reference CSV files and a small signoff out folder for the histograms, verify/ a written Liberty for the written-capacitance check, extracted/ layout netlists for the extracted reader, compare/kit a small Liberty library for the kits' table reader, and in compare/effort the effort CSVs that `skreff fit hd --check` and `skreff fit hdll --check` wrote on 2026-12-20, which the chapter-figure tests read), fixtures/ (copied from the kit), faults/ (planted bugs) |
+| tests/ | Rust tests; cases/ (our own inputs, paths/ the timed chains, sizing/ the inverter pairs of the sizing study, pending/ the pending-rule cases, speed/ a cell written before the solver speed work, kit_error/ reference CSV files and a small signoff out folder for the histograms, verify/ a written Liberty for the written-capacitance check, extracted/ layout netlists for the extracted reader, compare/kit a small Liberty library for the kits' table reader, and in compare/effort the effort CSVs that `skreff fit hd --check` and `skreff fit hdll --check` of the slope-aware fit wrote on 2026-12-20, which the chapter-figure and taper tests read), fixtures/ (copied from the kit), faults/ (planted bugs) |
 | reports/ | short reports, each naming the run that made it |
 | doc/ | method.md, design_review.rst |
 

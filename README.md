@@ -107,9 +107,10 @@ non-zero when the solver misses ngspice by more than 5% or 2 ps on a chain at tt
 `fit` gives the chapter's delay models (Reff, the 0.7 factor, gamma and the sizing of the
 pfet, p = CD/CG and the linear delay model) per cell and arc at -40, 27 and 125 C in
 reports/fit_LIB.md, and exits non-zero when one of its ngspice cross-checks misses.
-`fit --check` fits logical effort g and parasitic delay p against the FO4 inverter's tau and
-holds their predictions at fanouts 2, 6 and 9 to ngspice (reports/effort_LIB.md); `make check`
-runs it for both libraries. A zero
+`fit --check` fits logical effort g, parasitic delay p and the input edge's slope s against the
+FO4 inverter's tau and edge, and holds their predictions at fanouts 2, 6 and 9 and at fanout 4
+behind lead fanouts 2 and 6 to ngspice (reports/effort_LIB.md); `make check` runs it for both
+libraries. A zero
 `--slew` is an ideal step. Every command that takes a temperature says so when it lies
 outside -40 to 125 C and is extrapolated.
 `sim`, `lib`, `verify` and `fit` extract missing netlists and sweep missing tables on demand, and say

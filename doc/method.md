@@ -267,32 +267,85 @@ non-zero on a miss:
 
 ## Logical effort
 
-`skreff fit hd,hdll --check` fits tau, g and p at the three tt temperatures and proves them
+`skreff fit hd,hdll --check` fits tau, g, p and s at the three tt temperatures and proves them
 against ngspice; it writes reports/effort_LIB.md and build/fit/LIB/effort_CORNER.csv. Each chain
 holds two lead stages, the stage under test and its load, every stage the same cell with its side
 inputs tied to the state that is slowest at the middle kit slew and four times the pin's
 capacitance. The stage under test drives h copies of the cell on the same pin; each lead stage
-drives the next stage and h - 1 pin capacitances, lumped, so that the stage under test sees the
-edge of a stage of its own kind at the same fanout. The chain's input is a 100 ps ramp.
+drives the next stage and k - 1 pin capacitances, lumped. In an own-kind chain k = h, so that the
+stage under test sees the edge of a stage of its own kind at the same fanout; a chain whose k
+differs from h moves the edge and leaves the load alone. The chain's input is a 100 ps ramp.
 
 | figure | how |
 |---|---|
-| delay | the stage under test, from its input's to its output's delay threshold, per output edge, on our solver |
-| g and p (section 4.4.3, eqs 4.14 and 4.15) | least squares of d = a + b·h over h = 1, 3, 4 and 5 per output edge; g = b/tau, p = a/tau, and their means over the two edges |
-| tau | the mean of inv_1's two slopes, so that inv_1's mean g is 1; p of inv_1 is its mean intercept over tau |
-| FO4 delay | inv_1's chain at h = 4, the mean of both edges |
+| delay and input edge | the stage under test, from its input's to its output's delay threshold, and the 20-80% time t_in of its input, per output edge, on our solver |
+| t_ref | t_in of inv_1's own-kind chain at h = 4, the FO4 chain, one for a rising and one for a falling input |
+| g, p and s (section 4.4.3, eqs 4.14 and 4.15, with the edge as a variable) | least squares of d = a + b·h + s·(t_in - t_ref) per output edge over the own-kind chains at h = 1, 4, 7 and 10 and the chains at h = 4 with k = 1 and 10; g = b/tau and p = a/tau are the figures at t_ref, with their means over the two edges; s is in ps of delay per ps of edge |
+| tau | the mean of inv_1's two b, so that inv_1's mean g is 1; p of inv_1 is its mean a over tau |
+| FO4 delay | inv_1's own-kind chain at h = 4, the mean of both edges |
+
+The chapter's line d = tau·(g·h + p), fitted over own-kind chains, folds the input edge into g
+and p, because an FO-h chain's edge slows with h. Fitted at h = 1, 3, 4 and 5 it bent past the
+bound at h = 9 on hd nor3_1 C, and a slope term cannot mend that while the edge at the predicted
+h comes from a line over the same fanouts (design review 55). The fit therefore spans the
+predicted fanouts and takes the measured edge as a variable, with chains at h = 4 whose lead
+fanouts move the edge alone. It refuses chains whose fanout and edge correlate past 0.95, since
+there s is not told apart from g, and a missing or non-finite delay or edge. With the edge held
+at t_ref, b is the delay per fanout at a fixed edge, so tau and p differ from the chapter's line
+over own-kind chains while FO4 = tau·(4 + p) stays: at tt_027C_1v80 hd's tau is 13.348 ps and
+p of inv_1 1.859 against 17.556 ps and 0.482 from the line (reports/effort_hd.md, 2026-12-20,
+and the run of 821d245 before it). Taper and compare read tau and p from the CSV files.
 
 The gate holds the chapter's average delay (eq 4.9): for every input pin of the six cells and
-every temperature, tau·(g·h + p) from the mean g and p must hold the mean of ngspice's rising
-and falling delays on the same chains at h = 2, 6 and 9 within 5% or 2 ps. Because that
-prediction does not depend on tau, tau is held to ngspice on its own: inv_1's chain slope
-(d9 - d2)/7 from the solver against ngspice within 5%, with the FO4 delay within 5% or 2 ps.
-ngspice runs every chain of a library and temperature in one transient of one process
-(decks/effort_chain.sp). The per-edge lines' predictions are reported beside the gate as a score:
-in these chains one edge's delay bends up with h and the other's down, so a straight line per
-edge misses at h = 9 by more than its mean does. A pin that misses stands on signoff/pending as
-skreff:effort:LIB/CELL/PIN with its error, and its g and p are left out of the report and the
-CSV file. The run fails on a miss that is not listed and on a listed pin that holds.
+every temperature, tau·(g·h + p) + s·(t_in - t_ref) from the mean g, p and s must hold the mean
+of ngspice's rising and falling delays within 5% or 2 ps where nothing was fitted, at h = 2, 6
+and 9 with the chain's own edge and at h = 4 with k = 2 and 6. t_in is the edge that the
+solver's chain measures at the stage's input; ngspice's own edge stands beside it in the report.
+Because that prediction does not depend on tau, tau is held to ngspice on its own: inv_1's chain
+slope (d9 - d2)/7 from the solver against ngspice within 5%, with the FO4 delay within 5% or
+2 ps. s has a second source at tt_027C_1v80: ngspice runs one inv_1 stage driving four copies of
+inv_1 behind straight ramps of t_ref and 2·t_ref, and the difference of its delays over t_ref
+must hold inv_1's fitted s within 10% on each edge. The per-edge predictions, a plain line over
+h = 1, 4, 7 and 10 and the chapter's line over h = 1, 3, 4 and 5 are reported beside the gate at
+the same points, so that the effects of the edge and of the spanning fanouts show per pin. A
+pin that misses stands on signoff/pending as skreff:effort:LIB/CELL/PIN with its error, and its
+g and p are left out of the report and the CSV file. The run fails on a miss that is not listed
+and on a listed pin that holds.
+
+ngspice runs the chains of one cell and output edge in one transient of one process
+(decks/effort_chain.sp), with steps of at most an eighth of the fastest 20-80% edge among the
+cell's chains. A transient steps at every chain's edges, so one deck for a library steps each
+chain at all the others' edges and runs as long as the slowest. Its fixed limit of 10 ps left
+the fastest chains coarsely sampled: `skreff fit hd --check --corner tt_125C_1v80 --cells inv_1`
+(2026-12-20, with the limit edited) gave inv_1's mean delay at h = 2 as 43.875 ps at a 10 ps
+limit in a deck of its own against 43.560, 43.558 and 43.558 ps at 1, 0.5 and 0.2 ps, and the
+library's single deck had given 43.680 ps. At an eighth of the edge every delay of hd at that
+corner lies within 0.13% of the run at 1 ps. Each process spends about 8 s reading the models.
+
+The fit solves 13 chains per pin and output edge where the chapter's line solved 7, and ngspice
+runs 5 where it ran 3. Under `taskset -c 4,5`, one after the other on the same machine on
+2026-12-20, `make fit-check` took 764 s of wall time and 1518 CPU-seconds on this fit against
+765 s and 1409 CPU-seconds on commit 821d245 before it. The same stage took 330 s in the
+clean-clone run of 426d441 in the budget below, on cores 0 and 1, so runs of different days do
+not compare.
+
+Worst mean prediction as a share of 5% or 2 ps, all five checked places of every pin
+(`skreff fit hd --check` and `skreff fit hdll --check` in `make fit-check`, 2026-12-20):
+
+| library | corner | slope-aware | chapter's line at h = 1, 3, 4, 5 | same, at h = 2, 6 and 9 only |
+|---|---|---|---|---|
+| hd | tt_n40C_1v80 | 0.85, inv_1 and inv_4 A at h = 2 | 4.00, nand2_2 A at h = 4, k = 2 | 1.00, nor3_1 C at h = 9 |
+| hd | tt_027C_1v80 | 1.00, inv_1 and inv_4 A at h = 2 | 3.93, nand2_2 A at h = 4, k = 2 | 0.85, nor3_1 C at h = 9 |
+| hd | tt_125C_1v80 | 0.92, inv_1 and inv_4 A at h = 2 | 3.75, nand2_2 A at h = 4, k = 2 | 0.66, nor3_1 C at h = 9 |
+| hdll | tt_n40C_1v80 | 0.70, inv_1 and inv_4 A at h = 2 | 4.30, nand2_2 A at h = 4, k = 2 | 0.59, nor3_1 C at h = 9 |
+| hdll | tt_027C_1v80 | 0.75, nand2_2 A at h = 2 | 4.17, nand2_2 A at h = 4, k = 2 | 0.64, nor3_1 C at h = 9 |
+| hdll | tt_125C_1v80 | 0.86, nand2_2 A at h = 2 | 3.94, nand2_2 A at h = 4, k = 2 | 0.85, o21ai_1 A2 at h = 9 |
+
+The slope-aware fit holds every pin of both libraries, and hd nor3_1 C, at 0.84 at worst, has
+left the pending list. Its errors now gather at h = 2 behind the fastest edge, where hd's
+inverters sit at the bound at 27 C (-5.00%), the falling output's prediction 7.4% short. The
+plain lines cannot see an edge that the load does not set, and miss the chains at k = 2 and 6 by
+6.0 to 21.5%.
 
 ## Taper
 
@@ -403,7 +456,7 @@ written capacitance there.
 | edge capacitance | `skreff verify`: at every unseen point, the charge into the pin over its own ramp from the solver against ngspice's integral of the source current | 3% or 0.1 fF |
 | written capacitance | `skreff verify`: capacitance, rise_capacitance and fall_capacitance of every input pin as the merged Liberty writes them; rise and fall must equal capacitance while the slow-swing rule stands, and capacitance must hold ngspice's largest slow rise and largest slow fall over the side states | equal to 1e-9; 3% or 0.1 fF |
 | timed paths | `skreff verify --paths`: OpenSTA (sta/paths.tcl) on the written Liberty against ngspice (decks/path_transient.sp) on the chains of tests/cases/paths, a rising and a falling input edge of 100 ps 20-80% | 10% a path (target 3%); stage errors reported |
-| effort prediction | `skreff fit hd --check` and `hdll`: mean g and p predict ngspice at h = 2, 6 and 9 for every input pin at -40, 27 and 125 C; inv_1's chain slope and FO4 delay against ngspice | 5% or 2 ps; slope 5% |
+| effort prediction | `skreff fit hd --check` and `hdll`: mean g, p and s predict ngspice at h = 2, 6 and 9 and at h = 4 behind lead fanouts 2 and 6 for every input pin at -40, 27 and 125 C; inv_1's chain slope and FO4 delay against ngspice; inv_1's s against one ngspice stage behind ramps of t_ref and 2·t_ref at tt_027C_1v80 | 5% or 2 ps; slope 5%; s 10% |
 | taper chains | `skreff taper --load 600 --check`: inv_1 chains of N = 1 to 7 stages into 600 times inv_1's capacitance, both input edges, solver against ngspice on the same flat netlist (reports/taper.md) | 5% or 2 ps at tt_027C_1v80 |
 | twin margin | `skreff compare --check`: ngspice on both twins' extracted netlists, and on their plain ones, of inv_1 A-Y rise at tt_n40C_1v80 and tt_125C_1v80, 100 ps 20-80% and 10 fF (reports/compare_check.md) | same sign, within one percentage point |
 | kits' margin | tests/compare.rs: inv_1 A-Y fall of both kits' tt_025C_1v80 tables at 100 ps 20-80% and 10 fF, worked from the four surrounding entries and their weights against the lookup that compare uses | 1e-16 s |
