@@ -7,7 +7,7 @@ theirs. Findings 10 to 15 came up while the first cells were built and change th
 findings 16 to 18 are the cases of a second reading of the plan. Findings 19 to 23 are the
 second review's, of the changed plan (fits at three temperatures, per-edge pin capacitance,
 the timed-path gate, the pending rule). Findings 24 and 25 came up when hdll was built, finding 26 with the timed paths,
-findings 27 to 31 with ``skreff fit``, findings 32 to 34 with its effort gate, finding 35 with the last read of the change, findings 36 to 40 with the solver speed work and finding 41 with the automotive corners. Finding 42 is finding 15 of the review of the changed parts (2026-12-20), entered with the work that fixes it, findings 43 and 44 are its findings 16 and 17, entered with ``skreff compare``, and findings 45 and 46 are its findings 18 and 19, entered with ``skreff taper``. Finding 47 came with the source layout in stage folders. Finding 48 is finding 27 of the review of the extracted flavour, the slope-aware fit and the per-edge capacitance (2026-12-20), entered with the band repair of ``skreff compare``, and findings 49 to 51 are its findings 28 to 30, entered with the extracted netlists. Findings 52 to 54 came up while the extracted flavour was built. Finding 55 is finding 26 of the review of the extracted flavour, the slope-aware fit and the per-edge capacitance, entered with the slope-aware fit. The figures of rows 10 to 15
+findings 27 to 31 with ``skreff fit``, findings 32 to 34 with its effort gate, finding 35 with the last read of the change, findings 36 to 40 with the solver speed work and finding 41 with the automotive corners. Finding 42 is finding 15 of the review of the changed parts (2026-12-20), entered with the work that fixes it, findings 43 and 44 are its findings 16 and 17, entered with ``skreff compare``, and findings 45 and 46 are its findings 18 and 19, entered with ``skreff taper``. Finding 47 came with the source layout in stage folders. Finding 48 is finding 27 of the review of the extracted flavour, the slope-aware fit and the per-edge capacitance (2026-12-20), entered with the band repair of ``skreff compare``, and findings 49 to 51 are its findings 28 to 30, entered with the extracted netlists. Findings 52 to 54 came up while the extracted flavour was built. Finding 55 is finding 26 of the review of the extracted flavour, the slope-aware fit and the per-edge capacitance, entered with the slope-aware fit. Finding 56 came up with the short timed paths. The figures of rows 10 to 15
 come from runs at tt_027C_1v80 on 2026-12-19, before each fix; each row names its command.
 Each row names the test or run that covers it. A row whose
 test comes with later work says which part brings it, and that part stands on signoff/pending.
@@ -230,7 +230,7 @@ test comes with later work says which part brings it, and that part stands on si
        out faster, and hdll path_c at ss_n40C_1v44 missed 10% (-12.0%). The Liberty keeps
        the slow-swing figure for both edges, and the rule stands on signoff/pending.
      - ``make verify`` (the edge rule section and the edge capacitance columns of
-       reports/accuracy_LIB_CORNER.md; the edge rule columns of reports/paths_LIB_CORNER.md);
+       reports/accuracy_LIB_CORNER.md; the slow-swing columns of reports/paths_LIB_CORNER.md);
        tests/verify.rs.
    * - 23
      - The 0.7 factor depends on which loads are chosen
@@ -454,13 +454,13 @@ test comes with later work says which part brings it, and that part stands on si
        could never pass.
      - medium
      - verify reads the three attributes of every input pin from the merged Liberty, in its
-       capacitive_load_unit; a missing or unreadable one is an error. While the writer has only
-       the slow-swing rule, rise_capacitance and fall_capacitance must equal capacitance to a
-       relative 1e-9, and the written capacitance must hold ngspice's largest slow rise and,
-       apart, its largest slow fall over the pin's side states within 3% or 0.1 fF. Either miss
-       fails verify. The own-edge charge keeps its own section and bound.
+       capacitive_load_unit; a missing or unreadable one is an error. The written capacitance
+       must hold ngspice's largest slow rise and, apart, its largest slow fall over the pin's
+       side states within 3% or 0.1 fF; rise_capacitance and fall_capacitance must be alike to a
+       relative 1e-9 and hold the mean of ngspice's edge charges (finding 56). Either miss fails
+       verify. The own-edge charge keeps its own section and bound.
      - tests/verify.rs (a written rise unlike fall fails, rise and fall alike but unlike
-       capacitance fails, all three alike pass, a capacitance just past 3% and a small pin just
+       capacitance pass, an edge figure just past 3% of the edge mean fails both ways, a capacitance just past 3% and a small pin just
        past 0.1 fF fail while just inside passes, the largest side state picked in both orders, a
        pin without rise_capacitance and a garbled number fail); tests/liberty.rs; the Written
        capacitance section of reports/accuracy_LIB_CORNER.md (``make verify``).
@@ -652,3 +652,10 @@ test comes with later work says which part brings it, and that part stands on si
        every pin of both libraries within 5% or 2 ps at -40, 27 and 125 C, at worst hd inv_1 and
        inv_4 A at h = 2, tt_027C_1v80 (-5.00%); hd nor3_1 C at 0.84 of the bound and off
        signoff/pending; inv_1's s against ngspice's two ramps within 2.3%; tests/effort.rs.
+   * - 56
+     - Pin capacitance too heavy on short paths
+     - OpenSTA 14.25% slow on hd ss_n40C_1v44 short paths: a switching input draws less than
+       the slow swing.
+     - high
+     - rise and fall capacitance: mean charge over the pin's own edges.
+     - ``skreff verify --paths``, tests/cases/paths/short_*.chain (2026-12-21).

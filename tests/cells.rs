@@ -258,6 +258,28 @@ fn inv_1_pin_capacitance_by_hand() {
 }
 
 #[test]
+fn inv_1_edge_capacitance_is_the_mean_of_its_two_edges_at_the_rule_point() {
+    let build = scratch_dir("cells_edge_cap");
+    let session = session(&build);
+    let (prepared, _) = prepare(&session, "inv_1");
+    let slow = prepared.pin_capacitance("A").unwrap();
+    let (slew, load) = characterise::edge_capacitance_point(&prepared, "A").unwrap();
+    assert!((slew - 0.650743e-9).abs() < 1e-18, "the kit's sixth index slew: {slew:e} s");
+    assert!((load - 4.0 * slow).abs() < 1e-21, "a fanout of four of the pin: {load:e} F");
+
+    let rise = prepared.simulate("A", "Y", Edge::Rise, 0, slew, load).unwrap().input_capacitance;
+    let fall = prepared.simulate("A", "Y", Edge::Fall, 0, slew, load).unwrap().input_capacitance;
+    assert_eq!(characterise::pin_edge_capacitance(&prepared, "A").unwrap(), (rise, fall));
+    let written = characterise::written_edge_capacitance(&prepared, "A").unwrap();
+    assert_eq!(written, (rise + fall) / 2.0);
+    // over a ramp the output has not settled, so each edge draws no more than the slow swing
+    for value in [rise, fall] {
+        assert!(value > 0.7 * slow && value < 1.02 * slow, "{:.4} fF against the slow swing's {:.4} fF", value * 1e15, slow * 1e15);
+    }
+    std::fs::remove_dir_all(&build).unwrap();
+}
+
+#[test]
 fn prepare_without_kit_fails() {
     let build = scratch_dir("cells_nokit");
     let paths = Paths::new(root(), build.clone());

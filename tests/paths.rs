@@ -50,7 +50,24 @@ fn chains_of_the_project_read_and_use_all_six_cells() {
     assert_eq!(cells, ["a21oi_1", "inv_1", "inv_4", "nand2_2", "nor3_1", "o21ai_1"]);
     for chain in &chains {
         let length = chain.instances.iter().filter(|i| i.stage).count();
-        assert!((4..=7).contains(&length), "{}: {length} stages", chain.name);
+        if chain.name.starts_with("short_") {
+            // an inv_1 driver and the cell under test, whose output net carries only cell inputs
+            assert_eq!(length, 2, "{}", chain.name);
+            assert!(chain.load == 0.0 && chain.wires.is_empty(), "{}", chain.name);
+        } else {
+            assert!((4..=7).contains(&length), "{}: {length} stages", chain.name);
+        }
+    }
+    // the short paths of inv_1 A, o21ai_1 B1 and nor3_1 C, each behind both loads
+    for cell in ["inv_1", "o21ai_1", "nor3_1"] {
+        for load in ["fo4", "inv4"] {
+            let name = format!("short_{cell}_{load}");
+            let chain = chains.iter().find(|c| c.name == name).unwrap_or_else(|| panic!("no chain {name}"));
+            assert_eq!(chain.instances[1].cell, cell, "{name}");
+            let loads: Vec<&str> = chain.instances.iter().filter(|i| !i.stage).map(|i| i.cell.as_str()).collect();
+            let expected: &[&str] = if load == "fo4" { &["inv_1"; 4] } else { &["inv_4", "inv_1"] };
+            assert_eq!(loads, expected, "{name}");
+        }
     }
 
     // a fanout of three and an inv_4 into a 50 fF wire

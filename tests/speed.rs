@@ -69,7 +69,17 @@ fn worst_difference(before: &str, after: &str) -> Result<(f64, usize)> {
 
 fn compare_files(before: &Path, after: &Path) -> Result<(f64, usize)> {
     let read = |path: &Path| std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()));
-    worst_difference(&read(before)?, &read(after)?)
+    worst_difference(&without_edge_capacitance(&read(before)?), &without_edge_capacitance(&read(after)?))
+}
+
+/// A cell's text without its rise_capacitance and fall_capacitance lines: the sample was
+/// written with the slow-swing figure on both edges, before the edge rule (doc/method.md,
+/// Liberty), which tests/cells.rs and verify hold instead.
+fn without_edge_capacitance(text: &str) -> String {
+    text.lines()
+        .filter(|line| !line.trim_start().starts_with("rise_capacitance") && !line.trim_start().starts_with("fall_capacitance"))
+        .map(|line| format!("{line}\n"))
+        .collect()
 }
 
 // COMPARISON
@@ -136,6 +146,16 @@ fn comparison_of_a_missing_file_fails() {
     let missing = root().join("tests/cases/speed/no_such_cell.lib");
     let error = compare_files(&root().join(SAMPLE), &missing).unwrap_err();
     assert!(format!("{error:#}").contains("no_such_cell.lib"), "{error:#}");
+}
+
+#[test]
+fn edge_capacitance_lines_are_left_out_of_the_comparison_and_nothing_else() {
+    let text = "pin (\"A\") {\n  capacitance : 2.0;\n  fall_capacitance : 1.8;\n  rise_capacitance : 1.9;\n}\n";
+    assert_eq!(without_edge_capacitance(text), "pin (\"A\") {\n  capacitance : 2.0;\n}\n");
+    let other = text.replace("fall_capacitance : 1.8", "fall_capacitance : 9.9");
+    assert_eq!(worst_difference(&without_edge_capacitance(text), &without_edge_capacitance(&other)).unwrap().0, 0.0);
+    let changed = text.replace("capacitance : 2.0", "capacitance : 2.1");
+    assert!(worst_difference(&without_edge_capacitance(text), &without_edge_capacitance(&changed)).unwrap().0 > LIMIT);
 }
 
 // BEFORE AND AFTER

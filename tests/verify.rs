@@ -221,24 +221,53 @@ fn slow_swing(side_state: usize, rise: f64, fall: f64) -> PinCase {
 #[test]
 fn written_rise_unlike_fall_fails() {
     let swing = slow_swing(1, 4.0471, 4.0013);
-    let check = written_check(&written(4.0467, 4.1467, 4.0467), &[&swing]).unwrap();
+    let check = written_check(&written(4.0467, 4.1467, 4.0467), &[&swing], 4.1467 * 1e-15).unwrap();
     assert!(!check.equal && check.misses());
-    let check = written_check(&written(4.0467, 4.0467, 3.9467), &[&swing]).unwrap();
+    let check = written_check(&written(4.0467, 4.0467, 3.9467), &[&swing], 4.0467 * 1e-15).unwrap();
     assert!(!check.equal && check.misses());
     assert!(check.share < 1.0, "the written capacitance itself holds: {}", check.share);
 }
 
 #[test]
-fn written_rise_and_fall_alike_but_unlike_capacitance_fails() {
+fn written_rise_and_fall_alike_but_unlike_capacitance_pass() {
+    // capacitance is the slow swing, rise and fall the edge mean: they may differ
     let swing = slow_swing(1, 4.0471, 4.0013);
-    let check = written_check(&written(4.0467, 4.1, 4.1), &[&swing]).unwrap();
-    assert!(!check.equal && check.misses());
+    let check = written_check(&written(4.0467, 3.8, 3.8), &[&swing], 3.8 * 1e-15).unwrap();
+    assert!(check.equal && !check.misses(), "{check:?}");
+}
+
+#[test]
+fn written_edge_figure_just_past_three_percent_of_the_edge_mean_fails_both_ways() {
+    let swing = slow_swing(1, 4.0, 4.0);
+    let reference = 3.8 * 1e-15;
+    let inside = written_check(&written(4.0, 3.91, 3.91), &[&swing], reference).unwrap();
+    assert!(inside.edge_share < 1.0 && !inside.misses(), "{inside:?}");
+    let above = written_check(&written(4.0, 3.92, 3.92), &[&swing], reference).unwrap();
+    assert!(above.edge_share > 1.0 && above.misses(), "{above:?}");
+    let below = written_check(&written(4.0, 3.68, 3.68), &[&swing], reference).unwrap();
+    assert!(below.edge_share > 1.0 && below.misses(), "{below:?}");
+    assert_eq!(below.share, below.edge_share.max(below.slow_share));
+}
+
+#[test]
+fn written_edge_figure_of_a_small_pin_holds_a_tenth_of_a_femtofarad() {
+    let swing = slow_swing(1, 1.2, 1.2);
+    assert!(!written_check(&written(1.2, 1.09, 1.09), &[&swing], 1.0 * 1e-15).unwrap().misses());
+    assert!(written_check(&written(1.2, 1.11, 1.11), &[&swing], 1.0 * 1e-15).unwrap().misses());
+}
+
+#[test]
+fn written_check_without_a_positive_edge_mean_fails() {
+    let swing = slow_swing(1, 4.0, 4.0);
+    for reference in [0.0, -4.0e-15, f64::NAN, f64::INFINITY] {
+        assert!(written_check(&written(4.0, 4.0, 4.0), &[&swing], reference).is_err(), "{reference}");
+    }
 }
 
 #[test]
 fn written_three_alike_pass() {
     let swing = slow_swing(1, 4.0471, 4.0013);
-    let check = written_check(&written(4.0467, 4.0467, 4.0467), &[&swing]).unwrap();
+    let check = written_check(&written(4.0467, 4.0467, 4.0467), &[&swing], 4.0467 * 1e-15).unwrap();
     assert!(check.equal && !check.misses(), "{check:?}");
 }
 
@@ -253,18 +282,18 @@ fn written_numbers_are_alike_to_their_tenth_digit() {
 #[test]
 fn written_capacitance_just_past_three_percent_fails_and_just_inside_passes() {
     let swing = slow_swing(1, 4.0, 4.0);
-    let past = written_check(&written(4.125, 4.125, 4.125), &[&swing]).unwrap();
+    let past = written_check(&written(4.125, 4.125, 4.125), &[&swing], 4.125 * 1e-15).unwrap();
     assert!(past.share > 1.0 && past.misses());
-    let inside = written_check(&written(4.115, 4.115, 4.115), &[&swing]).unwrap();
+    let inside = written_check(&written(4.115, 4.115, 4.115), &[&swing], 4.115 * 1e-15).unwrap();
     assert!(inside.share < 1.0 && !inside.misses());
-    let below = written_check(&written(3.875, 3.875, 3.875), &[&swing]).unwrap();
+    let below = written_check(&written(3.875, 3.875, 3.875), &[&swing], 3.875 * 1e-15).unwrap();
     assert!(below.misses());
 }
 
 #[test]
 fn written_capacitance_is_held_to_the_fall_on_its_own() {
     let swing = slow_swing(1, 4.12, 3.99);
-    let check = written_check(&written(4.12, 4.12, 4.12), &[&swing]).unwrap();
+    let check = written_check(&written(4.12, 4.12, 4.12), &[&swing], 4.12 * 1e-15).unwrap();
     assert!(check.share > 1.0 && check.misses(), "{check:?}");
     assert_eq!(check.reference(4.12 * 1e-15), 3.99 * 1e-15);
 }
@@ -272,8 +301,8 @@ fn written_capacitance_is_held_to_the_fall_on_its_own() {
 #[test]
 fn written_capacitance_of_a_small_pin_holds_a_tenth_of_a_femtofarad() {
     let swing = slow_swing(1, 1.0, 1.0);
-    assert!(written_check(&written(1.11, 1.11, 1.11), &[&swing]).unwrap().misses());
-    assert!(!written_check(&written(1.09, 1.09, 1.09), &[&swing]).unwrap().misses());
+    assert!(written_check(&written(1.11, 1.11, 1.11), &[&swing], 1.11 * 1e-15).unwrap().misses());
+    assert!(!written_check(&written(1.09, 1.09, 1.09), &[&swing], 1.09 * 1e-15).unwrap().misses());
 }
 
 #[test]
@@ -281,7 +310,7 @@ fn written_capacitance_takes_the_largest_state_in_both_orders() {
     let first = slow_swing(1, 2.0, 2.3);
     let second = slow_swing(2, 2.2, 2.1);
     for cases in [[&first, &second], [&second, &first]] {
-        let check = written_check(&written(2.25, 2.25, 2.25), &cases).unwrap();
+        let check = written_check(&written(2.25, 2.25, 2.25), &cases, 2.25 * 1e-15).unwrap();
         assert_eq!((check.reference_rise, check.reference_fall), (2.2 * 1e-15, 2.3 * 1e-15));
         assert!((check.share - 0.5).abs() < 1e-6, "{}", check.share);
     }
@@ -289,11 +318,11 @@ fn written_capacitance_takes_the_largest_state_in_both_orders() {
 
 #[test]
 fn written_capacitance_without_ngspice_figures_fails() {
-    assert!(written_check(&written(4.0, 4.0, 4.0), &[]).is_err());
+    assert!(written_check(&written(4.0, 4.0, 4.0), &[], 4.0 * 1e-15).is_err());
     let missing = pin_case(4.0e-15, Some(4.0e-15), None);
-    assert!(written_check(&written(4.0, 4.0, 4.0), &[&missing]).unwrap_err().to_string().contains("no ngspice capacitance"));
+    assert!(written_check(&written(4.0, 4.0, 4.0), &[&missing], 4.0 * 1e-15).unwrap_err().to_string().contains("no ngspice capacitance"));
     let other = PinCase { pin: "A".into(), ..slow_swing(2, 4.0, 4.0) };
-    assert!(written_check(&written(4.0, 4.0, 4.0), &[&other]).is_err());
+    assert!(written_check(&written(4.0, 4.0, 4.0), &[&other], 4.0 * 1e-15).is_err());
 }
 
 const CASE: &str = "tests/cases/verify/written_capacitance.lib";

@@ -504,7 +504,7 @@ pub struct PathCase {
     pub edge: Edge,
     pub stages: Vec<Stage>,
     pub sta: StaPath,
-    /// OpenSTA with the edge rule's rise_capacitance and fall_capacitance
+    /// OpenSTA with the slow-swing capacitance as rise_capacitance and fall_capacitance
     pub sta_rule: StaPath,
     pub ngspice_total: f64,
     pub ngspice_stages: Vec<f64>,
@@ -522,7 +522,7 @@ pub fn report(session: &Session, cases: &[PathCase], times: (f64, f64)) -> Resul
     writeln!(text, "# Timed paths against ngspice: {} at {}\n", session.name(), session.corner.name)?;
     writeln!(
         text,
-        "Made by `skreff verify --paths --lib {}{} --corner {}` on {}. OpenSTA ({}) reads build/lib/{}/{}.lib and the chains of {}; ngspice ({}) runs the same chains on the {} netlists, one process for the corner. The input edge has a 20-80% time of {:.0} ps in both. A path misses when its arrival is more than 10% off ngspice; the design target is 3%. Stage errors are reported, not gated. The written Liberty's rise_capacitance and fall_capacitance are the pins' slow-swing capacitance; the last columns are OpenSTA with the edge rule's values instead (the charge over the pin's own edge at the middle kit slew and middle initial load), which are not written because they fail this gate (signoff/pending).\n",
+        "Made by `skreff verify --paths --lib {}{} --corner {}` on {}. OpenSTA ({}) reads build/lib/{}/{}.lib and the chains of {}; ngspice ({}) runs the same chains on the {} netlists, one process for the corner. The input edge has a 20-80% time of {:.0} ps in both. A path misses when its arrival is more than 10% off ngspice; the design target is 3%. Stage errors are reported, not gated. The written Liberty's rise_capacitance and fall_capacitance are the mean of the charge over the pin's own rising and falling edge (a ramp at the kit's 0.6507 ns index slew, four times the pin's slow-swing capacitance on the cell's output); the last columns are OpenSTA with the slow-swing capacitance on both edges instead, for comparison.\n",
         session.lib.name(),
         verify::flavour_option(session),
         session.corner.name,
@@ -537,7 +537,7 @@ pub fn report(session: &Session, cases: &[PathCase], times: (f64, f64)) -> Resul
     )?;
 
     writeln!(text, "## Paths\n")?;
-    writeln!(text, "| chain | input | stages | OpenSTA ps | ngspice ps | error % | of bound | edge rule, error % |")?;
+    writeln!(text, "| chain | input | stages | OpenSTA ps | ngspice ps | error % | of bound | slow swing, error % |")?;
     writeln!(text, "|---|---|---|---|---|---|---|---|")?;
     let mut shares = Vec::new();
     let mut misses = 0;
@@ -567,7 +567,7 @@ pub fn report(session: &Session, cases: &[PathCase], times: (f64, f64)) -> Resul
     }
 
     writeln!(text, "\n## Stages\n")?;
-    writeln!(text, "| chain | input | stage | cell | arc | OpenSTA ps | ngspice ps | error % | edge rule ps | error % |")?;
+    writeln!(text, "| chain | input | stage | cell | arc | OpenSTA ps | ngspice ps | error % | slow swing ps | error % |")?;
     writeln!(text, "|---|---|---|---|---|---|---|---|---|---|")?;
     let mut stage_errors = Vec::new();
     let mut rule_errors = Vec::new();
@@ -606,10 +606,10 @@ pub fn report(session: &Session, cases: &[PathCase], times: (f64, f64)) -> Resul
     writeln!(text, "| worst path error, % | {:.2} |", worst * BOUND_SHARE * 100.0)?;
     writeln!(text, "| worst stage error, % | {:.2} |", worst_index(&stage_errors).map_or(0.0, |i| stage_errors[i]))?;
     writeln!(text, "| median stage error, % | {:.2} |", median(&stage_errors).unwrap_or(f64::NAN))?;
-    writeln!(text, "| worst stage error with the edge rule, % | {:.2} |", worst_index(&rule_errors).map_or(0.0, |i| rule_errors[i]))?;
-    writeln!(text, "| median stage error with the edge rule, % | {:.2} |", median(&rule_errors).unwrap_or(f64::NAN))?;
+    writeln!(text, "| worst stage error with the slow swing, % | {:.2} |", worst_index(&rule_errors).map_or(0.0, |i| rule_errors[i]))?;
+    writeln!(text, "| median stage error with the slow swing, % | {:.2} |", median(&rule_errors).unwrap_or(f64::NAN))?;
     let rule_shares: Vec<f64> = cases.iter().map(|c| path_error(c.sta_rule.arrival, c.ngspice_total)).collect();
-    writeln!(text, "| worst path error with the edge rule, % | {:.2} |", worst_index(&rule_shares).map_or(0.0, |i| rule_shares[i]) * BOUND_SHARE * 100.0)?;
+    writeln!(text, "| worst path error with the slow swing, % | {:.2} |", worst_index(&rule_shares).map_or(0.0, |i| rule_shares[i]) * BOUND_SHARE * 100.0)?;
     writeln!(text, "| OpenSTA wall time, s (both runs) | {:.1} |", times.0)?;
     writeln!(text, "| ngspice wall time, s (one model load included) | {:.1} |", times.1)?;
     Ok(Outcome { text, worst, misses })
@@ -654,24 +654,20 @@ pub fn run(session: &Session, liberty_path: &Path, reports: &Path, say: &mut dyn
         fs::write(&path, verilog(chain, session.lib.prefix()))?;
         jobs.push((chain.clone(), path, slew_ns));
     }
+    // the slow-swing figure on both edges, for comparison
     let mut rule = BTreeMap::new();
     for (_, cell) in &prepared {
-        let max_loads = cell
-            .outputs
-            .iter()
-            .map(|output| Ok((output.clone(), crate::solver::characterise::max_capacitance(cell, output)? * 1e12)))
-            .collect::<Result<Vec<_>>>()?;
         for pin in &cell.inputs {
-            let (rise, fall) = crate::solver::characterise::pin_edge_capacitance(cell, pin, &max_loads)?;
-            rule.insert((cell.cell.name.clone(), pin.clone()), (rise * 1e12, fall * 1e12));
+            let capacitance = cell.pin_capacitance(pin)? * 1e12;
+            rule.insert((cell.cell.name.clone(), pin.clone()), (capacitance, capacitance));
         }
     }
-    let rule_path = folder.join("edge_rule.lib");
+    let rule_path = folder.join("slow_swing.lib");
     fs::write(&rule_path, edge_capacitance_liberty(&liberty_text, &rule)?)?;
     let started = Instant::now();
     let liberty_abs = fs::canonicalize(liberty_path)?;
     let sta_blocks_new = sta_blocks(&run_sta(&folder, root, &liberty_abs, &jobs, "sta")?)?;
-    let sta_blocks_rule = sta_blocks(&run_sta(&folder, root, &rule_path, &jobs, "sta_edge_rule")?)?;
+    let sta_blocks_rule = sta_blocks(&run_sta(&folder, root, &rule_path, &jobs, "sta_slow_swing")?)?;
     let sta_wall = started.elapsed().as_secs_f64();
 
     let mut cases = Vec::new();
@@ -680,9 +676,9 @@ pub fn run(session: &Session, liberty_path: &Path, reports: &Path, say: &mut dyn
         for edge in [Edge::Rise, Edge::Fall] {
             let key = (chain.name.clone(), edge.name().to_string());
             let block = sta_blocks_new.get(&key).with_context(|| format!("OpenSTA gave no report for {} {}", chain.name, edge.name()))?;
-            let block_rule = sta_blocks_rule.get(&key).with_context(|| format!("OpenSTA gave no edge-rule report for {} {}", chain.name, edge.name()))?;
+            let block_rule = sta_blocks_rule.get(&key).with_context(|| format!("OpenSTA gave no slow-swing report for {} {}", chain.name, edge.name()))?;
             let sta = parse_sta_path(block, stages, 1e-9).with_context(|| format!("{} {}", chain.name, edge.name()))?;
-            let sta_rule = parse_sta_path(block_rule, stages, 1e-9).with_context(|| format!("{} {} (edge rule)", chain.name, edge.name()))?;
+            let sta_rule = parse_sta_path(block_rule, stages, 1e-9).with_context(|| format!("{} {} (slow swing)", chain.name, edge.name()))?;
             runs.push((index, edge, 3.0 * sta.arrival + 500e-12));
             cases.push(PathCase {
                 chain: chain.name.clone(),

@@ -167,15 +167,22 @@ pub struct WrittenPin {
     pub fall: f64,
 }
 
-/// A written pin against ngspice's slow swing.
+/// A written pin against ngspice: capacitance against the slow swing, rise_capacitance and
+/// fall_capacitance against the mean charge over the pin's own rising and falling edge.
 #[derive(Clone, Debug, PartialEq)]
 pub struct WrittenCheck {
-    /// largest over the pin's side states
+    /// slow swing, largest over the pin's side states
     pub reference_rise: f64,
     pub reference_fall: f64,
-    /// worse edge, share of 3% or 0.1 fF
+    /// mean of ngspice's largest rising-edge and largest falling-edge charge at the rule's point
+    pub reference_edge: f64,
+    /// capacitance against the worse slow-swing edge, share of 3% or 0.1 fF
+    pub slow_share: f64,
+    /// the worse of rise_capacitance and fall_capacitance against reference_edge
+    pub edge_share: f64,
+    /// the larger of the two shares
     pub share: f64,
-    /// rise_capacitance and fall_capacitance equal capacitance
+    /// rise_capacitance and fall_capacitance are written alike
     pub equal: bool,
 }
 
@@ -184,7 +191,7 @@ impl WrittenCheck {
         !self.equal || self.share > 1.0
     }
 
-    /// ngspice's figure of the edge that sets the share.
+    /// ngspice's slow-swing figure of the edge that sets the capacitance's share.
     pub fn reference(&self, capacitance: f64) -> f64 {
         if capacitance_error(capacitance, self.reference_rise) >= capacitance_error(capacitance, self.reference_fall) {
             self.reference_rise
@@ -225,12 +232,15 @@ pub fn read_written_pin(text: &str, origin: &str, farads: f64, cell: &str, pin: 
 }
 
 /// The written capacitance of a pin against ngspice's largest slow rise over its side states
-/// and, separately, its largest slow fall. The writer has only the slow-swing rule, so
-/// rise_capacitance and fall_capacitance must also equal capacitance as written.
-pub fn written_check(written: &WrittenPin, cases: &[&PinCase]) -> Result<WrittenCheck> {
+/// and, separately, its largest slow fall; its rise_capacitance and fall_capacitance, which
+/// the writer makes alike, against `edge_reference`, ngspice's mean edge charge (farads).
+pub fn written_check(written: &WrittenPin, cases: &[&PinCase], edge_reference: f64) -> Result<WrittenCheck> {
     let name = format!("{} {}", written.cell, written.pin);
     if cases.is_empty() {
         bail!("{name}: no side state to hold the written capacitance to");
+    }
+    if !(edge_reference.is_finite() && edge_reference > 0.0) {
+        bail!("{name}: ngspice's edge charge {edge_reference:e} F is not a positive capacitance");
     }
     let mut rises = Vec::new();
     let mut falls = Vec::new();
@@ -246,9 +256,10 @@ pub fn written_check(written: &WrittenPin, cases: &[&PinCase]) -> Result<Written
     }
 
     let (reference_rise, reference_fall) = (largest(&rises), largest(&falls));
-    let share = capacitance_error(written.capacitance, reference_rise).max(capacitance_error(written.capacitance, reference_fall));
-    let equal = same_written(written.rise, written.capacitance) && same_written(written.fall, written.capacitance);
-    Ok(WrittenCheck { reference_rise, reference_fall, share, equal })
+    let slow_share = capacitance_error(written.capacitance, reference_rise).max(capacitance_error(written.capacitance, reference_fall));
+    let edge_share = capacitance_error(written.rise, edge_reference).max(capacitance_error(written.fall, edge_reference));
+    let equal = same_written(written.rise, written.fall);
+    Ok(WrittenCheck { reference_rise, reference_fall, reference_edge: edge_reference, slow_share, edge_share, share: slow_share.max(edge_share), equal })
 }
 
 // NGSPICE DECK
@@ -589,9 +600,8 @@ pub fn run(session: &Session, cells: &[String], points: usize, seed: u64, libert
     // the rise_capacitance and fall_capacitance point of every pin, output and side state
     for cell in &prepared {
         for output in &cell.outputs {
-            let max_load_pf = crate::solver::characterise::max_capacitance(cell, output)? * 1e12;
-            let (slew, load) = crate::solver::characterise::edge_capacitance_point(max_load_pf);
             for pin in &cell.inputs {
+                let (slew, load) = crate::solver::characterise::edge_capacitance_point(cell, pin)?;
                 for state in cell.side_states(pin, output)? {
                     for edge in [Edge::Rise, Edge::Fall] {
                         cases.push(Case::new(cell, pin, output, edge, state, slew, load, true));
@@ -789,6 +799,12 @@ pub fn report(session: &Session, all_cases: &[Case], pin_cases: &[PinCase], writ
         )?;
     }
 
+    // the rule's points, by pin and input edge
+    let mut rules: BTreeMap<(String, String, Edge), Vec<&Case>> = BTreeMap::new();
+    for case in all_cases.iter().filter(|c| c.rule) {
+        rules.entry((case.cell.clone(), case.pin.clone(), case.input_edge)).or_default().push(case);
+    }
+
     // written capacitance
     writeln!(text, "\n## Written capacitance\n")?;
     if grid_only {
@@ -802,18 +818,23 @@ pub fn report(session: &Session, all_cases: &[Case], pin_cases: &[PinCase], writ
     }
     writeln!(
         text,
-        "These are the capacitance, rise_capacitance and fall_capacitance of each input pin as {} writes them, read in its capacitive_load_unit. The writer has only the slow-swing rule, so rise_capacitance and fall_capacitance must equal capacitance to a relative {:.0e}. The written capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall. The error is that of the worse edge.\n",
+        "These are the capacitance, rise_capacitance and fall_capacitance of each input pin as {} writes them, read in its capacitive_load_unit. capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall (the error is that of the worse edge). The writer gives rise_capacitance and fall_capacitance one figure, alike to a relative {:.0e}: the mean of the charge over the pin's own rising and falling edge at the rule's point (next section). Each must be within 3% or 0.1 fF of the same mean of ngspice's charges. A pin's share is the larger of the two.\n",
         liberty_path.display(),
         WRITTEN_SAME
     )?;
-    writeln!(text, "| cell | pin | capacitance fF | rise fF | fall fF | ngspice rise fF | ngspice fall fF | error % | of bound |")?;
-    writeln!(text, "|---|---|---|---|---|---|---|---|---|")?;
+    writeln!(text, "| cell | pin | capacitance fF | ngspice slow rise fF | ngspice slow fall fF | error % | rise fF | fall fF | ngspice edge mean fF | error % | of bound |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|")?;
     let mut written_shares = Vec::new();
     let mut unequal = Vec::new();
     let mut written_misses = 0;
     for pin in written {
         let cases: Vec<&PinCase> = pin_cases.iter().filter(|c| c.cell == pin.cell && c.pin == pin.pin).collect();
-        let check = written_check(pin, &cases)?;
+        let reference_of = |edge: Edge| -> Result<f64> {
+            let group = rules.get(&(pin.cell.clone(), pin.pin.clone(), edge)).with_context(|| format!("{} {}: no {} case at the rule's point", pin.cell, pin.pin, edge.name()))?;
+            Ok(edge_rule(group)?.1)
+        };
+        let edge_reference = crate::solver::characterise::edge_mean(reference_of(Edge::Rise)?, reference_of(Edge::Fall)?);
+        let check = written_check(pin, &cases, edge_reference)?;
         written_shares.push(check.share);
         if check.misses() {
             written_misses += 1;
@@ -822,35 +843,37 @@ pub fn report(session: &Session, all_cases: &[Case], pin_cases: &[PinCase], writ
             unequal.push(pin);
         }
         let reference = check.reference(pin.capacitance);
+        let worse_edge = if (pin.rise - edge_reference).abs() >= (pin.fall - edge_reference).abs() { pin.rise } else { pin.fall };
         let mark = match (check.share > 1.0, check.equal) {
-            (_, false) => " MISS, rise or fall differs",
+            (_, false) => " MISS, rise and fall differ",
             (true, true) => " MISS",
             (false, true) => "",
         };
         writeln!(
             text,
-            "| {} | {} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} | {:+.2} | {:.2}{} |",
+            "| {} | {} | {:.4} | {:.4} | {:.4} | {:+.2} | {:.4} | {:.4} | {:.4} | {:+.2} | {:.2}{} |",
             pin.cell.trim_start_matches(prefix),
             pin.pin,
             pin.capacitance * 1e15,
-            pin.rise * 1e15,
-            pin.fall * 1e15,
             check.reference_rise * 1e15,
             check.reference_fall * 1e15,
             (pin.capacitance - reference) / reference * 100.0,
+            pin.rise * 1e15,
+            pin.fall * 1e15,
+            edge_reference * 1e15,
+            (worse_edge - edge_reference) / edge_reference * 100.0,
             check.share,
             mark
         )?;
     }
     if !unequal.is_empty() {
-        writeln!(text, "\nPins whose rise_capacitance or fall_capacitance differs from capacitance, in fF:\n")?;
+        writeln!(text, "\nPins whose rise_capacitance and fall_capacitance differ, in fF:\n")?;
         for pin in &unequal {
             writeln!(
                 text,
-                "- {} {}: capacitance {}, rise_capacitance {}, fall_capacitance {}",
+                "- {} {}: rise_capacitance {}, fall_capacitance {}",
                 pin.cell.trim_start_matches(prefix),
                 pin.pin,
-                liberty::number(pin.capacitance * 1e15),
                 liberty::number(pin.rise * 1e15),
                 liberty::number(pin.fall * 1e15)
             )?;
@@ -861,14 +884,12 @@ pub fn report(session: &Session, all_cases: &[Case], pin_cases: &[PinCase], writ
     writeln!(text, "\n## Edge rule for rise_capacitance and fall_capacitance\n")?;
     writeln!(
         text,
-        "The rule takes the charge into the pin over its own edge while the cell switches, over the swing, at the middle kit slew and the middle of the output's initial loads, the largest over side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty does not carry these figures yet, because with them OpenSTA misses the timed-path gate (signoff/pending, skreff:liberty:edge_capacitance); its rise_capacitance and fall_capacitance are the slow-swing figure above.\n"
+        "The rule takes the charge into the pin over its own edge while the cell switches, over the swing: a ramp at the kit's index slew of {:.4} ns on the pin and {} times the pin's slow-swing capacitance on the cell's output, the largest over outputs and side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty's rise_capacitance and fall_capacitance are the mean of the rising and the falling figure.\n",
+        crate::solver::characterise::EDGE_CAPACITANCE_SLEW,
+        crate::solver::characterise::EDGE_CAPACITANCE_FANOUT
     )?;
     writeln!(text, "| cell | pin | edge | slew ps | load fF | states | solver fF | ngspice fF | error % | of bound |")?;
     writeln!(text, "|---|---|---|---|---|---|---|---|---|---|")?;
-    let mut rules: BTreeMap<(String, String, Edge), Vec<&Case>> = BTreeMap::new();
-    for case in all_cases.iter().filter(|c| c.rule) {
-        rules.entry((case.cell.clone(), case.pin.clone(), case.input_edge)).or_default().push(case);
-    }
     for ((cell, pin, edge), group) in &rules {
         let (liberty, reference, share) = edge_rule(group)?;
         pin_shares.push(share);
@@ -1019,7 +1040,7 @@ pub fn report(session: &Session, all_cases: &[Case], pin_cases: &[PinCase], writ
     writeln!(text, "| worst pin capacitance error, share of the bound | {pin_worst:.3} |")?;
     writeln!(text, "| written pins | {} |", written.len())?;
     writeln!(text, "| written pins whose rise_capacitance or fall_capacitance differs from capacitance | {} |", unequal.len())?;
-    writeln!(text, "| written capacitances missing 3% or 0.1 fF of the slow swing | {} |", written_shares.iter().filter(|&&s| s > 1.0).count())?;
+    writeln!(text, "| written pins missing 3% or 0.1 fF of ngspice (slow swing or edge mean) | {} |", written_shares.iter().filter(|&&s| s > 1.0).count())?;
     writeln!(text, "| worst written capacitance error, share of the bound | {written_worst:.3} |")?;
     writeln!(text, "| median solver time per point, ms | {:.2} |", median(&solver_times).unwrap_or(f64::NAN))?;
     writeln!(text, "| median ngspice analysis time per point, ms | {:.2} |", median(&ngspice_times).unwrap_or(f64::NAN))?;

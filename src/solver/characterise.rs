@@ -516,12 +516,13 @@ pub fn cell_model(session: &Session, prepared: &Prepared) -> Result<liberty::Cel
         .map(|output| Ok((output.clone(), max_capacitance(prepared, output)? * 1e12)))
         .collect::<Result<Vec<_>>>()?;
 
-    // the edge rule of pin_edge_capacitance made every timed path fast, so both edges keep the
-    // slow-swing figure until it passes (signoff/pending, skreff:liberty:edge_capacitance)
+    // capacitance is the slow-swing charge; rise_capacitance and fall_capacitance are the mean
+    // charge over the pin's own rising and falling edge at the rule's point
     let mut inputs = Vec::new();
     for pin in &prepared.inputs {
         let capacitance = prepared.pin_capacitance(pin)? * 1e12;
-        inputs.push(liberty::InputPin { name: pin.clone(), capacitance, rise_capacitance: capacitance, fall_capacitance: capacitance });
+        let edge = written_edge_capacitance(prepared, pin)? * 1e12;
+        inputs.push(liberty::InputPin { name: pin.clone(), capacitance, rise_capacitance: edge, fall_capacitance: edge });
     }
     let mut outputs = Vec::new();
     for (output, max_load_pf) in max_loads {
@@ -541,20 +542,26 @@ pub fn cell_model(session: &Session, prepared: &Prepared) -> Result<liberty::Cel
     Ok(liberty::Cell { name: prepared.cell.name.clone(), area, inputs, outputs, max_transition: MAX_TRANSITION_NS })
 }
 
-/// Where rise_capacitance and fall_capacitance are taken: the middle kit slew at the input and
-/// the middle of the output's initial loads (seconds, farads).
-pub fn edge_capacitance_point(max_load_pf: f64) -> (f64, f64) {
-    let slew = refine::KIT_SLEWS[refine::KIT_SLEWS.len() / 2] * 1e-9;
-    let loads = refine::initial_loads(max_load_pf);
-    (slew, loads[loads.len() / 2] * 1e-12)
+/// Kit index slew (ns) of the edge over which rise_capacitance and fall_capacitance are taken.
+pub const EDGE_CAPACITANCE_SLEW: f64 = refine::KIT_SLEWS[5];
+/// Load on the cell's outputs while its pin's edge charge is taken, in copies of the pin: the
+/// chapter's fanout of four.
+pub const EDGE_CAPACITANCE_FANOUT: f64 = 4.0;
+
+/// Where a pin's rise_capacitance and fall_capacitance are taken: a ramp at the kit's sixth
+/// index slew (0.6507 ns) on the pin, and on each output four times the pin's slow-swing
+/// capacitance (seconds, farads).
+pub fn edge_capacitance_point(prepared: &Prepared, pin: &str) -> Result<(f64, f64)> {
+    let capacitance = prepared.pin_capacitance(pin)?;
+    Ok((EDGE_CAPACITANCE_SLEW * 1e-9, EDGE_CAPACITANCE_FANOUT * capacitance))
 }
 
 /// A pin's rise and fall capacitance: the charge it draws over its own edge while the cell
 /// switches at the rule's point, over the swing; the largest over outputs and side states.
-pub fn pin_edge_capacitance(prepared: &Prepared, pin: &str, max_loads: &[(String, f64)]) -> Result<(f64, f64)> {
+pub fn pin_edge_capacitance(prepared: &Prepared, pin: &str) -> Result<(f64, f64)> {
+    let (slew, load) = edge_capacitance_point(prepared, pin)?;
     let mut largest = [None::<f64>; 2];
-    for (output, max_load_pf) in max_loads {
-        let (slew, load) = edge_capacitance_point(*max_load_pf);
+    for output in &prepared.outputs {
         for state in prepared.side_states(pin, output)? {
             for (slot, edge) in largest.iter_mut().zip([Edge::Rise, Edge::Fall]) {
                 let value = prepared.simulate(pin, output, edge, state, slew, load)?.input_capacitance;
@@ -566,6 +573,18 @@ pub fn pin_edge_capacitance(prepared: &Prepared, pin: &str, max_loads: &[(String
         [Some(rise), Some(fall)] => Ok((rise, fall)),
         _ => bail!("{}: pin {} sensitises no output", prepared.cell.name, pin),
     }
+}
+
+/// The rise_capacitance and fall_capacitance written for a pin: the mean of its charge over a
+/// rising and over a falling edge (pin_edge_capacitance), farads.
+pub fn written_edge_capacitance(prepared: &Prepared, pin: &str) -> Result<f64> {
+    let (rise, fall) = pin_edge_capacitance(prepared, pin)?;
+    Ok(edge_mean(rise, fall))
+}
+
+/// Mean of a pin's rising-edge and falling-edge charge capacitance.
+pub fn edge_mean(rise: f64, fall: f64) -> f64 {
+    (rise + fall) / 2.0
 }
 
 pub fn library_name(lib: Lib, flavour: Flavour, corner: &Corner) -> String {

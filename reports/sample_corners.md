@@ -73,25 +73,29 @@ Six runs shared an 8-core machine, three at a time.
 
 ## Timed paths
 
-OpenSTA on the written Liberty against ngspice on four chains of 4 to 7 stages (a rising and
-a falling input edge each), every library and corner. The bound is 10% a path, the target 3%.
+OpenSTA on the written Liberty against ngspice on the chains of tests/cases/paths: four chains
+of 4 to 7 stages and six two-stage short paths (inv_1 into inv_1 A, o21ai_1 B1 or nor3_1 C,
+loaded by four inv_1 inputs with unloaded outputs or by one inv_4 that drives one inv_1), a
+rising and a falling input edge each, every library and corner. The bound is 10% a path, the
+target 3%. Figures from `skreff verify --paths --lib LIB --corner CORNER` on 2026-12-21; the
+last column is OpenSTA with the slow-swing capacitance on both edges, as the Liberty wrote it
+until then.
 
-| library | corner | worst path error | paths past 3% | worst stage error | worst path with the edge rule |
-|---|---|---|---|---|---|
-| hd | tt_027C_1v80 | -2.35% | 0 of 8 | 12.8% | -5.73% |
-| hd | ss_n40C_1v44 | -3.93% | 1 of 8 | 24.2% | -9.27% |
-| hd | ff_100C_1v95 | +2.20% | 0 of 8 | 20.1% | -3.43% |
-| hdll | tt_027C_1v80 | -2.84% | 0 of 8 | 13.1% | -7.50% |
-| hdll | ss_n40C_1v44 | -5.61% | 2 of 8 | 26.4% | -11.97% |
-| hdll | ff_100C_1v95 | +1.94% | 0 of 8 | 18.1% | -5.46% |
+| library | corner | worst path error | paths past 3% | worst stage error | median stage error | worst path with the slow swing |
+|---|---|---|---|---|---|---|
+| hd | tt_027C_1v80 | +8.24% | 10 of 20 | 13.07% | 3.80% | +8.47% |
+| hd | ss_n40C_1v44 | +9.39% | 10 of 20 | 27.42% | 3.16% | +14.25% |
+| hd | ff_100C_1v95 | +7.87% | 7 of 20 | 20.06% | 5.05% | +7.93% |
+| hdll | tt_027C_1v80 | +7.68% | 9 of 20 | 14.78% | 4.06% | +8.72% |
+| hdll | ss_n40C_1v44 | -9.96% | 11 of 20 | 30.26% | 3.57% | +10.07% |
+| hdll | ff_100C_1v95 | +7.88% | 8 of 20 | 17.74% | 4.59% | +8.20% |
 
 Stage errors are far larger than path errors and of both signs. A stage's table is made with
 a straight ramp at its input, and inside a chain the input is the previous stage's curved
-waveform, so a stage can be 10 to 26% off while the path stays within 6%. The worst stage
-is hdll inv_4 driven by a21oi_1's falling output at ss_n40C_1v44 (path_c, -26%). The edge
-rule's rise_capacitance and fall_capacitance bring an inv_1 driving nand2_2 from 11.6% to
-4.8% slow at tt, but make every path faster on average (1.5 to 5.6%) and hdll path_c at ss
-misses with them, so they are not written (signoff/pending).
+waveform. The worst stage is hdll inv_4 driven by a21oi_1's falling output at ss_n40C_1v44
+(path_c, -30%). rise_capacitance and fall_capacitance are the mean charge over the pin's own
+rising and falling edge (doc/method.md, Liberty); with the slow-swing figure instead, hd misses
+on six short paths at ss_n40C_1v44.
 
 ## hdll against a dedicated deck
 
