@@ -51,9 +51,12 @@ fn chains_of_the_project_read_and_use_all_six_cells() {
     for chain in &chains {
         let length = chain.instances.iter().filter(|i| i.stage).count();
         if chain.name.starts_with("short_") {
-            // an inv_1 driver and the cell under test, whose output net carries only cell inputs
+            // an inv_1 driver and the cell under test, whose output net carries cell inputs
+            // and, in short_inv_1_mixed alone, 3 fF beside them
             assert_eq!(length, 2, "{}", chain.name);
-            assert!(chain.load == 0.0 && chain.wires.is_empty(), "{}", chain.name);
+            assert!(chain.wires.is_empty(), "{}", chain.name);
+            let expected = if chain.name == "short_inv_1_mixed" { 3e-15 } else { 0.0 };
+            assert!((chain.load - expected).abs() < 1e-21, "{}: {:e} F", chain.name, chain.load);
         } else {
             assert!((4..=7).contains(&length), "{}: {length} stages", chain.name);
         }

@@ -231,19 +231,25 @@ capacitance attribute. OpenSTA reads the per-edge attributes, so they set every 
 
 The rule holds every timed path within 10% at the three sample corners of both libraries, at
 worst hdll ss_n40C_1v44 path_c with a falling input (-9.96%) and hd ss_n40C_1v44
-short_inv_1_fo4 with a rising one (+9.39%); with the slow-swing figure on both edges hd
-ss_n40C_1v44 misses on six short paths (at worst +14.25%) and hdll on one (+10.07%), and with
-the rising and the falling charge written each on its own edge hd ss_n40C_1v44 misses at
-+13.23% (`skreff verify --paths` for each library at each sample corner, 2026-12-21; the
-reports give the slow-swing figure beside each path). The median stage error at ss_n40C_1v44
-falls from 3.98% to 3.16% in hd and from 4.74% to 3.57% in hdll. The short paths want a
-lighter pin, the chains want a heavier one: at ss_n40C_1v44 NLDM's straight ramps leave some
-stages of the chains 12 to 30% fast (hdll path_c's inv_4 after a21oi_1's falling output,
--30.26%), and a heavier pin made up for it. The slew, the fanout and the mean were chosen
-among 18 candidate rules by this gate itself, so its chains are not unseen for the choice, and
-no candidate left more than a quarter of a point of the 10% at both ss_n40C_1v44 libraries. A rise and fall figure of their own per edge stands on
-signoff/pending (skreff:liberty:edge_capacitance). The header
-copies units, thresholds and derate from the kit's tt_025C_1v80 Liberty and writes the
+short_inv_1_fo4 with a rising one (+9.39%). With the slow-swing figure on both edges hd
+ss_n40C_1v44 misses on six short paths (at worst +14.25%) and hdll on one (+10.07%); the
+reports give that figure beside each path. The median stage error at ss_n40C_1v44 falls from
+3.94% to 3.10% in hd and from 4.74% to 3.14% in hdll. (`make verify`, `skreff verify --paths`
+for each library at each sample corner, 2026-12-21.)
+
+The short paths want a lighter pin, the chains want a heavier one: at ss_n40C_1v44 NLDM's
+straight ramps leave some stages of the chains 12 to 30% fast (hdll path_c's inv_4 after
+a21oi_1's falling output, -30.26%), and a heavier pin made up for it. The slew, the fanout and
+the mean were chosen among 18 candidate rules by this gate itself, so its chains are not unseen
+for the choice: Liberty built by `skreff lib` for each candidate, and OpenSTA on the chains
+against the ngspice figures of the same day's `skreff verify --paths` runs (the four chains and
+the first six short paths). No candidate left more than a
+quarter of a point of the 10% at both ss_n40C_1v44 libraries, and the rising and the falling
+charge written each on its own edge miss at hd ss_n40C_1v44 (+13.23%, short_inv_1_fo4). A rise
+and fall figure of their own per edge therefore stands on signoff/pending
+(skreff:liberty:edge_capacitance).
+
+The header copies units, thresholds and derate from the kit's tt_025C_1v80 Liberty and writes the
 conditions, nom values and voltage_map of the corner.
 
 ## Fits
@@ -467,7 +473,7 @@ written capacitance there.
 | pin capacitance | `skreff verify`: the table figure of each pin and side state against ngspice's charge over a slow rise and fall (decks/pin_charge.sp) | 3% or 0.1 fF |
 | edge capacitance | `skreff verify`: at every unseen point, the charge into the pin over its own ramp from the solver against ngspice's integral of the source current | 3% or 0.1 fF |
 | written capacitance | `skreff verify`: capacitance, rise_capacitance and fall_capacitance of every input pin as the merged Liberty writes them; capacitance must hold ngspice's largest slow rise and largest slow fall over the side states, rise and fall must be alike and hold the mean of ngspice's largest rising-edge and largest falling-edge charge at the rule's point | 3% or 0.1 fF; rise and fall alike to 1e-9 |
-| timed paths | `skreff verify --paths`: OpenSTA (sta/paths.tcl) on the written Liberty against ngspice (decks/path_transient.sp) on the chains of tests/cases/paths (four of 4 to 7 stages, and six short paths: an inv_1 driver into inv_1 A, o21ai_1 B1 or nor3_1 C, whose output carries only four inv_1 inputs or one inv_4 that drives one inv_1), a rising and a falling input edge of 100 ps 20-80% | 10% a path (target 3%); stage errors reported |
+| timed paths | `skreff verify --paths`: OpenSTA (sta/paths.tcl) on the written Liberty against ngspice (decks/path_transient.sp) on the chains of tests/cases/paths (four of 4 to 7 stages, and seven short paths: an inv_1 driver into inv_1 A, o21ai_1 B1 or nor3_1 C, whose output carries only four inv_1 inputs or one inv_4 that drives one inv_1, and inv_1 A loaded by three inv_1 inputs, one nand2_2 A input and 3 fF), a rising and a falling input edge of 100 ps 20-80% | 10% a path (target 3%); stage errors reported |
 | effort prediction | `skreff fit hd --check` and `hdll`: mean g, p and s predict ngspice at h = 2, 6 and 9 and at h = 4 behind lead fanouts 2 and 6 for every input pin at -40, 27 and 125 C; inv_1's chain slope and FO4 delay against ngspice; inv_1's s against one ngspice stage behind ramps of t_ref and 2·t_ref at tt_027C_1v80 | 5% or 2 ps; slope 5%; s 10% |
 | taper chains | `skreff taper --load 600 --check`: inv_1 chains of N = 1 to 7 stages into 600 times inv_1's capacitance, both input edges, solver against ngspice on the same flat netlist (reports/taper.md) | 5% or 2 ps at tt_027C_1v80 |
 | twin margin | `skreff compare --check`: ngspice on both twins' extracted netlists, and on their plain ones, of inv_1 A-Y rise at tt_n40C_1v80 and tt_125C_1v80, 100 ps 20-80% and 10 fF (reports/compare_check.md) | same sign, within one percentage point |

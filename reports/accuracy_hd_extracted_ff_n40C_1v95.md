@@ -30,43 +30,43 @@ The table figure is the change of charge on the pin between the two DC states of
 
 No extracted library is written at ff_n40C_1v95, so build/lib/hd/ff_n40C_1v95.lib gives only the grid of slews and loads that the points avoid, and no written capacitance is held here.
 
-These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hd/ff_n40C_1v95.lib writes them, read in its capacitive_load_unit. The writer has only the slow-swing rule, so rise_capacitance and fall_capacitance must equal capacitance to a relative 1e-9. The written capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall. The error is that of the worse edge.
+These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hd/ff_n40C_1v95.lib writes them, read in its capacitive_load_unit. capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall (the error is that of the worse edge). The writer gives rise_capacitance and fall_capacitance one figure, alike to a relative 1e-9: the mean of the charge over the pin's own rising and falling edge at the rule's point (next section). Each must be within 3% or 0.1 fF of the same mean of ngspice's charges. A pin's share is the larger of the two.
 
-| cell | pin | capacitance fF | rise fF | fall fF | ngspice rise fF | ngspice fall fF | error % | of bound |
-|---|---|---|---|---|---|---|---|---|
+| cell | pin | capacitance fF | ngspice slow rise fF | ngspice slow fall fF | error % | rise fF | fall fF | ngspice edge mean fF | error % | of bound |
+|---|---|---|---|---|---|---|---|---|---|---|
 
 ## Edge rule for rise_capacitance and fall_capacitance
 
-The rule takes the charge into the pin over its own edge while the cell switches, over the swing, at the middle kit slew and the middle of the output's initial loads, the largest over side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty does not carry these figures yet, because with them OpenSTA misses the timed-path gate (signoff/pending, skreff:liberty:edge_capacitance); its rise_capacitance and fall_capacitance are the slow-swing figure above.
+The rule takes the charge into the pin over its own edge while the cell switches, over the swing: a ramp at the kit's index slew of 0.6507 ns on the pin and 4 times the pin's slow-swing capacitance on the cell's output, the largest over outputs and side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty's rise_capacitance and fall_capacitance are the mean of the rising and the falling figure.
 
 | cell | pin | edge | slew ps | load fF | states | solver fF | ngspice fF | error % | of bound |
 |---|---|---|---|---|---|---|---|---|---|
-| a21oi_1 | A1 | rise | 122.47 | 6.430 | 1 | 2.4782 | 2.4746 | +0.15 | 0.04 |
-| a21oi_1 | A1 | fall | 122.47 | 6.430 | 1 | 2.3298 | 2.3279 | +0.08 | 0.02 |
-| a21oi_1 | A2 | rise | 122.47 | 6.430 | 1 | 2.3467 | 2.3462 | +0.02 | 0.01 |
-| a21oi_1 | A2 | fall | 122.47 | 6.430 | 1 | 2.1969 | 2.1951 | +0.08 | 0.02 |
-| a21oi_1 | B1 | rise | 122.47 | 6.430 | 3 | 2.5991 | 2.5986 | +0.02 | 0.00 |
-| a21oi_1 | B1 | fall | 122.47 | 6.430 | 3 | 2.1602 | 2.1595 | +0.03 | 0.01 |
-| inv_1 | A | rise | 122.47 | 8.798 | 1 | 2.4420 | 2.4413 | +0.03 | 0.01 |
-| inv_1 | A | fall | 122.47 | 8.798 | 1 | 2.1680 | 2.1667 | +0.06 | 0.01 |
-| inv_4 | A | rise | 122.47 | 17.621 | 1 | 9.7523 | 9.7511 | +0.01 | 0.00 |
-| inv_4 | A | fall | 122.47 | 17.621 | 1 | 8.8207 | 8.8143 | +0.07 | 0.02 |
-| nand2_2 | A | rise | 122.47 | 12.402 | 1 | 4.7360 | 4.7314 | +0.10 | 0.03 |
-| nand2_2 | A | fall | 122.47 | 12.402 | 1 | 4.3270 | 4.3243 | +0.06 | 0.02 |
-| nand2_2 | B | rise | 122.47 | 12.402 | 1 | 4.6993 | 4.6983 | +0.02 | 0.01 |
-| nand2_2 | B | fall | 122.47 | 12.402 | 1 | 4.2506 | 4.2479 | +0.06 | 0.02 |
-| nor3_1 | A | rise | 122.47 | 5.265 | 1 | 2.6032 | 2.6025 | +0.03 | 0.01 |
-| nor3_1 | A | fall | 122.47 | 5.265 | 1 | 2.3039 | 2.3022 | +0.07 | 0.02 |
-| nor3_1 | B | rise | 122.47 | 5.265 | 1 | 2.7385 | 2.7378 | +0.03 | 0.01 |
-| nor3_1 | B | fall | 122.47 | 5.265 | 1 | 2.1998 | 2.1987 | +0.05 | 0.01 |
-| nor3_1 | C | rise | 122.47 | 5.265 | 1 | 2.5466 | 2.5459 | +0.03 | 0.01 |
-| nor3_1 | C | fall | 122.47 | 5.265 | 1 | 1.9559 | 1.9554 | +0.03 | 0.01 |
-| o21ai_1 | A1 | rise | 122.47 | 6.418 | 1 | 2.3396 | 2.3392 | +0.02 | 0.00 |
-| o21ai_1 | A1 | fall | 122.47 | 6.418 | 1 | 2.1714 | 2.1700 | +0.07 | 0.01 |
-| o21ai_1 | A2 | rise | 122.47 | 6.418 | 1 | 2.6933 | 2.6925 | +0.03 | 0.01 |
-| o21ai_1 | A2 | fall | 122.47 | 6.418 | 1 | 2.1975 | 2.1971 | +0.02 | 0.00 |
-| o21ai_1 | B1 | rise | 122.47 | 6.418 | 3 | 2.2233 | 2.2222 | +0.05 | 0.01 |
-| o21ai_1 | B1 | fall | 122.47 | 6.418 | 3 | 1.9727 | 1.9716 | +0.05 | 0.01 |
+| a21oi_1 | A1 | rise | 650.74 | 10.637 | 1 | 2.6335 | 2.6334 | +0.00 | 0.00 |
+| a21oi_1 | A1 | fall | 650.74 | 10.637 | 1 | 2.5528 | 2.5520 | +0.03 | 0.01 |
+| a21oi_1 | A2 | rise | 650.74 | 9.689 | 1 | 2.3984 | 2.3989 | -0.02 | 0.00 |
+| a21oi_1 | A2 | fall | 650.74 | 9.689 | 1 | 2.3333 | 2.3323 | +0.04 | 0.01 |
+| a21oi_1 | B1 | rise | 650.74 | 10.423 | 3 | 2.6054 | 2.6052 | +0.00 | 0.00 |
+| a21oi_1 | B1 | fall | 650.74 | 10.423 | 3 | 2.5118 | 2.5110 | +0.03 | 0.01 |
+| inv_1 | A | rise | 650.74 | 9.852 | 1 | 2.4627 | 2.4626 | +0.00 | 0.00 |
+| inv_1 | A | fall | 650.74 | 9.852 | 1 | 2.4529 | 2.4523 | +0.02 | 0.01 |
+| inv_4 | A | rise | 650.74 | 39.042 | 1 | 9.7591 | 9.7587 | +0.00 | 0.00 |
+| inv_4 | A | fall | 650.74 | 39.042 | 1 | 9.7252 | 9.7229 | +0.02 | 0.01 |
+| nand2_2 | A | rise | 650.74 | 19.620 | 1 | 4.9021 | 4.9020 | +0.00 | 0.00 |
+| nand2_2 | A | fall | 650.74 | 19.620 | 1 | 4.8826 | 4.8813 | +0.03 | 0.01 |
+| nand2_2 | B | rise | 650.74 | 19.076 | 1 | 4.7682 | 4.7687 | -0.01 | 0.00 |
+| nand2_2 | B | fall | 650.74 | 19.076 | 1 | 4.6818 | 4.6800 | +0.04 | 0.01 |
+| nor3_1 | A | rise | 650.74 | 10.561 | 1 | 2.6239 | 2.6238 | +0.00 | 0.00 |
+| nor3_1 | A | fall | 650.74 | 10.561 | 1 | 2.4747 | 2.4742 | +0.02 | 0.01 |
+| nor3_1 | B | rise | 650.74 | 11.076 | 1 | 2.7530 | 2.7528 | +0.00 | 0.00 |
+| nor3_1 | B | fall | 650.74 | 11.076 | 1 | 2.4108 | 2.4097 | +0.05 | 0.01 |
+| nor3_1 | C | rise | 650.74 | 10.206 | 1 | 2.5513 | 2.5511 | +0.01 | 0.00 |
+| nor3_1 | C | fall | 650.74 | 10.206 | 1 | 2.1279 | 2.1265 | +0.07 | 0.01 |
+| o21ai_1 | A1 | rise | 650.74 | 9.612 | 1 | 2.3887 | 2.3890 | -0.01 | 0.00 |
+| o21ai_1 | A1 | fall | 650.74 | 9.612 | 1 | 2.3133 | 2.3125 | +0.03 | 0.01 |
+| o21ai_1 | A2 | rise | 650.74 | 11.005 | 1 | 2.7507 | 2.7509 | -0.01 | 0.00 |
+| o21ai_1 | A2 | fall | 650.74 | 11.005 | 1 | 2.4583 | 2.4565 | +0.07 | 0.02 |
+| o21ai_1 | B1 | rise | 650.74 | 9.029 | 3 | 2.2564 | 2.2563 | +0.00 | 0.00 |
+| o21ai_1 | B1 | fall | 650.74 | 9.029 | 3 | 2.2297 | 2.2292 | +0.02 | 0.00 |
 
 ## Points
 
@@ -222,11 +222,11 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | worst pin capacitance error, share of the bound | 0.362 |
 | written pins | 0 |
 | written pins whose rise_capacitance or fall_capacitance differs from capacitance | 0 |
-| written capacitances missing 3% or 0.1 fF of the slow swing | 0 |
+| written pins missing 3% or 0.1 fF of ngspice (slow swing or edge mean) | 0 |
 | worst written capacitance error, share of the bound | 0.000 |
-| median solver time per point, ms | 3.96 |
-| median ngspice analysis time per point, ms | 477.95 |
-| solver wall time, s (all points, one thread) | 0.5 |
-| ngspice wall time, s (one model load included) | 133.0 |
+| median solver time per point, ms | 1.94 |
+| median ngspice analysis time per point, ms | 160.88 |
+| solver wall time, s (all points, one thread) | 0.3 |
+| ngspice wall time, s (one model load included) | 46.2 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

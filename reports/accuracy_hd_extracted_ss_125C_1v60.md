@@ -30,43 +30,43 @@ The table figure is the change of charge on the pin between the two DC states of
 
 No extracted library is written at ss_125C_1v60, so build/lib/hd/ss_125C_1v60.lib gives only the grid of slews and loads that the points avoid, and no written capacitance is held here.
 
-These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hd/ss_125C_1v60.lib writes them, read in its capacitive_load_unit. The writer has only the slow-swing rule, so rise_capacitance and fall_capacitance must equal capacitance to a relative 1e-9. The written capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall. The error is that of the worse edge.
+These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hd/ss_125C_1v60.lib writes them, read in its capacitive_load_unit. capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall (the error is that of the worse edge). The writer gives rise_capacitance and fall_capacitance one figure, alike to a relative 1e-9: the mean of the charge over the pin's own rising and falling edge at the rule's point (next section). Each must be within 3% or 0.1 fF of the same mean of ngspice's charges. A pin's share is the larger of the two.
 
-| cell | pin | capacitance fF | rise fF | fall fF | ngspice rise fF | ngspice fall fF | error % | of bound |
-|---|---|---|---|---|---|---|---|---|
+| cell | pin | capacitance fF | ngspice slow rise fF | ngspice slow fall fF | error % | rise fF | fall fF | ngspice edge mean fF | error % | of bound |
+|---|---|---|---|---|---|---|---|---|---|---|
 
 ## Edge rule for rise_capacitance and fall_capacitance
 
-The rule takes the charge into the pin over its own edge while the cell switches, over the swing, at the middle kit slew and the middle of the output's initial loads, the largest over side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty does not carry these figures yet, because with them OpenSTA misses the timed-path gate (signoff/pending, skreff:liberty:edge_capacitance); its rise_capacitance and fall_capacitance are the slow-swing figure above.
+The rule takes the charge into the pin over its own edge while the cell switches, over the swing: a ramp at the kit's index slew of 0.6507 ns on the pin and 4 times the pin's slow-swing capacitance on the cell's output, the largest over outputs and side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty's rise_capacitance and fall_capacitance are the mean of the rising and the falling figure.
 
 | cell | pin | edge | slew ps | load fF | states | solver fF | ngspice fF | error % | of bound |
 |---|---|---|---|---|---|---|---|---|---|
-| a21oi_1 | A1 | rise | 122.47 | 4.965 | 1 | 2.1872 | 2.1862 | +0.04 | 0.01 |
-| a21oi_1 | A1 | fall | 122.47 | 4.965 | 1 | 2.2361 | 2.2348 | +0.06 | 0.01 |
-| a21oi_1 | A2 | rise | 122.47 | 4.965 | 1 | 2.2216 | 2.2217 | -0.01 | 0.00 |
-| a21oi_1 | A2 | fall | 122.47 | 4.965 | 1 | 2.1206 | 2.1197 | +0.04 | 0.01 |
-| a21oi_1 | B1 | rise | 122.47 | 4.965 | 3 | 2.3432 | 2.3418 | +0.06 | 0.01 |
-| a21oi_1 | B1 | fall | 122.47 | 4.965 | 3 | 2.0433 | 2.0425 | +0.04 | 0.01 |
-| inv_1 | A | rise | 122.47 | 7.293 | 1 | 2.1894 | 2.1885 | +0.04 | 0.01 |
-| inv_1 | A | fall | 122.47 | 7.293 | 1 | 2.0518 | 2.0505 | +0.06 | 0.01 |
-| inv_4 | A | rise | 122.47 | 14.616 | 1 | 9.1092 | 9.1054 | +0.04 | 0.01 |
-| inv_4 | A | fall | 122.47 | 14.616 | 1 | 8.2073 | 8.2005 | +0.08 | 0.03 |
-| nand2_2 | A | rise | 122.47 | 10.263 | 1 | 4.0420 | 4.0392 | +0.07 | 0.02 |
-| nand2_2 | A | fall | 122.47 | 10.263 | 1 | 4.0525 | 4.0493 | +0.08 | 0.03 |
-| nand2_2 | B | rise | 122.47 | 10.263 | 1 | 4.3464 | 4.3439 | +0.06 | 0.02 |
-| nand2_2 | B | fall | 122.47 | 10.263 | 1 | 3.9912 | 3.9886 | +0.07 | 0.02 |
-| nor3_1 | A | rise | 122.47 | 3.939 | 1 | 2.3334 | 2.3321 | +0.06 | 0.01 |
-| nor3_1 | A | fall | 122.47 | 3.939 | 1 | 2.2089 | 2.2053 | +0.17 | 0.04 |
-| nor3_1 | B | rise | 122.47 | 3.939 | 1 | 2.4278 | 2.4266 | +0.05 | 0.01 |
-| nor3_1 | B | fall | 122.47 | 3.939 | 1 | 2.1171 | 2.1143 | +0.13 | 0.03 |
-| nor3_1 | C | rise | 122.47 | 3.939 | 1 | 2.2983 | 2.2967 | +0.07 | 0.02 |
-| nor3_1 | C | fall | 122.47 | 3.939 | 1 | 1.8868 | 1.8878 | -0.06 | 0.01 |
-| o21ai_1 | A1 | rise | 122.47 | 4.950 | 1 | 2.2216 | 2.2214 | +0.01 | 0.00 |
-| o21ai_1 | A1 | fall | 122.47 | 4.950 | 1 | 2.0983 | 2.0972 | +0.05 | 0.01 |
-| o21ai_1 | A2 | rise | 122.47 | 4.950 | 1 | 2.4650 | 2.4641 | +0.03 | 0.01 |
-| o21ai_1 | A2 | fall | 122.47 | 4.950 | 1 | 2.1043 | 2.1045 | -0.01 | 0.00 |
-| o21ai_1 | B1 | rise | 122.47 | 4.950 | 3 | 1.9073 | 1.9060 | +0.07 | 0.01 |
-| o21ai_1 | B1 | fall | 122.47 | 4.950 | 3 | 1.8530 | 1.8519 | +0.06 | 0.01 |
+| a21oi_1 | A1 | rise | 650.74 | 10.399 | 1 | 2.4953 | 2.4930 | +0.09 | 0.02 |
+| a21oi_1 | A1 | fall | 650.74 | 10.399 | 1 | 2.3728 | 2.3719 | +0.04 | 0.01 |
+| a21oi_1 | A2 | rise | 650.74 | 9.483 | 1 | 2.3247 | 2.3240 | +0.03 | 0.01 |
+| a21oi_1 | A2 | fall | 650.74 | 9.483 | 1 | 2.2121 | 2.2110 | +0.05 | 0.01 |
+| a21oi_1 | B1 | rise | 650.74 | 10.152 | 3 | 2.5363 | 2.5361 | +0.01 | 0.00 |
+| a21oi_1 | B1 | fall | 650.74 | 10.152 | 3 | 2.2156 | 2.2144 | +0.05 | 0.01 |
+| inv_1 | A | rise | 650.74 | 9.581 | 1 | 2.3942 | 2.3940 | +0.01 | 0.00 |
+| inv_1 | A | fall | 650.74 | 9.581 | 1 | 2.2807 | 2.2794 | +0.06 | 0.01 |
+| inv_4 | A | rise | 650.74 | 37.957 | 1 | 9.4850 | 9.4846 | +0.00 | 0.00 |
+| inv_4 | A | fall | 650.74 | 37.957 | 1 | 9.0620 | 9.0584 | +0.04 | 0.01 |
+| nand2_2 | A | rise | 650.74 | 19.078 | 1 | 4.7045 | 4.7019 | +0.05 | 0.02 |
+| nand2_2 | A | fall | 650.74 | 19.078 | 1 | 4.5236 | 4.5211 | +0.06 | 0.02 |
+| nand2_2 | B | rise | 650.74 | 18.598 | 1 | 4.6314 | 4.6304 | +0.02 | 0.01 |
+| nand2_2 | B | fall | 650.74 | 18.598 | 1 | 4.3264 | 4.3237 | +0.06 | 0.02 |
+| nor3_1 | A | rise | 650.74 | 10.316 | 1 | 2.5509 | 2.5505 | +0.01 | 0.00 |
+| nor3_1 | A | fall | 650.74 | 10.316 | 1 | 2.3235 | 2.3231 | +0.02 | 0.00 |
+| nor3_1 | B | rise | 650.74 | 10.834 | 1 | 2.6805 | 2.6802 | +0.01 | 0.00 |
+| nor3_1 | B | fall | 650.74 | 10.834 | 1 | 2.2518 | 2.2514 | +0.02 | 0.00 |
+| nor3_1 | C | rise | 650.74 | 9.935 | 1 | 2.4818 | 2.4816 | +0.01 | 0.00 |
+| nor3_1 | C | fall | 650.74 | 9.935 | 1 | 1.9585 | 1.9587 | -0.01 | 0.00 |
+| o21ai_1 | A1 | rise | 650.74 | 9.397 | 1 | 2.3165 | 2.3156 | +0.04 | 0.01 |
+| o21ai_1 | A1 | fall | 650.74 | 9.397 | 1 | 2.1882 | 2.1872 | +0.05 | 0.01 |
+| o21ai_1 | A2 | rise | 650.74 | 10.762 | 1 | 2.6667 | 2.6658 | +0.03 | 0.01 |
+| o21ai_1 | A2 | fall | 650.74 | 10.762 | 1 | 2.2341 | 2.2337 | +0.02 | 0.00 |
+| o21ai_1 | B1 | rise | 650.74 | 8.717 | 3 | 2.1735 | 2.1733 | +0.01 | 0.00 |
+| o21ai_1 | B1 | fall | 650.74 | 8.717 | 3 | 2.0097 | 2.0086 | +0.05 | 0.01 |
 
 ## Points
 
@@ -222,11 +222,11 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | worst pin capacitance error, share of the bound | 0.537 |
 | written pins | 0 |
 | written pins whose rise_capacitance or fall_capacitance differs from capacitance | 0 |
-| written capacitances missing 3% or 0.1 fF of the slow swing | 0 |
+| written pins missing 3% or 0.1 fF of ngspice (slow swing or edge mean) | 0 |
 | worst written capacitance error, share of the bound | 0.000 |
-| median solver time per point, ms | 2.79 |
-| median ngspice analysis time per point, ms | 197.35 |
-| solver wall time, s (all points, one thread) | 1.0 |
-| ngspice wall time, s (one model load included) | 79.5 |
+| median solver time per point, ms | 1.77 |
+| median ngspice analysis time per point, ms | 165.00 |
+| solver wall time, s (all points, one thread) | 0.2 |
+| ngspice wall time, s (one model load included) | 55.5 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

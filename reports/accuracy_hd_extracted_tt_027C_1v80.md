@@ -28,56 +28,56 @@ The table figure is the change of charge on the pin between the two DC states of
 
 ## Written capacitance
 
-These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hd_extracted/tt_027C_1v80.lib writes them, read in its capacitive_load_unit. The writer has only the slow-swing rule, so rise_capacitance and fall_capacitance must equal capacitance to a relative 1e-9. The written capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall. The error is that of the worse edge.
+These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hd_extracted/tt_027C_1v80.lib writes them, read in its capacitive_load_unit. capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall (the error is that of the worse edge). The writer gives rise_capacitance and fall_capacitance one figure, alike to a relative 1e-9: the mean of the charge over the pin's own rising and falling edge at the rule's point (next section). Each must be within 3% or 0.1 fF of the same mean of ngspice's charges. A pin's share is the larger of the two.
 
-| cell | pin | capacitance fF | rise fF | fall fF | ngspice rise fF | ngspice fall fF | error % | of bound |
-|---|---|---|---|---|---|---|---|---|
-| inv_1 | A | 2.4248 | 2.4248 | 2.4248 | 2.4248 | 2.4248 | +0.00 | 0.00 |
-| inv_4 | A | 9.6077 | 9.6077 | 9.6077 | 9.6079 | 9.6076 | -0.00 | 0.00 |
-| nand2_2 | A | 4.8286 | 4.8286 | 4.8286 | 4.8285 | 4.8286 | +0.00 | 0.00 |
-| nand2_2 | B | 4.7021 | 4.7021 | 4.7021 | 4.7029 | 4.6389 | +1.36 | 0.45 |
-| nor3_1 | A | 2.6048 | 2.6048 | 2.6048 | 2.5903 | 2.5904 | +0.56 | 0.14 |
-| nor3_1 | B | 2.7337 | 2.7337 | 2.7337 | 2.7193 | 2.7193 | +0.53 | 0.14 |
-| nor3_1 | C | 2.5134 | 2.5134 | 2.5134 | 2.5134 | 2.5134 | +0.00 | 0.00 |
-| a21oi_1 | A1 | 2.6247 | 2.6247 | 2.6247 | 2.6016 | 2.6016 | +0.89 | 0.23 |
-| a21oi_1 | A2 | 2.3917 | 2.3917 | 2.3917 | 2.3699 | 2.3460 | +1.95 | 0.46 |
-| a21oi_1 | B1 | 2.5675 | 2.5675 | 2.5675 | 2.5675 | 2.5675 | +0.00 | 0.00 |
-| o21ai_1 | A1 | 2.3717 | 2.3717 | 2.3717 | 2.3594 | 2.3289 | +1.84 | 0.43 |
-| o21ai_1 | A2 | 2.7173 | 2.7173 | 2.7173 | 2.7179 | 2.6866 | +1.14 | 0.31 |
-| o21ai_1 | B1 | 2.2156 | 2.2156 | 2.2156 | 2.2156 | 2.2156 | +0.00 | 0.00 |
+| cell | pin | capacitance fF | ngspice slow rise fF | ngspice slow fall fF | error % | rise fF | fall fF | ngspice edge mean fF | error % | of bound |
+|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | 2.4248 | 2.4248 | 2.4248 | +0.00 | 2.4071 | 2.4071 | 2.4066 | +0.02 | 0.00 |
+| inv_4 | A | 9.6077 | 9.6079 | 9.6076 | -0.00 | 9.5460 | 9.5460 | 9.5441 | +0.02 | 0.01 |
+| nand2_2 | A | 4.8286 | 4.8285 | 4.8286 | +0.00 | 4.7879 | 4.7879 | 4.7871 | +0.02 | 0.01 |
+| nand2_2 | B | 4.7021 | 4.7029 | 4.6389 | +1.36 | 4.6224 | 4.6224 | 4.6218 | +0.01 | 0.45 |
+| nor3_1 | A | 2.6048 | 2.5903 | 2.5904 | +0.56 | 2.4884 | 2.4884 | 2.4883 | +0.00 | 0.14 |
+| nor3_1 | B | 2.7337 | 2.7193 | 2.7193 | +0.53 | 2.5186 | 2.5186 | 2.5181 | +0.02 | 0.14 |
+| nor3_1 | C | 2.5134 | 2.5134 | 2.5134 | +0.00 | 2.2723 | 2.2723 | 2.2720 | +0.01 | 0.00 |
+| a21oi_1 | A1 | 2.6247 | 2.6016 | 2.6016 | +0.89 | 2.5232 | 2.5232 | 2.5226 | +0.02 | 0.23 |
+| a21oi_1 | A2 | 2.3917 | 2.3699 | 2.3460 | +1.95 | 2.3125 | 2.3125 | 2.3124 | +0.00 | 0.46 |
+| a21oi_1 | B1 | 2.5675 | 2.5675 | 2.5675 | +0.00 | 2.4683 | 2.4683 | 2.4672 | +0.04 | 0.01 |
+| o21ai_1 | A1 | 2.3717 | 2.3594 | 2.3289 | +1.84 | 2.2980 | 2.2980 | 2.2978 | +0.01 | 0.43 |
+| o21ai_1 | A2 | 2.7173 | 2.7179 | 2.6866 | +1.14 | 2.5228 | 2.5228 | 2.5227 | +0.00 | 0.31 |
+| o21ai_1 | B1 | 2.2156 | 2.2156 | 2.2156 | +0.00 | 2.1717 | 2.1717 | 2.1713 | +0.02 | 0.00 |
 
 ## Edge rule for rise_capacitance and fall_capacitance
 
-The rule takes the charge into the pin over its own edge while the cell switches, over the swing, at the middle kit slew and the middle of the output's initial loads, the largest over side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty does not carry these figures yet, because with them OpenSTA misses the timed-path gate (signoff/pending, skreff:liberty:edge_capacitance); its rise_capacitance and fall_capacitance are the slow-swing figure above.
+The rule takes the charge into the pin over its own edge while the cell switches, over the swing: a ramp at the kit's index slew of 0.6507 ns on the pin and 4 times the pin's slow-swing capacitance on the cell's output, the largest over outputs and side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty's rise_capacitance and fall_capacitance are the mean of the rising and the falling figure.
 
 | cell | pin | edge | slew ps | load fF | states | solver fF | ngspice fF | error % | of bound |
 |---|---|---|---|---|---|---|---|---|---|
-| a21oi_1 | A1 | rise | 122.47 | 5.860 | 1 | 2.2874 | 2.2858 | +0.07 | 0.02 |
-| a21oi_1 | A1 | fall | 122.47 | 5.860 | 1 | 2.2816 | 2.2806 | +0.05 | 0.01 |
-| a21oi_1 | A2 | rise | 122.47 | 5.860 | 1 | 2.2692 | 2.2701 | -0.04 | 0.01 |
-| a21oi_1 | A2 | fall | 122.47 | 5.860 | 1 | 2.1574 | 2.1563 | +0.05 | 0.01 |
-| a21oi_1 | B1 | rise | 122.47 | 5.860 | 3 | 2.5005 | 2.4996 | +0.04 | 0.01 |
-| a21oi_1 | B1 | fall | 122.47 | 5.860 | 3 | 2.0933 | 2.0926 | +0.04 | 0.01 |
-| inv_1 | A | rise | 122.47 | 8.383 | 1 | 2.2997 | 2.2980 | +0.08 | 0.02 |
-| inv_1 | A | fall | 122.47 | 8.383 | 1 | 2.1015 | 2.1002 | +0.06 | 0.01 |
-| inv_4 | A | rise | 122.47 | 16.790 | 1 | 9.5665 | 9.5644 | +0.02 | 0.01 |
-| inv_4 | A | fall | 122.47 | 16.790 | 1 | 8.4912 | 8.4848 | +0.08 | 0.03 |
-| nand2_2 | A | rise | 122.47 | 11.811 | 1 | 4.2931 | 4.2878 | +0.12 | 0.04 |
-| nand2_2 | A | fall | 122.47 | 11.811 | 1 | 4.1755 | 4.1725 | +0.07 | 0.02 |
-| nand2_2 | B | rise | 122.47 | 11.811 | 1 | 4.4815 | 4.4820 | -0.01 | 0.00 |
-| nand2_2 | B | fall | 122.47 | 11.811 | 1 | 4.1044 | 4.1021 | +0.06 | 0.02 |
-| nor3_1 | A | rise | 122.47 | 4.721 | 1 | 2.4726 | 2.4711 | +0.06 | 0.02 |
-| nor3_1 | A | fall | 122.47 | 4.721 | 1 | 2.2550 | 2.2534 | +0.07 | 0.02 |
-| nor3_1 | B | rise | 122.47 | 4.721 | 1 | 2.6089 | 2.6073 | +0.06 | 0.02 |
-| nor3_1 | B | fall | 122.47 | 4.721 | 1 | 2.1600 | 2.1583 | +0.08 | 0.02 |
-| nor3_1 | C | rise | 122.47 | 4.721 | 1 | 2.4563 | 2.4553 | +0.04 | 0.01 |
-| nor3_1 | C | fall | 122.47 | 4.721 | 1 | 1.9161 | 1.9164 | -0.02 | 0.00 |
-| o21ai_1 | A1 | rise | 122.47 | 5.848 | 1 | 2.2651 | 2.2656 | -0.02 | 0.01 |
-| o21ai_1 | A1 | fall | 122.47 | 5.848 | 1 | 2.1298 | 2.1287 | +0.05 | 0.01 |
-| o21ai_1 | A2 | rise | 122.47 | 5.848 | 1 | 2.5619 | 2.5616 | +0.01 | 0.00 |
-| o21ai_1 | A2 | fall | 122.47 | 5.848 | 1 | 2.1446 | 2.1442 | +0.02 | 0.00 |
-| o21ai_1 | B1 | rise | 122.47 | 5.848 | 3 | 2.0556 | 2.0525 | +0.15 | 0.03 |
-| o21ai_1 | B1 | fall | 122.47 | 5.848 | 3 | 1.9062 | 1.9049 | +0.07 | 0.01 |
+| a21oi_1 | A1 | rise | 650.74 | 10.499 | 1 | 2.5909 | 2.5908 | +0.01 | 0.00 |
+| a21oi_1 | A1 | fall | 650.74 | 10.499 | 1 | 2.4555 | 2.4544 | +0.04 | 0.01 |
+| a21oi_1 | A2 | rise | 650.74 | 9.567 | 1 | 2.3615 | 2.3622 | -0.03 | 0.01 |
+| a21oi_1 | A2 | fall | 650.74 | 9.567 | 1 | 2.2635 | 2.2626 | +0.04 | 0.01 |
+| a21oi_1 | B1 | rise | 650.74 | 10.270 | 3 | 2.5669 | 2.5668 | +0.00 | 0.00 |
+| a21oi_1 | B1 | fall | 650.74 | 10.270 | 3 | 2.3697 | 2.3676 | +0.09 | 0.02 |
+| inv_1 | A | rise | 650.74 | 9.699 | 1 | 2.4243 | 2.4242 | +0.00 | 0.00 |
+| inv_1 | A | fall | 650.74 | 9.699 | 1 | 2.3898 | 2.3891 | +0.03 | 0.01 |
+| inv_4 | A | rise | 650.74 | 38.431 | 1 | 9.6055 | 9.6052 | +0.00 | 0.00 |
+| inv_4 | A | fall | 650.74 | 38.431 | 1 | 9.4865 | 9.4831 | +0.04 | 0.01 |
+| nand2_2 | A | rise | 650.74 | 19.314 | 1 | 4.8237 | 4.8235 | +0.00 | 0.00 |
+| nand2_2 | A | fall | 650.74 | 19.314 | 1 | 4.7521 | 4.7506 | +0.03 | 0.01 |
+| nand2_2 | B | rise | 650.74 | 18.808 | 1 | 4.7009 | 4.7014 | -0.01 | 0.00 |
+| nand2_2 | B | fall | 650.74 | 18.808 | 1 | 4.5439 | 4.5423 | +0.04 | 0.01 |
+| nor3_1 | A | rise | 650.74 | 10.419 | 1 | 2.5848 | 2.5847 | +0.01 | 0.00 |
+| nor3_1 | A | fall | 650.74 | 10.419 | 1 | 2.3920 | 2.3919 | +0.00 | 0.00 |
+| nor3_1 | B | rise | 650.74 | 10.935 | 1 | 2.7136 | 2.7135 | +0.00 | 0.00 |
+| nor3_1 | B | fall | 650.74 | 10.935 | 1 | 2.3237 | 2.3226 | +0.05 | 0.01 |
+| nor3_1 | C | rise | 650.74 | 10.054 | 1 | 2.5129 | 2.5127 | +0.01 | 0.00 |
+| nor3_1 | C | fall | 650.74 | 10.054 | 1 | 2.0318 | 2.0314 | +0.02 | 0.00 |
+| o21ai_1 | A1 | rise | 650.74 | 9.487 | 1 | 2.3538 | 2.3543 | -0.02 | 0.00 |
+| o21ai_1 | A1 | fall | 650.74 | 9.487 | 1 | 2.2421 | 2.2413 | +0.04 | 0.01 |
+| o21ai_1 | A2 | rise | 650.74 | 10.869 | 1 | 2.7163 | 2.7168 | -0.02 | 0.00 |
+| o21ai_1 | A2 | fall | 650.74 | 10.869 | 1 | 2.3292 | 2.3286 | +0.03 | 0.01 |
+| o21ai_1 | B1 | rise | 650.74 | 8.863 | 3 | 2.2144 | 2.2143 | +0.00 | 0.00 |
+| o21ai_1 | B1 | fall | 650.74 | 8.863 | 3 | 2.1291 | 2.1284 | +0.03 | 0.01 |
 
 ## Points
 
@@ -233,11 +233,11 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | worst pin capacitance error, share of the bound | 0.458 |
 | written pins | 13 |
 | written pins whose rise_capacitance or fall_capacitance differs from capacitance | 0 |
-| written capacitances missing 3% or 0.1 fF of the slow swing | 0 |
+| written pins missing 3% or 0.1 fF of ngspice (slow swing or edge mean) | 0 |
 | worst written capacitance error, share of the bound | 0.458 |
-| median solver time per point, ms | 1.65 |
-| median ngspice analysis time per point, ms | 253.55 |
-| solver wall time, s (all points, one thread) | 0.2 |
-| ngspice wall time, s (one model load included) | 69.3 |
+| median solver time per point, ms | 2.17 |
+| median ngspice analysis time per point, ms | 163.00 |
+| solver wall time, s (all points, one thread) | 0.3 |
+| ngspice wall time, s (one model load included) | 56.0 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

@@ -28,56 +28,56 @@ The table figure is the change of charge on the pin between the two DC states of
 
 ## Written capacitance
 
-These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hd/ff_100C_1v95.lib writes them, read in its capacitive_load_unit. The writer has only the slow-swing rule, so rise_capacitance and fall_capacitance must equal capacitance to a relative 1e-9. The written capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall. The error is that of the worse edge.
+These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hd/ff_100C_1v95.lib writes them, read in its capacitive_load_unit. capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall (the error is that of the worse edge). The writer gives rise_capacitance and fall_capacitance one figure, alike to a relative 1e-9: the mean of the charge over the pin's own rising and falling edge at the rule's point (next section). Each must be within 3% or 0.1 fF of the same mean of ngspice's charges. A pin's share is the larger of the two.
 
-| cell | pin | capacitance fF | rise fF | fall fF | ngspice rise fF | ngspice fall fF | error % | of bound |
-|---|---|---|---|---|---|---|---|---|
-| inv_1 | A | 2.2138 | 2.2138 | 2.2138 | 2.2138 | 2.2137 | +0.00 | 0.00 |
-| inv_4 | A | 8.8551 | 8.8551 | 8.8551 | 8.8551 | 8.8549 | +0.00 | 0.00 |
-| nand2_2 | A | 4.4275 | 4.4275 | 4.4275 | 4.4275 | 4.4275 | +0.00 | 0.00 |
-| nand2_2 | B | 4.3753 | 4.3753 | 4.3753 | 4.3755 | 4.3349 | +0.93 | 0.31 |
-| nor3_1 | A | 2.1991 | 2.1991 | 2.1991 | 2.1897 | 2.1897 | +0.43 | 0.09 |
-| nor3_1 | B | 2.2007 | 2.2007 | 2.2007 | 2.1932 | 2.1931 | +0.34 | 0.08 |
-| nor3_1 | C | 2.2138 | 2.2138 | 2.2138 | 2.2138 | 2.2137 | +0.00 | 0.00 |
-| a21oi_1 | A1 | 2.1999 | 2.1999 | 2.1999 | 2.1926 | 2.1926 | +0.33 | 0.07 |
-| a21oi_1 | A2 | 2.1737 | 2.1737 | 2.1737 | 2.1664 | 2.1463 | +1.28 | 0.27 |
-| a21oi_1 | B1 | 2.2138 | 2.2138 | 2.2138 | 2.2138 | 2.2137 | +0.00 | 0.00 |
-| o21ai_1 | A1 | 2.1726 | 2.1726 | 2.1726 | 2.1650 | 2.1457 | +1.26 | 0.27 |
-| o21ai_1 | A2 | 2.1857 | 2.1857 | 2.1857 | 2.1858 | 2.1662 | +0.90 | 0.20 |
-| o21ai_1 | B1 | 1.8678 | 1.8678 | 1.8678 | 1.8678 | 1.8678 | +0.00 | 0.00 |
+| cell | pin | capacitance fF | ngspice slow rise fF | ngspice slow fall fF | error % | rise fF | fall fF | ngspice edge mean fF | error % | of bound |
+|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | 2.2138 | 2.2138 | 2.2137 | +0.00 | 2.2123 | 2.2123 | 2.2121 | +0.01 | 0.00 |
+| inv_4 | A | 8.8551 | 8.8551 | 8.8549 | +0.00 | 8.8491 | 8.8491 | 8.8482 | +0.01 | 0.00 |
+| nand2_2 | A | 4.4275 | 4.4275 | 4.4275 | +0.00 | 4.4230 | 4.4230 | 4.4226 | +0.01 | 0.00 |
+| nand2_2 | B | 4.3753 | 4.3755 | 4.3349 | +0.93 | 4.3422 | 4.3422 | 4.3416 | +0.01 | 0.31 |
+| nor3_1 | A | 2.1991 | 2.1897 | 2.1897 | +0.43 | 2.1683 | 2.1683 | 2.1680 | +0.02 | 0.09 |
+| nor3_1 | B | 2.2007 | 2.1932 | 2.1931 | +0.34 | 2.1335 | 2.1335 | 2.1333 | +0.01 | 0.08 |
+| nor3_1 | C | 2.2138 | 2.2138 | 2.2137 | +0.00 | 2.1185 | 2.1185 | 2.1182 | +0.01 | 0.00 |
+| a21oi_1 | A1 | 2.1999 | 2.1926 | 2.1926 | +0.33 | 2.1846 | 2.1846 | 2.1843 | +0.02 | 0.07 |
+| a21oi_1 | A2 | 2.1737 | 2.1664 | 2.1463 | +1.28 | 2.1451 | 2.1451 | 2.1447 | +0.02 | 0.27 |
+| a21oi_1 | B1 | 2.2138 | 2.2138 | 2.2137 | +0.00 | 2.2059 | 2.2059 | 2.2057 | +0.01 | 0.00 |
+| o21ai_1 | A1 | 2.1726 | 2.1650 | 2.1457 | +1.26 | 2.1446 | 2.1446 | 2.1441 | +0.02 | 0.27 |
+| o21ai_1 | A2 | 2.1857 | 2.1858 | 2.1662 | +0.90 | 2.1443 | 2.1443 | 2.1438 | +0.02 | 0.20 |
+| o21ai_1 | B1 | 1.8678 | 1.8678 | 1.8678 | +0.00 | 1.8656 | 1.8656 | 1.8654 | +0.01 | 0.00 |
 
 ## Edge rule for rise_capacitance and fall_capacitance
 
-The rule takes the charge into the pin over its own edge while the cell switches, over the swing, at the middle kit slew and the middle of the output's initial loads, the largest over side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty does not carry these figures yet, because with them OpenSTA misses the timed-path gate (signoff/pending, skreff:liberty:edge_capacitance); its rise_capacitance and fall_capacitance are the slow-swing figure above.
+The rule takes the charge into the pin over its own edge while the cell switches, over the swing: a ramp at the kit's index slew of 0.6507 ns on the pin and 4 times the pin's slow-swing capacitance on the cell's output, the largest over outputs and side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty's rise_capacitance and fall_capacitance are the mean of the rising and the falling figure.
 
 | cell | pin | edge | slew ps | load fF | states | solver fF | ngspice fF | error % | of bound |
 |---|---|---|---|---|---|---|---|---|---|
-| a21oi_1 | A1 | rise | 122.47 | 6.698 | 1 | 1.9843 | 1.9818 | +0.12 | 0.02 |
-| a21oi_1 | A1 | fall | 122.47 | 6.698 | 1 | 1.9674 | 1.9659 | +0.08 | 0.02 |
-| a21oi_1 | A2 | rise | 122.47 | 6.698 | 1 | 2.0935 | 2.0933 | +0.01 | 0.00 |
-| a21oi_1 | A2 | fall | 122.47 | 6.698 | 1 | 1.9583 | 1.9569 | +0.07 | 0.01 |
-| a21oi_1 | B1 | rise | 122.47 | 6.698 | 3 | 2.1981 | 2.1974 | +0.03 | 0.01 |
-| a21oi_1 | B1 | fall | 122.47 | 6.698 | 3 | 1.8415 | 1.8409 | +0.03 | 0.01 |
-| inv_1 | A | rise | 122.47 | 8.915 | 1 | 2.1701 | 2.1695 | +0.03 | 0.01 |
-| inv_1 | A | fall | 122.47 | 8.915 | 1 | 1.9448 | 1.9437 | +0.06 | 0.01 |
-| inv_4 | A | rise | 122.47 | 17.833 | 1 | 8.8430 | 8.8408 | +0.02 | 0.01 |
-| inv_4 | A | fall | 122.47 | 17.833 | 1 | 8.2157 | 8.2041 | +0.14 | 0.05 |
-| nand2_2 | A | rise | 122.47 | 12.558 | 1 | 4.1570 | 4.1520 | +0.12 | 0.04 |
-| nand2_2 | A | fall | 122.47 | 12.558 | 1 | 3.9569 | 3.9540 | +0.07 | 0.02 |
-| nand2_2 | B | rise | 122.47 | 12.558 | 1 | 4.2798 | 4.2787 | +0.02 | 0.01 |
-| nand2_2 | B | fall | 122.47 | 12.558 | 1 | 3.9069 | 3.9045 | +0.06 | 0.02 |
-| nor3_1 | A | rise | 122.47 | 5.563 | 1 | 2.1503 | 2.1496 | +0.03 | 0.01 |
-| nor3_1 | A | fall | 122.47 | 5.563 | 1 | 1.9792 | 1.9780 | +0.06 | 0.01 |
-| nor3_1 | B | rise | 122.47 | 5.563 | 1 | 2.1681 | 2.1675 | +0.03 | 0.01 |
-| nor3_1 | B | fall | 122.47 | 5.563 | 1 | 1.8094 | 1.8091 | +0.01 | 0.00 |
-| nor3_1 | C | rise | 122.47 | 5.563 | 1 | 2.2046 | 2.2037 | +0.04 | 0.01 |
-| nor3_1 | C | fall | 122.47 | 5.563 | 1 | 1.6612 | 1.6607 | +0.03 | 0.01 |
-| o21ai_1 | A1 | rise | 122.47 | 6.689 | 1 | 2.0930 | 2.0926 | +0.02 | 0.00 |
-| o21ai_1 | A1 | fall | 122.47 | 6.689 | 1 | 1.9608 | 1.9593 | +0.08 | 0.02 |
-| o21ai_1 | A2 | rise | 122.47 | 6.689 | 1 | 2.1278 | 2.1272 | +0.03 | 0.01 |
-| o21ai_1 | A2 | fall | 122.47 | 6.689 | 1 | 1.7294 | 1.7288 | +0.03 | 0.01 |
-| o21ai_1 | B1 | rise | 122.47 | 6.689 | 3 | 1.8034 | 1.8018 | +0.09 | 0.02 |
-| o21ai_1 | B1 | fall | 122.47 | 6.689 | 3 | 1.6436 | 1.6426 | +0.06 | 0.01 |
+| a21oi_1 | A1 | rise | 650.74 | 8.800 | 1 | 2.1860 | 2.1860 | +0.00 | 0.00 |
+| a21oi_1 | A1 | fall | 650.74 | 8.800 | 1 | 2.1833 | 2.1826 | +0.03 | 0.01 |
+| a21oi_1 | A2 | rise | 650.74 | 8.695 | 1 | 2.1613 | 2.1613 | +0.00 | 0.00 |
+| a21oi_1 | A2 | fall | 650.74 | 8.695 | 1 | 2.1290 | 2.1281 | +0.04 | 0.01 |
+| a21oi_1 | B1 | rise | 650.74 | 8.855 | 3 | 2.2133 | 2.2132 | +0.01 | 0.00 |
+| a21oi_1 | B1 | fall | 650.74 | 8.855 | 3 | 2.1985 | 2.1981 | +0.02 | 0.00 |
+| inv_1 | A | rise | 650.74 | 8.855 | 1 | 2.2133 | 2.2132 | +0.00 | 0.00 |
+| inv_1 | A | fall | 650.74 | 8.855 | 1 | 2.2112 | 2.2109 | +0.01 | 0.00 |
+| inv_4 | A | rise | 650.74 | 35.420 | 1 | 8.8534 | 8.8529 | +0.00 | 0.00 |
+| inv_4 | A | fall | 650.74 | 35.420 | 1 | 8.8448 | 8.8435 | +0.01 | 0.00 |
+| nand2_2 | A | rise | 650.74 | 17.710 | 1 | 4.4239 | 4.4237 | +0.00 | 0.00 |
+| nand2_2 | A | fall | 650.74 | 17.710 | 1 | 4.4222 | 4.4215 | +0.01 | 0.00 |
+| nand2_2 | B | rise | 650.74 | 17.501 | 1 | 4.3744 | 4.3743 | +0.00 | 0.00 |
+| nand2_2 | B | fall | 650.74 | 17.501 | 1 | 4.3100 | 4.3089 | +0.02 | 0.01 |
+| nor3_1 | A | rise | 650.74 | 8.797 | 1 | 2.1839 | 2.1838 | +0.00 | 0.00 |
+| nor3_1 | A | fall | 650.74 | 8.797 | 1 | 2.1528 | 2.1522 | +0.03 | 0.01 |
+| nor3_1 | B | rise | 650.74 | 8.803 | 1 | 2.1879 | 2.1877 | +0.01 | 0.00 |
+| nor3_1 | B | fall | 650.74 | 8.803 | 1 | 2.0791 | 2.0788 | +0.01 | 0.00 |
+| nor3_1 | C | rise | 650.74 | 8.855 | 1 | 2.2133 | 2.2132 | +0.01 | 0.00 |
+| nor3_1 | C | fall | 650.74 | 8.855 | 1 | 2.0236 | 2.0233 | +0.02 | 0.00 |
+| o21ai_1 | A1 | rise | 650.74 | 8.691 | 1 | 2.1598 | 2.1596 | +0.01 | 0.00 |
+| o21ai_1 | A1 | fall | 650.74 | 8.691 | 1 | 2.1294 | 2.1285 | +0.04 | 0.01 |
+| o21ai_1 | A2 | rise | 650.74 | 8.743 | 1 | 2.1853 | 2.1850 | +0.01 | 0.00 |
+| o21ai_1 | A2 | fall | 650.74 | 8.743 | 1 | 2.1034 | 2.1026 | +0.04 | 0.01 |
+| o21ai_1 | B1 | rise | 650.74 | 7.471 | 3 | 1.8668 | 1.8667 | +0.00 | 0.00 |
+| o21ai_1 | B1 | fall | 650.74 | 7.471 | 3 | 1.8644 | 1.8641 | +0.02 | 0.00 |
 
 ## Points
 
@@ -233,11 +233,11 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | worst pin capacitance error, share of the bound | 0.311 |
 | written pins | 13 |
 | written pins whose rise_capacitance or fall_capacitance differs from capacitance | 0 |
-| written capacitances missing 3% or 0.1 fF of the slow swing | 0 |
+| written pins missing 3% or 0.1 fF of ngspice (slow swing or edge mean) | 0 |
 | worst written capacitance error, share of the bound | 0.311 |
-| median solver time per point, ms | 1.67 |
-| median ngspice analysis time per point, ms | 293.80 |
-| solver wall time, s (all points, one thread) | 0.4 |
-| ngspice wall time, s (one model load included) | 91.1 |
+| median solver time per point, ms | 2.19 |
+| median ngspice analysis time per point, ms | 169.55 |
+| solver wall time, s (all points, one thread) | 0.3 |
+| ngspice wall time, s (one model load included) | 50.9 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

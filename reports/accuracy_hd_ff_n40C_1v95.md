@@ -28,56 +28,56 @@ The table figure is the change of charge on the pin between the two DC states of
 
 ## Written capacitance
 
-These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hd/ff_n40C_1v95.lib writes them, read in its capacitive_load_unit. The writer has only the slow-swing rule, so rise_capacitance and fall_capacitance must equal capacitance to a relative 1e-9. The written capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall. The error is that of the worse edge.
+These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hd/ff_n40C_1v95.lib writes them, read in its capacitive_load_unit. capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall (the error is that of the worse edge). The writer gives rise_capacitance and fall_capacitance one figure, alike to a relative 1e-9: the mean of the charge over the pin's own rising and falling edge at the rule's point (next section). Each must be within 3% or 0.1 fF of the same mean of ngspice's charges. A pin's share is the larger of the two.
 
-| cell | pin | capacitance fF | rise fF | fall fF | ngspice rise fF | ngspice fall fF | error % | of bound |
-|---|---|---|---|---|---|---|---|---|
-| inv_1 | A | 2.0964 | 2.0964 | 2.0964 | 2.0964 | 2.0963 | +0.00 | 0.00 |
-| inv_4 | A | 8.3855 | 8.3855 | 8.3855 | 8.3855 | 8.3853 | +0.00 | 0.00 |
-| nand2_2 | A | 4.1928 | 4.1928 | 4.1928 | 4.1927 | 4.1927 | +0.00 | 0.00 |
-| nand2_2 | B | 4.1150 | 4.1150 | 4.1150 | 4.1157 | 4.0799 | +0.86 | 0.29 |
-| nor3_1 | A | 2.0727 | 2.0727 | 2.0727 | 2.0607 | 2.0607 | +0.58 | 0.12 |
-| nor3_1 | B | 2.0747 | 2.0747 | 2.0747 | 2.0644 | 2.0644 | +0.50 | 0.10 |
-| nor3_1 | C | 2.0964 | 2.0964 | 2.0964 | 2.0964 | 2.0963 | +0.00 | 0.00 |
-| a21oi_1 | A1 | 2.0743 | 2.0743 | 2.0743 | 2.0641 | 2.0640 | +0.50 | 0.10 |
-| a21oi_1 | A2 | 2.0351 | 2.0351 | 2.0351 | 2.0254 | 2.0076 | +1.37 | 0.28 |
-| a21oi_1 | B1 | 2.0964 | 2.0964 | 2.0964 | 2.0964 | 2.0963 | +0.00 | 0.00 |
-| o21ai_1 | A1 | 2.0350 | 2.0350 | 2.0350 | 2.0249 | 2.0073 | +1.38 | 0.28 |
-| o21ai_1 | A2 | 2.0567 | 2.0567 | 2.0567 | 2.0573 | 2.0391 | +0.86 | 0.18 |
-| o21ai_1 | B1 | 1.7852 | 1.7852 | 1.7852 | 1.7852 | 1.7852 | -0.00 | 0.00 |
+| cell | pin | capacitance fF | ngspice slow rise fF | ngspice slow fall fF | error % | rise fF | fall fF | ngspice edge mean fF | error % | of bound |
+|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | 2.0964 | 2.0964 | 2.0963 | +0.00 | 2.0945 | 2.0945 | 2.0942 | +0.01 | 0.00 |
+| inv_4 | A | 8.3855 | 8.3855 | 8.3853 | +0.00 | 8.3779 | 8.3779 | 8.3768 | +0.01 | 0.00 |
+| nand2_2 | A | 4.1928 | 4.1927 | 4.1927 | +0.00 | 4.1877 | 4.1877 | 4.1872 | +0.01 | 0.00 |
+| nand2_2 | B | 4.1150 | 4.1157 | 4.0799 | +0.86 | 4.0859 | 4.0859 | 4.0854 | +0.01 | 0.29 |
+| nor3_1 | A | 2.0727 | 2.0607 | 2.0607 | +0.58 | 2.0268 | 2.0268 | 2.0264 | +0.02 | 0.12 |
+| nor3_1 | B | 2.0747 | 2.0644 | 2.0644 | +0.50 | 1.9756 | 1.9756 | 1.9752 | +0.02 | 0.10 |
+| nor3_1 | C | 2.0964 | 2.0964 | 2.0963 | +0.00 | 1.9594 | 1.9594 | 1.9588 | +0.03 | 0.01 |
+| a21oi_1 | A1 | 2.0743 | 2.0641 | 2.0640 | +0.50 | 2.0499 | 2.0499 | 2.0493 | +0.03 | 0.10 |
+| a21oi_1 | A2 | 2.0351 | 2.0254 | 2.0076 | +1.37 | 2.0014 | 2.0014 | 2.0011 | +0.01 | 0.28 |
+| a21oi_1 | B1 | 2.0964 | 2.0964 | 2.0963 | +0.00 | 2.0818 | 2.0818 | 2.0814 | +0.02 | 0.00 |
+| o21ai_1 | A1 | 2.0350 | 2.0249 | 2.0073 | +1.38 | 2.0014 | 2.0014 | 2.0009 | +0.03 | 0.28 |
+| o21ai_1 | A2 | 2.0567 | 2.0573 | 2.0391 | +0.86 | 1.9955 | 1.9955 | 1.9950 | +0.03 | 0.18 |
+| o21ai_1 | B1 | 1.7852 | 1.7852 | 1.7852 | -0.00 | 1.7820 | 1.7820 | 1.7817 | +0.02 | 0.00 |
 
 ## Edge rule for rise_capacitance and fall_capacitance
 
-The rule takes the charge into the pin over its own edge while the cell switches, over the swing, at the middle kit slew and the middle of the output's initial loads, the largest over side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty does not carry these figures yet, because with them OpenSTA misses the timed-path gate (signoff/pending, skreff:liberty:edge_capacitance); its rise_capacitance and fall_capacitance are the slow-swing figure above.
+The rule takes the charge into the pin over its own edge while the cell switches, over the swing: a ramp at the kit's index slew of 0.6507 ns on the pin and 4 times the pin's slow-swing capacitance on the cell's output, the largest over outputs and side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty's rise_capacitance and fall_capacitance are the mean of the rising and the falling figure.
 
 | cell | pin | edge | slew ps | load fF | states | solver fF | ngspice fF | error % | of bound |
 |---|---|---|---|---|---|---|---|---|---|
-| a21oi_1 | A1 | rise | 122.47 | 6.467 | 1 | 1.9706 | 1.9683 | +0.12 | 0.02 |
-| a21oi_1 | A1 | fall | 122.47 | 6.467 | 1 | 1.8375 | 1.8362 | +0.07 | 0.01 |
-| a21oi_1 | A2 | rise | 122.47 | 6.467 | 1 | 1.9899 | 1.9900 | -0.00 | 0.00 |
-| a21oi_1 | A2 | fall | 122.47 | 6.467 | 1 | 1.8312 | 1.8298 | +0.08 | 0.01 |
-| a21oi_1 | B1 | rise | 122.47 | 6.467 | 3 | 2.0935 | 2.0930 | +0.03 | 0.01 |
-| a21oi_1 | B1 | fall | 122.47 | 6.467 | 3 | 1.7364 | 1.7359 | +0.03 | 0.00 |
-| inv_1 | A | rise | 122.47 | 8.820 | 1 | 2.0845 | 2.0840 | +0.02 | 0.00 |
-| inv_1 | A | fall | 122.47 | 8.820 | 1 | 1.8386 | 1.8375 | +0.06 | 0.01 |
-| inv_4 | A | rise | 122.47 | 17.645 | 1 | 8.3795 | 8.3778 | +0.02 | 0.01 |
-| inv_4 | A | fall | 122.47 | 17.645 | 1 | 7.6332 | 7.6270 | +0.08 | 0.03 |
-| nand2_2 | A | rise | 122.47 | 12.438 | 1 | 4.0877 | 4.0839 | +0.09 | 0.03 |
-| nand2_2 | A | fall | 122.47 | 12.438 | 1 | 3.7302 | 3.7278 | +0.06 | 0.02 |
-| nand2_2 | B | rise | 122.47 | 12.438 | 1 | 4.0775 | 4.0765 | +0.02 | 0.01 |
-| nand2_2 | B | fall | 122.47 | 12.438 | 1 | 3.6933 | 3.6909 | +0.06 | 0.02 |
-| nor3_1 | A | rise | 122.47 | 5.331 | 1 | 2.0460 | 2.0454 | +0.03 | 0.01 |
-| nor3_1 | A | fall | 122.47 | 5.331 | 1 | 1.8493 | 1.8478 | +0.08 | 0.01 |
-| nor3_1 | B | rise | 122.47 | 5.331 | 1 | 2.0546 | 2.0540 | +0.03 | 0.01 |
-| nor3_1 | B | fall | 122.47 | 5.331 | 1 | 1.7020 | 1.7009 | +0.06 | 0.01 |
-| nor3_1 | C | rise | 122.47 | 5.331 | 1 | 2.0947 | 2.0937 | +0.05 | 0.01 |
-| nor3_1 | C | fall | 122.47 | 5.331 | 1 | 1.5866 | 1.5862 | +0.03 | 0.00 |
-| o21ai_1 | A1 | rise | 122.47 | 6.464 | 1 | 1.9904 | 1.9900 | +0.02 | 0.00 |
-| o21ai_1 | A1 | fall | 122.47 | 6.464 | 1 | 1.8332 | 1.8319 | +0.07 | 0.01 |
-| o21ai_1 | A2 | rise | 122.47 | 6.464 | 1 | 2.0336 | 2.0330 | +0.03 | 0.01 |
-| o21ai_1 | A2 | fall | 122.47 | 6.464 | 1 | 1.6384 | 1.6382 | +0.01 | 0.00 |
-| o21ai_1 | B1 | rise | 122.47 | 6.464 | 3 | 1.7677 | 1.7668 | +0.05 | 0.01 |
-| o21ai_1 | B1 | fall | 122.47 | 6.464 | 3 | 1.5638 | 1.5629 | +0.06 | 0.01 |
+| a21oi_1 | A1 | rise | 650.74 | 8.297 | 1 | 2.0596 | 2.0595 | +0.00 | 0.00 |
+| a21oi_1 | A1 | fall | 650.74 | 8.297 | 1 | 2.0402 | 2.0390 | +0.06 | 0.01 |
+| a21oi_1 | A2 | rise | 650.74 | 8.141 | 1 | 2.0213 | 2.0218 | -0.03 | 0.01 |
+| a21oi_1 | A2 | fall | 650.74 | 8.141 | 1 | 1.9814 | 1.9804 | +0.05 | 0.01 |
+| a21oi_1 | B1 | rise | 650.74 | 8.386 | 3 | 2.0961 | 2.0960 | +0.01 | 0.00 |
+| a21oi_1 | B1 | fall | 650.74 | 8.386 | 3 | 2.0675 | 2.0668 | +0.04 | 0.01 |
+| inv_1 | A | rise | 650.74 | 8.386 | 1 | 2.0961 | 2.0960 | +0.00 | 0.00 |
+| inv_1 | A | fall | 650.74 | 8.386 | 1 | 2.0928 | 2.0925 | +0.02 | 0.00 |
+| inv_4 | A | rise | 650.74 | 33.542 | 1 | 8.3844 | 8.3840 | +0.00 | 0.00 |
+| inv_4 | A | fall | 650.74 | 33.542 | 1 | 8.3714 | 8.3696 | +0.02 | 0.01 |
+| nand2_2 | A | rise | 650.74 | 16.771 | 1 | 4.1904 | 4.1902 | +0.00 | 0.00 |
+| nand2_2 | A | fall | 650.74 | 16.771 | 1 | 4.1850 | 4.1841 | +0.02 | 0.01 |
+| nand2_2 | B | rise | 650.74 | 16.460 | 1 | 4.1145 | 4.1147 | -0.01 | 0.00 |
+| nand2_2 | B | fall | 650.74 | 16.460 | 1 | 4.0573 | 4.0560 | +0.03 | 0.01 |
+| nor3_1 | A | rise | 650.74 | 8.291 | 1 | 2.0569 | 2.0568 | +0.00 | 0.00 |
+| nor3_1 | A | fall | 650.74 | 8.291 | 1 | 1.9966 | 1.9960 | +0.03 | 0.01 |
+| nor3_1 | B | rise | 650.74 | 8.299 | 1 | 2.0608 | 2.0607 | +0.01 | 0.00 |
+| nor3_1 | B | fall | 650.74 | 8.299 | 1 | 1.8903 | 1.8898 | +0.03 | 0.01 |
+| nor3_1 | C | rise | 650.74 | 8.386 | 1 | 2.0962 | 2.0960 | +0.01 | 0.00 |
+| nor3_1 | C | fall | 650.74 | 8.386 | 1 | 1.8226 | 1.8216 | +0.06 | 0.01 |
+| o21ai_1 | A1 | rise | 650.74 | 8.140 | 1 | 2.0210 | 2.0212 | -0.01 | 0.00 |
+| o21ai_1 | A1 | fall | 650.74 | 8.140 | 1 | 1.9818 | 1.9807 | +0.06 | 0.01 |
+| o21ai_1 | A2 | rise | 650.74 | 8.227 | 1 | 2.0564 | 2.0566 | -0.01 | 0.00 |
+| o21ai_1 | A2 | fall | 650.74 | 8.227 | 1 | 1.9345 | 1.9334 | +0.06 | 0.01 |
+| o21ai_1 | B1 | rise | 650.74 | 7.141 | 3 | 1.7845 | 1.7844 | +0.01 | 0.00 |
+| o21ai_1 | B1 | fall | 650.74 | 7.141 | 3 | 1.7795 | 1.7791 | +0.02 | 0.00 |
 
 ## Points
 
@@ -233,11 +233,11 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | worst pin capacitance error, share of the bound | 0.287 |
 | written pins | 13 |
 | written pins whose rise_capacitance or fall_capacitance differs from capacitance | 0 |
-| written capacitances missing 3% or 0.1 fF of the slow swing | 0 |
+| written pins missing 3% or 0.1 fF of ngspice (slow swing or edge mean) | 0 |
 | worst written capacitance error, share of the bound | 0.287 |
-| median solver time per point, ms | 1.47 |
-| median ngspice analysis time per point, ms | 481.60 |
-| solver wall time, s (all points, one thread) | 0.5 |
-| ngspice wall time, s (one model load included) | 117.1 |
+| median solver time per point, ms | 2.49 |
+| median ngspice analysis time per point, ms | 148.90 |
+| solver wall time, s (all points, one thread) | 0.4 |
+| ngspice wall time, s (one model load included) | 41.4 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

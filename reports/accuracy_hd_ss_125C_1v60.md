@@ -28,56 +28,56 @@ The table figure is the change of charge on the pin between the two DC states of
 
 ## Written capacitance
 
-These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hd/ss_125C_1v60.lib writes them, read in its capacitive_load_unit. The writer has only the slow-swing rule, so rise_capacitance and fall_capacitance must equal capacitance to a relative 1e-9. The written capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall. The error is that of the worse edge.
+These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hd/ss_125C_1v60.lib writes them, read in its capacitive_load_unit. capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall (the error is that of the worse edge). The writer gives rise_capacitance and fall_capacitance one figure, alike to a relative 1e-9: the mean of the charge over the pin's own rising and falling edge at the rule's point (next section). Each must be within 3% or 0.1 fF of the same mean of ngspice's charges. A pin's share is the larger of the two.
 
-| cell | pin | capacitance fF | rise fF | fall fF | ngspice rise fF | ngspice fall fF | error % | of bound |
-|---|---|---|---|---|---|---|---|---|
-| inv_1 | A | 2.0286 | 2.0286 | 2.0286 | 2.0285 | 2.0285 | +0.00 | 0.00 |
-| inv_4 | A | 8.1142 | 8.1142 | 8.1142 | 8.1142 | 8.1141 | +0.00 | 0.00 |
-| nand2_2 | A | 4.0571 | 4.0571 | 4.0571 | 4.0571 | 4.0571 | -0.00 | 0.00 |
-| nand2_2 | B | 3.9988 | 3.9988 | 3.9988 | 3.9986 | 3.9415 | +1.45 | 0.48 |
-| nor3_1 | A | 2.0129 | 2.0129 | 2.0129 | 1.9958 | 1.9959 | +0.86 | 0.17 |
-| nor3_1 | B | 2.0146 | 2.0146 | 2.0146 | 1.9994 | 1.9994 | +0.76 | 0.15 |
-| nor3_1 | C | 2.0286 | 2.0286 | 2.0286 | 2.0286 | 2.0285 | +0.00 | 0.00 |
-| a21oi_1 | A1 | 2.0137 | 2.0137 | 2.0137 | 1.9986 | 1.9987 | +0.75 | 0.15 |
-| a21oi_1 | A2 | 1.9843 | 1.9843 | 1.9843 | 1.9695 | 1.9409 | +2.24 | 0.43 |
-| a21oi_1 | B1 | 2.0286 | 2.0286 | 2.0286 | 2.0286 | 2.0285 | -0.00 | 0.00 |
-| o21ai_1 | A1 | 1.9832 | 1.9832 | 1.9832 | 1.9682 | 1.9404 | +2.21 | 0.43 |
-| o21ai_1 | A2 | 1.9972 | 1.9972 | 1.9972 | 1.9973 | 1.9693 | +1.42 | 0.28 |
-| o21ai_1 | B1 | 1.7072 | 1.7072 | 1.7072 | 1.7072 | 1.7073 | -0.00 | 0.00 |
+| cell | pin | capacitance fF | ngspice slow rise fF | ngspice slow fall fF | error % | rise fF | fall fF | ngspice edge mean fF | error % | of bound |
+|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | 2.0286 | 2.0285 | 2.0285 | +0.00 | 2.0035 | 2.0035 | 2.0032 | +0.02 | 0.00 |
+| inv_4 | A | 8.1142 | 8.1142 | 8.1141 | +0.00 | 8.0142 | 8.0142 | 8.0125 | +0.02 | 0.01 |
+| nand2_2 | A | 4.0571 | 4.0571 | 4.0571 | -0.00 | 3.9915 | 3.9915 | 3.9906 | +0.02 | 0.01 |
+| nand2_2 | B | 3.9988 | 3.9986 | 3.9415 | +1.45 | 3.9004 | 3.9004 | 3.8994 | +0.03 | 0.48 |
+| nor3_1 | A | 2.0129 | 1.9958 | 1.9959 | +0.86 | 1.9250 | 1.9250 | 1.9248 | +0.01 | 0.17 |
+| nor3_1 | B | 2.0146 | 1.9994 | 1.9994 | +0.76 | 1.8648 | 1.8648 | 1.8645 | +0.01 | 0.15 |
+| nor3_1 | C | 2.0286 | 2.0286 | 2.0285 | +0.00 | 1.8133 | 1.8133 | 1.8134 | -0.00 | 0.00 |
+| a21oi_1 | A1 | 2.0137 | 1.9986 | 1.9987 | +0.75 | 1.9293 | 1.9293 | 1.9286 | +0.04 | 0.15 |
+| a21oi_1 | A2 | 1.9843 | 1.9695 | 1.9409 | +2.24 | 1.9058 | 1.9058 | 1.9053 | +0.03 | 0.43 |
+| a21oi_1 | B1 | 2.0286 | 2.0286 | 2.0285 | -0.00 | 1.9311 | 1.9311 | 1.9299 | +0.06 | 0.01 |
+| o21ai_1 | A1 | 1.9832 | 1.9682 | 1.9404 | +2.21 | 1.9056 | 1.9056 | 1.9049 | +0.03 | 0.43 |
+| o21ai_1 | A2 | 1.9972 | 1.9973 | 1.9693 | +1.42 | 1.8341 | 1.8341 | 1.8338 | +0.02 | 0.28 |
+| o21ai_1 | B1 | 1.7072 | 1.7072 | 1.7073 | -0.00 | 1.6662 | 1.6662 | 1.6658 | +0.03 | 0.00 |
 
 ## Edge rule for rise_capacitance and fall_capacitance
 
-The rule takes the charge into the pin over its own edge while the cell switches, over the swing, at the middle kit slew and the middle of the output's initial loads, the largest over side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty does not carry these figures yet, because with them OpenSTA misses the timed-path gate (signoff/pending, skreff:liberty:edge_capacitance); its rise_capacitance and fall_capacitance are the slow-swing figure above.
+The rule takes the charge into the pin over its own edge while the cell switches, over the swing: a ramp at the kit's index slew of 0.6507 ns on the pin and 4 times the pin's slow-swing capacitance on the cell's output, the largest over outputs and side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty's rise_capacitance and fall_capacitance are the mean of the rising and the falling figure.
 
 | cell | pin | edge | slew ps | load fF | states | solver fF | ngspice fF | error % | of bound |
 |---|---|---|---|---|---|---|---|---|---|
-| a21oi_1 | A1 | rise | 122.47 | 5.019 | 1 | 1.7051 | 1.7050 | +0.01 | 0.00 |
-| a21oi_1 | A1 | fall | 122.47 | 5.019 | 1 | 1.7613 | 1.7601 | +0.07 | 0.01 |
-| a21oi_1 | A2 | rise | 122.47 | 5.019 | 1 | 1.8701 | 1.8703 | -0.01 | 0.00 |
-| a21oi_1 | A2 | fall | 122.47 | 5.019 | 1 | 1.7597 | 1.7585 | +0.07 | 0.01 |
-| a21oi_1 | B1 | rise | 122.47 | 5.019 | 3 | 1.9033 | 1.9023 | +0.05 | 0.01 |
-| a21oi_1 | B1 | fall | 122.47 | 5.019 | 3 | 1.6340 | 1.6336 | +0.03 | 0.00 |
-| inv_1 | A | rise | 122.47 | 7.325 | 1 | 1.8598 | 1.8589 | +0.05 | 0.01 |
-| inv_1 | A | fall | 122.47 | 7.325 | 1 | 1.7293 | 1.7283 | +0.06 | 0.01 |
-| inv_4 | A | rise | 122.47 | 14.649 | 1 | 7.8916 | 7.8884 | +0.04 | 0.01 |
-| inv_4 | A | fall | 122.47 | 14.649 | 1 | 7.1048 | 7.0995 | +0.07 | 0.02 |
-| nand2_2 | A | rise | 122.47 | 10.312 | 1 | 3.4698 | 3.4693 | +0.01 | 0.00 |
-| nand2_2 | A | fall | 122.47 | 10.312 | 1 | 3.4902 | 3.4878 | +0.07 | 0.02 |
-| nand2_2 | B | rise | 122.47 | 10.312 | 1 | 3.7709 | 3.7705 | +0.01 | 0.00 |
-| nand2_2 | B | fall | 122.47 | 10.312 | 1 | 3.4600 | 3.4577 | +0.07 | 0.02 |
-| nor3_1 | A | rise | 122.47 | 4.040 | 1 | 1.8482 | 1.8471 | +0.06 | 0.01 |
-| nor3_1 | A | fall | 122.47 | 4.040 | 1 | 1.7686 | 1.7651 | +0.20 | 0.04 |
-| nor3_1 | B | rise | 122.47 | 4.040 | 1 | 1.8678 | 1.8664 | +0.08 | 0.01 |
-| nor3_1 | B | fall | 122.47 | 4.040 | 1 | 1.6426 | 1.6412 | +0.08 | 0.01 |
-| nor3_1 | C | rise | 122.47 | 4.040 | 1 | 1.9264 | 1.9246 | +0.10 | 0.02 |
-| nor3_1 | C | fall | 122.47 | 4.040 | 1 | 1.5222 | 1.5230 | -0.05 | 0.01 |
-| o21ai_1 | A1 | rise | 122.47 | 5.016 | 1 | 1.8680 | 1.8679 | +0.01 | 0.00 |
-| o21ai_1 | A1 | fall | 122.47 | 5.016 | 1 | 1.7635 | 1.7623 | +0.06 | 0.01 |
-| o21ai_1 | A2 | rise | 122.47 | 5.016 | 1 | 1.8812 | 1.8808 | +0.02 | 0.00 |
-| o21ai_1 | A2 | fall | 122.47 | 5.016 | 1 | 1.5602 | 1.5606 | -0.02 | 0.00 |
-| o21ai_1 | B1 | rise | 122.47 | 5.016 | 3 | 1.4970 | 1.4960 | +0.07 | 0.01 |
-| o21ai_1 | B1 | fall | 122.47 | 5.016 | 3 | 1.4572 | 1.4563 | +0.06 | 0.01 |
+| a21oi_1 | A1 | rise | 650.74 | 8.055 | 1 | 1.9787 | 1.9779 | +0.04 | 0.01 |
+| a21oi_1 | A1 | fall | 650.74 | 8.055 | 1 | 1.8799 | 1.8792 | +0.04 | 0.01 |
+| a21oi_1 | A2 | rise | 650.74 | 7.937 | 1 | 1.9603 | 1.9602 | +0.01 | 0.00 |
+| a21oi_1 | A2 | fall | 650.74 | 7.937 | 1 | 1.8513 | 1.8504 | +0.05 | 0.01 |
+| a21oi_1 | B1 | rise | 650.74 | 8.114 | 3 | 2.0279 | 2.0278 | +0.01 | 0.00 |
+| a21oi_1 | B1 | fall | 650.74 | 8.114 | 3 | 1.8343 | 1.8321 | +0.12 | 0.02 |
+| inv_1 | A | rise | 650.74 | 8.114 | 1 | 2.0279 | 2.0279 | -0.00 | 0.00 |
+| inv_1 | A | fall | 650.74 | 8.114 | 1 | 1.9792 | 1.9785 | +0.04 | 0.01 |
+| inv_4 | A | rise | 650.74 | 32.457 | 1 | 8.1114 | 8.1111 | +0.00 | 0.00 |
+| inv_4 | A | fall | 650.74 | 32.457 | 1 | 7.9169 | 7.9139 | +0.04 | 0.01 |
+| nand2_2 | A | rise | 650.74 | 16.228 | 1 | 4.0375 | 4.0368 | +0.02 | 0.01 |
+| nand2_2 | A | fall | 650.74 | 16.228 | 1 | 3.9456 | 3.9444 | +0.03 | 0.01 |
+| nand2_2 | B | rise | 650.74 | 15.995 | 1 | 3.9940 | 3.9931 | +0.02 | 0.01 |
+| nand2_2 | B | fall | 650.74 | 15.995 | 1 | 3.8067 | 3.8057 | +0.03 | 0.01 |
+| nor3_1 | A | rise | 650.74 | 8.052 | 1 | 1.9878 | 1.9875 | +0.01 | 0.00 |
+| nor3_1 | A | fall | 650.74 | 8.052 | 1 | 1.8622 | 1.8622 | +0.00 | 0.00 |
+| nor3_1 | B | rise | 650.74 | 8.058 | 1 | 1.9928 | 1.9926 | +0.01 | 0.00 |
+| nor3_1 | B | fall | 650.74 | 8.058 | 1 | 1.7367 | 1.7364 | +0.02 | 0.00 |
+| nor3_1 | C | rise | 650.74 | 8.114 | 1 | 2.0279 | 2.0276 | +0.01 | 0.00 |
+| nor3_1 | C | fall | 650.74 | 8.114 | 1 | 1.5988 | 1.5991 | -0.02 | 0.00 |
+| o21ai_1 | A1 | rise | 650.74 | 7.933 | 1 | 1.9591 | 1.9588 | +0.02 | 0.00 |
+| o21ai_1 | A1 | fall | 650.74 | 7.933 | 1 | 1.8520 | 1.8511 | +0.05 | 0.01 |
+| o21ai_1 | A2 | rise | 650.74 | 7.989 | 1 | 1.9947 | 1.9944 | +0.02 | 0.00 |
+| o21ai_1 | A2 | fall | 650.74 | 7.989 | 1 | 1.6735 | 1.6732 | +0.02 | 0.00 |
+| o21ai_1 | B1 | rise | 650.74 | 6.829 | 3 | 1.7053 | 1.7052 | +0.00 | 0.00 |
+| o21ai_1 | B1 | fall | 650.74 | 6.829 | 3 | 1.6272 | 1.6263 | +0.05 | 0.01 |
 
 ## Points
 
@@ -233,11 +233,11 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | worst pin capacitance error, share of the bound | 0.484 |
 | written pins | 13 |
 | written pins whose rise_capacitance or fall_capacitance differs from capacitance | 0 |
-| written capacitances missing 3% or 0.1 fF of the slow swing | 0 |
+| written pins missing 3% or 0.1 fF of ngspice (slow swing or edge mean) | 0 |
 | worst written capacitance error, share of the bound | 0.484 |
-| median solver time per point, ms | 1.89 |
-| median ngspice analysis time per point, ms | 139.15 |
-| solver wall time, s (all points, one thread) | 0.4 |
-| ngspice wall time, s (one model load included) | 46.1 |
+| median solver time per point, ms | 2.24 |
+| median ngspice analysis time per point, ms | 148.40 |
+| solver wall time, s (all points, one thread) | 0.3 |
+| ngspice wall time, s (one model load included) | 47.5 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

@@ -28,56 +28,56 @@ The table figure is the change of charge on the pin between the two DC states of
 
 ## Written capacitance
 
-These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hd/ss_n40C_1v44.lib writes them, read in its capacitive_load_unit. The writer has only the slow-swing rule, so rise_capacitance and fall_capacitance must equal capacitance to a relative 1e-9. The written capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall. The error is that of the worse edge.
+These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hd/ss_n40C_1v44.lib writes them, read in its capacitive_load_unit. capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall (the error is that of the worse edge). The writer gives rise_capacitance and fall_capacitance one figure, alike to a relative 1e-9: the mean of the charge over the pin's own rising and falling edge at the rule's point (next section). Each must be within 3% or 0.1 fF of the same mean of ngspice's charges. A pin's share is the larger of the two.
 
-| cell | pin | capacitance fF | rise fF | fall fF | ngspice rise fF | ngspice fall fF | error % | of bound |
-|---|---|---|---|---|---|---|---|---|
-| inv_1 | A | 1.8040 | 1.8040 | 1.8040 | 1.8042 | 1.8041 | -0.01 | 0.00 |
-| inv_4 | A | 7.2158 | 7.2158 | 7.2158 | 7.2167 | 7.2163 | -0.01 | 0.00 |
-| nand2_2 | A | 3.6079 | 3.6079 | 3.6079 | 3.6082 | 3.6082 | -0.01 | 0.00 |
-| nand2_2 | B | 3.4987 | 3.4987 | 3.4987 | 3.4995 | 3.4533 | +1.31 | 0.44 |
-| nor3_1 | A | 1.7697 | 1.7697 | 1.7697 | 1.7528 | 1.7528 | +0.97 | 0.17 |
-| nor3_1 | B | 1.7715 | 1.7715 | 1.7715 | 1.7563 | 1.7562 | +0.87 | 0.15 |
-| nor3_1 | C | 1.8040 | 1.8040 | 1.8040 | 1.8041 | 1.8040 | -0.01 | 0.00 |
-| a21oi_1 | A1 | 1.7708 | 1.7708 | 1.7708 | 1.7556 | 1.7557 | +0.87 | 0.15 |
-| a21oi_1 | A2 | 1.7158 | 1.7158 | 1.7158 | 1.7013 | 1.6780 | +2.26 | 0.38 |
-| a21oi_1 | B1 | 1.8040 | 1.8040 | 1.8040 | 1.8041 | 1.8040 | -0.01 | 0.00 |
-| o21ai_1 | A1 | 1.7158 | 1.7158 | 1.7158 | 1.7010 | 1.6774 | +2.29 | 0.38 |
-| o21ai_1 | A2 | 1.7483 | 1.7483 | 1.7483 | 1.7489 | 1.7252 | +1.34 | 0.23 |
-| o21ai_1 | B1 | 1.5360 | 1.5360 | 1.5360 | 1.5362 | 1.5362 | -0.01 | 0.00 |
+| cell | pin | capacitance fF | ngspice slow rise fF | ngspice slow fall fF | error % | rise fF | fall fF | ngspice edge mean fF | error % | of bound |
+|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | 1.8040 | 1.8042 | 1.8041 | -0.01 | 1.6901 | 1.6901 | 1.6899 | +0.01 | 0.00 |
+| inv_4 | A | 7.2158 | 7.2167 | 7.2163 | -0.01 | 6.7603 | 6.7603 | 6.7596 | +0.01 | 0.00 |
+| nand2_2 | A | 3.6079 | 3.6082 | 3.6082 | -0.01 | 3.3693 | 3.3693 | 3.3689 | +0.01 | 0.00 |
+| nand2_2 | B | 3.4987 | 3.4995 | 3.4533 | +1.31 | 3.3117 | 3.3117 | 3.3116 | +0.00 | 0.44 |
+| nor3_1 | A | 1.7697 | 1.7528 | 1.7528 | +0.97 | 1.6649 | 1.6649 | 1.6635 | +0.09 | 0.17 |
+| nor3_1 | B | 1.7715 | 1.7563 | 1.7562 | +0.87 | 1.6335 | 1.6335 | 1.6321 | +0.08 | 0.15 |
+| nor3_1 | C | 1.8040 | 1.8041 | 1.8040 | -0.01 | 1.6138 | 1.6138 | 1.6145 | -0.04 | 0.01 |
+| a21oi_1 | A1 | 1.7708 | 1.7556 | 1.7557 | +0.87 | 1.6577 | 1.6577 | 1.6572 | +0.03 | 0.15 |
+| a21oi_1 | A2 | 1.7158 | 1.7013 | 1.6780 | +2.26 | 1.6333 | 1.6333 | 1.6333 | -0.00 | 0.38 |
+| a21oi_1 | B1 | 1.8040 | 1.8041 | 1.8040 | -0.01 | 1.6519 | 1.6519 | 1.6519 | -0.01 | 0.00 |
+| o21ai_1 | A1 | 1.7158 | 1.7010 | 1.6774 | +2.29 | 1.6344 | 1.6344 | 1.6341 | +0.02 | 0.38 |
+| o21ai_1 | A2 | 1.7483 | 1.7489 | 1.7252 | +1.34 | 1.6008 | 1.6008 | 1.6014 | -0.04 | 0.23 |
+| o21ai_1 | B1 | 1.5360 | 1.5362 | 1.5362 | -0.01 | 1.4322 | 1.4322 | 1.4322 | +0.00 | 0.00 |
 
 ## Edge rule for rise_capacitance and fall_capacitance
 
-The rule takes the charge into the pin over its own edge while the cell switches, over the swing, at the middle kit slew and the middle of the output's initial loads, the largest over side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty does not carry these figures yet, because with them OpenSTA misses the timed-path gate (signoff/pending, skreff:liberty:edge_capacitance); its rise_capacitance and fall_capacitance are the slow-swing figure above.
+The rule takes the charge into the pin over its own edge while the cell switches, over the swing: a ramp at the kit's index slew of 0.6507 ns on the pin and 4 times the pin's slow-swing capacitance on the cell's output, the largest over outputs and side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty's rise_capacitance and fall_capacitance are the mean of the rising and the falling figure.
 
 | cell | pin | edge | slew ps | load fF | states | solver fF | ngspice fF | error % | of bound |
 |---|---|---|---|---|---|---|---|---|---|
-| a21oi_1 | A1 | rise | 122.47 | 3.247 | 1 | 1.5209 | 1.5204 | +0.03 | 0.00 |
-| a21oi_1 | A1 | fall | 122.47 | 3.247 | 1 | 1.5220 | 1.5175 | +0.29 | 0.04 |
-| a21oi_1 | A2 | rise | 122.47 | 3.247 | 1 | 1.6300 | 1.6310 | -0.06 | 0.01 |
-| a21oi_1 | A2 | fall | 122.47 | 3.247 | 1 | 1.5240 | 1.5203 | +0.24 | 0.04 |
-| a21oi_1 | B1 | rise | 122.47 | 3.247 | 3 | 1.7126 | 1.7102 | +0.14 | 0.02 |
-| a21oi_1 | B1 | fall | 122.47 | 3.247 | 3 | 1.4591 | 1.4594 | -0.02 | 0.00 |
-| inv_1 | A | rise | 122.47 | 4.953 | 1 | 1.6614 | 1.6607 | +0.04 | 0.01 |
-| inv_1 | A | fall | 122.47 | 4.953 | 1 | 1.5130 | 1.5120 | +0.06 | 0.01 |
-| inv_4 | A | rise | 122.47 | 9.903 | 1 | 7.0944 | 7.0911 | +0.05 | 0.02 |
-| inv_4 | A | fall | 122.47 | 9.903 | 1 | 6.0857 | 6.0819 | +0.06 | 0.02 |
-| nand2_2 | A | rise | 122.47 | 6.947 | 1 | 3.1100 | 3.1087 | +0.04 | 0.01 |
-| nand2_2 | A | fall | 122.47 | 6.947 | 1 | 3.0287 | 3.0269 | +0.06 | 0.02 |
-| nand2_2 | B | rise | 122.47 | 6.947 | 1 | 3.3047 | 3.3057 | -0.03 | 0.01 |
-| nand2_2 | B | fall | 122.47 | 6.947 | 1 | 3.0236 | 3.0217 | +0.06 | 0.02 |
-| nor3_1 | A | rise | 122.47 | 2.571 | 1 | 1.6507 | 1.6485 | +0.13 | 0.02 |
-| nor3_1 | A | fall | 122.47 | 2.571 | 1 | 1.5296 | 1.5245 | +0.33 | 0.05 |
-| nor3_1 | B | rise | 122.47 | 2.571 | 1 | 1.6637 | 1.6609 | +0.17 | 0.03 |
-| nor3_1 | B | fall | 122.47 | 2.571 | 1 | 1.4474 | 1.4448 | +0.18 | 0.03 |
-| nor3_1 | C | rise | 122.47 | 2.571 | 1 | 1.7348 | 1.7320 | +0.16 | 0.03 |
-| nor3_1 | C | fall | 122.47 | 2.571 | 1 | 1.4124 | 1.4134 | -0.07 | 0.01 |
-| o21ai_1 | A1 | rise | 122.47 | 3.244 | 1 | 1.6295 | 1.6302 | -0.04 | 0.01 |
-| o21ai_1 | A1 | fall | 122.47 | 3.244 | 1 | 1.5311 | 1.5265 | +0.30 | 0.05 |
-| o21ai_1 | A2 | rise | 122.47 | 3.244 | 1 | 1.6511 | 1.6509 | +0.01 | 0.00 |
-| o21ai_1 | A2 | fall | 122.47 | 3.244 | 1 | 1.4292 | 1.4291 | +0.00 | 0.00 |
-| o21ai_1 | B1 | rise | 122.47 | 3.244 | 3 | 1.3674 | 1.3664 | +0.08 | 0.01 |
-| o21ai_1 | B1 | fall | 122.47 | 3.244 | 3 | 1.2841 | 1.2835 | +0.05 | 0.01 |
+| a21oi_1 | A1 | rise | 650.74 | 7.083 | 1 | 1.7400 | 1.7395 | +0.03 | 0.01 |
+| a21oi_1 | A1 | fall | 650.74 | 7.083 | 1 | 1.5754 | 1.5750 | +0.02 | 0.00 |
+| a21oi_1 | A2 | rise | 650.74 | 6.863 | 1 | 1.6931 | 1.6936 | -0.03 | 0.00 |
+| a21oi_1 | A2 | fall | 650.74 | 6.863 | 1 | 1.5735 | 1.5731 | +0.03 | 0.00 |
+| a21oi_1 | B1 | rise | 650.74 | 7.216 | 3 | 1.8035 | 1.8034 | +0.01 | 0.00 |
+| a21oi_1 | B1 | fall | 650.74 | 7.216 | 3 | 1.5002 | 1.5005 | -0.02 | 0.00 |
+| inv_1 | A | rise | 650.74 | 7.216 | 1 | 1.8035 | 1.8034 | +0.00 | 0.00 |
+| inv_1 | A | fall | 650.74 | 7.216 | 1 | 1.5767 | 1.5764 | +0.02 | 0.00 |
+| inv_4 | A | rise | 650.74 | 28.863 | 1 | 7.2138 | 7.2135 | +0.01 | 0.00 |
+| inv_4 | A | fall | 650.74 | 28.863 | 1 | 6.3068 | 6.3058 | +0.02 | 0.01 |
+| nand2_2 | A | rise | 650.74 | 14.432 | 1 | 3.5901 | 3.5896 | +0.01 | 0.00 |
+| nand2_2 | A | fall | 650.74 | 14.432 | 1 | 3.1486 | 3.1482 | +0.01 | 0.00 |
+| nand2_2 | B | rise | 650.74 | 13.995 | 1 | 3.4942 | 3.4947 | -0.01 | 0.00 |
+| nand2_2 | B | fall | 650.74 | 13.995 | 1 | 3.1292 | 3.1286 | +0.02 | 0.01 |
+| nor3_1 | A | rise | 650.74 | 7.079 | 1 | 1.7469 | 1.7468 | +0.01 | 0.00 |
+| nor3_1 | A | fall | 650.74 | 7.079 | 1 | 1.5830 | 1.5802 | +0.18 | 0.03 |
+| nor3_1 | B | rise | 650.74 | 7.086 | 1 | 1.7509 | 1.7508 | +0.01 | 0.00 |
+| nor3_1 | B | fall | 650.74 | 7.086 | 1 | 1.5160 | 1.5134 | +0.17 | 0.03 |
+| nor3_1 | C | rise | 650.74 | 7.216 | 1 | 1.8036 | 1.8033 | +0.02 | 0.00 |
+| nor3_1 | C | fall | 650.74 | 7.216 | 1 | 1.4240 | 1.4258 | -0.12 | 0.02 |
+| o21ai_1 | A1 | rise | 650.74 | 6.863 | 1 | 1.6931 | 1.6932 | -0.01 | 0.00 |
+| o21ai_1 | A1 | fall | 650.74 | 6.863 | 1 | 1.5757 | 1.5750 | +0.04 | 0.01 |
+| o21ai_1 | A2 | rise | 650.74 | 6.993 | 1 | 1.7460 | 1.7462 | -0.01 | 0.00 |
+| o21ai_1 | A2 | fall | 650.74 | 6.993 | 1 | 1.4555 | 1.4566 | -0.07 | 0.01 |
+| o21ai_1 | B1 | rise | 650.74 | 6.144 | 3 | 1.5346 | 1.5346 | +0.00 | 0.00 |
+| o21ai_1 | B1 | fall | 650.74 | 6.144 | 3 | 1.3298 | 1.3297 | +0.01 | 0.00 |
 
 ## Points
 
@@ -233,11 +233,11 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | worst pin capacitance error, share of the bound | 0.438 |
 | written pins | 13 |
 | written pins whose rise_capacitance or fall_capacitance differs from capacitance | 0 |
-| written capacitances missing 3% or 0.1 fF of the slow swing | 0 |
+| written pins missing 3% or 0.1 fF of ngspice (slow swing or edge mean) | 0 |
 | worst written capacitance error, share of the bound | 0.438 |
-| median solver time per point, ms | 1.60 |
-| median ngspice analysis time per point, ms | 151.40 |
-| solver wall time, s (all points, one thread) | 0.6 |
-| ngspice wall time, s (one model load included) | 45.9 |
+| median solver time per point, ms | 1.59 |
+| median ngspice analysis time per point, ms | 157.10 |
+| solver wall time, s (all points, one thread) | 0.2 |
+| ngspice wall time, s (one model load included) | 51.8 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

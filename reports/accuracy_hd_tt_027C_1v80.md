@@ -28,56 +28,56 @@ The table figure is the change of charge on the pin between the two DC states of
 
 ## Written capacitance
 
-These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hd/tt_027C_1v80.lib writes them, read in its capacitive_load_unit. The writer has only the slow-swing rule, so rise_capacitance and fall_capacitance must equal capacitance to a relative 1e-9. The written capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall. The error is that of the worse edge.
+These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hd/tt_027C_1v80.lib writes them, read in its capacitive_load_unit. capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall (the error is that of the worse edge). The writer gives rise_capacitance and fall_capacitance one figure, alike to a relative 1e-9: the mean of the charge over the pin's own rising and falling edge at the rule's point (next section). Each must be within 3% or 0.1 fF of the same mean of ngspice's charges. A pin's share is the larger of the two.
 
-| cell | pin | capacitance fF | rise fF | fall fF | ngspice rise fF | ngspice fall fF | error % | of bound |
-|---|---|---|---|---|---|---|---|---|
-| inv_1 | A | 2.0582 | 2.0582 | 2.0582 | 2.0581 | 2.0581 | +0.00 | 0.00 |
-| inv_4 | A | 8.2326 | 8.2326 | 8.2326 | 8.2326 | 8.2324 | +0.00 | 0.00 |
-| nand2_2 | A | 4.1163 | 4.1163 | 4.1163 | 4.1162 | 4.1163 | +0.00 | 0.00 |
-| nand2_2 | B | 4.0466 | 4.0466 | 4.0466 | 4.0471 | 4.0013 | +1.13 | 0.38 |
-| nor3_1 | A | 2.0374 | 2.0374 | 2.0374 | 2.0233 | 2.0234 | +0.70 | 0.14 |
-| nor3_1 | B | 2.0391 | 2.0391 | 2.0391 | 2.0266 | 2.0267 | +0.61 | 0.12 |
-| nor3_1 | C | 2.0582 | 2.0582 | 2.0582 | 2.0582 | 2.0581 | -0.00 | 0.00 |
-| a21oi_1 | A1 | 2.0386 | 2.0386 | 2.0386 | 2.0263 | 2.0262 | +0.61 | 0.12 |
-| a21oi_1 | A2 | 2.0033 | 2.0033 | 2.0033 | 1.9917 | 1.9686 | +1.76 | 0.35 |
-| a21oi_1 | B1 | 2.0582 | 2.0582 | 2.0582 | 2.0583 | 2.0581 | -0.00 | 0.00 |
-| o21ai_1 | A1 | 2.0032 | 2.0032 | 2.0032 | 1.9913 | 1.9682 | +1.77 | 0.35 |
-| o21ai_1 | A2 | 2.0222 | 2.0222 | 2.0222 | 2.0226 | 1.9995 | +1.13 | 0.23 |
-| o21ai_1 | B1 | 1.7436 | 1.7436 | 1.7436 | 1.7437 | 1.7436 | -0.01 | 0.00 |
+| cell | pin | capacitance fF | ngspice slow rise fF | ngspice slow fall fF | error % | rise fF | fall fF | ngspice edge mean fF | error % | of bound |
+|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | 2.0582 | 2.0581 | 2.0581 | +0.00 | 2.0526 | 2.0526 | 2.0522 | +0.02 | 0.00 |
+| inv_4 | A | 8.2326 | 8.2326 | 8.2324 | +0.00 | 8.2106 | 8.2106 | 8.2088 | +0.02 | 0.01 |
+| nand2_2 | A | 4.1163 | 4.1162 | 4.1163 | +0.00 | 4.1022 | 4.1022 | 4.1013 | +0.02 | 0.01 |
+| nand2_2 | B | 4.0466 | 4.0471 | 4.0013 | +1.13 | 4.0019 | 4.0019 | 4.0013 | +0.01 | 0.38 |
+| nor3_1 | A | 2.0374 | 2.0233 | 2.0234 | +0.70 | 1.9700 | 1.9700 | 1.9699 | +0.01 | 0.14 |
+| nor3_1 | B | 2.0391 | 2.0266 | 2.0267 | +0.61 | 1.9098 | 1.9098 | 1.9094 | +0.02 | 0.12 |
+| nor3_1 | C | 2.0582 | 2.0582 | 2.0581 | -0.00 | 1.8707 | 1.8707 | 1.8697 | +0.06 | 0.01 |
+| a21oi_1 | A1 | 2.0386 | 2.0263 | 2.0262 | +0.61 | 1.9917 | 1.9917 | 1.9914 | +0.02 | 0.12 |
+| a21oi_1 | A2 | 2.0033 | 1.9917 | 1.9686 | +1.76 | 1.9487 | 1.9487 | 1.9488 | -0.01 | 0.35 |
+| a21oi_1 | B1 | 2.0582 | 2.0583 | 2.0581 | -0.00 | 2.0184 | 2.0184 | 2.0177 | +0.03 | 0.01 |
+| o21ai_1 | A1 | 2.0032 | 1.9913 | 1.9682 | +1.77 | 1.9489 | 1.9489 | 1.9488 | +0.00 | 0.35 |
+| o21ai_1 | A2 | 2.0222 | 2.0226 | 1.9995 | +1.13 | 1.9090 | 1.9090 | 1.9082 | +0.04 | 0.23 |
+| o21ai_1 | B1 | 1.7436 | 1.7437 | 1.7436 | -0.01 | 1.7310 | 1.7310 | 1.7307 | +0.02 | 0.00 |
 
 ## Edge rule for rise_capacitance and fall_capacitance
 
-The rule takes the charge into the pin over its own edge while the cell switches, over the swing, at the middle kit slew and the middle of the output's initial loads, the largest over side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty does not carry these figures yet, because with them OpenSTA misses the timed-path gate (signoff/pending, skreff:liberty:edge_capacitance); its rise_capacitance and fall_capacitance are the slow-swing figure above.
+The rule takes the charge into the pin over its own edge while the cell switches, over the swing: a ramp at the kit's index slew of 0.6507 ns on the pin and 4 times the pin's slow-swing capacitance on the cell's output, the largest over outputs and side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty's rise_capacitance and fall_capacitance are the mean of the rising and the falling figure.
 
 | cell | pin | edge | slew ps | load fF | states | solver fF | ngspice fF | error % | of bound |
 |---|---|---|---|---|---|---|---|---|---|
-| a21oi_1 | A1 | rise | 122.47 | 5.904 | 1 | 1.7892 | 1.7878 | +0.08 | 0.01 |
-| a21oi_1 | A1 | fall | 122.47 | 5.904 | 1 | 1.7945 | 1.7935 | +0.05 | 0.01 |
-| a21oi_1 | A2 | rise | 122.47 | 5.904 | 1 | 1.9099 | 1.9105 | -0.03 | 0.01 |
-| a21oi_1 | A2 | fall | 122.47 | 5.904 | 1 | 1.7904 | 1.7893 | +0.06 | 0.01 |
-| a21oi_1 | B1 | rise | 122.47 | 5.904 | 3 | 2.0271 | 2.0263 | +0.04 | 0.01 |
-| a21oi_1 | B1 | fall | 122.47 | 5.904 | 3 | 1.6773 | 1.6768 | +0.03 | 0.01 |
-| inv_1 | A | rise | 122.47 | 8.409 | 1 | 1.9675 | 1.9665 | +0.05 | 0.01 |
-| inv_1 | A | fall | 122.47 | 8.409 | 1 | 1.7757 | 1.7746 | +0.07 | 0.01 |
-| inv_4 | A | rise | 122.47 | 16.817 | 1 | 8.2118 | 8.2094 | +0.03 | 0.01 |
-| inv_4 | A | fall | 122.47 | 16.817 | 1 | 7.3437 | 7.3381 | +0.08 | 0.03 |
-| nand2_2 | A | rise | 122.47 | 11.851 | 1 | 3.7069 | 3.7003 | +0.18 | 0.06 |
-| nand2_2 | A | fall | 122.47 | 11.851 | 1 | 3.5960 | 3.5934 | +0.07 | 0.02 |
-| nand2_2 | B | rise | 122.47 | 11.851 | 1 | 3.8933 | 3.8931 | +0.01 | 0.00 |
-| nand2_2 | B | fall | 122.47 | 11.851 | 1 | 3.5615 | 3.5590 | +0.07 | 0.02 |
-| nor3_1 | A | rise | 122.47 | 4.799 | 1 | 1.9701 | 1.9692 | +0.05 | 0.01 |
-| nor3_1 | A | fall | 122.47 | 4.799 | 1 | 1.8079 | 1.8063 | +0.09 | 0.02 |
-| nor3_1 | B | rise | 122.47 | 4.799 | 1 | 1.9901 | 1.9892 | +0.05 | 0.01 |
-| nor3_1 | B | fall | 122.47 | 4.799 | 1 | 1.6727 | 1.6710 | +0.10 | 0.02 |
-| nor3_1 | C | rise | 122.47 | 4.799 | 1 | 2.0415 | 2.0402 | +0.06 | 0.01 |
-| nor3_1 | C | fall | 122.47 | 4.799 | 1 | 1.5496 | 1.5500 | -0.02 | 0.00 |
-| o21ai_1 | A1 | rise | 122.47 | 5.902 | 1 | 1.9098 | 1.9099 | -0.00 | 0.00 |
-| o21ai_1 | A1 | fall | 122.47 | 5.902 | 1 | 1.7929 | 1.7920 | +0.05 | 0.01 |
-| o21ai_1 | A2 | rise | 122.47 | 5.902 | 1 | 1.9421 | 1.9418 | +0.02 | 0.00 |
-| o21ai_1 | A2 | fall | 122.47 | 5.902 | 1 | 1.5935 | 1.5933 | +0.01 | 0.00 |
-| o21ai_1 | B1 | rise | 122.47 | 5.902 | 3 | 1.6415 | 1.6392 | +0.14 | 0.02 |
-| o21ai_1 | B1 | fall | 122.47 | 5.902 | 3 | 1.5046 | 1.5036 | +0.07 | 0.01 |
+| a21oi_1 | A1 | rise | 650.74 | 8.154 | 1 | 2.0199 | 2.0199 | +0.00 | 0.00 |
+| a21oi_1 | A1 | fall | 650.74 | 8.154 | 1 | 1.9635 | 1.9629 | +0.03 | 0.01 |
+| a21oi_1 | A2 | rise | 650.74 | 8.013 | 1 | 1.9862 | 1.9869 | -0.03 | 0.01 |
+| a21oi_1 | A2 | fall | 650.74 | 8.013 | 1 | 1.9111 | 1.9107 | +0.02 | 0.00 |
+| a21oi_1 | B1 | rise | 650.74 | 8.233 | 3 | 2.0578 | 2.0576 | +0.01 | 0.00 |
+| a21oi_1 | B1 | fall | 650.74 | 8.233 | 3 | 1.9790 | 1.9778 | +0.06 | 0.01 |
+| inv_1 | A | rise | 650.74 | 8.233 | 1 | 2.0577 | 2.0576 | +0.01 | 0.00 |
+| inv_1 | A | fall | 650.74 | 8.233 | 1 | 2.0475 | 2.0467 | +0.04 | 0.01 |
+| inv_4 | A | rise | 650.74 | 32.930 | 1 | 8.2310 | 8.2305 | +0.01 | 0.00 |
+| inv_4 | A | fall | 650.74 | 32.930 | 1 | 8.1902 | 8.1870 | +0.04 | 0.01 |
+| nand2_2 | A | rise | 650.74 | 16.465 | 1 | 4.1127 | 4.1126 | +0.00 | 0.00 |
+| nand2_2 | A | fall | 650.74 | 16.465 | 1 | 4.0916 | 4.0901 | +0.04 | 0.01 |
+| nand2_2 | B | rise | 650.74 | 16.187 | 1 | 4.0458 | 4.0464 | -0.02 | 0.01 |
+| nand2_2 | B | fall | 650.74 | 16.187 | 1 | 3.9580 | 3.9561 | +0.05 | 0.02 |
+| nor3_1 | A | rise | 650.74 | 8.149 | 1 | 2.0183 | 2.0181 | +0.01 | 0.00 |
+| nor3_1 | A | fall | 650.74 | 8.149 | 1 | 1.9217 | 1.9216 | +0.01 | 0.00 |
+| nor3_1 | B | rise | 650.74 | 8.156 | 1 | 2.0220 | 2.0219 | +0.00 | 0.00 |
+| nor3_1 | B | fall | 650.74 | 8.156 | 1 | 1.7975 | 1.7969 | +0.03 | 0.01 |
+| nor3_1 | C | rise | 650.74 | 8.233 | 1 | 2.0578 | 2.0576 | +0.01 | 0.00 |
+| nor3_1 | C | fall | 650.74 | 8.233 | 1 | 1.6837 | 1.6818 | +0.11 | 0.02 |
+| o21ai_1 | A1 | rise | 650.74 | 8.013 | 1 | 1.9859 | 1.9862 | -0.01 | 0.00 |
+| o21ai_1 | A1 | fall | 650.74 | 8.013 | 1 | 1.9119 | 1.9115 | +0.02 | 0.00 |
+| o21ai_1 | A2 | rise | 650.74 | 8.089 | 1 | 2.0218 | 2.0221 | -0.02 | 0.00 |
+| o21ai_1 | A2 | fall | 650.74 | 8.089 | 1 | 1.7962 | 1.7942 | +0.11 | 0.02 |
+| o21ai_1 | B1 | rise | 650.74 | 6.974 | 3 | 1.7425 | 1.7425 | +0.00 | 0.00 |
+| o21ai_1 | B1 | fall | 650.74 | 6.974 | 3 | 1.7195 | 1.7189 | +0.04 | 0.01 |
 
 ## Points
 
@@ -233,11 +233,11 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | worst pin capacitance error, share of the bound | 0.378 |
 | written pins | 13 |
 | written pins whose rise_capacitance or fall_capacitance differs from capacitance | 0 |
-| written capacitances missing 3% or 0.1 fF of the slow swing | 0 |
+| written pins missing 3% or 0.1 fF of ngspice (slow swing or edge mean) | 0 |
 | worst written capacitance error, share of the bound | 0.378 |
-| median solver time per point, ms | 1.52 |
-| median ngspice analysis time per point, ms | 301.85 |
-| solver wall time, s (all points, one thread) | 0.4 |
-| ngspice wall time, s (one model load included) | 94.0 |
+| median solver time per point, ms | 2.19 |
+| median ngspice analysis time per point, ms | 143.91 |
+| solver wall time, s (all points, one thread) | 0.3 |
+| ngspice wall time, s (one model load included) | 46.9 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

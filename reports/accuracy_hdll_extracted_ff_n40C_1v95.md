@@ -30,43 +30,43 @@ The table figure is the change of charge on the pin between the two DC states of
 
 No extracted library is written at ff_n40C_1v95, so build/lib/hdll/ff_n40C_1v95.lib gives only the grid of slews and loads that the points avoid, and no written capacitance is held here.
 
-These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hdll/ff_n40C_1v95.lib writes them, read in its capacitive_load_unit. The writer has only the slow-swing rule, so rise_capacitance and fall_capacitance must equal capacitance to a relative 1e-9. The written capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall. The error is that of the worse edge.
+These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hdll/ff_n40C_1v95.lib writes them, read in its capacitive_load_unit. capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall (the error is that of the worse edge). The writer gives rise_capacitance and fall_capacitance one figure, alike to a relative 1e-9: the mean of the charge over the pin's own rising and falling edge at the rule's point (next section). Each must be within 3% or 0.1 fF of the same mean of ngspice's charges. A pin's share is the larger of the two.
 
-| cell | pin | capacitance fF | rise fF | fall fF | ngspice rise fF | ngspice fall fF | error % | of bound |
-|---|---|---|---|---|---|---|---|---|
+| cell | pin | capacitance fF | ngspice slow rise fF | ngspice slow fall fF | error % | rise fF | fall fF | ngspice edge mean fF | error % | of bound |
+|---|---|---|---|---|---|---|---|---|---|---|
 
 ## Edge rule for rise_capacitance and fall_capacitance
 
-The rule takes the charge into the pin over its own edge while the cell switches, over the swing, at the middle kit slew and the middle of the output's initial loads, the largest over side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty does not carry these figures yet, because with them OpenSTA misses the timed-path gate (signoff/pending, skreff:liberty:edge_capacitance); its rise_capacitance and fall_capacitance are the slow-swing figure above.
+The rule takes the charge into the pin over its own edge while the cell switches, over the swing: a ramp at the kit's index slew of 0.6507 ns on the pin and 4 times the pin's slow-swing capacitance on the cell's output, the largest over outputs and side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty's rise_capacitance and fall_capacitance are the mean of the rising and the falling figure.
 
 | cell | pin | edge | slew ps | load fF | states | solver fF | ngspice fF | error % | of bound |
 |---|---|---|---|---|---|---|---|---|---|
-| a21oi_1 | A1 | rise | 122.47 | 5.854 | 1 | 2.5609 | 2.5579 | +0.12 | 0.03 |
-| a21oi_1 | A1 | fall | 122.47 | 5.854 | 1 | 2.4758 | 2.4735 | +0.09 | 0.02 |
-| a21oi_1 | A2 | rise | 122.47 | 5.854 | 1 | 2.5115 | 2.5116 | -0.00 | 0.00 |
-| a21oi_1 | A2 | fall | 122.47 | 5.854 | 1 | 2.3620 | 2.3598 | +0.09 | 0.02 |
-| a21oi_1 | B1 | rise | 122.47 | 5.854 | 3 | 2.7918 | 2.7910 | +0.03 | 0.01 |
-| a21oi_1 | B1 | fall | 122.47 | 5.854 | 3 | 2.2742 | 2.2723 | +0.08 | 0.02 |
-| inv_1 | A | rise | 122.47 | 8.499 | 1 | 2.6067 | 2.6048 | +0.07 | 0.02 |
-| inv_1 | A | fall | 122.47 | 8.499 | 1 | 2.3098 | 2.3076 | +0.09 | 0.02 |
-| inv_4 | A | rise | 122.47 | 17.025 | 1 | 10.6357 | 10.6339 | +0.02 | 0.01 |
-| inv_4 | A | fall | 122.47 | 17.025 | 1 | 9.2954 | 9.2846 | +0.12 | 0.04 |
-| nand2_2 | A | rise | 122.47 | 11.978 | 1 | 4.9497 | 4.9411 | +0.17 | 0.06 |
-| nand2_2 | A | fall | 122.47 | 11.978 | 1 | 4.5684 | 4.5634 | +0.11 | 0.04 |
-| nand2_2 | B | rise | 122.47 | 11.978 | 1 | 5.0465 | 5.0446 | +0.04 | 0.01 |
-| nand2_2 | B | fall | 122.47 | 11.978 | 1 | 4.5088 | 4.5047 | +0.09 | 0.03 |
-| nor3_1 | A | rise | 122.47 | 4.689 | 1 | 2.7921 | 2.7910 | +0.04 | 0.01 |
-| nor3_1 | A | fall | 122.47 | 4.689 | 1 | 2.5157 | 2.5130 | +0.11 | 0.03 |
-| nor3_1 | B | rise | 122.47 | 4.689 | 1 | 2.9109 | 2.9098 | +0.04 | 0.01 |
-| nor3_1 | B | fall | 122.47 | 4.689 | 1 | 2.3570 | 2.3542 | +0.12 | 0.03 |
-| nor3_1 | C | rise | 122.47 | 4.689 | 1 | 2.7445 | 2.7434 | +0.04 | 0.01 |
-| nor3_1 | C | fall | 122.47 | 4.689 | 1 | 2.0951 | 2.0948 | +0.01 | 0.00 |
-| o21ai_1 | A1 | rise | 122.47 | 5.828 | 1 | 2.5188 | 2.5187 | +0.01 | 0.00 |
-| o21ai_1 | A1 | fall | 122.47 | 5.828 | 1 | 2.3491 | 2.3471 | +0.09 | 0.02 |
-| o21ai_1 | A2 | rise | 122.47 | 5.828 | 1 | 2.8774 | 2.8763 | +0.04 | 0.01 |
-| o21ai_1 | A2 | fall | 122.47 | 5.828 | 1 | 2.3527 | 2.3517 | +0.04 | 0.01 |
-| o21ai_1 | B1 | rise | 122.47 | 5.828 | 3 | 2.3712 | 2.3684 | +0.12 | 0.03 |
-| o21ai_1 | B1 | fall | 122.47 | 5.828 | 3 | 2.0972 | 2.0954 | +0.09 | 0.02 |
+| a21oi_1 | A1 | rise | 650.74 | 11.405 | 1 | 2.8214 | 2.8212 | +0.01 | 0.00 |
+| a21oi_1 | A1 | fall | 650.74 | 11.405 | 1 | 2.6415 | 2.6407 | +0.03 | 0.01 |
+| a21oi_1 | A2 | rise | 650.74 | 10.484 | 1 | 2.5932 | 2.5935 | -0.01 | 0.00 |
+| a21oi_1 | A2 | fall | 650.74 | 10.484 | 1 | 2.4701 | 2.4696 | +0.02 | 0.01 |
+| a21oi_1 | B1 | rise | 650.74 | 11.279 | 3 | 2.8192 | 2.8190 | +0.01 | 0.00 |
+| a21oi_1 | B1 | fall | 650.74 | 11.279 | 3 | 2.5231 | 2.5195 | +0.14 | 0.04 |
+| inv_1 | A | rise | 650.74 | 10.740 | 1 | 2.6845 | 2.6844 | +0.00 | 0.00 |
+| inv_1 | A | fall | 650.74 | 10.740 | 1 | 2.6161 | 2.6152 | +0.03 | 0.01 |
+| inv_4 | A | rise | 650.74 | 42.612 | 1 | 10.6508 | 10.6504 | +0.00 | 0.00 |
+| inv_4 | A | fall | 650.74 | 42.612 | 1 | 10.3981 | 10.3944 | +0.04 | 0.01 |
+| nand2_2 | A | rise | 650.74 | 21.359 | 1 | 5.3355 | 5.3354 | +0.00 | 0.00 |
+| nand2_2 | A | fall | 650.74 | 21.359 | 1 | 5.1910 | 5.1892 | +0.03 | 0.01 |
+| nand2_2 | B | rise | 650.74 | 20.873 | 1 | 5.2171 | 5.2175 | -0.01 | 0.00 |
+| nand2_2 | B | fall | 650.74 | 20.873 | 1 | 5.0041 | 5.0019 | +0.04 | 0.01 |
+| nor3_1 | A | rise | 650.74 | 11.477 | 1 | 2.8512 | 2.8510 | +0.01 | 0.00 |
+| nor3_1 | A | fall | 650.74 | 11.477 | 1 | 2.6400 | 2.6395 | +0.02 | 0.00 |
+| nor3_1 | B | rise | 650.74 | 11.915 | 1 | 2.9598 | 2.9597 | +0.01 | 0.00 |
+| nor3_1 | B | fall | 650.74 | 11.915 | 1 | 2.5135 | 2.5115 | +0.08 | 0.02 |
+| nor3_1 | C | rise | 650.74 | 11.064 | 1 | 2.7655 | 2.7653 | +0.01 | 0.00 |
+| nor3_1 | C | fall | 650.74 | 11.064 | 1 | 2.1910 | 2.1901 | +0.04 | 0.01 |
+| o21ai_1 | A1 | rise | 650.74 | 10.466 | 1 | 2.6000 | 2.6002 | -0.01 | 0.00 |
+| o21ai_1 | A1 | fall | 650.74 | 10.466 | 1 | 2.4634 | 2.4629 | +0.02 | 0.00 |
+| o21ai_1 | A2 | rise | 650.74 | 12.020 | 1 | 3.0042 | 3.0045 | -0.01 | 0.00 |
+| o21ai_1 | A2 | fall | 650.74 | 12.020 | 1 | 2.5228 | 2.5215 | +0.05 | 0.01 |
+| o21ai_1 | B1 | rise | 650.74 | 9.901 | 3 | 2.4741 | 2.4740 | +0.00 | 0.00 |
+| o21ai_1 | B1 | fall | 650.74 | 9.901 | 3 | 2.3085 | 2.3069 | +0.07 | 0.02 |
 
 ## Points
 
@@ -222,11 +222,11 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | worst pin capacitance error, share of the bound | 0.392 |
 | written pins | 0 |
 | written pins whose rise_capacitance or fall_capacitance differs from capacitance | 0 |
-| written capacitances missing 3% or 0.1 fF of the slow swing | 0 |
+| written pins missing 3% or 0.1 fF of ngspice (slow swing or edge mean) | 0 |
 | worst written capacitance error, share of the bound | 0.000 |
-| median solver time per point, ms | 10.06 |
-| median ngspice analysis time per point, ms | 218.70 |
-| solver wall time, s (all points, one thread) | 1.0 |
-| ngspice wall time, s (one model load included) | 74.8 |
+| median solver time per point, ms | 1.81 |
+| median ngspice analysis time per point, ms | 185.85 |
+| solver wall time, s (all points, one thread) | 0.3 |
+| ngspice wall time, s (one model load included) | 58.5 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

@@ -30,43 +30,43 @@ The table figure is the change of charge on the pin between the two DC states of
 
 No extracted library is written at ss_125C_1v60, so build/lib/hdll/ss_125C_1v60.lib gives only the grid of slews and loads that the points avoid, and no written capacitance is held here.
 
-These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hdll/ss_125C_1v60.lib writes them, read in its capacitive_load_unit. The writer has only the slow-swing rule, so rise_capacitance and fall_capacitance must equal capacitance to a relative 1e-9. The written capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall. The error is that of the worse edge.
+These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hdll/ss_125C_1v60.lib writes them, read in its capacitive_load_unit. capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall (the error is that of the worse edge). The writer gives rise_capacitance and fall_capacitance one figure, alike to a relative 1e-9: the mean of the charge over the pin's own rising and falling edge at the rule's point (next section). Each must be within 3% or 0.1 fF of the same mean of ngspice's charges. A pin's share is the larger of the two.
 
-| cell | pin | capacitance fF | rise fF | fall fF | ngspice rise fF | ngspice fall fF | error % | of bound |
-|---|---|---|---|---|---|---|---|---|
+| cell | pin | capacitance fF | ngspice slow rise fF | ngspice slow fall fF | error % | rise fF | fall fF | ngspice edge mean fF | error % | of bound |
+|---|---|---|---|---|---|---|---|---|---|---|
 
 ## Edge rule for rise_capacitance and fall_capacitance
 
-The rule takes the charge into the pin over its own edge while the cell switches, over the swing, at the middle kit slew and the middle of the output's initial loads, the largest over side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty does not carry these figures yet, because with them OpenSTA misses the timed-path gate (signoff/pending, skreff:liberty:edge_capacitance); its rise_capacitance and fall_capacitance are the slow-swing figure above.
+The rule takes the charge into the pin over its own edge while the cell switches, over the swing: a ramp at the kit's index slew of 0.6507 ns on the pin and 4 times the pin's slow-swing capacitance on the cell's output, the largest over outputs and side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty's rise_capacitance and fall_capacitance are the mean of the rising and the falling figure.
 
 | cell | pin | edge | slew ps | load fF | states | solver fF | ngspice fF | error % | of bound |
 |---|---|---|---|---|---|---|---|---|---|
-| a21oi_1 | A1 | rise | 122.47 | 3.881 | 1 | 2.2985 | 2.2984 | +0.01 | 0.00 |
-| a21oi_1 | A1 | fall | 122.47 | 3.881 | 1 | 2.3012 | 2.2958 | +0.24 | 0.05 |
-| a21oi_1 | A2 | rise | 122.47 | 3.881 | 1 | 2.3538 | 2.3534 | +0.02 | 0.00 |
-| a21oi_1 | A2 | fall | 122.47 | 3.881 | 1 | 2.2023 | 2.1978 | +0.21 | 0.05 |
-| a21oi_1 | B1 | rise | 122.47 | 3.881 | 3 | 2.4636 | 2.4619 | +0.07 | 0.02 |
-| a21oi_1 | B1 | fall | 122.47 | 3.881 | 3 | 2.1314 | 2.1303 | +0.05 | 0.01 |
-| inv_1 | A | rise | 122.47 | 5.822 | 1 | 2.3381 | 2.3378 | +0.01 | 0.00 |
-| inv_1 | A | fall | 122.47 | 5.822 | 1 | 2.1703 | 2.1685 | +0.08 | 0.02 |
-| inv_4 | A | rise | 122.47 | 11.684 | 1 | 9.5733 | 9.5639 | +0.10 | 0.03 |
-| inv_4 | A | fall | 122.47 | 11.684 | 1 | 8.5316 | 8.5215 | +0.12 | 0.04 |
-| nand2_2 | A | rise | 122.47 | 8.169 | 1 | 4.3092 | 4.3075 | +0.04 | 0.01 |
-| nand2_2 | A | fall | 122.47 | 8.169 | 1 | 4.2361 | 4.2320 | +0.10 | 0.03 |
-| nand2_2 | B | rise | 122.47 | 8.169 | 1 | 4.6457 | 4.6434 | +0.05 | 0.02 |
-| nand2_2 | B | fall | 122.47 | 8.169 | 1 | 4.1996 | 4.1947 | +0.12 | 0.04 |
-| nor3_1 | A | rise | 122.47 | 3.026 | 1 | 2.4887 | 2.4880 | +0.03 | 0.01 |
-| nor3_1 | A | fall | 122.47 | 3.026 | 1 | 2.3650 | 2.3614 | +0.15 | 0.04 |
-| nor3_1 | B | rise | 122.47 | 3.026 | 1 | 2.5317 | 2.5293 | +0.10 | 0.02 |
-| nor3_1 | B | fall | 122.47 | 3.026 | 1 | 2.1783 | 2.1746 | +0.17 | 0.04 |
-| nor3_1 | C | rise | 122.47 | 3.026 | 1 | 2.4172 | 2.4129 | +0.18 | 0.04 |
-| nor3_1 | C | fall | 122.47 | 3.026 | 1 | 1.9886 | 1.9896 | -0.05 | 0.01 |
-| o21ai_1 | A1 | rise | 122.47 | 3.837 | 1 | 2.3708 | 2.3703 | +0.02 | 0.00 |
-| o21ai_1 | A1 | fall | 122.47 | 3.837 | 1 | 2.2166 | 2.2135 | +0.14 | 0.03 |
-| o21ai_1 | A2 | rise | 122.47 | 3.837 | 1 | 2.6276 | 2.6259 | +0.06 | 0.02 |
-| o21ai_1 | A2 | fall | 122.47 | 3.837 | 1 | 2.2243 | 2.2250 | -0.03 | 0.01 |
-| o21ai_1 | B1 | rise | 122.47 | 3.837 | 3 | 2.0577 | 2.0557 | +0.10 | 0.02 |
-| o21ai_1 | B1 | fall | 122.47 | 3.837 | 3 | 1.9800 | 1.9782 | +0.09 | 0.02 |
+| a21oi_1 | A1 | rise | 650.74 | 10.946 | 1 | 2.5064 | 2.5028 | +0.14 | 0.04 |
+| a21oi_1 | A1 | fall | 650.74 | 10.946 | 1 | 2.4302 | 2.4300 | +0.01 | 0.00 |
+| a21oi_1 | A2 | rise | 650.74 | 10.057 | 1 | 2.4341 | 2.4338 | +0.01 | 0.00 |
+| a21oi_1 | A2 | fall | 650.74 | 10.057 | 1 | 2.3029 | 2.3021 | +0.03 | 0.01 |
+| a21oi_1 | B1 | rise | 650.74 | 10.784 | 3 | 2.6841 | 2.6837 | +0.02 | 0.00 |
+| a21oi_1 | B1 | fall | 650.74 | 10.784 | 3 | 2.2238 | 2.2233 | +0.02 | 0.00 |
+| inv_1 | A | rise | 650.74 | 10.245 | 1 | 2.5547 | 2.5544 | +0.01 | 0.00 |
+| inv_1 | A | fall | 650.74 | 10.245 | 1 | 2.2894 | 2.2887 | +0.03 | 0.01 |
+| inv_4 | A | rise | 650.74 | 40.633 | 1 | 10.1357 | 10.1341 | +0.02 | 0.01 |
+| inv_4 | A | fall | 650.74 | 40.633 | 1 | 8.9981 | 8.9960 | +0.02 | 0.01 |
+| nand2_2 | A | rise | 650.74 | 20.369 | 1 | 4.8333 | 4.8276 | +0.12 | 0.04 |
+| nand2_2 | A | fall | 650.74 | 20.369 | 1 | 4.4999 | 4.4987 | +0.03 | 0.01 |
+| nand2_2 | B | rise | 650.74 | 19.949 | 1 | 4.9000 | 4.8989 | +0.02 | 0.01 |
+| nand2_2 | B | fall | 650.74 | 19.949 | 1 | 4.4245 | 4.4229 | +0.04 | 0.01 |
+| nor3_1 | A | rise | 650.74 | 11.008 | 1 | 2.6959 | 2.6953 | +0.02 | 0.01 |
+| nor3_1 | A | fall | 650.74 | 11.008 | 1 | 2.4596 | 2.4598 | -0.01 | 0.00 |
+| nor3_1 | B | rise | 650.74 | 11.451 | 1 | 2.8032 | 2.8026 | +0.02 | 0.01 |
+| nor3_1 | B | fall | 650.74 | 11.451 | 1 | 2.3197 | 2.3191 | +0.03 | 0.01 |
+| nor3_1 | C | rise | 650.74 | 10.569 | 1 | 2.6264 | 2.6256 | +0.03 | 0.01 |
+| nor3_1 | C | fall | 650.74 | 10.569 | 1 | 2.0139 | 2.0148 | -0.04 | 0.01 |
+| o21ai_1 | A1 | rise | 650.74 | 10.028 | 1 | 2.4374 | 2.4365 | +0.03 | 0.01 |
+| o21ai_1 | A1 | fall | 650.74 | 10.028 | 1 | 2.2876 | 2.2865 | +0.05 | 0.01 |
+| o21ai_1 | A2 | rise | 650.74 | 11.554 | 1 | 2.7959 | 2.7954 | +0.02 | 0.00 |
+| o21ai_1 | A2 | fall | 650.74 | 11.554 | 1 | 2.2986 | 2.2988 | -0.01 | 0.00 |
+| o21ai_1 | B1 | rise | 650.74 | 9.511 | 3 | 2.3314 | 2.3301 | +0.06 | 0.01 |
+| o21ai_1 | B1 | fall | 650.74 | 9.511 | 3 | 2.0799 | 2.0793 | +0.03 | 0.01 |
 
 ## Points
 
@@ -222,11 +222,11 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | worst pin capacitance error, share of the bound | 0.542 |
 | written pins | 0 |
 | written pins whose rise_capacitance or fall_capacitance differs from capacitance | 0 |
-| written capacitances missing 3% or 0.1 fF of the slow swing | 0 |
+| written pins missing 3% or 0.1 fF of ngspice (slow swing or edge mean) | 0 |
 | worst written capacitance error, share of the bound | 0.000 |
-| median solver time per point, ms | 2.41 |
-| median ngspice analysis time per point, ms | 233.60 |
-| solver wall time, s (all points, one thread) | 0.4 |
-| ngspice wall time, s (one model load included) | 95.2 |
+| median solver time per point, ms | 1.88 |
+| median ngspice analysis time per point, ms | 164.70 |
+| solver wall time, s (all points, one thread) | 0.3 |
+| ngspice wall time, s (one model load included) | 69.1 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

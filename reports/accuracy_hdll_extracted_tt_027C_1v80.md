@@ -28,56 +28,56 @@ The table figure is the change of charge on the pin between the two DC states of
 
 ## Written capacitance
 
-These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hdll_extracted/tt_027C_1v80.lib writes them, read in its capacitive_load_unit. The writer has only the slow-swing rule, so rise_capacitance and fall_capacitance must equal capacitance to a relative 1e-9. The written capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall. The error is that of the worse edge.
+These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hdll_extracted/tt_027C_1v80.lib writes them, read in its capacitive_load_unit. capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall (the error is that of the worse edge). The writer gives rise_capacitance and fall_capacitance one figure, alike to a relative 1e-9: the mean of the charge over the pin's own rising and falling edge at the rule's point (next section). Each must be within 3% or 0.1 fF of the same mean of ngspice's charges. A pin's share is the larger of the two.
 
-| cell | pin | capacitance fF | rise fF | fall fF | ngspice rise fF | ngspice fall fF | error % | of bound |
-|---|---|---|---|---|---|---|---|---|
-| inv_1 | A | 2.6179 | 2.6179 | 2.6179 | 2.6179 | 2.6179 | +0.00 | 0.00 |
-| inv_4 | A | 10.3848 | 10.3848 | 10.3848 | 10.3848 | 10.3847 | +0.00 | 0.00 |
-| nand2_2 | A | 5.2056 | 5.2056 | 5.2056 | 5.2055 | 5.2056 | +0.00 | 0.00 |
-| nand2_2 | B | 5.0938 | 5.0938 | 5.0938 | 5.0948 | 5.0297 | +1.27 | 0.42 |
-| nor3_1 | A | 2.8049 | 2.8049 | 2.8049 | 2.7898 | 2.7897 | +0.55 | 0.15 |
-| nor3_1 | B | 2.9149 | 2.9149 | 2.9149 | 2.8992 | 2.8992 | +0.54 | 0.16 |
-| nor3_1 | C | 2.6990 | 2.6990 | 2.6990 | 2.6990 | 2.6989 | +0.00 | 0.00 |
-| a21oi_1 | A1 | 2.7885 | 2.7885 | 2.7885 | 2.7636 | 2.7637 | +0.90 | 0.25 |
-| a21oi_1 | A2 | 2.5622 | 2.5622 | 2.5622 | 2.5383 | 2.5144 | +1.90 | 0.48 |
-| a21oi_1 | B1 | 2.7527 | 2.7527 | 2.7527 | 2.7526 | 2.7526 | +0.00 | 0.00 |
-| o21ai_1 | A1 | 2.5567 | 2.5567 | 2.5567 | 2.5437 | 2.5126 | +1.75 | 0.44 |
-| o21ai_1 | A2 | 2.9424 | 2.9424 | 2.9424 | 2.9429 | 2.9102 | +1.11 | 0.32 |
-| o21ai_1 | B1 | 2.4204 | 2.4204 | 2.4204 | 2.4204 | 2.4205 | -0.00 | 0.00 |
+| cell | pin | capacitance fF | ngspice slow rise fF | ngspice slow fall fF | error % | rise fF | fall fF | ngspice edge mean fF | error % | of bound |
+|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | 2.6179 | 2.6179 | 2.6179 | +0.00 | 2.5179 | 2.5179 | 2.5167 | +0.05 | 0.01 |
+| inv_4 | A | 10.3848 | 10.3848 | 10.3847 | +0.00 | 9.9813 | 9.9813 | 9.9778 | +0.04 | 0.01 |
+| nand2_2 | A | 5.2056 | 5.2055 | 5.2056 | +0.00 | 4.9828 | 4.9828 | 4.9802 | +0.05 | 0.02 |
+| nand2_2 | B | 5.0938 | 5.0948 | 5.0297 | +1.27 | 4.8630 | 4.8630 | 4.8617 | +0.03 | 0.42 |
+| nor3_1 | A | 2.8049 | 2.7898 | 2.7897 | +0.55 | 2.6588 | 2.6588 | 2.6584 | +0.02 | 0.15 |
+| nor3_1 | B | 2.9149 | 2.8992 | 2.8992 | +0.54 | 2.6469 | 2.6469 | 2.6460 | +0.03 | 0.16 |
+| nor3_1 | C | 2.6990 | 2.6990 | 2.6989 | +0.00 | 2.3942 | 2.3942 | 2.3941 | +0.01 | 0.00 |
+| a21oi_1 | A1 | 2.7885 | 2.7636 | 2.7637 | +0.90 | 2.6268 | 2.6268 | 2.6260 | +0.03 | 0.25 |
+| a21oi_1 | A2 | 2.5622 | 2.5383 | 2.5144 | +1.90 | 2.4506 | 2.4506 | 2.4504 | +0.01 | 0.48 |
+| a21oi_1 | B1 | 2.7527 | 2.7526 | 2.7526 | +0.00 | 2.5437 | 2.5437 | 2.5431 | +0.02 | 0.01 |
+| o21ai_1 | A1 | 2.5567 | 2.5437 | 2.5126 | +1.75 | 2.4487 | 2.4487 | 2.4488 | -0.00 | 0.44 |
+| o21ai_1 | A2 | 2.9424 | 2.9429 | 2.9102 | +1.11 | 2.6638 | 2.6638 | 2.6637 | +0.00 | 0.32 |
+| o21ai_1 | B1 | 2.4204 | 2.4204 | 2.4205 | -0.00 | 2.2927 | 2.2927 | 2.2924 | +0.01 | 0.00 |
 
 ## Edge rule for rise_capacitance and fall_capacitance
 
-The rule takes the charge into the pin over its own edge while the cell switches, over the swing, at the middle kit slew and the middle of the output's initial loads, the largest over side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty does not carry these figures yet, because with them OpenSTA misses the timed-path gate (signoff/pending, skreff:liberty:edge_capacitance); its rise_capacitance and fall_capacitance are the slow-swing figure above.
+The rule takes the charge into the pin over its own edge while the cell switches, over the swing: a ramp at the kit's index slew of 0.6507 ns on the pin and 4 times the pin's slow-swing capacitance on the cell's output, the largest over outputs and side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty's rise_capacitance and fall_capacitance are the mean of the rising and the falling figure.
 
 | cell | pin | edge | slew ps | load fF | states | solver fF | ngspice fF | error % | of bound |
 |---|---|---|---|---|---|---|---|---|---|
-| a21oi_1 | A1 | rise | 122.47 | 4.776 | 1 | 2.4098 | 2.4081 | +0.07 | 0.02 |
-| a21oi_1 | A1 | fall | 122.47 | 4.776 | 1 | 2.3883 | 2.3846 | +0.15 | 0.04 |
-| a21oi_1 | A2 | rise | 122.47 | 4.776 | 1 | 2.4257 | 2.4264 | -0.03 | 0.01 |
-| a21oi_1 | A2 | fall | 122.47 | 4.776 | 1 | 2.2838 | 2.2807 | +0.13 | 0.03 |
-| a21oi_1 | B1 | rise | 122.47 | 4.776 | 3 | 2.6321 | 2.6301 | +0.08 | 0.02 |
-| a21oi_1 | B1 | fall | 122.47 | 4.776 | 3 | 2.1972 | 2.1957 | +0.07 | 0.01 |
-| inv_1 | A | rise | 122.47 | 7.023 | 1 | 2.4526 | 2.4514 | +0.05 | 0.01 |
-| inv_1 | A | fall | 122.47 | 7.023 | 1 | 2.2348 | 2.2327 | +0.09 | 0.02 |
-| inv_4 | A | rise | 122.47 | 14.081 | 1 | 10.2690 | 10.2672 | +0.02 | 0.01 |
-| inv_4 | A | fall | 122.47 | 14.081 | 1 | 8.8769 | 8.8665 | +0.12 | 0.04 |
-| nand2_2 | A | rise | 122.47 | 9.883 | 1 | 4.5709 | 4.5673 | +0.08 | 0.03 |
-| nand2_2 | A | fall | 122.47 | 9.883 | 1 | 4.3883 | 4.3834 | +0.11 | 0.04 |
-| nand2_2 | B | rise | 122.47 | 9.883 | 1 | 4.8234 | 4.8223 | +0.02 | 0.01 |
-| nand2_2 | B | fall | 122.47 | 9.883 | 1 | 4.3407 | 4.3367 | +0.09 | 0.03 |
-| nor3_1 | A | rise | 122.47 | 3.788 | 1 | 2.6159 | 2.6144 | +0.06 | 0.01 |
-| nor3_1 | A | fall | 122.47 | 3.788 | 1 | 2.4310 | 2.4271 | +0.16 | 0.04 |
-| nor3_1 | B | rise | 122.47 | 3.788 | 1 | 2.7067 | 2.7045 | +0.08 | 0.02 |
-| nor3_1 | B | fall | 122.47 | 3.788 | 1 | 2.2711 | 2.2667 | +0.20 | 0.04 |
-| nor3_1 | C | rise | 122.47 | 3.788 | 1 | 2.5866 | 2.5838 | +0.11 | 0.03 |
-| nor3_1 | C | fall | 122.47 | 3.788 | 1 | 2.0385 | 2.0391 | -0.03 | 0.01 |
-| o21ai_1 | A1 | rise | 122.47 | 4.742 | 1 | 2.4390 | 2.4392 | -0.01 | 0.00 |
-| o21ai_1 | A1 | fall | 122.47 | 4.742 | 1 | 2.2795 | 2.2779 | +0.07 | 0.02 |
-| o21ai_1 | A2 | rise | 122.47 | 4.742 | 1 | 2.7437 | 2.7425 | +0.05 | 0.01 |
-| o21ai_1 | A2 | fall | 122.47 | 4.742 | 1 | 2.2842 | 2.2838 | +0.02 | 0.00 |
-| o21ai_1 | B1 | rise | 122.47 | 4.742 | 3 | 2.1870 | 2.1838 | +0.15 | 0.03 |
-| o21ai_1 | B1 | fall | 122.47 | 4.742 | 3 | 2.0313 | 2.0296 | +0.08 | 0.02 |
+| a21oi_1 | A1 | rise | 650.74 | 11.154 | 1 | 2.7369 | 2.7359 | +0.03 | 0.01 |
+| a21oi_1 | A1 | fall | 650.74 | 11.154 | 1 | 2.5168 | 2.5160 | +0.03 | 0.01 |
+| a21oi_1 | A2 | rise | 650.74 | 10.249 | 1 | 2.5263 | 2.5267 | -0.01 | 0.00 |
+| a21oi_1 | A2 | fall | 650.74 | 10.249 | 1 | 2.3749 | 2.3741 | +0.03 | 0.01 |
+| a21oi_1 | B1 | rise | 650.74 | 11.011 | 3 | 2.7519 | 2.7517 | +0.01 | 0.00 |
+| a21oi_1 | B1 | fall | 650.74 | 11.011 | 3 | 2.3355 | 2.3344 | +0.04 | 0.01 |
+| inv_1 | A | rise | 650.74 | 10.472 | 1 | 2.6172 | 2.6172 | +0.00 | 0.00 |
+| inv_1 | A | fall | 650.74 | 10.472 | 1 | 2.4185 | 2.4163 | +0.09 | 0.02 |
+| inv_4 | A | rise | 650.74 | 41.539 | 1 | 10.3817 | 10.3814 | +0.00 | 0.00 |
+| inv_4 | A | fall | 650.74 | 41.539 | 1 | 9.5809 | 9.5741 | +0.07 | 0.02 |
+| nand2_2 | A | rise | 650.74 | 20.822 | 1 | 5.1879 | 5.1872 | +0.02 | 0.01 |
+| nand2_2 | A | fall | 650.74 | 20.822 | 1 | 4.7776 | 4.7733 | +0.09 | 0.03 |
+| nand2_2 | B | rise | 650.74 | 20.375 | 1 | 5.0890 | 5.0896 | -0.01 | 0.00 |
+| nand2_2 | B | fall | 650.74 | 20.375 | 1 | 4.6370 | 4.6338 | +0.07 | 0.02 |
+| nor3_1 | A | rise | 650.74 | 11.220 | 1 | 2.7822 | 2.7820 | +0.01 | 0.00 |
+| nor3_1 | A | fall | 650.74 | 11.220 | 1 | 2.5355 | 2.5347 | +0.03 | 0.01 |
+| nor3_1 | B | rise | 650.74 | 11.659 | 1 | 2.8919 | 2.8917 | +0.01 | 0.00 |
+| nor3_1 | B | fall | 650.74 | 11.659 | 1 | 2.4019 | 2.4003 | +0.06 | 0.02 |
+| nor3_1 | C | rise | 650.74 | 10.796 | 1 | 2.6982 | 2.6979 | +0.01 | 0.00 |
+| nor3_1 | C | fall | 650.74 | 10.796 | 1 | 2.0902 | 2.0902 | -0.00 | 0.00 |
+| o21ai_1 | A1 | rise | 650.74 | 10.227 | 1 | 2.5344 | 2.5348 | -0.01 | 0.00 |
+| o21ai_1 | A1 | fall | 650.74 | 10.227 | 1 | 2.3630 | 2.3628 | +0.01 | 0.00 |
+| o21ai_1 | A2 | rise | 650.74 | 11.770 | 1 | 2.9348 | 2.9349 | -0.00 | 0.00 |
+| o21ai_1 | A2 | fall | 650.74 | 11.770 | 1 | 2.3927 | 2.3924 | +0.01 | 0.00 |
+| o21ai_1 | B1 | rise | 650.74 | 9.682 | 3 | 2.4180 | 2.4179 | +0.00 | 0.00 |
+| o21ai_1 | B1 | fall | 650.74 | 9.682 | 3 | 2.1675 | 2.1668 | +0.03 | 0.01 |
 
 ## Points
 
@@ -233,11 +233,11 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | worst pin capacitance error, share of the bound | 0.477 |
 | written pins | 13 |
 | written pins whose rise_capacitance or fall_capacitance differs from capacitance | 0 |
-| written capacitances missing 3% or 0.1 fF of the slow swing | 0 |
+| written pins missing 3% or 0.1 fF of ngspice (slow swing or edge mean) | 0 |
 | worst written capacitance error, share of the bound | 0.477 |
-| median solver time per point, ms | 9.77 |
-| median ngspice analysis time per point, ms | 198.55 |
-| solver wall time, s (all points, one thread) | 0.9 |
-| ngspice wall time, s (one model load included) | 66.6 |
+| median solver time per point, ms | 2.25 |
+| median ngspice analysis time per point, ms | 189.95 |
+| solver wall time, s (all points, one thread) | 0.3 |
+| ngspice wall time, s (one model load included) | 64.6 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

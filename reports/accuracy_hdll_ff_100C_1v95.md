@@ -28,56 +28,56 @@ The table figure is the change of charge on the pin between the two DC states of
 
 ## Written capacitance
 
-These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hdll/ff_100C_1v95.lib writes them, read in its capacitive_load_unit. The writer has only the slow-swing rule, so rise_capacitance and fall_capacitance must equal capacitance to a relative 1e-9. The written capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall. The error is that of the worse edge.
+These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hdll/ff_100C_1v95.lib writes them, read in its capacitive_load_unit. capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall (the error is that of the worse edge). The writer gives rise_capacitance and fall_capacitance one figure, alike to a relative 1e-9: the mean of the charge over the pin's own rising and falling edge at the rule's point (next section). Each must be within 3% or 0.1 fF of the same mean of ngspice's charges. A pin's share is the larger of the two.
 
-| cell | pin | capacitance fF | rise fF | fall fF | ngspice rise fF | ngspice fall fF | error % | of bound |
-|---|---|---|---|---|---|---|---|---|
-| inv_1 | A | 2.4308 | 2.4308 | 2.4308 | 2.4308 | 2.4308 | +0.00 | 0.00 |
-| inv_4 | A | 9.7232 | 9.7232 | 9.7232 | 9.7233 | 9.7230 | +0.00 | 0.00 |
-| nand2_2 | A | 4.8616 | 4.8616 | 4.8616 | 4.8616 | 4.8616 | +0.00 | 0.00 |
-| nand2_2 | B | 4.8079 | 4.8079 | 4.8079 | 4.8081 | 4.7636 | +0.93 | 0.31 |
-| nor3_1 | A | 2.4173 | 2.4173 | 2.4173 | 2.4044 | 2.4043 | +0.54 | 0.13 |
-| nor3_1 | B | 2.4185 | 2.4185 | 2.4185 | 2.4077 | 2.4077 | +0.45 | 0.11 |
-| nor3_1 | C | 2.4308 | 2.4308 | 2.4308 | 2.4308 | 2.4307 | +0.00 | 0.00 |
-| a21oi_1 | A1 | 2.4177 | 2.4177 | 2.4177 | 2.4069 | 2.4071 | +0.45 | 0.11 |
-| a21oi_1 | A2 | 2.3907 | 2.3907 | 2.3907 | 2.3802 | 2.3580 | +1.39 | 0.33 |
-| a21oi_1 | B1 | 2.4308 | 2.4308 | 2.4308 | 2.4309 | 2.4307 | -0.00 | 0.00 |
-| o21ai_1 | A1 | 2.3898 | 2.3898 | 2.3898 | 2.3789 | 2.3575 | +1.37 | 0.32 |
-| o21ai_1 | A2 | 2.4021 | 2.4021 | 2.4021 | 2.4022 | 2.3806 | +0.90 | 0.21 |
-| o21ai_1 | B1 | 2.0054 | 2.0054 | 2.0054 | 2.0054 | 2.0057 | -0.01 | 0.00 |
+| cell | pin | capacitance fF | ngspice slow rise fF | ngspice slow fall fF | error % | rise fF | fall fF | ngspice edge mean fF | error % | of bound |
+|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | 2.4308 | 2.4308 | 2.4308 | +0.00 | 2.4212 | 2.4212 | 2.4207 | +0.02 | 0.00 |
+| inv_4 | A | 9.7232 | 9.7233 | 9.7230 | +0.00 | 9.6847 | 9.6847 | 9.6828 | +0.02 | 0.01 |
+| nand2_2 | A | 4.8616 | 4.8616 | 4.8616 | +0.00 | 4.8381 | 4.8381 | 4.8371 | +0.02 | 0.01 |
+| nand2_2 | B | 4.8079 | 4.8081 | 4.7636 | +0.93 | 4.7533 | 4.7533 | 4.7522 | +0.02 | 0.31 |
+| nor3_1 | A | 2.4173 | 2.4044 | 2.4043 | +0.54 | 2.3422 | 2.3422 | 2.3419 | +0.02 | 0.13 |
+| nor3_1 | B | 2.4185 | 2.4077 | 2.4077 | +0.45 | 2.2628 | 2.2628 | 2.2619 | +0.04 | 0.11 |
+| nor3_1 | C | 2.4308 | 2.4308 | 2.4307 | +0.00 | 2.1888 | 2.1888 | 2.1877 | +0.05 | 0.01 |
+| a21oi_1 | A1 | 2.4177 | 2.4069 | 2.4071 | +0.45 | 2.3659 | 2.3659 | 2.3655 | +0.02 | 0.11 |
+| a21oi_1 | A2 | 2.3907 | 2.3802 | 2.3580 | +1.39 | 2.3305 | 2.3305 | 2.3302 | +0.01 | 0.33 |
+| a21oi_1 | B1 | 2.4308 | 2.4309 | 2.4307 | -0.00 | 2.3749 | 2.3749 | 2.3741 | +0.04 | 0.01 |
+| o21ai_1 | A1 | 2.3898 | 2.3789 | 2.3575 | +1.37 | 2.3303 | 2.3303 | 2.3298 | +0.02 | 0.32 |
+| o21ai_1 | A2 | 2.4021 | 2.4022 | 2.3806 | +0.90 | 2.2620 | 2.2620 | 2.2606 | +0.06 | 0.21 |
+| o21ai_1 | B1 | 2.0054 | 2.0054 | 2.0057 | -0.01 | 1.9898 | 1.9898 | 1.9894 | +0.02 | 0.00 |
 
 ## Edge rule for rise_capacitance and fall_capacitance
 
-The rule takes the charge into the pin over its own edge while the cell switches, over the swing, at the middle kit slew and the middle of the output's initial loads, the largest over side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty does not carry these figures yet, because with them OpenSTA misses the timed-path gate (signoff/pending, skreff:liberty:edge_capacitance); its rise_capacitance and fall_capacitance are the slow-swing figure above.
+The rule takes the charge into the pin over its own edge while the cell switches, over the swing: a ramp at the kit's index slew of 0.6507 ns on the pin and 4 times the pin's slow-swing capacitance on the cell's output, the largest over outputs and side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty's rise_capacitance and fall_capacitance are the mean of the rising and the falling figure.
 
 | cell | pin | edge | slew ps | load fF | states | solver fF | ngspice fF | error % | of bound |
 |---|---|---|---|---|---|---|---|---|---|
-| a21oi_1 | A1 | rise | 122.47 | 5.751 | 1 | 2.1232 | 2.1221 | +0.05 | 0.01 |
-| a21oi_1 | A1 | fall | 122.47 | 5.751 | 1 | 2.1268 | 2.1240 | +0.13 | 0.03 |
-| a21oi_1 | A2 | rise | 122.47 | 5.751 | 1 | 2.2781 | 2.2781 | +0.00 | 0.00 |
-| a21oi_1 | A2 | fall | 122.47 | 5.751 | 1 | 2.1206 | 2.1179 | +0.13 | 0.03 |
-| a21oi_1 | B1 | rise | 122.47 | 5.751 | 3 | 2.3800 | 2.3791 | +0.04 | 0.01 |
-| a21oi_1 | B1 | fall | 122.47 | 5.751 | 3 | 1.9411 | 1.9393 | +0.09 | 0.02 |
-| inv_1 | A | rise | 122.47 | 8.315 | 1 | 2.3118 | 2.3104 | +0.06 | 0.01 |
-| inv_1 | A | fall | 122.47 | 8.315 | 1 | 2.0774 | 2.0754 | +0.10 | 0.02 |
-| inv_4 | A | rise | 122.47 | 16.628 | 1 | 9.6773 | 9.6745 | +0.03 | 0.01 |
-| inv_4 | A | fall | 122.47 | 16.628 | 1 | 8.6798 | 8.6625 | +0.20 | 0.07 |
-| nand2_2 | A | rise | 122.47 | 11.710 | 1 | 4.3646 | 4.3595 | +0.12 | 0.04 |
-| nand2_2 | A | fall | 122.47 | 11.710 | 1 | 4.2156 | 4.2108 | +0.12 | 0.04 |
-| nand2_2 | B | rise | 122.47 | 11.710 | 1 | 4.6171 | 4.6157 | +0.03 | 0.01 |
-| nand2_2 | B | fall | 122.47 | 11.710 | 1 | 4.1692 | 4.1649 | +0.10 | 0.03 |
-| nor3_1 | A | rise | 122.47 | 4.646 | 1 | 2.3083 | 2.3073 | +0.04 | 0.01 |
-| nor3_1 | A | fall | 122.47 | 4.646 | 1 | 2.1455 | 2.1434 | +0.10 | 0.02 |
-| nor3_1 | B | rise | 122.47 | 4.646 | 1 | 2.3399 | 2.3386 | +0.06 | 0.01 |
-| nor3_1 | B | fall | 122.47 | 4.646 | 1 | 1.9456 | 1.9439 | +0.09 | 0.02 |
-| nor3_1 | C | rise | 122.47 | 4.646 | 1 | 2.3993 | 2.3977 | +0.07 | 0.02 |
-| nor3_1 | C | fall | 122.47 | 4.646 | 1 | 1.7706 | 1.7699 | +0.04 | 0.01 |
-| o21ai_1 | A1 | rise | 122.47 | 5.745 | 1 | 2.2770 | 2.2771 | -0.00 | 0.00 |
-| o21ai_1 | A1 | fall | 122.47 | 5.745 | 1 | 2.1237 | 2.1213 | +0.11 | 0.02 |
-| o21ai_1 | A2 | rise | 122.47 | 5.745 | 1 | 2.3032 | 2.3025 | +0.03 | 0.01 |
-| o21ai_1 | A2 | fall | 122.47 | 5.745 | 1 | 1.8296 | 1.8285 | +0.06 | 0.01 |
-| o21ai_1 | B1 | rise | 122.47 | 5.745 | 3 | 1.8723 | 1.8699 | +0.13 | 0.02 |
-| o21ai_1 | B1 | fall | 122.47 | 5.745 | 3 | 1.7212 | 1.7195 | +0.10 | 0.02 |
+| a21oi_1 | A1 | rise | 650.74 | 9.671 | 1 | 2.3972 | 2.3971 | +0.01 | 0.00 |
+| a21oi_1 | A1 | fall | 650.74 | 9.671 | 1 | 2.3346 | 2.3339 | +0.03 | 0.01 |
+| a21oi_1 | A2 | rise | 650.74 | 9.563 | 1 | 2.3733 | 2.3733 | -0.00 | 0.00 |
+| a21oi_1 | A2 | fall | 650.74 | 9.563 | 1 | 2.2878 | 2.2871 | +0.03 | 0.01 |
+| a21oi_1 | B1 | rise | 650.74 | 9.723 | 3 | 2.4302 | 2.4301 | +0.01 | 0.00 |
+| a21oi_1 | B1 | fall | 650.74 | 9.723 | 3 | 2.3196 | 2.3181 | +0.07 | 0.02 |
+| inv_1 | A | rise | 650.74 | 9.723 | 1 | 2.4302 | 2.4301 | +0.00 | 0.00 |
+| inv_1 | A | fall | 650.74 | 9.723 | 1 | 2.4122 | 2.4113 | +0.04 | 0.01 |
+| inv_4 | A | rise | 650.74 | 38.893 | 1 | 9.7208 | 9.7204 | +0.00 | 0.00 |
+| inv_4 | A | fall | 650.74 | 38.893 | 1 | 9.6486 | 9.6451 | +0.04 | 0.01 |
+| nand2_2 | A | rise | 650.74 | 19.446 | 1 | 4.8553 | 4.8551 | +0.00 | 0.00 |
+| nand2_2 | A | fall | 650.74 | 19.446 | 1 | 4.8209 | 4.8191 | +0.04 | 0.01 |
+| nand2_2 | B | rise | 650.74 | 19.232 | 1 | 4.8063 | 4.8063 | +0.00 | 0.00 |
+| nand2_2 | B | fall | 650.74 | 19.232 | 1 | 4.7002 | 4.6980 | +0.05 | 0.02 |
+| nor3_1 | A | rise | 650.74 | 9.669 | 1 | 2.3968 | 2.3966 | +0.01 | 0.00 |
+| nor3_1 | A | fall | 650.74 | 9.669 | 1 | 2.2877 | 2.2872 | +0.02 | 0.01 |
+| nor3_1 | B | rise | 650.74 | 9.674 | 1 | 2.4010 | 2.4009 | +0.01 | 0.00 |
+| nor3_1 | B | fall | 650.74 | 9.674 | 1 | 2.1245 | 2.1229 | +0.08 | 0.02 |
+| nor3_1 | C | rise | 650.74 | 9.723 | 1 | 2.4302 | 2.4299 | +0.01 | 0.00 |
+| nor3_1 | C | fall | 650.74 | 9.723 | 1 | 1.9475 | 1.9454 | +0.11 | 0.02 |
+| o21ai_1 | A1 | rise | 650.74 | 9.559 | 1 | 2.3719 | 2.3718 | +0.01 | 0.00 |
+| o21ai_1 | A1 | fall | 650.74 | 9.559 | 1 | 2.2886 | 2.2879 | +0.03 | 0.01 |
+| o21ai_1 | A2 | rise | 650.74 | 9.608 | 1 | 2.4013 | 2.4012 | +0.00 | 0.00 |
+| o21ai_1 | A2 | fall | 650.74 | 9.608 | 1 | 2.1227 | 2.1200 | +0.13 | 0.03 |
+| o21ai_1 | B1 | rise | 650.74 | 8.022 | 3 | 2.0039 | 2.0039 | +0.00 | 0.00 |
+| o21ai_1 | B1 | fall | 650.74 | 8.022 | 3 | 1.9756 | 1.9749 | +0.03 | 0.01 |
 
 ## Points
 
@@ -233,11 +233,11 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | worst pin capacitance error, share of the bound | 0.327 |
 | written pins | 13 |
 | written pins whose rise_capacitance or fall_capacitance differs from capacitance | 0 |
-| written capacitances missing 3% or 0.1 fF of the slow swing | 0 |
+| written pins missing 3% or 0.1 fF of ngspice (slow swing or edge mean) | 0 |
 | worst written capacitance error, share of the bound | 0.327 |
-| median solver time per point, ms | 1.73 |
-| median ngspice analysis time per point, ms | 274.80 |
+| median solver time per point, ms | 1.84 |
+| median ngspice analysis time per point, ms | 102.30 |
 | solver wall time, s (all points, one thread) | 0.3 |
-| ngspice wall time, s (one model load included) | 100.6 |
+| ngspice wall time, s (one model load included) | 38.1 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

@@ -28,56 +28,56 @@ The table figure is the change of charge on the pin between the two DC states of
 
 ## Written capacitance
 
-These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hdll/ff_n40C_1v95.lib writes them, read in its capacitive_load_unit. The writer has only the slow-swing rule, so rise_capacitance and fall_capacitance must equal capacitance to a relative 1e-9. The written capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall. The error is that of the worse edge.
+These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hdll/ff_n40C_1v95.lib writes them, read in its capacitive_load_unit. capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall (the error is that of the worse edge). The writer gives rise_capacitance and fall_capacitance one figure, alike to a relative 1e-9: the mean of the charge over the pin's own rising and falling edge at the rule's point (next section). Each must be within 3% or 0.1 fF of the same mean of ngspice's charges. A pin's share is the larger of the two.
 
-| cell | pin | capacitance fF | rise fF | fall fF | ngspice rise fF | ngspice fall fF | error % | of bound |
-|---|---|---|---|---|---|---|---|---|
-| inv_1 | A | 2.3218 | 2.3218 | 2.3218 | 2.3218 | 2.3217 | +0.00 | 0.00 |
-| inv_4 | A | 9.2871 | 9.2871 | 9.2871 | 9.2870 | 9.2870 | +0.00 | 0.00 |
-| nand2_2 | A | 4.6435 | 4.6435 | 4.6435 | 4.6433 | 4.6435 | +0.00 | 0.00 |
-| nand2_2 | B | 4.5605 | 4.5605 | 4.5605 | 4.5609 | 4.5258 | +0.77 | 0.26 |
-| nor3_1 | A | 2.2992 | 2.2992 | 2.2992 | 2.2859 | 2.2861 | +0.58 | 0.13 |
-| nor3_1 | B | 2.3006 | 2.3006 | 2.3006 | 2.2885 | 2.2887 | +0.53 | 0.12 |
-| nor3_1 | C | 2.3218 | 2.3218 | 2.3218 | 2.3217 | 2.3217 | +0.00 | 0.00 |
-| a21oi_1 | A1 | 2.3002 | 2.3002 | 2.3002 | 2.2885 | 2.2884 | +0.52 | 0.12 |
-| a21oi_1 | A2 | 2.2583 | 2.2583 | 2.2583 | 2.2470 | 2.2291 | +1.31 | 0.29 |
-| a21oi_1 | B1 | 2.3218 | 2.3218 | 2.3218 | 2.3220 | 2.3219 | -0.01 | 0.00 |
-| o21ai_1 | A1 | 2.2581 | 2.2581 | 2.2581 | 2.2465 | 2.2287 | +1.32 | 0.29 |
-| o21ai_1 | A2 | 2.2793 | 2.2793 | 2.2793 | 2.2795 | 2.2619 | +0.77 | 0.17 |
-| o21ai_1 | B1 | 1.9210 | 1.9210 | 1.9210 | 1.9213 | 1.9212 | -0.01 | 0.00 |
+| cell | pin | capacitance fF | ngspice slow rise fF | ngspice slow fall fF | error % | rise fF | fall fF | ngspice edge mean fF | error % | of bound |
+|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | 2.3218 | 2.3218 | 2.3217 | +0.00 | 2.3154 | 2.3154 | 2.3150 | +0.02 | 0.00 |
+| inv_4 | A | 9.2871 | 9.2870 | 9.2870 | +0.00 | 9.2618 | 9.2618 | 9.2600 | +0.02 | 0.01 |
+| nand2_2 | A | 4.6435 | 4.6433 | 4.6435 | +0.00 | 4.6281 | 4.6281 | 4.6271 | +0.02 | 0.01 |
+| nand2_2 | B | 4.5605 | 4.5609 | 4.5258 | +0.77 | 4.5202 | 4.5202 | 4.5191 | +0.02 | 0.26 |
+| nor3_1 | A | 2.2992 | 2.2859 | 2.2861 | +0.58 | 2.2288 | 2.2288 | 2.2284 | +0.02 | 0.13 |
+| nor3_1 | B | 2.3006 | 2.2885 | 2.2887 | +0.53 | 2.1553 | 2.1553 | 2.1542 | +0.05 | 0.12 |
+| nor3_1 | C | 2.3218 | 2.3217 | 2.3217 | +0.00 | 2.0993 | 2.0993 | 2.0975 | +0.09 | 0.02 |
+| a21oi_1 | A1 | 2.3002 | 2.2885 | 2.2884 | +0.52 | 2.2543 | 2.2543 | 2.2538 | +0.02 | 0.12 |
+| a21oi_1 | A2 | 2.2583 | 2.2470 | 2.2291 | +1.31 | 2.2063 | 2.2063 | 2.2060 | +0.01 | 0.29 |
+| a21oi_1 | B1 | 2.3218 | 2.3220 | 2.3219 | -0.01 | 2.2773 | 2.2773 | 2.2762 | +0.05 | 0.01 |
+| o21ai_1 | A1 | 2.2581 | 2.2465 | 2.2287 | +1.32 | 2.2066 | 2.2066 | 2.2062 | +0.02 | 0.29 |
+| o21ai_1 | A2 | 2.2793 | 2.2795 | 2.2619 | +0.77 | 2.1569 | 2.1569 | 2.1551 | +0.09 | 0.17 |
+| o21ai_1 | B1 | 1.9210 | 1.9213 | 1.9212 | -0.01 | 1.9050 | 1.9050 | 1.9045 | +0.02 | 0.00 |
 
 ## Edge rule for rise_capacitance and fall_capacitance
 
-The rule takes the charge into the pin over its own edge while the cell switches, over the swing, at the middle kit slew and the middle of the output's initial loads, the largest over side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty does not carry these figures yet, because with them OpenSTA misses the timed-path gate (signoff/pending, skreff:liberty:edge_capacitance); its rise_capacitance and fall_capacitance are the slow-swing figure above.
+The rule takes the charge into the pin over its own edge while the cell switches, over the swing: a ramp at the kit's index slew of 0.6507 ns on the pin and 4 times the pin's slow-swing capacitance on the cell's output, the largest over outputs and side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty's rise_capacitance and fall_capacitance are the mean of the rising and the falling figure.
 
 | cell | pin | edge | slew ps | load fF | states | solver fF | ngspice fF | error % | of bound |
 |---|---|---|---|---|---|---|---|---|---|
-| a21oi_1 | A1 | rise | 122.47 | 6.255 | 1 | 2.0636 | 2.0613 | +0.12 | 0.02 |
-| a21oi_1 | A1 | fall | 122.47 | 6.255 | 1 | 2.0271 | 2.0249 | +0.11 | 0.02 |
-| a21oi_1 | A2 | rise | 122.47 | 6.255 | 1 | 2.1690 | 2.1694 | -0.02 | 0.00 |
-| a21oi_1 | A2 | fall | 122.47 | 6.255 | 1 | 2.0222 | 2.0200 | +0.11 | 0.02 |
-| a21oi_1 | B1 | rise | 122.47 | 6.255 | 3 | 2.2986 | 2.2978 | +0.04 | 0.01 |
-| a21oi_1 | B1 | fall | 122.47 | 6.255 | 3 | 1.8667 | 1.8653 | +0.07 | 0.01 |
-| inv_1 | A | rise | 122.47 | 9.032 | 1 | 2.2350 | 2.2335 | +0.07 | 0.02 |
-| inv_1 | A | fall | 122.47 | 9.032 | 1 | 1.9825 | 1.9805 | +0.10 | 0.02 |
-| inv_4 | A | rise | 122.47 | 18.076 | 1 | 9.2720 | 9.2690 | +0.03 | 0.01 |
-| inv_4 | A | fall | 122.47 | 18.076 | 1 | 8.2300 | 8.2182 | +0.14 | 0.05 |
-| nand2_2 | A | rise | 122.47 | 12.740 | 1 | 4.2760 | 4.2694 | +0.15 | 0.05 |
-| nand2_2 | A | fall | 122.47 | 12.740 | 1 | 4.0199 | 4.0155 | +0.11 | 0.04 |
-| nand2_2 | B | rise | 122.47 | 12.740 | 1 | 4.4167 | 4.4158 | +0.02 | 0.01 |
-| nand2_2 | B | fall | 122.47 | 12.740 | 1 | 3.9818 | 3.9778 | +0.10 | 0.03 |
-| nor3_1 | A | rise | 122.47 | 5.055 | 1 | 2.2392 | 2.2380 | +0.05 | 0.01 |
-| nor3_1 | A | fall | 122.47 | 5.055 | 1 | 2.0460 | 2.0435 | +0.12 | 0.03 |
-| nor3_1 | B | rise | 122.47 | 5.055 | 1 | 2.2598 | 2.2588 | +0.05 | 0.01 |
-| nor3_1 | B | fall | 122.47 | 5.055 | 1 | 1.8757 | 1.8734 | +0.12 | 0.02 |
-| nor3_1 | C | rise | 122.47 | 5.055 | 1 | 2.3110 | 2.3099 | +0.05 | 0.01 |
-| nor3_1 | C | fall | 122.47 | 5.055 | 1 | 1.7220 | 1.7215 | +0.03 | 0.01 |
-| o21ai_1 | A1 | rise | 122.47 | 6.252 | 1 | 2.1691 | 2.1689 | +0.01 | 0.00 |
-| o21ai_1 | A1 | fall | 122.47 | 6.252 | 1 | 2.0244 | 2.0223 | +0.11 | 0.02 |
-| o21ai_1 | A2 | rise | 122.47 | 6.252 | 1 | 2.2052 | 2.2045 | +0.03 | 0.01 |
-| o21ai_1 | A2 | fall | 122.47 | 6.252 | 1 | 1.7725 | 1.7716 | +0.05 | 0.01 |
-| o21ai_1 | B1 | rise | 122.47 | 6.252 | 3 | 1.8394 | 1.8371 | +0.12 | 0.02 |
-| o21ai_1 | B1 | fall | 122.47 | 6.252 | 3 | 1.6408 | 1.6392 | +0.10 | 0.02 |
+| a21oi_1 | A1 | rise | 650.74 | 9.201 | 1 | 2.2828 | 2.2827 | +0.00 | 0.00 |
+| a21oi_1 | A1 | fall | 650.74 | 9.201 | 1 | 2.2258 | 2.2248 | +0.05 | 0.01 |
+| a21oi_1 | A2 | rise | 650.74 | 9.033 | 1 | 2.2422 | 2.2426 | -0.02 | 0.00 |
+| a21oi_1 | A2 | fall | 650.74 | 9.033 | 1 | 2.1704 | 2.1695 | +0.04 | 0.01 |
+| a21oi_1 | B1 | rise | 650.74 | 9.287 | 3 | 2.3214 | 2.3213 | +0.01 | 0.00 |
+| a21oi_1 | B1 | fall | 650.74 | 9.287 | 3 | 2.2332 | 2.2311 | +0.10 | 0.02 |
+| inv_1 | A | rise | 650.74 | 9.287 | 1 | 2.3214 | 2.3213 | +0.00 | 0.00 |
+| inv_1 | A | fall | 650.74 | 9.287 | 1 | 2.3095 | 2.3087 | +0.04 | 0.01 |
+| inv_4 | A | rise | 650.74 | 37.148 | 1 | 9.2856 | 9.2852 | +0.00 | 0.00 |
+| inv_4 | A | fall | 650.74 | 37.148 | 1 | 9.2380 | 9.2347 | +0.04 | 0.01 |
+| nand2_2 | A | rise | 650.74 | 18.574 | 1 | 4.6403 | 4.6400 | +0.00 | 0.00 |
+| nand2_2 | A | fall | 650.74 | 18.574 | 1 | 4.6160 | 4.6141 | +0.04 | 0.01 |
+| nand2_2 | B | rise | 650.74 | 18.242 | 1 | 4.5597 | 4.5598 | -0.00 | 0.00 |
+| nand2_2 | B | fall | 650.74 | 18.242 | 1 | 4.4807 | 4.4785 | +0.05 | 0.02 |
+| nor3_1 | A | rise | 650.74 | 9.197 | 1 | 2.2815 | 2.2813 | +0.01 | 0.00 |
+| nor3_1 | A | fall | 650.74 | 9.197 | 1 | 2.1760 | 2.1755 | +0.02 | 0.00 |
+| nor3_1 | B | rise | 650.74 | 9.202 | 1 | 2.2845 | 2.2843 | +0.01 | 0.00 |
+| nor3_1 | B | fall | 650.74 | 9.202 | 1 | 2.0261 | 2.0242 | +0.10 | 0.02 |
+| nor3_1 | C | rise | 650.74 | 9.287 | 1 | 2.3214 | 2.3211 | +0.01 | 0.00 |
+| nor3_1 | C | fall | 650.74 | 9.287 | 1 | 1.8773 | 1.8738 | +0.18 | 0.03 |
+| o21ai_1 | A1 | rise | 650.74 | 9.032 | 1 | 2.2418 | 2.2421 | -0.01 | 0.00 |
+| o21ai_1 | A1 | fall | 650.74 | 9.032 | 1 | 2.1713 | 2.1702 | +0.05 | 0.01 |
+| o21ai_1 | A2 | rise | 650.74 | 9.117 | 1 | 2.2789 | 2.2791 | -0.01 | 0.00 |
+| o21ai_1 | A2 | fall | 650.74 | 9.117 | 1 | 2.0349 | 2.0311 | +0.19 | 0.04 |
+| o21ai_1 | B1 | rise | 650.74 | 7.684 | 3 | 1.9201 | 1.9200 | +0.00 | 0.00 |
+| o21ai_1 | B1 | fall | 650.74 | 7.684 | 3 | 1.8898 | 1.8891 | +0.04 | 0.01 |
 
 ## Points
 
@@ -233,11 +233,11 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | worst pin capacitance error, share of the bound | 0.294 |
 | written pins | 13 |
 | written pins whose rise_capacitance or fall_capacitance differs from capacitance | 0 |
-| written capacitances missing 3% or 0.1 fF of the slow swing | 0 |
+| written pins missing 3% or 0.1 fF of ngspice (slow swing or edge mean) | 0 |
 | worst written capacitance error, share of the bound | 0.294 |
-| median solver time per point, ms | 1.84 |
-| median ngspice analysis time per point, ms | 289.45 |
-| solver wall time, s (all points, one thread) | 0.4 |
-| ngspice wall time, s (one model load included) | 91.7 |
+| median solver time per point, ms | 2.27 |
+| median ngspice analysis time per point, ms | 107.75 |
+| solver wall time, s (all points, one thread) | 0.3 |
+| ngspice wall time, s (one model load included) | 38.8 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

@@ -28,56 +28,56 @@ The table figure is the change of charge on the pin between the two DC states of
 
 ## Written capacitance
 
-These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hdll/ss_125C_1v60.lib writes them, read in its capacitive_load_unit. The writer has only the slow-swing rule, so rise_capacitance and fall_capacitance must equal capacitance to a relative 1e-9. The written capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall. The error is that of the worse edge.
+These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hdll/ss_125C_1v60.lib writes them, read in its capacitive_load_unit. capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall (the error is that of the worse edge). The writer gives rise_capacitance and fall_capacitance one figure, alike to a relative 1e-9: the mean of the charge over the pin's own rising and falling edge at the rule's point (next section). Each must be within 3% or 0.1 fF of the same mean of ngspice's charges. A pin's share is the larger of the two.
 
-| cell | pin | capacitance fF | rise fF | fall fF | ngspice rise fF | ngspice fall fF | error % | of bound |
-|---|---|---|---|---|---|---|---|---|
-| inv_1 | A | 2.2058 | 2.2058 | 2.2058 | 2.2058 | 2.2058 | +0.00 | 0.00 |
-| inv_4 | A | 8.8233 | 8.8233 | 8.8233 | 8.8232 | 8.8231 | +0.00 | 0.00 |
-| nand2_2 | A | 4.4116 | 4.4116 | 4.4116 | 4.4116 | 4.4117 | -0.00 | 0.00 |
-| nand2_2 | B | 4.3506 | 4.3506 | 4.3506 | 4.3508 | 4.2899 | +1.41 | 0.47 |
-| nor3_1 | A | 2.1904 | 2.1904 | 2.1904 | 2.1736 | 2.1736 | +0.78 | 0.17 |
-| nor3_1 | B | 2.1920 | 2.1920 | 2.1920 | 2.1774 | 2.1773 | +0.67 | 0.15 |
-| nor3_1 | C | 2.2058 | 2.2058 | 2.2058 | 2.2058 | 2.2058 | +0.00 | 0.00 |
-| a21oi_1 | A1 | 2.1910 | 2.1910 | 2.1910 | 2.1765 | 2.1766 | +0.67 | 0.15 |
-| a21oi_1 | A2 | 2.1602 | 2.1602 | 2.1602 | 2.1461 | 2.1158 | +2.10 | 0.44 |
-| a21oi_1 | B1 | 2.2058 | 2.2058 | 2.2058 | 2.2059 | 2.2058 | -0.00 | 0.00 |
-| o21ai_1 | A1 | 2.1594 | 2.1594 | 2.1594 | 2.1448 | 2.1152 | +2.09 | 0.44 |
-| o21ai_1 | A2 | 2.1732 | 2.1732 | 2.1732 | 2.1735 | 2.1435 | +1.39 | 0.30 |
-| o21ai_1 | B1 | 1.8273 | 1.8273 | 1.8273 | 1.8273 | 1.8275 | -0.01 | 0.00 |
+| cell | pin | capacitance fF | ngspice slow rise fF | ngspice slow fall fF | error % | rise fF | fall fF | ngspice edge mean fF | error % | of bound |
+|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | 2.2058 | 2.2058 | 2.2058 | +0.00 | 2.1229 | 2.1229 | 2.1224 | +0.03 | 0.01 |
+| inv_4 | A | 8.8233 | 8.8232 | 8.8231 | +0.00 | 8.4917 | 8.4917 | 8.4895 | +0.03 | 0.01 |
+| nand2_2 | A | 4.4116 | 4.4116 | 4.4117 | -0.00 | 4.1533 | 4.1533 | 4.1505 | +0.07 | 0.02 |
+| nand2_2 | B | 4.3506 | 4.3508 | 4.2899 | +1.41 | 4.1242 | 4.1242 | 4.1225 | +0.04 | 0.47 |
+| nor3_1 | A | 2.1904 | 2.1736 | 2.1736 | +0.78 | 2.0763 | 2.0763 | 2.0760 | +0.01 | 0.17 |
+| nor3_1 | B | 2.1920 | 2.1774 | 2.1773 | +0.67 | 2.0013 | 2.0013 | 2.0007 | +0.03 | 0.15 |
+| nor3_1 | C | 2.2058 | 2.2058 | 2.2058 | +0.00 | 1.9294 | 1.9294 | 1.9296 | -0.01 | 0.00 |
+| a21oi_1 | A1 | 2.1910 | 2.1765 | 2.1766 | +0.67 | 2.0245 | 2.0245 | 2.0231 | +0.07 | 0.15 |
+| a21oi_1 | A2 | 2.1602 | 2.1461 | 2.1158 | +2.10 | 2.0453 | 2.0453 | 2.0448 | +0.02 | 0.44 |
+| a21oi_1 | B1 | 2.2058 | 2.2059 | 2.2058 | -0.00 | 2.0294 | 2.0294 | 2.0284 | +0.05 | 0.01 |
+| o21ai_1 | A1 | 2.1594 | 2.1448 | 2.1152 | +2.09 | 2.0456 | 2.0456 | 2.0453 | +0.02 | 0.44 |
+| o21ai_1 | A2 | 2.1732 | 2.1735 | 2.1435 | +1.39 | 1.9423 | 1.9423 | 1.9419 | +0.02 | 0.30 |
+| o21ai_1 | B1 | 1.8273 | 1.8273 | 1.8275 | -0.01 | 1.7359 | 1.7359 | 1.7350 | +0.05 | 0.01 |
 
 ## Edge rule for rise_capacitance and fall_capacitance
 
-The rule takes the charge into the pin over its own edge while the cell switches, over the swing, at the middle kit slew and the middle of the output's initial loads, the largest over side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty does not carry these figures yet, because with them OpenSTA misses the timed-path gate (signoff/pending, skreff:liberty:edge_capacitance); its rise_capacitance and fall_capacitance are the slow-swing figure above.
+The rule takes the charge into the pin over its own edge while the cell switches, over the swing: a ramp at the kit's index slew of 0.6507 ns on the pin and 4 times the pin's slow-swing capacitance on the cell's output, the largest over outputs and side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty's rise_capacitance and fall_capacitance are the mean of the rising and the falling figure.
 
 | cell | pin | edge | slew ps | load fF | states | solver fF | ngspice fF | error % | of bound |
 |---|---|---|---|---|---|---|---|---|---|
-| a21oi_1 | A1 | rise | 122.47 | 4.281 | 1 | 1.8598 | 1.8600 | -0.01 | 0.00 |
-| a21oi_1 | A1 | fall | 122.47 | 4.281 | 1 | 1.8945 | 1.8924 | +0.11 | 0.02 |
-| a21oi_1 | A2 | rise | 122.47 | 4.281 | 1 | 2.0365 | 2.0372 | -0.03 | 0.01 |
-| a21oi_1 | A2 | fall | 122.47 | 4.281 | 1 | 1.8954 | 1.8934 | +0.10 | 0.02 |
-| a21oi_1 | B1 | rise | 122.47 | 4.281 | 3 | 2.0335 | 2.0327 | +0.04 | 0.01 |
-| a21oi_1 | B1 | fall | 122.47 | 4.281 | 3 | 1.7374 | 1.7369 | +0.03 | 0.00 |
-| inv_1 | A | rise | 122.47 | 6.317 | 1 | 2.0046 | 2.0036 | +0.05 | 0.01 |
-| inv_1 | A | fall | 122.47 | 6.317 | 1 | 1.8522 | 1.8506 | +0.09 | 0.02 |
-| inv_4 | A | rise | 122.47 | 12.634 | 1 | 8.3283 | 8.3215 | +0.08 | 0.03 |
-| inv_4 | A | fall | 122.47 | 12.634 | 1 | 7.5622 | 7.5548 | +0.10 | 0.03 |
-| nand2_2 | A | rise | 122.47 | 8.880 | 1 | 3.7671 | 3.7649 | +0.06 | 0.02 |
-| nand2_2 | A | fall | 122.47 | 8.880 | 1 | 3.7276 | 3.7237 | +0.11 | 0.04 |
-| nand2_2 | B | rise | 122.47 | 8.880 | 1 | 4.0964 | 4.0974 | -0.02 | 0.01 |
-| nand2_2 | B | fall | 122.47 | 8.880 | 1 | 3.7013 | 3.6976 | +0.10 | 0.03 |
-| nor3_1 | A | rise | 122.47 | 3.421 | 1 | 1.9853 | 1.9844 | +0.05 | 0.01 |
-| nor3_1 | A | fall | 122.47 | 3.421 | 1 | 1.9004 | 1.8962 | +0.22 | 0.04 |
-| nor3_1 | B | rise | 122.47 | 3.421 | 1 | 1.9990 | 1.9972 | +0.09 | 0.02 |
-| nor3_1 | B | fall | 122.47 | 3.421 | 1 | 1.7361 | 1.7319 | +0.24 | 0.04 |
-| nor3_1 | C | rise | 122.47 | 3.421 | 1 | 2.0457 | 2.0427 | +0.15 | 0.03 |
-| nor3_1 | C | fall | 122.47 | 3.421 | 1 | 1.6170 | 1.6181 | -0.07 | 0.01 |
-| o21ai_1 | A1 | rise | 122.47 | 4.277 | 1 | 2.0341 | 2.0344 | -0.01 | 0.00 |
-| o21ai_1 | A1 | fall | 122.47 | 4.277 | 1 | 1.9013 | 1.8999 | +0.07 | 0.01 |
-| o21ai_1 | A2 | rise | 122.47 | 4.277 | 1 | 2.0432 | 2.0421 | +0.05 | 0.01 |
-| o21ai_1 | A2 | fall | 122.47 | 4.277 | 1 | 1.6573 | 1.6576 | -0.02 | 0.00 |
-| o21ai_1 | B1 | rise | 122.47 | 4.277 | 3 | 1.5847 | 1.5842 | +0.03 | 0.01 |
-| o21ai_1 | B1 | fall | 122.47 | 4.277 | 3 | 1.5384 | 1.5370 | +0.09 | 0.01 |
+| a21oi_1 | A1 | rise | 650.74 | 8.764 | 1 | 2.0557 | 2.0535 | +0.11 | 0.02 |
+| a21oi_1 | A1 | fall | 650.74 | 8.764 | 1 | 1.9933 | 1.9928 | +0.02 | 0.00 |
+| a21oi_1 | A2 | rise | 650.74 | 8.641 | 1 | 2.1088 | 2.1088 | +0.00 | 0.00 |
+| a21oi_1 | A2 | fall | 650.74 | 8.641 | 1 | 1.9817 | 1.9808 | +0.04 | 0.01 |
+| a21oi_1 | B1 | rise | 650.74 | 8.823 | 3 | 2.2023 | 2.2021 | +0.01 | 0.00 |
+| a21oi_1 | B1 | fall | 650.74 | 8.823 | 3 | 1.8564 | 1.8548 | +0.09 | 0.02 |
+| inv_1 | A | rise | 650.74 | 8.823 | 1 | 2.2029 | 2.2027 | +0.01 | 0.00 |
+| inv_1 | A | fall | 650.74 | 8.823 | 1 | 2.0429 | 2.0421 | +0.04 | 0.01 |
+| inv_4 | A | rise | 650.74 | 35.293 | 1 | 8.8116 | 8.8108 | +0.01 | 0.00 |
+| inv_4 | A | fall | 650.74 | 35.293 | 1 | 8.1718 | 8.1682 | +0.04 | 0.01 |
+| nand2_2 | A | rise | 650.74 | 17.647 | 1 | 4.2397 | 4.2354 | +0.10 | 0.03 |
+| nand2_2 | A | fall | 650.74 | 17.647 | 1 | 4.0669 | 4.0655 | +0.03 | 0.01 |
+| nand2_2 | B | rise | 650.74 | 17.402 | 1 | 4.3003 | 4.2990 | +0.03 | 0.01 |
+| nand2_2 | B | fall | 650.74 | 17.402 | 1 | 3.9481 | 3.9459 | +0.05 | 0.02 |
+| nor3_1 | A | rise | 650.74 | 8.762 | 1 | 2.1550 | 2.1543 | +0.03 | 0.01 |
+| nor3_1 | A | fall | 650.74 | 8.762 | 1 | 1.9976 | 1.9976 | -0.00 | 0.00 |
+| nor3_1 | B | rise | 650.74 | 8.768 | 1 | 2.1639 | 2.1633 | +0.03 | 0.01 |
+| nor3_1 | B | fall | 650.74 | 8.768 | 1 | 1.8388 | 1.8381 | +0.04 | 0.01 |
+| nor3_1 | C | rise | 650.74 | 8.823 | 1 | 2.2016 | 2.2012 | +0.02 | 0.00 |
+| nor3_1 | C | fall | 650.74 | 8.823 | 1 | 1.6573 | 1.6580 | -0.04 | 0.01 |
+| o21ai_1 | A1 | rise | 650.74 | 8.638 | 1 | 2.1081 | 2.1079 | +0.01 | 0.00 |
+| o21ai_1 | A1 | fall | 650.74 | 8.638 | 1 | 1.9832 | 1.9826 | +0.03 | 0.01 |
+| o21ai_1 | A2 | rise | 650.74 | 8.693 | 1 | 2.1467 | 2.1458 | +0.04 | 0.01 |
+| o21ai_1 | A2 | fall | 650.74 | 8.693 | 1 | 1.7380 | 1.7380 | +0.00 | 0.00 |
+| o21ai_1 | B1 | rise | 650.74 | 7.309 | 3 | 1.8162 | 1.8156 | +0.03 | 0.01 |
+| o21ai_1 | B1 | fall | 650.74 | 7.309 | 3 | 1.6557 | 1.6544 | +0.08 | 0.01 |
 
 ## Points
 
@@ -233,11 +233,11 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | worst pin capacitance error, share of the bound | 0.471 |
 | written pins | 13 |
 | written pins whose rise_capacitance or fall_capacitance differs from capacitance | 0 |
-| written capacitances missing 3% or 0.1 fF of the slow swing | 0 |
+| written pins missing 3% or 0.1 fF of ngspice (slow swing or edge mean) | 0 |
 | worst written capacitance error, share of the bound | 0.471 |
-| median solver time per point, ms | 1.85 |
-| median ngspice analysis time per point, ms | 116.30 |
-| solver wall time, s (all points, one thread) | 0.3 |
-| ngspice wall time, s (one model load included) | 46.3 |
+| median solver time per point, ms | 1.61 |
+| median ngspice analysis time per point, ms | 100.30 |
+| solver wall time, s (all points, one thread) | 0.2 |
+| ngspice wall time, s (one model load included) | 42.5 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

@@ -28,56 +28,56 @@ The table figure is the change of charge on the pin between the two DC states of
 
 ## Written capacitance
 
-These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hdll/tt_027C_1v80.lib writes them, read in its capacitive_load_unit. The writer has only the slow-swing rule, so rise_capacitance and fall_capacitance must equal capacitance to a relative 1e-9. The written capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall. The error is that of the worse edge.
+These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hdll/tt_027C_1v80.lib writes them, read in its capacitive_load_unit. capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall (the error is that of the worse edge). The writer gives rise_capacitance and fall_capacitance one figure, alike to a relative 1e-9: the mean of the charge over the pin's own rising and falling edge at the rule's point (next section). Each must be within 3% or 0.1 fF of the same mean of ngspice's charges. A pin's share is the larger of the two.
 
-| cell | pin | capacitance fF | rise fF | fall fF | ngspice rise fF | ngspice fall fF | error % | of bound |
-|---|---|---|---|---|---|---|---|---|
-| inv_1 | A | 2.2579 | 2.2579 | 2.2579 | 2.2579 | 2.2579 | +0.00 | 0.00 |
-| inv_4 | A | 9.0318 | 9.0318 | 9.0318 | 9.0317 | 9.0316 | +0.00 | 0.00 |
-| nand2_2 | A | 4.5159 | 4.5159 | 4.5159 | 4.5160 | 4.5158 | -0.00 | 0.00 |
-| nand2_2 | B | 4.4411 | 4.4411 | 4.4411 | 4.4418 | 4.3951 | +1.05 | 0.35 |
-| nor3_1 | A | 2.2382 | 2.2382 | 2.2382 | 2.2236 | 2.2234 | +0.66 | 0.15 |
-| nor3_1 | B | 2.2397 | 2.2397 | 2.2397 | 2.2267 | 2.2265 | +0.59 | 0.13 |
-| nor3_1 | C | 2.2579 | 2.2579 | 2.2579 | 2.2579 | 2.2579 | +0.00 | 0.00 |
-| a21oi_1 | A1 | 2.2392 | 2.2392 | 2.2392 | 2.2257 | 2.2260 | +0.61 | 0.14 |
-| a21oi_1 | A2 | 2.2013 | 2.2013 | 2.2013 | 2.1888 | 2.1655 | +1.65 | 0.36 |
-| a21oi_1 | B1 | 2.2579 | 2.2579 | 2.2579 | 2.2580 | 2.2579 | +0.00 | 0.00 |
-| o21ai_1 | A1 | 2.2010 | 2.2010 | 2.2010 | 2.1885 | 2.1651 | +1.66 | 0.36 |
-| o21ai_1 | A2 | 2.2193 | 2.2193 | 2.2193 | 2.2198 | 2.1965 | +1.04 | 0.23 |
-| o21ai_1 | B1 | 1.8677 | 1.8677 | 1.8677 | 1.8678 | 1.8679 | -0.01 | 0.00 |
+| cell | pin | capacitance fF | ngspice slow rise fF | ngspice slow fall fF | error % | rise fF | fall fF | ngspice edge mean fF | error % | of bound |
+|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | 2.2579 | 2.2579 | 2.2579 | +0.00 | 2.2265 | 2.2265 | 2.2259 | +0.02 | 0.01 |
+| inv_4 | A | 9.0318 | 9.0317 | 9.0316 | +0.00 | 8.9059 | 8.9059 | 8.9037 | +0.02 | 0.01 |
+| nand2_2 | A | 4.5159 | 4.5160 | 4.5158 | -0.00 | 4.4423 | 4.4423 | 4.4413 | +0.02 | 0.01 |
+| nand2_2 | B | 4.4411 | 4.4418 | 4.3951 | +1.05 | 4.3385 | 4.3385 | 4.3379 | +0.01 | 0.35 |
+| nor3_1 | A | 2.2382 | 2.2236 | 2.2234 | +0.66 | 2.1435 | 2.1435 | 2.1431 | +0.02 | 0.15 |
+| nor3_1 | B | 2.2397 | 2.2267 | 2.2265 | +0.59 | 2.0666 | 2.0666 | 2.0659 | +0.03 | 0.13 |
+| nor3_1 | C | 2.2579 | 2.2579 | 2.2579 | +0.00 | 1.9991 | 1.9991 | 1.9987 | +0.02 | 0.00 |
+| a21oi_1 | A1 | 2.2392 | 2.2257 | 2.2260 | +0.61 | 2.1500 | 2.1500 | 2.1494 | +0.03 | 0.14 |
+| a21oi_1 | A2 | 2.2013 | 2.1888 | 2.1655 | +1.65 | 2.1183 | 2.1183 | 2.1183 | +0.00 | 0.36 |
+| a21oi_1 | B1 | 2.2579 | 2.2580 | 2.2579 | +0.00 | 2.1383 | 2.1383 | 2.1367 | +0.07 | 0.02 |
+| o21ai_1 | A1 | 2.2010 | 2.1885 | 2.1651 | +1.66 | 2.1185 | 2.1185 | 2.1183 | +0.01 | 0.36 |
+| o21ai_1 | A2 | 2.2193 | 2.2198 | 2.1965 | +1.04 | 2.0254 | 2.0254 | 2.0248 | +0.03 | 0.23 |
+| o21ai_1 | B1 | 1.8677 | 1.8678 | 1.8679 | -0.01 | 1.8149 | 1.8149 | 1.8145 | +0.02 | 0.00 |
 
 ## Edge rule for rise_capacitance and fall_capacitance
 
-The rule takes the charge into the pin over its own edge while the cell switches, over the swing, at the middle kit slew and the middle of the output's initial loads, the largest over side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty does not carry these figures yet, because with them OpenSTA misses the timed-path gate (signoff/pending, skreff:liberty:edge_capacitance); its rise_capacitance and fall_capacitance are the slow-swing figure above.
+The rule takes the charge into the pin over its own edge while the cell switches, over the swing: a ramp at the kit's index slew of 0.6507 ns on the pin and 4 times the pin's slow-swing capacitance on the cell's output, the largest over outputs and side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty's rise_capacitance and fall_capacitance are the mean of the rising and the falling figure.
 
 | cell | pin | edge | slew ps | load fF | states | solver fF | ngspice fF | error % | of bound |
 |---|---|---|---|---|---|---|---|---|---|
-| a21oi_1 | A1 | rise | 122.47 | 5.188 | 1 | 1.9439 | 1.9432 | +0.04 | 0.01 |
-| a21oi_1 | A1 | fall | 122.47 | 5.188 | 1 | 1.9565 | 1.9547 | +0.09 | 0.02 |
-| a21oi_1 | A2 | rise | 122.47 | 5.188 | 1 | 2.0936 | 2.0944 | -0.03 | 0.01 |
-| a21oi_1 | A2 | fall | 122.47 | 5.188 | 1 | 1.9544 | 1.9527 | +0.09 | 0.02 |
-| a21oi_1 | B1 | rise | 122.47 | 5.188 | 3 | 2.1609 | 2.1597 | +0.06 | 0.01 |
-| a21oi_1 | B1 | fall | 122.47 | 5.188 | 3 | 1.7973 | 1.7964 | +0.05 | 0.01 |
-| inv_1 | A | rise | 122.47 | 7.562 | 1 | 2.1000 | 2.0988 | +0.05 | 0.01 |
-| inv_1 | A | fall | 122.47 | 7.562 | 1 | 1.9118 | 1.9100 | +0.10 | 0.02 |
-| inv_4 | A | rise | 122.47 | 15.124 | 1 | 8.9205 | 8.9169 | +0.04 | 0.01 |
-| inv_4 | A | fall | 122.47 | 15.124 | 1 | 7.8589 | 7.8499 | +0.11 | 0.04 |
-| nand2_2 | A | rise | 122.47 | 10.650 | 1 | 3.9692 | 3.9671 | +0.05 | 0.02 |
-| nand2_2 | A | fall | 122.47 | 10.650 | 1 | 3.8604 | 3.8563 | +0.11 | 0.04 |
-| nand2_2 | B | rise | 122.47 | 10.650 | 1 | 4.2300 | 4.2291 | +0.02 | 0.01 |
-| nand2_2 | B | fall | 122.47 | 10.650 | 1 | 3.8282 | 3.8247 | +0.09 | 0.03 |
-| nor3_1 | A | rise | 122.47 | 4.175 | 1 | 2.0884 | 2.0865 | +0.09 | 0.02 |
-| nor3_1 | A | fall | 122.47 | 4.175 | 1 | 1.9674 | 1.9635 | +0.20 | 0.04 |
-| nor3_1 | B | rise | 122.47 | 4.175 | 1 | 2.1148 | 2.1127 | +0.10 | 0.02 |
-| nor3_1 | B | fall | 122.47 | 4.175 | 1 | 1.8076 | 1.8052 | +0.13 | 0.02 |
-| nor3_1 | C | rise | 122.47 | 4.175 | 1 | 2.1906 | 2.1881 | +0.11 | 0.02 |
-| nor3_1 | C | fall | 122.47 | 4.175 | 1 | 1.6670 | 1.6672 | -0.01 | 0.00 |
-| o21ai_1 | A1 | rise | 122.47 | 5.184 | 1 | 2.0930 | 2.0932 | -0.01 | 0.00 |
-| o21ai_1 | A1 | fall | 122.47 | 5.184 | 1 | 1.9576 | 1.9559 | +0.09 | 0.02 |
-| o21ai_1 | A2 | rise | 122.47 | 5.184 | 1 | 2.1119 | 2.1113 | +0.03 | 0.01 |
-| o21ai_1 | A2 | fall | 122.47 | 5.184 | 1 | 1.7121 | 1.7114 | +0.04 | 0.01 |
-| o21ai_1 | B1 | rise | 122.47 | 5.184 | 3 | 1.6837 | 1.6814 | +0.14 | 0.02 |
-| o21ai_1 | B1 | fall | 122.47 | 5.184 | 3 | 1.5830 | 1.5816 | +0.09 | 0.01 |
+| a21oi_1 | A1 | rise | 650.74 | 8.957 | 1 | 2.2142 | 2.2139 | +0.01 | 0.00 |
+| a21oi_1 | A1 | fall | 650.74 | 8.957 | 1 | 2.0859 | 2.0849 | +0.05 | 0.01 |
+| a21oi_1 | A2 | rise | 650.74 | 8.805 | 1 | 2.1813 | 2.1819 | -0.03 | 0.01 |
+| a21oi_1 | A2 | fall | 650.74 | 8.805 | 1 | 2.0553 | 2.0547 | +0.03 | 0.01 |
+| a21oi_1 | B1 | rise | 650.74 | 9.032 | 3 | 2.2574 | 2.2572 | +0.01 | 0.00 |
+| a21oi_1 | B1 | fall | 650.74 | 9.032 | 3 | 2.0192 | 2.0162 | +0.15 | 0.03 |
+| inv_1 | A | rise | 650.74 | 9.032 | 1 | 2.2574 | 2.2572 | +0.01 | 0.00 |
+| inv_1 | A | fall | 650.74 | 9.032 | 1 | 2.1956 | 2.1946 | +0.04 | 0.01 |
+| inv_4 | A | rise | 650.74 | 36.127 | 1 | 9.0295 | 9.0289 | +0.01 | 0.00 |
+| inv_4 | A | fall | 650.74 | 36.127 | 1 | 8.7823 | 8.7784 | +0.04 | 0.01 |
+| nand2_2 | A | rise | 650.74 | 18.064 | 1 | 4.5066 | 4.5063 | +0.01 | 0.00 |
+| nand2_2 | A | fall | 650.74 | 18.064 | 1 | 4.3781 | 4.3763 | +0.04 | 0.01 |
+| nand2_2 | B | rise | 650.74 | 17.764 | 1 | 4.4388 | 4.4393 | -0.01 | 0.00 |
+| nand2_2 | B | fall | 650.74 | 17.764 | 1 | 4.2382 | 4.2364 | +0.04 | 0.01 |
+| nor3_1 | A | rise | 650.74 | 8.953 | 1 | 2.2164 | 2.2162 | +0.01 | 0.00 |
+| nor3_1 | A | fall | 650.74 | 8.953 | 1 | 2.0705 | 2.0700 | +0.03 | 0.01 |
+| nor3_1 | B | rise | 650.74 | 8.959 | 1 | 2.2206 | 2.2205 | +0.01 | 0.00 |
+| nor3_1 | B | fall | 650.74 | 8.959 | 1 | 1.9126 | 1.9114 | +0.07 | 0.01 |
+| nor3_1 | C | rise | 650.74 | 9.032 | 1 | 2.2574 | 2.2572 | +0.01 | 0.00 |
+| nor3_1 | C | fall | 650.74 | 9.032 | 1 | 1.7408 | 1.7403 | +0.03 | 0.00 |
+| o21ai_1 | A1 | rise | 650.74 | 8.804 | 1 | 2.1810 | 2.1812 | -0.01 | 0.00 |
+| o21ai_1 | A1 | fall | 650.74 | 8.804 | 1 | 2.0560 | 2.0554 | +0.03 | 0.01 |
+| o21ai_1 | A2 | rise | 650.74 | 8.877 | 1 | 2.2181 | 2.2185 | -0.02 | 0.00 |
+| o21ai_1 | A2 | fall | 650.74 | 8.877 | 1 | 1.8327 | 1.8311 | +0.09 | 0.02 |
+| o21ai_1 | B1 | rise | 650.74 | 7.471 | 3 | 1.8663 | 1.8662 | +0.00 | 0.00 |
+| o21ai_1 | B1 | fall | 650.74 | 7.471 | 3 | 1.7636 | 1.7627 | +0.05 | 0.01 |
 
 ## Points
 
@@ -233,11 +233,11 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | worst pin capacitance error, share of the bound | 0.359 |
 | written pins | 13 |
 | written pins whose rise_capacitance or fall_capacitance differs from capacitance | 0 |
-| written capacitances missing 3% or 0.1 fF of the slow swing | 0 |
+| written pins missing 3% or 0.1 fF of ngspice (slow swing or edge mean) | 0 |
 | worst written capacitance error, share of the bound | 0.359 |
-| median solver time per point, ms | 2.07 |
-| median ngspice analysis time per point, ms | 140.65 |
-| solver wall time, s (all points, one thread) | 0.7 |
-| ngspice wall time, s (one model load included) | 58.6 |
+| median solver time per point, ms | 1.39 |
+| median ngspice analysis time per point, ms | 108.86 |
+| solver wall time, s (all points, one thread) | 0.2 |
+| ngspice wall time, s (one model load included) | 42.1 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

@@ -1,81 +1,123 @@
 # Timed paths against ngspice: hdll at ff_100C_1v95
 
-Made by `skreff verify --paths --lib hdll --corner ff_100C_1v95` on 2026-12-21. OpenSTA (sta/paths.tcl) reads build/lib/hdll/ff_100C_1v95.lib and the chains of tests/cases/paths; ngspice (decks/path_transient.sp) runs the same chains on the plain netlists, one process for the corner. The input edge has a 20-80% time of 100 ps in both. A path misses when its arrival is more than 10% off ngspice; the design target is 3%. Stage errors are reported, not gated. The written Liberty's rise_capacitance and fall_capacitance are the pins' slow-swing capacitance; the last columns are OpenSTA with the edge rule's values instead (the charge over the pin's own edge at the middle kit slew and middle initial load), which are not written because they fail this gate (signoff/pending).
+Made by `skreff verify --paths --lib hdll --corner ff_100C_1v95` on 2026-12-21. OpenSTA (sta/paths.tcl) reads build/lib/hdll/ff_100C_1v95.lib and the chains of tests/cases/paths; ngspice (decks/path_transient.sp) runs the same chains on the plain netlists, one process for the corner. The input edge has a 20-80% time of 100 ps in both. A path misses when its arrival is more than 10% off ngspice; the design target is 3%. Stage errors are reported, not gated. The written Liberty's rise_capacitance and fall_capacitance are the mean of the charge over the pin's own rising and falling edge (a ramp at the kit's 0.6507 ns index slew, four times the pin's slow-swing capacitance on the cell's output); the last columns are OpenSTA with the slow-swing capacitance on both edges instead, for comparison.
 
 ## Paths
 
-| chain | input | stages | OpenSTA ps | ngspice ps | error % | of bound | edge rule, error % |
+| chain | input | stages | OpenSTA ps | ngspice ps | error % | of bound | slow swing, error % |
 |---|---|---|---|---|---|---|---|
-| path_a | rise | 4 | 317.75 | 319.47 | -0.54 | 0.05 | -2.01 |
-| path_a | fall | 4 | 274.84 | 275.80 | -0.35 | 0.03 | -3.35 |
-| path_b | rise | 5 | 214.62 | 216.13 | -0.70 | 0.07 | -3.74 |
-| path_b | fall | 5 | 324.39 | 318.21 | +1.94 | 0.19 | -1.14 |
-| path_c | rise | 6 | 347.04 | 344.58 | +0.72 | 0.07 | -3.19 |
-| path_c | fall | 6 | 276.74 | 281.46 | -1.68 | 0.17 | -5.46 |
-| path_d | rise | 7 | 330.00 | 327.54 | +0.75 | 0.07 | -3.17 |
-| path_d | fall | 7 | 277.53 | 276.83 | +0.25 | 0.03 | -3.51 |
+| path_a | rise | 4 | 317.38 | 319.47 | -0.65 | 0.07 | -0.54 |
+| path_a | fall | 4 | 274.37 | 275.80 | -0.52 | 0.05 | -0.35 |
+| path_b | rise | 5 | 211.42 | 216.13 | -2.18 | 0.22 | -0.70 |
+| path_b | fall | 5 | 321.94 | 318.21 | +1.17 | 0.12 | +1.94 |
+| path_c | rise | 6 | 345.81 | 344.58 | +0.36 | 0.04 | +0.72 |
+| path_c | fall | 6 | 275.52 | 281.46 | -2.11 | 0.21 | -1.68 |
+| path_d | rise | 7 | 326.61 | 327.54 | -0.29 | 0.03 | +0.75 |
+| path_d | fall | 7 | 274.21 | 276.83 | -0.94 | 0.09 | +0.25 |
+| short_inv_1_fo4 | rise | 2 | 100.39 | 99.09 | +1.31 | 0.13 | +1.60 |
+| short_inv_1_fo4 | fall | 2 | 100.46 | 95.06 | +5.68 | 0.57 | +5.90 |
+| short_inv_1_inv4 | rise | 2 | 100.39 | 97.73 | +2.72 | 0.27 | +3.01 |
+| short_inv_1_inv4 | fall | 2 | 100.46 | 95.04 | +5.71 | 0.57 | +5.93 |
+| short_inv_1_mixed | rise | 2 | 129.34 | 128.63 | +0.55 | 0.05 | +0.82 |
+| short_inv_1_mixed | fall | 2 | 116.43 | 110.45 | +5.42 | 0.54 | +5.64 |
+| short_nor3_1_fo4 | rise | 2 | 228.86 | 248.28 | -7.82 | 0.78 | -6.80 |
+| short_nor3_1_fo4 | fall | 2 | 100.38 | 97.26 | +3.20 | 0.32 | +6.04 |
+| short_nor3_1_inv4 | rise | 2 | 228.86 | 238.26 | -3.95 | 0.39 | -2.88 |
+| short_nor3_1_inv4 | fall | 2 | 100.38 | 97.23 | +3.24 | 0.32 | +6.07 |
+| short_o21ai_1_fo4 | rise | 2 | 124.84 | 128.41 | -2.78 | 0.28 | -2.44 |
+| short_o21ai_1_fo4 | fall | 2 | 126.27 | 117.13 | +7.81 | 0.78 | +8.13 |
+| short_o21ai_1_inv4 | rise | 2 | 124.84 | 125.33 | -0.39 | 0.04 | -0.04 |
+| short_o21ai_1_inv4 | fall | 2 | 126.27 | 117.05 | +7.88 | 0.79 | +8.20 |
 
 ## Stages
 
-| chain | input | stage | cell | arc | OpenSTA ps | ngspice ps | error % | edge rule ps | error % |
+| chain | input | stage | cell | arc | OpenSTA ps | ngspice ps | error % | slow swing ps | error % |
 |---|---|---|---|---|---|---|---|---|---|
-| path_a | rise | u1 | inv_1 | A-Y | 43.76 | 38.71 | +13.04 | 40.41 | +4.39 |
-| path_a | rise | u2 | nand2_2 | A-Y | 50.29 | 48.40 | +3.91 | 49.28 | +1.83 |
-| path_a | rise | u3 | inv_4 | A-Y | 58.93 | 64.48 | -8.61 | 58.65 | -9.04 |
-| path_a | rise | u4 | nor3_1 | A-Y | 164.79 | 167.88 | -1.84 | 164.72 | -1.88 |
-| path_a | fall | u1 | inv_1 | A-Y | 71.57 | 68.56 | +4.38 | 68.33 | -0.34 |
-| path_a | fall | u2 | nand2_2 | A-Y | 49.84 | 45.47 | +9.60 | 46.32 | +1.86 |
-| path_a | fall | u3 | inv_4 | A-Y | 94.08 | 99.44 | -5.39 | 92.58 | -6.90 |
-| path_a | fall | u4 | nor3_1 | A-Y | 59.35 | 62.32 | -4.77 | 59.31 | -4.83 |
-| path_b | rise | u1 | nand2_2 | B-Y | 34.01 | 31.79 | +6.97 | 32.70 | +2.85 |
-| path_b | rise | u2 | a21oi_1 | A1-Y | 67.50 | 67.18 | +0.48 | 65.90 | -1.90 |
-| path_b | rise | u3 | o21ai_1 | A1-Y | 49.00 | 49.57 | -1.15 | 46.62 | -5.96 |
-| path_b | rise | u4 | inv_1 | A-Y | 33.23 | 32.42 | +2.49 | 32.14 | -0.88 |
-| path_b | rise | u5 | nor3_1 | C-Y | 30.89 | 35.17 | -12.16 | 30.70 | -12.70 |
-| path_b | fall | u1 | nand2_2 | B-Y | 54.73 | 53.93 | +1.49 | 53.43 | -0.92 |
-| path_b | fall | u2 | a21oi_1 | A1-Y | 41.35 | 38.93 | +6.21 | 39.61 | +1.74 |
-| path_b | fall | u3 | o21ai_1 | A1-Y | 81.67 | 81.64 | +0.04 | 79.78 | -2.28 |
-| path_b | fall | u4 | inv_1 | A-Y | 27.87 | 25.24 | +10.44 | 23.63 | -6.36 |
-| path_b | fall | u5 | nor3_1 | C-Y | 118.77 | 118.48 | +0.25 | 118.13 | -0.29 |
-| path_c | rise | u1 | inv_1 | A-Y | 54.68 | 48.94 | +11.72 | 50.17 | +2.51 |
-| path_c | rise | u2 | inv_1 | A-Y | 35.21 | 34.27 | +2.73 | 33.35 | -2.69 |
-| path_c | rise | u3 | o21ai_1 | B1-Y | 36.77 | 36.54 | +0.63 | 33.73 | -7.69 |
-| path_c | rise | u4 | a21oi_1 | B1-Y | 150.52 | 155.97 | -3.49 | 149.10 | -4.40 |
-| path_c | rise | u5 | inv_4 | A-Y | 20.71 | 17.54 | +18.08 | 18.66 | +6.39 |
-| path_c | rise | u6 | nand2_2 | A-Y | 49.15 | 51.31 | -4.21 | 48.56 | -5.36 |
-| path_c | fall | u1 | inv_1 | A-Y | 85.67 | 85.26 | +0.48 | 83.70 | -1.83 |
-| path_c | fall | u2 | inv_1 | A-Y | 25.04 | 24.35 | +2.84 | 23.10 | -5.13 |
-| path_c | fall | u3 | o21ai_1 | B1-Y | 39.85 | 38.29 | +4.09 | 38.87 | +1.53 |
-| path_c | fall | u4 | a21oi_1 | B1-Y | 54.35 | 56.45 | -3.73 | 51.01 | -9.64 |
-| path_c | fall | u5 | inv_4 | A-Y | 30.50 | 32.84 | -7.12 | 28.49 | -13.24 |
-| path_c | fall | u6 | nand2_2 | A-Y | 41.33 | 44.27 | -6.65 | 40.92 | -7.58 |
-| path_d | rise | u1 | inv_4 | A-Y | 20.78 | 18.65 | +11.42 | 19.24 | +3.16 |
-| path_d | rise | u2 | nand2_2 | A-Y | 30.67 | 29.19 | +5.06 | 29.72 | +1.80 |
-| path_d | rise | u3 | nand2_2 | B-Y | 25.63 | 25.53 | +0.39 | 24.14 | -5.45 |
-| path_d | rise | u4 | nor3_1 | B-Y | 98.98 | 99.92 | -0.94 | 96.80 | -3.12 |
-| path_d | rise | u5 | a21oi_1 | A2-Y | 56.34 | 55.90 | +0.79 | 52.27 | -6.49 |
-| path_d | rise | u6 | o21ai_1 | A2-Y | 72.36 | 72.08 | +0.38 | 69.90 | -3.03 |
-| path_d | rise | u7 | inv_1 | A-Y | 25.24 | 26.27 | -3.91 | 25.10 | -4.44 |
-| path_d | fall | u1 | inv_4 | A-Y | 41.83 | 40.29 | +3.81 | 40.25 | -0.11 |
-| path_d | fall | u2 | nand2_2 | A-Y | 30.55 | 28.51 | +7.14 | 28.55 | +0.12 |
-| path_d | fall | u3 | nand2_2 | B-Y | 30.15 | 32.03 | -5.87 | 29.12 | -9.09 |
-| path_d | fall | u4 | nor3_1 | B-Y | 26.35 | 27.57 | -4.44 | 25.35 | -8.06 |
-| path_d | fall | u5 | a21oi_1 | A2-Y | 77.53 | 75.73 | +2.38 | 76.07 | +0.45 |
-| path_d | fall | u6 | o21ai_1 | A2-Y | 42.47 | 41.34 | +2.73 | 39.96 | -3.34 |
-| path_d | fall | u7 | inv_1 | A-Y | 28.65 | 31.34 | -8.59 | 27.80 | -11.31 |
+| path_a | rise | u1 | inv_1 | A-Y | 43.64 | 38.71 | +12.73 | 43.76 | +13.04 |
+| path_a | rise | u2 | nand2_2 | A-Y | 50.15 | 48.40 | +3.62 | 50.29 | +3.91 |
+| path_a | rise | u3 | inv_4 | A-Y | 58.82 | 64.48 | -8.78 | 58.93 | -8.61 |
+| path_a | rise | u4 | nor3_1 | A-Y | 164.76 | 167.88 | -1.86 | 164.79 | -1.84 |
+| path_a | fall | u1 | inv_1 | A-Y | 71.42 | 68.56 | +4.16 | 71.57 | +4.38 |
+| path_a | fall | u2 | nand2_2 | A-Y | 49.70 | 45.47 | +9.29 | 49.84 | +9.60 |
+| path_a | fall | u3 | inv_4 | A-Y | 93.93 | 99.44 | -5.54 | 94.08 | -5.39 |
+| path_a | fall | u4 | nor3_1 | A-Y | 59.33 | 62.32 | -4.80 | 59.35 | -4.77 |
+| path_b | rise | u1 | nand2_2 | B-Y | 33.77 | 31.79 | +6.21 | 34.01 | +6.97 |
+| path_b | rise | u2 | a21oi_1 | A1-Y | 66.75 | 67.18 | -0.63 | 67.50 | +0.48 |
+| path_b | rise | u3 | o21ai_1 | A1-Y | 48.74 | 49.57 | -1.68 | 49.00 | -1.15 |
+| path_b | rise | u4 | inv_1 | A-Y | 31.82 | 32.42 | -1.86 | 33.23 | +2.49 |
+| path_b | rise | u5 | nor3_1 | C-Y | 30.34 | 35.17 | -13.73 | 30.89 | -12.16 |
+| path_b | fall | u1 | nand2_2 | B-Y | 54.50 | 53.93 | +1.06 | 54.73 | +1.49 |
+| path_b | fall | u2 | a21oi_1 | A1-Y | 40.98 | 38.93 | +5.26 | 41.35 | +6.21 |
+| path_b | fall | u3 | o21ai_1 | A1-Y | 81.44 | 81.64 | -0.24 | 81.67 | +0.04 |
+| path_b | fall | u4 | inv_1 | A-Y | 26.46 | 25.24 | +4.85 | 27.87 | +10.44 |
+| path_b | fall | u5 | nor3_1 | C-Y | 118.57 | 118.48 | +0.08 | 118.77 | +0.25 |
+| path_c | rise | u1 | inv_1 | A-Y | 54.56 | 48.94 | +11.48 | 54.68 | +11.72 |
+| path_c | rise | u2 | inv_1 | A-Y | 35.08 | 34.27 | +2.35 | 35.21 | +2.73 |
+| path_c | rise | u3 | o21ai_1 | B1-Y | 36.44 | 36.54 | -0.27 | 36.77 | +0.63 |
+| path_c | rise | u4 | a21oi_1 | B1-Y | 149.99 | 155.97 | -3.83 | 150.52 | -3.49 |
+| path_c | rise | u5 | inv_4 | A-Y | 20.65 | 17.54 | +17.74 | 20.71 | +18.08 |
+| path_c | rise | u6 | nand2_2 | A-Y | 49.10 | 51.31 | -4.31 | 49.15 | -4.21 |
+| path_c | fall | u1 | inv_1 | A-Y | 85.51 | 85.26 | +0.29 | 85.67 | +0.48 |
+| path_c | fall | u2 | inv_1 | A-Y | 24.93 | 24.35 | +2.39 | 25.04 | +2.84 |
+| path_c | fall | u3 | o21ai_1 | B1-Y | 39.36 | 38.29 | +2.81 | 39.85 | +4.09 |
+| path_c | fall | u4 | a21oi_1 | B1-Y | 54.02 | 56.45 | -4.31 | 54.35 | -3.73 |
+| path_c | fall | u5 | inv_4 | A-Y | 30.39 | 32.84 | -7.46 | 30.50 | -7.12 |
+| path_c | fall | u6 | nand2_2 | A-Y | 41.31 | 44.27 | -6.70 | 41.33 | -6.65 |
+| path_d | rise | u1 | inv_4 | A-Y | 20.73 | 18.65 | +11.15 | 20.78 | +11.42 |
+| path_d | rise | u2 | nand2_2 | A-Y | 30.50 | 29.19 | +4.48 | 30.67 | +5.06 |
+| path_d | rise | u3 | nand2_2 | B-Y | 25.15 | 25.53 | -1.49 | 25.63 | +0.39 |
+| path_d | rise | u4 | nor3_1 | B-Y | 97.85 | 99.92 | -2.07 | 98.98 | -0.94 |
+| path_d | rise | u5 | a21oi_1 | A2-Y | 55.24 | 55.90 | -1.18 | 56.34 | +0.79 |
+| path_d | rise | u6 | o21ai_1 | A2-Y | 71.93 | 72.08 | -0.21 | 72.36 | +0.38 |
+| path_d | rise | u7 | inv_1 | A-Y | 25.22 | 26.27 | -3.99 | 25.24 | -3.91 |
+| path_d | fall | u1 | inv_4 | A-Y | 41.75 | 40.29 | +3.61 | 41.83 | +3.81 |
+| path_d | fall | u2 | nand2_2 | A-Y | 30.39 | 28.51 | +6.58 | 30.55 | +7.14 |
+| path_d | fall | u3 | nand2_2 | B-Y | 29.64 | 32.03 | -7.46 | 30.15 | -5.87 |
+| path_d | fall | u4 | nor3_1 | B-Y | 25.97 | 27.57 | -5.82 | 26.35 | -4.44 |
+| path_d | fall | u5 | a21oi_1 | A2-Y | 75.84 | 75.73 | +0.15 | 77.53 | +2.38 |
+| path_d | fall | u6 | o21ai_1 | A2-Y | 42.11 | 41.34 | +1.86 | 42.47 | +2.73 |
+| path_d | fall | u7 | inv_1 | A-Y | 28.50 | 31.34 | -9.07 | 28.65 | -8.59 |
+| short_inv_1_fo4 | rise | u1 | inv_1 | A-Y | 29.81 | 26.79 | +11.27 | 29.87 | +11.50 |
+| short_inv_1_fo4 | rise | u2 | inv_1 | A-Y | 70.58 | 72.30 | -2.38 | 70.80 | -2.07 |
+| short_inv_1_fo4 | fall | u1 | inv_1 | A-Y | 53.64 | 52.15 | +2.86 | 53.72 | +3.01 |
+| short_inv_1_fo4 | fall | u2 | inv_1 | A-Y | 46.82 | 42.92 | +9.10 | 46.95 | +9.40 |
+| short_inv_1_inv4 | rise | u1 | inv_1 | A-Y | 29.81 | 26.79 | +11.28 | 29.87 | +11.50 |
+| short_inv_1_inv4 | rise | u2 | inv_1 | A-Y | 70.58 | 70.94 | -0.51 | 70.80 | -0.20 |
+| short_inv_1_inv4 | fall | u1 | inv_1 | A-Y | 53.64 | 52.15 | +2.86 | 53.72 | +3.02 |
+| short_inv_1_inv4 | fall | u2 | inv_1 | A-Y | 46.82 | 42.89 | +9.17 | 46.95 | +9.47 |
+| short_inv_1_mixed | rise | u1 | inv_1 | A-Y | 29.81 | 26.82 | +11.16 | 29.87 | +11.38 |
+| short_inv_1_mixed | rise | u2 | inv_1 | A-Y | 99.53 | 101.81 | -2.24 | 99.82 | -1.96 |
+| short_inv_1_mixed | fall | u1 | inv_1 | A-Y | 53.64 | 52.24 | +2.69 | 53.72 | +2.84 |
+| short_inv_1_mixed | fall | u2 | inv_1 | A-Y | 62.78 | 58.21 | +7.85 | 62.96 | +8.16 |
+| short_nor3_1_fo4 | rise | u1 | inv_1 | A-Y | 28.24 | 26.05 | +8.39 | 29.87 | +14.65 |
+| short_nor3_1_fo4 | rise | u2 | nor3_1 | C-Y | 200.62 | 222.23 | -9.72 | 201.52 | -9.32 |
+| short_nor3_1_fo4 | fall | u1 | inv_1 | A-Y | 51.61 | 51.08 | +1.04 | 53.72 | +5.17 |
+| short_nor3_1_fo4 | fall | u2 | nor3_1 | C-Y | 48.77 | 46.19 | +5.59 | 49.42 | +7.00 |
+| short_nor3_1_inv4 | rise | u1 | inv_1 | A-Y | 28.24 | 26.05 | +8.39 | 29.87 | +14.65 |
+| short_nor3_1_inv4 | rise | u2 | nor3_1 | C-Y | 200.62 | 212.21 | -5.46 | 201.52 | -5.04 |
+| short_nor3_1_inv4 | fall | u1 | inv_1 | A-Y | 51.61 | 51.08 | +1.04 | 53.72 | +5.18 |
+| short_nor3_1_inv4 | fall | u2 | nor3_1 | C-Y | 48.77 | 46.16 | +5.66 | 49.42 | +7.07 |
+| short_o21ai_1_fo4 | rise | u1 | inv_1 | A-Y | 26.74 | 24.39 | +9.63 | 26.86 | +10.12 |
+| short_o21ai_1_fo4 | rise | u2 | o21ai_1 | B1-Y | 98.09 | 104.02 | -5.70 | 98.42 | -5.38 |
+| short_o21ai_1_fo4 | fall | u1 | inv_1 | A-Y | 49.65 | 47.47 | +4.59 | 49.80 | +4.91 |
+| short_o21ai_1_fo4 | fall | u2 | o21ai_1 | B1-Y | 76.62 | 69.66 | +10.00 | 76.85 | +10.33 |
+| short_o21ai_1_inv4 | rise | u1 | inv_1 | A-Y | 26.74 | 24.39 | +9.63 | 26.86 | +10.12 |
+| short_o21ai_1_inv4 | rise | u2 | o21ai_1 | B1-Y | 98.09 | 100.94 | -2.83 | 98.42 | -2.50 |
+| short_o21ai_1_inv4 | fall | u1 | inv_1 | A-Y | 49.65 | 47.47 | +4.59 | 49.80 | +4.91 |
+| short_o21ai_1_inv4 | fall | u2 | o21ai_1 | B1-Y | 76.62 | 69.58 | +10.11 | 76.85 | +10.44 |
 
 ## Summary
 
 | figure | value |
 |---|---|
-| paths (chain and input edge) | 8 |
+| paths (chain and input edge) | 22 |
 | paths missing 10% | 0 |
-| paths missing the 3% target | 0 |
-| worst path error, % | 1.94 |
-| worst stage error, % | 18.08 |
-| median stage error, % | 4.00 |
-| worst stage error with the edge rule, % | 13.24 |
-| median stage error with the edge rule, % | 3.25 |
-| worst path error with the edge rule, % | 5.46 |
-| OpenSTA wall time, s (both runs) | 0.4 |
-| ngspice wall time, s (one model load included) | 36.8 |
+| paths missing the 3% target | 9 |
+| worst path error, % | 7.88 |
+| worst stage error, % | 17.74 |
+| median stage error, % | 4.59 |
+| worst stage error with the slow swing, % | 18.08 |
+| median stage error with the slow swing, % | 4.97 |
+| worst path error with the slow swing, % | 8.20 |
+| OpenSTA wall time, s (both runs) | 0.2 |
+| ngspice wall time, s (one model load included) | 41.7 |

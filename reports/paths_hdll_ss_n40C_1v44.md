@@ -1,81 +1,123 @@
 # Timed paths against ngspice: hdll at ss_n40C_1v44
 
-Made by `skreff verify --paths --lib hdll --corner ss_n40C_1v44` on 2026-12-21. OpenSTA (sta/paths.tcl) reads build/lib/hdll/ss_n40C_1v44.lib and the chains of tests/cases/paths; ngspice (decks/path_transient.sp) runs the same chains on the plain netlists, one process for the corner. The input edge has a 20-80% time of 100 ps in both. A path misses when its arrival is more than 10% off ngspice; the design target is 3%. Stage errors are reported, not gated. The written Liberty's rise_capacitance and fall_capacitance are the pins' slow-swing capacitance; the last columns are OpenSTA with the edge rule's values instead (the charge over the pin's own edge at the middle kit slew and middle initial load), which are not written because they fail this gate (signoff/pending).
+Made by `skreff verify --paths --lib hdll --corner ss_n40C_1v44` on 2026-12-21. OpenSTA (sta/paths.tcl) reads build/lib/hdll/ss_n40C_1v44.lib and the chains of tests/cases/paths; ngspice (decks/path_transient.sp) runs the same chains on the plain netlists, one process for the corner. The input edge has a 20-80% time of 100 ps in both. A path misses when its arrival is more than 10% off ngspice; the design target is 3%. Stage errors are reported, not gated. The written Liberty's rise_capacitance and fall_capacitance are the mean of the charge over the pin's own rising and falling edge (a ramp at the kit's 0.6507 ns index slew, four times the pin's slow-swing capacitance on the cell's output); the last columns are OpenSTA with the slow-swing capacitance on both edges instead, for comparison.
 
 ## Paths
 
-| chain | input | stages | OpenSTA ps | ngspice ps | error % | of bound | edge rule, error % |
+| chain | input | stages | OpenSTA ps | ngspice ps | error % | of bound | slow swing, error % |
 |---|---|---|---|---|---|---|---|
-| path_a | rise | 4 | 944.54 | 969.11 | -2.54 | 0.25 | -4.05 |
-| path_a | fall | 4 | 789.74 | 807.45 | -2.19 | 0.22 | -6.04 |
-| path_b | rise | 5 | 565.19 | 586.00 | -3.55 | 0.36 | -6.94 |
-| path_b | fall | 5 | 1016.92 | 1010.18 | +0.67 | 0.07 | -2.02 |
-| path_c | rise | 6 | 1057.75 | 1048.92 | +0.84 | 0.08 | -4.70 |
-| path_c | fall | 6 | 702.06 | 743.76 | -5.61 | 0.56 | -11.97 |
-| path_d | rise | 7 | 1028.03 | 1023.19 | +0.47 | 0.05 | -3.25 |
-| path_d | fall | 7 | 751.56 | 766.40 | -1.94 | 0.19 | -5.60 |
+| path_a | rise | 4 | 932.06 | 969.11 | -3.82 | 0.38 | -2.54 |
+| path_a | fall | 4 | 771.77 | 807.45 | -4.42 | 0.44 | -2.19 |
+| path_b | rise | 5 | 546.22 | 586.00 | -6.79 | 0.68 | -3.55 |
+| path_b | fall | 5 | 1000.23 | 1010.18 | -0.98 | 0.10 | +0.67 |
+| path_c | rise | 6 | 1011.65 | 1048.92 | -3.55 | 0.36 | +0.84 |
+| path_c | fall | 6 | 669.69 | 743.76 | -9.96 | 1.00 | -5.61 |
+| path_d | rise | 7 | 997.71 | 1023.19 | -2.49 | 0.25 | +0.47 |
+| path_d | fall | 7 | 726.64 | 766.40 | -5.19 | 0.52 | -1.94 |
+| short_inv_1_fo4 | rise | 2 | 246.62 | 234.57 | +5.13 | 0.51 | +10.07 |
+| short_inv_1_fo4 | fall | 2 | 198.95 | 198.41 | +0.27 | 0.03 | +3.95 |
+| short_inv_1_inv4 | rise | 2 | 246.62 | 238.17 | +3.55 | 0.35 | +8.41 |
+| short_inv_1_inv4 | fall | 2 | 198.95 | 198.94 | +0.00 | 0.00 | +3.67 |
+| short_inv_1_mixed | rise | 2 | 334.40 | 325.85 | +2.62 | 0.26 | +7.61 |
+| short_inv_1_mixed | fall | 2 | 224.51 | 224.56 | -0.02 | 0.00 | +3.83 |
+| short_nor3_1_fo4 | rise | 2 | 690.25 | 672.25 | +2.68 | 0.27 | +8.37 |
+| short_nor3_1_fo4 | fall | 2 | 199.34 | 202.10 | -1.36 | 0.14 | +3.73 |
+| short_nor3_1_inv4 | rise | 2 | 690.25 | 681.42 | +1.30 | 0.13 | +6.91 |
+| short_nor3_1_inv4 | fall | 2 | 199.34 | 202.61 | -1.61 | 0.16 | +3.47 |
+| short_o21ai_1_fo4 | rise | 2 | 359.17 | 345.12 | +4.07 | 0.41 | +9.46 |
+| short_o21ai_1_fo4 | fall | 2 | 237.32 | 229.44 | +3.43 | 0.34 | +7.52 |
+| short_o21ai_1_inv4 | rise | 2 | 359.17 | 350.50 | +2.47 | 0.25 | +7.78 |
+| short_o21ai_1_inv4 | fall | 2 | 237.32 | 230.22 | +3.08 | 0.31 | +7.16 |
 
 ## Stages
 
-| chain | input | stage | cell | arc | OpenSTA ps | ngspice ps | error % | edge rule ps | error % |
+| chain | input | stage | cell | arc | OpenSTA ps | ngspice ps | error % | slow swing ps | error % |
 |---|---|---|---|---|---|---|---|---|---|
-| path_a | rise | u1 | inv_1 | A-Y | 82.60 | 77.63 | +6.40 | 78.64 | +1.30 |
-| path_a | rise | u2 | nand2_2 | A-Y | 127.23 | 126.94 | +0.23 | 120.48 | -5.09 |
-| path_a | rise | u3 | inv_4 | A-Y | 141.55 | 149.37 | -5.24 | 137.92 | -7.67 |
-| path_a | rise | u4 | nor3_1 | A-Y | 593.16 | 615.16 | -3.58 | 592.85 | -3.63 |
-| path_a | fall | u1 | inv_1 | A-Y | 159.09 | 153.25 | +3.81 | 148.09 | -3.37 |
-| path_a | fall | u2 | nand2_2 | A-Y | 111.80 | 104.14 | +7.36 | 98.28 | -5.63 |
-| path_a | fall | u3 | inv_4 | A-Y | 306.12 | 325.10 | -5.84 | 300.08 | -7.70 |
-| path_a | fall | u4 | nor3_1 | A-Y | 212.73 | 224.96 | -5.44 | 212.25 | -5.65 |
-| path_b | rise | u1 | nand2_2 | B-Y | 80.96 | 79.00 | +2.48 | 79.35 | +0.44 |
-| path_b | rise | u2 | a21oi_1 | A1-Y | 197.72 | 204.34 | -3.24 | 192.77 | -5.66 |
-| path_b | rise | u3 | o21ai_1 | A1-Y | 126.96 | 126.74 | +0.17 | 120.99 | -4.54 |
-| path_b | rise | u4 | inv_1 | A-Y | 87.26 | 95.88 | -8.99 | 81.91 | -14.57 |
-| path_b | rise | u5 | nor3_1 | C-Y | 72.30 | 80.05 | -9.68 | 70.32 | -12.15 |
-| path_b | fall | u1 | nand2_2 | B-Y | 125.19 | 123.96 | +0.99 | 122.42 | -1.24 |
-| path_b | fall | u2 | a21oi_1 | A1-Y | 73.33 | 71.92 | +1.96 | 69.28 | -3.67 |
-| path_b | fall | u3 | o21ai_1 | A1-Y | 246.12 | 249.68 | -1.42 | 236.23 | -5.39 |
-| path_b | fall | u4 | inv_1 | A-Y | 101.10 | 88.29 | +14.51 | 91.99 | +4.19 |
-| path_b | fall | u5 | nor3_1 | C-Y | 471.17 | 476.33 | -1.08 | 469.81 | -1.37 |
-| path_c | rise | u1 | inv_1 | A-Y | 93.55 | 85.93 | +8.87 | 88.16 | +2.60 |
-| path_c | rise | u2 | inv_1 | A-Y | 83.75 | 89.22 | -6.13 | 75.77 | -15.07 |
-| path_c | rise | u3 | o21ai_1 | B1-Y | 71.56 | 73.25 | -2.31 | 64.65 | -11.74 |
-| path_c | rise | u4 | a21oi_1 | B1-Y | 468.14 | 448.76 | +4.32 | 444.75 | -0.89 |
-| path_c | rise | u5 | inv_4 | A-Y | 177.06 | 172.61 | +2.58 | 165.53 | -4.10 |
-| path_c | rise | u6 | nand2_2 | A-Y | 163.70 | 179.16 | -8.63 | 160.70 | -10.30 |
-| path_c | fall | u1 | inv_1 | A-Y | 196.12 | 180.75 | +8.50 | 185.28 | +2.51 |
-| path_c | fall | u2 | inv_1 | A-Y | 90.56 | 100.00 | -9.44 | 82.00 | -18.00 |
-| path_c | fall | u3 | o21ai_1 | B1-Y | 128.01 | 129.27 | -0.97 | 120.66 | -6.66 |
-| path_c | fall | u4 | a21oi_1 | B1-Y | 118.05 | 125.07 | -5.61 | 107.41 | -14.12 |
-| path_c | fall | u5 | inv_4 | A-Y | 82.52 | 112.13 | -26.41 | 74.30 | -33.74 |
-| path_c | fall | u6 | nand2_2 | A-Y | 86.81 | 96.55 | -10.08 | 85.07 | -11.89 |
-| path_d | rise | u1 | inv_4 | A-Y | 60.65 | 58.35 | +3.94 | 58.85 | +0.86 |
-| path_d | rise | u2 | nand2_2 | A-Y | 79.49 | 78.35 | +1.46 | 76.68 | -2.13 |
-| path_d | rise | u3 | nand2_2 | B-Y | 66.21 | 68.46 | -3.28 | 62.85 | -8.19 |
-| path_d | rise | u4 | nor3_1 | B-Y | 321.34 | 325.25 | -1.20 | 314.09 | -3.43 |
-| path_d | rise | u5 | a21oi_1 | A2-Y | 174.13 | 173.01 | +0.64 | 165.98 | -4.07 |
-| path_d | rise | u6 | o21ai_1 | A2-Y | 224.69 | 225.95 | -0.56 | 213.85 | -5.35 |
-| path_d | rise | u7 | inv_1 | A-Y | 101.52 | 93.83 | +8.20 | 97.63 | +4.05 |
-| path_d | fall | u1 | inv_4 | A-Y | 102.85 | 100.72 | +2.12 | 100.02 | -0.69 |
-| path_d | fall | u2 | nand2_2 | A-Y | 55.87 | 56.48 | -1.08 | 51.43 | -8.94 |
-| path_d | fall | u3 | nand2_2 | B-Y | 86.29 | 95.83 | -9.96 | 82.65 | -13.76 |
-| path_d | fall | u4 | nor3_1 | B-Y | 55.40 | 56.11 | -1.26 | 52.95 | -5.63 |
-| path_d | fall | u5 | a21oi_1 | A2-Y | 236.37 | 238.93 | -1.07 | 230.54 | -3.51 |
-| path_d | fall | u6 | o21ai_1 | A2-Y | 128.00 | 118.64 | +7.89 | 121.49 | +2.40 |
-| path_d | fall | u7 | inv_1 | A-Y | 86.79 | 99.69 | -12.94 | 84.39 | -15.35 |
+| path_a | rise | u1 | inv_1 | A-Y | 80.38 | 77.63 | +3.54 | 82.60 | +6.40 |
+| path_a | rise | u2 | nand2_2 | A-Y | 120.84 | 126.94 | -4.81 | 127.23 | +0.23 |
+| path_a | rise | u3 | inv_4 | A-Y | 137.84 | 149.37 | -7.72 | 141.55 | -5.24 |
+| path_a | rise | u4 | nor3_1 | A-Y | 593.00 | 615.16 | -3.60 | 593.16 | -3.58 |
+| path_a | fall | u1 | inv_1 | A-Y | 151.75 | 153.25 | -0.98 | 159.09 | +3.81 |
+| path_a | fall | u2 | nand2_2 | A-Y | 104.35 | 104.14 | +0.20 | 111.80 | +7.36 |
+| path_a | fall | u3 | inv_4 | A-Y | 303.26 | 325.10 | -6.72 | 306.12 | -5.84 |
+| path_a | fall | u4 | nor3_1 | A-Y | 212.41 | 224.96 | -5.58 | 212.73 | -5.44 |
+| path_b | rise | u1 | nand2_2 | B-Y | 79.92 | 79.00 | +1.16 | 80.96 | +2.48 |
+| path_b | rise | u2 | a21oi_1 | A1-Y | 192.49 | 204.34 | -5.80 | 197.72 | -3.24 |
+| path_b | rise | u3 | o21ai_1 | A1-Y | 122.73 | 126.74 | -3.16 | 126.96 | +0.17 |
+| path_b | rise | u4 | inv_1 | A-Y | 81.77 | 95.88 | -14.71 | 87.26 | -8.99 |
+| path_b | rise | u5 | nor3_1 | C-Y | 69.32 | 80.05 | -13.40 | 72.30 | -9.68 |
+| path_b | fall | u1 | nand2_2 | B-Y | 123.39 | 123.96 | -0.46 | 125.19 | +0.99 |
+| path_b | fall | u2 | a21oi_1 | A1-Y | 71.06 | 71.92 | -1.20 | 73.33 | +1.96 |
+| path_b | fall | u3 | o21ai_1 | A1-Y | 239.48 | 249.68 | -4.08 | 246.12 | -1.42 |
+| path_b | fall | u4 | inv_1 | A-Y | 95.88 | 88.29 | +8.60 | 101.10 | +14.51 |
+| path_b | fall | u5 | nor3_1 | C-Y | 470.42 | 476.33 | -1.24 | 471.17 | -1.08 |
+| path_c | rise | u1 | inv_1 | A-Y | 91.33 | 85.93 | +6.29 | 93.55 | +8.87 |
+| path_c | rise | u2 | inv_1 | A-Y | 79.75 | 89.22 | -10.61 | 83.75 | -6.13 |
+| path_c | rise | u3 | o21ai_1 | B1-Y | 68.10 | 73.25 | -7.03 | 71.56 | -2.31 |
+| path_c | rise | u4 | a21oi_1 | B1-Y | 444.03 | 448.76 | -1.05 | 468.14 | +4.32 |
+| path_c | rise | u5 | inv_4 | A-Y | 167.22 | 172.61 | -3.12 | 177.06 | +2.58 |
+| path_c | rise | u6 | nand2_2 | A-Y | 161.22 | 179.16 | -10.01 | 163.70 | -8.63 |
+| path_c | fall | u1 | inv_1 | A-Y | 188.49 | 180.75 | +4.28 | 196.12 | +8.50 |
+| path_c | fall | u2 | inv_1 | A-Y | 85.37 | 100.00 | -14.63 | 90.56 | -9.44 |
+| path_c | fall | u3 | o21ai_1 | B1-Y | 120.92 | 129.27 | -6.46 | 128.01 | -0.97 |
+| path_c | fall | u4 | a21oi_1 | B1-Y | 111.06 | 125.07 | -11.20 | 118.05 | -5.61 |
+| path_c | fall | u5 | inv_4 | A-Y | 78.20 | 112.13 | -30.26 | 82.52 | -26.41 |
+| path_c | fall | u6 | nand2_2 | A-Y | 85.65 | 96.55 | -11.29 | 86.81 | -10.08 |
+| path_d | rise | u1 | inv_4 | A-Y | 59.69 | 58.35 | +2.30 | 60.65 | +3.94 |
+| path_d | rise | u2 | nand2_2 | A-Y | 76.63 | 78.35 | -2.19 | 79.49 | +1.46 |
+| path_d | rise | u3 | nand2_2 | B-Y | 63.84 | 68.46 | -6.74 | 66.21 | -3.28 |
+| path_d | rise | u4 | nor3_1 | B-Y | 313.50 | 325.25 | -3.61 | 321.34 | -1.20 |
+| path_d | rise | u5 | a21oi_1 | A2-Y | 167.92 | 173.01 | -2.94 | 174.13 | +0.64 |
+| path_d | rise | u6 | o21ai_1 | A2-Y | 217.35 | 225.95 | -3.80 | 224.69 | -0.56 |
+| path_d | rise | u7 | inv_1 | A-Y | 98.78 | 93.83 | +5.28 | 101.52 | +8.20 |
+| path_d | fall | u1 | inv_4 | A-Y | 100.97 | 100.72 | +0.25 | 102.85 | +2.12 |
+| path_d | fall | u2 | nand2_2 | A-Y | 53.42 | 56.48 | -5.42 | 55.87 | -1.08 |
+| path_d | fall | u3 | nand2_2 | B-Y | 83.74 | 95.83 | -12.62 | 86.29 | -9.96 |
+| path_d | fall | u4 | nor3_1 | B-Y | 53.66 | 56.11 | -4.36 | 55.40 | -1.26 |
+| path_d | fall | u5 | a21oi_1 | A2-Y | 227.52 | 238.93 | -4.78 | 236.37 | -1.07 |
+| path_d | fall | u6 | o21ai_1 | A2-Y | 121.93 | 118.64 | +2.77 | 128.00 | +7.89 |
+| path_d | fall | u7 | inv_1 | A-Y | 85.40 | 99.69 | -14.33 | 86.79 | -12.94 |
+| short_inv_1_fo4 | rise | u1 | inv_1 | A-Y | 68.49 | 66.45 | +3.07 | 69.56 | +4.68 |
+| short_inv_1_fo4 | rise | u2 | inv_1 | A-Y | 178.14 | 168.13 | +5.96 | 188.63 | +12.19 |
+| short_inv_1_fo4 | fall | u1 | inv_1 | A-Y | 119.17 | 119.49 | -0.26 | 121.76 | +1.90 |
+| short_inv_1_fo4 | fall | u2 | inv_1 | A-Y | 79.78 | 78.92 | +1.08 | 84.48 | +7.04 |
+| short_inv_1_inv4 | rise | u1 | inv_1 | A-Y | 68.49 | 66.45 | +3.07 | 69.56 | +4.68 |
+| short_inv_1_inv4 | rise | u2 | inv_1 | A-Y | 178.14 | 171.72 | +3.74 | 188.63 | +9.85 |
+| short_inv_1_inv4 | fall | u1 | inv_1 | A-Y | 119.17 | 119.49 | -0.26 | 121.76 | +1.90 |
+| short_inv_1_inv4 | fall | u2 | inv_1 | A-Y | 79.78 | 79.46 | +0.41 | 84.48 | +6.32 |
+| short_inv_1_mixed | rise | u1 | inv_1 | A-Y | 68.49 | 66.51 | +2.98 | 69.56 | +4.59 |
+| short_inv_1_mixed | rise | u2 | inv_1 | A-Y | 265.92 | 259.34 | +2.54 | 281.09 | +8.39 |
+| short_inv_1_mixed | fall | u1 | inv_1 | A-Y | 119.17 | 119.86 | -0.58 | 121.76 | +1.59 |
+| short_inv_1_mixed | fall | u2 | inv_1 | A-Y | 105.34 | 104.70 | +0.61 | 111.41 | +6.41 |
+| short_nor3_1_fo4 | rise | u1 | inv_1 | A-Y | 67.75 | 66.38 | +2.07 | 69.56 | +4.79 |
+| short_nor3_1_fo4 | rise | u2 | nor3_1 | C-Y | 622.50 | 605.87 | +2.75 | 658.95 | +8.76 |
+| short_nor3_1_fo4 | fall | u1 | inv_1 | A-Y | 117.40 | 118.87 | -1.24 | 121.76 | +2.43 |
+| short_nor3_1_fo4 | fall | u2 | nor3_1 | C-Y | 81.94 | 83.23 | -1.55 | 87.87 | +5.58 |
+| short_nor3_1_inv4 | rise | u1 | inv_1 | A-Y | 67.75 | 66.38 | +2.07 | 69.56 | +4.79 |
+| short_nor3_1_inv4 | rise | u2 | nor3_1 | C-Y | 622.50 | 615.04 | +1.21 | 658.95 | +7.14 |
+| short_nor3_1_inv4 | fall | u1 | inv_1 | A-Y | 117.40 | 118.87 | -1.23 | 121.76 | +2.43 |
+| short_nor3_1_inv4 | fall | u2 | nor3_1 | C-Y | 81.94 | 83.74 | -2.15 | 87.87 | +4.93 |
+| short_o21ai_1_fo4 | rise | u1 | inv_1 | A-Y | 65.75 | 64.51 | +1.92 | 66.93 | +3.75 |
+| short_o21ai_1_fo4 | rise | u2 | o21ai_1 | B1-Y | 293.42 | 280.61 | +4.57 | 310.84 | +10.77 |
+| short_o21ai_1_fo4 | fall | u1 | inv_1 | A-Y | 113.03 | 112.05 | +0.87 | 115.48 | +3.06 |
+| short_o21ai_1_fo4 | fall | u2 | o21ai_1 | B1-Y | 124.29 | 117.39 | +5.88 | 131.23 | +11.79 |
+| short_o21ai_1_inv4 | rise | u1 | inv_1 | A-Y | 65.75 | 64.51 | +1.92 | 66.93 | +3.75 |
+| short_o21ai_1_inv4 | rise | u2 | o21ai_1 | B1-Y | 293.42 | 285.99 | +2.60 | 310.84 | +8.69 |
+| short_o21ai_1_inv4 | fall | u1 | inv_1 | A-Y | 113.03 | 112.05 | +0.87 | 115.48 | +3.06 |
+| short_o21ai_1_inv4 | fall | u2 | o21ai_1 | B1-Y | 124.29 | 118.17 | +5.18 | 131.23 | +11.05 |
 
 ## Summary
 
 | figure | value |
 |---|---|
-| paths (chain and input edge) | 8 |
+| paths (chain and input edge) | 22 |
 | paths missing 10% | 0 |
-| paths missing the 3% target | 2 |
-| worst path error, % | 5.61 |
-| worst stage error, % | 26.41 |
-| median stage error, % | 3.88 |
-| worst stage error with the edge rule, % | 33.74 |
-| median stage error with the edge rule, % | 5.22 |
-| worst path error with the edge rule, % | 11.97 |
-| OpenSTA wall time, s (both runs) | 0.3 |
-| ngspice wall time, s (one model load included) | 22.7 |
+| paths missing the 3% target | 11 |
+| worst path error, % | 9.96 |
+| worst stage error, % | 30.26 |
+| median stage error, % | 3.14 |
+| worst stage error with the slow swing, % | 26.41 |
+| median stage error with the slow swing, % | 4.74 |
+| worst path error with the slow swing, % | 10.07 |
+| OpenSTA wall time, s (both runs) | 0.1 |
+| ngspice wall time, s (one model load included) | 63.0 |

@@ -74,21 +74,22 @@ Six runs shared an 8-core machine, three at a time.
 ## Timed paths
 
 OpenSTA on the written Liberty against ngspice on the chains of tests/cases/paths: four chains
-of 4 to 7 stages and six two-stage short paths (inv_1 into inv_1 A, o21ai_1 B1 or nor3_1 C,
-loaded by four inv_1 inputs with unloaded outputs or by one inv_4 that drives one inv_1), a
-rising and a falling input edge each, every library and corner. The bound is 10% a path, the
-target 3%. Figures from `skreff verify --paths --lib LIB --corner CORNER` on 2026-12-21; the
+of 4 to 7 stages and seven two-stage short paths (inv_1 into inv_1 A, o21ai_1 B1 or nor3_1 C,
+loaded by four inv_1 inputs with unloaded outputs or by one inv_4 that drives one inv_1, and
+inv_1 into inv_1 A loaded by three inv_1 inputs, one nand2_2 input and 3 fF), a rising and a
+falling input edge each, every library and corner. The bound is 10% a path, the
+target 3%. Figures from `make verify` (`skreff verify --paths --lib LIB --corner CORNER`) on 2026-12-21; the
 last column is OpenSTA with the slow-swing capacitance on both edges, as the Liberty wrote it
 until then.
 
 | library | corner | worst path error | paths past 3% | worst stage error | median stage error | worst path with the slow swing |
 |---|---|---|---|---|---|---|
-| hd | tt_027C_1v80 | +8.24% | 10 of 20 | 13.07% | 3.80% | +8.47% |
-| hd | ss_n40C_1v44 | +9.39% | 10 of 20 | 27.42% | 3.16% | +14.25% |
-| hd | ff_100C_1v95 | +7.87% | 7 of 20 | 20.06% | 5.05% | +7.93% |
-| hdll | tt_027C_1v80 | +7.68% | 9 of 20 | 14.78% | 4.06% | +8.72% |
-| hdll | ss_n40C_1v44 | -9.96% | 11 of 20 | 30.26% | 3.57% | +10.07% |
-| hdll | ff_100C_1v95 | +7.88% | 8 of 20 | 17.74% | 4.59% | +8.20% |
+| hd | tt_027C_1v80 | +8.24% | 11 of 22 | 13.07% | 3.80% | +8.47% |
+| hd | ss_n40C_1v44 | +9.39% | 11 of 22 | 27.42% | 3.10% | +14.25% |
+| hd | ff_100C_1v95 | +7.87% | 8 of 22 | 20.06% | 5.05% | +7.93% |
+| hdll | tt_027C_1v80 | +7.68% | 10 of 22 | 14.78% | 4.06% | +8.72% |
+| hdll | ss_n40C_1v44 | -9.96% | 11 of 22 | 30.26% | 3.14% | +10.07% |
+| hdll | ff_100C_1v95 | +7.88% | 9 of 22 | 17.74% | 4.59% | +8.20% |
 
 Stage errors are far larger than path errors and of both signs. A stage's table is made with
 a straight ramp at its input, and inside a chain the input is the previous stage's curved
