@@ -235,9 +235,9 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | written pins whose rise_capacitance or fall_capacitance differs from capacitance | 0 |
 | written pins missing 3% or 0.1 fF of ngspice (slow swing or edge mean) | 0 |
 | worst written capacitance error, share of the bound | 0.287 |
-| median solver time per point, ms | 2.49 |
-| median ngspice analysis time per point, ms | 148.90 |
+| median solver time per point, ms | 2.01 |
+| median ngspice analysis time per point, ms | 351.65 |
 | solver wall time, s (all points, one thread) | 0.4 |
-| ngspice wall time, s (one model load included) | 41.4 |
+| ngspice wall time, s (one model load included) | 108.1 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

@@ -235,9 +235,9 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | written pins whose rise_capacitance or fall_capacitance differs from capacitance | 0 |
 | written pins missing 3% or 0.1 fF of ngspice (slow swing or edge mean) | 0 |
 | worst written capacitance error, share of the bound | 0.438 |
-| median solver time per point, ms | 1.59 |
-| median ngspice analysis time per point, ms | 157.10 |
-| solver wall time, s (all points, one thread) | 0.2 |
-| ngspice wall time, s (one model load included) | 51.8 |
+| median solver time per point, ms | 1.93 |
+| median ngspice analysis time per point, ms | 292.15 |
+| solver wall time, s (all points, one thread) | 0.4 |
+| ngspice wall time, s (one model load included) | 95.4 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

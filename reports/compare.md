@@ -4,7 +4,7 @@ Every arc of the six cells of sky130_fd_sc_hd and its twin in sky130_fd_sc_hdll 
 
 A margin is a verdict only where it is larger than the error of our margin, and the kits' own tables measure that error. At the corners that both kits ship (tt_025C_1v80 for our tt_027C_1v80, ss_n40C_1v44, ff_100C_1v95), each kit's delay of every arc and output edge is read from its cell_rise or cell_fall table at the same physical point: bilinear on the kit's own index, at the index slew that the kit's own thresholds and derate give, taking the slowest `when` group where a kit has several. The band of an arc and edge is |ours - kits'| in points at the shared corner of its process (tt, ss or ff), in each flavour, and the verdict is hd or hdll only where the margin is larger than the band. At a shared corner a decided verdict therefore has the kits' sign.
 
-Run: `skreff compare --slew 100ps --load 10fF`, 2026-12-21, 10.1 s wall. Every row of both flavours is in reports/compare.csv; reports/compare.svg draws the margins and bands.
+Run: `skreff compare --slew 100ps --load 10fF`, 2026-12-21, 12.6 s wall. Every row of both flavours is in reports/compare.csv; reports/compare.svg draws the margins and bands.
 
 ## Summary
 
@@ -357,27 +357,27 @@ Reff·W of each device of inv_1 is VDD over its saturation current at |Vgs| = |V
 | Reff·W of the nfet (kΩ·µm) | 3.58 | 3.80 | 3.96 | 4.21 | 4.53 | 4.80 |
 | Reff·W of the pfet (kΩ·µm) | 14.79 | 12.62 | 13.42 | 12.75 | 12.07 | 12.43 |
 | gamma | 4.133 | 3.319 | 3.388 | 3.028 | 2.666 | 2.588 |
-| tau (ps) | 17.8 | 17.7 | 17.6 | 19.0 | 17.5 | 20.2 |
+| tau (ps) | 13.5 | 12.3 | 13.3 | 13.5 | 13.1 | 14.6 |
 | FO4 delay (ps) | 79.3 | 79.0 | 78.5 | 85.0 | 78.6 | 90.4 |
-| p of inv_1 | 0.47 | 0.48 | 0.48 | 0.48 | 0.51 | 0.49 |
+| p of inv_1 | 1.87 | 2.37 | 1.86 | 2.25 | 1.94 | 2.12 |
 
 Each entry below gives g / p of one input pin, their means over the rising and falling output. A pin that stands on signoff/pending as skreff:effort:LIB/CELL/PIN is held back by the effort gate and has no figures.
 
 | cell | pin | hd at -40 °C | hdll at -40 °C | hd at 27 °C | hdll at 27 °C | hd at 125 °C | hdll at 125 °C |
 |---|---|---|---|---|---|---|---|
-| inv_1 | A | 1.00 / 0.47 | 1.00 / 0.48 | 1.00 / 0.48 | 1.00 / 0.48 | 1.00 / 0.51 | 1.00 / 0.49 |
-| inv_4 | A | 1.00 / 0.47 | 1.00 / 0.48 | 1.00 / 0.48 | 1.00 / 0.48 | 1.00 / 0.51 | 1.00 / 0.49 |
-| nand2_2 | A | 1.16 / 0.76 | 1.19 / 0.78 | 1.19 / 0.79 | 1.21 / 0.78 | 1.23 / 0.84 | 1.24 / 0.81 |
-| nand2_2 | B | 1.08 / 1.20 | 1.13 / 1.16 | 1.12 / 1.22 | 1.14 / 1.16 | 1.16 / 1.25 | 1.17 / 1.18 |
-| nor3_1 | A | 2.25 / 3.05 | 2.30 / 3.13 | 2.14 / 3.08 | 2.20 / 3.17 | 2.00 / 3.11 | 2.08 / 3.22 |
-| nor3_1 | B | 2.25 / 2.59 | 2.29 / 2.65 | 2.15 / 2.56 | 2.20 / 2.65 | 2.03 / 2.55 | 2.10 / 2.63 |
-| nor3_1 | C | held back | 2.37 / 1.45 | held back | 2.31 / 1.36 | held back | 2.23 / 1.28 |
-| a21oi_1 | A1 | 1.78 / 1.91 | 1.83 / 2.00 | 1.75 / 2.01 | 1.79 / 2.07 | 1.70 / 2.15 | 1.74 / 2.19 |
-| a21oi_1 | A2 | 1.72 / 2.63 | 1.75 / 2.62 | 1.68 / 2.68 | 1.72 / 2.66 | 1.63 / 2.75 | 1.66 / 2.73 |
-| a21oi_1 | B1 | 1.70 / 1.74 | 1.69 / 1.66 | 1.65 / 1.67 | 1.66 / 1.61 | 1.58 / 1.62 | 1.62 / 1.56 |
-| o21ai_1 | A1 | 1.71 / 2.62 | 1.74 / 2.60 | 1.67 / 2.66 | 1.70 / 2.64 | 1.62 / 2.72 | 1.65 / 2.70 |
-| o21ai_1 | A2 | 1.70 / 2.05 | 1.76 / 1.95 | 1.68 / 1.99 | 1.73 / 1.91 | 1.68 / 1.90 | 1.70 / 1.87 |
-| o21ai_1 | B1 | 1.20 / 1.25 | 1.30 / 1.46 | 1.22 / 1.40 | 1.26 / 1.51 | 1.25 / 1.61 | 1.24 / 1.62 |
+| inv_1 | A | 1.00 / 1.87 | 1.00 / 2.37 | 1.00 / 1.86 | 1.00 / 2.25 | 1.00 / 1.94 | 1.00 / 2.12 |
+| inv_4 | A | 1.00 / 1.87 | 1.00 / 2.37 | 1.00 / 1.86 | 1.00 / 2.25 | 1.00 / 1.94 | 1.00 / 2.12 |
+| nand2_2 | A | 1.05 / 2.45 | 1.13 / 2.82 | 1.10 / 2.37 | 1.16 / 2.64 | 1.19 / 2.30 | 1.22 / 2.44 |
+| nand2_2 | B | 0.97 / 3.04 | 1.05 / 3.40 | 1.03 / 2.88 | 1.08 / 3.16 | 1.14 / 2.71 | 1.15 / 2.83 |
+| nor3_1 | A | 2.41 / 4.44 | 2.57 / 5.05 | 2.34 / 4.31 | 2.49 / 4.83 | 2.26 / 4.30 | 2.39 / 4.58 |
+| nor3_1 | B | 2.49 / 3.73 | 2.64 / 4.28 | 2.41 / 3.62 | 2.57 / 4.01 | 2.33 / 3.60 | 2.47 / 3.77 |
+| nor3_1 | C | 2.87 / 1.68 | 2.88 / 2.29 | 2.75 / 1.64 | 2.83 / 2.02 | 2.60 / 1.77 | 2.70 / 1.94 |
+| a21oi_1 | A1 | 1.75 / 3.45 | 1.89 / 3.95 | 1.74 / 3.44 | 1.86 / 3.83 | 1.76 / 3.49 | 1.84 / 3.69 |
+| a21oi_1 | A2 | 1.71 / 4.34 | 1.84 / 4.75 | 1.69 / 4.27 | 1.81 / 4.58 | 1.72 / 4.22 | 1.78 / 4.37 |
+| a21oi_1 | B1 | 1.86 / 2.77 | 1.93 / 3.05 | 1.78 / 2.74 | 1.89 / 2.86 | 1.73 / 2.70 | 1.81 / 2.75 |
+| o21ai_1 | A1 | 1.71 / 4.29 | 1.82 / 4.75 | 1.69 / 4.22 | 1.79 / 4.55 | 1.72 / 4.15 | 1.78 / 4.31 |
+| o21ai_1 | A2 | 1.78 / 3.39 | 1.85 / 3.90 | 1.78 / 3.23 | 1.89 / 3.45 | 1.81 / 3.13 | 1.91 / 3.10 |
+| o21ai_1 | B1 | 1.10 / 2.75 | 1.26 / 3.31 | 1.13 / 2.81 | 1.22 / 3.22 | 1.21 / 2.96 | 1.20 / 3.16 |
 
 | cell | hd (µm²) | hdll (µm²) | hdll / hd |
 |---|---|---|---|

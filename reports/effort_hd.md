@@ -1,6 +1,6 @@
 # Logical effort of sky130_fd_sc_hd
 
-Each cell's input pin drives h copies of its own input load (the same cell, side inputs tied to the state that is slowest at the middle kit slew and four times the pin's capacitance), after two lead stages of its own kind, each driving the next stage and k - 1 pin capacitances. In an own-kind chain k = h, so that the stage's input edge is that of its kind at the same fanout. Our solver gives each stage's delay and the 20-80% time t_in of its input edge. The slope-aware line d = tau·(g·h + p) + s·(t_in - t_ref) is fitted to them by least squares per output edge, over the own-kind chains at h = 1, 4, 7 and 10 and the chains at h = 4 whose lead stages drive k = 1 and 10, so that edge and load vary apart. t_ref is the input edge of inv_1's FO4 chain in the same direction, so that g and p are the figures of "Inverter speed and propagation delay" (section 4.4.3, eqs 4.14 and 4.15) at that edge; s is in ps of delay per ps of edge. tau is the mean slope of inv_1's two fits, so that inv_1's mean g is 1. The fits predict where nothing was fitted, at h = 2, 6 and 9 with the chain's own edge and at h = 4 with k = 2 and 6, each given the edge that the solver's chain measures at the stage's input, and ngspice runs the same chains on the plain netlists, the chains of a cell and output edge in one transient whose steps are at most an eighth of the fastest edge among the cell's chains. A prediction must hold ngspice within 5% or 2 ps. A plain line over h = 1, 4, 7 and 10 and the chapter's plain line over h = 1, 3, 4 and 5 predict the same chains beside it, so that the effects of the edge and of the spanning fanouts show apart. Run: `skreff fit hd --check --corner tt_n40C_1v80,tt_027C_1v80,tt_125C_1v80`, 2026-12-21, 764 s wall.
+Each cell's input pin drives h copies of its own input load (the same cell, side inputs tied to the state that is slowest at the middle kit slew and four times the pin's capacitance), after two lead stages of its own kind, each driving the next stage and k - 1 pin capacitances. In an own-kind chain k = h, so that the stage's input edge is that of its kind at the same fanout. Our solver gives each stage's delay and the 20-80% time t_in of its input edge. The slope-aware line d = tau·(g·h + p) + s·(t_in - t_ref) is fitted to them by least squares per output edge, over the own-kind chains at h = 1, 4, 7 and 10 and the chains at h = 4 whose lead stages drive k = 1 and 10, so that edge and load vary apart. t_ref is the input edge of inv_1's FO4 chain in the same direction, so that g and p are the figures of "Inverter speed and propagation delay" (section 4.4.3, eqs 4.14 and 4.15) at that edge; s is in ps of delay per ps of edge. tau is the mean slope of inv_1's two fits, so that inv_1's mean g is 1. The fits predict where nothing was fitted, at h = 2, 6 and 9 with the chain's own edge and at h = 4 with k = 2 and 6, each given the edge that the solver's chain measures at the stage's input, and ngspice runs the same chains on the plain netlists, the chains of a cell and output edge in one transient whose steps are at most an eighth of the fastest edge among the cell's chains. A prediction must hold ngspice within 5% or 2 ps. A plain line over h = 1, 4, 7 and 10 and the chapter's plain line over h = 1, 3, 4 and 5 predict the same chains beside it, so that the effects of the edge and of the spanning fanouts show apart. Run: `skreff fit hd --check --corner tt_n40C_1v80,tt_027C_1v80,tt_125C_1v80`, 2026-12-21, 554 s wall.
 
 ## tau, the FO4 delay and t_ref
 
@@ -8,9 +8,9 @@ Run: `skreff fit hd --check --corner tt_n40C_1v80,tt_027C_1v80,tt_125C_1v80`, 20
 
 | corner | tau (ps) | p of inv_1 | t_ref, rising input (ps) | t_ref, falling input (ps) | FO4, solver (ps) | FO4, ngspice (ps) | (d9 - d2)/7, solver (ps) | same, ngspice (ps) | slope error | 0.7·Reff·(CD + CG) of inv_1 (ps), for context | solver (s) | ngspice (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_n40C_1v80 | 13.469 | 1.873 | 97.399 | 48.058 | 79.301 | 79.442 | 18.654 | 18.657 | -0.01% | 18.736 | 37.6 | 490.1 |
-| tt_027C_1v80 | 13.348 | 1.859 | 92.762 | 52.343 | 78.499 | 78.610 | 18.397 | 18.385 | +0.06% | 18.492 | 37.3 | 477.7 |
-| tt_125C_1v80 | 13.091 | 1.945 | 90.397 | 59.460 | 78.560 | 78.635 | 17.993 | 17.980 | +0.07% | 18.718 | 26.1 | 221.1 |
+| tt_n40C_1v80 | 13.469 | 1.873 | 97.399 | 48.058 | 79.301 | 79.442 | 18.654 | 18.657 | -0.01% | 18.736 | 29.4 | 329.9 |
+| tt_027C_1v80 | 13.348 | 1.859 | 92.762 | 52.343 | 78.499 | 78.610 | 18.397 | 18.385 | +0.06% | 18.492 | 29.4 | 357.9 |
+| tt_125C_1v80 | 13.091 | 1.945 | 90.397 | 59.460 | 78.560 | 78.635 | 17.993 | 17.980 | +0.07% | 18.718 | 29.5 | 163.4 |
 
 ## g, p and s
 

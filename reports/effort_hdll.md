@@ -1,6 +1,6 @@
 # Logical effort of sky130_fd_sc_hdll
 
-Each cell's input pin drives h copies of its own input load (the same cell, side inputs tied to the state that is slowest at the middle kit slew and four times the pin's capacitance), after two lead stages of its own kind, each driving the next stage and k - 1 pin capacitances. In an own-kind chain k = h, so that the stage's input edge is that of its kind at the same fanout. Our solver gives each stage's delay and the 20-80% time t_in of its input edge. The slope-aware line d = tau·(g·h + p) + s·(t_in - t_ref) is fitted to them by least squares per output edge, over the own-kind chains at h = 1, 4, 7 and 10 and the chains at h = 4 whose lead stages drive k = 1 and 10, so that edge and load vary apart. t_ref is the input edge of inv_1's FO4 chain in the same direction, so that g and p are the figures of "Inverter speed and propagation delay" (section 4.4.3, eqs 4.14 and 4.15) at that edge; s is in ps of delay per ps of edge. tau is the mean slope of inv_1's two fits, so that inv_1's mean g is 1. The fits predict where nothing was fitted, at h = 2, 6 and 9 with the chain's own edge and at h = 4 with k = 2 and 6, each given the edge that the solver's chain measures at the stage's input, and ngspice runs the same chains on the plain netlists, the chains of a cell and output edge in one transient whose steps are at most an eighth of the fastest edge among the cell's chains. A prediction must hold ngspice within 5% or 2 ps. A plain line over h = 1, 4, 7 and 10 and the chapter's plain line over h = 1, 3, 4 and 5 predict the same chains beside it, so that the effects of the edge and of the spanning fanouts show apart. Run: `skreff fit hdll --check --corner tt_n40C_1v80,tt_027C_1v80,tt_125C_1v80`, 2026-12-21, 737 s wall.
+Each cell's input pin drives h copies of its own input load (the same cell, side inputs tied to the state that is slowest at the middle kit slew and four times the pin's capacitance), after two lead stages of its own kind, each driving the next stage and k - 1 pin capacitances. In an own-kind chain k = h, so that the stage's input edge is that of its kind at the same fanout. Our solver gives each stage's delay and the 20-80% time t_in of its input edge. The slope-aware line d = tau·(g·h + p) + s·(t_in - t_ref) is fitted to them by least squares per output edge, over the own-kind chains at h = 1, 4, 7 and 10 and the chains at h = 4 whose lead stages drive k = 1 and 10, so that edge and load vary apart. t_ref is the input edge of inv_1's FO4 chain in the same direction, so that g and p are the figures of "Inverter speed and propagation delay" (section 4.4.3, eqs 4.14 and 4.15) at that edge; s is in ps of delay per ps of edge. tau is the mean slope of inv_1's two fits, so that inv_1's mean g is 1. The fits predict where nothing was fitted, at h = 2, 6 and 9 with the chain's own edge and at h = 4 with k = 2 and 6, each given the edge that the solver's chain measures at the stage's input, and ngspice runs the same chains on the plain netlists, the chains of a cell and output edge in one transient whose steps are at most an eighth of the fastest edge among the cell's chains. A prediction must hold ngspice within 5% or 2 ps. A plain line over h = 1, 4, 7 and 10 and the chapter's plain line over h = 1, 3, 4 and 5 predict the same chains beside it, so that the effects of the edge and of the spanning fanouts show apart. Run: `skreff fit hdll --check --corner tt_n40C_1v80,tt_027C_1v80,tt_125C_1v80`, 2026-12-21, 541 s wall.
 
 ## tau, the FO4 delay and t_ref
 
@@ -8,9 +8,9 @@ Run: `skreff fit hdll --check --corner tt_n40C_1v80,tt_027C_1v80,tt_125C_1v80`, 
 
 | corner | tau (ps) | p of inv_1 | t_ref, rising input (ps) | t_ref, falling input (ps) | FO4, solver (ps) | FO4, ngspice (ps) | (d9 - d2)/7, solver (ps) | same, ngspice (ps) | slope error | 0.7·Reff·(CD + CG) of inv_1 (ps), for context | solver (s) | ngspice (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_n40C_1v80 | 12.329 | 2.373 | 88.486 | 50.836 | 78.979 | 79.168 | 18.149 | 18.162 | -0.07% | 18.496 | 34.4 | 424.0 |
-| tt_027C_1v80 | 13.494 | 2.248 | 94.807 | 57.923 | 85.013 | 85.133 | 19.478 | 19.473 | +0.03% | 19.714 | 35.0 | 439.2 |
-| tt_125C_1v80 | 14.629 | 2.117 | 101.456 | 67.983 | 90.360 | 90.424 | 20.643 | 20.645 | -0.01% | 21.043 | 26.2 | 251.0 |
+| tt_n40C_1v80 | 12.329 | 2.373 | 88.486 | 50.836 | 78.979 | 79.168 | 18.149 | 18.162 | -0.07% | 18.496 | 27.4 | 316.4 |
+| tt_027C_1v80 | 13.494 | 2.248 | 94.807 | 57.923 | 85.013 | 85.133 | 19.478 | 19.473 | +0.03% | 19.714 | 27.3 | 326.0 |
+| tt_125C_1v80 | 14.629 | 2.117 | 101.456 | 67.983 | 90.360 | 90.424 | 20.643 | 20.645 | -0.01% | 21.043 | 19.4 | 176.4 |
 
 ## g, p and s
 
@@ -165,7 +165,7 @@ Run: `skreff fit hdll --check --corner tt_n40C_1v80,tt_027C_1v80,tt_125C_1v80`, 
 | tt_027C_1v80 | inv_1 | A | 4 | 6 | 86.3 / 140.0 | 86.3 / 139.9 | 97.803 | 96.654 | -1.17% | yes | -0.01% | -2.82% | -12.25% | -13.04% | -0.15% |
 | tt_027C_1v80 | inv_4 | A | 2 | 2 | 29.7 / 50.4 | 29.7 / 50.4 | 46.856 | 45.145 | -3.65% | yes | -1.43% | -6.74% | +0.19% | +0.45% | -0.19% |
 | tt_027C_1v80 | inv_4 | A | 6 | 6 | 86.3 / 139.3 | 86.2 / 139.2 | 123.905 | 123.547 | -0.29% | yes | +0.63% | -1.66% | +0.64% | -0.71% | -0.15% |
-| tt_027C_1v80 | inv_4 | A | 9 | 9 | 128.9 / 206.1 | 128.8 / 205.9 | 183.163 | 182.412 | -0.41% | yes | -0.17% | -0.78% | -0.08% | -1.73% | -0.03% |
+| tt_027C_1v80 | inv_4 | A | 9 | 9 | 128.9 / 206.1 | 128.8 / 205.9 | 183.163 | 182.411 | -0.41% | yes | -0.17% | -0.78% | -0.08% | -1.73% | -0.03% |
 | tt_027C_1v80 | inv_4 | A | 4 | 2 | 29.7 / 49.5 | 29.7 / 49.5 | 70.878 | 72.015 | +1.60% | yes | +1.11% | +2.39% | +21.08% | +19.99% | -0.14% |
 | tt_027C_1v80 | inv_4 | A | 4 | 6 | 86.3 / 140.0 | 86.3 / 139.9 | 97.803 | 96.654 | -1.17% | yes | -0.01% | -2.82% | -12.25% | -13.04% | -0.15% |
 | tt_027C_1v80 | nand2_2 | A | 2 | 2 | 45.7 / 54.4 | 45.9 / 54.5 | 60.867 | 58.576 | -3.76% | yes | -2.84% | -4.92% | -0.16% | +0.04% | -0.37% |
@@ -193,9 +193,9 @@ Run: `skreff fit hdll --check --corner tt_n40C_1v80,tt_027C_1v80,tt_125C_1v80`, 
 | tt_027C_1v80 | nor3_1 | C | 9 | 9 | 215.9 / 674.6 | 215.9 / 675.3 | 433.840 | 431.463 | -0.55% | yes | -0.40% | -0.93% | -0.26% | -3.19% | -0.11% |
 | tt_027C_1v80 | nor3_1 | C | 4 | 2 | 55.5 / 192.2 | 55.7 / 192.2 | 181.953 | 185.137 | +1.75% | yes | +1.51% | +2.41% | +12.17% | +10.48% | -0.11% |
 | tt_027C_1v80 | nor3_1 | C | 4 | 6 | 147.0 / 471.7 | 147.1 / 472.1 | 217.231 | 217.002 | -0.11% | yes | +1.21% | -3.02% | -6.05% | -7.46% | -0.08% |
-| tt_027C_1v80 | a21oi_1 | A1 | 2 | 2 | 63.9 / 110.9 | 64.3 / 110.9 | 107.773 | 104.585 | -2.96% | yes | -1.11% | -5.75% | -0.52% | -0.44% | -0.40% |
+| tt_027C_1v80 | a21oi_1 | A1 | 2 | 2 | 63.9 / 110.9 | 64.3 / 110.9 | 107.773 | 104.585 | -2.96% | yes | -1.12% | -5.75% | -0.52% | -0.44% | -0.40% |
 | tt_027C_1v80 | a21oi_1 | A1 | 6 | 6 | 163.0 / 291.5 | 163.4 / 291.8 | 244.257 | 241.897 | -0.97% | yes | -0.20% | -2.17% | -0.29% | -0.44% | -0.39% |
-| tt_027C_1v80 | a21oi_1 | A1 | 9 | 9 | 237.4 / 426.6 | 238.1 / 427.1 | 347.711 | 344.871 | -0.82% | yes | -0.63% | -1.12% | -0.54% | -0.75% | -0.56% |
+| tt_027C_1v80 | a21oi_1 | A1 | 9 | 9 | 237.4 / 426.6 | 238.1 / 427.1 | 347.711 | 344.870 | -0.82% | yes | -0.63% | -1.12% | -0.54% | -0.75% | -0.56% |
 | tt_027C_1v80 | a21oi_1 | A1 | 4 | 2 | 63.9 / 109.9 | 64.3 / 109.8 | 153.888 | 154.624 | +0.48% | yes | -0.02% | +1.36% | +13.97% | +13.88% | -0.47% |
 | tt_027C_1v80 | a21oi_1 | A1 | 4 | 6 | 163.0 / 292.6 | 163.5 / 292.9 | 195.095 | 191.868 | -1.65% | yes | -0.46% | -3.39% | -10.10% | -10.18% | -0.44% |
 | tt_027C_1v80 | a21oi_1 | A2 | 2 | 2 | 57.2 / 126.1 | 57.4 / 126.0 | 116.048 | 113.700 | -2.02% | yes | -1.10% | -3.59% | -0.35% | -0.27% | -0.32% |
@@ -203,21 +203,21 @@ Run: `skreff fit hdll --check --corner tt_n40C_1v80,tt_027C_1v80,tt_125C_1v80`, 
 | tt_027C_1v80 | a21oi_1 | A2 | 9 | 9 | 206.7 / 436.4 | 206.9 / 436.8 | 345.967 | 344.342 | -0.47% | yes | -0.47% | -0.47% | -0.27% | -0.50% | -0.26% |
 | tt_027C_1v80 | a21oi_1 | A2 | 4 | 2 | 57.2 / 125.8 | 57.4 / 125.7 | 161.922 | 162.394 | +0.29% | yes | -0.23% | +1.31% | +11.89% | +11.80% | -0.42% |
 | tt_027C_1v80 | a21oi_1 | A2 | 4 | 6 | 142.5 / 303.8 | 142.6 / 304.0 | 199.365 | 196.797 | -1.29% | yes | -0.64% | -2.35% | -9.12% | -9.20% | -0.34% |
-| tt_027C_1v80 | a21oi_1 | B1 | 2 | 2 | 49.4 / 130.2 | 49.6 / 130.1 | 93.242 | 90.750 | -2.67% | yes | -0.88% | -6.62% | +0.07% | +0.40% | -0.32% |
+| tt_027C_1v80 | a21oi_1 | B1 | 2 | 2 | 49.4 / 130.2 | 49.6 / 130.1 | 93.242 | 90.749 | -2.67% | yes | -0.88% | -6.62% | +0.07% | +0.40% | -0.32% |
 | tt_027C_1v80 | a21oi_1 | B1 | 6 | 6 | 124.4 / 310.1 | 124.3 / 310.3 | 221.768 | 221.805 | +0.02% | yes | +0.83% | -1.77% | +0.76% | -0.93% | -0.18% |
 | tt_027C_1v80 | a21oi_1 | B1 | 9 | 9 | 180.9 / 445.5 | 180.9 / 445.9 | 322.049 | 320.193 | -0.58% | yes | -0.45% | -0.85% | -0.30% | -2.41% | -0.16% |
 | tt_027C_1v80 | a21oi_1 | B1 | 4 | 2 | 49.4 / 127.4 | 49.6 / 127.4 | 139.677 | 141.565 | +1.35% | yes | +0.90% | +2.50% | +13.39% | +12.16% | -0.18% |
 | tt_027C_1v80 | a21oi_1 | B1 | 4 | 6 | 124.4 / 312.8 | 124.3 / 313.0 | 171.820 | 170.987 | -0.48% | yes | +0.65% | -2.80% | -7.82% | -8.82% | -0.21% |
-| tt_027C_1v80 | o21ai_1 | A1 | 2 | 2 | 55.7 / 126.7 | 55.9 / 126.6 | 115.229 | 112.677 | -2.21% | yes | -1.31% | -3.73% | -0.44% | -0.33% | -0.30% |
+| tt_027C_1v80 | o21ai_1 | A1 | 2 | 2 | 55.7 / 126.7 | 55.9 / 126.6 | 115.229 | 112.676 | -2.22% | yes | -1.31% | -3.73% | -0.44% | -0.33% | -0.30% |
 | tt_027C_1v80 | o21ai_1 | A1 | 6 | 6 | 141.0 / 304.2 | 141.1 / 304.4 | 245.385 | 243.630 | -0.72% | yes | -0.38% | -1.30% | -0.18% | -0.46% | -0.36% |
 | tt_027C_1v80 | o21ai_1 | A1 | 9 | 9 | 205.1 / 437.1 | 205.3 / 437.5 | 343.668 | 341.857 | -0.53% | yes | -0.55% | -0.48% | -0.31% | -0.69% | -0.37% |
-| tt_027C_1v80 | o21ai_1 | A1 | 4 | 2 | 55.7 / 126.3 | 56.0 / 126.2 | 160.463 | 161.071 | +0.38% | yes | -0.12% | +1.34% | +12.07% | +11.89% | -0.42% |
+| tt_027C_1v80 | o21ai_1 | A1 | 4 | 2 | 55.7 / 126.3 | 56.0 / 126.2 | 160.463 | 161.070 | +0.38% | yes | -0.12% | +1.34% | +12.07% | +11.89% | -0.42% |
 | tt_027C_1v80 | o21ai_1 | A1 | 4 | 6 | 141.0 / 304.5 | 141.1 / 304.7 | 197.752 | 195.240 | -1.27% | yes | -0.54% | -2.45% | -9.06% | -9.21% | -0.34% |
 | tt_027C_1v80 | o21ai_1 | A2 | 2 | 2 | 48.0 / 129.1 | 48.1 / 128.9 | 101.755 | 98.457 | -3.24% | yes | -2.50% | -4.52% | -0.78% | +0.13% | -0.29% |
 | tt_027C_1v80 | o21ai_1 | A2 | 6 | 6 | 133.7 / 308.1 | 133.8 / 308.3 | 235.081 | 235.911 | +0.35% | yes | +1.27% | -1.31% | +1.04% | -0.85% | -0.41% |
 | tt_027C_1v80 | o21ai_1 | A2 | 9 | 9 | 198.3 / 442.6 | 198.5 / 443.0 | 342.022 | 339.103 | -0.85% | yes | -0.99% | -0.59% | -0.60% | -3.09% | -0.47% |
 | tt_027C_1v80 | o21ai_1 | A2 | 4 | 2 | 48.0 / 127.9 | 48.1 / 127.8 | 147.589 | 149.382 | +1.21% | yes | +0.95% | +1.73% | +14.68% | +13.48% | -0.41% |
-| tt_027C_1v80 | o21ai_1 | A2 | 4 | 6 | 133.8 / 309.4 | 133.9 / 309.5 | 186.550 | 185.007 | -0.83% | yes | +0.11% | -2.43% | -9.27% | -10.22% | -0.37% |
+| tt_027C_1v80 | o21ai_1 | A2 | 4 | 6 | 133.8 / 309.4 | 133.9 / 309.5 | 186.550 | 185.006 | -0.83% | yes | +0.11% | -2.43% | -9.27% | -10.22% | -0.37% |
 | tt_027C_1v80 | o21ai_1 | B1 | 2 | 2 | 55.7 / 88.5 | 56.0 / 88.2 | 76.708 | 74.963 | -2.27% | yes | -1.32% | -3.28% | -0.38% | -0.32% | -0.34% |
 | tt_027C_1v80 | o21ai_1 | B1 | 6 | 6 | 130.6 / 201.2 | 130.8 / 200.9 | 172.780 | 171.566 | -0.70% | yes | -0.04% | -1.52% | -0.17% | -0.46% | -0.27% |
 | tt_027C_1v80 | o21ai_1 | B1 | 9 | 9 | 186.7 / 285.5 | 187.2 / 285.1 | 245.528 | 243.967 | -0.64% | yes | -0.48% | -0.83% | -0.41% | -0.77% | -0.41% |

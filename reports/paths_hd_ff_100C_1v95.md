@@ -120,4 +120,4 @@ Made by `skreff verify --paths --lib hd --corner ff_100C_1v95` on 2026-12-21. Op
 | median stage error with the slow swing, % | 5.33 |
 | worst path error with the slow swing, % | 7.93 |
 | OpenSTA wall time, s (both runs) | 0.2 |
-| ngspice wall time, s (one model load included) | 53.5 |
+| ngspice wall time, s (one model load included) | 157.8 |

@@ -119,5 +119,5 @@ Made by `skreff verify --paths --lib hd --corner ss_n40C_1v44` on 2026-12-21. Op
 | worst stage error with the slow swing, % | 24.24 |
 | median stage error with the slow swing, % | 3.94 |
 | worst path error with the slow swing, % | 14.25 |
-| OpenSTA wall time, s (both runs) | 0.2 |
-| ngspice wall time, s (one model load included) | 91.2 |
+| OpenSTA wall time, s (both runs) | 0.4 |
+| ngspice wall time, s (one model load included) | 125.8 |

@@ -120,4 +120,4 @@ Made by `skreff verify --paths --lib hd --corner tt_027C_1v80` on 2026-12-21. Op
 | median stage error with the slow swing, % | 3.68 |
 | worst path error with the slow swing, % | 8.47 |
 | OpenSTA wall time, s (both runs) | 0.2 |
-| ngspice wall time, s (one model load included) | 54.9 |
+| ngspice wall time, s (one model load included) | 67.0 |

@@ -119,5 +119,5 @@ Made by `skreff verify --paths --lib hdll --corner ff_100C_1v95` on 2026-12-21. 
 | worst stage error with the slow swing, % | 18.08 |
 | median stage error with the slow swing, % | 4.97 |
 | worst path error with the slow swing, % | 8.20 |
-| OpenSTA wall time, s (both runs) | 0.2 |
-| ngspice wall time, s (one model load included) | 41.7 |
+| OpenSTA wall time, s (both runs) | 0.4 |
+| ngspice wall time, s (one model load included) | 91.5 |

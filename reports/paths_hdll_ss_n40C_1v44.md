@@ -119,5 +119,5 @@ Made by `skreff verify --paths --lib hdll --corner ss_n40C_1v44` on 2026-12-21. 
 | worst stage error with the slow swing, % | 26.41 |
 | median stage error with the slow swing, % | 4.74 |
 | worst path error with the slow swing, % | 10.07 |
-| OpenSTA wall time, s (both runs) | 0.1 |
-| ngspice wall time, s (one model load included) | 63.0 |
+| OpenSTA wall time, s (both runs) | 0.3 |
+| ngspice wall time, s (one model load included) | 97.5 |

@@ -119,5 +119,5 @@ Made by `skreff verify --paths --lib hdll --corner tt_027C_1v80` on 2026-12-21. 
 | worst stage error with the slow swing, % | 13.91 |
 | median stage error with the slow swing, % | 3.28 |
 | worst path error with the slow swing, % | 8.72 |
-| OpenSTA wall time, s (both runs) | 0.2 |
-| ngspice wall time, s (one model load included) | 44.7 |
+| OpenSTA wall time, s (both runs) | 0.4 |
+| ngspice wall time, s (one model load included) | 66.5 |
