@@ -505,7 +505,7 @@ pub struct PathCase {
     pub stages: Vec<Stage>,
     pub sta: StaPath,
     /// OpenSTA with the slow-swing capacitance as rise_capacitance and fall_capacitance
-    pub sta_rule: StaPath,
+    pub sta_slow: StaPath,
     pub ngspice_total: f64,
     pub ngspice_stages: Vec<f64>,
 }
@@ -562,7 +562,7 @@ pub fn report(session: &Session, cases: &[PathCase], times: (f64, f64)) -> Resul
             (case.sta.arrival - case.ngspice_total) / case.ngspice_total * 100.0,
             share,
             if share > 1.0 { " MISS" } else { "" },
-            (case.sta_rule.arrival - case.ngspice_total) / case.ngspice_total * 100.0
+            (case.sta_slow.arrival - case.ngspice_total) / case.ngspice_total * 100.0
         )?;
     }
 
@@ -570,14 +570,14 @@ pub fn report(session: &Session, cases: &[PathCase], times: (f64, f64)) -> Resul
     writeln!(text, "| chain | input | stage | cell | arc | OpenSTA ps | ngspice ps | error % | slow swing ps | error % |")?;
     writeln!(text, "|---|---|---|---|---|---|---|---|---|---|")?;
     let mut stage_errors = Vec::new();
-    let mut rule_errors = Vec::new();
+    let mut slow_errors = Vec::new();
     for case in cases {
         for (k, stage) in case.stages.iter().enumerate() {
             let reference = case.ngspice_stages[k];
             let error = (case.sta.stages[k] - reference) / reference * 100.0;
-            let rule_error = (case.sta_rule.stages[k] - reference) / reference * 100.0;
+            let slow_error = (case.sta_slow.stages[k] - reference) / reference * 100.0;
             stage_errors.push(error.abs());
-            rule_errors.push(rule_error.abs());
+            slow_errors.push(slow_error.abs());
             writeln!(
                 text,
                 "| {} | {} | {} | {} | {}-{} | {:.2} | {:.2} | {:+.2} | {:.2} | {:+.2} |",
@@ -590,8 +590,8 @@ pub fn report(session: &Session, cases: &[PathCase], times: (f64, f64)) -> Resul
                 case.sta.stages[k] * 1e12,
                 reference * 1e12,
                 error,
-                case.sta_rule.stages[k] * 1e12,
-                rule_error
+                case.sta_slow.stages[k] * 1e12,
+                slow_error
             )?;
         }
     }
@@ -606,10 +606,10 @@ pub fn report(session: &Session, cases: &[PathCase], times: (f64, f64)) -> Resul
     writeln!(text, "| worst path error, % | {:.2} |", worst * BOUND_SHARE * 100.0)?;
     writeln!(text, "| worst stage error, % | {:.2} |", worst_index(&stage_errors).map_or(0.0, |i| stage_errors[i]))?;
     writeln!(text, "| median stage error, % | {:.2} |", median(&stage_errors).unwrap_or(f64::NAN))?;
-    writeln!(text, "| worst stage error with the slow swing, % | {:.2} |", worst_index(&rule_errors).map_or(0.0, |i| rule_errors[i]))?;
-    writeln!(text, "| median stage error with the slow swing, % | {:.2} |", median(&rule_errors).unwrap_or(f64::NAN))?;
-    let rule_shares: Vec<f64> = cases.iter().map(|c| path_error(c.sta_rule.arrival, c.ngspice_total)).collect();
-    writeln!(text, "| worst path error with the slow swing, % | {:.2} |", worst_index(&rule_shares).map_or(0.0, |i| rule_shares[i]) * BOUND_SHARE * 100.0)?;
+    writeln!(text, "| worst stage error with the slow swing, % | {:.2} |", worst_index(&slow_errors).map_or(0.0, |i| slow_errors[i]))?;
+    writeln!(text, "| median stage error with the slow swing, % | {:.2} |", median(&slow_errors).unwrap_or(f64::NAN))?;
+    let slow_shares: Vec<f64> = cases.iter().map(|c| path_error(c.sta_slow.arrival, c.ngspice_total)).collect();
+    writeln!(text, "| worst path error with the slow swing, % | {:.2} |", worst_index(&slow_shares).map_or(0.0, |i| slow_shares[i]) * BOUND_SHARE * 100.0)?;
     writeln!(text, "| OpenSTA wall time, s (both runs) | {:.1} |", times.0)?;
     writeln!(text, "| ngspice wall time, s (one model load included) | {:.1} |", times.1)?;
     Ok(Outcome { text, worst, misses })
@@ -655,19 +655,19 @@ pub fn run(session: &Session, liberty_path: &Path, reports: &Path, say: &mut dyn
         jobs.push((chain.clone(), path, slew_ns));
     }
     // the slow-swing figure on both edges, for comparison
-    let mut rule = BTreeMap::new();
+    let mut slow = BTreeMap::new();
     for (_, cell) in &prepared {
         for pin in &cell.inputs {
             let capacitance = cell.pin_capacitance(pin)? * 1e12;
-            rule.insert((cell.cell.name.clone(), pin.clone()), (capacitance, capacitance));
+            slow.insert((cell.cell.name.clone(), pin.clone()), (capacitance, capacitance));
         }
     }
-    let rule_path = folder.join("slow_swing.lib");
-    fs::write(&rule_path, edge_capacitance_liberty(&liberty_text, &rule)?)?;
+    let slow_path = folder.join("slow_swing.lib");
+    fs::write(&slow_path, edge_capacitance_liberty(&liberty_text, &slow)?)?;
     let started = Instant::now();
     let liberty_abs = fs::canonicalize(liberty_path)?;
     let sta_blocks_new = sta_blocks(&run_sta(&folder, root, &liberty_abs, &jobs, "sta")?)?;
-    let sta_blocks_rule = sta_blocks(&run_sta(&folder, root, &rule_path, &jobs, "sta_slow_swing")?)?;
+    let sta_blocks_slow = sta_blocks(&run_sta(&folder, root, &slow_path, &jobs, "sta_slow_swing")?)?;
     let sta_wall = started.elapsed().as_secs_f64();
 
     let mut cases = Vec::new();
@@ -676,16 +676,16 @@ pub fn run(session: &Session, liberty_path: &Path, reports: &Path, say: &mut dyn
         for edge in [Edge::Rise, Edge::Fall] {
             let key = (chain.name.clone(), edge.name().to_string());
             let block = sta_blocks_new.get(&key).with_context(|| format!("OpenSTA gave no report for {} {}", chain.name, edge.name()))?;
-            let block_rule = sta_blocks_rule.get(&key).with_context(|| format!("OpenSTA gave no slow-swing report for {} {}", chain.name, edge.name()))?;
+            let block_slow = sta_blocks_slow.get(&key).with_context(|| format!("OpenSTA gave no slow-swing report for {} {}", chain.name, edge.name()))?;
             let sta = parse_sta_path(block, stages, 1e-9).with_context(|| format!("{} {}", chain.name, edge.name()))?;
-            let sta_rule = parse_sta_path(block_rule, stages, 1e-9).with_context(|| format!("{} {} (slow swing)", chain.name, edge.name()))?;
+            let sta_slow = parse_sta_path(block_slow, stages, 1e-9).with_context(|| format!("{} {} (slow swing)", chain.name, edge.name()))?;
             runs.push((index, edge, 3.0 * sta.arrival + 500e-12));
             cases.push(PathCase {
                 chain: chain.name.clone(),
                 edge,
                 stages: stages.clone(),
                 sta,
-                sta_rule,
+                sta_slow,
                 ngspice_total: f64::NAN,
                 ngspice_stages: Vec::new(),
             });

@@ -1039,7 +1039,7 @@ pub fn report(session: &Session, all_cases: &[Case], pin_cases: &[PinCase], writ
     writeln!(text, "| pin capacitances missing 3% or 0.1 fF | {pin_misses} |")?;
     writeln!(text, "| worst pin capacitance error, share of the bound | {pin_worst:.3} |")?;
     writeln!(text, "| written pins | {} |", written.len())?;
-    writeln!(text, "| written pins whose rise_capacitance or fall_capacitance differs from capacitance | {} |", unequal.len())?;
+    writeln!(text, "| written pins whose rise_capacitance and fall_capacitance differ | {} |", unequal.len())?;
     writeln!(text, "| written pins missing 3% or 0.1 fF of ngspice (slow swing or edge mean) | {} |", written_shares.iter().filter(|&&s| s > 1.0).count())?;
     writeln!(text, "| worst written capacitance error, share of the bound | {written_worst:.3} |")?;
     writeln!(text, "| median solver time per point, ms | {:.2} |", median(&solver_times).unwrap_or(f64::NAN))?;

@@ -232,7 +232,7 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | pin capacitances missing 3% or 0.1 fF | 0 |
 | worst pin capacitance error, share of the bound | 0.477 |
 | written pins | 13 |
-| written pins whose rise_capacitance or fall_capacitance differs from capacitance | 0 |
+| written pins whose rise_capacitance and fall_capacitance differ | 0 |
 | written pins missing 3% or 0.1 fF of ngspice (slow swing or edge mean) | 0 |
 | worst written capacitance error, share of the bound | 0.477 |
 | median solver time per point, ms | 2.87 |
