@@ -7,7 +7,7 @@ theirs. Findings 10 to 15 came up while the first cells were built and change th
 findings 16 to 18 are the cases of a second reading of the plan. Findings 19 to 23 are the
 second review's, of the changed plan (fits at three temperatures, per-edge pin capacitance,
 the timed-path gate, the pending rule). Findings 24 and 25 came up when hdll was built, finding 26 with the timed paths,
-findings 27 to 31 with ``skreff fit``, findings 32 to 34 with its effort gate, finding 35 with the last read of the change, findings 36 to 40 with the solver speed work and finding 41 with the automotive corners. Finding 42 is finding 15 of the review of the changed parts (2026-12-20), entered with the work that fixes it, findings 43 and 44 are its findings 16 and 17, entered with ``skreff compare``, and findings 45 and 46 are its findings 18 and 19, entered with ``skreff taper``. Finding 47 came with the source layout in stage folders. Finding 48 is finding 27 of the review of the extracted flavour, the slope-aware fit and the per-edge capacitance (2026-12-20), entered with the band repair of ``skreff compare``, and findings 49 to 51 are its findings 28 to 30, entered with the extracted netlists. Findings 52 to 54 came up while the extracted flavour was built. Finding 55 is finding 26 of the review of the extracted flavour, the slope-aware fit and the per-edge capacitance, entered with the slope-aware fit. Finding 56 came up with the short timed paths. The figures of rows 10 to 15
+findings 27 to 31 with ``skreff fit``, findings 32 to 34 with its effort gate, finding 35 with the last read of the change, findings 36 to 40 with the solver speed work and finding 41 with the automotive corners. Finding 42 is finding 15 of the review of the changed parts (2026-12-20), entered with the work that fixes it, findings 43 and 44 are its findings 16 and 17, entered with ``skreff compare``, and findings 45 and 46 are its findings 18 and 19, entered with ``skreff taper``. Finding 47 came with the source layout in stage folders. Finding 48 is finding 27 of the review of the extracted flavour, the slope-aware fit and the per-edge capacitance (2026-12-20), entered with the band repair of ``skreff compare``, and findings 49 to 51 are its findings 28 to 30, entered with the extracted netlists. Findings 52 to 54 came up while the extracted flavour was built. Finding 55 is finding 26 of the review of the extracted flavour, the slope-aware fit and the per-edge capacitance, entered with the slope-aware fit. Finding 56 came up with the short timed paths and finding 57 with the longer ones. The figures of rows 10 to 15
 come from runs at tt_027C_1v80 on 2026-12-19, before each fix; each row names its command.
 Each row names the test or run that covers it. A row whose
 test comes with later work says which part brings it, and that part stands on signoff/pending.
@@ -269,8 +269,8 @@ test comes with later work says which part brings it, and that part stands on si
        to 26% off ngspice (hdll inv_4 after a21oi_1's falling output at ss_n40C_1v44, -26%),
        of both signs, while every path stays within 6%.
      - low
-     - None in NLDM, which has no input waveform shape; the path gate is what the team uses,
-       and the stage errors are reported beside it.
+     - NLDM has no input waveform shape. The tables are made behind a measured driver
+       waveform since finding 57; the stage errors are reported beside each path.
      - The stage tables of reports/paths_LIB_CORNER.md.
    * - 27
      - A step into a small load leaves the table grid
@@ -456,11 +456,11 @@ test comes with later work says which part brings it, and that part stands on si
      - verify reads the three attributes of every input pin from the merged Liberty, in its
        capacitive_load_unit; a missing or unreadable one is an error. The written capacitance
        must hold ngspice's largest slow rise and, apart, its largest slow fall over the pin's
-       side states within 3% or 0.1 fF; rise_capacitance and fall_capacitance must be alike to a
-       relative 1e-9 and hold the mean of ngspice's edge charges (finding 56). Either miss fails
-       verify. The own-edge charge keeps its own section and bound.
-     - tests/verify.rs (a written rise unlike fall fails, rise and fall alike but unlike
-       capacitance pass, an edge figure just past 3% of the edge mean fails both ways, a capacitance just past 3% and a small pin just
+       side states within 3% or 0.1 fF; rise_capacitance and fall_capacitance must each hold
+       ngspice's delay-matched capacitance of that edge (finding 57). Either miss fails verify.
+       The own-edge charge keeps its own section and bound.
+     - tests/verify.rs (rise and fall unlike each other and unlike capacitance pass, an edge
+       figure just past 3% fails on either edge both ways, swapped edges fail, a capacitance just past 3% and a small pin just
        past 0.1 fF fail while just inside passes, the largest side state picked in both orders, a
        pin without rise_capacitance and a garbled number fail); tests/liberty.rs; the Written
        capacitance section of reports/accuracy_LIB_CORNER.md (``make verify``).
@@ -657,5 +657,14 @@ test comes with later work says which part brings it, and that part stands on si
      - OpenSTA 14.25% slow on hd ss_n40C_1v44 short paths: a switching input draws less than
        the slow swing.
      - high
-     - rise and fall capacitance: mean charge over the pin's own edges.
+     - rise and fall capacitance: mean charge over the pin's own edges, since replaced by the
+       delay-matched figure (finding 57).
      - ``skreff verify --paths``, tests/cases/paths/short_*.chain (2026-12-21).
+   * - 57
+     - Straight-ramp tables fast inside chains
+     - hdll ss_n40C_1v44 path_c with six more a21oi_1 to inv_4 pairs: OpenSTA -11.39%. A stage
+       behind a cell's output is slower than behind a ramp.
+     - high
+     - Tables behind a measured driver waveform; per-edge delay-matched pin capacitance.
+     - ``skreff verify --paths``, tests/cases/paths (2026-12-21); tests/driver.rs,
+       tests/matched.rs.

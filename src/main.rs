@@ -88,6 +88,11 @@ enum Command {
         #[arg(long)]
         csv: bool,
     },
+    /// Measure each library's driver waveform in ngspice and write it to waveforms/
+    Driver {
+        #[arg(long, value_delimiter = ',', default_value = "hd,hdll")]
+        lib: Vec<String>,
+    },
     /// Write NLDM Liberty, one file per cell plus a header
     Lib {
         #[arg(long, default_value = "hd")]
@@ -410,6 +415,15 @@ fn run() -> Result<()> {
                     "thresholds: delay {}%/{}% in, {}%/{}% out; slew {}-{}% rise, {}-{}% fall; derate {}",
                     t.input_rise, t.input_fall, t.output_rise, t.output_fall, t.slew_lower_rise, t.slew_upper_rise, t.slew_lower_fall, t.slew_upper_fall, t.derate
                 );
+            }
+        }
+
+        Command::Driver { lib } => {
+            for name in lib {
+                let lib = Lib::parse(&name)?;
+                let corner = Corner::resolve(Some(skreff::solver::driver::CORNER), None, None)?;
+                let session = Session::new(kit.clone(), lib, corner, paths.clone())?;
+                skreff::solver::driver::make(&session, &mut say)?;
             }
         }
 

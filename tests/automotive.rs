@@ -23,7 +23,7 @@ fn o21ai_1_b1_at_ss_n40c_1v60_against_ngspice() {
     let mut cases = Vec::new();
     for edge in [Edge::Rise, Edge::Fall] {
         for state in cell.side_states("B1", "Y").unwrap() {
-            let mut case = Case::new(&cell, "B1", "Y", edge, state, SLEW, LOAD, false);
+            let mut case = Case::new(&cell, "B1", "Y", edge, state, SLEW, LOAD);
             let point = cell.simulate("B1", "Y", edge, state, SLEW, LOAD).unwrap();
             case.output_edge = point.output_edge;
             case.solver = point.timing;

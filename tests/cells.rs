@@ -9,6 +9,7 @@ use skreff::cell::logic::{parse_function, truth_table_of};
 use skreff::cell::netlist;
 use skreff::liberty;
 use skreff::solver::characterise::{self, ArcPoint, Paths, Prepared, Session};
+use skreff::solver::matched;
 use skreff::solver::measure::{Edge, Timing};
 use skreff::tables::sweep;
 use common::{measured, root, scratch_dir};
@@ -258,24 +259,26 @@ fn inv_1_pin_capacitance_by_hand() {
 }
 
 #[test]
-fn inv_1_edge_capacitance_is_the_mean_of_its_two_edges_at_the_rule_point() {
-    let build = scratch_dir("cells_edge_cap");
+fn inv_1_delay_matched_capacitance_lies_below_the_slow_swing_and_is_the_largest_state() {
+    let build = scratch_dir("cells_matched_cap");
     let session = session(&build);
-    let (prepared, _) = prepare(&session, "inv_1");
-    let slow = prepared.pin_capacitance("A").unwrap();
-    let (slew, load) = characterise::edge_capacitance_point(&prepared, "A").unwrap();
-    assert!((slew - 0.650743e-9).abs() < 1e-18, "the kit's sixth index slew: {slew:e} s");
-    assert!((load - 4.0 * slow).abs() < 1e-21, "a fanout of four of the pin: {load:e} F");
-
-    let rise = prepared.simulate("A", "Y", Edge::Rise, 0, slew, load).unwrap().input_capacitance;
-    let fall = prepared.simulate("A", "Y", Edge::Fall, 0, slew, load).unwrap().input_capacitance;
-    assert_eq!(characterise::pin_edge_capacitance(&prepared, "A").unwrap(), (rise, fall));
-    let written = characterise::written_edge_capacitance(&prepared, "A").unwrap();
-    assert_eq!(written, (rise + fall) / 2.0);
-    // over a ramp the output has not settled, so each edge draws no more than the slow swing
+    let driver = session.prepare_for_library("inv_1", &mut |_| {}).unwrap();
+    let nand = session.prepare_for_library("nand2_2", &mut |_| {}).unwrap();
+    let slow = driver.pin_capacitance("A").unwrap();
+    let (rise, fall) = matched::matched(&driver, &driver, "A").unwrap();
+    // a fast edge draws part of the gate's charge after the driver's delay threshold
     for value in [rise, fall] {
-        assert!(value > 0.7 * slow && value < 1.02 * slow, "{:.4} fF against the slow swing's {:.4} fF", value * 1e15, slow * 1e15);
+        assert!(value > 0.6 * slow && value < 1.05 * slow, "{:.4} fF against the slow swing's {:.4} fF", value * 1e15, slow * 1e15);
     }
+    assert_eq!(rise, matched::matched_at(&driver, &driver, "A", 0, Edge::Rise).unwrap());
+    // eight times inv_1's capacitance is eight copies of inv_1 and four of nand2_2
+    assert_eq!(matched::copies(&driver, &driver, "A").unwrap(), 8);
+    assert_eq!(matched::copies(&driver, &nand, "A").unwrap(), 4);
+    // nand2_2 A has one sensitising state (B=1); its figure is that state's
+    let state = nand.pin_states("A").unwrap();
+    assert_eq!(state.len(), 1);
+    let (nand_rise, _) = matched::matched(&driver, &nand, "A").unwrap();
+    assert_eq!(nand_rise, matched::matched_at(&driver, &nand, "A", state[0], Edge::Rise).unwrap());
     std::fs::remove_dir_all(&build).unwrap();
 }
 

@@ -1,20 +1,12 @@
+mod common;
+
 use skreff::cell::logic::Sense;
 use skreff::solver::Waveform;
 use skreff::solver::characterise::{ArcPoint, input_edge_for, slowest, solve_load};
 use skreff::solver::measure::{Edge, Thresholds, Timing, crossing, timing};
 
 fn hd() -> Thresholds {
-    Thresholds {
-        input_rise: 50.0,
-        input_fall: 50.0,
-        output_rise: 50.0,
-        output_fall: 50.0,
-        slew_lower_rise: 20.0,
-        slew_lower_fall: 20.0,
-        slew_upper_rise: 80.0,
-        slew_upper_fall: 80.0,
-        derate: 1.0,
-    }
+    common::hd_thresholds()
 }
 
 fn point(delay_ps: f64, state: usize) -> ArcPoint {

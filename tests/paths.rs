@@ -57,9 +57,29 @@ fn chains_of_the_project_read_and_use_all_six_cells() {
             assert!(chain.wires.is_empty(), "{}", chain.name);
             let expected = if chain.name == "short_inv_1_mixed" { 3e-15 } else { 0.0 };
             assert!((chain.load - expected).abs() < 1e-21, "{}: {:e} F", chain.name, chain.load);
+        } else if chain.name.starts_with("fo4_inv_1_") {
+            // inv_1 stages, each output carrying three more inv_1 inputs, the last four
+            let stages: usize = chain.name.trim_start_matches("fo4_inv_1_").parse().unwrap();
+            assert_eq!(length, stages, "{}", chain.name);
+            assert!(chain.instances.iter().all(|i| i.cell == "inv_1"), "{}", chain.name);
+            assert_eq!(chain.instances.len(), stages + 3 * (stages - 1) + 4, "{}", chain.name);
+            assert!(chain.load == 0.0 && chain.wires.is_empty(), "{}", chain.name);
+        } else if let Some(pairs) = chain.name.strip_prefix("path_c_pairs_") {
+            // path_c's six stages and the a21oi_1 to inv_4 pairs between u5 and u6
+            let pairs: usize = pairs.parse().unwrap();
+            assert_eq!(length, 6 + 2 * pairs, "{}", chain.name);
+            let stage_cells: Vec<&str> = chain.instances.iter().filter(|i| i.stage).map(|i| i.cell.as_str()).collect();
+            for pair in 0..pairs {
+                assert_eq!(stage_cells[5 + 2 * pair..7 + 2 * pair], ["a21oi_1", "inv_4"], "{}", chain.name);
+            }
+            assert_eq!(stage_cells.last(), Some(&"nand2_2"), "{}", chain.name);
         } else {
             assert!((4..=7).contains(&length), "{}: {length} stages", chain.name);
         }
+    }
+    // the longer chains of the straight-ramp fault
+    for name in ["path_c_pairs_1", "path_c_pairs_2", "path_c_pairs_6", "fo4_inv_1_12", "fo4_inv_1_24"] {
+        assert!(chains.iter().any(|c| c.name == name), "no chain {name}");
     }
     // the short paths of inv_1 A, o21ai_1 B1 and nor3_1 C, each behind both loads
     for cell in ["inv_1", "o21ai_1", "nor3_1"] {
@@ -129,17 +149,7 @@ fn verilog_ties_side_inputs() {
 
 // SLEW CONVENTION
 fn thresholds(derate: f64) -> Thresholds {
-    Thresholds {
-        input_rise: 50.0,
-        input_fall: 50.0,
-        output_rise: 50.0,
-        output_fall: 50.0,
-        slew_lower_rise: 20.0,
-        slew_lower_fall: 20.0,
-        slew_upper_rise: 80.0,
-        slew_upper_fall: 80.0,
-        derate,
-    }
+    Thresholds { derate, ..common::hd_thresholds() }
 }
 
 #[test]

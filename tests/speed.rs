@@ -1,7 +1,11 @@
 mod common;
 
 use anyhow::{Context, Result, bail};
-use common::{root, scratch_dir, skreff_in};
+use common::{root, scratch_dir};
+use skreff::cell::corner::Corner;
+use skreff::cell::kit::{Kit, Lib};
+use skreff::liberty;
+use skreff::solver::characterise::{self, Paths, Session};
 use std::path::Path;
 
 // Every number of a cell written by today's solver must lie within 0.1% of the same cell
@@ -73,8 +77,8 @@ fn compare_files(before: &Path, after: &Path) -> Result<(f64, usize)> {
 }
 
 /// A cell's text without its rise_capacitance and fall_capacitance lines: the sample was
-/// written with the slow-swing figure on both edges, before the edge rule (doc/method.md,
-/// Liberty), which tests/cells.rs and verify hold instead.
+/// written with the slow-swing figure on both edges, before the delay-matched rule
+/// (doc/method.md, Liberty), which tests/cells.rs, tests/matched.rs and verify hold instead.
 fn without_edge_capacitance(text: &str) -> String {
     text.lines()
         .filter(|line| !line.trim_start().starts_with("rise_capacitance") && !line.trim_start().starts_with("fall_capacitance"))
@@ -161,11 +165,17 @@ fn edge_capacitance_lines_are_left_out_of_the_comparison_and_nothing_else() {
 // BEFORE AND AFTER
 #[test]
 fn a21oi_1_within_a_tenth_of_a_percent_of_its_writing_before_the_speed_work() {
+    // the sample's tables are of a straight ramp, so the cell is written here behind one too;
+    // `skreff lib` takes the library's driver waveform instead (tests/driver.rs, verify)
     let build = scratch_dir("speed_a21oi_1");
-    let out = build.join("lib");
-    let output = skreff_in(&build, &["lib", "--lib", "hd", "--corner", "tt_027C_1v80", "--cells", "a21oi_1", "-o", out.to_str().unwrap()]);
-    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
-    let (worst, place) = compare_files(&root().join(SAMPLE), &out.join("hd/tt_027C_1v80/sky130_fd_sc_hd__a21oi_1.lib")).unwrap();
+    let paths = Paths::new(root(), build.clone());
+    let session = Session::new(Kit::from_env(), Lib::Hd, Corner::parse("tt_027C_1v80").unwrap(), paths).unwrap();
+    let cell = session.prepare("a21oi_1", &mut |_| {}).unwrap();
+    let driver = session.prepare("inv_1", &mut |_| {}).unwrap();
+    let model = characterise::cell_model(&session, &cell, &driver).unwrap();
+    let written = build.join("sky130_fd_sc_hd__a21oi_1.lib");
+    std::fs::write(&written, liberty::write_cell(&model).unwrap()).unwrap();
+    let (worst, place) = compare_files(&root().join(SAMPLE), &written).unwrap();
     assert!(worst <= LIMIT, "number {place} differs by {:.4}%", worst * 100.0);
     std::fs::remove_dir_all(&build).ok();
 }

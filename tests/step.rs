@@ -18,7 +18,7 @@ fn session(build: &Path) -> Session {
 fn against_ngspice(session: &Session, cell: &Prepared, load: f64) -> Vec<Case> {
     let mut cases = Vec::new();
     for edge in [Edge::Rise, Edge::Fall] {
-        let mut case = Case::new(cell, "A", "Y", edge, 0, 0.0, load, false);
+        let mut case = Case::new(cell, "A", "Y", edge, 0, 0.0, load);
         let point = cell.simulate("A", "Y", edge, 0, 0.0, load).unwrap();
         case.output_edge = point.output_edge;
         case.solver = point.timing;

@@ -1,10 +1,9 @@
 use skreff::rng::SplitMix;
 use skreff::solver::measure::Edge;
-use skreff::solver::measure::Timing;
 use skreff::liberty::read_header;
 use skreff::checks::verify::{
-    Case, PinCase, WrittenPin, capacitance_error, draw_points, edge_capacitance, edge_rule, load_unit_farads, median, misses_bound, normalised_error,
-    parse_pin_charges, parse_results, read_written_pin, same_written, worst_index, written_check,
+    PinCase, WrittenPin, capacitance_error, draw_points, edge_capacitance, load_unit_farads, median, misses_bound, normalised_error, parse_pin_charges,
+    parse_results, read_written_pin, worst_index, written_check,
 };
 use std::path::Path;
 
@@ -170,45 +169,6 @@ fn a_pin_without_an_ngspice_figure_fails() {
     assert!(pin_case(4.0e-15, Some(4.0e-15), None).error().is_err());
 }
 
-// EDGE RULE
-fn rule_case(side_state: usize, solver: f64, reference: Option<f64>) -> Case {
-    Case {
-        cell: "sky130_fd_sc_hd__a21oi_1".into(),
-        pin: "B1".into(),
-        output: "Y".into(),
-        input_edge: Edge::Rise,
-        output_edge: Edge::Fall,
-        side_state,
-        side: String::new(),
-        slew: 122.474e-12,
-        load: 5.9e-15,
-        solver: Timing { delay: 5e-11, slew: 4e-11 },
-        solver_capacitance: solver,
-        solver_seconds: 0.0,
-        reference: None,
-        reference_capacitance: reference,
-        rule: true,
-    }
-}
-
-#[test]
-fn edge_rule_takes_the_greatest_state_in_both_orders() {
-    let small = rule_case(0, 1.8e-15, Some(1.75e-15));
-    let large = rule_case(1, 2.0e-15, Some(2.2e-15));
-    for cases in [[&small, &large], [&large, &small]] {
-        let (solver, reference, share) = edge_rule(&cases).unwrap();
-        assert_eq!((solver, reference), (2.0e-15, 2.2e-15));
-        assert!(share > 1.0, "2.0 against 2.2 fF is past 0.1 fF: {share}");
-    }
-}
-
-#[test]
-fn edge_rule_without_cases_or_ngspice_figure_fails() {
-    assert!(edge_rule(&[]).is_err());
-    let missing = rule_case(0, 1.8e-15, None);
-    assert!(edge_rule(&[&missing]).unwrap_err().to_string().contains("no ngspice charge"));
-}
-
 // WRITTEN CAPACITANCE
 fn written(capacitance: f64, rise: f64, fall: f64) -> WrittenPin {
     WrittenPin { cell: "sky130_fd_sc_hd__nand2_2".into(), pin: "B".into(), capacitance: capacitance * 1e-15, rise: rise * 1e-15, fall: fall * 1e-15 }
@@ -218,82 +178,77 @@ fn slow_swing(side_state: usize, rise: f64, fall: f64) -> PinCase {
     PinCase { side_state, ..pin_case(0.0, Some(rise * 1e-15), Some(fall * 1e-15)) }
 }
 
-#[test]
-fn written_rise_unlike_fall_fails() {
-    let swing = slow_swing(1, 4.0471, 4.0013);
-    let check = written_check(&written(4.0467, 4.1467, 4.0467), &[&swing], 4.1467 * 1e-15).unwrap();
-    assert!(!check.equal && check.misses());
-    let check = written_check(&written(4.0467, 4.0467, 3.9467), &[&swing], 4.0467 * 1e-15).unwrap();
-    assert!(!check.equal && check.misses());
-    assert!(check.share < 1.0, "the written capacitance itself holds: {}", check.share);
+fn both(value: f64) -> (f64, f64) {
+    (value * 1e-15, value * 1e-15)
 }
 
 #[test]
-fn written_rise_and_fall_alike_but_unlike_capacitance_pass() {
-    // capacitance is the slow swing, rise and fall the edge mean: they may differ
+fn written_rise_and_fall_may_differ_from_each_other_and_from_capacitance() {
+    // capacitance is the slow swing, rise and fall each the delay-matched figure of its edge
     let swing = slow_swing(1, 4.0471, 4.0013);
-    let check = written_check(&written(4.0467, 3.8, 3.8), &[&swing], 3.8 * 1e-15).unwrap();
-    assert!(check.equal && !check.misses(), "{check:?}");
+    let check = written_check(&written(4.0467, 3.8, 3.3), &[&swing], (3.8e-15, 3.3e-15)).unwrap();
+    assert!(!check.misses(), "{check:?}");
 }
 
 #[test]
-fn written_edge_figure_just_past_three_percent_of_the_edge_mean_fails_both_ways() {
+fn written_edge_figure_just_past_three_percent_fails_on_either_edge_both_ways() {
     let swing = slow_swing(1, 4.0, 4.0);
-    let reference = 3.8 * 1e-15;
-    let inside = written_check(&written(4.0, 3.91, 3.91), &[&swing], reference).unwrap();
+    let matched = (3.8e-15, 3.4e-15);
+    let inside = written_check(&written(4.0, 3.91, 3.50), &[&swing], matched).unwrap();
     assert!(inside.edge_share < 1.0 && !inside.misses(), "{inside:?}");
-    let above = written_check(&written(4.0, 3.92, 3.92), &[&swing], reference).unwrap();
-    assert!(above.edge_share > 1.0 && above.misses(), "{above:?}");
-    let below = written_check(&written(4.0, 3.68, 3.68), &[&swing], reference).unwrap();
-    assert!(below.edge_share > 1.0 && below.misses(), "{below:?}");
-    assert_eq!(below.share, below.edge_share.max(below.slow_share));
+    for (rise, fall) in [(3.92, 3.4), (3.68, 3.4), (3.8, 3.51), (3.8, 3.29)] {
+        let check = written_check(&written(4.0, rise, fall), &[&swing], matched).unwrap();
+        assert!(check.edge_share > 1.0 && check.misses(), "rise {rise}, fall {fall}: {check:?}");
+        assert_eq!(check.share, check.edge_share.max(check.slow_share));
+    }
+}
+
+#[test]
+fn written_rise_and_fall_are_held_to_their_own_edge_not_swapped() {
+    let swing = slow_swing(1, 4.0, 4.0);
+    assert!(!written_check(&written(4.0, 3.8, 3.4), &[&swing], (3.8e-15, 3.4e-15)).unwrap().misses());
+    assert!(written_check(&written(4.0, 3.4, 3.8), &[&swing], (3.8e-15, 3.4e-15)).unwrap().misses());
 }
 
 #[test]
 fn written_edge_figure_of_a_small_pin_holds_a_tenth_of_a_femtofarad() {
     let swing = slow_swing(1, 1.2, 1.2);
-    assert!(!written_check(&written(1.2, 1.09, 1.09), &[&swing], 1.0 * 1e-15).unwrap().misses());
-    assert!(written_check(&written(1.2, 1.11, 1.11), &[&swing], 1.0 * 1e-15).unwrap().misses());
+    assert!(!written_check(&written(1.2, 1.09, 1.09), &[&swing], both(1.0)).unwrap().misses());
+    assert!(written_check(&written(1.2, 1.11, 1.09), &[&swing], both(1.0)).unwrap().misses());
+    assert!(written_check(&written(1.2, 1.09, 1.11), &[&swing], both(1.0)).unwrap().misses());
 }
 
 #[test]
-fn written_check_without_a_positive_edge_mean_fails() {
+fn written_check_without_a_positive_matched_figure_fails() {
     let swing = slow_swing(1, 4.0, 4.0);
     for reference in [0.0, -4.0e-15, f64::NAN, f64::INFINITY] {
-        assert!(written_check(&written(4.0, 4.0, 4.0), &[&swing], reference).is_err(), "{reference}");
+        assert!(written_check(&written(4.0, 4.0, 4.0), &[&swing], (reference, 4.0e-15)).is_err(), "rise {reference}");
+        assert!(written_check(&written(4.0, 4.0, 4.0), &[&swing], (4.0e-15, reference)).is_err(), "fall {reference}");
     }
 }
 
 #[test]
 fn written_three_alike_pass() {
     let swing = slow_swing(1, 4.0471, 4.0013);
-    let check = written_check(&written(4.0467, 4.0467, 4.0467), &[&swing], 4.0467 * 1e-15).unwrap();
-    assert!(check.equal && !check.misses(), "{check:?}");
-}
-
-#[test]
-fn written_numbers_are_alike_to_their_tenth_digit() {
-    assert!(same_written(0.002058200000, 0.002058200001));
-    assert!(!same_written(0.002058200000, 0.002058200010));
-    assert!(same_written(0.0, 0.0));
-    assert!(!same_written(0.0, 1e-18));
+    let check = written_check(&written(4.0467, 4.0467, 4.0467), &[&swing], both(4.0467)).unwrap();
+    assert!(!check.misses(), "{check:?}");
 }
 
 #[test]
 fn written_capacitance_just_past_three_percent_fails_and_just_inside_passes() {
     let swing = slow_swing(1, 4.0, 4.0);
-    let past = written_check(&written(4.125, 4.125, 4.125), &[&swing], 4.125 * 1e-15).unwrap();
+    let past = written_check(&written(4.125, 4.125, 4.125), &[&swing], both(4.125)).unwrap();
     assert!(past.share > 1.0 && past.misses());
-    let inside = written_check(&written(4.115, 4.115, 4.115), &[&swing], 4.115 * 1e-15).unwrap();
+    let inside = written_check(&written(4.115, 4.115, 4.115), &[&swing], both(4.115)).unwrap();
     assert!(inside.share < 1.0 && !inside.misses());
-    let below = written_check(&written(3.875, 3.875, 3.875), &[&swing], 3.875 * 1e-15).unwrap();
+    let below = written_check(&written(3.875, 3.875, 3.875), &[&swing], both(3.875)).unwrap();
     assert!(below.misses());
 }
 
 #[test]
 fn written_capacitance_is_held_to_the_fall_on_its_own() {
     let swing = slow_swing(1, 4.12, 3.99);
-    let check = written_check(&written(4.12, 4.12, 4.12), &[&swing], 4.12 * 1e-15).unwrap();
+    let check = written_check(&written(4.12, 4.12, 4.12), &[&swing], both(4.12)).unwrap();
     assert!(check.share > 1.0 && check.misses(), "{check:?}");
     assert_eq!(check.reference(4.12 * 1e-15), 3.99 * 1e-15);
 }
@@ -301,8 +256,8 @@ fn written_capacitance_is_held_to_the_fall_on_its_own() {
 #[test]
 fn written_capacitance_of_a_small_pin_holds_a_tenth_of_a_femtofarad() {
     let swing = slow_swing(1, 1.0, 1.0);
-    assert!(written_check(&written(1.11, 1.11, 1.11), &[&swing], 1.11 * 1e-15).unwrap().misses());
-    assert!(!written_check(&written(1.09, 1.09, 1.09), &[&swing], 1.09 * 1e-15).unwrap().misses());
+    assert!(written_check(&written(1.11, 1.11, 1.11), &[&swing], both(1.11)).unwrap().misses());
+    assert!(!written_check(&written(1.09, 1.09, 1.09), &[&swing], both(1.09)).unwrap().misses());
 }
 
 #[test]
@@ -310,7 +265,7 @@ fn written_capacitance_takes_the_largest_state_in_both_orders() {
     let first = slow_swing(1, 2.0, 2.3);
     let second = slow_swing(2, 2.2, 2.1);
     for cases in [[&first, &second], [&second, &first]] {
-        let check = written_check(&written(2.25, 2.25, 2.25), &cases, 2.25 * 1e-15).unwrap();
+        let check = written_check(&written(2.25, 2.25, 2.25), &cases, both(2.25)).unwrap();
         assert_eq!((check.reference_rise, check.reference_fall), (2.2 * 1e-15, 2.3 * 1e-15));
         assert!((check.share - 0.5).abs() < 1e-6, "{}", check.share);
     }
@@ -318,11 +273,11 @@ fn written_capacitance_takes_the_largest_state_in_both_orders() {
 
 #[test]
 fn written_capacitance_without_ngspice_figures_fails() {
-    assert!(written_check(&written(4.0, 4.0, 4.0), &[], 4.0 * 1e-15).is_err());
+    assert!(written_check(&written(4.0, 4.0, 4.0), &[], both(4.0)).is_err());
     let missing = pin_case(4.0e-15, Some(4.0e-15), None);
-    assert!(written_check(&written(4.0, 4.0, 4.0), &[&missing], 4.0 * 1e-15).unwrap_err().to_string().contains("no ngspice capacitance"));
+    assert!(written_check(&written(4.0, 4.0, 4.0), &[&missing], both(4.0)).unwrap_err().to_string().contains("no ngspice capacitance"));
     let other = PinCase { pin: "A".into(), ..slow_swing(2, 4.0, 4.0) };
-    assert!(written_check(&written(4.0, 4.0, 4.0), &[&other], 4.0 * 1e-15).is_err());
+    assert!(written_check(&written(4.0, 4.0, 4.0), &[&other], both(4.0)).is_err());
 }
 
 const CASE: &str = "tests/cases/verify/written_capacitance.lib";

@@ -186,6 +186,37 @@ impl Subckt {
         self.signal_ports().filter(|port| self.touches_channel(port)).cloned().collect()
     }
 
+    /// Appends the devices and capacitors of one instance named `name` to a flat circuit: ports
+    /// on the nets of `nets`, internal nodes prefixed with the instance name.
+    pub fn place(&self, name: &str, nets: &std::collections::HashMap<String, String>, devices: &mut Vec<Mosfet>, capacitors: &mut Vec<Capacitor>) -> Result<()> {
+        let internal = self.internal_nodes();
+        let map = |node: &str| -> Result<String> {
+            if let Some(net) = nets.get(node) {
+                return Ok(net.clone());
+            }
+            if internal.iter().any(|n| n == node) {
+                return Ok(format!("{name}.{node}"));
+            }
+            bail!("{}: node {} is neither port nor internal", self.name, node)
+        };
+        for device in &self.devices {
+            devices.push(Mosfet {
+                name: format!("{name}.{}", device.name),
+                drain: map(&device.drain)?,
+                gate: map(&device.gate)?,
+                source: map(&device.source)?,
+                bulk: map(&device.bulk)?,
+                key: device.key.clone(),
+                m: device.m,
+                geometry: device.geometry,
+            });
+        }
+        for capacitor in &self.capacitors {
+            capacitors.push(Capacitor { name: format!("C{name}_{}", capacitor.name), a: map(&capacitor.a)?, b: map(&capacitor.b)?, value: capacitor.value });
+        }
+        Ok(())
+    }
+
     pub fn internal_nodes(&self) -> Vec<String> {
         let nodes: BTreeSet<&String> = self
             .devices

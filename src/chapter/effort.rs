@@ -10,7 +10,7 @@ use std::time::Instant;
 use crate::cell::corner::Corner;
 use crate::cell::kit::{Kit, Lib};
 use crate::cell::logic::Sense;
-use crate::cell::netlist::{Capacitor, Mosfet, Subckt};
+use crate::cell::netlist::Subckt;
 use crate::chapter::fit::{self, DeviceDrive};
 use crate::checks::verify;
 use crate::files;
@@ -170,35 +170,11 @@ fn port_nets(cell: &Subckt, chain: &Chain, pin_net: &str, output_net: &str) -> R
 
 /// The chain as one flat subcircuit for the solver; instance-internal nodes are prefixed.
 pub fn flat_chain(cell: &Subckt, chain: &Chain) -> Result<Subckt> {
-    let internal = cell.internal_nodes();
     let mut devices = Vec::new();
     let mut capacitors = Vec::new();
     for (name, pin_net, output_net) in instances(chain) {
         let nets: HashMap<String, String> = port_nets(cell, chain, &pin_net, &output_net)?.into_iter().collect();
-        let map = |node: &str| -> Result<String> {
-            if let Some(net) = nets.get(node) {
-                return Ok(net.clone());
-            }
-            if internal.iter().any(|n| n == node) {
-                return Ok(format!("{name}.{node}"));
-            }
-            bail!("{}: node {} is neither port nor internal", cell.name, node)
-        };
-        for device in &cell.devices {
-            devices.push(Mosfet {
-                name: format!("{name}.{}", device.name),
-                drain: map(&device.drain)?,
-                gate: map(&device.gate)?,
-                source: map(&device.source)?,
-                bulk: map(&device.bulk)?,
-                key: device.key.clone(),
-                m: device.m,
-                geometry: device.geometry,
-            });
-        }
-        for capacitor in &cell.capacitors {
-            capacitors.push(Capacitor { name: format!("C{name}_{}", capacitor.name), a: map(&capacitor.a)?, b: map(&capacitor.b)?, value: capacitor.value });
-        }
+        cell.place(&name, &nets, &mut devices, &mut capacitors)?;
     }
     let mut ports = vec![INPUT.to_string()];
     ports.extend(RAILS.iter().map(|r| r.to_string()));

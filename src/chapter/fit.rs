@@ -1019,7 +1019,7 @@ fn cross_checks(
         let matched = matched_slew(&slew_at, step.timing.slew)?;
         for slew in [0.0, matched] {
             let point = inverter.simulate(&pin, &output, input_edge, 0, slew, load)?;
-            let mut case = Case::new(inverter, &pin, &output, input_edge, 0, slew, load, false);
+            let mut case = Case::new(inverter, &pin, &output, input_edge, 0, slew, load);
             case.output_edge = point.output_edge;
             case.solver = point.timing;
             cases.push(case);

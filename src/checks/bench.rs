@@ -89,7 +89,7 @@ pub fn draw(cells: &[Prepared], arcs: &[ArcEdge], points: usize, seed: u64) -> R
         let count = points / arcs.len() + usize::from(number < points % arcs.len());
         for (k, (slew, load)) in verify::draw_points(&mut rng, count, &arc.slews, &arc.loads)?.into_iter().enumerate() {
             let state = arc.states[k % arc.states.len()];
-            cases.push(Case::new(cell, &arc.pin, &arc.output, arc.edge, state, slew * 1e-9, load * 1e-12, false));
+            cases.push(Case::new(cell, &arc.pin, &arc.output, arc.edge, state, slew * 1e-9, load * 1e-12));
         }
     }
     Ok(cases)
@@ -441,7 +441,7 @@ pub fn run(request: &Request, say: &mut dyn FnMut(String)) -> Result<bool> {
     }
     for (case, [delay, lower, upper, _]) in cases.iter_mut().zip(results) {
         let cell = &prepared[cell_of(case)?];
-        case.reference = Some(verify::reference_timing(&cell.thresholds, case, cell.vdd, [delay, lower, upper])?);
+        case.reference = Some(verify::reference_timing(&cell.thresholds, &cell.driver, case, cell.vdd, [delay, lower, upper])?);
     }
     let loop_analysis: f64 = loop_analyses.iter().sum();
     let ngspice_loop = Way { points: cases.len(), total: loop_wall, setup: loop_wall - loop_analysis };
@@ -461,7 +461,7 @@ pub fn run(request: &Request, say: &mut dyn FnMut(String)) -> Result<bool> {
         points[number].process_seconds = point_start.elapsed().as_secs_f64();
         let (results, analyses) = verify::parse_results(&log, 1).with_context(|| format!("in {}", folder.display()))?;
         let [delay, lower, upper, _] = results[0];
-        points[number].process = Some(verify::reference_timing(&cell.thresholds, case, cell.vdd, [delay, lower, upper])?);
+        points[number].process = Some(verify::reference_timing(&cell.thresholds, &cell.driver, case, cell.vdd, [delay, lower, upper])?);
         process_analyses.extend(analyses);
         fs::remove_dir_all(&folder).ok();
         if (number + 1) % 10 == 0 || number + 1 == cases.len() {

@@ -9,8 +9,8 @@ use std::time::Instant;
 use crate::cell::logic::Sense;
 use crate::checks::verify::{self, median, worst_index};
 use crate::solver::characterise::{Prepared, Session};
-use crate::solver::measure::{Edge, Thresholds};
-use crate::solver::{RAILS, Waveform};
+use crate::solver::measure::{Driver, Edge, Thresholds};
+use crate::solver::RAILS;
 
 pub const CHAIN_FOLDER: &str = "tests/cases/paths";
 pub const SCRIPT_PATH: &str = "sta/paths.tcl";
@@ -375,7 +375,30 @@ fn node(chain: &Chain, net: &str) -> String {
     format!("{}_{}", chain.name, net)
 }
 
-fn render_deck(template: &str, session: &Session, chains: &[(Chain, Vec<Stage>)], cells: &BTreeMap<String, &Prepared>, netlists: &[PathBuf], runs: &[(usize, Edge, f64)]) -> Result<String> {
+/// Cells of one path deck: a chain of more has a deck of its own.
+pub const DECK_CELLS: usize = 40;
+
+/// Chains by index into decks: in order, each deck filled while its cells stay within
+/// DECK_CELLS; a larger chain stands alone.
+pub fn deck_groups(cells: &[usize]) -> Vec<Vec<usize>> {
+    let mut groups: Vec<Vec<usize>> = Vec::new();
+    let mut count = 0;
+    for (index, &size) in cells.iter().enumerate() {
+        match groups.last_mut() {
+            Some(group) if count + size <= DECK_CELLS => {
+                group.push(index);
+                count += size;
+            }
+            _ => {
+                groups.push(vec![index]);
+                count = size;
+            }
+        }
+    }
+    groups
+}
+
+fn render_deck(template: &str, session: &Session, chains: &[(Chain, Vec<Stage>)], cells: &BTreeMap<String, &Prepared>, netlists: &[PathBuf], runs: &[(usize, Edge, f64)], driver: &Driver) -> Result<String> {
     let mut includes = String::new();
     for path in netlists {
         writeln!(includes, ".include \"{}\"", path.display())?;
@@ -414,10 +437,11 @@ fn render_deck(template: &str, session: &Session, chains: &[(Chain, Vec<Stage>)]
     let mut text = String::new();
     for (number, &(index, edge, window)) in runs.iter().enumerate() {
         let (chain, stages) = &chains[index];
-        let ramp = thresholds.ramp(edge, input_transition(INPUT_EDGE_2080, thresholds), 10e-12, vdd);
-        let Waveform::Ramp { start, duration, from, to } = ramp else { unreachable!() };
-        writeln!(text, "alter @vin_{}[pwl] = [ 0 {from} {start:e} {from} {:e} {to} ]", chain.name, start + duration)?;
-        writeln!(text, "tran 0.5p {:e} 0 2p", start + duration + window)?;
+        // the library's input edge: its driver waveform at the index slew of a 100 ps edge
+        let input = thresholds.edge(driver, edge, input_transition(INPUT_EDGE_2080, thresholds), 10e-12, vdd);
+        let end = input.span().context("the chain input does not move")?.1;
+        writeln!(text, "alter @vin_{}[pwl] = {}", chain.name, verify::pwl_text(&input))?;
+        writeln!(text, "tran 0.5p {:e} 0 2p", end + window)?;
 
         let edges = stage_edges(stages, edge)?;
         let level = |edge: Edge, output: bool| thresholds.delay_level(edge, output, vdd);
@@ -522,7 +546,7 @@ pub fn report(session: &Session, cases: &[PathCase], times: (f64, f64)) -> Resul
     writeln!(text, "# Timed paths against ngspice: {} at {}\n", session.name(), session.corner.name)?;
     writeln!(
         text,
-        "Made by `skreff verify --paths --lib {}{} --corner {}` on {}. OpenSTA ({}) reads build/lib/{}/{}.lib and the chains of {}; ngspice ({}) runs the same chains on the {} netlists, one process for the corner. The input edge has a 20-80% time of {:.0} ps in both. A path misses when its arrival is more than 10% off ngspice; the design target is 3%. Stage errors are reported, not gated. The written Liberty's rise_capacitance and fall_capacitance are the mean of the charge over the pin's own rising and falling edge (a ramp at the kit's 0.6507 ns index slew, four times the pin's slow-swing capacitance on the cell's output); the last columns are OpenSTA with the slow-swing capacitance on both edges instead, for comparison.\n",
+        "Made by `skreff verify --paths --lib {}{} --corner {}` on {}. OpenSTA ({}) reads build/lib/{}/{}.lib and the chains of {}; ngspice ({}) runs the same chains on the {} netlists, in decks of at most {} cells. The input edge is the library's driver waveform with a 20-80% time of {:.0} ps in both. A path misses when its arrival is more than 10% off ngspice; the design target is 3%. Stage errors are reported, not gated. The written Liberty's rise_capacitance and fall_capacitance are the delay-matched capacitance of each edge; the last columns are OpenSTA with the slow-swing capacitance on both edges instead, for comparison.\n",
         session.lib.name(),
         verify::flavour_option(session),
         session.corner.name,
@@ -533,6 +557,7 @@ pub fn report(session: &Session, cases: &[PathCase], times: (f64, f64)) -> Resul
         CHAIN_FOLDER,
         TEMPLATE_PATH,
         session.flavour().name(),
+        DECK_CELLS,
         INPUT_EDGE_2080 * 1e12
     )?;
 
@@ -611,7 +636,7 @@ pub fn report(session: &Session, cases: &[PathCase], times: (f64, f64)) -> Resul
     let slow_shares: Vec<f64> = cases.iter().map(|c| path_error(c.sta_slow.arrival, c.ngspice_total)).collect();
     writeln!(text, "| worst path error with the slow swing, % | {:.2} |", worst_index(&slow_shares).map_or(0.0, |i| slow_shares[i]) * BOUND_SHARE * 100.0)?;
     writeln!(text, "| OpenSTA wall time, s (both runs) | {:.1} |", times.0)?;
-    writeln!(text, "| ngspice wall time, s (one model load included) | {:.1} |", times.1)?;
+    writeln!(text, "| ngspice wall time, s (one model load a deck included) | {:.1} |", times.1)?;
     Ok(Outcome { text, worst, misses })
 }
 
@@ -694,15 +719,31 @@ pub fn run(session: &Session, liberty_path: &Path, reports: &Path, say: &mut dyn
 
     // ngspice
     let netlists = verify::netlist_paths(session, &cells.values().copied().collect::<Vec<_>>())?;
-    let deck = render_deck(&template, session, &with_stages, &cells, &netlists, &runs)?;
-    let spice_folder = folder.join("ngspice");
-    fs::create_dir_all(&spice_folder)?;
-    say(format!("ngspice: {} chain transients in {}", runs.len(), spice_folder.display()));
+    let driver = session.driver()?;
+    // chains in decks of at most DECK_CELLS cells: every transient of a deck solves all of its chains
+    let groups = deck_groups(&with_stages.iter().map(|(c, _)| c.instances.len()).collect::<Vec<_>>());
+    say(format!("ngspice: {} chain transients in {} processes in {}", runs.len(), groups.len(), folder.display()));
     let started = Instant::now();
-    let log = verify::simulate_deck(session, &spice_folder, &deck, runs.len())?;
+    let mut results = Vec::new();
+    for (number, group) in groups.iter().enumerate() {
+        let chains: Vec<(Chain, Vec<Stage>)> = group.iter().map(|&i| with_stages[i].clone()).collect();
+        let group_runs: Vec<(usize, Edge, f64)> = runs
+            .iter()
+            .filter_map(|&(index, edge, window)| group.iter().position(|&i| i == index).map(|k| (k, edge, window)))
+            .collect();
+        let deck = render_deck(&template, session, &chains, &cells, &netlists, &group_runs, &driver)?;
+        let spice_folder = folder.join(format!("ngspice_{number}"));
+        fs::create_dir_all(&spice_folder)?;
+        let names: Vec<&str> = chains.iter().map(|(c, _)| c.name.as_str()).collect();
+        let log = verify::simulate_deck(session, &spice_folder, &deck, group_runs.len()).with_context(|| format!("chains {}", names.join(", ")))?;
+        let arities: Vec<usize> = group_runs.iter().map(|&(k, _, _)| chains[k].1.len() + 1).collect();
+        results.extend(parse_path_results(&log, &arities).with_context(|| format!("chains {}", names.join(", ")))?);
+    }
     let ngspice_wall = started.elapsed().as_secs_f64();
-    let arities: Vec<usize> = cases.iter().map(|c| c.stages.len() + 1).collect();
-    for (case, numbers) in cases.iter_mut().zip(parse_path_results(&log, &arities)?) {
+    if results.len() != cases.len() {
+        bail!("ngspice gave {} path results for {} cases", results.len(), cases.len());
+    }
+    for (case, numbers) in cases.iter_mut().zip(results) {
         case.ngspice_total = numbers[0];
         case.ngspice_stages = numbers[1..].to_vec();
     }

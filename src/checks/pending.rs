@@ -7,8 +7,8 @@ use crate::cell::corner::Corner;
 pub const DEFAULT_PATH: &str = "signoff/pending";
 
 /// Subcommands of the binary, as clap names them
-pub const BUILT_COMMANDS: [&str; 12] =
-    ["netlist", "sweep", "sim", "lib", "verify", "tables", "fit", "bench", "kit-error", "compare", "taper", "pending"];
+pub const BUILT_COMMANDS: [&str; 13] =
+    ["netlist", "sweep", "sim", "driver", "lib", "verify", "tables", "fit", "bench", "kit-error", "compare", "taper", "pending"];
 
 /// Liberty groups of the specification that the writer does not write yet
 pub const UNBUILT_LIBERTY_GROUPS: [&str; 2] = ["leakage_power", "internal_power"];

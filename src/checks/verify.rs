@@ -9,7 +9,8 @@ use crate::liberty;
 use crate::rng::SplitMix;
 use crate::solver::Waveform;
 use crate::solver::characterise::{Prepared, Session};
-use crate::solver::measure::{Edge, Thresholds, Timing};
+use crate::checks::matched::MatchedCase;
+use crate::solver::measure::{Driver, Edge, Thresholds, Timing};
 use crate::tables::sweep;
 
 pub const TEMPLATE_PATH: &str = "decks/cell_transient.sp";
@@ -20,8 +21,6 @@ pub const TARGET_PS: f64 = 1.5;
 pub const PIN_TEMPLATE_PATH: &str = "decks/pin_charge.sp";
 pub const PIN_SHARE: f64 = 0.03;
 pub const PIN_FF: f64 = 0.1;
-/// relative difference of two written Liberty numbers that still counts as equal (ten digits)
-pub const WRITTEN_SAME: f64 = 1e-9;
 /// ramp and hold of the slow swing in the pin-charge deck
 const PIN_RAMP: f64 = 2e-9;
 const PIN_HOLD: f64 = 1e-9;
@@ -105,13 +104,11 @@ pub struct Case {
     pub solver_seconds: f64,
     pub reference: Option<Timing>,
     pub reference_capacitance: Option<f64>,
-    /// at the point where the Liberty's rise_capacitance and fall_capacitance are taken
-    pub rule: bool,
 }
 
 impl Case {
     /// A case not yet simulated.
-    pub fn new(cell: &Prepared, pin: &str, output: &str, edge: Edge, side_state: usize, slew: f64, load: f64, rule: bool) -> Case {
+    pub fn new(cell: &Prepared, pin: &str, output: &str, edge: Edge, side_state: usize, slew: f64, load: f64) -> Case {
         Case {
             cell: cell.cell.name.clone(),
             pin: pin.to_string(),
@@ -127,7 +124,6 @@ impl Case {
             solver_seconds: 0.0,
             reference: None,
             reference_capacitance: None,
-            rule,
         }
     }
 }
@@ -168,27 +164,27 @@ pub struct WrittenPin {
 }
 
 /// A written pin against ngspice: capacitance against the slow swing, rise_capacitance and
-/// fall_capacitance against the mean charge over the pin's own rising and falling edge.
+/// fall_capacitance each against ngspice's delay-matched capacitance of that edge.
 #[derive(Clone, Debug, PartialEq)]
 pub struct WrittenCheck {
     /// slow swing, largest over the pin's side states
     pub reference_rise: f64,
     pub reference_fall: f64,
-    /// mean of ngspice's largest rising-edge and largest falling-edge charge at the rule's point
-    pub reference_edge: f64,
+    /// ngspice's delay-matched capacitance of the rising and of the falling edge, each the
+    /// largest over the pin's side states
+    pub matched_rise: f64,
+    pub matched_fall: f64,
     /// capacitance against the worse slow-swing edge, share of 3% or 0.1 fF
     pub slow_share: f64,
-    /// the worse of rise_capacitance and fall_capacitance against reference_edge
+    /// the worse of rise_capacitance against matched_rise and fall_capacitance against matched_fall
     pub edge_share: f64,
     /// the larger of the two shares
     pub share: f64,
-    /// rise_capacitance and fall_capacitance are written alike
-    pub equal: bool,
 }
 
 impl WrittenCheck {
     pub fn misses(&self) -> bool {
-        !self.equal || self.share > 1.0
+        self.share > 1.0
     }
 
     /// ngspice's slow-swing figure of the edge that sets the capacitance's share.
@@ -199,10 +195,6 @@ impl WrittenCheck {
             self.reference_fall
         }
     }
-}
-
-pub fn same_written(a: f64, b: f64) -> bool {
-    (a - b).abs() <= WRITTEN_SAME * a.abs().max(b.abs())
 }
 
 /// Farads in one capacitive_load_unit of a Liberty header.
@@ -232,15 +224,17 @@ pub fn read_written_pin(text: &str, origin: &str, farads: f64, cell: &str, pin: 
 }
 
 /// The written capacitance of a pin against ngspice's largest slow rise over its side states
-/// and, separately, its largest slow fall; its rise_capacitance and fall_capacitance, which
-/// the writer makes alike, against `edge_reference`, ngspice's mean edge charge (farads).
-pub fn written_check(written: &WrittenPin, cases: &[&PinCase], edge_reference: f64) -> Result<WrittenCheck> {
+/// and, separately, its largest slow fall; its rise_capacitance and fall_capacitance against
+/// `matched`, ngspice's delay-matched capacitance of the rising and of the falling edge (farads).
+pub fn written_check(written: &WrittenPin, cases: &[&PinCase], matched: (f64, f64)) -> Result<WrittenCheck> {
     let name = format!("{} {}", written.cell, written.pin);
     if cases.is_empty() {
         bail!("{name}: no side state to hold the written capacitance to");
     }
-    if !(edge_reference.is_finite() && edge_reference > 0.0) {
-        bail!("{name}: ngspice's edge charge {edge_reference:e} F is not a positive capacitance");
+    for value in [matched.0, matched.1] {
+        if !(value.is_finite() && value > 0.0) {
+            bail!("{name}: ngspice's delay-matched capacitance {value:e} F is not a positive capacitance");
+        }
     }
     let mut rises = Vec::new();
     let mut falls = Vec::new();
@@ -257,20 +251,31 @@ pub fn written_check(written: &WrittenPin, cases: &[&PinCase], edge_reference: f
 
     let (reference_rise, reference_fall) = (largest(&rises), largest(&falls));
     let slow_share = capacitance_error(written.capacitance, reference_rise).max(capacitance_error(written.capacitance, reference_fall));
-    let edge_share = capacitance_error(written.rise, edge_reference).max(capacitance_error(written.fall, edge_reference));
-    let equal = same_written(written.rise, written.fall);
-    Ok(WrittenCheck { reference_rise, reference_fall, reference_edge: edge_reference, slow_share, edge_share, share: slow_share.max(edge_share), equal })
+    let edge_share = capacitance_error(written.rise, matched.0).max(capacitance_error(written.fall, matched.1));
+    Ok(WrittenCheck { reference_rise, reference_fall, matched_rise: matched.0, matched_fall: matched.1, slow_share, edge_share, share: slow_share.max(edge_share) })
 }
 
 // NGSPICE DECK
 /// Rise time of an ideal step in ngspice: PULSE and PWL with a zero rise take the print step.
 pub const STEP_RISE: f64 = 1e-15;
 
-fn pwl(waveform: &Waveform) -> String {
+/// A waveform as the value list of an ngspice `alter` of a PWL source.
+pub fn pwl_text(waveform: &Waveform) -> String {
     match *waveform {
         Waveform::Dc(level) => format!("[ 0 {level} 1 {level} ]"),
         Waveform::Ramp { start, duration, from, to } => {
             format!("[ 0 {from} {:e} {from} {:e} {to} ]", start.max(0.0), start + duration.max(STEP_RISE))
+        }
+        Waveform::Pwl(ref points) => {
+            let mut text = String::from("[");
+            if points.first().is_some_and(|p| p.0 > 0.0) {
+                text.push_str(&format!(" 0 {}", points[0].1));
+            }
+            for (time, level) in points {
+                text.push_str(&format!(" {time:e} {level}"));
+            }
+            text.push_str(" ]");
+            text
         }
     }
 }
@@ -339,8 +344,10 @@ pub fn render_deck(template: &str, session: &Session, cells: &[&Prepared], netli
         let vdd = cell.vdd;
         let thresholds = &cell.thresholds;
         let bit = cell.pin_bit(&case.pin)?;
-        let ramp = thresholds.ramp(case.input_edge, case.slew, 0.0, vdd);
-        let Waveform::Ramp { duration, .. } = ramp else { unreachable!() };
+        let ramp = cell.input_edge(case.input_edge, case.slew, 0.0);
+        // the straight ramp of the same slew sets the step; the edge's end sets the window
+        let Waveform::Ramp { duration: straight, .. } = thresholds.ramp(case.input_edge, case.slew, 0.0, vdd) else { unreachable!() };
+        let duration = ramp.span().map_or(0.0, |span| span.1);
 
         for (position, input) in cell.inputs.iter().enumerate() {
             let waveform = if position == bit {
@@ -348,12 +355,12 @@ pub fn render_deck(template: &str, session: &Session, cells: &[&Prepared], netli
             } else {
                 Waveform::Dc(if case.side_state >> position & 1 == 1 { vdd } else { 0.0 })
             };
-            writeln!(runs, "alter @vin_{index}_{}[pwl] = {}", input.to_lowercase(), pwl(&waveform))?;
+            writeln!(runs, "alter @vin_{index}_{}[pwl] = {}", input.to_lowercase(), pwl_text(&waveform))?;
         }
         writeln!(runs, "alter cl_{index}_{} = {:e}", case.output.to_lowercase(), case.load)?;
 
         let window = duration + 4.0 * (case.solver.delay.abs() + case.solver.slew) + 20e-12;
-        let max_step = (duration / 50.0).min(window / 500.0).max(0.05e-12);
+        let max_step = (straight / 50.0).min(window / 500.0).max(0.05e-12);
         writeln!(runs, "tran {:e} {:e} 0 {:e}", max_step / 2.0, window, max_step)?;
 
         let out = node_name("out", index, &case.output);
@@ -391,7 +398,7 @@ pub fn render_pin_deck(template: &str, session: &Session, cells: &[&Prepared], n
             let waveform = if position == bit {
                 format!("[ 0 0 {PIN_HOLD:e} 0 {top:e} {vdd} {:e} {vdd} {:e} 0 {end:e} 0 ]", top + PIN_HOLD, 2.0 * top)
             } else {
-                pwl(&Waveform::Dc(if case.side_state >> position & 1 == 1 { vdd } else { 0.0 }))
+                pwl_text(&Waveform::Dc(if case.side_state >> position & 1 == 1 { vdd } else { 0.0 }))
             };
             writeln!(runs, "alter @vin_{index}_{}[pwl] = {}", input.to_lowercase(), waveform)?;
         }
@@ -474,8 +481,8 @@ pub fn parse_pin_charges(log: &str, count: usize, vdd: f64) -> Result<Vec<(f64, 
 }
 
 /// ngspice's delay and slew of a case from the times of its delay threshold and slew band ends.
-pub fn reference_timing(thresholds: &Thresholds, case: &Case, vdd: f64, times: [f64; 3]) -> Result<Timing> {
-    let ramp = thresholds.ramp(case.input_edge, case.slew, 0.0, vdd);
+pub fn reference_timing(thresholds: &Thresholds, driver: &Driver, case: &Case, vdd: f64, times: [f64; 3]) -> Result<Timing> {
+    let ramp = thresholds.edge(driver, case.input_edge, case.slew, 0.0, vdd);
     let input = thresholds.input_time(case.input_edge, &ramp)?;
     let [delay, lower, upper] = times;
     let slew = match case.output_edge {
@@ -485,9 +492,9 @@ pub fn reference_timing(thresholds: &Thresholds, case: &Case, vdd: f64, times: [
     Ok(Timing { delay: delay - input, slew: slew / thresholds.derate })
 }
 
-/// Charge into the pin over its ramp from ngspice's integral of the source current, over the
-/// ramp's swing. The source current is positive into its plus terminal, so the charge into
-/// the pin is its negative.
+/// Charge into the pin over its input edge from ngspice's integral of the source current, over
+/// the swing. The source current is positive into its plus terminal, so the charge into the pin
+/// is its negative.
 pub fn edge_capacitance(source_charge: f64, input_edge: Edge, vdd: f64) -> f64 {
     let swing = match input_edge {
         Edge::Rise => vdd,
@@ -504,7 +511,7 @@ pub fn reference_transients(session: &Session, template: &str, cells: &[&Prepare
     let (results, per_point) = parse_results(&log, cases.len())?;
     for (case, [delay, lower, upper, charge]) in cases.iter_mut().zip(results) {
         let cell = cells.iter().find(|p| p.cell.name == case.cell).context("case of an unknown cell")?;
-        case.reference = Some(reference_timing(&cell.thresholds, case, cell.vdd, [delay, lower, upper])?);
+        case.reference = Some(reference_timing(&cell.thresholds, &cell.driver, case, cell.vdd, [delay, lower, upper])?);
         case.reference_capacitance = Some(edge_capacitance(charge, case.input_edge, cell.vdd));
     }
     Ok(per_point)
@@ -566,8 +573,10 @@ pub fn run(session: &Session, cells: &[String], points: usize, seed: u64, libert
 
     let mut prepared = Vec::new();
     for cell in cells {
-        prepared.push(session.prepare(cell, say)?);
+        prepared.push(session.prepare_for_library(cell, say)?);
     }
+    let driver = session.prepare_for_library(crate::solver::matched::MATCH_DRIVER, say)?;
+    let matched_template = read_template(crate::checks::matched::TEMPLATE_PATH)?;
 
     // written pin capacitances
     let origin = liberty_path.display().to_string();
@@ -590,27 +599,13 @@ pub fn run(session: &Session, cells: &[String], points: usize, seed: u64, libert
                 for state in cell.side_states(pin, output)? {
                     for edge in [Edge::Rise, Edge::Fall] {
                         for (slew, load) in draw_points(&mut rng, points, &table.index_1, &table.index_2)? {
-                            cases.push(Case::new(cell, pin, output, edge, state, slew * 1e-9, load * 1e-12, false));
+                            cases.push(Case::new(cell, pin, output, edge, state, slew * 1e-9, load * 1e-12));
                         }
                     }
                 }
             }
         }
     }
-    // the rise_capacitance and fall_capacitance point of every pin, output and side state
-    for cell in &prepared {
-        for output in &cell.outputs {
-            for pin in &cell.inputs {
-                let (slew, load) = crate::solver::characterise::edge_capacitance_point(cell, pin)?;
-                for state in cell.side_states(pin, output)? {
-                    for edge in [Edge::Rise, Edge::Fall] {
-                        cases.push(Case::new(cell, pin, output, edge, state, slew, load, true));
-                    }
-                }
-            }
-        }
-    }
-
     let mut pin_cases = Vec::new();
     for cell in &prepared {
         for pin in &cell.inputs {
@@ -628,9 +623,38 @@ pub fn run(session: &Session, cells: &[String], points: usize, seed: u64, libert
         }
     }
 
+    // the delay-matched capacitance of every written pin, side state and edge
+    let mut matched_cases = Vec::new();
+    for pin in &written {
+        let cell = prepared.iter().find(|p| p.cell.name == pin.cell).context("written pin of an unknown cell")?;
+        let copies = crate::solver::matched::copies(&driver, cell, &pin.pin)?;
+        for state in cell.pin_states(&pin.pin)? {
+            for (edge, value) in [(Edge::Rise, pin.rise), (Edge::Fall, pin.fall)] {
+                matched_cases.push(MatchedCase {
+                    copies,
+                    solver_delay: crate::solver::matched::bench_delay(&driver, cell, &pin.pin, state, edge)?,
+                    cell: pin.cell.clone(),
+                    pin: pin.pin.clone(),
+                    side_state: state,
+                    side: crate::solver::characterise::side_state_text(&cell.inputs, &pin.pin, state),
+                    edge,
+                    written: value,
+                    reference: None,
+                });
+            }
+        }
+    }
+
     // ngspice, one process per deck beside the solver
     let references: Vec<&Prepared> = prepared.iter().collect();
     let netlists = netlist_paths(session, &references)?;
+    let mut matched_netlists = netlists.clone();
+    for path in netlist_paths(session, &[&driver])? {
+        if !matched_netlists.contains(&path) {
+            matched_netlists.push(path);
+        }
+    }
+    let matched_folder = run_folder(session, "matched")?;
     let pin_deck = render_pin_deck(&pin_template, session, &references, &netlists, &pin_cases)?;
     let pin_folder = run_folder(session, "pincharge")?;
     let transient_folder = run_folder(session, "verify")?;
@@ -638,6 +662,13 @@ pub fn run(session: &Session, cells: &[String], points: usize, seed: u64, libert
 
     let solved = std::thread::scope(|scope| -> Result<_> {
         let pin_run = scope.spawn(|| simulate_deck(session, &pin_folder, &pin_deck, pin_cases.len()));
+        let matched_run = scope.spawn(|| -> Result<Vec<MatchedCase>> {
+            let mut cases = matched_cases.clone();
+            if !cases.is_empty() {
+                crate::checks::matched::run(session, &matched_template, &driver, &references, &matched_netlists, &matched_folder, &mut cases)?;
+            }
+            Ok(cases)
+        });
 
         // solver, one point at a time so that each point's wall time is its own
         let started = Instant::now();
@@ -652,9 +683,10 @@ pub fn run(session: &Session, cells: &[String], points: usize, seed: u64, libert
             .collect();
         let solver_wall = started.elapsed().as_secs_f64();
         let pin_log = pin_run.join().map_err(|_| anyhow::anyhow!("the pin-charge run panicked"))??;
-        Ok((solved, solver_wall, pin_log))
+        let matched = matched_run.join().map_err(|_| anyhow::anyhow!("the delay-matched run panicked"))??;
+        Ok((solved, solver_wall, pin_log, matched))
     })?;
-    let (solved, solver_wall, pin_log) = solved;
+    let (solved, solver_wall, pin_log, matched_cases) = solved;
     for (case, result) in cases.iter_mut().zip(solved) {
         let (point, seconds) = result?;
         case.output_edge = point.output_edge;
@@ -674,7 +706,7 @@ pub fn run(session: &Session, cells: &[String], points: usize, seed: u64, libert
     let ngspice_wall = started.elapsed().as_secs_f64();
 
     let timing = Timings { solver_wall, ngspice_wall, ngspice_per_point: per_point };
-    let report = report(session, &cases, &pin_cases, &written, grid_only, &timing, points, seed, liberty_path)?;
+    let report = report(session, &cases, &pin_cases, &matched_cases, &written, grid_only, &timing, points, seed, liberty_path)?;
     fs::create_dir_all(reports)?;
     let path = reports.join(format!("accuracy_{}_{}.md", session.name(), session.corner.name));
     fs::write(&path, &report.text)?;
@@ -690,6 +722,7 @@ pub fn run(session: &Session, cells: &[String], points: usize, seed: u64, libert
     ));
     fs::remove_dir_all(&transient_folder).ok();
     fs::remove_dir_all(&pin_folder).ok();
+    fs::remove_dir_all(&matched_folder).ok();
     Ok(report.misses == 0 && report.pin_misses == 0)
 }
 
@@ -729,26 +762,7 @@ fn largest(values: &[f64]) -> f64 {
     worst_index(values).map_or(0.0, |i| values[i])
 }
 
-/// The Liberty's figure and ngspice's of one pin and input edge: the largest over outputs and
-/// side states at the rule's point, with the error as a share of 3% or 0.1 fF.
-pub fn edge_rule(cases: &[&Case]) -> Result<(f64, f64, f64)> {
-    if cases.is_empty() {
-        bail!("no case at the rise_capacitance and fall_capacitance point");
-    }
-    let mut solver: Option<f64> = None;
-    let mut reference: Option<f64> = None;
-    for case in cases {
-        let measured = case.reference_capacitance.with_context(|| format!("{} {}: no ngspice charge", case.cell, case.pin))?;
-        solver = Some(solver.map_or(case.solver_capacitance, |s| s.max(case.solver_capacitance)));
-        reference = Some(reference.map_or(measured, |r| r.max(measured)));
-    }
-    let (solver, reference) = (solver.unwrap(), reference.unwrap());
-    Ok((solver, reference, capacitance_error(solver, reference)))
-}
-
-pub fn report(session: &Session, all_cases: &[Case], pin_cases: &[PinCase], written: &[WrittenPin], grid_only: bool, times: &Timings, points: usize, seed: u64, liberty_path: &Path) -> Result<Report> {
-    let cases: Vec<Case> = all_cases.iter().filter(|c| !c.rule).cloned().collect();
-    let cases = &cases[..];
+pub fn report(session: &Session, cases: &[Case], pin_cases: &[PinCase], matched_cases: &[MatchedCase], written: &[WrittenPin], grid_only: bool, times: &Timings, points: usize, seed: u64, liberty_path: &Path) -> Result<Report> {
     let mut text = String::new();
     let date = today();
     let prefix = session.lib.prefix();
@@ -799,10 +813,10 @@ pub fn report(session: &Session, all_cases: &[Case], pin_cases: &[PinCase], writ
         )?;
     }
 
-    // the rule's points, by pin and input edge
-    let mut rules: BTreeMap<(String, String, Edge), Vec<&Case>> = BTreeMap::new();
-    for case in all_cases.iter().filter(|c| c.rule) {
-        rules.entry((case.cell.clone(), case.pin.clone(), case.input_edge)).or_default().push(case);
+    // ngspice's delay-matched capacitance, by pin and edge of the pin
+    let mut groups: BTreeMap<(String, String, Edge), Vec<&MatchedCase>> = BTreeMap::new();
+    for case in matched_cases {
+        groups.entry((case.cell.clone(), case.pin.clone(), case.edge)).or_default().push(case);
     }
 
     // written capacitance
@@ -818,40 +832,28 @@ pub fn report(session: &Session, all_cases: &[Case], pin_cases: &[PinCase], writ
     }
     writeln!(
         text,
-        "These are the capacitance, rise_capacitance and fall_capacitance of each input pin as {} writes them, read in its capacitive_load_unit. capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall (the error is that of the worse edge). The writer gives rise_capacitance and fall_capacitance one figure, alike to a relative {:.0e}: the mean of the charge over the pin's own rising and falling edge at the rule's point (next section). Each must be within 3% or 0.1 fF of the same mean of ngspice's charges. A pin's share is the larger of the two.\n",
-        liberty_path.display(),
-        WRITTEN_SAME
+        "These are the capacitance, rise_capacitance and fall_capacitance of each input pin as {} writes them, read in its capacitive_load_unit. capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall (the error is that of the worse edge). rise_capacitance and fall_capacitance must each be within 3% or 0.1 fF of ngspice's delay-matched capacitance of that edge of the pin (next section). A pin's share is the largest of the three.\n",
+        liberty_path.display()
     )?;
-    writeln!(text, "| cell | pin | capacitance fF | ngspice slow rise fF | ngspice slow fall fF | error % | rise fF | fall fF | ngspice edge mean fF | error % | of bound |")?;
-    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|")?;
+    writeln!(text, "| cell | pin | capacitance fF | ngspice slow rise fF | ngspice slow fall fF | error % | rise fF | ngspice matched rise fF | error % | fall fF | ngspice matched fall fF | error % | of bound |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|")?;
     let mut written_shares = Vec::new();
-    let mut unequal = Vec::new();
     let mut written_misses = 0;
     for pin in written {
         let cases: Vec<&PinCase> = pin_cases.iter().filter(|c| c.cell == pin.cell && c.pin == pin.pin).collect();
-        let reference_of = |edge: Edge| -> Result<f64> {
-            let group = rules.get(&(pin.cell.clone(), pin.pin.clone(), edge)).with_context(|| format!("{} {}: no {} case at the rule's point", pin.cell, pin.pin, edge.name()))?;
-            Ok(edge_rule(group)?.1)
+        let matched_of = |edge: Edge| -> Result<f64> {
+            let group = groups.get(&(pin.cell.clone(), pin.pin.clone(), edge)).with_context(|| format!("{} {}: no delay-matched {} case", pin.cell, pin.pin, edge.name()))?;
+            crate::checks::matched::largest(group)
         };
-        let edge_reference = crate::solver::characterise::edge_mean(reference_of(Edge::Rise)?, reference_of(Edge::Fall)?);
-        let check = written_check(pin, &cases, edge_reference)?;
+        let check = written_check(pin, &cases, (matched_of(Edge::Rise)?, matched_of(Edge::Fall)?))?;
         written_shares.push(check.share);
         if check.misses() {
             written_misses += 1;
         }
-        if !check.equal {
-            unequal.push(pin);
-        }
         let reference = check.reference(pin.capacitance);
-        let worse_edge = if (pin.rise - edge_reference).abs() >= (pin.fall - edge_reference).abs() { pin.rise } else { pin.fall };
-        let mark = match (check.share > 1.0, check.equal) {
-            (_, false) => " MISS, rise and fall differ",
-            (true, true) => " MISS",
-            (false, true) => "",
-        };
         writeln!(
             text,
-            "| {} | {} | {:.4} | {:.4} | {:.4} | {:+.2} | {:.4} | {:.4} | {:.4} | {:+.2} | {:.2}{} |",
+            "| {} | {} | {:.4} | {:.4} | {:.4} | {:+.2} | {:.4} | {:.4} | {:+.2} | {:.4} | {:.4} | {:+.2} | {:.2}{} |",
             pin.cell.trim_start_matches(prefix),
             pin.pin,
             pin.capacitance * 1e15,
@@ -859,55 +861,47 @@ pub fn report(session: &Session, all_cases: &[Case], pin_cases: &[PinCase], writ
             check.reference_fall * 1e15,
             (pin.capacitance - reference) / reference * 100.0,
             pin.rise * 1e15,
+            check.matched_rise * 1e15,
+            (pin.rise - check.matched_rise) / check.matched_rise * 100.0,
             pin.fall * 1e15,
-            edge_reference * 1e15,
-            (worse_edge - edge_reference) / edge_reference * 100.0,
+            check.matched_fall * 1e15,
+            (pin.fall - check.matched_fall) / check.matched_fall * 100.0,
             check.share,
-            mark
+            if check.misses() { " MISS" } else { "" }
         )?;
-    }
-    if !unequal.is_empty() {
-        writeln!(text, "\nPins whose rise_capacitance and fall_capacitance differ, in fF:\n")?;
-        for pin in &unequal {
-            writeln!(
-                text,
-                "- {} {}: rise_capacitance {}, fall_capacitance {}",
-                pin.cell.trim_start_matches(prefix),
-                pin.pin,
-                liberty::number(pin.rise * 1e15),
-                liberty::number(pin.fall * 1e15)
-            )?;
-        }
     }
 
-    // rise_capacitance and fall_capacitance
-    writeln!(text, "\n## Edge rule for rise_capacitance and fall_capacitance\n")?;
+    // the delay-matched capacitance
+    writeln!(text, "\n## Delay-matched rise_capacitance and fall_capacitance\n")?;
     writeln!(
         text,
-        "The rule takes the charge into the pin over its own edge while the cell switches, over the swing: a ramp at the kit's index slew of {:.4} ns on the pin and {} times the pin's slow-swing capacitance on the cell's output, the largest over outputs and side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty's rise_capacitance and fall_capacitance are the mean of the rising and the falling figure.\n",
-        crate::solver::characterise::EDGE_CAPACITANCE_SLEW,
-        crate::solver::characterise::EDGE_CAPACITANCE_FANOUT
+        "The Liberty's rise_capacitance (fall_capacitance) of a pin is the grounded capacitor that gives the library's {driver} the same delay as copies of the pin on its output while it rises (falls), over the copies. {driver} is behind the library's driver waveform at index slew {:.4} ns and drives as many copies as make {} times its own slow-swing capacitance (at least one), each copy's side inputs at one sensitising side state and each of its outputs loaded by {} times the pin's slow-swing capacitance. The figure is the largest over side states. ngspice ({}) runs the same bench and the driver alone into two capacitors {:.0}% and {:.0}% of the copies times the written figure, and the matched capacitor is interpolated linearly between them. Each row is one side state.\n",
+        crate::solver::matched::MATCH_SLEW,
+        crate::solver::matched::MATCH_EFFORT,
+        crate::solver::matched::MATCH_LOAD_EFFORT,
+        crate::checks::matched::TEMPLATE_PATH,
+        crate::checks::matched::BRACKET.0 * 100.0,
+        crate::checks::matched::BRACKET.1 * 100.0,
+        driver = crate::solver::matched::MATCH_DRIVER
     )?;
-    writeln!(text, "| cell | pin | edge | slew ps | load fF | states | solver fF | ngspice fF | error % | of bound |")?;
-    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|")?;
-    for ((cell, pin, edge), group) in &rules {
-        let (liberty, reference, share) = edge_rule(group)?;
-        pin_shares.push(share);
-        writeln!(
-            text,
-            "| {} | {} | {} | {:.2} | {:.3} | {} | {:.4} | {:.4} | {:+.2} | {:.2}{} |",
-            cell.trim_start_matches(prefix),
-            pin,
-            edge.name(),
-            group[0].slew * 1e12,
-            group[0].load * 1e15,
-            group.len(),
-            liberty * 1e15,
-            reference * 1e15,
-            (liberty - reference) / reference * 100.0,
-            share,
-            if share > 1.0 { " MISS" } else { "" }
-        )?;
+    writeln!(text, "| cell | pin | edge | side | copies | written fF | ngspice fF | error % |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|")?;
+    for ((cell, pin, edge), group) in &groups {
+        for case in group {
+            let value = case.reference.context("no ngspice matched capacitance")?;
+            writeln!(
+                text,
+                "| {} | {} | {} | {} | {} | {:.4} | {:.4} | {:+.2} |",
+                cell.trim_start_matches(prefix),
+                pin,
+                edge.name(),
+                case.side,
+                case.copies,
+                case.written * 1e15,
+                value * 1e15,
+                (case.written - value) / value * 100.0
+            )?;
+        }
     }
     let pin_misses = pin_shares.iter().filter(|&&s| s > 1.0).count();
 
@@ -1035,12 +1029,12 @@ pub fn report(session: &Session, all_cases: &[Case], pin_cases: &[PinCase], writ
     writeln!(text, "| points missing the 3% or 1.5 ps target | {target_misses} |")?;
     writeln!(text, "| worst error, share of the bound | {worst:.3} |")?;
     writeln!(text, "| median absolute error, % (delay and slew) | {:.3} |", median(&all).unwrap_or(f64::NAN))?;
-    writeln!(text, "| pin capacitances (pin and side state, and pin and edge at the rule's point) | {} |", pin_cases.len() + rules.len())?;
+    writeln!(text, "| pin capacitances (pin and side state) | {} |", pin_cases.len())?;
     writeln!(text, "| pin capacitances missing 3% or 0.1 fF | {pin_misses} |")?;
     writeln!(text, "| worst pin capacitance error, share of the bound | {pin_worst:.3} |")?;
     writeln!(text, "| written pins | {} |", written.len())?;
-    writeln!(text, "| written pins whose rise_capacitance and fall_capacitance differ | {} |", unequal.len())?;
-    writeln!(text, "| written pins missing 3% or 0.1 fF of ngspice (slow swing or edge mean) | {} |", written_shares.iter().filter(|&&s| s > 1.0).count())?;
+    writeln!(text, "| delay-matched cases (pin, side state and edge) | {} |", matched_cases.len())?;
+    writeln!(text, "| written pins missing 3% or 0.1 fF of ngspice (slow swing or delay-matched) | {} |", written_shares.iter().filter(|&&s| s > 1.0).count())?;
     writeln!(text, "| worst written capacitance error, share of the bound | {written_worst:.3} |")?;
     writeln!(text, "| median solver time per point, ms | {:.2} |", median(&solver_times).unwrap_or(f64::NAN))?;
     writeln!(text, "| median ngspice analysis time per point, ms | {:.2} |", median(&ngspice_times).unwrap_or(f64::NAN))?;

@@ -11,7 +11,8 @@ use crate::cell::kit::{self, KitHeader, Kit, Lib};
 use crate::cell::logic::{Sense, TruthTable};
 use crate::cell::netlist::{self, Flavour, Subckt};
 use crate::liberty;
-use crate::solver::measure::{self, Edge, Thresholds, Timing};
+use crate::solver::measure::{self, Driver, Edge, Thresholds, Timing};
+use crate::solver::matched;
 use crate::solver::refine;
 use crate::solver::{Circuit, Settings, TableSet, Waveform};
 use crate::tables::sweep;
@@ -169,6 +170,23 @@ impl Session {
 
     /// Sweeps missing tables at the session's corner, in a run folder of that corner, so that
     /// sessions at other temperatures of the same process can sweep beside it.
+    /// A cell prepared as its Liberty tables are made: behind the library's driver waveform.
+    /// The extracted flavour keeps the straight ramp that the kit's tables declare, because the
+    /// kit's tables are what judge it.
+    pub fn prepare_for_library(&self, cell: &str, say: &mut dyn FnMut(String)) -> Result<Prepared> {
+        let mut prepared = self.prepare(cell, say)?;
+        prepared.driver = self.driver()?;
+        Ok(prepared)
+    }
+
+    /// The input edge of the session's tables.
+    pub fn driver(&self) -> Result<Driver> {
+        match self.flavour() {
+            Flavour::Plain => crate::solver::driver::read(&self.paths.root, self.lib),
+            Flavour::Extracted => Ok(Driver::Ramp),
+        }
+    }
+
     pub fn sweep(&self, devices: &[netlist::DeviceKey]) -> Result<Vec<PathBuf>> {
         let run = self.paths.sweep_run(&self.corner.name);
         let request = sweep::SweepRequest {
@@ -189,6 +207,9 @@ pub struct Prepared {
     pub tables: TableSet,
     pub vdd: f64,
     pub thresholds: Thresholds,
+    /// shape of the input edge of `simulate`: a straight ramp, or the library's driver
+    /// waveform where tables are made for the Liberty
+    pub driver: Driver,
     pub inputs: Vec<String>,
     pub outputs: Vec<String>,
     truths: Vec<TruthTable>,
@@ -213,7 +234,7 @@ impl Prepared {
     pub fn new(cell: Subckt, tables: TableSet, vdd: f64, thresholds: Thresholds) -> Result<Prepared> {
         let inputs = cell.inputs();
         let outputs = cell.outputs();
-        let mut prepared = Prepared { cell, tables, vdd, thresholds, inputs, outputs, truths: Vec::new(), starts: Mutex::new(HashMap::new()) };
+        let mut prepared = Prepared { cell, tables, vdd, thresholds, driver: Driver::Ramp, inputs, outputs, truths: Vec::new(), starts: Mutex::new(HashMap::new()) };
         let truths = prepared
             .outputs
             .clone()
@@ -222,6 +243,11 @@ impl Prepared {
             .collect::<Result<Vec<_>>>()?;
         prepared.truths = truths;
         Ok(prepared)
+    }
+
+    /// The input edge of index slew `slew` that `simulate` drives: the prepared driver's shape.
+    pub fn input_edge(&self, edge: Edge, slew: f64, start: f64) -> Waveform {
+        self.thresholds.edge(&self.driver, edge, slew, start, self.vdd)
     }
 
     fn level(&self, on: bool) -> f64 {
@@ -294,8 +320,10 @@ impl Prepared {
         }
         let output_edge = if after { Edge::Rise } else { Edge::Fall };
 
-        let ramp = self.thresholds.ramp(input_edge, slew, 0.0, self.vdd);
-        let Waveform::Ramp { duration, .. } = ramp else { unreachable!() };
+        let ramp = self.input_edge(input_edge, slew, 0.0);
+        // the straight ramp of the same slew sets the step; the edge ends where it stops moving
+        let Waveform::Ramp { duration: straight, .. } = self.thresholds.ramp(input_edge, slew, 0.0, self.vdd) else { unreachable!() };
+        let duration = ramp.span().map_or(0.0, |span| span.1);
         let mut drive = self.drive(low);
         for entry in drive.iter_mut() {
             if entry.0 == pin {
@@ -315,12 +343,12 @@ impl Prepared {
         };
         let trace = self
             .start_state(&circuit, output, start_vector, &guess)
-            .and_then(|start| circuit.transient_from(&start, &Settings::for_ramp(duration, self.vdd), &done))
+            .and_then(|start| circuit.transient_from(&start, &Settings::for_ramp(straight, self.vdd), &done))
             .with_context(|| format!("{} {}->{} {} at slew {:.2} ps, load {:.3} fF", self.cell.name, pin, output, input_edge.name(), slew * 1e12, load * 1e15))?;
         let timing = measure::timing(&self.thresholds, self.vdd, input_edge, &ramp, output_edge, &trace.time, &trace.node(out))?;
 
-        // charge over the ramp; the ramp's end is a breakpoint, so the trace holds it (twice for
-        // a step, before and after the jump)
+        // charge over the input edge; the edge's end is a breakpoint, so the trace holds it
+        // (twice for a step, before and after the jump)
         let end = trace
             .time
             .iter()
@@ -507,7 +535,9 @@ pub fn arc_tables(prepared: &Prepared, pin: &str, output: &str, max_load_pf: f64
     })
 }
 
-pub fn cell_model(session: &Session, prepared: &Prepared) -> Result<liberty::Cell> {
+/// The Liberty cell of a prepared cell; `driver` is the library's inv_1, prepared alike, which
+/// drives the pins for their delay-matched capacitance.
+pub fn cell_model(session: &Session, prepared: &Prepared, driver: &Prepared) -> Result<liberty::Cell> {
     let lef = session.kit.read(&session.kit.lef_path(session.lib))?;
     let area = kit::lef_area(&lef, &prepared.cell.name)?;
     let max_loads = prepared
@@ -516,13 +546,13 @@ pub fn cell_model(session: &Session, prepared: &Prepared) -> Result<liberty::Cel
         .map(|output| Ok((output.clone(), max_capacitance(prepared, output)? * 1e12)))
         .collect::<Result<Vec<_>>>()?;
 
-    // capacitance is the slow-swing charge; rise_capacitance and fall_capacitance are the mean
-    // charge over the pin's own rising and falling edge at the rule's point
+    // capacitance is the slow-swing charge; rise_capacitance and fall_capacitance are the
+    // delay-matched capacitance of the pin's rising and falling edge
     let mut inputs = Vec::new();
     for pin in &prepared.inputs {
         let capacitance = prepared.pin_capacitance(pin)? * 1e12;
-        let edge = written_edge_capacitance(prepared, pin)? * 1e12;
-        inputs.push(liberty::InputPin { name: pin.clone(), capacitance, rise_capacitance: edge, fall_capacitance: edge });
+        let (rise, fall) = matched::matched(driver, prepared, pin)?;
+        inputs.push(liberty::InputPin { name: pin.clone(), capacitance, rise_capacitance: rise * 1e12, fall_capacitance: fall * 1e12 });
     }
     let mut outputs = Vec::new();
     for (output, max_load_pf) in max_loads {
@@ -540,51 +570,6 @@ pub fn cell_model(session: &Session, prepared: &Prepared) -> Result<liberty::Cel
         });
     }
     Ok(liberty::Cell { name: prepared.cell.name.clone(), area, inputs, outputs, max_transition: MAX_TRANSITION_NS })
-}
-
-/// Kit index slew (ns) of the edge over which rise_capacitance and fall_capacitance are taken.
-pub const EDGE_CAPACITANCE_SLEW: f64 = refine::KIT_SLEWS[5];
-/// Load on the cell's outputs while its pin's edge charge is taken, in copies of the pin: the
-/// chapter's fanout of four.
-pub const EDGE_CAPACITANCE_FANOUT: f64 = 4.0;
-
-/// Where a pin's rise_capacitance and fall_capacitance are taken: a ramp at the kit's sixth
-/// index slew (0.6507 ns) on the pin, and on each output four times the pin's slow-swing
-/// capacitance (seconds, farads).
-pub fn edge_capacitance_point(prepared: &Prepared, pin: &str) -> Result<(f64, f64)> {
-    let capacitance = prepared.pin_capacitance(pin)?;
-    Ok((EDGE_CAPACITANCE_SLEW * 1e-9, EDGE_CAPACITANCE_FANOUT * capacitance))
-}
-
-/// A pin's rise and fall capacitance: the charge it draws over its own edge while the cell
-/// switches at the rule's point, over the swing; the largest over outputs and side states.
-pub fn pin_edge_capacitance(prepared: &Prepared, pin: &str) -> Result<(f64, f64)> {
-    let (slew, load) = edge_capacitance_point(prepared, pin)?;
-    let mut largest = [None::<f64>; 2];
-    for output in &prepared.outputs {
-        for state in prepared.side_states(pin, output)? {
-            for (slot, edge) in largest.iter_mut().zip([Edge::Rise, Edge::Fall]) {
-                let value = prepared.simulate(pin, output, edge, state, slew, load)?.input_capacitance;
-                *slot = Some(slot.map_or(value, |l| l.max(value)));
-            }
-        }
-    }
-    match largest {
-        [Some(rise), Some(fall)] => Ok((rise, fall)),
-        _ => bail!("{}: pin {} sensitises no output", prepared.cell.name, pin),
-    }
-}
-
-/// The rise_capacitance and fall_capacitance written for a pin: the mean of its charge over a
-/// rising and over a falling edge (pin_edge_capacitance), farads.
-pub fn written_edge_capacitance(prepared: &Prepared, pin: &str) -> Result<f64> {
-    let (rise, fall) = pin_edge_capacitance(prepared, pin)?;
-    Ok(edge_mean(rise, fall))
-}
-
-/// Mean of a pin's rising-edge and falling-edge charge capacitance.
-pub fn edge_mean(rise: f64, fall: f64) -> f64 {
-    (rise + fall) / 2.0
 }
 
 pub fn library_name(lib: Lib, flavour: Flavour, corner: &Corner) -> String {
@@ -623,10 +608,11 @@ pub fn write_library(session: &Session, cells: &[String], out: &Path, say: &mut 
     let mut written = vec![folder.join("header.lib")];
     crate::files::write_atomic(&written[0], header.as_bytes())?;
 
+    let driver = session.prepare_for_library(matched::MATCH_DRIVER, say)?;
     for cell in cells {
-        let prepared = session.prepare(cell, say)?;
+        let prepared = session.prepare_for_library(cell, say)?;
         let started = std::time::Instant::now();
-        let model = cell_model(session, &prepared)?;
+        let model = cell_model(session, &prepared, &driver)?;
         let text = liberty::write_cell(&model)?;
         let path = folder.join(format!("{}.lib", prepared.cell.name));
         crate::files::write_atomic(&path, text.as_bytes())?;

@@ -1,4 +1,4 @@
-use anyhow::{Result, bail};
+use anyhow::{Context, Result, bail};
 
 use crate::solver::Waveform;
 
@@ -57,6 +57,42 @@ impl Thresholds {
         Waveform::Ramp { start, duration, from, to }
     }
 
+    /// Shares of the swing at which an edge passes the slew thresholds, in the order it
+    /// passes them.
+    pub fn slew_shares(&self, edge: Edge) -> (f64, f64) {
+        match edge {
+            Edge::Rise => (self.slew_lower_rise / 100.0, self.slew_upper_rise / 100.0),
+            Edge::Fall => (1.0 - self.slew_upper_fall / 100.0, 1.0 - self.slew_lower_fall / 100.0),
+        }
+    }
+
+    /// The library's input edge of index slew `slew`: the driver's shape in time, so that it
+    /// passes the slew thresholds `slew` times the derate apart, starting at `start`. A zero
+    /// slew is an ideal step whatever the driver.
+    pub fn edge(&self, driver: &Driver, edge: Edge, slew: f64, start: f64, vdd: f64) -> Waveform {
+        let Driver::Shape(points) = driver else {
+            return self.ramp(edge, slew, start, vdd);
+        };
+        if slew <= 0.0 {
+            return self.ramp(edge, 0.0, start, vdd);
+        }
+        let (first, second) = self.slew_shares(edge);
+        let scale = slew * self.derate / (shape_time(points, second) - shape_time(points, first));
+        let origin = points[0].0;
+        Waveform::Pwl(
+            points
+                .iter()
+                .map(|&(time, share)| {
+                    let level = match edge {
+                        Edge::Rise => share * vdd,
+                        Edge::Fall => (1.0 - share) * vdd,
+                    };
+                    (start + (time - origin) * scale, level)
+                })
+                .collect(),
+        )
+    }
+
     /// Voltage of the delay threshold of an input or an output edge.
     pub fn delay_level(&self, edge: Edge, output: bool, vdd: f64) -> f64 {
         let percent = match (edge, output) {
@@ -68,17 +104,84 @@ impl Thresholds {
         percent / 100.0 * vdd
     }
 
-    /// Time at which a ramp passes the input delay threshold.
+    /// Time at which an input edge (a ramp or a piecewise-linear edge) passes the input
+    /// delay threshold.
     pub fn input_time(&self, edge: Edge, ramp: &Waveform) -> Result<f64> {
-        let Waveform::Ramp { start, duration, .. } = *ramp else {
-            bail!("input is not a ramp");
-        };
         let share = match edge {
             Edge::Rise => self.input_rise / 100.0,
             Edge::Fall => 1.0 - self.input_fall / 100.0,
         };
-        Ok(start + duration * share)
+        match ramp {
+            Waveform::Ramp { start, duration, .. } => Ok(start + duration * share),
+            Waveform::Pwl(points) => {
+                let level = self.delay_level(edge, false, 1.0);
+                let (time, values): (Vec<f64>, Vec<f64>) = points.iter().copied().unzip();
+                let vdd = match edge {
+                    Edge::Rise => values.last().copied().unwrap_or(0.0),
+                    Edge::Fall => values.first().copied().unwrap_or(0.0),
+                };
+                crossing(&time, &values, level * vdd, edge, f64::NEG_INFINITY).context("the input edge never passes its delay threshold")
+            }
+            Waveform::Dc(_) => bail!("input is not an edge"),
+        }
     }
+}
+
+/// The shape of the library's input edge.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Driver {
+    /// a straight full-swing ramp
+    Ramp,
+    /// share of the swing (0 to 1) against time in any unit, both rising strictly
+    Shape(Vec<(f64, f64)>),
+}
+
+/// Shares of the swing between which a driver shape's time unit is taken when it is written.
+pub const SHAPE_BAND: (f64, f64) = (0.2, 0.8);
+
+impl Driver {
+    /// A driver shape from its points: at least three, finite, time and share rising strictly,
+    /// the share from 0 to 1.
+    pub fn shape(points: Vec<(f64, f64)>) -> Result<Driver> {
+        if points.len() < 3 {
+            bail!("a driver shape needs at least three points, not {}", points.len());
+        }
+        if points.iter().any(|p| !p.0.is_finite() || !p.1.is_finite()) {
+            bail!("a driver shape's points must be finite");
+        }
+        if points.windows(2).any(|w| w[1].0 <= w[0].0 || w[1].1 <= w[0].1) {
+            bail!("a driver shape's time and share must both rise strictly");
+        }
+        if points[0].1 != 0.0 || points[points.len() - 1].1 != 1.0 {
+            bail!("a driver shape's share runs from 0 to 1, not {} to {}", points[0].1, points[points.len() - 1].1);
+        }
+        Ok(Driver::Shape(points))
+    }
+
+    /// Reads a driver file: `#` comments and lines `time, share`; anything else fails.
+    pub fn parse(text: &str) -> Result<Driver> {
+        let mut points = Vec::new();
+        for (number, line) in text.lines().enumerate() {
+            let line = line.trim();
+            if line.is_empty() || line.starts_with('#') {
+                continue;
+            }
+            let fields: Vec<&str> = line.split(',').map(str::trim).collect();
+            let [time, share] = fields[..] else {
+                bail!("driver line {}: {line:?} is not `time, share`", number + 1);
+            };
+            let parse = |field: &str| field.parse::<f64>().with_context(|| format!("driver line {}: {field:?} is no number", number + 1));
+            points.push((parse(time)?, parse(share)?));
+        }
+        Driver::shape(points)
+    }
+}
+
+/// Time of a shape at `share`, interpolated linearly.
+fn shape_time(points: &[(f64, f64)], share: f64) -> f64 {
+    let after = points.partition_point(|p| p.1 <= share).clamp(1, points.len() - 1);
+    let (a, b) = (points[after - 1], points[after]);
+    a.0 + (b.0 - a.0) * (share - a.1) / (b.1 - a.1)
 }
 
 /// First time after `after` at which `values` cross `level` in the direction of `edge`,

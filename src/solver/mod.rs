@@ -1,4 +1,6 @@
 pub mod characterise;
+pub mod driver;
+pub mod matched;
 pub mod measure;
 pub mod refine;
 
@@ -35,11 +37,13 @@ const NEWTON_STEP_LIMIT: f64 = 0.3;
 const STEP_FIRST: f64 = 10e-15;
 
 /// Voltage of a driven node against time. A ramp of zero duration is an ideal step, which
-/// takes its final level at `start`.
+/// takes its final level at `start`. A piecewise-linear edge holds its first level before its
+/// first point and its last level after its last; its times rise strictly.
 #[derive(Clone, Debug, PartialEq)]
 pub enum Waveform {
     Dc(f64),
     Ramp { start: f64, duration: f64, from: f64, to: f64 },
+    Pwl(Vec<(f64, f64)>),
 }
 
 impl Waveform {
@@ -53,6 +57,16 @@ impl Waveform {
                 let share = ((time - start) / duration).clamp(0.0, 1.0);
                 from + (to - from) * share
             }
+            Waveform::Pwl(ref points) => pwl_at(points, time),
+        }
+    }
+
+    /// First and last time at which the drive moves.
+    pub fn span(&self) -> Option<(f64, f64)> {
+        match *self {
+            Waveform::Dc(_) => None,
+            Waveform::Ramp { start, duration, .. } => Some((start, start + duration)),
+            Waveform::Pwl(ref points) => Some((points.first()?.0, points.last()?.0)),
         }
     }
 
@@ -68,6 +82,7 @@ impl Waveform {
         match *self {
             Waveform::Dc(_) => Vec::new(),
             Waveform::Ramp { start, duration, .. } => vec![start, start + duration],
+            Waveform::Pwl(ref points) => points.iter().map(|p| p.0).collect(),
         }
     }
 
@@ -77,6 +92,20 @@ impl Waveform {
             _ => None,
         }
     }
+}
+
+/// Level of a piecewise-linear drive at `time`, held flat outside its points.
+fn pwl_at(points: &[(f64, f64)], time: f64) -> f64 {
+    let Some(&(first_time, first_level)) = points.first() else { return 0.0 };
+    if time <= first_time {
+        return first_level;
+    }
+    let after = points.partition_point(|p| p.0 <= time);
+    if after >= points.len() {
+        return points[points.len() - 1].1;
+    }
+    let (a, b) = (points[after - 1], points[after]);
+    a.1 + (b.1 - a.1) * (time - a.0) / (b.0 - a.0)
 }
 
 /// Which side of a driven step a system is evaluated on.
@@ -354,6 +383,14 @@ impl Circuit {
     /// `drive` gives every input port a waveform, and may drive other ports too; `loads` puts
     /// a capacitance (F) on a node.
     pub fn new(cell: &Subckt, tables: &TableSet, vdd: f64, drive: &[(String, Waveform)], loads: &[(String, f64)]) -> Result<Circuit> {
+        for (name, waveform) in drive {
+            if let Waveform::Pwl(points) = waveform {
+                let finite = points.iter().all(|p| p.0.is_finite() && p.1.is_finite());
+                if points.len() < 2 || !finite || points.windows(2).any(|w| w[1].0 <= w[0].0) {
+                    bail!("{}: the drive of {} is no piecewise-linear edge of finite points in rising time", cell.name, name);
+                }
+            }
+        }
         let mut fixed: Vec<(String, Waveform)> = Vec::new();
         for rail in RAILS {
             let level = if rail == "VPWR" || rail == "VPB" { vdd } else { 0.0 };
@@ -823,6 +860,10 @@ impl Circuit {
     fn input_moving(&self, time: f64) -> bool {
         self.fixed.iter().any(|(_, w)| match *w {
             Waveform::Ramp { start, duration, .. } => time >= start - 1e-18 && time < start + duration,
+            Waveform::Pwl(ref points) => match (points.first(), points.last()) {
+                (Some(first), Some(last)) => time >= first.0 - 1e-18 && time < last.0,
+                _ => false,
+            },
             Waveform::Dc(_) => false,
         })
     }

@@ -30,3 +30,18 @@ pub fn measured(log: &str, name: &str) -> f64 {
 pub fn skreff_in(build: &Path, args: &[&str]) -> Output {
     Command::new(env!("CARGO_BIN_EXE_skreff")).arg("--build").arg(build).args(args).current_dir(root()).output().unwrap()
 }
+
+/// The hd Liberty's thresholds: 50% delay, 20-80% slew, no derate.
+pub fn hd_thresholds() -> skreff::solver::measure::Thresholds {
+    skreff::solver::measure::Thresholds {
+        input_rise: 50.0,
+        input_fall: 50.0,
+        output_rise: 50.0,
+        output_fall: 50.0,
+        slew_lower_rise: 20.0,
+        slew_lower_fall: 20.0,
+        slew_upper_rise: 80.0,
+        slew_upper_fall: 80.0,
+        derate: 1.0,
+    }
+}

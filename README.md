@@ -64,13 +64,20 @@ Single steps:
     target/release/skreff compare --check
     target/release/skreff taper --load 600
     target/release/skreff bench --points 104 --before reports/benchmark_before.csv
+    target/release/skreff driver --lib hd,hdll
 
 `sweep` runs one ngspice process per process corner, which loads the models once and sweeps
 every device at every temperature asked for; a second call finds every table up to date and says
 so. `verify` holds the solver to ngspice at unseen slew and load points, and the pin capacitances,
 those that the Liberty writes among them, to ngspice's charge measurements, writes reports/accuracy_LIB_CORNER.md and exits non-zero on
 any miss. `verify --paths` holds OpenSTA on the written Liberty to ngspice on the chains of
-tests/cases/paths within 10% (reports/paths_LIB_CORNER.md). `make release-verify` runs verify
+tests/cases/paths within 10% (reports/paths_LIB_CORNER.md). `driver` measures each library's
+driver waveform in ngspice and writes waveforms/driver_LIB.txt, the input edge of every table
+point of the plain flavour, of verify's references and of the timed paths. The extracted flavour
+keeps the straight ramp that the kits' tables declare, since those tables judge it. The sign-off configurations carry the same
+points as `[models] waveform`: after a new `driver` run, the `waveform` line that it prints
+replaces the one in each configuration of the library, and `cargo test --test driver` fails
+until it does. `make release-verify` runs verify
 at ten points per arc, edge and side state into reports/release.
 `bench` times the solver against ngspice on the same points of the six hd cells, with ngspice
 in one process and in one process per point, and writes reports/benchmark.md and
@@ -133,8 +140,8 @@ Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN mean
 failing item stands on signoff/pending, the list of what is not built or not met yet, each row
 with its reason. `skreff pending` accepts only the forms that may stand there: a command or a
 Liberty group that is not built yet, the wildcard of a configuration that does not exist yet,
-signoff's own missing-cell rows, the named model misses (an effort pin, the edge capacitance
-rule) and a row whose reason starts with `tool:` where signoff itself is wrong. Any other row,
+signoff's own missing-cell rows, the named model misses (an effort pin, a per-edge
+capacitance rule) and a row whose reason starts with `tool:` where signoff itself is wrong. Any other row,
 and every accuracy check, fails CI.
 
 ## Tools

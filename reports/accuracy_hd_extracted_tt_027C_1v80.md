@@ -28,56 +28,64 @@ The table figure is the change of charge on the pin between the two DC states of
 
 ## Written capacitance
 
-These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hd_extracted/tt_027C_1v80.lib writes them, read in its capacitive_load_unit. capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall (the error is that of the worse edge). The writer gives rise_capacitance and fall_capacitance one figure, alike to a relative 1e-9: the mean of the charge over the pin's own rising and falling edge at the rule's point (next section). Each must be within 3% or 0.1 fF of the same mean of ngspice's charges. A pin's share is the larger of the two.
+These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hd_extracted/tt_027C_1v80.lib writes them, read in its capacitive_load_unit. capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall (the error is that of the worse edge). rise_capacitance and fall_capacitance must each be within 3% or 0.1 fF of ngspice's delay-matched capacitance of that edge of the pin (next section). A pin's share is the largest of the three.
 
-| cell | pin | capacitance fF | ngspice slow rise fF | ngspice slow fall fF | error % | rise fF | fall fF | ngspice edge mean fF | error % | of bound |
-|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1 | A | 2.4248 | 2.4248 | 2.4248 | +0.00 | 2.4071 | 2.4071 | 2.4066 | +0.02 | 0.00 |
-| inv_4 | A | 9.6077 | 9.6079 | 9.6076 | -0.00 | 9.5460 | 9.5460 | 9.5441 | +0.02 | 0.01 |
-| nand2_2 | A | 4.8286 | 4.8285 | 4.8286 | +0.00 | 4.7879 | 4.7879 | 4.7871 | +0.02 | 0.01 |
-| nand2_2 | B | 4.7021 | 4.7029 | 4.6389 | +1.36 | 4.6224 | 4.6224 | 4.6218 | +0.01 | 0.45 |
-| nor3_1 | A | 2.6048 | 2.5903 | 2.5904 | +0.56 | 2.4884 | 2.4884 | 2.4883 | +0.00 | 0.14 |
-| nor3_1 | B | 2.7337 | 2.7193 | 2.7193 | +0.53 | 2.5186 | 2.5186 | 2.5181 | +0.02 | 0.14 |
-| nor3_1 | C | 2.5134 | 2.5134 | 2.5134 | +0.00 | 2.2723 | 2.2723 | 2.2720 | +0.01 | 0.00 |
-| a21oi_1 | A1 | 2.6247 | 2.6016 | 2.6016 | +0.89 | 2.5232 | 2.5232 | 2.5226 | +0.02 | 0.23 |
-| a21oi_1 | A2 | 2.3917 | 2.3699 | 2.3460 | +1.95 | 2.3125 | 2.3125 | 2.3124 | +0.00 | 0.46 |
-| a21oi_1 | B1 | 2.5675 | 2.5675 | 2.5675 | +0.00 | 2.4683 | 2.4683 | 2.4672 | +0.04 | 0.01 |
-| o21ai_1 | A1 | 2.3717 | 2.3594 | 2.3289 | +1.84 | 2.2980 | 2.2980 | 2.2978 | +0.01 | 0.43 |
-| o21ai_1 | A2 | 2.7173 | 2.7179 | 2.6866 | +1.14 | 2.5228 | 2.5228 | 2.5227 | +0.00 | 0.31 |
-| o21ai_1 | B1 | 2.2156 | 2.2156 | 2.2156 | +0.00 | 2.1717 | 2.1717 | 2.1713 | +0.02 | 0.00 |
+| cell | pin | capacitance fF | ngspice slow rise fF | ngspice slow fall fF | error % | rise fF | ngspice matched rise fF | error % | fall fF | ngspice matched fall fF | error % | of bound |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | 2.4248 | 2.4248 | 2.4248 | +0.00 | 2.3431 | 2.3452 | -0.09 | 1.9432 | 1.9487 | -0.28 | 0.05 |
+| inv_4 | A | 9.6077 | 9.6079 | 9.6076 | -0.00 | 9.2470 | 9.2330 | +0.15 | 7.4967 | 7.5204 | -0.32 | 0.11 |
+| nand2_2 | A | 4.8286 | 4.8285 | 4.8286 | +0.00 | 4.4608 | 4.4785 | -0.40 | 3.7426 | 3.7498 | -0.19 | 0.13 |
+| nand2_2 | B | 4.7021 | 4.7029 | 4.6389 | +1.36 | 4.4523 | 4.4759 | -0.53 | 3.7731 | 3.7856 | -0.33 | 0.45 |
+| nor3_1 | A | 2.6048 | 2.5903 | 2.5904 | +0.56 | 2.3769 | 2.3850 | -0.34 | 2.0697 | 2.0753 | -0.27 | 0.14 |
+| nor3_1 | B | 2.7337 | 2.7193 | 2.7193 | +0.53 | 2.3999 | 2.4035 | -0.15 | 2.0699 | 2.0767 | -0.33 | 0.14 |
+| nor3_1 | C | 2.5134 | 2.5134 | 2.5134 | +0.00 | 2.3182 | 2.3289 | -0.46 | 1.9583 | 1.9630 | -0.24 | 0.11 |
+| a21oi_1 | A1 | 2.6247 | 2.6016 | 2.6016 | +0.89 | 2.3703 | 2.3764 | -0.26 | 2.0643 | 2.0724 | -0.39 | 0.23 |
+| a21oi_1 | A2 | 2.3917 | 2.3699 | 2.3460 | +1.95 | 2.3362 | 2.3478 | -0.50 | 1.9719 | 1.9758 | -0.20 | 0.46 |
+| a21oi_1 | B1 | 2.5675 | 2.5675 | 2.5675 | +0.00 | 2.4178 | 2.4242 | -0.26 | 2.0079 | 2.0107 | -0.14 | 0.06 |
+| o21ai_1 | A1 | 2.3717 | 2.3594 | 2.3289 | +1.84 | 2.2911 | 2.3014 | -0.45 | 1.9599 | 1.9614 | -0.08 | 0.43 |
+| o21ai_1 | A2 | 2.7173 | 2.7179 | 2.6866 | +1.14 | 2.4442 | 2.4544 | -0.41 | 2.1402 | 2.1456 | -0.25 | 0.31 |
+| o21ai_1 | B1 | 2.2156 | 2.2156 | 2.2156 | +0.00 | 1.9906 | 1.9958 | -0.26 | 1.8125 | 1.8149 | -0.13 | 0.05 |
 
-## Edge rule for rise_capacitance and fall_capacitance
+## Delay-matched rise_capacitance and fall_capacitance
 
-The rule takes the charge into the pin over its own edge while the cell switches, over the swing: a ramp at the kit's index slew of 0.6507 ns on the pin and 4 times the pin's slow-swing capacitance on the cell's output, the largest over outputs and side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty's rise_capacitance and fall_capacitance are the mean of the rising and the falling figure.
+The Liberty's rise_capacitance (fall_capacitance) of a pin is the grounded capacitor that gives the library's inv_1 the same delay as copies of the pin on its output while it rises (falls), over the copies. inv_1 is behind the library's driver waveform at index slew 0.1225 ns and drives as many copies as make 8 times its own slow-swing capacitance (at least one), each copy's side inputs at one sensitising side state and each of its outputs loaded by 0.25 times the pin's slow-swing capacitance. The figure is the largest over side states. ngspice (decks/pin_matched.sp) runs the same bench and the driver alone into two capacitors 90% and 110% of the copies times the written figure, and the matched capacitor is interpolated linearly between them. Each row is one side state.
 
-| cell | pin | edge | slew ps | load fF | states | solver fF | ngspice fF | error % | of bound |
-|---|---|---|---|---|---|---|---|---|---|
-| a21oi_1 | A1 | rise | 650.74 | 10.499 | 1 | 2.5909 | 2.5908 | +0.01 | 0.00 |
-| a21oi_1 | A1 | fall | 650.74 | 10.499 | 1 | 2.4555 | 2.4544 | +0.04 | 0.01 |
-| a21oi_1 | A2 | rise | 650.74 | 9.567 | 1 | 2.3615 | 2.3622 | -0.03 | 0.01 |
-| a21oi_1 | A2 | fall | 650.74 | 9.567 | 1 | 2.2635 | 2.2626 | +0.04 | 0.01 |
-| a21oi_1 | B1 | rise | 650.74 | 10.270 | 3 | 2.5669 | 2.5668 | +0.00 | 0.00 |
-| a21oi_1 | B1 | fall | 650.74 | 10.270 | 3 | 2.3697 | 2.3676 | +0.09 | 0.02 |
-| inv_1 | A | rise | 650.74 | 9.699 | 1 | 2.4243 | 2.4242 | +0.00 | 0.00 |
-| inv_1 | A | fall | 650.74 | 9.699 | 1 | 2.3898 | 2.3891 | +0.03 | 0.01 |
-| inv_4 | A | rise | 650.74 | 38.431 | 1 | 9.6055 | 9.6052 | +0.00 | 0.00 |
-| inv_4 | A | fall | 650.74 | 38.431 | 1 | 9.4865 | 9.4831 | +0.04 | 0.01 |
-| nand2_2 | A | rise | 650.74 | 19.314 | 1 | 4.8237 | 4.8235 | +0.00 | 0.00 |
-| nand2_2 | A | fall | 650.74 | 19.314 | 1 | 4.7521 | 4.7506 | +0.03 | 0.01 |
-| nand2_2 | B | rise | 650.74 | 18.808 | 1 | 4.7009 | 4.7014 | -0.01 | 0.00 |
-| nand2_2 | B | fall | 650.74 | 18.808 | 1 | 4.5439 | 4.5423 | +0.04 | 0.01 |
-| nor3_1 | A | rise | 650.74 | 10.419 | 1 | 2.5848 | 2.5847 | +0.01 | 0.00 |
-| nor3_1 | A | fall | 650.74 | 10.419 | 1 | 2.3920 | 2.3919 | +0.00 | 0.00 |
-| nor3_1 | B | rise | 650.74 | 10.935 | 1 | 2.7136 | 2.7135 | +0.00 | 0.00 |
-| nor3_1 | B | fall | 650.74 | 10.935 | 1 | 2.3237 | 2.3226 | +0.05 | 0.01 |
-| nor3_1 | C | rise | 650.74 | 10.054 | 1 | 2.5129 | 2.5127 | +0.01 | 0.00 |
-| nor3_1 | C | fall | 650.74 | 10.054 | 1 | 2.0318 | 2.0314 | +0.02 | 0.00 |
-| o21ai_1 | A1 | rise | 650.74 | 9.487 | 1 | 2.3538 | 2.3543 | -0.02 | 0.00 |
-| o21ai_1 | A1 | fall | 650.74 | 9.487 | 1 | 2.2421 | 2.2413 | +0.04 | 0.01 |
-| o21ai_1 | A2 | rise | 650.74 | 10.869 | 1 | 2.7163 | 2.7168 | -0.02 | 0.00 |
-| o21ai_1 | A2 | fall | 650.74 | 10.869 | 1 | 2.3292 | 2.3286 | +0.03 | 0.01 |
-| o21ai_1 | B1 | rise | 650.74 | 8.863 | 3 | 2.2144 | 2.2143 | +0.00 | 0.00 |
-| o21ai_1 | B1 | fall | 650.74 | 8.863 | 3 | 2.1291 | 2.1284 | +0.03 | 0.01 |
+| cell | pin | edge | side | copies | written fF | ngspice fF | error % |
+|---|---|---|---|---|---|---|---|
+| a21oi_1 | A1 | rise | A2=1 B1=0 | 7 | 2.3703 | 2.3764 | -0.26 |
+| a21oi_1 | A1 | fall | A2=1 B1=0 | 7 | 2.0643 | 2.0724 | -0.39 |
+| a21oi_1 | A2 | rise | A1=1 B1=0 | 8 | 2.3362 | 2.3478 | -0.50 |
+| a21oi_1 | A2 | fall | A1=1 B1=0 | 8 | 1.9719 | 1.9758 | -0.20 |
+| a21oi_1 | B1 | rise | A1=0 A2=0 | 8 | 2.4178 | 2.4242 | -0.26 |
+| a21oi_1 | B1 | rise | A1=1 A2=0 | 8 | 2.4178 | 2.4189 | -0.04 |
+| a21oi_1 | B1 | rise | A1=0 A2=1 | 8 | 2.4178 | 2.4188 | -0.04 |
+| a21oi_1 | B1 | fall | A1=0 A2=0 | 8 | 2.0079 | 2.0107 | -0.14 |
+| a21oi_1 | B1 | fall | A1=1 A2=0 | 8 | 2.0079 | 2.0067 | +0.06 |
+| a21oi_1 | B1 | fall | A1=0 A2=1 | 8 | 2.0079 | 2.0034 | +0.23 |
+| inv_1 | A | rise | - | 8 | 2.3431 | 2.3452 | -0.09 |
+| inv_1 | A | fall | - | 8 | 1.9432 | 1.9487 | -0.28 |
+| inv_4 | A | rise | - | 2 | 9.2470 | 9.2330 | +0.15 |
+| inv_4 | A | fall | - | 2 | 7.4967 | 7.5204 | -0.32 |
+| nand2_2 | A | rise | B=1 | 4 | 4.4608 | 4.4785 | -0.40 |
+| nand2_2 | A | fall | B=1 | 4 | 3.7426 | 3.7498 | -0.19 |
+| nand2_2 | B | rise | A=1 | 4 | 4.4523 | 4.4759 | -0.53 |
+| nand2_2 | B | fall | A=1 | 4 | 3.7731 | 3.7856 | -0.33 |
+| nor3_1 | A | rise | B=0 C=0 | 7 | 2.3769 | 2.3850 | -0.34 |
+| nor3_1 | A | fall | B=0 C=0 | 7 | 2.0697 | 2.0753 | -0.27 |
+| nor3_1 | B | rise | A=0 C=0 | 7 | 2.3999 | 2.4035 | -0.15 |
+| nor3_1 | B | fall | A=0 C=0 | 7 | 2.0699 | 2.0767 | -0.33 |
+| nor3_1 | C | rise | A=0 B=0 | 8 | 2.3182 | 2.3289 | -0.46 |
+| nor3_1 | C | fall | A=0 B=0 | 8 | 1.9583 | 1.9630 | -0.24 |
+| o21ai_1 | A1 | rise | A2=0 B1=1 | 8 | 2.2911 | 2.3014 | -0.45 |
+| o21ai_1 | A1 | fall | A2=0 B1=1 | 8 | 1.9599 | 1.9614 | -0.08 |
+| o21ai_1 | A2 | rise | A1=0 B1=1 | 7 | 2.4442 | 2.4544 | -0.41 |
+| o21ai_1 | A2 | fall | A1=0 B1=1 | 7 | 2.1402 | 2.1456 | -0.25 |
+| o21ai_1 | B1 | rise | A1=1 A2=0 | 9 | 1.9906 | 1.9418 | +2.51 |
+| o21ai_1 | B1 | rise | A1=0 A2=1 | 9 | 1.9906 | 1.9752 | +0.78 |
+| o21ai_1 | B1 | rise | A1=1 A2=1 | 9 | 1.9906 | 1.9958 | -0.26 |
+| o21ai_1 | B1 | fall | A1=1 A2=0 | 9 | 1.8125 | 1.8057 | +0.38 |
+| o21ai_1 | B1 | fall | A1=0 A2=1 | 9 | 1.8125 | 1.8057 | +0.38 |
+| o21ai_1 | B1 | fall | A1=1 A2=1 | 9 | 1.8125 | 1.8149 | -0.13 |
 
 ## Points
 
@@ -228,16 +236,16 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | points missing the 3% or 1.5 ps target | 0 |
 | worst error, share of the bound | 0.191 |
 | median absolute error, % (delay and slew) | 0.156 |
-| pin capacitances (pin and side state, and pin and edge at the rule's point) | 43 |
+| pin capacitances (pin and side state) | 17 |
 | pin capacitances missing 3% or 0.1 fF | 0 |
 | worst pin capacitance error, share of the bound | 0.458 |
 | written pins | 13 |
-| written pins whose rise_capacitance and fall_capacitance differ | 0 |
-| written pins missing 3% or 0.1 fF of ngspice (slow swing or edge mean) | 0 |
+| delay-matched cases (pin, side state and edge) | 34 |
+| written pins missing 3% or 0.1 fF of ngspice (slow swing or delay-matched) | 0 |
 | worst written capacitance error, share of the bound | 0.458 |
-| median solver time per point, ms | 7.63 |
-| median ngspice analysis time per point, ms | 273.95 |
-| solver wall time, s (all points, one thread) | 1.0 |
-| ngspice wall time, s (one model load included) | 86.9 |
+| median solver time per point, ms | 1.30 |
+| median ngspice analysis time per point, ms | 197.65 |
+| solver wall time, s (all points, one thread) | 0.2 |
+| ngspice wall time, s (one model load included) | 49.0 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

@@ -28,56 +28,64 @@ The table figure is the change of charge on the pin between the two DC states of
 
 ## Written capacitance
 
-These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hdll_extracted/tt_027C_1v80.lib writes them, read in its capacitive_load_unit. capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall (the error is that of the worse edge). The writer gives rise_capacitance and fall_capacitance one figure, alike to a relative 1e-9: the mean of the charge over the pin's own rising and falling edge at the rule's point (next section). Each must be within 3% or 0.1 fF of the same mean of ngspice's charges. A pin's share is the larger of the two.
+These are the capacitance, rise_capacitance and fall_capacitance of each input pin as build/lib/hdll_extracted/tt_027C_1v80.lib writes them, read in its capacitive_load_unit. capacitance must be within 3% or 0.1 fF of ngspice's largest slow rise over the pin's side states, and of its largest slow fall (the error is that of the worse edge). rise_capacitance and fall_capacitance must each be within 3% or 0.1 fF of ngspice's delay-matched capacitance of that edge of the pin (next section). A pin's share is the largest of the three.
 
-| cell | pin | capacitance fF | ngspice slow rise fF | ngspice slow fall fF | error % | rise fF | fall fF | ngspice edge mean fF | error % | of bound |
-|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1 | A | 2.6179 | 2.6179 | 2.6179 | +0.00 | 2.5179 | 2.5179 | 2.5167 | +0.05 | 0.01 |
-| inv_4 | A | 10.3848 | 10.3848 | 10.3847 | +0.00 | 9.9813 | 9.9813 | 9.9778 | +0.04 | 0.01 |
-| nand2_2 | A | 5.2056 | 5.2055 | 5.2056 | +0.00 | 4.9828 | 4.9828 | 4.9802 | +0.05 | 0.02 |
-| nand2_2 | B | 5.0938 | 5.0948 | 5.0297 | +1.27 | 4.8630 | 4.8630 | 4.8617 | +0.03 | 0.42 |
-| nor3_1 | A | 2.8049 | 2.7898 | 2.7897 | +0.55 | 2.6588 | 2.6588 | 2.6584 | +0.02 | 0.15 |
-| nor3_1 | B | 2.9149 | 2.8992 | 2.8992 | +0.54 | 2.6469 | 2.6469 | 2.6460 | +0.03 | 0.16 |
-| nor3_1 | C | 2.6990 | 2.6990 | 2.6989 | +0.00 | 2.3942 | 2.3942 | 2.3941 | +0.01 | 0.00 |
-| a21oi_1 | A1 | 2.7885 | 2.7636 | 2.7637 | +0.90 | 2.6268 | 2.6268 | 2.6260 | +0.03 | 0.25 |
-| a21oi_1 | A2 | 2.5622 | 2.5383 | 2.5144 | +1.90 | 2.4506 | 2.4506 | 2.4504 | +0.01 | 0.48 |
-| a21oi_1 | B1 | 2.7527 | 2.7526 | 2.7526 | +0.00 | 2.5437 | 2.5437 | 2.5431 | +0.02 | 0.01 |
-| o21ai_1 | A1 | 2.5567 | 2.5437 | 2.5126 | +1.75 | 2.4487 | 2.4487 | 2.4488 | -0.00 | 0.44 |
-| o21ai_1 | A2 | 2.9424 | 2.9429 | 2.9102 | +1.11 | 2.6638 | 2.6638 | 2.6637 | +0.00 | 0.32 |
-| o21ai_1 | B1 | 2.4204 | 2.4204 | 2.4205 | -0.00 | 2.2927 | 2.2927 | 2.2924 | +0.01 | 0.00 |
+| cell | pin | capacitance fF | ngspice slow rise fF | ngspice slow fall fF | error % | rise fF | ngspice matched rise fF | error % | fall fF | ngspice matched fall fF | error % | of bound |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | 2.6179 | 2.6179 | 2.6179 | +0.00 | 2.6126 | 2.6112 | +0.06 | 2.0701 | 2.0717 | -0.07 | 0.02 |
+| inv_4 | A | 10.3848 | 10.3848 | 10.3847 | +0.00 | 10.2970 | 10.2778 | +0.19 | 7.9467 | 7.9523 | -0.07 | 0.06 |
+| nand2_2 | A | 5.2056 | 5.2055 | 5.2056 | +0.00 | 4.9631 | 4.9856 | -0.45 | 3.9573 | 3.9597 | -0.06 | 0.15 |
+| nand2_2 | B | 5.0938 | 5.0948 | 5.0297 | +1.27 | 4.9369 | 4.9668 | -0.60 | 4.0031 | 4.0056 | -0.06 | 0.42 |
+| nor3_1 | A | 2.8049 | 2.7898 | 2.7897 | +0.55 | 2.6516 | 2.6614 | -0.37 | 2.2242 | 2.2258 | -0.07 | 0.15 |
+| nor3_1 | B | 2.9149 | 2.8992 | 2.8992 | +0.54 | 2.6334 | 2.6373 | -0.15 | 2.1795 | 2.1824 | -0.13 | 0.16 |
+| nor3_1 | C | 2.6990 | 2.6990 | 2.6989 | +0.00 | 2.5620 | 2.5750 | -0.51 | 2.0650 | 2.0688 | -0.19 | 0.13 |
+| a21oi_1 | A1 | 2.7885 | 2.7636 | 2.7637 | +0.90 | 2.5986 | 2.6020 | -0.13 | 2.1605 | 2.1615 | -0.04 | 0.25 |
+| a21oi_1 | A2 | 2.5622 | 2.5383 | 2.5144 | +1.90 | 2.5601 | 2.5751 | -0.58 | 2.0751 | 2.0754 | -0.01 | 0.48 |
+| a21oi_1 | B1 | 2.7527 | 2.7526 | 2.7526 | +0.00 | 2.6719 | 2.6750 | -0.12 | 2.1134 | 2.1159 | -0.11 | 0.03 |
+| o21ai_1 | A1 | 2.5567 | 2.5437 | 2.5126 | +1.75 | 2.5312 | 2.5445 | -0.52 | 2.0745 | 2.0749 | -0.02 | 0.44 |
+| o21ai_1 | A2 | 2.9424 | 2.9429 | 2.9102 | +1.11 | 2.7016 | 2.7143 | -0.47 | 2.2753 | 2.2780 | -0.12 | 0.32 |
+| o21ai_1 | B1 | 2.4204 | 2.4204 | 2.4205 | -0.00 | 2.2154 | 2.2215 | -0.28 | 1.9330 | 1.9355 | -0.13 | 0.06 |
 
-## Edge rule for rise_capacitance and fall_capacitance
+## Delay-matched rise_capacitance and fall_capacitance
 
-The rule takes the charge into the pin over its own edge while the cell switches, over the swing: a ramp at the kit's index slew of 0.6507 ns on the pin and 4 times the pin's slow-swing capacitance on the cell's output, the largest over outputs and side states. ngspice integrates the pin source's current over the same ramp in the same deck as the points. The Liberty's rise_capacitance and fall_capacitance are the mean of the rising and the falling figure.
+The Liberty's rise_capacitance (fall_capacitance) of a pin is the grounded capacitor that gives the library's inv_1 the same delay as copies of the pin on its output while it rises (falls), over the copies. inv_1 is behind the library's driver waveform at index slew 0.1225 ns and drives as many copies as make 8 times its own slow-swing capacitance (at least one), each copy's side inputs at one sensitising side state and each of its outputs loaded by 0.25 times the pin's slow-swing capacitance. The figure is the largest over side states. ngspice (decks/pin_matched.sp) runs the same bench and the driver alone into two capacitors 90% and 110% of the copies times the written figure, and the matched capacitor is interpolated linearly between them. Each row is one side state.
 
-| cell | pin | edge | slew ps | load fF | states | solver fF | ngspice fF | error % | of bound |
-|---|---|---|---|---|---|---|---|---|---|
-| a21oi_1 | A1 | rise | 650.74 | 11.154 | 1 | 2.7369 | 2.7359 | +0.03 | 0.01 |
-| a21oi_1 | A1 | fall | 650.74 | 11.154 | 1 | 2.5168 | 2.5160 | +0.03 | 0.01 |
-| a21oi_1 | A2 | rise | 650.74 | 10.249 | 1 | 2.5263 | 2.5267 | -0.01 | 0.00 |
-| a21oi_1 | A2 | fall | 650.74 | 10.249 | 1 | 2.3749 | 2.3741 | +0.03 | 0.01 |
-| a21oi_1 | B1 | rise | 650.74 | 11.011 | 3 | 2.7519 | 2.7517 | +0.01 | 0.00 |
-| a21oi_1 | B1 | fall | 650.74 | 11.011 | 3 | 2.3355 | 2.3344 | +0.04 | 0.01 |
-| inv_1 | A | rise | 650.74 | 10.472 | 1 | 2.6172 | 2.6172 | +0.00 | 0.00 |
-| inv_1 | A | fall | 650.74 | 10.472 | 1 | 2.4185 | 2.4163 | +0.09 | 0.02 |
-| inv_4 | A | rise | 650.74 | 41.539 | 1 | 10.3817 | 10.3814 | +0.00 | 0.00 |
-| inv_4 | A | fall | 650.74 | 41.539 | 1 | 9.5809 | 9.5741 | +0.07 | 0.02 |
-| nand2_2 | A | rise | 650.74 | 20.822 | 1 | 5.1879 | 5.1872 | +0.02 | 0.01 |
-| nand2_2 | A | fall | 650.74 | 20.822 | 1 | 4.7776 | 4.7733 | +0.09 | 0.03 |
-| nand2_2 | B | rise | 650.74 | 20.375 | 1 | 5.0890 | 5.0896 | -0.01 | 0.00 |
-| nand2_2 | B | fall | 650.74 | 20.375 | 1 | 4.6370 | 4.6338 | +0.07 | 0.02 |
-| nor3_1 | A | rise | 650.74 | 11.220 | 1 | 2.7822 | 2.7820 | +0.01 | 0.00 |
-| nor3_1 | A | fall | 650.74 | 11.220 | 1 | 2.5355 | 2.5347 | +0.03 | 0.01 |
-| nor3_1 | B | rise | 650.74 | 11.659 | 1 | 2.8919 | 2.8917 | +0.01 | 0.00 |
-| nor3_1 | B | fall | 650.74 | 11.659 | 1 | 2.4019 | 2.4003 | +0.06 | 0.02 |
-| nor3_1 | C | rise | 650.74 | 10.796 | 1 | 2.6982 | 2.6979 | +0.01 | 0.00 |
-| nor3_1 | C | fall | 650.74 | 10.796 | 1 | 2.0902 | 2.0902 | -0.00 | 0.00 |
-| o21ai_1 | A1 | rise | 650.74 | 10.227 | 1 | 2.5344 | 2.5348 | -0.01 | 0.00 |
-| o21ai_1 | A1 | fall | 650.74 | 10.227 | 1 | 2.3630 | 2.3628 | +0.01 | 0.00 |
-| o21ai_1 | A2 | rise | 650.74 | 11.770 | 1 | 2.9348 | 2.9349 | -0.00 | 0.00 |
-| o21ai_1 | A2 | fall | 650.74 | 11.770 | 1 | 2.3927 | 2.3924 | +0.01 | 0.00 |
-| o21ai_1 | B1 | rise | 650.74 | 9.682 | 3 | 2.4180 | 2.4179 | +0.00 | 0.00 |
-| o21ai_1 | B1 | fall | 650.74 | 9.682 | 3 | 2.1675 | 2.1668 | +0.03 | 0.01 |
+| cell | pin | edge | side | copies | written fF | ngspice fF | error % |
+|---|---|---|---|---|---|---|---|
+| a21oi_1 | A1 | rise | A2=1 B1=0 | 8 | 2.5986 | 2.6020 | -0.13 |
+| a21oi_1 | A1 | fall | A2=1 B1=0 | 8 | 2.1605 | 2.1615 | -0.04 |
+| a21oi_1 | A2 | rise | A1=1 B1=0 | 8 | 2.5601 | 2.5751 | -0.58 |
+| a21oi_1 | A2 | fall | A1=1 B1=0 | 8 | 2.0751 | 2.0754 | -0.01 |
+| a21oi_1 | B1 | rise | A1=0 A2=0 | 8 | 2.6719 | 2.6750 | -0.12 |
+| a21oi_1 | B1 | rise | A1=1 A2=0 | 8 | 2.6719 | 2.6693 | +0.10 |
+| a21oi_1 | B1 | rise | A1=0 A2=1 | 8 | 2.6719 | 2.6692 | +0.10 |
+| a21oi_1 | B1 | fall | A1=0 A2=0 | 8 | 2.1134 | 2.1159 | -0.11 |
+| a21oi_1 | B1 | fall | A1=1 A2=0 | 8 | 2.1134 | 2.1117 | +0.08 |
+| a21oi_1 | B1 | fall | A1=0 A2=1 | 8 | 2.1134 | 2.1083 | +0.24 |
+| inv_1 | A | rise | - | 8 | 2.6126 | 2.6112 | +0.06 |
+| inv_1 | A | fall | - | 8 | 2.0701 | 2.0717 | -0.07 |
+| inv_4 | A | rise | - | 2 | 10.2970 | 10.2778 | +0.19 |
+| inv_4 | A | fall | - | 2 | 7.9467 | 7.9523 | -0.07 |
+| nand2_2 | A | rise | B=1 | 4 | 4.9631 | 4.9856 | -0.45 |
+| nand2_2 | A | fall | B=1 | 4 | 3.9573 | 3.9597 | -0.06 |
+| nand2_2 | B | rise | A=1 | 4 | 4.9369 | 4.9668 | -0.60 |
+| nand2_2 | B | fall | A=1 | 4 | 4.0031 | 4.0056 | -0.06 |
+| nor3_1 | A | rise | B=0 C=0 | 7 | 2.6516 | 2.6614 | -0.37 |
+| nor3_1 | A | fall | B=0 C=0 | 7 | 2.2242 | 2.2258 | -0.07 |
+| nor3_1 | B | rise | A=0 C=0 | 7 | 2.6334 | 2.6373 | -0.15 |
+| nor3_1 | B | fall | A=0 C=0 | 7 | 2.1795 | 2.1824 | -0.13 |
+| nor3_1 | C | rise | A=0 B=0 | 8 | 2.5620 | 2.5750 | -0.51 |
+| nor3_1 | C | fall | A=0 B=0 | 8 | 2.0650 | 2.0688 | -0.19 |
+| o21ai_1 | A1 | rise | A2=0 B1=1 | 8 | 2.5312 | 2.5445 | -0.52 |
+| o21ai_1 | A1 | fall | A2=0 B1=1 | 8 | 2.0745 | 2.0749 | -0.02 |
+| o21ai_1 | A2 | rise | A1=0 B1=1 | 7 | 2.7016 | 2.7143 | -0.47 |
+| o21ai_1 | A2 | fall | A1=0 B1=1 | 7 | 2.2753 | 2.2780 | -0.12 |
+| o21ai_1 | B1 | rise | A1=1 A2=0 | 9 | 2.2154 | 2.1618 | +2.48 |
+| o21ai_1 | B1 | rise | A1=0 A2=1 | 9 | 2.2154 | 2.2001 | +0.70 |
+| o21ai_1 | B1 | rise | A1=1 A2=1 | 9 | 2.2154 | 2.2215 | -0.28 |
+| o21ai_1 | B1 | fall | A1=1 A2=0 | 9 | 1.9330 | 1.9255 | +0.39 |
+| o21ai_1 | B1 | fall | A1=0 A2=1 | 9 | 1.9330 | 1.9255 | +0.39 |
+| o21ai_1 | B1 | fall | A1=1 A2=1 | 9 | 1.9330 | 1.9355 | -0.13 |
 
 ## Points
 
@@ -228,16 +236,16 @@ Edge capacitance is the charge into the pin over its own ramp, over the ramp's s
 | points missing the 3% or 1.5 ps target | 0 |
 | worst error, share of the bound | 0.267 |
 | median absolute error, % (delay and slew) | 0.181 |
-| pin capacitances (pin and side state, and pin and edge at the rule's point) | 43 |
+| pin capacitances (pin and side state) | 17 |
 | pin capacitances missing 3% or 0.1 fF | 0 |
 | worst pin capacitance error, share of the bound | 0.477 |
 | written pins | 13 |
-| written pins whose rise_capacitance and fall_capacitance differ | 0 |
-| written pins missing 3% or 0.1 fF of ngspice (slow swing or edge mean) | 0 |
+| delay-matched cases (pin, side state and edge) | 34 |
+| written pins missing 3% or 0.1 fF of ngspice (slow swing or delay-matched) | 0 |
 | worst written capacitance error, share of the bound | 0.477 |
-| median solver time per point, ms | 2.87 |
-| median ngspice analysis time per point, ms | 266.65 |
-| solver wall time, s (all points, one thread) | 0.5 |
-| ngspice wall time, s (one model load included) | 82.5 |
+| median solver time per point, ms | 1.33 |
+| median ngspice analysis time per point, ms | 171.30 |
+| solver wall time, s (all points, one thread) | 0.3 |
+| ngspice wall time, s (one model load included) | 43.0 |
 
 Solver times are wall times of one point, the points run one after another on one thread while the pin-charge deck runs in ngspice beside them; ngspice times are its own analysis times between `rusage` calls. Other corners' runs may share the machine's cores with both.

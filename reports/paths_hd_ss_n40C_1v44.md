@@ -1,123 +1,277 @@
 # Timed paths against ngspice: hd at ss_n40C_1v44
 
-Made by `skreff verify --paths --lib hd --corner ss_n40C_1v44` on 2026-12-21. OpenSTA (sta/paths.tcl) reads build/lib/hd/ss_n40C_1v44.lib and the chains of tests/cases/paths; ngspice (decks/path_transient.sp) runs the same chains on the plain netlists, one process for the corner. The input edge has a 20-80% time of 100 ps in both. A path misses when its arrival is more than 10% off ngspice; the design target is 3%. Stage errors are reported, not gated. The written Liberty's rise_capacitance and fall_capacitance are the mean of the charge over the pin's own rising and falling edge (a ramp at the kit's 0.6507 ns index slew, four times the pin's slow-swing capacitance on the cell's output); the last columns are OpenSTA with the slow-swing capacitance on both edges instead, for comparison.
+Made by `skreff verify --paths --lib hd --corner ss_n40C_1v44` on 2026-12-21. OpenSTA (sta/paths.tcl) reads build/lib/hd/ss_n40C_1v44.lib and the chains of tests/cases/paths; ngspice (decks/path_transient.sp) runs the same chains on the plain netlists, in decks of at most 40 cells. The input edge is the library's driver waveform with a 20-80% time of 100 ps in both. A path misses when its arrival is more than 10% off ngspice; the design target is 3%. Stage errors are reported, not gated. The written Liberty's rise_capacitance and fall_capacitance are the delay-matched capacitance of each edge; the last columns are OpenSTA with the slow-swing capacitance on both edges instead, for comparison.
 
 ## Paths
 
 | chain | input | stages | OpenSTA ps | ngspice ps | error % | of bound | slow swing, error % |
 |---|---|---|---|---|---|---|---|
-| path_a | rise | 4 | 1045.10 | 1077.61 | -3.02 | 0.30 | -1.95 |
-| path_a | fall | 4 | 842.37 | 866.58 | -2.79 | 0.28 | -1.21 |
-| path_b | rise | 5 | 566.70 | 597.20 | -5.11 | 0.51 | -2.21 |
-| path_b | fall | 5 | 1157.37 | 1157.76 | -0.03 | 0.00 | +1.26 |
-| path_c | rise | 6 | 1093.28 | 1120.71 | -2.45 | 0.24 | +1.45 |
-| path_c | fall | 6 | 672.11 | 729.86 | -7.91 | 0.79 | -3.93 |
-| path_d | rise | 7 | 1085.33 | 1092.29 | -0.64 | 0.06 | +1.82 |
-| path_d | fall | 7 | 790.46 | 816.04 | -3.13 | 0.31 | -0.51 |
-| short_inv_1_fo4 | rise | 2 | 259.48 | 237.20 | +9.39 | 0.94 | +14.25 |
-| short_inv_1_fo4 | fall | 2 | 203.59 | 201.99 | +0.79 | 0.08 | +4.08 |
-| short_inv_1_inv4 | rise | 2 | 259.48 | 241.93 | +7.26 | 0.73 | +12.02 |
-| short_inv_1_inv4 | fall | 2 | 203.59 | 202.37 | +0.60 | 0.06 | +3.88 |
-| short_inv_1_mixed | rise | 2 | 364.69 | 341.84 | +6.68 | 0.67 | +10.84 |
-| short_inv_1_mixed | fall | 2 | 226.61 | 225.91 | +0.31 | 0.03 | +3.51 |
-| short_nor3_1_fo4 | rise | 2 | 786.86 | 733.37 | +7.29 | 0.73 | +12.74 |
-| short_nor3_1_fo4 | fall | 2 | 203.53 | 205.22 | -0.83 | 0.08 | +3.86 |
-| short_nor3_1_inv4 | rise | 2 | 786.86 | 743.73 | +5.80 | 0.58 | +11.17 |
-| short_nor3_1_inv4 | fall | 2 | 203.53 | 205.59 | -1.00 | 0.10 | +3.67 |
-| short_o21ai_1_fo4 | rise | 2 | 350.80 | 322.06 | +8.92 | 0.89 | +14.05 |
-| short_o21ai_1_fo4 | fall | 2 | 231.52 | 225.02 | +2.89 | 0.29 | +6.43 |
-| short_o21ai_1_inv4 | rise | 2 | 350.80 | 328.41 | +6.82 | 0.68 | +11.84 |
-| short_o21ai_1_inv4 | fall | 2 | 231.52 | 225.54 | +2.65 | 0.27 | +6.19 |
+| fo4_inv_1_12 | rise | 12 | 2182.86 | 2359.57 | -7.49 | 0.75 | +7.99 |
+| fo4_inv_1_12 | fall | 12 | 2273.34 | 2486.79 | -8.58 | 0.86 | +6.47 |
+| fo4_inv_1_24 | rise | 24 | 4428.90 | 4821.84 | -8.15 | 0.81 | +7.47 |
+| fo4_inv_1_24 | fall | 24 | 4519.38 | 4949.06 | -8.68 | 0.87 | +6.73 |
+| path_a | rise | 4 | 1092.67 | 1087.93 | +0.44 | 0.04 | +3.67 |
+| path_a | fall | 4 | 896.00 | 894.72 | +0.14 | 0.01 | +4.38 |
+| path_b | rise | 5 | 594.66 | 603.83 | -1.52 | 0.15 | +4.24 |
+| path_b | fall | 5 | 1200.95 | 1185.46 | +1.31 | 0.13 | +4.49 |
+| path_c | rise | 6 | 1101.20 | 1133.60 | -2.86 | 0.29 | +7.74 |
+| path_c | fall | 6 | 718.71 | 757.98 | -5.18 | 0.52 | +4.80 |
+| path_c_pairs_1 | rise | 8 | 1749.45 | 1812.70 | -3.49 | 0.35 | +7.79 |
+| path_c_pairs_1 | fall | 8 | 853.82 | 903.55 | -5.50 | 0.55 | +4.90 |
+| path_c_pairs_2 | rise | 10 | 2397.71 | 2491.89 | -3.78 | 0.38 | +7.81 |
+| path_c_pairs_2 | fall | 10 | 989.04 | 1049.03 | -5.72 | 0.57 | +5.00 |
+| path_c_pairs_6 | rise | 18 | 4990.74 | 5208.66 | -4.18 | 0.42 | +7.83 |
+| path_c_pairs_6 | fall | 18 | 1529.92 | 1630.96 | -6.20 | 0.62 | +5.23 |
+| path_d | rise | 7 | 1100.17 | 1096.82 | +0.31 | 0.03 | +6.04 |
+| path_d | fall | 7 | 852.25 | 841.45 | +1.28 | 0.13 | +6.55 |
+| short_inv_1_fo4 | rise | 2 | 253.96 | 243.78 | +4.17 | 0.42 | +16.95 |
+| short_inv_1_fo4 | fall | 2 | 230.71 | 229.71 | +0.44 | 0.04 | +9.06 |
+| short_inv_1_inv4 | rise | 2 | 253.96 | 248.52 | +2.19 | 0.22 | +14.72 |
+| short_inv_1_inv4 | fall | 2 | 230.71 | 230.09 | +0.27 | 0.03 | +8.88 |
+| short_inv_1_mixed | rise | 2 | 356.38 | 348.44 | +2.28 | 0.23 | +12.79 |
+| short_inv_1_mixed | fall | 2 | 254.91 | 253.72 | +0.47 | 0.05 | +8.80 |
+| short_nor3_1_fo4 | rise | 2 | 738.85 | 738.64 | +0.03 | 0.00 | +13.42 |
+| short_nor3_1_fo4 | fall | 2 | 234.44 | 233.05 | +0.59 | 0.06 | +8.93 |
+| short_nor3_1_inv4 | rise | 2 | 738.85 | 748.99 | -1.35 | 0.14 | +11.85 |
+| short_nor3_1_inv4 | fall | 2 | 234.44 | 233.42 | +0.44 | 0.04 | +8.76 |
+| short_o21ai_1_fo4 | rise | 2 | 337.90 | 327.93 | +3.04 | 0.30 | +15.86 |
+| short_o21ai_1_fo4 | fall | 2 | 255.69 | 252.26 | +1.36 | 0.14 | +10.72 |
+| short_o21ai_1_inv4 | rise | 2 | 337.90 | 334.28 | +1.08 | 0.11 | +13.66 |
+| short_o21ai_1_inv4 | fall | 2 | 255.69 | 252.77 | +1.15 | 0.12 | +10.49 |
 
 ## Stages
 
 | chain | input | stage | cell | arc | OpenSTA ps | ngspice ps | error % | slow swing ps | error % |
 |---|---|---|---|---|---|---|---|---|---|
-| path_a | rise | u1 | inv_1 | A-Y | 74.04 | 71.68 | +3.30 | 75.58 | +5.45 |
-| path_a | rise | u2 | nand2_2 | A-Y | 132.99 | 132.65 | +0.25 | 138.87 | +4.69 |
-| path_a | rise | u3 | inv_4 | A-Y | 136.35 | 147.33 | -7.45 | 140.03 | -4.95 |
-| path_a | rise | u4 | nor3_1 | A-Y | 701.73 | 725.95 | -3.34 | 702.13 | -3.28 |
-| path_a | fall | u1 | inv_1 | A-Y | 166.55 | 161.58 | +3.07 | 172.01 | +6.45 |
-| path_a | fall | u2 | nand2_2 | A-Y | 102.35 | 100.52 | +1.82 | 107.77 | +7.21 |
-| path_a | fall | u3 | inv_4 | A-Y | 352.87 | 373.17 | -5.44 | 355.41 | -4.76 |
-| path_a | fall | u4 | nor3_1 | A-Y | 220.60 | 231.30 | -4.62 | 220.88 | -4.50 |
-| path_b | rise | u1 | nand2_2 | B-Y | 73.17 | 72.33 | +1.16 | 73.77 | +1.99 |
-| path_b | rise | u2 | a21oi_1 | A1-Y | 218.27 | 224.83 | -2.92 | 223.06 | -0.79 |
-| path_b | rise | u3 | o21ai_1 | A1-Y | 119.04 | 122.39 | -2.74 | 122.54 | +0.12 |
-| path_b | rise | u4 | inv_1 | A-Y | 87.67 | 99.81 | -12.17 | 93.09 | -6.74 |
-| path_b | rise | u5 | nor3_1 | C-Y | 68.55 | 77.84 | -11.93 | 71.52 | -8.12 |
-| path_b | fall | u1 | nand2_2 | B-Y | 136.59 | 135.55 | +0.77 | 137.92 | +1.75 |
-| path_b | fall | u2 | a21oi_1 | A1-Y | 66.35 | 65.48 | +1.33 | 67.97 | +3.81 |
-| path_b | fall | u3 | o21ai_1 | A1-Y | 275.14 | 281.59 | -2.29 | 281.77 | +0.06 |
-| path_b | fall | u4 | inv_1 | A-Y | 97.00 | 89.67 | +8.18 | 101.73 | +13.45 |
-| path_b | fall | u5 | nor3_1 | C-Y | 582.29 | 585.48 | -0.55 | 583.01 | -0.42 |
-| path_c | rise | u1 | inv_1 | A-Y | 83.50 | 79.86 | +4.56 | 85.21 | +6.70 |
-| path_c | rise | u2 | inv_1 | A-Y | 84.85 | 90.68 | -6.43 | 88.42 | -2.49 |
-| path_c | rise | u3 | o21ai_1 | B1-Y | 63.06 | 67.22 | -6.18 | 66.03 | -1.76 |
-| path_c | rise | u4 | a21oi_1 | B1-Y | 511.44 | 495.90 | +3.13 | 536.20 | +8.13 |
-| path_c | rise | u5 | inv_4 | A-Y | 160.09 | 173.45 | -7.70 | 168.23 | -3.01 |
-| path_c | rise | u6 | nand2_2 | A-Y | 190.34 | 213.61 | -10.89 | 192.83 | -9.73 |
-| path_c | fall | u1 | inv_1 | A-Y | 205.29 | 190.09 | +7.99 | 213.02 | +12.06 |
-| path_c | fall | u2 | inv_1 | A-Y | 83.58 | 103.56 | -19.29 | 88.24 | -14.79 |
-| path_c | fall | u3 | o21ai_1 | B1-Y | 121.96 | 126.69 | -3.73 | 128.49 | +1.42 |
-| path_c | fall | u4 | a21oi_1 | B1-Y | 100.70 | 108.88 | -7.51 | 106.48 | -2.20 |
-| path_c | fall | u5 | inv_4 | A-Y | 80.49 | 110.89 | -27.42 | 84.01 | -24.24 |
-| path_c | fall | u6 | nand2_2 | A-Y | 80.10 | 89.74 | -10.75 | 80.96 | -9.79 |
-| path_d | rise | u1 | inv_4 | A-Y | 54.25 | 53.14 | +2.09 | 54.99 | +3.49 |
-| path_d | rise | u2 | nand2_2 | A-Y | 85.30 | 84.61 | +0.81 | 87.73 | +3.68 |
-| path_d | rise | u3 | nand2_2 | B-Y | 62.58 | 66.90 | -6.46 | 64.51 | -3.57 |
-| path_d | rise | u4 | nor3_1 | B-Y | 360.82 | 363.07 | -0.62 | 367.92 | +1.33 |
-| path_d | rise | u5 | a21oi_1 | A2-Y | 165.36 | 170.80 | -3.19 | 170.41 | -0.23 |
-| path_d | rise | u6 | o21ai_1 | A2-Y | 255.20 | 257.81 | -1.01 | 262.43 | +1.79 |
-| path_d | rise | u7 | inv_1 | A-Y | 101.81 | 95.95 | +6.11 | 104.14 | +8.54 |
-| path_d | fall | u1 | inv_4 | A-Y | 108.34 | 106.59 | +1.64 | 109.75 | +2.97 |
-| path_d | fall | u2 | nand2_2 | A-Y | 50.24 | 52.69 | -4.65 | 51.93 | -1.45 |
-| path_d | fall | u3 | nand2_2 | B-Y | 92.49 | 103.83 | -10.92 | 94.74 | -8.76 |
-| path_d | fall | u4 | nor3_1 | B-Y | 53.25 | 53.27 | -0.04 | 54.75 | +2.78 |
-| path_d | fall | u5 | a21oi_1 | A2-Y | 265.60 | 271.41 | -2.14 | 273.83 | +0.89 |
-| path_d | fall | u6 | o21ai_1 | A2-Y | 123.40 | 118.27 | +4.34 | 128.48 | +8.63 |
-| path_d | fall | u7 | inv_1 | A-Y | 97.14 | 109.98 | -11.67 | 98.37 | -10.55 |
-| short_inv_1_fo4 | rise | u1 | inv_1 | A-Y | 62.39 | 60.93 | +2.40 | 63.27 | +3.84 |
-| short_inv_1_fo4 | rise | u2 | inv_1 | A-Y | 197.09 | 176.27 | +11.81 | 207.73 | +17.85 |
-| short_inv_1_fo4 | fall | u1 | inv_1 | A-Y | 128.08 | 126.00 | +1.65 | 130.69 | +3.73 |
-| short_inv_1_fo4 | fall | u2 | inv_1 | A-Y | 75.52 | 75.99 | -0.62 | 79.54 | +4.67 |
-| short_inv_1_inv4 | rise | u1 | inv_1 | A-Y | 62.39 | 60.93 | +2.40 | 63.27 | +3.84 |
-| short_inv_1_inv4 | rise | u2 | inv_1 | A-Y | 197.09 | 181.00 | +8.89 | 207.73 | +14.77 |
-| short_inv_1_inv4 | fall | u1 | inv_1 | A-Y | 128.08 | 126.00 | +1.65 | 130.69 | +3.73 |
-| short_inv_1_inv4 | fall | u2 | inv_1 | A-Y | 75.52 | 76.37 | -1.12 | 79.54 | +4.15 |
-| short_inv_1_mixed | rise | u1 | inv_1 | A-Y | 62.39 | 60.99 | +2.29 | 63.27 | +3.73 |
-| short_inv_1_mixed | rise | u2 | inv_1 | A-Y | 302.30 | 280.85 | +7.64 | 315.63 | +12.38 |
-| short_inv_1_mixed | fall | u1 | inv_1 | A-Y | 128.08 | 126.27 | +1.43 | 130.69 | +3.50 |
-| short_inv_1_mixed | fall | u2 | inv_1 | A-Y | 98.54 | 99.64 | -1.11 | 103.16 | +3.53 |
-| short_nor3_1_fo4 | rise | u1 | inv_1 | A-Y | 61.70 | 60.89 | +1.33 | 63.27 | +3.90 |
-| short_nor3_1_fo4 | rise | u2 | nor3_1 | C-Y | 725.16 | 672.48 | +7.83 | 763.57 | +13.55 |
-| short_nor3_1_fo4 | fall | u1 | inv_1 | A-Y | 126.31 | 125.69 | +0.49 | 130.69 | +3.98 |
-| short_nor3_1_fo4 | fall | u2 | nor3_1 | C-Y | 77.23 | 79.53 | -2.90 | 82.44 | +3.65 |
-| short_nor3_1_inv4 | rise | u1 | inv_1 | A-Y | 61.70 | 60.89 | +1.32 | 63.27 | +3.90 |
-| short_nor3_1_inv4 | rise | u2 | nor3_1 | C-Y | 725.16 | 682.84 | +6.20 | 763.57 | +11.82 |
-| short_nor3_1_inv4 | fall | u1 | inv_1 | A-Y | 126.31 | 125.69 | +0.49 | 130.69 | +3.98 |
-| short_nor3_1_inv4 | fall | u2 | nor3_1 | C-Y | 77.23 | 79.90 | -3.34 | 82.44 | +3.18 |
-| short_o21ai_1_fo4 | rise | u1 | inv_1 | A-Y | 60.05 | 59.14 | +1.55 | 60.99 | +3.14 |
-| short_o21ai_1_fo4 | rise | u2 | o21ai_1 | B1-Y | 290.75 | 262.93 | +10.58 | 306.32 | +16.50 |
-| short_o21ai_1_fo4 | fall | u1 | inv_1 | A-Y | 122.09 | 119.07 | +2.53 | 124.50 | +4.56 |
-| short_o21ai_1_fo4 | fall | u2 | o21ai_1 | B1-Y | 109.42 | 105.95 | +3.27 | 115.00 | +8.54 |
-| short_o21ai_1_inv4 | rise | u1 | inv_1 | A-Y | 60.05 | 59.14 | +1.55 | 60.99 | +3.14 |
-| short_o21ai_1_inv4 | rise | u2 | o21ai_1 | B1-Y | 290.75 | 269.28 | +7.97 | 306.32 | +13.76 |
-| short_o21ai_1_inv4 | fall | u1 | inv_1 | A-Y | 122.09 | 119.07 | +2.53 | 124.50 | +4.56 |
-| short_o21ai_1_inv4 | fall | u2 | o21ai_1 | B1-Y | 109.42 | 106.47 | +2.77 | 115.00 | +8.01 |
+| fo4_inv_1_12 | rise | u1 | inv_1 | A-Y | 96.63 | 96.95 | -0.33 | 105.31 | +8.62 |
+| fo4_inv_1_12 | rise | u2 | inv_1 | A-Y | 214.87 | 214.46 | +0.19 | 247.87 | +15.58 |
+| fo4_inv_1_12 | rise | u3 | inv_1 | A-Y | 143.76 | 183.30 | -21.57 | 169.79 | -7.37 |
+| fo4_inv_1_12 | rise | u4 | inv_1 | A-Y | 230.25 | 227.05 | +1.41 | 269.01 | +18.48 |
+| fo4_inv_1_12 | rise | u5 | inv_1 | A-Y | 144.01 | 183.32 | -21.44 | 169.95 | -7.29 |
+| fo4_inv_1_12 | rise | u6 | inv_1 | A-Y | 230.33 | 227.06 | +1.44 | 269.07 | +18.50 |
+| fo4_inv_1_12 | rise | u7 | inv_1 | A-Y | 144.01 | 183.32 | -21.44 | 169.95 | -7.29 |
+| fo4_inv_1_12 | rise | u8 | inv_1 | A-Y | 230.33 | 227.06 | +1.44 | 269.07 | +18.50 |
+| fo4_inv_1_12 | rise | u9 | inv_1 | A-Y | 144.01 | 183.32 | -21.45 | 169.95 | -7.30 |
+| fo4_inv_1_12 | rise | u10 | inv_1 | A-Y | 230.33 | 227.06 | +1.44 | 269.07 | +18.50 |
+| fo4_inv_1_12 | rise | u11 | inv_1 | A-Y | 144.01 | 183.32 | -21.44 | 169.95 | -7.29 |
+| fo4_inv_1_12 | rise | u12 | inv_1 | A-Y | 230.33 | 223.35 | +3.12 | 269.07 | +20.47 |
+| fo4_inv_1_12 | fall | u1 | inv_1 | A-Y | 256.75 | 252.88 | +1.53 | 282.28 | +11.63 |
+| fo4_inv_1_12 | fall | u2 | inv_1 | A-Y | 144.67 | 182.62 | -20.78 | 170.29 | -6.75 |
+| fo4_inv_1_12 | fall | u3 | inv_1 | A-Y | 230.55 | 226.94 | +1.59 | 269.18 | +18.61 |
+| fo4_inv_1_12 | fall | u4 | inv_1 | A-Y | 144.01 | 183.32 | -21.44 | 169.95 | -7.29 |
+| fo4_inv_1_12 | fall | u5 | inv_1 | A-Y | 230.33 | 227.06 | +1.44 | 269.07 | +18.50 |
+| fo4_inv_1_12 | fall | u6 | inv_1 | A-Y | 144.01 | 183.32 | -21.44 | 169.95 | -7.29 |
+| fo4_inv_1_12 | fall | u7 | inv_1 | A-Y | 230.33 | 227.06 | +1.44 | 269.07 | +18.50 |
+| fo4_inv_1_12 | fall | u8 | inv_1 | A-Y | 144.01 | 183.32 | -21.44 | 169.95 | -7.29 |
+| fo4_inv_1_12 | fall | u9 | inv_1 | A-Y | 230.33 | 227.06 | +1.44 | 269.07 | +18.50 |
+| fo4_inv_1_12 | fall | u10 | inv_1 | A-Y | 144.01 | 183.32 | -21.44 | 169.95 | -7.29 |
+| fo4_inv_1_12 | fall | u11 | inv_1 | A-Y | 230.33 | 227.06 | +1.44 | 269.07 | +18.50 |
+| fo4_inv_1_12 | fall | u12 | inv_1 | A-Y | 144.01 | 182.85 | -21.24 | 169.95 | -7.05 |
+| fo4_inv_1_24 | rise | u1 | inv_1 | A-Y | 96.63 | 96.95 | -0.33 | 105.31 | +8.62 |
+| fo4_inv_1_24 | rise | u2 | inv_1 | A-Y | 214.87 | 214.46 | +0.19 | 247.87 | +15.58 |
+| fo4_inv_1_24 | rise | u3 | inv_1 | A-Y | 143.76 | 183.30 | -21.57 | 169.79 | -7.37 |
+| fo4_inv_1_24 | rise | u4 | inv_1 | A-Y | 230.25 | 227.05 | +1.41 | 269.01 | +18.48 |
+| fo4_inv_1_24 | rise | u5 | inv_1 | A-Y | 144.01 | 183.32 | -21.44 | 169.95 | -7.29 |
+| fo4_inv_1_24 | rise | u6 | inv_1 | A-Y | 230.33 | 227.06 | +1.44 | 269.07 | +18.50 |
+| fo4_inv_1_24 | rise | u7 | inv_1 | A-Y | 144.01 | 183.32 | -21.44 | 169.95 | -7.29 |
+| fo4_inv_1_24 | rise | u8 | inv_1 | A-Y | 230.33 | 227.06 | +1.44 | 269.07 | +18.50 |
+| fo4_inv_1_24 | rise | u9 | inv_1 | A-Y | 144.01 | 183.32 | -21.45 | 169.95 | -7.30 |
+| fo4_inv_1_24 | rise | u10 | inv_1 | A-Y | 230.33 | 227.06 | +1.44 | 269.07 | +18.50 |
+| fo4_inv_1_24 | rise | u11 | inv_1 | A-Y | 144.01 | 183.32 | -21.44 | 169.95 | -7.29 |
+| fo4_inv_1_24 | rise | u12 | inv_1 | A-Y | 230.33 | 227.06 | +1.44 | 269.07 | +18.50 |
+| fo4_inv_1_24 | rise | u13 | inv_1 | A-Y | 144.01 | 183.32 | -21.44 | 169.95 | -7.29 |
+| fo4_inv_1_24 | rise | u14 | inv_1 | A-Y | 230.33 | 227.06 | +1.44 | 269.07 | +18.50 |
+| fo4_inv_1_24 | rise | u15 | inv_1 | A-Y | 144.01 | 183.32 | -21.44 | 169.95 | -7.29 |
+| fo4_inv_1_24 | rise | u16 | inv_1 | A-Y | 230.33 | 227.06 | +1.44 | 269.07 | +18.50 |
+| fo4_inv_1_24 | rise | u17 | inv_1 | A-Y | 144.01 | 183.32 | -21.44 | 169.95 | -7.29 |
+| fo4_inv_1_24 | rise | u18 | inv_1 | A-Y | 230.33 | 227.06 | +1.44 | 269.07 | +18.50 |
+| fo4_inv_1_24 | rise | u19 | inv_1 | A-Y | 144.01 | 183.32 | -21.44 | 169.95 | -7.29 |
+| fo4_inv_1_24 | rise | u20 | inv_1 | A-Y | 230.33 | 227.06 | +1.44 | 269.07 | +18.50 |
+| fo4_inv_1_24 | rise | u21 | inv_1 | A-Y | 144.01 | 183.32 | -21.44 | 169.95 | -7.29 |
+| fo4_inv_1_24 | rise | u22 | inv_1 | A-Y | 230.33 | 227.06 | +1.44 | 269.07 | +18.50 |
+| fo4_inv_1_24 | rise | u23 | inv_1 | A-Y | 144.01 | 183.32 | -21.44 | 169.95 | -7.29 |
+| fo4_inv_1_24 | rise | u24 | inv_1 | A-Y | 230.33 | 223.35 | +3.12 | 269.07 | +20.47 |
+| fo4_inv_1_24 | fall | u1 | inv_1 | A-Y | 256.75 | 252.88 | +1.53 | 282.28 | +11.63 |
+| fo4_inv_1_24 | fall | u2 | inv_1 | A-Y | 144.67 | 182.62 | -20.78 | 170.29 | -6.75 |
+| fo4_inv_1_24 | fall | u3 | inv_1 | A-Y | 230.55 | 226.94 | +1.59 | 269.18 | +18.61 |
+| fo4_inv_1_24 | fall | u4 | inv_1 | A-Y | 144.01 | 183.32 | -21.44 | 169.95 | -7.29 |
+| fo4_inv_1_24 | fall | u5 | inv_1 | A-Y | 230.33 | 227.06 | +1.44 | 269.07 | +18.50 |
+| fo4_inv_1_24 | fall | u6 | inv_1 | A-Y | 144.01 | 183.32 | -21.44 | 169.95 | -7.29 |
+| fo4_inv_1_24 | fall | u7 | inv_1 | A-Y | 230.33 | 227.06 | +1.44 | 269.07 | +18.50 |
+| fo4_inv_1_24 | fall | u8 | inv_1 | A-Y | 144.01 | 183.32 | -21.44 | 169.95 | -7.29 |
+| fo4_inv_1_24 | fall | u9 | inv_1 | A-Y | 230.33 | 227.06 | +1.44 | 269.07 | +18.50 |
+| fo4_inv_1_24 | fall | u10 | inv_1 | A-Y | 144.01 | 183.32 | -21.44 | 169.95 | -7.29 |
+| fo4_inv_1_24 | fall | u11 | inv_1 | A-Y | 230.33 | 227.06 | +1.44 | 269.07 | +18.50 |
+| fo4_inv_1_24 | fall | u12 | inv_1 | A-Y | 144.01 | 183.32 | -21.45 | 169.95 | -7.30 |
+| fo4_inv_1_24 | fall | u13 | inv_1 | A-Y | 230.33 | 227.06 | +1.44 | 269.07 | +18.50 |
+| fo4_inv_1_24 | fall | u14 | inv_1 | A-Y | 144.01 | 183.32 | -21.44 | 169.95 | -7.29 |
+| fo4_inv_1_24 | fall | u15 | inv_1 | A-Y | 230.33 | 227.06 | +1.44 | 269.07 | +18.50 |
+| fo4_inv_1_24 | fall | u16 | inv_1 | A-Y | 144.01 | 183.32 | -21.44 | 169.95 | -7.29 |
+| fo4_inv_1_24 | fall | u17 | inv_1 | A-Y | 230.33 | 227.06 | +1.44 | 269.07 | +18.50 |
+| fo4_inv_1_24 | fall | u18 | inv_1 | A-Y | 144.01 | 183.32 | -21.44 | 169.95 | -7.29 |
+| fo4_inv_1_24 | fall | u19 | inv_1 | A-Y | 230.33 | 227.06 | +1.44 | 269.07 | +18.50 |
+| fo4_inv_1_24 | fall | u20 | inv_1 | A-Y | 144.01 | 183.32 | -21.44 | 169.95 | -7.29 |
+| fo4_inv_1_24 | fall | u21 | inv_1 | A-Y | 230.33 | 227.06 | +1.44 | 269.07 | +18.50 |
+| fo4_inv_1_24 | fall | u22 | inv_1 | A-Y | 144.01 | 183.32 | -21.44 | 169.95 | -7.29 |
+| fo4_inv_1_24 | fall | u23 | inv_1 | A-Y | 230.33 | 227.06 | +1.44 | 269.07 | +18.50 |
+| fo4_inv_1_24 | fall | u24 | inv_1 | A-Y | 144.01 | 182.84 | -21.24 | 169.95 | -7.05 |
+| path_a | rise | u1 | inv_1 | A-Y | 76.51 | 77.14 | -0.81 | 81.94 | +6.23 |
+| path_a | rise | u2 | nand2_2 | A-Y | 137.34 | 137.50 | -0.12 | 154.29 | +12.21 |
+| path_a | rise | u3 | inv_4 | A-Y | 147.01 | 147.35 | -0.23 | 157.05 | +6.59 |
+| path_a | rise | u4 | nor3_1 | A-Y | 731.80 | 725.95 | +0.81 | 734.55 | +1.18 |
+| path_a | fall | u1 | inv_1 | A-Y | 187.42 | 189.61 | -1.15 | 200.10 | +5.53 |
+| path_a | fall | u2 | nand2_2 | A-Y | 104.99 | 100.64 | +4.32 | 119.83 | +19.07 |
+| path_a | fall | u3 | inv_4 | A-Y | 370.73 | 373.18 | -0.66 | 380.66 | +2.01 |
+| path_a | fall | u4 | nor3_1 | A-Y | 232.85 | 231.29 | +0.67 | 233.35 | +0.89 |
+| path_b | rise | u1 | nand2_2 | B-Y | 76.50 | 76.66 | -0.21 | 78.31 | +2.15 |
+| path_b | rise | u2 | a21oi_1 | A1-Y | 222.86 | 227.13 | -1.88 | 232.10 | +2.19 |
+| path_b | rise | u3 | o21ai_1 | A1-Y | 122.07 | 122.39 | -0.26 | 130.41 | +6.55 |
+| path_b | rise | u4 | inv_1 | A-Y | 97.50 | 99.81 | -2.31 | 108.20 | +8.41 |
+| path_b | rise | u5 | nor3_1 | C-Y | 75.73 | 77.84 | -2.71 | 80.40 | +3.29 |
+| path_b | fall | u1 | nand2_2 | B-Y | 162.21 | 162.23 | -0.01 | 164.56 | +1.43 |
+| path_b | fall | u2 | a21oi_1 | A1-Y | 74.54 | 66.50 | +12.09 | 78.63 | +18.24 |
+| path_b | fall | u3 | o21ai_1 | A1-Y | 278.02 | 281.57 | -1.26 | 295.64 | +5.00 |
+| path_b | fall | u4 | inv_1 | A-Y | 96.73 | 89.67 | +7.88 | 107.67 | +20.08 |
+| path_b | fall | u5 | nor3_1 | C-Y | 589.44 | 585.48 | +0.68 | 592.25 | +1.16 |
+| path_c | rise | u1 | inv_1 | A-Y | 87.27 | 87.32 | -0.06 | 94.04 | +7.70 |
+| path_c | rise | u2 | inv_1 | A-Y | 96.70 | 96.04 | +0.69 | 108.32 | +12.79 |
+| path_c | rise | u3 | o21ai_1 | B1-Y | 66.56 | 67.29 | -1.09 | 74.06 | +10.06 |
+| path_c | rise | u4 | a21oi_1 | B1-Y | 484.15 | 495.90 | -2.37 | 546.51 | +10.21 |
+| path_c | rise | u5 | inv_4 | A-Y | 161.57 | 173.45 | -6.85 | 183.82 | +5.98 |
+| path_c | rise | u6 | nand2_2 | A-Y | 204.94 | 213.61 | -4.06 | 214.54 | +0.44 |
+| path_c | fall | u1 | inv_1 | A-Y | 222.19 | 218.52 | +1.68 | 241.39 | +10.47 |
+| path_c | fall | u2 | inv_1 | A-Y | 82.52 | 103.22 | -20.05 | 94.37 | -8.57 |
+| path_c | fall | u3 | o21ai_1 | B1-Y | 125.73 | 126.73 | -0.79 | 139.59 | +10.15 |
+| path_c | fall | u4 | a21oi_1 | B1-Y | 103.29 | 108.88 | -5.13 | 118.36 | +8.71 |
+| path_c | fall | u5 | inv_4 | A-Y | 97.61 | 110.89 | -11.98 | 109.96 | -0.84 |
+| path_c | fall | u6 | nand2_2 | A-Y | 87.38 | 89.74 | -2.63 | 90.68 | +1.04 |
+| path_c_pairs_1 | rise | u1 | inv_1 | A-Y | 87.27 | 87.32 | -0.06 | 94.04 | +7.70 |
+| path_c_pairs_1 | rise | u2 | inv_1 | A-Y | 96.70 | 96.04 | +0.69 | 108.32 | +12.79 |
+| path_c_pairs_1 | rise | u3 | o21ai_1 | B1-Y | 66.56 | 67.29 | -1.09 | 74.06 | +10.06 |
+| path_c_pairs_1 | rise | u4 | a21oi_1 | B1-Y | 484.15 | 491.21 | -1.44 | 546.51 | +11.26 |
+| path_c_pairs_1 | rise | u5 | inv_4 | A-Y | 148.03 | 165.23 | -10.41 | 165.91 | +0.41 |
+| path_c_pairs_1 | rise | a1 | a21oi_1 | B1-Y | 500.22 | 519.14 | -3.65 | 566.64 | +9.15 |
+| path_c_pairs_1 | rise | b1 | inv_4 | A-Y | 161.58 | 172.98 | -6.59 | 183.82 | +6.27 |
+| path_c_pairs_1 | rise | u6 | nand2_2 | A-Y | 204.94 | 213.49 | -4.00 | 214.54 | +0.49 |
+| path_c_pairs_1 | fall | u1 | inv_1 | A-Y | 222.19 | 218.52 | +1.68 | 241.39 | +10.47 |
+| path_c_pairs_1 | fall | u2 | inv_1 | A-Y | 82.52 | 103.22 | -20.05 | 94.37 | -8.57 |
+| path_c_pairs_1 | fall | u3 | o21ai_1 | B1-Y | 125.73 | 126.73 | -0.79 | 139.59 | +10.15 |
+| path_c_pairs_1 | fall | u4 | a21oi_1 | B1-Y | 103.29 | 108.57 | -4.87 | 118.36 | +9.01 |
+| path_c_pairs_1 | fall | u5 | inv_4 | A-Y | 87.20 | 100.17 | -12.95 | 97.58 | -2.58 |
+| path_c_pairs_1 | fall | a1 | a21oi_1 | B1-Y | 60.12 | 63.58 | -5.44 | 69.41 | +9.17 |
+| path_c_pairs_1 | fall | b1 | inv_4 | A-Y | 86.52 | 93.64 | -7.60 | 97.74 | +4.38 |
+| path_c_pairs_1 | fall | u6 | nand2_2 | A-Y | 86.25 | 89.13 | -3.23 | 89.35 | +0.25 |
+| path_c_pairs_2 | rise | u1 | inv_1 | A-Y | 87.27 | 87.32 | -0.06 | 94.04 | +7.70 |
+| path_c_pairs_2 | rise | u2 | inv_1 | A-Y | 96.70 | 96.04 | +0.69 | 108.32 | +12.79 |
+| path_c_pairs_2 | rise | u3 | o21ai_1 | B1-Y | 66.56 | 67.29 | -1.09 | 74.06 | +10.06 |
+| path_c_pairs_2 | rise | u4 | a21oi_1 | B1-Y | 484.15 | 491.21 | -1.44 | 546.51 | +11.26 |
+| path_c_pairs_2 | rise | u5 | inv_4 | A-Y | 148.03 | 165.23 | -10.41 | 165.91 | +0.41 |
+| path_c_pairs_2 | rise | a1 | a21oi_1 | B1-Y | 500.22 | 514.48 | -2.77 | 566.64 | +10.14 |
+| path_c_pairs_2 | rise | b1 | inv_4 | A-Y | 148.03 | 164.81 | -10.18 | 165.91 | +0.67 |
+| path_c_pairs_2 | rise | a2 | a21oi_1 | B1-Y | 500.22 | 519.05 | -3.63 | 566.64 | +9.17 |
+| path_c_pairs_2 | rise | b2 | inv_4 | A-Y | 161.58 | 172.97 | -6.59 | 183.82 | +6.27 |
+| path_c_pairs_2 | rise | u6 | nand2_2 | A-Y | 204.94 | 213.49 | -4.00 | 214.54 | +0.49 |
+| path_c_pairs_2 | fall | u1 | inv_1 | A-Y | 222.19 | 218.52 | +1.68 | 241.39 | +10.47 |
+| path_c_pairs_2 | fall | u2 | inv_1 | A-Y | 82.52 | 103.22 | -20.05 | 94.37 | -8.57 |
+| path_c_pairs_2 | fall | u3 | o21ai_1 | B1-Y | 125.73 | 126.73 | -0.79 | 139.59 | +10.15 |
+| path_c_pairs_2 | fall | u4 | a21oi_1 | B1-Y | 103.29 | 108.57 | -4.87 | 118.36 | +9.01 |
+| path_c_pairs_2 | fall | u5 | inv_4 | A-Y | 87.20 | 100.17 | -12.95 | 97.58 | -2.58 |
+| path_c_pairs_2 | fall | a1 | a21oi_1 | B1-Y | 60.12 | 63.34 | -5.08 | 69.41 | +9.58 |
+| path_c_pairs_2 | fall | b1 | inv_4 | A-Y | 76.50 | 83.14 | -7.98 | 85.89 | +3.31 |
+| path_c_pairs_2 | fall | a2 | a21oi_1 | B1-Y | 58.91 | 62.64 | -5.95 | 67.99 | +8.54 |
+| path_c_pairs_2 | fall | b2 | inv_4 | A-Y | 86.35 | 93.59 | -7.73 | 97.58 | +4.27 |
+| path_c_pairs_2 | fall | u6 | nand2_2 | A-Y | 86.23 | 89.13 | -3.25 | 89.33 | +0.23 |
+| path_c_pairs_6 | rise | u1 | inv_1 | A-Y | 87.27 | 87.32 | -0.06 | 94.04 | +7.70 |
+| path_c_pairs_6 | rise | u2 | inv_1 | A-Y | 96.70 | 96.04 | +0.69 | 108.32 | +12.79 |
+| path_c_pairs_6 | rise | u3 | o21ai_1 | B1-Y | 66.56 | 67.29 | -1.09 | 74.06 | +10.06 |
+| path_c_pairs_6 | rise | u4 | a21oi_1 | B1-Y | 484.15 | 491.21 | -1.44 | 546.51 | +11.26 |
+| path_c_pairs_6 | rise | u5 | inv_4 | A-Y | 148.03 | 165.23 | -10.41 | 165.91 | +0.41 |
+| path_c_pairs_6 | rise | a1 | a21oi_1 | B1-Y | 500.22 | 514.48 | -2.77 | 566.64 | +10.14 |
+| path_c_pairs_6 | rise | b1 | inv_4 | A-Y | 148.03 | 164.81 | -10.18 | 165.91 | +0.67 |
+| path_c_pairs_6 | rise | a2 | a21oi_1 | B1-Y | 500.22 | 514.38 | -2.75 | 566.64 | +10.16 |
+| path_c_pairs_6 | rise | b2 | inv_4 | A-Y | 148.03 | 164.81 | -10.18 | 165.91 | +0.67 |
+| path_c_pairs_6 | rise | a3 | a21oi_1 | B1-Y | 500.22 | 514.38 | -2.75 | 566.64 | +10.16 |
+| path_c_pairs_6 | rise | b3 | inv_4 | A-Y | 148.03 | 164.81 | -10.18 | 165.91 | +0.67 |
+| path_c_pairs_6 | rise | a4 | a21oi_1 | B1-Y | 500.22 | 514.38 | -2.75 | 566.64 | +10.16 |
+| path_c_pairs_6 | rise | b4 | inv_4 | A-Y | 148.03 | 164.81 | -10.18 | 165.91 | +0.67 |
+| path_c_pairs_6 | rise | a5 | a21oi_1 | B1-Y | 500.22 | 514.38 | -2.75 | 566.64 | +10.16 |
+| path_c_pairs_6 | rise | b5 | inv_4 | A-Y | 148.03 | 164.81 | -10.18 | 165.91 | +0.67 |
+| path_c_pairs_6 | rise | a6 | a21oi_1 | B1-Y | 500.22 | 519.05 | -3.63 | 566.64 | +9.17 |
+| path_c_pairs_6 | rise | b6 | inv_4 | A-Y | 161.58 | 172.97 | -6.59 | 183.82 | +6.27 |
+| path_c_pairs_6 | rise | u6 | nand2_2 | A-Y | 204.94 | 213.49 | -4.00 | 214.54 | +0.49 |
+| path_c_pairs_6 | fall | u1 | inv_1 | A-Y | 222.19 | 218.52 | +1.68 | 241.39 | +10.47 |
+| path_c_pairs_6 | fall | u2 | inv_1 | A-Y | 82.52 | 103.22 | -20.05 | 94.37 | -8.57 |
+| path_c_pairs_6 | fall | u3 | o21ai_1 | B1-Y | 125.73 | 126.73 | -0.79 | 139.59 | +10.15 |
+| path_c_pairs_6 | fall | u4 | a21oi_1 | B1-Y | 103.29 | 108.57 | -4.87 | 118.36 | +9.01 |
+| path_c_pairs_6 | fall | u5 | inv_4 | A-Y | 87.20 | 100.17 | -12.95 | 97.58 | -2.58 |
+| path_c_pairs_6 | fall | a1 | a21oi_1 | B1-Y | 60.12 | 63.34 | -5.08 | 69.41 | +9.58 |
+| path_c_pairs_6 | fall | b1 | inv_4 | A-Y | 76.50 | 83.14 | -7.98 | 85.89 | +3.31 |
+| path_c_pairs_6 | fall | a2 | a21oi_1 | B1-Y | 58.91 | 62.40 | -5.59 | 67.99 | +8.96 |
+| path_c_pairs_6 | fall | b2 | inv_4 | A-Y | 76.33 | 83.09 | -8.13 | 85.74 | +3.20 |
+| path_c_pairs_6 | fall | a3 | a21oi_1 | B1-Y | 58.89 | 62.40 | -5.62 | 67.97 | +8.93 |
+| path_c_pairs_6 | fall | b3 | inv_4 | A-Y | 76.33 | 83.09 | -8.13 | 85.73 | +3.18 |
+| path_c_pairs_6 | fall | a4 | a21oi_1 | B1-Y | 58.89 | 62.40 | -5.62 | 67.97 | +8.93 |
+| path_c_pairs_6 | fall | b4 | inv_4 | A-Y | 76.33 | 83.09 | -8.13 | 85.73 | +3.18 |
+| path_c_pairs_6 | fall | a5 | a21oi_1 | B1-Y | 58.89 | 62.40 | -5.62 | 67.97 | +8.93 |
+| path_c_pairs_6 | fall | b5 | inv_4 | A-Y | 76.33 | 83.08 | -8.13 | 85.73 | +3.18 |
+| path_c_pairs_6 | fall | a6 | a21oi_1 | B1-Y | 58.89 | 62.64 | -5.98 | 67.97 | +8.51 |
+| path_c_pairs_6 | fall | b6 | inv_4 | A-Y | 86.35 | 93.59 | -7.73 | 97.58 | +4.27 |
+| path_c_pairs_6 | fall | u6 | nand2_2 | A-Y | 86.23 | 89.13 | -3.25 | 89.33 | +0.23 |
+| path_d | rise | u1 | inv_4 | A-Y | 56.05 | 56.15 | -0.18 | 58.17 | +3.60 |
+| path_d | rise | u2 | nand2_2 | A-Y | 88.28 | 86.05 | +2.59 | 94.51 | +9.83 |
+| path_d | rise | u3 | nand2_2 | B-Y | 64.17 | 66.99 | -4.20 | 68.74 | +2.62 |
+| path_d | rise | u4 | nor3_1 | B-Y | 359.61 | 363.07 | -0.95 | 374.37 | +3.11 |
+| path_d | rise | u5 | a21oi_1 | A2-Y | 170.21 | 170.80 | -0.34 | 180.27 | +5.55 |
+| path_d | rise | u6 | o21ai_1 | A2-Y | 258.18 | 257.81 | +0.14 | 276.84 | +7.38 |
+| path_d | rise | u7 | inv_1 | A-Y | 103.67 | 95.95 | +8.05 | 110.21 | +14.87 |
+| path_d | fall | u1 | inv_4 | A-Y | 129.00 | 129.31 | -0.24 | 132.87 | +2.75 |
+| path_d | fall | u2 | nand2_2 | A-Y | 57.63 | 55.23 | +4.35 | 62.46 | +13.10 |
+| path_d | fall | u3 | nand2_2 | B-Y | 101.73 | 103.98 | -2.16 | 107.06 | +2.96 |
+| path_d | fall | u4 | nor3_1 | B-Y | 57.59 | 53.27 | +8.11 | 60.68 | +13.91 |
+| path_d | fall | u5 | a21oi_1 | A2-Y | 272.06 | 271.41 | +0.24 | 284.41 | +4.79 |
+| path_d | fall | u6 | o21ai_1 | A2-Y | 125.72 | 118.27 | +6.30 | 135.86 | +14.87 |
+| path_d | fall | u7 | inv_1 | A-Y | 108.52 | 109.98 | -1.33 | 113.22 | +2.95 |
+| short_inv_1_fo4 | rise | u1 | inv_1 | A-Y | 63.99 | 64.63 | -0.98 | 67.33 | +4.18 |
+| short_inv_1_fo4 | rise | u2 | inv_1 | A-Y | 189.97 | 179.16 | +6.03 | 217.77 | +21.55 |
+| short_inv_1_fo4 | fall | u1 | inv_1 | A-Y | 149.47 | 151.71 | -1.47 | 156.68 | +3.28 |
+| short_inv_1_fo4 | fall | u2 | inv_1 | A-Y | 81.24 | 78.00 | +4.16 | 93.84 | +20.31 |
+| short_inv_1_inv4 | rise | u1 | inv_1 | A-Y | 63.99 | 64.63 | -0.99 | 67.33 | +4.18 |
+| short_inv_1_inv4 | rise | u2 | inv_1 | A-Y | 189.97 | 183.89 | +3.30 | 217.77 | +18.42 |
+| short_inv_1_inv4 | fall | u1 | inv_1 | A-Y | 149.47 | 151.71 | -1.47 | 156.68 | +3.28 |
+| short_inv_1_inv4 | fall | u2 | inv_1 | A-Y | 81.24 | 78.38 | +3.65 | 93.84 | +19.72 |
+| short_inv_1_mixed | rise | u1 | inv_1 | A-Y | 63.99 | 64.70 | -1.09 | 67.33 | +4.07 |
+| short_inv_1_mixed | rise | u2 | inv_1 | A-Y | 292.40 | 283.74 | +3.05 | 325.67 | +14.78 |
+| short_inv_1_mixed | fall | u1 | inv_1 | A-Y | 149.47 | 152.00 | -1.66 | 156.68 | +3.08 |
+| short_inv_1_mixed | fall | u2 | inv_1 | A-Y | 105.43 | 101.72 | +3.64 | 119.36 | +17.34 |
+| short_nor3_1_fo4 | rise | u1 | inv_1 | A-Y | 64.06 | 64.59 | -0.81 | 67.33 | +4.25 |
+| short_nor3_1_fo4 | rise | u2 | nor3_1 | C-Y | 674.79 | 674.05 | +0.11 | 770.43 | +14.30 |
+| short_nor3_1_fo4 | fall | u1 | inv_1 | A-Y | 149.71 | 151.40 | -1.12 | 156.68 | +3.49 |
+| short_nor3_1_fo4 | fall | u2 | nor3_1 | C-Y | 84.73 | 81.66 | +3.76 | 97.19 | +19.02 |
+| short_nor3_1_inv4 | rise | u1 | inv_1 | A-Y | 64.06 | 64.59 | -0.82 | 67.33 | +4.25 |
+| short_nor3_1_inv4 | rise | u2 | nor3_1 | C-Y | 674.79 | 684.41 | -1.41 | 770.43 | +12.57 |
+| short_nor3_1_inv4 | fall | u1 | inv_1 | A-Y | 149.71 | 151.40 | -1.12 | 156.68 | +3.49 |
+| short_nor3_1_inv4 | fall | u2 | nor3_1 | C-Y | 84.73 | 82.02 | +3.30 | 97.19 | +18.49 |
+| short_o21ai_1_fo4 | rise | u1 | inv_1 | A-Y | 62.18 | 62.64 | -0.73 | 64.80 | +3.45 |
+| short_o21ai_1_fo4 | rise | u2 | o21ai_1 | B1-Y | 275.72 | 265.29 | +3.93 | 315.14 | +18.79 |
+| short_o21ai_1_fo4 | fall | u1 | inv_1 | A-Y | 143.14 | 143.93 | -0.55 | 149.83 | +4.10 |
+| short_o21ai_1_fo4 | fall | u2 | o21ai_1 | B1-Y | 112.55 | 108.33 | +3.90 | 129.47 | +19.52 |
+| short_o21ai_1_inv4 | rise | u1 | inv_1 | A-Y | 62.18 | 62.64 | -0.73 | 64.80 | +3.45 |
+| short_o21ai_1_inv4 | rise | u2 | o21ai_1 | B1-Y | 275.72 | 271.64 | +1.50 | 315.14 | +16.01 |
+| short_o21ai_1_inv4 | fall | u1 | inv_1 | A-Y | 143.14 | 143.93 | -0.55 | 149.83 | +4.10 |
+| short_o21ai_1_inv4 | fall | u2 | o21ai_1 | B1-Y | 112.55 | 108.84 | +3.40 | 129.47 | +18.95 |
 
 ## Summary
 
 | figure | value |
 |---|---|
-| paths (chain and input edge) | 22 |
+| paths (chain and input edge) | 32 |
 | paths missing 10% | 0 |
-| paths missing the 3% target | 11 |
-| worst path error, % | 9.39 |
-| worst stage error, % | 27.42 |
-| median stage error, % | 3.10 |
-| worst stage error with the slow swing, % | 24.24 |
-| median stage error with the slow swing, % | 3.94 |
-| worst path error with the slow swing, % | 14.25 |
-| OpenSTA wall time, s (both runs) | 0.4 |
-| ngspice wall time, s (one model load included) | 125.8 |
+| paths missing the 3% target | 13 |
+| worst path error, % | 8.68 |
+| worst stage error, % | 21.57 |
+| median stage error, % | 2.91 |
+| worst stage error with the slow swing, % | 21.55 |
+| median stage error with the slow swing, % | 8.05 |
+| worst path error with the slow swing, % | 16.95 |
+| OpenSTA wall time, s (both runs) | 0.2 |
+| ngspice wall time, s (one model load a deck included) | 138.5 |

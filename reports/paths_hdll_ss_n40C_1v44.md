@@ -1,123 +1,277 @@
 # Timed paths against ngspice: hdll at ss_n40C_1v44
 
-Made by `skreff verify --paths --lib hdll --corner ss_n40C_1v44` on 2026-12-21. OpenSTA (sta/paths.tcl) reads build/lib/hdll/ss_n40C_1v44.lib and the chains of tests/cases/paths; ngspice (decks/path_transient.sp) runs the same chains on the plain netlists, one process for the corner. The input edge has a 20-80% time of 100 ps in both. A path misses when its arrival is more than 10% off ngspice; the design target is 3%. Stage errors are reported, not gated. The written Liberty's rise_capacitance and fall_capacitance are the mean of the charge over the pin's own rising and falling edge (a ramp at the kit's 0.6507 ns index slew, four times the pin's slow-swing capacitance on the cell's output); the last columns are OpenSTA with the slow-swing capacitance on both edges instead, for comparison.
+Made by `skreff verify --paths --lib hdll --corner ss_n40C_1v44` on 2026-12-21. OpenSTA (sta/paths.tcl) reads build/lib/hdll/ss_n40C_1v44.lib and the chains of tests/cases/paths; ngspice (decks/path_transient.sp) runs the same chains on the plain netlists, in decks of at most 40 cells. The input edge is the library's driver waveform with a 20-80% time of 100 ps in both. A path misses when its arrival is more than 10% off ngspice; the design target is 3%. Stage errors are reported, not gated. The written Liberty's rise_capacitance and fall_capacitance are the delay-matched capacitance of each edge; the last columns are OpenSTA with the slow-swing capacitance on both edges instead, for comparison.
 
 ## Paths
 
 | chain | input | stages | OpenSTA ps | ngspice ps | error % | of bound | slow swing, error % |
 |---|---|---|---|---|---|---|---|
-| path_a | rise | 4 | 932.06 | 969.11 | -3.82 | 0.38 | -2.54 |
-| path_a | fall | 4 | 771.77 | 807.45 | -4.42 | 0.44 | -2.19 |
-| path_b | rise | 5 | 546.22 | 586.00 | -6.79 | 0.68 | -3.55 |
-| path_b | fall | 5 | 1000.23 | 1010.18 | -0.98 | 0.10 | +0.67 |
-| path_c | rise | 6 | 1011.65 | 1048.92 | -3.55 | 0.36 | +0.84 |
-| path_c | fall | 6 | 669.69 | 743.76 | -9.96 | 1.00 | -5.61 |
-| path_d | rise | 7 | 997.71 | 1023.19 | -2.49 | 0.25 | +0.47 |
-| path_d | fall | 7 | 726.64 | 766.40 | -5.19 | 0.52 | -1.94 |
-| short_inv_1_fo4 | rise | 2 | 246.62 | 234.57 | +5.13 | 0.51 | +10.07 |
-| short_inv_1_fo4 | fall | 2 | 198.95 | 198.41 | +0.27 | 0.03 | +3.95 |
-| short_inv_1_inv4 | rise | 2 | 246.62 | 238.17 | +3.55 | 0.35 | +8.41 |
-| short_inv_1_inv4 | fall | 2 | 198.95 | 198.94 | +0.00 | 0.00 | +3.67 |
-| short_inv_1_mixed | rise | 2 | 334.40 | 325.85 | +2.62 | 0.26 | +7.61 |
-| short_inv_1_mixed | fall | 2 | 224.51 | 224.56 | -0.02 | 0.00 | +3.83 |
-| short_nor3_1_fo4 | rise | 2 | 690.25 | 672.25 | +2.68 | 0.27 | +8.37 |
-| short_nor3_1_fo4 | fall | 2 | 199.34 | 202.10 | -1.36 | 0.14 | +3.73 |
-| short_nor3_1_inv4 | rise | 2 | 690.25 | 681.42 | +1.30 | 0.13 | +6.91 |
-| short_nor3_1_inv4 | fall | 2 | 199.34 | 202.61 | -1.61 | 0.16 | +3.47 |
-| short_o21ai_1_fo4 | rise | 2 | 359.17 | 345.12 | +4.07 | 0.41 | +9.46 |
-| short_o21ai_1_fo4 | fall | 2 | 237.32 | 229.44 | +3.43 | 0.34 | +7.52 |
-| short_o21ai_1_inv4 | rise | 2 | 359.17 | 350.50 | +2.47 | 0.25 | +7.78 |
-| short_o21ai_1_inv4 | fall | 2 | 237.32 | 230.22 | +3.08 | 0.31 | +7.16 |
+| fo4_inv_1_12 | rise | 12 | 2184.11 | 2301.76 | -5.11 | 0.51 | +8.64 |
+| fo4_inv_1_12 | fall | 12 | 2267.41 | 2402.72 | -5.63 | 0.56 | +7.69 |
+| fo4_inv_1_24 | rise | 24 | 4427.68 | 4685.98 | -5.51 | 0.55 | +8.38 |
+| fo4_inv_1_24 | fall | 24 | 4510.98 | 4786.93 | -5.76 | 0.58 | +7.91 |
+| path_a | rise | 4 | 988.43 | 982.31 | +0.62 | 0.06 | +3.65 |
+| path_a | fall | 4 | 840.46 | 834.18 | +0.75 | 0.08 | +4.88 |
+| path_b | rise | 5 | 591.28 | 594.40 | -0.52 | 0.05 | +4.07 |
+| path_b | fall | 5 | 1051.88 | 1035.71 | +1.56 | 0.16 | +4.59 |
+| path_c | rise | 6 | 1048.12 | 1064.53 | -1.54 | 0.15 | +7.48 |
+| path_c | fall | 6 | 736.54 | 770.60 | -4.42 | 0.44 | +4.00 |
+| path_c_pairs_1 | rise | 8 | 1654.50 | 1685.94 | -1.86 | 0.19 | +7.18 |
+| path_c_pairs_1 | fall | 8 | 875.53 | 921.48 | -4.99 | 0.50 | +4.54 |
+| path_c_pairs_2 | rise | 10 | 2260.89 | 2307.44 | -2.02 | 0.20 | +7.04 |
+| path_c_pairs_2 | fall | 10 | 1014.80 | 1072.25 | -5.36 | 0.54 | +4.98 |
+| path_c_pairs_6 | rise | 18 | 4686.42 | 4793.45 | -2.23 | 0.22 | +6.83 |
+| path_c_pairs_6 | fall | 18 | 1571.89 | 1675.30 | -6.17 | 0.62 | +5.95 |
+| path_d | rise | 7 | 1044.84 | 1029.47 | +1.49 | 0.15 | +5.78 |
+| path_d | fall | 7 | 800.67 | 789.14 | +1.46 | 0.15 | +6.35 |
+| short_inv_1_fo4 | rise | 2 | 252.05 | 243.70 | +3.43 | 0.34 | +13.03 |
+| short_inv_1_fo4 | fall | 2 | 227.82 | 224.14 | +1.64 | 0.16 | +9.87 |
+| short_inv_1_inv4 | rise | 2 | 252.05 | 247.29 | +1.92 | 0.19 | +11.39 |
+| short_inv_1_inv4 | fall | 2 | 227.82 | 224.68 | +1.40 | 0.14 | +9.61 |
+| short_inv_1_mixed | rise | 2 | 341.13 | 334.99 | +1.83 | 0.18 | +9.85 |
+| short_inv_1_mixed | fall | 2 | 253.93 | 250.42 | +1.40 | 0.14 | +9.59 |
+| short_nor3_1_fo4 | rise | 2 | 678.88 | 679.70 | -0.12 | 0.01 | +9.18 |
+| short_nor3_1_fo4 | fall | 2 | 231.53 | 227.98 | +1.56 | 0.16 | +9.60 |
+| short_nor3_1_inv4 | rise | 2 | 678.88 | 688.86 | -1.45 | 0.14 | +7.73 |
+| short_nor3_1_inv4 | fall | 2 | 231.53 | 228.49 | +1.33 | 0.13 | +9.36 |
+| short_o21ai_1_fo4 | rise | 2 | 360.99 | 353.35 | +2.16 | 0.22 | +11.35 |
+| short_o21ai_1_fo4 | fall | 2 | 258.48 | 254.46 | +1.58 | 0.16 | +11.77 |
+| short_o21ai_1_inv4 | rise | 2 | 360.99 | 358.74 | +0.63 | 0.06 | +9.68 |
+| short_o21ai_1_inv4 | fall | 2 | 258.48 | 255.24 | +1.27 | 0.13 | +11.43 |
 
 ## Stages
 
 | chain | input | stage | cell | arc | OpenSTA ps | ngspice ps | error % | slow swing ps | error % |
 |---|---|---|---|---|---|---|---|---|---|
-| path_a | rise | u1 | inv_1 | A-Y | 80.38 | 77.63 | +3.54 | 82.60 | +6.40 |
-| path_a | rise | u2 | nand2_2 | A-Y | 120.84 | 126.94 | -4.81 | 127.23 | +0.23 |
-| path_a | rise | u3 | inv_4 | A-Y | 137.84 | 149.37 | -7.72 | 141.55 | -5.24 |
-| path_a | rise | u4 | nor3_1 | A-Y | 593.00 | 615.16 | -3.60 | 593.16 | -3.58 |
-| path_a | fall | u1 | inv_1 | A-Y | 151.75 | 153.25 | -0.98 | 159.09 | +3.81 |
-| path_a | fall | u2 | nand2_2 | A-Y | 104.35 | 104.14 | +0.20 | 111.80 | +7.36 |
-| path_a | fall | u3 | inv_4 | A-Y | 303.26 | 325.10 | -6.72 | 306.12 | -5.84 |
-| path_a | fall | u4 | nor3_1 | A-Y | 212.41 | 224.96 | -5.58 | 212.73 | -5.44 |
-| path_b | rise | u1 | nand2_2 | B-Y | 79.92 | 79.00 | +1.16 | 80.96 | +2.48 |
-| path_b | rise | u2 | a21oi_1 | A1-Y | 192.49 | 204.34 | -5.80 | 197.72 | -3.24 |
-| path_b | rise | u3 | o21ai_1 | A1-Y | 122.73 | 126.74 | -3.16 | 126.96 | +0.17 |
-| path_b | rise | u4 | inv_1 | A-Y | 81.77 | 95.88 | -14.71 | 87.26 | -8.99 |
-| path_b | rise | u5 | nor3_1 | C-Y | 69.32 | 80.05 | -13.40 | 72.30 | -9.68 |
-| path_b | fall | u1 | nand2_2 | B-Y | 123.39 | 123.96 | -0.46 | 125.19 | +0.99 |
-| path_b | fall | u2 | a21oi_1 | A1-Y | 71.06 | 71.92 | -1.20 | 73.33 | +1.96 |
-| path_b | fall | u3 | o21ai_1 | A1-Y | 239.48 | 249.68 | -4.08 | 246.12 | -1.42 |
-| path_b | fall | u4 | inv_1 | A-Y | 95.88 | 88.29 | +8.60 | 101.10 | +14.51 |
-| path_b | fall | u5 | nor3_1 | C-Y | 470.42 | 476.33 | -1.24 | 471.17 | -1.08 |
-| path_c | rise | u1 | inv_1 | A-Y | 91.33 | 85.93 | +6.29 | 93.55 | +8.87 |
-| path_c | rise | u2 | inv_1 | A-Y | 79.75 | 89.22 | -10.61 | 83.75 | -6.13 |
-| path_c | rise | u3 | o21ai_1 | B1-Y | 68.10 | 73.25 | -7.03 | 71.56 | -2.31 |
-| path_c | rise | u4 | a21oi_1 | B1-Y | 444.03 | 448.76 | -1.05 | 468.14 | +4.32 |
-| path_c | rise | u5 | inv_4 | A-Y | 167.22 | 172.61 | -3.12 | 177.06 | +2.58 |
-| path_c | rise | u6 | nand2_2 | A-Y | 161.22 | 179.16 | -10.01 | 163.70 | -8.63 |
-| path_c | fall | u1 | inv_1 | A-Y | 188.49 | 180.75 | +4.28 | 196.12 | +8.50 |
-| path_c | fall | u2 | inv_1 | A-Y | 85.37 | 100.00 | -14.63 | 90.56 | -9.44 |
-| path_c | fall | u3 | o21ai_1 | B1-Y | 120.92 | 129.27 | -6.46 | 128.01 | -0.97 |
-| path_c | fall | u4 | a21oi_1 | B1-Y | 111.06 | 125.07 | -11.20 | 118.05 | -5.61 |
-| path_c | fall | u5 | inv_4 | A-Y | 78.20 | 112.13 | -30.26 | 82.52 | -26.41 |
-| path_c | fall | u6 | nand2_2 | A-Y | 85.65 | 96.55 | -11.29 | 86.81 | -10.08 |
-| path_d | rise | u1 | inv_4 | A-Y | 59.69 | 58.35 | +2.30 | 60.65 | +3.94 |
-| path_d | rise | u2 | nand2_2 | A-Y | 76.63 | 78.35 | -2.19 | 79.49 | +1.46 |
-| path_d | rise | u3 | nand2_2 | B-Y | 63.84 | 68.46 | -6.74 | 66.21 | -3.28 |
-| path_d | rise | u4 | nor3_1 | B-Y | 313.50 | 325.25 | -3.61 | 321.34 | -1.20 |
-| path_d | rise | u5 | a21oi_1 | A2-Y | 167.92 | 173.01 | -2.94 | 174.13 | +0.64 |
-| path_d | rise | u6 | o21ai_1 | A2-Y | 217.35 | 225.95 | -3.80 | 224.69 | -0.56 |
-| path_d | rise | u7 | inv_1 | A-Y | 98.78 | 93.83 | +5.28 | 101.52 | +8.20 |
-| path_d | fall | u1 | inv_4 | A-Y | 100.97 | 100.72 | +0.25 | 102.85 | +2.12 |
-| path_d | fall | u2 | nand2_2 | A-Y | 53.42 | 56.48 | -5.42 | 55.87 | -1.08 |
-| path_d | fall | u3 | nand2_2 | B-Y | 83.74 | 95.83 | -12.62 | 86.29 | -9.96 |
-| path_d | fall | u4 | nor3_1 | B-Y | 53.66 | 56.11 | -4.36 | 55.40 | -1.26 |
-| path_d | fall | u5 | a21oi_1 | A2-Y | 227.52 | 238.93 | -4.78 | 236.37 | -1.07 |
-| path_d | fall | u6 | o21ai_1 | A2-Y | 121.93 | 118.64 | +2.77 | 128.00 | +7.89 |
-| path_d | fall | u7 | inv_1 | A-Y | 85.40 | 99.69 | -14.33 | 86.79 | -12.94 |
-| short_inv_1_fo4 | rise | u1 | inv_1 | A-Y | 68.49 | 66.45 | +3.07 | 69.56 | +4.68 |
-| short_inv_1_fo4 | rise | u2 | inv_1 | A-Y | 178.14 | 168.13 | +5.96 | 188.63 | +12.19 |
-| short_inv_1_fo4 | fall | u1 | inv_1 | A-Y | 119.17 | 119.49 | -0.26 | 121.76 | +1.90 |
-| short_inv_1_fo4 | fall | u2 | inv_1 | A-Y | 79.78 | 78.92 | +1.08 | 84.48 | +7.04 |
-| short_inv_1_inv4 | rise | u1 | inv_1 | A-Y | 68.49 | 66.45 | +3.07 | 69.56 | +4.68 |
-| short_inv_1_inv4 | rise | u2 | inv_1 | A-Y | 178.14 | 171.72 | +3.74 | 188.63 | +9.85 |
-| short_inv_1_inv4 | fall | u1 | inv_1 | A-Y | 119.17 | 119.49 | -0.26 | 121.76 | +1.90 |
-| short_inv_1_inv4 | fall | u2 | inv_1 | A-Y | 79.78 | 79.46 | +0.41 | 84.48 | +6.32 |
-| short_inv_1_mixed | rise | u1 | inv_1 | A-Y | 68.49 | 66.51 | +2.98 | 69.56 | +4.59 |
-| short_inv_1_mixed | rise | u2 | inv_1 | A-Y | 265.92 | 259.34 | +2.54 | 281.09 | +8.39 |
-| short_inv_1_mixed | fall | u1 | inv_1 | A-Y | 119.17 | 119.86 | -0.58 | 121.76 | +1.59 |
-| short_inv_1_mixed | fall | u2 | inv_1 | A-Y | 105.34 | 104.70 | +0.61 | 111.41 | +6.41 |
-| short_nor3_1_fo4 | rise | u1 | inv_1 | A-Y | 67.75 | 66.38 | +2.07 | 69.56 | +4.79 |
-| short_nor3_1_fo4 | rise | u2 | nor3_1 | C-Y | 622.50 | 605.87 | +2.75 | 658.95 | +8.76 |
-| short_nor3_1_fo4 | fall | u1 | inv_1 | A-Y | 117.40 | 118.87 | -1.24 | 121.76 | +2.43 |
-| short_nor3_1_fo4 | fall | u2 | nor3_1 | C-Y | 81.94 | 83.23 | -1.55 | 87.87 | +5.58 |
-| short_nor3_1_inv4 | rise | u1 | inv_1 | A-Y | 67.75 | 66.38 | +2.07 | 69.56 | +4.79 |
-| short_nor3_1_inv4 | rise | u2 | nor3_1 | C-Y | 622.50 | 615.04 | +1.21 | 658.95 | +7.14 |
-| short_nor3_1_inv4 | fall | u1 | inv_1 | A-Y | 117.40 | 118.87 | -1.23 | 121.76 | +2.43 |
-| short_nor3_1_inv4 | fall | u2 | nor3_1 | C-Y | 81.94 | 83.74 | -2.15 | 87.87 | +4.93 |
-| short_o21ai_1_fo4 | rise | u1 | inv_1 | A-Y | 65.75 | 64.51 | +1.92 | 66.93 | +3.75 |
-| short_o21ai_1_fo4 | rise | u2 | o21ai_1 | B1-Y | 293.42 | 280.61 | +4.57 | 310.84 | +10.77 |
-| short_o21ai_1_fo4 | fall | u1 | inv_1 | A-Y | 113.03 | 112.05 | +0.87 | 115.48 | +3.06 |
-| short_o21ai_1_fo4 | fall | u2 | o21ai_1 | B1-Y | 124.29 | 117.39 | +5.88 | 131.23 | +11.79 |
-| short_o21ai_1_inv4 | rise | u1 | inv_1 | A-Y | 65.75 | 64.51 | +1.92 | 66.93 | +3.75 |
-| short_o21ai_1_inv4 | rise | u2 | o21ai_1 | B1-Y | 293.42 | 285.99 | +2.60 | 310.84 | +8.69 |
-| short_o21ai_1_inv4 | fall | u1 | inv_1 | A-Y | 113.03 | 112.05 | +0.87 | 115.48 | +3.06 |
-| short_o21ai_1_inv4 | fall | u2 | o21ai_1 | B1-Y | 124.29 | 118.17 | +5.18 | 131.23 | +11.05 |
+| fo4_inv_1_12 | rise | u1 | inv_1 | A-Y | 106.69 | 106.98 | -0.27 | 118.37 | +10.65 |
+| fo4_inv_1_12 | rise | u2 | inv_1 | A-Y | 208.15 | 211.43 | -1.55 | 234.31 | +10.82 |
+| fo4_inv_1_12 | rise | u3 | inv_1 | A-Y | 152.16 | 176.03 | -13.56 | 177.64 | +0.91 |
+| fo4_inv_1_12 | rise | u4 | inv_1 | A-Y | 221.40 | 221.32 | +0.04 | 251.41 | +13.60 |
+| fo4_inv_1_12 | rise | u5 | inv_1 | A-Y | 152.44 | 176.04 | -13.41 | 178.14 | +1.19 |
+| fo4_inv_1_12 | rise | u6 | inv_1 | A-Y | 221.49 | 221.33 | +0.07 | 251.56 | +13.66 |
+| fo4_inv_1_12 | rise | u7 | inv_1 | A-Y | 152.44 | 176.04 | -13.41 | 178.15 | +1.20 |
+| fo4_inv_1_12 | rise | u8 | inv_1 | A-Y | 221.49 | 221.32 | +0.08 | 251.56 | +13.66 |
+| fo4_inv_1_12 | rise | u9 | inv_1 | A-Y | 152.44 | 176.05 | -13.41 | 178.15 | +1.20 |
+| fo4_inv_1_12 | rise | u10 | inv_1 | A-Y | 221.49 | 221.33 | +0.07 | 251.56 | +13.66 |
+| fo4_inv_1_12 | rise | u11 | inv_1 | A-Y | 152.44 | 176.04 | -13.41 | 178.15 | +1.20 |
+| fo4_inv_1_12 | rise | u12 | inv_1 | A-Y | 221.49 | 217.85 | +1.67 | 251.56 | +15.47 |
+| fo4_inv_1_12 | fall | u1 | inv_1 | A-Y | 244.04 | 241.29 | +1.14 | 260.07 | +7.78 |
+| fo4_inv_1_12 | fall | u2 | inv_1 | A-Y | 153.42 | 175.27 | -12.47 | 178.63 | +1.92 |
+| fo4_inv_1_12 | fall | u3 | inv_1 | A-Y | 221.78 | 221.21 | +0.26 | 251.71 | +13.79 |
+| fo4_inv_1_12 | fall | u4 | inv_1 | A-Y | 152.45 | 176.04 | -13.40 | 178.15 | +1.20 |
+| fo4_inv_1_12 | fall | u5 | inv_1 | A-Y | 221.49 | 221.33 | +0.07 | 251.56 | +13.66 |
+| fo4_inv_1_12 | fall | u6 | inv_1 | A-Y | 152.44 | 176.04 | -13.41 | 178.15 | +1.20 |
+| fo4_inv_1_12 | fall | u7 | inv_1 | A-Y | 221.49 | 221.32 | +0.08 | 251.56 | +13.66 |
+| fo4_inv_1_12 | fall | u8 | inv_1 | A-Y | 152.44 | 176.05 | -13.41 | 178.15 | +1.20 |
+| fo4_inv_1_12 | fall | u9 | inv_1 | A-Y | 221.49 | 221.33 | +0.07 | 251.56 | +13.66 |
+| fo4_inv_1_12 | fall | u10 | inv_1 | A-Y | 152.44 | 176.04 | -13.41 | 178.15 | +1.20 |
+| fo4_inv_1_12 | fall | u11 | inv_1 | A-Y | 221.49 | 221.33 | +0.07 | 251.56 | +13.66 |
+| fo4_inv_1_12 | fall | u12 | inv_1 | A-Y | 152.44 | 175.47 | -13.13 | 178.15 | +1.52 |
+| fo4_inv_1_24 | rise | u1 | inv_1 | A-Y | 106.69 | 106.98 | -0.27 | 118.37 | +10.65 |
+| fo4_inv_1_24 | rise | u2 | inv_1 | A-Y | 208.15 | 211.43 | -1.55 | 234.31 | +10.82 |
+| fo4_inv_1_24 | rise | u3 | inv_1 | A-Y | 152.16 | 176.03 | -13.56 | 177.64 | +0.91 |
+| fo4_inv_1_24 | rise | u4 | inv_1 | A-Y | 221.40 | 221.32 | +0.04 | 251.41 | +13.60 |
+| fo4_inv_1_24 | rise | u5 | inv_1 | A-Y | 152.44 | 176.04 | -13.41 | 178.14 | +1.19 |
+| fo4_inv_1_24 | rise | u6 | inv_1 | A-Y | 221.49 | 221.33 | +0.07 | 251.56 | +13.66 |
+| fo4_inv_1_24 | rise | u7 | inv_1 | A-Y | 152.44 | 176.04 | -13.41 | 178.15 | +1.20 |
+| fo4_inv_1_24 | rise | u8 | inv_1 | A-Y | 221.49 | 221.32 | +0.08 | 251.56 | +13.66 |
+| fo4_inv_1_24 | rise | u9 | inv_1 | A-Y | 152.44 | 176.05 | -13.41 | 178.15 | +1.20 |
+| fo4_inv_1_24 | rise | u10 | inv_1 | A-Y | 221.49 | 221.33 | +0.07 | 251.56 | +13.66 |
+| fo4_inv_1_24 | rise | u11 | inv_1 | A-Y | 152.44 | 176.04 | -13.41 | 178.15 | +1.20 |
+| fo4_inv_1_24 | rise | u12 | inv_1 | A-Y | 221.49 | 221.33 | +0.07 | 251.56 | +13.66 |
+| fo4_inv_1_24 | rise | u13 | inv_1 | A-Y | 152.44 | 176.04 | -13.41 | 178.15 | +1.20 |
+| fo4_inv_1_24 | rise | u14 | inv_1 | A-Y | 221.49 | 221.32 | +0.08 | 251.56 | +13.66 |
+| fo4_inv_1_24 | rise | u15 | inv_1 | A-Y | 152.44 | 176.05 | -13.41 | 178.15 | +1.20 |
+| fo4_inv_1_24 | rise | u16 | inv_1 | A-Y | 221.49 | 221.33 | +0.07 | 251.56 | +13.66 |
+| fo4_inv_1_24 | rise | u17 | inv_1 | A-Y | 152.44 | 176.04 | -13.41 | 178.15 | +1.20 |
+| fo4_inv_1_24 | rise | u18 | inv_1 | A-Y | 221.49 | 221.33 | +0.07 | 251.56 | +13.66 |
+| fo4_inv_1_24 | rise | u19 | inv_1 | A-Y | 152.44 | 176.04 | -13.41 | 178.15 | +1.20 |
+| fo4_inv_1_24 | rise | u20 | inv_1 | A-Y | 221.49 | 221.33 | +0.07 | 251.56 | +13.66 |
+| fo4_inv_1_24 | rise | u21 | inv_1 | A-Y | 152.44 | 176.05 | -13.41 | 178.15 | +1.20 |
+| fo4_inv_1_24 | rise | u22 | inv_1 | A-Y | 221.49 | 221.33 | +0.07 | 251.56 | +13.66 |
+| fo4_inv_1_24 | rise | u23 | inv_1 | A-Y | 152.44 | 176.04 | -13.41 | 178.15 | +1.20 |
+| fo4_inv_1_24 | rise | u24 | inv_1 | A-Y | 221.49 | 217.85 | +1.67 | 251.56 | +15.47 |
+| fo4_inv_1_24 | fall | u1 | inv_1 | A-Y | 244.04 | 241.29 | +1.14 | 260.07 | +7.78 |
+| fo4_inv_1_24 | fall | u2 | inv_1 | A-Y | 153.42 | 175.27 | -12.47 | 178.63 | +1.92 |
+| fo4_inv_1_24 | fall | u3 | inv_1 | A-Y | 221.78 | 221.21 | +0.26 | 251.71 | +13.79 |
+| fo4_inv_1_24 | fall | u4 | inv_1 | A-Y | 152.45 | 176.04 | -13.40 | 178.15 | +1.20 |
+| fo4_inv_1_24 | fall | u5 | inv_1 | A-Y | 221.49 | 221.33 | +0.07 | 251.56 | +13.66 |
+| fo4_inv_1_24 | fall | u6 | inv_1 | A-Y | 152.44 | 176.04 | -13.41 | 178.15 | +1.20 |
+| fo4_inv_1_24 | fall | u7 | inv_1 | A-Y | 221.49 | 221.32 | +0.08 | 251.56 | +13.66 |
+| fo4_inv_1_24 | fall | u8 | inv_1 | A-Y | 152.44 | 176.05 | -13.41 | 178.15 | +1.20 |
+| fo4_inv_1_24 | fall | u9 | inv_1 | A-Y | 221.49 | 221.33 | +0.07 | 251.56 | +13.66 |
+| fo4_inv_1_24 | fall | u10 | inv_1 | A-Y | 152.44 | 176.04 | -13.41 | 178.15 | +1.20 |
+| fo4_inv_1_24 | fall | u11 | inv_1 | A-Y | 221.49 | 221.33 | +0.07 | 251.56 | +13.66 |
+| fo4_inv_1_24 | fall | u12 | inv_1 | A-Y | 152.44 | 176.04 | -13.41 | 178.15 | +1.20 |
+| fo4_inv_1_24 | fall | u13 | inv_1 | A-Y | 221.49 | 221.32 | +0.08 | 251.56 | +13.66 |
+| fo4_inv_1_24 | fall | u14 | inv_1 | A-Y | 152.44 | 176.05 | -13.41 | 178.15 | +1.20 |
+| fo4_inv_1_24 | fall | u15 | inv_1 | A-Y | 221.49 | 221.33 | +0.07 | 251.56 | +13.66 |
+| fo4_inv_1_24 | fall | u16 | inv_1 | A-Y | 152.44 | 176.04 | -13.41 | 178.15 | +1.20 |
+| fo4_inv_1_24 | fall | u17 | inv_1 | A-Y | 221.49 | 221.33 | +0.07 | 251.56 | +13.66 |
+| fo4_inv_1_24 | fall | u18 | inv_1 | A-Y | 152.44 | 176.04 | -13.41 | 178.15 | +1.20 |
+| fo4_inv_1_24 | fall | u19 | inv_1 | A-Y | 221.49 | 221.33 | +0.07 | 251.56 | +13.66 |
+| fo4_inv_1_24 | fall | u20 | inv_1 | A-Y | 152.44 | 176.05 | -13.41 | 178.15 | +1.20 |
+| fo4_inv_1_24 | fall | u21 | inv_1 | A-Y | 221.49 | 221.33 | +0.07 | 251.56 | +13.66 |
+| fo4_inv_1_24 | fall | u22 | inv_1 | A-Y | 152.44 | 176.04 | -13.41 | 178.15 | +1.20 |
+| fo4_inv_1_24 | fall | u23 | inv_1 | A-Y | 221.49 | 221.33 | +0.07 | 251.56 | +13.66 |
+| fo4_inv_1_24 | fall | u24 | inv_1 | A-Y | 152.44 | 175.47 | -13.13 | 178.15 | +1.53 |
+| path_a | rise | u1 | inv_1 | A-Y | 84.68 | 85.49 | -0.95 | 91.79 | +7.37 |
+| path_a | rise | u2 | nand2_2 | A-Y | 131.00 | 132.26 | -0.95 | 144.41 | +9.18 |
+| path_a | rise | u3 | inv_4 | A-Y | 152.98 | 149.40 | +2.40 | 160.37 | +7.34 |
+| path_a | rise | u4 | nor3_1 | A-Y | 619.78 | 615.16 | +0.75 | 621.59 | +1.05 |
+| path_a | fall | u1 | inv_1 | A-Y | 177.38 | 179.50 | -1.18 | 185.24 | +3.19 |
+| path_a | fall | u2 | nand2_2 | A-Y | 112.63 | 104.60 | +7.67 | 127.88 | +22.25 |
+| path_a | fall | u3 | inv_4 | A-Y | 321.03 | 325.11 | -1.25 | 332.04 | +2.13 |
+| path_a | fall | u4 | nor3_1 | A-Y | 229.42 | 224.96 | +1.98 | 229.71 | +2.11 |
+| path_b | rise | u1 | nand2_2 | B-Y | 84.81 | 85.12 | -0.37 | 87.44 | +2.72 |
+| path_b | rise | u2 | a21oi_1 | A1-Y | 202.76 | 206.61 | -1.86 | 207.29 | +0.33 |
+| path_b | rise | u3 | o21ai_1 | A1-Y | 129.76 | 126.73 | +2.39 | 136.89 | +8.01 |
+| path_b | rise | u4 | inv_1 | A-Y | 94.56 | 95.88 | -1.37 | 103.80 | +8.26 |
+| path_b | rise | u5 | nor3_1 | C-Y | 79.39 | 80.05 | -0.82 | 83.17 | +3.90 |
+| path_b | fall | u1 | nand2_2 | B-Y | 147.86 | 148.01 | -0.10 | 149.05 | +0.70 |
+| path_b | fall | u2 | a21oi_1 | A1-Y | 81.11 | 73.39 | +10.52 | 85.71 | +16.79 |
+| path_b | fall | u3 | o21ai_1 | A1-Y | 246.95 | 249.69 | -1.10 | 259.52 | +3.94 |
+| path_b | fall | u4 | inv_1 | A-Y | 97.98 | 88.29 | +10.98 | 108.09 | +22.43 |
+| path_b | fall | u5 | nor3_1 | C-Y | 477.97 | 476.33 | +0.34 | 480.92 | +0.96 |
+| path_c | rise | u1 | inv_1 | A-Y | 96.42 | 96.42 | +0.00 | 105.56 | +9.48 |
+| path_c | rise | u2 | inv_1 | A-Y | 93.23 | 94.25 | -1.08 | 104.71 | +11.10 |
+| path_c | rise | u3 | o21ai_1 | B1-Y | 73.11 | 73.33 | -0.30 | 81.40 | +11.01 |
+| path_c | rise | u4 | a21oi_1 | B1-Y | 438.77 | 448.77 | -2.23 | 479.34 | +6.81 |
+| path_c | rise | u5 | inv_4 | A-Y | 171.18 | 172.61 | -0.83 | 190.83 | +10.56 |
+| path_c | rise | u6 | nand2_2 | A-Y | 175.42 | 179.16 | -2.08 | 182.35 | +1.78 |
+| path_c | fall | u1 | inv_1 | A-Y | 210.79 | 207.83 | +1.42 | 222.96 | +7.28 |
+| path_c | fall | u2 | inv_1 | A-Y | 88.19 | 99.73 | -11.57 | 98.19 | -1.55 |
+| path_c | fall | u3 | o21ai_1 | B1-Y | 129.95 | 129.31 | +0.50 | 140.52 | +8.67 |
+| path_c | fall | u4 | a21oi_1 | B1-Y | 116.66 | 125.06 | -6.72 | 133.62 | +6.84 |
+| path_c | fall | u5 | inv_4 | A-Y | 95.87 | 112.13 | -14.50 | 108.26 | -3.45 |
+| path_c | fall | u6 | nand2_2 | A-Y | 95.08 | 96.55 | -1.52 | 97.87 | +1.37 |
+| path_c_pairs_1 | rise | u1 | inv_1 | A-Y | 96.42 | 96.42 | +0.00 | 105.56 | +9.48 |
+| path_c_pairs_1 | rise | u2 | inv_1 | A-Y | 93.23 | 94.25 | -1.08 | 104.71 | +11.10 |
+| path_c_pairs_1 | rise | u3 | o21ai_1 | B1-Y | 73.11 | 73.33 | -0.30 | 81.40 | +11.01 |
+| path_c_pairs_1 | rise | u4 | a21oi_1 | B1-Y | 438.77 | 444.53 | -1.30 | 479.34 | +7.83 |
+| path_c_pairs_1 | rise | u5 | inv_4 | A-Y | 158.28 | 164.86 | -3.99 | 173.73 | +5.38 |
+| path_c_pairs_1 | rise | a1 | a21oi_1 | B1-Y | 448.11 | 461.51 | -2.90 | 489.07 | +5.97 |
+| path_c_pairs_1 | rise | b1 | inv_4 | A-Y | 171.18 | 172.01 | -0.48 | 190.83 | +10.94 |
+| path_c_pairs_1 | rise | u6 | nand2_2 | A-Y | 175.42 | 179.03 | -2.01 | 182.35 | +1.86 |
+| path_c_pairs_1 | fall | u1 | inv_1 | A-Y | 210.79 | 207.83 | +1.42 | 222.96 | +7.28 |
+| path_c_pairs_1 | fall | u2 | inv_1 | A-Y | 88.19 | 99.73 | -11.57 | 98.19 | -1.55 |
+| path_c_pairs_1 | fall | u3 | o21ai_1 | B1-Y | 129.95 | 129.31 | +0.50 | 140.52 | +8.67 |
+| path_c_pairs_1 | fall | u4 | a21oi_1 | B1-Y | 116.66 | 124.63 | -6.39 | 133.62 | +7.21 |
+| path_c_pairs_1 | fall | u5 | inv_4 | A-Y | 85.27 | 101.34 | -15.86 | 96.21 | -5.06 |
+| path_c_pairs_1 | fall | a1 | a21oi_1 | B1-Y | 65.55 | 69.07 | -5.09 | 77.69 | +12.49 |
+| path_c_pairs_1 | fall | b1 | inv_4 | A-Y | 85.24 | 93.62 | -8.95 | 97.64 | +4.29 |
+| path_c_pairs_1 | fall | u6 | nand2_2 | A-Y | 93.87 | 95.96 | -2.18 | 96.51 | +0.57 |
+| path_c_pairs_2 | rise | u1 | inv_1 | A-Y | 96.42 | 96.42 | +0.00 | 105.56 | +9.48 |
+| path_c_pairs_2 | rise | u2 | inv_1 | A-Y | 93.23 | 94.25 | -1.08 | 104.71 | +11.10 |
+| path_c_pairs_2 | rise | u3 | o21ai_1 | B1-Y | 73.11 | 73.33 | -0.30 | 81.40 | +11.01 |
+| path_c_pairs_2 | rise | u4 | a21oi_1 | B1-Y | 438.77 | 444.53 | -1.30 | 479.34 | +7.83 |
+| path_c_pairs_2 | rise | u5 | inv_4 | A-Y | 158.28 | 164.86 | -3.99 | 173.73 | +5.38 |
+| path_c_pairs_2 | rise | a1 | a21oi_1 | B1-Y | 448.11 | 457.29 | -2.01 | 489.07 | +6.95 |
+| path_c_pairs_2 | rise | b1 | inv_4 | A-Y | 158.28 | 164.31 | -3.67 | 173.73 | +5.73 |
+| path_c_pairs_2 | rise | a2 | a21oi_1 | B1-Y | 448.11 | 461.41 | -2.88 | 489.07 | +5.99 |
+| path_c_pairs_2 | rise | b2 | inv_4 | A-Y | 171.18 | 172.01 | -0.48 | 190.83 | +10.94 |
+| path_c_pairs_2 | rise | u6 | nand2_2 | A-Y | 175.42 | 179.03 | -2.01 | 182.35 | +1.86 |
+| path_c_pairs_2 | fall | u1 | inv_1 | A-Y | 210.79 | 207.83 | +1.42 | 222.96 | +7.28 |
+| path_c_pairs_2 | fall | u2 | inv_1 | A-Y | 88.19 | 99.73 | -11.57 | 98.19 | -1.55 |
+| path_c_pairs_2 | fall | u3 | o21ai_1 | B1-Y | 129.95 | 129.31 | +0.50 | 140.52 | +8.67 |
+| path_c_pairs_2 | fall | u4 | a21oi_1 | B1-Y | 116.66 | 124.63 | -6.39 | 133.62 | +7.21 |
+| path_c_pairs_2 | fall | u5 | inv_4 | A-Y | 85.27 | 101.34 | -15.86 | 96.21 | -5.06 |
+| path_c_pairs_2 | fall | a1 | a21oi_1 | B1-Y | 65.55 | 68.74 | -4.65 | 77.69 | +13.01 |
+| path_c_pairs_2 | fall | b1 | inv_4 | A-Y | 75.13 | 83.07 | -9.56 | 86.16 | +3.72 |
+| path_c_pairs_2 | fall | a2 | a21oi_1 | B1-Y | 64.27 | 68.08 | -5.59 | 76.27 | +12.04 |
+| path_c_pairs_2 | fall | b2 | inv_4 | A-Y | 85.13 | 93.57 | -9.02 | 97.55 | +4.26 |
+| path_c_pairs_2 | fall | u6 | nand2_2 | A-Y | 93.86 | 95.96 | -2.19 | 96.50 | +0.56 |
+| path_c_pairs_6 | rise | u1 | inv_1 | A-Y | 96.42 | 96.42 | +0.00 | 105.56 | +9.48 |
+| path_c_pairs_6 | rise | u2 | inv_1 | A-Y | 93.23 | 94.25 | -1.08 | 104.71 | +11.10 |
+| path_c_pairs_6 | rise | u3 | o21ai_1 | B1-Y | 73.11 | 73.33 | -0.30 | 81.40 | +11.01 |
+| path_c_pairs_6 | rise | u4 | a21oi_1 | B1-Y | 438.77 | 444.53 | -1.30 | 479.34 | +7.83 |
+| path_c_pairs_6 | rise | u5 | inv_4 | A-Y | 158.28 | 164.86 | -3.99 | 173.73 | +5.38 |
+| path_c_pairs_6 | rise | a1 | a21oi_1 | B1-Y | 448.11 | 457.29 | -2.01 | 489.07 | +6.95 |
+| path_c_pairs_6 | rise | b1 | inv_4 | A-Y | 158.28 | 164.31 | -3.67 | 173.73 | +5.73 |
+| path_c_pairs_6 | rise | a2 | a21oi_1 | B1-Y | 448.11 | 457.19 | -1.99 | 489.07 | +6.97 |
+| path_c_pairs_6 | rise | b2 | inv_4 | A-Y | 158.28 | 164.31 | -3.67 | 173.73 | +5.73 |
+| path_c_pairs_6 | rise | a3 | a21oi_1 | B1-Y | 448.11 | 457.19 | -1.99 | 489.07 | +6.97 |
+| path_c_pairs_6 | rise | b3 | inv_4 | A-Y | 158.28 | 164.31 | -3.67 | 173.73 | +5.73 |
+| path_c_pairs_6 | rise | a4 | a21oi_1 | B1-Y | 448.11 | 457.19 | -1.99 | 489.07 | +6.97 |
+| path_c_pairs_6 | rise | b4 | inv_4 | A-Y | 158.28 | 164.31 | -3.67 | 173.73 | +5.73 |
+| path_c_pairs_6 | rise | a5 | a21oi_1 | B1-Y | 448.11 | 457.19 | -1.99 | 489.07 | +6.97 |
+| path_c_pairs_6 | rise | b5 | inv_4 | A-Y | 158.28 | 164.31 | -3.67 | 173.73 | +5.73 |
+| path_c_pairs_6 | rise | a6 | a21oi_1 | B1-Y | 448.11 | 461.41 | -2.88 | 489.07 | +5.99 |
+| path_c_pairs_6 | rise | b6 | inv_4 | A-Y | 171.18 | 172.01 | -0.48 | 190.83 | +10.94 |
+| path_c_pairs_6 | rise | u6 | nand2_2 | A-Y | 175.42 | 179.03 | -2.01 | 182.35 | +1.86 |
+| path_c_pairs_6 | fall | u1 | inv_1 | A-Y | 210.79 | 207.83 | +1.42 | 222.96 | +7.28 |
+| path_c_pairs_6 | fall | u2 | inv_1 | A-Y | 88.19 | 99.73 | -11.57 | 98.19 | -1.55 |
+| path_c_pairs_6 | fall | u3 | o21ai_1 | B1-Y | 129.95 | 129.31 | +0.50 | 140.52 | +8.67 |
+| path_c_pairs_6 | fall | u4 | a21oi_1 | B1-Y | 116.66 | 124.63 | -6.39 | 133.62 | +7.21 |
+| path_c_pairs_6 | fall | u5 | inv_4 | A-Y | 85.27 | 101.34 | -15.86 | 96.21 | -5.06 |
+| path_c_pairs_6 | fall | a1 | a21oi_1 | B1-Y | 65.55 | 68.74 | -4.65 | 77.69 | +13.01 |
+| path_c_pairs_6 | fall | b1 | inv_4 | A-Y | 75.13 | 83.07 | -9.56 | 86.16 | +3.72 |
+| path_c_pairs_6 | fall | a2 | a21oi_1 | B1-Y | 64.27 | 67.75 | -5.14 | 76.27 | +12.57 |
+| path_c_pairs_6 | fall | b2 | inv_4 | A-Y | 75.02 | 83.01 | -9.63 | 86.07 | +3.68 |
+| path_c_pairs_6 | fall | a3 | a21oi_1 | B1-Y | 64.25 | 67.75 | -5.17 | 76.26 | +12.55 |
+| path_c_pairs_6 | fall | b3 | inv_4 | A-Y | 75.02 | 83.01 | -9.62 | 86.07 | +3.69 |
+| path_c_pairs_6 | fall | a4 | a21oi_1 | B1-Y | 64.25 | 67.75 | -5.17 | 76.26 | +12.55 |
+| path_c_pairs_6 | fall | b4 | inv_4 | A-Y | 75.02 | 83.01 | -9.63 | 86.07 | +3.69 |
+| path_c_pairs_6 | fall | a5 | a21oi_1 | B1-Y | 64.25 | 67.75 | -5.17 | 76.26 | +12.56 |
+| path_c_pairs_6 | fall | b5 | inv_4 | A-Y | 75.02 | 83.01 | -9.63 | 86.07 | +3.68 |
+| path_c_pairs_6 | fall | a6 | a21oi_1 | B1-Y | 64.25 | 68.08 | -5.62 | 76.26 | +12.02 |
+| path_c_pairs_6 | fall | b6 | inv_4 | A-Y | 85.12 | 93.56 | -9.03 | 97.55 | +4.26 |
+| path_c_pairs_6 | fall | u6 | nand2_2 | A-Y | 93.86 | 95.96 | -2.19 | 96.50 | +0.56 |
+| path_d | rise | u1 | inv_4 | A-Y | 62.04 | 62.36 | -0.51 | 64.89 | +4.07 |
+| path_d | rise | u2 | nand2_2 | A-Y | 82.83 | 80.54 | +2.84 | 87.25 | +8.33 |
+| path_d | rise | u3 | nand2_2 | B-Y | 67.48 | 68.53 | -1.53 | 71.65 | +4.55 |
+| path_d | rise | u4 | nor3_1 | B-Y | 321.44 | 325.25 | -1.17 | 328.20 | +0.91 |
+| path_d | rise | u5 | a21oi_1 | A2-Y | 179.18 | 173.01 | +3.56 | 187.30 | +8.26 |
+| path_d | rise | u6 | o21ai_1 | A2-Y | 227.77 | 225.95 | +0.81 | 241.06 | +6.69 |
+| path_d | rise | u7 | inv_1 | A-Y | 104.09 | 93.83 | +10.93 | 108.61 | +15.75 |
+| path_d | fall | u1 | inv_4 | A-Y | 120.32 | 120.46 | -0.12 | 122.68 | +1.84 |
+| path_d | fall | u2 | nand2_2 | A-Y | 62.24 | 59.30 | +4.96 | 67.65 | +14.08 |
+| path_d | fall | u3 | nand2_2 | B-Y | 93.35 | 96.00 | -2.76 | 98.59 | +2.70 |
+| path_d | fall | u4 | nor3_1 | B-Y | 60.10 | 56.11 | +7.11 | 63.31 | +12.83 |
+| path_d | fall | u5 | a21oi_1 | A2-Y | 238.91 | 238.94 | -0.01 | 246.64 | +3.22 |
+| path_d | fall | u6 | o21ai_1 | A2-Y | 128.48 | 118.64 | +8.29 | 137.79 | +16.14 |
+| path_d | fall | u7 | inv_1 | A-Y | 97.26 | 99.69 | -2.44 | 102.60 | +2.92 |
+| short_inv_1_fo4 | rise | u1 | inv_1 | A-Y | 70.92 | 71.69 | -1.08 | 75.40 | +5.17 |
+| short_inv_1_fo4 | rise | u2 | inv_1 | A-Y | 181.13 | 172.01 | +5.30 | 200.05 | +16.30 |
+| short_inv_1_fo4 | fall | u1 | inv_1 | A-Y | 140.49 | 142.86 | -1.66 | 145.13 | +1.59 |
+| short_inv_1_fo4 | fall | u2 | inv_1 | A-Y | 87.32 | 81.29 | +7.42 | 101.13 | +24.41 |
+| short_inv_1_inv4 | rise | u1 | inv_1 | A-Y | 70.92 | 71.69 | -1.08 | 75.40 | +5.17 |
+| short_inv_1_inv4 | rise | u2 | inv_1 | A-Y | 181.13 | 175.60 | +3.15 | 200.05 | +13.92 |
+| short_inv_1_inv4 | fall | u1 | inv_1 | A-Y | 140.49 | 142.86 | -1.66 | 145.13 | +1.59 |
+| short_inv_1_inv4 | fall | u2 | inv_1 | A-Y | 87.32 | 81.82 | +6.72 | 101.13 | +23.60 |
+| short_inv_1_mixed | rise | u1 | inv_1 | A-Y | 70.92 | 71.76 | -1.17 | 75.40 | +5.08 |
+| short_inv_1_mixed | rise | u2 | inv_1 | A-Y | 270.21 | 263.23 | +2.65 | 292.56 | +11.14 |
+| short_inv_1_mixed | fall | u1 | inv_1 | A-Y | 140.49 | 143.25 | -1.93 | 145.13 | +1.31 |
+| short_inv_1_mixed | fall | u2 | inv_1 | A-Y | 113.44 | 107.17 | +5.85 | 129.30 | +20.65 |
+| short_nor3_1_fo4 | rise | u1 | inv_1 | A-Y | 71.00 | 71.61 | -0.86 | 75.40 | +5.29 |
+| short_nor3_1_fo4 | rise | u2 | nor3_1 | C-Y | 607.88 | 608.08 | -0.03 | 666.69 | +9.64 |
+| short_nor3_1_fo4 | fall | u1 | inv_1 | A-Y | 140.45 | 142.19 | -1.22 | 145.13 | +2.07 |
+| short_nor3_1_fo4 | fall | u2 | nor3_1 | C-Y | 91.08 | 85.80 | +6.16 | 104.75 | +22.09 |
+| short_nor3_1_inv4 | rise | u1 | inv_1 | A-Y | 71.00 | 71.61 | -0.86 | 75.40 | +5.29 |
+| short_nor3_1_inv4 | rise | u2 | nor3_1 | C-Y | 607.88 | 617.25 | -1.52 | 666.69 | +8.01 |
+| short_nor3_1_inv4 | fall | u1 | inv_1 | A-Y | 140.45 | 142.19 | -1.22 | 145.13 | +2.07 |
+| short_nor3_1_inv4 | fall | u2 | nor3_1 | C-Y | 91.08 | 86.31 | +5.53 | 104.75 | +21.37 |
+| short_o21ai_1_fo4 | rise | u1 | inv_1 | A-Y | 68.79 | 69.44 | -0.94 | 72.21 | +3.99 |
+| short_o21ai_1_fo4 | rise | u2 | o21ai_1 | B1-Y | 292.20 | 283.91 | +2.92 | 321.25 | +13.15 |
+| short_o21ai_1_fo4 | fall | u1 | inv_1 | A-Y | 133.27 | 134.19 | -0.69 | 138.00 | +2.84 |
+| short_o21ai_1_fo4 | fall | u2 | o21ai_1 | B1-Y | 125.22 | 120.26 | +4.12 | 146.40 | +21.73 |
+| short_o21ai_1_inv4 | rise | u1 | inv_1 | A-Y | 68.79 | 69.44 | -0.94 | 72.21 | +3.99 |
+| short_o21ai_1_inv4 | rise | u2 | o21ai_1 | B1-Y | 292.20 | 289.30 | +1.00 | 321.25 | +11.05 |
+| short_o21ai_1_inv4 | fall | u1 | inv_1 | A-Y | 133.27 | 134.19 | -0.69 | 138.00 | +2.84 |
+| short_o21ai_1_inv4 | fall | u2 | o21ai_1 | B1-Y | 125.22 | 121.04 | +3.45 | 146.40 | +20.95 |
 
 ## Summary
 
 | figure | value |
 |---|---|
-| paths (chain and input edge) | 22 |
+| paths (chain and input edge) | 32 |
 | paths missing 10% | 0 |
-| paths missing the 3% target | 11 |
-| worst path error, % | 9.96 |
-| worst stage error, % | 30.26 |
-| median stage error, % | 3.14 |
-| worst stage error with the slow swing, % | 26.41 |
-| median stage error with the slow swing, % | 4.74 |
-| worst path error with the slow swing, % | 10.07 |
-| OpenSTA wall time, s (both runs) | 0.3 |
-| ngspice wall time, s (one model load included) | 97.5 |
+| paths missing the 3% target | 9 |
+| worst path error, % | 6.17 |
+| worst stage error, % | 15.86 |
+| median stage error, % | 2.01 |
+| worst stage error with the slow swing, % | 24.41 |
+| median stage error with the slow swing, % | 6.97 |
+| worst path error with the slow swing, % | 13.03 |
+| OpenSTA wall time, s (both runs) | 0.1 |
+| ngspice wall time, s (one model load a deck included) | 118.6 |

@@ -4,7 +4,10 @@ The six cells of sky130_fd_sc_hd and of sky130_fd_sc_hdll were characterised at 
 sample corners of the locked configurations: tt_027C_1v80 (tt models, 1.80 V, 27 C),
 ss_n40C_1v44 (ss, 1.44 V, -40 C) and ff_100C_1v95 (ff, 1.95 V, 100 C). Each corner has its own
 tables, swept by one ngspice process per process corner, and its own library. Figures below
-come from these runs on 2026-12-19, on this machine:
+come from these runs on 2026-12-19, on this machine, except the timed paths, which are of
+2026-12-21. The arcs, verify and table figures are of the tables made behind straight ramps,
+before the driver waveform; they were not run again for this report, and the committed
+reports/accuracy_LIB_CORNER.md and the sign-off of each CI run hold the current figures:
 
 - `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` after `make libs`, all
   three corners.
@@ -74,29 +77,29 @@ Six runs shared an 8-core machine, three at a time.
 ## Timed paths
 
 OpenSTA on the written Liberty against ngspice on the chains of tests/cases/paths: four chains
-of 4 to 7 stages and seven two-stage short paths (inv_1 into inv_1 A, o21ai_1 B1 or nor3_1 C,
+of 4 to 7 stages; seven two-stage short paths (inv_1 into inv_1 A, o21ai_1 B1 or nor3_1 C,
 loaded by four inv_1 inputs with unloaded outputs or by one inv_4 that drives one inv_1, and
-inv_1 into inv_1 A loaded by three inv_1 inputs, one nand2_2 input and 3 fF), a rising and a
-falling input edge each, every library and corner. The bound is 10% a path, the
-target 3%. Figures from `make verify` (`skreff verify --paths --lib LIB --corner CORNER`) on 2026-12-21; the
-last column is OpenSTA with the slow-swing capacitance on both edges, as the Liberty wrote it
-until then.
+inv_1 into inv_1 A loaded by three inv_1 inputs, one nand2_2 input and 3 fF); path_c with one,
+two and six more a21oi_1 to inv_4 pairs; and fanout-of-four chains of 12 and 24 inv_1. Each has a
+rising and a falling input edge, the library's driver waveform with a 20-80% time of 100 ps,
+at every library and corner. The bound is 10% a path, the target 3%. Figures from `make verify`
+(`skreff verify --paths --lib LIB --corner CORNER`) on 2026-12-21; the last column is OpenSTA
+with the slow-swing capacitance on both edges.
 
 | library | corner | worst path error | paths past 3% | worst stage error | median stage error | worst path with the slow swing |
 |---|---|---|---|---|---|---|
-| hd | tt_027C_1v80 | +8.24% | 11 of 22 | 13.07% | 3.80% | +8.47% |
-| hd | ss_n40C_1v44 | +9.39% | 11 of 22 | 27.42% | 3.10% | +14.25% |
-| hd | ff_100C_1v95 | +7.87% | 8 of 22 | 20.06% | 5.05% | +7.93% |
-| hdll | tt_027C_1v80 | +7.68% | 10 of 22 | 14.78% | 4.06% | +8.72% |
-| hdll | ss_n40C_1v44 | -9.96% | 11 of 22 | 30.26% | 3.14% | +10.07% |
-| hdll | ff_100C_1v95 | +7.88% | 9 of 22 | 17.74% | 4.59% | +8.20% |
+| hd | tt_027C_1v80 | -7.24% | 11 of 32 | 11.03% | 2.13% | +11.23% |
+| hd | ss_n40C_1v44 | -8.68% | 13 of 32 | 21.57% | 2.91% | +16.95% |
+| hd | ff_100C_1v95 | +6.84% | 12 of 32 | 48.34% | 1.78% | +11.15% |
+| hdll | tt_027C_1v80 | -4.24% | 9 of 32 | 10.56% | 2.01% | +11.60% |
+| hdll | ss_n40C_1v44 | -6.17% | 9 of 32 | 15.86% | 2.01% | +13.03% |
+| hdll | ff_100C_1v95 | +5.11% | 10 of 32 | 22.07% | 2.66% | +11.26% |
 
-Stage errors are far larger than path errors and of both signs. A stage's table is made with
-a straight ramp at its input, and inside a chain the input is the previous stage's curved
-waveform. The worst stage is hdll inv_4 driven by a21oi_1's falling output at ss_n40C_1v44
-(path_c, -30%). rise_capacitance and fall_capacitance are the mean charge over the pin's own
-rising and falling edge (doc/method.md, Liberty); with the slow-swing figure instead, hd misses
-on six short paths at ss_n40C_1v44.
+The tables are made behind the driver waveform and rise_capacitance and fall_capacitance are
+the delay-matched capacitance of each edge (doc/method.md, Liberty). The worst stage of hd at
+ff_100C_1v95 is inv_4 after a21oi_1 in path_c_pairs_1, 7.26 ps against 4.89 ps. The median
+stage error is 1.8 to 2.9%; on the straight-ramp tables it was 3.1 to 5.1% over the 22 paths
+that the reports of that day held.
 
 ## hdll against a dedicated deck
 
