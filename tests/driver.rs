@@ -56,6 +56,29 @@ fn unequal_thresholds_scale_a_falling_shape_by_its_own_band() {
 }
 
 #[test]
+fn thresholds_between_the_shape_points_and_in_its_last_interval_scale_the_shape() {
+    // 30% lies a third of the way from (1, 0.2) to (2, 0.5), 90% halfway from (3, 0.8) to (6, 1):
+    // 4.5 - 4/3 = 19/6 units between the thresholds, so 100 ps is 600/19 ps a unit
+    let mut thresholds = hd();
+    thresholds.slew_lower_rise = 30.0;
+    thresholds.slew_upper_rise = 90.0;
+    let edge = hd_edge(&thresholds, Edge::Rise);
+    let unit = 600e-12 / 19.0;
+    assert!((edge[4].0 - 6.0 * unit).abs() < 1e-18, "{edge:?}");
+    assert!((edge[1].0 - unit).abs() < 1e-18, "{edge:?}");
+    // the falling edge passes 90% (share 0.1) and 30% (share 0.7): 0.5 and 8/3 units
+    thresholds.slew_upper_fall = 90.0;
+    thresholds.slew_lower_fall = 30.0;
+    let edge = hd_edge(&thresholds, Edge::Fall);
+    let unit = 100e-12 / (8.0 / 3.0 - 0.5);
+    assert!((edge[4].0 - 6.0 * unit).abs() < 1e-18, "{edge:?}");
+}
+
+fn hd_edge(thresholds: &Thresholds, edge: Edge) -> Vec<(f64, f64)> {
+    points(&thresholds.edge(&bent(), edge, 100e-12, 0.0, 1.8))
+}
+
+#[test]
 fn a_ramp_driver_gives_the_straight_ramp_and_a_zero_slew_a_step() {
     assert_eq!(hd().edge(&Driver::Ramp, Edge::Rise, 40e-12, 0.0, 1.8), hd().ramp(Edge::Rise, 40e-12, 0.0, 1.8));
     assert_eq!(hd().edge(&bent(), Edge::Rise, 0.0, 0.0, 1.8), hd().ramp(Edge::Rise, 0.0, 0.0, 1.8));

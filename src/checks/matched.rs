@@ -58,7 +58,7 @@ fn node(prefix: &str, cell: usize, copy: usize, port: &str) -> String {
     format!("{prefix}{cell}_{copy}_{}", port.to_lowercase())
 }
 
-/// The deck of the cases of `cells`: the driver, four copies of each cell and a capacitor on the
+/// The deck of the cases of `cells`: the driver, the copies of each cell and a capacitor on the
 /// driver's output. Each copy's inputs reach the driver's output and a side-level source through
 /// 1 mΩ or 1 TΩ, set by `alter` for each run, so that only the pin under test hangs on the driver.
 pub fn render_deck(template: &str, session: &Session, driver: &Prepared, cells: &[&Prepared], netlists: &[PathBuf], cases: &[MatchedCase]) -> Result<String> {
@@ -171,8 +171,8 @@ pub fn parse_log(log: &str, count: usize) -> Result<Vec<Vec<f64>>> {
 /// ngspice's delay-matched capacitance of one copy from a case's three delays.
 pub fn reference(case: &MatchedCase, delays: &[f64]) -> Result<f64> {
     let [real, low, high] = delays[..] else { bail!("a matched result needs three delays") };
-    let four = case.copies as f64 * case.written;
-    Ok(interpolate(BRACKET.0 * four, low, BRACKET.1 * four, high, real).with_context(|| format!("{} {} {}", case.cell, case.pin, case.edge.name()))?
+    let all = case.copies as f64 * case.written;
+    Ok(interpolate(BRACKET.0 * all, low, BRACKET.1 * all, high, real).with_context(|| format!("{} {} {}", case.cell, case.pin, case.edge.name()))?
         / case.copies as f64)
 }
 
