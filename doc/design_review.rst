@@ -227,11 +227,11 @@ test comes with later work says which part brings it, and that part stands on si
        at the edge rule's point (middle kit slew, middle initial load), within 3% or 0.1 fF.
        The rule's values cut that stage's error to 4.8%, but they left the receiving stages'
        errors, which come from the chain's non-ramp waveforms, uncancelled: every path came
-       out faster, and hdll path_c at ss_n40C_1v44 missed 10% (-12.0%). The Liberty keeps
-       the slow-swing figure for both edges, and the rule stands on signoff/pending.
-     - ``make verify`` (the edge rule section and the edge capacitance columns of
+       out faster, and hdll path_c at ss_n40C_1v44 missed 10% (-12.0%). Since finding 57 each
+       edge is written as its delay-matched capacitance and held to ngspice's.
+     - ``make verify`` (the delay-matched section and the edge capacitance columns of
        reports/accuracy_LIB_CORNER.md; the slow-swing columns of reports/paths_LIB_CORNER.md);
-       tests/verify.rs.
+       tests/verify.rs, tests/matched.rs.
    * - 23
      - The 0.7 factor depends on which loads are chosen
      - tpd/(Reff CL) on inv_1 spreads 6 times over the index.

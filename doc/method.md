@@ -679,3 +679,24 @@ so the stages are slower than alone. Seconds a stage:
 | signoff hd, hdll, hd_automotive, hdll_automotive | 353 |
 | signoff hd_extracted and hdll_extracted | 111 |
 | kit-error and compare | 11 |
+
+A clean-clone run of commit d3ec8d6 (tables behind the driver waveform, the delay-matched pin
+capacitance, 32 timed paths a corner) with an empty HOME under `taskset -c 0,1`, 2026-12-21,
+took 2743 s and ended with SIGNOFF PASS for all six configurations, the planted faults of hd and
+hd_extracted among them. A run of the next commit, 7cdb7b6, ran beside it on two other cores and
+took 2797 s. Seconds a stage of the first:
+
+| stage | seconds |
+|---|---|
+| make test (build and Rust tests) | 429 |
+| make libraries (28 library-corners, both flavours' sweeps) | 473 |
+| make sta and make synth | 9 |
+| make verify (16 runs and the timed paths) | 1067 |
+| make fit-check | 428 |
+| make taper-check and make compare-check | 24 |
+| signoff, the six configurations | 306 |
+| kit-error and compare | 7 |
+
+verify took 654 to 776 s in the earlier clean-clone runs. The delay-matched bench adds six
+ngspice processes to each of the twelve runs that hold a written Liberty, and the timed paths
+run 32 chains a corner in five decks.
